@@ -1,0 +1,111 @@
+"""Batch ngspice runner and parsers.
+
+Every bench is a SPICE deck text (usually rendered from a template in
+``benches/``) with a ``.control`` block. `run()` writes it into its own folder
+under build/work, puts the kit's .spiceinit beside it (PDK=ihp-sg13g2), runs
+``ngspice -b`` and returns the log plus parsed ``meas``/``print`` scalars and any
+``wrdata`` tables. `run_many()` runs decks in parallel processes.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import paths
+
+CORNERS = ("mos_tt", "mos_ss", "mos_ff")
+VDDS = (1.08, 1.2, 1.32)
+TEMPS = (-40.0, 27.0, 125.0)
+#: the slow extreme (mos_ss, low supply, hot) and fast extreme (mos_ff, high supply, cold)
+TT = ("mos_tt", 1.2, 27.0)
+SLOW = ("mos_ss", 1.08, 125.0)
+FAST = ("mos_ff", 1.32, -40.0)
+SHORT_CORNERS = (TT, SLOW, FAST)
+
+
+def all_corners():
+    return [(c, v, t) for c in CORNERS for v in VDDS for t in TEMPS]
+
+
+def corner_name(corner) -> str:
+    c, v, t = corner
+    return f"{c}_{v:.2f}V_{int(t)}C".replace("-", "m")
+
+
+def model_lib_line(corner: str) -> str:
+    """``.lib`` line for MOS corner (mos_tt, mos_ss, mos_ff, mos_tt_mismatch)."""
+    return f".lib cornerMOSlv.lib {corner}"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    deck: Path
+    log: str
+    values: dict = field(default_factory=dict)
+
+    def __getitem__(self, k):
+        return self.values[k]
+
+    def table(self, name: str) -> np.ndarray:
+        """A wrdata file written by the deck into its folder, as an array."""
+        return read_wrdata(self.deck.parent / name)
+
+
+_SCALAR = re.compile(r"^\s*([A-Za-z_][\w\.\(\)#\[\]:-]*)\s*=\s*([-+0-9.eEinfa]+)", re.M)
+
+
+def parse_scalars(log: str) -> dict:
+    vals = {}
+    for m in _SCALAR.finditer(log):
+        try:
+            vals[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return vals
+
+
+def read_wrdata(path) -> np.ndarray:
+    """ngspice ``wrdata`` output (x y pairs per vector, whitespace separated)."""
+    return np.loadtxt(path, ndmin=2)
+
+
+def run(deck: str, name: str | None = None, workdir: Path | None = None,
+        timeout: float = 3600, check: bool = True) -> Result:
+    if name is None:
+        name = hashlib.sha1(deck.encode()).hexdigest()[:12]
+    d = Path(workdir) if workdir else paths.WORK / name
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(paths.SPICEINIT, d / ".spiceinit")
+    f = d / "deck.cir"
+    f.write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK,
+               OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", f.name], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (d / "ngspice.log").write_text(log)
+    bad = p.returncode != 0 or re.search(
+        r"^(Error|.*fatal|.*no such|.*could not find)", log, re.M | re.I)
+    if check and bad:
+        raise SpiceError(f"ngspice failed in {d} (rc={p.returncode}):\n{log[-3000:]}")
+    return Result(f, log, parse_scalars(log))
+
+
+def run_many(decks: dict, jobs: int | None = None, **kw) -> dict:
+    """Run {name: deck} in parallel ngspice processes; returns {name: Result}."""
+    jobs = jobs or int(os.environ.get("NPROC", os.cpu_count() or 2))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {k: ex.submit(run, v, k, **kw) for k, v in decks.items()}
+        return {k: f.result() for k, f in futs.items()}
