@@ -143,8 +143,14 @@ def approximate_entropy(e, m: int = 10, enforce: bool = True) -> Result:
                   {"n": n, "m": m}, f"ApEn={apen:.6f}")
 
 
-def all_tests(e, M: int | None = None, m: int = 10, enforce: bool = True) -> list[Result]:
+def default_m(n: int) -> int:
+    """m = 10 (the sts default) or the largest legal below it (§2.12.7)."""
+    return max(1, min(10, int(np.floor(np.log2(n))) - 6))
+
+
+def all_tests(e, M: int | None = None, m: int | None = None, enforce: bool = True) -> list[Result]:
     x = _bits(e)
+    m = m or default_m(x.size)
     return [frequency(x, enforce), block_frequency(x, M, enforce), runs(x, enforce),
             approximate_entropy(x, m, enforce)]
 
@@ -175,3 +181,21 @@ def bias(e) -> float:
     """|P(1) - 1/2| of a sequence (the vn_bias spec row after von_neumann)."""
     x = _bits(e)
     return float(abs(x.mean() - 0.5))
+
+
+def proportion(e, k: int = 10, M: int | None = None, m: int | None = None, enforce: bool = True) -> dict:
+    """SP800-22 §4.2.1 proportion rule: split the stream into k sequences, run
+    each test on each, and pass a test when the fraction of sequences with
+    p >= ALPHA is at least p_hat - 3 sqrt(p_hat (1 - p_hat) / k), p_hat = 1 - ALPHA.
+    Returns {test name: (passed count, k, passed?)}."""
+    x = _bits(e)
+    n = x.size // k
+    if n < 1:
+        raise InputError(f"cannot split {x.size} bits into {k} sequences")
+    ph = 1 - ALPHA
+    lo = ph - 3 * np.sqrt(ph * ALPHA / k)
+    res: dict = {}
+    for i in range(k):
+        for r in all_tests(x[i * n:(i + 1) * n], M, m, enforce):
+            res.setdefault(r.name, []).append(r.passed)
+    return {name: (sum(v), k, sum(v) / k >= lo) for name, v in res.items()}

@@ -1,0 +1,330 @@
+"""Behavioural bit generators for rivals A, B and C, driven by physical
+figures only (frequencies, delays, the white-jitter coefficient kappa, the
+flicker coefficient zeta, a static mismatch), never by a target probability.
+
+Jitter conventions (as shiver.jitter): over a delay dT a ring's timing error
+grows as sigma(dT)^2 = kappa^2 dT + zeta^2 dT^2, both terms as two-sample
+deviations.  White: independent Gaussian increments kappa*sqrt(dT) per
+interval.  Flicker: a fractional-frequency 1/f process y (spectral synthesis)
+whose Allan deviation is zeta (flat for flicker FM), so its contribution over
+dT is y*dT with two-sample deviation zeta*dT.  Each ring has its own,
+independent white and flicker noise.  Static mismatch (tap delays, edge-race
+drift) is a fixed property of one die: it shapes the bits but is no entropy.
+
+    A  dual-oscillator sampling (000 ch. 6): the fast ring's output level at
+       each edge of the slow ring.
+    B  delay-line sampling: the fast ring's edge position along a tapped line
+       (N taps with mismatched delays spanning one fast period) at each slow
+       edge; bit = parity of the thermometer position.
+    C  edge racing (004 §II-A): the separation of two edges in an even-stage
+       ring is a Gaussian random walk with drift (static rise/fall asymmetry)
+       and white jitter per lap; collapse when it reaches 0 or the lap time;
+       the cycle count (saturating at kmax) gives its n_lsb LSBs.
+
+`python -m shiver.bitgen` (make bits) writes one >= 10^6-bit stream per rival
+and corner to build/bits/ and the table reports/bits.md.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import jitter, paths, spec
+from . import sp800_22 as st
+
+NOMINAL_CSV = paths.ROOT / "tests" / "cases" / "nominal_corners.csv"
+EXTRACTED_CSV = paths.REPORTS / "corner_jitter.csv"
+
+
+# ------------------------------------------------------------------ noise
+def flicker(n: int, zeta: float, rng) -> np.ndarray:
+    """n samples of fractional-frequency flicker (PSD ~ 1/f), one per
+    interval, scaled so that the Allan deviation at one interval is zeta."""
+    if zeta == 0 or n < 2:
+        return np.zeros(n)
+    f = np.fft.rfft(rng.standard_normal(n))
+    k = np.arange(f.size)
+    f[0] = 0
+    f[1:] /= np.sqrt(k[1:])
+    y = np.fft.irfft(f, n)
+    adev = np.sqrt(0.5 * np.mean(np.diff(y) ** 2))
+    return y * (zeta / adev)
+
+
+# ------------------------------------------------------------------ rival A
+@dataclass
+class RivalA:
+    f_fast: float
+    f_slow: float
+    kappa: float          # per ring, sqrt(s)
+    zeta: float           # per ring
+    duty: float = 0.5
+
+    def sigma_white(self) -> float:
+        """White jitter of one slow period relative to the fast ring (both rings)."""
+        return self.kappa * np.sqrt(2.0 / self.f_slow)
+
+    def hmin_model(self) -> float:
+        return jitter.hmin_A(self.sigma_white(), 1.0 / self.f_fast, self.duty)
+
+    def bit_rate(self, **_) -> float:
+        return self.f_slow
+
+
+def _fast_phase(f_fast, f_slow, kappa, zeta, n, rng) -> np.ndarray:
+    """Phase (cycles, in [0,1)) of the fast ring at n successive slow edges."""
+    Ts, Tf = 1.0 / f_slow, 1.0 / f_fast
+    white = kappa * np.sqrt(Ts) * (rng.standard_normal(n) + rng.standard_normal(n))
+    flick = Ts * (flicker(n, zeta, rng) + flicker(n, zeta, rng))
+    inc = (Ts / Tf) % 1.0 + (white + flick) / Tf
+    return (rng.random() + np.cumsum(inc)) % 1.0
+
+
+def gen_a(p: RivalA, n: int, seed: int) -> np.ndarray:
+    rng = np.random.default_rng(seed)
+    return (_fast_phase(p.f_fast, p.f_slow, p.kappa, p.zeta, n, rng) < p.duty).astype(np.uint8)
+
+
+# ------------------------------------------------------------------ rival B
+@dataclass
+class RivalB:
+    tap_delays: np.ndarray  # per-tap delay (s), mismatch included; sum = fast period
+    f_slow: float
+    kappa: float
+    zeta: float
+
+    def sigma_white(self) -> float:
+        return self.kappa * np.sqrt(2.0 / self.f_slow)
+
+    def hmin_model(self) -> float:
+        return jitter.hmin_B(self.sigma_white(), self.tap_delays)
+
+    def bit_rate(self, **_) -> float:
+        return self.f_slow
+
+
+def tap_delays(t_tap: float, n_taps: int, sigma: float, mc_seed: int) -> np.ndarray:
+    """One die's tap delays: t_tap plus a static Gaussian mismatch (fixed seed)."""
+    d = t_tap + sigma * np.random.default_rng(mc_seed).standard_normal(n_taps)
+    return np.clip(d, 0.1 * t_tap, None)
+
+
+def gen_b(p: RivalB, n: int, seed: int) -> np.ndarray:
+    rng = np.random.default_rng(seed)
+    d = np.asarray(p.tap_delays, float)
+    Tf = d.sum()
+    tau = _fast_phase(1.0 / Tf, p.f_slow, p.kappa, p.zeta, n, rng) * Tf
+    pos = np.searchsorted(np.cumsum(d)[:-1], tau, side="right")
+    return (pos & 1).astype(np.uint8)
+
+
+# ------------------------------------------------------------------ rival C
+@dataclass
+class RivalC:
+    t_lap: float          # one lap of an edge round the ring (S * t_stage), s
+    w0: float             # initial separation of the two edges, s
+    drift: float          # static separation change per lap (rise/fall asymmetry), s
+    sigma: float          # white jitter of the separation per lap, s
+    zeta: float
+    kmax: int = 1023
+    n_lsb: int = 2
+
+    @classmethod
+    def from_ring(cls, kappa, zeta, n_stages, t_stage, drift, kmax=1023, n_lsb=2, w0=None):
+        """Separation jitter per lap: two independent edges, each kappa*sqrt(t_lap)."""
+        t_lap = n_stages * t_stage
+        return cls(t_lap, t_lap / 2 if w0 is None else w0, drift,
+                   kappa * np.sqrt(2 * t_lap), zeta, int(kmax), int(n_lsb))
+
+    def ig(self):
+        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9)."""
+        return self.w0 / abs(self.drift), self.w0 ** 2 / self.sigma ** 2
+
+    def hmin_model(self) -> float:
+        return jitter.hmin_C(*self.ig(), self.n_lsb)
+
+    def bit_rate(self, mean_count=None) -> float:
+        """n_lsb bits per collapse, reset time not counted."""
+        return self.n_lsb / ((mean_count or self.ig()[0]) * self.t_lap)
+
+
+def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536) -> np.ndarray:
+    """Cycles to collapse of m successive runs, stepping the separation walk
+    lap by lap. Flicker: per run, the two edges' 1/f fractional-frequency
+    difference (Allan deviation zeta at one run's duration) shifts the drift."""
+    drift = p.drift + p.t_lap * (flicker(m, p.zeta, rng) - flicker(m, p.zeta, rng))
+    out = np.full(m, p.kmax, np.int64)
+    for b0 in range(0, m, batch):
+        idx = np.arange(b0, min(m, b0 + batch))
+        w = np.full(idx.size, p.w0)
+        k0 = 0
+        while idx.size and k0 < p.kmax:
+            c = min(chunk, p.kmax - k0)
+            path = w[:, None] + np.cumsum(
+                p.sigma * rng.standard_normal((idx.size, c)) - drift[idx, None], axis=1)
+            hit = (path <= 0) | (path >= p.t_lap)
+            done = hit.any(axis=1)
+            out[idx[done]] = k0 + hit[done].argmax(axis=1) + 1
+            w, idx = path[~done, -1], idx[~done]
+            k0 += c
+    return out
+
+
+def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.ndarray:
+    rng = np.random.default_rng(seed)
+    m = -(-n // p.n_lsb)
+    k = collapse_counts(p, m, rng)
+    if counts_out is not None:
+        counts_out.append(k)
+    sh = np.arange(p.n_lsb - 1, -1, -1)
+    return ((k[:, None] >> sh) & 1).astype(np.uint8).ravel()[:n]
+
+
+# ------------------------------------------------------------------ corners
+def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
+    """Per-rival, per-corner figures: reports/corner_jitter.csv (extracted)
+    when it exists, else the placeholder tests/cases/nominal_corners.csv.
+    Columns: rival, corner, f_fast, f_slow, kappa, zeta, t_tap, n_taps,
+    tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a)."""
+    path = Path(path) if path else (EXTRACTED_CSV if EXTRACTED_CSV.exists() else NOMINAL_CSV)
+    with open(path) as f:
+        rows = [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
+    return rows, path
+
+
+def _num(r, k, cast=float):
+    v = (r.get(k) or "").strip()
+    return cast(float(v)) if v else None
+
+
+def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
+    """Build the generator parameters of one CSV row. noise_scale multiplies
+    the white-jitter coefficient kappa and, unless flicker_scale is given, the
+    flicker coefficient zeta too, as scaling every trnoise source would (the
+    planted fault uses 0.1)."""
+    fs = noise_scale if flicker_scale is None else flicker_scale
+    kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
+    riv = r["rival"].strip().upper()
+    if riv == "A":
+        return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta)
+    if riv == "B":
+        d = tap_delays(_num(r, "t_tap"), _num(r, "n_taps", int), _num(r, "tap_sigma") or 0.0,
+                       _num(r, "seed", int) + 1)
+        return RivalB(d, _num(r, "f_slow"), kap, zeta)
+    if riv == "C":
+        return RivalC.from_ring(kap, zeta, _num(r, "n_stages", int), _num(r, "t_stage"),
+                                _num(r, "drift"), _num(r, "kmax", int) or 1023,
+                                _num(r, "n_lsb", int) or 2)
+    raise ValueError(f"unknown rival {r['rival']!r}")
+
+
+def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
+    if isinstance(p, RivalA):
+        return gen_a(p, n, seed)
+    if isinstance(p, RivalB):
+        return gen_b(p, n, seed)
+    ks: list = []
+    x = gen_c(p, n, seed, ks)
+    if info is not None:
+        info["mean_count"] = float(ks[0].mean())
+        info["timeouts"] = float(np.mean(ks[0] >= p.kmax))
+    return x
+
+
+# ------------------------------------------------------------------ report
+def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = None,
+             flicker_scale: float | None = None) -> dict:
+    p = make_rival(r, noise_scale, flicker_scale)
+    info: dict = {}
+    x = generate(p, n, _num(r, "seed", int), info)
+    if out_dir:
+        out_dir.mkdir(parents=True, exist_ok=True)
+        np.packbits(x).tofile(out_dir / f"{r['rival']}_{r['corner']}.bin")
+    res = st.all_tests(x)
+    v = st.von_neumann(x)
+    vn_prop = st.proportion(v, 10)
+    vn_pass = all(t[2] for t in vn_prop.values())
+    prop = st.proportion(x, 10)
+    h_model, h_mcv = p.hmin_model(), st.mcv_min_entropy(x)
+    row = dict(rival=r["rival"], corner=r["corner"], n=x.size, h_model=h_model, h_mcv=h_mcv,
+               **{t.name: t.p for t in res}, stats_pass=all(t.passed for t in res),
+               prop_pass=all(v_[2] for v_ in prop.values()),
+               prop_min=min(v_[0] for v_ in prop.values()),
+               ones=float(x.mean()), vn_bias=st.bias(v), vn_stats_pass=vn_pass, vn_prop_min=min(t[0] for t in vn_prop.values()),
+               bit_rate=p.bit_rate(**({"mean_count": info["mean_count"]} if info else {})),
+               **info)
+    # the entropy figure held against the spec: the model (white jitter only),
+    # never above what the stream itself shows (MCV)
+    row["h_check"] = spec.check("min_entropy", min(h_model, h_mcv), f"{r['rival']} {r['corner']}")
+    row["vn_check"] = spec.check("vn_bias", row["vn_bias"], f"{r['rival']} {r['corner']}")
+    return row
+
+
+def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float) -> str:
+    tests = ["frequency", "block_frequency", "runs", "approximate_entropy"]
+    out = ["# Bit streams from the behavioural generators", "",
+           f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
+           + ("  (**placeholders**, not extracted)" if src == NOMINAL_CSV else ""),
+           f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}; "
+           f"generation + tests: {seconds:.1f} s.  Command: `make bits`.", "",
+           "H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. "
+           "H_min (MCV): SP800-90B §6.3.1 on the raw stream. "
+           "p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole "
+           "stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten "
+           "10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); "
+           "'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). "
+           "vN bias: |P(1) - 1/2| after the von Neumann corrector. "
+           "Entropy row checked on min(model, MCV) against spec `min_entropy`.", "",
+           "| rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn "
+           "| SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |",
+           "|" + "---|" * 16]
+    for r in rows:
+        out.append(
+            f"| {r['rival']} | {r['corner']} | {r['h_model']:.4f} | {r['h_mcv']:.4f} | "
+            + " | ".join(f"{r[t]:.4f}" for t in tests)
+            + f" | {'PASS' if r['stats_pass'] else 'FAIL'}"
+            f" | {'PASS' if r['prop_pass'] else 'FAIL'} ({r['prop_min']}/10) | {'PASS' if r['vn_stats_pass'] else 'FAIL'} ({r['vn_prop_min']}/10)"
+            f" | {r['ones']:.4f} | {r['vn_bias']:.5f}"
+            f" | {spec.eng(r['bit_rate'], 'bit/s')} | {'PASS' if r['h_check'].passed else 'FAIL'}"
+            f" | {'PASS' if r['vn_check'].passed else 'FAIL'} |")
+    c = [r for r in rows if "mean_count" in r]
+    if c:
+        out += ["", "Rival C collapse counts: " + "; ".join(
+            f"{r['corner']}: mean {r['mean_count']:.1f}, timeouts {100 * r['timeouts']:.3f}%"
+            for r in c)]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", type=Path, help="corner CSV (default: extracted, else nominal)")
+    ap.add_argument("--n", type=int, default=1_000_000, help="bits per stream")
+    ap.add_argument("--noise-scale", type=float, default=1.0,
+                    help="scale kappa and zeta (all jitter noise); 0.1 is the planted fault")
+    ap.add_argument("--flicker-scale", type=float, help="scale zeta separately")
+    ap.add_argument("--out", type=Path, default=paths.BUILD / "bits")
+    ap.add_argument("--report", type=Path, default=paths.REPORTS / "bits.md")
+    ap.add_argument("--strict", action="store_true",
+                    help="exit 1 if any entropy, vN or SP800-22 row fails")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    corners, src = load_corners(a.corners)
+    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale) for r in corners]
+    text = report(rows, src, a.n, a.noise_scale, time.time() - t0)
+    a.report.parent.mkdir(parents=True, exist_ok=True)
+    a.report.write_text(text)
+    print(text)
+    for r in rows:
+        print(r["h_check"].line(spec.load()))
+        print(r["vn_check"].line(spec.load()))
+    bad = [r for r in rows if not (r["h_check"].passed and r["vn_check"].passed and r["stats_pass"])]
+    return 1 if (a.strict and bad) else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,118 @@
+"""Behavioural generators: each checked against an independent prediction of
+its physics, and the planted fault (all jitter noise x 1/10) must fail the
+entropy row of the specification."""
+import numpy as np
+import pytest
+from scipy import integrate, stats
+
+from shiver import bitgen as bg
+from shiver import sp800_22 as st
+
+ROWS, SRC = bg.load_corners(bg.NOMINAL_CSV)
+
+
+def row(rival, corner="ss"):
+    return next(r for r in ROWS if r["rival"] == rival and r["corner"].startswith(corner))
+
+
+def test_corner_table_has_every_rival_at_three_corners():
+    for riv in "ABC":
+        assert len({r["corner"] for r in ROWS if r["rival"] == riv}) >= 3
+
+
+def test_flicker_is_flat_allan_deviation():
+    """1/f fractional frequency: Allan deviation ~ zeta at every averaging time."""
+    y = bg.flicker(2 ** 20, 3e-5, np.random.default_rng(0))
+    for tau in (1, 10, 100, 1000):
+        yb = y[: y.size // tau * tau].reshape(-1, tau).mean(axis=1)
+        adev = np.sqrt(0.5 * np.mean(np.diff(yb) ** 2))
+        assert 0.7 < adev / 3e-5 < 1.4, (tau, adev)
+
+
+def test_rival_a_transition_rate_matches_white_jitter():
+    """Without flicker, the fast phase moves by delta = frac(Ts/Tf) + N(0, s^2)
+    per sample (s = sqrt(2) kappa sqrt(Ts) / Tf); for a 50% square wave with a
+    uniform phase P(bit changes | delta) = 2 dist(delta, Z). Predict, compare."""
+    p = bg.RivalA(f_fast=5e9, f_slow=1e6, kappa=1.5e-8, zeta=0.0)
+    x = bg.gen_a(p, 400_000, 7)
+    s = p.sigma_white() * p.f_fast
+    d0 = (p.f_fast / p.f_slow) % 1.0
+
+    def f(u):
+        dd = (d0 + u) % 1.0
+        return 2 * np.minimum(dd, 1 - dd) * stats.norm.pdf(u, 0, s)
+    pred = integrate.quad(f, -8 * s, 8 * s, limit=400)[0]
+    meas = np.mean(x[1:] != x[:-1])
+    assert abs(meas - pred) < 5 * np.sqrt(pred * (1 - pred) / x.size), (meas, pred)
+
+
+def test_rival_a_noiseless_is_deterministic():
+    p = bg.RivalA(f_fast=5e9, f_slow=1e6, kappa=0.0, zeta=0.0)
+    assert p.hmin_model() == 0.0
+    x = bg.gen_a(p, 1000, 1)
+    # Ts/Tf = 5000 exactly: the phase never moves, the bit never changes
+    assert np.all(x == x[0])
+
+
+def test_rival_b_mismatch_bias_is_static_and_vn_removes_it():
+    """With jitter spanning many taps the phase is uniform, so P(1) is the
+    summed length of the odd taps over the period: mismatch sets a bias."""
+    d = np.array([12e-12, 18e-12] * 8)            # strongly mismatched line
+    p = bg.RivalB(d, f_slow=1e6, kappa=4e-8, zeta=0.0)
+    x = bg.gen_b(p, 400_000, 3)
+    pred = d[1::2].sum() / d.sum()                 # 0.6
+    assert abs(x.mean() - pred) < 5 * np.sqrt(0.25 / x.size)
+    assert not st.frequency(x).passed
+    assert st.bias(st.von_neumann(x)) < 0.01
+    assert p.hmin_model() < -np.log2(pred) + 1e-3  # the model sees the bias too
+
+
+def test_rival_c_counts_follow_inverse_gaussian():
+    """004 eqs. (8)-(9): mean = w0/drift, variance = mean^3/lambda."""
+    p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.6e-12, kmax=4095)
+    k = bg.collapse_counts(p, 40_000, np.random.default_rng(5))
+    mean, lam = p.ig()
+    # discrete laps: K = ceil(first-hitting time) adds ~1/2 to the mean
+    assert abs(k.mean() - (mean + 0.5)) < 0.02 * mean
+    assert abs(k.std() / np.sqrt(mean ** 3 / lam) - 1) < 0.05
+
+
+def test_rival_c_kmax_saturates():
+    p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.06e-12, kmax=255)   # mean ~1000
+    k = bg.collapse_counts(p, 2000, np.random.default_rng(6))
+    assert k.max() == 255 and np.mean(k == 255) > 0.9
+
+
+def test_seed_reproducible():
+    p = bg.make_rival(row("A"))
+    assert np.array_equal(bg.gen_a(p, 5000, 11), bg.gen_a(p, 5000, 11))
+    assert not np.array_equal(bg.gen_a(p, 5000, 11), bg.gen_a(p, 5000, 12))
+
+
+@pytest.mark.parametrize("rival", "ABC")
+def test_nominal_slow_corner_passes_entropy_row(rival):
+    r = bg.evaluate(row(rival), 200_000)
+    assert r["h_check"].passed, r["h_check"]
+    assert r["vn_check"].passed
+
+
+@pytest.mark.parametrize("rival", "ABC")
+def test_planted_fault_noise_tenth_fails_entropy_row(rival):
+    """trnoise x 1/10 (kappa and zeta): the model H_min falls below 0.9."""
+    r = bg.evaluate(row(rival), 200_000, noise_scale=0.1)
+    assert not r["h_check"].passed, r["h_check"]
+    assert r["h_model"] < 0.8
+
+
+def test_planted_fault_white_only_tenth_still_fails():
+    """kappa / 10 with flicker untouched: the stream may still look random
+    (flicker is correlated, not entropy), but the entropy row must fail."""
+    r = bg.evaluate(row("A"), 200_000, noise_scale=0.1, flicker_scale=1.0)
+    assert not r["h_check"].passed
+
+
+def test_make_bits_writes_ge_1e6_bits(tmp_path):
+    one = [row("C", "tt")]
+    r = bg.evaluate(one[0], 1_000_000, out_dir=tmp_path)
+    f = tmp_path / f"C_{one[0]['corner']}.bin"
+    assert f.stat().st_size * 8 >= 1_000_000 and r["n"] >= 1_000_000
