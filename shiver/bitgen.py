@@ -227,6 +227,9 @@ def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
     if isinstance(p, RivalA):
         return gen_a(p, n, seed)
     if isinstance(p, RivalB):
+        if info is not None:   # P(1) set by the static tap mismatch when the phase is uniform
+            d = np.asarray(p.tap_delays)
+            info["p1_mismatch"] = float(d[1::2].sum() / d.sum())
         return gen_b(p, n, seed)
     ks: list = []
     x = gen_c(p, n, seed, ks)
@@ -256,7 +259,7 @@ def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = N
                prop_pass=all(v_[2] for v_ in prop.values()),
                prop_min=min(v_[0] for v_ in prop.values()),
                ones=float(x.mean()), vn_bias=st.bias(v), vn_stats_pass=vn_pass, vn_prop_min=min(t[0] for t in vn_prop.values()),
-               bit_rate=p.bit_rate(**({"mean_count": info["mean_count"]} if info else {})),
+               bit_rate=p.bit_rate(**({"mean_count": info["mean_count"]} if "mean_count" in info else {})),
                **info)
     # the entropy figure held against the spec: the model (white jitter only),
     # never above what the stream itself shows (MCV)
@@ -271,7 +274,7 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
            f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
            + ("  (**placeholders**, not extracted)" if src == NOMINAL_CSV else ""),
            f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}; "
-           f"generation + tests: {seconds:.1f} s.  Command: `make bits`.", "",
+           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", "",
            "H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. "
            "H_min (MCV): SP800-90B §6.3.1 on the raw stream. "
            "p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole "
@@ -292,6 +295,12 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
             f" | {r['ones']:.4f} | {r['vn_bias']:.5f}"
             f" | {spec.eng(r['bit_rate'], 'bit/s')} | {'PASS' if r['h_check'].passed else 'FAIL'}"
             f" | {'PASS' if r['vn_check'].passed else 'FAIL'} |")
+    b = [r for r in rows if "p1_mismatch" in r]
+    if b:
+        out += ["", "Rival B, P(1) predicted from this die's static tap mismatch (odd-tap share "
+                "of the period) against measured: " + "; ".join(
+                    f"{r['corner']}: {r['p1_mismatch']:.4f} vs {r['ones']:.4f}" for r in b)
+                + ". Mismatch is a fixed bias, not entropy; the von Neumann corrector removes it."]
     c = [r for r in rows if "mean_count" in r]
     if c:
         out += ["", "Rival C collapse counts: " + "; ".join(

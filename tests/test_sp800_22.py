@@ -140,3 +140,51 @@ def test_mcv_and_von_neumann():
     assert s.bias(x) > 0.19 and s.bias(s.von_neumann(x)) < 0.005
     u = np.random.default_rng(5).integers(0, 2, 1_000_000)
     assert 0.99 < s.mcv_min_entropy(u) <= 1.0
+
+
+# ------------------------------------------------------------ the CLI
+def _cli(tmp_path, name, data, *args):
+    import subprocess
+    import sys
+    f = tmp_path / name
+    f.write_bytes(data)
+    return subprocess.run([sys.executable, "-m", "shiver.bits", str(f), *args],
+                          capture_output=True, text=True)
+
+
+def test_cli_ascii_and_binary_agree(tmp_path):
+    x = np.random.default_rng(9).integers(0, 2, 200_000).astype(np.uint8)
+    txt = "".join(map(str, x)).encode()
+    a = _cli(tmp_path, "x.txt", b"\n".join(txt[i:i + 80] for i in range(0, len(txt), 80)))
+    b = _cli(tmp_path, "x.bin", np.packbits(x).tobytes())
+    assert a.returncode == 0 and a.stdout == b.stdout
+    assert a.stdout.count("PASS") == 4 and "min-entropy (MCV)" in a.stdout
+
+
+def test_cli_fails_a_bad_stream(tmp_path):
+    r = _cli(tmp_path, "ones.bin", b"\xff" * 20000)
+    assert r.returncode == 1 and "FAIL" in r.stdout
+
+
+@pytest.mark.parametrize("name,data,msg", [
+    ("empty.txt", b"", "empty file"),
+    ("blank.txt", b" \n\n", "no bits"),
+    ("bad.txt", b"0101 0121", "byte 7 is b'2'"),
+    ("short.txt", b"0110" * 10, "needs n >= 100"),
+])
+def test_cli_rejects_malformed(tmp_path, name, data, msg):
+    r = _cli(tmp_path, name, data)
+    assert r.returncode == 2 and msg in r.stderr and "Traceback" not in r.stderr, r.stderr
+
+
+def test_cli_missing_file(tmp_path):
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-m", "shiver.bits", str(tmp_path / "nope")],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "cannot read" in r.stderr
+
+
+def test_cli_rejects_m_too_large_for_n(tmp_path):
+    r = _cli(tmp_path, "short.bin", bytes(range(256)) * 4, "--m", "10")
+    assert r.returncode == 2 and "approximate-entropy needs m < floor(log2 n) - 5" in r.stderr
