@@ -1,0 +1,153 @@
+"""Sign-off wrappers: the kit's KLayout DRC and LVS scripts, klayout-pex, and
+parsers of what they write.  Everything runs in its own folder under build/.
+
+- `drc()`  runs libs.tech/klayout/tech/drc/run_drc.py (full deck, extra rules on,
+  density off: density/fill apply only to a finished tile) and returns
+  {rule: count} read from the .lyrdb result databases.
+- `lvs()`  runs libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (strict
+  top-level ports) and returns an `LvsResult` read from the .lvsdb.
+- `pex()`  runs ``kpex --pdk ihp_sg13g2 --2.5D`` from the kpex venv and returns
+  the extracted SPICE netlist path.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import paths
+
+EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+RUN_DRC = paths.KLAYOUT_TECH / "drc" / "run_drc.py"
+RUN_LVS = paths.KLAYOUT_TECH / "lvs" / "run_lvs.py"
+SIGNOFF = paths.BUILD / "signoff"
+KPEX_VENV = paths.BUILD / "kpex-venv"
+KPEX = KPEX_VENV / "bin" / "kpex"
+
+
+def _python():
+    return EDA_PY if Path(EDA_PY).exists() else "python3"
+
+
+def _run(cmd, cwd, log, timeout=1800):
+    cwd.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True,
+                       text=True, timeout=timeout)
+    (cwd / log).write_text(p.stdout + p.stderr)
+    return p
+
+
+def parse_lyrdb(path) -> Counter:
+    """{category: number of items} from a KLayout report database."""
+    root = ET.parse(path).getroot()
+    ids = {}
+    counts = Counter()
+    for item in root.iter("item"):
+        cat = item.findtext("category", "").strip().strip("'")
+        counts[cat] += 1
+    return counts
+
+
+def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
+    run_dir = Path(run_dir or SIGNOFF / f"drc_{topcell}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    p = _run([_python(), RUN_DRC, f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+              f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={mp}"],
+             run_dir, "run_drc.out")
+    dbs = [f for f in run_dir.glob("*.lyrdb")]
+    if not dbs:
+        raise RuntimeError(f"DRC produced no result database in {run_dir}:\n"
+                           + (p.stdout + p.stderr)[-3000:])
+    # a merged database, if present, holds everything; else sum the parts
+    merged = [f for f in dbs if "_full" in f.stem or f.stem.endswith("_main")]
+    counts = Counter()
+    for f in merged[:1] or dbs:
+        counts.update(parse_lyrdb(f))
+    return counts
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    log: str
+    run_dir: Path
+    device_mismatches: list = field(default_factory=list)  # (layout, schematic) names
+    net_mismatches: list = field(default_factory=list)
+    pin_mismatches: list = field(default_factory=list)
+    unmatched_devices: list = field(default_factory=list)
+    layout_devices: list = field(default_factory=list)     # (model, params dict)
+
+    def __bool__(self):
+        return self.match
+
+
+def read_lvsdb(path) -> dict:
+    """Cross-reference summary of an .lvsdb: per-kind lists of non-matching pairs
+    and the extracted layout devices with parameters."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    xref = lvs.xref()
+    out = dict(device_mismatches=[], net_mismatches=[], pin_mismatches=[],
+               unmatched_devices=[], layout_devices=[])
+    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            if a is None or b is None:
+                out["unmatched_devices"].append((a and a.expanded_name(), b and b.expanded_name()))
+            elif dp.status() not in good:
+                out["device_mismatches"].append((a.expanded_name(), b.expanded_name()))
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() not in good:
+                a, b = np_.first(), np_.second()
+                out["net_mismatches"].append((a and a.expanded_name(), b and b.expanded_name()))
+        for pp in xref.each_pin_pair(cp):
+            if pp.status() not in good:
+                a, b = pp.first(), pp.second()
+                out["pin_mismatches"].append((a and a.expanded_name(), b and b.expanded_name()))
+    for c in lvs.netlist().each_circuit():
+        for dv in c.each_device():
+            dc = dv.device_class()
+            params = {p.name: dv.parameter(p.name) for p in dc.parameter_definitions()}
+            out["layout_devices"].append((dc.name, params))
+    return out
+
+
+def lvs(gds, netlist, topcell, run_dir=None, extra=()) -> LvsResult:
+    run_dir = Path(run_dir or SIGNOFF / f"lvs_{topcell}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    p = _run([_python(), RUN_LVS, f"--layout={Path(gds).resolve()}",
+              f"--netlist={Path(netlist).resolve()}", f"--topcell={topcell}",
+              f"--run_dir={run_dir}", "--run_mode=deep", *extra], run_dir, "run_lvs.out")
+    log = p.stdout + p.stderr
+    logs = "".join(f.read_text(errors="replace") for f in run_dir.glob("*.log"))
+    match = "Congratulations! Netlists match." in logs and "don't match" not in logs
+    dbs = list(run_dir.glob("*.lvsdb"))
+    info = read_lvsdb(dbs[0]) if dbs else {}
+    return LvsResult(match, log + logs, run_dir, **info)
+
+
+def kpex_installed() -> bool:
+    return KPEX.exists()
+
+
+def pex(gds, topcell, run_dir=None, timeout=1800) -> Path:
+    """2.5D extraction with klayout-pex; returns the extracted .spice netlist."""
+    run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    p = _run([KPEX, "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(), "--cell", topcell,
+              "--out_dir", run_dir, "--2.5D", "--scale", "--magic", "no"] if False else
+             [KPEX, "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(), "--cell", topcell,
+              "--out_dir", run_dir, "--2.5D"], run_dir, "kpex.out", timeout)
+    nets = sorted(run_dir.rglob("*.spice")) + sorted(run_dir.rglob("*.cir"))
+    if p.returncode != 0 or not nets:
+        raise RuntimeError(f"kpex failed in {run_dir}:\n{(p.stdout + p.stderr)[-3000:]}")
+    return nets[0]
