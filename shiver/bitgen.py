@@ -282,7 +282,9 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
            "10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); "
            "'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). "
            "vN bias: |P(1) - 1/2| after the von Neumann corrector. "
-           "Entropy row checked on min(model, MCV) against spec `min_entropy`.", "",
+           "Entropy row checked on min(model, MCV) against spec `min_entropy`. "
+           "Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean "
+           "count x lap time, reset time not included.", "",
            "| rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn "
            "| SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |",
            "|" + "---|" * 16]
