@@ -38,7 +38,7 @@ from . import jitter, paths, spec
 from . import sp800_22 as st
 
 NOMINAL_CSV = paths.ROOT / "tests" / "cases" / "nominal_corners.csv"
-EXTRACTED_CSV = paths.REPORTS / "corner_jitter.csv"
+EXTRACTED_GLOB = "rival_*_jitter.csv"   # reports/rival_<a|b|c>_jitter.csv, one per rival
 
 
 # ------------------------------------------------------------------ noise
@@ -187,14 +187,23 @@ def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.nd
 
 # ------------------------------------------------------------------ corners
 def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
-    """Per-rival, per-corner figures: reports/corner_jitter.csv (extracted)
-    when it exists, else the placeholder tests/cases/nominal_corners.csv.
+    """Per-rival, per-corner figures: the extracted reports/rival_<x>_jitter.csv
+    files (written by each rival's noisy-transient benches) where they exist,
+    the placeholder tests/cases/nominal_corners.csv rows for rivals without one.
     Columns: rival, corner, f_fast, f_slow, kappa, zeta, t_tap, n_taps,
     tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a)."""
-    path = Path(path) if path else (EXTRACTED_CSV if EXTRACTED_CSV.exists() else NOMINAL_CSV)
-    with open(path) as f:
-        rows = [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
-    return rows, path
+    def read(p):
+        with open(p) as f:
+            return [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
+    if path:
+        return read(path), Path(path)
+    rows, have = [], set()
+    for p in sorted(paths.REPORTS.glob(EXTRACTED_GLOB)):
+        got = read(p)
+        rows += got
+        have |= {r["rival"].strip().upper() for r in got}
+    rows += [r for r in read(NOMINAL_CSV) if r["rival"].strip().upper() not in have]
+    return rows, (NOMINAL_CSV if not have else paths.REPORTS / EXTRACTED_GLOB)
 
 
 def _num(r, k, cast=float):

@@ -63,7 +63,7 @@ class Result:
         return read_wrdata(self.deck.parent / name)
 
 
-_SCALAR = re.compile(r"^\s*([A-Za-z_][\w\.\(\)#\[\]:-]*)\s*=\s*([-+0-9.eEinfa]+)", re.M)
+_SCALAR = re.compile(r"^\s*([@A-Za-z_][\w\.\(\)#\[\]:-]*)\s*=\s*([-+0-9.eEinfa]+)", re.M)
 
 
 def parse_scalars(log: str) -> dict:
