@@ -44,7 +44,6 @@ def _run(cmd, cwd, log, timeout=1800):
 def parse_lyrdb(path) -> Counter:
     """{category: number of items} from a KLayout report database."""
     root = ET.parse(path).getroot()
-    ids = {}
     counts = Counter()
     for item in root.iter("item"):
         cat = item.findtext("category", "").strip().strip("'")
@@ -76,7 +75,7 @@ class LvsResult:
     match: bool
     log: str
     run_dir: Path
-    device_mismatches: list = field(default_factory=list)  # (layout, schematic) names
+    device_mismatches: list = field(default_factory=list)  # (layout, schematic, {W/L diffs})
     net_mismatches: list = field(default_factory=list)
     pin_mismatches: list = field(default_factory=list)
     unmatched_devices: list = field(default_factory=list)
@@ -101,8 +100,11 @@ def read_lvsdb(path) -> dict:
             a, b = dp.first(), dp.second()
             if a is None or b is None:
                 out["unmatched_devices"].append((a and a.expanded_name(), b and b.expanded_name()))
-            elif dp.status() not in good:
-                out["device_mismatches"].append((a.expanded_name(), b.expanded_name()))
+            elif dp.status() != kdb.NetlistCrossReference.Match:
+                # a paired device with a warning is a parameter (W/L) mismatch
+                diff = {k: (a.parameter(k), b.parameter(k)) for k in ("W", "L")
+                        if abs(a.parameter(k) - b.parameter(k)) > 1e-6}
+                out["device_mismatches"].append((a.expanded_name(), b.expanded_name(), diff))
         for np_ in xref.each_net_pair(cp):
             if np_.status() not in good:
                 a, b = np_.first(), np_.second()
@@ -138,16 +140,81 @@ def kpex_installed() -> bool:
     return KPEX.exists()
 
 
-def pex(gds, topcell, run_dir=None, timeout=1800) -> Path:
-    """2.5D extraction with klayout-pex; returns the extracted .spice netlist."""
+def pex(gds, topcell, run_dir=None, schematic=None, timeout=1800) -> Path:
+    """2.5D extraction (capacitances, CC mode) with klayout-pex, which runs the
+    kit LVS deck for connectivity first; returns the extracted SPICE netlist."""
     run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    p = _run([KPEX, "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(), "--cell", topcell,
-              "--out_dir", run_dir, "--2.5D", "--scale", "--magic", "no"] if False else
-             [KPEX, "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(), "--cell", topcell,
-              "--out_dir", run_dir, "--2.5D"], run_dir, "kpex.out", timeout)
-    nets = sorted(run_dir.rglob("*.spice")) + sorted(run_dir.rglob("*.cir"))
+    if not kpex_installed():
+        raise RuntimeError(f"klayout-pex is not installed in {KPEX_VENV} (make kpex)")
+    cmd = [KPEX, "extract", "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(),
+           "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "2"]
+    if schematic:
+        cmd += ["--schematic", Path(schematic).resolve()]
+    p = _run(cmd, run_dir, "kpex.out", timeout)
+    nets = sorted(run_dir.rglob("*_k25d_pex_netlist.spice"))
     if p.returncode != 0 or not nets:
         raise RuntimeError(f"kpex failed in {run_dir}:\n{(p.stdout + p.stderr)[-3000:]}")
     return nets[0]
+
+
+# --- the cells of this project and the whole flow per cell -------------------
+def build(cell: str, fault=None, out=None, size=None) -> dict:
+    """Draw `cell` ("inv" or "ring", optionally with a planted `fault`) into
+    build/signoff/<cell>[_<fault>]/ and netlist its xschem schematic for LVS.
+    Returns paths: gds, sch, lvs (netlist), topcell, area (um^2)."""
+    from .layout import cells, mos, xsch
+    tag = cell + (f"_{fault}" if fault else "")
+    out = Path(out or SIGNOFF / tag)
+    out.mkdir(parents=True, exist_ok=True)
+    ly = mos.new_layout()
+    if cell == "inv":
+        c = cells.inverter_cell(ly, name="inv")
+        text = xsch.inverter_sch()
+    elif cell == "ring":
+        size = size or cells.RingSize()
+        c = cells.ring_cell(ly, size, fault=fault, name="ring")
+        text = xsch.ring_sch(size)
+    else:
+        raise ValueError(cell)
+    committed = paths.BLOCKS / cell / f"{cell}.sch"
+    # the committed schematic is used when it is the one for these sizes
+    sch = committed if committed.exists() and committed.read_text() == text else out / f"{cell}.sch"
+    if sch != committed:
+        sch.write_text(text)
+    gds = mos.write(c, out / f"{tag}.gds")
+    lvs_net = out / f"{cell}_lvs.spice"
+    xsch.netlist(sch, lvs_net)
+    return dict(gds=Path(gds), sch=sch, lvs=lvs_net, topcell=cell, area=cells.area_um2(c), dir=out)
+
+
+def main(argv=None):
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(description="kit DRC / LVS and kpex on our cells")
+    ap.add_argument("step", choices=("drc", "lvs", "pex"))
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--fault", default=None)
+    a = ap.parse_args(argv)
+    bad = 0
+    for cell in a.cells:
+        b = build(cell, a.fault)
+        if a.step == "drc":
+            errs = drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
+            n = sum(errs.values())
+            print(f"DRC {cell}: {n} errors {dict(errs)} (area {b['area']:.2f} um^2)")
+            bad += n > 0
+        elif a.step == "lvs":
+            r = lvs(b["gds"], b["lvs"], b["topcell"], b["dir"] / "lvs")
+            print(f"LVS {cell}: {'MATCH' if r.match else 'MISMATCH'} "
+                  f"({len(r.layout_devices)} devices)")
+            bad += not r.match
+        else:
+            net = pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=b["lvs"])
+            print(f"PEX {cell}: {net}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -16,6 +16,7 @@ import klayout.db as kdb
 from . import tech as T
 
 STRIP_W = 210                       # Metal1 S/D strip width (Via1 + 2*V1.c)
+GAP = 660   # Activ-to-Activ (N to P) space in a row: gate pad + 2*M1.b + strip margins
 M1_MIN_AREA = 90_000                # nm^2 x 1e-6 = 0.09 um^2 (M1.d)
 DOGBONE = T.CNT + 2 * T.ACT_ENC_CNT  # 300 nm
 
@@ -97,13 +98,13 @@ def pitch(w, l):
 
 
 def mos(d: Draw, kind: str, w: int, l: int, ng: int = 1, x0: int = 0, y0: int = 0,
-        contacted=None, grow: int = 0, poly_ext=(T.POLY_ENDCAP, T.POLY_ENDCAP),
+        contacted=None, poly_ext=(T.POLY_ENDCAP, T.POLY_ENDCAP),
         implants: bool = False, sd: int | None = None) -> Mos:
     """Draw one device of total width w (ng fingers of w/ng, as the kit's
     sg13_lv_* models count it); column 0 centre at x0, Activ bottom edge at y0.
 
-    contacted: column indices to contact (default all); grow: direction (+1 up,
-    -1 down, 0 both) in which a short Metal1 strip is lengthened to meet M1.d;
+    contacted: column indices to contact (default all).  Metal1 strips stay
+    inside the Activ: 210 nm wide, or 300x300 for one contact (M1.d).
     poly_ext: (bottom, top) GatPoly extension beyond the Activ; sd: override of
     the column length (to align fingers of two devices of different W).
     """
@@ -135,18 +136,11 @@ def mos(d: Draw, kind: str, w: int, l: int, ng: int = 1, x0: int = 0, y0: int = 
         for k in range(n):
             cy = ym - stack / 2 + T.CNT / 2 + k * (T.CNT + T.CNT_SP)
             d.cbox("Cont", cols[i], cy, T.CNT, T.CNT)
-        s0, s1 = ym - stack / 2 - T.M1_ENDCAP, ym + stack / 2 + T.M1_ENDCAP
-        need = max(M1_MIN_AREA / STRIP_W, T.VIA1 + 2 * T.V1_ENDCAP) - (s1 - s0)
-        if need > 0:
-            need = snap(need + 2.5)
-            if grow > 0:
-                s1 += need
-            elif grow < 0:
-                s0 -= need
-            else:
-                s0, s1 = s0 - snap(need / 2 + 2.5), s1 + snap(need / 2 + 2.5)
-        s0, s1 = snap(s0), snap(s1)
-        d.box("Metal1", cols[i] - STRIP_W / 2, s0, cols[i] + STRIP_W / 2, s1)
+        h = stack + 2 * T.M1_ENDCAP
+        sw = STRIP_W if h * STRIP_W >= M1_MIN_AREA else T.M1_AREA_SIDE
+        h = max(h, T.M1_AREA_SIDE)
+        s0, s1 = snap(ym - h / 2), snap(ym + h / 2)
+        d.box("Metal1", cols[i] - sw / 2, s0, cols[i] + sw / 2, s1)
         strips[i] = (s0, s1)
     ay0, ay1 = (min(y0, ym - DOGBONE / 2), max(y1, ym + DOGBONE / 2)) if dog else (y0, y1)
     if implants and kind == "p":
@@ -184,7 +178,7 @@ def device_cell(layout: kdb.Layout, kind: str, w: int, l: int, ng: int, name=Non
     and a body tie on the left."""
     name = name or f"{kind}mos_w{w}_l{l}_ng{ng}"
     d = Draw(layout.create_cell(name))
-    m = mos(d, kind, w, l, ng, 0, 0, grow=-1, implants=True)
+    m = mos(d, kind, w, l, ng, 0, 0, implants=True)
     drains = [i for i in range(1, ng + 1, 2)]
     # gate bar: pads above the Activ, Metal1 pads clear of the drain strips
     top = max(max(s[1] for s in m.strips.values()), m.act[3] - 20)

@@ -1,0 +1,31 @@
+# Sign-off flow on our laid-out cells (issue 5): kit DRC (full deck, no density:
+# density/fill apply to a finished tile only), kit LVS (deep) against the xschem
+# netlist, klayout-pex 2.5D extraction, and pre/post-layout re-simulation.
+SIGNOFF_CELLS ?= inv ring
+PEX_CELLS     ?= ring
+KPEX_VENV     := $(BUILD)/kpex-venv
+KPEX_STAMP    := $(KPEX_VENV)/.installed-v1
+KPEX_PYTHON   ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12) python3)
+
+.PHONY: drc lvs pex kpex resim signoff
+drc: setup
+	$(PY) -m shiver.signoff drc $(SIGNOFF_CELLS)
+lvs: setup
+	$(PY) -m shiver.signoff lvs $(SIGNOFF_CELLS)
+
+# klayout-pex in its own venv (needs Python >= 3.11); idempotent
+kpex: $(KPEX_STAMP)
+$(KPEX_STAMP):
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q uv
+	$(KPEX_VENV)/bin/uv pip install -q --python $(KPEX_VENV)/bin/python klayout-pex
+	touch $@
+
+pex: setup kpex
+	$(PY) -m shiver.signoff pex $(PEX_CELLS)
+
+resim: setup kpex
+	$(PY) -m shiver.resim
+
+signoff: drc lvs pex resim
+ALL_TARGETS += signoff

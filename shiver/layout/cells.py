@@ -1,0 +1,95 @@
+"""Cells built on the row template: inverter and N-stage ring with enable.
+
+Both are drawn from our own primitives (`mos.py`), with pins on Metal1/Metal2
+(pin shape + text label) as the kit LVS expects.  `fault` plants one layout
+error for the sign-off tests:
+
+- ``"short"``: Metal1 bridge between the gate wires of ring nodes n1 and n2;
+- ``"open"``:  the Metal2 stub and Via1 carrying n2 to stage 3 are left out;
+- ``"poly"``:  a GatPoly stub from one gate pad to 150 nm of the next (Gat.b 180);
+- ``"size"``:  the NMOS of stage 3 drawn at twice its width.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import tech as T
+from .mos import Draw, new_layout
+from .row import PAD, PICK, Row
+
+FAULTS = ("short", "open", "poly", "size")
+
+
+@dataclass(frozen=True)
+class RingSize:
+    n: int = 5          # stages in the loop (odd): one NAND2 + n-1 inverters
+    wn: int = 300       # inverter NMOS W (nm)
+    wp: int = 600       # inverter PMOS W (nm)
+    l: int = 130        # L (nm)
+    wn_nand: int = 600  # NAND2 NMOS W (two in series)
+    wp_nand: int = 600  # NAND2 PMOS W (two in parallel)
+
+
+def _pins(d: Draw, row: Row, x0, x1):
+    d.pin("Metal1", "vdd", x1 - PAD, row.H - 150, x1, row.H + 150)
+    d.pin("Metal1", "vss", x1 - PAD, -150, x1, 150)
+
+
+def inverter_cell(layout=None, wn=300, wp=600, l=130, name="inv"):
+    layout = layout or new_layout()
+    d = Draw(layout.create_cell(name))
+    row = Row(d, wn, wp, l)
+    st = row.inverter()
+    g = st.gates[0]
+    d.pin("Metal1", "in", g - PAD / 2, row.yg - PAD / 2, g + PAD / 2, row.yg + PAD / 2)
+    x = st.out[0]
+    d.pin("Metal2", "out", x - T.M2_W / 2, row.yg - T.M2_W / 2, x + T.M2_W / 2, row.yg + T.M2_W / 2)
+    x0, x1 = row.finish()
+    _pins(d, row, x0, x1)
+    return d.cell
+
+
+def ring_cell(layout=None, size: RingSize = RingSize(), fault=None, name="ring"):
+    """Stage 1 is NAND2(A = loop feedback, B = en); stages 2..n inverters;
+    out = output of stage n (fed back to stage 1 over the top Metal2 track)."""
+    assert size.n % 2 == 1 and size.n >= 3 and fault in (None, *FAULTS)
+    layout = layout or new_layout()
+    d = Draw(layout.create_cell(name))
+    s = size
+    wn_big = 2 * s.wn if fault == "size" else s.wn
+    row = Row(d, max(wn_big, s.wn_nand),
+              max(s.wp, s.wp_nand), s.l)
+    st = [row.nand2(s.wn_nand, s.wp_nand)]
+    for k in range(2, s.n + 1):
+        st.append(row.inverter(wn=wn_big if (fault == "size" and k == 3) else s.wn, wp=s.wp))
+    for k, (a, b) in enumerate(zip(st, st[1:]), start=1):   # a drives node n<k>
+        if fault == "open" and k == 2:     # the gate wire of stage 3 only: n2 floats
+            x = row.pickup(b)
+            d.box("Metal1", x - PAD / 2, row.yg - PAD / 2, b.gates[0] + PAD / 2, row.yg + PAD / 2)
+            continue
+        row.connect(a, b)
+    # loop: out (stage n) -> top Metal2 track -> pick-up left of stage 1 -> gate A
+    xin = row.pickup(st[0])
+    row.input_wire(st[0], xin)
+    xo = st[-1].out[-1]
+    row._strap(xin, row.yg, row.H)
+    row._strap(xo, row.yg, row.H)
+    row._strap_h(xin - T.M2_W / 2, xo + T.M2_W / 2, row.H)
+    if fault == "short":   # bridge the gate wires of stage 3 (node n2) and stage 2 (n1)
+        d.box("Metal1", st[1].gates[0], row.yg - PAD / 2, row.pickup(st[2]), row.yg + PAD / 2)
+    if fault == "poly":    # poly from stage 2's gate pad to 150 nm of stage 3's
+        d.box("GatPoly", st[1].gates[0], row.yg - PAD / 2,
+              st[2].gates[0] - PAD / 2 - 150, row.yg + PAD / 2)
+    x0, x1 = row.finish()
+    gb = st[0].gates[1]
+    row._strap_h(x0, gb + T.M2_W / 2, 0)          # en: bottom track to the left edge
+    d.pin("Metal2", "en", x0, -T.M2_W / 2, x0 + PAD, T.M2_W / 2)
+    d.pin("Metal2", "out", xo - T.M2_W / 2, row.H - T.M2_W / 2, xo + T.M2_W / 2, row.H + T.M2_W / 2)
+    _pins(d, row, x0, x1)
+    return d.cell
+
+
+def area_um2(cell) -> float:
+    """Cell area as the bounding box of its drawn shapes (um^2)."""
+    bb = cell.dbbox()
+    return bb.width() * bb.height()

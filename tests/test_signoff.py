@@ -1,0 +1,63 @@
+"""Inverter and ring: zero errors on the kit's full DRC deck (no density), LVS
+match against the xschem netlist (pins, nets, W/L), and the four planted layout
+faults each caught by the check meant to catch it."""
+import pytest
+
+from shiver import paths, signoff
+from shiver.layout import cells, xsch
+
+
+@pytest.fixture
+def built(request):
+    return request.node.name     # each test draws into its own folder (xdist-safe)
+
+
+def _build(test, cell, fault=None):
+    tag = "".join(c if c.isalnum() else "_" for c in test)
+    return signoff.build(cell, fault, out=signoff.SIGNOFF / "tests" / tag)
+
+
+def test_committed_schematics_are_current():
+    assert (paths.BLOCKS / "inv" / "inv.sch").read_text() == xsch.inverter_sch()
+    assert (paths.BLOCKS / "ring" / "ring.sch").read_text() == xsch.ring_sch(cells.RingSize())
+
+
+@pytest.mark.parametrize("cell", ["inv", "ring", "ring:short", "ring:open", "ring:size"])
+def test_drc_clean(built, cell):
+    cell, _, fault = cell.partition(":")
+    b = _build(built, cell, fault or None)
+    errs = signoff.drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
+    assert sum(errs.values()) == 0, dict(errs)
+
+
+@pytest.mark.parametrize("cell,ndev", [("inv", 2), ("ring", 2 * cells.RingSize().n + 2)])
+def test_lvs_match(built, cell, ndev):
+    b = _build(built, cell)
+    r = signoff.lvs(b["gds"], b["lvs"], b["topcell"], b["dir"] / "lvs")
+    assert r.match, r.log[-3000:]
+    assert not (r.device_mismatches or r.net_mismatches or r.pin_mismatches or r.unmatched_devices)
+    assert len(r.layout_devices) == ndev
+    assert {m for m, _ in r.layout_devices} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def test_fault_poly_space_fails_drc_on_gat_b(built):
+    b = _build(built, "ring", "poly")
+    errs = signoff.drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
+    assert errs.get("Gat.b", 0) >= 1, dict(errs)
+
+
+@pytest.mark.parametrize("fault", ["short", "open"])
+def test_fault_short_open_fail_lvs(built, fault):
+    b = _build(built, "ring", fault)
+    r = signoff.lvs(b["gds"], b["lvs"], b["topcell"], b["dir"] / "lvs")
+    assert not r.match
+    assert r.net_mismatches
+
+
+def test_fault_missized_device_fails_lvs_on_w(built):
+    b = _build(built, "ring", "size")
+    r = signoff.lvs(b["gds"], b["lvs"], b["topcell"], b["dir"] / "lvs")
+    assert not r.match
+    (lay, sch, diff), = r.device_mismatches
+    assert set(diff) == {"W"}
+    assert diff["W"][0] == pytest.approx(2 * diff["W"][1])
