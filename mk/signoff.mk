@@ -24,8 +24,7 @@ $(KPEX_STAMP):
 pex: setup kpex
 	$(PY) -m shiver.signoff pex $(PEX_CELLS)
 
-resim: setup kpex
+# DRC + LVS + PEX + pre/post re-simulation -> reports/signoff.md
+signoff resim: setup kpex
 	$(PY) -m shiver.resim
-
-signoff: drc lvs pex resim
 ALL_TARGETS += signoff

@@ -22,11 +22,22 @@ def test_committed_schematics_are_current():
     assert (paths.BLOCKS / "ring" / "ring.sch").read_text() == xsch.ring_sch(cells.RingSize())
 
 
-@pytest.mark.parametrize("cell", ["inv", "ring", "ring:short", "ring:open", "ring:size"])
-def test_drc_clean(built, cell):
-    cell, _, fault = cell.partition(":")
-    b = _build(built, cell, fault or None)
-    errs = signoff.drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
+def test_drc_clean():
+    """inv, ring and the three LVS-only faults, side by side in one DRC run:
+    all must be free of errors (the faults are LVS faults, not DRC ones)."""
+    import klayout.db as kdb
+    from shiver.layout import mos
+    ly = mos.new_layout()
+    top = ly.create_cell("drc_set")
+    parts = [cells.inverter_cell(ly, name="inv")] + [
+        cells.ring_cell(ly, fault=f, name=f"ring_{f or 'ok'}") for f in (None, "short", "open", "size")]
+    y = 0
+    for c in parts:
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(0, y - c.bbox().bottom)))
+        y += c.bbox().height() + 5000
+    out = signoff.SIGNOFF / "tests" / "drc_set"
+    gds = mos.write(top, out / "drc_set.gds")
+    errs = signoff.drc(gds, "drc_set", out / "drc", mp=1)
     assert sum(errs.values()) == 0, dict(errs)
 
 
@@ -61,3 +72,14 @@ def test_fault_missized_device_fails_lvs_on_w(built):
     (lay, sch, diff), = r.device_mismatches
     assert set(diff) == {"W"}
     assert diff["W"][0] == pytest.approx(2 * diff["W"][1])
+
+
+@pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
+def test_post_layout_ring_is_slower(built):
+    from shiver import resim, spice
+    b = _build(built, "ring")
+    post = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=b["lvs"])
+    f0, i0 = resim.measure(resim.sim_netlist(b), "ring", spice.TT, "pre_t")
+    f1, i1 = resim.measure(post, "ring", spice.TT, "post_t")
+    assert 0.3 < f1 / f0 < 0.98          # extracted wiring capacitance slows the ring
+    assert i1 == pytest.approx(i0, rel=0.2)

@@ -6,6 +6,7 @@ the symbols' ``lvs_format`` (M-prefixed devices, as the kit LVS deck expects).
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -82,4 +83,7 @@ def netlist(sch: Path, out: Path, lvs=True) -> str:
                        capture_output=True, text=True, env=env, cwd=out.parent, timeout=120)
     if not out.exists():
         raise RuntimeError(f"xschem netlisting failed:\n{p.stdout}\n{p.stderr}")
-    return out.read_text()
+    # top_subckt is not honoured outside LVS mode: un-comment the wrapper
+    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", out.read_text(), flags=re.M)
+    out.write_text(text)
+    return text
