@@ -50,3 +50,22 @@ def test_device_lvs(devices, c):
     (model, p), = r.layout_devices
     assert model == f"sg13_lv_{kind}mos"
     assert p["W"] == pytest.approx(w / 1000) and p["L"] == pytest.approx(l / 1000)
+
+
+CHAIN = ((400, 800, 1, 130), (800, 1600, 2, 130), (1200, 2400, 3, 200))
+
+
+def test_row_template_chain_multifinger():
+    """Row template: three inverters (1, 2, 3 fingers; L 0.13/0.2 um) wired in
+    a chain are DRC-clean and match tests/cases/row_chain.cir."""
+    from shiver.layout import cells
+    ly = mos.new_layout()
+    c = cells.inverter_chain(ly, stages=CHAIN, name="chain")
+    gds = mos.write(c, OUT / "chain" / "chain.gds")
+    errs = signoff.drc(gds, "chain", OUT / "chain" / "drc", mp=1)
+    assert sum(errs.values()) == 0, dict(errs)
+    r = signoff.lvs(gds, paths.ROOT / "tests" / "cases" / "row_chain.cir", "chain", OUT / "chain" / "lvs")
+    assert r.match, r.log[-2000:]
+    assert sorted((m, round(p["W"], 3), round(p["L"], 3)) for m, p in r.layout_devices) == sorted(
+        (f"sg13_lv_{k}mos", w / 1000 * 1, l / 1000) for wn, wp, ng, l in CHAIN
+        for k, w in (("n", wn), ("p", wp)))

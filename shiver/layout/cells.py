@@ -14,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from . import tech as T
-from .mos import Draw, new_layout
+from .mos import Draw
 from .row import PAD, PICK, Row
 
 FAULTS = ("short", "open", "poly", "size")
@@ -35,8 +35,7 @@ def _pins(d: Draw, row: Row, x0, x1):
     d.pin("Metal1", "vss", x1 - PAD, -150, x1, 150)
 
 
-def inverter_cell(layout=None, wn=300, wp=600, l=130, name="inv"):
-    layout = layout or new_layout()
+def inverter_cell(layout, wn=300, wp=600, l=130, name="inv"):
     d = Draw(layout.create_cell(name))
     row = Row(d, wn, wp, l)
     st = row.inverter()
@@ -49,11 +48,10 @@ def inverter_cell(layout=None, wn=300, wp=600, l=130, name="inv"):
     return d.cell
 
 
-def ring_cell(layout=None, size: RingSize = RingSize(), fault=None, name="ring"):
+def ring_cell(layout, size: RingSize = RingSize(), fault=None, name="ring"):
     """Stage 1 is NAND2(A = loop feedback, B = en); stages 2..n inverters;
     out = output of stage n (fed back to stage 1 over the top Metal2 track)."""
     assert size.n % 2 == 1 and size.n >= 3 and fault in (None, *FAULTS)
-    layout = layout or new_layout()
     d = Draw(layout.create_cell(name))
     s = size
     wn_big = 2 * s.wn if fault == "size" else s.wn
@@ -93,3 +91,19 @@ def area_um2(cell) -> float:
     """Cell area as the bounding box of its drawn shapes (um^2)."""
     bb = cell.dbbox()
     return bb.width() * bb.height()
+
+
+def inverter_chain(layout, stages=((400, 800, 1, 130),), name="chain"):
+    """A chain of inverters (wn, wp, ng, l) per stage, wired stage to stage;
+    pins a (input), y (output), vdd, vss.  A base for tapped delay lines."""
+    d = Draw(layout.create_cell(name))
+    row = Row(d, max(s[0] // s[2] for s in stages), max(s[1] // s[2] for s in stages))
+    st = [row.inverter(wn, wp, ng, l) for wn, wp, ng, l in stages]
+    for a, b in zip(st, st[1:]):
+        row.connect(a, b)
+    g, x = st[0].gates[0], st[-1].out[-1]
+    d.pin("Metal1", "a", g - PAD / 2, row.yg - PAD / 2, g + PAD / 2, row.yg + PAD / 2)
+    d.pin("Metal2", "y", x - T.M2_W / 2, row.yg - T.M2_W / 2, x + T.M2_W / 2, row.yg + T.M2_W / 2)
+    x0, x1 = row.finish()
+    _pins(d, row, x0, x1)
+    return d.cell
