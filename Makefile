@@ -14,7 +14,7 @@ ALL_TARGETS  :=
 # each block/bench/flow adds its own targets (and appends to ALL_TARGETS) in mk/<name>.mk
 -include mk/*.mk
 
-.PHONY: all test setup spec params bits benches drc lvs pex clean
+.PHONY: all test setup spec params milestone1 bits benches drc lvs pex clean
 all: setup spec params $(ALL_TARGETS)
 	$(PY) -m shiver.datasheet
 
@@ -40,3 +40,6 @@ params: setup
 clean:
 	rm -rf $(BUILD)/work
 
+
+milestone1: setup
+	$(PY) -m shiver.sizing
