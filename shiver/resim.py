@@ -1,7 +1,8 @@
 """Pre- vs post-layout re-simulation of the ring, and the sign-off report.
 
-The same ngspice bench (supply, enable step, transient, frequency from the
-rising crossings of `out`, mean supply current over the same window) runs on
+The same ngspice bench (ideal supply, enable step, observer inverter on `out`
+as in shiver.ringbench, transient, frequency from the rising crossings of
+`out`, mean supply current over the same window) runs on
 - pre:  the xschem netlist of blocks/ring/ring.sch, and
 - post: the klayout-pex 2.5D netlist of the drawn ring (devices with their
   drawn AS/AD/PS/PD plus extracted coupling and ground capacitances);
@@ -24,6 +25,8 @@ BENCH = """* ring frequency / current bench ({tag})
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 {inst}
+XOBN obs out 0 0 sg13_lv_nmos w={wn}u l={l}u ng=1
+XOBP obs out vdd vdd sg13_lv_pmos w={wp}u l={l}u ng=1
 .ic v(out)=0
 .control
 tran 1p {tstop}n
@@ -51,9 +54,13 @@ def instance(netlist: Path, subckt: str, nets: dict) -> str:
 
 
 def measure(netlist: Path, subckt: str, corner, tag, nper=10, tstop=None):
+    """Frequency (Hz) and mean supply current (A) of the ring `subckt` in
+    `netlist`, loaded by an observer inverter as in shiver.ringbench."""
+    from .layout.cells import RingSize
+    s = RingSize()
     c, vdd, temp = corner
     tstop = tstop or 20
-    deck = BENCH.format(tag=tag, lib=spice.model_lib_line(c), net=netlist.resolve(), temp=temp,
+    deck = BENCH.format(tag=tag, wn=s.wn / 1000, wp=s.wp / 1000, l=s.l / 1000, lib=spice.model_lib_line(c), net=netlist.resolve(), temp=temp,
                         vdd=vdd, vh=vdd / 2, r1=5, r2=5 + nper, nper=nper, tstop=tstop,
                         inst=instance(netlist, subckt, {"en": "en", "out": "out",
                                                         "vdd": "vdd", "vss": "0"}))

@@ -23,11 +23,11 @@ FAULTS = ("short", "open", "poly", "size")
 @dataclass(frozen=True)
 class RingSize:
     n: int = 5          # stages in the loop (odd): one NAND2 + n-1 inverters
-    wn: int = 300       # inverter NMOS W (nm)
-    wp: int = 600       # inverter PMOS W (nm)
+    wn: int = 500       # inverter NMOS W (nm)   defaults = shiver.ringbench.Ring
+    wp: int = 1000      # inverter PMOS W (nm)
     l: int = 130        # L (nm)
-    wn_nand: int = 600  # NAND2 NMOS W (two in series)
-    wp_nand: int = 600  # NAND2 PMOS W (two in parallel)
+    wn_nand: int = 1000  # NAND2 NMOS W (two in series)
+    wp_nand: int = 1000  # NAND2 PMOS W (two in parallel)
 
 
 def _pins(d: Draw, row: Row, x0, x1):
