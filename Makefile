@@ -28,7 +28,7 @@ $(STAMP):
 	$(VENV)/bin/pip install -q $(PYPKGS)
 	touch $@
 
-test: setup
+test: setup kpex
 	$(PY) -m pytest -n $${NPROC:-$$(nproc)} -q -rfE tests
 
 spec: setup
