@@ -1,0 +1,467 @@
+"""Rival A, dual-oscillator sampling (000 ch. 6): netlist, benches, jitter fit.
+
+The core (blocks/rival_a/rival_a.spice, written by `write_netlist()` from the
+sizes in `SIZES`; the xschem schematic blocks/rival_a/rival_a.sch is drawn
+from the same sizes) is
+
+  fast ring  : NAND2(EN) + 2 inverters, short L           -> node f2
+  slow ring  : NAND2(EN) + 2 inverters, long L, min W     -> node s2
+  buffers    : s2 -> 2 inverters -> CLK (sharp clock); f2 -> 1 inverter -> D
+  sampler    : static transmission-gate master-slave DFF, rising CLK
+  pins       : VDD VSS EN Q CLKO  (CLKO = bit strobe, one bit per slow period)
+
+Only sg13_lv_nmos / sg13_lv_pmos inside; sources, trnoise and loads live in
+the bench decks built here (benches/rival_a_*.tpl).
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+from dataclasses import dataclass, asdict, replace
+from string import Template
+
+import numpy as np
+
+from . import jitter, paths, spice
+
+BLOCK = paths.BLOCKS / "rival_a"
+
+
+@dataclass(frozen=True)
+class Sizes:
+    # um
+    f_wn: float = 0.15
+    f_wp: float = 0.30
+    f_l: float = 0.20
+    s_wn: float = 0.15
+    s_wp: float = 0.15
+    s_l: float = 12.0
+    b_wn: float = 0.15     # buffers and DFF
+    b_wp: float = 0.30
+    b_l: float = 0.13
+
+
+SIZES = Sizes()
+
+
+def _m(name, d, g, s, b, typ, w, l):
+    return f"X{name} {d} {g} {s} {b} sg13_lv_{typ} w={w:g}u l={l:g}u ng=1"
+
+
+def _inv(name, a, y, w_n, w_p, l):
+    return [_m(f"N{name}", y, a, "VSS", "VSS", "nmos", w_n, l),
+            _m(f"P{name}", y, a, "VDD", "VDD", "pmos", w_p, l)]
+
+
+def _nand(name, a, b, y, w_n, w_p, l):
+    # series NMOS twice as wide, so the pull-down matches an inverter's
+    return [_m(f"N{name}a", y, a, f"{name}_x", "VSS", "nmos", 2 * w_n, l),
+            _m(f"N{name}b", f"{name}_x", b, "VSS", "VSS", "nmos", 2 * w_n, l),
+            _m(f"P{name}a", y, a, "VDD", "VDD", "pmos", w_p, l),
+            _m(f"P{name}b", y, b, "VDD", "VDD", "pmos", w_p, l)]
+
+
+def _tg(name, a, y, en_n, en_p, w_n, w_p, l):
+    return [_m(f"N{name}", y, en_n, a, "VSS", "nmos", w_n, l),
+            _m(f"P{name}", y, en_p, a, "VDD", "pmos", w_p, l)]
+
+
+def netlist(s: Sizes = SIZES, name="rival_a") -> str:
+    bn, bp, bl = s.b_wn, s.b_wp, s.b_l
+    L = [f".subckt {name} VDD VSS EN Q CLKO",
+         "* fast ring (3 stages) -> f2"]
+    L += _nand("F0", "EN", "f2", "f0", s.f_wn, s.f_wp, s.f_l)
+    L += _inv("F1", "f0", "f1", s.f_wn, s.f_wp, s.f_l)
+    L += _inv("F2", "f1", "f2", s.f_wn, s.f_wp, s.f_l)
+    L += ["* slow, jittery ring (3 stages, long L) -> s2"]
+    L += _nand("S0", "EN", "s2", "s0", s.s_wn, s.s_wp, s.s_l)
+    L += _inv("S1", "s0", "s1", s.s_wn, s.s_wp, s.s_l)
+    L += _inv("S2", "s1", "s2", s.s_wn, s.s_wp, s.s_l)
+    L += ["* buffers: fast data d (= not f2), sharp clock clk / clkb from s2"]
+    L += _inv("BD", "f2", "d", bn, bp, bl)
+    L += _inv("BC1", "s2", "cb1", bn, bp, bl)
+    L += _inv("BC2", "cb1", "clk", bn, bp, bl)
+    L += _inv("BC3", "clk", "clkb", bn, bp, bl)
+    L += ["* static TG master-slave DFF: master transparent while clk low, Q on rising clk"]
+    L += _tg("TM", "d", "m1", "clkb", "clk", bn, bp, bl)
+    L += _inv("M1", "m1", "m2", bn, bp, bl)
+    L += _inv("M2", "m2", "m3", bn, bp, bl)          # weak keeper path
+    L += _tg("TMK", "m3", "m1", "clk", "clkb", bn, bp, bl)
+    L += _tg("TS", "m2", "s1q", "clk", "clkb", bn, bp, bl)
+    L += _inv("SL1", "s1q", "qb", bn, bp, bl)
+    L += _inv("SL2", "qb", "s3q", bn, bp, bl)
+    L += _tg("TSK", "s3q", "s1q", "clkb", "clk", bn, bp, bl)
+    L += _inv("OQ", "qb", "Q", bn, bp, bl)
+    L += _inv("OC", "clkb", "CLKO", bn, bp, bl)
+    L += [f".ends {name}"]
+    return "\n".join(L) + "\n"
+
+
+def write_netlist(s: Sizes = SIZES):
+    BLOCK.mkdir(parents=True, exist_ok=True)
+    (BLOCK / "rival_a.spice").write_text(
+        "* rival A core: dual-oscillator sampling TRNG (written by shiver.rival_a.write_netlist)\n"
+        + netlist(s))
+
+
+# ----------------------------------------------------------------- ring benches
+RING_TPL = paths.BENCHES / "rival_a_ring.tpl"
+
+
+def ring_subckt(kind: str, s: Sizes = SIZES) -> str:
+    """One ring of the core (kind 'fast' or 'slow') with its buffer inverter as
+    load, nodes n0 n1 n2 -- the same devices as in netlist()."""
+    wn, wp, l = (s.f_wn, s.f_wp, s.f_l) if kind == "fast" else (s.s_wn, s.s_wp, s.s_l)
+    L = [".subckt ring VDD VSS EN out"]
+    L += _nand("S0", "EN", "n2", "n0", wn, wp, l)
+    L += _inv("S1", "n0", "n1", wn, wp, l)
+    L += _inv("S2", "n1", "n2", wn, wp, l)
+    L += _inv("B", "n2", "out", s.b_wn, s.b_wp, s.b_l)
+    return "\n".join(L + [".ends ring"]) + "\n"
+
+
+def ring_sizes(kind, s=SIZES):
+    return (s.f_wn, s.f_wp, s.f_l) if kind == "fast" else (s.s_wn, s.s_wp, s.s_l)
+
+
+def ring_noise(corner, kind, s=SIZES):
+    """Drain-noise of the ring's inverter devices at their trip point (.noise)."""
+    from . import noise
+    wn, wp, l = ring_sizes(kind, s)
+    return noise.extract(corner, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
+
+
+def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
+              scale=1.0, seed=1, s=SIZES) -> str:
+    """Noisy (inv given) or noiseless ring transient.  One nmos and one pmos
+    drain-current trnoise per stage output, sized from .noise on that ring's inverter."""
+    from . import noise
+    c, v, t = corner
+    srcs = ""
+    if inv is not None:
+        srcs = "".join(noise.sources(inv, f"xr.n{i}", "VDD", "0", nt, scale, tag=str(i))
+                       for i in range(3))
+    tstop = n_periods * t_period
+    tmax = min(nt, t_period / 60) if nt else t_period / 60
+    return Template(RING_TPL.read_text()).substitute(
+        lib=spice.model_lib_line(c), temp=t, vdd=v, seed=seed, subckt=ring_subckt(kind, s),
+        sources=srcs, tstep=f"{tmax:.4g}", tstop=f"{tstop:.4g}", tmax=f"{tmax:.4g}")
+
+
+def crossings(t, x, level):
+    """Rising threshold-crossing times (linear interpolation)."""
+    up = np.flatnonzero((x[:-1] < level) & (x[1:] >= level))
+    return t[up] + (level - x[up]) / (x[up + 1] - x[up]) * (t[up + 1] - t[up])
+
+
+def two_sample(tc, ms):
+    """Std of t[k+m] - t[k] over k, per m (the equivalent-time method on
+    simulated edges); returns (dT, sigma)."""
+    T = np.mean(np.diff(tc))
+    sig = np.array([np.std(tc[m:] - tc[:-m]) for m in ms])
+    return np.asarray(ms) * T, sig
+
+
+@dataclass
+class RingResult:
+    corner: tuple
+    kind: str
+    f: float
+    i: float
+    kappa: float
+    zeta: float
+    kappa_model: float
+    dT: np.ndarray
+    sigma: np.ndarray
+    n_edges: int
+
+
+def analyse(corner, kind, res, skip=20, kappa_model=float("nan")) -> RingResult:
+    a = res.table("ring.dat")
+    t, v, i = a[:, 0], a[:, 1], a[:, 2]
+    tc = crossings(t, v, corner[1] / 2)[skip:]
+    m = (t >= tc[0]) & (t <= tc[-1])
+    I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    f = (len(tc) - 1) / (tc[-1] - tc[0])
+    n = len(tc)
+    ms = np.unique(np.geomspace(1, max(2, n // 8), 14).astype(int))
+    dT, sig = two_sample(tc, ms)
+    kap, zet = jitter.fit_kappa_zeta(dT, sig)
+    return RingResult(corner, kind, f, I, kap, zet, kappa_model, dT, sig, n)
+
+
+# ----------------------------------------------------------------- xschem
+PINS = (("VDD", "inout"), ("VSS", "inout"), ("EN", "in"), ("Q", "out"), ("CLKO", "out"))
+_PINSYM = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+
+
+def schematic(s: Sizes = SIZES, name="rival_a") -> str:
+    """xschem schematic of netlist(s): every device a kit sg13_lv_nmos/pmos
+    symbol with a net label on each terminal, on a grid (connectivity by labels)."""
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    for k, (p, d) in enumerate(PINS):
+        out.append(f"C {{{_PINSYM[d]}}} -200 {k * 40} 0 0 {{name=p{k} lab={p}}}")
+    devs = [ln.split() for ln in netlist(s, name).splitlines() if ln.startswith("X")]
+    for k, (inst, dn, gn, sn, bn, model, w, l, ng) in enumerate(devs):
+        x, y = 200 * (k % 8), 200 * (k // 8)
+        out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={inst[1:]} {w} {l} {ng} m=1 "
+                   f"model={model} spiceprefix=X}}")
+        yd = -30 if model.endswith("nmos") else 30        # pmos symbol: drain at the bottom
+        for j, (dx, dy, net) in enumerate(((20, yd, dn), (-20, 0, gn), (20, -yd, sn), (20, 0, bn))):
+            out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx > 0 else 0} "
+                       f"{{name=l{k}_{j} sig_type=std_logic lab={net}}}")
+    return "\n".join(out) + "\n"
+
+
+def symbol() -> str:
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+           'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+           "V {}", "S {}", "E {}", "B 4 -60 -70 60 70 {}", "T {@symname} -40 -90 0 0 0.2 0.2 {}",
+           "T {@name} -40 75 0 0 0.2 0.2 {}"]
+    for k, (p, d) in enumerate(PINS):
+        left = d != "out"
+        y = -40 + 20 * (k if left else k - 3) if left else 20 * (k - 3) - 10
+        x = -80 if left else 80
+        out += [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={d}}}",
+                f"L 4 {x} {y} {x + (20 if left else -20)} {y} {{}}",
+                f"T {{{p}}} {x + (25 if left else -25)} {y - 5} 0 {0 if left else 1} 0.15 0.15 {{}}"]
+    return "\n".join(out) + "\n"
+
+
+def write_schematic(s: Sizes = SIZES):
+    (BLOCK / "rival_a.sch").write_text(schematic(s))
+    (BLOCK / "rival_a.sym").write_text(symbol())
+
+
+def xschem_netlist(out_dir=None) -> str:
+    """Batch-netlist rival_a.sch with xschem (kit xschemrc); returns the text."""
+    import subprocess
+    out_dir = out_dir or paths.BUILD / "rival_a" / "xschem"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
+    subprocess.run(["xschem", "--rcfile", str(rc), "--tcl", "set top_subckt 1", "-n", "-s", "-q", "-x", "-o", str(out_dir),
+                    str(BLOCK / "rival_a.sch")], check=True, capture_output=True, text=True,
+                   cwd=out_dir, env=dict(__import__("os").environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK))
+    return (out_dir / "rival_a.spice").read_text()
+
+
+def devices(text: str) -> set:
+    """Device set {(name, d, g, s, b, model, w, l)} of a netlist (case-folded),
+    for comparing the xschem netlist with netlist()."""
+    out = set()
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][0] in "xXmM" and len(f) >= 8 and "sg13_lv" in ln:
+            kv = dict(x.split("=") for x in f[6:] if "=" in x)
+            nm = f[0].lower().lstrip("x")
+            out.add((nm, *[n.lower() for n in f[1:6]],
+                     float(kv["w"].rstrip("u")), float(kv["l"].rstrip("u"))))
+    return out
+
+
+# ----------------------------------------------------------------- per-corner jitter
+N_PERIODS = {"fast": 2000, "slow": 400}
+T_GUESS = {"fast": 3.5e-10, "slow": 5e-7}   # first guess; refined by a noiseless run
+
+
+def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
+                 n_periods=None) -> list[RingResult]:
+    """For each corner and ring: .noise on the ring's inverter, a short
+    noiseless run for the period, then the noisy transient; kappa/zeta fit."""
+    from . import noise
+    keys = [(c, k) for c in corners for k in ("fast", "slow")]
+    name = lambda c, k, x: f"rival_a{tag}/{x}_{k}_{spice.corner_name(c)}"
+    quiet = spice.run_many({name(c, k, "q"): ring_deck(c, k, n_periods=30, t_period=T_GUESS[k]
+                                                       * (2.5 if c[0] == "mos_ss" else 1), s=s)
+                            for c, k in keys}, jobs=jobs)
+    T = {(c, k): 1 / analyse(c, k, quiet[name(c, k, "q")], skip=5).f for c, k in keys}
+    invs = {}
+    for c, k in keys:
+        invs[c, k] = ring_noise(c, k, s)
+    n_periods = n_periods or N_PERIODS
+    decks = {name(c, k, "n"): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
+                                        noise.nt_for_delay(T[c, k] / 6), scale, seed, s)
+             for c, k in keys}
+    res = spice.run_many(decks, jobs=jobs)
+    return [analyse(c, k, res[name(c, k, "n")]) for c, k in keys]
+
+
+CSV_COLS = ["rival", "corner", "f_fast", "f_slow", "kappa", "zeta", "t_tap", "n_taps", "tap_sigma",
+            "n_stages", "t_stage", "drift", "kmax", "n_lsb", "seed",
+            "kappa_fast", "kappa_slow", "zeta_fast", "zeta_slow", "i_fast", "i_slow"]
+
+
+def csv_rows(results: list[RingResult], seed0=101) -> list[dict]:
+    """One row per corner.  shiver.bitgen.RivalA applies `kappa` to *each* of
+    the two rings (sigma^2 = 2 kappa^2 T_slow), so the column holds the rms of
+    the two rings' coefficients, sqrt((kf^2 + ks^2)/2): the generator then
+    sees exactly the measured difference jitter (kf^2 + ks^2) T_slow.
+    The per-ring figures are in the extra columns."""
+    by = {}
+    for r in results:
+        by.setdefault(r.corner, {})[r.kind] = r
+    rows = []
+    for j, (c, d) in enumerate(by.items()):
+        f, s_ = d["fast"], d["slow"]
+        rows.append(dict(
+            rival="A", corner=spice.corner_name(c).replace("mos_", ""), f_fast=f"{f.f:.5g}",
+            f_slow=f"{s_.f:.5g}", kappa=f"{np.sqrt((f.kappa ** 2 + s_.kappa ** 2) / 2):.4g}",
+            zeta=f"{np.sqrt((f.zeta ** 2 + s_.zeta ** 2) / 2):.4g}", seed=seed0 + j,
+            kappa_fast=f"{f.kappa:.4g}", kappa_slow=f"{s_.kappa:.4g}", zeta_fast=f"{f.zeta:.4g}",
+            zeta_slow=f"{s_.zeta:.4g}", i_fast=f"{f.i:.4g}", i_slow=f"{s_.i:.4g}"))
+    return rows
+
+
+def write_csv(rows, path=None):
+    path = path or paths.REPORTS / "rival_a_jitter.csv"
+    with open(path, "w", newline="") as fh:
+        fh.write("# rival A, extracted by `python -m shiver.rival_a --jitter` from noisy ring "
+                 "transients (trnoise sized from .noise); kappa = rms of the two rings (see "
+                 "shiver.rival_a.csv_rows); f_fast/f_slow from the ring benches.\n")
+        w = csv.DictWriter(fh, CSV_COLS, extrasaction="ignore")
+        w.writeheader()
+        w.writerows(rows)
+    return path
+
+
+# ----------------------------------------------------------------- whole core
+CORE_TPL = paths.BENCHES / "rival_a_core.tpl"
+
+
+def core_deck(corner, t_slow, n_slow=4, t_on=5e-9, tstep=5e-12, netlist_path=None) -> str:
+    c, v, t = corner
+    return Template(CORE_TPL.read_text()).substitute(
+        lib=spice.model_lib_line(c), temp=t, vdd=v, netlist=netlist_path or BLOCK / "rival_a.spice",
+        ton=t_on, tonr=t_on + 50e-12, tstep=tstep, tstop=f"{t_on + (n_slow + 1.5) * t_slow:.4g}")
+
+
+@dataclass
+class CoreResult:
+    corner: tuple
+    f_fast: float
+    f_slow: float
+    i_avg: float
+    t_start: float        # EN high -> first CLKO rising edge
+    bits: np.ndarray
+    duty_fast: float      # high fraction of the fast ring's node f2
+
+
+def core_analyse(corner, res, t_on=5e-9) -> CoreResult:
+    a = res.table("core.dat")
+    t, f2, s2, ck, q, i = a.T
+    v = corner[1] / 2
+    tf, ts, tc = crossings(t, f2, v), crossings(t, s2, v), crossings(t, ck, v)
+    tf = tf[tf > tc[0]] if len(tc) else tf
+    m = (t >= tc[0]) & (t <= tc[-1])
+    I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    bits = np.array([q[np.searchsorted(t, x + 0.3 * (tc[1] - tc[0]))] > v for x in tc], int)
+    return CoreResult(corner, (len(tf) - 1) / (tf[-1] - tf[0]), (len(tc) - 1) / (tc[-1] - tc[0]),
+                      I, tc[0] - t_on, bits, duty(t[m], f2[m], v))
+
+
+def duty(t, x, level):
+    """High-time fraction of a waveform over whole periods."""
+    up, dn = crossings(t, x, level), crossings(t, -x, -level)
+    dn = dn[dn > up[0]]
+    n = min(len(up) - 1, len(dn))
+    return float(np.mean((dn[:n] - up[:n]) / (up[1:n + 1] - up[:n])))
+
+
+# ----------------------------------------------------------------- report
+def model_kappa(corner, kind, s=SIZES):
+    """Hand-model kappa (shiver.jitter via shiver.devparams) for the ring's
+    inverter, from build/rival_a/devparams_<kind>.csv if extracted."""
+    from . import devparams
+    p = paths.BUILD / "rival_a" / f"devparams_{kind}.csv"
+    if not p.exists():
+        return float("nan")
+    for d in devparams.read_csv(p):
+        if (d.corner, d.vdd, d.temp) == tuple(corner):
+            return d.kappa()
+    return float("nan")
+
+
+def jitter_report(results, hm) -> str:
+    out = ["# Rival A: ring jitter from noisy transients", "",
+           "Command: `make rival_a-jitter` (`python -m shiver.rival_a --jitter`). Each ring of the core "
+           "alone with its buffer load (benches/rival_a_ring.tpl), one nmos and one pmos trnoise "
+           "drain-current source per stage sized from `.noise` on that ring's inverter at its trip "
+           "point (shiver.noise), NT = t_stage/5. sigma(dT) = std of t[k+m] - t[k] over rising "
+           "crossings at VDD/2; kappa, zeta from sigma^2 = kappa^2 dT + zeta^2 dT^2 (shiver.jitter.fit_kappa_zeta). "
+           "Model kappa: shiver.jitter.stage_delay_variance with the kit-extracted parameters of the "
+           "same inverter (shiver.devparams, 3-stage ring).", "",
+           "| corner | ring | f | I (ring+buffer) | edges | kappa meas | kappa model | meas/model | zeta meas |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        km = hm.get((r.corner, r.kind), float("nan"))
+        out.append(f"| {spice.corner_name(r.corner)} | {r.kind} | {r.f / 1e6:.4g} MHz | {r.i * 1e6:.3g} uA | "
+                   f"{r.n_edges} | {r.kappa:.3g} | {km:.3g} | {r.kappa / km:.2f} | {r.zeta:.3g} |")
+    out += ["", "sigma(dT) points (s), per corner and ring:", ""]
+    for r in results:
+        out.append(f"- {spice.corner_name(r.corner)} {r.kind}: " + ", ".join(
+            f"{a:.3g}:{b:.3g}" for a, b in zip(r.dT, r.sigma)))
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="rival A core: netlist, benches, jitter")
+    ap.add_argument("--netlist", action="store_true", help="write .spice/.sch/.sym")
+    ap.add_argument("--jitter", action="store_true", help="noisy ring benches -> reports/rival_a_jitter.*")
+    ap.add_argument("--model", action="store_true", help="devparams of both ring inverters (model kappa)")
+    ap.add_argument("--full", action="store_true", help="all 27 corners (default tt + two extremes)")
+    ap.add_argument("--core", action="store_true", help="noiseless whole-core benches -> reports/rival_a_core.md")
+    a = ap.parse_args(argv)
+    corners = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
+    if a.netlist:
+        write_netlist()
+        write_schematic()
+    if a.model:
+        from . import devparams
+        for kind in ("fast", "slow"):
+            wn, wp, l = ring_sizes(kind)
+            (paths.BUILD / "rival_a").mkdir(parents=True, exist_ok=True)
+            devparams.write_csv(devparams.extract(corners, wn, wp, l, nring=3),
+                                paths.BUILD / "rival_a" / f"devparams_{kind}.csv")
+    if a.jitter:
+        rs = characterise(corners)
+        write_csv(csv_rows(rs))
+        hm = {(r.corner, r.kind): model_kappa(r.corner, r.kind) for r in rs}
+        (paths.REPORTS / "rival_a_jitter.md").write_text(jitter_report(rs, hm))
+        print((paths.REPORTS / "rival_a_jitter.md").read_text())
+    if a.core:
+        (paths.REPORTS / "rival_a_core.md").write_text(core_report(corners))
+        print((paths.REPORTS / "rival_a_core.md").read_text())
+
+
+T_SLOW_GUESS = {"mos_tt": 0.45e-6, "mos_ss": 0.75e-6, "mos_ff": 0.3e-6}
+
+
+def core_runs(corners, n_slow=3, jobs=2, tag=""):
+    decks = {f"rival_a{tag}/core_{spice.corner_name(c)}": core_deck(c, T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1), n_slow)
+             for c in corners}
+    res = spice.run_many(decks, jobs=jobs)
+    return [core_analyse(c, res[k]) for c, k in zip(corners, decks)]
+
+
+def core_report(corners) -> str:
+    from . import spec
+    sp = spec.load()
+    rs = core_runs(corners)
+    out = ["# Rival A: whole-core noiseless benches", "",
+           "Command: `make rival_a-core` (`python -m shiver.rival_a --core`), benches/rival_a_core.tpl: "
+           "blocks/rival_a/rival_a.spice, EN stepped high at 5 ns, 3 slow periods, 5 ps step. "
+           "No trnoise here: these figures are frequency, current, start-up and duty, never entropy.", "",
+           "| corner | f_fast | duty(f2) | f_slow = bit rate | I avg | start-up (EN to first strobe) | bits (noiseless) |",
+           "|---|---|---|---|---|---|---|"]
+    chk = []
+    for r in rs:
+        n = spice.corner_name(r.corner)
+        out.append(f"| {n} | {r.f_fast / 1e9:.3f} GHz | {r.duty_fast:.3f} | {r.f_slow / 1e6:.3f} MHz | "
+                   f"{r.i_avg * 1e6:.2f} uA | {r.t_start * 1e9:.0f} ns | {''.join(map(str, r.bits))} |")
+        chk += [spec.check("core_current", r.i_avg, n), spec.check("bit_rate", r.f_slow, n)]
+    out += ["", "```"] + [c.line(sp) for c in chk] + ["```"]
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    main()
