@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+B 4 -60 -10 60 160 {}
+T {rb_slow} -55 -30 0 0 0.25 0.25 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=s0 dir=inout}
+L 4 -80 10 -60 10 {}
+T {s0} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=s1 dir=inout}
+L 4 -80 30 -60 30 {}
+T {s1} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=s2 dir=inout}
+L 4 -80 50 -60 50 {}
+T {s2} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=s3 dir=inout}
+L 4 -80 70 -60 70 {}
+T {s3} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=s4 dir=inout}
+L 4 -80 90 -60 90 {}
+T {s4} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=VDD dir=inout}
+L 4 -80 110 -60 110 {}
+T {VDD} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VSS dir=inout}
+L 4 -80 130 -60 130 {}
+T {VSS} -55 124 0 0 0.15 0.15 {}

@@ -1,0 +1,15 @@
+# Rival B (delay-line sampling), issue 7.
+#   rival_b-sch : xschem schematics/symbols from blocks/rival_b/mksch.py, batch netlist
+#   rival_b     : noisy-transient benches at tt + the two extreme corners ->
+#                 reports/rival_b_jitter.csv (read by shiver.bitgen) and
+#                 reports/rival_b_benches.json
+#   rival_b-all : the same at all 27 corners (long)
+ALL_TARGETS += rival_b
+.PHONY: rival_b rival_b-sch rival_b-all
+rival_b-sch:
+	python3 blocks/rival_b/mksch.py
+rival_b: setup
+	NPROC=2 $(PY) -m shiver.rival_b --corners short
+rival_b-all: setup
+	NPROC=2 $(PY) -m shiver.rival_b --corners all --csv reports/rival_b_jitter_all.csv \
+	    --json reports/rival_b_benches_all.json
