@@ -135,6 +135,67 @@ def sources(inv: InvNoise, drain: str, vdd: str, vss: str, nt: float,
             f"Inp{tag} {vdd} {drain} dc 0 {trnoise(inv.p, nt, scale, flicker)}\n")
 
 
+# --- bias-modulated (cyclostationary) sources for switching circuits -----------
+
+@dataclass
+class Sweep:
+    """Drain-noise of each device against the inverter's input (gate) voltage,
+    drain held at the trip point: white PSD sw (A^2/Hz) and flicker kf (A^2)."""
+    vg: np.ndarray
+    sw_n: np.ndarray
+    kf_n: np.ndarray
+    sw_p: np.ndarray
+    kf_p: np.ndarray
+
+
+def sweep_deck(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25, fw=1e9, ff=1e4) -> str:
+    c, v, t = inv.corner
+    vgs = " ".join(f"{x:.4f}" for x in np.linspace(0, v, n))
+    return _tpl("inv_noise_sweep.cir").substitute(
+        lib=spice.model_lib_line(c), temp=t, vdd=v, vm=f"{inv.vm:.5f}", wn=wn, wp=wp, l=l,
+        fw=fw, ff=ff, vgs=vgs)
+
+
+def sweep(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25) -> Sweep:
+    fw, ff = 1e9, 1e4
+    name = f"invsweep_{spice.corner_name(inv.corner)}_{wn:g}_{wp:g}_{l:g}"
+    (paths.WORK / name / "sweep.txt").unlink(missing_ok=True)     # the deck appends
+    r = spice.run(sweep_deck(inv, wn, wp, l, n, fw, ff), name)
+    a = r.table("sweep.txt").reshape(n, -1, 8)            # steps x freqs x columns
+    lo, hi = a[:, 0, :], a[:, -1, :]
+
+    def dev(c):
+        tot, fl = hi[:, c] ** 2, hi[:, c + 2] ** 2
+        return np.maximum(tot - fl, 0), lo[:, c + 2] ** 2 * ff   # kf for 1/f (af ~ 1)
+    sn, kn = dev(1)
+    sp, kp = dev(5)
+    return Sweep(np.linspace(0, inv.corner[1], n), sn, kn, sp, kp)
+
+
+def _pwl(gate: str, x, y) -> str:
+    return f"pwl(V({gate}), " + ", ".join(f"{a:.4g}, {b:.5g}" for a, b in zip(x, y)) + ")"
+
+
+def modulated_sources(inv: InvNoise, sw: Sweep, drain: str, gate: str, vdd: str, vss: str,
+                      nt: float, scale: float = 1.0, tag: str = "", flicker: bool = True) -> str:
+    """Per device: unit-PSD trnoise voltages (white, and 1/f with the fitted
+    exponent) scaled by sqrt(S(V(gate))) from the sweep, injected drain to
+    source by a B-source.  At V(gate) = Vm this is `sources()`; away from it
+    the noise follows the device's bias through the transition."""
+    out = []
+    for k, (s_w, k_f, af, a, b) in {"n": (sw.sw_n, sw.kf_n, inv.n.af, drain, vss),
+                                   "p": (sw.sw_p, sw.kf_p, inv.p.af, vdd, drain)}.items():
+        nm = f"{k}{tag}"
+        out.append(f"Vzw{nm} zw{nm} 0 dc 0 {trnoise(DevNoise(1.0, 0, 1, 0), nt, scale, False)}")
+        expr = f"V(zw{nm})*{_pwl(gate, sw.vg, np.sqrt(s_w))}"
+        if flicker:
+            out.append(f"Vzf{nm} zf{nm} 0 dc 0 trnoise(0 {nt:.6g} {min(max(af, 0.2), 1.95):.4g} "
+                       f"{scale * math.sqrt((2 * math.pi * nt) ** af / (2 * nt)):.6g})")
+            expr += f" + V(zf{nm})*{_pwl(gate, sw.vg, np.sqrt(k_f))}"
+        out.append(f"B{nm} {a} {b} I = {expr}")
+    return "\n".join(out) + "\n"
+
+
 # --- the static test ----------------------------------------------------------
 
 @dataclass

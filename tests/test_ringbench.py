@@ -1,0 +1,83 @@
+"""Ring benches, short form (TT and the two extremes): start-up, frequency,
+current, supply sensitivity, the noisy-transient jitter slope against the
+model, the trnoise/10 fault, and the fixed-seed Monte Carlo mechanism.
+
+Statistics: trnoise is not reproducible run to run.  kappa comes mostly from
+the small lags: with ~250 edges the lag-1 variance has ~250 degrees of freedom
+(kappa 1-sigma ~ 4.5 %).  Tolerance against the model: 30 % -- the measured
+offsets are +9..+19 % (reports/jitter_vs_model.md), so a correct ring passes
+at > 2.5 sigma at every corner, and the /10 fault (-90 %) is > 15 sigma out.
+"""
+import numpy as np
+import pytest
+
+from shiver import noise, ringbench as rb, spice
+
+TOL = 0.30
+PERIODS = 250
+
+
+def test_committed_netlist_is_generated_and_transistor_only():
+    text = rb.NETLIST.read_text()
+    assert text == rb.ring_subckt(5)
+    body = [ln for ln in text.splitlines() if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(ln.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for ln in body)
+    with pytest.raises(ValueError):
+        rb.ring_subckt(4)
+
+
+@pytest.fixture(scope="module")
+def short():
+    rows = rb.table(list(spice.SHORT_CORNERS), periods=PERIODS, jobs=3)
+    models = {c: rb.model_kappa(c)[0] for c in spice.SHORT_CORNERS}
+    return dict(zip(spice.SHORT_CORNERS, rows)), models
+
+
+def test_starts_and_orders(short):
+    rows, _ = short
+    tt, slow, fast = (rows[c][0] for c in spice.SHORT_CORNERS)
+    for r in (tt, slow, fast):
+        assert r.started and r.t_start < 5e-9
+        assert r.i_avg > 0 and r.sens_pct_per_v > 0
+    assert slow.f < tt.f < fast.f
+    assert slow.i_avg < tt.i_avg < fast.i_avg
+
+
+def test_noise_does_not_move_frequency(short):
+    for r, _ in short[0].values():
+        assert abs(r.f_noisy / r.f - 1) < 0.01
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_kappa_agrees_with_model(short, corner):
+    (r, j), km = short[0][corner], short[1][corner]
+    print(r.corner, f"kappa {r.kappa:.3g} model {km:.3g} ratio {r.kappa / km:.3f}")
+    # sigma(dT) grows ~ sqrt(dT) at short lags: the white term is there
+    assert 0.35 < np.polyfit(np.log(j.dT[:5]), np.log(j.sigma[:5]), 1)[0] < 0.85
+    assert abs(r.kappa / km - 1) <= TOL
+
+
+def test_fault_trnoise_div10_misses_model(short):
+    c = spice.TT
+    r, _ = short[0][c]
+    j = rb.jitter_run(c, periods=150, T=1 / r.f, scale=0.1, tag="_fault")
+    ratio = j.kappa / short[1][c]
+    print(f"trnoise/10: kappa {j.kappa:.3g}, ratio to model {ratio:.3f}")
+    assert not abs(ratio - 1) <= TOL
+
+
+def test_modulated_sources_equal_static_at_trip_point():
+    inv = noise.extract(spice.TT)
+    sw = noise.sweep(inv)
+    assert abs(np.interp(inv.vm, sw.vg, sw.sw_n) / inv.n.sw - 1) < 0.1
+    assert abs(np.interp(inv.vm, sw.vg, sw.sw_p) / inv.p.sw - 1) < 0.1
+    assert abs(np.interp(inv.vm, sw.vg, sw.kf_n) / inv.n.kf - 1) < 0.25
+
+
+def test_mc_fixed_seed_reproducible_and_spread():
+    T = 1 / 2.96e9
+    a = rb.mc_run(11, T=T, tag="_a")
+    b = rb.mc_run(11, T=T, tag="_b")
+    fs = [rb.mc_run(s, T=T) for s in (12, 13, 14, 15)]
+    assert a == b                       # same seed, same mismatch draw
+    assert np.std(fs + [a]) / np.mean(fs + [a]) > 1e-3    # and a real spread
