@@ -22,6 +22,26 @@ Both install what they need themselves (apt packages if missing; a venv in
 where the sign-off flow needs it) and are quick when already installed.
 The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 
+## Other targets
+
+| target | what it does | writes |
+|---|---|---|
+| `make spec` | prints the specification table with the brief's figure beside every limit | — |
+| `make params` | kit device figures (I_eff, Vt, γ, 1/f corner, t_d, C, ring f and I) at 27 corners | `reports/devparams.csv` |
+| `make milestone1` | sizes the three rivals from the jitter model with the kit's figures | `reports/milestone1_sizing.md` |
+| `make benches` | ring benches at 27 corners: f, noisy two-sample jitter vs ΔT, κ/ζ fit, current, start-up, supply step, 40-run MC | `reports/ring_benches.md`, … |
+| `make bits` / `make bits-fault` | ≥10⁶-bit streams per rival and corner from the behavioural generators; SP800-22 tests, MCV, von Neumann bias; the noise/10 planted fault | `reports/bits.md` |
+| `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
+| `make rival_a`, `make rival_b`, `make rival_c` | each rival's benches, jitter extraction and bits | `reports/rival_*` |
+
+`python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
+frequency, block-frequency, runs and approximate-entropy tests on a bit file.
+
+CI (`.ci/run` → `make test`) runs the short form of every bench (tt and the two
+extreme corners: mos_ss/1.08 V/125 °C and mos_ff/1.32 V/−40 °C), the planted
+faults, and prints every specification row it measured (limit, brief figure,
+measured value, margin, PASS/FAIL) at the end of the pytest output.
+
 ## Layout of the repository
 
 | folder | what |
@@ -36,5 +56,7 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 
 ## Packages
 
-Where a package the brief names is not served, the nearest served one is used
-and listed here. (None so far.)
+Everything the brief names is served: numpy, scipy, pytest (+ pytest-xdist),
+klayout (PyPI, in `build/venv`), klayout-pex (PyPI, in its own Python 3.12 venv
+`build/kpex-venv`, installed with uv). ngspice, xschem and KLayout come from the
+machine (Debian packages if missing); the IHP kit from `$PDK_ROOT`.
