@@ -1,0 +1,269 @@
+"""Rival C: edge-racing collapse TRNG core (004 §II-A, §III-B).
+
+One description of the circuit (`Size` -> a list of instances) is written out
+as the SPICE subckt (blocks/rival_c/rival_c.spice) and as the xschem
+schematic (blocks/rival_c/rival_c.sch, kit symbols), so the two cannot drift.
+
+Circuit.  An S = 8 stage ring of own sg13_lv transistors, nodes n0..n7, stage
+i driving n<i> from n<i-1>:
+  stage 0  NAND2(n7, ENd) forces n0 = 1 while EN = 0 (ENd = EN through two inv_1),
+  stage 4  NOR2(n3, RST)  forces n4 = 0 while RST = !EN = 1,
+  others   inverters.
+The reset state (n0..n7 = 1,0,1,0,0,1,0,1) is static, and inconsistent with the
+ring at n0 and n4 only, so releasing EN launches a falling edge at n0 and a
+rising edge at n4 at once: two edges half a lap apart.  They race until one
+catches the other; the ring then sits still (no supply current).
+Edge A sees rising outputs at odd nodes, edge B at even ones, so the
+lap-time difference (the drift of 004 eq. 8) is
+    sum_odd (t_r - t_f) - sum_even (t_r - t_f);
+with four odd inverters against two even inverters + NAND + NOR, the NAND's
+and NOR's own rise/fall skews balance the inverters' (sized here), and the
+designed residual sets the mean count.  A tap inverter on n2 clocks the
+counter; an identical dummy tap on n5 (odd node) cancels its load skew.
+Counter: 8 sg13g2_dfrbp_1 in ripple (D = Q_N, CLK = previous Q_N), reset by
+EN = 0; OVF: one more dfrbp_1 clocked by Q7_N with D = EN (count reached 256:
+timeout flag).  EN -> RST by sg13g2_inv_1; tap -> counter clock by sg13g2_inv_1.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, replace, asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import paths
+
+BLOCK = paths.BLOCKS / "rival_c"
+NCNT = 8
+PORTS = ["EN"] + [f"Q{i}" for i in range(NCNT)] + ["OVF", "VDD", "VSS"]
+STD = "sg13g2_"
+
+
+@dataclass(frozen=True)
+class Size:
+    """Device sizes in nm.  `wp_even` (PMOS of the even inverters 2 and 6,
+    which carry edge B's rising transitions) is the designed-drift knob;
+    NAND/NOR widths balance their rise/fall skew against the inverters';
+    `wide_stage`/`wide_x` is the planted fault."""
+    l: int = 300
+    wn: int = 150
+    wp: int = 450
+    wn_nand: int = 300
+    wp_nand: int = 600
+    wn_nor: int = 150
+    skew_wp_nor: int = 900
+    wp_even: int = 480                # designed-drift knob: PMOS of inverters 2 and 6 (0 = wp)
+    l_tap: int = 130
+    wn_tap: int = 150
+    wp_tap: int = 300
+    wide_stage: int | None = None   # planted fault: this inverter stage ...
+    wide_x: float = 4.0             # ... widened by this factor
+
+
+DESIGN = Size()
+
+
+def instances(s: Size = DESIGN):
+    """[(kind, name, pins, params)]: kind 'n'/'p' = own MOS (pins D G S B),
+    else a stdcell name (pins in the kit symbol's netlist order)."""
+    out = []
+    mos = lambda k, name, d, g, src, w, l: out.append(
+        (k, name, (d, g, src, "VSS" if k == "n" else "VDD"), dict(w=w, l=l)))
+    n = [f"n{i}" for i in range(8)]
+    # stage 0: NAND2(n7, EN) -> n0 ; series N: EN at the output, n7 at VSS
+    mos("p", "MP0a", n[0], n[7], "VDD", s.wp_nand, s.l)
+    mos("p", "MP0b", n[0], "ENd", "VDD", s.wp_nand, s.l)
+    mos("n", "MN0a", n[0], "ENd", "x0", s.wn_nand, s.l)
+    mos("n", "MN0b", "x0", n[7], "VSS", s.wn_nand, s.l)
+    # stage 4: NOR2(n3, RST) -> n4 ; series P: RST at VDD, n3 at the output
+    mos("p", "MP4a", n[4], n[3], "x4", s.skew_wp_nor, s.l)
+    mos("p", "MP4b", "x4", "RST", "VDD", s.skew_wp_nor, s.l)
+    mos("n", "MN4a", n[4], n[3], "VSS", s.wn_nor, s.l)
+    mos("n", "MN4b", n[4], "RST", "VSS", s.wn_nor, s.l)
+    for i in (1, 2, 3, 5, 6, 7):
+        x = s.wide_x if s.wide_stage == i else 1.0
+        wp = s.wp_even if (i in (2, 6) and s.wp_even) else s.wp
+        mos("p", f"MP{i}", n[i], n[i - 1], "VDD", round(wp * x), s.l)
+        mos("n", f"MN{i}", n[i], n[i - 1], "VSS", round(s.wn * x), s.l)
+    # counter tap on n2, dummy tap on n5
+    for node, t in (("n2", "tap"), ("n5", "dum")):
+        mos("p", f"MP_{t}", t, node, "VDD", s.wp_tap, s.l_tap)
+        mos("n", f"MN_{t}", t, node, "VSS", s.wn_tap, s.l_tap)
+        out.append(("inv_1", f"X{t}", (f"{t}b", t), {}))
+    out.append(("inv_1", "Xrst", ("RST", "EN"), {}))
+    out.append(("inv_1", "Xend", ("ENd", "RST"), {}))   # A's launch delayed like B's: w0 ~ lap/2
+    clk = "tapb"
+    for i in range(NCNT):
+        out.append(("dfrbp_1", f"Xq{i}", (f"Q{i}", f"Q{i}_N", clk, f"Q{i}_N", "EN"), {}))
+        clk = f"Q{i}_N"
+    out.append(("dfrbp_1", "Xovf", ("OVF", "OVF_N", clk, "EN", "EN"), {}))
+    return out
+
+
+def subckt(s: Size = DESIGN, name: str = "rival_c") -> str:
+    lines = [f".subckt {name} " + " ".join(PORTS)]
+    for kind, nm, pins, p in instances(s):
+        if kind in "np":
+            lines.append(f"X{nm} {' '.join(pins)} sg13_lv_{kind}mos w={p['w'] / 1000:g}u "
+                         f"l={p['l'] / 1000:g}u ng=1 m=1")
+        else:
+            lines.append(f"{nm} {' '.join(pins)} VDD VSS {STD}{kind}")
+    return "\n".join(lines + [f".ends {name}", ""])
+
+
+def netlist_text(s: Size = DESIGN) -> str:
+    hdr = ("* rival C: edge-racing collapse TRNG core (shiver/rival_c.py writes this file)\n"
+           "* stdcells by reference: .include sg13g2_stdcell.spice in the bench\n"
+           f"* sizes (nm): {asdict(s)}\n")
+    return hdr + subckt(s)
+
+
+# ---------------------------------------------------------------- xschem
+SYMDIR = paths.KIT / "libs.tech" / "xschem" / "sg13g2_stdcells"
+STD_PINS = {"inv_1": ("Y", "A"), "dfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B")}
+
+
+def _sym_pins(cell):
+    pins = {}
+    for m in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)",
+                         (SYMDIR / f"{STD}{cell}.sym").read_text(), re.M):
+        x1, y1, x2, y2 = map(float, m.groups()[:4])
+        pins[m.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pins
+
+
+def schematic(s: Size = DESIGN) -> str:
+    from .layout.xsch import Sch
+    sch = Sch()
+    xs = 0
+    for kind, nm, pins, p in instances(s):
+        if kind in "np":
+            sch.mos(kind, xs, -100 if kind == "p" else 100, p["w"], p["l"], *pins)
+            xs += 100
+    y = 400
+    for k, (kind, nm, pins, p) in enumerate(x for x in instances(s) if x[0] not in "np"):
+        x0, y0 = 300 * (k % 6), y + 200 * (k // 6)
+        sch.lines.append(f"C {{sg13g2_stdcells/{STD}{kind}.sym}} {x0} {y0} 0 0 "
+                         f"{{name={nm} VDD=VDD VSS=VSS prefix={STD}}}")
+        loc = _sym_pins(kind)
+        for pin, net in zip(STD_PINS[kind], pins):
+            sch.lab(x0 + loc[pin][0], y0 + loc[pin][1], net)
+    for i, net in enumerate(PORTS):
+        kind = "in" if net == "EN" else "io" if net in ("VDD", "VSS") else "out"
+        sch.pin(net, kind, -400, -400 + 40 * i)
+    return sch.text()
+
+
+def symbol() -> str:
+    """xschem symbol: EN, VDD, VSS on the left, Q0..Q7 and OVF on the right."""
+    left = ["EN", "VDD", "VSS"]
+    right = [p for p in PORTS if p not in left]
+    h = 20 * max(len(left), len(right)) + 20
+    L = ["v {xschem version=3.4.5 file_version=1.2}",
+         "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+         "V {}", "S {}", "E {}", f"B 4 -80 -20 80 {h - 20} {{}}", "T {@symname} -60 -40 0 0 0.3 0.3 {}",
+         "T {@name} -60 -60 0 0 0.3 0.3 {}"]
+    for side, names in ((-1, left), (1, right)):
+        for i, n in enumerate(names):
+            y = 20 * i
+            d = "in" if n == "EN" else "inout" if n in ("VDD", "VSS") else "out"
+            x = 100 * side
+            L.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={n} dir={d}}}")
+            L.append(f"L 4 {x} {y} {80 * side} {y} {{}}")
+            L.append(f"T {{{n}}} {75 * side} {y - 6} 0 {1 if side > 0 else 0} 0.2 0.2 {{}}")
+    return "\n".join(L) + "\n"
+
+
+def write_block(s: Size = DESIGN, d: Path = BLOCK):
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "rival_c.spice").write_text(netlist_text(s))
+    (d / "rival_c.sch").write_text(schematic(s))
+    (d / "rival_c.sym").write_text(symbol())
+
+
+# ---------------------------------------------------------------- benches
+def noise_lines(s: Size, inv, nt: float, scale: float, w_ref=(150, 300)) -> list[str]:
+    """trnoise drain-current sources (bench copies only), one per ring MOS,
+    D to S, sized from the .noise of one reference inverter (`inv`, an
+    shiver.noise.InvNoise at wn/wp = w_ref, same L) with the white and flicker
+    PSD scaled by W/W_ref (drain noise ~ gm ~ W at equal bias)."""
+    from . import noise
+    out = []
+    for kind, nm, pins, p in instances(s):
+        if kind not in "np" or "_" in nm:          # ring devices only, not the taps
+            continue
+        dev, wr = (inv.n, w_ref[0]) if kind == "n" else (inv.p, w_ref[1])
+        d, _, src, _ = pins
+        out.append(f"I{nm} {d} {src} dc 0 " + noise.trnoise(dev, nt, scale * (p["w"] / wr) ** 0.5))
+    return out
+
+
+def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
+              seed=1, t_en=0.5e-9, tstep=2e-12) -> str:
+    from string import Template
+    from . import spice
+    c, v, t = corner
+    core = subckt(s, "rc_core")
+    if inv is not None:
+        core = core.replace(".ends rc_core", "\n".join(noise_lines(s, inv, nt, scale)) + "\n.ends rc_core")
+    qs = " ".join(f"Q{i}" for i in range(NCNT))
+    return Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
+        corner=c, vdd=v, temp=t, note="noisy" if inv else "noiseless", lib=spice.model_lib_line(c),
+        core=core, t_en=t_en, qs=qs, cell="rc_core",
+        opts=f"setseed {seed}" if inv else "", tstep=tstep, tstop=t_stop,
+        tmax=f"0 {tstep}", finals="\n".join(f"let {q}e = v({q})[length(time)-1]\nprint {q}e"
+                          for q in [f"q{i}" for i in range(NCNT)] + ["ovf"]))
+
+
+@dataclass
+class Race:
+    fall: "np.ndarray"     # edge A at n0 (falling), s
+    rise: "np.ndarray"     # edge B at n0 (rising), s
+    count: int             # counter value at the end (Q7..Q0)
+    ovf: bool
+    t_collapse: float      # last edge at n0 after EN, s (nan if none)
+    q_run: float           # supply charge drawn from EN rise to the end, C
+    t_lap: float           # median lap time, s
+    drift: float           # separation change per lap (B - A), s
+    w0: float              # separation at the first lap, s
+
+
+def _cross(t, x, vm, rising):
+    b = x > vm
+    i = np.nonzero((b[1:] & ~b[:-1]) if rising else (~b[1:] & b[:-1]))[0]
+    return t[i] + (vm - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def parse_race(res, vdd, t_en=0.5e-9) -> Race:
+    a = res.table("race.dat")
+    t, n0, idd = a[:, 0], a[:, 1], a[:, 7]
+    fall, rise = _cross(t, n0, vdd / 2, False), _cross(t, n0, vdd / 2, True)
+    bits = [res[f"q{i}e"] > vdd / 2 for i in range(NCNT)]
+    count = sum(b << i for i, b in enumerate(bits))
+    m = t >= t_en
+    q = float(np.trapezoid(-idd[m], t[m])) if hasattr(np, "trapezoid") else float(np.trapz(-idd[m], t[m]))
+    k = min(fall.size, rise.size)
+    lap = float(np.median(np.diff(fall))) if fall.size > 2 else float("nan")
+    if k > 4:   # separation B after A per lap, linear over the first laps (noiseless: exact)
+        w = rise[:k] - fall[:k]
+        w = np.where(w < 0, w + lap, w)
+        j = np.arange(min(k, 12))
+        drift, w0 = np.polyfit(j, w[: j.size], 1)
+    else:
+        drift, w0 = float("nan"), float("nan")
+    edges = np.concatenate([fall, rise])
+    return Race(fall, rise, int(count), res["ovfe"] > vdd / 2,
+                float(edges.max()) if edges.size else float("nan"), q, lap, float(drift), float(w0))
+
+
+def race(corner, s: Size = DESIGN, name=None, **kw) -> Race:
+    from . import spice
+    deck = race_deck(corner, s, **kw)
+    r = spice.run(deck, name or f"rc_race_{spice.corner_name(corner)}_{abs(hash(deck)) % 10**8}")
+    return parse_race(r, corner[1], kw.get("t_en", 0.5e-9))
+
+
+if __name__ == "__main__":
+    write_block()
+    print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")
