@@ -22,7 +22,7 @@ RC = XS / "xschemrc"
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 # sizes (um): see notes.md for the reasons
-FAST = dict(wn="0.15u", wp="0.3u", l="0.3u")
+FAST = dict(wn="0.15u", wp="0.58u", l="0.3u")   # wp: rise = fall delay at tt (see notes.md)
 SLOW = dict(wn="0.15u", wp="0.15u", l="10u")
 BUF0 = dict(wn="0.15u", wp="0.3u", l="0.13u")
 BUF1 = dict(wn="0.3u", wp="0.6u", l="0.13u")
@@ -38,6 +38,21 @@ def inv(name, a, y, s):
              dict(D=y, G=a, S="VDD", B="VDD"))]
 
 
+def nor2(name, a, b, y, s):
+    """NOR2 from kit devices: parallel nmos, series pmos (2x wide)."""
+    wp2 = f"{2 * float(s['wp'][:-1]):g}u"
+    n = lambda k, g: ("sg13g2_pr/sg13_lv_nmos.sym",
+                      f"name=MN{name}{k} l={s['l']} w={s['wn']} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X",
+                      dict(D=y, G=g, S="VSS", B="VSS"))
+    return [n("a", a), n("b", b),
+            ("sg13g2_pr/sg13_lv_pmos.sym",
+             f"name=MP{name}a l={s['l']} w={wp2} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X",
+             dict(D=f"m{name}", G=a, S="VDD", B="VDD")),
+            ("sg13g2_pr/sg13_lv_pmos.sym",
+             f"name=MP{name}b l={s['l']} w={wp2} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X",
+             dict(D=y, G=b, S=f"m{name}", B="VDD"))]
+
+
 def ring(prefix, s, n=5):
     nodes = [f"{prefix}{i}" for i in range(n)]
     return [d for i in range(n) for d in inv(str(i), nodes[i - 1], nodes[i], s)], nodes
@@ -46,7 +61,12 @@ def ring(prefix, s, n=5):
 def cells():
     fast, fn = ring("f", FAST)
     slow, sn = ring("s", SLOW)
-    cbuf = inv("0", "A", "cb", BUF0) + inv("1", "cb", "CLK", BUF1)
+    # CLK = NAND(s0, s1): high except for the ~1/10 of the slow period when
+    # s0 and s1 are both high, so the flops' master latches are closed (their
+    # internal nodes do not follow the GHz taps) 90% of the time; the capture
+    # edge (CLK rising) is s1 falling.
+    cbuf = (inv("0", "A", "a0b", BUF0) + inv("1", "B", "a1b", BUF0)
+            + nor2("2", "a0b", "a1b", "cn", BUF1) + inv("3", "cn", "CLK", BUF1))
     cap = [("sg13g2_stdcells/sg13g2_dfrbp_1.sym", f"name=XF{i} VDD=VDD VSS=VSS prefix=sg13g2_",
             dict(CLK="CLK", D=f"f{i}", RESET_B="VDD", Q=f"q{i}", Q_N=f"q{i}n")) for i in range(5)]
     xors = [("x01", "q0", "q1"), ("x23", "q2", "q3"), ("x03", "x01", "x23"), ("BIT", "x03", "q4")]
@@ -54,12 +74,12 @@ def cells():
              dict(X=x, A=a, B=b)) for i, (x, a, b) in enumerate(xors)]
     top = [("rb_fast.sym", "name=XF", {**{n: n for n in fn}, "VDD": "VDD", "VSS": "VSS"}),
            ("rb_slow.sym", "name=XS", {**{n: n for n in sn}, "VDD": "VDD", "VSS": "VSS"}),
-           ("rb_cbuf.sym", "name=XB", dict(A="s4", CLK="CLK", VDD="VDD", VSS="VSS")),
+           ("rb_cbuf.sym", "name=XB", dict(A="s0", B="s1", CLK="CLK", VDD="VDD", VSS="VSS")),
            ("rb_capture.sym", "name=XC", {**{n: n for n in fn}, "CLK": "CLK", "BIT": "BIT",
                                           "VDD": "VDD", "VSS": "VSS"})]
     return {"rb_fast": (fast, fn + ["VDD", "VSS"]),
             "rb_slow": (slow, sn + ["VDD", "VSS"]),
-            "rb_cbuf": (cbuf, ["A", "CLK", "VDD", "VSS"]),
+            "rb_cbuf": (cbuf, ["A", "B", "CLK", "VDD", "VSS"]),
             "rb_capture": (cap, fn + ["CLK", "BIT", "VDD", "VSS"]),
             "rival_b": (top, ["VDD", "VSS", "BIT", "CLK"])}
 

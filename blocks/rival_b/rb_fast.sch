@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=f0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP0 l=0.3u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=f0}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=f0}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1 l=0.3u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=f0}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=0.3u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=f3}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MP3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MP3 l=0.3u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l29 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 320 270 0 0 {name=l31 sig_type=std_logic lab=VDD}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 620 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP4 l=0.3u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 0 {name=l37 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 920 270 0 0 {name=l39 sig_type=std_logic lab=VDD}

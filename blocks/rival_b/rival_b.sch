@@ -26,17 +26,18 @@ C {lab_pin.sym} 220 90 0 0 {name=l12 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 220 110 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 130 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {rb_cbuf.sym} 600 0 0 0 {name=XB}
-C {lab_pin.sym} 520 10 0 0 {name=l15 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 520 30 0 0 {name=l16 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 520 50 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 70 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 10 0 0 {name=l15 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 520 30 0 0 {name=l16 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 520 50 0 0 {name=l17 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 520 70 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 90 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {rb_capture.sym} 900 0 0 0 {name=XC}
-C {lab_pin.sym} 820 10 0 0 {name=l19 sig_type=std_logic lab=f0}
-C {lab_pin.sym} 820 30 0 0 {name=l20 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 820 50 0 0 {name=l21 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 820 70 0 0 {name=l22 sig_type=std_logic lab=f3}
-C {lab_pin.sym} 820 90 0 0 {name=l23 sig_type=std_logic lab=f4}
-C {lab_pin.sym} 820 110 0 0 {name=l24 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 820 130 0 0 {name=l25 sig_type=std_logic lab=BIT}
-C {lab_pin.sym} 820 150 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 170 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 10 0 0 {name=l20 sig_type=std_logic lab=f0}
+C {lab_pin.sym} 820 30 0 0 {name=l21 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 820 50 0 0 {name=l22 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 820 70 0 0 {name=l23 sig_type=std_logic lab=f3}
+C {lab_pin.sym} 820 90 0 0 {name=l24 sig_type=std_logic lab=f4}
+C {lab_pin.sym} 820 110 0 0 {name=l25 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 820 130 0 0 {name=l26 sig_type=std_logic lab=BIT}
+C {lab_pin.sym} 820 150 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 170 0 0 {name=l28 sig_type=std_logic lab=VSS}

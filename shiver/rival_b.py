@@ -1,0 +1,290 @@
+"""Rival B (delay-line sampling) benches and extraction.
+
+The core (blocks/rival_b/rival_b.spice, netlisted by xschem from rival_b.sch):
+a 5-stage fast ring whose 5 nodes are the taps, sampled by 5 sg13g2_dfrbp_1 on
+the buffered edge of a 5-stage long-L slow ring; BIT = XOR of the 5 captured
+taps = parity of the edge's position (each transition flips exactly one node).
+
+Benches (benches/rival_b_ring.tpl), each a noisy transient with trnoise
+drain-current sources on every ring stage, sized from .noise of that stage's
+own devices at that corner (shiver.noise):
+  * slow: rb_slow + rb_cbuf + rb_capture (clocked, D static): f_slow, the
+    two-sample std of the capture-clock crossings vs dT -> kappa_s, zeta_s,
+    its supply current;
+  * fast: rb_fast + rb_capture (D toggling, clock static): f_fast, the 10
+    per-transition tap delays (rise and fall of each node at VDD/2), the
+    share of the period where the parity is 1, kappa_f, zeta_f, current.
+The sampling difference of one bit is slow-edge jitter plus fast-ring jitter
+over one slow period; bitgen's RivalB models it as kappa * sqrt(2 T_slow), so
+the row's kappa is sqrt((kappa_s^2 + kappa_f^2) / 2) (zeta likewise).
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+from dataclasses import dataclass, asdict
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import jitter, noise, paths, spice, spec
+
+BLOCK = paths.ROOT / "blocks" / "rival_b"
+CORE = BLOCK / "rival_b.spice"
+STDCELLS = paths.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+TPL = paths.BENCHES / "rival_b_ring.tpl"
+JITTER_CSV = paths.REPORTS / "rival_b_jitter.csv"
+N = 5                                     # stages of each ring
+# device sizes (w_n, w_p, l) in um, as in blocks/rival_b/mksch.py
+FAST_DEV = (0.15, 0.58, 0.30)
+SLOW_DEV = (0.15, 0.15, 10.0)
+# rough stage delays for step/length choice (s): tt / slow / fast corner scale
+TD_FAST = 63e-12
+TD_SLOW = 45e-9
+
+
+def _scale(corner):
+    return {"mos_ss": 1.7, "mos_ff": 0.65}.get(corner[0], 1.0) * (1.2 / corner[1]) ** 1.5
+
+
+def dev_noise(corner, dev, cache={}):
+    """InvNoise (.noise at the trip point) of one stage's devices at a corner."""
+    key = (corner, dev)
+    if key not in cache:
+        wn, wp, l = dev
+        d = noise.inv_noise_deck(corner, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
+        name = f"rival_b/noise_{spice.corner_name(corner)}_{wn}_{wp}_{l}"
+        cache[key] = noise._parse(corner, spice.run(d, name))
+    return cache[key]
+
+
+def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
+              widen: float = 1.0) -> str:
+    """Noisy-transient deck of one ring: "slow" (with its clock buffer), "taps" (fast ring with the flops' D load) or "fastj"
+    (bare fast ring, for its jitter: the 5 flops make a deck ~15x slower).
+    widen: multiply the widths of stage 0 of that ring (the planted fault)."""
+    c, vdd, temp = corner
+    core = CORE.read_text()
+    if widen != 1.0:
+        core = _widen(core, "rb_slow" if which == "slow" else "rb_fast", widen)
+    core_path = paths.WORK / "rival_b" / f"core_{which}_{spice.corner_name(corner)}_w{widen:g}.spice"
+    core_path.parent.mkdir(parents=True, exist_ok=True)
+    core_path.write_text(core)
+    if which == "slow":
+        dev, td, pre = SLOW_DEV, TD_SLOW * _scale(corner), "s"
+        # the buffer isolates the ring from the flops' clock pins (left out:
+        # they make the deck ~6x slower and do not load the ring)
+        dut = "XS s0 s1 s2 s3 s4 vdd 0 rb_slow\nXB s0 s1 clk vdd 0 rb_cbuf"
+        nodes = "v(s1) v(clk)"
+    else:
+        dev, td, pre = FAST_DEV, TD_FAST * _scale(corner), "f"
+        dut = "XF f0 f1 f2 f3 f4 vdd 0 rb_fast"
+        if which.startswith("taps"):   # taps0: CLK low (masters open), taps1: CLK high
+            dut += f"\nXC f0 f1 f2 f3 f4 {'0' if which == 'taps0' else 'vdd'} bit vdd 0 rb_capture"
+        nodes = " ".join(f"v(f{i})" for i in range(N))
+    inv = dev_noise(corner, dev)
+    nt = noise.nt_for_delay(td)
+    src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
+                  for i in range(N))
+    tstop = periods * 2 * N * td
+    ic = " ".join(f"v({pre}{i})={0 if i % 2 == 0 else vdd}" for i in range(N))
+    return Template(TPL.read_text()).substitute(
+        cell=which, corner=c, vdd=vdd, temp=temp, lib=spice.model_lib_line(c),
+        stdcells=STDCELLS, core=core_path, dut=dut, noise=src, ic=ic, nodes=nodes,
+        tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / 2:.4g}")
+
+
+def _widen(core: str, cell: str, k: float) -> str:
+    """Planted fault: stage 0 of `cell` widened k x (both devices)."""
+    out, inside = [], False
+    for line in core.splitlines():
+        if line.startswith(".subckt"):
+            inside = line.split()[1] == cell
+        if inside and line.split()[:1] and line.split()[0] in ("XMN0", "XMP0"):
+            w = float(line.split("w=")[1].split("u")[0])
+            line = line.replace(f"w={line.split('w=')[1].split()[0]}", f"w={w * k:g}u")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ analysis
+def crossings(t, v, level, rising=True):
+    s = v - level
+    i = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] >= 0) & (s[1:] < 0))
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def two_sample(tc, lags):
+    """Std of the delay of crossing k+m from crossing k, minus its mean
+    (sigma(dT) of 000 §3.3), for each lag m; returns (dT, sigma)."""
+    dT, sg = [], []
+    for m in lags:
+        d = tc[m:] - tc[:-m]
+        if d.size < 20:
+            break
+        dT.append(d.mean())
+        sg.append(d.std(ddof=1))
+    return np.array(dT), np.array(sg)
+
+
+def kappa_zeta(tc, max_lag=None):
+    n = len(tc)
+    max_lag = max_lag or max(2, n // 10)
+    lags = np.unique(np.geomspace(1, max_lag, 16).astype(int))
+    dT, sg = two_sample(tc, lags)
+    k, z = jitter.fit_kappa_zeta(dT, sg)
+    return k, z, dT, sg
+
+
+def avg_current(t, i):
+    return float(np.trapezoid(i, t) / (t[-1] - t[0]))
+
+
+@dataclass
+class SlowRes:
+    f: float
+    kappa: float
+    zeta: float
+    sigma_T: float        # measured std of one period (lag 1)
+    i_avg: float
+    clk_high: float = 1.0 # share of time CLK is high (flop masters closed)
+
+
+@dataclass
+class FastRes:
+    f: float
+    kappa: float
+    zeta: float
+    delays: list          # 10 per-transition delays (s), in firing order
+    kinds: list           # "f2r" = node 2 rising, ...
+    p1: float             # share of the period with parity 1 (VDD/2 threshold)
+    i_avg: float          # fast ring + flops, CLK low (after run_corner: duty-weighted)
+
+
+def analyse_slow(tab, vdd, skip=5) -> SlowRes:
+    """Jitter of the slow ring's falling crossings at s1 (VDD/2), the edge
+    that makes the capture edge (CLK = NAND(s0, s1) rises): its ramp is slow, so interpolation between time
+    points is exact enough; the squared clk edge falls between the coarse
+    points the trnoise step allows (~ns error), so it is not used here.  The
+    buffer carries no noise source: its delay is counted deterministic."""
+    t, s1, clk, i = tab[:, 0], tab[:, 1], tab[:, 3], -tab[:, 5]
+    tc = crossings(t, s1, vdd / 2, rising=False)[skip:]
+    k, z, dT, sg = kappa_zeta(tc)
+    m = (t >= tc[0]) & (t <= tc[-1])
+    hi = float(np.trapezoid((clk[m] > vdd / 2).astype(float), t[m]) / (t[m][-1] - t[m][0]))
+    return SlowRes(float(1 / np.diff(tc).mean()), k, z, float(np.diff(tc).std(ddof=1)),
+                   avg_current(t[m], i[m]), hi)
+
+
+def analyse_fast(tab, vdd, skip=5) -> FastRes:
+    t = tab[:, 0]
+    v = [tab[:, 2 * j + 1] for j in range(N)]
+    i = -tab[:, 2 * N + 1]
+    ev = []
+    for j in range(N):
+        for rising in (True, False):
+            for x in crossings(t, v[j], vdd / 2, rising):
+                ev.append((x, f"f{j}{'r' if rising else 'f'}"))
+    ev.sort()
+    ts = np.array([e[0] for e in ev])
+    lab = [e[1] for e in ev]
+    t0 = crossings(t, v[0], vdd / 2)[skip:]
+    # per-transition delay: time from the previous crossing (any node)
+    dl = np.diff(ts)
+    keep = ts[1:] > t0[0]
+    kinds = sorted(set(lab))
+    mean = {k: float(np.mean([d for d, l, ok in zip(dl, lab[1:], keep) if l == k and ok])) for k in kinds}
+    # firing order in one period, from f0 rising
+    j0 = next(n for n in range(1, len(lab)) if lab[n] == "f0r" and keep[n - 1])
+    order = lab[j0:j0 + 2 * N]
+    # parity (XOR of the five node states) in each interval
+    par = np.bitwise_xor.reduce(np.vstack([crossings_state(t, v[j], vdd, ts) for j in range(N)]), axis=0)
+    iv = np.diff(ts)
+    pm = par[:-1]
+    sel = ts[:-1] > t0[0]
+    p1 = float(iv[sel][pm[sel] == 1].sum() / iv[sel].sum())
+    k, z, dT, sg = kappa_zeta(t0)
+    m = t >= t0[0]
+    return FastRes(float(1 / np.diff(t0).mean()), k, z, [mean[o] for o in order], order, p1,
+                   avg_current(t[m], i[m]))
+
+
+def crossings_state(t, v, vdd, ts):
+    """Logic state of a node just after each event time ts (VDD/2 threshold)."""
+    return (np.interp(ts + 1e-15, t, v) > vdd / 2).astype(np.uint8)
+
+
+# ------------------------------------------------------------------ runs
+def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise_scale=1.0,
+               jobs=2, widen=1.0, only_slow=False):
+    """Slow, taps and fast-jitter benches of one corner -> (SlowRes, FastRes).
+    widen: stage 0 of the slow ring k x wide (planted fault)."""
+    name = spice.corner_name(corner)
+    tag = f"{name}_n{noise_scale:g}_w{widen:g}"
+    decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen)}
+    if not only_slow:
+        decks["taps0"] = ring_deck(corner, "taps0", tap_periods, noise_scale)
+        decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale)
+        decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale)
+    r = spice.run_many({f"rival_b/{k}_{tag}": d for k, d in decks.items()}, jobs=jobs)
+    tab = {k: r[f"rival_b/{k}_{tag}"].table("ring.dat") for k in decks}
+    s = analyse_slow(tab["slow"], corner[1])
+    if only_slow:
+        return s, None
+    f = analyse_fast(tab["taps0"], corner[1])   # delays as the taps are when sampled
+    f1 = analyse_fast(tab["taps1"], corner[1])
+    f.i_avg = (1 - s.clk_high) * f.i_avg + s.clk_high * f1.i_avg
+    fj = analyse_fast(tab["fastj"], corner[1])
+    f.kappa, f.zeta = fj.kappa, fj.zeta          # jitter from the long bare-ring record
+    return s, f
+
+
+def jitter_row(corner, s: SlowRes, f: FastRes, seed: int) -> dict:
+    d = np.array(f.delays)
+    return dict(rival="B", corner=f"{corner[0][4:]}_{corner[1]:.2f}V_{int(corner[2])}C",
+                f_fast=f.f, f_slow=s.f,
+                kappa=float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)),
+                zeta=float(np.sqrt((s.zeta ** 2 + f.zeta ** 2) / 2)),
+                t_tap=float(d.mean()), n_taps=len(d), tap_sigma=float(d.std(ddof=0)),
+                n_stages="", t_stage="", drift="", kmax="", n_lsb="", seed=seed)
+
+
+def hmin(s: SlowRes, f: FastRes) -> float:
+    """Model H_min with the measured per-transition delays (rise/fall unequal)."""
+    sig = np.sqrt((s.kappa ** 2 + f.kappa ** 2) / s.f)
+    return jitter.hmin_B(sig, f.delays)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="rival B noisy-transient benches")
+    ap.add_argument("--corners", default="short", help="short | all")
+    ap.add_argument("--noise-scale", type=float, default=1.0)
+    ap.add_argument("--slow-periods", type=int, default=400)
+    ap.add_argument("--fast-periods", type=int, default=300)
+    ap.add_argument("--csv", type=Path, default=JITTER_CSV)
+    ap.add_argument("--json", type=Path, default=paths.REPORTS / "rival_b_benches.json")
+    a = ap.parse_args(argv)
+    cs = list(spice.SHORT_CORNERS) if a.corners == "short" else spice.all_corners()
+    rows, full = [], []
+    for k, c in enumerate(cs):
+        s, f = run_corner(c, slow_periods=a.slow_periods, fast_periods=a.fast_periods,
+                          noise_scale=a.noise_scale)
+        rows.append(jitter_row(c, s, f, 211 + k))
+        full.append(dict(corner=spice.corner_name(c), slow=asdict(s), fast=asdict(f),
+                         hmin=hmin(s, f), i_core=s.i_avg + f.i_avg))
+        print(json.dumps(full[-1]), flush=True)
+    with open(a.csv, "w", newline="") as fh:
+        fh.write("# rival B, extracted by `python -m shiver.rival_b` from noisy transients "
+                 "(benches/rival_b_ring.tpl); kappa, zeta = sqrt((slow^2 + fast^2)/2); "
+                 "t_tap, tap_sigma = mean and spread of the 10 measured per-transition delays\n")
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
+    a.json.write_text(json.dumps(full, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,90 @@
+"""Rival B (delay-line sampling): netlist, short-form noisy benches against the
+spec rows at tt and the two extreme corners, and the planted 4x-wide stage.
+
+The bench tests run ngspice (two processes at a time) and hold the measured
+figure against spec/spec.toml; they can fail.  Record lengths are the short
+form (CI): 60 slow periods, 60 fast periods, 8 tap periods per corner.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from shiver import bitgen, paths, spec, spice
+from shiver import rival_b as rb
+from shiver import sp800_22 as st
+
+CORE = rb.CORE
+SHORT = dict(slow_periods=60, fast_periods=60, tap_periods=8)
+
+
+def _subckts(text):
+    return dict(re.findall(r"^\.subckt (\w+)(.*?)^\.ends", text, re.M | re.S))
+
+
+def test_core_has_no_ideal_element():
+    """Only kit devices, kit standard cells and own sub-cells in the core."""
+    body = _subckts(CORE.read_text())
+    assert set(body) == {"rival_b", "rb_fast", "rb_slow", "rb_cbuf", "rb_capture"}
+    for name, text in body.items():
+        for line in text.splitlines()[1:]:
+            line = line.strip()
+            if not line or line.startswith("*"):
+                continue
+            assert line[0] in "Xx", f"{name}: non-instance element {line!r}"
+            cell = [w for w in line.split() if "=" not in w][-1]
+            assert cell in body or cell.startswith(("sg13_lv_", "sg13g2_")), line
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
+def test_schematic_netlists_to_committed_netlist(tmp_path):
+    """The committed rival_b.spice is xschem's batch netlist of rival_b.sch."""
+    before = CORE.read_text()
+    subprocess.run([sys.executable, str(paths.ROOT / "blocks/rival_b/mksch.py")], check=True,
+                   capture_output=True)
+    strip = lambda s: [l for l in s.splitlines() if not l.startswith("**")]
+    assert strip(CORE.read_text()) == strip(before)
+
+
+@pytest.fixture(scope="module")
+def short():
+    return {c: rb.run_corner(c, **SHORT) for c in spice.SHORT_CORNERS}
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_bit_rate(short, corner):
+    s, _ = short[corner]
+    assert spec.check("bit_rate", s.f, spice.corner_name(corner)).passed
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_core_current(short, corner):
+    s, f = short[corner]
+    assert spec.check("core_current", s.i_avg + f.i_avg, spice.corner_name(corner)).passed
+
+
+def test_min_entropy_slowest_corner(short):
+    s, f = short[spice.SLOW]
+    assert spec.check("min_entropy", rb.hmin(s, f), "slowest").passed
+
+
+def test_vn_bias_with_measured_taps(short):
+    """10^6 bits from the behavioural generator with the measured per-transition
+    delays (rise/fall unequal, at tt); the raw stream's bias is reported, the
+    von Neumann output must hold the vn_bias row."""
+    s, f = short[spice.TT]
+    p = bitgen.RivalB(np.array(f.delays), s.f, float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)),
+                      0.0)
+    x = bitgen.gen_b(p, 1_000_000, 7)
+    assert spec.check("vn_bias", st.bias(st.von_neumann(x)), "tt").passed
+
+
+def test_fault_wide_slow_stage_fails_bit_rate():
+    """Planted fault: stage 0 of the slow ring 4x wide -> bit-rate row fails at ss."""
+    s, _ = rb.run_corner(spice.SLOW, widen=4.0, only_slow=True, **SHORT)
+    assert not spec.check("bit_rate", s.f, "fault").passed

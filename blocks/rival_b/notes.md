@@ -1,0 +1,42 @@
+# Rival B: delay-line sampling core: design note
+
+Brief build-order step 4, issue 7. Theory: 000 ch. 7 (delay-line sampling) and
+§3.3 (how jitter grows with dT); 001 §V (keeping LSBs of a Gaussian code).
+
+## Architecture
+
+| sub-cell | what | devices |
+|---|---|---|
+| `rb_fast` | the tapped line, closed into a 5-stage ring. Its 5 nodes are the taps. | 5 inverters, sg13_lv n 0.15/0.3, p 0.58/0.3 (W/L, um) |
+| `rb_slow` | the jittery capture ring: 5 stages, long L | 5 inverters, n and p 0.15/10 |
+| `rb_cbuf` | squares the slow edges: CLK = NAND(s0, s1) (two min inverters, a NOR2, an inverter) | 10 sg13_lv devices, L=0.13 |
+| `rb_capture` | 5 x **sg13g2_dfrbp_1** (kit standard cell, by reference, RESET_B tied high), 4 x sg13g2_xor2_1 | stdcells |
+
+BIT is the XOR of the 5 captured taps. Each transition of the ring flips exactly one node, so the XOR is the parity of the edge's position along the line. One fast period has 2N = 10 bins, rise and fall taken apart, and the labels alternate between bins. BIT is valid after CLK rises; the bit rate is f_slow. The core has no enable: both rings run free from power-up, and the benches start them from an `.ic` kick.
+
+Why CLK = NAND(s0, s1) and not a buffered copy of one node: the flop's master latch is open while CLK is low. With a plain 50 % clock, the internal nodes of 5 flops follow the ~1 GHz taps half the time. At tt that made the fast ring plus flops draw **93 uA**, over the 80 uA row (first bench iteration). s0 and s1 are both high for about one slow stage delay, ~1/10 of the period, so CLK is low only ~7-10 % of the time. The measured duty is in `clk_high`, and the tt current fell to 42 uA (second iteration, wp = 0.42). The capture edge (CLK rising) is s1 falling.
+
+Why wp = 0.58 um: the bit's static bias is the share of the period held by the odd bins. In the ring's firing order those bins are all the *falling* transitions (f0r, f1f, f2r, f3f, f4r, f0f, ...). So P(1) under a uniform phase = sum(fall delays) / period. Measured with the flops' D load at tt: wp = 0.3 gives rise/fall delays of 125/90 ps (P1 = 0.412), and wp = 0.42 gives 116/95 ps (P1 = 0.449). wp = 0.58 comes from extrapolating those two. That bias is static. It caps the worst-case min-entropy at -log2(max(P1, 1-P1)), however large the jitter, so it counts against the entropy row. It is not removed by adding noise.
+
+## Sizing from the jitter model, and what the benches measured
+
+Hand analysis (kit device parameters: `python -m shiver.devparams --short --wn 0.15 --wp 0.15 --l 10 --nring 5`):
+the slow ring runs at 2.74 / 1.58 / 4.23 MHz (tt / ss 1.08 V 125 C / ff 1.32 V -40 C), with model kappa
+1.39e-7 / 2.43e-7 / 8.7e-8 sqrt(s). The white jitter over one slow period, kappa*sqrt(T), is then 84 / 193 / 42 ps.
+hmin_B needs about 0.77 x the tap delay.
+
+The noisy transients (trnoise drain-current sources sized from `.noise` of each stage's own devices at each corner, through shiver.noise) measure a slow-ring kappa **2.1-2.8x above the model** at tt and ss: 3.0e-7 to 3.7e-7 at tt, 6.9e-7 at ss. This is an open disagreement between model and transient, left to the noise issue (4). The long-L devices' flicker corner is only 4-8 kHz, so the slow ring's jitter is white over the 0.1-100 us window, and the fit gives zeta ~ 0.
+
+Per-corner figures: `reports/rival_b.md` and `reports/rival_b_jitter.csv`.
+
+## Simulation cost (ratios)
+
+- The slow-ring bench without the flops' clock pins runs ~6x faster than with them. The buffer isolates them, so they are left out of that bench.
+- The fast ring with 5 dfrbp_1 on its taps is ~15x slower per simulated ns than the bare ring. So the fast ring's kappa comes from the bare ring over 100-300 periods, and tap delays and current from 20 periods with the flops.
+- The trnoise step NT = t_stage/5, and ngspice's max step = NT/2. The slow bench needs `.option minbreak=1e-13`: without it, ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
+
+## Known limits and approximations
+
+- The buffer (`rb_cbuf`) and the flops carry no noise sources, so their delays count as deterministic. That is conservative.
+- Tap delays are measured at the VDD/2 crossings of the ring nodes. The flops' own rise/fall setup skew is not in them. The 128-bit transistor-level record (not done yet) would show it.
+- sg13g2_dfrbp_1 is 13.92 x 3.78 um and sg13g2_xor2_1 is 3.84 x 3.78 um (kit LEF). That puts 263 + 58 = 321 um^2 of stdcell area in the capture block.
