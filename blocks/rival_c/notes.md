@@ -43,6 +43,16 @@ transients at tt; the noisy-transient, corner, MC, fault, layout and
   for 5–10 laps (≈ 0.14 pC per lap incl. counter). Average current =
   charge/run × run rate: 2 Mruns/s at M = 80 -> ≈ 22 uA (estimate, tt).
 
+## Latest measurement (committed sizes, noiseless, tt) — FAIL against the window
+With ENd (symmetric launch) at the committed sizes the race collapses after
+5 laps (`wp_even` 480) / 6 laps (470): w0 ≈ 400–410 ps of a 710 ps lap, fitted
+drift −48 / −34 ps per lap (fit over the only 6 laps, so it includes the
+nonlinear end of the collapse). Count 5–6 against the window 40–160: **FAIL**.
+The ENd change moved the balance by tens of ps; the knob must be re-swept
+around the new point. Reproduce: `PYTHONPATH=. build/venv/bin/python -c
+"from shiver import rival_c as rc, spice; r=rc.race(spice.TT, t_stop=50e-9, tstep=4e-12); print(r.count, r.t_lap, r.w0, r.drift)"`
+(~6 min wall on the shared machine, 12.5k time steps at 4 ps).
+
 ## The real problem found (honest)
 * Pulse-width collapse happens well before the separation reaches zero: with a
   drift of 4.3 ps/lap and 260 ps to the boundary the ring collapsed at 9 laps,
