@@ -5,7 +5,7 @@
 #                 reports/rival_b_benches.json
 #   rival_b-all : the same at all 27 corners (long)
 ALL_TARGETS += rival_b
-.PHONY: rival_b rival_b-sch rival_b-all
+.PHONY: rival_b rival_b-sch rival_b-all rival_b-mc
 rival_b-sch:
 	python3 blocks/rival_b/mksch.py
 rival_b: setup
@@ -13,3 +13,5 @@ rival_b: setup
 rival_b-all: setup
 	NPROC=2 $(PY) -m shiver.rival_b --corners all --csv reports/rival_b_jitter_all.csv \
 	    --json reports/rival_b_benches_all.json
+rival_b-mc: setup
+	$(PY) -m shiver.rival_b --mc

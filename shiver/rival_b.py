@@ -282,6 +282,28 @@ def mc(runs=None, seed0=None, corner=spice.TT, jobs=2) -> list[dict]:
     return out
 
 
+def mc_report(r: list, path: Path = paths.REPORTS / "rival_b_mc.md") -> str:
+    fs = np.array([x["f_slow"] for x in r]); ff = np.array([x["f_fast"] for x in r])
+    p1 = np.array([x["p1"] for x in r]); D = np.array([x["delays"] for x in r])
+    nu = (D.max(1) - D.min(1)) / D.mean(1)
+    sp = spec.load()["mc_spread"]
+    st = lambda a, u, k=1.0: f"{a.mean() * k:.4g} {u} (sd {a.std() / a.mean() * 100:.2f} %, {a.min() * k:.4g}..{a.max() * k:.4g})"
+    text = "\n".join([
+        "# Rival B: fixed-seed Monte Carlo (spread, never entropy)", "",
+        f"`python -m shiver.rival_b --mc`: {len(r)} runs, kit mismatch library mos_tt_mismatch, "
+        f"`.option seed` = {sp['seed']} + run, tt 1.2 V 27 C, noiseless (trnoise 0). Slow ring with its "
+        "clock gate, 8 periods; bare fast ring (no flop load), 12 periods.", "",
+        f"- f_slow (bit rate): {st(fs, 'MHz', 1e-6)}",
+        f"- f_fast: {st(ff, 'GHz', 1e-9)}",
+        f"- tap non-uniformity (max-min)/mean of the 10 per-transition delays: mean {nu.mean():.3f}, worst {nu.max():.3f}",
+        f"- P1 (odd-bin share = static raw bias): mean {p1.mean():.4f}, sd {p1.std():.4f}, range {p1.min():.4f}..{p1.max():.4f}",
+        "", "The bare ring's P1 is lower than the loaded ring's at tt (0.476 in rival_b.md): wp = 0.58 "
+        "balances rise and fall *with* the flops' D load, and this MC leaves that load out (it is ~15x "
+        "slower to simulate). Mismatch moves P1 by a few 0.1 %; the von Neumann corrector removes any static bias.", ""])
+    path.write_text(text)
+    return text
+
+
 def bits_row(d: dict, n: int = 1_000_000, seed: int = 7) -> dict:
     """>= 10^6 bits from bitgen's RivalB driven by one corner's extracted figures,
     with the *measured* 10 per-transition delays (rise/fall unequal)."""
@@ -348,7 +370,11 @@ def main(argv=None):
     ap.add_argument("--csv", type=Path, default=JITTER_CSV)
     ap.add_argument("--json", type=Path, default=paths.REPORTS / "rival_b_benches.json")
     ap.add_argument("--report-only", action="store_true", help="re-write rival_b.md from --json")
+    ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_b_mc.md")
     a = ap.parse_args(argv)
+    if a.mc:
+        print(mc_report(mc()))
+        return 0
     if a.report_only:
         print(report(json.loads(a.json.read_text())))
         return 0

@@ -27,7 +27,21 @@ hmin_B needs about 0.77 x the tap delay.
 
 The noisy transients (trnoise drain-current sources sized from `.noise` of each stage's own devices at each corner, through shiver.noise) measure a slow-ring kappa **2.1-2.8x above the model** at tt and ss: 3.0e-7 to 3.7e-7 at tt, 6.9e-7 at ss. This is an open disagreement between model and transient, left to the noise issue (4). The long-L devices' flicker corner is only 4-8 kHz, so the slow ring's jitter is white over the 0.1-100 us window, and the fit gives zeta ~ 0.
 
-Per-corner figures: `reports/rival_b.md` and `reports/rival_b_jitter.csv`.
+Measured by the noisy transients (`make rival_b`: 100 slow periods, 100 fast periods and 20 tap periods per corner). Full table: `reports/rival_b.md`.
+
+| corner | f_slow | f_fast | sigma_w per bit | rise / fall tap delay | P1 (static) | I core | H_min model (worst case) |
+|---|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 182 ps | 112 / 102 ps | 0.476 | 45.9 uA | 0.931 |
+| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 483 ps | 175 / 168 ps | 0.491 | 24.8 uA | 0.973 |
+| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 91 ps | 76 / 68 ps | 0.459 | **79.8 uA** | 0.914 |
+
+What binds:
+- **current at ff**: 0.2 uA of margin on the 80 uA row. The fast ring plus the flops' D-input nodes draw 77 uA of it. The next lever is a longer fast-ring L (0.35-0.4 um): that cuts current as 1/t_d, and sigma_w / t_d at ff still has room (91 ps against 72 ps).
+- **H_min at ff, and bias everywhere**: the rise/fall inequality, not the jitter. At ss the jitter is 2.8x the tap delay.
+- **raw SP800-22 fails** on 10^6 bits at every corner, on the bias (P1 0.46-0.49). After von Neumann: bias <= 0.0015 and all four tests pass.
+- **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row. So the fault is **not caught** by the frequency limit, and `test_fault_wide_slow_stage_fails_bit_rate` fails, honestly. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
+
+Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.md`. f_slow sd 0.22 %, f_fast sd 1.0 %; tap non-uniformity mean 0.165 / worst 0.228 (bare ring); P1 sd 0.0034.
 
 ## Simulation cost (ratios)
 
