@@ -12,7 +12,6 @@ CC CLKO 0 2f
 set wr_singlescale
 tran $tstep $tstop 0 $tstep
 let ivdd = -i(Vdd)
-linearize xa.f2 xa.s2 CLKO Q ivdd
 wrdata core.dat xa.f2 xa.s2 CLKO Q ivdd
 .endc
 .end

@@ -77,11 +77,14 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     L += _nand("S0", "EN", "s2", "s0", s.s_wn, s.s_wp, s.s_l)
     L += _inv("S1", "s0", "s1", s.s_wn, s.s_wp, s.s_l)
     L += _inv("S2", "s1", "s2", s.s_wn, s.s_wp, s.s_l)
-    L += ["* buffers: fast data d (= not f2), sharp clock clk / clkb from s2"]
+    L += ["* buffers: fast data d (= not f2); sharp clock from s2 via two inverters (cb2), then",
+          "* clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,",
+          "* so both devices of each DFF transmission gate switch together"]
     L += _inv("BD", "f2", "d", bn, bp, bl)
     L += _inv("BC1", "s2", "cb1", bn, bp, bl)
-    L += _inv("BC2", "cb1", "clk", bn, bp, bl)
-    L += _inv("BC3", "clk", "clkb", bn, bp, bl)
+    L += _inv("BC2", "cb1", "cb2", bn, bp, bl)
+    L += _inv("BC3", "cb2", "clkb", bn, bp, bl)
+    L += _tg("BC4", "cb2", "clk", "VDD", "VSS", bn, bp, bl)    # always-on TG: clk in step with clkb
     L += ["* static TG master-slave DFF: master transparent while clk low, Q on rising clk"]
     L += _tg("TM", "d", "m1", "clkb", "clk", bn, bp, bl)
     L += _inv("M1", "m1", "m2", bn, bp, bl)
@@ -174,6 +177,7 @@ class RingResult:
     dT: np.ndarray
     sigma: np.ndarray
     n_edges: int
+    duty: float = float("nan")    # high fraction of node n2 (= the core's f2)
 
 
 def analyse(corner, kind, res, skip=20, kappa_model=float("nan")) -> RingResult:
@@ -187,7 +191,7 @@ def analyse(corner, kind, res, skip=20, kappa_model=float("nan")) -> RingResult:
     ms = np.unique(np.geomspace(1, max(2, n // 8), 14).astype(int))
     dT, sig = two_sample(tc, ms)
     kap, zet = jitter.fit_kappa_zeta(dT, sig)
-    return RingResult(corner, kind, f, I, kap, zet, kappa_model, dT, sig, n)
+    return RingResult(corner, kind, f, I, kap, zet, kappa_model, dT, sig, n, duty(t[m], v[m], corner[1] / 2))
 
 
 # ----------------------------------------------------------------- xschem
@@ -328,7 +332,7 @@ def write_csv(rows, path=None):
 CORE_TPL = paths.BENCHES / "rival_a_core.tpl"
 
 
-def core_deck(corner, t_slow, n_slow=4, t_on=5e-9, tstep=5e-12, netlist_path=None) -> str:
+def core_deck(corner, t_slow, n_slow=1, t_on=5e-9, tstep=20e-12, netlist_path=None) -> str:
     c, v, t = corner
     return Template(CORE_TPL.read_text()).substitute(
         lib=spice.model_lib_line(c), temp=t, vdd=v, netlist=netlist_path or BLOCK / "rival_a.spice",
@@ -436,7 +440,7 @@ def main(argv=None):
 T_SLOW_GUESS = {"mos_tt": 0.45e-6, "mos_ss": 0.75e-6, "mos_ff": 0.3e-6}
 
 
-def core_runs(corners, n_slow=3, jobs=2, tag=""):
+def core_runs(corners, n_slow=1, jobs=2, tag=""):
     decks = {f"rival_a{tag}/core_{spice.corner_name(c)}": core_deck(c, T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1), n_slow)
              for c in corners}
     res = spice.run_many(decks, jobs=jobs)
@@ -449,7 +453,7 @@ def core_report(corners) -> str:
     rs = core_runs(corners)
     out = ["# Rival A: whole-core noiseless benches", "",
            "Command: `make rival_a-core` (`python -m shiver.rival_a --core`), benches/rival_a_core.tpl: "
-           "blocks/rival_a/rival_a.spice, EN stepped high at 5 ns, 3 slow periods, 5 ps step. "
+           "blocks/rival_a/rival_a.spice, EN stepped high at 5 ns, about 2.5 slow periods, max step 20 ps. "
            "No trnoise here: these figures are frequency, current, start-up and duty, never entropy.", "",
            "| corner | f_fast | duty(f2) | f_slow = bit rate | I avg | start-up (EN to first strobe) | bits (noiseless) |",
            "|---|---|---|---|---|---|---|"]
@@ -465,3 +469,78 @@ def core_report(corners) -> str:
 
 if __name__ == "__main__":
     main()
+
+
+# ----------------------------------------------------------------- sampler (latch)
+LATCH_TPL = paths.BENCHES / "rival_a_latch.tpl"
+SAMPLER = {"BD", "BC1", "BC2", "BC3", "BC4", "TM", "M1", "M2", "TMK", "TS", "SL1", "SL2", "TSK", "OQ"}
+
+
+def sampler_subckt(s: Sizes = SIZES) -> str:
+    """The core's sampling path (the same device lines as netlist())."""
+    keep = [ln for ln in netlist(s).splitlines() if ln.startswith("X") and ln.split()[0][2:] in SAMPLER]
+    return "\n".join([".subckt sampler VDD VSS f2 s2 Q clk"] + keep + [".ends sampler"]) + "\n"
+
+
+def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None):
+    c, v, t = corner
+    tstop = tstop or 30e-9 + tr + 10e-9
+    return Template(LATCH_TPL.read_text()).substitute(
+        lib=spice.model_lib_line(c), temp=t, vdd=v, subckt=sampler_subckt(),
+        tre=f"{30e-9 + tr:.4g}", va=0 if rising else v, vb=v if rising else 0,
+        tedge=f"{t_edge:.6g}", tedge2=f"{t_edge + 20e-12:.6g}", vh=v / 2, tstop=f"{tstop:.4g}")
+
+
+@dataclass
+class LatchResult:
+    corner: tuple
+    t_clk: float          # clk crossing (VDD/2) of the measured edge
+    dt_rise: float        # f2-rising edge time, relative to t_clk, at the decision point
+    dt_fall: float        # same for a falling f2 edge
+    tau: float            # regeneration time constant from t_cq vs log|dt - dt*|
+    tcq0: float           # clk -> Q delay 100 ps away from the decision point
+
+
+def latch_char(corner, tr=40e-9, n_bisect=12, tag="") -> LatchResult:
+    """Decision point of the sampler for rising and falling fast edges
+    (bisection on the edge time), and the regeneration time constant."""
+    v = corner[1]
+    def run(te, rising, k):
+        r = spice.run(latch_deck(corner, te, rising, tr),
+                      f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}",
+                      check=False)   # 'tq' has no crossing when Q keeps its value
+        return r.values
+    t_clk = run(1e-9, True, "ref")["tclk"]
+    out = {}
+    from concurrent.futures import ThreadPoolExecutor
+    def bisect(rising):
+        # Q = f2 sampled: edge well before t_clk -> new value (vb) captured
+        lo, hi = t_clk - 1e-9, t_clk + 1e-9
+        for k in range(n_bisect):
+            mid = 0.5 * (lo + hi)
+            got_new = (run(mid, rising, k)["vqend"] > v / 2) == rising
+            lo, hi = (mid, hi) if got_new else (lo, mid)
+        pts = []
+        for j, d in enumerate((3e-12, 1e-11, 3e-11, 1e-10)):
+            r = run(lo - d, rising, f"d{j}")
+            pts.append((d, r["tq"] - t_clk))
+        return lo - t_clk, pts
+    with ThreadPoolExecutor(2) as ex:
+        (dr, pr), (df, pf) = ex.map(bisect, (True, False))
+    d, tq = np.array([p[0] for p in pr + pf]), np.array([p[1] for p in pr + pf])
+    tau = -np.polyfit(np.log(d), tq, 1)[0]
+    return LatchResult(corner, t_clk, dr, df, float(tau), float(np.mean([pr[-1][1], pf[-1][1]])))
+
+
+def duty_eff(duty_f2, T_fast, lr: LatchResult) -> float:
+    """Fraction of the fast period in which the sampler returns 1: f2's high
+    window shifted at each end by the sampler's decision point for that edge
+    direction (the bit is 1 iff t_rise - dt_rise < t_sample < t_fall - dt_fall)."""
+    return duty_f2 + (lr.dt_rise - lr.dt_fall) / T_fast
+
+
+def hmin_corner(fast: RingResult, slow: RingResult, d_eff: float) -> float:
+    """Model min-entropy per raw bit: white jitter of both rings over one slow
+    period, the sampled pattern's real (effective) duty, worst-case phase."""
+    sig = np.hypot(fast.kappa, slow.kappa) / np.sqrt(slow.f)
+    return jitter.hmin_A(sig, 1 / fast.f, d_eff)

@@ -18,15 +18,19 @@ XNS1 s1 s0 VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
 XPS1 s1 s0 VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 XNS2 s2 s1 VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
 XPS2 s2 s1 VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
-* buffers: fast data d (= not f2), sharp clock clk / clkb from s2
+* buffers: fast data d (= not f2); sharp clock from s2 via two inverters (cb2), then
+* clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,
+* so both devices of each DFF transmission gate switch together
 XNBD d f2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBD d f2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNBC1 cb1 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC1 cb1 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBC2 clk cb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBC2 clk cb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBC3 clkb clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBC3 clkb clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC2 cb2 cb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBC2 cb2 cb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC3 clkb cb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBC3 clkb cb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC4 clk VDD cb2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBC4 clk VSS cb2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * static TG master-slave DFF: master transparent while clk low, Q on rising clk
 XNTM m1 clkb d VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPTM m1 clk d VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

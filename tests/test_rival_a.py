@@ -1,0 +1,100 @@
+"""Rival A (dual-oscillator sampling), short forms: tt + the two extreme
+corners.  Measured figures are held against spec rows (and recorded for the
+CI spec table) and can fail.
+
+Cost: the whole-core noiseless transient is run at the current-binding FAST
+corner only (~2 min); tt and the slow corner take bit rate from the slow-ring
+bench and entropy from short noisy ring runs plus the sampler's decision
+points (the full whole-core table: `make rival_a-core`, reports/rival_a_core.md)."""
+import shutil
+
+import pytest
+
+from shiver import figures, spec, spice
+from shiver import rival_a as ra
+
+SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
+
+
+def _check(row, value, corner, src):
+    figures.record("rival_a", row, spice.corner_name(corner), value, src)
+    chk = spec.check(row, value, spice.corner_name(corner))
+    print(chk.line(spec.load()))
+    return chk
+
+
+def test_netlist_is_generated_from_sizes():
+    assert (ra.BLOCK / "rival_a.spice").read_text().endswith(ra.netlist())
+
+
+def test_core_has_only_kit_devices():
+    for ln in ra.netlist().splitlines():
+        assert ln.startswith(("*", ".subckt", ".ends")) or " sg13_lv_" in ln, ln
+
+
+def test_xschem_netlist_matches_spice():
+    if not shutil.which("xschem"):
+        pytest.skip("no xschem")
+    assert ra.devices(ra.xschem_netlist()) == ra.devices(ra.netlist())
+
+
+def test_core_current_fast_corner():
+    r = ra.core_runs([FAST], tag="_test")[0]
+    print(f"f_fast {r.f_fast / 1e9:.3g} GHz, f_slow {r.f_slow / 1e6:.3g} MHz, "
+          f"start-up {r.t_start * 1e9:.0f} ns")
+    assert _check("core_current", r.i_avg, FAST, "whole core, noiseless").passed
+    assert r.t_start < 2 / r.f_slow          # first strobe within two slow periods of EN
+
+
+def _slow_f(corner, sub=None):
+    deck = ra.ring_deck(corner, "slow", n_periods=12, t_period=1.5e-6)
+    if sub:
+        deck = deck.replace(ra.ring_subckt("slow"), sub)
+    res = spice.run(deck, f"rival_a_test/slowf_{'x4_' if sub else ''}{spice.corner_name(corner)}")
+    return ra.analyse(corner, "slow", res, skip=3).f
+
+
+@pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)
+def test_bit_rate(corner):
+    assert _check("bit_rate", _slow_f(corner), corner, "slow-ring bench").passed
+
+
+def test_planted_fault_stage_widened_4x_fails_bit_rate():
+    """One slow-ring inverter 4x wider (its gate loads the stage before it):
+    the bit-rate row must fail at the slow corner."""
+    s = ra.SIZES
+    good = ra.ring_subckt("slow", s)
+    bad = good.replace(f"nmos w={s.s_wn:g}u l={s.s_l:g}u ng=1\nXPS1",
+                       f"nmos w={4 * s.s_wn:g}u l={s.s_l:g}u ng=1\nXPS1").replace(
+        f"XPS1 n1 n0 VDD VDD sg13_lv_pmos w={s.s_wp:g}u", f"XPS1 n1 n0 VDD VDD sg13_lv_pmos w={4 * s.s_wp:g}u")
+    assert bad.count(f"w={4 * s.s_wn:g}u") >= 1 and bad != good
+    f = _slow_f(SLOW, bad)
+    print(f"fault (stage x4): f_slow {f / 1e6:.3f} MHz")
+    assert not spec.check("bit_rate", f).passed
+
+
+SHORT = {"fast": 600, "slow": 150}
+
+
+@pytest.fixture(scope="module")
+def latch_slow():
+    return ra.latch_char(SLOW, tag="_test")
+
+
+def _hmin(scale, latch, tag):
+    rs = {r.kind: r for r in ra.characterise([SLOW], tag=tag, scale=scale, n_periods=SHORT)}
+    d = ra.duty_eff(rs["fast"].duty, 1 / rs["fast"].f, latch)
+    return ra.hmin_corner(rs["fast"], rs["slow"], d), d
+
+
+def test_min_entropy_slowest_corner(latch_slow):
+    h, d = _hmin(1.0, latch_slow, "_test")
+    print(f"effective duty {d:.4f}")
+    assert _check("min_entropy", h, SLOW, "noisy rings + sampler duty").passed
+
+
+def test_planted_fault_noise_tenth_fails_entropy(latch_slow):
+    """Every trnoise source x 1/10: the entropy row must fail."""
+    h, _ = _hmin(0.1, latch_slow, "_fault")
+    print(f"fault trnoise/10: H_min {h:.3f}")
+    assert not spec.check("min_entropy", h).passed

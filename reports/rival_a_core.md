@@ -1,0 +1,18 @@
+# Rival A: whole-core noiseless benches
+
+Command: `make rival_a-core` (`python -m shiver.rival_a --core`), benches/rival_a_core.tpl: blocks/rival_a/rival_a.spice, EN stepped high at 5 ns, about 2.5 slow periods, max step 20 ps. No trnoise here: these figures are frequency, current, start-up and duty, never entropy.
+
+| corner | f_fast | duty(f2) | f_slow = bit rate | I avg | start-up (EN to first strobe) | bits (noiseless) |
+|---|---|---|---|---|---|---|
+| mos_tt_1.20V_27C | 3.132 GHz | 0.464 | 2.476 MHz | 43.30 uA | 399 ns | 11 |
+| mos_ss_1.08V_125C | 1.958 GHz | 0.473 | 1.412 MHz | 23.73 uA | 702 ns | 111 |
+| mos_ff_1.32V_m40C | 4.662 GHz | 0.458 | 3.902 MHz | 75.04 uA | 256 ns | 11 |
+
+```
+core_current  mos_tt_1.20V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 43.3 uA        margin 36.7 uA        PASS
+bit_rate      mos_tt_1.20V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.476 Mbit/s   margin 1.476 Mbit/s   PASS
+core_current  mos_ss_1.08V_125C        limit <= 80 uA         brief 'at most 80 uA'  measured 23.73 uA       margin 56.27 uA       PASS
+bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.412 Mbit/s   margin 412.4 kbit/s   PASS
+core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 75.04 uA       margin 4.958 uA       PASS
+bit_rate      mos_ff_1.32V_m40C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 3.902 Mbit/s   margin 2.902 Mbit/s   PASS
+```
