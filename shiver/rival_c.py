@@ -53,7 +53,8 @@ class Size:
     wp_nand: int = 600
     wn_nor: int = 150
     skew_wp_nor: int = 900
-    wp_even: int = 480                # designed-drift knob: PMOS of inverters 2 and 6 (0 = wp)
+    wp_even: int = 405                # designed-drift knob: PMOS of the knob inverters (0 = wp)
+    n_stages: int = 16                # S (a multiple of 4): NAND at n0, NOR at n<S/2>
     l_tap: int = 130
     wn_tap: int = 150
     wp_tap: int = 300
@@ -64,30 +65,39 @@ class Size:
 DESIGN = Size()
 
 
+def knob_nodes(s: Size = DESIGN) -> tuple[int, int]:
+    """The two even inverters (one per half ring) whose PMOS width is the drift knob."""
+    return (2, s.n_stages // 2 + 2)
+
+
 def instances(s: Size = DESIGN):
     """[(kind, name, pins, params)]: kind 'n'/'p' = own MOS (pins D G S B),
     else a stdcell name (pins in the kit symbol's netlist order)."""
     out = []
     mos = lambda k, name, d, g, src, w, l: out.append(
         (k, name, (d, g, src, "VSS" if k == "n" else "VDD"), dict(w=w, l=l)))
-    n = [f"n{i}" for i in range(8)]
-    # stage 0: NAND2(n7, EN) -> n0 ; series N: EN at the output, n7 at VSS
-    mos("p", "MP0a", n[0], n[7], "VDD", s.wp_nand, s.l)
+    S = s.n_stages
+    h = S // 2
+    n = [f"n{i}" for i in range(S)]
+    # stage 0: NAND2(n<S-1>, EN) -> n0 ; series N: EN at the output, n<S-1> at VSS
+    mos("p", "MP0a", n[0], n[-1], "VDD", s.wp_nand, s.l)
     mos("p", "MP0b", n[0], "ENd", "VDD", s.wp_nand, s.l)
     mos("n", "MN0a", n[0], "ENd", "x0", s.wn_nand, s.l)
-    mos("n", "MN0b", "x0", n[7], "VSS", s.wn_nand, s.l)
-    # stage 4: NOR2(n3, RST) -> n4 ; series P: RST at VDD, n3 at the output
-    mos("p", "MP4a", n[4], n[3], "x4", s.skew_wp_nor, s.l)
-    mos("p", "MP4b", "x4", "RST", "VDD", s.skew_wp_nor, s.l)
-    mos("n", "MN4a", n[4], n[3], "VSS", s.wn_nor, s.l)
-    mos("n", "MN4b", n[4], "RST", "VSS", s.wn_nor, s.l)
-    for i in (1, 2, 3, 5, 6, 7):
+    mos("n", "MN0b", "x0", n[-1], "VSS", s.wn_nand, s.l)
+    # stage S/2: NOR2(n<S/2-1>, RST) -> n<S/2> ; series P: RST at VDD, n<S/2-1> at the output
+    mos("p", f"MP{h}a", n[h], n[h - 1], f"x{h}", s.skew_wp_nor, s.l)
+    mos("p", f"MP{h}b", f"x{h}", "RST", "VDD", s.skew_wp_nor, s.l)
+    mos("n", f"MN{h}a", n[h], n[h - 1], "VSS", s.wn_nor, s.l)
+    mos("n", f"MN{h}b", n[h], "RST", "VSS", s.wn_nor, s.l)
+    for i in range(1, S):
+        if i == h:
+            continue
         x = s.wide_x if s.wide_stage == i else 1.0
-        wp = s.wp_even if (i in (2, 6) and s.wp_even) else s.wp
+        wp = s.wp_even if (i in knob_nodes(s) and s.wp_even) else s.wp
         mos("p", f"MP{i}", n[i], n[i - 1], "VDD", round(wp * x), s.l)
         mos("n", f"MN{i}", n[i], n[i - 1], "VSS", round(s.wn * x), s.l)
     # counter tap on n2, dummy tap on n5
-    for node, t in (("n2", "tap"), ("n5", "dum")):
+    for node, t in (("n2", "tap"), (f"n{h + 1}", "dum")):
         mos("p", f"MP_{t}", t, node, "VDD", s.wp_tap, s.l_tap)
         mos("n", f"MN_{t}", t, node, "VSS", s.wn_tap, s.l_tap)
         out.append(("inv_1", f"X{t}", (f"{t}b", t), {}))
@@ -101,9 +111,14 @@ def instances(s: Size = DESIGN):
     return out
 
 
-def subckt(s: Size = DESIGN, name: str = "rival_c") -> str:
+def subckt(s: Size = DESIGN, name: str = "rival_c", counter: bool = True) -> str:
+    """The core subckt; counter=False drops the dfrbp_1 counter (bench-only
+    short form: the ring sees only its own tap inverters, so its timing is
+    unchanged; the laps are then counted from the tap waveform)."""
     lines = [f".subckt {name} " + " ".join(PORTS)]
     for kind, nm, pins, p in instances(s):
+        if not counter and kind == "dfrbp_1":
+            continue
         if kind in "np":
             lines.append(f"X{nm} {' '.join(pins)} sg13_lv_{kind}mos w={p['w'] / 1000:g}u "
                          f"l={p['l'] / 1000:g}u ng=1 m=1")
@@ -200,20 +215,24 @@ def noise_lines(s: Size, inv, nt: float, scale: float, w_ref=(150, 300)) -> list
 
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
-              seed=1, t_en=0.5e-9, tstep=2e-12) -> str:
+              seed=1, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9) -> str:
+    """One race.  tmax: max time step (default tstep); counter=False: ring and
+    taps only (short form); t_idle: the bench watchdog stops the transient once
+    n0 has not toggled for t_idle (collapse), so a run costs its own length."""
     from string import Template
     from . import spice
     c, v, t = corner
-    core = subckt(s, "rc_core")
+    core = subckt(s, "rc_core", counter=counter)
     if inv is not None:
         core = core.replace(".ends rc_core", "\n".join(noise_lines(s, inv, nt, scale)) + "\n.ends rc_core")
     qs = " ".join(f"Q{i}" for i in range(NCNT))
+    finals = [f"q{i}" for i in range(NCNT)] + ["ovf"] if counter else []
     return Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
         corner=c, vdd=v, temp=t, note="noisy" if inv else "noiseless", lib=spice.model_lib_line(c),
-        core=core, t_en=t_en, qs=qs, cell="rc_core",
+        core=core, t_en=t_en, qs=qs, cell="rc_core", iwd=f"{0.5e-12 / t_idle:.4g}",
         opts=f"setseed {seed}" if inv else "", tstep=tstep, tstop=t_stop,
-        tmax=f"0 {tstep}", finals="\n".join(f"let {q}e = v({q})[length(time)-1]\nprint {q}e"
-                          for q in [f"q{i}" for i in range(NCNT)] + ["ovf"]))
+        tmax=f"0 {tmax or tstep}", finals="\n".join(
+            f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
 
 
 @dataclass
@@ -237,10 +256,15 @@ def _cross(t, x, vm, rising):
 
 def parse_race(res, vdd, t_en=0.5e-9) -> Race:
     a = res.table("race.dat")
-    t, n0, idd = a[:, 0], a[:, 1], a[:, 7]
+    t, n0, tapb, idd = a[:, 0], a[:, 1], a[:, 5], a[:, 7]
     fall, rise = _cross(t, n0, vdd / 2, False), _cross(t, n0, vdd / 2, True)
-    bits = [res[f"q{i}e"] > vdd / 2 for i in range(NCNT)]
-    count = sum(b << i for i, b in enumerate(bits))
+    if "q0e" in res.values:     # the counter's own value
+        bits = [res[f"q{i}e"] > vdd / 2 for i in range(NCNT)]
+        count, ovf = sum(b << i for i, b in enumerate(bits)), res["ovfe"] > vdd / 2
+    else:                       # short form: the counter's clock edges (tapb rising)
+        tk = _cross(t, tapb, vdd / 2, True)
+        count = int((tk > t_en).sum())
+        ovf, count = count >= 2 ** NCNT, count % 2 ** NCNT
     m = t >= t_en
     q = float(np.trapezoid(-idd[m], t[m])) if hasattr(np, "trapezoid") else float(np.trapz(-idd[m], t[m]))
     k = min(fall.size, rise.size)
@@ -253,7 +277,7 @@ def parse_race(res, vdd, t_en=0.5e-9) -> Race:
     else:
         drift, w0 = float("nan"), float("nan")
     edges = np.concatenate([fall, rise])
-    return Race(fall, rise, int(count), res["ovfe"] > vdd / 2,
+    return Race(fall, rise, int(count), bool(ovf),
                 float(edges.max()) if edges.size else float("nan"), q, lap, float(drift), float(w0))
 
 
@@ -262,6 +286,125 @@ def race(corner, s: Size = DESIGN, name=None, **kw) -> Race:
     deck = race_deck(corner, s, **kw)
     r = spice.run(deck, name or f"rc_race_{spice.corner_name(corner)}_{abs(hash(deck)) % 10**8}")
     return parse_race(r, corner[1], kw.get("t_en", 0.5e-9))
+
+
+# ---------------------------------------------------------------- corner figures
+TMAX = 5e-12     # max step: 2 ps and 5 ps give the same noiseless count (93) and
+                 # drift (-3.0 ps/lap) at tt; 10 ps -> 92, 20 ps -> 86 (notes.md)
+T_STOP = 600e-9  # hard stop; the watchdog ends a run at collapse
+
+
+def separation(r: Race) -> np.ndarray:
+    """Separation w_k = (edge B) - (edge A) at n0, lap by lap, s."""
+    k = min(r.fall.size, r.rise.size)
+    w = r.rise[:k] - r.fall[:k]
+    return np.where(w < 0, w + r.t_lap, w)
+
+
+def drift_fit(r: Race, laps: int = 20) -> tuple[float, float]:
+    """(w0, drift): linear fit of the separation over the first laps (the
+    edges still far apart, before the final pulse shrink)."""
+    w = separation(r)
+    n = min(laps, max(2, w.size // 2))
+    d, w0 = np.polyfit(np.arange(n), w[:n], 1)
+    return float(w0), float(d)
+
+
+def inv_noise(corner):
+    """.noise of one reference inverter at the ring's L (wn 150 / wp 300 nm)."""
+    from . import noise
+    s = DESIGN
+    return noise.extract(corner, wn=150e-9, wp=300e-9, l=s.l * 1e-9)
+
+
+@dataclass
+class Corner:
+    corner: tuple
+    clean: Race                # noiseless race
+    noisy: list                # noisy races (one seed each)
+    sigma_stage: float         # per-stage white jitter from the noisy lap times, s
+    t_stage: float
+    d0: float                  # usable separation: M_noiseless * |drift|, s
+    drift: float
+    fc: float                  # device 1/f corner (reference inverter), Hz
+
+    @property
+    def counts(self):
+        return np.array([r.count + 256 * r.ovf for r in self.noisy])
+
+    def model(self):
+        """(mean, lambda) of the inverse-Gaussian count (004 eqs. 8-9)."""
+        from . import jitter
+        return jitter.collapse_params(self.d0, abs(self.drift), self.sigma_stage, DESIGN.n_stages)
+
+    def sd_model(self) -> float:
+        from . import jitter
+        return jitter.collapse_sd(*self.model())
+
+    def bit_rate(self, n_lsb: int, t_reset: float = 0.0) -> float:
+        return n_lsb / (self.clean.t_collapse - 0.5e-9 + t_reset)
+
+    def i_avg(self, t_reset: float = 0.0) -> float:
+        """Average supply current when runs follow back to back (the ring is
+        static between collapse and the next EN edge)."""
+        return self.clean.q_run / (self.clean.t_collapse - 0.5e-9 + t_reset)
+
+
+def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
+    """Per-stage white jitter: lap-time deviation of each edge from the
+    noiseless lap times (first laps, before the pulse shrinks), pooled over
+    runs and both edges, divided by sqrt(S)."""
+    dev = []
+    for r in noisy:
+        for a, b in ((r.fall, clean.fall), (r.rise, clean.rise)):
+            n = min(a.size, b.size) - 1
+            n = min(n, int(0.6 * min(clean.fall.size, clean.rise.size)))
+            if n > 2:
+                dev.append(np.diff(a[: n + 1]) - np.diff(b[: n + 1]))
+    d = np.concatenate(dev)
+    return float(np.std(d) / np.sqrt(S))
+
+
+def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs: int = 2,
+               scale: float = 1.0) -> Corner:
+    """Noiseless race + `runs` noisy races (trnoise per device from .noise,
+    shiver.noise) at one corner, two ngspice processes at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import noise, spice
+    inv = inv_noise(corner)
+    clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False)
+    t_stage = clean.t_lap / s.n_stages
+    nt = noise.nt_for_delay(t_stage)
+    cn = spice.corner_name(corner)
+    go = lambda k: race(corner, s, name=f"rc_noisy_{cn}_{k}", t_stop=T_STOP, tstep=TMAX,
+                        counter=False, inv=inv, nt=nt, scale=scale, seed=seed0 + k)
+    with ThreadPoolExecutor(jobs) as ex:
+        noisy = list(ex.map(go, range(runs)))
+    _, d = drift_fit(clean)
+    sig = sigma_from_laps(clean, noisy, s.n_stages)
+    return Corner(corner, clean, noisy, sig, t_stage, clean.count * abs(d), d,
+                  max(inv.n.fc, inv.p.fc))
+
+
+CSV_HEAD = ("rival,corner,f_fast,f_slow,kappa,zeta,t_tap,n_taps,tap_sigma,n_stages,"
+            "t_stage,drift,kmax,n_lsb,seed")
+
+
+def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
+    """One bitgen row.  bitgen.RivalC walks the separation from t_lap/2 to 0
+    or t_lap; this ring starts at w0 and collapses at w0 - d0, so the walk is
+    scaled by u = (t_lap/2)/d0 (drift, white sigma and flicker alike): the
+    same inverse-Gaussian mean and shape, the real lap time (bit rate)."""
+    from . import jitter
+    S = DESIGN.n_stages
+    t_lap = S * c.t_stage
+    u = (t_lap / 2) / c.d0
+    kappa = c.sigma_stage / np.sqrt(c.t_stage)              # per edge, white
+    zeta = jitter.zeta_from_corner(kappa, c.fc)
+    c_, v, t = c.corner
+    name = f"{c_.replace('mos_', '')}_{v:.2f}V_{int(t)}C"
+    return (f"C,{name},,,{u * kappa:.5g},{u * zeta:.5g},,,,{S},{c.t_stage:.5g},"
+            f"{u * abs(c.drift):.5g},255,{n_lsb},{seed}")
 
 
 if __name__ == "__main__":
