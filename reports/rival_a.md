@@ -41,7 +41,7 @@ by bitgen would close that gap (not my file).
 
 | row | tt | ss (slowest) | ff (fastest) | source |
 |---|---|---|---|---|
-| core current (<= 80 uA) | 43.3 uA PASS | 23.7 uA PASS | 75.0 uA PASS (margin 5 uA) | whole-core noiseless, first clock-buffer version (`make rival_a-core`) |
+| core current (<= 80 uA) | 43.3 uA PASS | 23.7 uA PASS | 75.0 uA PASS (margin 5 uA) | whole-core noiseless (`make rival_a-core`); tt/ss on the first clock-buffer version, ff re-run on the current netlist: 75.01 uA |
 | bit rate (>= 1 Mbit/s) | 2.48 Mbit/s PASS | 1.41 Mbit/s PASS | 3.90 Mbit/s PASS | f_slow |
 | start-up EN -> first strobe | 399 ns | 702 ns | 256 ns | same bench |
 | area (<= 1500 um^2) | - | - | - | NOT DONE (no layout) |
