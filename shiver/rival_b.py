@@ -235,8 +235,8 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
     s = analyse_slow(tab["slow"], corner[1])
     if only_slow:
         return s, None
-    f = analyse_fast(tab["taps0"], corner[1])   # delays as the taps are when sampled
-    f1 = analyse_fast(tab["taps1"], corner[1])
+    f = analyse_fast(tab["taps0"], corner[1], skip=2)   # delays as the taps are when sampled
+    f1 = analyse_fast(tab["taps1"], corner[1], skip=2)
     f.i_avg = (1 - s.clk_high) * f.i_avg + s.clk_high * f1.i_avg
     fj = analyse_fast(tab["fastj"], corner[1])
     f.kappa, f.zeta = fj.kappa, fj.zeta          # jitter from the long bare-ring record

@@ -3,7 +3,7 @@ spec rows at tt and the two extreme corners, and the planted 4x-wide stage.
 
 The bench tests run ngspice (two processes at a time) and hold the measured
 figure against spec/spec.toml; they can fail.  Record lengths are the short
-form (CI): 40 slow periods, 40 fast periods, 6 tap periods per corner.
+form (CI): 60 slow periods, 60 fast periods, 14 tap periods (of the unloaded ring, ~8 loaded) per corner.
 """
 from __future__ import annotations
 
@@ -20,7 +20,7 @@ from shiver import rival_b as rb
 from shiver import sp800_22 as st
 
 CORE = rb.CORE
-SHORT = dict(slow_periods=40, fast_periods=40, tap_periods=6)
+SHORT = dict(slow_periods=60, fast_periods=60, tap_periods=14)
 
 
 def _subckts(text):
