@@ -16,7 +16,10 @@ Benches (`bench()` runs both for one corner):
   NT = t_stage/5); rising threshold crossings of ``out`` at VDD/2;
   two-sample std sigma(dT) = std(t[k+m] - t[k]) over k at dT = m*T0, the
   equivalent-time method on simulated edges; kappa/zeta fit
-  (jitter.fit_kappa_zeta: sigma^2 = kappa^2 dT + zeta^2 dT^2).
+  (jitter.fit_kappa_zeta: sigma^2 = kappa^2 dT + zeta^2 dT^2).  Each source
+  is modulated by its device's gate voltage (noise.modulated_sources, from a
+  .noise sweep of the inverter); the NAND2 stage uses the inverter's tables
+  (an approximation: its stack is sized for equal drive).
 
 CLI: ``python -m shiver.ringbench [--full] [--jobs 3]`` writes
 reports/ring_benches.md and reports/corner_jitter.csv (--full: 27 corners).
@@ -349,7 +352,7 @@ def write_md(rows, path=paths.REPORTS / "ring_benches.md", cmd="python -m shiver
     path.write_text("\n".join(out) + "\n")
 
 
-TOL = 0.30   # kappa vs model, see tests/test_ringbench.py
+TOL = 0.30   # white kappa vs model, see tests/test_ringbench.py
 
 
 def jitter_vs_model(rows, periods=400, path=paths.REPORTS / "jitter_vs_model.md"):
@@ -404,6 +407,33 @@ def jitter_vs_model(rows, periods=400, path=paths.REPORTS / "jitter_vs_model.md"
     path.write_text("\n".join(out) + "\n")
 
 
+def white_section(rows, periods=250, path=paths.REPORTS / "jitter_vs_model.md"):
+    """The model comparison proper: the model's kappa is the white term, so
+    compare with white-only noisy transients (what tests/test_ringbench.py does)."""
+    byc = {r.corner: r for r in rows}
+    out = ["", f"## White kappa (1/f off) against the model, {periods} periods -- the test's comparison", "",
+           "| corner | kappa white | kappa model | ratio | within tolerance |", "|---|---|---|---|---|"]
+    for c in spice.SHORT_CORNERS:
+        r = byc[spice.corner_name(c)]
+        j = jitter_run(c, periods=periods, T=1 / r.f, flicker=False, tag="_white_rep")
+        q = j.kappa / r.kappa_model
+        out.append(f"| {r.corner} | {j.kappa:.3g} | {r.kappa_model:.3g} | {q:.3f} | "
+                   f"{'yes' if abs(q - 1) <= TOL else 'NO'} |")
+    out += ["", "With 1/f on, the two-term fit over a ~100 ns record trades kappa against zeta and the full-noise "
+            "kappa above scatters +0..+37 % over the 27 corners (ring_benches.md); that column is the ring's total "
+            "short-lag jitter, not the model's white term."]
+    with open(path, "a") as fh:
+        fh.write("\n".join(out) + "\n")
+
+
+def read_rows(path=paths.REPORTS / "corner_jitter.csv"):
+    with open(path) as fh:
+        return [CornerRow(**{f.name: (v if f.type in ("str", str) else v == "True" if f.type in ("bool", bool)
+                                      else int(float(v)) if f.type in ("int", int) else float(v))
+                             for f, v in zip(fields(CornerRow), row.values())})
+                for row in csv.DictReader(fh)]
+
+
 def mc_report(runs=40, path=paths.REPORTS / "ring_benches.md"):
     seed0, f = monte_carlo(runs)
     txt = (f"\n## Fixed-seed Monte Carlo of frequency (mos_tt_mismatch, TT, {runs} runs)\n\n"
@@ -423,16 +453,21 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--periods", type=int, default=400)
     ap.add_argument("--netlist", action="store_true", help="(re)write blocks/ring/ring.spice and stop")
+    ap.add_argument("--white-section", action="store_true",
+                    help="append the white-kappa comparison to jitter_vs_model.md from corner_jitter.csv")
     a = ap.parse_args()
     if a.netlist:
         print(write_netlist())
+    elif a.white_section:
+        white_section(read_rows())
     else:
         cs = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
         res = table(cs, periods=a.periods, jobs=a.jobs)
         rows = [r for r, _ in res]
         write_csv(rows)
-        write_md(rows, cmd="python -m shiver.ringbench" + (" --full" if a.full else ""))
+        write_md(rows, cmd=f"python -m shiver.ringbench{' --full' if a.full else ''} --periods {a.periods}")
         mc_report()
         jitter_vs_model(rows, a.periods)
+        white_section(rows)
         for r in rows:
             print(r)

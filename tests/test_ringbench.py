@@ -3,10 +3,12 @@ current, supply sensitivity, the noisy-transient jitter slope against the
 model, the trnoise/10 fault, and the fixed-seed Monte Carlo mechanism.
 
 Statistics: trnoise is not reproducible run to run.  kappa comes mostly from
-the small lags: with ~250 edges the lag-1 variance has ~250 degrees of freedom
-(kappa 1-sigma ~ 4.5 %).  Tolerance against the model: 30 % -- the measured
-offsets are +9..+19 % (reports/jitter_vs_model.md), so a correct ring passes
-at > 2.5 sigma at every corner, and the /10 fault (-90 %) is > 15 sigma out.
+the small lags, but the two-term (kappa, zeta) fit widens it: six white-only
+repeats at TT/SLOW/FAST gave ratios to the model 0.94..1.19, i.e. ~+5 % offset
+and ~+-10 % run-to-run scatter (reports/jitter_vs_model.md).  Tolerance 30 %:
+a correct ring passes at ~2.5 sigma (~1 % flake per corner -- an honest
+limitation; longer records or a lag-1 estimator would tighten it), and the
+/10 fault (-87..-90 %) is far outside.
 """
 import numpy as np
 import pytest
@@ -50,17 +52,21 @@ def test_noise_does_not_move_frequency(short):
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_kappa_agrees_with_model(short, corner):
+    """The model's kappa is the white term: compare it with a white-only noisy
+    transient (with 1/f on, the two-term fit trades kappa against zeta over a
+    short record and scatters by ~+-15 %, see reports/jitter_vs_model.md)."""
     (r, j), km = short[0][corner], short[1][corner]
-    print(r.corner, f"kappa {r.kappa:.3g} model {km:.3g} ratio {r.kappa / km:.3f}")
-    # sigma(dT) grows ~ sqrt(dT) at short lags: the white term is there
+    # sigma(dT) grows ~ sqrt(dT) at short lags in the full-noise run: the white term is there
     assert 0.35 < np.polyfit(np.log(j.dT[:5]), np.log(j.sigma[:5]), 1)[0] < 0.85
-    assert abs(r.kappa / km - 1) <= TOL
+    w = rb.jitter_run(corner, periods=PERIODS, T=1 / r.f, flicker=False, tag="_white_t")
+    print(r.corner, f"kappa white {w.kappa:.3g} (full {r.kappa:.3g}) model {km:.3g} ratio {w.kappa / km:.3f}")
+    assert abs(w.kappa / km - 1) <= TOL
 
 
 def test_fault_trnoise_div10_misses_model(short):
     c = spice.TT
     r, _ = short[0][c]
-    j = rb.jitter_run(c, periods=150, T=1 / r.f, scale=0.1, tag="_fault")
+    j = rb.jitter_run(c, periods=150, T=1 / r.f, scale=0.1, flicker=False, tag="_fault")
     ratio = j.kappa / short[1][c]
     print(f"trnoise/10: kappa {j.kappa:.3g}, ratio to model {ratio:.3f}")
     assert not abs(ratio - 1) <= TOL
