@@ -84,7 +84,7 @@ def row0(ly, fault=None):
     if fault == "short":      # Metal1 bridge between the gate wires of s1 and s2 (stages 2 and 3)
         d.box("Metal1", s[2].gates[0], r.yg - 150, r.pickup(s[3]), r.yg + 150)
     if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
-        d.box("GatPoly", s[1].gates[0], r.yg - 150, s[2].gates[0] - 150 - 150, r.yg + 150)
+        d.box("GatPoly", s[1].gates[0], r.yg - 150, s[2].gates[0] - l / 2 - 150, r.yg + 150)
     x1 = snap(d.cell.bbox().right + 400)
     r.finish(XL, x1, contacts=("vss",))      # the VDD tie's contacts: row 1 and its kit cells
     return d.cell, {"CLK": (i3.out[0], r.ydrain("p", 600))}, x1
