@@ -1,8 +1,17 @@
 # Rival C (issue 8): edge-racing collapse core. Netlist/schematic/symbol are
 # written from shiver/rival_c.py sizes; benches in benches/rival_c_tran.tpl.
+#   rival_c         netlist + CI short form (tests/test_rival_c.py, ~7 min, 2 ngspice)
+#   rival_c-jitter  20 noisy races at tt + 4 at each extreme -> reports/rival_c_jitter.csv,
+#                   reports/rival_c.md (~25 min on a loaded machine, 2 ngspice)
+#   rival_c-bits    behavioural generator on those figures -> reports/rival_c_bits.md
 ALL_TARGETS += rival_c
-.PHONY: rival_c rival_c-netlist
+.PHONY: rival_c rival_c-netlist rival_c-jitter rival_c-bits
 rival_c-netlist: setup
 	$(PY) -m shiver.rival_c
 rival_c: rival_c-netlist
 	$(PY) -m pytest -q tests/test_rival_c.py
+rival_c-jitter: setup
+	$(PY) -m shiver.rival_c --jitter --runs 20 --runs-ext 4
+rival_c-bits: setup
+	$(PY) -m shiver.bitgen --corners reports/rival_c_jitter.csv --n 1000000 \
+	    --out $(BUILD)/bits-c --report reports/rival_c_bits.md

@@ -291,6 +291,7 @@ def race(corner, s: Size = DESIGN, name=None, **kw) -> Race:
 # ---------------------------------------------------------------- corner figures
 TMAX = 5e-12     # max step: 2 ps and 5 ps give the same noiseless count (93) and
                  # drift (-3.0 ps/lap) at tt; 10 ps -> 92, 20 ps -> 86 (notes.md)
+T_RUN = 800e-9   # run period (EN on + reset): holds a 255-lap timeout at mos_ss (2.04 ns lap)
 T_STOP = 600e-9  # hard stop; the watchdog ends a run at collapse
 
 
@@ -341,13 +342,14 @@ class Corner:
         from . import jitter
         return jitter.collapse_sd(*self.model())
 
-    def bit_rate(self, n_lsb: int, t_reset: float = 0.0) -> float:
-        return n_lsb / (self.clean.t_collapse - 0.5e-9 + t_reset)
+    def bit_rate(self, n_lsb: int, t_run: float = T_RUN) -> float:
+        """n_lsb bits per run at the run period (EN high for the race, then reset)."""
+        return n_lsb / t_run
 
-    def i_avg(self, t_reset: float = 0.0) -> float:
-        """Average supply current when runs follow back to back (the ring is
-        static between collapse and the next EN edge)."""
-        return self.clean.q_run / (self.clean.t_collapse - 0.5e-9 + t_reset)
+    def i_avg(self, t_run: float = T_RUN) -> float:
+        """Average supply current at the run period: one race's supply charge
+        per t_run (the even ring is static after collapse)."""
+        return self.clean.q_run / t_run
 
 
 def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
@@ -407,6 +409,76 @@ def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
             f"{u * abs(c.drift):.5g},255,{n_lsb},{seed}")
 
 
+def n_lsb_for(c: Corner, hmin_min: float = 0.9) -> int:
+    """Most LSBs whose model H_min per bit still holds hmin_min (at least 1)."""
+    from . import jitter
+    m, lam = c.model()
+    k = 1
+    while k < 4 and jitter.hmin_C(m, lam, k + 1) >= hmin_min:
+        k += 1
+    return k
+
+
+def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> str:
+    """Noisy races per corner -> reports/rival_c_jitter.csv (bitgen rows) and
+    reports/rival_c.md (counts, spread against the model, sigma, drift)."""
+    import time
+    from . import jitter, spice
+    corners = corners or spice.SHORT_CORNERS
+    out = out or paths.REPORTS
+    res = {}
+    for c in corners:
+        t0 = time.time()
+        res[c] = (run_corner(c, runs if c == spice.TT else runs_ext), time.time() - t0)
+    # the kept LSBs are fixed by the slowest corner (one design for all corners)
+    n_lsb = min(n_lsb_for(r) for r, _ in res.values())
+    rows, md = [], [
+        "# Rival C: collapse count, per-stage jitter and drift per corner", "",
+        f"Command: `python -m shiver.rival_c --jitter --runs {runs}`.  Design {asdict(DESIGN)}.",
+        "Noiseless race: count of counter clock edges (tap) until collapse, drift = linear fit of "
+        "the separation over the first 20 laps, d0 = count x |drift| (usable separation).  Noisy: "
+        "trnoise drain-current source per ring device sized from .noise of one reference inverter "
+        "(shiver.noise), one seed per run.  sigma_stage from the noisy lap times against the "
+        "noiseless ones.  Model: 004 eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
+        "with (d0, drift, sigma_stage, S).", "",
+        "| corner | lap | count (noiseless) | drift ps/lap | d0 ps | sigma_stage fs | runs | "
+        "mean count (noisy) | sd count (noisy) | sd model | H_min model, n_lsb | bit rate | I avg (ring only) | wall s |",
+        "|" + "---|" * 14]
+    for c, (r, wall) in res.items():
+        k = r.counts
+        m, lam = r.model()
+        h = jitter.hmin_C(m, lam, n_lsb)
+        md.append(f"| {spice.corner_name(c)} | {r.clean.t_lap * 1e12:.0f} ps | {r.clean.count} | "
+                  f"{r.drift * 1e12:.2f} | {r.d0 * 1e12:.0f} | {r.sigma_stage * 1e15:.0f} | {k.size} | "
+                  f"{k.mean():.1f} | {k.std(ddof=1):.2f} | {r.sd_model():.2f} | {h:.3f} ({n_lsb}) | "
+                  f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} |")
+        md.append("")
+        rows.append(csv_row(r, n_lsb, 300 + len(rows) + 1))
+        md[-1:] = []
+    md += ["", "Counts per run: " + "; ".join(
+        f"{spice.corner_name(c)}: {' '.join(map(str, r.counts))}" for c, (r, _) in res.items()),
+        "", f"Bit rate: n_lsb per run period T_RUN = {T_RUN * 1e9:.0f} ns (a 255-lap timeout at "
+        "mos_ss fits).  I avg: supply charge of one noiseless race of the short-form bench (ring "
+        "and taps, no counter flops) per T_RUN; the full core with its counter is measured by "
+        "the counter bench (tests/test_rival_c.py)."]
+    csv = ("# Rival C per-corner figures for shiver.bitgen, written by python -m shiver.rival_c "
+           "--jitter.\n# kappa, zeta and drift are scaled by u = (t_lap/2)/d0 so that bitgen's "
+           "walk (t_lap/2 to a wall) has this ring's inverse-Gaussian mean and shape "
+           "(rival_c.csv_row).\n" + CSV_HEAD + "\n" + "\n".join(rows) + "\n")
+    (out / "rival_c_jitter.csv").write_text(csv)
+    (out / "rival_c.md").write_text("\n".join(md) + "\n")
+    return "\n".join(md)
+
+
 if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jitter", action="store_true", help="noisy races -> reports/rival_c*")
+    ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
+    ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
+    a = ap.parse_args()
+    if a.jitter:
+        print(jitter_report(a.runs, runs_ext=a.runs_ext))
+        raise SystemExit(0)
     write_block()
     print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")
