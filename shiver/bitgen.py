@@ -191,7 +191,8 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
     files (written by each rival's noisy-transient benches) where they exist,
     the placeholder tests/cases/nominal_corners.csv rows for rivals without one.
     Columns: rival, corner, f_fast, f_slow, kappa, zeta, t_tap, n_taps,
-    tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a)."""
+    tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a);
+    rival A may add `duty`, the sampled share of ones (blank or absent = 0.5)."""
     def read(p):
         with open(p) as f:
             return [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
@@ -220,7 +221,7 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
     kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
     riv = r["rival"].strip().upper()
     if riv == "A":
-        return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta)
+        return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta, _num(r, "duty") or 0.5)
     if riv == "B":
         d = tap_delays(_num(r, "t_tap"), _num(r, "n_taps", int), _num(r, "tap_sigma") or 0.0,
                        _num(r, "seed", int) + 1)

@@ -16,6 +16,7 @@ the bench decks built here (benches/rival_a_*.tpl).
 from __future__ import annotations
 
 import argparse
+import re
 import csv
 from dataclasses import dataclass, asdict, replace
 from string import Template
@@ -39,6 +40,9 @@ class Sizes:
     b_wn: float = 0.15     # buffers and DFF
     b_wp: float = 0.30
     b_l: float = 0.13
+    d_wn: float = 0.15     # data buffer f2 -> d (sets the sampler's rise/fall skew)
+    d_wp: float = 0.70
+    n_clk: int = 4         # inverters s2 -> cb<n_clk> before the clk/clkb split (even: clk in phase with s2)
 
 
 SIZES = Sizes()
@@ -80,11 +84,12 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     L += ["* buffers: fast data d (= not f2); sharp clock from s2 via two inverters (cb2), then",
           "* clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,",
           "* so both devices of each DFF transmission gate switch together"]
-    L += _inv("BD", "f2", "d", bn, bp, bl)
-    L += _inv("BC1", "s2", "cb1", bn, bp, bl)
-    L += _inv("BC2", "cb1", "cb2", bn, bp, bl)
-    L += _inv("BC3", "cb2", "clkb", bn, bp, bl)
-    L += _tg("BC4", "cb2", "clk", "VDD", "VSS", bn, bp, bl)    # always-on TG: clk in step with clkb
+    L += _inv("BD", "f2", "d", s.d_wn, s.d_wp, bl)
+    for k in range(1, s.n_clk + 1):
+        L += _inv(f"BC{k}", "s2" if k == 1 else f"cb{k - 1}", f"cb{k}", bn, bp, bl)
+    cb = f"cb{s.n_clk}"
+    L += _inv("BCK", cb, "clkb", bn, bp, bl)
+    L += _tg("BCT", cb, "clk", "VDD", "VSS", bn, bp, bl)    # always-on TG: clk in step with clkb
     L += ["* static TG master-slave DFF: master transparent while clk low, Q on rising clk"]
     L += _tg("TM", "d", "m1", "clkb", "clk", bn, bp, bl)
     L += _inv("M1", "m1", "m2", bn, bp, bl)
@@ -119,7 +124,8 @@ def ring_subckt(kind: str, s: Sizes = SIZES) -> str:
     L += _nand("S0", "EN", "n2", "n0", wn, wp, l)
     L += _inv("S1", "n0", "n1", wn, wp, l)
     L += _inv("S2", "n1", "n2", wn, wp, l)
-    L += _inv("B", "n2", "out", s.b_wn, s.b_wp, s.b_l)
+    L += _inv("B", "n2", "out", s.d_wn, s.d_wp, s.b_l) if kind == "fast" else \
+        _inv("B", "n2", "out", s.b_wn, s.b_wp, s.b_l)
     return "\n".join(L + [".ends ring"]) + "\n"
 
 
@@ -292,15 +298,20 @@ def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
 
 CSV_COLS = ["rival", "corner", "f_fast", "f_slow", "kappa", "zeta", "t_tap", "n_taps", "tap_sigma",
             "n_stages", "t_stage", "drift", "kmax", "n_lsb", "seed",
-            "kappa_fast", "kappa_slow", "zeta_fast", "zeta_slow", "i_fast", "i_slow"]
+            "kappa_fast", "kappa_slow", "zeta_fast", "zeta_slow", "i_fast", "i_slow",
+            "duty", "duty_fast", "dt_rise", "dt_fall", "hmin"]
 
 
-def csv_rows(results: list[RingResult], seed0=101) -> list[dict]:
+def csv_rows(results: list[RingResult], seed0=101, latch: dict | None = None) -> list[dict]:
     """One row per corner.  shiver.bitgen.RivalA applies `kappa` to *each* of
     the two rings (sigma^2 = 2 kappa^2 T_slow), so the column holds the rms of
     the two rings' coefficients, sqrt((kf^2 + ks^2)/2): the generator then
     sees exactly the measured difference jitter (kf^2 + ks^2) T_slow.
-    The per-ring figures are in the extra columns."""
+    The per-ring figures are in the extra columns.  With `latch` ({corner:
+    LatchResult}) the `duty` column is the sampler's effective share of ones
+    (duty_eff: the fast ring's duty plus the sampler's rise/fall decision
+    skew over T_fast), which shiver.bitgen.RivalA uses as the sampled duty;
+    `hmin` is hmin_corner() with that duty."""
     by = {}
     for r in results:
         by.setdefault(r.corner, {})[r.kind] = r
@@ -312,7 +323,13 @@ def csv_rows(results: list[RingResult], seed0=101) -> list[dict]:
             f_slow=f"{s_.f:.5g}", kappa=f"{np.sqrt((f.kappa ** 2 + s_.kappa ** 2) / 2):.4g}",
             zeta=f"{np.sqrt((f.zeta ** 2 + s_.zeta ** 2) / 2):.4g}", seed=seed0 + j,
             kappa_fast=f"{f.kappa:.4g}", kappa_slow=f"{s_.kappa:.4g}", zeta_fast=f"{f.zeta:.4g}",
-            zeta_slow=f"{s_.zeta:.4g}", i_fast=f"{f.i:.4g}", i_slow=f"{s_.i:.4g}"))
+            zeta_slow=f"{s_.zeta:.4g}", i_fast=f"{f.i:.4g}", i_slow=f"{s_.i:.4g}",
+            duty_fast=f"{f.duty:.4f}"))
+        if latch and c in latch:
+            lr = latch[c]
+            d_eff = duty_eff(f.duty, 1 / f.f, lr)
+            rows[-1].update(duty=f"{d_eff:.4f}", dt_rise=f"{lr.dt_rise:.4g}", dt_fall=f"{lr.dt_fall:.4g}",
+                            hmin=f"{hmin_corner(f, s_, d_eff):.4f}")
     return rows
 
 
@@ -410,7 +427,8 @@ def jitter_report(results, hm) -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description="rival A core: netlist, benches, jitter")
     ap.add_argument("--netlist", action="store_true", help="write .spice/.sch/.sym")
-    ap.add_argument("--jitter", action="store_true", help="noisy ring benches -> reports/rival_a_jitter.*")
+    ap.add_argument("--jitter", action="store_true", help="noisy ring benches and sampler decision points "
+                    "-> reports/rival_a_jitter.*, reports/rival_a_entropy.md")
     ap.add_argument("--model", action="store_true", help="devparams of both ring inverters (model kappa)")
     ap.add_argument("--full", action="store_true", help="all 27 corners (default tt + two extremes)")
     ap.add_argument("--core", action="store_true", help="noiseless whole-core benches -> reports/rival_a_core.md")
@@ -428,7 +446,10 @@ def main(argv=None):
                                 paths.BUILD / "rival_a" / f"devparams_{kind}.csv")
     if a.jitter:
         rs = characterise(corners)
-        write_csv(csv_rows(rs))
+        latch = {c: latch_char(c) for c in corners}
+        write_csv(csv_rows(rs, latch=latch))
+        (paths.REPORTS / "rival_a_entropy.md").write_text(entropy_report(rs, latch))
+        print((paths.REPORTS / "rival_a_entropy.md").read_text())
         hm = {(r.corner, r.kind): model_kappa(r.corner, r.kind) for r in rs}
         (paths.REPORTS / "rival_a_jitter.md").write_text(jitter_report(rs, hm))
         print((paths.REPORTS / "rival_a_jitter.md").read_text())
@@ -467,26 +488,24 @@ def core_report(corners) -> str:
     return "\n".join(out) + "\n"
 
 
-if __name__ == "__main__":
-    main()
-
 
 # ----------------------------------------------------------------- sampler (latch)
 LATCH_TPL = paths.BENCHES / "rival_a_latch.tpl"
-SAMPLER = {"BD", "BC1", "BC2", "BC3", "BC4", "TM", "M1", "M2", "TMK", "TS", "SL1", "SL2", "TSK", "OQ"}
+SAMPLER = {"BD", "BCK", "BCT", "TM", "M1", "M2", "TMK", "TS", "SL1", "SL2", "TSK", "OQ"}
 
 
 def sampler_subckt(s: Sizes = SIZES) -> str:
     """The core's sampling path (the same device lines as netlist())."""
-    keep = [ln for ln in netlist(s).splitlines() if ln.startswith("X") and ln.split()[0][2:] in SAMPLER]
+    keep = [ln for ln in netlist(s).splitlines() if ln.startswith("X") and
+            (ln.split()[0][2:] in SAMPLER or re.fullmatch(r"BC\d+", ln.split()[0][2:]))]
     return "\n".join([".subckt sampler VDD VSS f2 s2 Q clk"] + keep + [".ends sampler"]) + "\n"
 
 
-def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None):
+def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None, s=SIZES):
     c, v, t = corner
     tstop = tstop or 30e-9 + tr + 10e-9
     return Template(LATCH_TPL.read_text()).substitute(
-        lib=spice.model_lib_line(c), temp=t, vdd=v, subckt=sampler_subckt(),
+        lib=spice.model_lib_line(c), temp=t, vdd=v, subckt=sampler_subckt(s),
         tre=f"{30e-9 + tr:.4g}", va=0 if rising else v, vb=v if rising else 0,
         tedge=f"{t_edge:.6g}", tedge2=f"{t_edge + 20e-12:.6g}", vh=v / 2, tstop=f"{tstop:.4g}")
 
@@ -501,12 +520,12 @@ class LatchResult:
     tcq0: float           # clk -> Q delay 100 ps away from the decision point
 
 
-def latch_char(corner, tr=40e-9, n_bisect=12, tag="") -> LatchResult:
+def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES) -> LatchResult:
     """Decision point of the sampler for rising and falling fast edges
     (bisection on the edge time), and the regeneration time constant."""
     v = corner[1]
     def run(te, rising, k):
-        r = spice.run(latch_deck(corner, te, rising, tr),
+        r = spice.run(latch_deck(corner, te, rising, tr, s=s),
                       f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}",
                       check=False)   # 'tq' has no crossing when Q keeps its value
         return r.values
@@ -544,3 +563,42 @@ def hmin_corner(fast: RingResult, slow: RingResult, d_eff: float) -> float:
     period, the sampled pattern's real (effective) duty, worst-case phase."""
     sig = np.hypot(fast.kappa, slow.kappa) / np.sqrt(slow.f)
     return jitter.hmin_A(sig, 1 / fast.f, d_eff)
+
+
+def entropy_report(results: list[RingResult], latch: dict) -> str:
+    """Model H_min per raw bit at each corner: white jitter of both rings over
+    one slow period, the sampler's effective duty (ring duty + decision skew)."""
+    from . import spec
+    by = {}
+    for r in results:
+        by.setdefault(r.corner, {})[r.kind] = r
+    out = ["# Rival A: model min-entropy per raw bit with the sampler's effective duty", "",
+           "Command: `make rival_a-jitter` (`python -m shiver.rival_a --model --jitter`).  sigma_w: white "
+           "jitter of both rings over one slow period (noisy ring benches, reports/rival_a_jitter.md); "
+           "duty(f2): the fast ring's node n2 in the same noisy bench; decision points: sampler bench "
+           "(benches/rival_a_latch.tpl, `latch_char`, f2 edge time minus clk crossing at which Q "
+           "flips); d_eff = duty(f2) + (dt_rise - dt_fall)/T_fast; H_min = "
+           "shiver.jitter.hmin_A(sigma_w, T_fast, d_eff), worst case over the phase.", "",
+           "| corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | decision pt rise / fall | skew | d_eff "
+           "| H_min duty 0.5 | **H_min d_eff** | clk->Q |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    chk = []
+    for c, d in by.items():
+        f, s_ = d["fast"], d["slow"]
+        lr = latch[c]
+        T = 1 / f.f
+        sig = np.hypot(f.kappa, s_.kappa) / np.sqrt(s_.f)
+        de = duty_eff(f.duty, T, lr)
+        h = hmin_corner(f, s_, de)
+        n = spice.corner_name(c)
+        out.append(f"| {n} | {T * 1e12:.0f} ps | {sig * 1e12:.0f} ps | {sig / T:.2f} | {f.duty:.3f} | "
+                   f"{lr.dt_rise * 1e12:.0f} / {lr.dt_fall * 1e12:.0f} ps | "
+                   f"{(lr.dt_rise - lr.dt_fall) * 1e12:.1f} ps | {de:.4f} | "
+                   f"{jitter.hmin_A(sig, T, 0.5):.4f} | **{h:.4f}** | {lr.tcq0 * 1e12:.0f} ps |")
+        chk.append(spec.check("min_entropy", h, n))
+    out += ["", "```"] + [c.line(spec.load()) for c in chk] + ["```"]
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    main()

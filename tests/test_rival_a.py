@@ -59,6 +59,35 @@ def test_bit_rate(corner):
     assert _check("bit_rate", _slow_f(corner), corner, "slow-ring bench").passed
 
 
+def _fast_x4(s=ra.SIZES):
+    """The core netlist with the fast ring's first inverter (F1) 4x wide."""
+    good = ra.netlist(s)
+    bad = good.replace(f"XNF1 f1 f0 VSS VSS sg13_lv_nmos w={s.f_wn:g}u",
+                       f"XNF1 f1 f0 VSS VSS sg13_lv_nmos w={4 * s.f_wn:g}u").replace(
+        f"XPF1 f1 f0 VDD VDD sg13_lv_pmos w={s.f_wp:g}u", f"XPF1 f1 f0 VDD VDD sg13_lv_pmos w={4 * s.f_wp:g}u")
+    assert bad.count("F1 f1 f0") == 2 and bad != good
+    return bad
+
+
+def test_planted_fault_fast_stage_widened_4x_fails_current(tmp_path):
+    """One fast-ring inverter 4x wider: the switched capacitance of the fast
+    ring grows, and the core-current row must fail at the fast corner."""
+    p = tmp_path / "rival_a_fastx4.spice"
+    p.write_text(_fast_x4())
+    deck = ra.core_deck(FAST, ra.T_SLOW_GUESS["mos_ff"], netlist_path=p)
+    r = ra.core_analyse(FAST, spice.run(deck, "rival_a_test/core_fastx4_" + spice.corner_name(FAST)))
+    print(f"fault (fast stage x4): I {r.i_avg * 1e6:.2f} uA, f_fast {r.f_fast / 1e9:.3g} GHz")
+    assert not spec.check("core_current", r.i_avg).passed
+
+
+def test_bitgen_reads_rival_a_duty_column():
+    from shiver import bitgen as bg
+    row = dict(rival="A", f_fast="3e9", f_slow="2e6", kappa="1e-7", zeta="0", duty="0.52")
+    assert bg.make_rival(row).duty == 0.52
+    assert bg.make_rival({**row, "duty": ""}).duty == 0.5
+    assert bg.make_rival({k: v for k, v in row.items() if k != "duty"}).duty == 0.5
+
+
 @pytest.mark.xfail(strict=True, reason="honest FAIL (reports/rival_a.md): one slow-ring inverter 4x wide "
                    "moves the bit rate at ss only from 1.41 to 1.39 MHz; the bit-rate row does not catch it")
 def test_planted_fault_stage_widened_4x_fails_bit_rate():

@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l16_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 400 0 0 {name=l16_1 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 20 430 0 1 {name=l16_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l16_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=PBD w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=PBD w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l17_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 180 400 0 0 {name=l17_1 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 220 370 0 1 {name=l17_2 sig_type=std_logic lab=VDD}
@@ -120,122 +120,142 @@ C {lab_pin.sym} 980 400 0 0 {name=l21_1 sig_type=std_logic lab=cb1}
 C {lab_pin.sym} 1020 370 0 1 {name=l21_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 400 0 1 {name=l21_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=NBC3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l22_0 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1220 370 0 1 {name=l22_0 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 1180 400 0 0 {name=l22_1 sig_type=std_logic lab=cb2}
 C {lab_pin.sym} 1220 430 0 1 {name=l22_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l22_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=PBC3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 430 0 1 {name=l23_0 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1420 430 0 1 {name=l23_0 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 1380 400 0 0 {name=l23_1 sig_type=std_logic lab=cb2}
 C {lab_pin.sym} 1420 370 0 1 {name=l23_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 400 0 1 {name=l23_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NBC4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l24_0 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -20 600 0 0 {name=l24_1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 630 0 1 {name=l24_2 sig_type=std_logic lab=cb2}
+C {lab_pin.sym} 20 570 0 1 {name=l24_0 sig_type=std_logic lab=cb4}
+C {lab_pin.sym} -20 600 0 0 {name=l24_1 sig_type=std_logic lab=cb3}
+C {lab_pin.sym} 20 630 0 1 {name=l24_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l24_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=PBC4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=l25_0 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 180 600 0 0 {name=l25_1 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 570 0 1 {name=l25_2 sig_type=std_logic lab=cb2}
+C {lab_pin.sym} 220 630 0 1 {name=l25_0 sig_type=std_logic lab=cb4}
+C {lab_pin.sym} 180 600 0 0 {name=l25_1 sig_type=std_logic lab=cb3}
+C {lab_pin.sym} 220 570 0 1 {name=l25_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 600 0 1 {name=l25_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=NTM w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l26_0 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 380 600 0 0 {name=l26_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 420 630 0 1 {name=l26_2 sig_type=std_logic lab=d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=NBCK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l26_0 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 380 600 0 0 {name=l26_1 sig_type=std_logic lab=cb4}
+C {lab_pin.sym} 420 630 0 1 {name=l26_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l26_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=PTM w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l27_0 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 580 600 0 0 {name=l27_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 620 570 0 1 {name=l27_2 sig_type=std_logic lab=d}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=PBCK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l27_0 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 580 600 0 0 {name=l27_1 sig_type=std_logic lab=cb4}
+C {lab_pin.sym} 620 570 0 1 {name=l27_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 600 0 1 {name=l27_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=NM1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l28_0 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 780 600 0 0 {name=l28_1 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 820 630 0 1 {name=l28_2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=NBCT w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l28_0 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 780 600 0 0 {name=l28_1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 630 0 1 {name=l28_2 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 820 600 0 1 {name=l28_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=PM1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 630 0 1 {name=l29_0 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 980 600 0 0 {name=l29_1 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1020 570 0 1 {name=l29_2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=PBCT w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 1 {name=l29_0 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 980 600 0 0 {name=l29_1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 570 0 1 {name=l29_2 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 1020 600 0 1 {name=l29_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=NM2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l30_0 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1180 600 0 0 {name=l30_1 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1220 630 0 1 {name=l30_2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=NTM w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l30_0 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1180 600 0 0 {name=l30_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1220 630 0 1 {name=l30_2 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1220 600 0 1 {name=l30_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=PM2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 630 0 1 {name=l31_0 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1380 600 0 0 {name=l31_1 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1420 570 0 1 {name=l31_2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=PTM w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 630 0 1 {name=l31_0 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1380 600 0 0 {name=l31_1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1420 570 0 1 {name=l31_2 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1420 600 0 1 {name=l31_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=NTMK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l32_0 sig_type=std_logic lab=m1}
-C {lab_pin.sym} -20 800 0 0 {name=l32_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 830 0 1 {name=l32_2 sig_type=std_logic lab=m3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=NM1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l32_0 sig_type=std_logic lab=m2}
+C {lab_pin.sym} -20 800 0 0 {name=l32_1 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 20 830 0 1 {name=l32_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l32_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=PTMK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 830 0 1 {name=l33_0 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 180 800 0 0 {name=l33_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 220 770 0 1 {name=l33_2 sig_type=std_logic lab=m3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=PM1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 830 0 1 {name=l33_0 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 180 800 0 0 {name=l33_1 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 220 770 0 1 {name=l33_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 800 0 1 {name=l33_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=NTS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l34_0 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} 380 800 0 0 {name=l34_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 420 830 0 1 {name=l34_2 sig_type=std_logic lab=m2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=NM2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l34_0 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 380 800 0 0 {name=l34_1 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 420 830 0 1 {name=l34_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 800 0 1 {name=l34_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=PTS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 830 0 1 {name=l35_0 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} 580 800 0 0 {name=l35_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 620 770 0 1 {name=l35_2 sig_type=std_logic lab=m2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=PM2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 830 0 1 {name=l35_0 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 580 800 0 0 {name=l35_1 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 620 770 0 1 {name=l35_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 800 0 1 {name=l35_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=NSL1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l36_0 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 780 800 0 0 {name=l36_1 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} 820 830 0 1 {name=l36_2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=NTMK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l36_0 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 780 800 0 0 {name=l36_1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 820 830 0 1 {name=l36_2 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 820 800 0 1 {name=l36_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=PSL1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 830 0 1 {name=l37_0 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 980 800 0 0 {name=l37_1 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} 1020 770 0 1 {name=l37_2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=PTMK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 830 0 1 {name=l37_0 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 980 800 0 0 {name=l37_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1020 770 0 1 {name=l37_2 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 1020 800 0 1 {name=l37_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=NSL2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l38_0 sig_type=std_logic lab=s3q}
-C {lab_pin.sym} 1180 800 0 0 {name=l38_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1220 830 0 1 {name=l38_2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=NTS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l38_0 sig_type=std_logic lab=s1q}
+C {lab_pin.sym} 1180 800 0 0 {name=l38_1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1220 830 0 1 {name=l38_2 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1220 800 0 1 {name=l38_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=PSL2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 830 0 1 {name=l39_0 sig_type=std_logic lab=s3q}
-C {lab_pin.sym} 1380 800 0 0 {name=l39_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1420 770 0 1 {name=l39_2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=PTS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 830 0 1 {name=l39_0 sig_type=std_logic lab=s1q}
+C {lab_pin.sym} 1380 800 0 0 {name=l39_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1420 770 0 1 {name=l39_2 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1420 800 0 1 {name=l39_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=NTSK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l40_0 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} -20 1000 0 0 {name=l40_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 20 1030 0 1 {name=l40_2 sig_type=std_logic lab=s3q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=NSL1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l40_0 sig_type=std_logic lab=qb}
+C {lab_pin.sym} -20 1000 0 0 {name=l40_1 sig_type=std_logic lab=s1q}
+C {lab_pin.sym} 20 1030 0 1 {name=l40_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l40_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=PTSK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1030 0 1 {name=l41_0 sig_type=std_logic lab=s1q}
-C {lab_pin.sym} 180 1000 0 0 {name=l41_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 220 970 0 1 {name=l41_2 sig_type=std_logic lab=s3q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=PSL1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 1 {name=l41_0 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 180 1000 0 0 {name=l41_1 sig_type=std_logic lab=s1q}
+C {lab_pin.sym} 220 970 0 1 {name=l41_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1000 0 1 {name=l41_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=NOQ w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l42_0 sig_type=std_logic lab=Q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=NSL2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l42_0 sig_type=std_logic lab=s3q}
 C {lab_pin.sym} 380 1000 0 0 {name=l42_1 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 420 1030 0 1 {name=l42_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1000 0 1 {name=l42_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=POQ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l43_0 sig_type=std_logic lab=Q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=PSL2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l43_0 sig_type=std_logic lab=s3q}
 C {lab_pin.sym} 580 1000 0 0 {name=l43_1 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 620 970 0 1 {name=l43_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1000 0 1 {name=l43_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=NOC w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l44_0 sig_type=std_logic lab=CLKO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=NTSK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l44_0 sig_type=std_logic lab=s1q}
 C {lab_pin.sym} 780 1000 0 0 {name=l44_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 820 1030 0 1 {name=l44_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1030 0 1 {name=l44_2 sig_type=std_logic lab=s3q}
 C {lab_pin.sym} 820 1000 0 1 {name=l44_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=POC w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1030 0 1 {name=l45_0 sig_type=std_logic lab=CLKO}
-C {lab_pin.sym} 980 1000 0 0 {name=l45_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1020 970 0 1 {name=l45_2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=PTSK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 1 {name=l45_0 sig_type=std_logic lab=s1q}
+C {lab_pin.sym} 980 1000 0 0 {name=l45_1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1020 970 0 1 {name=l45_2 sig_type=std_logic lab=s3q}
 C {lab_pin.sym} 1020 1000 0 1 {name=l45_3 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=NOQ w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l46_0 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1180 1000 0 0 {name=l46_1 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1220 1030 0 1 {name=l46_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l46_3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=POQ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1030 0 1 {name=l47_0 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1380 1000 0 0 {name=l47_1 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1420 970 0 1 {name=l47_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1000 0 1 {name=l47_3 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=NOC w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l48_0 sig_type=std_logic lab=CLKO}
+C {lab_pin.sym} -20 1200 0 0 {name=l48_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 1230 0 1 {name=l48_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l48_3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=POC w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 1 {name=l49_0 sig_type=std_logic lab=CLKO}
+C {lab_pin.sym} 180 1200 0 0 {name=l49_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 220 1170 0 1 {name=l49_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1200 0 1 {name=l49_3 sig_type=std_logic lab=VDD}

@@ -22,15 +22,19 @@ XPS2 s2 s1 VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 * clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,
 * so both devices of each DFF transmission gate switch together
 XNBD d f2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBD d f2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XPBD d f2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 XNBC1 cb1 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC1 cb1 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNBC2 cb2 cb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC2 cb2 cb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBC3 clkb cb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBC3 clkb cb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBC4 clk VDD cb2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBC4 clk VSS cb2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC3 cb3 cb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBC3 cb3 cb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC4 cb4 cb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBC4 cb4 cb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBCK clkb cb4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBCK clkb cb4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBCT clk VDD cb4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPBCT clk VSS cb4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * static TG master-slave DFF: master transparent while clk low, Q on rising clk
 XNTM m1 clkb d VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPTM m1 clk d VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
