@@ -268,3 +268,61 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# --- pre/post-layout re-simulation (noiseless whole core) ----------------------
+RESIM = """* rival B core re-simulation ({tag})
+{lib}
+{std}
+.include {net}
+.temp {temp}
+.option method=gear
+Vdd vdd 0 {vdd}
+{inst}
+.ic {ic}
+.control
+tran 2p {tstop}n uic
+meas tran c1 when v(clk)={vh} rise=2
+meas tran c2 when v(clk)={vh} rise=3
+meas tran t1 when v({f0})={vh} rise=20
+meas tran t2 when v({f0})={vh} rise=40
+let fslow = 1/(c2-c1)
+let ffast = 20/(t2-t1)
+meas tran iavg avg i(vdd) from=c1 to=c2
+let idd = -iavg
+print fslow ffast idd
+.endc
+.end
+"""
+
+
+def resim(netlist: Path, corner, tag, post: bool):
+    """f_slow (CLK), f_fast (tap f0) and mean supply current over one slow
+    period of the whole core, noiseless.  The extracted subckt's ports (its
+    order follows the layout, internal nets included) are bound by name; the
+    extracted netlist carries its own (extracted) stdcell subckts, so the kit
+    stdcell netlist is included only before layout."""
+    import re as _re
+    from shiver import resim as rs, spice
+    text = Path(netlist).read_text()
+    c, vdd, temp = corner
+    if post:
+        ports = rs.ports(text, "rival_b")
+        net = {p: {"vdd": "vdd", "vss": "0", "clk": "clk", "bit": "bit"}.get(p.lower(),
+               "n" + p.replace("\\", "").replace("$", "_")) for p in ports}
+        # the fast-ring taps: drains of the 0.15/0.3 um NMOS; the slow ring: of the L=10 um ones
+        fast = sorted({m.group(1) for m in _re.finditer(
+            r"^X\S+ (\S+) \S+ VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07", text, _re.M)})
+        inst = "X1 " + " ".join(net[p] for p in ports) + " rival_b"
+        f0 = net[fast[0]]
+    else:
+        inst = "X1 vdd 0 bit clk rival_b"
+        f0 = "x1.f0"
+    # uic: every node starts at 0 (the rings start from that, not from noise)
+    ic = f"v({f0})=0"
+    tstop = {"mos_ss": 2600, "mos_ff": 900}.get(c, 1300)
+    deck = RESIM.format(tag=tag, lib=spice.model_lib_line(c), std="" if post else f".include {paths.STDCELL_SPICE / 'sg13g2_stdcell.spice'}",
+                        net=Path(netlist).resolve(), temp=temp, vdd=vdd, inst=inst, ic=ic,
+                        tstop=tstop, vh=vdd / 2, f0=f0)
+    r = spice.run(deck, f"rival_b_layout/resim_{tag}_{spice.corner_name(corner)}")
+    return r["fslow"], r["ffast"], r["idd"]
