@@ -13,5 +13,5 @@ rival_c: rival_c-netlist
 rival_c-jitter: setup
 	$(PY) -m shiver.rival_c --jitter --runs 20 --runs-ext 4
 rival_c-bits: setup
-	$(PY) -m shiver.bitgen --corners reports/rival_c_jitter.csv --n 1000000 \
+	$(PY) -m shiver.bitgen --corners $(CURDIR)/reports/rival_c_jitter.csv --n 1000000 \
 	    --out $(BUILD)/bits-c --report reports/rival_c_bits.md

@@ -1,6 +1,6 @@
 # Rival C — edge-racing collapse core (issue 8, ref 004 §II-A, §III-B)
 
-Status: **schematic/netlist/symbol + noiseless race bench only. Not done.**
+Status: **S = 16 ring, knob re-balanced, noiseless + noisy short forms measured at tt/ss/ff** (see Update); layout, MC, 128-bit record open.
 Design figures below are from hand analysis and a handful of noiseless
 transients at tt; the noisy-transient, corner, MC, fault, layout and
 128-bit-record items of issue 8 are open (see "Left undone").
@@ -43,7 +43,73 @@ transients at tt; the noisy-transient, corner, MC, fault, layout and
   for 5–10 laps (≈ 0.14 pC per lap incl. counter). Average current =
   charge/run × run rate: 2 Mruns/s at M = 80 -> ≈ 22 uA (estimate, tt).
 
-## Latest measurement (committed sizes, noiseless, tt) — FAIL against the window
+## Update (second helper): S = 16, knob re-balanced, short-form benches — measured
+
+**Why 16 stages.** With the cheap bench (below) the S = 8 ring showed that its
+separation does not walk linearly: near the knob's balance (wp_even 440) the
+lap-to-lap change of w grew −2.8, −3.7, −5.2, −7.1, −9.8 … ps (×1.35 per lap),
+an unstable equilibrium — the two pulses are only ~4 stage delays wide, so each
+stage has not settled from one edge when the next arrives (history effect) and
+the narrower pulse shrinks faster.  The count is then logarithmic in the
+balance and cannot reach 40.  At S = 16 (pulses ~8 stage delays) the drift is
+constant over the race (wp_even 440: −15.4, −16.7, −16.8 … −17.3 ps/lap) and
+the count follows 004 eq. 8.  `Size.n_stages` generalises the netlist (NAND at
+n0, NOR at n<S/2>, knob inverters n2 and n<S/2+2>, dummy tap n<S/2+1>).
+
+**Knob** (`wp_even`, noiseless, tt, count / drift over the first laps):
+400 nm: 230 / −0.8; 405: 93 / −3.0; 410: 61 / −5.0; 415: 46 / −7.1; 420: 37 / −9.1;
+440: 22 / −16.8; 480: 13 / −31 ps/lap.  Committed 405 nm (5 nm grid).
+
+**Corners at 405 nm** (noiseless, count / lap / drift): tt 93 / 1267 ps / −2.99;
+mos_ss 1.08 V 125 C 41 / 2037 ps / −12.95; mos_ff 1.32 V −40 C 120 / 854 ps / −1.36.
+All inside 40–160, but **ss has a margin of 1 count**: the drift is a
+difference of rise/fall skews and moves ×10 between the extremes (the P/N
+balance shifts with temperature), so the fixed knob holds the window over
+corners only by luck of its width; any mismatch (40-run MC, not run) or
+another corner (e.g. ss 1.32 V −40 C, not run) will leave it.  Holding the
+window is the tuning loop's job (004 §III, next release).
+
+**Cheaper race bench** (`race_deck(counter=False, tmax=, t_idle=)`):
+* the counter flops are dropped in the short form (the ring node n2 sees only
+  the own tap inverter, so the ring timing is unchanged) and the laps are the
+  tap's rising edges; the full core agrees: counter 92 vs 93 tap edges at tt,
+  119 vs 120 at ff (the last, shrinking pulse); `.option savecurrents` removed;
+* a bench-only watchdog (two ideal caps/B-sources, `stop when`) ends the
+  transient once n0 has held one level for 4 ns: a run costs its own length;
+* max step check (tt, wp_even 405): 2 ps → count 93, drift −3.0 ps/lap;
+  5 ps → 93, −3.0; 10 ps → 92; 20 ps → 86 with ±0.5 ps lap-to-lap error.
+  TMAX = 5 ps.  Cost: a noiseless ring-only race 2–50 s (machine load), the
+  full counter race ~220 s, a noisy race ~60–100 s (was ~6 min noiseless).
+
+**Noisy races** (`make rival_c-jitter`, reports/rival_c.md): sigma_stage
+226 / 431 / 129 fs (tt/ss/ff; hand figure 220/480/120 above).  Count spread,
+20 runs at tt: mean 92.8, sd 10.6 against the model's (white) 4.1; ss (4 runs)
+sd 2.65 vs 1.21; ff (4 runs) 23.8 vs 5.9.  **The model under-predicts the
+spread ×2.2–4**: the trnoise sources carry 1/f noise with a corner of ~10 MHz
+(reference inverter .noise), i.e. below 1/run (~10 MHz), so within a run the
+flicker moves the drift (≈0.3 ps/lap at tt, i.e. 10 %); 004 eq. 9 is white
+only.  In silicon that flicker part is correlated from run to run and is not
+counted as entropy; H_min stays on the white figure.
+
+**Kept LSBs: 1** (`n_lsb_for`: 2 LSBs give < 0.9 at ss, where sd(white) ≈ 1.2).
+Run period T_RUN = 800 ns (a 255-lap timeout at ss, 520 ns, fits) → 1.25 Mbit/s.
+
+**Bits** (`make rival_c-bits`, reports/rival_c_bits.md, 10^6 bits per corner):
+H_min (model) at the slowest corner (ss) 0.998 ≥ 0.9 PASS, MCV 0.995, SP800-22
+pass.  At tt and ff the behavioural stream FAILS (MCV 0.79 / 0.70, SP800-22
+fail, ones 0.58 / 0.61): its flicker term is the hand formula
+zeta = 5 kappa sqrt(fc) (not extracted) and is large against the small tt/ff
+drifts, so 16 % / 23 % of the bitgen runs time out at 255 (odd -> ones bias);
+the transient saw no timeout in 28 runs.  Left: extract zeta from the
+noisy-race count spread instead of the hand formula.
+
+**CI short form** (tests/test_rival_c.py, 4 min on 2 cores): count window at
+tt/ss/ff, bit rate, core current with the counter at tt 19.8 uA and ff 29.4 uA
+(one race's charge per 800 ns), H_min at ss from 2 noisy races 0.997, planted
+fault (inverter 3 widened 4x: count 6, drift +49 ps/lap) out of the window.
+
+## Earlier S = 8 measurement (superseded)
+ (committed sizes, noiseless, tt) — FAIL against the window
 With ENd (symmetric launch) at the committed sizes the race collapses after
 5 laps (`wp_even` 480) / 6 laps (470): w0 ≈ 400–410 ps of a 710 ps lap, fitted
 drift −48 / −34 ps per lap (fit over the only 6 laps, so it includes the
@@ -67,9 +133,7 @@ around the new point. Reproduce: `PYTHONPATH=. build/venv/bin/python -c
   window. To be reported as the MC spread, never as entropy.
 
 ## Left undone (issue 8)
-noiseless count at the designed knob inside the window (tuning of `wp_even`
-unfinished; runs take 5–7 min each on the loaded machine), noisy transients
-with per-device trnoise (bench code exists: `rival_c.race_deck(inv=, nt=)`,
-sizes scaled by W from one `.noise`-sized inverter), reports/rival_c_jitter.csv,
-corners, 40-run MC, the 4x-widened-stage fault run (test written, slow-marked),
-layout/DRC/LVS/PEX, 128-bit record.
+40-run MC of the count (expect many dies out of the window), the full
+27-corner bench set (frequency, start-up, supply step), zeta extraction from
+the noisy races for bitgen, layout/DRC/LVS/PEX, 128-bit record, the spec
+row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
