@@ -118,8 +118,6 @@ def _hmin(scale, latch, tag):
     return ra.hmin_corner(rs["fast"], rs["slow"], d), d
 
 
-@pytest.mark.xfail(strict=True, reason="honest FAIL (reports/rival_a.md): the sampler's aperture skew and the "
-                   "fast ring's 0.46 duty give an effective share of ones 0.83-0.85, model H_min 0.27 < 0.9 at ss")
 def test_min_entropy_slowest_corner(latch_slow):
     h, d = _hmin(1.0, latch_slow, "_test")
     print(f"effective duty {d:.4f}")

@@ -1,12 +1,12 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_a_jitter.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 2 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 1 s.  Command: `make bits`.
 
 H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9999 | 0.9937 | 0.0682 | 0.3264 | 0.2220 | 0.4218 | PASS | PASS (9/10) | PASS (10/10) | 0.4991 | 0.00082 | 2.476 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 1.0000 | 0.9939 | 0.0989 | 0.9452 | 0.0358 | 0.5436 | PASS | PASS (10/10) | PASS (10/10) | 0.4992 | 0.00164 | 1.412 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.9998 | 0.9963 | 0.9952 | 0.4871 | 0.6585 | 0.2255 | PASS | PASS (10/10) | PASS (9/10) | 0.5000 | 0.00121 | 3.902 Mbit/s | PASS | PASS |
+| A | tt_1.20V_27C | 0.9641 | 0.9586 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.4867 | 0.00052 | 2.476 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9911 | 0.9878 | 0.0000 | 0.0282 | 0.0000 | 0.3299 | FAIL | FAIL (7/10) | PASS (10/10) | 0.4970 | 0.00051 | 1.412 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.8517 | 0.9086 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.4686 | 0.00110 | 3.902 Mbit/s | FAIL | PASS |
