@@ -13,11 +13,12 @@ sqrt(T_slow); H_min >= 0.9 needs sigma_w >= ~0.38 T_fast.
 |---|---|---|
 | fast ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30 series) / p 0.30, L = 0.20 | the sampled phase; short L for a small T_fast |
 | slow ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30) / p 0.15, L = 12 | the jittery clock; long L -> sub-uA, weak-inversion switching, large kappa |
-| buffers | inv 0.15/0.30 L 0.13 | f2 -> d (isolates the fast ring); s2 -> cb1 -> cb2 -> clkb, cb2 -> always-on TG -> clk |
+| data buffer | inv n 0.15 / p 0.70, L 0.13 (`d_wn`, `d_wp`) | f2 -> d; p width sets the sampler's rise/fall skew (see below) |
+| clock buffers | inv 0.15/0.30 L 0.13 | s2 -> cb1 .. cb4 (`n_clk` = 4) -> clkb, cb4 -> always-on TG -> clk |
 | sampler | static transmission-gate master-slave DFF (12 devices) + Q buffer | Q = f2 at the rising edge of clk |
 | pins | VDD VSS EN Q CLKO | CLKO = bit strobe (one raw bit per slow period) |
 
-46 transistors, all sg13_lv_nmos/pmos; nothing ideal in the core.  A static
+50 transistors, all sg13_lv_nmos/pmos; nothing ideal in the core.  A static
 (not TSPC/dynamic) flop was chosen because the clock period is ~0.3–0.7 us and
 a dynamic node would leak away at 125 C.  EN low stops both rings (NAND stages).
 
@@ -44,41 +45,62 @@ With the measured kappa the design has room, so the fast ring went from
 L = 0.3 to L = 0.2 (smaller T_fast, more entropy at ff) and the slow ring from
 L = 14 to 12 (bit rate margin at ss: 1.41 Mbit/s).
 
-| corner | T_fast | sigma_w (white, one slow period) | sigma_w/T_fast | H_min model, duty 0.5 |
-|---|---|---|---|---|
-| tt 1.2 V 27 C | 319 ps | 225 ps | 0.70 | 0.9999 |
-| ss 1.08 V 125 C | 514 ps | 678 ps | 1.32 | 1.0000 |
-| ff 1.32 V -40 C | 211 ps | 144 ps | 0.68 | 0.9998 |
+Earlier figures (first sampler, data buffer 0.15/0.30): T_fast 319 / 514 / 211 ps,
+sigma_w 225 / 678 / 144 ps (tt/ss/ff).  Current netlist (data buffer p 0.70 loads f2 more;
+re-run of `make rival_a-jitter`, same seeds): T_fast 347 / 557 / 229 ps, sigma_w 256 / 740 /
+94 ps, slow-ring kappa 4.0e-7 / 8.8e-7 / 1.8e-7 (meas/model 2.6 / 3.3 / 1.9), fast-ring
+kappa meas/model 0.94 / 0.61 / 1.02.  The slow ring is unchanged, yet its ff kappa came out
+1.8e-7 against 2.8e-7 in the first CSV (commit c3a3ae6; same f_slow 3.902 MHz).  Not
+investigated: it may be fit scatter over 400 periods or a change in the noise setup since;
+ff (sigma_w/T_fast 0.41) is where it matters, ss is not sensitive to it.
 
-**But the jitter is not what limits this core — the sampler is.**  Once
+**The jitter is not what limits this core — the sampler is.**  Once
 sigma_w >> T_fast the sampled phase is uniform and P(1) tends to the
-*effective duty* of the pattern as the sampler sees it, so the worst-case
-H_min tends to -log2(max(d, 1-d)).  Two things move d away from 0.5:
-the fast ring's own duty (0.46–0.47 at node f2, NAND-stage asymmetry; that
-alone gives H_min 0.89 at tt/ff, 0.92 at ss) and, much larger, the sampler's
-aperture asymmetry: the latch bench (benches/rival_a_latch.tpl,
-`shiver.rival_a.latch_char`) finds the decision point for a rising and a
-falling f2 edge 150–250 ps apart (first design, clkb = inv(clk)), 180 ps at ss
-after the clock-skew fix now in the netlist (clk and clkb both from cb2, one
-through an always-on TG matched to the inverter).  That is a third to half of
-T_fast: d_eff ~0.8–0.9, and the model H_min per raw bit **fails** the 0.9 row
-(reports/rival_a.md).  The von Neumann corrector removes a fixed bias, so the
-vN row is unaffected; the raw-bit entropy row is an honest FAIL until the
-sampler is made symmetric (a differential sense-amplifier flop driven by f2 and
-its complement, or sampling a divide-by-2 of the fast ring, which is 50 % duty by
-construction at the cost of half the phase resolution).
+*effective duty* d_eff = duty(f2) + (dt_rise - dt_fall)/T_fast, the share of the fast
+period in which the sampler returns 1 (dt = decision point of a rising / falling f2 edge
+relative to clk, `latch_char`), so H_min tends to -log2(max(d_eff, 1 - d_eff)); the 0.9 row
+needs |d_eff - 0.5| < 0.036.
+
+First design: duty(f2) 0.46-0.47 and a 120-180 ps skew, d_eff 0.83-0.85, H_min 0.23-0.27: FAIL.
+Fix, in two steps (measured at ss with the latch bench):
+
+1. The skew was mostly the *clock*: the slow ring's s2 edge takes ns, and after two
+   inverters clk still rose in 640 ps (10-90 %) at ss, so the TG's nmos and pmos turned off
+   at different instants for rising and falling data.  Four inverters (`n_clk = 4`):
+   183 -> 56 ps; six: 61 ps (no further gain — the rest is the data path).
+2. The data buffer's p width sets how fast a rising d reaches the master: skew at ss
+   56 / 23 / 14 / 6 ps for d_wp = 0.3 / 0.6 / 0.8 / 1.0 um.  The fast ring's high time is
+   12-21 ps short of half a period (NAND stage), so d_wp = 0.7 leaves +4..+19 ps of skew
+   that cancels most of it.
+
+Result (reports/rival_a_entropy.md, `make rival_a-jitter`):
+
+| corner | T_fast | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
+|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 347 ps | 0.74 | 0.455 | 11.2 ps | 0.487 | 0.964 |
+| ss 1.08 V 125 C | 557 ps | 1.33 | 0.464 | 18.6 ps | 0.497 | **0.991** (row PASS) |
+| ff 1.32 V -40 C | 229 ps | 0.41 | 0.450 | 4.4 ps | 0.469 | 0.852 |
+
+This balances two asymmetries by sizing; it is not symmetric by construction and its
+mismatch spread is not yet measured (40-run MC open).  A divide-by-2 was not built: it only
+halves the skew's weight (skew / 2 T_fast) and a TG toggle flop at up to 4.4 GHz would add
+well over the 3.8 uA left at ff.  A differential sense-amplifier sampler remains the
+by-construction option if the MC spread of d_eff is too wide.
 
 ## Costs and margins
 
 * Core current is set by the fast ring plus the d buffer toggling at f_fast:
-  43 / 24 / **75 uA** (tt/ss/ff, whole-core noiseless bench).  ff margin is
-  only 5 uA before layout parasitics.  Fall-back if extraction breaks the row:
-  fast ring L = 0.25–0.3 (ring benches: 40 uA ring at ff for L = 0.3), at a cost
-  of H_min at ff (sigma_w/T_fast ~0.41 at L = 0.3), not at the slow corner.
+  43.8 / 24.0 / **76.2 uA** (tt/ss/ff, whole-core noiseless bench, `make rival_a-core`).
+  ff margin is only 3.8 uA before layout parasitics.  Fall-back if extraction breaks
+  the row: fast ring L = 0.25 measures 64.8 uA at ff (duty 0.435, so d_wp must be
+  re-centred), but then the planted fast-stage fault is no longer caught (76.0 uA).
+* Planted fault: the fast ring's F1 inverter 4x wide gives 87.2 uA at ff -> the current
+  row fails (caught, `test_planted_fault_fast_stage_widened_4x_fails_current`); the slow
+  ring's stage 4x wide moves f_slow 1.41 -> 1.39 MHz only (strict xfail kept).
 * Bit rate = f_slow: 2.48 / 1.41 / 3.90 Mbit/s.
-* Duty of f2 is 0.46–0.47 (NAND stage asymmetry): the raw ones-fraction follows
-  the sampler's *effective* duty (see latch characterisation); the von Neumann
-  corrector removes this fixed bias — it is not entropy and not counted.
+* Raw ones-fraction = d_eff (0.469-0.497); shiver.bitgen.RivalA reads it from the `duty`
+  column of reports/rival_a_jitter.csv.  Raw 10^6-bit streams fail the SP800-22 frequency
+  test at every corner (the bias), pass after the von Neumann corrector; vN bias <= 0.0011.
 
 ## Open
 
