@@ -55,6 +55,19 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
   bits at 1.25 Mb/s, so the average current is a duty-cycled few µA plus the
   counter.
 
+## 2b. What the first transistor-level runs changed (issues 6–8)
+
+* A's sampler, not its jitter, limited it: the sampled share of ones was 0.83
+  (aperture skew + fast-ring duty), model H_min 0.27; re-sizing the clock chain
+  and data buffer centred it (0.497 at ss), H_min 0.991 at ss, 0.85 at ff
+  (`reports/rival_a.md`). The long-L slow rings' measured κ is 2–3× the model
+  (weak inversion, which eq. (3)'s strong-inversion form does not describe):
+  the model is conservative there.
+* B's XOR-of-taps parity makes P(1) = Σ fall delays / period; the rise/fall
+  balance (p-width 0.58 µm) is part of the entropy design (`reports/rival_b.md`).
+* C needed 16 stages, not 8: in an 8-stage ring the two edges interact and the
+  drift is not constant per lap (`reports/rival_c.md`).
+
 ## 3. The specification, confirmed
 
 Every brief row stays, with the brief's limit. The hand analysis gives no
@@ -71,6 +84,7 @@ limit):
 | vN bias | within 1 % | ≤ 0.01 | \|P(1) − ½\| after the von Neumann corrector on ≥ 10⁶ bits from the generator |
 | area | ≤ 1500 µm² per core | ≤ 1500 µm² | layout boundary of the whole core (rings, sampler/flops, counter); ranking reported |
 | MC spread | 40 runs, a spread | 40 runs, seed 20261216 | mean/σ/min/max of frequency (and C's collapse count); never entropy |
+| C count window (added) | implied by the planted fault "the collapse count runs out of its window" | 40–160 cycles | mean collapse count of rival C; reason in `spec/spec.toml` |
 
 The table is `spec/spec.toml`; `make spec` prints it with the brief's figure
 beside each limit. It is fixed from here on.
