@@ -1,0 +1,275 @@
+"""Rival A core layout: all own sg13_lv devices (fast ring, long-L slow ring,
+clock chain, data buffer, TG master-slave flop, output buffers) in two rows on
+the 3.78 um stdcell pitch around one two-layer routing channel.
+
+Floorplan (y up)::
+
+    R1  (normal)    VSS rail at the channel, VDD rail at the top
+    --  channel     Metal1 tracks, Metal2 verticals; EN, Q, CLKO pins at the right edge
+    R0  (mirrored)  VSS rail at the channel, VDD rail at the bottom
+    left edge: Metal2 straps join the two VSS rails and the two VDD rails
+
+Every device is its own Activ island (one finger, the slow ring's L = 12 um
+drawn unfolded), NMOS in the row's lower half and PMOS in the upper half of the
+stdcell cross-section, placed one after another along x so that no two devices
+share an x range.  Source/drain columns and the gate pad are 480 nm apart, so
+each non-rail terminal leaves by its own Metal2 vertical to the channel (via
+`shiver.layout.stdrow.Channel`).  Rail sources are Metal1 straps into their
+rail; a gate tied to a rail is a Metal2 vertical to that rail.
+
+Devices and nets come from blocks/rival_a/rival_a.spice (written by
+shiver.rival_a); LVS compares against the xschem LVS netlist of rival_a.sch.
+Everything is written under build/rival_a_layout/ (or `out`).
+
+    python blocks/rival_a/layout.py [drc] [lvs] [--fault short|poly]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from shiver import paths  # noqa: E402
+from shiver.layout import tech as T  # noqa: E402
+from shiver.layout.mos import DOGBONE, Draw, mos, new_layout, poly_contact, snap, via1  # noqa: E402
+from shiver.layout.row import _pad  # noqa: E402
+from shiver.layout.stdrow import H, RAIL_HW, Y0P_MIN, Channel, StdRow  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+OUT = paths.BUILD / "rival_a_layout"
+FAULTS = ("short", "poly")
+TP = 480                   # column-to-gate pitch (Metal1 pad / Metal2 vertical clearances)
+M2P = T.M2_W + T.M2_SP + 40   # Metal2 vertical pitch (with margin)
+XL = -1500                 # left edge of the rails
+X_VDD, X_VSS = -1100, -500
+RAILS = ("VDD", "VSS")
+PORTS = ("VDD", "VSS", "EN", "Q", "CLKO")
+
+
+def devices(spice=HERE / "rival_a.spice"):
+    """[(name, kind, d, g, s, w_nm, l_nm)] from the core netlist."""
+    out = []
+    for ln in Path(spice).read_text().splitlines():
+        m = re.match(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_(n|p)mos w=([\d.]+)u l=([\d.]+)u", ln)
+        if m:
+            name, dn, g, s, b, k, w, l = m.groups()
+            out.append((name, k, dn, g, s, int(round(float(w) * 1000)), int(round(float(l) * 1000))))
+    return out
+
+
+def draw_device(d: Draw, k, w, l, x):
+    """One single-finger device with column 0 at x; returns (Mos, gate pad y)."""
+    sd = max(2 * TP - l, T.CNT + 2 * (T.ACT_ENC_CNT + T.POLY_ACT))
+    if k == "n":
+        y0 = 600
+        m = mos(d, "n", w, l, 1, x, y0, poly_ext=(T.POLY_ENDCAP, 0), sd=sd)
+        top = max(max(s[1] for s in m.strips.values()) + T.M1_SP + 150,
+                  m.act[3] + T.PCNT_ACT + T.CNT / 2)
+        gy = int(-(-top // 10) * 10)
+        d.box("GatPoly", m.gates[0] - l / 2, m.y1, m.gates[0] + l / 2, gy)
+    else:
+        y0 = Y0P_MIN + _pad(w)
+        m = mos(d, "p", w, l, 1, x, y0, poly_ext=(0, T.POLY_ENDCAP), sd=sd)
+        bot = min(min(s[0] for s in m.strips.values()) - T.M1_SP - 150,
+                  m.act[1] - T.PCNT_ACT - T.CNT / 2)
+        gy = int(bot // 10 * 10)
+        d.box("GatPoly", m.gates[0] - l / 2, gy, m.gates[0] + l / 2, m.y0)
+    poly_contact(d, m.gates[0], gy)
+    return m, gy
+
+
+def row_cell(ly, name, devs, fault=None, avoid=()):
+    """A row of devices; returns (cell, terminals [(net, x, y_local)], x1).
+    avoid: x of the other row's channel verticals; a device moves right until
+    none of its own channel verticals comes within a Metal2 pitch of them."""
+    d = Draw(ly.create_cell(name))
+    r = StdRow(d, 300, 700, wn_min=150, wp_min=150)
+    terms = []
+    x = 300
+    gates = {}
+    avoid = sorted(avoid)
+    for nm, k, dn, g, s, w, l in devs:
+        sd = max(2 * TP - l, T.CNT + 2 * (T.ACT_ENC_CNT + T.POLY_ACT))
+        rel = [o for o, net in ((0, s), ((sd + l) // 2, g), (sd + l, dn)) if net not in RAILS]
+        while any(abs(x + o - a) < M2P for o in rel for a in avoid):
+            x += 10
+        m, gy = draw_device(d, k, w, l, x)
+        gates[nm] = (m.gates[0], gy)
+        for col, net in ((0, s), (1, dn)):
+            cx, (s0, s1) = m.cols[col], m.strips[col]
+            if net in RAILS:
+                to_vdd = net == "VDD"
+                assert (k == "p") == to_vdd, (nm, net)
+                if to_vdd:
+                    d.box("Metal1", cx - 105, s0, cx + 105, H)
+                else:
+                    d.box("Metal1", cx - 105, 0, cx + 105, s1)
+            else:
+                yv = snap((s0 + s1) / 2)
+                via1(d, cx, yv)
+                terms.append((net, cx, yv))
+        gx = m.gates[0]
+        if g in RAILS:       # Metal2 vertical from the gate pad to that rail
+            yr = H if g == "VDD" else 0
+            via1(d, gx, gy)
+            via1(d, gx, yr)
+            d.box("Metal2", gx - T.M2_W / 2, min(gy, yr) - 145, gx + T.M2_W / 2, max(gy, yr) + 145)
+        else:
+            via1(d, gx, gy)
+            terms.append((g, gx, gy))
+        x = m.cols[1] + max(TP, DOGBONE + T.ACT_SP)
+    x1 = snap(x - 150, 10)
+    if fault == "poly":       # GatPoly stub from the first gate pad to 150 nm of the second gate
+        (ga, ya), (gb, _) = list(gates.values())[:2]
+        d.box("GatPoly", ga, ya - 150, gb - devs[1][6] / 2 - 150, ya + 150)
+    r.finish(XL, x1)
+    return d.cell, terms, x1
+
+
+def split(devs):
+    """Two rows of about equal drawn length, netlist order kept."""
+    wid = [max(2 * TP, l + T.CNT + 2 * (T.ACT_ENC_CNT + T.POLY_ACT)) + max(TP, DOGBONE + T.ACT_SP)
+           for *_, l in devs]
+    tot, acc = sum(wid), 0
+    for i, w in enumerate(wid):
+        acc += w
+        if acc >= tot / 2:
+            return devs[:i + 1], devs[i + 1:]
+    return devs, []
+
+
+def build(out=OUT, fault=None) -> dict:
+    """Draw the core into out/rival_a[_fault].gds; returns paths and the area (um^2)."""
+    assert fault in (None, *FAULTS)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ly = new_layout()
+    top = ly.create_cell("rival_a")
+    d = Draw(top)
+    devs = devices()
+    d0, d1 = split(devs)
+    c0, t0, x0e = row_cell(ly, "ra_r0", d0, fault)
+    c1, t1, x1e = row_cell(ly, "ra_r1", d1, avoid=[x for _, x, _ in t0])
+    xr = max(x0e, x1e)
+    # R0 mirrored: VDD at y = 0, VSS at y = H (channel side)
+    top.insert(kdb.CellInstArray(c0.cell_index(), kdb.Trans(kdb.Trans.M0, 0, H)))
+
+    def channel(dx):
+        c = Channel(y0=H)
+        for net, x, y in t0:
+            c.add(net, x, H - y)
+        for net, x, y in t1:
+            c.add(net, x + dx, 10 ** 7)       # placeholder above every track
+        for p in ("EN", "Q", "CLKO"):
+            c.add(p, xr + 400, None, via=False)
+        c.assign()
+        return c
+
+    best = None
+    for dx in (0,):
+        c = channel(dx)
+        if x1e + dx > xr + 2000:
+            break
+        if not c.collisions() and (best is None or c.ntracks < best[0]):
+            best = (c.ntracks, dx)
+    if best is None:
+        raise RuntimeError("no collision-free offset for row 1")
+    dx = best[1]
+    ch = channel(dx)
+    yc = snap(H + ch.height, 10)           # R1's VSS rail
+    # the R1 terminal y's (filled in now the channel height is known)
+    k1 = {}
+    for n, ts in ch.nets.items():
+        ch.nets[n] = [(x, (yc + _t1y(t1, x - dx, n, k1)) if yp == 10 ** 7 else yp, v) for x, yp, v in ts]
+    if fault == "short":      # Metal1 bridge between the fast-ring nodes f0 and f1 tracks
+        ya, yb = ch.track_y(ch.trk["f0"]), ch.track_y(ch.trk["f1"])
+        xa = max(min(t[0] for t in ch.nets["f0"]), min(t[0] for t in ch.nets["f1"]))
+        d.box("Metal1", xa - 120, min(ya, yb), xa + 120, max(ya, yb))
+    ch.draw(d)
+    top.insert(kdb.CellInstArray(c1.cell_index(), kdb.Trans(dx, yc)))
+    # rails: R1 extends from XL + dx; straps at the left edge
+    xe = xr + 700
+    for y in (0, H):
+        d.box("Metal1", x0e, y - RAIL_HW, xe, y + RAIL_HW)
+    for y in (yc, yc + H):
+        d.box("Metal1", XL, y - RAIL_HW, XL + dx + 10, y + RAIL_HW)
+        d.box("Metal1", x1e + dx - 10, y - RAIL_HW, xe, y + RAIL_HW)
+    for xs_, ys in ((X_VSS, (H, yc)), (X_VDD, (0, yc + H))):
+        for y in ys:
+            via1(d, xs_, y)
+        d.box("Metal2", xs_ - 150, min(ys) - 145, xs_ + 150, max(ys) + 145)
+    d.pin("Metal1", "VSS", XL, H - RAIL_HW, XL + 300, H + RAIL_HW)
+    d.pin("Metal1", "VDD", XL, -RAIL_HW, XL + 300, RAIL_HW)
+    for net in ("EN", "Q", "CLKO"):
+        y = ch.track_y(ch.trk[net])
+        x = xr + 400
+        d.pin("Metal1", net, x - 100, y - 120, x + 145, y + 120)
+    bb = top.bbox()
+    d.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
+    gds = out / ("rival_a" + (f"_{fault}" if fault else "") + ".gds")
+    ly.write(str(gds))
+    area = bb.width() * bb.height() * 1e-6
+    return dict(gds=gds, topcell="rival_a", area_um2=area, dir=out, tracks=ch.ntracks,
+                width=bb.width() / 1000, height=bb.height() / 1000, devices=len(devs))
+
+
+def _t1y(t1, x, net, used):
+    for i, (n, xx, y) in enumerate(t1):
+        if n == net and xx == x and i not in used:
+            used[i] = 1
+            return y
+    raise KeyError((net, x))
+
+
+def lvs_netlist(out=OUT) -> Path:
+    """xschem LVS netlist (M-prefixed) of rival_a.sch."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / "rival_a_lvs.spice"
+    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
+    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
+    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
+                        "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
+                        str(HERE / "rival_a.sch")], cwd=HERE, env=env, capture_output=True,
+                       text=True, timeout=120)
+    text = net.read_text() if net.exists() else ""
+    if "IS MISSING" in text or ".subckt rival_a" not in text:
+        raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")
+    return net
+
+
+def main(argv=None):
+    from shiver import signoff
+    ap = argparse.ArgumentParser()
+    ap.add_argument("steps", nargs="*", help="drc, lvs")
+    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    out = Path(a.out).resolve() if a.out else OUT / (a.fault or "core")
+    b = build(out, a.fault)
+    print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
+          f"{b['devices']} devices, {b['tracks']} channel tracks")
+    bad = 0
+    if "drc" in a.steps:
+        errs = signoff.drc(b["gds"], "rival_a", out / "drc", mp=2)
+        print(f"DRC: {sum(errs.values())} errors {dict(errs)}")
+        bad += sum(errs.values()) > 0
+    if "lvs" in a.steps:
+        r = signoff.lvs(b["gds"], lvs_netlist(out), "rival_a", out / "lvs")
+        print(f"LVS: {'MATCH' if r.match else 'MISMATCH'}  devices {len(r.layout_devices)}  "
+              f"dev {r.device_mismatches[:5]} nets {r.net_mismatches[:8]} pins {r.pin_mismatches} "
+              f"unmatched {r.unmatched_devices[:8]}")
+        bad += not r.match
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
