@@ -1,0 +1,284 @@
+"""Rival C core layout: own sg13_lv devices for the 16-stage racing ring, its
+NAND/NOR launch gates and the tap / dummy-tap devices; kit sg13g2_stdcell
+inv_1 and dfrbp_1 cells by reference (read from the kit GDS at build time,
+never committed), on the 3.78 um stdcell pitch.
+
+Floorplan (y up; R1 mirrored so R0/R1 share the VDD rail)::
+
+    R2  (normal)    Xq5 Xq6 Xq7 Xovf                        kit flops, pins drop
+    --  channel     Metal1 tracks, Metal2 verticals        EN pin at the right edge
+    R1  (mirrored)  Xq0 .. Xq4                              kit flops, pins rise
+    R0  (normal)    NOR(8) 9..15 NAND(0) 1..7 dum | Xdum | tap | Xtap Xend Xrst
+    left edge: Metal2 straps join the VSS and VDD rails
+
+R0 has no Metal2 tracks of its own: the ring's loop (n7 -> NOR B), the taps
+(n2, n9), RST (-> NOR A) rise through R1 (the kit cells hold no Metal2) into
+the channel.  ENd runs on the Metal2 bottom track (y = 0) from Xend.Y to the
+NAND's B drop.  Q0..Q7 / OVF pins are labelled on the flops' Q pins.
+
+    python blocks/rival_c/layout.py [drc] [lvs] [--fault short|poly]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from shiver import paths  # noqa: E402
+from shiver.layout import tech as T  # noqa: E402
+from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
+from shiver.layout.stdrow import (H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
+                                  stdcell)
+
+HERE = Path(__file__).resolve().parent
+OUT = paths.BUILD / "rival_c_layout"
+FAULTS = ("short", "poly")
+L_RING = 300
+XL = -1500
+X_VDD, X_VSS = -1100, -500
+FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
+W_FLOP, W_INV = 13920, 1440
+# ring stage PMOS widths (nm), stages 1..7 and 9..15 (schematic: 405 on 2 and 10)
+WP = {k: (405 if k in (2, 10) else 450) for k in range(1, 16)}
+
+
+def place(top, cell, x, y, mirror=False):
+    t = kdb.Trans(kdb.Trans.M0, x, y) if mirror else kdb.Trans(x, y)
+    top.insert(kdb.CellInstArray(cell.cell_index(), t))
+    return t
+
+
+def row0(ly, top, fault=None):
+    """Own ring (segment A: XL .. xa1), Xdum, tap pair (segment B), Xtap Xend Xrst.
+    Returns (risers [(net, x, y, via)], x_end)."""
+    d = Draw(ly.create_cell("rc_r0"))
+    inv, = [stdcell(ly, INV)]
+    ip = pins(inv)
+    r = StdRow(d, 300, 900, l=L_RING, x=700, wn_min=150, wp_min=300)
+    yg = r.yg
+    up = []
+    nor = r.nor2(150, 900)                     # A = RST (VDD side), B = n7 (output side)
+    st = {8: nor}
+    prev = nor
+    for k in range(9, 16):
+        st[k] = r.inverter(150, WP[k])
+        r.connect(prev, st[k])
+        prev = st[k]
+    nand = r.nand2(300, 600)                   # A = n15 (VSS side), B = ENd (output side)
+    r.connect(prev, nand)
+    st[0] = prev = nand
+    for k in range(1, 8):
+        st[k] = r.inverter(150, WP[k])
+        r.connect(prev, st[k])
+        prev = st[k]
+    r.space(450)
+    dum = r.inverter(150, 300, l=130)
+    xa1 = snap(d.cell.bbox().right + 300, 10)
+    r.finish(XL, xa1, contacts=("vss",))
+    # RST -> NOR A (pick-up), n7 -> NOR B (via on its pad), taps n2 / n9
+    pn = r.pickup(nor)
+    r.input_wire(nor, pn)
+    up += [("RST", pn, yg, False), ("n7", nor.gates[1], yg, False)]
+    yp = lambda k: r.ydrain("p", WP[k])
+    up += [("n7", st[7].out[0], yp(7), False), ("n2", st[2].out[0], yp(2), False),
+           ("n9", st[9].out[0], yp(9), False)]
+    pd = r.pickup(dum)
+    r.input_wire(dum, pd)
+    up.append(("n9", pd, yg, False))
+    # dum -> Xdum.A along the gate channel
+    xd = xa1
+    place(d.cell, inv, xd, 0)
+    xA = snap(xd + ip["A"].center().x)
+    r.hwire(dum.out[0], xA, yg)
+    via1(d, xA, yg)
+    # segment B: tap pair
+    rb = StdRow(d, 300, 900, l=L_RING, x=xd + W_INV + 700, wn_min=150, wp_min=300)
+    tap = rb.inverter(150, 300, l=130)
+    xb1 = snap(d.cell.bbox().right + 300, 10)
+    rb.finish(xd + W_INV, xb1, contacts=("vss",))
+    pt = rb.pickup(tap)
+    rb.input_wire(tap, pt)
+    up.append(("n2", pt, yg, False))
+    xt, xe, xr = xb1, xb1 + W_INV, xb1 + 2 * W_INV
+    for x in (xt, xe, xr):
+        place(d.cell, inv, x, 0)
+    A = lambda x: snap(x + ip["A"].center().x)
+    Y = lambda x: snap(x + ip["Y"].center().x)
+    rb.hwire(tap.out[0], A(xt), yg)
+    via1(d, A(xt), yg)
+    up += [("tapb", Y(xt), 2000, True), ("RST", A(xe), yg, True),
+           ("EN", A(xr), yg, True), ("RST", Y(xr), 2000, True)]
+    # ENd: Xend.Y -> bottom Metal2 track -> NAND B drop (at gates[1], down to y = 0)
+    ye = 900
+    via1(d, Y(xe), ye)
+    r.vwire(Y(xe), ye, 0)
+    r.hwire(nand.gates[1], Y(xe), 0)
+    if fault == "short":      # Metal1 bridge between the gate wires of stages 3 and 4 (n2 to n3)
+        d.box("Metal1", st[3].gates[0], yg - 150, r.pickup(st[4]), yg + 150)
+    if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
+        d.box("GatPoly", st[1].gates[0], yg - 150, st[2].gates[0] - L_RING / 2 - 150, yg + 150)
+    place(top, d.cell, 0, 0)
+    return up, xr + W_INV
+
+
+def build(out=OUT, fault=None) -> dict:
+    """Draw the core into out/rival_c[_fault].gds; returns paths and the area (um^2)."""
+    assert fault in (None, *FAULTS)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ly = new_layout()
+    top = ly.create_cell("rival_c")
+    d = Draw(top)
+    flop = stdcell(ly, FLOP)
+    fp = pins(flop)
+    up, x0_end = row0(ly, top, fault)
+    base = Channel(y0=2 * H)
+    for net, x, y, v in up:
+        base.add(net, x, y, via=v)
+    # flop k: (CLK, D, Q_N, Q) nets
+    def fnets(k):
+        if k == 8:
+            return {"CLK": "Q7_N", "D": "EN", "RESET_B": "EN", "Q_N": None, "Q": "OVF"}
+        return {"CLK": "tapb" if k == 0 else f"Q{k - 1}_N", "D": f"Q{k}_N", "RESET_B": "EN",
+                "Q_N": f"Q{k}_N", "Q": f"Q{k}"}
+    n1 = 5
+    pend_pins = []
+
+    def channel(x1, x2, r2=True):
+        c = Channel(y0=2 * H, nets={n: list(ts) for n, ts in base.nets.items()})
+        pend = []
+        for k in range(9):
+            row1 = k < n1
+            if not (row1 or r2):
+                continue
+            x0 = (x1 + k * W_FLOP) if row1 else (x2 + (k - n1) * W_FLOP)
+            for pn, net in fnets(k).items():
+                if net is None or pn == "Q":
+                    continue
+                px = snap(x0 + fp[pn].center().x)
+                if row1:
+                    c.add(net, px, snap(2 * H - fp[pn].center().y))
+                else:
+                    c.add(net, px, 10 ** 7)
+                    pend.append((net, len(c.nets[net]) - 1, snap(fp[pn].center().y)))
+        c.add("EN", xr_edge(x1, x2), None, via=False)
+        c.assign()
+        return c, pend
+
+    def xr_edge(x1, x2):
+        return max(x0_end, x1 + n1 * W_FLOP, x2 + (9 - n1) * W_FLOP)
+
+    best = None
+    for x1 in range(XL + 240, XL + 240 + W_FLOP, 20):
+        c, _ = channel(x1, 0, r2=False)
+        # only the R0/R1 part matters here: R2 placeholders sit above every track
+        bad = [b for b in c.collisions()]
+        if not bad:
+            best = x1
+            break
+    if best is None:
+        raise RuntimeError("no collision-free offset for row 1")
+    x1 = best
+    best = None
+    for x2 in range(XL + 240, XL + 240 + 14000, 40):
+        c, _ = channel(x1, x2)
+        if not c.collisions() and (best is None or c.ntracks < best[0]):
+            best = (c.ntracks, x2)
+    if best is None:
+        raise RuntimeError("no collision-free offset for row 2")
+    x2 = best[1]
+    ch, pend = channel(x1, x2)
+    yc = snap(2 * H + ch.height, 10)
+    for net, i, ly_ in pend:
+        xx, _, v = ch.nets[net][i]
+        ch.nets[net][i] = (xx, yc + ly_, v)
+    for k in range(9):
+        if k < n1:
+            x0 = x1 + k * W_FLOP
+            place(top, flop, x0, 2 * H, mirror=True)
+            qb = fp["Q"]
+            d.pin("Metal1", fnets(k)["Q"], x0 + qb.left + 50, 2 * H - qb.top + 50,
+                  x0 + qb.right - 50, 2 * H - qb.bottom - 50)
+        else:
+            x0 = x2 + (k - n1) * W_FLOP
+            place(top, flop, x0, yc)
+            qb = fp["Q"]
+            d.pin("Metal1", fnets(k)["Q"], x0 + qb.left + 50, yc + qb.bottom + 50,
+                  x0 + qb.right - 50, yc + qb.top - 50)
+    ch.draw(d)
+    # rail extensions to the straps (R1's VSS at 2H, R2's rails), where the flops start right of XL
+    for y, xs in ((2 * H, x1), (yc, x2), (yc + H, x2)):
+        if xs > XL:
+            d.box("Metal1", XL, y - RAIL_HW, xs, y + RAIL_HW)
+    for xs_, ys in ((X_VSS, (0, 2 * H, yc)), (X_VDD, (H, yc + H))):
+        for y in ys:
+            via1(d, xs_, y)
+        d.box("Metal2", xs_ - 150, min(ys) - 145, xs_ + 150, max(ys) + 145)
+    d.pin("Metal1", "VSS", XL, -RAIL_HW, XL + 300, RAIL_HW)
+    d.pin("Metal1", "VDD", XL, H - RAIL_HW, XL + 300, H + RAIL_HW)
+    xr = xr_edge(x1, x2)
+    y = ch.track_y(ch.trk["EN"])
+    d.pin("Metal1", "EN", xr - 100, y - 120, xr + 145, y + 120)
+    bb = top.bbox()
+    d.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
+    gds = out / ("rival_c" + (f"_{fault}" if fault else "") + ".gds")
+    ly.write(str(gds), kdb.SaveLayoutOptions())
+    area = bb.width() * bb.height() * 1e-6
+    return dict(gds=gds, topcell="rival_c", area_um2=area, dir=out, tracks=ch.ntracks,
+                width=bb.width() / 1000, height=bb.height() / 1000)
+
+
+def lvs_netlist(out=OUT) -> Path:
+    """xschem LVS netlist (M-prefixed) of rival_c.sch + the kit CDL's stdcell subckts."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / "rival_c_lvs_sch.spice"
+    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
+    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
+    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
+                        "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
+                        str(HERE / "rival_c.sch")], cwd=HERE, env=env, capture_output=True,
+                       text=True, timeout=120)
+    text = net.read_text() if net.exists() else ""
+    if "IS MISSING" in text or ".subckt rival_c" not in text:
+        raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")
+    full = out / "rival_c_lvs.spice"
+    full.write_text(text + "\n* kit stdcells (from the kit CDL at build time)\n"
+                    + cdl_subckts([FLOP, INV]) + "\n.end\n")
+    return full
+
+
+def main(argv=None):
+    from shiver import signoff
+    ap = argparse.ArgumentParser()
+    ap.add_argument("steps", nargs="*", help="drc, lvs")
+    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    out = Path(a.out).resolve() if a.out else OUT / (a.fault or "core")
+    b = build(out, a.fault)
+    print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
+          f"{b['tracks']} channel tracks")
+    bad = 0
+    if "drc" in a.steps:
+        errs = signoff.drc(b["gds"], "rival_c", out / "drc", mp=2)
+        print(f"DRC: {sum(errs.values())} errors {dict(errs)}")
+        bad += sum(errs.values()) > 0
+    if "lvs" in a.steps:
+        r = signoff.lvs(b["gds"], lvs_netlist(out), "rival_c", out / "lvs")
+        print(f"LVS: {'MATCH' if r.match else 'MISMATCH'}  devices {len(r.layout_devices)}  "
+              f"dev {r.device_mismatches[:5]} nets {r.net_mismatches[:8]} pins {r.pin_mismatches} "
+              f"unmatched {r.unmatched_devices[:8]}")
+        bad += not r.match
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
