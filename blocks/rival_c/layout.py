@@ -45,6 +45,7 @@ XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
 W_FLOP, W_INV = 13920, 1440
+TIE_PITCH = 480           # the kit cells' rail tie contacts (160 + k * 480 from the cell origin)
 # ring stage PMOS widths (nm), stages 1..7 and 9..15 (schematic: 405 on 2 and 10)
 WP = {k: (405 if k in (2, 10) else 450) for k in range(1, 16)}
 
@@ -53,6 +54,17 @@ def place(top, cell, x, y, mirror=False):
     t = kdb.Trans(kdb.Trans.M0, x, y) if mirror else kdb.Trans(x, y)
     top.insert(kdb.CellInstArray(cell.cell_index(), t))
     return t
+
+
+def snap_contacts(d: Draw):
+    """Move every Cont of the cell onto the 5 nm grid (a 405 nm finger centres its
+    contact on a half nanometre)."""
+    shapes = d.cell.shapes(d.layer("Cont"))
+    boxes = [s.box for s in shapes.each()]
+    shapes.clear()
+    for b in boxes:
+        c = b.center()
+        d.cbox("Cont", snap(c.x), snap(c.y), b.width(), b.height())
 
 
 def row0(ly, top, fault=None):
@@ -97,11 +109,12 @@ def row0(ly, top, fault=None):
     place(d.cell, inv, xd, 0)
     xA = snap(xd + ip["A"].center().x)
     r.hwire(dum.out[0], xA, yg)
-    via1(d, xA, yg)
+    via1(d, xA, yg, m2_pad=True)
     # segment B: tap pair
     rb = StdRow(d, 300, 900, l=L_RING, x=xd + W_INV + 700, wn_min=150, wp_min=300)
     tap = rb.inverter(150, 300, l=130)
     xb1 = snap(d.cell.bbox().right + 300, 10)
+    xb1 += -(xb1 - xd) % TIE_PITCH        # kit tie contacts of R0 and R1 on one 480 nm pitch
     rb.finish(xd + W_INV, xb1, contacts=("vss",))
     pt = rb.pickup(tap)
     rb.input_wire(tap, pt)
@@ -112,7 +125,7 @@ def row0(ly, top, fault=None):
     A = lambda x: snap(x + ip["A"].center().x)
     Y = lambda x: snap(x + ip["Y"].center().x)
     rb.hwire(tap.out[0], A(xt), yg)
-    via1(d, A(xt), yg)
+    via1(d, A(xt), yg, m2_pad=True)
     up += [("tapb", Y(xt), 2000, True), ("RST", A(xe), yg, True),
            ("EN", A(xr), yg, True), ("RST", Y(xr), 2000, True)]
     # ENd: Xend.Y -> bottom Metal2 track -> NAND B drop (at gates[1], down to y = 0)
@@ -124,8 +137,9 @@ def row0(ly, top, fault=None):
         d.box("Metal1", st[3].gates[0], yg - 150, r.pickup(st[4]), yg + 150)
     if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
         d.box("GatPoly", st[1].gates[0], yg - 150, st[2].gates[0] - L_RING / 2 - 150, yg + 150)
+    snap_contacts(d)
     place(top, d.cell, 0, 0)
-    return up, xr + W_INV
+    return up, xr + W_INV, xd
 
 
 def build(out=OUT, fault=None) -> dict:
@@ -138,7 +152,7 @@ def build(out=OUT, fault=None) -> dict:
     d = Draw(top)
     flop = stdcell(ly, FLOP)
     fp = pins(flop)
-    up, x0_end = row0(ly, top, fault)
+    up, x0_end, xd = row0(ly, top, fault)
     base = Channel(y0=2 * H)
     for net, x, y, v in up:
         base.add(net, x, y, via=v)
@@ -176,7 +190,8 @@ def build(out=OUT, fault=None) -> dict:
         return max(x0_end, x1 + n1 * W_FLOP, x2 + (9 - n1) * W_FLOP)
 
     best = None
-    for x1 in range(XL + 240, XL + 240 + W_FLOP, 20):
+    x1s = XL + 240 + (xd - XL - 240) % TIE_PITCH
+    for x1 in range(x1s, x1s + 3 * W_FLOP, TIE_PITCH):
         c, _ = channel(x1, 0, r2=False)
         # only the R0/R1 part matters here: R2 placeholders sit above every track
         bad = [b for b in c.collisions()]
