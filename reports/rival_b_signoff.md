@@ -22,4 +22,4 @@ Where the area goes: the 10 L = 10 um devices set the width of R0 (5 stages x 10
 
 kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min: 389 coupling and ground capacitances. The stdcells are extracted too, and the extracted netlist carries their subckts. Re-simulation helper: `resim()` in `blocks/rival_b/layout.py`. It binds the extracted ports by name, and for f_fast it probes the fast-ring tap, found as the drain net of the 0.15/0.3 um NMOS.
 
-RESULTS_PLACEHOLDER
+**Not done: no post-layout figures yet.** The first whole-core run was `tran 2p` over 1.3 us at tt, with max step = 2 ps and both rings plus 5 flops in one deck. It ran out of the 20-minute limit before and after layout, so there are no pre/post frequency or current numbers here, and no figure has been recorded. The next step: split the deck the way `shiver.rival_b` does for the schematic (slow ring + clock gate; fast ring + flops, 20 fast periods), with a 5-10 ps max step, at tt and ff (and ss).
