@@ -137,3 +137,29 @@ around the new point. Reproduce: `PYTHONPATH=. build/venv/bin/python -c
 27-corner bench set (frequency, start-up, supply step), zeta extraction from
 the noisy races for bitgen, layout/DRC/LVS/PEX, 128-bit record, the spec
 row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
+
+## Layout (blocks/rival_c/layout.py; sign-off in reports/rival_c_signoff.md)
+* **Rows on the 3.78 um stdcell pitch:**
+  * R0 holds the own devices (`StdRow`, L = 0.3 ring):
+    * the ring in the order NOR(8), 9..15, NAND(0), 1..7;
+    * the dummy-tap and tap pairs (L = 0.13), each next to its kit inv_1;
+    * Xend and Xrst.
+  * R1 (mirrored, shared VDD) holds Xq0..Xq4.
+  * R2 holds Xq5..Xq7 and Xovf.
+  * A Metal1/Metal2 channel lies between R1 and R2.
+* **Why the NOR comes first in R0:** its A input (RST, the VDD-side PMOS, as in the
+  schematic's series order) takes the Metal1 pick-up from the left. n7 lands on B through
+  the Via1 on B's pad.
+* **Routing:** the loop (n7 -> NOR B), the taps n2/n9 and RST all rise through R1 into the
+  channel. The kit cells hold no Metal2, so this works, and R0 needs no Metal2 tracks of
+  its own. ENd runs from Xend.Y to the NAND's B drop on the Metal2 bottom track
+  (y = 0, over the VSS rail).
+* **Sign-off:** area 1322.7 um^2 (76.50 x 17.29 um, boundary), kit DRC 0 (full deck,
+  no density), kit LVS match (pins, sizes, stdcells compared).
+* **CI:** tests/test_rival_c_layout.py, with planted faults: an n2/n3 short fails LVS,
+  and a poly-space cut gives DRC Gat.b.
+* **DRC lessons:**
+  * The 0.405 um PMOS puts its contact on a half nm. `snap_contacts` fixes it.
+  * The kit cells' rail tie contacts on the shared VDD rail must be on a common 480 nm
+    phase, or they merge into contact bars (`CntB.*`).
+* **Not done:** post-layout extraction and re-simulation.
