@@ -29,7 +29,7 @@ Three fixes were needed to get the DRC clean. Each is in the layout script, not 
   held on the 480 nm pitch of R0's kit cells.
 * Via1 on the inv_1 A pins needed the Metal2 endcap (`M2.c1`), so those vias get Metal2 pads.
 
-Where the area goes: the 9 flops take 125 um of the 1323 um^2 budget's width, in 5 + 4
+Where the area goes: the 9 flops (9 x 13.92 um = 125 um of cell width) sit in 5 + 4
 rows (R1 69.6 um). R1 starts 6.4 um right of the rail straps. That is the first offset on
 the 480 nm tie pitch where R1's pin risers clear the ring's risers (RST, n7, n2, n9, tapb,
 EN) through R1. R0 is 33.8 um wide, so about 36 um of R0 under R1 is empty. About 15 um of
