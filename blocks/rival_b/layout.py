@@ -17,9 +17,6 @@ Everything is written under build/rival_b_layout/ (or `out`).
 """
 from __future__ import annotations
 
-import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,7 +28,8 @@ sys.path.insert(0, str(ROOT))
 from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
-from shiver.layout.stdrow import (H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
+from shiver.layout import stdrow  # noqa: E402
+from shiver.layout.stdrow import (place, H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
                                   stdcell)
 
 HERE = Path(__file__).resolve().parent
@@ -107,12 +105,6 @@ def row1_own(ly):
     x1 = snap(d.cell.bbox().right + 300)
     r.finish(XL, x1)
     return d.cell, {f"f{k}": (f[k].out[0], r.ydrain("n", wn)) for k in range(5)}, x1
-
-
-def place(top, cell, x, y, mirror=False):
-    t = kdb.Trans(kdb.Trans.M0, x, y) if mirror else kdb.Trans(x, y)
-    top.insert(kdb.CellInstArray(cell.cell_index(), t))
-    return t
 
 
 def build(out=OUT, fault=None) -> dict:
@@ -223,47 +215,11 @@ def build(out=OUT, fault=None) -> dict:
 
 def lvs_netlist(out=OUT) -> Path:
     """xschem LVS netlist (M-prefixed) of rival_b.sch + the kit CDL's stdcell subckts."""
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    net = out / "rival_b_lvs_sch.spice"
-    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
-    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
-    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
-                        "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
-                        str(HERE / "rival_b.sch")], cwd=HERE, env=env, capture_output=True,
-                       text=True, timeout=120)
-    text = net.read_text() if net.exists() else ""
-    if "IS MISSING" in text or ".subckt rival_b" not in text:
-        raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")
-    full = out / "rival_b_lvs.spice"
-    full.write_text(text + "\n* kit stdcells (from the kit CDL at build time)\n"
-                    + cdl_subckts([FLOP, XOR]) + "\n.end\n")
-    return full
+    return stdrow.lvs_netlist(HERE / "rival_b.sch", "rival_b", out, [FLOP, XOR])
 
 
 def main(argv=None):
-    from shiver import signoff
-    ap = argparse.ArgumentParser()
-    ap.add_argument("steps", nargs="*", help="drc, lvs")
-    ap.add_argument("--fault", choices=FAULTS)
-    ap.add_argument("--out", default=None)
-    a = ap.parse_args(argv)
-    out = Path(a.out).resolve() if a.out else OUT / (a.fault or "core")
-    b = build(out, a.fault)
-    print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
-          f"{b['tracks']} channel tracks")
-    bad = 0
-    if "drc" in a.steps:
-        errs = signoff.drc(b["gds"], "rival_b", out / "drc", mp=2)
-        print(f"DRC: {sum(errs.values())} errors {dict(errs)}")
-        bad += sum(errs.values()) > 0
-    if "lvs" in a.steps:
-        r = signoff.lvs(b["gds"], lvs_netlist(out), "rival_b", out / "lvs")
-        print(f"LVS: {'MATCH' if r.match else 'MISMATCH'}  devices {len(r.layout_devices)}  "
-              f"dev {r.device_mismatches[:5]} nets {r.net_mismatches[:8]} pins {r.pin_mismatches} "
-              f"unmatched {r.unmatched_devices[:8]}")
-        bad += not r.match
-    return 1 if bad else 0
+    return stdrow.signoff_main("rival_b", build, lvs_netlist, FAULTS, OUT, argv)
 
 
 if __name__ == "__main__":

@@ -264,3 +264,64 @@ class Channel:
                         via1(d, x, yp)
         for x, y0, y1, n in self.verticals():
             d.box("Metal2", x - T.M2_W / 2, y0, x + T.M2_W / 2, y1)
+
+
+# --- shared by every core's layout.py: placement, LVS netlist, sign-off CLI -----
+def place(top, cell, x, y, mirror=False):
+    """Place `cell` in `top` at (x, y), mirrored about the x axis if asked."""
+    t = kdb.Trans(kdb.Trans.M0, x, y) if mirror else kdb.Trans(x, y)
+    top.insert(kdb.CellInstArray(cell.cell_index(), t))
+    return t
+
+
+def lvs_netlist(sch, top: str, out, stdcells=()) -> "Path":
+    """xschem LVS netlist (M-prefixed) of schematic `sch` (top subckt `top`),
+    plus the kit CDL's subckts of the stdcells it uses, in folder `out`."""
+    import os
+    import subprocess
+    from pathlib import Path
+    sch, out = Path(sch).resolve(), Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / f"{top}_lvs_sch.spice"
+    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
+    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
+    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
+                        "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
+                        str(sch)], cwd=sch.parent, env=env, capture_output=True,
+                       text=True, timeout=120)
+    text = net.read_text() if net.exists() else ""
+    if "IS MISSING" in text or f".subckt {top}" not in text:
+        raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")
+    full = out / f"{top}_lvs.spice"
+    full.write_text(text + ("\n* kit stdcells (from the kit CDL at build time)\n"
+                            + cdl_subckts(stdcells) if stdcells else "") + "\n.end\n")
+    return full
+
+
+def signoff_main(top: str, build, lvs_netlist_fn, faults, out_root, argv=None) -> int:
+    """Command line shared by the cores' layout.py: build (optionally with a
+    planted fault), then kit DRC and/or LVS; exit 1 on any error."""
+    import argparse
+    from pathlib import Path
+    from .. import signoff
+    ap = argparse.ArgumentParser()
+    ap.add_argument("steps", nargs="*", help="drc, lvs")
+    ap.add_argument("--fault", choices=faults)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    out = Path(a.out).resolve() if a.out else Path(out_root) / (a.fault or "core")
+    b = build(out, a.fault)
+    print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
+          f"{b['tracks']} channel tracks")
+    bad = 0
+    if "drc" in a.steps:
+        errs = signoff.drc(b["gds"], top, out / "drc", mp=2)
+        print(f"DRC: {sum(errs.values())} errors {dict(errs)}")
+        bad += sum(errs.values()) > 0
+    if "lvs" in a.steps:
+        r = signoff.lvs(b["gds"], lvs_netlist_fn(out), top, out / "lvs")
+        print(f"LVS: {'MATCH' if r.match else 'MISMATCH'}  devices {len(r.layout_devices)}  "
+              f"dev {r.device_mismatches[:5]} nets {r.net_mismatches[:8]} pins {r.pin_mismatches} "
+              f"unmatched {r.unmatched_devices[:8]}")
+        bad += not r.match
+    return 1 if bad else 0
