@@ -273,3 +273,43 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# --- pre/post-layout re-simulation (noiseless whole core) ----------------------
+def post_netlist(pex_net: Path, out: Path) -> Path:
+    """The extracted netlist as `rival_a VDD VSS EN Q CLKO` with the fast and
+    slow ring nodes f2 / s2 brought out by name (the bench probes xa.f2, xa.s2).
+    f2 is the gate of the fast ring's stage-0 NMOS with source VSS (w 0.3, l 0.2 um),
+    s2 the gate of the slow ring's (w 0.3, l 12 um)."""
+    text = Path(pex_net).read_text()
+    ports = re.search(r"^\.SUBCKT rival_a (.*)$", text, re.M | re.I).group(1).split()
+
+    def gate(l):
+        g = {m.group(1) for m in re.finditer(
+            rf"^X\S+ \S+ (\S+) VSS VSS sg13_lv_nmos w=3e-07 l={l}\b", text, re.M)}
+        assert len(g) == 1, (l, g)
+        return g.pop()
+    f2, s2 = gate("2e-07"), gate("1.2e-05")
+    text = re.sub(r"^\.SUBCKT rival_a .*$", f".SUBCKT rival_a_x {' '.join(ports)} {f2} {s2}",
+                  text, count=1, flags=re.M | re.I)
+    text = re.sub(r"^\.ENDS.*$", ".ENDS rival_a_x", text, count=1, flags=re.M | re.I)
+    wrap = (f"\n.subckt rival_a VDD VSS EN Q CLKO\n"
+            f"Xp {' '.join(ports)} f2 s2 rival_a_x\n.ends rival_a\n")
+    p = Path(out) / "rival_a_post.spice"
+    p.write_text(text + wrap)
+    return p
+
+
+def resim(corners, post_net: Path, jobs=2):
+    """Whole-core noiseless bench (benches/rival_a_core.tpl) on the schematic
+    netlist and on the extracted one: {(corner, 'pre'|'post'): CoreResult}."""
+    from shiver import rival_a as ra, spice
+    decks, keys = {}, []
+    for c in corners:
+        ts = ra.T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1)
+        for tag, net in (("pre", None), ("post", post_net)):
+            k = f"rival_a_layout/resim_{tag}_{spice.corner_name(c)}"
+            decks[k] = ra.core_deck(c, ts * 1.6, 1, netlist_path=net)   # room for a slower slow ring
+            keys.append((c, tag, k))
+    res = spice.run_many(decks, jobs=jobs)
+    return {(c, tag): ra.core_analyse(c, res[k]) for c, tag, k in keys}
