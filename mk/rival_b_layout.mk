@@ -5,7 +5,10 @@
 #   rival_b-drc    : kit DRC, full deck, --no_density (density/fill: finished tile only)
 #   rival_b-lvs    : kit LVS (deep) vs the xschem netlist + kit CDL stdcell subckts
 #   rival_b-pex    : klayout-pex 2.5D of the core
-.PHONY: rival_b-layout rival_b-drc rival_b-lvs rival_b-pex
+#   rival_b-resim  : pre- vs post-layout (kpex) f_slow, f_fast, I_core at tt/ff/ss in short
+#                    noiseless windows + the max-step check (~12 min on 2 cores); prints the
+#                    table of reports/rival_b_signoff.md (build/rival_b_layout/resim/resim.json)
+.PHONY: rival_b-layout rival_b-drc rival_b-lvs rival_b-pex rival_b-resim
 rival_b-layout: setup
 	$(PY) blocks/rival_b/layout.py
 rival_b-drc: setup
@@ -17,3 +20,5 @@ rival_b-pex: setup kpex
 	s = u.spec_from_file_location('L', 'blocks/rival_b/layout.py'); L = u.module_from_spec(s); \
 	s.loader.exec_module(L); b = L.build(paths.BUILD / 'rival_b_layout' / 'pex'); \
 	print(signoff.pex(b['gds'], 'rival_b', b['dir'] / 'pex', schematic=L.lvs_netlist(b['dir'])))"
+rival_b-resim: setup kpex
+	$(PY) blocks/rival_b/layout.py resim tt ff ss

@@ -17,6 +17,7 @@ Everything is written under build/rival_b_layout/ (or `out`).
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -222,11 +223,24 @@ def main(argv=None):
     return stdrow.signoff_main("rival_b", build, lvs_netlist, FAULTS, OUT, argv)
 
 
-if __name__ == "__main__":
+if __name__ == "__main__" and sys.argv[1:2] != ["resim"]:
     raise SystemExit(main())
 
 
-# --- pre/post-layout re-simulation (noiseless whole core) ----------------------
+# --- pre/post-layout re-simulation (noiseless, split into short windows) -------
+# The whole core in one transient (fast ring at ~1 GHz for 3 slow periods of
+# ~0.4 us) did not finish in 20 min.  The same deck (the whole core: the
+# schematic's four blocks pre-layout, the kpex subckt post-layout) runs in
+# three kinds of short window instead, each from a .ic state (uic):
+#   fast  : all running, ~25 fast periods -> f_fast (tap f2 rises 5..25) and
+#           I(VDD) over them, once with CLK high (slow stage 3 moving) and
+#           once with CLK low (slow stage 1 moving);
+#   bg    : the same .ic but fast tap f0 held at 0 by a source -> the current
+#           of everything but the fast ring in that window (the stage driving
+#           f0 fights the source: its current, i(Vhold), is subtracted);
+#   slow  : fast ring held as in bg, ~5.6 slow periods from the start -> f_slow
+#           (CLK rises 2..5, 3 periods), CLK-high share, I(VDD) - i(Vhold).
+# I_core = I_slow + sum over CLK states of share * (I_fast - I_bg).
 RESIM = """* rival B core re-simulation ({tag})
 {lib}
 {std}
@@ -234,51 +248,214 @@ RESIM = """* rival B core re-simulation ({tag})
 .temp {temp}
 .option method=gear
 Vdd vdd 0 {vdd}
+{hold}
 {inst}
 .ic {ic}
 .control
-tran 2p {tstop}n uic
-meas tran c1 when v(clk)={vh} rise=2
-meas tran c2 when v(clk)={vh} rise=3
-meas tran t1 when v({f0})={vh} rise=20
-meas tran t2 when v({f0})={vh} rise=40
-let fslow = 1/(c2-c1)
-let ffast = 20/(t2-t1)
-meas tran iavg avg i(vdd) from=c1 to=c2
-let idd = -iavg
-print fslow ffast idd
+tran {tstep} {tstop} 0 {tmax} uic
+{meas}
 .endc
 .end
 """
+MEAS_FAST = """meas tran t1 when v({f2})={vh} rise=5
+meas tran t2 when v({f2})={vh} rise=25
+let ffast = 20/(t2-t1)
+meas tran iavg avg i(vdd) from=t1 to=t2
+{ihold}
+let idd = -iavg - ihavg
+print ffast idd"""
+MEAS_BG = """meas tran iavg avg i(vdd) from={t1} to={t2}
+{ihold}
+let idd = -iavg - ihavg
+print idd"""
+MEAS_SLOW = """meas tran c1 when v(clk)={vh} rise=2
+meas tran c2 when v(clk)={vh} rise=5
+let fslow = 3/(c2-c1)
+meas tran iavg avg i(vdd) from=c1 to=c2
+meas tran ihavg avg i(vhold) from=c1 to=c2
+let idd = -iavg - ihavg
+let hi = v(clk) gt {vh}
+meas tran hiavg avg hi from=c1 to=c2
+print fslow idd hiavg"""
+# rough periods (s) at tt for the window lengths; scaled per corner
+T_FAST, T_SLOW = 1.07e-9, 370e-9
+SCALE = {"mos_ss": 1.7, "mos_ff": 0.7}
+STATES = {"hi": (0, 1, 0, 0, 1), "lo": (1, 1, 0, 1, 0)}   # s0..s4 (x VDD): CLK high / low
 
 
-def resim(netlist: Path, corner, tag, post: bool):
-    """f_slow (CLK), f_fast (tap f0) and mean supply current over one slow
-    period of the whole core, noiseless.  The extracted subckt's ports (its
-    order follows the layout, internal nets included) are bound by name; the
-    extracted netlist carries its own (extracted) stdcell subckts, so the kit
-    stdcell netlist is included only before layout."""
-    import re as _re
-    from shiver import resim as rs, spice
-    text = Path(netlist).read_text()
+def _chain(text, w, l):
+    """Ring order of the inverters whose NMOS is w x l (m): [n0, n1, ...] with n(k+1) driven by n(k)."""
+    nxt = {m.group(2): m.group(1) for m in re.finditer(
+        rf"^X\S+ (\S+) (\S+) VSS VSS sg13_lv_nmos w={w} l={l}\b", text, re.M)}
+    return nxt
+
+
+def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
+    """The kpex netlist with its nets renamed \\$I35 -> nI35 (ngspice node
+    names) and the slow-ring nodes added to the core's ports (for .ic);
+    returns (path, {s0..s4, f0..f4: net}).  No element is changed."""
+    text = re.sub(r"\\\$(\w+)", r"n\1", Path(pex).read_text())
+    sn = _chain(text, "1.5e-07", "1e-05")
+    fn = _chain(text, "1.5e-07", "3e-07")
+    # s0, s1: the slow nodes driving the clock gate's two inverters (s1 = next(s0))
+    cg = [m.group(1) for m in re.finditer(
+        r"^X\S+ \S+ (\S+) VSS VSS sg13_lv_nmos w=1.5e-07 l=1.3e-07\b", text, re.M)]
+    s0 = next(a for a in cg if sn.get(a) in cg)
+    nodes, x = {}, s0
+    for k in range(5):
+        nodes[f"s{k}"], x = x, sn[x]
+    x = sorted(fn)[0]
+    for k in range(5):
+        nodes[f"f{k}"], x = x, fn[x]
+    assert len(set(nodes.values())) == 10, nodes
+    from shiver import resim as rs
+    have = rs.ports(text, "rival_b")
+    extra = [nodes[f"s{k}"] for k in range(5) if nodes[f"s{k}"] not in have]
+    m = re.search(r"^\.SUBCKT rival_b .*(\n\+.*)*", text, re.M)
+    text = text[:m.end()] + "\n+ " + " ".join(extra) + text[m.end():]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out, nodes
+
+
+def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tmax=10e-12):
+    """One window deck; post = the post_netlist() path (None: the schematic)."""
+    from shiver import spice, rival_b as rb, resim as rs
     c, vdd, temp = corner
+    sc = SCALE.get(c, 1.0)
     if post:
-        ports = rs.ports(text, "rival_b")
-        net = {p: {"vdd": "vdd", "vss": "0", "clk": "clk", "bit": "bit"}.get(p.lower(),
-               "n" + p.replace("\\", "").replace("$", "_")) for p in ports}
-        # the fast-ring taps: drains of the 0.15/0.3 um NMOS; the slow ring: of the L=10 um ones
-        fast = sorted({m.group(1) for m in _re.finditer(
-            r"^X\S+ (\S+) \S+ VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07", text, _re.M)})
+        ports = rs.ports(post.read_text(), "rival_b")
+        inv = {v: k for k, v in nodes.items()}
+        net = {p: {"vdd": "vdd", "vss": "0", "clk": "clk", "bit": "bit"}.get(p.lower(), inv.get(p, "x_" + p))
+               for p in ports}
         inst = "X1 " + " ".join(net[p] for p in ports) + " rival_b"
-        f0 = net[fast[0]]
+        std, lib_net = "", post
     else:
-        inst = "X1 vdd 0 bit clk rival_b"
-        f0 = "x1.f0"
-    # uic: every node starts at 0 (the rings start from that, not from noise)
-    ic = f"v({f0})=0"
-    tstop = {"mos_ss": 2600, "mos_ff": 900}.get(c, 1300)
-    deck = RESIM.format(tag=tag, lib=spice.model_lib_line(c), std="" if post else f".include {paths.STDCELL_SPICE / 'sg13g2_stdcell.spice'}",
-                        net=Path(netlist).resolve(), temp=temp, vdd=vdd, inst=inst, ic=ic,
-                        tstop=tstop, vh=vdd / 2, f0=f0)
-    r = spice.run(deck, f"rival_b_layout/resim_{tag}_{spice.corner_name(corner)}")
-    return r["fslow"], r["ffast"], r["idd"]
+        inst = ("XF f0 f1 f2 f3 f4 vdd 0 rb_fast\nXS s0 s1 s2 s3 s4 vdd 0 rb_slow\n"
+                "XB s0 s1 clk vdd 0 rb_cbuf\nXC f0 f1 f2 f3 f4 clk bit vdd 0 rb_capture")
+        std, lib_net = f".include {rb.STDCELLS}", rb.CORE
+    held = kind in ("bg", "slow")
+    ic = " ".join(f"v(s{k})={vdd * b}" for k, b in enumerate(STATES[state]))
+    ic += " " + " ".join(f"v(f{k})={0 if k % 2 == 0 else vdd}" for k in range(5))
+    tf = T_FAST * sc * (3.2 if post else 1.0)     # the taps' wiring load slows the fast ring ~3x
+    t1, t2 = 5 * tf, 25 * tf
+    ihold = "meas tran ihavg avg i(vhold) from={} to={}".format(*(("t1", "t2") if kind == "fast" else (t1, t2)))
+    if kind == "fast":
+        meas = MEAS_FAST.format(f2="f2", vh=vdd / 2, ihold="let ihavg = 0")
+        tstop, step = 27 * tf, tmax
+    elif kind == "bg":
+        meas = MEAS_BG.format(t1=t1, t2=t2, ihold=ihold)
+        tstop, step = 27 * tf, tmax
+    else:
+        meas = MEAS_SLOW.format(vh=vdd / 2)
+        tstop, step = 5.6 * T_SLOW * sc * (1.25 if post else 1.0), tmax
+    deck = RESIM.format(tag=f"{tag} {kind} {state}", lib=spice.model_lib_line(c), std=std,
+                        net=Path(lib_net).resolve(), temp=temp, vdd=vdd,
+                        hold="Vhold f0 0 0" if held else "", inst=inst, ic=ic,
+                        tstep=f"{min(step, 1e-12):.3g}", tstop=f"{tstop:.4g}", tmax=f"{step:.3g}", meas=meas)
+    return deck
+
+
+def resim(corner, post: Path | None = None, nodes=None, jobs=2, tmax_fast=10e-12, tmax_slow=200e-12,
+          tag=None) -> dict:
+    """Pre- (post=None) or post-layout f_slow, f_fast, tap delay and I_core at a corner."""
+    from shiver import spice
+    tag = tag or ("post" if post else "pre")
+    name = spice.corner_name(corner)
+    decks = {f"rival_b_layout/{tag}_{k}_{s}_{name}": resim_deck(k, corner, tag, post, nodes, s,
+                                                              tmax_slow if k == "slow" else tmax_fast)
+             for k, s in (("slow", "hi"), ("fast", "hi"), ("bg", "hi"), ("fast", "lo"), ("bg", "lo"))}
+    r = spice.run_many(decks, jobs=jobs)
+    g = lambda k, s, v: r[f"rival_b_layout/{tag}_{k}_{s}_{name}"][v]
+    hi = g("slow", "hi", "hiavg")
+    i_fast = {s: g("fast", s, "idd") - g("bg", s, "idd") for s in ("hi", "lo")}
+    ff = {s: g("fast", s, "ffast") for s in ("hi", "lo")}
+    f_fast = hi * ff["hi"] + (1 - hi) * ff["lo"]
+    return dict(f_slow=g("slow", "hi", "fslow"), f_fast=f_fast, t_tap=1 / (10 * f_fast),
+                f_fast_hi=ff["hi"], f_fast_lo=ff["lo"], clk_high=hi, i_slow=g("slow", "hi", "idd"),
+                i_fast_hi=i_fast["hi"], i_fast_lo=i_fast["lo"],
+                i_core=g("slow", "hi", "idd") + hi * i_fast["hi"] + (1 - hi) * i_fast["lo"])
+
+
+PEX = OUT / "pex"
+
+
+def extracted(out=PEX, rerun=True) -> Path:
+    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_b-pex`);
+    rerun=False reuses a netlist already there."""
+    from shiver import signoff
+    out = Path(out)
+    net = out / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice"
+    if rerun or not net.exists():
+        b = build(out)
+        net = signoff.pex(b["gds"], "rival_b", b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
+    return Path(net)
+
+
+def step_check(post: Path, nodes, corner=None, jobs=2) -> dict:
+    """f_fast (fast window, CLK high) at 10 ps vs 2.5 ps max step and f_slow
+    (slow window) at 200 ps vs 50 ps, post-layout, tt: relative changes."""
+    from shiver import spice
+    corner = corner or spice.TT
+    d = {f"rival_b_layout/step_{k}_{t:g}": resim_deck(k, corner, "step", post, nodes, "hi", t)
+         for k, t in (("fast", 10e-12), ("fast", 2.5e-12), ("slow", 200e-12), ("slow", 50e-12))}
+    r = spice.run_many(d, jobs=jobs)
+    g = lambda k, t, v: r[f"rival_b_layout/step_{k}_{t:g}"][v]
+    return dict(f_fast_10p=g("fast", 10e-12, "ffast"), f_fast_2p5=g("fast", 2.5e-12, "ffast"),
+                f_slow_200p=g("slow", 200e-12, "fslow"), f_slow_50p=g("slow", 50e-12, "fslow"),
+                d_fast=g("fast", 10e-12, "ffast") / g("fast", 2.5e-12, "ffast") - 1,
+                d_slow=g("slow", 200e-12, "fslow") / g("slow", 50e-12, "fslow") - 1)
+
+
+def resim_main(corners=("tt", "ff", "ss"), check=True, jobs=2) -> dict:
+    """Pre/post figures at the corners (+ the max-step check); the spec rows
+    bit_rate and core_current held against them and recorded
+    (shiver.figures, corner '<corner> post-layout' / '<corner> pre-layout')."""
+    import json
+    from shiver import spice, spec, figures
+    cs = {"tt": spice.TT, "ff": spice.FAST, "ss": spice.SLOW}
+    post, nodes = post_netlist(extracted(), OUT / "resim" / "rival_b_post.spice")
+    res = {"corners": {}}
+    sp = spec.load()
+    lines = []
+    for k in corners:
+        c = cs[k]
+        name = spice.corner_name(c)
+        pre = resim(c, None, jobs=jobs)
+        po = resim(c, post, nodes, jobs=jobs)
+        res["corners"][name] = dict(pre=pre, post=po)
+        for tag, v in (("pre-layout", pre), ("post-layout", po)):
+            src = f"blocks/rival_b/layout.py resim ({tag}, noiseless, split windows)"
+            for row, x in (("bit_rate", v["f_slow"]), ("core_current", v["i_core"])):
+                figures.record("B", row, f"{name} {tag}", x, src)
+                lines.append(spec.check(row, x, f"{name} {tag}", sp).line(sp))
+        print(json.dumps({name: res["corners"][name]}), flush=True)
+    if check:
+        res["step"] = step_check(post, nodes, jobs=jobs)
+    res["spec"] = lines
+    (OUT / "resim").mkdir(parents=True, exist_ok=True)
+    (OUT / "resim" / "resim.json").write_text(json.dumps(res, indent=1))
+    print(resim_table(res))
+    return res
+
+
+def resim_table(res) -> str:
+    out = ["| corner | f_slow = bit rate pre / post (MHz) | f_fast pre / post (MHz) | tap delay pre / post (ps) "
+           "| I_core pre / post (uA) | CLK high share pre / post |", "|---|---|---|---|---|---|"]
+    for name, d in res["corners"].items():
+        a, b = d["pre"], d["post"]
+        out.append(f"| {name} | {a['f_slow'] / 1e6:.3f} / {b['f_slow'] / 1e6:.3f} | {a['f_fast'] / 1e6:.1f} / "
+                   f"{b['f_fast'] / 1e6:.1f} | {a['t_tap'] * 1e12:.1f} / {b['t_tap'] * 1e12:.1f} | "
+                   f"{a['i_core'] * 1e6:.2f} / {b['i_core'] * 1e6:.2f} | {a['clk_high']:.3f} / {b['clk_high']:.3f} |")
+    if "step" in res:
+        s = res["step"]
+        out += ["", f"Max-step check (post-layout, tt): f_fast {s['f_fast_10p'] / 1e6:.2f} MHz at 10 ps vs "
+                f"{s['f_fast_2p5'] / 1e6:.2f} MHz at 2.5 ps ({s['d_fast'] * 100:+.2f} %); f_slow "
+                f"{s['f_slow_200p'] / 1e6:.4f} MHz at 200 ps vs {s['f_slow_50p'] / 1e6:.4f} MHz at 50 ps "
+                f"({s['d_slow'] * 100:+.2f} %)."]
+    out += ["", "```"] + res.get("spec", []) + ["```"]
+    return "\n".join(out)
+
+
+if __name__ == "__main__" and sys.argv[1:2] == ["resim"]:
+    resim_main(tuple(sys.argv[2:]) or ("tt", "ff", "ss"))
