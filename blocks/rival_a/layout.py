@@ -134,8 +134,14 @@ def row_cell(ly, name, devs, fault=None, avoid=()):
     return d.cell, terms, x1
 
 
+FIRST = ("NBD", "PBD", "NTM", "PTM")   # data buffer and master TG next to the fast ring (short f2, d)
+
+
 def split(devs):
-    """Two rows of about equal drawn length, netlist order kept."""
+    """Two rows of about equal drawn length: the fast ring, then the data buffer
+    and the master TG it drives (d toggles at f_fast), then the netlist order."""
+    fast = [x for x in devs if x[0][1] == "F"]
+    devs = fast + [x for x in devs if x[0] in FIRST] + [x for x in devs if x not in fast and x[0] not in FIRST]
     wid = [max(2 * TP, l + T.CNT + 2 * (T.ACT_ENC_CNT + T.POLY_ACT)) + max(TP, DOGBONE + T.ACT_SP)
            for *_, l in devs]
     tot, acc = sum(wid), 0
@@ -311,5 +317,21 @@ def resim(corners, post_net: Path, jobs=2):
             k = f"rival_a_layout/resim_{tag}_{spice.corner_name(c)}"
             decks[k] = ra.core_deck(c, ts * 1.6, 1, netlist_path=net)   # room for a slower slow ring
             keys.append((c, tag, k))
-    res = spice.run_many(decks, jobs=jobs)
-    return {(c, tag): ra.core_analyse(c, res[k]) for c, tag, k in keys}
+    spice.run_many(decks, jobs=jobs)
+    return {(c, tag): analyse(c, paths.WORK / k / "core.dat") for c, tag, k in keys}
+
+
+def analyse(corner, dat: Path, t_on=5e-9) -> dict:
+    """f_fast, f_slow (CLKO), mean supply current over whole CLKO periods, start-up
+    (as shiver.rival_a.core_analyse, whose bit read-out indexes past the end
+    when a strobe falls near the end of the run; no bits here)."""
+    import numpy as np
+    from shiver.rival_a import crossings, duty
+    t, f2, s2, ck, q, i = np.loadtxt(dat).T
+    v = corner[1] / 2
+    tf, tc = crossings(t, f2, v), crossings(t, ck, v)
+    tf = tf[tf > tc[0]]
+    m = (t >= tc[0]) & (t <= tc[-1])
+    I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    return dict(f_fast=(len(tf) - 1) / (tf[-1] - tf[0]), f_slow=(len(tc) - 1) / (tc[-1] - tc[0]),
+                i_avg=I, t_start=tc[0] - t_on, duty_fast=duty(t[m], f2[m], v), n_clk=len(tc))
