@@ -107,3 +107,43 @@ by-construction option if the MC spread of d_eff is too wide.
 Layout (sign-off flow) not started for this core; 128-bit transistor-level
 record not run; full 27-corner sweep, supply-step sensitivity and 40-run MC
 not run.  See the report in the issue.
+
+## Layout (issue 6)
+
+`blocks/rival_a/layout.py` draws the whole core from `blocks/rival_a/rival_a.spice`. All
+50 devices are our own `sg13_lv_nmos` / `sg13_lv_pmos` primitives (`shiver.layout.mos.mos`);
+there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targets are in
+`mk/rival_a_layout.mk` (`rival_a-layout`, `-drc`, `-lvs`, `-pex`) and the CI test is
+`tests/test_rival_a_layout.py`.
+
+* Floorplan: two rows on the 3.78 um stdcell cross-section (`shiver.layout.stdrow.StdRow`
+  rails, ties and implants). R0 is mirrored, R1 is normal, and their VSS rails face one
+  Metal1/Metal2 routing channel (`stdrow.Channel`, 10 tracks). Metal2 straps on the left
+  edge join the two VSS rails and the two VDD rails. The EN, Q and CLKO pins sit on their
+  channel tracks at the right edge; VDD and VSS are on the rails.
+* Devices: one finger each, each on its own Activ island, NMOS in the lower half of the
+  row and PMOS in the upper half. Each device has its own x range, so no two devices
+  share one. Columns and gates are 480 nm apart, so every non-rail terminal drops on its
+  own Metal2 vertical to the channel. Rail sources are Metal1 straps. A gate tied to a rail
+  (the always-on clock TG) is a Metal2 vertical to that rail. R1's devices slide right
+  until their verticals clear R0's. The slow ring's L = 12 um devices are drawn unfolded,
+  12.9 um each: six are in R0 and two are in R1.
+* Order: the fast ring comes first, then the data buffer and the master TG. The node d
+  toggles at f_fast, so its wire sets the ff current: with the buffer only next to the
+  ring and the TG far off in R1, d carried 9.5 fF and the post-layout ff current was
+  84.7 uA (FAIL). With the TG next to the buffer, the current is 76.4 uA (PASS). After
+  that come the slow ring and then the rest in netlist order, split into two rows of
+  about equal length.
+* Boundary: 97.93 x 13.68 um = 1339.7 um^2 (area row <= 1500 um^2: PASS, margin 160 um^2).
+  The unfolded slow ring (8 x 12.9 um = 103 um of row) sets the width. Folding it, or
+  packing N and P of the short devices into shared x ranges (as `StdRow.inverter`
+  does), are the obvious savings. Neither has been tried.
+* Sign-off: kit DRC (full deck, `--no_density`) 0 errors; kit LVS (deep) against the xschem
+  LVS netlist of `rival_a.sch`: match, with pins VDD VSS EN Q CLKO and all 50 W/L
+  identical. Planted faults in CI: a Metal1 bridge between the f0 and f1 tracks fails
+  LVS, and a GatPoly stub 150 nm from the next gate pad fails DRC on Gat.b.
+* Post-layout: see reports/rival_a_signoff.md. kpex 2.5D and the whole-core noiseless
+  bench (`resim()`; the extracted subckt is wrapped with f2 and s2 brought out by name).
+  The fast ring runs 2.5x slower after extraction (ff: 4.33 -> 1.69 GHz), because its
+  nodes carry 2-5 fF of wiring against ~1.5 fF of device load. The entropy figures
+  (d_eff, sigma_w/T_fast) have not been re-derived with the extracted rings.
