@@ -18,8 +18,54 @@ Density and fill rules are off because they apply only to a finished tile. No ru
 
 Where the area goes: the 10 L = 10 um devices set the width of R0 (5 stages x 10.95 um = 55 um). The 5 flops and 4 XORs take 4 x 13.92 um in R1 and 29.3 um in R2, so about 35 um of R2 is empty. The 6-track channel (4.1 um) is the rest of the height. A tighter floorplan (for example, the clock gate or a flop moved into R2) would save up to about 130 um^2. That has not been tried.
 
-## Post-layout (kpex 2.5D, whole core, noiseless transient)
+## Post-layout (kpex 2.5D, whole core, noiseless, short windows)
 
-kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min: 389 coupling and ground capacitances. The stdcells are extracted too, and the extracted netlist carries their subckts. Re-simulation helper: `resim()` in `blocks/rival_b/layout.py`. It binds the extracted ports by name, and for f_fast it probes the fast-ring tap, found as the drain net of the 0.15/0.3 um NMOS.
+kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min. The result has 389 coupling and ground capacitances, and the stdcells are extracted as well. `resim()` in `blocks/rival_b/layout.py` runs the same decks on two netlists:
+- pre-layout: the schematic's four blocks (`rb_fast`, `rb_slow`, `rb_cbuf`, `rb_capture`) plus the kit stdcell netlist;
+- post-layout: the kpex subckt, bound by port name.
 
-**Not done: no post-layout figures yet.** The first whole-core run was `tran 2p` over 1.3 us at tt, with max step = 2 ps and both rings plus 5 flops in one deck. It ran out of the 20-minute limit before and after layout, so there are no pre/post frequency or current numbers here, and no figure has been recorded. The next step: split the deck the way `shiver.rival_b` does for the schematic (slow ring + clock gate; fast ring + flops, 20 fast periods), with a 5-10 ps max step, at tt and ff (and ss).
+`post_netlist()` changes only names. It renames `\$I35` to `nI35` and adds the slow-ring nodes to the port list so that `.ic` can reach them. It finds the ring nodes from the devices: the slow ring as the inverters with L = 10 um, the fast ring as the 0.15/0.3 um NMOS, and s0/s1 as the two slow nodes that drive the clock gate. One transient of the whole core, with a ~1 GHz ring running for 3 slow periods, did not finish in 20 min. Each corner therefore runs five short windows instead, all started from a `.ic` ring state with `uic`:
+
+- **slow**: fast tap f0 held at 0 by a source. The run covers 5.6 slow periods, max step 200 ps. f_slow is taken from CLK rises 2..5 (3 periods). The window also gives the CLK-high share and I(VDD) minus i(Vhold), because the fast stage driving f0 fights the source and its current is subtracted.
+- **fast** (CLK high, then CLK low): everything runs for 27 fast periods, max step 10 ps. f_fast is taken from tap f2 rises 5..25 (20 periods), along with I(VDD) over the same span.
+- **bg** (CLK high, then CLK low): the same state as the fast window with f0 held, giving the current of everything except the fast ring in that window.
+- I_core = I_slow + sum over the two CLK states of (CLK share) x (I_fast - I_bg). Tap delay = 1/(10 f_fast), the mean of the 10 transitions.
+
+Max-step check (post-layout, tt): f_fast is 292.83 MHz at 10 ps and 292.90 MHz at 2.5 ps (-0.02 %). f_slow is 2.2322 MHz at 200 ps and 2.2327 MHz at 50 ps (-0.02 %). Pre-layout tt f_slow at 200 ps (2.7114 MHz) agrees with the noisy bench in `reports/rival_b.md` (2.712 MHz).
+
+Command: `make rival_b-resim` (= `python blocks/rival_b/layout.py resim tt ff ss`; kpex plus about 10 min of ngspice on 2 cores). It prints this table and writes `build/rival_b_layout/resim/resim.json`. The bench is noiseless, so the pre-layout currents here differ from the noisy split benches of `reports/rival_b.md` (ff: 75.8 uA here, 79.8 uA there). Compare pre and post within this table.
+
+| corner | f_slow = bit rate pre / post (MHz) | f_fast pre / post (MHz) | tap delay pre / post (ps) | I_core pre / post (uA) | CLK high share pre / post |
+|---|---|---|---|---|---|
+| mos_tt_1.20V_27C | 2.711 / 2.232 | 906.7 / 292.8 | 110.3 / 341.5 | 43.15 / 34.97 | 0.932 / 0.925 |
+| mos_ff_1.32V_m40C | 4.191 / 3.512 | 1340.5 / 453.9 | 74.6 / 220.3 | 75.79 / 62.86 | 0.928 / 0.923 |
+| mos_ss_1.08V_125C | 1.560 / 1.265 | 566.0 / 175.5 | 176.7 / 569.6 | 23.22 / 18.50 | 0.937 / 0.930 |
+
+Spec rows, held by `shiver.spec.check` and recorded with `figures.record('B', row, '<corner> pre-layout' / '<corner> post-layout', ...)`:
+
+```
+bit_rate      mos_tt_1.20V_27C pre-layout limit >= 1 Mbit/s      measured 2.711 Mbit/s   margin 1.711 Mbit/s   PASS
+bit_rate      mos_tt_1.20V_27C post-layout limit >= 1 Mbit/s     measured 2.232 Mbit/s   margin 1.232 Mbit/s   PASS
+core_current  mos_tt_1.20V_27C pre-layout limit <= 80 uA         measured 43.15 uA       margin 36.85 uA       PASS
+core_current  mos_tt_1.20V_27C post-layout limit <= 80 uA        measured 34.97 uA       margin 45.03 uA       PASS
+bit_rate      mos_ff_1.32V_m40C pre-layout limit >= 1 Mbit/s     measured 4.191 Mbit/s   margin 3.191 Mbit/s   PASS
+bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s    measured 3.512 Mbit/s   margin 2.512 Mbit/s   PASS
+core_current  mos_ff_1.32V_m40C pre-layout limit <= 80 uA        measured 75.79 uA       margin 4.213 uA       PASS
+core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA       measured 62.86 uA       margin 17.14 uA       PASS
+bit_rate      mos_ss_1.08V_125C pre-layout limit >= 1 Mbit/s     measured 1.56 Mbit/s    margin 560.5 kbit/s   PASS
+bit_rate      mos_ss_1.08V_125C post-layout limit >= 1 Mbit/s    measured 1.265 Mbit/s   margin 265.1 kbit/s   PASS
+core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA        measured 23.22 uA       margin 56.78 uA       PASS
+core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA       measured 18.5 uA        margin 61.5 uA        PASS
+```
+
+**Reading.**
+- **Bit rate** drops by 18-19 % after layout. The clock gate's input wires load s0/s1 (9.1 and 8.0 fF extracted), and CLK carries 11.6 fF. The bit rate still holds at ss, with 265 kbit/s of margin.
+- **The fast ring is 3.0-3.2x slower after layout.** Each tap carries 6.8-12.4 fF of extracted wire capacitance (the taps run through the channel to the flops), against the few fF of gate load the schematic has. Because the ring is slower, core current falls: at ff it is 62.9 uA post-layout against 75.8 uA pre-layout, so **the tight ff current row is not broken by parasitics**.
+- **The tripled tap delay threatens the entropy row.** The post-layout entropy has not been re-measured. As a rough estimate, we kept each corner's noisy-bench kappa (`reports/rival_b.md`), set sigma_w = sqrt((kappa_s^2 + kappa_f^2)/f_slow_post), and took the 10 taps as uniform at the post-layout tap delay. `shiver.jitter.hmin_B` then gives about 0.70 at tt, 0.45 at ff and 0.98 at ss. The pre-layout figures were 0.93, 0.91 and 0.97. This estimate is not a spec figure. If it is right, `min_entropy` fails post-layout at tt and ff; at ss, the corner that binds the spec row, it still holds. Candidate fixes: short tap wires (flops placed against the ring), or a buffer per tap.
+
+CI: `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
+
+Not done:
+- post-layout noisy benches: kappa, the 10 per-transition delays, P1 and its non-uniformity;
+- post-layout min_entropy and vn_bias rows;
+- the 9-corner post-layout set.
