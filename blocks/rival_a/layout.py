@@ -25,10 +25,7 @@ Everything is written under build/rival_a_layout/ (or `out`).
 """
 from __future__ import annotations
 
-import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,6 +38,7 @@ from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import DOGBONE, Draw, mos, new_layout, poly_contact, snap, via1  # noqa: E402
 from shiver.layout.row import _pad  # noqa: E402
+from shiver.layout import stdrow  # noqa: E402
 from shiver.layout.stdrow import H, RAIL_HW, Y0P_MIN, Channel, StdRow  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -236,45 +234,12 @@ def _t1y(t1, x, net, used):
 
 
 def lvs_netlist(out=OUT) -> Path:
-    """xschem LVS netlist (M-prefixed) of rival_a.sch."""
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    net = out / "rival_a_lvs.spice"
-    rc = paths.KIT / "libs.tech" / "xschem" / "xschemrc"
-    env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
-    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
-                        "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
-                        str(HERE / "rival_a.sch")], cwd=HERE, env=env, capture_output=True,
-                       text=True, timeout=120)
-    text = net.read_text() if net.exists() else ""
-    if "IS MISSING" in text or ".subckt rival_a" not in text:
-        raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")
-    return net
+    """xschem LVS netlist (M-prefixed) of rival_a.sch (own devices only)."""
+    return stdrow.lvs_netlist(HERE / "rival_a.sch", "rival_a", out)
 
 
 def main(argv=None):
-    from shiver import signoff
-    ap = argparse.ArgumentParser()
-    ap.add_argument("steps", nargs="*", help="drc, lvs")
-    ap.add_argument("--fault", choices=FAULTS)
-    ap.add_argument("--out", default=None)
-    a = ap.parse_args(argv)
-    out = Path(a.out).resolve() if a.out else OUT / (a.fault or "core")
-    b = build(out, a.fault)
-    print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
-          f"{b['devices']} devices, {b['tracks']} channel tracks")
-    bad = 0
-    if "drc" in a.steps:
-        errs = signoff.drc(b["gds"], "rival_a", out / "drc", mp=2)
-        print(f"DRC: {sum(errs.values())} errors {dict(errs)}")
-        bad += sum(errs.values()) > 0
-    if "lvs" in a.steps:
-        r = signoff.lvs(b["gds"], lvs_netlist(out), "rival_a", out / "lvs")
-        print(f"LVS: {'MATCH' if r.match else 'MISMATCH'}  devices {len(r.layout_devices)}  "
-              f"dev {r.device_mismatches[:5]} nets {r.net_mismatches[:8]} pins {r.pin_mismatches} "
-              f"unmatched {r.unmatched_devices[:8]}")
-        bad += not r.match
-    return 1 if bad else 0
+    return stdrow.signoff_main("rival_a", build, lvs_netlist, FAULTS, OUT, argv)
 
 
 if __name__ == "__main__":
