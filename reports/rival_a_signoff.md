@@ -3,7 +3,7 @@
 Layout: `blocks/rival_a/layout.py`, using only our own primitives (`shiver.layout.mos`, with
 `StdRow` rails/implants and `Channel` from `shiver.layout.stdrow`). GDS goes under
 `build/rival_a_layout/` only. Commands: `make rival_a-layout | rival_a-drc | rival_a-lvs |
-rival_a-pex`. CI: `tests/test_rival_a_layout.py` (5 tests, about 63 s on 2 workers; the fifth runs kpex and the ff post-layout bench, and records the ff current and bit rate as `<corner> post-layout`).
+rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.py` (5 tests, about 63 s on 2 workers; the fifth runs kpex and the ff post-layout bench, and records the ff current and bit rate as `<corner> post-layout`).
 
 | item | result |
 |---|---|

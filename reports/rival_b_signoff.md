@@ -12,7 +12,7 @@ and their LVS subckts from the kit CDL. No copy of either is committed.
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
 | kit LVS (`run_lvs.py --run_mode=deep`, strict top ports) vs the xschem LVS netlist of `rival_b.sch` + kit CDL `sg13g2_dfrbp_1`, `sg13g2_xor2_1` | **match**: pins VDD VSS BIT CLK, no device, net or pin mismatch, stdcell transistors compared (no black box) |
 | planted faults (CI) | Metal1 bridge between slow-ring gate wires s1/s2 -> LVS fails; GatPoly stub 150 nm from the next gate -> DRC `Gat.b` |
-| CI | `tests/test_rival_b_layout.py`: 4 tests, 24 s on 2 workers |
+| CI | `tests/test_core_layouts.py`: 4 tests, 24 s on 2 workers |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.
 

@@ -13,7 +13,7 @@ and their LVS subckts come from the kit CDL. No copy of either is committed.
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
 | kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
 | planted faults (CI) | A Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. A GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b` |
-| CI | `tests/test_rival_c_layout.py`: 4 tests, 29 s on 2 workers (`pytest -n 2`) |
+| CI | `tests/test_core_layouts.py`: 4 tests, 29 s on 2 workers (`pytest -n 2`) |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.
 

@@ -61,4 +61,4 @@ Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
-- **Result.** 988.8 um^2, DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_rival_b_layout.py`.
+- **Result.** 988.8 um^2, DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.

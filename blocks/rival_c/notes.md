@@ -156,7 +156,7 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
   (y = 0, over the VSS rail).
 * **Sign-off:** area 1322.7 um^2 (76.50 x 17.29 um, boundary), kit DRC 0 (full deck,
   no density), kit LVS match (pins, sizes, stdcells compared).
-* **CI:** tests/test_rival_c_layout.py, with planted faults: an n2/n3 short fails LVS,
+* **CI:** tests/test_core_layouts.py, with planted faults: an n2/n3 short fails LVS,
   and a poly-space cut gives DRC Gat.b.
 * **DRC lessons:**
   * The 0.405 um PMOS puts its contact on a half nm. `snap_contacts` fixes it.
