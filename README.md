@@ -33,6 +33,7 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 | `make bits` / `make bits-fault` | ≥10⁶-bit streams per rival and corner from the behavioural generators; SP800-22 tests, MCV, von Neumann bias; the noise/10 planted fault | `reports/bits.md` |
 | `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
 | `make rival_a`, `make rival_b`, `make rival_c` | each rival's benches, jitter extraction and bits | `reports/rival_*` |
+| `make rival_a-layout rival_a-drc rival_a-lvs rival_a-pex` (and `rival_b-…`, `rival_c-…`) | the core's layout from our own primitives (kit stdcells by reference for B and C), kit DRC/LVS, kpex | `build/rival_*_layout/`, `reports/rival_*_signoff.md` |
 
 `python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
 frequency, block-frequency, runs and approximate-entropy tests on a bit file.
