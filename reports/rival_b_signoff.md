@@ -63,7 +63,7 @@ core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA       measured 18.5 u
 - **The fast ring is 3.0-3.2x slower after layout.** Each tap carries 6.8-12.4 fF of extracted wire capacitance (the taps run through the channel to the flops), against the few fF of gate load the schematic has. Because the ring is slower, core current falls: at ff it is 62.9 uA post-layout against 75.8 uA pre-layout, so **the tight ff current row is not broken by parasitics**.
 - **The tripled tap delay threatens the entropy row.** The post-layout entropy has not been re-measured. As a rough estimate, we kept each corner's noisy-bench kappa (`reports/rival_b.md`), set sigma_w = sqrt((kappa_s^2 + kappa_f^2)/f_slow_post), and took the 10 taps as uniform at the post-layout tap delay. `shiver.jitter.hmin_B` then gives about 0.70 at tt, 0.45 at ff and 0.98 at ss. The pre-layout figures were 0.93, 0.91 and 0.97. This estimate is not a spec figure. If it is right, `min_entropy` fails post-layout at tt and ff; at ss, the corner that binds the spec row, it still holds. Candidate fixes: short tap wires (flops placed against the ring), or a buffer per tap.
 
-CI: `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
+CI: `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It takes 92 s on 2 workers (`pytest -n 2 -m "not slow"`) and gives the same figures as the table. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
 
 Not done:
 - post-layout noisy benches: kappa, the 10 per-transition delays, P1 and its non-uniformity;
