@@ -11,7 +11,7 @@ OUT = paths.BUILD / "rival_a_layout" / "tests"
 _spec = importlib.util.spec_from_file_location("ra_layout", paths.BLOCKS / "rival_a" / "layout.py")
 L = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(L)
-SRC = "tests/test_rival_a_layout.py (blocks/rival_a/layout.py, boundary)"
+SRC = "tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py)"
 
 
 def _build(tag, fault=None):
