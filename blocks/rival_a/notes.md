@@ -113,7 +113,7 @@ not run.  See the report in the issue.
 `blocks/rival_a/layout.py` draws the whole core from `blocks/rival_a/rival_a.spice`. All
 50 devices are our own `sg13_lv_nmos` / `sg13_lv_pmos` primitives (`shiver.layout.mos.mos`);
 there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targets are in
-`mk/rival_a_layout.mk` (`rival_a-layout`, `-drc`, `-lvs`, `-pex`) and the CI test is
+`mk/core_layouts.mk` (`rival_a-layout`, `-drc`, `-lvs`, `-pex`) and the CI test is
 `tests/test_core_layouts.py and tests/test_rival_a_postlayout.py`.
 
 * Floorplan: two rows on the 3.78 um stdcell cross-section (`shiver.layout.stdrow.StdRow`
