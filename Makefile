@@ -15,7 +15,7 @@ ALL_TARGETS  :=
 -include mk/*.mk
 
 .PHONY: all test setup spec params milestone1 bits benches drc lvs pex clean
-all: setup spec params $(ALL_TARGETS)
+all: setup spec params milestone1 $(ALL_TARGETS)
 	$(PY) -m shiver.datasheet
 
 # --- set-up: idempotent; everything a fresh machine needs -----------------

@@ -29,3 +29,4 @@ $(foreach c,$(CORES),$(eval $(call core_layout,$(c))))
 .PHONY: rival_b-resim
 rival_b-resim: setup kpex
 	$(PY) blocks/rival_b/layout.py resim tt ff ss
+ALL_TARGETS += $(CORES:%=%-drc) $(CORES:%=%-lvs) rival_b-resim
