@@ -103,9 +103,9 @@ def row1_own(ly):
     r.hwire(p0, x4, t1)
     r.vwire(p0, t1, r.yg)
     r.input_wire(f[0], p0)
-    x1 = snap(d.cell.bbox().right + 300)
-    r.finish(XL, x1)
-    return d.cell, {f"f{k}": (f[k].out[0], r.ydrain("n", wn)) for k in range(5)}, x1
+    x0, x1 = snap(d.cell.bbox().left - 300), snap(d.cell.bbox().right + 300)
+    r.finish(x0, x1)     # kit flops abut on both sides
+    return d.cell, {f"f{k}": (f[k].out[0], r.ydrain("n", wn)) for k in range(5)}, (x0, x1)
 
 
 def build(out=OUT, fault=None) -> dict:
@@ -122,30 +122,39 @@ def build(out=OUT, fault=None) -> dict:
 
     r0, r0_nets, x0_end = row0(ly, fault)
     place(top, r0, 0, 0)
-    r1, taps, x1_own = row1_own(ly)
-    place(top, r1, 0, 2 * H, mirror=True)
+    # R1: F0 F1 (turned 180 deg: D pins face the ring) | fast ring | F2 F3 (D pins
+    # face the ring): the taps run <= one flop width to their D pins
+    r1, taps, (xa_own, xb_own) = row1_own(ly)
+    xo = 2 * wf - xa_own                     # the ring segment abuts F1
+    place(top, r1, xo, 2 * H, mirror=True)
+    x1_own = xo + xb_own
     ch = Channel(y0=2 * H)
     # R0 riser (CLK) and the fast-ring taps rise into the channel
     x, y = r0_nets["CLK"]
     ch.add("CLK", x, y, via=False)
     for n, (x, y) in taps.items():
-        ch.add(n, x, 2 * H - y, via=False)
-    # R1 flops F0..F3, mirrored: pins rise; RESET_B drops to VDD (y = H)
+        ch.add(n, xo + x, 2 * H - y, via=False)
+    # R1 flops, mirrored about the row axis: pins rise; RESET_B drops to VDD (y = H)
     resets = []
-    for k in range(4):
-        x0 = x1_own + k * wf
-        place(top, flop, x0, 2 * H, mirror=True)
-        pin = lambda n: (snap(x0 + fp[n].center().x), snap(2 * H - fp[n].center().y))
+    for k, x0 in enumerate((0, wf, x1_own, x1_own + wf)):
+        turned = k < 2
+        if turned:
+            top.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(kdb.Trans.R180, x0 + wf, 2 * H)))
+            pin = lambda n, x0=x0: (snap(x0 + wf - fp[n].center().x), snap(2 * H - fp[n].center().y))
+        else:
+            place(top, flop, x0, 2 * H, mirror=True)
+            pin = lambda n, x0=x0: (snap(x0 + fp[n].center().x), snap(2 * H - fp[n].center().y))
         for n, net in (("D", f"f{k}"), ("CLK", "CLK"), ("Q", f"q{k}")):
             ch.add(net, *pin(n))
         resets.append((*map(snap, pin("RESET_B")), H))
     # R2 (normal, above the channel): F4, X0..X3; pins drop (y filled in below)
-    r2 = [(FLOP, {"D": "f4", "CLK": "CLK", "Q": "q4"}),
-          (XOR, {"A": "q0", "B": "q1", "X": "x01"}), (XOR, {"A": "q2", "B": "q3", "X": "x23"}),
+    r2 = [(XOR, {"A": "q0", "B": "q1", "X": "x01"}), (FLOP, {"D": "f4", "CLK": "CLK", "Q": "q4"}),
+          (XOR, {"A": "q2", "B": "q3", "X": "x23"}),
           (XOR, {"A": "x01", "B": "x23", "X": "x03"}), (XOR, {"A": "x03", "B": "q4", "X": "BIT"})]
+    xf4 = xo + taps["f4"][0]                 # F4's D pin goes over the ring's last stage
     base = {n: list(ts) for n, ts in ch.nets.items()}
     w2 = wf + 4 * wx
-    xr = max(x0_end, x1_own + 4 * wf)
+    xr = max(x0_end, x1_own + 2 * wf)
 
     def r2_channel(x0r2):
         c = Channel(y0=2 * H, nets={n: list(ts) for n, ts in base.items()})
@@ -165,12 +174,14 @@ def build(out=OUT, fault=None) -> dict:
         c.assign()
         return c, pend, xs, rs
 
-    # R2's offset: no colliding verticals, fewest tracks, then leftmost
+    # R2's offset: no colliding verticals; fewest tracks, then F4's D pin
+    # nearest the ring's last tap (short f4 wire)
     best = None
     for x0r2 in range(0, xr - w2 + 1, 40):
         c, *_ = r2_channel(x0r2)
-        if not c.collisions() and (best is None or c.ntracks < best[0]):
-            best = (c.ntracks, x0r2)
+        key = (c.ntracks, abs(x0r2 + wx + fp["D"].center().x - xf4))
+        if not c.collisions() and (best is None or key < best[0]):
+            best = (key, x0r2)
     if best is None:
         raise RuntimeError("no collision-free offset for row 2")
     x0r2 = best[1]
@@ -193,6 +204,7 @@ def build(out=OUT, fault=None) -> dict:
     # rails: R2 extension to the straps; channel-side ends
     for y in (yc, yc + H):
         d.box("Metal1", XL, y - RAIL_HW, x0r2 if x0r2 > XL else XL + 10, y + RAIL_HW)
+    d.box("Metal1", XL, 2 * H - RAIL_HW, 10, 2 * H + RAIL_HW)      # R1's VSS rail to the strap
     # power straps (Metal2) on the left: VSS at 0, 2H, yc; VDD at H, yc + H
     for xs_, ys in ((X_VSS, (0, 2 * H, yc)), (X_VDD, (H, yc + H))):
         for y in ys:
