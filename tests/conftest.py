@@ -17,11 +17,5 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("specification rows measured in this run")
         terminalreporter.write_line(txt)
         terminalreporter.write_line(f"{fails} row(s) FAIL")
-        recs = figures.load()
-        from shiver import spec
-        rows = [r for r, v in spec.load().items() if v["kind"] != "report"]
-        for block in sorted({r["block"] for r in recs}):
-            have = {r["row"] for r in recs if r["block"] == block}
-            miss = [r for r in rows if r not in have and not (r.startswith("rival_") and not r.startswith(f"rival_{block.lower()}"))]
-            if miss:
-                terminalreporter.write_line(f"{block}: rows not measured in this CI run: {', '.join(miss)}")
+        for line in figures.missing_text(figures.load()):
+            terminalreporter.write_line(line)
