@@ -1,0 +1,35 @@
+"""The datasheet generator (shiver/datasheet.py) on a fixed set of records
+(tests/cases/datasheet_records.jsonl): corner/stage parsing, worst-of-repeats,
+FAIL shown, gaps listed as 'not measured', area fallback from the layouts,
+ranking and the winner sentence follow the figures.  < 1 s."""
+import json
+
+from shiver import datasheet, figures, paths
+
+CASE = paths.ROOT / "tests" / "cases" / "datasheet_records.jsonl"
+
+
+def test_corner_key():
+    assert figures.corner_key("mos_tt_1.20V_27C") == ("tt", "pre")
+    assert figures.corner_key("mos_ff_1.32V_m40C post-layout") == ("ff", "post")
+    assert figures.corner_key("mos_ss_1.08V_125C pre-layout") == ("ss", "pre")
+    assert figures.corner_key("slowest mos_ss_1.08V_125C") == ("ss", "pre")
+    assert figures.corner_key("layout") == ("layout", "post")
+
+
+def test_datasheet_from_case_records():
+    recs = [json.loads(l) for l in CASE.read_text().splitlines() if l.strip()]
+    text, tally = datasheet.build(recs, "tests/cases")
+    a_row = next(l for l in text.splitlines() if l.startswith("| A | 50 uA"))
+    assert "**FAIL**" in a_row and "| FAIL |" in a_row           # 90 uA post-layout at ff
+    b_row = next(l for l in text.splitlines() if l.startswith("| B | 45 uA"))   # worst of two records
+    assert "PASS on 1/6" in b_row
+    assert tally["A"]["fail"] == ["core_current ff post"]
+    assert "supply tt pre" in tally["B"]["missing"]
+    assert "case C area" in text and "900.0 um^2" in text        # recorded area wins over the layout
+    assert "drawn by shiver.datasheet" in text                    # A and B: from their layouts
+    assert "| C | mc_spread |" in text                            # report-only row listed
+    # ranking: C (900, recorded) first; the winner is the smallest rival with no FAIL
+    rank = next(l for l in text.splitlines() if l.startswith("Ranking: "))
+    assert rank.startswith("Ranking: C 900.0 um^2")
+    assert "**C** is the smallest rival with no FAIL" in text and "provisional" in text

@@ -34,6 +34,8 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 | `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
 | `make rival_a`, `make rival_b`, `make rival_c` | each rival's benches, jitter extraction and bits | `reports/rival_*` |
 | `make rival_a-layout rival_a-drc rival_a-lvs rival_a-pex` (and `rival_b-…`, `rival_c-…`) | the core's layout from our own primitives (kit stdcells by reference for B and C), kit DRC/LVS, kpex | `build/rival_*_layout/`, `reports/rival_*_signoff.md` |
+| `make views` | hand-over views of each core, generated: LEF abstract (size from the layout boundary, top-level pin shapes, directions from the symbol) and Verilog model (ports from the symbol; behavioural, or `-DSHIVER_BLACKBOX`) | `blocks/rival_*/rival_*.lef`, `.v` |
+| `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
 
 `python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
 frequency, block-frequency, runs and approximate-entropy tests on a bit file.
