@@ -122,10 +122,11 @@ def build(out=OUT, fault=None) -> dict:
 
     r0, r0_nets, x0_end = row0(ly, fault)
     place(top, r0, 0, 0)
-    # R1: F0 F1 (turned 180 deg: D pins face the ring) | fast ring | F2 F3 (D pins
-    # face the ring): the taps run <= one flop width to their D pins
+    # R1: F1 (turned 180 deg: D pin faces the ring) | fast ring | F2 F3; R2 holds
+    # F0 (turned) and F4 with their D pins at a seam over the ring: four taps
+    # reach their D pins within a few um, f3 within one flop width
     r1, taps, (xa_own, xb_own) = row1_own(ly)
-    xo = 2 * wf - xa_own                     # the ring segment abuts F1
+    xo = wf - xa_own                         # the ring segment abuts F1
     place(top, r1, xo, 2 * H, mirror=True)
     x1_own = xo + xb_own
     ch = Channel(y0=2 * H)
@@ -136,8 +137,8 @@ def build(out=OUT, fault=None) -> dict:
         ch.add(n, xo + x, 2 * H - y, via=False)
     # R1 flops, mirrored about the row axis: pins rise; RESET_B drops to VDD (y = H)
     resets = []
-    for k, x0 in enumerate((0, wf, x1_own, x1_own + wf)):
-        turned = k < 2
+    for k, x0 in ((1, 0), (2, x1_own), (3, x1_own + wf)):
+        turned = k == 1
         if turned:
             top.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(kdb.Trans.R180, x0 + wf, 2 * H)))
             pin = lambda n, x0=x0: (snap(x0 + wf - fp[n].center().x), snap(2 * H - fp[n].center().y))
@@ -148,27 +149,29 @@ def build(out=OUT, fault=None) -> dict:
             ch.add(net, *pin(n))
         resets.append((*map(snap, pin("RESET_B")), H))
     # R2 (normal, above the channel): F4, X0..X3; pins drop (y filled in below)
-    r2 = [(XOR, {"A": "q0", "B": "q1", "X": "x01"}), (FLOP, {"D": "f4", "CLK": "CLK", "Q": "q4"}),
-          (XOR, {"A": "q2", "B": "q3", "X": "x23"}),
-          (XOR, {"A": "x01", "B": "x23", "X": "x03"}), (XOR, {"A": "x03", "B": "q4", "X": "BIT"})]
-    xf4 = xo + taps["f4"][0]                 # F4's D pin goes over the ring's last stage
+    # (cell, pins, turned = mirrored about its vertical axis)
+    r2 = [(XOR, {"A": "q0", "B": "q1", "X": "x01"}, False), (FLOP, {"D": "f0", "CLK": "CLK", "Q": "q0"}, True),
+          (FLOP, {"D": "f4", "CLK": "CLK", "Q": "q4"}, False), (XOR, {"A": "q2", "B": "q3", "X": "x23"}, False),
+          (XOR, {"A": "x01", "B": "x23", "X": "x03"}, False), (XOR, {"A": "x03", "B": "q4", "X": "BIT"}, False)]
+    xf4 = xo + (taps["f0"][0] + taps["f4"][0]) / 2    # the F0|F4 seam goes over the ring
     base = {n: list(ts) for n, ts in ch.nets.items()}
-    w2 = wf + 4 * wx
+    w2 = 2 * wf + 4 * wx
     xr = max(x0_end, x1_own + 2 * wf)
 
     def r2_channel(x0r2):
         c = Channel(y0=2 * H, nets={n: list(ts) for n, ts in base.items()})
         pend, xs, rs = [], [], []
         x = x0r2
-        for name, conn in r2:
-            pp = fp if name == FLOP else xp
-            xs.append((name, x))
+        for name, conn, turned in r2:
+            pp, w = (fp, wf) if name == FLOP else (xp, wx)
+            xs.append((name, x, turned))
+            px = (lambda b, x=x, w=w: x + w - b.center().x) if turned else (lambda b, x=x: x + b.center().x)
             for pn, net in conn.items():
-                c.add(net, x + pp[pn].center().x, 10 ** 7)     # placeholder: above every track
+                c.add(net, px(pp[pn]), 10 ** 7)     # placeholder: above every track
                 pend.append((net, len(c.nets[net]) - 1, snap(pp[pn].center().y)))
             if name == FLOP:
-                rs.append((snap(x + fp["RESET_B"].center().x), snap(fp["RESET_B"].center().y), "R2"))
-            x += wf if name == FLOP else wx
+                rs.append((snap(px(fp["RESET_B"])), snap(fp["RESET_B"].center().y), "R2"))
+            x += w
         c.add("CLK", xr, None, via=False)
         c.add("BIT", xr, None, via=False)
         c.assign()
@@ -179,7 +182,7 @@ def build(out=OUT, fault=None) -> dict:
     best = None
     for x0r2 in range(0, xr - w2 + 1, 40):
         c, *_ = r2_channel(x0r2)
-        key = (c.ntracks, abs(x0r2 + wx + fp["D"].center().x - xf4))
+        key = (c.ntracks, abs(x0r2 + wx + wf - xf4))
         if not c.collisions() and (best is None or key < best[0]):
             best = (key, x0r2)
     if best is None:
@@ -191,8 +194,12 @@ def build(out=OUT, fault=None) -> dict:
     for net, i, ly_ in pend:
         xx, _, v = ch.nets[net][i]
         ch.nets[net][i] = (xx, yc + ly_, v)
-    for name, x in xs:
-        place(top, flop if name == FLOP else xor, x, yc)
+    for name, x, turned in xs:
+        cell = flop if name == FLOP else xor
+        if turned:
+            top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Trans.M90, x + wf, yc)))
+        else:
+            place(top, cell, x, yc)
     ch.draw(d)
     # RESET_B -> VDD
     for xx, yy, yv in resets:
