@@ -1,0 +1,530 @@
+"""Short transistor-level records of 128 bits per core, against the behavioural
+generator (issues 6, 7, 8, item 7).
+
+One mechanism for the three cores:
+
+  * a noisy transient of the core at tt, with trnoise drain-current sources
+    sized from .noise exactly as that rival's own noisy benches size them
+    (A: shiver.rival_a.ring_noise + noise.sources per ring stage, NT = T/6;
+    B: shiver.rival_b.dev_noise + noise.sources per ring stage, NT = t_d/5;
+    C: shiver.rival_c.noise_lines, NT = t_stage/5), split into independent
+    runs (own trnoise seed each; start-up discarded), at most two ngspice
+    processes at a time;  each finished run is cached in build/record128/<core>/
+    so a target resumes, and a second process of the same target shares the
+    work (a run is claimed by an O_EXCL lock file);
+  * per bit, the bit and its underlying variable:
+      A  phase of the fast ring (node f2, from its falling crossing = rising
+         edge of the sampled data d) at the sampling instant (internal clk rising),
+         in cycles [0, 1);
+      B  edge position: VDD/2 crossings of the five taps since the last f0
+         rising crossing, at the capture instant (CLK rising), 0..9;
+      C  collapse count (counter clock edges until the ring stops);
+  * the behavioural generator (shiver.bitgen) at the same corner, from the
+    committed reports/rival_<x>_jitter.csv row, gives the reference bits and
+    variable (>= 10^5 samples);
+  * comparison (compare()): ones fraction by an exact binomial test against the
+    generator's ones fraction; the variable's distribution by a two-sample KS
+    test and a chi-square test on bins of the reference quantiles; for A and B
+    also the centred, wrapped increment of the phase between successive bits
+    (its spread is the white jitter over one slow period, the part 128 samples
+    resolve).  resolution() states the effect each test can detect at n = 128.
+
+`python -m shiver.record128 --core c` (make record128-c) writes
+reports/record128_<core>.csv and rebuilds reports/record128.md from all cores'
+csv files.  Noiseless runs never enter: every deck here carries trnoise.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from scipy import stats
+
+from . import bitgen, noise, paths, spice
+
+TT = spice.TT
+N_BITS = 128
+OUT = paths.BUILD / "record128"
+ALPHA = 0.05
+
+
+# ------------------------------------------------------------------ statistics
+def wrap(x):
+    """Wrap to [-0.5, 0.5)."""
+    return (np.asarray(x, float) + 0.5) % 1.0 - 0.5
+
+
+def centred_increments(phase):
+    """Increments of a phase in cycles between successive samples, wrapped and
+    centred on their circular mean: the frequency ratio (a static figure that
+    the ring benches and the whole core need not share to 1e-4) drops out, the
+    white-jitter spread stays."""
+    d = np.diff(np.asarray(phase, float)) * 2 * np.pi
+    mu = np.angle(np.mean(np.exp(1j * d)))
+    return wrap((d - mu) / (2 * np.pi))
+
+
+def chi2_bins(x, ref, nbins=None, discrete=False):
+    """Chi-square of x against the reference distribution: bins at the
+    reference quantiles (expected >= 5 per bin at len(x)); discrete=True keeps
+    the bins on integer boundaries.  Returns (stat, dof, p)."""
+    x, ref = np.asarray(x, float), np.asarray(ref, float)
+    nbins = nbins or max(2, min(10, x.size // 8))
+    q = np.quantile(ref, np.linspace(0, 1, nbins + 1)[1:-1])
+    if discrete:
+        q = np.unique(np.floor(q) + 0.5)
+    edges = np.concatenate([[-np.inf], q, [np.inf]])
+    obs = np.histogram(x, edges)[0]
+    exp = np.histogram(ref, edges)[0] / ref.size * x.size
+    keep = exp > 0
+    obs, exp = obs[keep], exp[keep]
+    chi = float(((obs - exp) ** 2 / exp).sum())
+    dof = max(1, obs.size - 1)
+    return chi, dof, float(stats.chi2.sf(chi, dof))
+
+
+def resolution(n: int, p0: float = 0.5, alpha: float = ALPHA, power: float = 0.8) -> dict:
+    """What n samples can resolve (two-sided alpha, the given power):
+    ones-fraction difference; KS distance; and, for a Gaussian variable, the
+    location shift (in sd) and scale ratio that reach that KS distance."""
+    z = stats.norm.ppf(1 - alpha / 2) + stats.norm.ppf(power)
+    dp = z * np.sqrt(p0 * (1 - p0) / n)
+    d_ks = stats.kstwo.ppf(1 - alpha, n)            # one-sample critical D (ref is large)
+    shift = 2 * stats.norm.ppf((1 + d_ks) / 2)      # D of N(0,1) vs N(s,1) = 2 Phi(s/2) - 1
+    xs = np.linspace(-6, 6, 4001)
+    r = 1.0
+    while r < 10 and np.max(np.abs(stats.norm.cdf(xs) - stats.norm.cdf(xs / r))) < d_ks:
+        r += 0.01
+    return dict(n=n, dp_ones=float(dp), d_ks=float(d_ks), shift_sd=float(shift), scale_ratio=float(r))
+
+
+@dataclass
+class Comparison:
+    n: int
+    ones: float
+    ones_ref: float
+    p_binom: float
+    tests: dict = field(default_factory=dict)     # name -> (statistic, p)
+
+    @property
+    def alpha_each(self) -> float:
+        """Bonferroni: the family of tests (binomial + distribution tests) at ALPHA."""
+        return ALPHA / (1 + len(self.tests))
+
+    @property
+    def agree(self) -> bool:
+        a = self.alpha_each
+        return self.p_binom >= a and all(p >= a for _, p in self.tests.values())
+
+
+def compare(bits, var, bits_ref, var_ref, discrete=False, phase=False) -> Comparison:
+    """Transistor-level record (bits, var) against the behavioural reference."""
+    bits, bits_ref = np.asarray(bits, int), np.asarray(bits_ref, int)
+    p0 = float(bits_ref.mean())
+    k = int(bits.sum())
+    pb = float(stats.binomtest(k, bits.size, min(max(p0, 1e-9), 1 - 1e-9)).pvalue)
+    c = Comparison(bits.size, float(bits.mean()), p0, pb)
+    ks = stats.ks_2samp(var, var_ref, method="asymp" if discrete else "auto")
+    c.tests["KS var"] = (float(ks.statistic), float(ks.pvalue))
+    chi, dof, p = chi2_bins(var, var_ref, discrete=discrete)
+    c.tests[f"chi2 var ({dof} dof)"] = (chi, p)
+    if phase:
+        inc, inc_ref = centred_increments(var), centred_increments(var_ref)
+        ks = stats.ks_2samp(inc, inc_ref)
+        c.tests["KS increment"] = (float(ks.statistic), float(ks.pvalue))
+        c.tests["sd increment ratio"] = (float(inc.std() / inc_ref.std()), float(
+            stats.ansari(inc, inc_ref[:20000]).pvalue))
+    return c
+
+
+# ------------------------------------------------------------------ behavioural reference
+def jitter_row(core: str, corner=TT) -> dict:
+    """The committed bitgen row of this core at the corner."""
+    rows, _ = bitgen.load_corners(paths.REPORTS / f"rival_{core}_jitter.csv")
+    want = spice.corner_name(corner).replace("mos_", "").replace("-", "m")
+    for r in rows:
+        if r["corner"].replace("mos_", "").replace("-", "m") == want:
+            return r
+    raise KeyError(f"no {want} row in rival_{core}_jitter.csv")
+
+
+def reference(core: str, n: int = 200_000, corner=TT, flicker: bool = True):
+    """(bits, var) from the behavioural generator, with the same definitions
+    of the variable as the transistor-level record.  flicker=False: the same
+    row with zeta = 0 (a diagnostic only, never the verdict)."""
+    r = jitter_row(core, corner)
+    p = bitgen.make_rival(r, flicker_scale=None if flicker else 0.0)
+    seed = int(float(r["seed"])) + 128
+    rng = np.random.default_rng(seed)
+    if core == "a":
+        ph = bitgen._fast_phase(p.f_fast, p.f_slow, p.kappa, p.zeta, n, rng)
+        return (ph < p.duty).astype(int), ph
+    if core == "b":
+        d = np.asarray(p.tap_delays, float)
+        tau = bitgen._fast_phase(1.0 / d.sum(), p.f_slow, p.kappa, p.zeta, n, rng) * d.sum()
+        pos = np.searchsorted(np.cumsum(d)[:-1], tau, side="right")
+        return pos & 1, pos
+    k = bitgen.collapse_counts(p, n, rng)
+    return k & 1, k
+
+
+# ------------------------------------------------------------------ decks per core
+def _seed_line(seed):
+    return f".option seed={seed}"
+
+
+class CoreC:
+    """One race of the rival C core per run (shiver.rival_c.race_deck, noisy),
+    one bit (count LSB; n_lsb = 1 at tt) per run.  counter=True: the whole core
+    with its sg13g2 counter, the count read from its flops; short=True: the
+    ring and taps only (shiver.rival_c's short form), counted on the
+    counter's clock node tapb -- about 5x cheaper."""
+    name = "c"
+    per_run = 1
+
+    def __init__(self, short=False):
+        from . import rival_c as rc
+        self.rc, self.short = rc, short
+        self.cache = "c" if short else "c_whole"
+        self.inv = rc.inv_noise(TT)
+        clean = rc.race(TT, rc.DESIGN, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
+                        name="record128/c_clean")
+        self.nt = noise.nt_for_delay(clean.t_lap / rc.DESIGN.n_stages)
+        self.t_lap = clean.t_lap
+
+    def runs(self, n_bits):
+        return n_bits
+
+    def deck(self, k, seed):
+        rc = self.rc
+        return rc.race_deck(TT, rc.DESIGN, t_stop=rc.T_STOP, inv=self.inv, nt=self.nt, seed=seed,
+                            tstep=rc.TMAX, counter=not self.short)
+
+    def parse(self, res):
+        r = self.rc.parse_race(res, TT[1])
+        a = res.table("race.dat")
+        tk = self.rc._cross(a[:, 0], a[:, 5], TT[1] / 2, True)
+        edges = int((tk > 0.5e-9).sum())
+        out = dict(bit=int(r.count & 1), var=int(r.count + 256 * r.ovf), ovf=int(r.ovf),
+                   t_collapse=r.t_collapse, clk_edges=edges)
+        return [out]
+
+
+class CoreA:
+    """Rival A whole core (blocks/rival_a/rival_a.spice) with trnoise on every
+    ring stage, per run: EN at 5 ns, `per_run` + skip slow periods; the first
+    `skip` strobes (start-up) are discarded."""
+    name = "a"
+    skip = 2
+
+    def __init__(self, per_run=8):
+        from . import rival_a as ra
+        self.ra, self.per_run = ra, per_run
+        self.cache = "a"
+        r = jitter_row("a")
+        self.T = {"fast": 1 / float(r["f_fast"]), "slow": 1 / float(r["f_slow"])}
+        self.inv = {k: ra.ring_noise(TT, k) for k in ("fast", "slow")}
+
+    def runs(self, n_bits):
+        return -(-n_bits // self.per_run)
+
+    def deck(self, k, seed):
+        ra = self.ra
+        c, v, t = TT
+        src = ""
+        for kind, p in (("fast", "f"), ("slow", "s")):
+            nt = noise.nt_for_delay(self.T[kind] / 6 * 5 / 5)      # NT = T/6, as rival_a.characterise
+            src += "".join(noise.sources(self.inv[kind], f"xa.{p}{i}", "VDD", "0", nt, 1.0,
+                                         tag=f"{p}{i}") for i in range(3))
+        nt_f = self.T["fast"] / 6
+        tmax = min(nt_f, self.T["fast"] / 60)
+        t_on = 5e-9
+        tstop = t_on + (self.per_run + self.skip + 0.6) * self.T["slow"]
+        return "\n".join([
+            "* record128: rival A whole core, noisy (trnoise per ring stage from .noise, bench only)",
+            spice.model_lib_line(c), f".temp {t}", _seed_line(seed),
+            f".include {ra.BLOCK / 'rival_a.spice'}",
+            f"Vdd VDD 0 {v}", f"Ven EN 0 pwl(0 0 {t_on} 0 {t_on + 50e-12:.4g} {v})",
+            "XA VDD 0 EN Q CLKO rival_a", "CQ Q 0 2f", "CC CLKO 0 2f", src,
+            ".control", "set wr_singlescale", f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+            "wrdata core.dat xa.f2 xa.clk Q", ".endc", ".end", ""])
+
+    def parse(self, res):
+        a = res.table("core.dat")
+        t, f2, ck, q = a.T
+        v = TT[1] / 2
+        fall = self.ra.crossings(t, -f2, -v)           # falling f2 = rising d
+        tc = self.ra.crossings(t, ck, v)[self.skip:]
+        out = []
+        for x in tc:
+            j = np.searchsorted(fall, x) - 1
+            if j < 0 or j + 1 >= fall.size:
+                continue
+            ph = (x - fall[j]) / (fall[j + 1] - fall[j])
+            i = min(np.searchsorted(t, x + 0.3 * self.T["slow"]), t.size - 1)
+            out.append(dict(bit=int(q[i] > v), var=float(ph), t=float(x)))
+        return out[: self.per_run]
+
+
+class CoreB:
+    """Rival B whole core (blocks/rival_b/rival_b.spice, with its sg13g2 flops
+    and XOR encoder) with trnoise on every ring stage (rival_b.dev_noise, NT =
+    t_d/5), free-running from the rival's .ic kick; first `skip` captures dropped."""
+    name = "b"
+    skip = 2
+
+    def __init__(self, per_run=8):
+        from . import rival_b as rb
+        self.rb, self.per_run = rb, per_run
+        self.cache = "b"
+        r = jitter_row("b")
+        self.T_slow = 1 / float(r["f_slow"])
+        self.td_fast = float(r["t_tap"])
+
+    def runs(self, n_bits):
+        return -(-n_bits // self.per_run)
+
+    def deck(self, k, seed):
+        rb = self.rb
+        c, v, t = TT
+        src = ""
+        for dev, td, pre in ((rb.FAST_DEV, rb.TD_FAST, "f"), (rb.SLOW_DEV, rb.TD_SLOW, "s")):
+            inv = rb.dev_noise(TT, dev)
+            nt = noise.nt_for_delay(td * rb._scale(TT))
+            src += "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}")
+                           for i in range(rb.N))
+        nt_f = noise.nt_for_delay(rb.TD_FAST * rb._scale(TT))
+        tstop = (self.per_run + self.skip + 0.6) * self.T_slow
+        ic = " ".join(f"v(s{i})={v * b}" for i, b in enumerate((0, 1, 0, 1, 0)))
+        ic += " " + " ".join(f"v(f{i})={0 if i % 2 == 0 else v}" for i in range(rb.N))
+        taps = " ".join(f"v(f{i})" for i in range(rb.N))
+        return "\n".join([
+            "* record128: rival B whole core, noisy (trnoise per ring stage from .noise, bench only)",
+            spice.model_lib_line(c), f".include {rb.STDCELLS}", f".include {rb.CORE}",
+            f".temp {t}", _seed_line(seed), f"Vdd vdd 0 {v}",
+            "X1 vdd 0 bit clk rival_b", "CB bit 0 2f", src, f".ic {ic}", ".option minbreak=1e-13",
+            ".control", f"tran {nt_f:.4g} {tstop:.5g} 0 {nt_f / 2:.4g} uic",
+            f"wrdata core.dat v(clk) v(bit) {taps}", ".endc", ".end", ""])
+
+    def parse(self, res):
+        rb = self.rb
+        a = res.table("core.dat")
+        t = a[:, 0]
+        clk, bit = a[:, 1], a[:, 3]
+        f = [a[:, 5 + 2 * j] for j in range(rb.N)]
+        v = TT[1] / 2
+        tc = rb.crossings(t, clk, v)[self.skip:]
+        allx = np.sort(np.concatenate([rb.crossings(t, x, v, r) for x in f for r in (True, False)]))
+        f0r = rb.crossings(t, f[0], v)
+        out = []
+        for x in tc:
+            j = np.searchsorted(f0r, x) - 1
+            if j < 0:
+                continue
+            pos = int(((allx > f0r[j]) & (allx <= x)).sum())
+            i = min(np.searchsorted(t, x + 0.3 * self.T_slow), t.size - 1)
+            out.append(dict(bit=int(bit[i] > v), var=int(min(pos, 9)), t=float(x)))
+        return out[: self.per_run]
+
+
+def make_core(name: str, **kw):
+    return {"a": CoreA, "b": CoreB, "c": CoreC}[name](**kw)
+
+
+# ------------------------------------------------------------------ runner
+SEED0 = {"a": 51000, "b": 52000, "c": 53000}
+
+
+def _claim(p: Path) -> bool:
+    try:
+        os.close(os.open(p, os.O_CREAT | os.O_EXCL | os.O_WRONLY))
+        return True
+    except FileExistsError:
+        return False
+
+
+def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
+    """Run (or resume) the core's noisy runs until n_bits are recorded; each run
+    is cached as build/record128/<core>/run_<k>.json.  budget_s: stop starting
+    new runs after this many seconds (an honest partial record)."""
+    d = OUT / core.cache
+    d.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+
+    def one(k):
+        f = d / f"run_{k:04d}.json"
+        if f.exists():
+            return
+        if budget_s is not None and time.time() - t0 > budget_s:
+            return
+        if not _claim(d / f"run_{k:04d}.lock"):
+            return
+        try:
+            seed = SEED0[core.name] + k
+            ts = time.time()
+            res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}")
+            rec = core.parse(res)
+            f.write_text(json.dumps(dict(run=k, seed=seed, wall=time.time() - ts,
+                                         steps=_steps(res.log), recs=rec)))
+        finally:
+            (d / f"run_{k:04d}.lock").unlink(missing_ok=True)
+
+    with ThreadPoolExecutor(jobs) as ex:
+        list(ex.map(one, range(core.runs(n_bits))))
+    return load(core.cache)
+
+
+def _steps(log: str):
+    import re
+    m = re.search(r"Transient iterations\s*=?\s*(\d+)", log) or re.search(r"[Tt]imepoints\s*=?\s*(\d+)", log)
+    return int(m.group(1)) if m else None
+
+
+def load(name: str) -> list[dict]:
+    out = []
+    for f in sorted((OUT / name).glob("run_*.json")):
+        j = json.loads(f.read_text())
+        for i, r in enumerate(j["recs"]):
+            out.append(dict(run=j["run"], seed=j["seed"], idx=i, steps=j.get("steps"), **r))
+    return out
+
+
+# ------------------------------------------------------------------ report
+CSV = lambda name: paths.REPORTS / f"record128_{name}.csv"
+VAR = {"a": "fast-ring phase at the sampling edge (cycles)",
+       "b": "edge position (tap transitions since f0 rising) at capture",
+       "c": "collapse count"}
+
+
+def write_csv(name, recs, n_bits=N_BITS):
+    recs = recs[:n_bits]
+    with open(CSV(name), "w", newline="") as fh:
+        fh.write(f"# record128 rival {name.upper()} at {spice.corner_name(TT)}: one row per bit "
+                 f"(run = ngspice run, seed = its trnoise seed); var = {VAR[name]}\n")
+        w = csv.writer(fh)
+        w.writerow(["run", "seed", "idx", "bit", "var"])
+        for r in recs:
+            w.writerow([r["run"], r["seed"], r["idx"], r["bit"], r["var"]])
+
+
+def read_csv(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    with open(path) as fh:
+        rows = list(csv.DictReader(x for x in fh if not x.startswith("#")))
+    return (np.array([int(r["run"]) for r in rows]), np.array([int(r["bit"]) for r in rows]),
+            np.array([float(r["var"]) for r in rows]))
+
+
+def compare_csv(name, path=None, flicker: bool = True) -> Comparison:
+    runs, bits, var = read_csv(path or CSV(name))
+    bref, vref = reference(name, flicker=flicker)
+    if name == "c":
+        return compare(bits, var, bref, vref, discrete=True)
+    if name == "b":
+        return compare(bits, var, bref, vref, discrete=True)
+    # A: the increments are taken within a run only (runs are independent)
+    c = compare(bits, var, bref, vref, phase=False)
+    inc = np.concatenate([centred_increments(var[runs == k]) for k in np.unique(runs)
+                          if (runs == k).sum() > 2]) if var.size else np.zeros(0)
+    inc_ref = centred_increments(vref)
+    if inc.size > 4:
+        c.tests["KS increment"] = tuple(map(float, stats.ks_2samp(inc, inc_ref)))
+        c.tests["sd increment ratio"] = (float(inc.std() / inc_ref.std()),
+                                         float(stats.ansari(inc, inc_ref[:20000]).pvalue))
+    return c
+
+
+def report() -> str:
+    res = resolution(N_BITS)
+    L = ["# Short transistor-level records (128 bits) against the behavioural generator", "",
+         "Issues 6, 7, 8 item 7.  `make record128` (`python -m shiver.record128 --core a|b|c`); "
+         "mechanism and definitions in shiver/record128.py.  Corner "
+         f"{spice.corner_name(TT)}.  Noisy whole-core transients (trnoise per ring device sized "
+         "from .noise as each rival's own noisy benches), one trnoise seed per ngspice run, "
+         "start-up strobes discarded; reference: shiver.bitgen driven by the committed "
+         "reports/rival_<x>_jitter.csv tt row (2x10^5 samples).  'agree': every test's p >= "
+         "0.05 / (number of tests), Bonferroni over the binomial and distribution tests of a core "
+         "(family false-alarm rate 0.05).  For A and B successive bits of one run share the "
+         "slow-ring phase history, so the marginal tests treat correlated samples as independent "
+         "(the increment tests do not need that).", "",
+         f"What n = {N_BITS} resolves (alpha 0.05 two-sided, power 0.8): a ones-fraction "
+         f"difference of {res['dp_ones']:.3f} (around 0.5); a KS distance of {res['d_ks']:.3f}, "
+         f"i.e. a Gaussian location shift of {res['shift_sd']:.2f} sd or a scale ratio of "
+         f"{res['scale_ratio']:.2f}x.  Smaller differences pass unseen: agreement here is a "
+         "consistency check of the generator's parameters, never a statistics proof (that is the "
+         "10^6-bit behavioural run).", ""]
+    L += ["| core | bits recorded | ones | ones (generator) | p binomial | distribution tests (stat, p) | agree |",
+          "|---|---|---|---|---|---|---|"]
+    for name in "abc":
+        p = CSV(name)
+        if not p.exists():
+            L.append(f"| {name.upper()} | 0 | | | | not run | - |")
+            continue
+        c = compare_csv(name)
+        t = "; ".join(f"{k}: {s:.3g}, p={pv:.3g}" for k, (s, pv) in c.tests.items())
+        full = c.n >= N_BITS
+        L.append(f"| {name.upper()} | {c.n}{'' if full else ' (partial)'} | {c.ones:.3f} | "
+                 f"{c.ones_ref:.3f} | {c.p_binom:.3g} | {t} | "
+                 f"{'yes' if c.agree else 'NO'}{'' if full else ' (partial record)'} |")
+    L += ["", "Diagnostic (not the verdict): the same records against the generator with its "
+          "flicker term off (zeta = 0, white jitter only):", ""]
+    for name in "abc":
+        if CSV(name).exists():
+            c = compare_csv(name, flicker=False)
+            L.append(f"- {name.upper()}: ones (generator) {c.ones_ref:.3f}, p binomial {c.p_binom:.3g}; "
+                     + "; ".join(f"{k}: {s:.3g}, p={pv:.3g}" for k, (s, pv) in c.tests.items()))
+    L += ["", "Record summary and simulation cost (time points = rows of the wrdata file, the "
+          "accepted transient steps):", ""]
+    for name in "abc":
+        if not CSV(name).exists():
+            continue
+        runs, bits, var = read_csv(CSV(name))
+        cache = name
+        st = _cost(cache)
+        L.append(f"- {name.upper()}: {bits.size} bits from {np.unique(runs).size} runs; var mean "
+                 f"{var.mean():.4g}, sd {var.std(ddof=1):.4g} (generator: see above); time points "
+                 f"per run {st[0]:.3g}, total {st[1]:.3g}")
+    L += [NOTES[n] for n in "abc" if NOTES.get(n)]
+    return "\n".join(L) + "\n"
+
+
+def _cost(cache):
+    n = [sum(1 for _ in open(f)) for f in (paths.WORK / "record128" / cache).glob("w*/*.dat")]
+    return (float(np.mean(n)) if n else float("nan"), float(np.sum(n)))
+
+
+NOTES: dict = {}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--core", choices=list("abc"), action="append")
+    ap.add_argument("--bits", type=int, default=N_BITS)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--per-run", type=int, default=8, help="A, B: bits per ngspice run")
+    ap.add_argument("--short", action="store_true", help="C: ring + taps short form")
+    ap.add_argument("--budget", type=float, help="stop starting runs after this many seconds")
+    ap.add_argument("--report-only", action="store_true")
+    a = ap.parse_args(argv)
+    for name in a.core or []:
+        cache = ("c" if a.short else "c_whole") if name == "c" else name
+        if not a.report_only:
+            kw = dict(short=a.short) if name == "c" else dict(per_run=a.per_run)
+            collect(make_core(name, **kw), a.bits, a.jobs, a.budget)
+        recs = load(cache)
+        if recs:
+            write_csv(name, recs, a.bits)
+    text = report()
+    (paths.REPORTS / "record128.md").write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

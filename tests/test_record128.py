@@ -1,0 +1,56 @@
+"""shiver.record128: the comparison of a 128-bit transistor-level record with
+the behavioural generator.  The CI tests run the comparison code on synthetic
+input (well under a second); the slow test re-checks the committed records
+(reports/record128_<core>.csv) against the generator."""
+import numpy as np
+import pytest
+
+from shiver import record128 as r
+
+
+def _phase(n, f_ratio, sd, rng):
+    """Phase at n successive samples: fixed increment + white Gaussian steps."""
+    return (rng.random() + np.cumsum(f_ratio + sd * rng.standard_normal(n))) % 1.0
+
+
+def test_resolution_at_128():
+    res = r.resolution(128)
+    assert 0.11 < res["dp_ones"] < 0.14          # 2.8 * sqrt(0.25 / 128)
+    assert 0.11 < res["d_ks"] < 0.13             # ~1.36 / sqrt(128)
+    assert 0.25 < res["shift_sd"] < 0.35
+    assert 1.3 < res["scale_ratio"] < 2.0
+
+
+def test_same_source_agrees_and_planted_differences_fail():
+    rng = np.random.default_rng(5)
+    ref = rng.normal(90, 10, 200_000).round()
+    x = rng.normal(90, 10, 128).round()
+    ok = r.compare(x.astype(int) & 1, x, ref.astype(int) & 1, ref, discrete=True)
+    assert ok.agree, ok
+    wide = rng.normal(90, 30, 128).round()       # 3x the spread: KS/chi2 must see it
+    bad = r.compare(wide.astype(int) & 1, wide, ref.astype(int) & 1, ref, discrete=True)
+    assert not bad.agree and bad.tests["KS var"][1] < 0.05
+    ones = (rng.random(128) < 0.75).astype(int)  # biased bits: the binomial test must see it
+    assert r.compare(ones, x, ref.astype(int) & 1, ref, discrete=True).p_binom < 0.05
+
+
+def test_phase_increments_resolve_jitter():
+    rng = np.random.default_rng(7)
+    ref = _phase(200_000, 0.37, 0.20, rng)
+    same = _phase(128, 0.41, 0.20, rng)          # other frequency ratio: centred out
+    c = r.compare(same < 0.5, same, ref < 0.5, ref, phase=True)
+    assert c.agree, c
+    small = _phase(128, 0.41, 0.05, rng)         # 1/4 of the jitter: the increments show it
+    c = r.compare(small < 0.5, small, ref < 0.5, ref, phase=True)
+    assert c.tests["KS increment"][1] < 0.05
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("core", "abc")
+def test_committed_record_agrees_with_generator(core):
+    p = r.CSV(core)
+    if not p.exists():
+        pytest.skip(f"no record for {core} (make record128-{core})")
+    c = r.compare_csv(core)
+    assert c.n >= r.N_BITS, f"partial record: {c.n} bits"
+    assert c.agree, c
