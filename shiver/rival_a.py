@@ -140,18 +140,37 @@ def ring_noise(corner, kind, s=SIZES):
     return noise.extract(corner, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
 
 
+POST_RING_TPL = paths.BENCHES / "rival_a_post_ring.tpl"
+
+
 def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
-              scale=1.0, seed=1, s=SIZES) -> str:
+              scale=1.0, seed=1, s=SIZES, netlist_path=None) -> str:
     """Noisy (inv given) or noiseless ring transient.  One nmos and one pmos
-    drain-current trnoise per stage output, sized from .noise on that ring's inverter."""
+    drain-current trnoise per stage output, sized from .noise on that ring's inverter.
+    With `netlist_path` (an extracted core from blocks/rival_a/layout.py post_netlist)
+    the ring is the one inside that whole core (benches/rival_a_post_ring.tpl), with
+    its real loads.  The other ring is held by a bench source (f0 or s0 = 0): for the
+    slow ring so that the run is not paced by a GHz ring it does not measure, for the
+    fast ring so that its period is not modulated by the sampler's clock state (a
+    deterministic, slow-synchronous modulation that would pass for jitter); s0 = 0
+    keeps clk low, i.e. the master TG transparent, the state in which f2 is sampled."""
     from . import noise
     c, v, t = corner
+    p = "f" if kind == "fast" else "s"
+    node = f"xr.n{{}}" if netlist_path is None else f"xa.{p}{{}}"
     srcs = ""
     if inv is not None:
-        srcs = "".join(noise.sources(inv, f"xr.n{i}", "VDD", "0", nt, scale, tag=str(i))
+        srcs = "".join(noise.sources(inv, node.format(i), "VDD", "0", nt, scale, tag=str(i))
                        for i in range(3))
     tstop = n_periods * t_period
     tmax = min(nt, t_period / 60) if nt else t_period / 60
+    if netlist_path is not None:
+        hold = "Vhold xa.f0 0 0" if kind == "slow" else "Vhold xa.s0 0 0"
+        return Template(POST_RING_TPL.read_text()).substitute(
+            lib=spice.model_lib_line(c), temp=t, vdd=v, seed=seed, netlist=netlist_path, p=p,
+            hold=hold, holdnote="fast ring held at f0 = 0 (slow-ring run)" if kind == "slow" else
+            "slow ring held at s0 = 0, so clk is low and the master TG transparent (fast-ring run)",
+            sources=srcs, tstep=f"{tmax:.4g}", tstop=f"{tstop:.4g}", tmax=f"{tmax:.4g}")
     return Template(RING_TPL.read_text()).substitute(
         lib=spice.model_lib_line(c), temp=t, vdd=v, seed=seed, subckt=ring_subckt(kind, s),
         sources=srcs, tstep=f"{tmax:.4g}", tstop=f"{tstop:.4g}", tmax=f"{tmax:.4g}")
@@ -275,14 +294,17 @@ T_GUESS = {"fast": 3.5e-10, "slow": 5e-7}   # first guess; refined by a noiseles
 
 
 def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
-                 n_periods=None) -> list[RingResult]:
+                 n_periods=None, netlist_path=None) -> list[RingResult]:
     """For each corner and ring: .noise on the ring's inverter, a short
-    noiseless run for the period, then the noisy transient; kappa/zeta fit."""
+    noiseless run for the period, then the noisy transient; kappa/zeta fit.
+    `netlist_path`: measure the rings inside that (extracted) core instead."""
     from . import noise
     keys = [(c, k) for c in corners for k in ("fast", "slow")]
     name = lambda c, k, x: f"rival_a{tag}/{x}_{k}_{spice.corner_name(c)}"
+    slower = 3.0 if netlist_path else 1.0     # extracted fast ring: ~2.7x the period
     quiet = spice.run_many({name(c, k, "q"): ring_deck(c, k, n_periods=30, t_period=T_GUESS[k]
-                                                       * (2.5 if c[0] == "mos_ss" else 1), s=s)
+                                                       * (2.5 if c[0] == "mos_ss" else 1) * slower,
+                                                       s=s, netlist_path=netlist_path)
                             for c, k in keys}, jobs=jobs)
     T = {(c, k): 1 / analyse(c, k, quiet[name(c, k, "q")], skip=5).f for c, k in keys}
     invs = {}
@@ -290,7 +312,8 @@ def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
         invs[c, k] = ring_noise(c, k, s)
     n_periods = n_periods or N_PERIODS
     decks = {name(c, k, "n"): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
-                                        noise.nt_for_delay(T[c, k] / 6), scale, seed, s)
+                                        noise.nt_for_delay(T[c, k] / 6), scale, seed, s,
+                                        netlist_path)
              for c, k in keys}
     res = spice.run_many(decks, jobs=jobs)
     return [analyse(c, k, res[name(c, k, "n")]) for c, k in keys]
@@ -333,10 +356,10 @@ def csv_rows(results: list[RingResult], seed0=101, latch: dict | None = None) ->
     return rows
 
 
-def write_csv(rows, path=None):
+def write_csv(rows, path=None, how="`python -m shiver.rival_a --jitter`"):
     path = path or paths.REPORTS / "rival_a_jitter.csv"
     with open(path, "w", newline="") as fh:
-        fh.write("# rival A, extracted by `python -m shiver.rival_a --jitter` from noisy ring "
+        fh.write(f"# rival A, extracted by {how} from noisy ring "
                  "transients (trnoise sized from .noise); kappa = rms of the two rings (see "
                  "shiver.rival_a.csv_rows); f_fast/f_slow from the ring benches.\n")
         w = csv.DictWriter(fh, CSV_COLS, extrasaction="ignore")
@@ -432,6 +455,9 @@ def main(argv=None):
     ap.add_argument("--model", action="store_true", help="devparams of both ring inverters (model kappa)")
     ap.add_argument("--full", action="store_true", help="all 27 corners (default tt + two extremes)")
     ap.add_argument("--core", action="store_true", help="noiseless whole-core benches -> reports/rival_a_core.md")
+    ap.add_argument("--post", action="store_true", help="after layout: noisy benches of the rings in the "
+                    "kpex-extracted core, sampler on the extracted core, noiseless core -> "
+                    "reports/rival_a_postlayout.{md,csv}")
     a = ap.parse_args(argv)
     corners = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
     if a.netlist:
@@ -456,6 +482,13 @@ def main(argv=None):
     if a.core:
         (paths.REPORTS / "rival_a_core.md").write_text(core_report(corners))
         print((paths.REPORTS / "rival_a_core.md").read_text())
+    if a.post:
+        net = layout().extracted()
+        pl = post_layout(corners, net)
+        write_csv(pl["rows"], paths.REPORTS / "rival_a_postlayout.csv",
+                  "`make rival_a-post-entropy` (`python -m shiver.rival_a --post`, kpex 2.5D core)")
+        (paths.REPORTS / "rival_a_postlayout.md").write_text(post_report(pl))
+        print((paths.REPORTS / "rival_a_postlayout.md").read_text())
 
 
 T_SLOW_GUESS = {"mos_tt": 0.45e-6, "mos_ss": 0.75e-6, "mos_ff": 0.3e-6}
@@ -501,11 +534,18 @@ def sampler_subckt(s: Sizes = SIZES) -> str:
     return "\n".join([".subckt sampler VDD VSS f2 s2 Q clk"] + keep + [".ends sampler"]) + "\n"
 
 
-def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None, s=SIZES):
+POST_LATCH_TPL = paths.BENCHES / "rival_a_post_latch.tpl"
+
+
+def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None, s=SIZES, netlist_path=None):
+    """Sampler bench: the schematic's sampler alone with ideal f2/s2 edges, or
+    (netlist_path) the extracted whole core with the fast ring broken at f0."""
     c, v, t = corner
     tstop = tstop or 30e-9 + tr + 10e-9
-    return Template(LATCH_TPL.read_text()).substitute(
-        lib=spice.model_lib_line(c), temp=t, vdd=v, subckt=sampler_subckt(s),
+    tpl, sub = (LATCH_TPL, dict(subckt=sampler_subckt(s))) if netlist_path is None else \
+        (POST_LATCH_TPL, dict(netlist=netlist_path))
+    return Template(tpl.read_text()).substitute(
+        lib=spice.model_lib_line(c), temp=t, vdd=v, **sub,
         tre=f"{30e-9 + tr:.4g}", va=0 if rising else v, vb=v if rising else 0,
         tedge=f"{t_edge:.6g}", tedge2=f"{t_edge + 20e-12:.6g}", vh=v / 2, tstop=f"{tstop:.4g}")
 
@@ -520,12 +560,14 @@ class LatchResult:
     tcq0: float           # clk -> Q delay 100 ps away from the decision point
 
 
-def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES) -> LatchResult:
+def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None) -> LatchResult:
     """Decision point of the sampler for rising and falling fast edges
-    (bisection on the edge time), and the regeneration time constant."""
+    (bisection on the edge time), and the regeneration time constant.
+    `netlist_path`: the extracted core (edge driven at f0, times taken at f2's
+    crossing: dt = t(f2 = VDD/2) - t_clk at the decision point)."""
     v = corner[1]
     def run(te, rising, k):
-        r = spice.run(latch_deck(corner, te, rising, tr, s=s),
+        r = spice.run(latch_deck(corner, te, rising, tr, s=s, netlist_path=netlist_path),
                       f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}",
                       check=False)   # 'tq' has no crossing when Q keeps its value
         return r.values
@@ -540,10 +582,13 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES) -> LatchResult:
             got_new = (run(mid, rising, k)["vqend"] > v / 2) == rising
             lo, hi = (mid, hi) if got_new else (lo, mid)
         pts = []
+        off = 0.0
         for j, d in enumerate((3e-12, 1e-11, 3e-11, 1e-10)):
             r = run(lo - d, rising, f"d{j}")
             pts.append((d, r["tq"] - t_clk))
-        return lo - t_clk, pts
+            if netlist_path is not None and j == 0:
+                off = r["tf2"] - (lo - d)      # f0 edge -> f2 crossing through the extracted stages
+        return lo - t_clk + off, pts
     with ThreadPoolExecutor(2) as ex:
         (dr, pr), (df, pf) = ex.map(bisect, (True, False))
     d, tq = np.array([p[0] for p in pr + pf]), np.array([p[1] for p in pr + pf])
@@ -597,6 +642,106 @@ def entropy_report(results: list[RingResult], latch: dict) -> str:
                    f"{jitter.hmin_A(sig, T, 0.5):.4f} | **{h:.4f}** | {lr.tcq0 * 1e12:.0f} ps |")
         chk.append(spec.check("min_entropy", h, n))
     out += ["", "```"] + [c.line(spec.load()) for c in chk] + ["```"]
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------- after layout
+def layout():
+    """blocks/rival_a/layout.py as a module (build, extracted, post_netlist, analyse)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("rival_a_layout", BLOCK / "layout.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def post_layout(corners, netlist_path, n_periods=None, jobs=2, tag="_post", latch=True,
+                core=True, seed=1) -> dict:
+    """The pre-layout entropy flow on the extracted core: noisy ring benches
+    (characterise), sampler decision points (latch_char), csv rows with
+    H_min (csv_rows); plus the noiseless whole core (bit rate, current)."""
+    rs = characterise(corners, jobs=jobs, tag=tag, n_periods=n_periods, netlist_path=netlist_path,
+                      seed=seed)
+    lt = {c: latch_char(c, tag=tag, netlist_path=netlist_path) for c in corners} if latch else {}
+    cr = {}
+    if core:
+        L = layout()
+        decks = {f"rival_a{tag}/core_{spice.corner_name(c)}":
+                 core_deck(c, T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1) * 1.6, 1,
+                           netlist_path=netlist_path) for c in corners}
+        spice.run_many(decks, jobs=jobs)
+        cr = {c: L.analyse(c, paths.WORK / k / "core.dat") for c, k in zip(corners, decks)}
+    return dict(corners=list(corners), results=rs, latch=lt, core=cr, netlist=netlist_path,
+                rows=csv_rows(rs, latch=lt) if lt else csv_rows(rs))
+
+
+def _pre_rows():
+    p = paths.REPORTS / "rival_a_jitter.csv"
+    if not p.exists():
+        return {}
+    with open(p) as fh:
+        return {r["corner"]: r for r in csv.DictReader(ln for ln in fh if not ln.startswith("#"))}
+
+
+def post_report(pl: dict) -> str:
+    from . import spec
+    sp = spec.load()
+    pre = _pre_rows()
+    by = {}
+    for r in pl["results"]:
+        by.setdefault(r.corner, {})[r.kind] = r
+    out = ["# Rival A after layout: noisy benches of the extracted core, model min-entropy", "",
+           "Command: `make rival_a-post-entropy` (`python -m shiver.rival_a --post`, then "
+           "`python -m shiver.bitgen` on reports/rival_a_postlayout.csv -> reports/rival_a_postlayout_bits.md). "
+           "The core is drawn by blocks/rival_a/layout.py, extracted with kpex 2.5D and wrapped by "
+           "`post_netlist` (ring nodes by name). The pre-layout flow of `make rival_a-jitter` is run on it "
+           "unchanged except for the netlist: each ring *inside the extracted core* "
+           "(benches/rival_a_post_ring.tpl) gets one nmos and one pmos trnoise drain-current source per "
+           "stage, sized from `.noise` on that ring's inverter (shiver.noise); kappa/zeta from the "
+           "two-sample std of VDD/2 crossings (shiver.jitter.fit_kappa_zeta). For the slow-ring run the "
+           "fast ring is held by a bench source on f0; for the fast-ring run the slow ring is held at s0 = 0 "
+           "(clk low, master TG transparent: the sampling state), so the sampler's clock does not "
+           "modulate the fast period deterministically. "
+           "The sampler's decision points come from the extracted core with the fast ring broken at f0 "
+           "(benches/rival_a_post_latch.tpl), timed at f2's crossing. H_min = shiver.jitter.hmin_A("
+           "sigma_w, T_fast, d_eff), worst case over the phase, white jitter only (zeta not counted).", "",
+           "## Jitter and entropy (post-layout; pre-layout from reports/rival_a_jitter.csv in brackets)", "",
+           "| corner | T_fast | f_slow | kappa fast | kappa slow | zeta fast / slow | sigma_w | sigma_w/T_fast "
+           "| duty f2 | skew rise-fall | d_eff | **H_min** |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    chk = []
+    for c, d in by.items():
+        f, s_ = d["fast"], d["slow"]
+        n = spice.corner_name(c)
+        q = pre.get(n.replace("mos_", ""), {})
+        T = 1 / f.f
+        sig = np.hypot(f.kappa, s_.kappa) / np.sqrt(s_.f)
+        lr = pl["latch"].get(c)
+        de = duty_eff(f.duty, T, lr) if lr else float("nan")
+        h = hmin_corner(f, s_, de) if lr else float("nan")
+        pq = lambda k, fmt, sc=1.0: f" ({float(q[k]) * sc:{fmt}})" if q.get(k) else ""
+        pT = f" ({1e12 / float(q['f_fast']):.0f})" if q.get("f_fast") else ""
+        out.append(f"| {n} | {T * 1e12:.0f}{pT} ps | {s_.f / 1e6:.3f}{pq('f_slow', '.3f', 1e-6)} MHz | "
+                   f"{f.kappa:.3g}{pq('kappa_fast', '.3g')} | {s_.kappa:.3g}{pq('kappa_slow', '.3g')} | "
+                   f"{f.zeta:.3g} / {s_.zeta:.3g} | {sig * 1e12:.0f} ps | {sig / T:.2f} | "
+                   f"{f.duty:.3f}{pq('duty_fast', '.3f')} | "
+                   f"{(lr.dt_rise - lr.dt_fall) * 1e12 if lr else float('nan'):.1f} ps | "
+                   f"{de:.4f}{pq('duty', '.4f')} | **{h:.4f}**{pq('hmin', '.4f')} |")
+        chk.append(spec.check("min_entropy", h, f"{n} post-layout"))
+    out += ["", "sigma(dT) points (s) of the noisy post-layout ring runs:", ""]
+    for r in pl["results"]:
+        out.append(f"- {spice.corner_name(r.corner)} {r.kind} ({r.n_edges} edges): " + ", ".join(
+            f"{a:.3g}:{b:.3g}" for a, b in zip(r.dT, r.sigma)))
+    if pl["core"]:
+        out += ["", "## Whole extracted core, noiseless (benches/rival_a_core.tpl)", "",
+                "| corner | f_fast | duty f2 | f_slow = bit rate | I avg | start-up |", "|---|---|---|---|---|---|"]
+        for c, x in pl["core"].items():
+            n = spice.corner_name(c)
+            out.append(f"| {n} | {x['f_fast'] / 1e9:.3f} GHz | {x['duty_fast']:.3f} | {x['f_slow'] / 1e6:.3f} MHz | "
+                       f"{x['i_avg'] * 1e6:.2f} uA | {x['t_start'] * 1e9:.0f} ns |")
+            chk += [spec.check("core_current", x["i_avg"], f"{n} post-layout"),
+                    spec.check("bit_rate", x["f_slow"], f"{n} post-layout")]
+    out += ["", "```"] + [c.line(sp) for c in chk] + ["```"]
     return "\n".join(out) + "\n"
 
 

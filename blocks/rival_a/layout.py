@@ -247,28 +247,62 @@ if __name__ == "__main__":
 
 
 # --- pre/post-layout re-simulation (noiseless whole core) ----------------------
+PROBES = ("f0", "f1", "f2", "s0", "s1", "s2", "clk")
+
+
+def ring_nodes(text: str) -> dict:
+    """Extracted net names of the ring nodes f0 f1 f2 / s0 s1 s2 and the sampler
+    clock clk, found from the devices (kpex names internal nets by number):
+    x2 = gate of the ring's stage-0 NMOS with source VSS (w 0.3 um, ring L),
+    x0 = drain of that ring's PMOS gated by EN, x1 = gate of the ring device
+    whose drain is x2 (source VSS); clk = the terminal of the always-on NMOS
+    (gate VDD) that no inverter drives."""
+    devs = [m.groups() for m in re.finditer(
+        r"^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_\w+) w=(\S+) l=(\S+)", text, re.M)]
+    out = {}
+    for p, l in (("f", 2e-07), ("s", 1.2e-05)):
+        ring = [d for d in devs if abs(float(d[6]) - l) < 1e-12]
+        x2 = {g for d_, g, s_, b_, m, w, _ in ring if m.endswith("nmos") and s_ == "VSS"
+              and abs(float(w) - 3e-07) < 1e-12}
+        x0 = {d_ for d_, g, s_, b_, m, w, _ in ring if m.endswith("pmos") and g == "EN"}
+        assert len(x2) == 1 and len(x0) == 1, (p, x2, x0)
+        out[p + "2"], out[p + "0"] = x2.pop(), x0.pop()
+        x1 = {g for d_, g, s_, b_, m, w, _ in ring if d_ == out[p + "2"] and s_ == "VSS"}
+        assert len(x1) == 1, (p, x1)
+        out[p + "1"] = x1.pop()
+    driven = {d[0] for d in devs if d[2] in ("VSS", "VDD")}
+    on = [d for d in devs if d[4].endswith("nmos") and d[1] == "VDD"]
+    assert len(on) == 1, on
+    clk = {on[0][0], on[0][2]} - driven
+    assert len(clk) == 1, clk
+    out["clk"] = clk.pop()
+    return out
+
+
 def post_netlist(pex_net: Path, out: Path) -> Path:
-    """The extracted netlist as `rival_a VDD VSS EN Q CLKO` with the fast and
-    slow ring nodes f2 / s2 brought out by name (the bench probes xa.f2, xa.s2).
-    f2 is the gate of the fast ring's stage-0 NMOS with source VSS (w 0.3, l 0.2 um),
-    s2 the gate of the slow ring's (w 0.3, l 12 um)."""
+    """The extracted netlist as `rival_a VDD VSS EN Q CLKO` with the ring nodes
+    f0 f1 f2 / s0 s1 s2 and the sampler clock clk brought out by name (benches
+    probe or drive xa.f2, xa.s2, ...; see ring_nodes())."""
     text = Path(pex_net).read_text()
     ports = re.search(r"^\.SUBCKT rival_a (.*)$", text, re.M | re.I).group(1).split()
-
-    def gate(l):
-        g = {m.group(1) for m in re.finditer(
-            rf"^X\S+ \S+ (\S+) VSS VSS sg13_lv_nmos w=3e-07 l={l}\b", text, re.M)}
-        assert len(g) == 1, (l, g)
-        return g.pop()
-    f2, s2 = gate("2e-07"), gate("1.2e-05")
-    text = re.sub(r"^\.SUBCKT rival_a .*$", f".SUBCKT rival_a_x {' '.join(ports)} {f2} {s2}",
+    nodes = ring_nodes(text)
+    inner = " ".join(nodes[k] for k in PROBES)
+    text = re.sub(r"^\.SUBCKT rival_a .*$", f".SUBCKT rival_a_x {' '.join(ports)} {inner}",
                   text, count=1, flags=re.M | re.I)
     text = re.sub(r"^\.ENDS.*$", ".ENDS rival_a_x", text, count=1, flags=re.M | re.I)
     wrap = (f"\n.subckt rival_a VDD VSS EN Q CLKO\n"
-            f"Xp {' '.join(ports)} f2 s2 rival_a_x\n.ends rival_a\n")
+            f"Xp {' '.join(ports)} {' '.join(PROBES)} rival_a_x\n.ends rival_a\n")
     p = Path(out) / "rival_a_post.spice"
     p.write_text(text + wrap)
     return p
+
+
+def extracted(out: Path = OUT / "post") -> Path:
+    """Build, kpex 2.5D and wrap: the post-layout netlist of the core."""
+    from shiver import signoff
+    b = build(Path(out))
+    net = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
+    return post_netlist(net, b["dir"])
 
 
 def resim(corners, post_net: Path, jobs=2):
