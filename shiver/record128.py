@@ -299,13 +299,13 @@ class CoreB:
         for dev, td, pre in ((rb.FAST_DEV, rb.TD_FAST, "f"), (rb.SLOW_DEV, rb.TD_SLOW, "s")):
             inv = rb.dev_noise(TT, dev)
             nt = noise.nt_for_delay(td * rb._scale(TT))
-            src += "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}")
+            src += "".join(noise.sources(inv, f"x1.{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}")
                            for i in range(rb.N))
         nt_f = noise.nt_for_delay(rb.TD_FAST * rb._scale(TT))
         tstop = (self.per_run + self.skip + 0.6) * self.T_slow
-        ic = " ".join(f"v(s{i})={v * b}" for i, b in enumerate((0, 1, 0, 1, 0)))
-        ic += " " + " ".join(f"v(f{i})={0 if i % 2 == 0 else v}" for i in range(rb.N))
-        taps = " ".join(f"v(f{i})" for i in range(rb.N))
+        ic = " ".join(f"v(x1.s{i})={v * b}" for i, b in enumerate((0, 1, 0, 1, 0)))
+        ic += " " + " ".join(f"v(x1.f{i})={0 if i % 2 == 0 else v}" for i in range(rb.N))
+        taps = " ".join(f"v(x1.f{i})" for i in range(rb.N))
         return "\n".join([
             "* record128: rival B whole core, noisy (trnoise per ring stage from .noise, bench only)",
             spice.model_lib_line(c), f".include {rb.STDCELLS}", f".include {rb.CORE}",
@@ -371,15 +371,48 @@ def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
             seed = SEED0[core.name] + k
             ts = time.time()
             res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}")
-            rec = core.parse(res)
+            try:
+                rec = core.parse(res)
+            except Exception as e:          # waveform kept in build/work: --reparse
+                print(f"run {k}: parse failed ({e!r}); data in {res.deck.parent}", flush=True)
+                return
             f.write_text(json.dumps(dict(run=k, seed=seed, wall=time.time() - ts,
                                          steps=_steps(res.log), recs=rec)))
         finally:
             (d / f"run_{k:04d}.lock").unlink(missing_ok=True)
 
-    with ThreadPoolExecutor(jobs) as ex:
-        list(ex.map(one, range(core.runs(n_bits))))
+    k0 = 0
+    while True:        # plan the runs still needed (earlier runs may hold fewer bits)
+        have = len(load(core.cache))
+        if have >= n_bits or (budget_s is not None and time.time() - t0 > budget_s):
+            break
+        ks = [k for k in range(k0, k0 + 10 * core.runs(n_bits) + 10)
+              if not (d / f"run_{k:04d}.json").exists() and not (d / f"run_{k:04d}.lock").exists()]
+        ks = ks[: core.runs(n_bits - have)]
+        k0 = ks[-1] + 1
+        with ThreadPoolExecutor(jobs) as ex:
+            list(ex.map(one, ks))
+        if len(load(core.cache)) == have and not any(d.glob("*.lock")):
+            break      # a wave that adds no bit (all runs failed to strobe) ends the attempt
     return load(core.cache)
+
+
+def reparse(core) -> None:
+    """Rebuild the run caches from the kept waveforms (after a parse fix)."""
+    d = OUT / core.cache
+    for w in sorted((paths.WORK / "record128" / core.cache).glob("w*")):
+        k = int(w.name[1:])
+        log = (w / "ngspice.log").read_text() if (w / "ngspice.log").exists() else ""
+        res = spice.Result(w / "deck.cir", log, spice.parse_scalars(log))
+        seed = SEED0[core.name] + k
+        old = d / f"run_{k:04d}.json"
+        wall = json.loads(old.read_text()).get("wall") if old.exists() else None
+        try:
+            rec = core.parse(res)
+        except Exception as e:
+            print(f"run {k}: {e!r}")
+            continue
+        old.write_text(json.dumps(dict(run=k, seed=seed, wall=wall, steps=None, recs=rec)))
 
 
 def _steps(log: str):
@@ -500,7 +533,26 @@ def _cost(cache):
     return (float(np.mean(n)) if n else float("nan"), float(np.sum(n)))
 
 
-NOTES: dict = {}
+NOTES = {
+    "c": "\nC: the record uses the short form (`--short`: the ring, its tap inverters and the "
+         "counter-clock inverter of the core, counted on the counter's clock node tapb), about 5x "
+         "cheaper than the whole core with its sg13g2 counter.  `make record128-c-whole` runs the "
+         "whole core and reads the count from the counter's flops (a probe race, seed 7: counter "
+         "105 = 105 rising tapb edges).  Each race is its own ngspice run with its own trnoise "
+         "seed, so flicker slower than one race (~120 ns) is absent from the record, whereas the "
+         "generator draws a flicker drift per race from zeta; a count spread far above the "
+         "generator's white-only spread, or far below its flicker-included one, points at that term.",
+    "a": "\nA: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise "
+         "source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), "
+         "NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; "
+         "sampling instant = rising crossing of the sampler's internal clk, phase from the "
+         "falling crossings of f2 (rising data d); the bit is Q 0.3 T_slow after the edge.  "
+         "Two start-up strobes per run are dropped.",
+    "b": "\nB: the whole core (blocks/rival_b/rival_b.spice: rings, clock gate, five sg13g2_dfrbp_1 "
+         "and the XOR encoder) with trnoise per ring stage from rival_b.dev_noise (NT = t_d/5, "
+         "max step NT/2, the rival's own sizing); position = tap crossings since the last f0 "
+         "rising crossing at the CLK rising edge; bit = BIT 0.3 T_slow later.",
+}
 
 
 def main(argv=None):
@@ -512,10 +564,14 @@ def main(argv=None):
     ap.add_argument("--short", action="store_true", help="C: ring + taps short form")
     ap.add_argument("--budget", type=float, help="stop starting runs after this many seconds")
     ap.add_argument("--report-only", action="store_true")
+    ap.add_argument("--reparse", action="store_true", help="re-read the kept waveforms")
     a = ap.parse_args(argv)
     for name in a.core or []:
         cache = ("c" if a.short else "c_whole") if name == "c" else name
-        if not a.report_only:
+        kw0 = dict(short=a.short) if name == "c" else dict(per_run=a.per_run)
+        if a.reparse:
+            reparse(make_core(name, **kw0))
+        elif not a.report_only:
             kw = dict(short=a.short) if name == "c" else dict(per_run=a.per_run)
             collect(make_core(name, **kw), a.bits, a.jobs, a.budget)
         recs = load(cache)
