@@ -60,12 +60,81 @@ def dev_noise(corner, dev, cache={}):
     return cache[key]
 
 
+# post-layout: the extracted core is one subckt, so each bench runs all of it
+# and holds the other ring still with a source on one (or two) of its nodes;
+# its periods are longer (tap wiring, clock-gate wiring): window scale factors
+POST_SCALE = {"slow": 1.25, "fast": 3.2}
+
+
+def post_dut(post, which: str, vdd: float) -> str:
+    """Instance of the extracted core (post = (netlist path, {s0..s4, f0..f4: net})
+    from blocks/rival_b/layout.py post_netlist) plus the hold sources of a
+    bench: "slow": fast tap f0 held at 0 (the fast ring stops; the flops are
+    clocked as in the core); "taps1": slow node s0 held at 0 (CLK = NAND(s0, s1)
+    high); "taps0": s0 and s1 held at VDD (CLK low, flop masters open)."""
+    from . import resim as rs
+    path, nodes = post
+    inv = {v: k for k, v in nodes.items()}
+    net = {p: {"vdd": "vdd", "vss": "0", "clk": "clk", "bit": "bit"}.get(p.lower(), inv.get(p, "x_" + p))
+           for p in rs.ports(Path(path).read_text(), "rival_b")}
+    dut = "X1 " + " ".join(net.values()) + " rival_b"
+    hold = {"slow": {"f0": 0}, "taps1": {"s0": 0}, "fastj": {"s0": 0},
+            "taps0": {"s0": vdd, "s1": vdd}}[which]
+    return dut + "".join(f"\nVh{n} {n} 0 {v}" for n, v in hold.items())
+
+
+def _no_capture(path: Path) -> Path:
+    """The extracted core without its stdcell instances (the flops and XORs),
+    every wire capacitance kept: the slow-ring bench, as pre-layout, leaves
+    out the flops' clock pins behind the clock gate (they make the deck ~6x
+    slower and do not load the ring)."""
+    out, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.startswith(".SUBCKT rival_b "):
+            inside = True
+        elif line.startswith(".ENDS"):
+            inside = False
+        if inside and line.startswith("X") and line.split()[-1] in ("sg13g2_dfrbp_1", "sg13g2_xor2_1"):
+            continue
+        out.append(line)
+    dst = path.with_name(path.stem + "_nocapture.spice")
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
 def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
-              widen: float = 1.0) -> str:
+              widen: float = 1.0, post=None) -> str:
     """Noisy-transient deck of one ring: "slow" (with its clock buffer), "taps" (fast ring with the flops' D load) or "fastj"
     (bare fast ring, for its jitter: the 5 flops make a deck ~15x slower).
-    widen: multiply the widths of stage 0 of that ring (the planted fault)."""
+    widen: multiply the widths of stage 0 of that ring (the planted fault).
+    post: (extracted netlist, node map) -> the same bench on the extracted
+    core (post_dut); the trnoise sources are the same."""
     c, vdd, temp = corner
+    if post is not None:
+        assert widen == 1.0
+        core_path = Path(post[0]).resolve()
+        ring = "slow" if which == "slow" else "fast"
+        if ring == "slow":
+            core_path = _no_capture(core_path)
+        dev, td, pre = ((SLOW_DEV, TD_SLOW, "s") if ring == "slow" else (FAST_DEV, TD_FAST, "f"))
+        td *= _scale(corner)
+        nodes = "v(s1) v(clk)" if ring == "slow" else " ".join(f"v(f{i})" for i in range(N))
+        inv = dev_noise(corner, dev)
+        nt = noise.nt_for_delay(td)
+        src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
+                      for i in range(N))
+        tstop = periods * 2 * N * td * POST_SCALE[ring]
+        st = {"slow": (0, 1, 0, 1, 0), "taps1": (0, 1, 0, 1, 0), "fastj": (0, 1, 0, 1, 0),
+              "taps0": (1, 1, 0, 1, 0)}[which]
+        ic = " ".join(f"v(s{i})={vdd * b}" for i, b in enumerate(st))
+        ic += " " + " ".join(f"v(f{i})={0 if i % 2 == 0 else vdd}" for i in range(N))
+        none = paths.WORK / "rival_b" / "none.spice"      # the extracted core holds its stdcells
+        none.parent.mkdir(parents=True, exist_ok=True)
+        none.write_text("* the extracted core carries its own stdcell subckts\n")
+        return Template(TPL.read_text()).substitute(
+            cell=f"{which} post-layout", corner=c, vdd=vdd, temp=temp, lib=spice.model_lib_line(c),
+            stdcells=none, core=core_path, dut=post_dut(post, which, vdd), noise=src, ic=ic,
+            nodes=nodes, tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / 2:.4g}")
     core = CORE.read_text()
     if widen != 1.0:
         core = _widen(core, "rb_slow" if which == "slow" else "rb_fast", widen)
@@ -220,16 +289,22 @@ def crossings_state(t, v, vdd, ts):
 
 # ------------------------------------------------------------------ runs
 def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise_scale=1.0,
-               jobs=2, widen=1.0, only_slow=False):
+               jobs=2, widen=1.0, only_slow=False, post=None):
     """Slow, taps and fast-jitter benches of one corner -> (SlowRes, FastRes).
-    widen: stage 0 of the slow ring k x wide (planted fault)."""
+    widen: stage 0 of the slow ring k x wide (planted fault).
+    post: (extracted netlist, node map): the benches on the extracted core
+    (ring_deck); there the fast ring cannot run bare, so "fastj" is the loaded
+    ring (CLK high) over fast_periods.  fast_periods=0: no fastj run, the
+    fast ring's jitter is left out (kappa_f = 0: less jitter, a lower H_min,
+    so conservative; pre-layout kappa_f^2 is < 1 % of kappa_s^2)."""
     name = spice.corner_name(corner)
-    tag = f"{name}_n{noise_scale:g}_w{widen:g}"
-    decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen)}
+    tag = f"{name}_n{noise_scale:g}_w{widen:g}" + ("_post" if post else "")
+    decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen, post=post)}
     if not only_slow:
-        decks["taps0"] = ring_deck(corner, "taps0", tap_periods, noise_scale)
-        decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale)
-        decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale)
+        decks["taps0"] = ring_deck(corner, "taps0", tap_periods, noise_scale, post=post)
+        decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale, post=post)
+        if fast_periods:
+            decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale, post=post)
     r = spice.run_many({f"rival_b/{k}_{tag}": d for k, d in decks.items()}, jobs=jobs)
     tab = {k: r[f"rival_b/{k}_{tag}"].table("ring.dat") for k in decks}
     s = analyse_slow(tab["slow"], corner[1])
@@ -238,8 +313,11 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
     f = analyse_fast(tab["taps0"], corner[1], skip=2)   # delays as the taps are when sampled
     f1 = analyse_fast(tab["taps1"], corner[1], skip=2)
     f.i_avg = (1 - s.clk_high) * f.i_avg + s.clk_high * f1.i_avg
-    fj = analyse_fast(tab["fastj"], corner[1])
-    f.kappa, f.zeta = fj.kappa, fj.zeta          # jitter from the long bare-ring record
+    if fast_periods:
+        fj = analyse_fast(tab["fastj"], corner[1])
+        f.kappa, f.zeta = fj.kappa, fj.zeta      # jitter from the long bare-ring record
+    else:                                        # fast-ring jitter left out: conservative
+        f.kappa = f.zeta = 0.0
     return s, f
 
 
@@ -361,6 +439,112 @@ def report(full: list, path: Path = paths.REPORTS / "rival_b.md") -> str:
     return text
 
 
+# ------------------------------------------------------------------ post-layout
+POST_JSON = paths.REPORTS / "rival_b_postlayout.json"
+POST_MD = paths.REPORTS / "rival_b_postlayout.md"
+
+
+def layout_module():
+    """blocks/rival_b/layout.py (a script) as a module."""
+    import importlib.util
+    sp_ = importlib.util.spec_from_file_location("rival_b_layout", BLOCK / "layout.py")
+    m = importlib.util.module_from_spec(sp_)
+    sp_.loader.exec_module(m)
+    return m
+
+
+def post_netlist(out=None, rerun=True):
+    """kpex 2.5D extraction of the core as drawn now -> (netlist, node map) for ring_deck(post=...)."""
+    L = layout_module()
+    out = Path(out) if out else L.OUT / "postnoise"
+    return L.post_netlist(L.extracted(out / "pex", rerun=rerun), out / "rival_b_post.spice")
+
+
+def post_corner(corner, post, slow_periods=400, tap_periods=10, fast_periods=0, jobs=2) -> dict:
+    """Noisy post-layout benches of one corner -> the figures of one row."""
+    s, f = run_corner(corner, slow_periods=slow_periods, fast_periods=fast_periods,
+                      tap_periods=tap_periods, jobs=jobs, post=post)
+    d = dict(corner=spice.corner_name(corner), slow=asdict(s), fast=asdict(f), hmin=hmin(s, f),
+             periods=dict(slow=slow_periods, taps=tap_periods, fast=fast_periods))
+    # currents of the noisy post-layout benches include the hold sources' fight: not a figure
+    d["slow"]["i_avg"] = d["fast"]["i_avg"] = None
+    return d
+
+
+def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS / "rival_b_benches.json") -> str:
+    """reports/rival_b_postlayout.md: post-layout noisy figures beside the pre-layout ones."""
+    sp = spec.load()
+    pre = {d["corner"]: d for d in json.loads(pre_json.read_text())} if pre_json.exists() else {}
+    per = full[0].get("periods", {})
+    out = ["# Rival B: entropy after layout (noisy post-layout benches)", "",
+           "Generated by `make rival_b-post` (`python -m shiver.rival_b --post`). The extracted core "
+           "(kpex 2.5D of `blocks/rival_b/layout.py`, every wire and coupling capacitance, the stdcells "
+           "extracted too) replaces the schematic in the same benches as `reports/rival_b.md`; the "
+           "trnoise drain-current sources are the same, sized from .noise of each stage's devices at "
+           "each corner (shiver.noise). The other ring is held still by a source on one of its nodes "
+           "(slow bench: fast tap f0 at 0; tap benches: slow node s0 at 0 for CLK high, s0 and s1 at VDD "
+           "for CLK low). The slow bench leaves the flops and XORs out, as pre-layout (behind the clock "
+           "gate; their wires stay).", "",
+           f"Record lengths: slow ring {per.get('slow')} periods (kappa_s, zeta_s from the two-sample std of "
+           f"the s1 falling crossings vs dT); tap benches {per.get('taps')} fast periods each (the first 2 "
+           "skipped). " + ("The fast ring's own jitter is left out (kappa_f = 0): with the flops on its taps "
+                            "it has no bare-ring bench post-layout; pre-layout kappa_f^2 is < 1 % of kappa_s^2, "
+                            "and leaving it out lowers H_min (conservative)." if not per.get("fast") else
+                            f"kappa_f from {per.get('fast')} loaded-ring periods."), "",
+           "H_min model = shiver.jitter.hmin_B(sigma_w, the 10 measured per-transition delays), worst "
+           "case over phase, white jitter only (zeta not counted). Bits: shiver.bitgen.gen_b with the "
+           "post-layout figures, 10^6 bits per corner, seed 7. Currents: see reports/rival_b_signoff.md "
+           "(noiseless re-simulation; the hold sources here draw current).", "",
+           "| corner | | f_slow | f_fast | kappa_s | zeta_s | kappa_f | sigma_w | mean tap | t_rise | t_fall | "
+           "non-unif (max-min)/mean | P1 | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | vN bias |",
+           "|" + "---|" * 19]
+    checks = []
+    for d in full:
+        rows = [("post", d)] + ([("pre", pre[d["corner"]])] if d["corner"] in pre else [])
+        for tag, x in rows:
+            s, f = x["slow"], x["fast"]
+            dl = np.array(f["delays"])
+            sw = np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / s["f"])
+            b = x["bits"] if "bits" in x else bits_row(x)
+            if tag == "post":
+                d["bits"] = b
+            out.append(f"| {d['corner']} | {tag} | {s['f'] / 1e6:.3f} MHz | {f['f'] / 1e6:.1f} MHz | "
+                       f"{s['kappa']:.3g} | {s['zeta']:.3g} | {f['kappa']:.3g} | {sw * 1e12:.0f} ps | "
+                       f"{dl.mean() * 1e12:.1f} ps | {dl[0::2].mean() * 1e12:.1f} ps | {dl[1::2].mean() * 1e12:.1f} ps | "
+                       f"{(dl.max() - dl.min()) / dl.mean():.3f} | {f['p1']:.4f} | {x['hmin']:.4f} | {b['ones']:.4f} | "
+                       f"{b['h_mcv']:.4f} | {'PASS' if b['sp800'] else 'FAIL'} (min p {b['pmin']:.3g}) | "
+                       f"{'PASS' if b['vn_sp800'] else 'FAIL'} | {b['vn_bias']:.5f} |")
+        b = d["bits"]
+        lab = f"{d['corner']} post-layout"
+        checks += [spec.check("min_entropy", min(d["hmin"], b["h_mcv"]), lab, sp),
+                   spec.check("vn_bias", b["vn_bias"], lab, sp)]
+    out += ["", "Per-transition delays post-layout (ps, firing order from f0 rising):", ""]
+    for d in full:
+        f = d["fast"]
+        out.append(f"- {d['corner']}: " + ", ".join(f"{k} {v * 1e12:.0f}" for k, v in zip(f["kinds"], f["delays"])))
+    out += ["", "## Spec rows (post-layout; the entropy row binds at the slowest corner, all corners shown)", "",
+            "min_entropy is the smaller of the model H_min and the generator stream's most-common-value "
+            "estimate, as pre-layout.", "", "```"]
+    out += [c.line(sp) for c in checks] + ["```", ""]
+    text = "\n".join(out) + "\n"
+    path.write_text(text)
+    return text
+
+
+def post_main(a) -> int:
+    post = post_netlist()
+    cs = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
+    full = []
+    for k in a.post_corners.split(","):
+        full.append(post_corner(cs[k], post, slow_periods=a.slow_periods, tap_periods=a.tap_periods,
+                                fast_periods=a.post_fast_periods))
+        print(json.dumps(full[-1]), flush=True)
+    text = post_report(full)
+    POST_JSON.write_text(json.dumps(full, indent=1))
+    print(text)
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="rival B noisy-transient benches")
     ap.add_argument("--corners", default="short", help="short | all")
@@ -371,7 +555,14 @@ def main(argv=None):
     ap.add_argument("--json", type=Path, default=paths.REPORTS / "rival_b_benches.json")
     ap.add_argument("--report-only", action="store_true", help="re-write rival_b.md from --json")
     ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_b_mc.md")
+    ap.add_argument("--post", action="store_true",
+                    help="noisy benches on the kpex netlist -> reports/rival_b_postlayout.md/.json")
+    ap.add_argument("--post-corners", default="tt,ss,ff")
+    ap.add_argument("--tap-periods", type=int, default=10)
+    ap.add_argument("--post-fast-periods", type=int, default=0)
     a = ap.parse_args(argv)
+    if a.post:
+        return post_main(a)
     if a.mc:
         print(mc_report(mc()))
         return 0

@@ -28,7 +28,16 @@ pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pe
 
 @pytest.fixture(scope="module")
 def post():
-    return L.post_netlist(L.extracted(OUT / "pex"), OUT / "rival_b_post.spice")
+    """kpex once per CI run: xdist workers share the extraction under a file
+    lock (it is redone when the layout sources are newer)."""
+    import fcntl
+    OUT.mkdir(parents=True, exist_ok=True)
+    net = OUT / "pex" / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice"
+    srcs = [paths.BLOCKS / "rival_b" / "layout.py", paths.ROOT / "shiver" / "layout" / "stdrow.py"]
+    with open(OUT / ".lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        fresh = net.exists() and net.stat().st_mtime > max(x.stat().st_mtime for x in srcs)
+        return L.post_netlist(L.extracted(OUT / "pex", rerun=not fresh), OUT / "rival_b_post.spice")
 
 
 def _hold(name, tag, v, sp):
@@ -73,3 +82,34 @@ def test_pre_post(post, corner):
     # the layout only adds capacitance: both rings slow down
     assert po["f_slow"] < pre["f_slow"] and po["f_fast"] < pre["f_fast"]
     assert not fails, fails
+
+
+# --- entropy after layout: noisy benches on the extracted core (shiver.rival_b post mode)
+# short form of `make rival_b-post`: fewer slow periods and tap periods
+SHORT = dict(slow_periods=200, tap_periods=6)
+
+
+def _entropy(corner, post):
+    from shiver import rival_b as rb
+    sp = spec.load()
+    d = rb.post_corner(corner, post, **SHORT)
+    b = rb.bits_row(d, n=1_000_000)
+    h = min(d["hmin"], b["h_mcv"])
+    lab = f"{spice.corner_name(corner)} post-layout"
+    src = "tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form)"
+    figures.record("B", "min_entropy", lab, h, src)
+    figures.record("B", "vn_bias", lab, b["vn_bias"], src)
+    print(d["slow"]["kappa"], d["fast"]["delays"], d["hmin"], b)
+    c = spec.check("min_entropy", h, lab, sp)
+    print(c.line(sp))
+    return d, b, c
+
+
+def test_ss_post_layout_entropy(post):
+    """Slowest corner (where the min_entropy row binds): model H_min from the
+    post-layout slow-ring kappa and the post-layout tap delays, 10^6 generator
+    bits, von Neumann bias."""
+    d, b, c = _entropy(spice.SLOW, post)
+    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
+    assert b["vn_bias"] <= spec.load()["vn_bias"]["limit"]
+    assert c.passed, c.line(spec.load())

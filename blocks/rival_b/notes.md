@@ -61,4 +61,6 @@ Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
-- **Result.** 988.8 um^2, DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
+- **Tap wiring (second floorplan).** The first floorplan (fast ring | F0..F3 in R1, F4 in R2) ran each tap up to ~50 um to its flop: the extracted taps carried 7-12 fF and the fast ring ran 3x slower than the schematic (tap delay 110 -> 342 ps at tt), which would cost the entropy row at tt and ff. Now the flops sit against the ring: R1 is F1 (turned 180 deg, D pin at its right edge) | fast ring | F2 F3, and R2 holds F0 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). The extracted tap nets (wire and coupling) are now 2.2-3.6 fF for four taps and 8.4 fF for the tap going to F3 (one flop width away): a 5th flop cannot have its D pin within a few um of a 5-stage ring in single-height rows. The tap delay at tt went 342 -> 196 ps (mean), with the two transitions of the tap with the long wire the slowest (246-255 ps). No schematic change.
+- **Result.** 62.85 x 15.45 um = 971.0 um^2 (first floorplan 988.8 um^2), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
+- **Entropy after layout.** `make rival_b-post` runs this note's noisy benches on the kpex netlist (`shiver.rival_b --post`): `reports/rival_b_postlayout.md`.
