@@ -493,19 +493,22 @@ def report() -> str:
          f"{res['scale_ratio']:.2f}x.  Smaller differences pass unseen: agreement here is a "
          "consistency check of the generator's parameters, never a statistics proof (that is the "
          "10^6-bit behavioural run).", ""]
-    L += ["| core | bits recorded | ones | ones (generator) | p binomial | distribution tests (stat, p) | agree |",
-          "|---|---|---|---|---|---|---|"]
+    L += ["| core | bits recorded | resolves at this n (ones diff, KS D) | ones | ones (generator) | "
+          "p binomial | distribution tests (stat, p) | agree |",
+          "|---|---|---|---|---|---|---|---|"]
     for name in "abc":
         p = CSV(name)
         if not p.exists():
-            L.append(f"| {name.upper()} | 0 | | | | not run | - |")
+            L.append(f"| {name.upper()} | 0 | | | | | not run (see below) | - |")
             continue
         c = compare_csv(name)
         t = "; ".join(f"{k}: {s:.3g}, p={pv:.3g}" for k, (s, pv) in c.tests.items())
         full = c.n >= N_BITS
-        L.append(f"| {name.upper()} | {c.n}{'' if full else ' (partial)'} | {c.ones:.3f} | "
-                 f"{c.ones_ref:.3f} | {c.p_binom:.3g} | {t} | "
-                 f"{'yes' if c.agree else 'NO'}{'' if full else ' (partial record)'} |")
+        rs = resolution(c.n)
+        verdict = ("yes" if c.agree else "NO") if full else \
+            ("partial: no disagreement seen" if c.agree else "partial: DISAGREES")
+        L.append(f"| {name.upper()} | {c.n}{'' if full else ' (partial)'} | {rs['dp_ones']:.2f}, "
+                 f"{rs['d_ks']:.2f} | {c.ones:.3f} | {c.ones_ref:.3f} | {c.p_binom:.3g} | {t} | {verdict} |")
     L += ["", "Diagnostic (not the verdict): the same records against the generator with its "
           "flicker term off (zeta = 0, white jitter only):", ""]
     for name in "abc":
@@ -521,9 +524,14 @@ def report() -> str:
         runs, bits, var = read_csv(CSV(name))
         cache = name
         st = _cost(cache)
+        _, vr = reference(name)
+        _, vw = reference(name, flicker=False)
         L.append(f"- {name.upper()}: {bits.size} bits from {np.unique(runs).size} runs; var mean "
-                 f"{var.mean():.4g}, sd {var.std(ddof=1):.4g} (generator: see above); time points "
+                 f"{var.mean():.4g}, sd {var.std(ddof=1):.4g} (generator {vr.mean():.4g}, sd "
+                 f"{vr.std():.4g}; white only {vw.mean():.4g}, sd {vw.std():.4g}); time points "
                  f"per run {st[0]:.3g}, total {st[1]:.3g}")
+        if name == "c":
+            L.append("  - counts: " + " ".join(str(int(v)) for v in var))
     L += [NOTES[n] for n in "abc" if NOTES.get(n)]
     return "\n".join(L) + "\n"
 
