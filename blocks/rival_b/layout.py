@@ -3,9 +3,10 @@ kit sg13g2_stdcell flops and XORs by reference, on the 3.78 um stdcell pitch.
 
 Floorplan (y up; R1 mirrored so R0/R1 share the VDD rail)::
 
-    R2  (normal)    F4 X0 X1 X2 X3                     kit cells, pins drop down
+    R2  (normal)    X0 F3' | F4 X1 X2 X3                kit cells, pins drop down
     --  channel     Metal1 tracks, Metal2 verticals     CLK, BIT pins at the right edge
-    R1  (mirrored)  fast ring (own) | F0 F1 F2 F3      taps and flop pins rise
+    R1  (mirrored)  F0' | fast ring (own) | F1 F2      taps and flop pins rise
+    (' = turned so that its D pin faces the ring; the F3'|F4 seam sits over the ring)
     R0  (normal)    slow ring 5 x L=10 um (own) | clock gate (own)
     left edge: Metal2 straps join the VSS rails (x = -600) and VDD rails (x = -1200)
 
@@ -122,9 +123,10 @@ def build(out=OUT, fault=None) -> dict:
 
     r0, r0_nets, x0_end = row0(ly, fault)
     place(top, r0, 0, 0)
-    # R1: F1 (turned 180 deg: D pin faces the ring) | fast ring | F2 F3; R2 holds
-    # F0 (turned) and F4 with their D pins at a seam over the ring: four taps
-    # reach their D pins within a few um, f3 within one flop width
+    # R1: F0 (turned 180 deg: D pin faces the ring) | fast ring | F1 F2; R2 holds
+    # F3 (turned) and F4 with their D pins at a seam over the ring's right end.
+    # Which flop takes which tap is free (BIT is the XOR of all five): this
+    # assignment gave the most uniform extracted tap nets (1.9-3.8 fF)
     r1, taps, (xa_own, xb_own) = row1_own(ly)
     xo = wf - xa_own                         # the ring segment abuts F1
     place(top, r1, xo, 2 * H, mirror=True)
@@ -137,8 +139,8 @@ def build(out=OUT, fault=None) -> dict:
         ch.add(n, xo + x, 2 * H - y, via=False)
     # R1 flops, mirrored about the row axis: pins rise; RESET_B drops to VDD (y = H)
     resets = []
-    for k, x0 in ((1, 0), (2, x1_own), (3, x1_own + wf)):
-        turned = k == 1
+    for k, x0 in ((0, 0), (1, x1_own), (2, x1_own + wf)):
+        turned = k == 0
         if turned:
             top.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(kdb.Trans.R180, x0 + wf, 2 * H)))
             pin = lambda n, x0=x0: (snap(x0 + wf - fp[n].center().x), snap(2 * H - fp[n].center().y))
@@ -150,10 +152,10 @@ def build(out=OUT, fault=None) -> dict:
         resets.append((*map(snap, pin("RESET_B")), H))
     # R2 (normal, above the channel): F4, X0..X3; pins drop (y filled in below)
     # (cell, pins, turned = mirrored about its vertical axis)
-    r2 = [(XOR, {"A": "q0", "B": "q1", "X": "x01"}, False), (FLOP, {"D": "f0", "CLK": "CLK", "Q": "q0"}, True),
+    r2 = [(XOR, {"A": "q0", "B": "q1", "X": "x01"}, False), (FLOP, {"D": "f3", "CLK": "CLK", "Q": "q3"}, True),
           (FLOP, {"D": "f4", "CLK": "CLK", "Q": "q4"}, False), (XOR, {"A": "q2", "B": "q3", "X": "x23"}, False),
           (XOR, {"A": "x01", "B": "x23", "X": "x03"}, False), (XOR, {"A": "x03", "B": "q4", "X": "BIT"}, False)]
-    xf4 = xo + (taps["f0"][0] + taps["f4"][0]) / 2    # the F0|F4 seam goes over the ring
+    xf4 = xo + (taps["f0"][0] + taps["f4"][0]) / 2    # the F3|F4 seam goes over the ring
     base = {n: list(ts) for n, ts in ch.nets.items()}
     w2 = 2 * wf + 4 * wx
     xr = max(x0_end, x1_own + 2 * wf)
