@@ -1,0 +1,10 @@
+# Whole-core corner sweeps and rival A's Monte Carlo (shiver/corebench.py; issues 6, 7, 8 item 3).
+#   cores-sweep : A, B, C at the 27 corners (noiseless: f, I, start-up, supply step, bit rate)
+#                 -> reports/core_sweep.md, reports/core_sweep.csv  (2 ngspice at a time)
+#   rival_a-mc  : rival A, 40-run fixed-seed mismatch MC at tt -> reports/rival_a_mc.md
+ALL_TARGETS += cores-sweep rival_a-mc
+.PHONY: cores-sweep rival_a-mc
+cores-sweep: setup
+	NPROC=2 $(PY) -m shiver.corebench --sweep --corners all --jobs 2
+rival_a-mc: setup
+	$(PY) -m shiver.corebench --mc-a --jobs 2

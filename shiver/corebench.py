@@ -1,0 +1,491 @@
+"""Whole-core corner benches of the three rivals (issues 6, 7, 8, item 3):
+frequency of each ring, supply current, start-up, supply-step sensitivity of
+frequency and the raw bit rate, at the 27 corners (mos_tt/ss/ff x
+1.08/1.2/1.32 V x -40/27/125 C); and the fixed-seed Monte Carlo of rival A.
+
+One bench (benches/corebench.tpl) for every core: the pre-layout netlist as
+it is in blocks/<core>/<core>.spice, an ideal supply that ramps 0 -> VDD in
+1 ns, EN (A, C) raised after the ramp, and a +50 mV supply step later in the
+same transient (the convention of shiver.ringbench's power run).  The run is
+NOISELESS: no trnoise, so these figures are frequency / current / start-up /
+sensitivity, never entropy (entropy comes from the noisy ring benches of each
+rival and shiver.bitgen).
+
+  A (free-running, EN)  : f_fast at xa.f2, f_slow at xa.s2; the bit strobe is
+                          CLKO, bit rate = strobe rate; start-up = EN (50 %)
+                          -> first CLKO rise.
+  B (free-running, no EN): f_fast at xb.f0, f_slow at xb.s1; strobe CLK, bit
+                          rate = strobe rate; start-up = VDD at 50 % of its
+                          ramp -> first CLK rise (B has no enable).
+  C (race, EN runs)     : EN runs at the design's run period rival_c.T_RUN
+                          (high for T_RUN - T_RST, low T_RST = reset).  Run 1 at
+                          VDD, the supply step during the reset, run 2 at
+                          VDD + 50 mV.  f_ring = 1 / lap time (n0 falling
+                          edges, first half of the race), count = the
+                          counter's own Q7..Q0 just before EN falls; the run
+                          is valid when the ring collapsed before EN fell and
+                          the counter did not overflow; bit rate = n_lsb /
+                          T_RUN for a valid run, else 0 (no bit); start-up =
+                          EN -> collapse (the count, i.e. the bit, is ready);
+                          current = run-1 supply charge / T_RUN.
+
+Supply-step sensitivity: (f_after - f_before) / f_before / dV in %/V per ring.
+Current: average over whole strobe periods before the step (A, B), over one
+run period (C).
+
+CLI: python -m shiver.corebench --sweep [--corners all|short] [--cores ABC]
+     python -m shiver.corebench --mc-a     (rival A, 40 runs, seed from spec)
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, asdict, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import paths, spec, spice
+
+TPL = paths.BENCHES / "corebench.tpl"
+STDCELLS = paths.STDCELL_SPICE / "sg13g2_stdcell.spice"
+TRISE = 1e-9          # supply ramp 0 -> VDD
+T_EN = 5e-9           # EN rise (A, C)
+DV = 0.05             # supply step, V
+CSV = paths.REPORTS / "core_sweep.csv"
+MD = paths.REPORTS / "core_sweep.md"
+
+
+@dataclass(frozen=True)
+class Core:
+    name: str             # "A", "B", "C"
+    netlist: Path
+    dut: str              # instance line (pins by the subckt's port order)
+    nodes: tuple          # wrdata nodes (without the supply current)
+    kind: str             # "free" or "race"
+    t_strobe_tt: float    # strobe period at tt (first guess; refined by retry)
+    tmax: float           # max time step
+    stdcells: bool = False
+    en_pin: str = ""      # "" = no enable: start-up from the supply ramp
+    loads: str = ""
+
+
+CORES = {
+    "A": Core("A", paths.BLOCKS / "rival_a" / "rival_a.spice", "XA VDD 0 EN Q CLKO rival_a",
+              ("v(xa.f2)", "v(xa.s2)", "v(CLKO)", "v(Q)"), "free", 0.45e-6, 20e-12,
+              en_pin="EN", loads="CQ Q 0 2f\nCC CLKO 0 2f"),
+    "B": Core("B", paths.BLOCKS / "rival_b" / "rival_b.spice", "XB VDD 0 BIT CLK rival_b",
+              ("v(xb.f0)", "v(xb.s1)", "v(CLK)", "v(BIT)"), "free", 0.40e-6, 20e-12,
+              stdcells=True, loads="CQ BIT 0 2f\nCC CLK 0 2f"),
+    "C": Core("C", paths.BLOCKS / "rival_c" / "rival_c.spice",
+              "XC EN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OVF VDD 0 rival_c",
+              ("v(xc.n0)", "v(xc.tapb)") + tuple(f"v(Q{i})" for i in range(8)) + ("v(OVF)",),
+              "race", 0.0, 10e-12, stdcells=True, en_pin="EN"),
+}
+
+# first guess of the slowness of a corner (strobe period / tt); a wrong guess
+# only costs a rerun (run_free retries with the measured period)
+_PROC = {"mos_tt": 1.0, "mos_ss": 1.35, "mos_ff": 0.72}
+
+
+def guess_scale(corner) -> float:
+    c, v, t = corner
+    return _PROC[c] * (1.2 / v) ** 1.5 * (1 + 0.001 * (t - 27))
+
+
+def c_design():
+    from . import rival_c
+    return rival_c.T_RUN, T_RST_C
+
+
+T_RST_C = 20e-9       # EN low (reset) per run of C
+T_RUN2_C = 40e-9      # run 2 of C (after the supply step): long enough for >= 20 laps, not to collapse
+
+
+def c_n_lsb() -> int:
+    """Kept LSBs per run of C: the design's choice, from reports/rival_c_jitter.csv
+    (smallest over its corners), 1 if absent."""
+    p = paths.REPORTS / "rival_c_jitter.csv"
+    try:
+        rows = [r for r in csv.DictReader(ln for ln in p.read_text().splitlines() if not ln.startswith("#"))]
+        return min(int(r["n_lsb"]) for r in rows if r.get("n_lsb"))
+    except (OSError, ValueError):
+        return 1
+
+
+# ------------------------------------------------------------------ decks
+N_PRE, N_POST = 2.0, 1.4     # strobe periods before / after the supply step (free-running cores)
+
+
+def deck(core: Core, corner, t_strobe: float = 0.0, n_pre: float = N_PRE, n_post: float = N_POST,
+         en: str | None = None, dv: float = DV) -> str:
+    """The bench deck.  Free-running cores: EN at T_EN, the supply step at
+    T_EN + (0.5 + n_pre) strobe periods, stop n_post periods later.  Race (C):
+    run 1 of rival_c.T_RUN, the step in its reset, then run 2 for T_RUN2_C.
+    en: override the EN source (planted fault: 'dc 0')."""
+    c, v, t = corner
+    if core.kind == "free":
+        t0 = T_EN if core.en_pin else TRISE
+        tsup = t0 + (0.5 + n_pre) * t_strobe
+        tstop = tsup + n_post * t_strobe
+        en_src = en or f"pwl(0 0 {T_EN:g} 0 {T_EN + 50e-12:g} {v})"
+    else:
+        t_run, t_rst = c_design()
+        tsup = T_EN + t_run - t_rst / 2
+        tstop = T_EN + t_run + T_RUN2_C
+        en_src = en or f"pulse(0 {v} {T_EN:g} 20p 20p {t_run - t_rst - 20e-12:.6g} {t_run:.6g})"
+    inc = [f".include {core.netlist}"]
+    if core.stdcells:
+        inc.insert(0, f".include {STDCELLS}")
+    return Template(TPL.read_text()).substitute(
+        netlist=core.netlist.relative_to(paths.ROOT), core=core.name, corner=c, vdd=v, temp=t,
+        lib=spice.model_lib_line(c), includes="\n".join(inc), trise=f"{TRISE:g}",
+        tsup=f"{tsup:.6g}", tsup2=f"{tsup + 50e-12:.6g}", vdd2=f"{v + dv:.4g}", dv=f"{dv:g}",
+        en=en_src, dut=core.dut, loads=core.loads, tmax=f"{core.tmax:g}", tstop=f"{tstop:.6g}",
+        nodes=" ".join(core.nodes))
+
+
+# ------------------------------------------------------------------ analysis
+def crossings(t, x, level, rising=True):
+    s = x - level
+    i = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
+        np.flatnonzero((s[:-1] >= 0) & (s[1:] < 0))
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def _rate(tc):
+    return (len(tc) - 1) / (tc[-1] - tc[0]) if len(tc) >= 2 else math.nan
+
+
+@dataclass
+class CoreRow:
+    core: str
+    corner: str
+    started: bool            # the core oscillated / produced its first bit
+    f_fast: float            # Hz (C: the race ring's lap frequency)
+    f_slow: float            # Hz (A, B: the slow ring; C: nan)
+    i_avg: float             # A
+    bit_rate: float          # bit/s
+    t_start: float           # s, EN (A, C) or supply (B) -> first bit
+    t_osc: float             # s, EN / supply -> first fast-ring edge
+    sens_fast: float         # %/V
+    sens_slow: float         # %/V (C: nan)
+    count: float = math.nan  # C: noiseless collapse count of run 1
+    count2: float = math.nan  # C: run 2 at VDD + dV
+    note: str = ""
+    steps: int = 0           # time points of the transient (cost)
+
+    def as_csv(self):
+        d = asdict(self)
+        for k, v in d.items():
+            if isinstance(v, float):
+                d[k] = f"{v:.5g}"
+        return d
+
+
+def _nan_row(core, name, note, steps):
+    return CoreRow(core, name, False, *[math.nan] * 8, note=note, steps=steps)
+
+
+def analyse_free(core: Core, corner, tab, t_strobe, n_pre, dv=DV) -> tuple[CoreRow, float]:
+    """-> (row, measured strobe period or nan).  Row fields nan if a window is short."""
+    t = tab[:, 0]
+    f_n, s_n, st_n, i = tab[:, 1], tab[:, 2], tab[:, 3], tab[:, 5]
+    v = corner[1]
+    name = spice.corner_name(corner)
+    t0 = T_EN if core.en_pin else TRISE / 2
+    tsup = (T_EN if core.en_pin else TRISE) + (0.5 + n_pre) * t_strobe
+    tf = crossings(t, f_n, v / 2)
+    # slow ring: both edge directions (half periods), so ~one period on each side of the step is enough
+    ts = np.sort(np.concatenate([crossings(t, s_n, v / 2), crossings(t, s_n, v / 2, False)]))
+    tk = crossings(t, st_n, v / 2)
+    tk = tk[tk > t0]
+    if len(tk) == 0:
+        return _nan_row(core.name, name, "no bit strobe: did not start", len(t)), math.nan
+    pre_k = tk[tk < tsup]
+    settle = 0.2 * t_strobe
+    post = lambda x: x[x > tsup + settle]
+    pre = lambda x: x[(x >= pre_k[0]) & (x < tsup)] if len(pre_k) else x[:0]
+    T_meas = float(np.mean(np.diff(pre_k))) if len(pre_k) >= 2 else math.nan
+    if len(pre_k) < 2 or len(post(ts)) < 3:
+        return _nan_row(core.name, name, "run too short for the period", len(t)), T_meas
+    # current: one whole strobe period (first to second bit strobe)
+    m = (t >= pre_k[0]) & (t <= pre_k[1])
+    I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    ff1, ff2 = _rate(pre(tf)), _rate(post(tf))
+    fs1, fs2 = _rate(pre(ts)) / 2, _rate(post(ts)) / 2
+    rate = _rate(pre_k)
+    tfo = tf[tf > t0]
+    row = CoreRow(core.name, name, True, ff1, fs1, I, rate, float(pre_k[0] - t0),
+                  float(tfo[0] - t0) if len(tfo) else math.nan,
+                  100 * (ff2 - ff1) / ff1 / dv, 100 * (fs2 - fs1) / fs1 / dv, steps=len(t))
+    return row, T_meas
+
+
+def analyse_race(core: Core, corner, tab, dv=DV) -> CoreRow:
+    t = tab[:, 0]
+    n0, i = tab[:, 1], tab[:, -1]
+    q = tab[:, 3:11]
+    ovf = tab[:, 11]
+    v = corner[1]
+    name = spice.corner_name(corner)
+    t_run, t_rst = c_design()
+    out = []
+    for k in range(2):
+        ta = T_EN + k * t_run
+        tb = ta + t_run - t_rst if k == 0 else t[-1]   # EN falls / end of run 2
+        fall = crossings(t, n0, v / 2, rising=False)
+        ed = np.sort(np.concatenate([fall, crossings(t, n0, v / 2)]))
+        fall = fall[(fall > ta) & (fall < tb)]
+        ed = ed[(ed > ta) & (ed < tb)]
+        j = min(np.searchsorted(t, tb - 0.5e-9), len(t) - 1)
+        cnt = sum(int(q[j, b] > v / 2) << b for b in range(8))
+        of = bool(ovf[j] > v / 2)
+        if len(fall) < 4:
+            out.append((math.nan, cnt, of, math.nan, math.nan, False))
+            continue
+        half = fall[: max(3, len(fall) // 2)]
+        f_lap = 1 / float(np.median(np.diff(half)))
+        t_coll = float(ed[-1])
+        valid = (t_coll < tb - 4 / f_lap) and not of and cnt > 0 if k == 0 else True
+        out.append((f_lap, cnt, of, t_coll - ta, float(ed[0] - ta), valid))
+    (f1, c1, o1, tc1, to1, ok1), (f2, c2, o2, tc2, to2, ok2) = out
+    m = (t >= T_EN) & (t <= T_EN + t_run)
+    I = float(np.trapezoid(i[m], t[m]) / t_run)
+    rate = c_n_lsb() / t_run if ok1 else 0.0
+    note = "" if ok1 else ("overflow (timeout)" if o1 else "no collapse before EN fell" if f1 == f1
+                           else "did not start")
+    return CoreRow(core.name, name, bool(ok1), f1, math.nan, I, rate, tc1, to1,
+                   100 * (f2 - f1) / f1 / dv, math.nan, float(c1 + 256 * o1), math.nan, note, len(t))
+
+
+def run_corner(core: Core, corner, tag="", en=None, n_pre=N_PRE, n_post=N_POST, tries=3) -> CoreRow:
+    """One corner of one core (one ngspice process; free-running cores rerun
+    with the measured strobe period if the first guess was too short)."""
+    base = f"corebench{tag}/{core.name}_{spice.corner_name(corner)}"
+    if core.kind == "race":
+        r = spice.run(deck(core, corner, en=en), base)
+        return analyse_race(core, corner, r.table("core.dat"))
+    T = core.t_strobe_tt * guess_scale(corner)
+    for k in range(tries):
+        r = spice.run(deck(core, corner, T, n_pre, n_post, en=en), f"{base}_{k}")
+        row, T_meas = analyse_free(core, corner, r.table("core.dat"), T, n_pre)
+        if row.started or (math.isnan(T_meas) and "did not start" in row.note and en):
+            return row
+        T = 1.15 * T_meas if T_meas == T_meas else 2 * T
+    return row
+
+
+def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None) -> list[CoreRow]:
+    """Every (core, corner), `jobs` ngspice processes at a time.  With `out`
+    (a csv path) the table and reports/core_sweep.md are rewritten as each
+    corner finishes, so a long sweep leaves its finished rows behind."""
+    import threading
+    corners = corners or spice.all_corners()
+    work = [(CORES[c], k) for c in cores for k in corners]
+    rows, lock = [], threading.Lock()
+
+    def one(w):
+        r = run_corner(w[0], w[1], tag)
+        with lock:
+            rows.append(r)
+            if out:
+                order = {(c.name, spice.corner_name(k)): j for j, (c, k) in enumerate(work)}
+                rows.sort(key=lambda x: order[(x.core, x.corner)])
+                write_csv(rows, out)
+                MD.write_text(report(rows))
+        return r
+
+    with ThreadPoolExecutor(jobs) as ex:
+        list(ex.map(one, work))
+    return rows
+
+
+# ------------------------------------------------------------------ reports
+def write_csv(rows, path=CSV):
+    with open(path, "w", newline="") as fh:
+        fh.write("# core sweep, `make cores-sweep` (python -m shiver.corebench --sweep): whole cores, "
+                 "pre-layout, noiseless (no trnoise): not entropy. Units: Hz, A, bit/s, s, %/V.\n")
+        w = csv.DictWriter(fh, list(CoreRow.__dataclass_fields__))
+        w.writeheader()
+        w.writerows(r.as_csv() for r in rows)
+
+
+def read_csv(path=CSV) -> list[CoreRow]:
+    out = []
+    lines = [ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#")]
+    for d in csv.DictReader(lines):
+        kw = {}
+        for k, f in CoreRow.__dataclass_fields__.items():
+            x = d[k]
+            kw[k] = (x == "True") if f.type in ("bool", bool) else \
+                int(x) if f.type in ("int", int) else x if f.type in ("str", str) else float(x)
+        out.append(CoreRow(**kw))
+    return out
+
+
+def worst(rows, core):
+    """{row: (CoreRow, value)} at the worst corner of each spec row."""
+    rs = [r for r in rows if r.core == core]
+    br = min(rs, key=lambda r: r.bit_rate if r.bit_rate == r.bit_rate else -1)
+    ci = max(rs, key=lambda r: r.i_avg if r.i_avg == r.i_avg else math.inf)
+    return {"bit_rate": (br, br.bit_rate), "core_current": (ci, ci.i_avg)}
+
+
+def _corner_tuple(name):
+    return next(c for c in spice.all_corners() if spice.corner_name(c) == name)
+
+
+def report(rows) -> str:
+    sp = spec.load()
+    g = lambda x, k=1.0, f=".3g": "n/a" if x != x else format(x * k, f)
+    out = ["# Whole-core corner sweep (pre-layout, noiseless)", "",
+           "Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). "
+           "One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists "
+           "as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, "
+           "a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, "
+           "start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate "
+           "(CLKO, CLK), current over whole strobe periods before the step, start-up = EN (A) or "
+           "supply at 50 % (B, no enable) to the first strobe. C: two runs at the design period "
+           f"T_RUN = {c_design()[0] * 1e9:.0f} ns (EN low {T_RST_C * 1e9:.0f} ns for reset), run 1 at VDD, run 2 "
+           "after the step; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without "
+           "overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the "
+           "counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. "
+           f"Max step: A, B {CORES['A'].tmax * 1e12:.0f} ps, C {CORES['C'].tmax * 1e12:.0f} ps "
+           "(C's count at 10 ps is ~1 below the 5 ps figure, rival_c notes).", ""]
+    for cname in sorted({r.core for r in rows}):
+        rs = [r for r in rows if r.core == cname]
+        out += [f"## Rival {cname}", ""]
+        if cname == "C":
+            out += ["| corner | starts | f_lap | count run1 / run2 | I avg | bit rate | start-up (EN->bit) | "
+                    "EN->first edge | df/dV lap | steps | note |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+            for r in rs:
+                out.append(f"| {r.corner} | {'yes' if r.started else '**NO**'} | {g(r.f_fast, 1e-9)} GHz | "
+                           f"{g(r.count, 1, '.0f')} / {g(r.count2, 1, '.0f')} | {g(r.i_avg, 1e6)} uA | "
+                           f"{g(r.bit_rate, 1e-6)} Mb/s | {g(r.t_start, 1e9, '.1f')} ns | "
+                           f"{g(r.t_osc, 1e12, '.0f')} ps | {g(r.sens_fast, 1, '+.1f')} %/V | {r.steps} | {r.note} |")
+        else:
+            out += ["| corner | starts | f_fast | f_slow | I avg | bit rate | start-up (->first bit) | "
+                    "->first fast edge | df/dV fast | df/dV slow | steps | note |",
+                    "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            for r in rs:
+                out.append(f"| {r.corner} | {'yes' if r.started else '**NO**'} | {g(r.f_fast, 1e-9)} GHz | "
+                           f"{g(r.f_slow, 1e-6)} MHz | {g(r.i_avg, 1e6)} uA | {g(r.bit_rate, 1e-6)} Mb/s | "
+                           f"{g(r.t_start, 1e9, '.0f')} ns | {g(r.t_osc, 1e12, '.0f')} ps | "
+                           f"{g(r.sens_fast, 1, '+.1f')} %/V | {g(r.sens_slow, 1, '+.1f')} %/V | {r.steps} | {r.note} |")
+        w = worst(rows, cname)
+        ok = all(r.started for r in rs)
+        out += ["", f"Started at all {len(rs)} corners: **{'yes' if ok else 'NO'}** "
+                f"(supply {min(_corner_tuple(r.corner)[1] for r in rs):.2f}..{max(_corner_tuple(r.corner)[1] for r in rs):.2f} V). "
+                f"Worst corners:", "", "```"]
+        for row, (r, val) in w.items():
+            out.append(spec.check(row, val, r.corner, sp).line(sp))
+        out += ["```", ""]
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ rival A Monte Carlo
+def mc_deck(circuit: str, seed: int, control: str) -> str:
+    """A mismatch Monte Carlo run as a control script: the kit draws mismatch
+    with agauss() while the netlist is parsed, so rndseed is set *before* the
+    circuit is sourced (the mechanism of shiver.ringbench.mc_run).  `circuit`
+    is written beside it as circuit.cir by mc_run()."""
+    return (f"* mc seed {seed}\n.control\nset rndseed={seed}\nsetseed {seed}\nsource circuit.cir\n"
+            f"{control}\n.endc\n.end\n")
+
+
+def mc_run(deck_text: str, seed: int, name: str) -> spice.Result:
+    """Run a bench deck (with .control) under mos_*_mismatch with a fixed seed."""
+    circ, ctl = deck_text.split(".control", 1)
+    ctl = ctl.split(".endc")[0]
+    d = paths.WORK / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "circuit.cir").write_text(circ + ".end\n")
+    return spice.run(mc_deck(circ, seed, ctl), name)
+
+
+def mismatch_lib(deck_text: str, corner: str = "mos_tt") -> str:
+    return deck_text.replace(spice.model_lib_line(corner), spice.model_lib_line(corner + "_mismatch"))
+
+
+def mc_a(runs=None, seed0=None, corner=spice.TT, jobs=2) -> list[dict]:
+    """Rival A, fixed-seed Monte Carlo (spec row mc_spread): each ring of the
+    core alone with its buffer load (shiver.rival_a.ring_deck, noiseless),
+    kit mismatch library, run k seeded seed0 + k (the same seed for both rings
+    of a run, so they are the same die only in the sense of the same draw
+    sequence -- each deck draws its own devices).  f_fast, f_slow (= bit rate),
+    the fast ring's duty at n2 (= the sampled pattern's share of ones before
+    the sampler's skew).  A spread between dice, never entropy."""
+    from . import rival_a as ra
+    sp = spec.load()["mc_spread"]
+    runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
+    T = {"fast": 1 / 2.9e9, "slow": 1 / 2.5e6}
+    nper = {"fast": 40, "slow": 6}
+
+    def one(k):
+        out = dict(run=k, seed=seed0 + k)
+        for kind in ("fast", "slow"):
+            d = mismatch_lib(ra.ring_deck(corner, kind, n_periods=nper[kind], t_period=T[kind]), corner[0])
+            r = mc_run(d, seed0 + k, f"corebench/mc_a/{kind}_{k}")
+            res = ra.analyse(corner, kind, r, skip=2 if kind == "slow" else 5)
+            out[f"f_{kind}"], out[f"i_{kind}"] = res.f, res.i
+            if kind == "fast":
+                out["duty_fast"] = res.duty
+        return out
+
+    with ThreadPoolExecutor(jobs) as ex:
+        return list(ex.map(one, range(runs)))
+
+
+def mc_a_report(r: list, path=paths.REPORTS / "rival_a_mc.md") -> str:
+    sp = spec.load()["mc_spread"]
+    a = {k: np.array([x[k] for x in r]) for k in ("f_fast", "f_slow", "duty_fast", "i_fast", "i_slow")}
+    st = lambda x, u, k=1.0: (f"{x.mean() * k:.4g} {u} (sd {x.std(ddof=1) / x.mean() * 100:.2f} %, "
+                              f"range {x.min() * k:.4g}..{x.max() * k:.4g})")
+    lim = spec.load()["bit_rate"]["limit"]
+    text = "\n".join([
+        "# Rival A: fixed-seed Monte Carlo (spread, never entropy)", "",
+        f"`make rival_a-mc` (`python -m shiver.corebench --mc-a`): {len(r)} runs, kit mismatch library "
+        f"mos_tt_mismatch, run k seeded {sp['seed']} + k (rndseed set before the circuit is sourced, "
+        "as shiver.ringbench.mc_run), tt 1.2 V 27 C, **noiseless**. Each ring of the core alone with its "
+        "buffer load (shiver.rival_a.ring_deck): fast ring 40 periods, slow ring 6 periods.", "",
+        f"- f_fast: {st(a['f_fast'], 'GHz', 1e-9)}",
+        f"- f_slow (= bit rate): {st(a['f_slow'], 'MHz', 1e-6)}; runs below the bit-rate limit "
+        f"{lim / 1e6:g} Mbit/s: {int((a['f_slow'] < lim).sum())} of {len(r)}",
+        f"- duty of the fast ring at f2 (the sampled pattern's share of ones before the sampler's "
+        f"decision skew): mean {a['duty_fast'].mean():.4f}, sd {a['duty_fast'].std(ddof=1):.4f}, "
+        f"range {a['duty_fast'].min():.4f}..{a['duty_fast'].max():.4f}",
+        f"- ring currents: fast {st(a['i_fast'], 'uA', 1e6)}, slow {st(a['i_slow'], 'uA', 1e6)}", "",
+        "Mismatch moves each die's frequencies and duty; a die keeps its draw, so this spread is "
+        "static: it is not counted as entropy. The duty offset is a static bias, removed by the von "
+        "Neumann corrector (its row is held by the bit-generator runs). The sampler's own decision "
+        "skew (rival_a.latch_char, a 28-run bisection per die) is not in this MC.", "",
+        "| run | seed | f_fast GHz | f_slow MHz | duty f2 |", "|---|---|---|---|---|"] +
+        [f"| {x['run']} | {x['seed']} | {x['f_fast'] / 1e9:.4f} | {x['f_slow'] / 1e6:.4f} | {x['duty_fast']:.4f} |"
+         for x in r] + [""])
+    Path(path).write_text(text)
+    return text
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sweep", action="store_true")
+    ap.add_argument("--corners", default="all", choices=("all", "short"),
+                    help="all 27, or tt + the two extreme corners")
+    ap.add_argument("--cores", default="ABC")
+    ap.add_argument("--mc-a", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    if a.sweep:
+        corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
+        sweep(a.cores, corners, a.jobs, out=CSV)
+        print(MD.read_text())
+    if a.mc_a:
+        print(mc_a_report(mc_a(jobs=a.jobs)))
+
+
+if __name__ == "__main__":
+    main()
