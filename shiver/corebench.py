@@ -17,10 +17,10 @@ rival and shiver.bitgen).
   B (free-running, no EN): f_fast at xb.f0, f_slow at xb.s1; strobe CLK, bit
                           rate = strobe rate; start-up = VDD at 50 % of its
                           ramp -> first CLK rise (B has no enable).
-  C (race, EN runs)     : EN runs at the design's run period rival_c.T_RUN
-                          (high for T_RUN - T_RST, low T_RST = reset).  Run 1 at
-                          VDD, the supply step during the reset, run 2 at
-                          VDD + 50 mV.  f_ring = 1 / lap time (n0 falling
+  C (race, EN runs)     : run 1 at the design's run period rival_c.T_RUN
+                          (EN high for T_RUN - T_RST, low T_RST = reset), the
+                          supply step during the reset, then run 2 at
+                          VDD + 50 mV for T_RUN2_C (lap frequency only).  f_ring = 1 / lap time (n0 falling
                           edges, first half of the race), count = the
                           counter's own Q7..Q0 just before EN falls; the run
                           is valid when the ring collapsed before EN fell and
@@ -174,7 +174,6 @@ class CoreRow:
     sens_fast: float         # %/V
     sens_slow: float         # %/V (C: nan)
     count: float = math.nan  # C: noiseless collapse count of run 1
-    count2: float = math.nan  # C: run 2 at VDD + dV
     note: str = ""
     steps: int = 0           # time points of the transient (cost)
 
@@ -259,7 +258,7 @@ def analyse_race(core: Core, corner, tab, dv=DV) -> CoreRow:
     note = "" if ok1 else ("overflow (timeout)" if o1 else "no collapse before EN fell" if f1 == f1
                            else "did not start")
     return CoreRow(core.name, name, bool(ok1), f1, math.nan, I, rate, tc1, to1,
-                   100 * (f2 - f1) / f1 / dv, math.nan, float(c1 + 256 * o1), math.nan, note, len(t))
+                   100 * (f2 - f1) / f1 / dv, math.nan, float(c1 + 256 * o1), note, len(t))
 
 
 def run_corner(core: Core, corner, tag="", en=None, n_pre=N_PRE, n_post=N_POST, tries=3) -> CoreRow:
@@ -349,9 +348,9 @@ def report(rows) -> str:
            "a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, "
            "start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate "
            "(CLKO, CLK), current over whole strobe periods before the step, start-up = EN (A) or "
-           "supply at 50 % (B, no enable) to the first strobe. C: two runs at the design period "
-           f"T_RUN = {c_design()[0] * 1e9:.0f} ns (EN low {T_RST_C * 1e9:.0f} ns for reset), run 1 at VDD, run 2 "
-           "after the step; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without "
+           "supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period "
+           f"T_RUN = {c_design()[0] * 1e9:.0f} ns (EN low {T_RST_C * 1e9:.0f} ns for reset) at VDD, the step in the "
+           f"reset, run 2 ({T_RUN2_C * 1e9:.0f} ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without "
            "overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the "
            "counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. "
            f"Max step: A, B {CORES['A'].tmax * 1e12:.0f} ps, C {CORES['C'].tmax * 1e12:.0f} ps "
@@ -360,11 +359,11 @@ def report(rows) -> str:
         rs = [r for r in rows if r.core == cname]
         out += [f"## Rival {cname}", ""]
         if cname == "C":
-            out += ["| corner | starts | f_lap | count run1 / run2 | I avg | bit rate | start-up (EN->bit) | "
+            out += ["| corner | starts | f_lap | count (run 1) | I avg | bit rate | start-up (EN->bit) | "
                     "EN->first edge | df/dV lap | steps | note |", "|---|---|---|---|---|---|---|---|---|---|---|"]
             for r in rs:
                 out.append(f"| {r.corner} | {'yes' if r.started else '**NO**'} | {g(r.f_fast, 1e-9)} GHz | "
-                           f"{g(r.count, 1, '.0f')} / {g(r.count2, 1, '.0f')} | {g(r.i_avg, 1e6)} uA | "
+                           f"{g(r.count, 1, '.0f')} | {g(r.i_avg, 1e6)} uA | "
                            f"{g(r.bit_rate, 1e-6)} Mb/s | {g(r.t_start, 1e9, '.1f')} ns | "
                            f"{g(r.t_osc, 1e12, '.0f')} ps | {g(r.sens_fast, 1, '+.1f')} %/V | {r.steps} | {r.note} |")
         else:
@@ -400,6 +399,8 @@ def mc_deck(circuit: str, seed: int, control: str) -> str:
 def mc_run(deck_text: str, seed: int, name: str) -> spice.Result:
     """Run a bench deck (with .control) under mos_*_mismatch with a fixed seed."""
     circ, ctl = deck_text.split(".control", 1)
+    # a fixed `.option seed` in the circuit would re-seed every run alike
+    circ = "\n".join(ln for ln in circ.splitlines() if not ln.lower().startswith(".option seed"))
     ctl = ctl.split(".endc")[0]
     d = paths.WORK / name
     d.mkdir(parents=True, exist_ok=True)

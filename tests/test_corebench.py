@@ -1,0 +1,82 @@
+"""Whole-core benches of the three rivals (shiver.corebench): start-up and
+supply-step sensitivity, the spec rows they bear, and a planted fault.
+
+CI cost (one core): the planted fault is a static run of rival A (EN tied
+low, nothing switches); the spec-table test only reads the committed sweep
+(reports/core_sweep.csv, `make cores-sweep`).  The whole-core transients at
+tt and the two extreme corners (a fast ring at GHz for >= 3 slow periods,
+20 ps max step: 80k-150k time points each) are `slow`-marked: run them with
+`pytest -m slow tests/test_corebench.py`."""
+import math
+
+import pytest
+
+from shiver import corebench as cb, figures, spec, spice
+
+SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
+
+
+def _rec(core, row, corner, value, src):
+    figures.record(core, row, corner, value, src)
+    c = spec.check(row, value, corner)
+    print(c.line(spec.load()))
+    return c
+
+
+def _sweep_rows():
+    if not cb.CSV.exists():
+        pytest.skip("no reports/core_sweep.csv (make cores-sweep)")
+    return cb.read_csv()
+
+
+@pytest.mark.parametrize("core", ["A", "B", "C"])
+def test_sweep_worst_corners_against_spec(core):
+    """The committed sweep's worst corners held against bit_rate and
+    core_current; the supply row: the lowest and highest VDD at which the
+    core was shown to start and produce bits (every swept corner must)."""
+    rows = [r for r in _sweep_rows() if r.core == core]
+    if not rows:
+        pytest.skip(f"rival {core} not in the committed sweep")
+    src = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
+    dead = [r.corner for r in rows if not r.started]
+    vdds = sorted({next(c for c in spice.all_corners() if spice.corner_name(c) == r.corner)[1]
+                   for r in rows if r.started})
+    ok = [_rec(core, "supply", f"lowest VDD working ({len(rows)} corners)", vdds[0], src).passed,
+          _rec(core, "supply", f"highest VDD working ({len(rows)} corners)", vdds[-1], src).passed]
+    for row, (r, v) in cb.worst(rows, core).items():
+        ok.append(_rec(core, row, f"{r.corner} (worst of {len(rows)})", v, src).passed)
+    assert not dead, f"did not start / no valid bit at {dead}"
+    assert vdds[0] <= spec.load()["supply"]["lo"] + 1e-9 and vdds[-1] >= spec.load()["supply"]["hi"] - 1e-9
+    assert all(ok)
+
+
+def _check_row(r: cb.CoreRow):
+    print(r)
+    assert r.started, f"{r.core} {r.corner}: {r.note}"
+    assert r.sens_fast > 0 and math.isfinite(r.sens_fast)       # faster at the higher supply
+    if r.core == "C":
+        assert r.t_start < cb.c_design()[0] - cb.T_RST_C        # collapsed (bit ready) within the run
+    else:
+        assert r.t_start < 2.5 / r.bit_rate                     # first bit within 2.5 strobe periods
+        assert r.sens_slow > 0 and math.isfinite(r.sens_slow)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)
+@pytest.mark.parametrize("core", ["A", "C", "B"])
+def test_start_up_and_supply_step(core, corner):
+    r = cb.run_corner(cb.CORES[core], corner, tag="_test")
+    src = "whole core, noiseless (tests/test_corebench.py)"
+    _rec(core, "bit_rate", r.corner, r.bit_rate, src)
+    _rec(core, "core_current", r.corner, r.i_avg, src)
+    _check_row(r)
+
+
+def test_planted_fault_en_low_fails_start_up():
+    """Rival A with EN tied low: the rings are held, no bit strobe; the
+    start-up check must fail (the bench reports 'did not start')."""
+    r = cb.run_corner(cb.CORES["A"], FAST, tag="_fault_en", en="dc 0", n_pre=1.0, n_post=0.2)
+    print(r)
+    assert not r.started and "did not start" in r.note
+    with pytest.raises(AssertionError):
+        _check_row(r)
