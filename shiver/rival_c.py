@@ -214,25 +214,47 @@ def noise_lines(s: Size, inv, nt: float, scale: float, w_ref=(150, 300)) -> list
     return out
 
 
+def post_core(path, counter: bool = True) -> str:
+    """The post-layout `rc_core` text (blocks/rival_c/layout.py post_netlist:
+    kpex netlist, schematic net names, stdcell subckts as extracted);
+    counter=False drops the dfrbp_1 instances as the pre-layout short form does
+    (their wiring capacitance stays)."""
+    text = Path(path).read_text()
+    if not counter:
+        text = re.sub(r"(?m)^X\S+ (?:[^\n]*\n\+)*[^\n]* sg13g2_dfrbp_1\s*$\n?", "", text)
+        # the counter's own wires are left holding only their extracted capacitors:
+        # a 1e12 ohm shunt per node (bench option) gives them a DC operating point
+        text += "\n.option rshunt=1e12\n"
+    return text
+
+
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
-              seed=1, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9) -> str:
+              seed=1, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
+              core=None) -> str:
     """One race.  tmax: max time step (default tstep); counter=False: ring and
     taps only (short form); t_idle: the bench watchdog stops the transient once
-    n0 has not toggled for t_idle (collapse), so a run costs its own length."""
+    n0 has not toggled for t_idle (collapse), so a run costs its own length.
+    core: a post-layout `rc_core` text (post_core()) instead of the schematic's;
+    the noise sources go on the same named nets."""
     from string import Template
     from . import spice
     c, v, t = corner
-    core = subckt(s, "rc_core", counter=counter)
+    post = core is not None
+    core = core if post else subckt(s, "rc_core", counter=counter)
     if inv is not None:
-        core = core.replace(".ends rc_core", "\n".join(noise_lines(s, inv, nt, scale)) + "\n.ends rc_core")
+        core = re.sub(r"(?mi)^\.ends rc_core", lambda _: "\n".join(noise_lines(s, inv, nt, scale))
+                      + "\n.ends rc_core", core)
     qs = " ".join(f"Q{i}" for i in range(NCNT))
     finals = [f"q{i}" for i in range(NCNT)] + ["ovf"] if counter else []
-    return Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
+    deck = Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
         corner=c, vdd=v, temp=t, note="noisy" if inv else "noiseless", lib=spice.model_lib_line(c),
         core=core, t_en=t_en, qs=qs, cell="rc_core", iwd=f"{0.5e-12 / t_idle:.4g}",
         opts=f"setseed {seed}" if inv else "", tstep=tstep, tstop=t_stop,
         tmax=f"0 {tmax or tstep}", finals="\n".join(
             f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
+    if re.search(r"(?mi)^\.subckt sg13g2_inv_1\b", core):    # the extracted netlist carries its own stdcells
+        deck = deck.replace(".include sg13g2_stdcell.spice\n", "")
+    return deck
 
 
 @dataclass
@@ -328,6 +350,8 @@ class Corner:
     d0: float                  # usable separation: M_noiseless * |drift|, s
     drift: float
     fc: float                  # device 1/f corner (reference inverter), Hz
+    kappa_sep: float = float("nan")   # fitted white coefficient of the separation walk, sqrt(s)
+    zeta_sep: float = float("nan")    # fitted flicker coefficient of the separation walk (dimensionless)
 
     @property
     def counts(self):
@@ -367,6 +391,26 @@ def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
     return float(np.std(d) / np.sqrt(S))
 
 
+def fit_separation(clean: Race, noisy: list):
+    """(kappa_sep, zeta_sep, dT, sd): the separation's deviation from the
+    noiseless race, lap by lap, over the runs; its spread against dT = k*t_lap
+    fitted to sigma^2 = kappa^2 dT + zeta^2 dT^2 (shiver.jitter.fit_kappa_zeta,
+    the same fit as the ring benches).  kappa_sep is the white random walk of
+    the separation (two edges), zeta_sep the part growing linearly in dT (the
+    drift moved within the run by the flicker of the trnoise sources)."""
+    from . import jitter
+    w0 = separation(clean)
+    n = int(0.6 * w0.size)
+    ws = [separation(r) for r in noisy]
+    n = min([n] + [w.size for w in ws])
+    dev = np.array([w[:n] - w0[:n] for w in ws])
+    sd = dev.std(axis=0, ddof=1)
+    k = np.arange(1, n + 1)
+    dT = k * clean.t_lap
+    kap, zeta = jitter.fit_kappa_zeta(dT[1:], sd[1:])
+    return kap, zeta, dT, sd
+
+
 def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs: int = 2,
                scale: float = 1.0) -> Corner:
     """Noiseless race + `runs` noisy races (trnoise per device from .noise,
@@ -384,8 +428,9 @@ def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs
         noisy = list(ex.map(go, range(runs)))
     _, d = drift_fit(clean)
     sig = sigma_from_laps(clean, noisy, s.n_stages)
+    ks, zs, _, _ = fit_separation(clean, noisy)
     return Corner(corner, clean, noisy, sig, t_stage, clean.count * abs(d), d,
-                  max(inv.n.fc, inv.p.fc))
+                  max(inv.n.fc, inv.p.fc), ks, zs)
 
 
 CSV_HEAD = ("rival,corner,f_fast,f_slow,kappa,zeta,t_tap,n_taps,tap_sigma,n_stages,"
@@ -401,8 +446,15 @@ def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
     S = DESIGN.n_stages
     t_lap = S * c.t_stage
     u = (t_lap / 2) / c.d0
-    kappa = c.sigma_stage / np.sqrt(c.t_stage)              # per edge, white
-    zeta = jitter.zeta_from_corner(kappa, c.fc)
+    if np.isfinite(c.kappa_sep):
+        # measured: the noisy races' separation walk fitted (fit_separation); per
+        # edge the white coefficient is kappa_sep/sqrt(2) (bitgen adds two edges),
+        # and bitgen's per-run drift shift t_lap*(y1 - y2) has sd ~ sqrt(2)*zeta,
+        # so zeta = zeta_sep/sqrt(2).  Only the white part enters H_min.
+        kappa, zeta = c.kappa_sep / np.sqrt(2), c.zeta_sep / np.sqrt(2)
+    else:     # hand formula (000 eq. 3.44), no fit available
+        kappa = c.sigma_stage / np.sqrt(c.t_stage)
+        zeta = jitter.zeta_from_corner(kappa, c.fc)
     c_, v, t = c.corner
     name = f"{c_.replace('mos_', '')}_{v:.2f}V_{int(t)}C"
     return (f"C,{name},,,{u * kappa:.5g},{u * zeta:.5g},,,,{S},{c.t_stage:.5g},"
@@ -440,10 +492,15 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
         "trnoise drain-current source per ring device sized from .noise of one reference inverter "
         "(shiver.noise), one seed per run.  sigma_stage from the noisy lap times against the "
         "noiseless ones.  Model: 004 eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
-        "with (d0, drift, sigma_stage, S).", "",
+        "with (d0, drift, sigma_stage, S).  Fitted (fit_separation): the spread of the noisy "
+        "separation about the noiseless one, lap by lap, against dT, fitted to "
+        "sigma^2 = kappa_sep^2 dT + zeta_sep^2 dT^2 (white + flicker); these drive the generator "
+        "(rival_c_jitter.csv: kappa = kappa_sep/sqrt2, zeta = zeta_sep/sqrt2, times u); only "
+        "the white part counts toward H_min.", "",
         "| corner | lap | count (noiseless) | drift ps/lap | d0 ps | sigma_stage fs | runs | "
-        "mean count (noisy) | sd count (noisy) | sd model | H_min model, n_lsb | bit rate | I avg (ring only) | wall s |",
-        "|" + "---|" * 14]
+        "mean count (noisy) | sd count (noisy) | sd model | H_min model, n_lsb | bit rate | I avg (ring only) | wall s | "
+        "kappa_sep fitted (white) | kappa_sep from sigma_stage | zeta_sep fitted |",
+        "|" + "---|" * 17]
     for c, (r, wall) in res.items():
         k = r.counts
         m, lam = r.model()
@@ -451,7 +508,8 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
         md.append(f"| {spice.corner_name(c)} | {r.clean.t_lap * 1e12:.0f} ps | {r.clean.count} | "
                   f"{r.drift * 1e12:.2f} | {r.d0 * 1e12:.0f} | {r.sigma_stage * 1e15:.0f} | {k.size} | "
                   f"{k.mean():.1f} | {k.std(ddof=1):.2f} | {r.sd_model():.2f} | {h:.3f} ({n_lsb}) | "
-                  f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} |")
+                  f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} | "
+                  f"{r.kappa_sep:.3g} | {r.sigma_stage * np.sqrt(2 / r.t_stage):.3g} | {r.zeta_sep:.3g} |")
         md.append("")
         rows.append(csv_row(r, n_lsb, 300 + len(rows) + 1))
         md[-1:] = []
@@ -470,13 +528,223 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
     return "\n".join(md)
 
 
+
+# ---------------------------------------------------------------- post-layout
+def layout_module():
+    """blocks/rival_c/layout.py as a module (post_netlist, extracted)."""
+    import importlib.util as u
+    s = u.spec_from_file_location("rival_c_layout", BLOCK / "layout.py")
+    m = u.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m
+
+
+def post_netlist(rerun: bool = True) -> Path:
+    """kpex 2.5D of the drawn core -> the bench's renamed rc_core netlist (build/)."""
+    L = layout_module()
+    return L.post_netlist(L.extracted(rerun=rerun), paths.BUILD / "rival_c_layout" / "resim" / "rc_post.spice")[0]
+
+
+def run_current(corner, core_text: str, laps: int = 40, name=None) -> float:
+    """Supply current of the running core (counter included) averaged over
+    `laps` laps after the launch: the current of a race that has not collapsed
+    (the worst case over the run period: a race that never collapses runs the
+    whole period)."""
+    from . import spice
+    t_lap = {"mos_ss": 3.1e-9, "mos_ff": 1.3e-9}.get(corner[0], 1.9e-9)
+    r = race(corner, name=name, t_stop=0.5e-9 + laps * t_lap, tstep=TMAX, counter=True,
+             core=core_text, t_idle=1e-6)
+    return r.q_run / (laps * t_lap)
+
+
+def core_current(r: Race, i_run: float, t_run: float = T_RUN) -> float:
+    """Mean core current over the run period: a collapsed race draws its own
+    charge (ring + counter, measured with i_run over its length) once per
+    period; one that ran into the timeout draws i_run all period."""
+    if r.ovf or not np.isfinite(r.t_collapse):
+        return i_run
+    return i_run * min(r.t_collapse, t_run) / t_run
+
+
+def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None) -> str:
+    """Pre- vs post-layout (kpex 2.5D) races at tt and the two extremes:
+    collapse count against the window, lap, drift, bit rate, core current
+    (counter included), and at the slowest corner noisy races on the
+    extracted netlist -> sigma per stage and model H_min (when the race
+    collapses).  -> reports/rival_c_postlayout.md, build/.../post.json."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from . import jitter, noise, spec, spice
+    corners = corners or spice.SHORT_CORNERS
+    post = post_netlist(rerun)
+    ring_post, full_post = post_core(post, counter=False), post_core(post, counter=True)
+    res = {}
+
+    def one(c):
+        cn = spice.corner_name(c)
+        d = {}
+        for tag, core in (("pre", None), ("post", ring_post)):
+            r = race(c, name=f"rc_{tag}_clean_{cn}", t_stop=T_STOP, tstep=TMAX, counter=False, core=core)
+            w = separation(r)
+            d[tag] = dict(count=r.count + 256 * r.ovf, ovf=r.ovf, t_lap=r.t_lap, drift=r.drift,
+                          w0=r.w0, w_end=float(w[-1]) if w.size else float("nan"),
+                          t_collapse=r.t_collapse, race=r)
+        i_post = run_current(c, full_post, name=f"rc_post_irun_{cn}")
+        d["post"]["i_run"] = i_post
+        d["post"]["i_core"] = core_current(d["post"]["race"], i_post)
+        d["post"]["timeout_fits"] = 0.5e-9 + 256 * d["post"]["t_lap"] < T_RUN
+        return c, d
+
+    with ThreadPoolExecutor(2) as ex:
+        for c, d in ex.map(one, corners):
+            res[c] = d
+    sp = spec.load()
+    slow = spice.SLOW
+    ent = None
+    if slow in res and not res[slow]["post"]["ovf"] and noisy_runs:
+        cl = res[slow]["post"]["race"]
+        inv = inv_noise(slow)
+        nt = noise.nt_for_delay(cl.t_lap / DESIGN.n_stages)
+        go = lambda k: race(slow, name=f"rc_post_noisy_{k}", t_stop=T_STOP, tstep=TMAX, counter=False,
+                            inv=inv, nt=nt, seed=700 + k, core=ring_post)
+        with ThreadPoolExecutor(2) as ex:
+            noisy = list(ex.map(go, range(noisy_runs)))
+        sig = sigma_from_laps(cl, noisy, DESIGN.n_stages)
+        _, dr = drift_fit(cl)
+        m, lam = jitter.collapse_params(cl.count * abs(dr), abs(dr), sig, DESIGN.n_stages)
+        ent = dict(sigma=sig, mean=m, sd=jitter.collapse_sd(m, lam), h=jitter.hmin_C(m, lam, 1),
+                   counts=[r.count + 256 * r.ovf for r in noisy])
+    rows = ["| corner | count pre | count post | window 40-160 (post) | lap pre/post ps | drift pre/post "
+            "ps/lap (first 20 laps) | separation start/end post ps | bit rate post | I_core post | "
+            "current row |", "|" + "---|" * 10]
+    js = {}
+    for c, d in res.items():
+        cn = spice.corner_name(c)
+        a, b = d["pre"], d["post"]
+        win = spec.check("rival_c_count_window", b["count"], cn, sp)
+        rate = 1 / T_RUN if b["timeout_fits"] else float("nan")
+        ic = spec.check("core_current", b["i_core"], cn, sp)
+        rows.append(f"| {cn} | {a['count']}{' (timeout)' if a['ovf'] else ''} | "
+                    f"{b['count'] if not b['ovf'] else '>= 256 (timeout: no collapse)'} | "
+                    f"{'PASS' if win.passed else 'FAIL'} | {a['t_lap'] * 1e12:.0f} / {b['t_lap'] * 1e12:.0f} | "
+                    f"{a['drift'] * 1e12:.2f} / {b['drift'] * 1e12:.2f} | {b['w0'] * 1e12:.0f} / "
+                    f"{b['w_end'] * 1e12:.0f} | {rate / 1e6:.2f} Mbit/s ({'timeout fits' if b['timeout_fits'] else 'TIMEOUT DOES NOT FIT'}) | "
+                    f"{b['i_core'] * 1e6:.1f} uA (running {b['i_run'] * 1e6:.1f} uA) | "
+                    f"{'PASS' if ic.passed else 'FAIL'} |")
+        js[cn] = {t: {k: v for k, v in d[t].items() if k != "race"} for t in ("pre", "post")}
+    md = ["# Rival C: post-layout re-simulation (kpex 2.5D)", "",
+          "Command: `make rival_c-post` (`python -m shiver.rival_c --post`).  Extracted netlist: "
+          "`blocks/rival_c/layout.py` `extracted()` (klayout-pex 2.5D, CC mode) renamed by "
+          "`post_netlist()` (ring nets found from the extracted devices' topology).  Same race bench "
+          "as the pre-layout short form (ring + taps, counter flops dropped, their wires kept with "
+          "a 1e12 ohm shunt; watchdog stop at collapse; T_STOP "
+          f"{T_STOP * 1e9:.0f} ns, max step {TMAX * 1e12:.0f} ps).  Core current: the full "
+          "extracted core (counter included) running 40 laps, times the share of the run period "
+          f"T_RUN = {T_RUN * 1e9:.0f} ns the race runs (all of it on a timeout).  Bit rate: "
+          "1 LSB per T_RUN when a 256-lap timeout fits T_RUN.", "", *rows, ""]
+    if ent:
+        md += [f"Noisy races on the extracted netlist at {spice.corner_name(slow)}: "
+               f"{noisy_runs} runs, counts {' '.join(map(str, ent['counts']))}; sigma_stage "
+               f"{ent['sigma'] * 1e15:.0f} fs; model (004 eqs. 8-9) mean {ent['mean']:.1f}, sd "
+               f"{ent['sd']:.2f}; **H_min (1 LSB) {ent['h']:.3f}** (spec >= 0.9).", ""]
+        js["entropy_slowest"] = ent
+    elif slow in res:
+        md += [f"No post-layout H_min at {spice.corner_name(slow)}: the extracted race does not collapse there.", ""]
+    out = out or paths.REPORTS
+    (paths.BUILD / "rival_c_layout" / "resim").mkdir(parents=True, exist_ok=True)
+    (paths.BUILD / "rival_c_layout" / "resim" / "post.json").write_text(json.dumps(js, indent=1, default=float))
+    (out / "rival_c_postlayout.md").write_text("\n".join(md) + "\n")
+    return "\n".join(md)
+
+
+
+# ---------------------------------------------------------------- Monte Carlo
+def mc_race(seed: int, corner, t_stop: float, name: str) -> Race:
+    """One noiseless ring-only race with the kit mismatch library
+    (<corner>_mismatch).  The kit draws mismatch with agauss() while the netlist
+    is parsed, so, as shiver.ringbench.mc_run does, the deck is a control script
+    that sets the seed before it sources the circuit."""
+    from . import spice
+    c = (corner[0] + "_mismatch", corner[1], corner[2])
+    deck = race_deck(c, t_stop=t_stop, tstep=TMAX, counter=False)
+    circ, ctl = deck.split(".control", 1)
+    d = paths.WORK / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "circuit.cir").write_text(circ + ".end\n")
+    ctl = (f"* rival C mc seed {seed}\n.control\nset rndseed={seed}\nsetseed {seed}\n"
+           f"source circuit.cir\n" + ctl)
+    r = spice.run(ctl, name)
+    return parse_race(r, corner[1])
+
+
+def mc(corner, runs=None, seed0=None, jobs=2) -> list:
+    """Fixed-seed Monte Carlo (spec row mc_spread): seeds seed0 .. seed0+runs-1,
+    collapse count (noiseless, ring-only short form) and ring (lap) frequency.
+    A spread of one die to the next, never counted as entropy."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import spec, spice
+    sp = spec.load()["mc_spread"]
+    runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
+    t_lap = {"mos_ss": 2.1e-9, "mos_ff": 0.9e-9}.get(corner[0], 1.3e-9)
+    t_stop = 0.5e-9 + 262 * t_lap            # a 256-lap timeout is seen as one
+    cn = spice.corner_name(corner)
+    go = lambda k: mc_race(seed0 + k, corner, t_stop, f"rival_c/mc/{cn}_{seed0 + k}")
+    with ThreadPoolExecutor(jobs) as ex:
+        rs = list(ex.map(go, range(runs)))
+    return [dict(seed=seed0 + k, count=r.count + 256 * r.ovf, ovf=r.ovf, f_lap=1 / r.t_lap,
+                 drift=r.drift) for k, r in enumerate(rs)]
+
+
+def mc_report(corners=None, path=None) -> str:
+    from . import spec, spice
+    corners = corners or (spice.TT, spice.SLOW)
+    sp = spec.load()
+    lo, hi = sp["rival_c_count_window"]["lo"], sp["rival_c_count_window"]["hi"]
+    md = ["# Rival C: fixed-seed Monte Carlo of the collapse count and ring frequency", "",
+          f"Command: `make rival_c-mc` (`python -m shiver.rival_c --mc`).  {sp['mc_spread']['runs']} "
+          f"runs per corner, seeds {sp['mc_spread']['seed']} + k (spec row mc_spread), kit mismatch "
+          "library (<corner>_mismatch, agauss drawn at parse time after `set rndseed`), noiseless "
+          "ring-only race (the pre-layout short form).  Count = laps to collapse (>= 256 = timeout); "
+          "f_lap = 1 / lap time of an edge round the 16-stage ring.  Mismatch moves the die's "
+          "designed drift: **a spread, never counted as entropy**; holding the window is the next "
+          "release's tuning loop.", "",
+          "| corner | runs | count median | count mean (excl. timeouts) | count sd (excl. timeouts) | "
+          "count min / max | timeouts | in window 40-160 | f_lap mean | f_lap sd/mean | drift mean / sd ps/lap |",
+          "|" + "---|" * 11]
+    per = []
+    for c in corners:
+        r = mc(c)
+        k = np.array([x["count"] for x in r]); f = np.array([x["f_lap"] for x in r])
+        dr = np.array([x["drift"] for x in r]) * 1e12
+        ok = k < 256
+        inw = int(((k >= lo) & (k <= hi)).sum())
+        kk = k[ok] if ok.any() else np.array([np.nan])
+        md.append(f"| {spice.corner_name(c)} | {k.size} | {np.median(k):.0f} | {np.mean(kk):.1f} | "
+                  f"{np.std(kk, ddof=1) if kk.size > 1 else float('nan'):.1f} | {k.min()} / "
+                  f"{k.max() if ok.all() else '>=256'} | {int((~ok).sum())} | **{inw} of {k.size}** | "
+                  f"{f.mean() / 1e6:.1f} MHz | {f.std(ddof=1) / f.mean() * 100:.2f} % | "
+                  f"{np.nanmean(dr):.2f} / {np.nanstd(dr, ddof=1):.2f} |")
+        per.append(f"{spice.corner_name(c)}: " + " ".join(str(x) for x in k))
+    md += ["", "Counts per seed: " + "; ".join(per)]
+    path = path or paths.REPORTS / "rival_c_mc.md"
+    path.write_text("\n".join(md) + "\n")
+    return "\n".join(md)
+
 if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument("--jitter", action="store_true", help="noisy races -> reports/rival_c*")
     ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
     ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
+    ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
+    ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
     a = ap.parse_args()
+    if a.post:
+        print(post_report())
+        raise SystemExit(0)
+    if a.mc:
+        print(mc_report())
+        raise SystemExit(0)
     if a.jitter:
         print(jitter_report(a.runs, runs_ext=a.runs_ext))
         raise SystemExit(0)

@@ -20,6 +20,7 @@ NAND's B drop.  Q0..Q7 / OVF pins are labelled on the flops' Q pins.
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -39,6 +40,8 @@ HERE = Path(__file__).resolve().parent
 OUT = paths.BUILD / "rival_c_layout"
 FAULTS = ("short", "poly")
 L_RING = 300
+TRACK_SPLIT = False   # separate_ring_tracks() (False: the first floorplan)
+TRIM_N0 = 0           # n0 drift trim: open channel track length past the riser, nm (0: none)
 XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
@@ -93,6 +96,13 @@ def row0(ly, top, fault=None):
     yp = lambda k: r.ydrain("p", WP[k])
     up += [("n7", st[7].out[0], yp(7), False), ("n2", st[2].out[0], yp(2), False),
            ("n9", st[9].out[0], yp(9), False)]
+    # drift trim: the tap/dummy-tap wires on n2/n9 move the drift by +1.6 ps/lap per fF
+    # and the n7 loop by -2.3; their sum leaves the post-layout drift positive.  n0 is
+    # the most sensitive node (-5.4 ps/lap per fF, schematic + C sweep): an open
+    # Metal2 riser on n0 into the channel trims it back (reports/rival_c_postlayout.md)
+    if TRIM_N0:
+        up += [("n0", nand.out[0], r.ydrain("p", 600), False),
+               ("n0", nand.out[0] + TRIM_N0, None, False)]
     pd = r.pickup(dum)
     r.input_wire(dum, pd)
     up.append(("n9", pd, yg, False))
@@ -132,6 +142,37 @@ def row0(ly, top, fault=None):
     snap_contacts(d)
     place(top, d.cell, 0, 0)
     return up, xr + W_INV, xd
+
+
+FAST = re.compile(r"^(n\d+|tapb?)$")    # ring nodes and the lap clock
+QUIET_FIRST = ("RST", "EN")              # static while the race runs
+
+
+def separate_ring_tracks(c: Channel):
+    """Reorder the channel's tracks (whole tracks, so no new overlap) so that no two
+    tracks carrying ring nodes are neighbours: each ring track sits between quiet
+    ones (RST, EN first, then the counter's slow Q_N).  Two ring nets on adjacent
+    tracks (first floorplan: n7 and n9, 2 fF over 30 um) couple the two racing edges:
+    the separation then settles at a stable point and the race never collapses
+    (reports/rival_c_postlayout.md)."""
+    if not TRACK_SPLIT:
+        return
+    tracks = {}
+    for n, k in c.trk.items():
+        tracks.setdefault(k, []).append(n)
+    fast = [k for k in sorted(tracks) if any(FAST.match(n) for n in tracks[k])]
+    quiet = sorted((k for k in tracks if k not in fast),
+                   key=lambda k: (not any(n in QUIET_FIRST for n in tracks[k]), k))
+    if len(quiet) < len(fast) - 1:
+        raise RuntimeError("channel: too few quiet tracks to separate the ring nets")
+    order = []
+    for i, k in enumerate(fast):
+        if i < len(quiet):
+            order.append(quiet[i])
+        order.append(k)
+    order += quiet[len(fast):]
+    new = {old: pos for pos, old in enumerate(order)}
+    c.trk = {n: new[k] for n, k in c.trk.items()}
 
 
 def build(out=OUT, fault=None) -> dict:
@@ -176,6 +217,7 @@ def build(out=OUT, fault=None) -> dict:
                     pend.append((net, len(c.nets[net]) - 1, snap(fp[pn].center().y)))
         c.add("EN", xr_edge(x1, x2), None, via=False)
         c.assign()
+        separate_ring_tracks(c)
         return c, pend
 
     def xr_edge(x1, x2):
@@ -245,6 +287,90 @@ def build(out=OUT, fault=None) -> dict:
 def lvs_netlist(out=OUT) -> Path:
     """xschem LVS netlist (M-prefixed) of rival_c.sch + the kit CDL's stdcell subckts."""
     return stdrow.lvs_netlist(HERE / "rival_c.sch", "rival_c", out, [FLOP, INV])
+
+
+# ---------------------------------------------------------------- post-layout
+PEX = OUT / "pex"
+PEX_NET = PEX / "pex" / "rival_c__rival_c" / "rival_c_k25d_pex_netlist.spice"
+
+
+def extracted(out=PEX, rerun=True) -> Path:
+    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_c-pex`);
+    rerun=False reuses a netlist already there."""
+    from shiver import signoff
+    out = Path(out)
+    net = out / "pex" / "rival_c__rival_c" / "rival_c_k25d_pex_netlist.spice"
+    if rerun or not net.exists():
+        b = build(out)
+        net = signoff.pex(b["gds"], "rival_c", b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
+    return Path(net)
+
+
+def _elements(body: str):
+    """[(name, [nets], model, {param: value})] of the top subckt body
+    (continuation lines joined)."""
+    out = []
+    for line in body.replace("\n+", " ").splitlines():
+        tok = line.split()
+        if not tok or not tok[0].upper().startswith("X"):
+            continue
+        prm = {k: float(v) for k, v in (t.split("=") for t in tok if "=" in t)}
+        nets = [t for t in tok[1:] if "=" not in t]
+        out.append((tok[0], nets[:-1], nets[-1], prm))
+    return out
+
+
+def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
+    """The kpex netlist as the bench's `rc_core` subckt: ports EN Q0..Q7 OVF VDD
+    VSS (rival_c.PORTS; kpex's extra port nets become internal), the nets that
+    the benches probe or the noise sources touch renamed to the schematic's
+    names (n0..n<S-1>, x0, x<S/2>, RST, ENd, tap, tapb), every other net \\$X ->
+    kX, instance names made unique.  Nets are found from the extracted devices'
+    topology, not guessed; no element value is changed.  Returns (path, {name: kpex net})."""
+    from shiver import rival_c as rc
+    text = re.sub(r"\\\$(\w+)", r"k\1", Path(pex).read_text())    # kpex \$X -> kX (n<i> are ours)
+    m = re.search(r"^\.SUBCKT rival_c .*?^\.ENDS rival_c", text, re.M | re.S)
+    top = m.group(0)
+    cellports = {c: ps.split() for c, ps in re.findall(r"^\.SUBCKT (sg13g2_\w+) (.*)$", text, re.M)}
+    els = _elements(top)
+    mos = [(nets, mdl, p) for _, nets, mdl, p in els if mdl.startswith("sg13_lv_")]
+    cells = [(dict(zip(cellports[mdl], nets)), mdl) for _, nets, mdl, p in els if mdl in cellports]
+    inv_y = lambda a: [c["Y"] for c, mdl in cells if mdl == "sg13g2_inv_1" and c["A"] == a]
+    supply = {"VDD", "VSS"}
+
+    def drv(kind, gate, l):
+        got = [set(n[0:3:2]) - supply for n, mdl, p in mos
+               if mdl == f"sg13_lv_{kind}mos" and n[1] == gate and abs(p["l"] - l) < 1e-9]
+        assert len(got) == 1 and len(got[0]) >= 1, (kind, gate, got)
+        return got[0]
+
+    S = rc.DESIGN.n_stages
+    L, LT = rc.DESIGN.l * 1e-9, rc.DESIGN.l_tap * 1e-9
+    nd = {}
+    nd["RST"], = inv_y("EN")
+    nd["ENd"], = inv_y(nd["RST"])
+    nd["n0"], = drv("p", nd["ENd"], L)
+    nd["x0"], = drv("n", nd["ENd"], L) - {nd["n0"]}
+    for i in range(1, S):
+        nd[f"n{i}"], = drv("n", nd[f"n{i - 1}"], L)
+    assert drv("n", nd[f"n{S - 1}"], L) == {nd["x0"]}, "ring does not close on the NAND"
+    nd[f"x{S // 2}"], = drv("p", nd["RST"], L)
+    nd["tap"], = drv("n", nd["n2"], LT)
+    nd["tapb"], = inv_y(nd["tap"])
+    assert len(set(nd.values())) == len(nd), nd
+    ren = {v: k for k, v in nd.items()}
+    body = top[re.match(r".*(\n\+.*)*\n", top).end():]      # drop the header and its continuations
+    body = re.sub(r"[^\s]+", lambda t: ren.get(t.group(0), t.group(0)), body)
+    k = iter(range(10 ** 6))
+    body = re.sub(r"(?m)^X\S*", lambda t: f"Xe{next(k)}", body)
+    body = body.replace(".ENDS rival_c", ".ENDS rc_core")
+    hdr = ".SUBCKT rc_core " + " ".join(rc.PORTS)
+    cellsub = text[m.end():]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* rival C post-layout core (kpex 2.5D of blocks/rival_c/layout.py), nets renamed by "
+                   f"blocks/rival_c/layout.py post_netlist\n{hdr}\n{body}{cellsub}")
+    return out, nd
 
 
 def main(argv=None):

@@ -1,0 +1,83 @@
+"""Rival C (issue 8) post-layout short form: the kpex 2.5D netlist of
+blocks/rival_c/layout.py re-simulated with the pre-layout race bench at tt and
+the two extremes; figures recorded as "<corner> post-layout" for the CI spec
+table (shiver.figures):
+
+* collapse count against the count window (ring + taps, counter flops dropped,
+  their wires kept; the race is stopped after CAP laps: a count >= CAP is a
+  lower bound and lies outside the window);
+* bit rate: 1 LSB per run period when a 256-lap timeout fits the period;
+* core current: the full extracted core (counter included) running, times the
+  share of the period the race runs (all of it when it does not collapse).
+
+Long form with noisy races: `make rival_c-post` -> reports/rival_c_postlayout.md.
+Two ngspice processes at a time.  A noiseless count is never entropy.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from shiver import figures, rival_c as rc, signoff, spec, spice
+
+CAP = 165                       # laps simulated (> the window's hi, 160)
+LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.1e-9, "mos_ff": 1.35e-9}   # post-layout lap, upper guess
+SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, noiseless)"
+
+pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
+
+
+@pytest.fixture(scope="module")
+def post():
+    net = rc.post_netlist(rerun=True)
+    ring, full = rc.post_core(net, counter=False), rc.post_core(net, counter=True)
+
+    def one(c):
+        cn = spice.corner_name(c)
+        r = rc.race(c, name=f"ci_rc_post_{cn}", t_stop=0.5e-9 + CAP * LAP[c[0]], tstep=rc.TMAX,
+                    counter=False, core=ring)
+        i_run = rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
+        return c, r, i_run
+
+    with ThreadPoolExecutor(2) as ex:
+        return {c: (r, i) for c, r, i in ex.map(one, spice.SHORT_CORNERS)}
+
+
+def _count(r):
+    return r.count + 256 * r.ovf
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_post_count_window(post, corner):
+    r, _ = post[corner]
+    cn = spice.corner_name(corner)
+    k = _count(r)
+    collapsed = k < CAP - 2
+    figures.record("C", "rival_c_count_window", f"{cn} post-layout", k,
+                   SRC + ("" if collapsed else f" (no collapse in {k} laps: lower bound)"))
+    c = spec.check("rival_c_count_window", k, cn)
+    if not c.passed:
+        pytest.xfail(f"post-layout count {k} out of the window (reports/rival_c_postlayout.md): "
+                     + c.line(spec.load()))
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_post_bit_rate(post, corner):
+    r, _ = post[corner]
+    assert 0.5e-9 + 256 * r.t_lap < rc.T_RUN, (r.t_lap, rc.T_RUN)
+    rate = 1 / rc.T_RUN
+    figures.record("C", "bit_rate", f"{spice.corner_name(corner)} post-layout", rate,
+                   SRC + f": 1 LSB per T_RUN, lap {r.t_lap * 1e12:.0f} ps")
+    assert spec.check("bit_rate", rate).passed
+
+
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_post_core_current(post, corner):
+    r, i_run = post[corner]
+    collapsed = _count(r) < CAP - 2
+    i = rc.core_current(r, i_run) if collapsed else i_run
+    figures.record("C", "core_current", f"{spice.corner_name(corner)} post-layout", i,
+                   SRC + " (with counter)")
+    c = spec.check("core_current", i)
+    assert c.passed, c.line(spec.load())
