@@ -340,6 +340,7 @@ def make_core(name: str, **kw):
 
 
 # ------------------------------------------------------------------ runner
+RUN_TIMEOUT = 12 * 3600      # one A/B run is long (hours on a loaded machine)
 SEED0 = {"a": 51000, "b": 52000, "c": 53000}
 
 
@@ -370,7 +371,8 @@ def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
         try:
             seed = SEED0[core.name] + k
             ts = time.time()
-            res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}")
+            res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}",
+                            timeout=RUN_TIMEOUT)
             try:
                 rec = core.parse(res)
             except Exception as e:          # waveform kept in build/work: --reparse
