@@ -222,10 +222,10 @@ def post_core(path, counter: bool = True) -> str:
     text = Path(path).read_text()
     if not counter:
         text = re.sub(r"(?m)^X\S+ (?:[^\n]*\n\+)*[^\n]* sg13g2_dfrbp_1\s*$\n?", "", text)
-        # the counter's own wires are left holding only their extracted capacitors:
-        # a 1e12 ohm shunt per node (bench option) gives them a DC operating point
-        text += "\n.option rshunt=1e12\n"
-    return text
+    # nets holding only extracted capacitors (the dropped counter's wires; the
+    # unused OVF_N): a 1e12 ohm shunt per node (bench option) gives them a DC
+    # operating point
+    return text + "\n.option rshunt=1e12\n"
 
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
@@ -571,7 +571,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     collapse count against the window, lap, drift, bit rate, core current
     (counter included), and at the slowest corner noisy races on the
     extracted netlist -> sigma per stage and model H_min (when the race
-    collapses).  -> reports/rival_c_postlayout.md, build/.../post.json."""
+    collapses).  -> reports/rival_c_postlayout_run.md, build/.../post.json."""
     import json
     from concurrent.futures import ThreadPoolExecutor
     from . import jitter, noise, spec, spice
@@ -653,7 +653,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     out = out or paths.REPORTS
     (paths.BUILD / "rival_c_layout" / "resim").mkdir(parents=True, exist_ok=True)
     (paths.BUILD / "rival_c_layout" / "resim" / "post.json").write_text(json.dumps(js, indent=1, default=float))
-    (out / "rival_c_postlayout.md").write_text("\n".join(md) + "\n")
+    (out / "rival_c_postlayout_run.md").write_text("\n".join(md) + "\n")
     return "\n".join(md)
 
 
