@@ -163,3 +163,34 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
   * The kit cells' rail tie contacts on the shared VDD rail must be on a common 480 nm
     phase, or they merge into contact bars (`CntB.*`).
 * **Not done:** post-layout extraction and re-simulation.
+
+## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse
+Details and figures are in reports/rival_c_postlayout.md. This is a summary.
+* **kpex 2.5D flow:**
+  * `layout.extracted()` runs the extraction, and `layout.post_netlist()` renames the nets
+    by topology.
+  * `rival_c.post_core()` and `race_deck(core=...)` feed the netlist into the same race
+    bench.
+* **Result:** the separation settles at about lap/2 at tt, ss and ff. It never reaches a
+  wall, so there is no collapse and every run times out. The lap is 1.45-1.5x the
+  pre-layout one.
+* **Cause:** capacitive coupling between ring nodes. The first floorplan's n7 loop track
+  and n9 dummy-tap track are neighbours, with 2.05 fF between them. That coupling alone, in
+  the schematic, stops the collapse. Grounded wire C alone does not.
+* **Tried without success:** drift trims (n0 track), twin dummy tracks (n5, n6), and track
+  reordering (coupling down to 0.48 fF).
+* **Fix:** a folded ring placement with no long ring wires, plus shielded channel nets, then
+  a new post-layout `wp_even` sweep.
+* **Current:** while running, ff draws 115 uA on the ring alone, which fails the 80 uA row
+  because the ring never stops.
+
+## Generator zeta (issue 8, item 3): code ready, not run
+`fit_separation()` fits the noisy-vs-noiseless separation spread against dT to
+kappa_sep^2 dT + zeta_sep^2 dT^2 (`jitter.fit_kappa_zeta`). `csv_row()` then writes
+kappa = kappa_sep/sqrt2 and zeta = zeta_sep/sqrt2 (times u) instead of the hand formula.
+Regenerate with `make rival_c-streams`. The committed rival_c_jitter.csv / rival_c_bits.md
+still carry the hand zeta: the noisy reruns did not fit in the session on the loaded machine.
+
+## MC (item 2): code ready, not run
+`mc()` / `mc_report()` run 40 seeds of mos_<corner>_mismatch with `set rndseed` before
+`source`, as in ringbench.mc_run. Use `make rival_c-mc`.
