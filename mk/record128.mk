@@ -4,12 +4,14 @@
 # build/record128/<core>/); summary in reports/record128.md and
 # reports/record128_<core>.csv.  Not in ALL_TARGETS and not in CI: long.
 #   record128-c  128 races (one bit each), ring + taps short form counted on the
-#                counter's clock node: ~5x10^4 time points per race (6.4x10^6 in all);
-#                record128-c-whole: the same with the sg13g2 counter (~5x the cost)
-#   record128-a  16 runs of 8 + 2 start-up slow periods of the whole A core,
-#                max step T_fast/60: ~7x10^5 time points per run (1.2x10^7 in all)
-#   record128-b  16 runs of 8 + 2 capture periods of the whole B core (flops
-#                included), max step t_d/10: ~10^6+ time points per run
+#                counter's clock node: ~4.5x10^4 time points per race (5.8x10^6 in all);
+#                record128-c-whole: the same with the sg13g2 counter (~5x the cost per race)
+#   record128-a  16 runs of 8 + 2 start-up slow periods of the whole A core, max
+#                step T_fast/60 (5.8 ps): 4.3 us per run, ~435 time points/ns in a probe,
+#                ~1.9x10^6 points per run, ~3x10^7 in all (many hours on 2 processes)
+#   record128-b  16 runs of 8 + 2 capture periods of the whole B core (five flops, XOR
+#                encoder), max step t_d/10: ~400 points/ns, ~1.6x10^6 per run, each
+#                point ~9x an A point (probe at equal load): the costliest record
 .PHONY: record128 record128-a record128-b record128-c record128-c-whole
 record128-a: setup
 	$(PY) -m shiver.record128 --core a --jobs 2
