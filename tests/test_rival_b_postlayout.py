@@ -28,16 +28,19 @@ pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pe
 
 @pytest.fixture(scope="module")
 def post():
-    """kpex once per CI run: xdist workers share the extraction under a file
-    lock (it is redone when the layout sources are newer)."""
+    """kpex once per pytest run: the xdist workers of one run share the
+    extraction under a file lock; a later run always extracts afresh."""
     import fcntl
+    import os
     OUT.mkdir(parents=True, exist_ok=True)
-    net = OUT / "pex" / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice"
-    srcs = [paths.BLOCKS / "rival_b" / "layout.py", paths.ROOT / "shiver" / "layout" / "stdrow.py"]
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
+    mark = OUT / "extracted_by_run"
     with open(OUT / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
-        fresh = net.exists() and net.stat().st_mtime > max(x.stat().st_mtime for x in srcs)
-        return L.post_netlist(L.extracted(OUT / "pex", rerun=not fresh), OUT / "rival_b_post.spice")
+        fresh = mark.exists() and mark.read_text() == run
+        r = L.post_netlist(L.extracted(OUT / "pex", rerun=not fresh), OUT / "rival_b_post.spice")
+        mark.write_text(run)
+        return r
 
 
 def _hold(name, tag, v, sp):
