@@ -7,16 +7,28 @@ and their LVS subckts from the kit CDL. No copy of either is committed.
 
 | item | result |
 |---|---|
-| floorplan | R0: slow ring (5 x n/p 0.15/10 um, L drawn unfolded) + clock gate (own, 10 devices); R1 (mirrored, shares VDD with R0): fast ring (own) + 4 x dfrbp_1; 6-track Metal1/Metal2 channel; R2: dfrbp_1 + 4 x xor2_1 |
-| boundary | 64.00 x 15.45 um = **988.8 um^2** (spec `area` <= 1500 um^2: PASS, margin 511 um^2; recorded as `figures.record('B', 'area', 'layout', ...)`) |
+| floorplan | R0: slow ring (5 x n/p 0.15/10 um, L drawn unfolded) + clock gate (own, 10 devices); R1 (mirrored, shares VDD with R0): F0 (turned 180 deg) \| fast ring (own) \| F1 F2 (dfrbp_1); 8-track Metal1/Metal2 channel; R2: xor2_1, F3 (mirrored about its vertical axis) \| F4, 3 x xor2_1, with the F3\|F4 seam over the ring. Every flop's D pin faces the ring (second floorplan, below) |
+| boundary | 62.85 x 16.37 um = **1028.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 471 um^2; recorded as `figures.record('B', 'area', 'layout', ...)`). First floorplan: 988.8 um^2 |
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
 | kit LVS (`run_lvs.py --run_mode=deep`, strict top ports) vs the xschem LVS netlist of `rival_b.sch` + kit CDL `sg13g2_dfrbp_1`, `sg13g2_xor2_1` | **match**: pins VDD VSS BIT CLK, no device, net or pin mismatch, stdcell transistors compared (no black box) |
 | planted faults (CI) | Metal1 bridge between slow-ring gate wires s1/s2 -> LVS fails; GatPoly stub 150 nm from the next gate -> DRC `Gat.b` |
-| CI | `tests/test_core_layouts.py`: 4 tests, 24 s on 2 workers |
+| CI | `tests/test_core_layouts.py -k 'b]'`: 4 tests pass (DRC 0, LVS match, area row, both faults caught), 70 s on 2 workers on a loaded machine (load ~22 on 8 cores) |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.
 
-Where the area goes: the 10 L = 10 um devices set the width of R0 (5 stages x 10.95 um = 55 um). The 5 flops and 4 XORs take 4 x 13.92 um in R1 and 29.3 um in R2, so about 35 um of R2 is empty. The 6-track channel (4.1 um) is the rest of the height. A tighter floorplan (for example, the clock gate or a flop moved into R2) would save up to about 130 um^2. That has not been tried.
+Where the area goes: the 10 L = 10 um devices set the width of R0 (5 stages x 10.95 um = 55 um). R1 holds 3 flops and the fast ring (48 um), R2 2 flops and 4 XORs (43.2 um). The 8-track channel is the rest of the height; two more tracks than the first floorplan's 6 (+40 um^2) are the price of the short taps.
+
+## Tap wiring: second floorplan (issue 7)
+
+The first floorplan (fast ring | F0..F3 in R1, F4 in R2, 988.8 um^2) ran the taps up to ~50 um through the channel to their flops. The extracted tap nets carried 6.8-12.4 fF, the fast ring ran 3.0-3.2x slower than the schematic (tap delay 110 -> 342 ps at tt), and the post-layout entropy would have failed at tt and ff. The flops now sit against the ring, each D pin facing it (kit cells turned 180 deg or mirrored about their vertical axis). Which flop takes which tap is free, because BIT is the XOR of all five; LVS sees the same netlist. Three trials, each DRC 0 / LVS match, kpex 2.5D total capacitance on each tap net (wire + coupling; gate and diffusion are in the device models):
+
+| floorplan | area | tap nets (fF) |
+|---|---|---|
+| first: ring \| F0..F3; F4 in R2 | 988.8 um^2 | 6.8-12.4 (tt tap delay 342 ps) |
+| F1' \| ring \| F2 F3; R2: F0' \| F4 over the ring | 971.0 um^2 | 2.2, 2.3, 3.0, 3.6 and **8.4** (the f0 wire ran beside the long x01 track: 2.3 fF of coupling). Noisy post-layout H_min 0.894 at ss: FAIL |
+| **now**: F0' \| ring \| F1 F2; R2: F3' \| F4 over the ring | 1028.9 um^2 | **1.9, 2.5, 3.0, 3.0, 3.8** (tt tap delay 180 ps mean, 154-201 ps) |
+
+No schematic change: the tap buffers the issue allowed as a fallback were not needed (and at ~1 GHz each buffered tap wire would cost about C V f = 3 fF x 1.32 V x 1.3 GHz = 5 uA at ff).
 
 ## Post-layout (kpex 2.5D, whole core, noiseless, short windows)
 
@@ -34,6 +46,8 @@ kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min. Th
 Max-step check (post-layout, tt): f_fast is 292.83 MHz at 10 ps and 292.90 MHz at 2.5 ps (-0.02 %). f_slow is 2.2322 MHz at 200 ps and 2.2327 MHz at 50 ps (-0.02 %). Pre-layout tt f_slow at 200 ps (2.7114 MHz) agrees with the noisy bench in `reports/rival_b.md` (2.712 MHz).
 
 Command: `make rival_b-resim` (= `python blocks/rival_b/layout.py resim tt ff ss`; kpex plus about 10 min of ngspice on 2 cores). It prints this table and writes `build/rival_b_layout/resim/resim.json`. The bench is noiseless, so the pre-layout currents here differ from the noisy split benches of `reports/rival_b.md` (ff: 75.8 uA here, 79.8 uA there). Compare pre and post within this table.
+
+**The table below is of the first floorplan (988.8 um^2).** On the current floorplan the noiseless re-simulation was re-run at ff only (the CI test, below); tt and ss were not re-run. The slow ring and clock gate (R0) did not move, and the noisy post-layout benches (`reports/rival_b_postlayout.md`) give the same f_slow as this table: 2.232 MHz tt, 1.265 MHz ss, 3.510 MHz ff.
 
 | corner | f_slow = bit rate pre / post (MHz) | f_fast pre / post (MHz) | tap delay pre / post (ps) | I_core pre / post (uA) | CLK high share pre / post |
 |---|---|---|---|---|---|
@@ -58,14 +72,36 @@ core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA        measured 23.22 
 core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA       measured 18.5 uA        margin 61.5 uA        PASS
 ```
 
-**Reading.**
+Current floorplan, ff (`tests/test_rival_b_postlayout.py::test_ff_post_layout`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 832.6 MHz (pre 1340.5), tap delay 120.1 ps (pre 74.6, first floorplan 220.3), CLK high share 0.923, **I_core 68.47 uA** (limit 80 uA: PASS, margin 11.5 uA; first floorplan 62.86 uA, pre-layout 75.79 uA).
+
+```
+bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s      measured 3.51 Mbit/s    margin 2.51 Mbit/s    PASS
+core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA         measured 68.47 uA       margin 11.53 uA       PASS
+```
+
+**Reading (first floorplan; the second is in the sections above and below).**
 - **Bit rate** drops by 18-19 % after layout. The clock gate's input wires load s0/s1 (9.1 and 8.0 fF extracted), and CLK carries 11.6 fF. The bit rate still holds at ss, with 265 kbit/s of margin.
 - **The fast ring is 3.0-3.2x slower after layout.** Each tap carries 6.8-12.4 fF of extracted wire capacitance (the taps run through the channel to the flops), against the few fF of gate load the schematic has. Because the ring is slower, core current falls: at ff it is 62.9 uA post-layout against 75.8 uA pre-layout, so **the tight ff current row is not broken by parasitics**.
 - **The tripled tap delay threatens the entropy row.** The post-layout entropy has not been re-measured. As a rough estimate, we kept each corner's noisy-bench kappa (`reports/rival_b.md`), set sigma_w = sqrt((kappa_s^2 + kappa_f^2)/f_slow_post), and took the 10 taps as uniform at the post-layout tap delay. `shiver.jitter.hmin_B` then gives about 0.70 at tt, 0.45 at ff and 0.98 at ss. The pre-layout figures were 0.93, 0.91 and 0.97. This estimate is not a spec figure. If it is right, `min_entropy` fails post-layout at tt and ff; at ss, the corner that binds the spec row, it still holds. Candidate fixes: short tap wires (flops placed against the ring), or a buffer per tap.
 
-CI: `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It takes 92 s on 2 workers (`pytest -n 2 -m "not slow"`) and gives the same figures as the table. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
+## Entropy after layout (noisy post-layout benches, issue 7)
+
+`make rival_b-post` (mk/rival_b_post.mk, in `make all`) runs kpex and then the noisy benches of `shiver/rival_b.py` on the extracted netlist (`--post`: the same trnoise sources sized from .noise, the other ring held by a source), 400 slow periods and 10 loaded fast periods per CLK state per corner, and drives `shiver.bitgen` with the post-layout figures for 10^6 bits per corner. Full table: `reports/rival_b_postlayout.md`.
+
+| corner | kappa_s pre / post | tap delay pre / post (mean, ps) | non-uniformity pre / post | H_min model pre / post | vN bias post |
+|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 2.99e-7 / 3.55e-7 | 106.8 / 179.7 | 0.099 / 0.257 | 0.931 / **0.898** | 0.00023 |
+| ss 1.08 V 125 C | 6.02e-7 / 6.90e-7 | 171.6 / 295.6 | 0.040 / 0.207 | 0.973 / **0.950** | 0.00087 |
+| ff 1.32 V -40 C | 1.86e-7 / 2.26e-7 | 71.9 / 117.9 | 0.123 / 0.281 | 0.914 / **0.859** | 0.00155 |
+
+The `min_entropy` row (limit 0.9, at the slowest corner) holds at ss post-layout: 0.950, margin 0.050 (the row takes the smaller of the model and the stream's MCV estimate; the model is the smaller at every corner). Shown as the pre-layout report does at every corner, it **fails at tt (0.898, margin -0.002) and ff (0.859, margin -0.041)**: the fast ring is still 1.6-1.7x slower than the schematic with the short taps. SP800-22 fails on the raw streams (rise/fall bias, as pre-layout) and passes after von Neumann at all three corners.
+
+CI: `tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` is the short form at ss (200 slow periods, 6 fast periods per CLK state, 10^6 bits): H_min 0.947 (PASS), vN bias 0.0002, recorded as `B min_entropy / vn_bias '<corner> post-layout'`. It takes 257 s (2 ngspice jobs, with the machine at load ~22 on 8 cores), plus the kpex it shares with the ff test (77 s). tt and ff were not added to CI: they would cost about as much each again.
+
+CI (noiseless): `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It takes 92 s on 2 workers (`pytest -n 2 -m "not slow"`) and gives the same figures as the table. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
 
 Not done:
-- post-layout noisy benches: kappa, the 10 per-transition delays, P1 and its non-uniformity;
-- post-layout min_entropy and vn_bias rows;
+- noiseless pre/post re-simulation (`make rival_b-resim`) of the current floorplan at tt and ss (ff done by the CI test);
+- post-layout min_entropy at tt and ff: below 0.9 (the row binds at ss, where it holds). The next lever is the fast ring's own drive against its ~2-4 fF tap nets (wider fast-ring devices, at a cost in ff current, which now has 11.5 uA of margin);
+- the fast ring's own jitter post-layout (left out, conservative);
 - the 9-corner post-layout set.

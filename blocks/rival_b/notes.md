@@ -61,6 +61,6 @@ Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
-- **Tap wiring (second floorplan).** The first floorplan (fast ring | F0..F3 in R1, F4 in R2) ran each tap up to ~50 um to its flop: the extracted taps carried 7-12 fF and the fast ring ran 3x slower than the schematic (tap delay 110 -> 342 ps at tt), which would cost the entropy row at tt and ff. Now the flops sit against the ring: R1 is F1 (turned 180 deg, D pin at its right edge) | fast ring | F2 F3, and R2 holds F0 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). The extracted tap nets (wire and coupling) are now 2.2-3.6 fF for four taps and 8.4 fF for the tap going to F3 (one flop width away): a 5th flop cannot have its D pin within a few um of a 5-stage ring in single-height rows. The tap delay at tt went 342 -> 196 ps (mean), with the two transitions of the tap with the long wire the slowest (246-255 ps). No schematic change.
-- **Result.** 62.85 x 15.45 um = 971.0 um^2 (first floorplan 988.8 um^2), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
-- **Entropy after layout.** `make rival_b-post` runs this note's noisy benches on the kpex netlist (`shiver.rival_b --post`): `reports/rival_b_postlayout.md`.
+- **Tap wiring (second floorplan).** The first floorplan (fast ring | F0..F3 in R1, F4 in R2) ran each tap up to ~50 um to its flop: the extracted taps carried 7-12 fF and the fast ring ran 3x slower than the schematic (tap delay 110 -> 342 ps at tt), which would cost the entropy row. Now the flops sit against the ring, each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. A first try of this idea (F1 | ring | F2 F3, F0 | F4 in R2) left one tap at 8.4 fF, because it ran beside the long x01 track, and ss H_min came out at 0.894. The assignment used now gives tap nets of 1.9-3.8 fF (kpex 2.5D, wire + coupling). Tap delay at tt: 342 -> 180 ps (mean; pre-layout 107 ps). No schematic change, no tap buffers.
+- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (first floorplan 988.8 um^2; the channel needs 8 tracks instead of 6), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
+- **Entropy after layout.** `make rival_b-post` runs this note's noisy benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout): `reports/rival_b_postlayout.md`. Model H_min post-layout: **0.950 at ss** (the row's corner: PASS), 0.898 tt, 0.859 ff (below 0.9). ff core current post-layout: 68.5 uA.
