@@ -202,8 +202,9 @@ def analyse_free(core: Core, corner, tab, t_strobe, n_pre, dv=DV) -> tuple[CoreR
     ts = np.sort(np.concatenate([crossings(t, s_n, v / 2), crossings(t, s_n, v / 2, False)]))
     tk = crossings(t, st_n, v / 2)
     tk = tk[tk > t0]
-    if len(tk) == 0:
-        return _nan_row(core.name, name, "no bit strobe: did not start", len(t)), math.nan
+    if len(tk) < 2:     # a settling edge or none: no oscillation of the bit strobe
+        return _nan_row(core.name, name, f"{len(tk)} bit strobe edge(s): did not start "
+                        "(or the run is too short)", len(t)), math.nan
     pre_k = tk[tk < tsup]
     settle = 0.2 * t_strobe
     post = lambda x: x[x > tsup + settle]
@@ -272,28 +273,31 @@ def run_corner(core: Core, corner, tag="", en=None, n_pre=N_PRE, n_post=N_POST, 
     for k in range(tries):
         r = spice.run(deck(core, corner, T, n_pre, n_post, en=en), f"{base}_{k}")
         row, T_meas = analyse_free(core, corner, r.table("core.dat"), T, n_pre)
-        if row.started or (math.isnan(T_meas) and "did not start" in row.note and en):
+        if row.started or en:         # en override = a planted fault: one run, no retry
             return row
         T = 1.15 * T_meas if T_meas == T_meas else 2 * T
     return row
 
 
-def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None) -> list[CoreRow]:
+def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[CoreRow]:
     """Every (core, corner), `jobs` ngspice processes at a time.  With `out`
     (a csv path) the table and reports/core_sweep.md are rewritten as each
-    corner finishes, so a long sweep leaves its finished rows behind."""
+    corner finishes, so a long sweep leaves its finished rows behind.
+    keep: rows already measured (e.g. read_csv()) that are kept, not rerun."""
     import threading
     corners = corners or spice.all_corners()
-    work = [(CORES[c], k) for c in cores for k in corners]
-    rows, lock = [], threading.Lock()
+    have = {(r.core, r.corner) for r in keep}
+    allw = [(CORES[c], k) for c in cores for k in corners]
+    work = [w for w in allw if (w[0].name, spice.corner_name(w[1])) not in have]
+    rows, lock = list(keep), threading.Lock()
+    order = {(c.name, spice.corner_name(k)): j for j, (c, k) in enumerate(allw)}
 
     def one(w):
         r = run_corner(w[0], w[1], tag)
         with lock:
             rows.append(r)
             if out:
-                order = {(c.name, spice.corner_name(k)): j for j, (c, k) in enumerate(work)}
-                rows.sort(key=lambda x: order[(x.core, x.corner)])
+                rows.sort(key=lambda x: (x.core, order.get((x.core, x.corner), -1)))
                 write_csv(rows, out)
                 MD.write_text(report(rows))
         return r
@@ -477,12 +481,13 @@ def main(argv=None):
     ap.add_argument("--corners", default="all", choices=("all", "short"),
                     help="all 27, or tt + the two extreme corners")
     ap.add_argument("--cores", default="ABC")
+    ap.add_argument("--keep", action="store_true", help="keep the rows already in reports/core_sweep.csv")
     ap.add_argument("--mc-a", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     if a.sweep:
         corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
-        sweep(a.cores, corners, a.jobs, out=CSV)
+        sweep(a.cores, corners, a.jobs, out=CSV, keep=read_csv() if a.keep and CSV.exists() else ())
         print(MD.read_text())
     if a.mc_a:
         print(mc_a_report(mc_a(jobs=a.jobs)))

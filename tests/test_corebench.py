@@ -75,7 +75,7 @@ def test_start_up_and_supply_step(core, corner):
 def test_planted_fault_en_low_fails_start_up():
     """Rival A with EN tied low: the rings are held, no bit strobe; the
     start-up check must fail (the bench reports 'did not start')."""
-    r = cb.run_corner(cb.CORES["A"], FAST, tag="_fault_en", en="dc 0", n_pre=1.0, n_post=0.2)
+    r = cb.run_corner(cb.CORES["A"], FAST, tag="_fault_en", en="dc 0", n_pre=1.5, n_post=0.2)
     print(r)
     assert not r.started and "did not start" in r.note
     with pytest.raises(AssertionError):
