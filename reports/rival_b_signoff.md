@@ -98,7 +98,7 @@ The `min_entropy` row (limit 0.9, at the slowest corner) holds at ss post-layout
 
 CI: `tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` is the short form at ss (200 slow periods, 6 fast periods per CLK state, 10^6 bits): H_min 0.947 (PASS), vN bias 0.0002, recorded as `B min_entropy / vn_bias '<corner> post-layout'`. It takes 257 s (2 ngspice jobs, with the machine at load ~22 on 8 cores), plus the kpex it shares with the ff test (77 s). tt and ff were not added to CI: they would cost about as much each again.
 
-CI (noiseless): `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It takes 92 s on 2 workers (`pytest -n 2 -m "not slow"`) and gives the same figures as the table. The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
+CI (noiseless): `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It took 92 s on 2 workers (`pytest -n 2 -m "not slow"`) on the first floorplan. On the current floorplan (fast ring 1.9x faster post-layout, so more steps per window) it took 532 s plus 52 s kpex, run alone with `-n 1` on a machine at load ~22 on 8 cores. It gave 68.46 uA on a second run (68.47 uA on the first). The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
 
 Not done:
 - noiseless pre/post re-simulation (`make rival_b-resim`) of the current floorplan at tt and ss (ff done by the CI test);
