@@ -484,7 +484,7 @@ def main(argv=None):
         print((paths.REPORTS / "rival_a_core.md").read_text())
     if a.post:
         net = layout().extracted()
-        pl = post_layout(corners, net)
+        pl = post_layout(corners, net, n_periods=POST_N_PERIODS)
         write_csv(pl["rows"], paths.REPORTS / "rival_a_postlayout.csv",
                   "`make rival_a-post-entropy` (`python -m shiver.rival_a --post`, kpex 2.5D core)")
         (paths.REPORTS / "rival_a_postlayout.md").write_text(post_report(pl))
@@ -576,8 +576,10 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
     from concurrent.futures import ThreadPoolExecutor
     def bisect(rising):
         # Q = f2 sampled: edge well before t_clk -> new value (vb) captured
-        lo, hi = t_clk - 1e-9, t_clk + 1e-9
-        for k in range(n_bisect):
+        # extracted core: the edge is driven at f0, ~0.2-0.4 ns ahead of f2, and the
+        # sampler is slower: a wider window (ss needs the f0 edge > 1 ns before clk)
+        lo, hi = (t_clk - 1e-9, t_clk + 1e-9) if netlist_path is None else (t_clk - 3e-9, t_clk + 1e-9)
+        for k in range(n_bisect + (0 if netlist_path is None else 1)):
             mid = 0.5 * (lo + hi)
             got_new = (run(mid, rising, k)["vqend"] > v / 2) == rising
             lo, hi = (mid, hi) if got_new else (lo, mid)
@@ -586,8 +588,11 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
         for j, d in enumerate((3e-12, 1e-11, 3e-11, 1e-10)):
             r = run(lo - d, rising, f"d{j}")
             pts.append((d, r["tq"] - t_clk))
-            if netlist_path is not None and j == 0:
-                off = r["tf2"] - (lo - d)      # f0 edge -> f2 crossing through the extracted stages
+            if j == 0:
+                if (r["vqend"] > v / 2) != rising:     # the bracket must hold the decision point
+                    raise RuntimeError(f"sampler bisection: no capture at the window edge ({corner})")
+                if netlist_path is not None:
+                    off = r["tf2"] - (lo - d)      # f0 edge -> f2 crossing through the extracted stages
         return lo - t_clk + off, pts
     with ThreadPoolExecutor(2) as ex:
         (dr, pr), (df, pf) = ex.map(bisect, (True, False))
@@ -653,6 +658,12 @@ def layout():
     m = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(m)
     return m
+
+
+# Periods of the post-layout noisy ring runs.  Fewer than N_PERIODS (2000 / 400): the fast
+# ring inside the whole extracted core (50 devices, ~200 coupling capacitors, the held
+# sampler's master toggling at f_fast) costs far more per period than the isolated ring.
+POST_N_PERIODS = {"fast": 500, "slow": 150}
 
 
 def post_layout(corners, netlist_path, n_periods=None, jobs=2, tag="_post", latch=True,

@@ -1,8 +1,18 @@
-"""Rival A core after parasitic extraction (kpex 2.5D): the ff current and bit
-rate on the extracted netlist.  DRC/LVS/area/faults of all cores:
-tests/test_core_layouts.py."""
+"""Rival A core after parasitic extraction (kpex 2.5D).
+
+* ff current and bit rate on the extracted netlist (noiseless whole core);
+* tt and ss current and bit rate (noiseless whole core);
+* the post-layout min-entropy at the slowest corner (ss 1.08 V 125 C): the
+  pre-layout entropy flow of shiver.rival_a (noisy ring benches with trnoise
+  sized from .noise, sampler decision points, hmin_A with the effective duty)
+  run on the extracted core, in a short form (120 fast / 50 slow periods
+  instead of 500 / 150; `make rival_a-post-entropy` runs the long form at
+  tt/ss/ff and writes reports/rival_a_postlayout.md).
+
+DRC/LVS/area/faults of all cores: tests/test_core_layouts.py."""
 import importlib.util
 
+import numpy as np
 import pytest
 
 from shiver import figures, paths, signoff, spec
@@ -12,26 +22,24 @@ _spec = importlib.util.spec_from_file_location("ra_layout", paths.BLOCKS / "riva
 L = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(L)
 SRC = "tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py)"
+needs_kpex = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
 
 
 def _build(tag, fault=None):
     return L.build(OUT / tag, fault)
 
 
-@pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
-def test_ff_post_layout_current_and_bit_rate():
-    """kpex 2.5D of the core, then the whole-core noiseless bench at ff on the
-    extracted netlist: the 80 uA current row (pre-layout margin 3.8 uA) and the
-    bit-rate row must hold with the parasitics."""
+def _core(c, post, tag):
     from shiver import rival_a as ra, spice
-    b = _build("pex")
-    net = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=L.lvs_netlist(b["dir"]))
-    post = L.post_netlist(net, b["dir"])
-    c = spice.FAST
+    k = f"rival_a_layout/ci_post_{tag}_" + spice.corner_name(c)
+    spice.run(ra.core_deck(c, ra.T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1) * 1.6, 1,
+                           netlist_path=post), k)
+    return L.analyse(c, paths.WORK / k / "core.dat")
+
+
+def _rows_ok(c, x):
+    from shiver import spice
     n = spice.corner_name(c)
-    k = "rival_a_layout/ci_post_" + n
-    spice.run(ra.core_deck(c, ra.T_SLOW_GUESS[c[0]] * 1.6, 1, netlist_path=post), k)
-    x = L.analyse(c, paths.WORK / k / "core.dat")
     sp = spec.load()
     bad = []
     for row, v in (("core_current", x["i_avg"]), ("bit_rate", x["f_slow"])):
@@ -39,4 +47,48 @@ def test_ff_post_layout_current_and_bit_rate():
         ck = spec.check(row, v, f"{n} post-layout")
         if not ck.passed:
             bad.append(ck.line(sp))
+    return bad
+
+
+@needs_kpex
+def test_ff_post_layout_current_and_bit_rate():
+    """kpex 2.5D of the core, then the whole-core noiseless bench at ff on the
+    extracted netlist: the 80 uA current row (pre-layout margin 3.8 uA) and the
+    bit-rate row must hold with the parasitics."""
+    from shiver import spice
+    b = _build("pex")
+    net = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=L.lvs_netlist(b["dir"]))
+    post = L.post_netlist(net, b["dir"])
+    bad = _rows_ok(spice.FAST, _core(spice.FAST, post, "ff"))
     assert not bad, bad
+
+
+@needs_kpex
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_post_layout_current_and_bit_rate(corner):
+    """Same bench at tt and at ss 1.08 V 125 C (the bit-rate row binds at ss)."""
+    from shiver import spice
+    c = {"tt": spice.TT, "ss": spice.SLOW}[corner]
+    post = L.extracted(OUT / f"post_{corner}")
+    bad = _rows_ok(c, _core(c, post, corner))
+    assert not bad, bad
+
+
+@needs_kpex
+def test_ss_post_layout_min_entropy():
+    """Model min-entropy per raw bit at the slowest corner after layout, from
+    noisy benches of the rings inside the extracted core (white jitter only)
+    and the extracted sampler's effective duty.  The spec row binds here."""
+    from shiver import rival_a as ra, spice
+    c = spice.SLOW
+    post = L.extracted(OUT / "post_h")
+    pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 50}, tag="_ci_post", core=False)
+    r = pl["rows"][0]
+    h = float(r["hmin"])
+    assert np.isfinite(h)
+    n = f"{spice.corner_name(c)} post-layout"
+    figures.record("A", "min_entropy", n, h,
+                   SRC + " kpex 2.5D, noisy ring benches in the extracted core (120/50 periods), "
+                   "extracted sampler; hmin_A white only")
+    ck = spec.check("min_entropy", h, n)
+    assert ck.passed, ck.line(spec.load())
