@@ -207,17 +207,22 @@ def analyse_free(core: Core, corner, tab, t_strobe, n_pre, dv=DV) -> tuple[CoreR
                         "(or the run is too short)", len(t)), math.nan
     pre_k = tk[tk < tsup]
     settle = 0.2 * t_strobe
+    # steady state: skip the first strobe period after start-up when a second one is there
+    # (the first is short: the ring starts from its held state, not from a full swing)
+    p0 = pre_k[1] if len(pre_k) >= 3 else pre_k[0] if len(pre_k) else math.inf
     post = lambda x: x[x > tsup + settle]
-    pre = lambda x: x[(x >= pre_k[0]) & (x < tsup)] if len(pre_k) else x[:0]
+    pre = lambda x: x[(x >= p0) & (x < tsup)]
     T_meas = float(np.mean(np.diff(pre_k))) if len(pre_k) >= 2 else math.nan
-    if len(pre_k) < 2 or len(post(ts)) < 3:
+    if len(pre_k) < 2 or len(post(ts)) < 3 or len(pre(ts)) < 3:
         return _nan_row(core.name, name, "run too short for the period", len(t)), T_meas
-    # current: one whole strobe period (first to second bit strobe)
-    m = (t >= pre_k[0]) & (t <= pre_k[1])
+    # whole slow periods from crossings two apart (either direction): unbiased by the duty
+    per = lambda x: 1 / float(np.mean(x[2:] - x[:-2]))
+    kk = pre(pre_k) if len(pre(pre_k)) >= 2 else pre_k[:2]
+    m = (t >= kk[0]) & (t <= kk[-1])       # current over whole strobe periods
     I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
     ff1, ff2 = _rate(pre(tf)), _rate(post(tf))
-    fs1, fs2 = _rate(pre(ts)) / 2, _rate(post(ts)) / 2
-    rate = _rate(pre_k)
+    fs1, fs2 = per(pre(ts)), per(post(ts))
+    rate = _rate(kk)
     tfo = tf[tf > t0]
     row = CoreRow(core.name, name, True, ff1, fs1, I, rate, float(pre_k[0] - t0),
                   float(tfo[0] - t0) if len(tfo) else math.nan,
@@ -351,7 +356,9 @@ def report(rows) -> str:
            "as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, "
            "a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, "
            "start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate "
-           "(CLKO, CLK), current over whole strobe periods before the step, start-up = EN (A) or "
+           "(CLKO, CLK) and current over whole strobe periods before the step, the first period after "
+           "start-up left out when a second one is in the window (it starts from the held state), slow-ring "
+           "frequency from crossings two apart (whole periods), start-up = EN (A) or "
            "supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period "
            f"T_RUN = {c_design()[0] * 1e9:.0f} ns (EN low {T_RST_C * 1e9:.0f} ns for reset) at VDD, the step in the "
            f"reset, run 2 ({T_RUN2_C * 1e9:.0f} ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without "

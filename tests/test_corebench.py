@@ -35,8 +35,9 @@ def test_sweep_worst_corners_against_spec(core):
     core_current; the supply row: the lowest and highest VDD at which the
     core was shown to start and produce bits (every swept corner must)."""
     rows = [r for r in _sweep_rows() if r.core == core]
-    if not rows:
-        pytest.skip(f"rival {core} not in the committed sweep")
+    if len({r.corner for r in rows}) < len(spice.all_corners()):
+        pytest.skip(f"rival {core}: the committed sweep holds {len(rows)} of {len(spice.all_corners())} "
+                    "corners (make cores-sweep); no worst-corner figure from a partial sweep")
     src = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
     dead = [r.corner for r in rows if not r.started]
     vdds = sorted({next(c for c in spice.all_corners() if spice.corner_name(c) == r.corner)[1]
