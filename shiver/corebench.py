@@ -365,7 +365,11 @@ def report(rows) -> str:
            "overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the "
            "counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. "
            f"Max step: A, B {CORES['A'].tmax * 1e12:.0f} ps, C {CORES['C'].tmax * 1e12:.0f} ps "
-           "(C's count at 10 ps is ~1 below the 5 ps figure, rival_c notes).", ""]
+           "(C's count at 10 ps is ~1 below the 5 ps figure, rival_c notes).", "",
+           "Corners in this table per core: " + ", ".join(
+               f"{c} {sum(r.core == c for r in rows)} of {len(spice.all_corners())}" for c in sorted({r.core for r in rows}))
+           + ". 'Worst' below is over the corners present only; a partial table is not a sign-off "
+           "(tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).", ""]
     for cname in sorted({r.core for r in rows}):
         rs = [r for r in rows if r.core == cname]
         out += [f"## Rival {cname}", ""]
