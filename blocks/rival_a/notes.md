@@ -147,3 +147,43 @@ there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targe
   The fast ring runs 2.5x slower after extraction (ff: 4.33 -> 1.69 GHz), because its
   nodes carry 2-5 fF of wiring against ~1.5 fF of device load. The entropy figures
   (d_eff, sigma_w/T_fast) have not been re-derived with the extracted rings.
+
+## Entropy after layout (issue 6, `make rival_a-post-entropy`)
+
+`python -m shiver.rival_a --post` runs the pre-layout entropy flow on the kpex 2.5D netlist
+(`layout.extracted()`; `post_netlist` now brings out f0 f1 f2 s0 s1 s2 clk by name, found
+from the devices by `ring_nodes`). `characterise`, `ring_deck`, `latch_char` and
+`latch_deck` take `netlist_path`: each ring is measured *inside the extracted core*
+(benches/rival_a_post_ring.tpl) with the same trnoise sources (from `.noise`) on its three
+stage outputs; the other ring is held by a bench source (fast-ring run: s0 = 0, clk low,
+master TG transparent; slow-ring run: f0 = 0). A first run with the slow ring free gave a
+fast-ring "kappa" 5x too large: the sampler's clock state modulates the fast period
+(sigma grew linearly with the lag: deterministic, not jitter), hence the hold. The sampler
+is characterised on the extracted core with the fast ring broken at f0 and times taken at
+f2's crossing (benches/rival_a_post_latch.tpl). Periods: 500 fast / 150 slow
+(`POST_N_PERIODS`; inside the whole core a fast period costs far more than the isolated ring).
+
+| corner | T_fast pre -> post | sigma_w/T_fast | duty f2 | skew rise-fall | d_eff | H_min pre -> post |
+|---|---|---|---|---|---|---|
+| tt | 347 -> 927 ps | 0.61 | 0.458 | 87 ps | 0.552 | 0.964 -> **0.858** FAIL |
+| ss 1.08 V 125 C | 557 -> 1547 ps | 0.82 | 0.467 | 152 ps | 0.566 | 0.991 -> **0.822** FAIL (spec row) |
+| ff 1.32 V -40 C | 229 -> 588 ps | 0.60 | 0.452 | 29 ps | 0.501 | 0.852 -> **0.997** PASS |
+
+Finding: the **jitter is not the problem after layout** — the slow ring's kappa rose
+(7.7e-7 / 1.29e-6 / 6.1e-7, its nodes carry 15-22 fF), so sigma_w/T_fast stays 0.6-0.8 and
+H_min with a 50 % duty would be >= 0.998 at all three corners. What breaks the row is the
+**sampler's rise/fall decision skew** on the extracted netlist: 87 / 152 / 29 ps
+(pre-layout 11 / 19 / 4 ps). The clock nets clk/clkb carry 16-21 fF on min-size buffers and
+m1 13.6 fF; at ss the clk->Q delay is 1.38 ns (pre 0.23 ns) and f2 must cross ~0.84 ns
+(rising) / 0.99 ns (falling) before clk. The pre-layout balance (duty deficit ~-0.04 against
++skew) is overshot to d_eff 0.55-0.57. The ff corner improved only because its skew
+happens to land on the duty deficit.
+
+Not done (deadline): the layout fix. Candidates, in order: shorten/shrink the clk, clkb and
+m1 wiring (sampler devices placed together as the fast ring/d buffer already are), and
+upsize the clock buffers BC*/BCK (cheap: the clock toggles at 1-3 MHz) so the TG edges are
+sharp again; then re-centre d_wp. Each step is `make rival_a-drc rival_a-lvs` +
+`make rival_a-post-entropy`. The tt/ff sampler decision points in the committed report
+come from the first `--post` run's logs (window +-1 ns, which held the decision point); ss
+was re-run with the wider window now in `latch_char`; the noiseless post-layout
+core rows of that run were not completed (see reports/rival_a_signoff.md for them).
