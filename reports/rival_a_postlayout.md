@@ -24,3 +24,14 @@ min_entropy   mos_tt_1.20V_27C post-layout limit >= 0.9 bit/bit   brief 'at leas
 min_entropy   mos_ss_1.08V_125C post-layout limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.8222 bit/bit margin -0.07783 bit/bit FAIL
 min_entropy   mos_ff_1.32V_m40C post-layout limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.9966 bit/bit margin 0.0966 bit/bit PASS
 ```
+
+Provenance of this table (session of issue 6, machine load ~22): the ring runs and the tt/ff
+sampler runs are those of one `python -m shiver.rival_a --post` run (500 fast / 150 slow
+periods); its ss sampler run hit the old +-1 ns bisection window (no capture at the window
+edge), so `latch_char` now uses -3/+1 ns on an extracted core and raises if the bracket does
+not hold the decision point, and ss was re-run with it (clk->Q 1.38 ns, tau 0.43 ns). That run
+was stopped before its noiseless whole-core section: the post-layout bit rate and current
+at tt/ss/ff are in reports/rival_a_signoff.md (1.87 / 1.046 / 3.01 MHz; 43.0 / 22.9 /
+76.4 uA), and the slow-ring benches above agree with them (f_slow 1.872 / 1.047 / 3.014 MHz).
+10^6-bit streams from this CSV: reports/rival_a_postlayout_bits.md (ss: model H_min 0.822,
+MCV 0.819, ones 0.566, raw SP800-22 FAIL, vN bias 1.3e-4 PASS).

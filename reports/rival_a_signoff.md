@@ -44,7 +44,8 @@ What changes and is not re-derived:
 - The fast ring runs 2.6-2.8x slower after extraction. Its nodes carry 2-5 fF of
   wiring against about 1.5 fF of device load. T_fast grows, so sigma_w/T_fast shrinks.
   The entropy model (d_eff, H_min per corner) must be re-run on extracted rings before the
-  entropy row can be claimed post-layout. **Not done.**
+  entropy row can be claimed post-layout. Done since: reports/rival_a_postlayout.md
+  (H_min 0.858 tt / **0.822 ss FAIL** / 0.997 ff; the sampler's skew, not the jitter).
 - The slow ring is 26-30% slower: its nodes carry 14-22 fF. At ss 1.08 V 125 C the bit
   rate keeps only a 4.6% margin. The other 24 corners of the full sweep have not been
   re-simulated post-layout, so a slower one may fail the 1 Mbit/s row. **Not checked.**
