@@ -117,7 +117,7 @@ def c_n_lsb() -> int:
 
 
 # ------------------------------------------------------------------ decks
-N_PRE, N_POST = 2.0, 1.4     # strobe periods before / after the supply step (free-running cores)
+N_PRE, N_POST = 2.0, 1.8     # strobe periods before / after the supply step (free-running cores)
 
 
 def deck(core: Core, corner, t_strobe: float = 0.0, n_pre: float = N_PRE, n_post: float = N_POST,
@@ -213,7 +213,7 @@ def analyse_free(core: Core, corner, tab, t_strobe, n_pre, dv=DV) -> tuple[CoreR
     post = lambda x: x[x > tsup + settle]
     pre = lambda x: x[(x >= p0) & (x < tsup)]
     T_meas = float(np.mean(np.diff(pre_k))) if len(pre_k) >= 2 else math.nan
-    if len(pre_k) < 2 or len(post(ts)) < 3 or len(pre(ts)) < 3:
+    if len(pre_k) < 2 or len(post(tf)) < 3 or len(pre(ts)) < 3:
         return _nan_row(core.name, name, "run too short for the period", len(t)), T_meas
     # whole slow periods from crossings two apart (either direction): unbiased by the duty
     per = lambda x: 1 / float(np.mean(x[2:] - x[:-2]))
@@ -221,12 +221,14 @@ def analyse_free(core: Core, corner, tab, t_strobe, n_pre, dv=DV) -> tuple[CoreR
     m = (t >= kk[0]) & (t <= kk[-1])       # current over whole strobe periods
     I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
     ff1, ff2 = _rate(pre(tf)), _rate(post(tf))
-    fs1, fs2 = per(pre(ts)), per(post(ts))
+    fs1 = per(pre(ts))
+    fs2 = per(post(ts)) if len(post(ts)) >= 3 else math.nan   # nan: post-step window < 1 slow period
     rate = _rate(kk)
     tfo = tf[tf > t0]
     row = CoreRow(core.name, name, True, ff1, fs1, I, rate, float(pre_k[0] - t0),
                   float(tfo[0] - t0) if len(tfo) else math.nan,
-                  100 * (ff2 - ff1) / ff1 / dv, 100 * (fs2 - fs1) / fs1 / dv, steps=len(t))
+                  100 * (ff2 - ff1) / ff1 / dv, 100 * (fs2 - fs1) / fs1 / dv, steps=len(t),
+                  note="" if fs2 == fs2 else "slow-ring step sensitivity not measured: post-step window short")
     return row, T_meas
 
 
