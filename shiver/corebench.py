@@ -367,7 +367,7 @@ def report(rows) -> str:
            "overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the "
            "counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. "
            f"Max step: A, B {CORES['A'].tmax * 1e12:.0f} ps, C {CORES['C'].tmax * 1e12:.0f} ps "
-           "(C's count at 10 ps is ~1 below the 5 ps figure, rival_c notes).", "",
+           "(C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).", "",
            "Corners in this table per core: " + ", ".join(
                f"{c} {sum(r.core == c for r in rows)} of {len(spice.all_corners())}" for c in sorted({r.core for r in rows}))
            + ". 'Worst' below is over the corners present only; a partial table is not a sign-off "
