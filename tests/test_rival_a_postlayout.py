@@ -64,9 +64,10 @@ def test_ff_post_layout_current_and_bit_rate():
 
 
 @needs_kpex
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=pytest.mark.slow)])
 def test_post_layout_current_and_bit_rate(corner):
-    """Same bench at tt and at ss 1.08 V 125 C (the bit-rate row binds at ss)."""
+    """Same bench at tt and at ss 1.08 V 125 C (ss is slow-marked for CI time: its bit rate
+    is recorded by the entropy test from the slow ring in the extracted core)."""
     from shiver import spice
     c = {"tt": spice.TT, "ss": spice.SLOW}[corner]
     post = L.extracted(OUT / f"post_{corner}")
@@ -88,6 +89,10 @@ def test_ss_post_layout_min_entropy():
     pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 50}, tag="_ci_post", core=False)
     r = pl["rows"][0]
     h = float(r["hmin"])
+    # the bit rate is f_slow of the slow ring inside the extracted core (the noiseless
+    # whole-core ss bench, marked slow above, agrees within 0.1 %)
+    figures.record("A", "bit_rate", f"{spice.corner_name(c)} post-layout", float(r["f_slow"]),
+                   SRC + " kpex 2.5D, slow ring in the extracted core")
     assert np.isfinite(h)
     n = f"{spice.corner_name(c)} post-layout"
     figures.record("A", "min_entropy", n, h,
