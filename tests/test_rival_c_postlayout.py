@@ -25,7 +25,10 @@ CAP = 165                       # laps simulated (> the window's hi, 160)
 LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.1e-9, "mos_ff": 1.35e-9}   # post-layout lap, upper guess
 SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, noiseless)"
 
-pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
+# slow-marked: one run took 1387 s wall with 2 ngspice on the loaded shared machine
+# (load 20-29 on 8 cores), over the 6 min CI budget; `pytest -m slow` runs it
+pytestmark = [pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)"),
+              pytest.mark.slow]
 
 
 @pytest.fixture(scope="module")

@@ -77,7 +77,14 @@ back even when the first-lap drift is made -8.5 ps/lap (third experiment above).
 mean count is still the tuning loop's job (next release), but no tuning can help a race
 that does not collapse.
 
-## CI short form
+## CI short form: measured (one run, 2 ngspice, 1387 s wall on the loaded machine)
+
+| row | mos_tt 1.20 V 27 C post-layout | mos_ss 1.08 V 125 C post-layout | mos_ff 1.32 V -40 C post-layout |
+|---|---|---|---|
+| rival_c_count_window 40-160 | >= 171 (no collapse) **FAIL** | >= 166 (no collapse) **FAIL** | >= 180 (no collapse) **FAIL** |
+| bit_rate >= 1 Mbit/s | 1.25 Mbit/s PASS (+0.25) | 1.25 Mbit/s PASS (+0.25; a 256-lap timeout fits T_RUN by 13.5 ns) | 1.25 Mbit/s PASS (+0.25) |
+| core_current <= 80 uA (counter included, running all period) | 111.5 uA **FAIL** (-31.5) | 59.7 uA PASS (+20.3) | 198.3 uA **FAIL** (-118.3) |
+
 
 `tests/test_rival_c_postlayout.py` runs kpex, one race per corner capped at 165 laps (a
 count of 163 or more is recorded as a lower bound, outside the window), and the full
@@ -85,6 +92,10 @@ extracted core with its counter over 16 laps for the current. It records
 `<corner> post-layout` figures for `rival_c_count_window`, `bit_rate` and `core_current`.
 The count rows are honest FAILs, marked `xfail` with the reason. The current row fails
 (xfail) only where the race does not collapse and the limit is missed.
+
+The test file is marked `slow` (deselected in `make test`), because its cost is over the
+6 min CI budget on this machine. Cheaper options are a shorter cap, since the separation
+has settled by lap 60, or fewer corners.
 
 Commands: `make rival_c-pex`; `make rival_c-post` (long form, `python -m shiver.rival_c --post`,
 which writes its generated table to reports/rival_c_postlayout_run.md; not yet run to the end
