@@ -194,3 +194,7 @@ still carry the hand zeta: the noisy reruns did not fit in the session on the lo
 ## MC (item 2): code ready, not run
 `mc()` / `mc_report()` run 40 seeds of mos_<corner>_mismatch with `set rndseed` before
 `source`, as in ringbench.mc_run. Use `make rival_c-mc`.
+Mechanism check at mos_ss 1.08 V 125 C (`rc.mc(spice.SLOW, runs=2)`), noiseless: seed
+20261216 gives count 209 (drift +0.88 ps/lap), seed 20261217 a timeout (drift +0.27 ps/lap),
+against the nominal 41 (-12.95 ps/lap), and f_lap is 491.7 and 493.8 MHz. Mismatch moves the
+designed drift by about 13 ps/lap, so both dies land outside the window.
