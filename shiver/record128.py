@@ -13,9 +13,8 @@ One mechanism for the three cores:
     so a target resumes, and a second process of the same target shares the
     work (a run is claimed by an O_EXCL lock file);
   * per bit, the bit and its underlying variable:
-      A  phase of the fast ring (node f2, from its falling crossing = rising
-         edge of the sampled data d) at the sampling instant (internal clk rising),
-         in cycles [0, 1);
+      A  phase of the fast ring (node f2, from its rising crossing; Q = f2 at
+         the edge) at the sampling instant (internal clk rising), in cycles [0, 1);
       B  edge position: VDD/2 crossings of the five taps since the last f0
          rising crossing, at the capture instant (CLK rising), 0..9;
       C  collapse count (counter clock edges until the ring stops);
@@ -261,7 +260,7 @@ class CoreA:
         a = res.table("core.dat")
         t, f2, ck, q = a.T
         v = TT[1] / 2
-        fall = self.ra.crossings(t, -f2, -v)           # falling f2 = rising d
+        fall = self.ra.crossings(t, f2, v)             # rising f2: Q = f2 at the edge (d = !f2, DFF output inverts)
         tc = self.ra.crossings(t, ck, v)[self.skip:]
         out = []
         for x in tc:
@@ -466,8 +465,8 @@ def compare_csv(name, path=None, flicker: bool = True) -> Comparison:
         return compare(bits, var, bref, vref, discrete=True)
     # A: the increments are taken within a run only (runs are independent)
     c = compare(bits, var, bref, vref, phase=False)
-    inc = np.concatenate([centred_increments(var[runs == k]) for k in np.unique(runs)
-                          if (runs == k).sum() > 2]) if var.size else np.zeros(0)
+    parts = [centred_increments(var[runs == k]) for k in np.unique(runs) if (runs == k).sum() > 2]
+    inc = np.concatenate(parts) if parts else np.zeros(0)
     inc_ref = centred_increments(vref)
     if inc.size > 4:
         c.tests["KS increment"] = tuple(map(float, stats.ks_2samp(inc, inc_ref)))
@@ -556,7 +555,8 @@ NOTES = {
          "source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), "
          "NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; "
          "sampling instant = rising crossing of the sampler's internal clk, phase from the "
-         "falling crossings of f2 (rising data d); the bit is Q 0.3 T_slow after the edge.  "
+         "rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the "
+         "bit is Q 0.3 T_slow after the edge.  "
          "Two start-up strobes per run are dropped.",
     "b": "\nB: the whole core (blocks/rival_b/rival_b.spice: rings, clock gate, five sg13g2_dfrbp_1 "
          "and the XOR encoder) with trnoise per ring stage from rival_b.dev_noise (NT = t_d/5, "
