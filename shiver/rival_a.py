@@ -608,11 +608,15 @@ def duty_eff(duty_f2, T_fast, lr: LatchResult) -> float:
     return duty_f2 + (lr.dt_rise - lr.dt_fall) / T_fast
 
 
+def sigma_w(fast: RingResult, slow: RingResult) -> float:
+    """White jitter of both rings accumulated over one slow (sampling) period."""
+    return np.hypot(fast.kappa, slow.kappa) / np.sqrt(slow.f)
+
+
 def hmin_corner(fast: RingResult, slow: RingResult, d_eff: float) -> float:
     """Model min-entropy per raw bit: white jitter of both rings over one slow
     period, the sampled pattern's real (effective) duty, worst-case phase."""
-    sig = np.hypot(fast.kappa, slow.kappa) / np.sqrt(slow.f)
-    return jitter.hmin_A(sig, 1 / fast.f, d_eff)
+    return jitter.hmin_A(sigma_w(fast, slow), 1 / fast.f, d_eff)
 
 
 def entropy_report(results: list[RingResult], latch: dict) -> str:
@@ -637,7 +641,7 @@ def entropy_report(results: list[RingResult], latch: dict) -> str:
         f, s_ = d["fast"], d["slow"]
         lr = latch[c]
         T = 1 / f.f
-        sig = np.hypot(f.kappa, s_.kappa) / np.sqrt(s_.f)
+        sig = sigma_w(f, s_)
         de = duty_eff(f.duty, T, lr)
         h = hmin_corner(f, s_, de)
         n = spice.corner_name(c)
@@ -726,7 +730,7 @@ def post_report(pl: dict) -> str:
         n = spice.corner_name(c)
         q = pre.get(n.replace("mos_", ""), {})
         T = 1 / f.f
-        sig = np.hypot(f.kappa, s_.kappa) / np.sqrt(s_.f)
+        sig = sigma_w(f, s_)
         lr = pl["latch"].get(c)
         de = duty_eff(f.duty, T, lr) if lr else float("nan")
         h = hmin_corner(f, s_, de) if lr else float("nan")
