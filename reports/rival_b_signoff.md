@@ -43,34 +43,36 @@ kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min. Th
 - **bg** (CLK high, then CLK low): the same state as the fast window with f0 held, giving the current of everything except the fast ring in that window.
 - I_core = I_slow + sum over the two CLK states of (CLK share) x (I_fast - I_bg). Tap delay = 1/(10 f_fast), the mean of the 10 transitions.
 
-Max-step check (post-layout, tt): f_fast is 292.83 MHz at 10 ps and 292.90 MHz at 2.5 ps (-0.02 %). f_slow is 2.2322 MHz at 200 ps and 2.2327 MHz at 50 ps (-0.02 %). Pre-layout tt f_slow at 200 ps (2.7114 MHz) agrees with the noisy bench in `reports/rival_b.md` (2.712 MHz).
+Max-step check of the first floorplan (post-layout, tt): f_fast is 292.83 MHz at 10 ps and 292.90 MHz at 2.5 ps (-0.02 %). f_slow is 2.2322 MHz at 200 ps and 2.2327 MHz at 50 ps (-0.02 %). Pre-layout tt f_slow at 200 ps (2.7114 MHz) agrees with the noisy bench in `reports/rival_b.md` (2.712 MHz).
 
 Command: `make rival_b-resim` (= `python blocks/rival_b/layout.py resim tt ff ss`; kpex plus about 10 min of ngspice on 2 cores). It prints this table and writes `build/rival_b_layout/resim/resim.json`. The bench is noiseless, so the pre-layout currents here differ from the noisy split benches of `reports/rival_b.md` (ff: 75.8 uA here, 79.8 uA there). Compare pre and post within this table.
 
-**The table below is of the first floorplan (988.8 um^2).** On the current floorplan the noiseless re-simulation was re-run at ff only (the CI test, below); tt and ss were not re-run. The slow ring and clock gate (R0) did not move, and the noisy post-layout benches (`reports/rival_b_postlayout.md`) give the same f_slow as this table: 2.232 MHz tt, 1.265 MHz ss, 3.510 MHz ff.
+**Current floorplan (1028.9 um^2), re-run 2026-12-16** with `make rival_b-resim` (kpex of the committed layout, noiseless split windows, 2 ngspice processes):
 
 | corner | f_slow = bit rate pre / post (MHz) | f_fast pre / post (MHz) | tap delay pre / post (ps) | I_core pre / post (uA) | CLK high share pre / post |
 |---|---|---|---|---|---|
-| mos_tt_1.20V_27C | 2.711 / 2.232 | 906.7 / 292.8 | 110.3 / 341.5 | 43.15 / 34.97 | 0.932 / 0.925 |
-| mos_ff_1.32V_m40C | 4.191 / 3.512 | 1340.5 / 453.9 | 74.6 / 220.3 | 75.79 / 62.86 | 0.928 / 0.923 |
-| mos_ss_1.08V_125C | 1.560 / 1.265 | 566.0 / 175.5 | 176.7 / 569.6 | 23.22 / 18.50 | 0.937 / 0.930 |
+| mos_tt_1.20V_27C | 2.711 / 2.231 | 906.7 / 548.1 | 110.3 / 182.4 | 43.15 / 38.48 | 0.932 / 0.925 |
+| mos_ff_1.32V_m40C | 4.191 / 3.510 | 1340.5 / 832.6 | 74.6 / 120.1 | 75.79 / 68.46 | 0.928 / 0.923 |
+| mos_ss_1.08V_125C | 1.560 / 1.264 | 566.0 / 334.1 | 176.7 / 299.3 | 23.22 / 20.47 | 0.937 / 0.931 |
 
-Spec rows, held by `shiver.spec.check` and recorded with `figures.record('B', row, '<corner> pre-layout' / '<corner> post-layout', ...)`:
+Max-step check (post-layout, tt): f_fast 547.90 MHz at 10 ps vs 548.38 MHz at 2.5 ps (-0.09 %); f_slow 2.2308 MHz at 200 ps vs 2.2312 MHz at 50 ps (-0.02 %).
 
 ```
-bit_rate      mos_tt_1.20V_27C pre-layout limit >= 1 Mbit/s      measured 2.711 Mbit/s   margin 1.711 Mbit/s   PASS
-bit_rate      mos_tt_1.20V_27C post-layout limit >= 1 Mbit/s     measured 2.232 Mbit/s   margin 1.232 Mbit/s   PASS
-core_current  mos_tt_1.20V_27C pre-layout limit <= 80 uA         measured 43.15 uA       margin 36.85 uA       PASS
-core_current  mos_tt_1.20V_27C post-layout limit <= 80 uA        measured 34.97 uA       margin 45.03 uA       PASS
-bit_rate      mos_ff_1.32V_m40C pre-layout limit >= 1 Mbit/s     measured 4.191 Mbit/s   margin 3.191 Mbit/s   PASS
-bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s    measured 3.512 Mbit/s   margin 2.512 Mbit/s   PASS
-core_current  mos_ff_1.32V_m40C pre-layout limit <= 80 uA        measured 75.79 uA       margin 4.213 uA       PASS
-core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA       measured 62.86 uA       margin 17.14 uA       PASS
-bit_rate      mos_ss_1.08V_125C pre-layout limit >= 1 Mbit/s     measured 1.56 Mbit/s    margin 560.5 kbit/s   PASS
-bit_rate      mos_ss_1.08V_125C post-layout limit >= 1 Mbit/s    measured 1.265 Mbit/s   margin 265.1 kbit/s   PASS
-core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA        measured 23.22 uA       margin 56.78 uA       PASS
-core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA       measured 18.5 uA        margin 61.5 uA        PASS
+bit_rate      mos_tt_1.20V_27C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.711 Mbit/s   margin 1.711 Mbit/s   PASS
+core_current  mos_tt_1.20V_27C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 43.15 uA       margin 36.85 uA       PASS
+bit_rate      mos_tt_1.20V_27C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.231 Mbit/s   margin 1.231 Mbit/s   PASS
+core_current  mos_tt_1.20V_27C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 38.48 uA       margin 41.52 uA       PASS
+bit_rate      mos_ff_1.32V_m40C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 4.191 Mbit/s   margin 3.191 Mbit/s   PASS
+core_current  mos_ff_1.32V_m40C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 75.79 uA       margin 4.213 uA       PASS
+bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 3.51 Mbit/s    margin 2.51 Mbit/s    PASS
+core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 68.46 uA       margin 11.54 uA       PASS
+bit_rate      mos_ss_1.08V_125C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.56 Mbit/s    margin 560.5 kbit/s   PASS
+core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 23.22 uA       margin 56.78 uA       PASS
+bit_rate      mos_ss_1.08V_125C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.264 Mbit/s   margin 264.2 kbit/s   PASS
+core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 20.47 uA       margin 59.53 uA       PASS
 ```
+
+First floorplan (988.8 um^2), for comparison: post-layout f_fast 292.8 / 453.9 / 175.5 MHz, tap delay 341.5 / 220.3 / 569.6 ps, I_core 34.97 / 62.86 / 18.50 uA, bit rate 2.232 / 3.512 / 1.265 MHz (tt / ff / ss). The second floorplan's short taps make the fast ring 1.8-1.9x faster than the first's post-layout (tap delay 1.65-1.70x the schematic's instead of 3.0-3.2x); the cost is current (ff 62.9 -> 68.5 uA, still 11.5 uA of margin).
 
 Current floorplan, ff (`tests/test_rival_b_postlayout.py::test_ff_post_layout`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 832.6 MHz (pre 1340.5), tap delay 120.1 ps (pre 74.6, first floorplan 220.3), CLK high share 0.923, **I_core 68.47 uA** (limit 80 uA: PASS, margin 11.5 uA; first floorplan 62.86 uA, pre-layout 75.79 uA).
 
