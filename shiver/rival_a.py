@@ -43,6 +43,10 @@ class Sizes:
     d_wn: float = 0.15     # data buffer f2 -> d (sets the sampler's rise/fall skew)
     d_wp: float = 0.70
     n_clk: int = 4         # inverters s2 -> cb<n_clk> before the clk/clkb split (even: clk in phase with s2)
+    c_wn: float = 0.45     # clock drivers BCK (-> clkb) and BCT (-> clk): the sampler's clock
+    c_wp: float = 0.90     # nets carry ~10 fF of wiring after layout (sharp, simultaneous TG edges)
+    c4_wn: float = 0.30    # BC<n_clk>, driving BCK and BCT
+    c4_wp: float = 0.60
 
 
 SIZES = Sizes()
@@ -86,10 +90,11 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
           "* so both devices of each DFF transmission gate switch together"]
     L += _inv("BD", "f2", "d", s.d_wn, s.d_wp, bl)
     for k in range(1, s.n_clk + 1):
-        L += _inv(f"BC{k}", "s2" if k == 1 else f"cb{k - 1}", f"cb{k}", bn, bp, bl)
+        wn, wp = (s.c4_wn, s.c4_wp) if k == s.n_clk else (bn, bp)
+        L += _inv(f"BC{k}", "s2" if k == 1 else f"cb{k - 1}", f"cb{k}", wn, wp, bl)
     cb = f"cb{s.n_clk}"
-    L += _inv("BCK", cb, "clkb", bn, bp, bl)
-    L += _tg("BCT", cb, "clk", "VDD", "VSS", bn, bp, bl)    # always-on TG: clk in step with clkb
+    L += _inv("BCK", cb, "clkb", s.c_wn, s.c_wp, bl)
+    L += _tg("BCT", cb, "clk", "VDD", "VSS", s.c_wn, s.c_wp, bl)    # always-on TG: clk in step with clkb
     L += ["* static TG master-slave DFF: master transparent while clk low, Q on rising clk"]
     L += _tg("TM", "d", "m1", "clkb", "clk", bn, bp, bl)
     L += _inv("M1", "m1", "m2", bn, bp, bl)
@@ -100,7 +105,7 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     L += _inv("SL2", "qb", "s3q", bn, bp, bl)
     L += _tg("TSK", "s3q", "s1q", "clkb", "clk", bn, bp, bl)
     L += _inv("OQ", "qb", "Q", bn, bp, bl)
-    L += _inv("OC", "clkb", "CLKO", bn, bp, bl)
+    L += _inv("OC", f"cb{s.n_clk - 1}", "CLKO", bn, bp, bl)   # bit strobe off cb<n_clk-1> (clkb phase): no load on clkb
     L += [f".ends {name}"]
     return "\n".join(L) + "\n"
 

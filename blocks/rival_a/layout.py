@@ -89,7 +89,8 @@ def row_cell(ly, name, devs, fault=None, avoid=()):
     avoid: x of the other row's channel verticals; a device moves right until
     none of its own channel verticals comes within a Metal2 pitch of them."""
     d = Draw(ly.create_cell(name))
-    r = StdRow(d, 300, 700, wn_min=150, wp_min=150)
+    r = StdRow(d, max([300] + [w for _, k, *_, w, l in devs if k == 'n']),
+               max([700] + [w for _, k, *_, w, l in devs if k == 'p']), wn_min=150, wp_min=150)
     terms = []
     x = 300
     gates = {}

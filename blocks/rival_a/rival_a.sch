@@ -129,32 +129,32 @@ C {lab_pin.sym} 1420 430 0 1 {name=l23_0 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 1380 400 0 0 {name=l23_1 sig_type=std_logic lab=cb2}
 C {lab_pin.sym} 1420 370 0 1 {name=l23_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 400 0 1 {name=l23_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NBC4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NBC4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l24_0 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} -20 600 0 0 {name=l24_1 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 20 630 0 1 {name=l24_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l24_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=PBC4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=PBC4 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 1 {name=l25_0 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 180 600 0 0 {name=l25_1 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 220 570 0 1 {name=l25_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 600 0 1 {name=l25_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=NBCK w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=NBCK w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l26_0 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 380 600 0 0 {name=l26_1 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 420 630 0 1 {name=l26_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l26_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=PBCK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=PBCK w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l27_0 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 580 600 0 0 {name=l27_1 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 620 570 0 1 {name=l27_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 600 0 1 {name=l27_3 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=NBCT w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=NBCT w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l28_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 780 600 0 0 {name=l28_1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 630 0 1 {name=l28_2 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 820 600 0 1 {name=l28_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=PBCT w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=PBCT w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l29_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 980 600 0 0 {name=l29_1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 570 0 1 {name=l29_2 sig_type=std_logic lab=cb4}
@@ -251,11 +251,11 @@ C {lab_pin.sym} 1420 970 0 1 {name=l47_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1000 0 1 {name=l47_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=NOC w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l48_0 sig_type=std_logic lab=CLKO}
-C {lab_pin.sym} -20 1200 0 0 {name=l48_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -20 1200 0 0 {name=l48_1 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 20 1230 0 1 {name=l48_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l48_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=POC w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 1 {name=l49_0 sig_type=std_logic lab=CLKO}
-C {lab_pin.sym} 180 1200 0 0 {name=l49_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 180 1200 0 0 {name=l49_1 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 220 1170 0 1 {name=l49_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1200 0 1 {name=l49_3 sig_type=std_logic lab=VDD}

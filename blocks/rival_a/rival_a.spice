@@ -29,12 +29,12 @@ XNBC2 cb2 cb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC2 cb2 cb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNBC3 cb3 cb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC3 cb3 cb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBC4 cb4 cb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBC4 cb4 cb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBCK clkb cb4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBCK clkb cb4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNBCT clk VDD cb4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBCT clk VSS cb4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBC4 cb4 cb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBC4 cb4 cb3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XNBCK clkb cb4 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XPBCK clkb cb4 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
+XNBCT clk VDD cb4 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XPBCT clk VSS cb4 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
 * static TG master-slave DFF: master transparent while clk low, Q on rising clk
 XNTM m1 clkb d VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPTM m1 clk d VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -54,6 +54,6 @@ XNTSK s1q clkb s3q VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPTSK s1q clk s3q VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNOQ Q qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPOQ Q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNOC CLKO clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPOC CLKO clkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNOC CLKO cb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPOC CLKO cb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends rival_a
