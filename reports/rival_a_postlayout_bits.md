@@ -7,6 +7,6 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.8575 | 0.8565 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5510 | 0.00072 | 1.872 Mbit/s | FAIL | PASS |
-| A | ss_1.08V_125C | 0.8221 | 0.8186 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.5657 | 0.00013 | 1.047 Mbit/s | FAIL | PASS |
-| A | ff_1.32V_m40C | 0.9965 | 0.9923 | 0.0055 | 0.4162 | 0.8605 | 0.0397 | FAIL | PASS (9/10) | PASS (10/10) | 0.5014 | 0.00003 | 3.014 Mbit/s | PASS | PASS |
+| A | tt_1.20V_27C | 0.9825 | 0.9820 | 0.0000 | 0.0000 | 0.0000 | 0.0082 | FAIL | FAIL (3/10) | PASS (10/10) | 0.4950 | 0.00041 | 1.885 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9957 | 0.9920 | 0.0026 | 0.3236 | 0.2753 | 0.0048 | FAIL | PASS (9/10) | PASS (10/10) | 0.5015 | 0.00007 | 1.054 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.8907 | 0.8870 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4606 | 0.00060 | 3.036 Mbit/s | FAIL | PASS |
