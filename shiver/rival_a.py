@@ -41,7 +41,7 @@ class Sizes:
     b_wp: float = 0.30
     b_l: float = 0.13
     d_wn: float = 0.15     # data buffer f2 -> d (sets the sampler's rise/fall skew)
-    d_wp: float = 0.70
+    d_wp: float = 0.65
     n_clk: int = 4         # inverters s2 -> cb<n_clk> before the clk/clkb split (even: clk in phase with s2)
     c_wn: float = 0.45     # clock drivers BCK (-> clkb) and BCT (-> clk): the sampler's clock
     c_wp: float = 0.90     # nets carry ~10 fF of wiring after layout (sharp, simultaneous TG edges)

@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l16_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 400 0 0 {name=l16_1 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 20 430 0 1 {name=l16_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l16_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=PBD w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=PBD w=0.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l17_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 180 400 0 0 {name=l17_1 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 220 370 0 1 {name=l17_2 sig_type=std_logic lab=VDD}

@@ -22,7 +22,7 @@ XPS2 s2 s1 VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 * clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,
 * so both devices of each DFF transmission gate switch together
 XNBD d f2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPBD d f2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+XPBD d f2 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1
 XNBC1 cb1 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPBC1 cb1 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNBC2 cb2 cb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
