@@ -1,12 +1,12 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_a_postlayout.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 1 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 2 s.  Command: `make bits`.
 
 H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9825 | 0.9820 | 0.0000 | 0.0000 | 0.0000 | 0.0082 | FAIL | FAIL (3/10) | PASS (10/10) | 0.4950 | 0.00041 | 1.885 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 0.9957 | 0.9920 | 0.0026 | 0.3236 | 0.2753 | 0.0048 | FAIL | PASS (9/10) | PASS (10/10) | 0.5015 | 0.00007 | 1.054 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.8907 | 0.8870 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4606 | 0.00060 | 3.036 Mbit/s | FAIL | PASS |
+| A | tt_1.20V_27C | 0.9908 | 0.9862 | 0.0000 | 0.0464 | 0.0000 | 0.3807 | FAIL | FAIL (6/10) | PASS (9/10) | 0.5035 | 0.00032 | 1.886 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9689 | 0.9631 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5117 | 0.00003 | 1.054 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.9113 | 0.9122 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4699 | 0.00062 | 3.035 Mbit/s | PASS | PASS |
