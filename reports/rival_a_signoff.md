@@ -7,9 +7,9 @@ rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.
 
 | item | result |
 |---|---|
-| devices | 50 own devices (fast ring 8, slow ring 8 at L = 12 um, clock chain 12, data buffer 2, TG master-slave flop 16, output buffers 4), one finger each |
+| devices | 50 own devices (fast ring 8, slow ring 8 at L = 12 um, clock chain 12, data buffer 2, TG master-slave flop 16, output buffers 4), one finger each; clock drivers BCK/BCT 0.45/0.90 and BC4 0.30/0.60 um, data-buffer pmos 0.65 um (issue 6, second pass) |
 | floorplan | two rows on the 3.78 um stdcell pitch (R0 mirrored, R1 normal), VSS rails facing one 10-track Metal1/Metal2 channel; Metal2 straps at the left edge join the rails; EN/Q/CLKO pins on their tracks at the right edge |
-| boundary | 97.93 x 13.68 um = **1339.7 um^2** (spec `area` <= 1500 um^2: PASS, margin 160 um^2; recorded with `figures.record('A', 'area', 'layout', ...)` by the CI test) |
+| boundary | 97.93 x 13.68 um = **1339.7 um^2** (unchanged by the second pass) (spec `area` <= 1500 um^2: PASS, margin 160 um^2; recorded with `figures.record('A', 'area', 'layout', ...)` by the CI test) |
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
 | kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
 | planted faults (CI) | Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails; GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b` |
@@ -27,9 +27,14 @@ trnoise: these are frequency and current, never entropy.
 
 | corner | f_fast pre -> post | f_slow = bit rate pre -> post | I avg pre -> post | row check post |
 |---|---|---|---|---|
-| tt 1.20 V 27 C | 2.90 -> 1.07 GHz | 2.48 -> 1.87 MHz | 43.8 -> 43.0 uA | current PASS, bit rate PASS |
-| ss 1.08 V 125 C | 1.81 -> 0.64 GHz | 1.41 -> **1.046 MHz** | 24.0 -> 22.9 uA | current PASS, bit rate PASS (margin 46 kHz) |
-| ff 1.32 V -40 C | 4.33 -> 1.69 GHz | 3.90 -> 3.01 MHz | 76.2 -> **76.4 uA** | current PASS (margin 3.6 uA), bit rate PASS |
+| tt 1.20 V 27 C | 2.90 -> 1.07 GHz | 2.48 -> 1.885 MHz | 43.8 -> 43.3 uA | current PASS, bit rate PASS |
+| ss 1.08 V 125 C | 1.81 -> 0.64 GHz | 1.41 -> **1.053 MHz** | 24.0 -> 23.1 uA | current PASS, bit rate PASS (margin 53 kHz) |
+| ff 1.32 V -40 C | 4.33 -> 1.69 GHz | 3.90 -> 3.03 MHz | 76.2 -> **76.8 uA** | current PASS (margin 3.2 uA), bit rate PASS |
+
+Post-layout rows are from `make rival_a-post-entropy` (second pass: upsized clock
+drivers, d_wp 0.65). The first pass gave 1.046 MHz and 76.4 uA. Pre-layout figures are
+from `make rival_a-core` before the second pass. The noiseless core's pre-layout ff
+current with the new sizes is 76.3 uA (d_wp 0.70; checked with the same deck).
 
 On the ff current: the parasitics do not break the 80 uA row with this floorplan. The
 margin is 3.6 uA, about as thin as before layout (3.8 uA). The first floorplan did break
@@ -45,7 +50,9 @@ What changes and is not re-derived:
   wiring against about 1.5 fF of device load. T_fast grows, so sigma_w/T_fast shrinks.
   The entropy model (d_eff, H_min per corner) must be re-run on extracted rings before the
   entropy row can be claimed post-layout. Done since: reports/rival_a_postlayout.md
-  (H_min 0.858 tt / **0.822 ss FAIL** / 0.997 ff; the sampler's skew, not the jitter).
+  (first pass: H_min 0.858 tt / **0.822 ss FAIL** / 0.997 ff, limited by the sampler's
+  skew and not by the jitter. Second pass, with upsized clock drivers and d_wp 0.65:
+  **0.991 / 0.969 / 0.911, all PASS**; the skew is 41 / 66 / 10 ps).
 - The slow ring is 26-30% slower: its nodes carry 14-22 fF. At ss 1.08 V 125 C the bit
   rate keeps only a 4.6% margin. The other 24 corners of the full sweep have not been
   re-simulated post-layout, so a slower one may fail the 1 Mbit/s row. **Not checked.**

@@ -13,8 +13,8 @@ sqrt(T_slow); H_min >= 0.9 needs sigma_w >= ~0.38 T_fast.
 |---|---|---|
 | fast ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30 series) / p 0.30, L = 0.20 | the sampled phase; short L for a small T_fast |
 | slow ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30) / p 0.15, L = 12 | the jittery clock; long L -> sub-uA, weak-inversion switching, large kappa |
-| data buffer | inv n 0.15 / p 0.70, L 0.13 (`d_wn`, `d_wp`) | f2 -> d; p width sets the sampler's rise/fall skew (see below) |
-| clock buffers | inv 0.15/0.30 L 0.13 | s2 -> cb1 .. cb4 (`n_clk` = 4) -> clkb, cb4 -> always-on TG -> clk |
+| data buffer | inv n 0.15 / p 0.65, L 0.13 (`d_wn`, `d_wp`; 0.70 before the post-layout re-centring) | f2 -> d; p width sets the sampler's rise/fall skew (see below) |
+| clock buffers | inv 0.15/0.30 L 0.13 (cb1-cb3); BC4 0.30/0.60 (`c4_wn/wp`); BCK and BCT 0.45/0.90 (`c_wn/wp`) | s2 -> cb1 .. cb4 (`n_clk` = 4) -> clkb, cb4 -> always-on TG -> clk; the CLKO output inverter is driven from cb3 (clkb's phase), not from clkb |
 | sampler | static transmission-gate master-slave DFF (12 devices) + Q buffer | Q = f2 at the rising edge of clk |
 | pins | VDD VSS EN Q CLKO | CLKO = bit strobe (one raw bit per slow period) |
 
@@ -179,11 +179,67 @@ m1 13.6 fF; at ss the clk->Q delay is 1.38 ns (pre 0.23 ns) and f2 must cross ~0
 +skew) is overshot to d_eff 0.55-0.57. The ff corner improved only because its skew
 happens to land on the duty deficit.
 
-Not done (deadline): the layout fix. Candidates, in order: shorten/shrink the clk, clkb and
-m1 wiring (sampler devices placed together as the fast ring/d buffer already are), and
-upsize the clock buffers BC*/BCK (cheap: the clock toggles at 1-3 MHz) so the TG edges are
-sharp again; then re-centre d_wp. Each step is `make rival_a-drc rival_a-lvs` +
-`make rival_a-post-entropy`. The tt/ff sampler decision points in the committed report
-come from the first `--post` run's logs (window +-1 ns, which held the decision point); ss
-was re-run with the wider window now in `latch_char`; the noiseless post-layout
-core rows of that run were not completed (see reports/rival_a_signoff.md for them).
+The table above is the first post-layout run (d_wp 0.70, minimum-size clock drivers). The
+fix that followed is below.
+
+## Fix of the post-layout sampler skew (issue 6, second pass)
+
+Circuit (`shiver.rival_a.Sizes`, .spice/.sch regenerated with `make rival_a-netlist`; 50
+devices as before, all own sg13_lv primitives):
+
+1. **Clock drivers upsized.** BCK (-> clkb) and the always-on TG BCT (-> clk) went from
+   0.15/0.30 to 0.45/0.90. BC4, which drives both, went to 0.30/0.60. cb1-cb3 stay at the
+   minimum size: BC1 sees the slow s2 edge, so a wider BC1 would only add crowbar current.
+   The clock toggles at 1-3 MHz, so this costs no measurable current. The single-finger
+   devices keep their x ranges, so the **boundary does not change: 97.93 x 13.68 um =
+   1339.7 um^2**.
+2. **CLKO taken off clkb.** The bit-strobe inverter OC is now driven from cb3, which has
+   clkb's phase, so CLKO keeps its polarity. clkb now loads only the four TG gates.
+3. **d_wp re-centred** from 0.70 to 0.65 um. On the kpex core (quick bench, see below) d_eff
+   was 0.501 / 0.494 / 0.461 (ss/tt/ff) at 0.70 and 0.548 / 0.539 / 0.502 at 0.50. At
+   0.65 it is 0.511 / 0.503 / 0.470. That value is the one that keeps all three corners
+   above 0.9. Post-layout, ss and ff move together at about 0.22 per um of d_wp, so no one
+   width centres all three.
+
+Layout: the floorplan is unchanged. A compact one was tried: fast ring, data buffer,
+flop and clock chain in one contiguous run of row R1, over the slow ring in R0. clk and
+clkb fell to 8.3 / 7.1 fF of wiring, against 16-17 fF in this floorplan. But the fast-ring
+nodes and m1 went up: f0/f1/f2 5.2/4.0/5.8 fF against 3.8/2.3/4.5 fF, and m1 9.5 fF.
+**The ff current failed at 90.7 uA.** In the sampling state (clk low, master transparent)
+m1, m2 and m3 toggle at f_fast. Removing m1's extracted capacitors alone took the
+transparent-state current from 105 to 87 uA. The first floorplan is kept: with 3x clock
+drivers its 16-17 fF clock nets switch sharply enough.
+
+Quick per-iteration check (not committed; build/iter/quick.py on the kpex netlist, one
+step of the loop (tt, ss and ff) costs 156 k accepted ngspice time points). It runs `latch_char` on the
+extracted core, plus a 40-period noiseless fast-ring run for T_fast and duty (these agree
+with the noisy runs within 0.3 %), plus the ff whole-core bench for current.
+
+Result, `make rival_a-post-entropy` (reports/rival_a_postlayout.md, 500 fast / 150 slow
+periods, kpex 2.5D, 743.8 k accepted ngspice time points in all: noisy fast rings 3 x 75 k,
+noisy slow rings 3 x 24 k, 105 sampler runs 90 k, noiseless cores 60 k / 90 k / 195 k at
+ff / tt / ss):
+
+| corner | T_fast | sigma_w/T_fast | duty f2 | skew rise-fall (was) | d_eff | H_min (was) |
+|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 923 ps | 0.85 | 0.458 | 41 ps (87) | 0.503 | **0.991** (0.858) PASS |
+| ss 1.08 V 125 C | 1542 ps | 1.26 | 0.468 | 66 ps (152) | 0.511 | **0.969** (0.822) PASS, spec row |
+| ff 1.32 V -40 C | 585 ps | 0.55 | 0.453 | 10 ps (29) | 0.470 | **0.911** (0.997) PASS, margin 0.011 |
+
+Whole extracted core, noiseless: bit rate 1.885 / **1.053** / 3.033 MHz (tt/ss/ff; ss was
+1.047, margin 53 kHz); current 43.3 / 23.1 / **76.8 uA** (ff was 76.4, margin 3.2 uA).
+10^6-bit streams (reports/rival_a_postlayout_bits.md): MCV H_min 0.986 / 0.963 / 0.912. Raw
+SP800-22 fails on the bias (ones 0.504 / 0.512 / 0.470). All pass after von Neumann; vN
+bias <= 6.2e-4.
+
+Caveats:
+* The slow ring's kappa in these runs is 1.08e-6 / 2.0e-6 / 5.6e-7, against 7.7e-7 / 1.29e-6
+  / 6.1e-7 in the first post-layout run. The slow ring and its s2 load are unchanged.
+  That is 150 periods per run, and the extracted netlist is numbered differently. The
+  spread was not investigated. It does not limit H_min: with sigma_w/T_fast >= 0.55,
+  H_min is set by d_eff.
+* ff now binds, at margin 0.011: d_eff 0.470 where 0.9 needs about 0.465. ss, the
+  spec row, has margin 0.069. The d_eff mismatch spread (40-run MC of the sampler) is
+  still not measured.
+* The ff current margin is 3.2 uA, about the same as before.
+
