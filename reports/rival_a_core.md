@@ -4,15 +4,15 @@ Command: `make rival_a-core` (`python -m shiver.rival_a --core`), benches/rival_
 
 | corner | f_fast | duty(f2) | f_slow = bit rate | I avg | start-up (EN to first strobe) | bits (noiseless) |
 |---|---|---|---|---|---|---|
-| mos_tt_1.20V_27C | 2.901 GHz | 0.452 | 2.476 MHz | 43.80 uA | 399 ns | 11 |
-| mos_ss_1.08V_125C | 1.813 GHz | 0.461 | 1.412 MHz | 24.01 uA | 702 ns | 010 |
-| mos_ff_1.32V_m40C | 4.331 GHz | 0.447 | 3.902 MHz | 76.20 uA | 256 ns | 00 |
+| mos_tt_1.20V_27C | 2.926 GHz | 0.454 | 2.476 MHz | 43.83 uA | 399 ns | 01 |
+| mos_ss_1.08V_125C | 1.829 GHz | 0.462 | 1.412 MHz | 24.01 uA | 702 ns | 101 |
+| mos_ff_1.32V_m40C | 4.369 GHz | 0.448 | 3.902 MHz | 76.13 uA | 256 ns | 00 |
 
 ```
-core_current  mos_tt_1.20V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 43.8 uA        margin 36.2 uA        PASS
+core_current  mos_tt_1.20V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 43.83 uA       margin 36.17 uA       PASS
 bit_rate      mos_tt_1.20V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.476 Mbit/s   margin 1.476 Mbit/s   PASS
 core_current  mos_ss_1.08V_125C        limit <= 80 uA         brief 'at most 80 uA'  measured 24.01 uA       margin 55.99 uA       PASS
 bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.412 Mbit/s   margin 412.4 kbit/s   PASS
-core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 76.2 uA        margin 3.802 uA       PASS
+core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 76.13 uA       margin 3.87 uA        PASS
 bit_rate      mos_ff_1.32V_m40C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 3.902 Mbit/s   margin 2.902 Mbit/s   PASS
 ```
