@@ -33,8 +33,9 @@ trnoise: these are frequency and current, never entropy.
 
 Post-layout rows are from `make rival_a-post-entropy` (second pass: upsized clock
 drivers, d_wp 0.65). The first pass gave 1.046 MHz and 76.4 uA. Pre-layout figures are
-from `make rival_a-core` before the second pass. The noiseless core's pre-layout ff
-current with the new sizes is 76.3 uA (d_wp 0.70; checked with the same deck).
+from `make rival_a-core` before the second pass. Re-run with the second-pass sizes
+(reports/rival_a_core.md): f_fast 2.93 / 1.83 / 4.37 GHz, current 43.8 / 24.0 / 76.1 uA,
+bit rate unchanged.
 
 On the ff current: the parasitics do not break the 80 uA row with this floorplan. The
 margin is 3.6 uA, about as thin as before layout (3.8 uA). The first floorplan did break

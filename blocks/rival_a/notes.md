@@ -81,6 +81,12 @@ Result (reports/rival_a_entropy.md, `make rival_a-jitter`):
 | ss 1.08 V 125 C | 557 ps | 1.33 | 0.464 | 18.6 ps | 0.497 | **0.991** (row PASS) |
 | ff 1.32 V -40 C | 229 ps | 0.41 | 0.450 | 4.4 ps | 0.469 | 0.852 |
 
+Re-run with the second-pass sizes (clock drivers 3x, CLKO off cb3, d_wp 0.65; `make
+rival_a-jitter`, same seeds; 1.18 M accepted ngspice time points: noisy fast rings 3 x 300 k,
+slow 3 x 60 k, 99 sampler runs 84 k): the skew is 15.1 / 24.9 / 6.8 ps, d_eff 0.501 / 0.511 /
+0.482, and **H_min 0.997 / 0.970 / 0.934** (tt/ss/ff; ff was 0.852). Pre-layout core
+(`make rival_a-core`): ff current 76.1 uA; bit rate 2.48 / 1.41 / 3.90 Mbit/s, unchanged.
+
 This balances two asymmetries by sizing; it is not symmetric by construction and its
 mismatch spread is not yet measured (40-run MC open).  A divide-by-2 was not built: it only
 halves the skew's weight (skew / 2 T_fast) and a TG toggle flop at up to 4.4 GHz would add
