@@ -76,9 +76,6 @@ def test_post_layout_current_and_bit_rate(corner):
 
 
 @needs_kpex
-@pytest.mark.xfail(strict=True, reason="honest FAIL: post-layout H_min at ss 0.82 (make rival_a-post-entropy, "
-                   "reports/rival_a_postlayout.md): the extracted sampler's rise/fall decision skew (152 ps) "
-                   "moves d_eff to 0.566; the jitter alone (sigma_w/T_fast 0.82) would give 1.00")
 def test_ss_post_layout_min_entropy():
     """Model min-entropy per raw bit at the slowest corner after layout, from
     noisy benches of the rings inside the extracted core (white jitter only)
