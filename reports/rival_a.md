@@ -38,6 +38,10 @@ What changed (previous sampler: d_eff 0.83-0.85, H_min 0.23-0.27):
    skew of +4 to +19 ps that largely cancels it: d_eff 0.469-0.497.
    This is a sizing balance of two asymmetries, not symmetry by construction; it holds at the three
    short corners measured here, mismatch (40-run MC) has not been run against it.
+   After layout (issue 6, second pass) the balance was redone on the kpex core. BCK and BCT
+   are now 0.45/0.90 and BC4 0.30/0.60, CLKO is taken off cb3, and d_wp is 0.65 um.
+   Post-layout H_min is 0.991 / 0.969 / 0.911 (tt/ss/ff); pre-layout it is 0.997 / 0.970 /
+   0.934. See blocks/rival_a/notes.md and reports/rival_a_postlayout.md.
 3. **Why not a divide-by-2.**  A toggle flop gives 50 % by construction but halves the
    sensitivity to skew only (skew / (2 T_fast)); with the original 183 ps skew d_eff would still be
    ~0.68 at ss, and a TG flop toggling at up to 4.4 GHz would push the ff current well past 80 uA
