@@ -557,6 +557,12 @@ def run_current(corner, core_text: str, laps: int = 40, name=None) -> float:
     return r.q_run / (laps * t_lap)
 
 
+def collapsed(r: Race, t_stop: float) -> bool:
+    """The race collapsed (the watchdog stopped it) before t_stop: its last edge at n0
+    lies more than two laps before the hard stop."""
+    return bool(np.isfinite(r.t_collapse) and r.t_collapse < t_stop - 2 * r.t_lap) and not r.ovf
+
+
 def core_current(r: Race, i_run: float, t_run: float = T_RUN) -> float:
     """Mean core current over the run period: a collapsed race draws its own
     charge (ring + counter, measured with i_run over its length) once per
@@ -583,16 +589,26 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     def one(c):
         cn = spice.corner_name(c)
         d = {}
-        for tag, core in (("pre", None), ("post", ring_post)):
-            r = race(c, name=f"rc_{tag}_clean_{cn}", t_stop=T_STOP, tstep=TMAX, counter=False, core=core)
+        # post-layout: the whole extracted core, counter flops included.  The short form
+        # (flops dropped, their wires left floating) is not used post-layout: the floating
+        # counter wires couple ring nodes to one another (a bench artefact) and alone lock
+        # the two edges (wp_even 415, split floorplan, tt: no collapse in 120 laps ring-only,
+        # count 77 with the counter; notes.md, post-layout session 3)
+        for tag, core, cnt in (("pre", None, False), ("post", full_post, True)):
+            r = race(c, name=f"rc_{tag}_clean_{cn}", t_stop=T_STOP, tstep=TMAX, counter=cnt, core=core)
             w = separation(r)
-            d[tag] = dict(count=r.count + 256 * r.ovf, ovf=r.ovf, t_lap=r.t_lap, drift=r.drift,
+            ok = collapsed(r, T_STOP)
+            d[tag] = dict(count=r.count + 256 * r.ovf if ok else max(r.count + 256 * r.ovf, 256),
+                          ovf=r.ovf or not ok, t_lap=r.t_lap, drift=r.drift,
                           w0=r.w0, w_end=float(w[-1]) if w.size else float("nan"),
-                          t_collapse=r.t_collapse, race=r)
-        i_post = run_current(c, full_post, name=f"rc_post_irun_{cn}")
-        d["post"]["i_run"] = i_post
-        d["post"]["i_core"] = core_current(d["post"]["race"], i_post)
-        d["post"]["timeout_fits"] = 0.5e-9 + 256 * d["post"]["t_lap"] < T_RUN
+                          t_collapse=r.t_collapse, race=r, collapsed=ok)
+        b = d["post"]
+        if b["collapsed"]:      # the race's own supply charge (ring + counter) once per run period
+            b["i_run"] = b["race"].q_run / (b["t_collapse"] - 0.5e-9)
+            b["i_core"] = b["race"].q_run / T_RUN
+        else:                   # runs the whole period
+            b["i_run"] = b["i_core"] = run_current(c, full_post, name=f"rc_post_irun_{cn}")
+        b["timeout_fits"] = 0.5e-9 + 256 * b["t_lap"] < T_RUN
         return c, d
 
     with ThreadPoolExecutor(2) as ex:
@@ -605,8 +621,8 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
         cl = res[slow]["post"]["race"]
         inv = inv_noise(slow)
         nt = noise.nt_for_delay(cl.t_lap / DESIGN.n_stages)
-        go = lambda k: race(slow, name=f"rc_post_noisy_{k}", t_stop=T_STOP, tstep=TMAX, counter=False,
-                            inv=inv, nt=nt, seed=700 + k, core=ring_post)
+        go = lambda k: race(slow, name=f"rc_post_noisy_{k}", t_stop=T_STOP, tstep=TMAX, counter=True,
+                            inv=inv, nt=nt, seed=700 + k, core=full_post)
         with ThreadPoolExecutor(2) as ex:
             noisy = list(ex.map(go, range(noisy_runs)))
         sig = sigma_from_laps(cl, noisy, DESIGN.n_stages)
@@ -737,10 +753,11 @@ if __name__ == "__main__":
     ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
     ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
     ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
+    ap.add_argument("--noisy-runs", type=int, default=4, help="post: noisy races at the slowest corner")
     ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
     a = ap.parse_args()
     if a.post:
-        print(post_report())
+        print(post_report(noisy_runs=a.noisy_runs))
         raise SystemExit(0)
     if a.mc:
         print(mc_report())

@@ -34,40 +34,40 @@ pytestmark = [pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-p
 @pytest.fixture(scope="module")
 def post():
     net = rc.post_netlist(rerun=True)
-    ring, full = rc.post_core(net, counter=False), rc.post_core(net, counter=True)
+    full = rc.post_core(net, counter=True)
 
     def one(c):
+        # the whole extracted core, counter flops included (the ring-only short form
+        # leaves the counter's wires floating, which couples ring nodes: a bench artefact)
         cn = spice.corner_name(c)
-        r = rc.race(c, name=f"ci_rc_post_{cn}", t_stop=0.5e-9 + CAP * LAP[c[0]], tstep=rc.TMAX,
-                    counter=False, core=ring)
-        i_run = rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
-        return c, r, i_run
+        t_stop = 0.5e-9 + CAP * LAP[c[0]]
+        r = rc.race(c, name=f"ci_rc_post_{cn}", t_stop=t_stop, tstep=rc.TMAX, counter=True, core=full)
+        ok = rc.collapsed(r, t_stop)
+        i_run = None if ok else rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
+        return c, r, ok, i_run
 
     with ThreadPoolExecutor(2) as ex:
-        return {c: (r, i) for c, r, i in ex.map(one, spice.SHORT_CORNERS)}
+        return {c: (r, ok, i) for c, r, ok, i in ex.map(one, spice.SHORT_CORNERS)}
 
 
-def _count(r):
-    return r.count + 256 * r.ovf
+def _count(r, ok=True):
+    return r.count + 256 * r.ovf if ok else max(r.count + 256 * r.ovf, CAP)
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_post_count_window(post, corner):
-    r, _ = post[corner]
+    r, collapsed, _ = post[corner]
     cn = spice.corner_name(corner)
-    k = _count(r)
-    collapsed = k < CAP - 2
+    k = _count(r, collapsed)
     figures.record("C", "rival_c_count_window", f"{cn} post-layout", k,
                    SRC + ("" if collapsed else f" (no collapse in {k} laps: lower bound)"))
     c = spec.check("rival_c_count_window", k, cn)
-    if not c.passed:
-        pytest.xfail(f"post-layout count {k} out of the window (reports/rival_c_postlayout.md): "
-                     + c.line(spec.load()))
+    assert collapsed and c.passed, c.line(spec.load())
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_post_bit_rate(post, corner):
-    r, _ = post[corner]
+    r, _, _ = post[corner]
     assert 0.5e-9 + 256 * r.t_lap < rc.T_RUN, (r.t_lap, rc.T_RUN)
     rate = 1 / rc.T_RUN
     figures.record("C", "bit_rate", f"{spice.corner_name(corner)} post-layout", rate,
@@ -77,13 +77,11 @@ def test_post_bit_rate(post, corner):
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_post_core_current(post, corner):
-    r, i_run = post[corner]
-    collapsed = _count(r) < CAP - 2
-    i = rc.core_current(r, i_run) if collapsed else i_run
+    """A collapsed race's own supply charge (ring + counter) once per run period; a
+    race that never collapses would run the whole period (i_run)."""
+    r, collapsed, i_run = post[corner]
+    i = r.q_run / rc.T_RUN if collapsed else i_run
     figures.record("C", "core_current", f"{spice.corner_name(corner)} post-layout", i,
                    SRC + " (with counter)")
     c = spec.check("core_current", i)
-    if not c.passed and not collapsed:
-        pytest.xfail(f"the extracted race does not collapse, the ring runs the whole period: "
-                     + c.line(spec.load()))
     assert c.passed, c.line(spec.load())

@@ -40,8 +40,14 @@ HERE = Path(__file__).resolve().parent
 OUT = paths.BUILD / "rival_c_layout"
 FAULTS = ("short", "poly")
 L_RING = 300
-TRACK_SPLIT = False   # separate_ring_tracks() (False: the first floorplan)
-TRIM_N0 = 0           # n0 drift trim: open channel track length past the riser, nm (0: none)
+# Post-layout drift (notes.md, post-layout session 3): the extracted ring's own
+# parasitics take ~+3 ps/lap off the schematic's designed drift at tt (wp_even 405:
+# the race no longer collapses).  The schematic is left alone (it holds the window
+# pre-layout); a layout-only trim puts the drift back: ~2.4 fF of Metal1/Metal2 on
+# n0 (the most drift-sensitive node).  Ring tracks split by quiet ones (n7-n9
+# 2.05 -> 0.48 fF).
+TRACK_SPLIT = True   # separate_ring_tracks() (False: the first floorplan)
+TRIM_N0 = 8000       # n0 drift trim: open channel track length past the riser, nm (0: none)
 XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
