@@ -47,7 +47,7 @@ L_RING = 300
 # n0 (the most drift-sensitive node).  Ring tracks split by quiet ones (n7-n9
 # 2.05 -> 0.48 fF).
 TRACK_SPLIT = True   # separate_ring_tracks() (False: the first floorplan)
-TRIM_N0 = 8000       # n0 drift trim: open channel track length past the riser, nm (0: none)
+TRIM_N0 = 5500       # n0 drift trim: open channel track length past the riser, nm (0: none)
 XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"

@@ -198,3 +198,54 @@ Mechanism check at mos_ss 1.08 V 125 C (`rc.mc(spice.SLOW, runs=2)`), noiseless:
 20261216 gives count 209 (drift +0.88 ps/lap), seed 20261217 a timeout (drift +0.27 ps/lap),
 against the nominal 41 (-12.95 ps/lap), and f_lap is 491.7 and 493.8 MHz. Mismatch moves the
 designed drift by about 13 ps/lap, so both dies land outside the window.
+
+## Post-layout, session 3 (issue 8): what really stops the collapse, and the trim
+All figures noiseless, kpex 2.5D netlists of `blocks/rival_c/layout.py`, the race bench of
+`shiver.rival_c.race_deck(core=...)`; cost given as accepted time steps (lines of race.dat).
+Knob values other than 405 nm were applied by editing the PMOS width of stages 2 and 10 in
+the extracted netlist (w only), trims by adding a capacitor or by redrawing the layout.
+
+**1. Ring-to-ring coupling is not the whole story.**  First floorplan, ring-only bench,
+wp_even 405, every ring-to-ring coupling capacitor moved to ground at both ends: the drift
+is -0.05 ps/lap and the separation stays at 905-908 ps over 170 laps (tt, 66k steps).  Only
+the n7-n9 2.05 fF moved to ground: -0.07 ps/lap, 919 ps (66k steps).  So the extracted
+ring has simply lost its designed drift: its own parasitics (junction and wire C, lap
+1.46x) take about +3 ps/lap off the schematic's -3.0 ps/lap at tt; the n7-n9 coupling
+adds another ~+2.9 ps/lap in that floorplan.
+
+**2. The ring-only post bench is itself a source of coupling.**  With the counter flops
+dropped, their wires float (1e12 ohm shunt) and couple ring nodes to one another through
+them.  Split floorplan (`TRACK_SPLIT`, n7-n9 0.48 fF), knob 415 nm, tt:
+
+| bench | result | steps |
+|---|---|---|
+| ring-only, extracted as is | no collapse in 120 laps: -3.15 ps/lap, then the separation locks at 870 ps | 66k (170 laps) |
+| ring-only, n7-n9 coupling to ground | locks at 855 ps | 47k |
+| ring-only, all ring-to-ring couplings to ground | locks at 829 ps | 47k |
+| ring-only, every coupling that touches a ring node to ground | **collapses, count 49** (-5.95 ps/lap) | 19k |
+| **whole core, counter flops in (the real circuit)** | **collapses, count 77** (-5.23 ps/lap) | 30k |
+
+The post-layout benches (`post_report`, `tests/test_rival_c_postlayout.py`) therefore run
+the whole extracted core with its counter (count from the flops, OVF, watchdog stop); the
+ring-only short form stays a pre-layout bench only.  A residual locking tendency remains
+(the separation slows for a few laps when it passes counter-toggle instants), so the drift
+should not be made smaller than ~4 ps/lap at tt.
+
+**3. Knob or layout trim.**  Knob 415 nm on the split floorplan, whole core: tt 77, ss 111,
+ff 115 (all in the window; 30k / 70k / 30k steps) — but pre-layout 415 nm gives ss 29
+(-19.3 ps/lap, 12k steps): out of the window.  Pre- and post-layout want different knob
+values (pre ss binds from below, post tt from above), so the schematic is left at 405 nm
+(pre-layout 93 / 41 / 120, unchanged) and the layout gets its own drift trim: an open
+Metal1/Metal2 stub on n0 (`TRIM_N0`, the most drift-sensitive node).  The trim is a wire,
+so LVS is unchanged.  Measured, whole core, 405 nm:
+
+| n0 trim | tt | ss 1.08 V 125 C | steps |
+|---|---|---|---|
+| +1.0 fF (netlist capacitor) | no collapse in 170 laps (-2.5 ps/lap, separation stalls near 730 ps) | - | 66k |
+| 8 um track (+2.36 fF extracted) | 51 (-8.21 ps/lap) | **38 (FAIL)**, -18.55 ps/lap | 21k / 25k |
+
+The n0 trim is about 2.3x stronger at ss than at tt (lap ratio 1.64): the load trim is less
+corner-neutral than the knob (post-layout knob drift/lap: 0.27 / 0.22 / 0.18 % at
+tt/ss/ff).  `TRIM_N0` = 5.5 um (the shortest that still lets `separate_ring_tracks` keep
+every ring track between quiet ones: 3.0-5.0 um fail that) is the committed value;
+its figures are in reports/rival_c_postlayout.md.
