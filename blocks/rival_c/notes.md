@@ -249,3 +249,10 @@ corner-neutral than the knob (post-layout knob drift/lap: 0.27 / 0.22 / 0.18 % a
 tt/ss/ff).  `TRIM_N0` = 5.5 um (the shortest that still lets `separate_ring_tracks` keep
 every ring track between quiet ones: 3.0-5.0 um fail that) is the committed value;
 its figures are in reports/rival_c_postlayout.md.
+
+**Committed trim (5.5 um, session 3), whole extracted core with counter, noiseless**
+(`python -m shiver.rival_c --post --noisy-runs 2`): tt count 73 (lap 1944 ps, -6.24 ps/lap,
+29k steps), ss 1.08 V 125 C 50 (3186 ps, -13.87, 33k steps), ff 1.32 V -40 C 104 (1279 ps,
+-2.60, 27k steps): all inside 40-160.  Core current (the race's own charge, counter
+included, per 800 ns run period): 20.4 / 12.3 / 33.4 uA.  Pre-layout unchanged (schematic
+untouched): 93 / 41 / 120.
