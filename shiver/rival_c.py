@@ -651,12 +651,13 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     md = ["# Rival C: post-layout re-simulation (kpex 2.5D)", "",
           "Command: `make rival_c-post` (`python -m shiver.rival_c --post`).  Extracted netlist: "
           "`blocks/rival_c/layout.py` `extracted()` (klayout-pex 2.5D, CC mode) renamed by "
-          "`post_netlist()` (ring nets found from the extracted devices' topology).  Same race bench "
-          "as the pre-layout short form (ring + taps, counter flops dropped, their wires kept with "
-          "a 1e12 ohm shunt; watchdog stop at collapse; T_STOP "
-          f"{T_STOP * 1e9:.0f} ns, max step {TMAX * 1e12:.0f} ps).  Core current: the full "
-          "extracted core (counter included) running 40 laps, times the share of the run period "
-          f"T_RUN = {T_RUN * 1e9:.0f} ns the race runs (all of it on a timeout).  Bit rate: "
+          "`post_netlist()` (ring nets found from the extracted devices' topology).  Pre-layout: "
+          "the short-form race bench (ring + taps, no counter).  Post-layout: the same bench on the "
+          "whole extracted core, counter flops included (count from the flops; watchdog stop at "
+          f"collapse; T_STOP {T_STOP * 1e9:.0f} ns, max step {TMAX * 1e12:.0f} ps).  Core current: "
+          "the collapsed race's own supply charge (ring + counter) once per run period "
+          f"T_RUN = {T_RUN * 1e9:.0f} ns; a race that does not collapse: the core running 40 laps, "
+          "all period.  Bit rate: "
           "1 LSB per T_RUN when a 256-lap timeout fits T_RUN.", "", *rows, ""]
     if ent:
         md += [f"Noisy races on the extracted netlist at {spice.corner_name(slow)}: "

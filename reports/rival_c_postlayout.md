@@ -1,4 +1,66 @@
-# Rival C: post-layout re-simulation (kpex 2.5D): the race does not collapse (FAIL)
+# Rival C: post-layout re-simulation (kpex 2.5D)
+
+## Session 3: the extracted race collapses inside the window at tt, ss and ff (PASS)
+
+Layout: `blocks/rival_c/layout.py` with `TRACK_SPLIT = True` (every ring-net channel track
+between quiet ones; n7-n9 coupling 2.05 -> 0.48 fF) and `TRIM_N0 = 5500` (a 5.5 um open
+stub on n0: a layout-only drift trim, wire only).  76.50 x 17.75 um = **1357.9 um^2**,
+kit DRC 0 errors, kit LVS match (76 devices, pins, sizes).  Schematic unchanged
+(wp_even 405 nm), so the pre-layout figures are those of tests/test_rival_c.py.
+
+Command: `python -m shiver.rival_c --post --noisy-runs 2` (= `make rival_c-post` with 2
+noisy runs instead of 4); generated table: reports/rival_c_postlayout_run.md.  Post-layout
+bench: the whole extracted core **with its counter** (count read from the flops, OVF,
+watchdog stop at collapse), noiseless, max step 5 ps.
+
+| corner | count pre / **post** (window 40-160) | lap pre / post | drift post (first laps) | core current post (counter incl., per 800 ns run) | bit rate | steps (post race) |
+|---|---|---|---|---|---|---|
+| mos_tt 1.20 V 27 C | 93 / **73** PASS | 1267 / 1944 ps | -6.24 ps/lap | **20.4 uA** PASS | 1.25 Mbit/s PASS (256-lap timeout 498 ns < 800 ns) | 29k |
+| mos_ss 1.08 V 125 C | 41 / **50** PASS | 2037 / 3186 ps | -13.87 ps/lap | **12.3 uA** PASS | 1.25 Mbit/s per collapsed run, but **the 256-lap timeout (816 ns) no longer fits T_RUN = 800 ns: FAIL** of the project's own fit condition (see below) | 33k |
+| mos_ff 1.32 V -40 C | 120 / **104** PASS | 854 / 1279 ps | -2.60 ps/lap | **33.4 uA** PASS (was 198 uA) | 1.25 Mbit/s PASS | 27k |
+
+Entropy post-layout (slowest corner, ss 1.08 V 125 C): 2 noisy races on the extracted core
+with its counter (trnoise per ring device sized from .noise, as pre-layout), counts 46 and 47;
+sigma_stage 753 fs from the lap jitter (pre-layout 431 fs; the longer post-layout stage delay
+and only 2 runs), model (004 eqs. 8-9) mean 50.0, sd 2.62, **H_min (1 LSB) 1.000 >= 0.9 PASS**.
+Caveat, as pre-layout: sigma is taken from the noisy laps, which carry the trnoise's 1/f part
+too; with sd 2.62 counts even a sigma halved (white only) leaves H_min(1 LSB) near 1.
+Same method as tests/test_rival_c.py (`sigma_from_laps`).  Running currents (race not yet
+collapsed): 116.3 / 61.5 / 202.0 uA; a race that never collapsed would draw that all period.
+
+### Why it did not collapse before (measured, details in blocks/rival_c/notes.md)
+1. The extracted ring had lost its designed drift: with every ring-to-ring coupling moved to
+   ground, the first floorplan's race still drifts only -0.05 ps/lap at tt (no collapse in
+   170 laps).  The ring's own parasitics (lap x1.5) take ~+3 ps/lap off the schematic's
+   -3.0 ps/lap; the n7-n9 track coupling added ~+2.9 ps/lap.
+2. The ring-only post bench of session 2 left the dropped counter flops' wires floating;
+   through them ring nodes couple to one another, and that alone locks the two edges
+   (split floorplan, knob 415, tt: ring-only no collapse; the same with every coupling of a
+   ring node grounded: 49; the whole core with its counter: 77).  The post-layout benches now
+   simulate the real circuit, counter included.
+3. The fix needs drift back, not only less coupling.  The knob (wp_even) cannot serve both
+   pre- and post-layout: 415 nm gives post 77 / 111 / 115 but pre ss 29 (FAIL).  So the
+   schematic stays at 405 nm and the layout carries a wire trim on n0: 8 um gave tt 51, ss
+   **38 (FAIL)**; 5.5 um (committed) gives 73 / 50 / 104.
+
+### Margins and what is still weak
+* ss has 10 counts of margin below, tt 87 and ff 56 above/below the edges; the n0 trim
+  moves the drift ~2.3x more at ss than at tt, so it is not corner-neutral.  A
+  corner-neutral knob would be a deliberate skew that scales with the lap (post-layout
+  knob drift/lap 0.27 / 0.22 / 0.18 % at tt/ss/ff), but it must then be retuned pre-layout too.
+* A residual locking tendency remains in the whole-core bench (the separation pauses for a
+  few laps when it passes the counter's toggle instants); drifts below ~3 ps/lap at tt
+  stall (n0 +1.0 fF netlist trim: no collapse in 170 laps).  The 40-run MC moves the drift
+  by ~13 ps/lap (reports/rival_c_mc.md, pre-layout), so most dies still need the tuning loop.
+* Bit-rate row: 1 LSB per T_RUN = 800 ns.  The post-layout 256-lap timeout at ss
+  (0.5 + 256 x 3.186 = 816 ns; session 2 had 3.07 ns laps and fitted) no longer fits T_RUN;
+  runs do collapse (50 laps = 160 ns), but a run that timed out would be cut by the next
+  reset before OVF is set.  `test_post_bit_rate` keeps this as an xfail at ss.  Fix (not
+  done, it moves every pre-layout figure per period): T_RUN = 850 ns, 1.18 Mbit/s.
+* Not re-run this session: the 40-run MC on the extracted netlist, the 128-bit record
+  post-layout, the other 24 corners.
+
+## Session 2 (superseded): the first floorplan's race does not collapse (FAIL)
 
 Flow: `blocks/rival_c/layout.py` `extracted()` runs klayout-pex 2.5D (CC mode) on the
 committed floorplan (1322.7 um^2, DRC 0, LVS match). `post_netlist()` then turns the
@@ -9,7 +71,7 @@ pre-layout race bench unchanged (`shiver.rival_c.race_deck(core=...)`), and
 `shiver.rival_c.post_core()` adds one bench option, `.option rshunt=1e12`, for nets that
 hold only extracted capacitors. All figures below are noiseless.
 
-## Figures (committed floorplan; the counter's flops are dropped in the count race, their wires kept)
+### Figures (committed floorplan; the counter's flops are dropped in the count race, their wires kept)
 
 | corner | lap pre / post | drift over first 20 laps pre / post | count pre | count post | separation post: start -> settles at |
 |---|---|---|---|---|---|
@@ -30,7 +92,7 @@ Bit rate: 1 LSB per T_RUN = 800 ns, i.e. 1.25 Mbit/s, and a 256-lap timeout stil
 T_RUN (ss: 0.5 + 256 x 3.07 = 786.5 ns < 800 ns, margin 13.5 ns). The rate row passes,
 but every one of those bits is a timeout.
 
-## Cause (measured)
+### Cause (measured)
 
 The layout makes the two edges attract each other to an evenly spaced state, so the
 separation stops drifting:
@@ -60,7 +122,7 @@ committed layout is unchanged. The n6 and n5 dummy tracks were removed:
 Schematic drift sensitivity to 5 fF to ground (tt, count / drift): n7 19 / -14.7, n6 50 /
 -4.7, n5 51 / -4.4, n2 35 / +6.8, n9 35 / +4.7, n0 13 / -30.0 ps/lap (nominal 93 / -3.0).
 
-## Design fix (not done: it needs a new ring floorplan)
+### Design fix (not done: it needs a new ring floorplan)
 
 The ring nodes must not couple to one another. The coupling that remains after
 `TRACK_SPLIT` is only 0.48 fF (n7-n9 risers), plus n7-n8 at 0.23 fF, and it still holds the
@@ -77,7 +139,7 @@ back even when the first-lap drift is made -8.5 ps/lap (third experiment above).
 mean count is still the tuning loop's job (next release), but no tuning can help a race
 that does not collapse.
 
-## CI short form: measured (one run, 2 ngspice, 1387 s wall on the loaded machine)
+### CI short form: measured (one run, 2 ngspice, 1387 s wall on the loaded machine)
 
 | row | mos_tt 1.20 V 27 C post-layout | mos_ss 1.08 V 125 C post-layout | mos_ff 1.32 V -40 C post-layout |
 |---|---|---|---|
