@@ -44,7 +44,7 @@ collapsed): 116.3 / 61.5 / 202.0 uA; a race that never collapsed would draw that
    **38 (FAIL)**; 5.5 um (committed) gives 73 / 50 / 104.
 
 ### Margins and what is still weak
-* ss has 10 counts of margin below, tt 87 and ff 56 above/below the edges; the n0 trim
+* Margins to the nearest window edge: tt 33, ss 10, ff 56 counts; the n0 trim
   moves the drift ~2.3x more at ss than at tt, so it is not corner-neutral.  A
   corner-neutral knob would be a deliberate skew that scales with the lap (post-layout
   knob drift/lap 0.27 / 0.22 / 0.18 % at tt/ss/ff), but it must then be retuned pre-layout too.

@@ -44,6 +44,5 @@ layout (`TRACK_SPLIT = True`, `TRIM_N0 = 5500`): **DRC 0 errors** (full deck, no
 (wp_even 405 nm); the trim is wire only.  `make views` regenerated the LEF (17.75 um high).
 
 ## Not done
-* Post-layout extraction (kpex) and re-simulation of the collapse count and current.
-  `resim` does not exist for rival C.
+* (done in session 3: `python -m shiver.rival_c --post`, reports/rival_c_postlayout.md: counts 73 / 50 / 104 at tt / ss / ff.)
 * There is no SKY130 port, and no 40-run MC on the extracted netlist.

@@ -1,6 +1,6 @@
 # Rival C — edge-racing collapse core (issue 8, ref 004 §II-A, §III-B)
 
-Status: **S = 16 ring, knob re-balanced, noiseless + noisy short forms measured at tt/ss/ff** (see Update); layout, MC, 128-bit record open.
+Status: S = 16 ring; layout DRC 0 / LVS match, 1357.9 um^2; post-layout (kpex 2.5D, whole core) counts 73 / 50 / 104 at tt / ss / ff (session 3, end of file).
 Design figures below are from hand analysis and a handful of noiseless
 transients at tt; the noisy-transient, corner, MC, fault, layout and
 128-bit-record items of issue 8 are open (see "Left undone").
@@ -164,7 +164,7 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
     phase, or they merge into contact bars (`CntB.*`).
 * **Not done:** post-layout extraction and re-simulation.
 
-## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse
+## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse (superseded: session 3 below)
 Details and figures are in reports/rival_c_postlayout.md. This is a summary.
 * **kpex 2.5D flow:**
   * `layout.extracted()` runs the extraction, and `layout.post_netlist()` renames the nets
@@ -249,6 +249,12 @@ corner-neutral than the knob (post-layout knob drift/lap: 0.27 / 0.22 / 0.18 % a
 tt/ss/ff).  `TRIM_N0` = 5.5 um (the shortest that still lets `separate_ring_tracks` keep
 every ring track between quiet ones: 3.0-5.0 um fail that) is the committed value;
 its figures are in reports/rival_c_postlayout.md.
+
+Noisy (2 races, whole extracted core at ss): counts 46, 47; sigma_stage 753 fs; model mean
+50.0, sd 2.62, H_min(1 LSB) 1.000.  ss post-layout lap 3186 ps: a 256-lap timeout (816 ns)
+no longer fits T_RUN = 800 ns (open; T_RUN 850 ns would give 1.18 Mbit/s).
+Reproduce: `make rival_c-drc rival_c-lvs`, `python -m shiver.rival_c --post --noisy-runs 2`
+(or `make rival_c-post`), `pytest -m slow tests/test_rival_c_postlayout.py`.
 
 **Committed trim (5.5 um, session 3), whole extracted core with counter, noiseless**
 (`python -m shiver.rival_c --post --noisy-runs 2`): tt count 73 (lap 1944 ps, -6.24 ps/lap,
