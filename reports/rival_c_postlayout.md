@@ -162,3 +162,14 @@ has settled by lap 60, or fewer corners.
 Commands: `make rival_c-pex`; `make rival_c-post` (long form, `python -m shiver.rival_c --post`,
 which writes its generated table to reports/rival_c_postlayout_run.md; not yet run to the end
 on this shared machine); `pytest tests/test_rival_c_postlayout.py`.
+
+## CI check, session 3 (measured)
+`pytest -n 0 -m "slow or not slow" tests/test_rival_c.py tests/test_rival_c_postlayout.py`
+ran sequentially, so there were never more than 2 ngspice processes: **23 passed, 1 xfailed**
+(the ss post-layout bit-rate timeout fit), 0 spec rows FAIL.
+
+Post-layout: count 73 / 50 / 104 and core current 20.45 / 12.29 / 33.36 uA at tt / ss / ff,
+the same values as the long run. Pre-layout: count 93 / 41 / 120, and H_min at ss is 0.996.
+The former count xfails are now assertions, and they pass.
+
+`pytest -n 2 tests/test_core_layouts.py -k c tests/test_views.py`: 28 passed.
