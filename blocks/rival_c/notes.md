@@ -1,6 +1,6 @@
 # Rival C — edge-racing collapse core (issue 8, ref 004 §II-A, §III-B)
 
-Status: **S = 16 ring, knob re-balanced, noiseless + noisy short forms measured at tt/ss/ff** (see Update); layout, MC, 128-bit record open.
+Status: S = 16 ring; layout DRC 0 / LVS match, 1357.9 um^2; post-layout (kpex 2.5D, whole core) counts 73 / 50 / 104 at tt / ss / ff (session 3, end of file).
 Design figures below are from hand analysis and a handful of noiseless
 transients at tt; the noisy-transient, corner, MC, fault, layout and
 128-bit-record items of issue 8 are open (see "Left undone").
@@ -164,7 +164,7 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
     phase, or they merge into contact bars (`CntB.*`).
 * **Not done:** post-layout extraction and re-simulation.
 
-## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse
+## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse (superseded: session 3 below)
 Details and figures are in reports/rival_c_postlayout.md. This is a summary.
 * **kpex 2.5D flow:**
   * `layout.extracted()` runs the extraction, and `layout.post_netlist()` renames the nets
@@ -198,3 +198,67 @@ Mechanism check at mos_ss 1.08 V 125 C (`rc.mc(spice.SLOW, runs=2)`), noiseless:
 20261216 gives count 209 (drift +0.88 ps/lap), seed 20261217 a timeout (drift +0.27 ps/lap),
 against the nominal 41 (-12.95 ps/lap), and f_lap is 491.7 and 493.8 MHz. Mismatch moves the
 designed drift by about 13 ps/lap, so both dies land outside the window.
+
+## Post-layout, session 3 (issue 8): what really stops the collapse, and the trim
+All figures noiseless, kpex 2.5D netlists of `blocks/rival_c/layout.py`, the race bench of
+`shiver.rival_c.race_deck(core=...)`; cost given as accepted time steps (lines of race.dat).
+Knob values other than 405 nm were applied by editing the PMOS width of stages 2 and 10 in
+the extracted netlist (w only), trims by adding a capacitor or by redrawing the layout.
+
+**1. Ring-to-ring coupling is not the whole story.**  First floorplan, ring-only bench,
+wp_even 405, every ring-to-ring coupling capacitor moved to ground at both ends: the drift
+is -0.05 ps/lap and the separation stays at 905-908 ps over 170 laps (tt, 66k steps).  Only
+the n7-n9 2.05 fF moved to ground: -0.07 ps/lap, 919 ps (66k steps).  So the extracted
+ring has simply lost its designed drift: its own parasitics (junction and wire C, lap
+1.46x) take about +3 ps/lap off the schematic's -3.0 ps/lap at tt; the n7-n9 coupling
+adds another ~+2.9 ps/lap in that floorplan.
+
+**2. The ring-only post bench is itself a source of coupling.**  With the counter flops
+dropped, their wires float (1e12 ohm shunt) and couple ring nodes to one another through
+them.  Split floorplan (`TRACK_SPLIT`, n7-n9 0.48 fF), knob 415 nm, tt:
+
+| bench | result | steps |
+|---|---|---|
+| ring-only, extracted as is | no collapse in 120 laps: -3.15 ps/lap, then the separation locks at 870 ps | 66k (170 laps) |
+| ring-only, n7-n9 coupling to ground | locks at 855 ps | 47k |
+| ring-only, all ring-to-ring couplings to ground | locks at 829 ps | 47k |
+| ring-only, every coupling that touches a ring node to ground | **collapses, count 49** (-5.95 ps/lap) | 19k |
+| **whole core, counter flops in (the real circuit)** | **collapses, count 77** (-5.23 ps/lap) | 30k |
+
+The post-layout benches (`post_report`, `tests/test_rival_c_postlayout.py`) therefore run
+the whole extracted core with its counter (count from the flops, OVF, watchdog stop); the
+ring-only short form stays a pre-layout bench only.  A residual locking tendency remains
+(the separation slows for a few laps when it passes counter-toggle instants), so the drift
+should not be made smaller than ~4 ps/lap at tt.
+
+**3. Knob or layout trim.**  Knob 415 nm on the split floorplan, whole core: tt 77, ss 111,
+ff 115 (all in the window; 30k / 70k / 30k steps) — but pre-layout 415 nm gives ss 29
+(-19.3 ps/lap, 12k steps): out of the window.  Pre- and post-layout want different knob
+values (pre ss binds from below, post tt from above), so the schematic is left at 405 nm
+(pre-layout 93 / 41 / 120, unchanged) and the layout gets its own drift trim: an open
+Metal1/Metal2 stub on n0 (`TRIM_N0`, the most drift-sensitive node).  The trim is a wire,
+so LVS is unchanged.  Measured, whole core, 405 nm:
+
+| n0 trim | tt | ss 1.08 V 125 C | steps |
+|---|---|---|---|
+| +1.0 fF (netlist capacitor) | no collapse in 170 laps (-2.5 ps/lap, separation stalls near 730 ps) | - | 66k |
+| 8 um track (+2.36 fF extracted) | 51 (-8.21 ps/lap) | **38 (FAIL)**, -18.55 ps/lap | 21k / 25k |
+
+The n0 trim is about 2.3x stronger at ss than at tt (lap ratio 1.64): the load trim is less
+corner-neutral than the knob (post-layout knob drift/lap: 0.27 / 0.22 / 0.18 % at
+tt/ss/ff).  `TRIM_N0` = 5.5 um (the shortest that still lets `separate_ring_tracks` keep
+every ring track between quiet ones: 3.0-5.0 um fail that) is the committed value;
+its figures are in reports/rival_c_postlayout.md.
+
+Noisy (2 races, whole extracted core at ss): counts 46, 47; sigma_stage 753 fs; model mean
+50.0, sd 2.62, H_min(1 LSB) 1.000.  ss post-layout lap 3186 ps: a 256-lap timeout (816 ns)
+no longer fits T_RUN = 800 ns (open; T_RUN 850 ns would give 1.18 Mbit/s).
+Reproduce: `make rival_c-drc rival_c-lvs`, `python -m shiver.rival_c --post --noisy-runs 2`
+(or `make rival_c-post`), `pytest -m slow tests/test_rival_c_postlayout.py`.
+
+**Committed trim (5.5 um, session 3), whole extracted core with counter, noiseless**
+(`python -m shiver.rival_c --post --noisy-runs 2`): tt count 73 (lap 1944 ps, -6.24 ps/lap,
+29k steps), ss 1.08 V 125 C 50 (3186 ps, -13.87, 33k steps), ff 1.32 V -40 C 104 (1279 ps,
+-2.60, 27k steps): all inside 40-160.  Core current (the race's own charge, counter
+included, per 800 ns run period): 20.4 / 12.3 / 33.4 uA.  Pre-layout unchanged (schematic
+untouched): 93 / 41 / 120.
