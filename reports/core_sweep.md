@@ -2,20 +2,30 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 800 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 2 of 27, C 1 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 12 of 27, C 1 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
 | corner | starts | f_fast | f_slow | I avg | bit rate | start-up (->first bit) | ->first fast edge | df/dV fast | df/dV slow | steps | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt_1.20V_27C | yes | 2.9 GHz | 2.48 MHz | 43.8 uA | 2.48 Mb/s | 55 ns | 350 ps | +135.0 %/V | +114.8 %/V | 88022 |  |
-| mos_ff_1.32V_m40C | yes | 4.32 GHz | 3.9 MHz | 76.2 uA | 3.9 Mb/s | 34 ns | 249 ps | +109.6 %/V | n/a %/V | 51366 | slow-ring step sensitivity not measured: post-step window short |
+| mos_tt_1.08V_m40C | yes | 2.55 GHz | 2.74 MHz | 33.9 uA | 2.74 Mb/s | 50 ns | 389 ps | +194.3 %/V | +149.3 %/V | 106018 |  |
+| mos_tt_1.08V_27C | yes | 2.41 GHz | 2.14 MHz | 32 uA | 2.14 Mb/s | 64 ns | 412 ps | +175.6 %/V | +138.6 %/V | 113609 |  |
+| mos_tt_1.08V_125C | yes | 2.26 GHz | 1.6 MHz | 30.8 uA | 1.6 Mb/s | 89 ns | 441 ps | +155.7 %/V | +116.6 %/V | 124712 |  |
+| mos_tt_1.20V_m40C | yes | 3.15 GHz | 3.19 MHz | 46.9 uA | 3.19 Mb/s | 42 ns | 323 ps | +149.4 %/V | +121.3 %/V | 90539 |  |
+| mos_tt_1.20V_27C | yes | 2.93 GHz | 2.48 MHz | 43.8 uA | 2.48 Mb/s | 54 ns | 347 ps | +138.8 %/V | +114.0 %/V | 97022 |  |
+| mos_tt_1.20V_125C | yes | 2.67 GHz | 1.82 MHz | 41.2 uA | 1.82 Mb/s | 77 ns | 380 ps | +125.7 %/V | +99.7 %/V | 106504 |  |
+| mos_tt_1.32V_m40C | yes | 3.71 GHz | 3.62 MHz | 61.4 uA | 3.62 Mb/s | 36 ns | 281 ps | +119.6 %/V | +100.4 %/V | 78514 |  |
+| mos_tt_1.32V_27C | yes | 3.41 GHz | 2.79 MHz | 57.1 uA | 2.79 Mb/s | 48 ns | 305 ps | +111.5 %/V | +95.4 %/V | 84133 |  |
+| mos_tt_1.32V_125C | yes | 3.06 GHz | 2.03 MHz | 53.1 uA | 2.03 Mb/s | 69 ns | 338 ps | +100.9 %/V | +85.3 %/V | 92352 |  |
+| mos_ss_1.08V_m40C | yes | 2.05 GHz | 2.4 MHz | 26.7 uA | 2.4 Mb/s | 62 ns | 474 ps | +219.6 %/V | +177.1 %/V | 143017 |  |
+| mos_ss_1.08V_27C | yes | 1.94 GHz | 1.87 MHz | 25.2 uA | 1.87 Mb/s | 76 ns | 501 ps | +203.2 %/V | +163.8 %/V | 153266 |  |
+| mos_ss_1.08V_125C | yes | 1.83 GHz | 1.41 MHz | 24 uA | 1.41 Mb/s | 101 ns | 533 ps | +172.3 %/V | +138.6 %/V | 168258 |  |
 
-Started at all 2 corners: **yes** (supply 1.20..1.32 V). Worst corners:
+Started at all 12 corners: **yes** (supply 1.08..1.32 V). Worst corners:
 
 ```
-bit_rate      mos_tt_1.20V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.476 Mbit/s   margin 1.476 Mbit/s   PASS
-core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 76.19 uA       margin 3.812 uA       PASS
+bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.412 Mbit/s   margin 412.5 kbit/s   PASS
+core_current  mos_tt_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 61.43 uA       margin 18.57 uA       PASS
 ```
 
 ## Rival C
