@@ -563,13 +563,18 @@ def collapsed(r: Race, t_stop: float) -> bool:
     return bool(np.isfinite(r.t_collapse) and r.t_collapse < t_stop - 2 * r.t_lap) and not r.ovf
 
 
-def core_current(r: Race, i_run: float, t_run: float = T_RUN) -> float:
-    """Mean core current over the run period: a collapsed race draws its own
-    charge (ring + counter, measured with i_run over its length) once per
-    period; one that ran into the timeout draws i_run all period."""
-    if r.ovf or not np.isfinite(r.t_collapse):
-        return i_run
-    return i_run * min(r.t_collapse, t_run) / t_run
+def race_count(r: Race, ok: bool, bound: int) -> int:
+    """Collapse count (+256 x OVF); a race that did not collapse (`collapsed`)
+    gives at least `bound` (laps simulated, or the 256-lap timeout)."""
+    k = r.count + 256 * r.ovf
+    return k if ok else max(k, bound)
+
+
+def core_current(r: Race, ok: bool, i_run: float | None = None, t_run: float = T_RUN) -> float:
+    """Mean core current over the run period: a collapsed race (`collapsed`) draws its
+    own supply charge (ring + counter) once per period; one that does not collapse
+    runs all period and draws i_run (run_current)."""
+    return r.q_run / t_run if ok else i_run
 
 
 def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None) -> str:
@@ -583,7 +588,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     from . import jitter, noise, spec, spice
     corners = corners or spice.SHORT_CORNERS
     post = post_netlist(rerun)
-    ring_post, full_post = post_core(post, counter=False), post_core(post, counter=True)
+    full_post = post_core(post, counter=True)
     res = {}
 
     def one(c):
@@ -598,16 +603,16 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
             r = race(c, name=f"rc_{tag}_clean_{cn}", t_stop=T_STOP, tstep=TMAX, counter=cnt, core=core)
             w = separation(r)
             ok = collapsed(r, T_STOP)
-            d[tag] = dict(count=r.count + 256 * r.ovf if ok else max(r.count + 256 * r.ovf, 256),
+            d[tag] = dict(count=race_count(r, ok, 256),
                           ovf=r.ovf or not ok, t_lap=r.t_lap, drift=r.drift,
                           w0=r.w0, w_end=float(w[-1]) if w.size else float("nan"),
                           t_collapse=r.t_collapse, race=r, collapsed=ok)
         b = d["post"]
-        if b["collapsed"]:      # the race's own supply charge (ring + counter) once per run period
+        if b["collapsed"]:
             b["i_run"] = b["race"].q_run / (b["t_collapse"] - 0.5e-9)
-            b["i_core"] = b["race"].q_run / T_RUN
         else:                   # runs the whole period
-            b["i_run"] = b["i_core"] = run_current(c, full_post, name=f"rc_post_irun_{cn}")
+            b["i_run"] = run_current(c, full_post, name=f"rc_post_irun_{cn}")
+        b["i_core"] = core_current(b["race"], b["collapsed"], b["i_run"])
         b["timeout_fits"] = 0.5e-9 + 256 * b["t_lap"] < T_RUN
         return c, d
 

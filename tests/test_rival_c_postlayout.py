@@ -50,15 +50,11 @@ def post():
         return {c: (r, ok, i) for c, r, ok, i in ex.map(one, spice.SHORT_CORNERS)}
 
 
-def _count(r, ok=True):
-    return r.count + 256 * r.ovf if ok else max(r.count + 256 * r.ovf, CAP)
-
-
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_post_count_window(post, corner):
     r, collapsed, _ = post[corner]
     cn = spice.corner_name(corner)
-    k = _count(r, collapsed)
+    k = rc.race_count(r, collapsed, CAP)
     figures.record("C", "rival_c_count_window", f"{cn} post-layout", k,
                    SRC + ("" if collapsed else f" (no collapse in {k} laps: lower bound)"))
     c = spec.check("rival_c_count_window", k, cn)
@@ -82,7 +78,7 @@ def test_post_core_current(post, corner):
     """A collapsed race's own supply charge (ring + counter) once per run period; a
     race that never collapses would run the whole period (i_run)."""
     r, collapsed, i_run = post[corner]
-    i = r.q_run / rc.T_RUN if collapsed else i_run
+    i = rc.core_current(r, collapsed, i_run)
     figures.record("C", "core_current", f"{spice.corner_name(corner)} post-layout", i,
                    SRC + " (with counter)")
     c = spec.check("core_current", i)
