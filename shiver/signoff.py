@@ -159,6 +159,18 @@ def pex(gds, topcell, run_dir=None, schematic=None, timeout=1800) -> Path:
     return nets[0]
 
 
+def extracted(name, build, lvs_netlist, out, rerun=True) -> Path:
+    """kpex 2.5D netlist of core `name` drawn afresh by its layout's build() into
+    `out` (LVS netlist from its lvs_netlist()); rerun=False reuses a netlist
+    already there.  One helper for the three cores' blocks/<core>/layout.py."""
+    out = Path(out)
+    net = out / "pex" / f"{name}__{name}" / f"{name}_k25d_pex_netlist.spice"
+    if rerun or not net.exists():
+        b = build(out)
+        net = pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
+    return Path(net)
+
+
 # --- the cells of this project and the whole flow per cell -------------------
 def build(cell: str, fault=None, out=None, size=None) -> dict:
     """Draw `cell` ("inv" or "ring", optionally with a planted `fault`) into

@@ -301,9 +301,7 @@ def post_netlist(pex_net: Path, out: Path) -> Path:
 def extracted(out: Path = OUT / "post") -> Path:
     """Build, kpex 2.5D and wrap: the post-layout netlist of the core."""
     from shiver import signoff
-    b = build(Path(out))
-    net = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
-    return post_netlist(net, b["dir"])
+    return post_netlist(signoff.extracted("rival_a", build, lvs_netlist, out), Path(out))
 
 
 def resim(corners, post_net: Path, jobs=2):

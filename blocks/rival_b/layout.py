@@ -402,15 +402,9 @@ PEX = OUT / "pex"
 
 
 def extracted(out=PEX, rerun=True) -> Path:
-    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_b-pex`);
-    rerun=False reuses a netlist already there."""
+    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_b-pex`)."""
     from shiver import signoff
-    out = Path(out)
-    net = out / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice"
-    if rerun or not net.exists():
-        b = build(out)
-        net = signoff.pex(b["gds"], "rival_b", b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
-    return Path(net)
+    return signoff.extracted("rival_b", build, lvs_netlist, out, rerun)
 
 
 def step_check(post: Path, nodes, corner=None, jobs=2) -> dict:

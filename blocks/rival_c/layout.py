@@ -301,15 +301,9 @@ PEX_NET = PEX / "pex" / "rival_c__rival_c" / "rival_c_k25d_pex_netlist.spice"
 
 
 def extracted(out=PEX, rerun=True) -> Path:
-    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_c-pex`);
-    rerun=False reuses a netlist already there."""
+    """kpex 2.5D netlist of the core drawn afresh into `out` (as `make rival_c-pex`)."""
     from shiver import signoff
-    out = Path(out)
-    net = out / "pex" / "rival_c__rival_c" / "rival_c_k25d_pex_netlist.spice"
-    if rerun or not net.exists():
-        b = build(out)
-        net = signoff.pex(b["gds"], "rival_c", b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
-    return Path(net)
+    return signoff.extracted("rival_c", build, lvs_netlist, out, rerun)
 
 
 def _elements(body: str):
