@@ -2,7 +2,7 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 800 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 12 of 27, C 1 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, C 1 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -20,12 +20,27 @@ Corners in this table per core: A 12 of 27, C 1 of 27. 'Worst' below is over the
 | mos_ss_1.08V_m40C | yes | 2.05 GHz | 2.4 MHz | 26.7 uA | 2.4 Mb/s | 62 ns | 474 ps | +219.6 %/V | +177.1 %/V | 143017 |  |
 | mos_ss_1.08V_27C | yes | 1.94 GHz | 1.87 MHz | 25.2 uA | 1.87 Mb/s | 76 ns | 501 ps | +203.2 %/V | +163.8 %/V | 153266 |  |
 | mos_ss_1.08V_125C | yes | 1.83 GHz | 1.41 MHz | 24 uA | 1.41 Mb/s | 101 ns | 533 ps | +172.3 %/V | +138.6 %/V | 168258 |  |
+| mos_ss_1.20V_m40C | yes | 2.61 GHz | 2.86 MHz | 37.9 uA | 2.86 Mb/s | 49 ns | 383 ps | +166.9 %/V | +142.7 %/V | 122133 |  |
+| mos_ss_1.20V_27C | yes | 2.42 GHz | 2.21 MHz | 35.1 uA | 2.21 Mb/s | 63 ns | 412 ps | +158.4 %/V | +133.6 %/V | 130884 |  |
+| mos_ss_1.20V_125C | yes | 2.21 GHz | 1.63 MHz | 32.7 uA | 1.63 Mb/s | 86 ns | 449 ps | +137.4 %/V | +115.8 %/V | 143684 |  |
+| mos_ss_1.32V_m40C | yes | 3.13 GHz | 3.3 MHz | 50.6 uA | 3.3 Mb/s | 41 ns | 326 ps | +130.2 %/V | +117.7 %/V | 105902 |  |
+| mos_ss_1.32V_27C | yes | 2.87 GHz | 2.53 MHz | 46.4 uA | 2.53 Mb/s | 53 ns | 354 ps | +126.2 %/V | +111.3 %/V | 113485 |  |
+| mos_ss_1.32V_125C | yes | 2.58 GHz | 1.85 MHz | 42.5 uA | 1.85 Mb/s | 75 ns | 392 ps | +112.0 %/V | +98.4 %/V | 124600 |  |
+| mos_ff_1.08V_m40C | yes | 3.15 GHz | 3.09 MHz | 43.3 uA | 3.09 Mb/s | 43 ns | 322 ps | +164.8 %/V | +121.0 %/V | 76393 |  |
+| mos_ff_1.08V_27C | yes | 2.97 GHz | 2.42 MHz | 41.2 uA | 2.42 Mb/s | 57 ns | 342 ps | +156.1 %/V | n/a %/V | 81859 | slow-ring step sensitivity not measured: post-step window short |
+| mos_ff_1.08V_125C | yes | 2.75 GHz | 1.84 MHz | 40.7 uA | 1.89 Mb/s | 82 ns | 371 ps | +125.1 %/V | +51.9 %/V | 89855 |  |
+| mos_ff_1.20V_m40C | yes | 3.78 GHz | 3.51 MHz | 58.6 uA | 3.51 Mb/s | 38 ns | 277 ps | +129.7 %/V | +99.0 %/V | 65265 |  |
+| mos_ff_1.20V_27C | yes | 3.51 GHz | 2.73 MHz | 55.3 uA | 2.73 Mb/s | 50 ns | 297 ps | +122.9 %/V | +93.5 %/V | 69932 |  |
+| mos_ff_1.20V_125C | yes | 3.18 GHz | 2.05 MHz | 53.6 uA | 2.1 Mb/s | 72 ns | 328 ps | +105.7 %/V | +35.7 %/V | 76758 |  |
+| mos_ff_1.32V_m40C | yes | 4.36 GHz | 3.9 MHz | 76.1 uA | 3.9 Mb/s | 34 ns | 247 ps | +103.4 %/V | +82.5 %/V | 56606 |  |
+| mos_ff_1.32V_27C | yes | 4.02 GHz | 3.03 MHz | 71.3 uA | 3.03 Mb/s | 45 ns | 266 ps | +94.3 %/V | +78.7 %/V | 60652 |  |
+| mos_ff_1.32V_125C | yes | 3.58 GHz | 2.26 MHz | 68.3 uA | 2.31 Mb/s | 66 ns | 295 ps | +88.4 %/V | n/a %/V | 66587 | slow-ring step sensitivity not measured: post-step window short |
 
-Started at all 12 corners: **yes** (supply 1.08..1.32 V). Worst corners:
+Started at all 27 corners: **yes** (supply 1.08..1.32 V). Worst corners:
 
 ```
-bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.412 Mbit/s   margin 412.5 kbit/s   PASS
-core_current  mos_tt_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 61.43 uA       margin 18.57 uA       PASS
+bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.413 Mbit/s   margin 412.5 kbit/s   PASS
+core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 76.13 uA       margin 3.87 uA        PASS
 ```
 
 ## Rival C
