@@ -48,7 +48,7 @@ from string import Template
 
 import numpy as np
 
-from . import paths, spec, spice
+from . import paths, rival_c, spec, spice
 
 TPL = paths.BENCHES / "corebench.tpl"
 STDCELLS = paths.STDCELL_SPICE / "sg13g2_stdcell.spice"
@@ -101,7 +101,7 @@ def c_design():
     return rival_c.T_RUN, T_RST_C
 
 
-T_RST_C = 20e-9       # EN low (reset) per run of C
+T_RST_C = rival_c.T_RST   # EN low (reset) per run of C
 T_RUN2_C = 40e-9      # run 2 of C (after the supply step): long enough for >= 20 laps, not to collapse
 
 

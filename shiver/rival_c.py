@@ -313,7 +313,16 @@ def race(corner, s: Size = DESIGN, name=None, **kw) -> Race:
 # ---------------------------------------------------------------- corner figures
 TMAX = 5e-12     # max step: 2 ps and 5 ps give the same noiseless count (93) and
                  # drift (-3.0 ps/lap) at tt; 10 ps -> 92, 20 ps -> 86 (notes.md)
-T_RUN = 800e-9   # run period (EN on + reset): holds a 255-lap timeout at mos_ss (2.04 ns lap)
+T_RST = 20e-9    # EN low per run (counter reset)
+T_RUN = 875e-9   # run period (EN high + T_RST): 0.5 ns + a 256-lap timeout + reset at the slowest
+                 # post-layout lap (mos_ss 1.08 V 125 C, 3186 ps: 836 ns) with 4.8 % margin on the
+                 # EN-high time (MC lap sd 0.8 %); 1/T_RUN = 1.14 Mbit/s (notes.md, session 4)
+
+
+def timeout_fits(t_lap: float, t_run: float = T_RUN) -> bool:
+    """A 256-lap timeout (launch at 0.5 ns, OVF set) ends before EN falls: 0.5 ns +
+    256 laps + the reset fit the run period."""
+    return 0.5e-9 + 256 * t_lap + T_RST <= t_run
 T_STOP = 600e-9  # hard stop; the watchdog ends a run at collapse
 
 
@@ -515,8 +524,8 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
         md[-1:] = []
     md += ["", "Counts per run: " + "; ".join(
         f"{spice.corner_name(c)}: {' '.join(map(str, r.counts))}" for c, (r, _) in res.items()),
-        "", f"Bit rate: n_lsb per run period T_RUN = {T_RUN * 1e9:.0f} ns (a 255-lap timeout at "
-        "mos_ss fits).  I avg: supply charge of one noiseless race of the short-form bench (ring "
+        "", f"Bit rate: n_lsb per run period T_RUN = {T_RUN * 1e9:.0f} ns (0.5 ns + a 256-lap timeout + "
+        "the reset must fit it: timeout_fits).  I avg: supply charge of one noiseless race of the short-form bench (ring "
         "and taps, no counter flops) per T_RUN; the full core with its counter is measured by "
         "the counter bench (tests/test_rival_c.py)."]
     csv = ("# Rival C per-corner figures for shiver.bitgen, written by python -m shiver.rival_c "
@@ -613,7 +622,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
         else:                   # runs the whole period
             b["i_run"] = run_current(c, full_post, name=f"rc_post_irun_{cn}")
         b["i_core"] = core_current(b["race"], b["collapsed"], b["i_run"])
-        b["timeout_fits"] = 0.5e-9 + 256 * b["t_lap"] < T_RUN
+        b["timeout_fits"] = timeout_fits(b["t_lap"])
         return c, d
 
     with ThreadPoolExecutor(2) as ex:

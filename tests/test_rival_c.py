@@ -103,9 +103,9 @@ def test_count_window(sims, corner):
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_bit_rate(sims, corner):
-    """n_lsb per run period; the period must hold a full 255-lap timeout."""
+    """n_lsb per run period; the period must hold a full 256-lap timeout and the reset."""
     r = sims[0][corner]
-    assert 0.5e-9 + 256 * r.t_lap < rc.T_RUN, (r.t_lap, rc.T_RUN)
+    assert rc.timeout_fits(r.t_lap), (r.t_lap, rc.T_RUN)
     rate = N_LSB / rc.T_RUN
     figures.record("C", "bit_rate", spice.corner_name(corner), rate, SRC)
     assert spec.check("bit_rate", rate).passed

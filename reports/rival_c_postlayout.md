@@ -43,7 +43,7 @@ collapsed): 116.3 / 61.5 / 202.0 uA; a race that never collapsed would draw that
    schematic stays at 405 nm and the layout carries a wire trim on n0: 8 um gave tt 51, ss
    **38 (FAIL)**; 5.5 um (committed) gives 73 / 50 / 104.
 
-### Margins and what is still weak
+### Margins and what is still weak (session 4: T_RUN is now 875 ns, see notes.md; the 800 ns figures below are of session 3)
 * Margins to the nearest window edge: tt 33, ss 10, ff 56 counts; the n0 trim
   moves the drift ~2.3x more at ss than at tt, so it is not corner-neutral.  A
   corner-neutral knob would be a deliberate skew that scales with the lap (post-layout

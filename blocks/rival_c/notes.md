@@ -92,7 +92,8 @@ only.  In silicon that flicker part is correlated from run to run and is not
 counted as entropy; H_min stays on the white figure.
 
 **Kept LSBs: 1** (`n_lsb_for`: 2 LSBs give < 0.9 at ss, where sd(white) ≈ 1.2).
-Run period T_RUN = 800 ns (a 255-lap timeout at ss, 520 ns, fits) → 1.25 Mbit/s.
+Run period T_RUN = 800 ns (a 255-lap timeout at ss, 520 ns, fits) → 1.25 Mbit/s
+(superseded: T_RUN = 875 ns from the post-layout lap, session 4 at the end of this file).
 
 **Bits** (`make rival_c-bits`, reports/rival_c_bits.md, 10^6 bits per corner):
 H_min (model) at the slowest corner (ss) 0.998 ≥ 0.9 PASS, MCV 0.995, SP800-22
@@ -252,7 +253,7 @@ its figures are in reports/rival_c_postlayout.md.
 
 Noisy (2 races, whole extracted core at ss): counts 46, 47; sigma_stage 753 fs; model mean
 50.0, sd 2.62, H_min(1 LSB) 1.000.  ss post-layout lap 3186 ps: a 256-lap timeout (816 ns)
-no longer fits T_RUN = 800 ns (open; T_RUN 850 ns would give 1.18 Mbit/s).
+no longer fits T_RUN = 800 ns (fixed in session 4: T_RUN = 875 ns).
 Reproduce: `make rival_c-drc rival_c-lvs`, `python -m shiver.rival_c --post --noisy-runs 2`
 (or `make rival_c-post`), `pytest -m slow tests/test_rival_c_postlayout.py`.
 
@@ -262,3 +263,29 @@ Reproduce: `make rival_c-drc rival_c-lvs`, `python -m shiver.rival_c --post --no
 -2.60, 27k steps): all inside 40-160.  Core current (the race's own charge, counter
 included, per 800 ns run period): 20.4 / 12.3 / 33.4 uA.  Pre-layout unchanged (schematic
 untouched): 93 / 41 / 120.
+
+## Session 4 (issue 8): run period T_RUN from the post-layout lap
+
+T_RUN (EN high + T_RST = 20 ns reset) must hold a run that times out: launch at 0.5 ns,
+256 laps (OVF set), then the reset: `rival_c.timeout_fits(t_lap)` = 0.5 ns + 256 t_lap +
+T_RST <= T_RUN (the old check left the reset out).  Lap of the whole extracted core
+(kpex 2.5D, counter in), noiseless, 50 ns (lap frequency only, ~120 s per corner):
+
+| corner | post-layout lap | 0.5 ns + 256 laps | + reset |
+|---|---|---|---|
+| mos_ss 1.08 V 125 C | 3186.0 ps (16 laps; the full race gave 3186 too) | 816.1 ns | 836.1 ns |
+| mos_ss 1.08 V 27 C | 2859.1 ps (18 laps) | 732.4 ns | 752.4 ns |
+| mos_ss 1.08 V -40 C | 2602.5 ps (19 laps) | 666.7 ns | 686.7 ns |
+| mos_tt 1.20 V 27 C / mos_ff 1.32 V -40 C | 1944 / 1279 ps (full races) | 498 / 328 ns | |
+
+The L = 0.3 um ring is slowest at ss, 1.08 V, 125 C (no temperature inversion at this L;
+the 1.32 V and tt/ff corners are faster), so that corner sets T_RUN.  Pre-layout laps are
+~1.5x shorter (ss 2037 ps) and do not bind.  Margin: mismatch moves the lap by 0.8 % (1
+sd, reports/rival_c_mc.md, ss), so >= 3 sd (2.4 %) plus the extraction's own error wants a
+few %.  **T_RUN = 875 ns**: EN high 855 ns against 816.1 ns needed, 4.8 % margin (39 ns,
+12 laps); bit rate 1/T_RUN = 1.143 Mbit/s >= 1 Mbit/s (spec bit_rate, +14 %).  Both hold.
+Every per-period figure moves with it: core current = charge / T_RUN drops by 800/875
+(post-layout 20.4 / 12.3 / 33.4 -> ~18.7 / 11.2 / 30.5 uA, same races).  The spec's
+count_window reason quoted "800 ns bit period" as a description; changed to 875 ns (no
+limit touched).  Reproduce a lap: `rc.race(corner, t_stop=50e-9, tstep=rc.TMAX,
+counter=True, core=rc.post_core(rc.post_netlist()), t_idle=1e-6).t_lap`.
