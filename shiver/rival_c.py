@@ -230,8 +230,9 @@ def post_core(path, counter: bool = True) -> str:
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
               seed=1, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
-              core=None) -> str:
-    """One race.  tmax: max time step (default tstep); counter=False: ring and
+              core=None, method=None) -> str:
+    """One race.  tmax: max time step (default tstep); method: ngspice integration
+    method (default trap; 'gear' for the coarse-step CI post-layout form); counter=False: ring and
     taps only (short form); t_idle: the bench watchdog stops the transient once
     n0 has not toggled for t_idle (collapse), so a run costs its own length.
     core: a post-layout `rc_core` text (post_core()) instead of the schematic's;
@@ -252,6 +253,8 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
         opts=f"setseed {seed}" if inv else "", tstep=tstep, tstop=t_stop,
         tmax=f"0 {tmax or tstep}", finals="\n".join(
             f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
+    if method:
+        deck = deck.replace("\n.control", f"\n.option method={method}\n.control", 1)
     if re.search(r"(?mi)^\.subckt sg13g2_inv_1\b", core):    # the extracted netlist carries its own stdcells
         deck = deck.replace(".include sg13g2_stdcell.spice\n", "")
     return deck
