@@ -55,8 +55,10 @@ collapsed): 116.3 / 61.5 / 202.0 uA; a race that never collapsed would draw that
 * Bit-rate row: 1 LSB per T_RUN = 800 ns.  The post-layout 256-lap timeout at ss
   (0.5 + 256 x 3.186 = 816 ns; session 2 had 3.07 ns laps and fitted) no longer fits T_RUN;
   runs do collapse (50 laps = 160 ns), but a run that timed out would be cut by the next
-  reset before OVF is set.  `test_post_bit_rate` keeps this as an xfail at ss.  Fix (not
-  done, it moves every pre-layout figure per period): T_RUN = 850 ns, 1.18 Mbit/s.
+  reset before OVF is set.  Session 3 kept this as an xfail at ss without a record.
+  **Session 4:** T_RUN = 875 ns (0.5 ns + 256 x 3.186 ns + 20 ns reset = 836 ns, 4.8 %
+  margin on EN high), 1.14 Mbit/s; the test records the bit-rate row pass or fail (0 when
+  the timeout does not fit), no xfail (blocks/rival_c/notes.md, session 4).
 * Not re-run this session: the 40-run MC on the extracted netlist, the 128-bit record
   post-layout, the other 24 corners.
 
@@ -173,3 +175,10 @@ the same values as the long run. Pre-layout: count 93 / 41 / 120, and H_min at s
 The former count xfails are now assertions, and they pass.
 
 `pytest -n 2 tests/test_core_layouts.py -k c tests/test_views.py`: 28 passed.
+
+## Session 4: T_RUN 875 ns and a CI form (measured)
+`pytest -q tests/test_rival_c.py tests/test_rival_c_postlayout.py` (CI form `test_post_ci`:
+whole extracted core, 20 ps max step, gear): 16 passed, 0 spec rows FAIL.  Post-layout
+count 71 / 50 / 105, current 18.2 / 11.2 / 31.2 uA (per 875 ns), bit rate 1.143 Mbit/s at
+tt / ss / ff.  The 5 ps long form (`pytest -m slow`) was not re-run in session 4.  Details
+and the max-step check: blocks/rival_c/notes.md, session 4.

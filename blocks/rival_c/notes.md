@@ -289,3 +289,21 @@ Every per-period figure moves with it: core current = charge / T_RUN drops by 80
 count_window reason quoted "800 ns bit period" as a description; changed to 875 ns (no
 limit touched).  Reproduce a lap: `rc.race(corner, t_stop=50e-9, tstep=rc.TMAX,
 counter=True, core=rc.post_core(rc.post_netlist()), t_idle=1e-6).t_lap`.
+
+**Post-layout test, session 4** (tests/test_rival_c_postlayout.py).  The bit-rate row is
+now recorded pass or fail (1/T_RUN if `timeout_fits`, else 0 = FAIL); no xfail.  CI form
+`test_post_ci` (not slow): one noiseless race per corner of the whole extracted core at
+20 ps max step with gear integration.  Max-step check against the 5 ps trapezoidal long
+form (`test_post_long`, slow; session 3 figures 73 / 50 / 104), tt / ss / ff counts:
+trap 10 ps 73 / 51 / 101 (44.7k steps, 20 CPU-min); trap 20 ps 71 / 50 / 89 (22k steps,
+11 CPU-min); **gear 20 ps 71 / 50 / 105** (24.5k steps vs ~89k: 3.6x fewer); gear 30 ps
+tt 79, ff no collapse in 165 laps.  ff (drift -2.6 ps/lap) is the step-sensitive corner;
+gear 20 ps is within 2 counts everywhere and is the coarsest that holds.  Cost: ~285-360 s
+wall for the three races with 2 ngspice on the loaded machine (load 16-18 on 8 cores),
+~10-11 CPU-min (ngspice runs 2 OpenMP threads each) + kpex ~2.8 CPU-min: more than
+"a few CPU-minutes" on this machine; a shorter form (fewer laps) cannot check the count.
+`pytest -q tests/test_rival_c.py tests/test_rival_c_postlayout.py`: 16 passed, 1
+deselected (the slow long form, not re-run this session), 0 spec rows FAIL, 29 min wall /
+53 CPU-min on the loaded machine.  CI post-layout figures (T_RUN 875 ns): count 71 / 50 /
+105, current 18.2 / 11.2 / 31.2 uA, bit rate 1.143 Mbit/s at all three (ss lap 3194 ps at
+20 ps gear: 838 ns needed, fits).
