@@ -2,9 +2,18 @@
 #   cores-sweep : A, B, C at the 27 corners (noiseless: f, I, start-up, supply step, bit rate)
 #                 -> reports/core_sweep.md, reports/core_sweep.csv  (2 ngspice at a time)
 #   rival_a-mc  : rival A, 40-run fixed-seed mismatch MC at tt -> reports/rival_a_mc.md
+#   rival_a-mc-sampler : rival A, d_eff and H_min per die (sampler skew in the MC), see below
 ALL_TARGETS += cores-sweep rival_a-mc
 .PHONY: cores-sweep rival_a-mc
 cores-sweep: setup
 	NPROC=2 $(PY) -m shiver.corebench --sweep --corners all --jobs 2
 rival_a-mc: setup
 	$(PY) -m shiver.corebench --mc-a --jobs 2
+
+# rival A: per-die sampled pattern under mismatch (issue 6): the fast ring's T_fast/duty and the
+# sampler's decision skew on the kpex core, 40 dice x tt/ss/ff, seed from spec mc_spread
+#   -> reports/rival_a_mc_sampler.csv and the sampler section of reports/rival_a_mc.md
+ALL_TARGETS += rival_a-mc-sampler
+.PHONY: rival_a-mc-sampler
+rival_a-mc-sampler: setup kpex
+	$(PY) -m shiver.corebench --mc-a-sampler --mc-corners tt,ss,ff --jobs 2

@@ -410,10 +410,10 @@ def mc_deck(circuit: str, seed: int, control: str) -> str:
     circuit is sourced (the mechanism of shiver.ringbench.mc_run).  `circuit`
     is written beside it as circuit.cir by mc_run()."""
     return (f"* mc seed {seed}\n.control\nset rndseed={seed}\nsetseed {seed}\nsource circuit.cir\n"
-            f"{control}\n.endc\n.end\n")
+            f"{control}\nrusage tranpoints\n.endc\n.end\n")
 
 
-def mc_run(deck_text: str, seed: int, name: str) -> spice.Result:
+def mc_run(deck_text: str, seed: int, name: str, check: bool = True) -> spice.Result:
     """Run a bench deck (with .control) under mos_*_mismatch with a fixed seed."""
     circ, ctl = deck_text.split(".control", 1)
     # a fixed `.option seed` in the circuit would re-seed every run alike
@@ -421,8 +421,8 @@ def mc_run(deck_text: str, seed: int, name: str) -> spice.Result:
     ctl = ctl.split(".endc")[0]
     d = paths.WORK / name
     d.mkdir(parents=True, exist_ok=True)
-    (d / "circuit.cir").write_text(circ + ".end\n")
-    return spice.run(mc_deck(circ, seed, ctl), name)
+    (d / "circuit.cir").write_text(circ + "\n.end\n")
+    return spice.run(mc_deck(circ, seed, ctl), name, check=check)
 
 
 def mismatch_lib(deck_text: str, corner: str = "mos_tt") -> str:
@@ -458,6 +458,92 @@ def mc_a(runs=None, seed0=None, corner=spice.TT, jobs=2) -> list[dict]:
         return list(ex.map(one, range(runs)))
 
 
+def _jitter_rows(path) -> dict:
+    rows = csv.DictReader(ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#"))
+    return {r["corner"]: r for r in rows}
+
+
+def _steps(log: str) -> int:
+    """Accepted transient time points of one ngspice run (its cost)."""
+    import re
+    m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)     # `rusage tranpoints` in mc_deck
+    return int(m.group(1)) if m else 0
+
+
+def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, runs=None, seed0=None,
+                 tag="", n_bisect=10, half_window=0.3e-9, ring_periods=40, jobs=2) -> dict:
+    """Rival A, fixed-seed Monte Carlo of the sampled pattern per die (spec row
+    mc_spread): for run k (seed seed0 + k, the corner's kit mismatch library,
+    rndseed set before the circuit is sourced: mc_run) on the WHOLE core
+    `netlist` (default the kpex-extracted one), so that every bench of a run
+    draws the same mismatch for the same device (ring and sampler are one die):
+
+      * noiseless fast ring inside the core (rival_a.ring_deck, slow ring held at
+        s0 = 0: the sampling state), ring_periods periods (first 5 edges skipped)
+        -> T_fast, duty(f2);
+      * the sampler's decision points (rival_a.latch_char, same seed; bisection
+        in a +-half_window bracket around the nominal die's decision point,
+        n_bisect steps) -> skew dt_rise - dt_fall;
+      * d_eff = duty + skew / T_fast, H_min = jitter.hmin_A(sigma_w, T_fast, d_eff)
+        with sigma_w the corner's white jitter from the noisy benches
+        (jitter_csv: kappa_fast, kappa_slow, f_slow), not from the MC.
+
+    Mismatch is a die's static bias, never entropy: the spread is of the
+    per-die H_min bound, the jitter is the same noisy-bench figure for all.
+    Returns {corner: dict(nominal=..., dies=[...], sigma_w, steps)}."""
+    from . import jitter, rival_a as ra
+    sp = spec.load()["mc_spread"]
+    runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
+    netlist = netlist or ra.layout().extracted()
+    jitter_csv = jitter_csv or paths.REPORTS / "rival_a_postlayout.csv"
+    jit = _jitter_rows(jitter_csv)
+    out = {}
+    for c in corners:
+        n = spice.corner_name(c)
+        j = jit[n.replace("mos_", "")]
+        sig = float(np.hypot(float(j["kappa_fast"]), float(j["kappa_slow"])) / np.sqrt(float(j["f_slow"])))
+        T0 = 1 / float(j["f_fast"])
+        base = f"corebench/mc_a_sampler{tag}/{n}"
+        deck = lambda: ra.ring_deck(c, "fast", n_periods=ring_periods, t_period=T0, netlist_path=netlist)
+        steps = 0
+
+        def ring(k):
+            if k is None:
+                r = spice.run(deck(), f"{base}/ring_nom")
+            else:
+                r = mc_run(mismatch_lib(deck(), c[0]), seed0 + k, f"{base}/ring_{k}")
+            x = ra.analyse(c, "fast", r, skip=5)
+            return x.f, x.duty, _steps(r.log)
+
+        with ThreadPoolExecutor(jobs) as ex:
+            rr = list(ex.map(ring, [None] + list(range(runs))))
+        steps += sum(x[2] for x in rr)
+        lr0 = ra.latch_char(c, tag=f"_mc{tag}/{n}/nom", netlist_path=netlist, tau=False)
+        br = {True: (lr0.edge_rise - half_window, lr0.edge_rise + half_window),
+              False: (lr0.edge_fall - half_window, lr0.edge_fall + half_window)}
+
+        def die(k, f, duty, lr):
+            T = 1 / f
+            de = ra.duty_eff(duty, T, lr)
+            return dict(run=k, seed=None if k is None else seed0 + k, f_fast=f, duty=duty,
+                        skew=lr.dt_rise - lr.dt_fall, d_eff=de, hmin=jitter.hmin_A(sig, T, de))
+
+        nom = die(None, rr[0][0], rr[0][1], lr0)
+        dies = []
+        for k in range(runs):
+            lr = ra.latch_char(c, tag=f"_mc{tag}/{n}/die{k}", netlist_path=netlist, mc_seed=seed0 + k,
+                               bracket=br, n_bisect=n_bisect, tau=False)
+            dies.append(die(k, rr[k + 1][0], rr[k + 1][1], lr))
+            print(f"{n} die {k}: T_fast {1e12 / dies[-1]['f_fast']:.0f} ps duty {dies[-1]['duty']:.4f} "
+                  f"skew {dies[-1]['skew'] * 1e12:.1f} ps d_eff {dies[-1]['d_eff']:.4f} "
+                  f"H_min {dies[-1]['hmin']:.4f}", flush=True)
+        for sub in ["nom"] + [f"die{k}" for k in range(runs)]:     # the sampler runs' logs
+            steps += sum(_steps(p.read_text()) for p in (paths.WORK / f"rival_a_mc{tag}" / n / sub).rglob("ngspice.log"))
+        out[c] = dict(nominal=nom, dies=dies, sigma_w=sig, steps=steps, runs=runs, seed0=seed0,
+                      netlist=str(netlist), ring_periods=ring_periods)
+    return out
+
+
 def mc_a_report(r: list, path=paths.REPORTS / "rival_a_mc.md") -> str:
     sp = spec.load()["mc_spread"]
     a = {k: np.array([x[k] for x in r]) for k in ("f_fast", "f_slow", "duty_fast", "i_fast", "i_slow")}
@@ -479,13 +565,120 @@ def mc_a_report(r: list, path=paths.REPORTS / "rival_a_mc.md") -> str:
         f"- ring currents: fast {st(a['i_fast'], 'uA', 1e6)}, slow {st(a['i_slow'], 'uA', 1e6)}", "",
         "Mismatch moves each die's frequencies and duty; a die keeps its draw, so this spread is "
         "static: it is not counted as entropy. The duty offset is a static bias, removed by the von "
-        "Neumann corrector (its row is held by the bit-generator runs). The sampler's own decision "
-        "skew (rival_a.latch_char, a 28-run bisection per die) is not in this MC.", "",
+        "Neumann corrector (its row is held by the bit-generator runs). The sampler's decision skew, "
+        "per die on the extracted core, is in the section below.", "",
         "| run | seed | f_fast GHz | f_slow MHz | duty f2 |", "|---|---|---|---|---|"] +
         [f"| {x['run']} | {x['seed']} | {x['f_fast'] / 1e9:.4f} | {x['f_slow'] / 1e6:.4f} | {x['duty_fast']:.4f} |"
          for x in r] + [""])
+    old = Path(path).read_text() if Path(path).exists() else ""
+    if MC_SAMPLER_MARK in old:          # keep the sampler section (make rival_a-mc-sampler)
+        text += "\n" + MC_SAMPLER_MARK + old.split(MC_SAMPLER_MARK, 1)[1]
     Path(path).write_text(text)
     return text
+
+
+MC_SAMPLER_CSV = paths.REPORTS / "rival_a_mc_sampler.csv"
+MC_SAMPLER_COLS = ["corner", "run", "seed", "f_fast", "duty", "skew", "d_eff", "hmin", "sigma_w", "steps"]
+
+
+def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
+    """One row per die (run 'nom': the nominal die, no mismatch) and corner;
+    steps (accepted time points of the corner's MC runs) on the nominal row."""
+    with open(path, "w", newline="") as fh:
+        fh.write("# rival A, fixed-seed MC of the sampled pattern per die (`make rival_a-mc-sampler`, "
+                 "python -m shiver.corebench --mc-a-sampler): kpex core, noiseless fast ring + sampler "
+                 "decision skew under kit mismatch; hmin = jitter.hmin_A(sigma_w, 1/f_fast, d_eff), sigma_w "
+                 "from the noisy benches. Units: Hz, s. A spread between dice, never entropy.\n")
+        w = csv.DictWriter(fh, MC_SAMPLER_COLS)
+        w.writeheader()
+        for c, x in res.items():
+            for d in [x["nominal"]] + x["dies"]:
+                w.writerow(dict(corner=c if isinstance(c, str) else spice.corner_name(c), run="nom" if d["run"] is None else d["run"],
+                                seed="" if d["seed"] is None else d["seed"], f_fast=f"{d['f_fast']:.6g}",
+                                duty=f"{d['duty']:.5f}", skew=f"{d['skew']:.5g}", d_eff=f"{d['d_eff']:.5f}",
+                                hmin=f"{d['hmin']:.5f}", sigma_w=f"{x['sigma_w']:.5g}",
+                                steps=x["steps"] if d["run"] is None else ""))
+    return path
+
+
+def read_mc_sampler_csv(path=MC_SAMPLER_CSV) -> dict:
+    """{corner name: dict(nominal, dies, sigma_w, steps)} as written by write_mc_sampler_csv."""
+    out = {}
+    for r in csv.DictReader(ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#")):
+        x = out.setdefault(r["corner"], dict(dies=[], sigma_w=float(r["sigma_w"]), steps=0))
+        d = dict(run=None if r["run"] == "nom" else int(r["run"]), seed=int(r["seed"]) if r["seed"] else None,
+                 **{k: float(r[k]) for k in ("f_fast", "duty", "skew", "d_eff", "hmin")})
+        if d["run"] is None:
+            x["nominal"], x["steps"] = d, int(r["steps"] or 0)
+        else:
+            x["dies"].append(d)
+    return out
+
+
+MC_MD = paths.REPORTS / "rival_a_mc.md"
+MC_SAMPLER_MARK = "## Sampler decision skew under mismatch"
+
+
+def _deff_window(sig, T, h=0.9):
+    """The d_eff interval in which hmin_A(sig, T, d_eff) >= h (a scan; nan if none)."""
+    from . import jitter
+    d = np.linspace(0.3, 0.7, 801)
+    ok = d[np.array([jitter.hmin_A(sig, T, x) for x in d]) >= h]
+    return (float(ok.min()), float(ok.max())) if len(ok) else (math.nan, math.nan)
+
+
+def mc_sampler_report(res: dict, path=MC_MD) -> str:
+    """The sampler section of reports/rival_a_mc.md from {corner name: ...}
+    (read_mc_sampler_csv); the ring-MC part above the section is kept."""
+    sp = spec.load()
+    lim = sp["min_entropy"]["limit"]
+    L = [MC_SAMPLER_MARK + ": per-die d_eff and H_min (post-layout)", "",
+         "`make rival_a-mc-sampler` (`python -m shiver.corebench --mc-a-sampler`; figures in "
+         "reports/rival_a_mc_sampler.csv). The kpex 2.5D core (blocks/rival_a/layout.py `extracted()`), "
+         f"{sp['mc_spread']['runs']} runs per corner, run k seeded {sp['mc_spread']['seed']} + k with the "
+         "corner's own kit mismatch library (cornerMOSlv.lib `mos_tt_mismatch`, `mos_ss_mismatch`, "
+         "`mos_ff_mismatch`: the corner's parameters plus agauss() mismatch of w, l, delvto, factuo per "
+         "device), rndseed set before the circuit is sourced (corebench.mc_run, as the ring MC above). "
+         "Per die, both benches include the *whole* extracted core and nothing else that draws, so one "
+         "seed gives every device the same draw in both (checked: all 50 devices' delvto identical "
+         "in the ring and sampler decks; tests/test_rival_a_mc.py); the earlier split decks (ring alone, "
+         "sampler alone) do not give one die.", "",
+         "* T_fast, duty(f2): noiseless fast ring inside the core, slow ring held at s0 = 0 (the sampling "
+         "state, as the noisy post-layout bench), 40 periods;",
+         "* skew = dt_rise - dt_fall: `rival_a.latch_char` on the core with the fast ring broken at f0, "
+         "bisection (10 steps, 0.6 ps) in a +-0.3 ns bracket around the nominal die's decision point;",
+         "* d_eff = duty + skew / T_fast; H_min = jitter.hmin_A(sigma_w, T_fast, d_eff), sigma_w the "
+         "corner's white jitter from the noisy post-layout benches (reports/rival_a_postlayout.csv), the "
+         "same for every die.", "",
+         "Mismatch is a die's *static* bias, never entropy: the spread below is of the per-die bound "
+         "(which share of dice have a sampled pattern far enough from 50 % that H_min < 0.9), the jitter "
+         "that makes the entropy is the noisy benches' and is not touched by the MC.", "",
+         "| corner | sigma_w / T_fast | nominal d_eff, H_min | d_eff mean / sd / min..max | skew mean / sd "
+         "| duty sd | H_min mean / sd / min | d_eff window for H_min >= 0.9 | dice below 0.9 | steps |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for n, x in res.items():
+        dd = x["dies"]
+        a = {k: np.array([d[k] for d in dd]) for k in ("d_eff", "hmin", "skew", "duty", "f_fast")}
+        nom = x["nominal"]
+        T0 = 1 / nom["f_fast"]
+        w = _deff_window(x["sigma_w"], T0, lim)
+        below = int((a["hmin"] < lim).sum())
+        L.append(f"| {n} | {x['sigma_w'] * nom['f_fast']:.2f} | {nom['d_eff']:.4f}, {nom['hmin']:.4f} | "
+                 f"{a['d_eff'].mean():.4f} / {a['d_eff'].std(ddof=1):.4f} / {a['d_eff'].min():.4f}.."
+                 f"{a['d_eff'].max():.4f} | {a['skew'].mean() * 1e12:.1f} / {a['skew'].std(ddof=1) * 1e12:.1f} ps | "
+                 f"{a['duty'].std(ddof=1):.4f} | {a['hmin'].mean():.4f} / {a['hmin'].std(ddof=1):.4f} / "
+                 f"{a['hmin'].min():.4f} | {w[0]:.3f}..{w[1]:.3f} | **{below} of {len(dd)}** | {x['steps']} |")
+    L += ["", "steps: accepted ngspice time points of the corner's MC runs (40 ring runs and 40 x 21 "
+          "sampler runs; the nominal die's ~30 runs not counted).", "",
+          "Per die (run, seed, T_fast ps, duty, skew ps, d_eff, H_min):", ""]
+    for n, x in res.items():
+        L.append(f"- {n}: " + "; ".join(
+            f"{d['run']} {1e12 / d['f_fast']:.0f} {d['duty']:.4f} {d['skew'] * 1e12:.1f} {d['d_eff']:.4f} "
+            f"{d['hmin']:.3f}" for d in x["dies"]))
+    sec = "\n".join(L) + "\n"
+    head = Path(path).read_text().split(MC_SAMPLER_MARK)[0] if Path(path).exists() else ""
+    Path(path).write_text(head.rstrip("\n") + "\n\n" + sec)
+    return sec
 
 
 def main(argv=None):
@@ -494,8 +687,13 @@ def main(argv=None):
     ap.add_argument("--corners", default="all", choices=("all", "short"),
                     help="all 27, or tt + the two extreme corners")
     ap.add_argument("--cores", default="ABC")
-    ap.add_argument("--keep", action="store_true", help="keep the rows already in reports/core_sweep.csv")
+    ap.add_argument("--keep", action="store_true", help="keep the rows already in reports/core_sweep.csv "
+                    "(--mc-a-sampler: the corners of reports/rival_a_mc_sampler.csv not in --mc-corners)")
     ap.add_argument("--mc-a", action="store_true")
+    ap.add_argument("--mc-a-sampler", action="store_true",
+                    help="rival A: per-die d_eff and H_min (fast ring + sampler skew under mismatch, kpex core)")
+    ap.add_argument("--mc-corners", default="tt,ss,ff")
+    ap.add_argument("--runs", type=int, default=None)
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     if a.sweep:
@@ -504,6 +702,21 @@ def main(argv=None):
         print(MD.read_text())
     if a.mc_a:
         print(mc_a_report(mc_a(jobs=a.jobs)))
+    if a.mc_a_sampler:
+        pick = dict(tt=spice.TT, ss=spice.SLOW, ff=spice.FAST)
+        net = None
+        res = {}
+        if a.keep and MC_SAMPLER_CSV.exists():      # corners already measured and not rerun
+            ks = {spice.corner_name(pick[k]) for k in a.mc_corners.split(",")}
+            res = {n: x for n, x in read_mc_sampler_csv().items() if n not in ks}
+        for k in a.mc_corners.split(","):           # csv rewritten after each corner
+            if net is None:
+                from . import rival_a as ra
+                net = ra.layout().extracted()
+            res.update(mc_a_sampler([pick[k]], netlist=net, runs=a.runs, jobs=a.jobs,
+                                    jitter_csv=paths.REPORTS / "rival_a_postlayout.csv"))
+            write_mc_sampler_csv(res)
+        print(mc_sampler_report(read_mc_sampler_csv()))
 
 
 if __name__ == "__main__":

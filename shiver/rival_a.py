@@ -563,18 +563,32 @@ class LatchResult:
     dt_fall: float        # same for a falling f2 edge
     tau: float            # regeneration time constant from t_cq vs log|dt - dt*|
     tcq0: float           # clk -> Q delay 100 ps away from the decision point
+    edge_rise: float = float("nan")   # driven edge (f2, or f0 on the extracted core) - t_clk at the
+    edge_fall: float = float("nan")   # decision point: the centre of an MC run's narrow bracket
 
 
-def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None) -> LatchResult:
+def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None,
+               mc_seed=None, bracket=None, tau=True) -> LatchResult:
     """Decision point of the sampler for rising and falling fast edges
     (bisection on the edge time), and the regeneration time constant.
     `netlist_path`: the extracted core (edge driven at f0, times taken at f2's
-    crossing: dt = t(f2 = VDD/2) - t_clk at the decision point)."""
+    crossing: dt = t(f2 = VDD/2) - t_clk at the decision point).
+    Monte Carlo (shiver.corebench.mc_a_sampler): `mc_seed` runs every deck under the
+    corner's kit mismatch library with that seed (corebench.mc_run: a whole-core
+    deck draws the same devices alike in every bench, so the die is the same);
+    `bracket` {rising: (lo, hi)} is the edge-time window relative to t_clk (default
+    the wide one), and tau=False skips the three runs that only serve tau."""
     v = corner[1]
     def run(te, rising, k):
-        r = spice.run(latch_deck(corner, te, rising, tr, s=s, netlist_path=netlist_path),
-                      f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}",
-                      check=False)   # 'tq' has no crossing when Q keeps its value
+        deck = latch_deck(corner, te, rising, tr, s=s, netlist_path=netlist_path)
+        name = f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}"
+        if mc_seed is None:
+            r = spice.run(deck, name, check=False)   # 'tq' has no crossing when Q keeps its value
+        else:
+            from . import corebench
+            r = corebench.mc_run(corebench.mismatch_lib(deck, corner[0]), mc_seed, name, check=False)
+        if "vqend" not in r.values:
+            raise spice.SpiceError(f"sampler bench gave no result: {r.deck}")
         return r.values
     t_clk = run(1e-9, True, "ref")["tclk"]
     out = {}
@@ -583,14 +597,20 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
         # Q = f2 sampled: edge well before t_clk -> new value (vb) captured
         # extracted core: the edge is driven at f0, ~0.2-0.4 ns ahead of f2, and the
         # sampler is slower: a wider window (ss needs the f0 edge > 1 ns before clk)
-        lo, hi = (t_clk - 1e-9, t_clk + 1e-9) if netlist_path is None else (t_clk - 3e-9, t_clk + 1e-9)
-        for k in range(n_bisect + (0 if netlist_path is None else 1)):
+        if bracket:
+            lo, hi = t_clk + bracket[rising][0], t_clk + bracket[rising][1]
+        else:
+            lo, hi = (t_clk - 1e-9, t_clk + 1e-9) if netlist_path is None else (t_clk - 3e-9, t_clk + 1e-9)
+        lo0, hi0 = lo, hi
+        for k in range(n_bisect + (0 if netlist_path is None or bracket else 1)):
             mid = 0.5 * (lo + hi)
             got_new = (run(mid, rising, k)["vqend"] > v / 2) == rising
             lo, hi = (mid, hi) if got_new else (lo, mid)
+        if hi == hi0 or lo == lo0:
+            raise RuntimeError(f"sampler bisection: decision point outside the window ({corner})")
         pts = []
         off = 0.0
-        for j, d in enumerate((3e-12, 1e-11, 3e-11, 1e-10)):
+        for j, d in enumerate((3e-12, 1e-11, 3e-11, 1e-10) if tau else (1e-10,)):
             r = run(lo - d, rising, f"d{j}")
             pts.append((d, r["tq"] - t_clk))
             if j == 0:
@@ -598,12 +618,12 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
                     raise RuntimeError(f"sampler bisection: no capture at the window edge ({corner})")
                 if netlist_path is not None:
                     off = r["tf2"] - (lo - d)      # f0 edge -> f2 crossing through the extracted stages
-        return lo - t_clk + off, pts
+        return lo - t_clk + off, pts, lo - t_clk
     with ThreadPoolExecutor(2) as ex:
-        (dr, pr), (df, pf) = ex.map(bisect, (True, False))
+        (dr, pr, er), (df, pf, ef) = ex.map(bisect, (True, False))
     d, tq = np.array([p[0] for p in pr + pf]), np.array([p[1] for p in pr + pf])
-    tau = -np.polyfit(np.log(d), tq, 1)[0]
-    return LatchResult(corner, t_clk, dr, df, float(tau), float(np.mean([pr[-1][1], pf[-1][1]])))
+    tau_ = -np.polyfit(np.log(d), tq, 1)[0] if tau else float("nan")
+    return LatchResult(corner, t_clk, dr, df, float(tau_), float(np.mean([pr[-1][1], pf[-1][1]])), er, ef)
 
 
 def duty_eff(duty_f2, T_fast, lr: LatchResult) -> float:

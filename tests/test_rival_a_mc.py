@@ -1,0 +1,71 @@
+"""Rival A, fixed-seed Monte Carlo of the sampled pattern per die, short form.
+
+`make rival_a-mc-sampler` runs 40 dice at tt/ss/ff on the kpex core
+(reports/rival_a_mc.md); CI runs 4 dice at tt, seeds 20261216 + k (spec row
+mc_spread), and records the spread of d_eff as a 'report' row -- a spread
+between dice, never entropy, so there is no pass/fail on H_min here.  The
+tests fail if the code path breaks: a run's seed must give the same device
+draws in the ring and the sampler decks (one die), different seeds different
+draws, the dice must spread, and the nominal die must reproduce the
+post-layout report's d_eff."""
+import csv
+import re
+
+import numpy as np
+import pytest
+
+from shiver import corebench as cb, figures, paths, signoff, spec, spice
+from shiver import rival_a as ra
+
+TT = spice.TT
+N_CI = 4
+needs_kpex = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
+
+
+@pytest.fixture(scope="module")
+def post_net():
+    return ra.layout().extracted(paths.BUILD / "rival_a_layout" / "tests" / "mc")
+
+
+def _delvto(deck, seed, name):
+    """delvto of every device of the deck, drawn under mos_tt_mismatch with `seed`."""
+    circ = cb.mismatch_lib(deck, "mos_tt").split(".control", 1)[0]
+    circ = "\n".join(ln for ln in circ.splitlines() if not ln.lower().startswith(".option seed"))
+    d = paths.WORK / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "circuit.cir").write_text(circ + "\n.end\n")      # as corebench.mc_run, an op instead of the tran
+    r = spice.run(cb.mc_deck(circ, seed, "op\nshow all : delvto"), name, check=False)
+    vals = [x for ln in re.findall(r"^\s*delvto\s+(.*)$", r.log, re.M) for x in ln.split()]
+    return [float(x) for x in vals if re.fullmatch(r"-?[\d.]+(e-?\d+)?", x)]
+
+
+@needs_kpex
+def test_one_seed_is_one_die_in_ring_and_sampler_decks(post_net):
+    ring = ra.ring_deck(TT, "fast", n_periods=5, t_period=1e-9, netlist_path=post_net)
+    latch = ra.latch_deck(TT, 40e-9, True, netlist_path=post_net)
+    s0 = int(spec.load()["mc_spread"]["seed"])
+    a = _delvto(ring, s0, "rival_a_mc_ci/draw_ring")
+    b = _delvto(latch, s0, "rival_a_mc_ci/draw_latch")
+    c = _delvto(latch, s0 + 1, "rival_a_mc_ci/draw_latch2")
+    assert len(a) == 50 and a == b          # every device of the core, the same draw
+    assert c != b and np.std(a) > 1e-3      # another seed, another die; mismatch is on
+
+
+@needs_kpex
+def test_mc_sampler_short_tt(post_net):
+    res = cb.mc_a_sampler([TT], netlist=post_net, runs=N_CI, tag="_ci")[TT]
+    d = np.array([x["d_eff"] for x in res["dies"]])
+    h = np.array([x["hmin"] for x in res["dies"]])
+    print(f"nominal d_eff {res['nominal']['d_eff']:.4f} H_min {res['nominal']['hmin']:.4f}; "
+          f"{N_CI} dice: d_eff {np.round(d, 4)}, H_min {np.round(h, 4)}, steps {res['steps']}")
+    assert len(d) == N_CI and np.all((d > 0.3) & (d < 0.7)) and np.all((h > 0) & (h <= 1))
+    assert np.std(d) > 1e-3                 # mismatch moves d_eff between dice
+    assert res["steps"] > 0
+    # the nominal die reproduces the post-layout report (same benches, no mismatch)
+    rows = {r["corner"]: r for r in csv.DictReader(
+        ln for ln in (paths.REPORTS / "rival_a_postlayout.csv").read_text().splitlines() if not ln.startswith("#"))}
+    assert abs(res["nominal"]["d_eff"] - float(rows["tt_1.20V_27C"]["duty"])) < 0.01
+    n = f"{spice.corner_name(TT)} post-layout"
+    figures.record("A", "mc_spread", n, float(np.std(d, ddof=1)),
+                   f"sd of d_eff over {N_CI} dice (seeds {res['seed0']}+k), kpex core; H_min mean "
+                   f"{h.mean():.4f} min {h.min():.4f} (a die's static bias, not entropy)")
