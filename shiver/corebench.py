@@ -479,7 +479,7 @@ def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, run
     draws the same mismatch for the same device (ring and sampler are one die):
 
       * noiseless fast ring inside the core (rival_a.ring_deck, slow ring held at
-        s0 = 0: the sampling state), ring_periods periods (first 5 edges skipped)
+        s0 = 0: the sampling state), ring_periods periods (first 5 edges skipped, 3 below 30 periods)
         -> T_fast, duty(f2);
       * the sampler's decision points (rival_a.latch_char, same seed; bisection
         in a +-half_window bracket around the nominal die's decision point,
@@ -512,7 +512,7 @@ def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, run
                 r = spice.run(deck(), f"{base}/ring_nom")
             else:
                 r = mc_run(mismatch_lib(deck(), c[0]), seed0 + k, f"{base}/ring_{k}")
-            x = ra.analyse(c, "fast", r, skip=5)
+            x = ra.analyse(c, "fast", r, skip=5 if ring_periods >= 30 else 3)
             return x.f, x.duty, _steps(r.log)
 
         with ThreadPoolExecutor(jobs) as ex:
@@ -540,7 +540,7 @@ def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, run
         for sub in ["nom"] + [f"die{k}" for k in range(runs)]:     # the sampler runs' logs
             steps += sum(_steps(p.read_text()) for p in (paths.WORK / f"rival_a_mc{tag}" / n / sub).rglob("ngspice.log"))
         out[c] = dict(nominal=nom, dies=dies, sigma_w=sig, steps=steps, runs=runs, seed0=seed0,
-                      netlist=str(netlist), ring_periods=ring_periods)
+                      netlist=str(netlist), ring_periods=ring_periods, n_bisect=n_bisect)
     return out
 
 
@@ -578,7 +578,8 @@ def mc_a_report(r: list, path=paths.REPORTS / "rival_a_mc.md") -> str:
 
 
 MC_SAMPLER_CSV = paths.REPORTS / "rival_a_mc_sampler.csv"
-MC_SAMPLER_COLS = ["corner", "run", "seed", "f_fast", "duty", "skew", "d_eff", "hmin", "sigma_w", "steps"]
+MC_SAMPLER_COLS = ["corner", "run", "seed", "f_fast", "duty", "skew", "d_eff", "hmin", "sigma_w", "steps",
+                   "ring_periods", "n_bisect"]
 
 
 def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
@@ -597,7 +598,9 @@ def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
                                 seed="" if d["seed"] is None else d["seed"], f_fast=f"{d['f_fast']:.6g}",
                                 duty=f"{d['duty']:.5f}", skew=f"{d['skew']:.5g}", d_eff=f"{d['d_eff']:.5f}",
                                 hmin=f"{d['hmin']:.5f}", sigma_w=f"{x['sigma_w']:.5g}",
-                                steps=x["steps"] if d["run"] is None else ""))
+                                steps=x["steps"] if d["run"] is None else "",
+                                ring_periods=x.get("ring_periods", "") if d["run"] is None else "",
+                                n_bisect=x.get("n_bisect", "") if d["run"] is None else ""))
     return path
 
 
@@ -610,6 +613,7 @@ def read_mc_sampler_csv(path=MC_SAMPLER_CSV) -> dict:
                  **{k: float(r[k]) for k in ("f_fast", "duty", "skew", "d_eff", "hmin")})
         if d["run"] is None:
             x["nominal"], x["steps"] = d, int(r["steps"] or 0)
+            x["ring_periods"], x["n_bisect"] = r.get("ring_periods") or "40", r.get("n_bisect") or "10"
         else:
             x["dies"].append(d)
     return out
@@ -644,9 +648,11 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
          "in the ring and sampler decks; tests/test_rival_a_mc.py); the earlier split decks (ring alone, "
          "sampler alone) do not give one die.", "",
          "* T_fast, duty(f2): noiseless fast ring inside the core, slow ring held at s0 = 0 (the sampling "
-         "state, as the noisy post-layout bench), 40 periods;",
+         "state, as the noisy post-layout bench), 40 or 15 periods (per corner in the table; noiseless, so "
+         "the count only sets the averaging);",
          "* skew = dt_rise - dt_fall: `rival_a.latch_char` on the core with the fast ring broken at f0, "
-         "bisection (10 steps, 0.6 ps) in a +-0.3 ns bracket around the nominal die's decision point;",
+         "bisection (10 steps: 0.6 ps, or 9: 1.2 ps, per corner in the table) in a +-0.3 ns bracket around "
+         "the nominal die's decision point;",
          "* d_eff = duty + skew / T_fast; H_min = jitter.hmin_A(sigma_w, T_fast, d_eff), sigma_w the "
          "corner's white jitter from the noisy post-layout benches (reports/rival_a_postlayout.csv), the "
          "same for every die.", "",
@@ -654,8 +660,9 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
          "(which share of dice have a sampled pattern far enough from 50 % that H_min < 0.9), the jitter "
          "that makes the entropy is the noisy benches' and is not touched by the MC.", "",
          "| corner | sigma_w / T_fast | nominal d_eff, H_min | d_eff mean / sd / min..max | skew mean / sd "
-         "| duty sd | H_min mean / sd / min | d_eff window for H_min >= 0.9 | dice below 0.9 | steps |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "| duty sd | H_min mean / sd / min | d_eff window for H_min >= 0.9 | dice below 0.9 | steps "
+         "| ring periods, bisection steps |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, x in res.items():
         dd = x["dies"]
         a = {k: np.array([d[k] for d in dd]) for k in ("d_eff", "hmin", "skew", "duty", "f_fast")}
@@ -667,8 +674,9 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
                  f"{a['d_eff'].mean():.4f} / {a['d_eff'].std(ddof=1):.4f} / {a['d_eff'].min():.4f}.."
                  f"{a['d_eff'].max():.4f} | {a['skew'].mean() * 1e12:.1f} / {a['skew'].std(ddof=1) * 1e12:.1f} ps | "
                  f"{a['duty'].std(ddof=1):.4f} | {a['hmin'].mean():.4f} / {a['hmin'].std(ddof=1):.4f} / "
-                 f"{a['hmin'].min():.4f} | {w[0]:.3f}..{w[1]:.3f} | **{below} of {len(dd)}** | {x['steps']} |")
-    L += ["", "steps: accepted ngspice time points of the corner's MC runs (40 ring runs and 40 x 21 "
+                 f"{a['hmin'].min():.4f} | {w[0]:.3f}..{w[1]:.3f} | **{below} of {len(dd)}** | {x['steps']} | "
+                 f"{x.get('ring_periods', '')}, {x.get('n_bisect', '')} |")
+    L += ["", "steps: accepted ngspice time points of the corner's MC runs (40 ring runs and 40 x (3 + 2 n_bisect) "
           "sampler runs; the nominal die's ~30 runs not counted).", "",
           "Per die (run, seed, T_fast ps, duty, skew ps, d_eff, H_min):", ""]
     for n, x in res.items():
@@ -694,6 +702,9 @@ def main(argv=None):
                     help="rival A: per-die d_eff and H_min (fast ring + sampler skew under mismatch, kpex core)")
     ap.add_argument("--mc-corners", default="tt,ss,ff")
     ap.add_argument("--runs", type=int, default=None)
+    ap.add_argument("--ring-periods", type=int, default=40, help="--mc-a-sampler: noiseless fast-ring periods")
+    ap.add_argument("--n-bisect", type=int, default=10, help="--mc-a-sampler: bisection steps in the +-0.3 ns "
+                    "bracket (10: 0.6 ps, 9: 1.2 ps)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     if a.sweep:
@@ -714,6 +725,7 @@ def main(argv=None):
                 from . import rival_a as ra
                 net = ra.layout().extracted()
             res.update(mc_a_sampler([pick[k]], netlist=net, runs=a.runs, jobs=a.jobs,
+                                    ring_periods=a.ring_periods, n_bisect=a.n_bisect,
                                     jitter_csv=paths.REPORTS / "rival_a_postlayout.csv"))
             write_mc_sampler_csv(res)
         print(mc_sampler_report(read_mc_sampler_csv()))

@@ -245,7 +245,93 @@ Caveats:
   spread was not investigated. It does not limit H_min: with sigma_w/T_fast >= 0.55,
   H_min is set by d_eff.
 * ff now binds, at margin 0.011: d_eff 0.470 where 0.9 needs about 0.465. ss, the
-  spec row, has margin 0.069. The d_eff mismatch spread (40-run MC of the sampler) is
-  still not measured.
+  spec row, has margin 0.069. The d_eff mismatch spread: see the next section (it is wide:
+  about 40 % of dice fall below 0.9 at ss and ff).
 * The ff current margin is 3.2 uA, about the same as before.
+
+## Mismatch spread of d_eff and H_min (issue 6, sampler skew in the 40-run MC)
+
+`make rival_a-mc-sampler` (`python -m shiver.corebench --mc-a-sampler`), reports/rival_a_mc.md
+(section "Sampler decision skew under mismatch") and reports/rival_a_mc_sampler.csv.
+
+Mechanism. This is the same fixed-seed MC as `make rival_a-mc`: run k is seeded 20261216 + k,
+and rndseed is set before the circuit is sourced (`corebench.mc_run`). It runs on the kpex
+core at tt, ss and ff. The kit has a mismatch library for each corner (cornerMOSlv.lib
+`mos_ss_mismatch` and `mos_ff_mismatch` are the corner's parameters plus the agauss() draws of
+w, l, delvto and factuo per device), so no tt deltas were carried over to the other corners.
+
+One seed is one die only if every bench of that run draws the same value for the same device.
+The agauss() draws follow the parse order, so both benches include the whole extracted core
+and nothing else that draws:
+
+* the fast ring inside the core, noiseless, with s0 held, gives T_fast and duty;
+* `latch_char` on the core with f0 driven gives the skew; its new `mc_seed` argument runs each
+  bisection deck under mismatch.
+
+Checked: all 50 devices' delvto are identical in the two decks for one seed and differ for the
+next seed (`tests/test_rival_a_mc.py`). The old split decks do not share a die: the sampler
+deck alone drew TM's nmos delvto +22 mV, and the whole core drew -41 mV for the same seed.
+
+sigma_w is the corner's white-jitter figure from the noisy post-layout benches. It is the same
+for every die: mismatch is a static bias and never entropy. The nominal die reproduces
+reports/rival_a_postlayout.md: H_min 0.9909 / 0.9692 / 0.9117 against 0.9908 / 0.9689 /
+0.9112 (tt/ss/ff).
+
+| corner | d_eff mean / sd / min..max | skew mean / sd | duty sd | H_min mean / sd / min | below 0.9 |
+|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.933 / 0.046 / 0.813 | **10 of 40** |
+| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.911 / 0.059 / 0.770 | **16 of 40** |
+| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.904 / 0.059 / 0.770 | **19 of 40** |
+
+Cost, in accepted ngspice time points of the MC runs (the nominal die's runs are not
+counted): ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings,
+9 steps, 1.2 ps). The CI short form (4 dice at tt) costs 89 k; its dice match the 40-die run
+within 0.0006 in d_eff with the finer settings.
+
+**Finding: the nominal PASS hides a die yield problem.** H_min >= 0.9 needs d_eff within
+0.465..0.535 at every corner, i.e. +-0.035. The sampler's rise/fall decision skew varies from
+die to die with sd 13 / 26 / 57 ps (ff/tt/ss), which is 0.022 / 0.028 / 0.037 of T_fast. The
+fast ring's own duty varies by only 0.007-0.009. So the skew is about 90 % of the d_eff
+variance.
+
+* ff: the nominal die sits at 0.470, at the window's edge, so about half the dice fail
+  (19 of 40).
+* ss: the nominal die is centred (0.511), but the spread is wide, so 16 of 40 fail.
+
+Read at the die level, the spec row (judged at ss) holds for 24 of 40 dice. The datasheet's
+PASS is for the nominal die only. No spec limit was changed. The von Neumann corrector still
+removes the static bias from the output (vn_bias row); the spread is in the raw bit's bound.
+
+No sizes were changed: there is no small fix. To keep 3 sigma inside +-0.035, a centred
+design needs sd(d_eff) <= 0.012. At ss that is a skew sd of about 18 ps, against 57 ps now,
+so the skew-setting devices would need about 10x their area (Pelgrom). Those devices are
+probably:
+
+* the master TG TM, n 0.15 x 0.13 um, sigma Vt about 28 mV;
+* the master inverter M1, whose trip point decides the captured value;
+* the data buffer BD's nmos, 0.15 x 0.13 um.
+
+A Vt offset moves the rise and fall decision points in opposite directions, by offset / slew.
+The skew sd follows the corners' edge times (13 / 26 / 57 ps), which fits that picture. **This
+attribution is a hypothesis: no per-device sensitivity was run.** Larger devices load d and
+m1, which toggle at f_fast, and the ff current margin is 3.2 uA. They also need a new layout,
+kpex run and post-layout entropy run.
+
+Other options, in the order I would try them:
+
+1. Per-device sensitivity first (one delvto step per sampler device, at ss, with the
+   nominal-die bisection: about 30 sampler runs per device). This finds the one or two
+   devices that set the skew.
+2. Upsize only those devices, and re-centre ff with d_wp. ff and ss move together with d_wp,
+   so ff's nominal 0.470 also needs the duty deficit of the NAND stage fixed: for example, a
+   NAND pull-up sized against the inverters. The current margin caps this option.
+3. If upsizing cannot reach the target: a per-die trim of the data buffer's pmos width (2-3
+   bits, about 0.02 d_eff per step at ss, about 0.22 per um). A die's bias is static and
+   measurable from its ones-fraction, so a trim removes it. It costs a few devices and a
+   test step.
+4. A sampler that is symmetric by construction, such as a clocked sense amplifier on
+   f2/f2b. Its input offset is still a mismatch term, so it would also need the MC.
+
+Re-verify each option with `make rival_a-jitter rival_a-core` (pre-layout), then layout,
+`make rival_a-post-entropy` and `make rival_a-mc-sampler`.
 
