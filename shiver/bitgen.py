@@ -56,6 +56,12 @@ def flicker(n: int, zeta: float, rng) -> np.ndarray:
     return y * (zeta / adev)
 
 
+def zeta_draw(n: int, zeta: float, rng) -> np.ndarray:
+    """n independent fractional-frequency offsets of sd zeta (one per
+    independent run: no correlation from run to run)."""
+    return zeta * rng.standard_normal(n) if zeta else np.zeros(n)
+
+
 # ------------------------------------------------------------------ rival A
 @dataclass
 class RivalA:
@@ -153,11 +159,22 @@ class RivalC:
         return self.n_lsb / ((mean_count or self.ig()[0]) * self.t_lap)
 
 
-def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536) -> np.ndarray:
+def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536,
+                    independent: bool = False) -> np.ndarray:
     """Cycles to collapse of m successive runs, stepping the separation walk
     lap by lap. Flicker: per run, the two edges' 1/f fractional-frequency
-    difference (Allan deviation zeta at one run's duration) shifts the drift."""
-    drift = p.drift + p.t_lap * (flicker(m, p.zeta, rng) - flicker(m, p.zeta, rng))
+    difference shifts the drift by t_lap*(y1 - y2).  Successive runs of one
+    die (default): y is a 1/f sequence over the m runs with Allan deviation
+    zeta at one run, so its spread over a long stream grows with m (x2.6 at
+    2x10^5 runs) -- slow wander, correlated from run to run, no entropy.
+    independent=True: y ~ N(0, zeta) drawn afresh per run, what a set of
+    independent transient runs sees: each has its own trnoise realisation,
+    and ngspice pins each 1/f sequence to zero at t = 0 (it subtracts the
+    first value), so a run holds only the flicker built up within itself --
+    the part zeta is scaled to -- and none of the slow wander.  The 128-bit
+    record's reference (shiver.record128)."""
+    y = (lambda: zeta_draw(m, p.zeta, rng)) if independent else (lambda: flicker(m, p.zeta, rng))
+    drift = p.drift + p.t_lap * (y() - y())
     out = np.full(m, p.kmax, np.int64)
     for b0 in range(0, m, batch):
         idx = np.arange(b0, min(m, b0 + batch))

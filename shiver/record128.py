@@ -155,10 +155,15 @@ def jitter_row(core: str, corner=TT) -> dict:
     raise KeyError(f"no {want} row in rival_{core}_jitter.csv")
 
 
-def reference(core: str, n: int = 200_000, corner=TT, flicker: bool = True):
+def reference(core: str, n: int = 200_000, corner=TT, flicker: bool = True,
+              across_runs: bool = False):
     """(bits, var) from the behavioural generator, with the same definitions
     of the variable as the transistor-level record.  flicker=False: the same
-    row with zeta = 0 (a diagnostic only, never the verdict)."""
+    row with zeta = 0 (a diagnostic only, never the verdict).  C: each race of
+    the record is its own ngspice run, so the flicker drift is drawn afresh
+    per race (bitgen.collapse_counts(independent=True)); across_runs=True
+    gives the 10^6-bit stream's 1/f wander over successive races instead (a
+    diagnostic: independent runs cannot hold it)."""
     r = jitter_row(core, corner)
     p = bitgen.make_rival(r, flicker_scale=None if flicker else 0.0)
     seed = int(float(r["seed"])) + 128
@@ -171,13 +176,44 @@ def reference(core: str, n: int = 200_000, corner=TT, flicker: bool = True):
         tau = bitgen._fast_phase(1.0 / d.sum(), p.f_slow, p.kappa, p.zeta, n, rng) * d.sum()
         pos = np.searchsorted(np.cumsum(d)[:-1], tau, side="right")
         return pos & 1, pos
-    k = bitgen.collapse_counts(p, n, rng)
+    k = bitgen.collapse_counts(p, n, rng, independent=not across_runs)
     return k & 1, k
 
 
 # ------------------------------------------------------------------ decks per core
 def _seed_line(seed):
     return f".option seed={seed}"
+
+
+def walk_stats(w, w_clean, frac: float = 0.6) -> dict:
+    """The race's separation walk over the first frac of the noiseless laps
+    (before the final pulse shrink): sep_drift = mean separation change per lap
+    (s), sep_sd = sd of the per-lap change about the noiseless race's (s, the
+    white step), sep_laps = laps used."""
+    n = int(frac * w_clean.size)
+    if w.size < n + 1 or n < 3:
+        return {}
+    d = np.diff(w[: n + 1])
+    return dict(sep_drift=float(d.mean()), sep_sd=float((d - np.diff(w_clean[: n + 1])).std(ddof=1)),
+                sep_laps=n)
+
+
+def walk_summary(recs) -> dict | None:
+    """Pooled over races: the white step per lap (sd), the mean drift, and the
+    race-to-race drift spread beyond what the white steps give (slow noise
+    within a race), all relative to |mean drift| -- figures the generator
+    fixes as sigma/drift and sqrt(2)*zeta*t_lap/drift (scale-free: the
+    generator's walk is scaled by u, rival_c.csv_row)."""
+    r = [x for x in recs if "sep_drift" in x]
+    if len(r) < 4:
+        return None
+    dr = np.array([x["sep_drift"] for x in r])
+    sd = np.sqrt(np.mean([x["sep_sd"] ** 2 for x in r]))
+    n = np.mean([x["sep_laps"] for x in r])
+    ex = np.sqrt(max(dr.var(ddof=1) - sd ** 2 / n, 0.0))
+    m = abs(dr.mean())
+    return dict(races=len(r), laps=n, drift=float(dr.mean()), step_sd=float(sd),
+                step_rel=float(sd / m), excess=float(ex), excess_rel=float(ex / m))
 
 
 class CoreC:
@@ -197,7 +233,7 @@ class CoreC:
         clean = rc.race(TT, rc.DESIGN, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
                         name="record128/c_clean")
         self.nt = noise.nt_for_delay(clean.t_lap / rc.DESIGN.n_stages)
-        self.t_lap = clean.t_lap
+        self.t_lap, self.w_clean = clean.t_lap, rc.separation(clean)
 
     def runs(self, n_bits):
         return n_bits
@@ -214,7 +250,7 @@ class CoreC:
         edges = int((tk > 0.5e-9).sum())
         out = dict(bit=int(r.count & 1), var=int(r.count + 256 * r.ovf), ovf=int(r.ovf),
                    t_collapse=r.t_collapse, clk_edges=edges)
-        return [out]
+        return [dict(out, **walk_stats(self.rc.separation(r), self.w_clean))]
 
 
 class CoreA:
@@ -444,9 +480,11 @@ def write_csv(name, recs, n_bits=N_BITS):
         fh.write(f"# record128 rival {name.upper()} at {spice.corner_name(TT)}: one row per bit "
                  f"(run = ngspice run, seed = its trnoise seed); var = {VAR[name]}\n")
         w = csv.writer(fh)
-        w.writerow(["run", "seed", "idx", "bit", "var"])
+        extra = [k for k in ("sep_drift", "sep_sd", "sep_laps") if all(k in r for r in recs)]
+        w.writerow(["run", "seed", "idx", "bit", "var"] + extra)
         for r in recs:
-            w.writerow([r["run"], r["seed"], r["idx"], r["bit"], r["var"]])
+            w.writerow([r["run"], r["seed"], r["idx"], r["bit"], r["var"]]
+                       + [f"{r[k]:.5g}" for k in extra])
 
 
 def read_csv(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -456,9 +494,9 @@ def read_csv(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
             np.array([float(r["var"]) for r in rows]))
 
 
-def compare_csv(name, path=None, flicker: bool = True) -> Comparison:
+def compare_csv(name, path=None, flicker: bool = True, across_runs: bool = False) -> Comparison:
     runs, bits, var = read_csv(path or CSV(name))
-    bref, vref = reference(name, flicker=flicker)
+    bref, vref = reference(name, flicker=flicker, across_runs=across_runs)
     if name == "c":
         return compare(bits, var, bref, vref, discrete=True)
     if name == "b":
@@ -510,13 +548,18 @@ def report() -> str:
             ("partial: no disagreement seen" if c.agree else "partial: DISAGREES")
         L.append(f"| {name.upper()} | {c.n}{'' if full else ' (partial)'} | {rs['dp_ones']:.2f}, "
                  f"{rs['d_ks']:.2f} | {c.ones:.3f} | {c.ones_ref:.3f} | {c.p_binom:.3g} | {t} | {verdict} |")
-    L += ["", "Diagnostic (not the verdict): the same records against the generator with its "
-          "flicker term off (zeta = 0, white jitter only):", ""]
+    L += ["", "Diagnostics (not the verdict): the same records against the generator with its "
+          "flicker term off (zeta = 0, white jitter only), and for C against the 10^6-bit "
+          "stream's 1/f drift wander over successive races (which independent runs cannot hold):", ""]
     for name in "abc":
         if CSV(name).exists():
-            c = compare_csv(name, flicker=False)
-            L.append(f"- {name.upper()}: ones (generator) {c.ones_ref:.3f}, p binomial {c.p_binom:.3g}; "
-                     + "; ".join(f"{k}: {s:.3g}, p={pv:.3g}" for k, (s, pv) in c.tests.items()))
+            for tag, kw in (("white only", dict(flicker=False)), ("1/f over races", dict(across_runs=True))):
+                if tag != "white only" and name != "c":
+                    continue
+                c = compare_csv(name, **kw)
+                L.append(f"- {name.upper()}, {tag}: ones (generator) {c.ones_ref:.3f}, p binomial "
+                         f"{c.p_binom:.3g}; " + "; ".join(f"{k}: {s:.3g}, p={pv:.3g}"
+                                                          for k, (s, pv) in c.tests.items()))
     L += ["", "Record summary and simulation cost (time points = rows of the wrdata file, the "
           "accepted transient steps):", ""]
     for name in "abc":
@@ -527,14 +570,35 @@ def report() -> str:
         st = _cost(cache)
         _, vr = reference(name)
         _, vw = reference(name, flicker=False)
+        xs = ""
+        if name == "c":
+            _, vx = reference(name, across_runs=True)
+            xs = f"; 1/f over races {vx.mean():.4g}, sd {vx.std():.4g}"
         L.append(f"- {name.upper()}: {bits.size} bits from {np.unique(runs).size} runs; var mean "
                  f"{var.mean():.4g}, sd {var.std(ddof=1):.4g} (generator {vr.mean():.4g}, sd "
-                 f"{vr.std():.4g}; white only {vw.mean():.4g}, sd {vw.std():.4g}); time points "
+                 f"{vr.std():.4g}; white only {vw.mean():.4g}, sd {vw.std():.4g}{xs}); time points "
                  f"per run {st[0]:.3g}, total {st[1]:.3g}")
         if name == "c":
             L.append("  - counts: " + " ".join(str(int(v)) for v in var))
+            L += walk_lines(CSV(name))
     L += [NOTES[n] for n in "abc" if NOTES.get(n)]
     return "\n".join(L) + "\n"
+
+
+def walk_lines(path) -> list[str]:
+    """C: the record's separation walk against the generator's (walk_summary)."""
+    with open(path) as fh:
+        rows = list(csv.DictReader(x for x in fh if not x.startswith("#")))
+    ws = walk_summary([{k: float(v) for k, v in r.items() if k.startswith("sep_") and v} for r in rows])
+    if ws is None:
+        return []
+    g = bitgen.make_rival(jitter_row("c"))
+    return [f"  - separation walk, {ws['races']} races, first {ws['laps']:.0f} laps each "
+            f"(walk_stats): drift {ws['drift'] * 1e12:.3g} ps/lap; white step per lap "
+            f"{ws['step_sd'] * 1e12:.3g} ps = {ws['step_rel']:.3g} x |drift| (generator sigma/drift "
+            f"{g.sigma / g.drift:.3g}); race-to-race drift spread beyond the white steps "
+            f"{ws['excess'] * 1e12:.3g} ps/lap = {ws['excess_rel']:.3g} x |drift| (generator, "
+            f"fresh per race, sqrt2 zeta t_lap/drift {np.sqrt(2) * g.zeta * g.t_lap / g.drift:.3g})"]
 
 
 def _cost(cache):

@@ -77,6 +77,20 @@ def test_rival_c_counts_follow_inverse_gaussian():
     assert abs(k.std() / np.sqrt(mean ** 3 / lam) - 1) < 0.05
 
 
+def test_rival_c_flicker_independent_runs_vs_successive_runs():
+    """independent=True: a fresh drift shift t_lap*(y1 - y2), y ~ N(0, zeta),
+    per run (the record's independent transients); the default 1/f sequence
+    over successive runs has Allan deviation zeta but wanders further."""
+    p = bg.RivalC.from_ring(4e-8, 2e-4, 16, 80e-12, 3e-12, kmax=4095)
+    mean, lam = p.ig()
+    k = bg.collapse_counts(p, 40_000, np.random.default_rng(8), independent=True)
+    sd_drift = np.sqrt(2) * p.zeta * p.t_lap / p.drift          # relative
+    want = np.sqrt(mean ** 3 / lam + (mean * sd_drift) ** 2)
+    assert abs(k.std() / want - 1) < 0.1
+    k1f = bg.collapse_counts(p, 40_000, np.random.default_rng(8))
+    assert k1f.std() > 1.5 * k.std()
+
+
 def test_rival_c_kmax_saturates():
     p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.06e-12, kmax=255)   # mean ~1000
     k = bg.collapse_counts(p, 2000, np.random.default_rng(6))
