@@ -231,7 +231,7 @@ class CoreC:
         self.cache = "c" if short else "c_whole"
         self.inv = rc.inv_noise(TT)
         clean = rc.race(TT, rc.DESIGN, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
-                        name="record128/c_clean")
+                        name="record128/c_clean", reuse=True)
         self.nt = noise.nt_for_delay(clean.t_lap / rc.DESIGN.n_stages)
         self.t_lap, self.w_clean = clean.t_lap, rc.separation(clean)
 
@@ -612,9 +612,15 @@ NOTES = {
          "cheaper than the whole core with its sg13g2 counter.  `make record128-c-whole` runs the "
          "whole core and reads the count from the counter's flops (a probe race, seed 7: counter "
          "105 = 105 rising tapb edges).  Each race is its own ngspice run with its own trnoise "
-         "seed, so flicker slower than one race (~120 ns) is absent from the record, whereas the "
-         "generator draws a flicker drift per race from zeta; a count spread far above the "
-         "generator's white-only spread, or far below its flicker-included one, points at that term.",
+         "seed, and ngspice pins each 1/f trnoise sequence to zero at t = 0, so a race holds only the "
+         "flicker it builds up within itself: the reference draws the flicker drift shift "
+         "t_lap*(y1 - y2) afresh per race, y ~ N(0, zeta) (bitgen.collapse_counts(independent=True)); "
+         "the 10^6-bit stream's 1/f sequence over successive races (Allan deviation zeta at one "
+         "race, its spread over 2x10^5 races x2.6 larger) is slow wander no set of independent runs "
+         "holds, shown as a diagnostic only.  The separation-walk line (walk_stats, first 60 % of the "
+         "noiseless laps of each race) checks the generator's two parameters directly: the white "
+         "step per lap against sigma/drift, the race-to-race drift spread beyond the white steps "
+         "against sqrt2 zeta t_lap/drift.",
     "a": "\nA: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise "
          "source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), "
          "NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; "

@@ -303,10 +303,19 @@ def parse_race(res, vdd, t_en=0.5e-9) -> Race:
                 float(edges.max()) if edges.size else float("nan"), q, lap, float(drift), float(w0))
 
 
-def race(corner, s: Size = DESIGN, name=None, **kw) -> Race:
+def race(corner, s: Size = DESIGN, name=None, reuse: bool = False, **kw) -> Race:
+    """One race; reuse=True parses a kept run of the identical deck
+    (build/work/<name>/) instead of running ngspice again."""
+    import hashlib
     from . import spice
     deck = race_deck(corner, s, **kw)
-    r = spice.run(deck, name or f"rc_race_{spice.corner_name(corner)}_{abs(hash(deck)) % 10**8}")
+    name = name or f"rc_race_{spice.corner_name(corner)}_{hashlib.sha1(deck.encode()).hexdigest()[:8]}"
+    d = paths.WORK / name
+    if reuse and (d / "race.dat").exists() and (d / "deck.cir").read_text() == deck:
+        log = (d / "ngspice.log").read_text()
+        r = spice.Result(d / "deck.cir", log, spice.parse_scalars(log))
+    else:
+        r = spice.run(deck, name)
     return parse_race(r, corner[1], kw.get("t_en", 0.5e-9))
 
 
@@ -392,38 +401,42 @@ def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
 
 
 def fit_separation(clean: Race, noisy: list):
-    """(kappa_sep, zeta_sep, dT, sd): the separation's deviation from the
-    noiseless race, lap by lap, over the runs; its spread against dT = k*t_lap
-    fitted to sigma^2 = kappa^2 dT + zeta^2 dT^2 (shiver.jitter.fit_kappa_zeta,
-    the same fit as the ring benches).  kappa_sep is the white random walk of
-    the separation (two edges), zeta_sep the part growing linearly in dT (the
-    drift moved within the run by the flicker of the trnoise sources)."""
-    from . import jitter
+    """(kappa_sep, zeta_sep, dT, sd): the separation walk of the noisy races
+    about the noiseless one, over the first 60 % of its laps (before the final
+    pulse shrink), split into its two parts from the per-lap changes
+    d_k = (w_k+1 - w_k) - (noiseless), which are uncorrelated lap to lap:
+    white step variance = their within-race variance (kappa_sep^2 t_lap);
+    race-to-race drift spread = the variance of their per-race mean beyond
+    step variance / laps (zeta_sep t_lap: the drift moved by the flicker of the
+    trnoise sources, the dT^2 term of sigma^2 = kappa^2 dT + zeta^2 dT^2).
+    A least-squares fit of that law to the spread against dT (as the ring
+    benches do) trades the two terms on ~10 races (kappa_sep 2.4e-8 against
+    3.5e-8 from the steps at tt); dT, sd: the spread itself, for plots."""
     w0 = separation(clean)
     n = int(0.6 * w0.size)
     ws = [separation(r) for r in noisy]
-    n = min([n] + [w.size for w in ws])
-    dev = np.array([w[:n] - w0[:n] for w in ws])
-    sd = dev.std(axis=0, ddof=1)
-    k = np.arange(1, n + 1)
-    dT = k * clean.t_lap
-    kap, zeta = jitter.fit_kappa_zeta(dT[1:], sd[1:])
-    return kap, zeta, dT, sd
+    n = min([n] + [w.size - 1 for w in ws])
+    d = np.array([np.diff(w[: n + 1]) - np.diff(w0[: n + 1]) for w in ws])
+    step2 = d.var(axis=1, ddof=1).mean()
+    drift2 = max(d.mean(axis=1).var(ddof=1) - step2 / n, 0.0)
+    sd = np.cumsum(d, axis=1).std(axis=0, ddof=1)
+    dT = np.arange(1, n + 1) * clean.t_lap
+    return float(np.sqrt(step2 / clean.t_lap)), float(np.sqrt(drift2) / clean.t_lap), dT, sd
 
 
 def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs: int = 2,
-               scale: float = 1.0) -> Corner:
+               scale: float = 1.0, reuse: bool = False) -> Corner:
     """Noiseless race + `runs` noisy races (trnoise per device from .noise,
     shiver.noise) at one corner, two ngspice processes at a time."""
     from concurrent.futures import ThreadPoolExecutor
     from . import noise, spice
     inv = inv_noise(corner)
-    clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False)
+    clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False, reuse=reuse)
     t_stage = clean.t_lap / s.n_stages
     nt = noise.nt_for_delay(t_stage)
     cn = spice.corner_name(corner)
     go = lambda k: race(corner, s, name=f"rc_noisy_{cn}_{k}", t_stop=T_STOP, tstep=TMAX,
-                        counter=False, inv=inv, nt=nt, scale=scale, seed=seed0 + k)
+                        counter=False, inv=inv, nt=nt, scale=scale, seed=seed0 + k, reuse=reuse)
     with ThreadPoolExecutor(jobs) as ex:
         noisy = list(ex.map(go, range(runs)))
     _, d = drift_fit(clean)
@@ -471,7 +484,8 @@ def n_lsb_for(c: Corner, hmin_min: float = 0.9) -> int:
     return k
 
 
-def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> str:
+def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, jobs: int = 2,
+                  reuse: bool = False) -> str:
     """Noisy races per corner -> reports/rival_c_jitter.csv (bitgen rows) and
     reports/rival_c.md (counts, spread against the model, sigma, drift)."""
     import time
@@ -481,9 +495,12 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
     res = {}
     for c in corners:
         t0 = time.time()
-        res[c] = (run_corner(c, runs if c == spice.TT else runs_ext), time.time() - t0)
+        res[c] = (run_corner(c, runs if c == spice.TT else runs_ext, jobs=jobs, reuse=reuse), time.time() - t0)
+    # corners not rerun keep their rows of the committed csv / md (a partial rerun)
+    kept, kept_md = _kept_rows(out, [spice.corner_name(c) for c in corners])
     # the kept LSBs are fixed by the slowest corner (one design for all corners)
-    n_lsb = min(n_lsb_for(r) for r, _ in res.values())
+    n_lsb = min([n_lsb_for(r) for r, _ in res.values()] + [int(r["n_lsb"]) for r in kept])
+    seeds = {r["corner"]: r["seed"] for r in _read_csv_rows(out)}
     rows, md = [], [
         "# Rival C: collapse count, per-stage jitter and drift per corner", "",
         f"Command: `python -m shiver.rival_c --jitter --runs {runs}`.  Design {asdict(DESIGN)}.",
@@ -492,9 +509,11 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
         "trnoise drain-current source per ring device sized from .noise of one reference inverter "
         "(shiver.noise), one seed per run.  sigma_stage from the noisy lap times against the "
         "noiseless ones.  Model: 004 eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
-        "with (d0, drift, sigma_stage, S).  Fitted (fit_separation): the spread of the noisy "
-        "separation about the noiseless one, lap by lap, against dT, fitted to "
-        "sigma^2 = kappa_sep^2 dT + zeta_sep^2 dT^2 (white + flicker); these drive the generator "
+        "with (d0, drift, sigma_stage, S).  Fitted (fit_separation): the noisy separation walk "
+        "about the noiseless one over the first 60 % of its laps, from its per-lap changes: "
+        "kappa_sep from the white step per lap, zeta_sep from the race-to-race drift spread beyond "
+        "the steps, i.e. the two terms of sigma^2 = kappa_sep^2 dT + zeta_sep^2 dT^2 (white + "
+        "flicker); these drive the generator "
         "(rival_c_jitter.csv: kappa = kappa_sep/sqrt2, zeta = zeta_sep/sqrt2, times u); only "
         "the white part counts toward H_min.", "",
         "| corner | lap | count (noiseless) | drift ps/lap | d0 ps | sigma_stage fs | runs | "
@@ -511,8 +530,15 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
                   f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} | "
                   f"{r.kappa_sep:.3g} | {r.sigma_stage * np.sqrt(2 / r.t_stage):.3g} | {r.zeta_sep:.3g} |")
         md.append("")
-        rows.append(csv_row(r, n_lsb, 300 + len(rows) + 1))
+        row = csv_row(r, n_lsb, 300 + len(rows) + 1)
+        seed = seeds.get(row.split(",")[1])      # the row's committed bitgen seed
+        rows.append(row.rsplit(",", 1)[0] + f",{seed}" if seed else row)
         md[-1:] = []
+    rows += [",".join(r[k] for k in CSV_HEAD.split(",")[:-2]) + f",{n_lsb},{r['seed']}"
+             for r in kept]
+    if kept_md:
+        md += ["", "Corners not rerun (kept from the earlier run; their csv rows keep the hand-formula "
+               "zeta = 5 kappa sqrt(fc), not fitted):", ""] + kept_md
     md += ["", "Counts per run: " + "; ".join(
         f"{spice.corner_name(c)}: {' '.join(map(str, r.counts))}" for c, (r, _) in res.items()),
         "", f"Bit rate: n_lsb per run period T_RUN = {T_RUN * 1e9:.0f} ns (a 255-lap timeout at "
@@ -527,6 +553,30 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8) -> 
     (out / "rival_c.md").write_text("\n".join(md) + "\n")
     return "\n".join(md)
 
+
+
+def _read_csv_rows(out) -> list[dict]:
+    import csv as _csv
+    f = Path(out) / "rival_c_jitter.csv"
+    if not f.exists():
+        return []
+    with open(f) as fh:
+        return list(_csv.DictReader(x for x in fh if not x.startswith("#")))
+
+
+def _kept_rows(out, rerun: list[str]):
+    """Rows of the committed rival_c_jitter.csv and table lines of rival_c.md
+    for the corners not in `rerun` (names as spice.corner_name)."""
+    key = lambda c: c.replace("mos_", "").replace("-", "m")
+    short = {key(c) for c in rerun}
+    kept = [r for r in _read_csv_rows(out) if key(r["corner"]) not in short]
+    md = Path(out) / "rival_c.md"
+    lines = md.read_text().splitlines() if md.exists() and kept else []
+    head = [i for i, x in enumerate(lines) if x.startswith("| corner |")]
+    tab = lines[head[0]: head[0] + 2] if head else []
+    rows = [x for x in lines if x.startswith("| mos_")
+            and key(x.split("|")[1].strip()) in {key(r["corner"]) for r in kept}]
+    return kept, (tab + rows if rows else [])
 
 
 # ---------------------------------------------------------------- post-layout
@@ -758,6 +808,10 @@ if __name__ == "__main__":
     ap.add_argument("--jitter", action="store_true", help="noisy races -> reports/rival_c*")
     ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
     ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    ap.add_argument("--reuse", action="store_true", help="--jitter: parse kept runs of identical decks")
+    ap.add_argument("--corner", action="append", help="--jitter: only this corner (spice.corner_name, "
+                    "e.g. mos_tt_1.20V_27C); the other corners keep their committed rows")
     ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
     ap.add_argument("--noisy-runs", type=int, default=4, help="post: noisy races at the slowest corner")
     ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
@@ -769,7 +823,10 @@ if __name__ == "__main__":
         print(mc_report())
         raise SystemExit(0)
     if a.jitter:
-        print(jitter_report(a.runs, runs_ext=a.runs_ext))
+        from . import spice
+        cs = [c for c in spice.SHORT_CORNERS if not a.corner or spice.corner_name(c) in a.corner]
+        print(jitter_report(a.runs, corners=cs, runs_ext=a.runs_ext, jobs=a.jobs,
+                           reuse=a.reuse))
         raise SystemExit(0)
     write_block()
     print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")

@@ -1,0 +1,25 @@
+"""shiver.rival_c.fit_separation on synthetic races (no ngspice): the white
+step and the race-to-race drift spread of the separation walk come back."""
+import numpy as np
+
+from shiver import rival_c as rc
+
+
+def _race(w, lap):
+    fall = np.arange(w.size) * lap
+    return rc.Race(fall, fall + w, w.size, False, float("nan"), 0.0, lap, float("nan"), w[0])
+
+
+def test_fit_separation_recovers_white_and_drift_spread():
+    rng = np.random.default_rng(3)
+    lap, n, drift, step, spread = 1.27e-9, 93, -3e-12, 1.3e-12, 0.45e-12
+    k = np.arange(n)
+    clean = _race(600e-12 + drift * k, lap)
+    noisy = []
+    for _ in range(400):
+        d = drift + spread * rng.standard_normal()
+        w = 600e-12 + np.concatenate([[0], np.cumsum(d + step * rng.standard_normal(n - 1))])
+        noisy.append(_race(w, lap))
+    kap, zeta, dT, sd = rc.fit_separation(clean, noisy)
+    assert abs(kap * np.sqrt(lap) / step - 1) < 0.05
+    assert abs(zeta * lap / spread - 1) < 0.15
