@@ -593,12 +593,19 @@ def walk_lines(path) -> list[str]:
     if ws is None:
         return []
     g = bitgen.make_rival(jitter_row("c"))
+    r = [x for x in rows if x.get("sep_drift")]
+    k = np.array([float(x["var"]) for x in r])
+    dr = np.array([float(x["sep_drift"]) for x in r])
+    sens = float(np.polyfit(dr / dr.mean() - 1, k / k.mean() - 1, 1)[0])
+    cc = float(np.corrcoef(np.abs(dr), k)[0, 1])
     return [f"  - separation walk, {ws['races']} races, first {ws['laps']:.0f} laps each "
             f"(walk_stats): drift {ws['drift'] * 1e12:.3g} ps/lap; white step per lap "
             f"{ws['step_sd'] * 1e12:.3g} ps = {ws['step_rel']:.3g} x |drift| (generator sigma/drift "
             f"{g.sigma / g.drift:.3g}); race-to-race drift spread beyond the white steps "
             f"{ws['excess'] * 1e12:.3g} ps/lap = {ws['excess_rel']:.3g} x |drift| (generator, "
-            f"fresh per race, sqrt2 zeta t_lap/drift {np.sqrt(2) * g.zeta * g.t_lap / g.drift:.3g})"]
+            f"fresh per race, sqrt2 zeta t_lap/drift {np.sqrt(2) * g.zeta * g.t_lap / g.drift:.3g})",
+            f"  - count against that race's early drift: d(K/<K>)/d(drift/<drift>) = {sens:.2f} "
+            f"(correlation {cc:.2f}); the generator's linear walk to a fixed wall gives -1"]
 
 
 def _cost(cache):

@@ -6,23 +6,26 @@ What n = 128 resolves (alpha 0.05 two-sided, power 0.8): a ones-fraction differe
 
 | core | bits recorded | resolves at this n (ones diff, KS D) | ones | ones (generator) | p binomial | distribution tests (stat, p) | agree |
 |---|---|---|---|---|---|---|---|
-| A | 1 (partial) | 1.40, 0.97 | 0.000 | 0.485 | 1 | KS var: 0.827, p=0.345; chi2 var (1 dof): 1, p=0.317 | partial: no disagreement seen |
+| A | 1 (partial) | 1.40, 0.97 | 0.000 | 0.501 | 0.499 | KS var: 0.828, p=0.345; chi2 var (1 dof): 1, p=0.317 | partial: no disagreement seen |
 | B | 0 | | | | | not run (see below) | - |
-| C | 37 (partial) | 0.23, 0.22 | 0.541 | 0.576 | 0.74 | KS var: 0.374, p=3.74e-05; chi2 var (3 dof): 38.9, p=1.84e-08 | partial: DISAGREES |
+| C | 84 (partial) | 0.15, 0.15 | 0.476 | 0.501 | 0.664 | KS var: 0.143, p=0.0595; chi2 var (9 dof): 29.8, p=0.000466 | partial: DISAGREES |
 
-Diagnostic (not the verdict): the same records against the generator with its flicker term off (zeta = 0, white jitter only):
+Diagnostics (not the verdict): the same records against the generator with its flicker term off (zeta = 0, white jitter only), and for C against the 10^6-bit stream's 1/f drift wander over successive races (which independent runs cannot hold):
 
-- A: ones (generator) 0.485, p binomial 1; KS var: 0.827, p=0.345; chi2 var (1 dof): 1, p=0.317
-- C: ones (generator) 0.499, p binomial 0.627; KS var: 0.235, p=0.0282; chi2 var (3 dof): 14.1, p=0.00273
+- A, white only: ones (generator) 0.501, p binomial 0.499; KS var: 0.827, p=0.345; chi2 var (1 dof): 1, p=0.317
+- C, white only: ones (generator) 0.500, p binomial 0.744; KS var: 0.262, p=1.47e-05; chi2 var (9 dof): 84.1, p=2.46e-14
+- C, 1/f over races: ones (generator) 0.528, p binomial 0.382; KS var: 0.329, p=1.41e-08; chi2 var (9 dof): 153, p=2.48e-28
 
 Record summary and simulation cost (time points = rows of the wrdata file, the accepted transient steps):
 
-- A: 1 bits from 1 runs; var mean 0.8267, sd nan (generator 0.5009, sd 0.2882; white only 0.5009, sd 0.2882); time points per run 6.32e+05, total 6.32e+05
-- C: 37 bits from 37 runs; var mean 95.57, sd 8.783 (generator 121.9, sd 72.2; white only 93.59, sd 4.147); time points per run 4.73e+04, total 1.75e+06
-  - counts: 87 83 100 95 85 98 102 91 77 98 81 119 98 95 99 112 91 100 95 99 94 90 91 112 89 91 94 89 106 98 105 96 90 107 96 86 97
+- A: 1 bits from 1 runs; var mean 0.8267, sd nan (generator 0.4999, sd 0.2883; white only 0.4997, sd 0.2883); time points per run nan, total 0
+- C: 84 bits from 84 runs; var mean 93.33, sd 9.487 (generator 95.86, sd 16.05; white only 93.59, sd 4.017; 1/f over races 110.1, sd 51.98); time points per run 4.63e+04, total 3.89e+06
+  - counts: 97 101 84 97 108 87 84 97 107 84 90 85 79 87 97 75 106 95 85 71 106 99 93 98 96 88 97 110 102 98 95 101 70 80 90 87 82 104 96 97 95 97 86 83 100 101 82 88 87 98 107 93 91 90 99 94 92 94 100 103 79 100 118 102 90 95 82 98 87 96 78 91 101 84 98 105 87 80 109 86 112 100 90 87
+  - separation walk, 84 races, first 55 laps each (walk_stats): drift -3.19 ps/lap; white step per lap 1.28 ps = 0.401 x |drift| (generator sigma/drift 0.415); race-to-race drift spread beyond the white steps 0.429 ps/lap = 0.135 x |drift| (generator, fresh per race, sqrt2 zeta t_lap/drift 0.15)
+  - count against that race's early drift: d(K/<K>)/d(drift/<drift>) = -0.67 (correlation -0.96); the generator's linear walk to a fixed wall gives -1
 
 A: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; sampling instant = rising crossing of the sampler's internal clk, phase from the rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the bit is Q 0.3 T_slow after the edge.  Two start-up strobes per run are dropped.
 
 B: the whole core (blocks/rival_b/rival_b.spice: rings, clock gate, five sg13g2_dfrbp_1 and the XOR encoder) with trnoise per ring stage from rival_b.dev_noise (NT = t_d/5, max step NT/2, the rival's own sizing); position = tap crossings since the last f0 rising crossing at the CLK rising edge; bit = BIT 0.3 T_slow later.
 
-C: the record uses the short form (`--short`: the ring, its tap inverters and the counter-clock inverter of the core, counted on the counter's clock node tapb), about 5x cheaper than the whole core with its sg13g2 counter.  `make record128-c-whole` runs the whole core and reads the count from the counter's flops (a probe race, seed 7: counter 105 = 105 rising tapb edges).  Each race is its own ngspice run with its own trnoise seed, so flicker slower than one race (~120 ns) is absent from the record, whereas the generator draws a flicker drift per race from zeta; a count spread far above the generator's white-only spread, or far below its flicker-included one, points at that term.
+C: the record uses the short form (`--short`: the ring, its tap inverters and the counter-clock inverter of the core, counted on the counter's clock node tapb), about 5x cheaper than the whole core with its sg13g2 counter.  `make record128-c-whole` runs the whole core and reads the count from the counter's flops (a probe race, seed 7: counter 105 = 105 rising tapb edges).  Each race is its own ngspice run with its own trnoise seed, and ngspice pins each 1/f trnoise sequence to zero at t = 0, so a race holds only the flicker it builds up within itself: the reference draws the flicker drift shift t_lap*(y1 - y2) afresh per race, y ~ N(0, zeta) (bitgen.collapse_counts(independent=True)); the 10^6-bit stream's 1/f sequence over successive races (Allan deviation zeta at one race, its spread over 2x10^5 races x2.6 larger) is slow wander no set of independent runs holds, shown as a diagnostic only.  The separation-walk line (walk_stats, first 60 % of the noiseless laps of each race) checks the generator's two parameters directly: the white step per lap against sigma/drift, the race-to-race drift spread beyond the white steps against sqrt2 zeta t_lap/drift.

@@ -262,3 +262,38 @@ Reproduce: `make rival_c-drc rival_c-lvs`, `python -m shiver.rival_c --post --no
 -2.60, 27k steps): all inside 40-160.  Core current (the race's own charge, counter
 included, per 800 ns run period): 20.4 / 12.3 / 33.4 uA.  Pre-layout unchanged (schematic
 untouched): 93 / 41 / 120.
+
+## 128-bit record vs generator (issue 8 item 7, session 4): why they disagreed
+Record: `make record128-c` (short form, tt), 84 of 128 races done (partial, 4.6x10^4 time
+points per race, 3.9x10^6 in all; resumable); figures in reports/record128.md.
+* **Record and bench are sized alike** (same `race_deck`, `inv_noise`, NT = t_stage/5,
+  ring devices only, TMAX 5 ps).  The white part is right: the separation walk of the
+  record races (`record128.walk_stats`, per-lap change about the noiseless race) has a
+  white step of 1.28 ps/lap against the model's sqrt(2S) sigma_stage = 1.28 ps (generator
+  sigma/drift 0.415 vs record 0.401), and 6 races with the flicker part of every trnoise
+  source removed gave count sd 3.9 against the white model's 4.1 (so no numerical spread
+  at TMAX 5 ps either; noiseless 2 ps / 5 ps both count 93).
+* **The excess is flicker, a race-to-race drift shift**: the per-race drift spread beyond
+  the white steps is 0.43 ps/lap (0.135 |drift|), lag-1 correlation of the steps ~0.
+* **Wrong reference**: the generator drew that shift from a 1/f sequence over the 2x10^5
+  reference races, whose spread is x2.6 its Allan deviation (slow wander).  Each record race
+  is its own ngspice run and ngspice pins each 1/f trnoise sequence to 0 at t = 0
+  (1-f-code.c subtracts oneof[0]), so a race holds only the flicker built up within it.
+  The reference now draws the shift afresh per race (`bitgen.collapse_counts(independent=True)`);
+  the 1/f wander stays in the 10^6-bit stream (silicon) and as a record diagnostic.
+* **Wrong zeta**: the csv still carried the hand formula 5 kappa sqrt(fc).  `fit_separation`
+  now splits the walk from its per-lap changes (the nnls dT fit put kappa_sep at 2.4e-8
+  against 3.5e-8 from the steps); tt rerun, 10 races: zeta 9.5e-4 -> 5.7e-4 (u-scaled),
+  kappa 5.79e-8 -> 5.61e-8.  ss/ff rows not rerun (hand zeta still).
+* **Left, the model itself**: the count follows the race's early drift with
+  d(K/<K>)/d(drift/<drift>) = -0.67 (correlation -0.96, 84 races), not the -1 of the
+  generator's linear walk to a fixed wall: the drift grows as the pulse narrows at the end
+  of the race, so a drift shift moves the count by only 2/3.  The generator with the right
+  (fresh, fitted) flicker still over-predicts the spread (sd 16.1 vs record 9.5; KS p 0.06,
+  chi2 p 5e-4: disagrees), the white-only one under-predicts it (4.0).  The fix is a walk
+  whose drift depends on the separation (the noiseless race's drift(w) table), not a
+  scaled zeta.
+* **Entropy figure**: H_min (model, white only) unchanged (1.000 tt).  10^6-bit stream at tt
+  with the fitted zeta: MCV 0.786 -> 0.907, timeouts 15.7 -> 6.5 %, ones 0.579 -> 0.532,
+  SP800-22 still FAIL (the 1/f drift wander over races; with the -0.67 sensitivity it
+  would be smaller still).
