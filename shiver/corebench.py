@@ -338,11 +338,17 @@ def read_csv(path=CSV) -> list[CoreRow]:
 
 
 def worst(rows, core):
-    """{row: (CoreRow, value)} at the worst corner of each spec row."""
+    """[(spec row, CoreRow, value)] at the worst corner of each spec row; for C
+    also the lowest and the highest count (the count-window row is a range)."""
     rs = [r for r in rows if r.core == core]
     br = min(rs, key=lambda r: r.bit_rate if r.bit_rate == r.bit_rate else -1)
     ci = max(rs, key=lambda r: r.i_avg if r.i_avg == r.i_avg else math.inf)
-    return {"bit_rate": (br, br.bit_rate), "core_current": (ci, ci.i_avg)}
+    out = [("bit_rate", br, br.bit_rate), ("core_current", ci, ci.i_avg)]
+    if core == "C":
+        cs = [r for r in rs if r.count == r.count]
+        lo, hi = min(cs, key=lambda r: r.count), max(cs, key=lambda r: r.count)
+        out += [("rival_c_count_window", lo, lo.count), ("rival_c_count_window", hi, hi.count)]
+    return out
 
 
 def _corner_tuple(name):
@@ -397,7 +403,7 @@ def report(rows) -> str:
         out += ["", f"Started at all {len(rs)} corners: **{'yes' if ok else 'NO'}** "
                 f"(supply {min(_corner_tuple(r.corner)[1] for r in rs):.2f}..{max(_corner_tuple(r.corner)[1] for r in rs):.2f} V). "
                 f"Worst corners:", "", "```"]
-        for row, (r, val) in w.items():
+        for row, r, val in w:
             out.append(spec.check(row, val, r.corner, sp).line(sp))
         out += ["```", ""]
     return "\n".join(out) + "\n"

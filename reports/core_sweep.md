@@ -1,8 +1,8 @@
 # Whole-core corner sweep (pre-layout, noiseless)
 
-Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 800 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
+Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 875 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 27 of 27, C 1 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, B 2 of 27, C 6 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -22,7 +22,7 @@ Corners in this table per core: A 27 of 27, C 1 of 27. 'Worst' below is over the
 | mos_ss_1.08V_125C | yes | 1.83 GHz | 1.41 MHz | 24 uA | 1.41 Mb/s | 101 ns | 533 ps | +172.3 %/V | +138.6 %/V | 168258 |  |
 | mos_ss_1.20V_m40C | yes | 2.61 GHz | 2.86 MHz | 37.9 uA | 2.86 Mb/s | 49 ns | 383 ps | +166.9 %/V | +142.7 %/V | 122133 |  |
 | mos_ss_1.20V_27C | yes | 2.42 GHz | 2.21 MHz | 35.1 uA | 2.21 Mb/s | 63 ns | 412 ps | +158.4 %/V | +133.6 %/V | 130884 |  |
-| mos_ss_1.20V_125C | yes | 2.21 GHz | 1.63 MHz | 32.7 uA | 1.63 Mb/s | 86 ns | 449 ps | +137.4 %/V | +115.8 %/V | 143684 |  |
+| mos_ss_1.20V_125C | yes | 2.22 GHz | 1.63 MHz | 32.7 uA | 1.63 Mb/s | 86 ns | 449 ps | +137.4 %/V | +115.8 %/V | 143684 |  |
 | mos_ss_1.32V_m40C | yes | 3.13 GHz | 3.3 MHz | 50.6 uA | 3.3 Mb/s | 41 ns | 326 ps | +130.2 %/V | +117.7 %/V | 105902 |  |
 | mos_ss_1.32V_27C | yes | 2.87 GHz | 2.53 MHz | 46.4 uA | 2.53 Mb/s | 53 ns | 354 ps | +126.2 %/V | +111.3 %/V | 113485 |  |
 | mos_ss_1.32V_125C | yes | 2.58 GHz | 1.85 MHz | 42.5 uA | 1.85 Mb/s | 75 ns | 392 ps | +112.0 %/V | +98.4 %/V | 124600 |  |
@@ -43,16 +43,35 @@ bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 
 core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 76.13 uA       margin 3.87 uA        PASS
 ```
 
+## Rival B
+
+| corner | starts | f_fast | f_slow | I avg | bit rate | start-up (->first bit) | ->first fast edge | df/dV fast | df/dV slow | steps | note |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| mos_tt_1.08V_m40C | yes | 0.858 GHz | 3.04 MHz | 38.5 uA | 3.04 Mb/s | 0 ns | 1956 ps | +159.4 %/V | +131.4 %/V | 94048 |  |
+| mos_tt_1.08V_27C | yes | 0.774 GHz | 2.36 MHz | 34.8 uA | 2.36 Mb/s | 0 ns | 1944 ps | +148.4 %/V | +124.5 %/V | 100797 |  |
+
+Started at all 2 corners: **yes** (supply 1.08..1.08 V). Worst corners:
+
+```
+bit_rate      mos_tt_1.08V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.364 Mbit/s   margin 1.364 Mbit/s   PASS
+core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 38.48 uA       margin 41.52 uA       PASS
+```
+
 ## Rival C
 
 | corner | starts | f_lap | count (run 1) | I avg | bit rate | start-up (EN->bit) | EN->first edge | df/dV lap | steps | note |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt_1.20V_27C | yes | 0.789 GHz | 90 | 19.7 uA | 1.25 Mb/s | 114.4 ns | 129 ps | +119.7 %/V | 84535 |  |
+| mos_tt_1.08V_m40C | yes | 0.743 GHz | 182 | 32 uA | 1.14 Mb/s | 244.1 ns | 144 ps | +164.1 %/V | 92035 |  |
+| mos_tt_1.08V_27C | yes | 0.669 GHz | 61 | 10.8 uA | 1.14 Mb/s | 90.0 ns | 152 ps | +151.3 %/V | 92035 |  |
+| mos_tt_1.08V_125C | yes | 0.586 GHz | 27 | 5.16 uA | 1.14 Mb/s | 44.9 ns | 171 ps | +131.3 %/V | 92035 |  |
+| mos_tt_1.20V_m40C | yes | 0.886 GHz | 132 | 26.2 uA | 1.14 Mb/s | 149.9 ns | 120 ps | +127.3 %/V | 92035 |  |
+| mos_tt_1.20V_27C | yes | 0.789 GHz | 90 | 18 uA | 1.14 Mb/s | 114.4 ns | 129 ps | +119.7 %/V | 92035 |  |
+| mos_tt_1.20V_125C | yes | 0.677 GHz | 31 | 6.56 uA | 1.14 Mb/s | 44.7 ns | 148 ps | +106.8 %/V | 92035 |  |
 
-Started at all 1 corners: **yes** (supply 1.20..1.20 V). Worst corners:
+Started at all 6 corners: **yes** (supply 1.08..1.20 V). Worst corners:
 
 ```
-bit_rate      mos_tt_1.20V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.25 Mbit/s    margin 250 kbit/s     PASS
-core_current  mos_tt_1.20V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 19.67 uA       margin 60.33 uA       PASS
+bit_rate      mos_tt_1.08V_m40C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.143 Mbit/s   margin 142.9 kbit/s   PASS
+core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 31.98 uA       margin 48.02 uA       PASS
 ```
 
