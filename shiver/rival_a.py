@@ -19,6 +19,7 @@ import argparse
 import re
 import csv
 from dataclasses import dataclass, asdict, replace
+from pathlib import Path
 from string import Template
 
 import numpy as np
@@ -42,6 +43,7 @@ class Sizes:
     b_l: float = 0.13
     d_wn: float = 0.15     # data buffer f2 -> d (sets the sampler's rise/fall skew)
     d_wp: float = 0.65
+    d_ln: float = 0.13     # L of the data buffer's nmos (its Vt mismatch sets most of the skew spread)
     n_clk: int = 4         # inverters s2 -> cb<n_clk> before the clk/clkb split (even: clk in phase with s2)
     c_wn: float = 0.45     # clock drivers BCK (-> clkb) and BCT (-> clk): the sampler's clock
     c_wp: float = 0.90     # nets carry ~10 fF of wiring after layout (sharp, simultaneous TG edges)
@@ -74,6 +76,12 @@ def _tg(name, a, y, en_n, en_p, w_n, w_p, l):
             _m(f"P{name}", y, en_p, a, "VDD", "pmos", w_p, l)]
 
 
+def _bd(name, a, y, s: Sizes):
+    """The data buffer: an inverter whose nmos has its own L (d_ln)."""
+    return [_m(f"N{name}", y, a, "VSS", "VSS", "nmos", s.d_wn, s.d_ln),
+            _m(f"P{name}", y, a, "VDD", "VDD", "pmos", s.d_wp, s.b_l)]
+
+
 def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     bn, bp, bl = s.b_wn, s.b_wp, s.b_l
     L = [f".subckt {name} VDD VSS EN Q CLKO",
@@ -88,7 +96,7 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     L += ["* buffers: fast data d (= not f2); sharp clock from s2 via two inverters (cb2), then",
           "* clkb = inv(cb2) and clk = cb2 through an always-on TG matched to that inverter,",
           "* so both devices of each DFF transmission gate switch together"]
-    L += _inv("BD", "f2", "d", s.d_wn, s.d_wp, bl)
+    L += _bd("BD", "f2", "d", s)
     for k in range(1, s.n_clk + 1):
         wn, wp = (s.c4_wn, s.c4_wp) if k == s.n_clk else (bn, bp)
         L += _inv(f"BC{k}", "s2" if k == 1 else f"cb{k - 1}", f"cb{k}", wn, wp, bl)
@@ -129,7 +137,7 @@ def ring_subckt(kind: str, s: Sizes = SIZES) -> str:
     L += _nand("S0", "EN", "n2", "n0", wn, wp, l)
     L += _inv("S1", "n0", "n1", wn, wp, l)
     L += _inv("S2", "n1", "n2", wn, wp, l)
-    L += _inv("B", "n2", "out", s.d_wn, s.d_wp, s.b_l) if kind == "fast" else \
+    L += _bd("B", "n2", "out", s) if kind == "fast" else \
         _inv("B", "n2", "out", s.b_wn, s.b_wp, s.b_l)
     return "\n".join(L + [".ends ring"]) + "\n"
 
@@ -463,7 +471,21 @@ def main(argv=None):
     ap.add_argument("--post", action="store_true", help="after layout: noisy benches of the rings in the "
                     "kpex-extracted core, sampler on the extracted core, noiseless core -> "
                     "reports/rival_a_postlayout.{md,csv}")
+    ap.add_argument("--sens", action="store_true", help="per-device sensitivity of the sampler skew at ss "
+                    "(kit delvto/factuo sigma, pre-layout) -> reports/rival_a_skew_sens.csv")
+    ap.add_argument("--sens-mc", type=int, default=0, help="with --sens: also N fixed-seed MC dice "
+                    "of the same pre-layout sampler bench (the check of the RSS)")
+    ap.add_argument("--sens-post", action="store_true", help="per-device skew sensitivity at ss on the "
+                    "kpex core (delvto; F1/F2 included) -> reports/rival_a_skew_sens_post.csv")
+    ap.add_argument("--sens-devs", type=lambda x: set(x.split(",")), default=None,
+                    help="with --sens-post: only these devices (comma list); rows of others on file are kept")
     a = ap.parse_args(argv)
+    if a.sens:
+        sens_main(spice.SLOW, a.sens_mc)
+    if a.sens_post:
+        net = layout().OUT / "post" / "rival_a_post.spice"
+        sens_main(spice.SLOW, netlist_path=net if net.exists() else layout().extracted(), pars=("delvto",),
+                  path=paths.REPORTS / "rival_a_skew_sens_post.csv", devs=a.sens_devs)
     corners = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
     if a.netlist:
         write_netlist()
@@ -542,14 +564,15 @@ def sampler_subckt(s: Sizes = SIZES) -> str:
 POST_LATCH_TPL = paths.BENCHES / "rival_a_post_latch.tpl"
 
 
-def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None, s=SIZES, netlist_path=None):
+def latch_deck(corner, t_edge, rising, tr=40e-9, tstop=None, s=SIZES, netlist_path=None, alter=""):
     """Sampler bench: the schematic's sampler alone with ideal f2/s2 edges, or
-    (netlist_path) the extracted whole core with the fast ring broken at f0."""
+    (netlist_path) the extracted whole core with the fast ring broken at f0.
+    `alter`: ngspice control lines run before the tran (skew_sensitivity)."""
     c, v, t = corner
     tstop = tstop or 30e-9 + tr + 10e-9
     tpl, sub = (LATCH_TPL, dict(subckt=sampler_subckt(s))) if netlist_path is None else \
         (POST_LATCH_TPL, dict(netlist=netlist_path))
-    return Template(tpl.read_text()).substitute(
+    return Template(tpl.read_text().replace(".control\n", ".control\n" + alter)).substitute(
         lib=spice.model_lib_line(c), temp=t, vdd=v, **sub,
         tre=f"{30e-9 + tr:.4g}", va=0 if rising else v, vb=v if rising else 0,
         tedge=f"{t_edge:.6g}", tedge2=f"{t_edge + 20e-12:.6g}", vh=v / 2, tstop=f"{tstop:.4g}")
@@ -568,7 +591,7 @@ class LatchResult:
 
 
 def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None,
-               mc_seed=None, bracket=None, tau=True) -> LatchResult:
+               mc_seed=None, bracket=None, tau=True, alter="") -> LatchResult:
     """Decision point of the sampler for rising and falling fast edges
     (bisection on the edge time), and the regeneration time constant.
     `netlist_path`: the extracted core (edge driven at f0, times taken at f2's
@@ -580,7 +603,7 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
     the wide one), and tau=False skips the three runs that only serve tau."""
     v = corner[1]
     def run(te, rising, k):
-        deck = latch_deck(corner, te, rising, tr, s=s, netlist_path=netlist_path)
+        deck = latch_deck(corner, te, rising, tr, s=s, netlist_path=netlist_path, alter=alter)
         name = f"rival_a{tag}/latch_{spice.corner_name(corner)}_{'r' if rising else 'f'}_{k}"
         if mc_seed is None:
             r = spice.run(deck, name, check=False)   # 'tq' has no crossing when Q keeps its value
@@ -624,6 +647,140 @@ def latch_char(corner, tr=40e-9, n_bisect=12, tag="", s=SIZES, netlist_path=None
     d, tq = np.array([p[0] for p in pr + pf]), np.array([p[1] for p in pr + pf])
     tau_ = -np.polyfit(np.log(d), tq, 1)[0] if tau else float("nan")
     return LatchResult(corner, t_clk, dr, df, float(tau_), float(np.mean([pr[-1][1], pf[-1][1]])), er, ef)
+
+
+def kit_mismatch() -> dict:
+    """The kit's Pelgrom figures {(typ, par): A} (sg13g2_moslv_mismatch.lib, one sigma:
+    delvto A/sqrt(W L) in V, factuo A/sqrt(W L) relative, W L in um)."""
+    txt = (paths.NGSPICE_MODELS / "sg13g2_moslv_mismatch.lib").read_text()
+    return {(t, p): float(a) for t, p, a in
+            re.findall(r"^\.param sg13g2_lv_(\w+)_(delvto|factuo)_mm\s*=\s*(\S+)", txt, re.M)}
+
+
+def sampler_devices(s: Sizes = SIZES, post=False):
+    """[(name, typ, w, l)] of the sampling path (sampler_subckt's devices); post: also
+    the fast ring's F1/F2, which give f2 its edges on the extracted core's bench."""
+    out = []
+    for ln in netlist(s).splitlines():
+        f = ln.split()
+        if ln.startswith("X") and (f[0][2:] in SAMPLER or re.fullmatch(r"BC\d+", f[0][2:])
+                                   or post and f[0][2:] in ("F1", "F2")):
+            kv = dict(x.split("=") for x in f[6:])
+            out.append((f[0][1:], f[5].rsplit("_", 1)[1], float(kv["w"][:-1]), float(kv["l"][:-1])))
+    return out
+
+
+def post_device_names(post_net, s: Sizes = SIZES) -> dict:
+    """{schematic device name: instance path prefix in the post-layout bench} for the
+    kpex core (layout.post_netlist's wrapper): extracted devices matched to netlist()'s
+    by model, W, L and nets, binding kpex's numbered nets from the named ones outward."""
+    dev = r"^X(\S+) (\S+) (\S+) (\S+) \S+ sg13_lv_(\w+) w=([\d.e-]+)u? l=([\d.e-]+)u?"
+    sch = [(n, t, round(float(w), 4), round(float(l), 4), g, {d, s_}) for n, d, g, s_, t, w, l in
+           re.findall(dev, netlist(s), re.M)]
+    text = Path(post_net).read_text()
+    ext = [(n, t, round(float(w) * 1e6, 4), round(float(l) * 1e6, 4), g, {d, s_}) for n, d, g, s_, t, w, l in
+           re.findall(dev, text.split(".subckt rival_a ")[0], re.M)]
+    ports = re.search(r"^\.SUBCKT rival_a_x (.*)$", text, re.M).group(1).split()
+    names = ["VDD", "CLKO", "EN", "Q", "VSS"] + list(layout().PROBES)
+    net = dict(zip(names, ports))                   # schematic net -> kpex net
+    out, left = {}, list(sch)
+    while left:
+        done = []
+        for n, t, w, l, g, ds in left:
+            cand = [e for e in ext if e[0] not in out.values() and e[1:4] == (t, w, l)
+                    and (g not in net or net[g] == e[4])
+                    and all(x not in net or net[x] in e[5] for x in ds)]
+            if len(cand) == 1:
+                e = cand[0]
+                out[n] = e[0]
+                net.setdefault(g, e[4])
+                kn = [x for x in ds if x in net]
+                for x in ds - set(kn):
+                    net[x] = (e[5] - {net[y] for y in kn}).pop() if len(e[5]) > 1 else next(iter(e[5]))
+                done.append(n)
+        if not done:
+            raise RuntimeError(f"post_device_names: unmatched {[x[0] for x in left]}")
+        left = [x for x in left if x[0] not in done]
+    return {n: f"xa.xp.x{e}" for n, e in out.items()}
+
+
+def skew_sensitivity(corner, s: Sizes = SIZES, pars=("delvto", "factuo"), n_bisect=10,
+                     half_window=0.15e-9, k_sigma=1.0, tag="_sens", netlist_path=None, devs=None) -> dict:
+    """Per-device sensitivity of the sampler's decision skew (dt_rise - dt_fall) on the
+    pre-layout sampler bench: each device's `par` shifted by k_sigma times the kit's own
+    mismatch sigma (kit_mismatch(), the figures the mismatch library's agauss() draws),
+    set with ngspice `alter` on the PSP instance (delvto, factuo: instance parameters of
+    the kit's subckt), one device at a time; decision points by latch_char's bisection
+    in a +-half_window bracket around the nominal. `netlist_path`: the extracted core
+    (a bench-only copy with kpex's X$n renamed XDn: '$' is a variable in ngspice's
+    control language). `devs`: only these names. Returns dict(nominal=LatchResult,
+    rows=[dict(dev, typ, w, l, par, sigma, skew, d_skew)])."""
+    A = kit_mismatch()
+    inst = {d[0]: f"xs.x{d[0].lower()}" for d in sampler_devices(s)}
+    if netlist_path is not None:
+        inst = {k: v.replace("$", "d") for k, v in post_device_names(netlist_path, s).items()}
+        cp = paths.WORK / f"rival_a{tag}" / "core_sens.spice"
+        cp.parent.mkdir(parents=True, exist_ok=True)
+        cp.write_text(re.sub(r"^X\$(\d)", r"XD\1", Path(netlist_path).read_text(), flags=re.M))
+        netlist_path = cp
+    lr0 = latch_char(corner, tag=f"{tag}/nom", s=s, n_bisect=n_bisect + 4, tau=False, netlist_path=netlist_path)
+    sk0 = lr0.dt_rise - lr0.dt_fall
+    br = {r: (e - half_window, e + half_window) for r, e in ((True, lr0.edge_rise), (False, lr0.edge_fall))}
+    rows = []
+    for dev, typ, w, l in sampler_devices(s, post=netlist_path is not None):
+        if devs and dev not in devs:
+            continue
+        for par in pars:
+            sig = A[(typ, par)] / np.sqrt(w * l)
+            val = (0.0 if par == "delvto" else 1.0) + k_sigma * sig
+            alt = f"alter @n.{inst[dev]}.nsg13_lv_{typ}[{par}]={val:.6g}\n"
+            lr = latch_char(corner, tag=f"{tag}/{dev}_{par}", s=s, n_bisect=n_bisect, bracket=br,
+                            tau=False, alter=alt, netlist_path=netlist_path)
+            sk = lr.dt_rise - lr.dt_fall
+            rows.append(dict(dev=dev, typ=typ, w=w, l=l, par=par, sigma=sig, skew=sk, d_skew=sk - sk0))
+            print(f"{dev} {par} +{k_sigma:g} sigma ({sig:.4g}): skew {sk * 1e12:.1f} ps "
+                  f"(d {(sk - sk0) * 1e12:+.1f} ps)", flush=True)
+    return dict(nominal=lr0, rows=rows)
+
+
+def sens_main(corner, n_mc=0, s: Sizes = SIZES, path=paths.REPORTS / "rival_a_skew_sens.csv",
+              netlist_path=None, pars=("delvto", "factuo"), devs=None):
+    """skew_sensitivity -> csv ranked by |d_skew|, variance shares, RSS; and n_mc MC dice
+    of the same bench (corner's kit mismatch library, seeds of spec row mc_spread)."""
+    from . import spec
+    res = skew_sensitivity(corner, s, pars=pars, netlist_path=netlist_path, devs=devs,
+                           tag="_sens" if netlist_path is None else "_sens_post")
+    rows = res["rows"]
+    if devs and path.exists():          # a partial run: keep the other devices' rows already on file
+        old = [r for r in csv.DictReader(ln for ln in path.read_text().splitlines() if not ln.startswith("#"))
+               if r["dev"] not in devs]
+        rows += [{**r, **{k: float(r[k]) for k in ("w", "l", "sigma", "skew", "d_skew")}} for r in old]
+    rows = sorted(rows, key=lambda r: -abs(r["d_skew"]))
+    var = sum(r["d_skew"] ** 2 for r in rows)
+    mc = []
+    if n_mc:
+        seed0 = int(spec.load()["mc_spread"]["seed"])
+        lr0 = res["nominal"]
+        br = {r: (e - 0.3e-9, e + 0.3e-9) for r, e in ((True, lr0.edge_rise), (False, lr0.edge_fall))}
+        for k in range(n_mc):
+            lr = latch_char(corner, tag=f"_sens/mc{k}", s=s, n_bisect=10, bracket=br, tau=False, mc_seed=seed0 + k)
+            mc.append(lr.dt_rise - lr.dt_fall)
+            print(f"MC die {k}: skew {mc[-1] * 1e12:.1f} ps", flush=True)
+    sk0 = res["nominal"].dt_rise - res["nominal"].dt_fall
+    with open(path, "w", newline="") as f:
+        f.write(f"# rival A sampler skew sensitivity (python -m shiver.rival_a --sens | --sens-post), sampler bench, "
+                f"{spice.corner_name(corner)}; {'kpex core ' + Path(netlist_path).name if netlist_path else 'schematic'}; nominal skew {sk0:.4g} s; one device's par shifted by +1 kit sigma; "
+                f"RSS {np.sqrt(var):.4g} s" + (f"; MC {len(mc)} dice skew sd {np.std(mc, ddof=1):.4g} s "
+                f"mean {np.mean(mc):.4g} s" if mc else "") + "\n")
+        w = csv.DictWriter(f, ["dev", "typ", "w", "l", "par", "sigma", "skew", "d_skew", "share"])
+        w.writeheader()
+        for r in rows:
+            w.writerow({**r, "skew": f"{r['skew']:.4g}", "d_skew": f"{r['d_skew']:.4g}", "sigma": f"{r['sigma']:.4g}",
+                        "share": f"{r['d_skew'] ** 2 / var:.4f}"})
+        for k, x in enumerate(mc):
+            f.write(f"# mc die {k}: skew {x:.4g}\n")
+    print(path.read_text())
+    return rows, mc
 
 
 def duty_eff(duty_f2, T_fast, lr: LatchResult) -> float:

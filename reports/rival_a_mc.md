@@ -75,3 +75,41 @@ Per die (run, seed, T_fast ps, duty, skew ps, d_eff, H_min):
 - mos_ff_1.32V_m40C: 0 585 0.4489 27.1 0.4952 0.982; 1 579 0.4587 2.4 0.4629 0.893; 2 582 0.4556 7.6 0.4687 0.909; 3 579 0.4495 -6.3 0.4386 0.829; 4 594 0.4357 14.0 0.4593 0.882; 5 573 0.4435 25.5 0.4879 0.962; 6 581 0.4649 -0.1 0.4648 0.898; 7 569 0.4548 5.7 0.4648 0.899; 8 590 0.4597 15.9 0.4866 0.957; 9 574 0.4509 7.9 0.4647 0.898; 10 598 0.4421 21.4 0.4779 0.932; 11 585 0.4633 13.8 0.4870 0.959; 12 590 0.4549 21.2 0.4909 0.969; 13 591 0.4552 17.3 0.4844 0.951; 14 576 0.4525 22.6 0.4918 0.973; 15 590 0.4555 -0.3 0.4550 0.871; 16 578 0.4580 13.7 0.4817 0.945; 17 595 0.4479 8.9 0.4629 0.892; 18 593 0.4462 -7.4 0.4336 0.816; 19 576 0.4512 -0.1 0.4510 0.862; 20 589 0.4607 18.0 0.4913 0.971; 21 591 0.4607 11.0 0.4793 0.937; 22 585 0.4481 -10.5 0.4302 0.808; 23 583 0.4491 15.5 0.4757 0.928; 24 588 0.4540 -7.1 0.4420 0.838; 25 589 0.4519 33.4 0.5086 0.971; 26 586 0.4432 5.7 0.4530 0.866; 27 612 0.4619 -13.6 0.4397 0.829; 28 588 0.4601 24.0 0.5009 0.993; 29 578 0.4637 21.1 0.5003 0.995; 30 592 0.4560 15.1 0.4814 0.943; 31 597 0.4663 -0.1 0.4661 0.900; 32 588 0.4608 -2.3 0.4570 0.877; 33 587 0.4482 -19.3 0.4153 0.770; 34 588 0.4445 3.2 0.4499 0.858; 35 589 0.4561 6.2 0.4666 0.902; 36 576 0.4561 19.4 0.4898 0.967; 37 578 0.4467 11.8 0.4672 0.905; 38 582 0.4561 -13.3 0.4333 0.816; 39 582 0.4479 -11.4 0.4283 0.803
 - mos_ss_1.08V_125C: 0 1541 0.4612 109.0 0.5319 0.911; 1 1514 0.4742 34.8 0.4972 0.992; 2 1528 0.4729 68.3 0.5176 0.950; 3 1518 0.4644 -12.3 0.4562 0.879; 4 1570 0.4464 32.9 0.4674 0.909; 5 1501 0.4589 126.3 0.5430 0.881; 6 1522 0.4819 24.5 0.4980 0.994; 7 1483 0.4699 51.1 0.5043 0.988; 8 1564 0.4787 59.1 0.5165 0.953; 9 1505 0.4662 61.2 0.5069 0.980; 10 1581 0.4550 100.9 0.5188 0.947; 11 1545 0.4809 108.7 0.5513 0.859; 12 1556 0.4710 141.5 0.5619 0.832; 13 1563 0.4705 98.4 0.5335 0.906; 14 1509 0.4676 127.6 0.5522 0.857; 15 1565 0.4733 34.6 0.4954 0.987; 16 1525 0.4741 106.7 0.5440 0.878; 17 1580 0.4600 77.4 0.5090 0.974; 18 1566 0.4610 -1.8 0.4599 0.889; 19 1524 0.4662 21.1 0.4800 0.944; 20 1551 0.4757 86.6 0.5315 0.912; 21 1558 0.4764 59.4 0.5145 0.959; 22 1538 0.4599 -24.2 0.4442 0.847; 23 1534 0.4617 104.9 0.5301 0.916; 24 1560 0.4687 -43.4 0.4408 0.839; 25 1561 0.4669 161.4 0.5702 0.810; 26 1540 0.4554 17.1 0.4665 0.906; 27 1635 0.4790 -13.1 0.4709 0.919; 28 1550 0.4763 143.3 0.5688 0.814; 29 1520 0.4808 121.4 0.5606 0.835; 30 1561 0.4716 95.7 0.5329 0.908; 31 1591 0.4847 42.4 0.5114 0.968; 32 1553 0.4782 21.5 0.4920 0.977; 33 1549 0.4613 -74.1 0.4134 0.770; 34 1547 0.4589 43.6 0.4870 0.963; 35 1554 0.4704 61.0 0.5096 0.973; 36 1511 0.4719 96.8 0.5360 0.900; 37 1511 0.4625 49.8 0.4954 0.987; 38 1535 0.4723 -36.8 0.4484 0.858; 39 1532 0.4617 -22.2 0.4472 0.855
 - mos_tt_1.20V_27C: 0 923 0.4530 68.7 0.5275 0.923; 1 910 0.4642 28.6 0.4957 0.988; 2 916 0.4619 38.2 0.5037 0.989; 3 911 0.4549 6.6 0.4622 0.895; 4 939 0.4394 32.4 0.4739 0.926; 5 901 0.4490 71.0 0.5278 0.922; 6 914 0.4713 17.4 0.4903 0.972; 7 893 0.4601 38.1 0.5028 0.992; 8 933 0.4671 44.8 0.5151 0.957; 9 903 0.4563 41.1 0.5019 0.995; 10 945 0.4466 60.0 0.5101 0.971; 11 923 0.4697 54.5 0.5288 0.919; 12 931 0.4608 74.9 0.5413 0.886; 13 934 0.4606 55.9 0.5204 0.942; 14 906 0.4578 69.2 0.5342 0.904; 15 933 0.4623 19.6 0.4833 0.953; 16 913 0.4638 56.2 0.5254 0.928; 17 942 0.4521 46.9 0.5020 0.994; 18 937 0.4516 12.3 0.4647 0.902; 19 911 0.4566 18.8 0.4773 0.936; 20 928 0.4658 52.2 0.5220 0.938; 21 932 0.4664 38.4 0.5076 0.978; 22 921 0.4520 1.7 0.4539 0.873; 23 919 0.4533 60.8 0.5194 0.945; 24 931 0.4592 -2.8 0.4562 0.879; 25 931 0.4573 86.7 0.5504 0.861; 26 923 0.4472 23.2 0.4724 0.922; 27 972 0.4684 0.0 0.4684 0.912; 28 928 0.4662 73.3 0.5452 0.875; 29 911 0.4699 67.8 0.5443 0.878; 30 934 0.4617 52.2 0.5176 0.950; 31 947 0.4731 24.3 0.4988 0.996; 32 927 0.4671 19.0 0.4877 0.965; 33 927 0.4527 -20.5 0.4306 0.813; 34 926 0.4496 30.0 0.4819 0.949; 35 930 0.4612 36.6 0.5006 0.998; 36 907 0.4617 54.1 0.5213 0.940; 37 908 0.4525 37.5 0.4938 0.982; 38 918 0.4619 -6.6 0.4547 0.875; 39 918 0.4527 2.4 0.4552 0.876
+
+## Per-device sensitivity of the sampler skew (ss 1.08 V 125 C)
+
+`python -m shiver.rival_a --sens --sens-mc 40` (schematic sampler bench) and `--sens-post` (kpex core,
+benches/rival_a_post_latch.tpl) -> reports/rival_a_skew_sens.csv, reports/rival_a_skew_sens_post.csv.
+One device at a time gets +1 kit sigma of its PSP instance parameter, set with ngspice `alter`
+(`rival_a.skew_sensitivity`; delvto and factuo are instance parameters of the kit's subckt, so no
+netlist change and no source in the gate). sigma is the kit's own Pelgrom figure from
+sg13g2_moslv_mismatch.lib, the one the MC's agauss() draws: delvto 3.9 mV um (nmos) / 2.2 mV um
+(pmos) over sqrt(W L), factuo 0.5 % um / 0.33 % um over sqrt(W L); +delvto raises |Vt| of both types
+(checked: both currents drop). The skew is `latch_char`'s nominal-die bisection (0.12 ps for the
+nominal, then +-0.15 ns bracket and 10 steps: 0.3 ps). Share = d_skew^2 / sum of d_skew^2.
+
+**Schematic bench (sampler alone, ideal 20 ps f2 edges):** nominal skew 25.2 ps; RSS of delvto and
+factuo over the 32 sampler devices 7.6 ps, against a 40-die MC of the same bench 6.9 ps (mean 25.4 ps).
+NBD delvto -5.3 ps (48 %), then NBD factuo, NM1 and NTM delvto 2.3 ps each. The schematic bench does
+not show the problem: with ideal f2 edges the skew spread is 8x smaller than on the extracted core.
+
+**Extracted core (the MC's bench, fast ring broken at f0, f2 through the extracted F1/F2):**
+nominal skew 66.5 ps; delvto of 26 devices (the slave TS/SL1/SL2/TSK/OQ, which act after the
+decision and gave 0.0-0.3 ps on the schematic bench, not run here):
+
+| device | W x L um | sigma delvto | d skew at +1 sigma | share of variance |
+|---|---|---|---|---|
+| NBD (data buffer nmos) | 0.15 x 0.13 | 27.9 mV | -33.6 ps | 47 % |
+| NM1 (master inverter nmos) | 0.15 x 0.13 | 27.9 mV | +26.4 ps | 29 % |
+| NTM (master TG nmos) | 0.15 x 0.13 | 27.9 mV | -16.7 ps | 12 % |
+| PM1 | 0.30 x 0.13 | 11.1 mV | -10.6 ps | 4.7 % |
+| PTM | 0.30 x 0.13 | 11.1 mV | +7.9 ps | 2.6 % |
+| NM2, PM2, PBD, PBC4, NF2, PF2, NBC3 | | | 3-5 ps each | 0.4-1.0 % each |
+| 14 others (clock chain, F1, keeper TG) | | | <= 1.7 ps | < 0.2 % each |
+
+RSS (delvto only) 48.9 ps against the MC's skew sd at ss 57.1 ps: delvto explains ~73 % of the
+MC variance; the rest is factuo/W/L mismatch (factuo was ~30 % of delvto's effect per device on the
+schematic bench) and the slave devices not run. Three minimum nmos, NBD, NM1 and NTM, carry 88 %
+of the delvto variance. Cost: 23 sampler runs per device and parameter (reference + 2 x (10 bisection + 1 check)), plus
+~31 for the nominal; on the kpex core that bench costs ~0.9 k accepted time points per run (the
+ss MC: 757 k points for 40 x 21 runs), i.e. ~21 k points per device; 26 devices ~0.55 M points.

@@ -335,3 +335,17 @@ Other options, in the order I would try them:
 Re-verify each option with `make rival_a-jitter rival_a-core` (pre-layout), then layout,
 `make rival_a-post-entropy` and `make rival_a-mc-sampler`.
 
+
+### Per-device sensitivity (done; reports/rival_a_mc.md "Per-device sensitivity")
+
+`python -m shiver.rival_a --sens-post` at ss: +1 kit sigma of delvto on one device at a time (ngspice
+`alter` on the PSP instance, sigma from the kit's sg13g2_moslv_mismatch.lib), skew by the nominal-die
+bisection on the kpex core. The hypothesis above holds in part: the data buffer's nmos NBD
+(-33.6 ps, 47 % of the variance), the master inverter's nmos NM1 (+26.4 ps, 29 %) and the master TG's
+nmos NTM (-16.7 ps, 12 %) carry 88 %; all three are 0.15 x 0.13 um (sigma Vt 28 mV). The RSS, 48.9 ps,
+is 86 % of the MC's 57 ps (delvto only; factuo/W/L make up the rest). The schematic sampler bench
+(ideal 20 ps f2 edges) does not see it: RSS 7.6 ps there, matched by its own 40-die MC (6.9 ps). The
+weak NBD pull-down (0.15 nmos against a 0.65 pmos, the d_wp that centres d_eff) gives d a slow falling
+edge at ss, and a Vt step on a slow edge is a large time step; NM1/NTM are where that slow edge is
+resolved. So pre-layout sampler figures cannot judge a fix to the spread; it must be checked on the
+extracted core.
