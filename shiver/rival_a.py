@@ -44,6 +44,8 @@ class Sizes:
     d_wn: float = 0.15     # data buffer f2 -> d (sets the sampler's rise/fall skew)
     d_wp: float = 0.65
     d_ln: float = 0.13     # L of the data buffer's nmos (its Vt mismatch sets most of the skew spread)
+    m_wn: float = 0.15     # nmos of the master TG (TM) and master inverter (M1): the next two terms
+    m_ln: float = 0.13
     n_clk: int = 4         # inverters s2 -> cb<n_clk> before the clk/clkb split (even: clk in phase with s2)
     c_wn: float = 0.45     # clock drivers BCK (-> clkb) and BCT (-> clk): the sampler's clock
     c_wp: float = 0.90     # nets carry ~10 fF of wiring after layout (sharp, simultaneous TG edges)
@@ -104,8 +106,8 @@ def netlist(s: Sizes = SIZES, name="rival_a") -> str:
     L += _inv("BCK", cb, "clkb", s.c_wn, s.c_wp, bl)
     L += _tg("BCT", cb, "clk", "VDD", "VSS", s.c_wn, s.c_wp, bl)    # always-on TG: clk in step with clkb
     L += ["* static TG master-slave DFF: master transparent while clk low, Q on rising clk"]
-    L += _tg("TM", "d", "m1", "clkb", "clk", bn, bp, bl)
-    L += _inv("M1", "m1", "m2", bn, bp, bl)
+    L += [_m("NTM", "m1", "clkb", "d", "VSS", "nmos", s.m_wn, s.m_ln), _m("PTM", "m1", "clk", "d", "VDD", "pmos", bp, bl)]
+    L += [_m("NM1", "m2", "m1", "VSS", "VSS", "nmos", s.m_wn, s.m_ln), _m("PM1", "m2", "m1", "VDD", "VDD", "pmos", bp, bl)]
     L += _inv("M2", "m2", "m3", bn, bp, bl)          # weak keeper path
     L += _tg("TMK", "m3", "m1", "clk", "clkb", bn, bp, bl)
     L += _tg("TS", "m2", "s1q", "clk", "clkb", bn, bp, bl)

@@ -69,3 +69,23 @@ def test_mc_sampler_short_tt(post_net):
     figures.record("A", "mc_spread", n, float(np.std(d, ddof=1)),
                    f"sd of d_eff over {N_CI} dice (seeds {res['seed0']}+k), kpex core; H_min mean "
                    f"{h.mean():.4f} min {h.min():.4f} (a die's static bias, not entropy)")
+
+
+def test_sensitivity_alter_sets_the_kit_sigma_on_one_device():
+    """skew_sensitivity's mechanism: the kit's Pelgrom figures are read from the kit, and the
+    ngspice `alter` line put into the sampler deck changes delvto of that one device only."""
+    A = ra.kit_mismatch()
+    assert set(A) == {(t, p) for t in ("nmos", "pmos") for p in ("delvto", "factuo")}
+    assert all(0 < a < 0.02 for a in A.values())
+    deck = ra.latch_deck(TT, 40e-9, True, alter="alter @n.xs.xnbd.nsg13_lv_nmos[delvto]=0.0279\n")
+    ctl = deck.split(".control", 1)[1].replace("tran ", "op\nshow all : delvto\n* tran ", 1)
+    r = spice.run(deck.split(".control", 1)[0] + ".control" + ctl, "rival_a_mc_ci/alter", check=False)
+    vals = [float(x) for ln in re.findall(r"^\s*delvto\s+(.*)$", r.log, re.M) for x in ln.split()
+            if re.fullmatch(r"-?[\d.]+(e-?\d+)?", x)]
+    assert len(vals) == len(ra.sampler_devices()) and sorted(vals)[-1] == 0.0279 and vals.count(0.0) == len(vals) - 1
+
+
+@needs_kpex
+def test_post_device_names_maps_every_device(post_net):
+    m = ra.post_device_names(post_net)
+    assert len(m) == len(set(m.values())) == 50 and {k.lower() for k in m} == {d[0] for d in ra.devices(ra.netlist())}

@@ -113,3 +113,11 @@ schematic bench) and the slave devices not run. Three minimum nmos, NBD, NM1 and
 of the delvto variance. Cost: 23 sampler runs per device and parameter (reference + 2 x (10 bisection + 1 check)), plus
 ~31 for the nominal; on the kpex core that bench costs ~0.9 k accepted time points per run (the
 ss MC: 757 k points for 40 x 21 runs), i.e. ~21 k points per device; 26 devices ~0.55 M points.
+
+### Upsizing the three nmos (attempt, not kept)
+
+NBD, NM1, NTM scaled in W and L by a (W/L kept). a = 3 on the kpex core resized in place (bench
+only): nominal d_eff ss 0.504, ff 0.501; skew sensitivity at ss NBD -8.3, NM1 +9.9, NTM -2.1, PM1 -11.5,
+PTM +5.2 ps, delvto RSS 21 ps (from 49 ps). Schematic with a = 3: DRC 0, LVS match, 1339.7 um^2, ss bit
+rate 1.412 MHz, but **ff core current 88.8 uA > 80 uA** (a = 2: 82.7 uA; current sizes 76.1 uA), so the
+change was not kept (blocks/rival_a/notes.md).

@@ -349,3 +349,33 @@ weak NBD pull-down (0.15 nmos against a 0.65 pmos, the d_wp that centres d_eff) 
 edge at ss, and a Vt step on a slow edge is a large time step; NM1/NTM are where that slow edge is
 resolved. So pre-layout sampler figures cannot judge a fix to the spread; it must be checked on the
 extracted core.
+
+### Upsizing NBD, NM1, NTM: tried, not kept (core current fails at ff)
+
+Tried: the three nmos scaled in W and L together by a (a^2 area, sigma Vt / a, W/L and so the drive
+kept); `Sizes.d_wn/d_ln` (BD nmos) and `Sizes.m_wn/m_ln` (TM and M1 nmos) exist for this, defaults
+unchanged (0.15 x 0.13).
+
+* a = 3 (0.45 x 0.39 um), resized in place in a bench-only copy of the kpex core (same wiring;
+  /tmp script, not kept): ss nominal d_eff 0.504 (T_fast 1625 ps, skew 53 ps), ff 0.501 (was 0.470:
+  ff comes to the centre without a d_wp change). Skew sensitivity at ss after the change:
+  NBD -8.3, NM1 +9.9, NTM -2.1, PM1 -11.5, PTM +5.2 ps; with the unchanged rest of the table the
+  delvto RSS is 21 ps (from 49), i.e. ~24 ps MC-equivalent against 57 ps: d_eff sd at ss ~0.017,
+  about 2 of 40 dice below 0.9 expected (16 now). Not measured by MC.
+* the schematic netlist with a = 3: layout 1339.7 um^2 (unchanged: the row has room), kit DRC 0,
+  LVS MATCH (50 devices); whole-core bench (`rival_a.core_runs`): ss bit rate 1.412 MHz (PASS),
+  **ff 1.32 V -40 C core current 88.81 uA, limit 80 uA: FAIL** (76.13 uA now; f_fast 4.37 -> 3.90 GHz).
+* a = 2 (0.30 x 0.26 um), ff current 82.68 uA: FAIL as well (f_fast 4.16 GHz).
+
+So each um^2 of gate on f2/d/m1 costs ~27 uA at ff (about 12.7 uA for a = 3, 6.6 uA for a = 2:
+the extra gate and junction charge toggles at f_fast, ~4 GHz, plus the BD crowbar on f2's slow
+edges), and the 3.9 uA margin allows about a = 1.5 on NBD and NM1 only, which would bring the
+skew sd to ~40 ps at best. The size change was reverted (netlist, schematic, layout as before);
+pre-layout H_min, kpex and the MC were not run for it.
+
+What is left (in order): (1) find current for the upsizing elsewhere in the fast path, e.g. a
+smaller d_wp/BD together with a fast ring whose own duty is centred (the 0.65 um pmos in BD exists
+only to pull d_eff up from the ring's 0.45 duty, and the slow d edge it makes is what turns NBD's
+Vt into time), then a = 2-3 on NBD/NM1/NTM; (2) or the per-die trim of notes option 3; each then
+through `make rival_a-jitter rival_a-core`, layout drc lvs, `--mc-a-sampler --mc-corners ss`
+and `make rival_a-post-entropy`.
