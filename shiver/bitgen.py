@@ -139,6 +139,7 @@ class RivalC:
     zeta: float
     kmax: int = 1023
     n_lsb: int = 2
+    table: tuple | None = None   # (w, g): separation-dependent drift, s and s/lap (ascending w)
 
     @classmethod
     def from_ring(cls, kappa, zeta, n_stages, t_stage, drift, kmax=1023, n_lsb=2, w0=None):
@@ -147,9 +148,32 @@ class RivalC:
         return cls(t_lap, t_lap / 2 if w0 is None else w0, drift,
                    kappa * np.sqrt(2 * t_lap), zeta, int(kmax), int(n_lsb))
 
+    @classmethod
+    def from_table(cls, kappa, zeta, n_stages, t_stage, drift, w, g, kmax=1023, n_lsb=2):
+        """The ring's own walk: per-lap separation change g(w) measured on the
+        noiseless race (rival_c.drift_table), w0 = its first separation, the
+        collapse wall at w = 0; kappa, zeta, drift unscaled (no u).  The launch
+        lap's change (set by the injection, not by w) is left out of the table
+        and the walk starts at w_1 - g_1, one table step before w_1."""
+        w, g = np.asarray(w, float)[1:], np.asarray(g, float)[1:]
+        o = np.argsort(w)
+        return replace(cls.from_ring(kappa, zeta, n_stages, t_stage, drift, kmax, n_lsb,
+                                     w0=w[0] - g[0]), table=(w[o], g[o]))
+
+    def step(self, w):
+        """Noiseless separation change per lap at separation w."""
+        return -abs(self.drift) + 0 * w if self.table is None else np.interp(w, *self.table)
+
     def ig(self):
-        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9)."""
-        return self.w0 / abs(self.drift), self.w0 ** 2 / self.sigma ** 2
+        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9).  With a
+        drift table the walk is no longer linear: the IG matched to the white-only
+        count of the table walk (mean - 1/2 for the discrete laps, sd), fixed seed."""
+        if self.table is None:
+            return self.w0 / abs(self.drift), self.w0 ** 2 / self.sigma ** 2
+        k = collapse_counts(replace(self, zeta=0.0, kmax=4 * self.kmax), 40_000,
+                            np.random.default_rng(1))
+        m = k.mean() - 0.5
+        return m, m ** 3 / max(k.var() - 1 / 12, 1e-9)
 
     def hmin_model(self) -> float:
         return jitter.hmin_C(*self.ig(), self.n_lsb)
@@ -159,11 +183,14 @@ class RivalC:
         return self.n_lsb / ((mean_count or self.ig()[0]) * self.t_lap)
 
 
-def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536,
-                    independent: bool = False) -> np.ndarray:
+def collapse_counts(p: RivalC, m: int, rng, independent: bool = False,
+                    early: int = 0):
     """Cycles to collapse of m successive runs, stepping the separation walk
-    lap by lap. Flicker: per run, the two edges' 1/f fractional-frequency
-    difference shifts the drift by t_lap*(y1 - y2).  Successive runs of one
+    lap by lap: w += step(w) + shift + sigma * N(0, 1), collapse at w <= 0 or
+    w >= t_lap.  step(w) = -|drift| (linear walk) or the measured table.
+    Flicker: per run, the two edges' 1/f fractional-frequency difference
+    shifts the step additively by t_lap*(y1 - y2) (the record's races: an
+    additive shift of the table fits, notes.md).  Successive runs of one
     die (default): y is a 1/f sequence over the m runs with Allan deviation
     zeta at one run, so its spread over a long stream grows with m (x2.6 at
     2x10^5 runs) -- slow wander, correlated from run to run, no entropy.
@@ -172,24 +199,24 @@ def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536,
     and ngspice pins each 1/f sequence to zero at t = 0 (it subtracts the
     first value), so a run holds only the flicker built up within itself --
     the part zeta is scaled to -- and none of the slow wander.  The 128-bit
-    record's reference (shiver.record128)."""
+    record's reference (shiver.record128).  early > 0: also return each run's
+    mean separation change over its first `early` laps (nan if it collapsed
+    sooner), as record128.walk_stats measures it."""
     y = (lambda: zeta_draw(m, p.zeta, rng)) if independent else (lambda: flicker(m, p.zeta, rng))
-    drift = p.drift + p.t_lap * (y() - y())
+    shift = p.t_lap * (y() - y())
     out = np.full(m, p.kmax, np.int64)
-    for b0 in range(0, m, batch):
-        idx = np.arange(b0, min(m, b0 + batch))
-        w = np.full(idx.size, p.w0)
-        k0 = 0
-        while idx.size and k0 < p.kmax:
-            c = min(chunk, p.kmax - k0)
-            path = w[:, None] + np.cumsum(
-                p.sigma * rng.standard_normal((idx.size, c)) - drift[idx, None], axis=1)
-            hit = (path <= 0) | (path >= p.t_lap)
-            done = hit.any(axis=1)
-            out[idx[done]] = k0 + hit[done].argmax(axis=1) + 1
-            w, idx = path[~done, -1], idx[~done]
-            k0 += c
-    return out
+    idx, w = np.arange(m), np.full(m, float(p.w0))
+    e = np.full(m, np.nan)
+    for k in range(1, p.kmax + 1):
+        if not idx.size:
+            break
+        w = w + p.step(w) - shift[idx] + p.sigma * rng.standard_normal(idx.size)
+        if k == early:
+            e[idx] = (w - p.w0) / early
+        hit = (w <= 0) | (w >= p.t_lap)
+        out[idx[hit]] = k
+        idx, w = idx[~hit], w[~hit]
+    return (out, e) if early else out
 
 
 def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.ndarray:
@@ -229,6 +256,18 @@ def _num(r, k, cast=float):
     return cast(float(v)) if v else None
 
 
+def drift_table(name: str, corner: str) -> tuple[np.ndarray, np.ndarray]:
+    """(w, g) of one corner from a committed drift-table csv (reports/<name>,
+    written by shiver.rival_c: the noiseless race's separation w_k and its
+    change per lap g_k, s), lap order."""
+    with open(paths.REPORTS / name) as f:
+        rows = [r for r in csv.DictReader(x for x in f if not x.startswith("#"))
+                if r["corner"] == corner]
+    if not rows:
+        raise KeyError(f"no {corner} rows in {name}")
+    return (np.array([float(r["w"]) for r in rows]), np.array([float(r["g"]) for r in rows]))
+
+
 def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
     """Build the generator parameters of one CSV row. noise_scale multiplies
     the white-jitter coefficient kappa and, unless flicker_scale is given, the
@@ -243,6 +282,12 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
         d = tap_delays(_num(r, "t_tap"), _num(r, "n_taps", int), _num(r, "tap_sigma") or 0.0,
                        _num(r, "seed", int) + 1)
         return RivalB(d, _num(r, "f_slow"), kap, zeta)
+    if riv == "C" and (r.get("table") or "").strip():
+        w, g = drift_table(r["table"].strip(), r["corner"])
+        u = _num(r, "u")
+        return RivalC.from_table(kap / u, zeta / u, _num(r, "n_stages", int), _num(r, "t_stage"),
+                                 _num(r, "drift") / u, w, g, _num(r, "kmax", int) or 1023,
+                                 _num(r, "n_lsb", int) or 2)
     if riv == "C":
         return RivalC.from_ring(kap, zeta, _num(r, "n_stages", int), _num(r, "t_stage"),
                                 _num(r, "drift"), _num(r, "kmax", int) or 1023,

@@ -198,6 +198,30 @@ def walk_stats(w, w_clean, frac: float = 0.6) -> dict:
                 sep_laps=n)
 
 
+def walk_fit(w, w_clean, frac: float = 0.9) -> dict:
+    """The race's whole walk against the noiseless race's drift table
+    g(w) (rival_c.drift_table; launch lap and final collapse left out), over
+    the laps with w above the noiseless separation at `frac` of its laps:
+    per-lap change d_k = a + b g(w_k) + white.  Returns the additive shift
+    fit_a (b = 1), the two-parameter fit_b and its white-noise standard error
+    fit_se_b, and the residual sums of the additive (b = 1, a free) and the
+    multiplicative (a = 0, b free) one-parameter models, fit_n laps."""
+    tw, tg = w_clean[1:-1], np.diff(w_clean)[1:]
+    o = np.argsort(tw)
+    d, wk = np.diff(w)[1:], w[1:-1]
+    m = wk > w_clean[int(frac * (w_clean.size - 1))]
+    if m.sum() < 10:
+        return {}
+    D, g = d[m], np.interp(wk[m], tw[o], tg[o])
+    a = float(np.mean(D - g))
+    b1 = float(np.sum(D * g) / np.sum(g * g))
+    (a2, b2), *_ = np.linalg.lstsq(np.c_[np.ones_like(g), g], D, rcond=None)
+    r2 = D - a2 - b2 * g
+    se = np.sqrt(np.sum(r2 ** 2) / max(D.size - 2, 1) / np.sum((g - g.mean()) ** 2))
+    return dict(fit_a=a, fit_b=float(b2), fit_se_b=float(se), fit_rss_add=float(np.sum((D - g - a) ** 2)),
+                fit_rss_mul=float(np.sum((D - b1 * g) ** 2)), fit_n=int(D.size))
+
+
 def walk_summary(recs) -> dict | None:
     """Pooled over races: the white step per lap (sd), the mean drift, and the
     race-to-race drift spread beyond what the white steps give (slow noise
@@ -250,7 +274,8 @@ class CoreC:
         edges = int((tk > 0.5e-9).sum())
         out = dict(bit=int(r.count & 1), var=int(r.count + 256 * r.ovf), ovf=int(r.ovf),
                    t_collapse=r.t_collapse, clk_edges=edges)
-        return [dict(out, **walk_stats(self.rc.separation(r), self.w_clean))]
+        w = self.rc.separation(r)
+        return [dict(out, **walk_stats(w, self.w_clean), **walk_fit(w, self.w_clean))]
 
 
 class CoreA:
@@ -480,7 +505,8 @@ def write_csv(name, recs, n_bits=N_BITS):
         fh.write(f"# record128 rival {name.upper()} at {spice.corner_name(TT)}: one row per bit "
                  f"(run = ngspice run, seed = its trnoise seed); var = {VAR[name]}\n")
         w = csv.writer(fh)
-        extra = [k for k in ("sep_drift", "sep_sd", "sep_laps") if all(k in r for r in recs)]
+        extra = [k for k in ("sep_drift", "sep_sd", "sep_laps", "fit_a", "fit_b", "fit_se_b",
+                             "fit_rss_add", "fit_rss_mul", "fit_n") if all(k in r for r in recs)]
         w.writerow(["run", "seed", "idx", "bit", "var"] + extra)
         for r in recs:
             w.writerow([r["run"], r["seed"], r["idx"], r["bit"], r["var"]]
@@ -596,16 +622,42 @@ def walk_lines(path) -> list[str]:
     r = [x for x in rows if x.get("sep_drift")]
     k = np.array([float(x["var"]) for x in r])
     dr = np.array([float(x["sep_drift"]) for x in r])
-    sens = float(np.polyfit(dr / dr.mean() - 1, k / k.mean() - 1, 1)[0])
-    cc = float(np.corrcoef(np.abs(dr), k)[0, 1])
-    return [f"  - separation walk, {ws['races']} races, first {ws['laps']:.0f} laps each "
+    sens, cc = sensitivity(dr, k)
+    kg, eg = bitgen.collapse_counts(g, 100_000, np.random.default_rng(int(float(jitter_row("c")["seed"]))),
+                                    independent=True, early=int(round(ws["laps"])))
+    ok = np.isfinite(eg)
+    sg, cg = sensitivity(eg[ok], kg[ok])
+    out = [f"  - separation walk, {ws['races']} races, first {ws['laps']:.0f} laps each "
             f"(walk_stats): drift {ws['drift'] * 1e12:.3g} ps/lap; white step per lap "
             f"{ws['step_sd'] * 1e12:.3g} ps = {ws['step_rel']:.3g} x |drift| (generator sigma/drift "
             f"{g.sigma / g.drift:.3g}); race-to-race drift spread beyond the white steps "
             f"{ws['excess'] * 1e12:.3g} ps/lap = {ws['excess_rel']:.3g} x |drift| (generator, "
             f"fresh per race, sqrt2 zeta t_lap/drift {np.sqrt(2) * g.zeta * g.t_lap / g.drift:.3g})",
             f"  - count against that race's early drift: d(K/<K>)/d(drift/<drift>) = {sens:.2f} "
-            f"(correlation {cc:.2f}); the generator's linear walk to a fixed wall gives -1"]
+            f"(correlation {cc:.2f}); generator{' (drift table)' if g.table is not None else ' (linear walk)'}"
+            f" {sg:.2f} (correlation {cg:.2f}); a linear walk to a fixed wall gives -1"]
+    f = [{q: float(x[q]) for q in x if q.startswith("fit_")} for x in rows if x.get("fit_a")]
+    if len(f) >= 4:
+        F = {q: np.array([x[q] for x in f]) for q in f[0]}
+        s2 = F["fit_rss_add"].sum() / (F["fit_n"] - 1).sum()
+        out.append(
+            f"  - whole walk against the noiseless drift table g(w) (walk_fit, {len(f)} races, "
+            f"{F['fit_n'].mean():.0f} laps each): per-lap change = a + b g(w) + white; "
+            f"(RSS multiplicative - RSS additive) / sigma^2 = {(F['fit_rss_mul'].sum() - F['fit_rss_add'].sum()) / s2:.0f} "
+            f"(> 0: an additive shift fits better, same number of parameters); two-parameter b "
+            f"{F['fit_b'].mean():.3f}, sd {F['fit_b'].std(ddof=1):.3f} over races against "
+            f"{np.sqrt(np.mean(F['fit_se_b'] ** 2)):.3f} from the white steps alone (additive shift) and "
+            f"~{ws['excess_rel']:.3f} were the shift multiplicative; additive shift a: sd "
+            f"{F['fit_a'].std(ddof=1) * 1e12:.3g} ps/lap ({np.sqrt(max(F['fit_a'].var(ddof=1) - s2 / F['fit_n'].mean(), 0)) * 1e12:.3g} "
+            f"beyond the white steps; generator sqrt2 zeta t_lap {np.sqrt(2) * g.zeta * g.t_lap * 1e12:.3g})")
+    return out
+
+
+def sensitivity(drift, k) -> tuple[float, float]:
+    """d(K/<K>)/d(drift/<drift>) (least squares) and corr(|drift|, K)."""
+    drift, k = np.asarray(drift, float), np.asarray(k, float)
+    return (float(np.polyfit(drift / drift.mean() - 1, k / k.mean() - 1, 1)[0]),
+            float(np.corrcoef(np.abs(drift), k)[0, 1]))
 
 
 def _cost(cache):

@@ -354,6 +354,35 @@ def drift_fit(r: Race, laps: int = 20) -> tuple[float, float]:
     return float(w0), float(d)
 
 
+def drift_table(r: Race) -> tuple[np.ndarray, np.ndarray]:
+    """The noiseless race's walk, lap by lap: separation w_k and its change per
+    lap g_k = w_k+1 - w_k (s); the last lap goes to 0 (the pulse collapses in
+    the next lap), so a noiseless walk over the table gives the race's count."""
+    w = separation(r)
+    return w, np.append(np.diff(w), -w[-1])
+
+
+DRIFT_CSV = "rival_c_drift.csv"
+
+
+def write_drift_csv(out, tables: dict):
+    """reports/rival_c_drift.csv: corner, lap, w, g (s) per noiseless race;
+    corners not in `tables` keep their committed rows."""
+    import csv as _csv
+    f = Path(out) / DRIFT_CSV
+    keep = []
+    if f.exists():
+        with open(f) as fh:
+            keep = [r for r in _csv.DictReader(x for x in fh if not x.startswith("#"))
+                    if r["corner"] not in tables]
+    lines = [f"{r['corner']},{r['lap']},{r['w']},{r['g']}" for r in keep]
+    for c, (w, g) in tables.items():
+        lines += [f"{c},{k},{a:.5g},{b:.5g}" for k, (a, b) in enumerate(zip(w, g))]
+    f.write_text("# Rival C drift tables (python -m shiver.rival_c --jitter): the noiseless race's "
+                 "separation w (s) at each lap and its change per lap g (s), unscaled; "
+                 "bitgen.RivalC.from_table walks it.\ncorner,lap,w,g\n" + "\n".join(lines) + "\n")
+
+
 def inv_noise(corner):
     """.noise of one reference inverter at the ring's L (wn 150 / wp 300 nm)."""
     from . import noise
@@ -459,14 +488,16 @@ def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs
 
 
 CSV_HEAD = ("rival,corner,f_fast,f_slow,kappa,zeta,t_tap,n_taps,tap_sigma,n_stages,"
-            "t_stage,drift,kmax,n_lsb,seed")
+            "t_stage,drift,kmax,n_lsb,seed,u,table")
 
 
 def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
     """One bitgen row.  bitgen.RivalC walks the separation from t_lap/2 to 0
     or t_lap; this ring starts at w0 and collapses at w0 - d0, so the walk is
     scaled by u = (t_lap/2)/d0 (drift, white sigma and flicker alike): the
-    same inverse-Gaussian mean and shape, the real lap time (bit rate)."""
+    same inverse-Gaussian mean and shape, the real lap time (bit rate).  The
+    row also names u and the drift table (DRIFT_CSV): bitgen then walks the
+    noiseless race's own drift(w), unscaled (RivalC.from_table)."""
     from . import jitter
     S = DESIGN.n_stages
     t_lap = S * c.t_stage
@@ -483,7 +514,7 @@ def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
     c_, v, t = c.corner
     name = f"{c_.replace('mos_', '')}_{v:.2f}V_{int(t)}C"
     return (f"C,{name},,,{u * kappa:.5g},{u * zeta:.5g},,,,{S},{c.t_stage:.5g},"
-            f"{u * abs(c.drift):.5g},255,{n_lsb},{seed}")
+            f"{u * abs(c.drift):.5g},255,{n_lsb},{seed},{u:.5g},{DRIFT_CSV}")
 
 
 def n_lsb_for(c: Corner, hmin_min: float = 0.9) -> int:
@@ -542,11 +573,11 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
                   f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} | "
                   f"{r.kappa_sep:.3g} | {r.sigma_stage * np.sqrt(2 / r.t_stage):.3g} | {r.zeta_sep:.3g} |")
         md.append("")
-        row = csv_row(r, n_lsb, 300 + len(rows) + 1)
-        seed = seeds.get(row.split(",")[1])      # the row's committed bitgen seed
-        rows.append(row.rsplit(",", 1)[0] + f",{seed}" if seed else row)
+        row = csv_row(r, n_lsb, 300 + len(rows) + 1).split(",")
+        row[14] = seeds.get(row[1]) or row[14]     # the row's committed bitgen seed
+        rows.append(",".join(row))
         md[-1:] = []
-    rows += [",".join(r[k] for k in CSV_HEAD.split(",")[:-2]) + f",{n_lsb},{r['seed']}"
+    rows += [",".join(str({**r, "n_lsb": n_lsb}.get(k) or "") for k in CSV_HEAD.split(","))
              for r in kept]
     if kept_md:
         md += ["", "Corners not rerun (kept from the earlier run; their csv rows keep the hand-formula "
@@ -561,6 +592,8 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
            "--jitter.\n# kappa, zeta and drift are scaled by u = (t_lap/2)/d0 so that bitgen's "
            "walk (t_lap/2 to a wall) has this ring's inverse-Gaussian mean and shape "
            "(rival_c.csv_row).\n" + CSV_HEAD + "\n" + "\n".join(rows) + "\n")
+    write_drift_csv(out, {csv_row(r, 1, 0).split(",")[1]: drift_table(r.clean)
+                          for r, _ in res.values()})
     (out / "rival_c_jitter.csv").write_text(csv)
     (out / "rival_c.md").write_text("\n".join(md) + "\n")
     return "\n".join(md)

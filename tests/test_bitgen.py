@@ -91,6 +91,48 @@ def test_rival_c_flicker_independent_runs_vs_successive_runs():
     assert k1f.std() > 1.5 * k.std()
 
 
+def _pulse_table(g0=-2.8e-12, w0=670e-12):
+    """A drift table like the tt race's (-2.9 ps/lap at 670 ps, -4 at 455,
+    -10 at 340): |g| grows as the pulse narrows."""
+    w = [w0]
+    while w[-1] > 270e-12:
+        w.append(w[-1] + g0 * (1 + (100e-12 / (w[-1] - 250e-12)) ** 2))
+    w = np.array(w)
+    return w, np.append(np.diff(w), -w[-1])
+
+
+def test_rival_c_table_noiseless_count_is_table_length():
+    w, g = _pulse_table()
+    p = bg.RivalC.from_table(0.0, 0.0, 16, 79e-12, 3e-12, w, g, kmax=255)
+    assert set(bg.collapse_counts(p, 5, np.random.default_rng(0))) == {w.size}
+    assert abs(p.ig()[0] - (w.size - 0.5)) < 1e-9
+
+
+def test_rival_c_constant_table_is_the_linear_walk():
+    """A table with one drift everywhere walks like from_ring (same w0, sigma)."""
+    lin = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.6e-12, kmax=4095, w0=30e-12)
+    w = 30e-12 - 0.6e-12 * np.arange(60)
+    tab = bg.RivalC.from_table(4e-8, 0.0, 8, 15e-12, 0.6e-12, w, np.full(w.size, -0.6e-12), kmax=4095)
+    a = bg.collapse_counts(lin, 40_000, np.random.default_rng(1))
+    b = bg.collapse_counts(tab, 40_000, np.random.default_rng(2))
+    assert abs(a.mean() / b.mean() - 1) < 0.02 and abs(a.std() / b.std() - 1) < 0.05
+
+
+def test_rival_c_additive_shift_on_a_growing_drift_moves_the_count_less():
+    """An additive drift shift moves a linear walk's count by -1 x its relative
+    early-drift change, a walk whose drift grows near the wall by less."""
+    w, g = _pulse_table()
+    slopes = []
+    for gg in (np.full(w.size, -3e-12), g):
+        ww = w if gg is g else 670e-12 - 3e-12 * np.arange(w.size)
+        p = bg.RivalC.from_table(5e-9, 3e-4, 16, 79e-12, 3e-12, ww, gg, kmax=1023)
+        k, e = bg.collapse_counts(p, 20_000, np.random.default_rng(3), independent=True, early=40)
+        ok = np.isfinite(e)
+        slopes.append(np.polyfit(e[ok] / e[ok].mean() - 1, k[ok] / k[ok].mean() - 1, 1)[0])
+    assert abs(slopes[0] + 1) < 0.1, slopes
+    assert -0.9 < slopes[1] < -0.4, slopes
+
+
 def test_rival_c_kmax_saturates():
     p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.06e-12, kmax=255)   # mean ~1000
     k = bg.collapse_counts(p, 2000, np.random.default_rng(6))

@@ -45,6 +45,30 @@ def test_phase_increments_resolve_jitter():
     assert c.tests["KS increment"][1] < 0.05
 
 
+def test_walk_fit_tells_additive_from_multiplicative_shift():
+    """Synthetic races about a noiseless walk whose drift grows near the end:
+    a per-race additive shift of the drift table fits the additive model
+    better, a multiplicative one the multiplicative model."""
+    rng = np.random.default_rng(4)
+    wc = [670e-12]
+    while wc[-1] > 270e-12:
+        wc.append(wc[-1] - 2.8e-12 * (1 + (100e-12 / (wc[-1] - 250e-12)) ** 2))
+    wc = np.array(wc)
+    tw, tg = wc[:-1], np.diff(wc)
+    for mode in ("add", "mul"):
+        d = 0.0
+        for _ in range(40):
+            s = 0.4e-12 * rng.standard_normal()
+            w = [wc[0]]
+            while w[-1] > wc[-1] and len(w) < 400:
+                gg = np.interp(w[-1], tw[::-1], tg[::-1])
+                w.append(w[-1] + (gg + s if mode == "add" else gg * (1 - s / 3e-12))
+                         + 1.2e-12 * rng.standard_normal())
+            f = r.walk_fit(np.array(w), wc)
+            d += f["fit_rss_mul"] - f["fit_rss_add"]
+        assert (d > 0) == (mode == "add"), (mode, d)
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("core", "abc")
 def test_committed_record_agrees_with_generator(core):

@@ -23,3 +23,15 @@ def test_fit_separation_recovers_white_and_drift_spread():
     kap, zeta, dT, sd = rc.fit_separation(clean, noisy)
     assert abs(kap * np.sqrt(lap) / step - 1) < 0.05
     assert abs(zeta * lap / spread - 1) < 0.15
+
+
+def test_drift_table_walk_gives_the_noiseless_count():
+    """rival_c.drift_table: the noiseless race's separation and its change per
+    lap; bitgen's noiseless walk over it collapses at the race's own count."""
+    from shiver import bitgen as bg
+    lap, n = 1.27e-9, 93
+    w = 670e-12 - 3e-12 * np.arange(n) - 0.02e-12 * np.arange(n) ** 2   # drift grows with the laps
+    tw, tg = rc.drift_table(_race(w, lap))
+    assert np.allclose(tw, w) and np.isclose(tg[-1], -w[-1]) and np.allclose(tg[:-1], np.diff(w))
+    p = bg.RivalC.from_table(0.0, 0.0, 16, lap / 16, 3e-12, tw, tg, kmax=255)
+    assert bg.collapse_counts(p, 3, np.random.default_rng(0)).tolist() == [n] * 3
