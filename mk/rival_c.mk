@@ -4,6 +4,7 @@
 #   rival_c-jitter  20 noisy races at tt + 4 at each extreme -> reports/rival_c_jitter.csv,
 #                   reports/rival_c.md (~25 min on a loaded machine, 2 ngspice)
 #   rival_c-bits    behavioural generator on those figures -> reports/rival_c_bits.md
+#   rival_c-bits-dropovf  the same with timed-out runs giving no bit (a proposed fix)
 ALL_TARGETS += rival_c
 .PHONY: rival_c rival_c-netlist rival_c-jitter rival_c-bits
 rival_c-netlist: setup
@@ -15,3 +16,9 @@ rival_c-jitter: setup
 rival_c-bits: setup
 	$(PY) -m shiver.bitgen --corners $(CURDIR)/reports/rival_c_jitter.csv --n 1000000 \
 	    --out $(BUILD)/bits-c --report reports/rival_c_bits.md
+
+# proposed fix (behavioural only): a timed-out run (OVF) gives no bit
+.PHONY: rival_c-bits-dropovf
+rival_c-bits-dropovf: setup
+	$(PY) -m shiver.bitgen --corners $(CURDIR)/reports/rival_c_jitter.csv --n 1000000 \
+	    --drop-timeouts --out $(BUILD)/bits-c-dropovf --report reports/rival_c_bits_dropovf.md

@@ -140,6 +140,7 @@ class RivalC:
     kmax: int = 1023
     n_lsb: int = 2
     table: tuple | None = None   # (w, g): separation-dependent drift, s and s/lap (ascending w)
+    drop_timeouts: bool = False  # a run that reaches kmax (OVF) gives no bit (proposed fix, not in the core)
 
     @classmethod
     def from_ring(cls, kappa, zeta, n_stages, t_stage, drift, kmax=1023, n_lsb=2, w0=None):
@@ -222,9 +223,14 @@ def collapse_counts(p: RivalC, m: int, rng, independent: bool = False,
 def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.ndarray:
     rng = np.random.default_rng(seed)
     m = -(-n // p.n_lsb)
-    k = collapse_counts(p, m, rng)
+    k = collapse_counts(p, int(1.5 * m) + 16 if p.drop_timeouts else m, rng)
     if counts_out is not None:
         counts_out.append(k)
+    if p.drop_timeouts:
+        k = k[k < p.kmax]
+        if k.size < m:
+            raise ValueError(f"too many timeouts to drop: {k.size} runs left of {m} needed")
+        k = k[:m]
     sh = np.arange(p.n_lsb - 1, -1, -1)
     return ((k[:, None] >> sh) & 1).astype(np.uint8).ravel()[:n]
 
@@ -313,8 +319,10 @@ def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
 
 # ------------------------------------------------------------------ report
 def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = None,
-             flicker_scale: float | None = None) -> dict:
+             flicker_scale: float | None = None, drop_timeouts: bool = False) -> dict:
     p = make_rival(r, noise_scale, flicker_scale)
+    if drop_timeouts and isinstance(p, RivalC):
+        p = replace(p, drop_timeouts=True)
     info: dict = {}
     x = generate(p, n, _num(r, "seed", int), info)
     if out_dir:
@@ -340,13 +348,18 @@ def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = N
     return row
 
 
-def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float) -> str:
+def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float,
+           drop_timeouts: bool = False) -> str:
     tests = ["frequency", "block_frequency", "runs", "approximate_entropy"]
     out = ["# Bit streams from the behavioural generators", "",
            f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
            + ("  (**placeholders**, not extracted)" if src == NOMINAL_CSV else ""),
            f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}; "
-           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", "",
+           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", ""] + (
+           ["**C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a "
+            "proposed design fix, behavioural only -- the core as built outputs the saturated "
+            "count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.",
+            ""] if drop_timeouts else []) + [
            "H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. "
            "H_min (MCV): SP800-90B §6.3.1 on the raw stream. "
            "p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole "
@@ -392,13 +405,15 @@ def main(argv=None) -> int:
     ap.add_argument("--flicker-scale", type=float, help="scale zeta separately")
     ap.add_argument("--out", type=Path, default=paths.BUILD / "bits")
     ap.add_argument("--report", type=Path, default=paths.REPORTS / "bits.md")
+    ap.add_argument("--drop-timeouts", action="store_true",
+                    help="C: a run that times out gives no bit (proposed fix, behavioural only)")
     ap.add_argument("--strict", action="store_true",
                     help="exit 1 if any entropy, vN or SP800-22 row fails")
     a = ap.parse_args(argv)
     t0 = time.time()
     corners, src = load_corners(a.corners)
-    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale) for r in corners]
-    text = report(rows, src, a.n, a.noise_scale, time.time() - t0)
+    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale, a.drop_timeouts) for r in corners]
+    text = report(rows, src, a.n, a.noise_scale, time.time() - t0, a.drop_timeouts)
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text(text)
     print(text)

@@ -139,6 +139,19 @@ def test_rival_c_kmax_saturates():
     assert k.max() == 255 and np.mean(k == 255) > 0.9
 
 
+def test_rival_c_drop_timeouts_gives_no_bit_for_a_timed_out_run():
+    """--drop-timeouts: the bits are the LSBs of the runs that collapsed, in
+    order; saturated counts (all odd: 255) no longer push P(1) up."""
+    from dataclasses import replace
+    p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.27e-12, kmax=255, n_lsb=1)   # mean ~220, sd ~34
+    ks: list = []
+    x = bg.gen_c(replace(p, drop_timeouts=True), 2000, 9, ks)
+    k = ks[0]
+    assert 0.05 < np.mean(k == 255) < 0.3
+    assert np.array_equal(x, (k[k < 255][:2000] & 1).astype(np.uint8))
+    assert bg.gen_c(p, 2000, 9).mean() > x.mean() + 0.05
+
+
 def test_seed_reproducible():
     p = bg.make_rival(row("A"))
     assert np.array_equal(bg.gen_a(p, 5000, 11), bg.gen_a(p, 5000, 11))
