@@ -198,14 +198,16 @@ def walk_stats(w, w_clean, frac: float = 0.6) -> dict:
                 sep_laps=n)
 
 
-def walk_fit(w, w_clean, frac: float = 0.9) -> dict:
+def walk_fit(w, w_clean, frac: float = 0.97) -> dict:
     """The race's whole walk against the noiseless race's drift table
     g(w) (rival_c.drift_table; launch lap and final collapse left out), over
     the laps with w above the noiseless separation at `frac` of its laps:
     per-lap change d_k = a + b g(w_k) + white.  Returns the additive shift
     fit_a (b = 1), the two-parameter fit_b and its white-noise standard error
     fit_se_b, and the residual sums of the additive (b = 1, a free) and the
-    multiplicative (a = 0, b free) one-parameter models, fit_n laps."""
+    multiplicative (a = 0, b free) one-parameter models, fit_n laps.  The two
+    models differ where |g| grows (the pulse narrows), so the range runs to
+    the last few laps (tt: frac 0.97 = w > 308 ps, g down to -16 ps/lap)."""
     tw, tg = w_clean[1:-1], np.diff(w_clean)[1:]
     o = np.argsort(tw)
     d, wk = np.diff(w)[1:], w[1:-1]
@@ -649,7 +651,8 @@ def walk_lines(path) -> list[str]:
             f"{np.sqrt(np.mean(F['fit_se_b'] ** 2)):.3f} from the white steps alone (additive shift) and "
             f"~{ws['excess_rel']:.3f} were the shift multiplicative; additive shift a: sd "
             f"{F['fit_a'].std(ddof=1) * 1e12:.3g} ps/lap ({np.sqrt(max(F['fit_a'].var(ddof=1) - s2 / F['fit_n'].mean(), 0)) * 1e12:.3g} "
-            f"beyond the white steps; generator sqrt2 zeta t_lap {np.sqrt(2) * g.zeta * g.t_lap * 1e12:.3g})")
+            f"beyond the white steps; generator sqrt2 zeta t_lap / drift x |drift| "
+            f"{np.sqrt(2) * g.zeta * g.t_lap / abs(g.drift) * abs(ws['drift']) * 1e12:.3g})")
     return out
 
 

@@ -356,10 +356,15 @@ def drift_fit(r: Race, laps: int = 20) -> tuple[float, float]:
 
 def drift_table(r: Race) -> tuple[np.ndarray, np.ndarray]:
     """The noiseless race's walk, lap by lap: separation w_k and its change per
-    lap g_k = w_k+1 - w_k (s); the last lap goes to 0 (the pulse collapses in
-    the next lap), so a noiseless walk over the table gives the race's count."""
-    w = separation(r)
-    return w, np.append(np.diff(w), -w[-1])
+    lap g_k = w_k+1 - w_k (s); the last lap goes to -w_last (the pulse is gone
+    within the next lap; past 0, so rounding of the stored table cannot keep it
+    alive), so a noiseless walk over the table gives the race's count.  The
+    table holds exactly `count` laps (the counter's clock edges): separation
+    laps beyond it are launch laps and dropped from the start (ff: 121 for
+    count 120), too few are extended backwards at the first lap's drift."""
+    w, n = separation(r), r.count + 256 * r.ovf
+    w = np.concatenate([w[0] - (w[1] - w[0]) * np.arange(n - w.size, 0, -1), w])[-n:]
+    return w, np.append(np.diff(w), -2 * w[-1])
 
 
 DRIFT_CSV = "rival_c_drift.csv"

@@ -32,6 +32,16 @@ def test_drift_table_walk_gives_the_noiseless_count():
     lap, n = 1.27e-9, 93
     w = 670e-12 - 3e-12 * np.arange(n) - 0.02e-12 * np.arange(n) ** 2   # drift grows with the laps
     tw, tg = rc.drift_table(_race(w, lap))
-    assert np.allclose(tw, w) and np.isclose(tg[-1], -w[-1]) and np.allclose(tg[:-1], np.diff(w))
+    assert np.allclose(tw, w) and np.isclose(tg[-1], -2 * w[-1]) and np.allclose(tg[:-1], np.diff(w))
     p = bg.RivalC.from_table(0.0, 0.0, 16, lap / 16, 3e-12, tw, tg, kmax=255)
     assert bg.collapse_counts(p, 3, np.random.default_rng(0)).tolist() == [n] * 3
+
+
+def test_drift_table_holds_the_count_laps():
+    """A separation with one launch lap more than the count (ff): dropped."""
+    lap = 1.27e-9
+    w = 670e-12 - 3e-12 * np.arange(50)
+    r = _race(w, lap)
+    r.count = 49
+    tw, _ = rc.drift_table(r)
+    assert tw.size == 49 and np.allclose(tw, w[1:])

@@ -22,7 +22,7 @@ module rival_c (
     output wire OVF
 );
 `ifndef SHIVER_BLACKBOX
-    // EN 0->1 starts a race; the count stops at collapse after ~93.0 laps of
+    // EN 0->1 starts a race; the count stops at collapse after ~92.6 laps of
     // 1267 ps (mean of the inverse-Gaussian count); EN = 0 resets.
     localparam integer LAP_PS = 1267;
     localparam integer MEAN_LAPS = 93;
