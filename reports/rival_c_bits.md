@@ -1,14 +1,14 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_c_jitter.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 14 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 28 s.  Command: `make bits`.
 
 H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C | tt_1.20V_27C | 1.0000 | 0.9069 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.5320 | 0.00005 | 7.077 Mbit/s | PASS | PASS |
-| C | ss_1.08V_125C | 0.9984 | 0.9947 | 0.2636 | 0.0217 | 0.5628 | 0.9828 | PASS | PASS (10/10) | PASS (10/10) | 0.5006 | 0.00037 | 10.77 Mbit/s | PASS | PASS |
-| C | ff_1.32V_-40C | 1.0000 | 0.7039 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.6127 | 0.00081 | 8.464 Mbit/s | FAIL | PASS |
+| C | tt_1.20V_27C | 1.0000 | 0.9795 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (5/10) | PASS (10/10) | 0.5059 | 0.00015 | 7.77 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9920 | 0.9946 | 0.2436 | 0.3128 | 0.3916 | 0.4428 | PASS | PASS (9/10) | PASS (9/10) | 0.5006 | 0.00136 | 11.85 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.8128 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.5680 | 0.00085 | 8.364 Mbit/s | FAIL | PASS |
 
-Rival C collapse counts: tt_1.20V_27C: mean 111.5, timeouts 6.499%; ss_1.08V_125C: mean 45.6, timeouts 0.082%; ff_1.32V_-40C: mean 138.4, timeouts 22.630%
+Rival C collapse counts: tt_1.20V_27C: mean 101.6, timeouts 1.163%; ss_1.08V_125C: mean 41.4, timeouts 0.000%; ff_1.32V_-40C: mean 140.1, timeouts 13.647%

@@ -1,0 +1,16 @@
+# Bit streams from the behavioural generators
+
+Source of per-corner figures: `reports/rival_c_jitter.csv`
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 40 s.  Command: `make bits`.
+
+**C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a proposed design fix, behavioural only -- the core as built outputs the saturated count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.
+
+H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
+
+| rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| C | tt_1.20V_27C | 1.0000 | 0.9947 | 0.2775 | 0.0507 | 0.6507 | 0.1182 | PASS | PASS (10/10) | PASS (10/10) | 0.4995 | 0.00087 | 7.754 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9920 | 0.9949 | 0.3291 | 0.2035 | 0.8894 | 0.6684 | PASS | PASS (10/10) | PASS (9/10) | 0.5005 | 0.00134 | 11.82 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.9958 | 0.7084 | 0.1066 | 0.1092 | 0.9962 | PASS | PASS (9/10) | PASS (10/10) | 0.4998 | 0.00096 | 8.345 Mbit/s | PASS | PASS |
+
+Rival C collapse counts: tt_1.20V_27C: mean 101.8, timeouts 1.225%; ss_1.08V_125C: mean 41.5, timeouts 0.000%; ff_1.32V_-40C: mean 140.4, timeouts 13.687%
