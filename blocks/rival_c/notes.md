@@ -342,3 +342,72 @@ points per race, 3.9x10^6 in all; resumable); figures in reports/record128.md.
   with the fitted zeta: MCV 0.786 -> 0.907, timeouts 15.7 -> 6.5 %, ones 0.579 -> 0.532,
   SP800-22 still FAIL (the 1/f drift wander over races; with the -0.67 sensitivity it
   would be smaller still).
+
+## Session 5 (issue 8 item 7): drift-table generator, record complete, ss/ff refitted
+**Model.**  The generator's C walk now steps the ring's own drift:
+w_k+1 = w_k + g(w_k) + s + sigma xi_k, collapse at w <= 0 (`bitgen.RivalC.from_table`),
+with g(w) the noiseless race's separation change per lap at separation w
+(`rival_c.drift_table`, committed per corner in reports/rival_c_drift.csv: 93 / 41 / 120
+laps at tt / ss / ff = the noiseless counts; a noiseless walk over the table gives exactly
+that count; launch lap left out, the walk starts one table step before w_1).  sigma = the
+measured white step (kappa_sep, unchanged), s = a per-race additive drift shift of sd
+zeta_sep t_lap (fresh per race for the record, a 1/f sequence over races for the stream).
+No u scaling inside the walk (the csv row carries u to undo it), no zeta factor.  The
+drift grows from -2.9 ps/lap at w = 670 ps to -4 at 455, -10 at 340 (tt): the pulse
+narrows.  This is the 004 race picture (eqs. 6-9) with the constant drift replaced by the
+measured one; 004's inverse Gaussian stays as the model H_min, matched to the table walk's
+white-only count (mean, sd; `RivalC.ig`): ss H_min 0.9984 -> 0.9920 (white count sd 1.09
+instead of the linear 1.19), tt/ff 1.000.
+
+**Additive, not multiplicative (record, 128 races, `record128.walk_fit`).**  Each race's
+whole walk (laps with w above the noiseless separation at 97 % of its laps, 89 laps) fitted
+as d_k = a + b g(w_k): (RSS multiplicative - RSS additive)/sigma^2 = +259 (same parameter
+count); synthetic races with the record's figures (σ 1.28 ps, shift 0.38 ps) give +181 ± 35
+additive and -534 ± 78 multiplicative.  Two-parameter b = 0.999, sd 0.075 over races
+against 0.056 from the white steps alone; a multiplicative shift of the measured size would
+spread b by 0.135.  A small excess (~0.05) remains: mostly additive.  The discrimination
+comes from the steep end (frac 0.90: +11, 0.95: +67, 0.97: +259).  The shift is nearly
+constant within a race (first/second half of each walk: sd 0.42 / 0.44 ps/lap,
+correlation 0.79).
+**Sensitivity**: count vs the race's early drift (55 laps) -0.70 (corr -0.96, record), table
+generator -0.71 (corr -0.96), linear walk -0.99.
+
+**Record (complete, 128 races, 5.9x10^6 time points, 4.6x10^4 per race, ~185 s wall per
+race at 2 ngspice on the loaded machine):** count mean / sd 92.7 / 9.86 against the generator
+94.0 / 9.56 (KS p 0.25, chi2 p 0.067, binomial p 0.93): **agrees**.  Attribution, same record
+(128-bit resolution, alpha 0.05/3): table + 20-race zeta 94.0/9.56 agree; linear + 20-race
+zeta 94.9/12.3 (chi2 p 0.020, just agrees; its sd is 4 se of the record's sd above);
+table + the earlier 10-race zeta 94.6/12.3 (p 0.055); linear + 10-race zeta (the old
+generator) 95.9/16.1 disagrees (p < 10^-4).  So both the zeta refit (10 more tt races) and
+the table matter; the 128-bit distribution test alone does not single out the table, the
+sensitivity and the count sd do.
+
+**Refits** (`python -m shiver.rival_c --jitter --runs 20 --runs-ext 10 --reuse`): ss and ff
+rerun with 10 noisy races each (ss ~3 min, ff ~2.5 min per race at 1 ngspice; time points
+as the tt races), tt raised to the documented 20 races.  zeta_sep (fitted, unscaled): tt
+3.54e-4 -> 2.75e-4, ss 2.66e-4 (was the hand formula, csv 8.6e-4 u-scaled -> 3.6e-4), ff
+3.39e-4 (csv 1.11e-3 -> 6.3e-4).  Noisy bench counts against the generator (fresh flicker per
+race): tt 95.2/9.0 (20) vs 94.0/9.6; ss 40.9/1.8 (10) vs 41.1/1.8; ff 135.0/15.7 (10) vs
+123.8/22.1 (ff mean 2.2 se low: watch it, 10 races).
+
+**10^6-bit streams (reports/rival_c_bits.md), raw LSB of the saturating count:**
+| corner | H_min model | MCV | SP800-22 | vN bias | timeouts |
+|---|---|---|---|---|---|
+| tt | 1.000 | 0.980 | FAIL (5/10) | 0.00015 | 1.16 % |
+| ss | 0.992 | 0.995 | PASS | 0.0014 | 0 |
+| ff | 1.000 | 0.813 (entropy row FAIL on min(model, MCV)) | FAIL (0/10) | 0.00085 | 13.6 % |
+**tt and ff still fail, because of timeouts**: the 1/f drift wander over successive races
+(a 1/f sequence of Allan deviation zeta per race, sd of the count 33 at tt, 57 at ff)
+pushes runs past 255 laps; a saturated count is always odd, so P(1) rises (tt 0.506, ff
+0.568).  With independent flicker per race the tt stream passes and has no timeouts, and
+the LSB itself is not biased by the wander: dropping the timed-out runs
+(`make rival_c-bits-dropovf`, reports/rival_c_bits_dropovf.md, behavioural only) passes
+SP800-22 and gives MCV 0.995 / 0.995 / 0.996 at tt / ss / ff.
+**Design fix, not made:** (1) bit valid = !OVF (the OVF flop exists; one gate on the output
+strobe): costs the timeout share of the rate, tt 1.143 -> 1.13 Mbit/s, but ff 1.143 x 0.864
+= 0.99 Mbit/s < 1 Mbit/s: not enough alone at ff; (2) the tuning loop of the next release
+(configurable ring length / knob holding the mean count in the window) with a bandwidth
+above the 1/f wander's corner, which also removes the wander that makes the ff timeouts;
+or lower ff's mean count (120 noiseless is near the window's top against a 255 cap): a
+faster designed drift at ff.  A wider counter (9 bits) would not help: T_RUN holds 256 laps
+at ss only.
