@@ -409,5 +409,6 @@ strobe): costs the timeout share of the rate, tt 1.143 -> 1.13 Mbit/s, but ff 1.
 (configurable ring length / knob holding the mean count in the window) with a bandwidth
 above the 1/f wander's corner, which also removes the wander that makes the ff timeouts;
 or lower ff's mean count (120 noiseless is near the window's top against a 255 cap): a
-faster designed drift at ff.  A wider counter (9 bits) would not help: T_RUN holds 256 laps
-at ss only.
+faster designed drift at ff.  A 9-bit counter alone (512 laps fit T_RUN at tt and ff, not at
+ss, where no run times out) is not enough: generator, kmax 511, 1/f over races: timeouts tt
+0.27 %, ff 6.5 %, SP800-22 still FAIL at both (ff MCV 0.907).
