@@ -17,8 +17,10 @@ drift) is a fixed property of one die: it shapes the bits but is no entropy.
        (N taps with mismatched delays spanning one fast period) at each slow
        edge; bit = parity of the thermometer position.
     C  edge racing (004 §II-A): the separation of two edges in an even-stage
-       ring is a Gaussian random walk with drift (static rise/fall asymmetry)
-       and white jitter per lap; collapse when it reaches 0 or the lap time;
+       ring is a Gaussian random walk with drift (static rise/fall asymmetry;
+       a row naming a drift table walks the noiseless race's drift(w), which
+       grows as the pulse narrows) and white jitter per lap, the flicker an
+       additive drift shift per run; collapse when it reaches 0 or the lap time;
        the cycle count (saturating at kmax) gives its n_lsb LSBs.
 
 `python -m shiver.bitgen` (make bits) writes one >= 10^6-bit stream per rival
