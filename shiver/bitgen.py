@@ -17,8 +17,10 @@ drift) is a fixed property of one die: it shapes the bits but is no entropy.
        (N taps with mismatched delays spanning one fast period) at each slow
        edge; bit = parity of the thermometer position.
     C  edge racing (004 §II-A): the separation of two edges in an even-stage
-       ring is a Gaussian random walk with drift (static rise/fall asymmetry)
-       and white jitter per lap; collapse when it reaches 0 or the lap time;
+       ring is a Gaussian random walk with drift (static rise/fall asymmetry;
+       a row naming a drift table walks the noiseless race's drift(w), which
+       grows as the pulse narrows) and white jitter per lap, the flicker an
+       additive drift shift per run; collapse when it reaches 0 or the lap time;
        the cycle count (saturating at kmax) gives its n_lsb LSBs.
 
 `python -m shiver.bitgen` (make bits) writes one >= 10^6-bit stream per rival
@@ -139,6 +141,8 @@ class RivalC:
     zeta: float
     kmax: int = 1023
     n_lsb: int = 2
+    table: tuple | None = None   # (w, g): separation-dependent drift, s and s/lap (ascending w)
+    drop_timeouts: bool = False  # a run that reaches kmax (OVF) gives no bit (proposed fix, not in the core)
 
     @classmethod
     def from_ring(cls, kappa, zeta, n_stages, t_stage, drift, kmax=1023, n_lsb=2, w0=None):
@@ -147,9 +151,32 @@ class RivalC:
         return cls(t_lap, t_lap / 2 if w0 is None else w0, drift,
                    kappa * np.sqrt(2 * t_lap), zeta, int(kmax), int(n_lsb))
 
+    @classmethod
+    def from_table(cls, kappa, zeta, n_stages, t_stage, drift, w, g, kmax=1023, n_lsb=2):
+        """The ring's own walk: per-lap separation change g(w) measured on the
+        noiseless race (rival_c.drift_table), w0 = its first separation, the
+        collapse wall at w = 0; kappa, zeta, drift unscaled (no u).  The launch
+        lap's change (set by the injection, not by w) is left out of the table
+        and the walk starts at w_1 - g_1, one table step before w_1."""
+        w, g = np.asarray(w, float)[1:], np.asarray(g, float)[1:]
+        o = np.argsort(w)
+        return replace(cls.from_ring(kappa, zeta, n_stages, t_stage, drift, kmax, n_lsb,
+                                     w0=w[0] - g[0]), table=(w[o], g[o]))
+
+    def step(self, w):
+        """Noiseless separation change per lap at separation w."""
+        return -abs(self.drift) + 0 * w if self.table is None else np.interp(w, *self.table)
+
     def ig(self):
-        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9)."""
-        return self.w0 / abs(self.drift), self.w0 ** 2 / self.sigma ** 2
+        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9).  With a
+        drift table the walk is no longer linear: the IG matched to the white-only
+        count of the table walk (mean - 1/2 for the discrete laps, sd), fixed seed."""
+        if self.table is None:
+            return self.w0 / abs(self.drift), self.w0 ** 2 / self.sigma ** 2
+        k = collapse_counts(replace(self, zeta=0.0, kmax=4 * self.kmax), 40_000,
+                            np.random.default_rng(1))
+        m = k.mean() - 0.5
+        return m, m ** 3 / max(k.var() - 1 / 12, 1e-9)
 
     def hmin_model(self) -> float:
         return jitter.hmin_C(*self.ig(), self.n_lsb)
@@ -159,11 +186,14 @@ class RivalC:
         return self.n_lsb / ((mean_count or self.ig()[0]) * self.t_lap)
 
 
-def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536,
-                    independent: bool = False) -> np.ndarray:
+def collapse_counts(p: RivalC, m: int, rng, independent: bool = False,
+                    early: int = 0):
     """Cycles to collapse of m successive runs, stepping the separation walk
-    lap by lap. Flicker: per run, the two edges' 1/f fractional-frequency
-    difference shifts the drift by t_lap*(y1 - y2).  Successive runs of one
+    lap by lap: w += step(w) + shift + sigma * N(0, 1), collapse at w <= 0 or
+    w >= t_lap.  step(w) = -|drift| (linear walk) or the measured table.
+    Flicker: per run, the two edges' 1/f fractional-frequency difference
+    shifts the step additively by t_lap*(y1 - y2) (the record's races: an
+    additive shift of the table fits, notes.md).  Successive runs of one
     die (default): y is a 1/f sequence over the m runs with Allan deviation
     zeta at one run, so its spread over a long stream grows with m (x2.6 at
     2x10^5 runs) -- slow wander, correlated from run to run, no entropy.
@@ -172,32 +202,37 @@ def collapse_counts(p: RivalC, m: int, rng, chunk: int = 32, batch: int = 65536,
     and ngspice pins each 1/f sequence to zero at t = 0 (it subtracts the
     first value), so a run holds only the flicker built up within itself --
     the part zeta is scaled to -- and none of the slow wander.  The 128-bit
-    record's reference (shiver.record128)."""
+    record's reference (shiver.record128).  early > 0: also return each run's
+    mean separation change over its first `early` laps (nan if it collapsed
+    sooner), as record128.walk_stats measures it."""
     y = (lambda: zeta_draw(m, p.zeta, rng)) if independent else (lambda: flicker(m, p.zeta, rng))
-    drift = p.drift + p.t_lap * (y() - y())
+    shift = p.t_lap * (y() - y())
     out = np.full(m, p.kmax, np.int64)
-    for b0 in range(0, m, batch):
-        idx = np.arange(b0, min(m, b0 + batch))
-        w = np.full(idx.size, p.w0)
-        k0 = 0
-        while idx.size and k0 < p.kmax:
-            c = min(chunk, p.kmax - k0)
-            path = w[:, None] + np.cumsum(
-                p.sigma * rng.standard_normal((idx.size, c)) - drift[idx, None], axis=1)
-            hit = (path <= 0) | (path >= p.t_lap)
-            done = hit.any(axis=1)
-            out[idx[done]] = k0 + hit[done].argmax(axis=1) + 1
-            w, idx = path[~done, -1], idx[~done]
-            k0 += c
-    return out
+    idx, w = np.arange(m), np.full(m, float(p.w0))
+    e = np.full(m, np.nan)
+    for k in range(1, p.kmax + 1):
+        if not idx.size:
+            break
+        w = w + p.step(w) - shift[idx] + p.sigma * rng.standard_normal(idx.size)
+        if k == early:
+            e[idx] = (w - p.w0) / early
+        hit = (w <= 0) | (w >= p.t_lap)
+        out[idx[hit]] = k
+        idx, w = idx[~hit], w[~hit]
+    return (out, e) if early else out
 
 
 def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.ndarray:
     rng = np.random.default_rng(seed)
     m = -(-n // p.n_lsb)
-    k = collapse_counts(p, m, rng)
+    k = collapse_counts(p, int(1.5 * m) + 16 if p.drop_timeouts else m, rng)
     if counts_out is not None:
         counts_out.append(k)
+    if p.drop_timeouts:
+        k = k[k < p.kmax]
+        if k.size < m:
+            raise ValueError(f"too many timeouts to drop: {k.size} runs left of {m} needed")
+        k = k[:m]
     sh = np.arange(p.n_lsb - 1, -1, -1)
     return ((k[:, None] >> sh) & 1).astype(np.uint8).ravel()[:n]
 
@@ -229,6 +264,18 @@ def _num(r, k, cast=float):
     return cast(float(v)) if v else None
 
 
+def drift_table(name: str, corner: str) -> tuple[np.ndarray, np.ndarray]:
+    """(w, g) of one corner from a committed drift-table csv (reports/<name>,
+    written by shiver.rival_c: the noiseless race's separation w_k and its
+    change per lap g_k, s), lap order."""
+    with open(paths.REPORTS / name) as f:
+        rows = [r for r in csv.DictReader(x for x in f if not x.startswith("#"))
+                if r["corner"] == corner]
+    if not rows:
+        raise KeyError(f"no {corner} rows in {name}")
+    return (np.array([float(r["w"]) for r in rows]), np.array([float(r["g"]) for r in rows]))
+
+
 def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
     """Build the generator parameters of one CSV row. noise_scale multiplies
     the white-jitter coefficient kappa and, unless flicker_scale is given, the
@@ -243,6 +290,12 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
         d = tap_delays(_num(r, "t_tap"), _num(r, "n_taps", int), _num(r, "tap_sigma") or 0.0,
                        _num(r, "seed", int) + 1)
         return RivalB(d, _num(r, "f_slow"), kap, zeta)
+    if riv == "C" and (r.get("table") or "").strip():
+        w, g = drift_table(r["table"].strip(), r["corner"])
+        u = _num(r, "u")
+        return RivalC.from_table(kap / u, zeta / u, _num(r, "n_stages", int), _num(r, "t_stage"),
+                                 _num(r, "drift") / u, w, g, _num(r, "kmax", int) or 1023,
+                                 _num(r, "n_lsb", int) or 2)
     if riv == "C":
         return RivalC.from_ring(kap, zeta, _num(r, "n_stages", int), _num(r, "t_stage"),
                                 _num(r, "drift"), _num(r, "kmax", int) or 1023,
@@ -268,8 +321,10 @@ def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
 
 # ------------------------------------------------------------------ report
 def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = None,
-             flicker_scale: float | None = None) -> dict:
+             flicker_scale: float | None = None, drop_timeouts: bool = False) -> dict:
     p = make_rival(r, noise_scale, flicker_scale)
+    if drop_timeouts and isinstance(p, RivalC):
+        p = replace(p, drop_timeouts=True)
     info: dict = {}
     x = generate(p, n, _num(r, "seed", int), info)
     if out_dir:
@@ -295,13 +350,18 @@ def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = N
     return row
 
 
-def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float) -> str:
+def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float,
+           drop_timeouts: bool = False) -> str:
     tests = ["frequency", "block_frequency", "runs", "approximate_entropy"]
     out = ["# Bit streams from the behavioural generators", "",
            f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
            + ("  (**placeholders**, not extracted)" if src == NOMINAL_CSV else ""),
            f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}; "
-           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", "",
+           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", ""] + (
+           ["**C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a "
+            "proposed design fix, behavioural only -- the core as built outputs the saturated "
+            "count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.",
+            ""] if drop_timeouts else []) + [
            "H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. "
            "H_min (MCV): SP800-90B §6.3.1 on the raw stream. "
            "p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole "
@@ -347,13 +407,15 @@ def main(argv=None) -> int:
     ap.add_argument("--flicker-scale", type=float, help="scale zeta separately")
     ap.add_argument("--out", type=Path, default=paths.BUILD / "bits")
     ap.add_argument("--report", type=Path, default=paths.REPORTS / "bits.md")
+    ap.add_argument("--drop-timeouts", action="store_true",
+                    help="C: a run that times out gives no bit (proposed fix, behavioural only)")
     ap.add_argument("--strict", action="store_true",
                     help="exit 1 if any entropy, vN or SP800-22 row fails")
     a = ap.parse_args(argv)
     t0 = time.time()
     corners, src = load_corners(a.corners)
-    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale) for r in corners]
-    text = report(rows, src, a.n, a.noise_scale, time.time() - t0)
+    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale, a.drop_timeouts) for r in corners]
+    text = report(rows, src, a.n, a.noise_scale, time.time() - t0, a.drop_timeouts)
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text(text)
     print(text)
