@@ -2,7 +2,7 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 875 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 27 of 27, B 2 of 27, C 6 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, B 2 of 27, C 21 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -62,16 +62,33 @@ core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 
 | corner | starts | f_lap | count (run 1) | I avg | bit rate | start-up (EN->bit) | EN->first edge | df/dV lap | steps | note |
 |---|---|---|---|---|---|---|---|---|---|---|
 | mos_tt_1.08V_m40C | yes | 0.743 GHz | 182 | 32 uA | 1.14 Mb/s | 244.1 ns | 144 ps | +164.1 %/V | 92035 |  |
-| mos_tt_1.08V_27C | yes | 0.669 GHz | 61 | 10.8 uA | 1.14 Mb/s | 90.0 ns | 152 ps | +151.3 %/V | 92035 |  |
+| mos_tt_1.08V_27C | yes | 0.67 GHz | 61 | 10.8 uA | 1.14 Mb/s | 90.0 ns | 152 ps | +151.3 %/V | 92035 |  |
 | mos_tt_1.08V_125C | yes | 0.586 GHz | 27 | 5.16 uA | 1.14 Mb/s | 44.9 ns | 171 ps | +131.3 %/V | 92035 |  |
 | mos_tt_1.20V_m40C | yes | 0.886 GHz | 132 | 26.2 uA | 1.14 Mb/s | 149.9 ns | 120 ps | +127.3 %/V | 92035 |  |
 | mos_tt_1.20V_27C | yes | 0.789 GHz | 90 | 18 uA | 1.14 Mb/s | 114.4 ns | 129 ps | +119.7 %/V | 92035 |  |
 | mos_tt_1.20V_125C | yes | 0.677 GHz | 31 | 6.56 uA | 1.14 Mb/s | 44.7 ns | 148 ps | +106.8 %/V | 92035 |  |
+| mos_tt_1.32V_m40C | yes | 1.02 GHz | 63 | 14 uA | 1.14 Mb/s | 62.7 ns | 104 ps | +101.3 %/V | 92035 |  |
+| mos_tt_1.32V_27C | yes | 0.899 GHz | 173 | 38.3 uA | 1.14 Mb/s | 191.6 ns | 114 ps | +96.8 %/V | 92035 |  |
+| mos_tt_1.32V_125C | yes | 0.762 GHz | 35 | 8.27 uA | 1.14 Mb/s | 44.9 ns | 133 ps | +88.4 %/V | 92035 |  |
+| mos_ss_1.08V_m40C | yes | 0.611 GHz | 66 | 11.4 uA | 1.14 Mb/s | 109.6 ns | 175 ps | +188.4 %/V | 92035 |  |
+| mos_ss_1.08V_27C | **NO** | 0.553 GHz | 472 | 80.5 uA | 0 Mb/s | 854.2 ns | 185 ps | +174.0 %/V | 92035 | overflow (timeout) |
+| mos_ss_1.08V_125C | yes | 0.491 GHz | 41 | 7.18 uA | 1.14 Mb/s | 82.0 ns | 205 ps | +150.9 %/V | 92035 |  |
+| mos_ss_1.20V_m40C | yes | 0.746 GHz | 42 | 8.2 uA | 1.14 Mb/s | 56.3 ns | 142 ps | +144.1 %/V | 92035 |  |
+| mos_ss_1.20V_27C | yes | 0.667 GHz | 89 | 17.2 uA | 1.14 Mb/s | 133.4 ns | 152 ps | +135.2 %/V | 92035 |  |
+| mos_ss_1.20V_125C | yes | 0.578 GHz | 51 | 10.1 uA | 1.14 Mb/s | 88.6 ns | 173 ps | +121.2 %/V | 92035 |  |
+| mos_ss_1.32V_m40C | yes | 0.872 GHz | 32 | 6.98 uA | 1.14 Mb/s | 36.7 ns | 121 ps | +113.3 %/V | 92035 |  |
+| mos_ss_1.32V_27C | yes | 0.773 GHz | 54 | 11.6 uA | 1.14 Mb/s | 69.8 ns | 132 ps | +107.9 %/V | 92035 |  |
+| mos_ss_1.32V_125C | yes | 0.661 GHz | 70 | 15.3 uA | 1.14 Mb/s | 104.8 ns | 153 ps | +99.2 %/V | 92035 |  |
+| mos_ff_1.08V_m40C | yes | 0.888 GHz | 55 | 10.1 uA | 1.14 Mb/s | 62.1 ns | 121 ps | +141.1 %/V | 92035 |  |
+| mos_ff_1.08V_27C | yes | 0.796 GHz | 35 | 6.56 uA | 1.14 Mb/s | 43.1 ns | 129 ps | +130.0 %/V | 92035 |  |
+| mos_ff_1.08V_125C | yes | 0.686 GHz | 21 | 5.06 uA | 1.14 Mb/s | 29.5 ns | 147 ps | +113.3 %/V | 92035 |  |
 
-Started at all 6 corners: **yes** (supply 1.08..1.20 V). Worst corners:
+Started at all 21 corners: **NO** (supply 1.08..1.32 V). Worst corners:
 
 ```
-bit_rate      mos_tt_1.08V_m40C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.143 Mbit/s   margin 142.9 kbit/s   PASS
-core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 31.98 uA       margin 48.02 uA       PASS
+bit_rate      mos_ss_1.08V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 0 bit/s        margin -1 Mbit/s      FAIL
+core_current  mos_ss_1.08V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 80.52 uA       margin -516 nA        FAIL
+rival_c_count_window mos_ff_1.08V_125C        limit [40, 160]        brief 'issue 8: a target window for the mean count (004 used 70-90 cycles at 40 nm)'  measured 21             margin -19            FAIL
+rival_c_count_window mos_ss_1.08V_27C         limit [40, 160]        brief 'issue 8: a target window for the mean count (004 used 70-90 cycles at 40 nm)'  measured 472            margin -312           FAIL
 ```
 
