@@ -35,10 +35,20 @@ def test_sweep_worst_corners_against_spec(core):
     core_current; the supply row: the lowest and highest VDD at which the
     core was shown to start and produce bits (every swept corner must)."""
     rows = [r for r in _sweep_rows() if r.core == core]
-    if len({r.corner for r in rows}) < len(spice.all_corners()):
-        pytest.skip(f"rival {core}: the committed sweep holds {len(rows)} of {len(spice.all_corners())} "
-                    "corners (make cores-sweep); no worst-corner figure from a partial sweep")
     src = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
+    n_all = len(spice.all_corners())
+    if len({r.corner for r in rows}) < n_all:
+        # a partial sweep gives no worst-corner PASS, but a corner that already
+        # fails is a FAIL of the row whatever the other corners do: record it
+        bad = [(row, r, v) for row, r, v in cb.worst(rows, core) if rows
+               and not spec.check(row, v, r.corner).passed]
+        for row, r, v in bad:
+            _rec(core, row, f"{r.corner} (worst of {len(rows)} of {n_all}, partial sweep)", v, src)
+        if bad:
+            pytest.xfail(f"rival {core}: honest FAIL on a partial sweep ({len(rows)} of {n_all}): "
+                         + "; ".join(f"{row} {v:.4g} at {r.corner}" for row, r, v in bad))
+        pytest.skip(f"rival {core}: the committed sweep holds {len(rows)} of {n_all} "
+                    "corners (make cores-sweep); no worst-corner figure from a partial sweep")
     dead = [r.corner for r in rows if not r.started]
     vdds = sorted({next(c for c in spice.all_corners() if spice.corner_name(c) == r.corner)[1]
                    for r in rows if r.started})
