@@ -171,6 +171,24 @@ def extracted(name, build, lvs_netlist, out, rerun=True) -> Path:
     return Path(net)
 
 
+def once_per_run(folder, make):
+    """make(rerun) once per pytest run: the xdist workers of one run share its
+    result under a file lock in `folder` (rerun=False for all but the first);
+    a later run (another PYTEST_XDIST_TESTRUNUID) calls make(True) afresh."""
+    import fcntl
+    import os
+    d = Path(folder)
+    d.mkdir(parents=True, exist_ok=True)
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
+    mark = d / "extracted_by_run"
+    with open(d / ".lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        fresh = mark.exists() and mark.read_text() == run
+        out = make(not fresh)
+        mark.write_text(run)
+        return out
+
+
 # --- the cells of this project and the whole flow per cell -------------------
 def build(cell: str, fault=None, out=None, size=None) -> dict:
     """Draw `cell` ("inv" or "ring", optionally with a planted `fault`) into

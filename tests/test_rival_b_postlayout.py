@@ -30,17 +30,8 @@ pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pe
 def post():
     """kpex once per pytest run: the xdist workers of one run share the
     extraction under a file lock; a later run always extracts afresh."""
-    import fcntl
-    import os
-    OUT.mkdir(parents=True, exist_ok=True)
-    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
-    mark = OUT / "extracted_by_run"
-    with open(OUT / ".lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        fresh = mark.exists() and mark.read_text() == run
-        r = L.post_netlist(L.extracted(OUT / "pex", rerun=not fresh), OUT / "rival_b_post.spice")
-        mark.write_text(run)
-        return r
+    return signoff.once_per_run(OUT, lambda rerun: L.post_netlist(
+        L.extracted(OUT / "pex", rerun=rerun), OUT / "rival_b_post.spice"))
 
 
 def _hold(name, tag, v, sp):

@@ -45,17 +45,8 @@ pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pe
 def full():
     """kpex once per pytest run (xdist workers share it under a file lock, as
     tests/test_rival_b_postlayout.py does); a later run extracts afresh."""
-    import fcntl
-    import os
-    d = paths.BUILD / "rival_c_layout" / "resim"
-    d.mkdir(parents=True, exist_ok=True)
-    run = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
-    mark = d / "extracted_by_run"
-    with open(d / ".lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        fresh = mark.exists() and mark.read_text() == run
-        net = rc.post_netlist(rerun=not fresh)
-        mark.write_text(run)
+    net = signoff.once_per_run(paths.BUILD / "rival_c_layout" / "resim",
+                               lambda rerun: rc.post_netlist(rerun=rerun))
     return rc.post_core(net, counter=True)
 
 
