@@ -29,7 +29,6 @@ and corner to build/bits/ and the table reports/bits.md.
 from __future__ import annotations
 
 import argparse
-import csv
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -245,9 +244,7 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
     Columns: rival, corner, f_fast, f_slow, kappa, zeta, t_tap, n_taps,
     tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a);
     rival A may add `duty`, the sampled share of ones (blank or absent = 0.5)."""
-    def read(p):
-        with open(p) as f:
-            return [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
+    read = paths.csv_rows
     if path:
         return read(path), Path(path)
     rows, have = [], set()
@@ -268,9 +265,7 @@ def drift_table(name: str, corner: str) -> tuple[np.ndarray, np.ndarray]:
     """(w, g) of one corner from a committed drift-table csv (reports/<name>,
     written by shiver.rival_c: the noiseless race's separation w_k and its
     change per lap g_k, s), lap order."""
-    with open(paths.REPORTS / name) as f:
-        rows = [r for r in csv.DictReader(x for x in f if not x.startswith("#"))
-                if r["corner"] == corner]
+    rows = [r for r in paths.csv_rows(paths.REPORTS / name) if r["corner"] == corner]
     if not rows:
         raise KeyError(f"no {corner} rows in {name}")
     return (np.array([float(r["w"]) for r in rows]), np.array([float(r["g"]) for r in rows]))

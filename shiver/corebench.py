@@ -110,7 +110,7 @@ def c_n_lsb() -> int:
     (smallest over its corners), 1 if absent."""
     p = paths.REPORTS / "rival_c_jitter.csv"
     try:
-        rows = [r for r in csv.DictReader(ln for ln in p.read_text().splitlines() if not ln.startswith("#"))]
+        rows = paths.csv_rows(p)
         return min(int(r["n_lsb"]) for r in rows if r.get("n_lsb"))
     except (OSError, ValueError):
         return 1
@@ -465,8 +465,7 @@ def mc_a(runs=None, seed0=None, corner=spice.TT, jobs=2) -> list[dict]:
 
 
 def _jitter_rows(path) -> dict:
-    rows = csv.DictReader(ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#"))
-    return {r["corner"]: r for r in rows}
+    return {r["corner"]: r for r in paths.csv_rows(path)}
 
 
 def _steps(log: str) -> int:
@@ -613,7 +612,7 @@ def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
 def read_mc_sampler_csv(path=MC_SAMPLER_CSV) -> dict:
     """{corner name: dict(nominal, dies, sigma_w, steps)} as written by write_mc_sampler_csv."""
     out = {}
-    for r in csv.DictReader(ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#")):
+    for r in paths.csv_rows(path):
         x = out.setdefault(r["corner"], dict(dies=[], sigma_w=float(r["sigma_w"]), steps=0))
         d = dict(run=None if r["run"] == "nom" else int(r["run"]), seed=int(r["seed"]) if r["seed"] else None,
                  **{k: float(r[k]) for k in ("f_fast", "duty", "skew", "d_eff", "hmin")})

@@ -16,3 +16,10 @@ NGSPICE_MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
 STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice"
+
+
+def csv_rows(path) -> list[dict]:
+    """The rows of one of our committed csv files (its '#' comment lines skipped)."""
+    import csv
+    with open(path) as fh:
+        return list(csv.DictReader(ln for ln in fh if not ln.startswith("#")))

@@ -516,8 +516,7 @@ def write_csv(name, recs, n_bits=N_BITS):
 
 
 def read_csv(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    with open(path) as fh:
-        rows = list(csv.DictReader(x for x in fh if not x.startswith("#")))
+    rows = paths.csv_rows(path)
     return (np.array([int(r["run"]) for r in rows]), np.array([int(r["bit"]) for r in rows]),
             np.array([float(r["var"]) for r in rows]))
 
@@ -615,8 +614,7 @@ def report() -> str:
 
 def walk_lines(path) -> list[str]:
     """C: the record's separation walk against the generator's (walk_summary)."""
-    with open(path) as fh:
-        rows = list(csv.DictReader(x for x in fh if not x.startswith("#")))
+    rows = paths.csv_rows(path)
     ws = walk_summary([{k: float(v) for k, v in r.items() if k.startswith("sep_") and v} for r in rows])
     if ws is None:
         return []

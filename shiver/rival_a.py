@@ -754,8 +754,7 @@ def sens_main(corner, n_mc=0, s: Sizes = SIZES, path=paths.REPORTS / "rival_a_sk
                            tag="_sens" if netlist_path is None else "_sens_post")
     rows = res["rows"]
     if devs and path.exists():          # a partial run: keep the other devices' rows already on file
-        old = [r for r in csv.DictReader(ln for ln in path.read_text().splitlines() if not ln.startswith("#"))
-               if r["dev"] not in devs]
+        old = [r for r in paths.csv_rows(path) if r["dev"] not in devs]
         rows += [{**r, **{k: float(r[k]) for k in ("w", "l", "sigma", "skew", "d_skew")}} for r in old]
     rows = sorted(rows, key=lambda r: -abs(r["d_skew"]))
     var = sum(r["d_skew"] ** 2 for r in rows)
@@ -878,8 +877,7 @@ def _pre_rows():
     p = paths.REPORTS / "rival_a_jitter.csv"
     if not p.exists():
         return {}
-    with open(p) as fh:
-        return {r["corner"]: r for r in csv.DictReader(ln for ln in fh if not ln.startswith("#"))}
+    return {r["corner"]: r for r in paths.csv_rows(p)}
 
 
 def post_report(pl: dict) -> str:

@@ -373,13 +373,10 @@ DRIFT_CSV = "rival_c_drift.csv"
 def write_drift_csv(out, tables: dict):
     """reports/rival_c_drift.csv: corner, lap, w, g (s) per noiseless race;
     corners not in `tables` keep their committed rows."""
-    import csv as _csv
     f = Path(out) / DRIFT_CSV
     keep = []
     if f.exists():
-        with open(f) as fh:
-            keep = [r for r in _csv.DictReader(x for x in fh if not x.startswith("#"))
-                    if r["corner"] not in tables]
+        keep = [r for r in paths.csv_rows(f) if r["corner"] not in tables]
     lines = [f"{r['corner']},{r['lap']},{r['w']},{r['g']}" for r in keep]
     for c, (w, g) in tables.items():
         lines += [f"{c},{k},{a:.5g},{b:.5g}" for k, (a, b) in enumerate(zip(w, g))]
@@ -606,12 +603,8 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
 
 
 def _read_csv_rows(out) -> list[dict]:
-    import csv as _csv
     f = Path(out) / "rival_c_jitter.csv"
-    if not f.exists():
-        return []
-    with open(f) as fh:
-        return list(_csv.DictReader(x for x in fh if not x.startswith("#")))
+    return paths.csv_rows(f) if f.exists() else []
 
 
 def _kept_rows(out, rerun: list[str]):
