@@ -420,6 +420,7 @@ def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
     new runs after this many seconds (an honest partial record)."""
     d = OUT / core.cache
     d.mkdir(parents=True, exist_ok=True)
+    seed_cache(core.name, core.cache)
     t0 = time.time()
 
     def one(k):
@@ -441,7 +442,8 @@ def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
                 print(f"run {k}: parse failed ({e!r}); data in {res.deck.parent}", flush=True)
                 return
             f.write_text(json.dumps(dict(run=k, seed=seed, wall=time.time() - ts,
-                                         steps=_steps(res.log), recs=rec)))
+                                         steps=_steps(res.log), points=_points(res.deck.parent),
+                                         recs=rec)))
         finally:
             (d / f"run_{k:04d}.lock").unlink(missing_ok=True)
 
@@ -479,6 +481,46 @@ def reparse(core) -> None:
         old.write_text(json.dumps(dict(run=k, seed=seed, wall=wall, steps=None, recs=rec)))
 
 
+def _points(wdir) -> int | None:
+    """Time points of one run: rows of its wrdata file(s), the accepted transient steps."""
+    n = [sum(1 for _ in open(f)) for f in Path(wdir).glob("*.dat")]
+    return int(sum(n)) if n else None
+
+
+# the csv columns that are the run's, not the bit's
+RUN_COLS = ("run", "seed", "idx", "points")
+CSV_CACHE = {"a": "a", "b": "b", "c": "c"}     # the cache a committed csv was written from (C: --short)
+
+
+def seed_cache(name: str, cache: str) -> int:
+    """Resume from the committed record: every run in reports/record128_<name>.csv
+    with no run_k.json in the build cache gets one back (same run index, seed, bits
+    and per-bit figures), so a record grows across sessions on fresh machines instead
+    of restarting.  Only when `cache` is the one the csv was written from.  Returns
+    the number of runs restored."""
+    p = CSV(name)
+    if CSV_CACHE.get(name) != cache or not p.exists():
+        return 0
+    d = OUT / cache
+    d.mkdir(parents=True, exist_ok=True)
+    runs: dict[int, dict] = {}
+    for r in paths.csv_rows(p):
+        k = int(r["run"])
+        j = runs.setdefault(k, dict(run=k, seed=int(r["seed"]), wall=None, steps=None,
+                                    points=int(r["points"]) if r.get("points") else None,
+                                    from_csv=True, recs=[]))
+        rec = {"bit": int(r["bit"]), "var": float(r["var"])}
+        rec.update({c: float(v) for c, v in r.items() if c not in RUN_COLS + ("bit", "var") and v != ""})
+        j["recs"].append(rec)
+    n = 0
+    for k, j in runs.items():
+        f = d / f"run_{k:04d}.json"
+        if not f.exists():
+            f.write_text(json.dumps(j))
+            n += 1
+    return n
+
+
 def _steps(log: str):
     import re
     m = re.search(r"Transient iterations\s*=?\s*(\d+)", log) or re.search(r"[Tt]imepoints\s*=?\s*(\d+)", log)
@@ -489,8 +531,11 @@ def load(name: str) -> list[dict]:
     out = []
     for f in sorted((OUT / name).glob("run_*.json")):
         j = json.loads(f.read_text())
+        if j.get("points") is None:     # a run written before `points`: its kept waveform, if any
+            j["points"] = _points(paths.WORK / "record128" / name / f"w{j['run']:04d}")
         for i, r in enumerate(j["recs"]):
-            out.append(dict(run=j["run"], seed=j["seed"], idx=i, steps=j.get("steps"), **r))
+            out.append(dict(run=j["run"], seed=j["seed"], idx=i, steps=j.get("steps"),
+                            points=j.get("points"), **r))
     return out
 
 
@@ -509,10 +554,11 @@ def write_csv(name, recs, n_bits=N_BITS):
         w = csv.writer(fh)
         extra = [k for k in ("sep_drift", "sep_sd", "sep_laps", "fit_a", "fit_b", "fit_se_b",
                              "fit_rss_add", "fit_rss_mul", "fit_n") if all(k in r for r in recs)]
-        w.writerow(["run", "seed", "idx", "bit", "var"] + extra)
+        pts = all(r.get("points") for r in recs)
+        w.writerow(["run", "seed", "idx", "bit", "var"] + extra + (["points"] if pts else []))
         for r in recs:
             w.writerow([r["run"], r["seed"], r["idx"], r["bit"], r["var"]]
-                       + [f"{r[k]:.5g}" for k in extra])
+                       + [f"{r[k]:.5g}" for k in extra] + ([r["points"]] if pts else []))
 
 
 def read_csv(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -593,8 +639,7 @@ def report() -> str:
         if not CSV(name).exists():
             continue
         runs, bits, var = read_csv(CSV(name))
-        cache = name
-        st = _cost(cache)
+        st = _cost(name)
         _, vr = reference(name)
         _, vw = reference(name, flicker=False)
         xs = ""
@@ -603,8 +648,9 @@ def report() -> str:
             xs = f"; 1/f over races {vx.mean():.4g}, sd {vx.std():.4g}"
         L.append(f"- {name.upper()}: {bits.size} bits from {np.unique(runs).size} runs; var mean "
                  f"{var.mean():.4g}, sd {var.std(ddof=1):.4g} (generator {vr.mean():.4g}, sd "
-                 f"{vr.std():.4g}; white only {vw.mean():.4g}, sd {vw.std():.4g}{xs}); time points "
-                 f"per run {st[0]:.3g}, total {st[1]:.3g}")
+                 f"{vr.std():.4g}; white only {vw.mean():.4g}, sd {vw.std():.4g}{xs}); "
+                 + (f"time points per run {st[0]:.3g}, total {st[1]:.3g}" if st[1] == st[1] else
+                    "time points not on record (the csv predates its `points` column)"))
         if name == "c":
             L.append("  - counts: " + " ".join(str(int(v)) for v in var))
             L += walk_lines(CSV(name))
@@ -661,9 +707,15 @@ def sensitivity(drift, k) -> tuple[float, float]:
             float(np.corrcoef(np.abs(drift), k)[0, 1]))
 
 
-def _cost(cache):
-    n = [sum(1 for _ in open(f)) for f in (paths.WORK / "record128" / cache).glob("w*/*.dat")]
-    return (float(np.mean(n)) if n else float("nan"), float(np.sum(n)))
+def _cost(name):
+    """(time points per run, total) from the csv's per-run `points` column (nan if the
+    record predates it)."""
+    n = {}
+    for r in paths.csv_rows(CSV(name)):
+        if r.get("points"):
+            n[r["run"]] = float(r["points"])
+    v = list(n.values())
+    return (float(np.mean(v)) if v else float("nan"), float(np.sum(v)) if v else float("nan"))
 
 
 NOTES = {
@@ -714,6 +766,7 @@ def main(argv=None):
         elif not a.report_only:
             kw = dict(short=a.short) if name == "c" else dict(per_run=a.per_run)
             collect(make_core(name, **kw), a.bits, a.jobs, a.budget)
+        seed_cache(name, cache)
         recs = load(cache)
         if recs:
             write_csv(name, recs, a.bits)

@@ -78,3 +78,24 @@ def test_committed_record_agrees_with_generator(core):
     c = r.compare_csv(core)
     assert c.n >= r.N_BITS, f"partial record: {c.n} bits"
     assert c.agree, c
+
+
+def test_record_resumes_from_committed_csv(tmp_path, monkeypatch):
+    """A record grows across sessions: the committed csv seeds the build cache
+    (run, seed, bits, per-bit figures, time points), a csv written back from that
+    cache is the same record, and a run already in the cache is not overwritten."""
+    csv_p = tmp_path / "record128_b.csv"
+    csv_p.write_text("# test record\nrun,seed,idx,bit,var,points\n"
+                     "3,52003,0,1,4,1000\n3,52003,1,0,7,1000\n5,52005,0,1,2,1200\n")
+    monkeypatch.setattr(r, "OUT", tmp_path / "cache")
+    monkeypatch.setattr(r, "CSV", lambda name: csv_p)
+    assert r.seed_cache("b", "b") == 2
+    assert r.seed_cache("b", "b") == 0                 # idempotent
+    assert r.seed_cache("b", "other") == 0             # only the cache the csv came from
+    recs = r.load("b")
+    assert [(x["run"], x["seed"], x["bit"], x["var"]) for x in recs] == \
+        [(3, 52003, 1, 4.0), (3, 52003, 0, 7.0), (5, 52005, 1, 2.0)]
+    before = r.read_csv(csv_p)
+    r.write_csv("b", recs)
+    assert all((x == y).all() for x, y in zip(before, r.read_csv(csv_p)))
+    assert r._cost("b") == (1100.0, 2200.0)
