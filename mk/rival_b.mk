@@ -15,3 +15,11 @@ rival_b-all: setup
 	    --json reports/rival_b_benches_all.json
 rival_b-mc: setup
 	$(PY) -m shiver.rival_b --mc
+#   rival_b-mc-post : per-die H_min bound under mismatch (spread, never entropy): kpex core,
+#                 40 fixed-seed dice (seed 20261216+k) under the corner's kit mismatch library,
+#                 noiseless tap bench (flops' D load) -> each die's 10 tap delays and P1;
+#                 hmin_B with the noisy post-layout sigma_w (reports/rival_b_postlayout.json) ->
+#                 reports/rival_b_mc_post.md / .csv (ss = the min_entropy row's corner; tt, ff too)
+.PHONY: rival_b-mc-post
+rival_b-mc-post: setup kpex
+	NPROC=2 $(PY) -m shiver.rival_b --mc-post --mc-corners ss,tt,ff

@@ -471,6 +471,138 @@ def post_corner(corner, post, slow_periods=400, tap_periods=10, fast_periods=0, 
     return d
 
 
+MC_POST_CSV = paths.REPORTS / "rival_b_mc_post.csv"
+MC_POST_MD = paths.REPORTS / "rival_b_mc_post.md"
+
+
+def post_sigma_w(corner, post_json: Path = POST_JSON) -> float:
+    """The corner's white jitter of the sampling difference over one slow period,
+    sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow), from the noisy post-layout
+    benches (reports/rival_b_postlayout.json, `make rival_b-post`): the same for
+    every die of the mismatch MC (the MC is noiseless; its spread is static)."""
+    d = {x["corner"]: x for x in json.loads(Path(post_json).read_text())}[spice.corner_name(corner)]
+    s, f = d["slow"], d["fast"]
+    return float(np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / s["f"]))
+
+
+def mc_taps_deck(corner, post, periods: int = 6) -> str:
+    """Noiseless tap bench of the extracted core (ring_deck "taps0": slow nodes
+    s0, s1 held at VDD, so CLK is low and the 5 flops' masters load the taps as
+    when sampled), its trnoise sources left out (noiseless MC)."""
+    d = ring_deck(corner, "taps0", periods, noise_scale=0.0, post=post)
+    return "\n".join(ln for ln in d.splitlines() if not ln.startswith(("Inn", "Inp"))) + "\n"
+
+
+def mc_post(corners=(spice.SLOW,), post=None, runs=None, seed0=None, periods: int = 6, jobs: int = 2,
+            tag: str = "", post_json: Path = POST_JSON) -> dict:
+    """Rival B, fixed-seed Monte Carlo of the sampled pattern per die (spec row
+    mc_spread) on the kpex-extracted core: run k under the corner's kit
+    mismatch library (mos_*_mismatch), rndseed seed0 + k set before the
+    circuit is sourced (corebench.mc_run), noiseless tap bench (mc_taps_deck)
+    -> the die's 10 per-transition delays and P1 (odd-bin share, its static
+    raw bias); H_min = jitter.hmin_B(sigma_w, the die's delays), sigma_w the
+    corner's white jitter from the noisy post-layout benches (post_sigma_w), the
+    same for every die.  Mismatch is a die's static bias, never entropy: the
+    spread is of the per-die H_min bound.
+    Returns {corner name: dict(nominal, dies, sigma_w, steps, ...)}."""
+    from . import corebench as cb
+    sp = spec.load()["mc_spread"]
+    runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
+    post = post or post_netlist(rerun=False)
+    out = {}
+    for c in corners:
+        n = spice.corner_name(c)
+        sig = post_sigma_w(c, post_json)
+        deck = mc_taps_deck(c, post, periods)
+
+        def one(k):
+            if k is None:
+                r = spice.run(deck.replace(".endc", "rusage tranpoints\n.endc"), f"rival_b/mc_post{tag}/{n}/nom")
+            else:
+                r = cb.mc_run(cb.mismatch_lib(deck, c[0]), seed0 + k, f"rival_b/mc_post{tag}/{n}/die{k}")
+            f = analyse_fast(r.table("ring.dat"), c[1], skip=2)
+            d = np.array(f.delays)
+            return dict(run="nom" if k is None else k, seed=None if k is None else seed0 + k, f_fast=f.f,
+                        p1=f.p1, nonunif=float((d.max() - d.min()) / d.mean()), delays=f.delays,
+                        kinds=f.kinds, hmin=jitter.hmin_B(sig, f.delays), steps=cb._steps(r.log))
+
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(jobs) as ex:
+            rr = list(ex.map(one, [None] + list(range(runs))))
+        for x in rr[1:]:
+            print(f"{n} die {x['run']}: f_fast {x['f_fast'] / 1e6:.1f} MHz P1 {x['p1']:.4f} "
+                  f"non-unif {x['nonunif']:.3f} H_min {x['hmin']:.4f}", flush=True)
+        out[n] = dict(corner=n, nominal=rr[0], dies=rr[1:], sigma_w=sig, runs=runs, seed0=seed0,
+                      periods=periods, netlist=str(post[0]), steps=sum(x["steps"] for x in rr[1:]),
+                      limit=float(spec.load()["min_entropy"]["limit"]))
+    return out
+
+
+def mc_post_summary(r: dict) -> dict:
+    """Counts and spreads of one corner of mc_post()."""
+    h = np.array([x["hmin"] for x in r["dies"]])
+    p1 = np.array([x["p1"] for x in r["dies"]])
+    nu = np.array([x["nonunif"] for x in r["dies"]])
+    return dict(n=h.size, below=int((h < r["limit"]).sum()), h_mean=float(h.mean()), h_sd=float(h.std(ddof=1)),
+                h_min=float(h.min()), h_max=float(h.max()), p1_mean=float(p1.mean()), p1_sd=float(p1.std(ddof=1)),
+                p1_min=float(p1.min()), p1_max=float(p1.max()), nu_mean=float(nu.mean()), nu_max=float(nu.max()))
+
+
+def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CSV) -> str:
+    """reports/rival_b_mc_post.md + .csv from mc_post()."""
+    with open(csv_path, "w", newline="") as fh:
+        fh.write("# rival B, fixed-seed MC of the sampled pattern per die (`make rival_b-mc-post`, python -m "
+                 "shiver.rival_b --mc-post): kpex core, noiseless tap bench (CLK low, flops' D load) under kit "
+                 "mismatch; hmin = jitter.hmin_B(sigma_w, the die's 10 per-transition delays), sigma_w from the "
+                 "noisy post-layout benches (reports/rival_b_postlayout.json), the same for every die. Units: Hz, s. "
+                 "A spread between dice, never entropy.\n")
+        w = csv.writer(fh)
+        w.writerow(["corner", "run", "seed", "f_fast", "p1", "nonunif", "hmin", "sigma_w", "steps"]
+                   + [f"d{i}" for i in range(2 * N)])
+        for n, r in res.items():
+            for x in [r["nominal"]] + r["dies"]:
+                w.writerow([n, x["run"], "" if x["seed"] is None else x["seed"], f"{x['f_fast']:.6g}",
+                            f"{x['p1']:.5f}", f"{x['nonunif']:.4f}", f"{x['hmin']:.5f}", f"{r['sigma_w']:.5g}",
+                            x["steps"]] + [f"{d:.5g}" for d in x["delays"]])
+    first = next(iter(res.values()))
+    out = ["# Rival B: per-die min-entropy bound under mismatch (post-layout; a spread, never entropy)", "",
+           "Generated by `make rival_b-mc-post` (`python -m shiver.rival_b --mc-post`; per-die figures in "
+           "reports/rival_b_mc_post.csv). The kpex 2.5D core (`blocks/rival_b/layout.py`, the layout as committed, "
+           f"every wire and coupling capacitance, the stdcells extracted too), {first['runs']} runs per corner, run k "
+           f"seeded {first['seed0']} + k with the corner's kit mismatch library (cornerMOSlv.lib `mos_*_mismatch`: "
+           "agauss() mismatch per device), rndseed set before the circuit is sourced (corebench.mc_run, as rival A's "
+           "sampler MC). Every device of the extracted core draws, the flops' and XORs' transistors too.", "",
+           "* taps: noiseless tap bench of the core (`rival_b.mc_taps_deck`: ring_deck \"taps0\" without its trnoise "
+           "sources: slow nodes s0, s1 held at VDD, so CLK is low and the five flops' open masters load the taps "
+           f"as when sampled), {first['periods']} nominal fast periods (the first 2 skipped) -> the die's 10 "
+           "per-transition delays at VDD/2, P1 = odd-bin share of the period (the die's static raw bias);",
+           "* H_min = `jitter.hmin_B(sigma_w, delays)`, the model function of the min_entropy row for B (worst case "
+           "over phase, white jitter only), sigma_w = sqrt(kappa_s^2 + kappa_f^2) / sqrt(f_slow) of the corner's "
+           "noisy post-layout benches (reports/rival_b_postlayout.json), the same for every die.", "",
+           "Mismatch is a die's *static* bias, never entropy: the spread below is of the per-die bound (how many "
+           "dice have taps so unequal, or a rise/fall split so far from 50 %, that H_min < 0.9 at that corner's "
+           "jitter); the jitter that makes the entropy is the noisy benches' and is not touched by the MC. The "
+           "min_entropy row binds at the slowest corner (mos_ss 1.08 V 125 C).", "",
+           "| corner | sigma_w | sigma_w / mean tap | nominal P1, H_min | P1 mean / sd / min..max | tap non-uniformity "
+           "mean / worst | H_min mean / sd / min..max | dice below 0.9 | steps |", "|---|---|---|---|---|---|---|---|---|"]
+    for n, r in res.items():
+        s = mc_post_summary(r)
+        nom = r["nominal"]
+        out.append(f"| {n} | {r['sigma_w'] * 1e12:.0f} ps | {r['sigma_w'] / np.mean(nom['delays']):.2f} | "
+                   f"{nom['p1']:.4f}, {nom['hmin']:.4f} | {s['p1_mean']:.4f} / {s['p1_sd']:.4f} / "
+                   f"{s['p1_min']:.4f}..{s['p1_max']:.4f} | {s['nu_mean']:.3f} / {s['nu_max']:.3f} | "
+                   f"{s['h_mean']:.4f} / {s['h_sd']:.4f} / {s['h_min']:.4f}..{s['h_max']:.4f} | "
+                   f"**{s['below']} of {s['n']}** | {r['steps']} |")
+    out += ["", "steps: accepted ngspice time points of the corner's MC runs (the nominal die not counted).", "",
+            "Per die (run, seed, f_fast MHz, P1, non-uniformity, H_min):", ""]
+    for n, r in res.items():
+        out.append(f"- {n}: " + "; ".join(f"{x['run']} {x['f_fast'] / 1e6:.1f} {x['p1']:.4f} {x['nonunif']:.3f} "
+                                          f"{x['hmin']:.3f}" for x in r["dies"]))
+    text = "\n".join(out) + "\n"
+    md.write_text(text)
+    return text
+
+
 def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS / "rival_b_benches.json") -> str:
     """reports/rival_b_postlayout.md: post-layout noisy figures beside the pre-layout ones."""
     sp = spec.load()
@@ -560,7 +692,16 @@ def main(argv=None):
     ap.add_argument("--post-corners", default="tt,ss,ff")
     ap.add_argument("--tap-periods", type=int, default=10)
     ap.add_argument("--post-fast-periods", type=int, default=0)
+    ap.add_argument("--mc-post", action="store_true",
+                    help="per-die H_min bound under mismatch on the kpex core -> reports/rival_b_mc_post.md/.csv")
+    ap.add_argument("--mc-corners", default="ss", help="corners of --mc-post (tt,ss,ff)")
+    ap.add_argument("--mc-runs", type=int, default=0)
     a = ap.parse_args(argv)
+    if a.mc_post:
+        cs = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
+        res = mc_post([cs[k] for k in a.mc_corners.split(",")], post=post_netlist(), runs=a.mc_runs or None)
+        print(mc_post_report(res))
+        return 0
     if a.post:
         return post_main(a)
     if a.mc:

@@ -78,16 +78,23 @@ def test_min_entropy_slowest_corner(short):
     assert spec.check("min_entropy", rb.hmin(s, f), "slowest").passed
 
 
-def test_vn_bias_with_measured_taps(short):
-    """10^6 bits from the behavioural generator with the measured per-transition
-    delays (rise/fall unequal, at tt); the raw stream's bias is reported, the
-    von Neumann output must hold the vn_bias row."""
-    s, f = short[spice.TT]
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
+def test_vn_bias_with_measured_taps(short, corner):
+    """10^6 bits from the behavioural generator with that corner's measured
+    per-transition delays (rise/fall unequal) and noisy-transient jitter; the
+    raw stream's bias is reported, the von Neumann output must hold the
+    vn_bias row (tt and the two extreme corners)."""
+    s, f = short[corner]
+    name = spice.corner_name(corner)
     p = bitgen.RivalB(np.array(f.delays), s.f, float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)),
                       0.0)
     x = bitgen.gen_b(p, 1_000_000, 7)
-    figures.record("B", "vn_bias", "mos_tt_1.20V_27C", st.bias(st.von_neumann(x)), "bitgen 1e6 bits, measured taps")
-    assert spec.check("vn_bias", st.bias(st.von_neumann(x)), "tt").passed
+    b = st.bias(st.von_neumann(x))
+    figures.record("B", "vn_bias", name, b,
+                   f"bitgen 1e6 bits, measured taps; raw P(1) {x.mean():.4f}")
+    c = spec.check("vn_bias", b, name)
+    print(c.line(spec.load()))
+    assert c.passed, c.line(spec.load())
 
 
 @pytest.mark.xfail(strict=True, reason="honest FAIL (reports/rival_b.md): slow-ring stage 0 widened 4x "

@@ -6,10 +6,12 @@ fast ring held; fast ring ~20 periods with everything running); f_slow
 rows are recorded (shiver.figures, corner '<corner> pre-layout' /
 '<corner> post-layout') and must hold.
 
-CI runs kpex (~2 min) and the ff post-layout windows (~70 s on 2 cores): ff
-is where core_current has least margin.  The rest (max-step check, tt/ss and
-the pre-layout side) is marked slow; `make rival_b-resim` runs it all and
-prints the table in reports/rival_b_signoff.md."""
+CI runs kpex (~2 min) and the post-layout windows at tt, ss and ff (ff: least
+core_current margin, ss: least bit-rate margin); accepted time points of the
+5 windows: tt 33.9k, ss 57.5k, ff 23.8k, with the fast window sized for the second
+floorplan (layout.POST_FAST).  The rest (max-step check, the pre-layout side)
+is marked slow; `make rival_b-resim` runs it all and prints the table in
+reports/rival_b_signoff.md."""
 import importlib.util
 
 import pytest
@@ -44,19 +46,25 @@ def _hold(name, tag, v, sp):
     return out
 
 
-def test_ff_post_layout(post):
-    """Ports bound by name, then the ff post-layout figures against the spec."""
+def test_ports_bound(post):
+    """Ports bound by name; every ring node found, the slow ring's exposed as ports for .ic."""
     path, nodes = post
     from shiver import resim as rs
     ports = rs.ports(path.read_text(), "rival_b")
     for p in ("VDD", "VSS", "CLK", "BIT"):
         assert p in ports
-    # every ring node found, the slow ring's exposed as ports for .ic
     assert all(nodes[f"s{k}"] in ports and nodes[f"f{k}"] in ports for k in range(5))
+
+
+@pytest.mark.parametrize("corner", [spice.TT, spice.SLOW, spice.FAST], ids=["tt", "ss", "ff"])
+def test_post_layout(post, corner):
+    """Post-layout bit rate and core current at tt and the two extreme corners
+    against the spec (ff: least current margin; ss: least bit-rate margin)."""
     sp = spec.load()
-    v = L.resim(spice.FAST, path, nodes)
-    print(v)
-    assert not _hold(spice.corner_name(spice.FAST), "post-layout", v, sp)
+    v = L.resim(corner, *post)
+    print(spice.corner_name(corner), v)
+    assert v["steps"] > 0
+    assert not _hold(spice.corner_name(corner), "post-layout", v, sp)
 
 
 @pytest.mark.slow
@@ -107,3 +115,38 @@ def test_ss_post_layout_entropy(post):
     assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
     assert b["vn_bias"] <= spec.load()["vn_bias"]["limit"]
     assert c.passed, c.line(spec.load())
+
+
+# --- per-die H_min bound under mismatch (spread, never entropy): short form of
+# `make rival_b-mc-post` (40 dice per corner, reports/rival_b_mc_post.md)
+N_MC_CI = 4
+
+
+def test_mc_post_short_ss(post):
+    """4 fixed-seed dice (seeds 20261216 + k, mos_ss_mismatch) of the kpex core
+    at the slowest corner: each die's noiseless tap delays -> hmin_B with the
+    noisy post-layout sigma_w (the same for every die).  Recorded as the
+    mc_spread 'report' row (sd of P1 between dice, no pass/fail on H_min: a
+    die's static bias is not entropy).  Fails if the code path breaks: the
+    nominal die must reproduce the noisy post-layout report's tap delays and
+    H_min, and mismatch must move the dice."""
+    import json
+    import numpy as np
+    from shiver import rival_b as rb
+    res = rb.mc_post([spice.SLOW], post=post, runs=N_MC_CI, tag="_ci")[spice.corner_name(spice.SLOW)]
+    s = rb.mc_post_summary(res)
+    nom = res["nominal"]
+    print(f"sigma_w {res['sigma_w'] * 1e12:.0f} ps; nominal P1 {nom['p1']:.4f} H_min {nom['hmin']:.4f}; "
+          f"dice P1 {[round(x['p1'], 4) for x in res['dies']]}, H_min {[round(x['hmin'], 4) for x in res['dies']]}, "
+          f"steps {res['steps']}")
+    assert len(res["dies"]) == N_MC_CI and res["steps"] > 0
+    assert all(0.3 < x["p1"] < 0.7 and 0 < x["hmin"] <= 1 for x in res["dies"])
+    assert s["p1_sd"] > 1e-4 and np.std([x["f_fast"] for x in res["dies"]]) > 0   # mismatch moves the dice
+    rep = {d["corner"]: d for d in json.loads(rb.POST_JSON.read_text())}[res["corner"]]
+    # the nominal (noiseless) die against the noisy post-layout benches of the same core
+    assert abs(np.mean(nom["delays"]) / np.mean(rep["fast"]["delays"]) - 1) < 0.03
+    assert abs(nom["hmin"] - rep["hmin"]) < 0.02
+    figures.record("B", "mc_spread", f"{res['corner']} post-layout", s["p1_sd"],
+                   f"sd of P1 over {N_MC_CI} dice (seeds {res['seed0']}+k), kpex core, noiseless taps; H_min "
+                   f"mean {s['h_mean']:.4f} min {s['h_min']:.4f}, {s['below']} of {N_MC_CI} below 0.9 "
+                   "(a die's static bias, not entropy)")

@@ -275,6 +275,7 @@ Vdd vdd 0 {vdd}
 .control
 tran {tstep} {tstop} 0 {tmax} uic
 {meas}
+rusage tranpoints
 .endc
 .end
 """
@@ -301,6 +302,10 @@ print fslow idd hiavg"""
 # rough periods (s) at tt for the window lengths; scaled per corner
 T_FAST, T_SLOW = 1.07e-9, 370e-9
 SCALE = {"mos_ss": 1.7, "mos_ff": 0.7}
+# post-layout fast period / T_FAST*SCALE: 1.60-1.70 with the second floorplan's short
+# taps (reports/rival_b_signoff.md; 3.0-3.2 with the first).  1.8 keeps f2's 25th rise
+# inside the 27-period window (margin >= 13 %) and costs 1.8x fewer steps than 3.2.
+POST_FAST = 1.8
 STATES = {"hi": (0, 1, 0, 0, 1), "lo": (1, 1, 0, 1, 0)}   # s0..s4 (x VDD): CLK high / low
 
 
@@ -358,7 +363,7 @@ def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tma
     held = kind in ("bg", "slow")
     ic = " ".join(f"v(s{k})={vdd * b}" for k, b in enumerate(STATES[state]))
     ic += " " + " ".join(f"v(f{k})={0 if k % 2 == 0 else vdd}" for k in range(5))
-    tf = T_FAST * sc * (3.2 if post else 1.0)     # the taps' wiring load slows the fast ring ~3x
+    tf = T_FAST * sc * (POST_FAST if post else 1.0)   # the taps' wiring load slows the fast ring
     t1, t2 = 5 * tf, 25 * tf
     ihold = "meas tran ihavg avg i(vhold) from={} to={}".format(*(("t1", "t2") if kind == "fast" else (t1, t2)))
     if kind == "fast":
@@ -392,7 +397,9 @@ def resim(corner, post: Path | None = None, nodes=None, jobs=2, tmax_fast=10e-12
     i_fast = {s: g("fast", s, "idd") - g("bg", s, "idd") for s in ("hi", "lo")}
     ff = {s: g("fast", s, "ffast") for s in ("hi", "lo")}
     f_fast = hi * ff["hi"] + (1 - hi) * ff["lo"]
-    return dict(f_slow=g("slow", "hi", "fslow"), f_fast=f_fast, t_tap=1 / (10 * f_fast),
+    from shiver.corebench import _steps
+    steps = sum(_steps(x.log) for x in r.values())      # accepted time points of the 5 windows
+    return dict(f_slow=g("slow", "hi", "fslow"), f_fast=f_fast, steps=steps, t_tap=1 / (10 * f_fast),
                 f_fast_hi=ff["hi"], f_fast_lo=ff["lo"], clk_high=hi, i_slow=g("slow", "hi", "idd"),
                 i_fast_hi=i_fast["hi"], i_fast_lo=i_fast["lo"],
                 i_core=g("slow", "hi", "idd") + hi * i_fast["hi"] + (1 - hi) * i_fast["lo"])
