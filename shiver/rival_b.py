@@ -377,7 +377,9 @@ def mc_report(r: list, path: Path = paths.REPORTS / "rival_b_mc.md") -> str:
         f"- P1 (odd-bin share = static raw bias): mean {p1.mean():.4f}, sd {p1.std():.4f}, range {p1.min():.4f}..{p1.max():.4f}",
         "", "The bare ring's P1 is lower than the loaded ring's at tt (0.476 in rival_b.md): wp = 0.58 "
         "balances rise and fall *with* the flops' D load, and this MC leaves that load out (it is ~15x "
-        "slower to simulate). Mismatch moves P1 by a few 0.1 %; the von Neumann corrector removes any static bias.", ""])
+        "slower to simulate). Mismatch moves P1 by a few 0.1 %; the von Neumann corrector removes any static bias.", "",
+        "The per-die min-entropy bound on the *extracted* core with the flops' load, at ss/tt/ff under each "
+        "corner's own mismatch library, is in `reports/rival_b_mc_post.md` (`make rival_b-mc-post`).", ""])
     path.write_text(text)
     return text
 

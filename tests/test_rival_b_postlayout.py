@@ -117,6 +117,27 @@ def test_ss_post_layout_entropy(post):
     assert c.passed, c.line(spec.load())
 
 
+
+@pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=["tt", "ff"])
+def test_post_layout_vn_bias(post, corner):
+    """vn_bias at tt and ff post-layout: the same short-form noisy benches on the
+    kpex netlist and 10^6 generator bits as the ss test.  Only vn_bias is
+    recorded here: the min_entropy row binds at the slowest corner (ss, above);
+    the model H_min at tt/ff is printed, and is below 0.9 post-layout
+    (reports/rival_b_postlayout.md)."""
+    from shiver import rival_b as rb
+    sp = spec.load()
+    d = rb.post_corner(corner, post, **SHORT)
+    b = rb.bits_row(d, n=1_000_000)
+    lab = f"{spice.corner_name(corner)} post-layout"
+    figures.record("B", "vn_bias", lab, b["vn_bias"],
+                   "tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex "
+                   f"netlist, short form; raw P(1) {b['ones']:.4f}, model H_min {d['hmin']:.4f})")
+    c = spec.check("vn_bias", b["vn_bias"], lab, sp)
+    print(c.line(sp), "H_min", d["hmin"])
+    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
+    assert c.passed, c.line(sp)
+
 # --- per-die H_min bound under mismatch (spread, never entropy): short form of
 # `make rival_b-mc-post` (40 dice per corner, reports/rival_b_mc_post.md)
 N_MC_CI = 4

@@ -8,3 +8,5 @@
 - P1 (odd-bin share = static raw bias): mean 0.4711, sd 0.0034, range 0.4638..0.4766
 
 The bare ring's P1 is lower than the loaded ring's at tt (0.476 in rival_b.md): wp = 0.58 balances rise and fall *with* the flops' D load, and this MC leaves that load out (it is ~15x slower to simulate). Mismatch moves P1 by a few 0.1 %; the von Neumann corrector removes any static bias.
+
+The per-die min-entropy bound on the *extracted* core with the flops' load, at ss/tt/ff under each corner's own mismatch library, is in `reports/rival_b_mc_post.md` (`make rival_b-mc-post`).
