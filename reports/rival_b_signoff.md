@@ -74,7 +74,7 @@ core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA         brief 'at mos
 
 First floorplan (988.8 um^2), for comparison: post-layout f_fast 292.8 / 453.9 / 175.5 MHz, tap delay 341.5 / 220.3 / 569.6 ps, I_core 34.97 / 62.86 / 18.50 uA, bit rate 2.232 / 3.512 / 1.265 MHz (tt / ff / ss). The second floorplan's short taps make the fast ring 1.8-1.9x faster than the first's post-layout (tap delay 1.65-1.70x the schematic's instead of 3.0-3.2x); the cost is current (ff 62.9 -> 68.5 uA, still 11.5 uA of margin).
 
-Current floorplan, ff (`tests/test_rival_b_postlayout.py::test_ff_post_layout`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 832.6 MHz (pre 1340.5), tap delay 120.1 ps (pre 74.6, first floorplan 220.3), CLK high share 0.923, **I_core 68.47 uA** (limit 80 uA: PASS, margin 11.5 uA; first floorplan 62.86 uA, pre-layout 75.79 uA).
+Current floorplan, ff (then `tests/test_rival_b_postlayout.py::test_ff_post_layout`, now `test_post_layout[ff]`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 832.6 MHz (pre 1340.5), tap delay 120.1 ps (pre 74.6, first floorplan 220.3), CLK high share 0.923, **I_core 68.47 uA** (limit 80 uA: PASS, margin 11.5 uA; first floorplan 62.86 uA, pre-layout 75.79 uA).
 
 ```
 bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s      measured 3.51 Mbit/s    margin 2.51 Mbit/s    PASS
@@ -102,8 +102,10 @@ CI: `tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` is the short
 
 CI (noiseless): `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It took 92 s on 2 workers (`pytest -n 2 -m "not slow"`) on the first floorplan. On the current floorplan (fast ring 1.9x faster post-layout, so more steps per window) it took 532 s plus 52 s kpex, run alone with `-n 1` on a machine at load ~22 on 8 cores. It gave 68.46 uA on a second run (68.47 uA on the first). The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
 
+**Update (2026-12-16): CI now runs tt, ss and ff post-layout** (`test_post_layout[tt,ss,ff]`). The resim fast/bg windows were sized for the first floorplan (3.2x the schematic's fast period); `layout.POST_FAST` = 1.8 fits the second floorplan (1.60-1.70x measured, >= 13 % spare). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k). Measured: tt 2.231 Mbit/s, 38.16 uA; ss 1.264 Mbit/s, 20.33 uA; ff 3.510 Mbit/s, 67.74 uA (68.46 uA with the longer window: bg current now averaged over the same span as the fast window; -1 %). All PASS. vn_bias post-layout at tt and ff is in CI too (`test_post_layout_vn_bias`: 0.00030, 0.00031). The per-die H_min bound under mismatch is in `reports/rival_b_mc_post.md` (ss: 0 of 40 dice below 0.9; tt 29, ff 40 of 40).
+
 Not done:
-- noiseless pre/post re-simulation (`make rival_b-resim`) of the current floorplan at tt and ss (ff done by the CI test);
+- (done: the re-run table above; tt, ss and ff post-layout are in CI since 2026-12-16)
 - post-layout min_entropy at tt and ff: below 0.9 (the row binds at ss, where it holds). The next lever is the fast ring's own drive against its ~2-4 fF tap nets (wider fast-ring devices, at a cost in ff current, which now has 11.5 uA of margin);
 - the fast ring's own jitter post-layout (left out, conservative);
 - the 9-corner post-layout set.

@@ -64,3 +64,30 @@ Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.
 - **Tap wiring (second floorplan).** The first floorplan (fast ring | F0..F3 in R1, F4 in R2) ran each tap up to ~50 um to its flop: the extracted taps carried 7-12 fF and the fast ring ran 3x slower than the schematic (tap delay 110 -> 342 ps at tt), which would cost the entropy row. Now the flops sit against the ring, each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. A first try of this idea (F1 | ring | F2 F3, F0 | F4 in R2) left one tap at 8.4 fF, because it ran beside the long x01 track, and ss H_min came out at 0.894. The assignment used now gives tap nets of 1.9-3.8 fF (kpex 2.5D, wire + coupling). Tap delay at tt: 342 -> 180 ps (mean; pre-layout 107 ps). No schematic change, no tap buffers.
 - **Result.** 62.85 x 16.37 um = 1028.9 um^2 (first floorplan 988.8 um^2; the channel needs 8 tracks instead of 6), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
 - **Entropy after layout.** `make rival_b-post` runs this note's noisy benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout): `reports/rival_b_postlayout.md`. Model H_min post-layout: **0.950 at ss** (the row's corner: PASS), 0.898 tt, 0.859 ff (below 0.9). ff core current post-layout: 68.5 uA.
+
+## Sign-off figures completed (2026-12-16, wt-b)
+
+**What CI now measures for B** (each is recorded with `figures.record` and held by `spec.check`):
+
+| row | corner | value | test |
+|---|---|---|---|
+| bit_rate / core_current | tt post | 2.231 Mbit/s / 38.16 uA | `tests/test_rival_b_postlayout.py::test_post_layout[tt]` |
+| bit_rate / core_current | ss post | 1.264 Mbit/s / 20.33 uA | `test_post_layout[ss]` |
+| bit_rate / core_current | ff post | 3.510 Mbit/s / 67.74 uA | `test_post_layout[ff]` (68.46 uA with the old window, see below) |
+| vn_bias | tt / ss / ff pre | 0.00171 / 0.00109 / 0.00118 (raw P1 0.476 / 0.491 / 0.470) | `tests/test_rival_b.py::test_vn_bias_with_measured_taps[...]` (10^6 generator bits, that corner's measured taps and noisy kappa) |
+| vn_bias | tt / ff post | 0.00030 / 0.00031 | `test_post_layout_vn_bias[tt,ff]` (short-form noisy benches on the kpex netlist, as the ss entropy test; only vn_bias is recorded: the min_entropy row binds at ss. The short form's model H_min there is 0.887 tt and 0.853 ff: below 0.9, as the long form in `reports/rival_b_postlayout.md`) |
+| mc_spread (report) | ss post | sd of P1 0.0082 over 4 dice, H_min min 0.928, 0 of 4 below 0.9 | `test_mc_post_short_ss` |
+
+Why CI had only ff post: the resim windows were sized for the first floorplan (fast ring 3.2x the schematic's period), so the fast/bg windows were ~1.8x longer than needed with the short taps. `layout.POST_FAST` = 1.8 now (f2's 25th rise still has >= 13 % of the window to spare at every corner). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k: its 4 fast/bg windows were 3.2/1.8 = 1.78x longer). With that, all three corners cost about 3.3x the old ff-only test in steps. The shorter bg window moved ff post I_core from 68.46 to 67.74 uA (-1 %): bg current is now averaged over the same ~25 fast periods as the fast window, not a span twice as long that reached further into the slow cycle. On this machine (load ~18 on 8 cores) the whole post-layout test file took 7 min on 2 workers (kpex 72 s, ss 148 s, tt 104 s, ff 36 s, ss entropy 35 s, MC 23 s), plus 2 x ~45 s for the tt/ff vn_bias tests. `pytest -n 2 --dist loadfile tests/test_rival_b.py` took 96 s.
+
+**Per-die min-entropy bound under mismatch** (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` and `.csv`). Extracted (kpex) core, not the schematic: each die is a noiseless tap bench of the whole core (CLK low, the five flops' D load). Each corner uses its own kit mismatch library, with seeds 20261216 + k for 40 dice. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)`, where sigma_w is the corner's noisy post-layout figure, the same for every die. Each die costs ~1940 steps (77.5k steps per corner).
+
+| corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
+|---|---|---|---|---|
+| **ss 1.08 V 125 C** (the row's corner) | 614 ps | 0.4882 / 0.0058 / 0.478..0.499 | 0.949 / 0.921..0.974 | **0 of 40** |
+| tt 1.2 V 27 C | 238 ps | 0.4709 / 0.0062 / 0.460..0.487 | 0.892 / 0.856..0.923 | **29 of 40** |
+| ff 1.32 V -40 C | 121 ps | 0.4665 / 0.0085 / 0.451..0.479 | 0.851 / 0.819..0.882 | **40 of 40** |
+
+Reading: at the slowest corner every die keeps the min_entropy row. The worst die has 0.021 of margin, against 0.050 for the nominal die. At ss the jitter is 2.1x the mean tap delay, so tap non-uniformity (0.17-0.32) and P1 (down to 0.478) cost little. At tt and ff the jitter is only 1.3x and 1.0x the tap delay, so each die's static split of rise and fall delays sets the bound. The nominal die is already below 0.9 there (0.899 tt, 0.859 ff). The spec row binds only at ss, so B passes it, but a die at tt/ff gives less than 0.9 bit per raw bit by the model. Someone who needs 0.9 at every corner needs a faster fast ring post-layout, or a post-processing rate to match.
+
+Commands: `make rival_b-mc-post` (40 dice x 3 corners, 2 ngspice jobs); CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
