@@ -102,7 +102,7 @@ CI: `tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` is the short
 
 CI (noiseless): `tests/test_rival_b_postlayout.py::test_ff_post_layout` runs kpex, binds the ports by name, runs the ff post-layout windows and records and holds the two rows. It took 92 s on 2 workers (`pytest -n 2 -m "not slow"`) on the first floorplan. On the current floorplan (fast ring 1.9x faster post-layout, so more steps per window) it took 532 s plus 52 s kpex, run alone with `-n 1` on a machine at load ~22 on 8 cores. It gave 68.46 uA on a second run (68.47 uA on the first). The max-step check and the tt/ss and pre-layout sides are marked `slow` and run under `make rival_b-resim`.
 
-**Update (2026-12-16): CI now runs tt, ss and ff post-layout** (`test_post_layout[tt,ss,ff]`). The resim fast/bg windows were sized for the first floorplan (3.2x the schematic's fast period); `layout.POST_FAST` = 1.8 fits the second floorplan (1.60-1.70x measured, >= 13 % spare). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k). Measured: tt 2.231 Mbit/s, 38.16 uA; ss 1.264 Mbit/s, 20.33 uA; ff 3.510 Mbit/s, 67.74 uA (68.46 uA with the longer window: bg current now averaged over the same span as the fast window; -1 %). All PASS. vn_bias post-layout at tt and ff is in CI too (`test_post_layout_vn_bias`: 0.00030, 0.00031). The per-die H_min bound under mismatch is in `reports/rival_b_mc_post.md` (ss: 0 of 40 dice below 0.9; tt 29, ff 40 of 40).
+**Update (2026-12-16): CI now runs tt, ss and ff post-layout** (`test_post_layout[tt,ss,ff]`). The resim fast/bg windows were sized for the first floorplan (3.2x the schematic's fast period); `layout.POST_FAST` = 1.8 fits the second floorplan (1.60-1.70x measured, >= 13 % spare). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k). Measured: tt 2.231 Mbit/s, 38.16 uA; ss 1.264 Mbit/s, 20.33 uA; ff 3.510 Mbit/s, 67.74 uA (68.46 uA with the longer window: bg current now averaged over the same span as the fast window; -1 %). All PASS. vn_bias post-layout at tt and ff is in CI too (`test_post_layout_vn_bias`: 0.00030, 0.00031 in one run, 0.00169, 0.00113 in a second: the short-form noisy figures move between runs). The per-die H_min bound under mismatch is in `reports/rival_b_mc_post.md` (ss: 0 of 40 dice below 0.9; tt 29, ff 40 of 40).
 
 Not done:
 - (done: the re-run table above; tt, ss and ff post-layout are in CI since 2026-12-16)

@@ -75,7 +75,7 @@ Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.
 | bit_rate / core_current | ss post | 1.264 Mbit/s / 20.33 uA | `test_post_layout[ss]` |
 | bit_rate / core_current | ff post | 3.510 Mbit/s / 67.74 uA | `test_post_layout[ff]` (68.46 uA with the old window, see below) |
 | vn_bias | tt / ss / ff pre | 0.00171 / 0.00109 / 0.00118 (raw P1 0.476 / 0.491 / 0.470) | `tests/test_rival_b.py::test_vn_bias_with_measured_taps[...]` (10^6 generator bits, that corner's measured taps and noisy kappa) |
-| vn_bias | tt / ff post | 0.00030 / 0.00031 | `test_post_layout_vn_bias[tt,ff]` (short-form noisy benches on the kpex netlist, as the ss entropy test; only vn_bias is recorded: the min_entropy row binds at ss. The short form's model H_min there is 0.887 tt and 0.853 ff: below 0.9, as the long form in `reports/rival_b_postlayout.md`) |
+| vn_bias | tt / ff post | 0.00030 / 0.00031 (a second run: 0.00169 / 0.00113. The trnoise draws are not seeded, so the short-form noisy figures move from run to run. In the same two runs, ss post gave vN bias 0.00085 / 0.00104 and H_min 0.946 / 0.952) | `test_post_layout_vn_bias[tt,ff]` (short-form noisy benches on the kpex netlist, as the ss entropy test; only vn_bias is recorded: the min_entropy row binds at ss. The short form's model H_min there is 0.887 tt and 0.853 ff: below 0.9, as the long form in `reports/rival_b_postlayout.md`) |
 | mc_spread (report) | ss post | sd of P1 0.0082 over 4 dice, H_min min 0.928, 0 of 4 below 0.9 | `test_mc_post_short_ss` |
 
 Why CI had only ff post: the resim windows were sized for the first floorplan (fast ring 3.2x the schematic's period), so the fast/bg windows were ~1.8x longer than needed with the short taps. `layout.POST_FAST` = 1.8 now (f2's 25th rise still has >= 13 % of the window to spare at every corner). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k: its 4 fast/bg windows were 3.2/1.8 = 1.78x longer). With that, all three corners cost about 3.3x the old ff-only test in steps. The shorter bg window moved ff post I_core from 68.46 to 67.74 uA (-1 %): bg current is now averaged over the same ~25 fast periods as the fast window, not a span twice as long that reached further into the slow cycle. On this machine (load ~18 on 8 cores) the whole post-layout test file took 7 min on 2 workers (kpex 72 s, ss 148 s, tt 104 s, ff 36 s, ss entropy 35 s, MC 23 s), plus 2 x ~45 s for the tt/ff vn_bias tests. `pytest -n 2 --dist loadfile tests/test_rival_b.py` took 96 s.
