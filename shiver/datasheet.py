@@ -75,6 +75,35 @@ def _cell(x, unit, srcs):
     return f"{spec.eng(c.measured, unit)} {'PASS' if c.passed else '**FAIL**'} [{srcs.index(r['source']) + 1}]"
 
 
+OTHER = "sweep / other corners"
+
+
+def _other_cell(items, unit, srcs):
+    """The worst (least margin) of a rival's records of one row at corners
+    that are not a table column: sweep-wide figures ('lowest VDD working (27
+    corners)', 'mos_ss_1.08V_27C (worst of 27)') and single off-table corners."""
+    if not items:
+        return "-"
+    (b, row, p, s), (r, c) = min(items, key=lambda kv: kv[1][1].margin)
+    if r["source"] not in srcs:
+        srcs.append(r["source"])
+    more = f", worst of {len(items)}" if len(items) > 1 else ""
+    return (f"{spec.eng(c.measured, unit)} {'PASS' if c.passed else '**FAIL**'} "
+            f"({r['corner']}{more}) [{srcs.index(r['source']) + 1}]")
+
+
+def _verdict(n_have: int, n_cols: int, n_other: int, fails: int) -> str:
+    """FAIL if any figure of the row fails (table corner or not); PASS when
+    every table corner is measured; else what the pass rests on."""
+    if n_have == 0 and n_other == 0:
+        return "NOT MEASURED"
+    if fails:
+        return "FAIL"
+    if n_have == n_cols:
+        return "PASS"
+    return f"PASS on {n_have}/{n_cols}" + (f" + {n_other} other" if n_other else "")
+
+
 def build(recs: list[dict], src: str) -> tuple[str, dict]:
     sp = spec.load()
     area = _area(recs, sp)
@@ -97,6 +126,9 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
             "(shiver.spice TT/SLOW/FAST). *pre* = schematic netlist, *post* = kpex-extracted layout. "
             "Each cell: measured value, PASS/FAIL against the limit, [n] = its source below the table. "
             "Where a figure was recorded more than once the worst (least margin) is shown. "
+            f"'{OTHER}': the worst of the rival's figures of that row recorded at any other corner "
+            "(whole sweeps, e.g. the 27-corner supply records, and single off-table corners); "
+            "they count in the worst margin and the verdict (a FAIL anywhere makes the row FAIL). "
             "'not measured' = no record in this run: a gap, not a pass.", ""]
     for row, v in sp.items():
         if v["kind"] == "report":
@@ -109,28 +141,33 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         blocks = [b for b in figures.RIVALS if figures.required(row, b)]
         cols = [("layout", "post")] if row == "area" else \
             ([("ss", "pre"), ("ss", "post")] if row == "min_entropy" else COLS)
-        out += ["| rival | " + " | ".join(f"{p} {s}" for p, s in cols) + " | worst margin | verdict |",
-                "|---|" + "---|" * (len(cols) + 2)]
+        out += ["| rival | " + " | ".join(f"{p} {s}" for p, s in cols)
+                + f" | {OTHER} | worst margin | verdict |",
+                "|---|" + "---|" * (len(cols) + 3)]
         srcs: list[str] = []
         for b in blocks:
             cells, worst, fails = [], None, 0
             for p, s in cols:
                 x = best.get((b, row, p, s))
                 cells.append(_cell(x, u, srcs))
-                if x:
-                    worst = x[1].margin if worst is None else min(worst, x[1].margin)
-                    fails += not x[1].passed
-                    tally[b]["passed"] += x[1].passed
-                    if not x[1].passed:
-                        tally[b]["fail"].append(f"{row} {p} {s}")
+            # sweep-wide / other-corner records of this row: one more column,
+            # folded into the margin and the verdict like the named corners
+            oth = sorted(k for k in best if k[:2] == (b, row) and k[2:] not in cols)
+            cells.append(_other_cell([(k, best[k]) for k in oth], u, srcs))
+            for k in [(b, row, p, s) for p, s in cols if (b, row, p, s) in best] + oth:
+                c = best[k][1]
+                worst = c.margin if worst is None else min(worst, c.margin)
+                fails += not c.passed
+                tally[b]["passed"] += c.passed
+                if not c.passed:
+                    tally[b]["fail"].append(f"{row} {k[2]} {k[3]}")
             for p, s in figures.missing(recs, b).get(row, []):
                 tally[b]["missing"].append(f"{row} {p} {s}")
-            n_have = sum(c != "not measured" for c in cells)
-            verdict = ("NOT MEASURED" if n_have == 0 else "FAIL" if fails else
-                       "PASS" if n_have == len(cols) else f"PASS on {n_have}/{len(cols)}")
+            n_have = sum(c != "not measured" for c in cells[:-1])
+            verdict = _verdict(n_have, len(cols), len(oth), fails)
             out.append(f"| {b} | " + " | ".join(cells)
                        + f" | {spec.eng(worst, u) if worst is not None else '-'} | {verdict} |")
-        # other corners on record for this row (e.g. full sweeps), folded into the worst case
+        # every other-corner record, listed in full (the column shows the worst per rival)
         other = sorted({(k[0], k[2], k[3]) for k in best if k[1] == row and (k[2], k[3]) not in cols})
         out.append("")
         if srcs:
@@ -139,11 +176,6 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
             out += ["Other corners on record: " + "; ".join(
                 f"{b} {p} {s}: {spec.eng(best[(b, row, p, s)][1].measured, u)} "
                 f"{'PASS' if best[(b, row, p, s)][1].passed else 'FAIL'}" for b, p, s in other), ""]
-            for b, p, s in other:
-                c = best[(b, row, p, s)][1]
-                tally[b]["passed"] += c.passed
-                if not c.passed:
-                    tally[b]["fail"].append(f"{row} {p} {s}")
     # --------------------------------------------------------------- area ranking
     ranked = sorted((a for a in area.items() if a[1][0] is not None), key=lambda a: a[1][0])
     out += ["## Area ranking", "",

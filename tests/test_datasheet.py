@@ -1,6 +1,6 @@
 """The datasheet generator (shiver/datasheet.py) on a fixed set of records
 (tests/cases/datasheet_records.jsonl): corner/stage parsing, worst-of-repeats,
-FAIL shown, gaps listed as 'not measured', area fallback from the layouts,
+FAIL shown (also at sweep-wide / off-table corners, which fail the row), gaps listed as 'not measured', area fallback from the layouts,
 ranking and the winner sentence follow the figures.  < 1 s."""
 import json
 
@@ -24,7 +24,16 @@ def test_datasheet_from_case_records():
     assert "**FAIL**" in a_row and "| FAIL |" in a_row           # 90 uA post-layout at ff
     b_row = next(l for l in text.splitlines() if l.startswith("| B | 45 uA"))   # worst of two records
     assert "PASS on 1/6" in b_row
-    assert tally["A"]["fail"] == ["core_current ff post"]
+    assert sorted(tally["A"]["fail"]) == ["bit_rate mos_ss_1.08V_27C pre", "core_current ff post"]
+    # sweep-wide / off-table records: their own column, and the verdict follows them
+    rate_a = next(l for l in text.splitlines() if l.startswith("| A | 2 Mbit/s"))
+    assert "0 bit/s **FAIL** (mos_ss_1.08V_27C (worst of 27))" in rate_a   # a FAIL off the table...
+    assert rate_a.endswith("| FAIL |")                                    # ...fails the row
+    sup_c = next(l for l in text.splitlines() if l.startswith("| C | not measured"))
+    assert " V PASS (" in sup_c and "VDD working (27 corners), worst of 2)" in sup_c
+    assert sup_c.endswith("| PASS on 0/6 + 2 other |")                   # no longer NOT MEASURED
+    sup_b = next(l for l in text.splitlines() if l.startswith("| B | not measured | not measured"))
+    assert sup_b.endswith("| - | - | NOT MEASURED |")
     assert "supply tt pre" in tally["B"]["missing"]
     assert "case C area" in text and "900.0 um^2" in text        # recorded area wins over the layout
     assert "drawn by shiver.datasheet" in text                    # A and B: from their layouts
