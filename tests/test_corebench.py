@@ -29,11 +29,17 @@ def _sweep_rows():
     return cb.read_csv()
 
 
-@pytest.mark.parametrize("core", ["A", "B", "C"])
+@pytest.mark.parametrize("core", ["A", "B", pytest.param("C", marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival C at mos_ss 1.08 V 27 C does not "
+           "collapse within T_RUN (count 472 > 255, overflow: no bit, 0 bit/s; 80.5 uA > 80 uA); every "
+           "other corner gives a bit at 1.14 Mbit/s"))])
 def test_sweep_worst_corners_against_spec(core):
     """The committed sweep's worst corners held against bit_rate and
     core_current; the supply row: the lowest and highest VDD at which the
-    core was shown to start and produce bits (every swept corner must)."""
+    core was shown to start and produce bits at every swept process and
+    temperature corner of that VDD (a VDD with one dead corner does not count;
+    every swept corner must work)."""
     rows = [r for r in _sweep_rows() if r.core == core]
     src = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
     n_all = len(spice.all_corners())
@@ -50,10 +56,13 @@ def test_sweep_worst_corners_against_spec(core):
         pytest.skip(f"rival {core}: the committed sweep holds {len(rows)} of {n_all} "
                     "corners (make cores-sweep); no worst-corner figure from a partial sweep")
     dead = [r.corner for r in rows if not r.started]
-    vdds = sorted({next(c for c in spice.all_corners() if spice.corner_name(c) == r.corner)[1]
-                   for r in rows if r.started})
-    ok = [_rec(core, "supply", f"lowest VDD working ({len(rows)} corners)", vdds[0], src).passed,
-          _rec(core, "supply", f"highest VDD working ({len(rows)} corners)", vdds[-1], src).passed]
+    vdd_of = {r.corner: cb._corner_tuple(r.corner)[1] for r in rows}
+    vdds = sorted(v for v in set(vdd_of.values())
+                  if all(r.started for r in rows if vdd_of[r.corner] == v))
+    assert vdds, f"no supply at which every corner works: dead at {dead}"
+    lab = f"VDD working at all its corners ({len(rows)} corners)"
+    ok = [_rec(core, "supply", f"lowest {lab}", vdds[0], src).passed,
+          _rec(core, "supply", f"highest {lab}", vdds[-1], src).passed]
     for row, r, v in cb.worst(rows, core):
         chk = _rec(core, row, f"{r.corner} (worst of {len(rows)})", v, src)
         ok.append(chk.passed or row == "rival_c_count_window")    # held by the next test
@@ -63,9 +72,12 @@ def test_sweep_worst_corners_against_spec(core):
 
 
 
-@pytest.mark.xfail(strict=True, reason="honest FAIL (reports/core_sweep.md): rival C's noiseless count "
-                   "leaves the 40-160 window over temperature at fixed process/supply (e.g. tt 1.08 V: "
-                   "182 at -40 C, 27 at 125 C); holding it over temperature is the next release's tuning loop")
+@pytest.mark.xfail(strict=True, reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival C's "
+                   "noiseless count leaves the 40-160 window at 11 of 27 corners: low (21..35) at 6 of the 9 "
+                   "125 C corners and at ff 1.08 V 27 C, ss 1.32 V -40 C; high at tt 1.08 V -40 C (182), "
+                   "tt 1.32 V 27 C (173), ss 1.08 V 27 C (472, overflow). Not monotonic in temperature or "
+                   "supply (tt 1.32 V: 63 / 173 / 35 at -40 / 27 / 125 C), so a temperature-only tuning loop "
+                   "(next release) is not shown to be enough")
 def test_sweep_c_count_window_all_corners():
     """Rival C's collapse count (run 1, noiseless) inside the spec window at
     every one of the 27 corners (the lowest and highest count are recorded as

@@ -2,7 +2,7 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 875 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 27 of 27, B 2 of 27, C 21 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, B 2 of 27, C 27 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -82,8 +82,14 @@ core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 
 | mos_ff_1.08V_m40C | yes | 0.888 GHz | 55 | 10.1 uA | 1.14 Mb/s | 62.1 ns | 121 ps | +141.1 %/V | 92035 |  |
 | mos_ff_1.08V_27C | yes | 0.796 GHz | 35 | 6.56 uA | 1.14 Mb/s | 43.1 ns | 129 ps | +130.0 %/V | 92035 |  |
 | mos_ff_1.08V_125C | yes | 0.686 GHz | 21 | 5.06 uA | 1.14 Mb/s | 29.5 ns | 147 ps | +113.3 %/V | 92035 |  |
+| mos_ff_1.20V_m40C | yes | 1.03 GHz | 76 | 15.6 uA | 1.14 Mb/s | 72.7 ns | 103 ps | +111.3 %/V | 92035 |  |
+| mos_ff_1.20V_27C | yes | 0.917 GHz | 41 | 8.62 uA | 1.14 Mb/s | 43.9 ns | 112 ps | +104.3 %/V | 92035 |  |
+| mos_ff_1.20V_125C | yes | 0.778 GHz | 22 | 5.94 uA | 1.14 Mb/s | 28.5 ns | 131 ps | +93.4 %/V | 92035 |  |
+| mos_ff_1.32V_m40C | yes | 1.17 GHz | 116 | 26.6 uA | 1.14 Mb/s | 98.6 ns | 92 ps | +89.5 %/V | 92035 |  |
+| mos_ff_1.32V_27C | yes | 1.03 GHz | 47 | 11.1 uA | 1.14 Mb/s | 45.8 ns | 101 ps | +85.0 %/V | 92035 |  |
+| mos_ff_1.32V_125C | yes | 0.863 GHz | 24 | 7.01 uA | 1.14 Mb/s | 27.0 ns | 118 ps | +78.1 %/V | 92035 |  |
 
-Started at all 21 corners: **NO** (supply 1.08..1.32 V). Worst corners:
+Started at all 27 corners: **NO** (supply 1.08..1.32 V). Worst corners:
 
 ```
 bit_rate      mos_ss_1.08V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 0 bit/s        margin -1 Mbit/s      FAIL
