@@ -2,15 +2,16 @@
 corners.  Measured figures are held against spec rows (and recorded for the
 CI spec table) and can fail.
 
-Cost: the whole-core noiseless transient is run at the current-binding FAST
-corner only (~2 min); tt and the slow corner take bit rate from the slow-ring
+Cost: the whole-core noiseless transient (core current) runs at tt and the
+two extremes (56.5k / 122k / 37.8k time points at tt / ss / ff, 20 ps max step;
+~1.7 min wall for the three on two cores); tt and the slow corner take bit rate from the slow-ring
 bench and entropy from short noisy ring runs plus the sampler's decision
 points (the full whole-core table: `make rival_a-core`, reports/rival_a_core.md)."""
 import shutil
 
 import pytest
 
-from shiver import figures, spec, spice
+from shiver import figures, paths, spec, spice
 from shiver import rival_a as ra
 
 SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
@@ -38,11 +39,16 @@ def test_xschem_netlist_matches_spice():
     assert ra.devices(ra.xschem_netlist()) == ra.devices(ra.netlist())
 
 
-def test_core_current_fast_corner():
-    r = ra.core_runs([FAST], tag="_test")[0]
+@pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)
+def test_core_current(corner):
+    """The whole core (noiseless, EN at 5 ns, ~2.5 slow periods, 20 ps max
+    step), average supply current over whole strobe periods, held against
+    core_current; start-up within two slow periods of EN."""
+    r = ra.core_runs([corner], tag="_test")[0]
+    pts = len(spice.read_wrdata(paths.WORK / "rival_a_test" / f"core_{spice.corner_name(corner)}" / "core.dat"))
     print(f"f_fast {r.f_fast / 1e9:.3g} GHz, f_slow {r.f_slow / 1e6:.3g} MHz, "
-          f"start-up {r.t_start * 1e9:.0f} ns")
-    assert _check("core_current", r.i_avg, FAST, "whole core, noiseless").passed
+          f"start-up {r.t_start * 1e9:.0f} ns, I {r.i_avg * 1e6:.2f} uA, {pts} time points")
+    assert _check("core_current", r.i_avg, corner, "whole core, noiseless").passed
     assert r.t_start < 2 / r.f_slow          # first strobe within two slow periods of EN
 
 
