@@ -6,7 +6,7 @@ for the CI spec table (shiver.figures):
   stop at collapse) at tt and the two extremes: collapse count against the
   count window, bit rate (n_lsb per run period, the 255-lap timeout must fit
   the period);
-* the full core with its sg13g2_dfrbp_1 counter at tt and ff: the counter's
+* the full core with its sg13g2_dfrbp_1 counter at tt and the two extremes: the counter's
   own count agrees with the tap-edge count, core current per run period;
 * noisy races (trnoise per device from .noise) at the slowest corner: per-stage
   jitter -> model min-entropy of the kept LSBs (004 eqs. 8-9, jitter.hmin_C);
@@ -69,12 +69,12 @@ def _clean(corner, s=rc.DESIGN, tag=""):
 @pytest.fixture(scope="module")
 def sims():
     """All short-form runs of this module, two ngspice processes at a time:
-    worker 1 the two counter races, worker 2 the ring-only races."""
+    worker 1 the three counter races (tt and the extremes), worker 2 the ring-only races."""
     inv = rc.inv_noise(spice.SLOW)
 
     def counters():
         return {c: rc.race(c, name=f"ci_rc_counter_{spice.corner_name(c)}", t_stop=rc.T_STOP,
-                           tstep=rc.TMAX, counter=True) for c in (spice.TT, spice.FAST)}
+                           tstep=rc.TMAX, counter=True) for c in spice.SHORT_CORNERS}
 
     def rings():
         out = {c: _clean(c) for c in spice.SHORT_CORNERS}
@@ -111,7 +111,7 @@ def test_bit_rate(sims, corner):
     assert spec.check("bit_rate", rate).passed
 
 
-@pytest.mark.parametrize("corner", (spice.TT, spice.FAST), ids=spice.corner_name)
+@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_counter_and_core_current(sims, corner):
     """The full core (dfrbp_1 counter): its count agrees with the ring-only
     tap-edge count within 1 (the last, shrinking pulse), and one race's supply
@@ -119,6 +119,8 @@ def test_counter_and_core_current(sims, corner):
     full, ring = sims[1][corner], sims[0][corner]
     assert not full.ovf and abs(full.count - ring.count) <= 1, (full.count, ring.count)
     i = full.q_run / rc.T_RUN
+    pts = len(spice.read_wrdata(paths.WORK / f"ci_rc_counter_{spice.corner_name(corner)}" / "race.dat"))
+    print(f"count {full.count} (ring-only {ring.count}), I {i * 1e6:.2f} uA, {pts} time points")
     figures.record("C", "core_current", spice.corner_name(corner), i, SRC + " (with counter)")
     assert spec.check("core_current", i).passed
 
