@@ -134,7 +134,7 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         if v["kind"] == "report":
             continue
         u = v.get("unit", "")
-        lim = (f"{spec.eng(v['lo'], u)} .. {spec.eng(v['hi'], u)}" if v["kind"] == "range"
+        lim = (f"{spec.eng(v['lo'], u)} .. {spec.eng(v['hi'], u)}" if v["kind"] in ("range", "span")
                else f"{'>=' if v['kind'] == 'min' else '<='} {spec.eng(v['limit'], u)}")
         out += [f"### `{row}`: {v['title']}", "", f"Limit **{lim}**; brief: '{v['brief']}'."
                 + (f" Limit reason: {v['reason']}" if v.get("reason") else ""), ""]

@@ -45,7 +45,7 @@ class Check:
     def line(self, spec) -> str:
         r = spec[self.row]
         u = r.get("unit", "")
-        lim = (f"[{eng(r['lo'], u)}, {eng(r['hi'], u)}]" if r["kind"] == "range"
+        lim = (f"[{eng(r['lo'], u)}, {eng(r['hi'], u)}]" if r["kind"] in ("range", "span")
                else f"{'>=' if r['kind'] == 'min' else '<='} {eng(r['limit'], u)}")
         return (f"{self.row:13s} {self.corner:24s} limit {lim:16s} brief '{r['brief']}'  "
                 f"measured {eng(self.measured, u):14s} margin {eng(self.margin, u):14s} "
@@ -62,6 +62,13 @@ def check(row: str, measured: float, corner: str = "", spec=None) -> Check:
         m = r["limit"] - measured
     elif k == "range":
         m = min(measured - r["lo"], r["hi"] - measured)
+    elif k == "span":
+        # an operating range that must cover lo..hi: a figure labelled as the
+        # lowest (highest) supply at which the block works must reach lo (hi);
+        # any other figure is one operating point and must lie inside lo..hi
+        end = corner.strip().split(" ")[0].lower()
+        m = (r["lo"] - measured if end == "lowest" else measured - r["hi"] if end == "highest"
+             else min(measured - r["lo"], r["hi"] - measured))
     else:
         raise ValueError(f"row {row} is '{k}': reported, not checked")
     return Check(row, measured, corner, bool(m >= 0), m)
@@ -72,7 +79,7 @@ def table(spec=None) -> str:
     out = [f"{'row':13s} {'limit':22s} {'brief figure':40s} reason"]
     for key, r in spec.items():
         u = r.get("unit", "")
-        if r["kind"] == "range":
+        if r["kind"] in ("range", "span"):
             lim = f"{eng(r['lo'], u)} .. {eng(r['hi'], u)}"
         elif r["kind"] == "report":
             lim = f"spread, {r['runs']} runs"
