@@ -39,7 +39,7 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
 | `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A), rate/current (B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
-| `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, resumable, not in CI) | `reports/record128.md` |
+| `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, not in CI; resumable: the committed `reports/record128_<core>.csv` seeds the run cache, so a partial record grows across sessions and machines) | `reports/record128.md` |
 | `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
 
 `python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
