@@ -23,20 +23,41 @@ gives ff 89, gear at 30 ps tt 79 and ff no collapse in 165 laps: the ff drift,
 shared machine (load 15-18 on 8 cores): ~285 s wall per corner with 2 ngspice,
 ~10-11 CPU-min in all (2 OpenMP threads per ngspice), plus kpex ~2.8 CPU-min.
 Long form with noisy races: `make rival_c-post` -> reports/rival_c_postlayout.md.
+
+min_entropy at the slowest corner post-layout (`test_post_min_entropy_ss`): on the
+same extracted whole core, NOISY_RUNS = 2 noisy races at mos_ss 1.08 V 125 C
+(trnoise per ring device sized from .noise, nt = stage delay / 5 from the
+noiseless post-layout lap, as tests/test_rival_c.py; fixed seeds 700, 701, the
+seeds of `make rival_c-post`), same CI step (20 ps, gear) as the noiseless race
+they are compared with; each capped at NOISY_LAPS laps (sigma_from_laps uses only
+the laps before 60 % of the noiseless count).  sigma_stage from the lap jitter,
+the model (jitter.collapse_params / hmin_C, 1 LSB) with the post-layout count and
+drift: the pre-layout short form's method.  All races of this module run once per
+pytest run (shared by the xdist workers under a file lock), two ngspice at a time.
+Measured (session 5): sigma_stage 810 fs (white-only cross-check from the separation's
+per-lap steps, fit_separation: 809 fs; long form 5 ps trap, same seeds, uncapped: 753 fs),
+count 50, drift -11.85 ps/lap, model sd 2.73, H_min 1.000.  Added cost 14.1k + 14.1k =
+28.2k accepted steps against the noiseless races' 24.5k (1.15x); the whole file 320 s
+wall with -n 2 (kpex included) on the loaded machine.
 Two ngspice processes at a time.  A noiseless count is never entropy.
 """
 from __future__ import annotations
 
+import pickle
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
-from shiver import figures, paths, rival_c as rc, signoff, spec, spice
+from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice
 
 CAP = 165                       # laps simulated (> the window's hi, 160)
 LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.2e-9, "mos_ff": 1.35e-9}   # post-layout lap, upper guess
 CI_TMAX, CI_METHOD = 20e-12, "gear"
 SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, noiseless"
+N_LSB = 1                       # kept LSBs (as tests/test_rival_c.py)
+NOISY_RUNS, NOISY_SEED = 2, 700
+NOISY_LAPS = 34                 # > 0.6 x the ss post count (50) + 2: the laps sigma_from_laps uses
 
 pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
 
@@ -50,23 +71,63 @@ def full():
     return rc.post_core(net, counter=True)
 
 
-def _hold(full, tmax, method, tag) -> list[str]:
-    """One race per corner (2 ngspice at a time); records count, bit rate and
-    current per corner; returns the failing spec lines."""
+def steps(name: str) -> int:
+    """Accepted time points of a kept run (rows of its race.dat)."""
+    with open(paths.WORK / name / "race.dat") as f:
+        return sum(1 for line in f if line.strip() and not line.lstrip().startswith(("t", "#")))
+
+
+def _races(full, tmax, method, tag, noisy: int = 0):
+    """One noiseless race per corner and `noisy` noisy races at the slowest corner
+    (after its noiseless race: nt from its lap), 2 ngspice at a time."""
     def one(c):
         cn = spice.corner_name(c)
         t_stop = 0.5e-9 + CAP * LAP[c[0]]
-        r = rc.race(c, name=f"ci_rc_post_{tag}_{cn}", t_stop=t_stop, tstep=tmax, counter=True,
+        name = f"ci_rc_post_{tag}_{cn}"
+        r = rc.race(c, name=name, t_stop=t_stop, tstep=tmax, counter=True,
                     core=full, method=method)
         ok = rc.collapsed(r, t_stop)
         i_run = None if ok else rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
-        return c, r, ok, i_run
+        return c, r, ok, i_run, steps(name)
 
+    order = [spice.SLOW] + [c for c in spice.SHORT_CORNERS if c != spice.SLOW]
     with ThreadPoolExecutor(2) as ex:
-        res = list(ex.map(one, spice.SHORT_CORNERS))
+        fut = {c: ex.submit(one, c) for c in order}
+        inv = rc.inv_noise(spice.SLOW) if noisy else None
+
+        def go(k):
+            cl = fut[spice.SLOW].result()[1]
+            nt = noise.nt_for_delay(cl.t_lap / rc.DESIGN.n_stages)
+            name = f"ci_rc_post_{tag}_noisy_{k}"
+            r = rc.race(spice.SLOW, name=name, t_stop=0.5e-9 + NOISY_LAPS * LAP["mos_ss"],
+                        tstep=tmax, counter=True, inv=inv, nt=nt, seed=NOISY_SEED + k,
+                        core=full, method=method)
+            return r, steps(name)
+
+        nfut = [ex.submit(go, k) for k in range(noisy)]
+        res = [fut[c].result() for c in spice.SHORT_CORNERS]
+        return res, [f.result() for f in nfut]
+
+
+@pytest.fixture(scope="module")
+def ci(full):
+    """The CI races once per pytest run: the first xdist worker runs them, the
+    others wait on the lock and load them (never more than 2 ngspice)."""
+    pk = paths.BUILD / "rival_c_layout" / "ci_races" / "races.pkl"
+
+    def make(rerun):
+        if rerun or not pk.exists():
+            pk.write_bytes(pickle.dumps(_races(full, CI_TMAX, CI_METHOD, "ci", NOISY_RUNS)))
+        return pickle.loads(pk.read_bytes())
+    return signoff.once_per_run(pk.parent, make)
+
+
+def _hold(res, tmax, method) -> list[str]:
+    """Records count, bit rate and current per corner from the races `res`;
+    returns the failing spec lines."""
     sp, bad = spec.load(), []
     src = f"{SRC}, max step {tmax * 1e12:.0f} ps {method or 'trap'})"
-    for c, r, ok, i_run in res:
+    for c, r, ok, i_run, _ in res:
         cn = spice.corner_name(c)
         k = rc.race_count(r, ok, CAP)
         fits = rc.timeout_fits(r.t_lap)
@@ -84,14 +145,42 @@ def _hold(full, tmax, method, tag) -> list[str]:
     return bad
 
 
-def test_post_ci(full):
+def test_post_ci(ci):
     """CI form: coarse step (20 ps, gear), count / bit rate / current at tt, ss, ff."""
-    bad = _hold(full, CI_TMAX, CI_METHOD, "ci")
+    print("accepted steps (noiseless races):", [s for *_, s in ci[0]])
+    bad = _hold(ci[0], CI_TMAX, CI_METHOD)
     assert not bad, "\n".join(bad)
+
+
+def test_post_min_entropy_ss(ci):
+    """Model min-entropy (1 LSB) at the slowest corner post-layout: sigma_stage
+    from the NOISY_RUNS noisy races' lap jitter against the noiseless post-layout
+    race (rc.sigma_from_laps), the model with the post-layout count and drift."""
+    res, noisy = ci
+    c, cl, ok, _, st_clean = next(x for x in res if x[0] == spice.SLOW)
+    assert ok, "the ss post-layout race does not collapse: no model H_min"
+    S = rc.DESIGN.n_stages
+    sig = rc.sigma_from_laps(cl, [r for r, _ in noisy], S)
+    _, d = rc.drift_fit(cl)
+    k = cl.count + 256 * cl.ovf
+    m, lam = jitter.collapse_params(k * abs(d), abs(d), sig, S)
+    h = jitter.hmin_C(m, lam, N_LSB)
+    n_st = [s for _, s in noisy]
+    cn = f"slowest {spice.corner_name(c)} post-layout"
+    src = (f"tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, max step {CI_TMAX * 1e12:.0f} ps "
+           f"{CI_METHOD}): model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} noisy races "
+           f"(seeds {NOISY_SEED}+k, {NOISY_LAPS} laps cap), count {k}, drift {d * 1e12:.2f} ps/lap, "
+           f"mean {m:.1f}, sd {jitter.collapse_sd(m, lam):.2f}; noisy steps {'+'.join(map(str, n_st))}")
+    print(src, "H_min", h, "clean ss steps", st_clean)
+    figures.record("C", "min_entropy", cn, h, src)
+    assert 0.05e-12 < sig < 2e-12, sig
+    chk = spec.check("min_entropy", h, cn)
+    assert chk.passed, chk.line(spec.load())
 
 
 @pytest.mark.slow
 def test_post_long(full):
     """Long form: the same races at the converged step (rc.TMAX = 5 ps, trapezoidal)."""
-    bad = _hold(full, rc.TMAX, None, "long")
+    res, _ = _races(full, rc.TMAX, None, "long")
+    bad = _hold(res, rc.TMAX, None)
     assert not bad, "\n".join(bad)

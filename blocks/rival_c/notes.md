@@ -412,3 +412,29 @@ or lower ff's mean count (120 noiseless is near the window's top against a 255 c
 faster designed drift at ff.  A 9-bit counter alone (512 laps fit T_RUN at tt and ff, not at
 ss, where no run times out) is not enough: generator, kmax 511, 1/f over races: timeouts tt
 0.27 %, ff 6.5 %, SP800-22 still FAIL at both (ff MCV 0.907).
+
+## Session 5: min_entropy at the slowest corner post-layout in CI (measured)
+`tests/test_rival_c_postlayout.py::test_post_min_entropy_ss`, command
+`PYTHONPATH=. OMP_NUM_THREADS=1 build/venv/bin/python -m pytest -n 2 -q tests/test_rival_c_postlayout.py`
+(2 passed, 320 s wall incl. kpex, 0 spec rows FAIL).  Same kpex-extracted whole core
+(counter included) and CI step (20 ps max, gear) as `test_post_ci`; all races of the file
+now run once per pytest run (module fixture `ci` under `signoff.once_per_run`, pickled in
+build/rival_c_layout/ci_races/, so the xdist workers never run more than 2 ngspice).
+* 2 noisy races at mos_ss 1.08 V 125 C, trnoise per ring device from .noise of the
+  reference inverter, nt = (post-layout lap / 16) / 5 as tests/test_rival_c.py, seeds 700
+  and 701 (those of `make rival_c-post`), each capped at 34 laps (sigma_from_laps only
+  uses laps before 60 % of the noiseless count, 30 of 50).
+* sigma_stage (rc.sigma_from_laps against the noiseless post race) **810 fs**; white-only
+  cross-check from the separation's per-lap steps (rc.fit_separation kappa_sep
+  8.09e-8 sqrt(s) -> kappa_sep sqrt(t_lap)/sqrt(2S)) 809 fs: the lap jitter here is white.
+  Long form (5 ps trap, uncapped, session 3): 753 fs.  Pre-layout 431 fs.
+* Model (jitter.collapse_params / hmin_C, 1 LSB) with the post-layout count 50 and drift
+  -11.85 ps/lap (lap 3194 ps): mean 50.0, sd 2.73, **H_min 1.000** ("slowest
+  mos_ss_1.08V_125C post-layout", PASS >= 0.9).  Sigma halved would still give 0.9998.
+* Cost: noisy races 14080 + 14079 accepted steps = 28.2k, against the existing C post
+  test's noiseless races 7.8k / 8.6k / 8.1k = 24.5k: **1.15x more** (well under 3x, so the
+  full 2-race form is kept).
+* Not done: vn_bias post-layout (tt/ss/ff).  The behavioural generator row needs the
+  white kappa, the flicker zeta (race-to-race drift spread; 2 capped races cannot fit it,
+  and it causes the timeouts that set the bias) and the drift table per corner; only ss
+  has noisy post-layout races, tt/ff none.  Not added rather than invented.
