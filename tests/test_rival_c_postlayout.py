@@ -34,9 +34,13 @@ the laps before 60 % of the noiseless count).  sigma_stage from the lap jitter,
 the model (jitter.collapse_params / hmin_C, 1 LSB) with the post-layout count and
 drift: the pre-layout short form's method.  All races of this module run once per
 pytest run (shared by the xdist workers under a file lock), two ngspice at a time.
-Measured (session 5): sigma_stage 810 fs (white-only cross-check from the separation's
-per-lap steps, fit_separation: 809 fs; long form 5 ps trap, same seeds, uncapped: 753 fs),
-count 50, drift -11.85 ps/lap, model sd 2.73, H_min 1.000.  Added cost 14.1k + 14.1k =
+Measured (session 5), two runs: sigma_stage 810 / 578 fs (white-only cross-check from
+the separation's per-lap steps, fit_separation: 809 / 611 fs; long form 5 ps trap, uncapped:
+753 fs), count 50, drift -11.85 ps/lap, model sd 2.73 / 1.95, H_min 1.000 in both.
+NOT reproducible despite the fixed seeds: ngspice 45 fills trnoise's Wallace pool
+(initw) from the process id at start-up, before any rndseed/setseed/.option seed
+takes effect (checked on a 1-resistor deck: all three leave trnoise unrepeatable,
+while sgauss() repeats); the seeds are kept as labels.  Added cost 14.1k + 14.1k =
 28.2k accepted steps against the noiseless races' 24.5k (1.15x); the whole file 320 s
 wall with -n 2 (kpex included) on the loaded machine.
 Two ngspice processes at a time.  A noiseless count is never entropy.

@@ -416,7 +416,7 @@ ss, where no run times out) is not enough: generator, kmax 511, 1/f over races: 
 ## Session 5: min_entropy at the slowest corner post-layout in CI (measured)
 `tests/test_rival_c_postlayout.py::test_post_min_entropy_ss`, command
 `PYTHONPATH=. OMP_NUM_THREADS=1 build/venv/bin/python -m pytest -n 2 -q tests/test_rival_c_postlayout.py`
-(2 passed, 320 s wall incl. kpex, 0 spec rows FAIL).  Same kpex-extracted whole core
+(2 passed, 320 s and 404 s wall incl. kpex in two runs, 0 spec rows FAIL).  Same kpex-extracted whole core
 (counter included) and CI step (20 ps max, gear) as `test_post_ci`; all races of the file
 now run once per pytest run (module fixture `ci` under `signoff.once_per_run`, pickled in
 build/rival_c_layout/ci_races/, so the xdist workers never run more than 2 ngspice).
@@ -424,7 +424,17 @@ build/rival_c_layout/ci_races/, so the xdist workers never run more than 2 ngspi
   reference inverter, nt = (post-layout lap / 16) / 5 as tests/test_rival_c.py, seeds 700
   and 701 (those of `make rival_c-post`), each capped at 34 laps (sigma_from_laps only
   uses laps before 60 % of the noiseless count, 30 of 50).
-* sigma_stage (rc.sigma_from_laps against the noiseless post race) **810 fs**; white-only
+* **Not reproducible run to run, despite the fixed seeds.** A second identical run gave
+  sigma_stage **578 fs** (per race 593 / 561 fs; white-only cross-check 611 fs), model sd
+  1.95, H_min 1.000 again (0.99999996).  Cause (checked): ngspice 45 fills trnoise's
+  Wallace normal pool (initw, src/frontend/trannoise/wallace.c) from the process id at
+  start-up; `setseed`, `set rndseed` (in .control or .spiceinit) and `.option seed` come
+  later and leave trnoise unrepeatable (1-resistor trnoise deck: different each run with
+  all three; `sgauss(0)` after `setseed` repeats).  The same holds for every noisy bench
+  of the project (the pre-layout short form, rival B's note of f539925).  A reproducible
+  figure needs the noise drawn in Python (numpy, fixed seed) into PWL sources: not done.
+  The spec row is far from binding here (H_min >= 0.9998 for sigma down to half).
+* First run: sigma_stage (rc.sigma_from_laps against the noiseless post race) **810 fs**; white-only
   cross-check from the separation's per-lap steps (rc.fit_separation kappa_sep
   8.09e-8 sqrt(s) -> kappa_sep sqrt(t_lap)/sqrt(2S)) 809 fs: the lap jitter here is white.
   Long form (5 ps trap, uncapped, session 3): 753 fs.  Pre-layout 431 fs.
