@@ -6,7 +6,7 @@
 ALL_TARGETS += cores-sweep rival_a-mc
 .PHONY: cores-sweep rival_a-mc
 cores-sweep: setup
-	NPROC=2 $(PY) -m shiver.corebench --sweep --corners all --jobs 2
+	NPROC=2 $(PY) -m shiver.corebench --sweep --corners all --extremes-first --jobs 2
 rival_a-mc: setup
 	$(PY) -m shiver.corebench --mc-a --jobs 2
 

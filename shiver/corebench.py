@@ -286,6 +286,20 @@ def run_corner(core: Core, corner, tag="", en=None, n_pre=N_PRE, n_post=N_POST, 
     return row
 
 
+def extremes_first(corners):
+    """The corners ordered by how many of process, supply and temperature are
+    off nominal (tt, 1.2 V, 27 C), most first; the slow (ss, low VDD, hot) and
+    fast (ff, high VDD, cold) extremes lead.  Stable otherwise."""
+    tt, v0, t0 = spice.TT
+
+    def off(k):
+        c, v, t = k
+        n = (c != tt) + (v != v0) + (t != t0)
+        lead = k in (spice.SLOW, spice.FAST)
+        return (-lead, -n)
+    return sorted(corners, key=off)
+
+
 def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[CoreRow]:
     """Every (core, corner), `jobs` ngspice processes at a time.  With `out`
     (a csv path) the table and reports/core_sweep.md are rewritten as each
@@ -700,6 +714,9 @@ def main(argv=None):
     ap.add_argument("--corners", default="all", choices=("all", "short"),
                     help="all 27, or tt + the two extreme corners")
     ap.add_argument("--cores", default="ABC")
+    ap.add_argument("--extremes-first", action="store_true",
+                    help="run the corners farthest from tt first (process, supply, temperature "
+                         "each off nominal), so a partial sweep holds the corners that bind")
     ap.add_argument("--keep", action="store_true", help="keep the rows already in reports/core_sweep.csv "
                     "(--mc-a-sampler: the corners of reports/rival_a_mc_sampler.csv not in --mc-corners)")
     ap.add_argument("--mc-a", action="store_true")
@@ -714,6 +731,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.sweep:
         corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
+        if a.extremes_first:
+            corners = extremes_first(corners)
         sweep(a.cores, corners, a.jobs, out=CSV, keep=read_csv() if a.keep and CSV.exists() else ())
         print(MD.read_text())
     if a.mc_a:

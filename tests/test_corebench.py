@@ -118,3 +118,12 @@ def test_planted_fault_en_low_fails_start_up():
     assert not r.started and "did not start" in r.note
     with pytest.raises(AssertionError):
         _check_row(r)
+
+
+def test_extremes_first_order():
+    """`--extremes-first`: the slow and fast extremes lead, tt 1.2 V 27 C is
+    last, and no corner is lost or repeated."""
+    allc = spice.all_corners()
+    order = cb.extremes_first(allc)
+    assert order[:2] == [SLOW, FAST] and order[-1] == TT
+    assert sorted(order) == sorted(allc)
