@@ -87,13 +87,16 @@ CORES = {
 }
 
 # first guess of the slowness of a corner (strobe period / tt); a wrong guess
-# only costs a rerun (run_free retries with the measured period)
-_PROC = {"mos_tt": 1.0, "mos_ss": 1.35, "mos_ff": 0.72}
+# costs a whole rerun (run_free retries with the measured period), a guess 5 %
+# long costs 5 % more steps; the cores' t_strobe_tt are 8-12 % above tt.  Process, supply and temperature factors from rival
+# A's slow ring over the 27 corners (reports/core_sweep.csv): ss/tt 1.12, ff/tt
+# 0.91 at 1.2 V 27 C; period ~ (1.2/V)^1.4; +0.33..0.37 %/C.
+_PROC = {"mos_tt": 1.0, "mos_ss": 1.15, "mos_ff": 0.95}
 
 
 def guess_scale(corner) -> float:
     c, v, t = corner
-    return _PROC[c] * (1.2 / v) ** 1.5 * (1 + 0.001 * (t - 27))
+    return _PROC[c] * (1.2 / v) ** 1.4 * (1 + 0.0037 * (t - 27))
 
 
 def c_design():

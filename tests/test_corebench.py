@@ -127,3 +127,15 @@ def test_extremes_first_order():
     order = cb.extremes_first(allc)
     assert order[:2] == [SLOW, FAST] and order[-1] == TT
     assert sorted(order) == sorted(allc)
+
+
+def test_strobe_guess_covers_committed_corners():
+    """The first-guess strobe period of a free-running core (guess_scale x
+    t_strobe_tt) is not shorter than the period measured at any corner of the
+    committed sweep: an under-guess costs a whole rerun of a corner (~36 CPU-min
+    for B)."""
+    rows = [r for r in _sweep_rows() if cb.CORES[r.core].kind == "free" and r.bit_rate > 0]
+    named = {spice.corner_name(k): k for k in spice.all_corners()}
+    short = [(r.core, r.corner) for r in rows
+             if cb.guess_scale(named[r.corner]) * cb.CORES[r.core].t_strobe_tt * r.bit_rate < 1]
+    assert rows and not short, short

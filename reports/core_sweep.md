@@ -2,7 +2,7 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 875 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 27 of 27, B 2 of 27, C 27 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, B 4 of 27, C 27 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -49,12 +49,14 @@ core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | mos_tt_1.08V_m40C | yes | 0.858 GHz | 3.04 MHz | 38.5 uA | 3.04 Mb/s | 0 ns | 1956 ps | +159.4 %/V | +131.4 %/V | 94048 |  |
 | mos_tt_1.08V_27C | yes | 0.774 GHz | 2.36 MHz | 34.8 uA | 2.36 Mb/s | 0 ns | 1944 ps | +148.4 %/V | +124.5 %/V | 100797 |  |
+| mos_tt_1.20V_m40C | yes | 1.02 GHz | 3.51 MHz | 51.7 uA | 3.51 Mb/s | 0 ns | 1521 ps | +122.6 %/V | +106.8 %/V | 80310 |  |
+| mos_tt_1.20V_27C | yes | 0.907 GHz | 2.71 MHz | 46.4 uA | 2.71 Mb/s | 0 ns | 1575 ps | +115.0 %/V | +102.8 %/V | 86072 |  |
 
-Started at all 2 corners: **yes** (supply 1.08..1.08 V). Worst corners:
+Started at all 4 corners: **yes** (supply 1.08..1.20 V). Worst corners:
 
 ```
 bit_rate      mos_tt_1.08V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.364 Mbit/s   margin 1.364 Mbit/s   PASS
-core_current  mos_tt_1.08V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 38.48 uA       margin 41.52 uA       PASS
+core_current  mos_tt_1.20V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 51.67 uA       margin 28.33 uA       PASS
 ```
 
 ## Rival C
