@@ -792,22 +792,38 @@ def mc_race(seed: int, corner, t_stop: float, name: str) -> Race:
     return parse_race(r, corner[1])
 
 
-def mc(corner, runs=None, seed0=None, jobs=2) -> list:
+def mc(corner, runs=None, seed0=None, jobs=2, laps=262, tag="") -> list:
     """Fixed-seed Monte Carlo (spec row mc_spread): seeds seed0 .. seed0+runs-1,
     collapse count (noiseless, ring-only short form) and ring (lap) frequency.
-    A spread of one die to the next, never counted as entropy."""
+    A spread of one die to the next, never counted as entropy.  laps: stop
+    after about this many laps (262: a 256-lap timeout is seen as one; the CI
+    short form stops at 16, after the 12 laps that fix the drift, so its count
+    is only a lower bound)."""
     from concurrent.futures import ThreadPoolExecutor
     from . import spec, spice
     sp = spec.load()["mc_spread"]
     runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
     t_lap = {"mos_ss": 2.1e-9, "mos_ff": 0.9e-9}.get(corner[0], 1.3e-9)
-    t_stop = 0.5e-9 + 262 * t_lap            # a 256-lap timeout is seen as one
+    t_stop = 0.5e-9 + laps * t_lap
     cn = spice.corner_name(corner)
-    go = lambda k: mc_race(seed0 + k, corner, t_stop, f"rival_c/mc/{cn}_{seed0 + k}")
+    go = lambda k: mc_race(seed0 + k, corner, t_stop, f"rival_c/mc{tag}/{cn}_{seed0 + k}")
     with ThreadPoolExecutor(jobs) as ex:
         rs = list(ex.map(go, range(runs)))
     return [dict(seed=seed0 + k, count=r.count + 256 * r.ovf, ovf=r.ovf, f_lap=1 / r.t_lap,
                  drift=r.drift) for k, r in enumerate(rs)]
+
+
+def mc_counts_committed(path=None) -> dict:
+    """{corner name: [count per seed]} from the committed report's 'Counts per
+    seed' line (written by mc_report)."""
+    path = path or paths.REPORTS / "rival_c_mc.md"
+    out = {}
+    for ln in Path(path).read_text().splitlines():
+        if ln.startswith("Counts per seed: "):
+            for part in ln[len("Counts per seed: "):].split(";"):
+                name, vals = part.split(":")
+                out[name.strip()] = [int(x) for x in vals.split()]
+    return out
 
 
 def mc_report(corners=None, path=None) -> str:
@@ -826,7 +842,7 @@ def mc_report(corners=None, path=None) -> str:
           "| corner | runs | count median | count mean (excl. timeouts) | count sd (excl. timeouts) | "
           "count min / max | timeouts | in window 40-160 | f_lap mean | f_lap sd/mean | drift mean / sd ps/lap |",
           "|" + "---|" * 11]
-    per = []
+    per, per_dr = [], []
     for c in corners:
         r = mc(c)
         k = np.array([x["count"] for x in r]); f = np.array([x["f_lap"] for x in r])
@@ -840,7 +856,9 @@ def mc_report(corners=None, path=None) -> str:
                   f"{f.mean() / 1e6:.1f} MHz | {f.std(ddof=1) / f.mean() * 100:.2f} % | "
                   f"{np.nanmean(dr):.2f} / {np.nanstd(dr, ddof=1):.2f} |")
         per.append(f"{spice.corner_name(c)}: " + " ".join(str(x) for x in k))
-    md += ["", "Counts per seed: " + "; ".join(per)]
+        per_dr.append(f"{spice.corner_name(c)}: " + " ".join(f"{x:.2f}" for x in dr))
+    md += ["", "Counts per seed: " + "; ".join(per), "",
+           "Drift per seed (ps/lap, first 12 laps): " + "; ".join(per_dr)]
     path = path or paths.REPORTS / "rival_c_mc.md"
     path.write_text("\n".join(md) + "\n")
     return "\n".join(md)

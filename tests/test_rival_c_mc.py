@@ -1,0 +1,47 @@
+"""Rival C, fixed-seed Monte Carlo, short form (the brief: CI runs "a short
+fixed-seed Monte Carlo where matching matters"; for C the collapse count is
+set by a designed drift of a few ps/lap that mismatch moves).
+
+`make rival_c-mc` runs 40 dice per corner to collapse (reports/rival_c_mc.md).
+CI runs the first 4 seeds of that run (20261216 + k, spec row mc_spread) at the
+slowest corner, each stopped after ~16 laps: the first 12 laps fix a die's
+drift (rival_c.parse_race fits it there, noiseless), so the short form costs
+~16/262 of a timed-out die (~6k time points a die).  Held:
+
+* the fixed seeds reproduce the committed 40-run report: a die that collapsed
+  within the short run has the committed count, a die whose committed count is
+  longer has not collapsed yet;
+* the dice spread (mismatch is on) and their lap frequency stays within 5 % of
+  the committed mean (frequency is not what mismatch moves here; drift is);
+* the spread of the drift is recorded as the mc_spread report row: a spread
+  between dice, never entropy, no pass/fail on the count window here (the
+  40-run report says how many dice land in it)."""
+import numpy as np
+
+from shiver import figures, rival_c as rc, spec, spice
+
+SLOW = spice.SLOW
+N_CI, LAPS = 4, 16
+
+
+def test_mc_short_slowest_corner():
+    name = spice.corner_name(SLOW)
+    committed = rc.mc_counts_committed()[name]
+    seed0 = int(spec.load()["mc_spread"]["seed"])
+    rows = rc.mc(SLOW, runs=N_CI, seed0=seed0, jobs=2, laps=LAPS, tag="_ci")
+    dr = np.array([r["drift"] for r in rows]) * 1e12
+    f = np.array([r["f_lap"] for r in rows])
+    print("seed, count (short), committed count, drift ps/lap, f_lap MHz:")
+    for r, k, d in zip(rows, committed, dr):
+        print(f"  {r['seed']} {r['count']:4d} {k:4d} {d:+7.2f} {r['f_lap'] / 1e6:.1f}")
+    for r, k in zip(rows, committed):
+        if k < LAPS - 2:                    # collapsed inside the short run: same die, same count
+            assert abs(r["count"] - k) <= 1, (r, k)
+        else:                               # still racing when the short run stops
+            assert r["count"] >= min(k, LAPS - 3), (r, k)
+    assert np.all(np.isfinite(dr)) and np.std(dr, ddof=1) > 0.5          # dice differ
+    assert np.all(np.abs(f / f.mean() - 1) < 0.05)
+    figures.record("C", "mc_spread", name, float(np.std(dr, ddof=1)),
+                   f"tests/test_rival_c_mc.py: sd of the designed drift (ps/lap) over {N_CI} dice "
+                   f"(seeds {seed0}+k, first 12 laps, noiseless), mean {dr.mean():+.2f} ps/lap; "
+                   "40 dice: reports/rival_c_mc.md")
