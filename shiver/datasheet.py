@@ -104,6 +104,46 @@ def _verdict(n_have: int, n_cols: int, n_other: int, fails: int) -> str:
     return f"PASS on {n_have}/{n_cols}" + (f" + {n_other} other" if n_other else "")
 
 
+# ------------------------------------------------------------------ mismatch
+def mismatch_runs() -> dict:
+    """The committed 40-dice runs (make targets, not CI), per rival and corner:
+    {rival: [(corner, dice, what, value text, dice failing the row or out of
+    window, source)]}.  A and B: the model min-entropy of each die's static
+    sampled pattern on the extracted core, with the corner's white jitter (the
+    same for every die); C: the die's noiseless collapse count against its
+    window.  Spreads between dice: a die keeps its draw, so none of it is entropy."""
+    import numpy as np
+    sp = spec.load()
+    hlim = sp["min_entropy"]["limit"]
+    lo, hi = sp["rival_c_count_window"]["lo"], sp["rival_c_count_window"]["hi"]
+    out = {b: [] for b in figures.RIVALS}
+
+    def hrows(rows, src):
+        by = {}
+        for r in rows:
+            if r["run"] != "nom":
+                by.setdefault(r["corner"], []).append(float(r["hmin"]))
+        return [(c, len(h), "H_min per die", f"min {min(h):.3f}, median {float(np.median(h)):.3f}",
+                 f"{sum(x < hlim for x in h)} of {len(h)} below {hlim:g}", src)
+                for c, h in by.items()]
+    for b, name, cmd in (("A", "rival_a_mc_sampler.csv", "make rival_a-mc-sampler"),
+                         ("B", "rival_b_mc_post.csv", "make rival_b-mc-post")):
+        p = paths.REPORTS / name
+        if p.exists():
+            out[b] = hrows(paths.csv_rows(p), f"reports/{name} (`{cmd}`, kpex core)")
+    try:
+        from . import rival_c
+        for c, k in rival_c.mc_counts_committed().items():
+            k = np.array(k)
+            out["C"].append((c, k.size, "collapse count", f"median {float(np.median(k)):.0f}, "
+                             f"{int((k >= 256).sum())} timeouts",
+                             f"{int(((k >= lo) & (k <= hi)).sum())} of {k.size} in {lo:g}..{hi:g}",
+                             "reports/rival_c_mc.md (`make rival_c-mc`, schematic ring)"))
+    except OSError:
+        pass
+    return out
+
+
 def build(recs: list[dict], src: str) -> tuple[str, dict]:
     sp = spec.load()
     area = _area(recs, sp)
@@ -199,6 +239,17 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         out += [f"| {r['block']} | {r['row']} | {r['corner']} | {r['value']:.4g} | {r['source']} |"
                 for r in sorted(rep, key=lambda r: (r["block"], r["row"], r["corner"]))]
         out.append("")
+    # --------------------------------------------------------------- mismatch (committed runs)
+    mm = mismatch_runs()
+    if any(mm.values()):
+        out += ["## Mismatch: the 40-dice runs on record (spreads, never entropy)", "",
+                "Fixed seeds (spec row mc_spread), the corner's kit mismatch library; committed reports of "
+                "the make targets named (not re-run by CI, which runs a short form of each).", "",
+                "| rival | corner | dice | figure | spread | against the row | source |",
+                "|---|---|---|---|---|---|---|"]
+        for b in figures.RIVALS:
+            out += [f"| {b} | {c} | {n} | {w} | {v} | {f} | {s} |" for c, n, w, v, f, s in mm[b]]
+        out.append("")
     # --------------------------------------------------------------- gaps
     out += ["## Not measured (per rival: row, corner, stage with no figure on record)", ""]
     gaps = figures.missing_text(recs)
@@ -237,9 +288,18 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         summ.append("Every rival has at least one FAIL among its measured figures: no winner on "
                     "measured grounds yet (smallest first: "
                     + ", ".join(f"{b} {len(tally[b]['fail'])} FAIL" for b, _ in ranked) + ").")
+    slow = [(b, x) for b in figures.RIVALS for x in mm[b] if x[0] == spice_slow_name()]
+    if slow:
+        summ += ["", "Under mismatch at the slowest corner (committed 40-dice runs, section below): "
+                 + "; ".join(f"{b}: {x[4]} ({x[2]})" for b, x in slow) + "."]
     summ.append("")
     out[sec_summary:sec_summary] = summ
     return "\n".join(out) + "\n", tally
+
+
+def spice_slow_name() -> str:
+    from . import spice
+    return spice.corner_name(spice.SLOW)
 
 
 def main(argv=None) -> int:

@@ -42,3 +42,23 @@ def test_datasheet_from_case_records():
     rank = next(l for l in text.splitlines() if l.startswith("Ranking: "))
     assert rank.startswith("Ranking: C 900.0 um^2")
     assert "**C** is the smallest rival with no FAIL" in text and "provisional" in text
+
+
+def test_mismatch_section_counts_the_committed_dice():
+    """The mismatch section counts each rival's committed 40-dice run against
+    its row (H_min per die < the min_entropy limit for A and B; collapse count
+    outside the window for C), recomputed here from the same files."""
+    import numpy as np
+    from shiver import rival_c, spec
+    mm = datasheet.mismatch_runs()
+    lim = spec.load()["min_entropy"]["limit"]
+    for b, name in (("A", "rival_a_mc_sampler.csv"), ("B", "rival_b_mc_post.csv")):
+        rows = [r for r in paths.csv_rows(paths.REPORTS / name) if r["run"] != "nom"]
+        for c, n, _, _, fails, _ in mm[b]:
+            h = [float(r["hmin"]) for r in rows if r["corner"] == c]
+            assert n == len(h) and fails.startswith(f"{sum(x < lim for x in h)} of {n} below")
+    (c, n, _, _, inw, _), = mm["C"]
+    k = np.array(rival_c.mc_counts_committed()[c])
+    assert n == k.size == 40 and inw.startswith(f"{int(((k >= 40) & (k <= 160)).sum())} of 40 in")
+    text, _ = datasheet.build([], "none")
+    assert "## Mismatch: the 40-dice runs on record" in text
