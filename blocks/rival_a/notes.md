@@ -379,3 +379,11 @@ only to pull d_eff up from the ring's 0.45 duty, and the slow d edge it makes is
 Vt into time), then a = 2-3 on NBD/NM1/NTM; (2) or the per-die trim of notes option 3; each then
 through `make rival_a-jitter rival_a-core`, layout drc lvs, `--mc-a-sampler --mc-corners ss`
 and `make rival_a-post-entropy`.
+
+## The tt vN stream's SP800-22 proportion FAIL (8/10) in reports/rival_a_bits.md (checked, session 6)
+The committed stream (seed 101, tt row of reports/rival_a_jitter.csv) fails the §4.2.1
+proportion rule after von Neumann on one test only (runs, 8 of 10 pieces pass; the rule
+needs 9).  The same generator with seeds 200..299 fails that rule on 1 of 100 streams
+(seeds 1..20: 0 of 20), about the rate the rule's own false alarm gives for four tests
+at alpha 0.01 on ten pieces; raw lag-1..3 correlations are below 1e-3.  A chance event
+of that seed, not a defect of the stream; left as generated (no seed picked to pass).
