@@ -95,7 +95,9 @@ def test_bitgen_reads_rival_a_duty_column():
 
 
 @pytest.mark.xfail(strict=True, reason="honest FAIL (reports/rival_a.md): one slow-ring inverter 4x wide "
-                   "moves the bit rate at ss only from 1.41 to 1.39 MHz; the bit-rate row does not catch it")
+                   "moves the bit rate at ss only from 1.41 to 1.39 MHz (its 4x drive pays for the 4x gate "
+                   "load on the stage before: the load alone gives 1.00 MHz); no stage 4x wide goes below "
+                   "1 Mbit/s (S0 1.13, S2 1.20 MHz); the bit-rate row does not catch it")
 def test_planted_fault_stage_widened_4x_fails_bit_rate():
     """One slow-ring inverter 4x wider (its gate loads the stage before it):
     the bit-rate row must fail at the slow corner."""

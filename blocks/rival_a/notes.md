@@ -102,7 +102,8 @@ by-construction option if the MC spread of d_eff is too wide.
   re-centred), but then the planted fast-stage fault is no longer caught (76.0 uA).
 * Planted fault: the fast ring's F1 inverter 4x wide gives 87.2 uA at ff -> the current
   row fails (caught, `test_planted_fault_fast_stage_widened_4x_fails_current`); the slow
-  ring's stage 4x wide moves f_slow 1.41 -> 1.39 MHz only (strict xfail kept).
+  ring's stage 4x wide moves f_slow 1.41 -> 1.39 MHz only (strict xfail kept; the 4x gate load alone gives
+  0.998 MHz, S2 4x 1.201, S0 4x 1.132 MHz: the wide stage's drive pays for its load; reports/rival_a.md).
 * Bit rate = f_slow: 2.48 / 1.41 / 3.90 Mbit/s.
 * Raw ones-fraction = d_eff (0.469-0.497); shiver.bitgen.RivalA reads it from the `duty`
   column of reports/rival_a_jitter.csv.  Raw 10^6-bit streams fail the SP800-22 frequency
