@@ -87,8 +87,8 @@ f_slow, and the fast ring's frequency has no spec row of its own.  The catch dep
 margin: with the fast ring at L = 0.25 the same fault measures 76.0 uA and passes the row (not
 caught).  The slow stage widened 4x barely moves f_slow, so the brief's "frequency limit fails" does
 not hold for this core.  Separated by a bench (session 6: the slow-ring bench of
-`test_planted_fault_stage_widened_4x_fails_bit_rate`, ss 1.08 V 125 C, 12 periods; script in the
-issue note): nominal 1.409 MHz; S1 4x wide 1.388 MHz (-1.5 %); S1's gate load alone 4x (three
+`test_planted_fault_stage_widened_4x_fails_bit_rate`, ss 1.08 V 125 C, 12 periods;
+`python benches/rival_a_stage_x4.py`): nominal 1.409 MHz; S1 4x wide 1.388 MHz (-1.5 %); S1's gate load alone 4x (three
 dummy S1 inverters on n0, outputs open) **0.998 MHz (-29 %)**; S2 4x wide 1.201 MHz (-15 %);
 the NAND S0 4x wide 1.132 MHz (-20 %).  Each L = 12 um stage is loaded by the next stage's gate,
 so a wide stage's own 4x drive nearly pays for the 4x load it puts on the stage before it; no
