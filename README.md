@@ -40,7 +40,8 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
 | `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A), rate/current (B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
 | `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, not in CI; resumable: the committed `reports/record128_<core>.csv` seeds the run cache, so a partial record grows across sessions and machines) | `reports/record128.md` |
-| `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
+| `make rival_c-mc` | rival C fixed-seed 40-run mismatch MC of the collapse count and lap frequency (noiseless ring-only race to collapse) at tt and ss: dice in the count window, per-seed counts and drifts; CI runs the first 4 seeds at ss for 16 laps (`tests/test_rival_c_mc.py`: the counts reproduce the report, the drift spread is recorded) | `reports/rival_c_mc.md` |
+| `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking, the committed 40-dice mismatch runs of each rival counted against their rows, and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
 
 `python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
 frequency, block-frequency, runs and approximate-entropy tests on a bit file.
