@@ -2,7 +2,8 @@
 
 Every bench is a SPICE deck text (usually rendered from a template in
 ``benches/``) with a ``.control`` block. `run()` writes it into its own folder
-under build/work, puts the kit's .spiceinit beside it (PDK=ihp-sg13g2), runs
+under build/work, puts the kit's .spiceinit beside it (PDK=ihp-sg13g2; plus one
+model-evaluation thread per process, SPICEINIT_EXTRA), runs
 ``ngspice -b`` and returns the log plus parsed ``meas``/``print`` scalars and any
 ``wrdata`` tables. `run_many()` runs decks in parallel processes.
 """
@@ -11,7 +12,6 @@ from __future__ import annotations
 import hashlib
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -81,13 +81,20 @@ def read_wrdata(path) -> np.ndarray:
     return np.loadtxt(path, ndmin=2)
 
 
+SPICEINIT_EXTRA = "\n* shiver (shiver/spice.py): one model-evaluation thread per ngspice\nset num_threads=1\n"
+
+
 def run(deck: str, name: str | None = None, workdir: Path | None = None,
         timeout: float = 3600, check: bool = True) -> Result:
     if name is None:
         name = hashlib.sha1(deck.encode()).hexdigest()[:12]
     d = Path(workdir) if workdir else paths.WORK / name
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(paths.SPICEINIT, d / ".spiceinit")
+    # the kit's .spiceinit (OSDI models, source path) + one OpenMP thread: ngspice 45
+    # evaluates the OSDI PSP devices on 2 threads by default, which gave no speed-up
+    # on a rival B deck (11.9 s vs 11.5 s wall) for +65 % CPU, and far worse under
+    # load; the waveforms are bit-identical (tests/test_spice.py)
+    (d / ".spiceinit").write_text(paths.SPICEINIT.read_text() + SPICEINIT_EXTRA)
     f = d / "deck.cir"
     f.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK,
