@@ -180,7 +180,8 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
                 + (f" Limit reason: {v['reason']}" if v.get("reason") else ""), ""]
         blocks = [b for b in figures.RIVALS if figures.required(row, b)]
         cols = [("layout", "post")] if row == "area" else \
-            ([("ss", "pre"), ("ss", "post")] if row == "min_entropy" else COLS)
+            ([("ss", "pre"), ("ss", "post")] if row == "min_entropy" else
+             figures.required(row, "A") if v["kind"] == "span" else COLS)
         out += ["| rival | " + " | ".join(f"{p} {s}" for p, s in cols)
                 + f" | {OTHER} | worst margin | verdict |",
                 "|---|" + "---|" * (len(cols) + 3)]

@@ -68,13 +68,17 @@ STAGES = ("pre", "post")
 def corner_key(corner: str) -> tuple[str, str]:
     """A record's corner string -> (pvt, stage).  pvt is 'tt', 'ss', 'ff' for
     shiver.spice's TT/SLOW/FAST, 'layout' for a layout figure, else the PVT
-    name as written; stage is 'post' when the string says post-layout (or it is
-    a layout figure), else 'pre'."""
+    name as written, 'lowest' / 'highest' for the ends of an operating range
+    measured over a sweep (the supply row); stage is 'post' when the string says
+    post-layout (or it is a layout figure), else 'pre'."""
     from . import spice
     s = corner.strip()
     stage = "post" if ("post-layout" in s or s == "layout") else "pre"
     if s == "layout":
         return "layout", stage
+    end = s.split(" ")[0].lower()
+    if end in ("lowest", "highest"):       # a span row's ends, over a whole corner sweep
+        return end, stage
     named = {spice.corner_name(c): k for c, k in
              ((spice.TT, "tt"), (spice.SLOW, "ss"), (spice.FAST, "ff"))}
     for name, k in named.items():
@@ -90,6 +94,8 @@ def required(row: str, block: str) -> list[tuple[str, str]]:
     """(pvt, stage) pairs a rival should have on record for a checked row."""
     if row == "area":
         return [("layout", "post")]
+    if spec.load()[row]["kind"] == "span":  # an operating range: its two ends over the 27 corners
+        return [("lowest", "pre"), ("highest", "pre")]
     if row.startswith("rival_") and not row.startswith(f"rival_{block.lower()}"):
         return []
     pvts = ["ss"] if row == "min_entropy" else ["tt", "ss", "ff"]

@@ -29,12 +29,14 @@ def test_datasheet_from_case_records():
     rate_a = next(l for l in text.splitlines() if l.startswith("| A | 2 Mbit/s"))
     assert "0 bit/s **FAIL** (mos_ss_1.08V_27C (worst of 27))" in rate_a   # a FAIL off the table...
     assert rate_a.endswith("| FAIL |")                                    # ...fails the row
-    sup_c = next(l for l in text.splitlines() if l.startswith("| C | not measured"))
-    assert " V PASS (" in sup_c and "VDD working (27 corners), worst of 2)" in sup_c
-    assert sup_c.endswith("| PASS on 0/6 + 2 other |")                   # no longer NOT MEASURED
-    sup_b = next(l for l in text.splitlines() if l.startswith("| B | not measured | not measured"))
+    # the supply row (an operating range): its columns are the two ends over the sweep
+    assert "| rival | lowest pre | highest pre |" in text
+    sup_c = next(l for l in text.splitlines() if l.startswith("| C | 1.08 V PASS"))
+    assert "| 1.32 V PASS [" in sup_c and sup_c.endswith("| PASS |")
+    assert not any(m.startswith("supply") for m in tally["C"]["missing"])
+    sup_b = next(l for l in text.splitlines() if l.startswith("| B | not measured | not measured | - |"))
     assert sup_b.endswith("| - | - | NOT MEASURED |")
-    assert "supply tt pre" in tally["B"]["missing"]
+    assert "supply lowest pre" in tally["B"]["missing"] and "supply highest pre" in tally["B"]["missing"]
     assert "case C area" in text and "900.0 um^2" in text        # recorded area wins over the layout
     assert "drawn by shiver.datasheet" in text                    # A and B: from their layouts
     assert "| C | mc_spread |" in text                            # report-only row listed
