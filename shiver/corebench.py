@@ -314,14 +314,14 @@ def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[
     allw = [(CORES[c], k) for c in cores for k in corners]
     work = [w for w in allw if (w[0].name, spice.corner_name(w[1])) not in have]
     rows, lock = list(keep), threading.Lock()
-    order = {(c.name, spice.corner_name(k)): j for j, (c, k) in enumerate(allw)}
+    rank = {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}   # table order
 
     def one(w):
         r = run_corner(w[0], w[1], tag)
         with lock:
             rows.append(r)
             if out:
-                rows.sort(key=lambda x: (x.core, order.get((x.core, x.corner), -1)))
+                rows.sort(key=lambda x: (x.core, rank.get(x.corner, -1)))
                 write_csv(rows, out)
                 MD.write_text(report(rows))
         return r

@@ -29,7 +29,13 @@ def _sweep_rows():
     return cb.read_csv()
 
 
-@pytest.mark.parametrize("core", ["A", "B", pytest.param("C", marks=pytest.mark.xfail(
+@pytest.mark.parametrize("core", ["A", pytest.param("B", marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival B's whole core draws 80.55 uA at "
+           "mos_ff 1.32 V -40 C pre-layout (limit 80 uA, margin -0.55 uA; the short-form bench without the "
+           "clock gate, XOR encoder and output loads reads 79.73 uA; post-layout 68.5 uA, the extracted fast "
+           "ring being slower); supply 1.08..1.32 V and bit rate (worst 1.56 Mbit/s at ss 1.08 V 125 C) PASS")),
+    pytest.param("C", marks=pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival C at mos_ss 1.08 V 27 C does not "
            "collapse within T_RUN (count 472 > 255, overflow: no bit, 0 bit/s; 80.5 uA > 80 uA); every "

@@ -2,7 +2,7 @@
 
 Command: `make cores-sweep` (`python -m shiver.corebench --sweep --corners all`). One bench for the three cores (benches/corebench.tpl, shiver/corebench.py): the netlists as they are in blocks/<core>/<core>.spice, supply ramp 0 -> VDD in 1 ns, EN (A, C) at 5 ns, a +50 mV supply step later in the same run. **Noiseless** (no trnoise): frequency, current, start-up and supply sensitivity only, never entropy. A, B: bit rate = bit-strobe rate (CLKO, CLK) and current over whole strobe periods before the step, the first period after start-up left out when a second one is in the window (it starts from the held state), slow-ring frequency from crossings two apart (whole periods), start-up = EN (A) or supply at 50 % (B, no enable) to the first strobe. C: run 1 at the design period T_RUN = 875 ns (EN low 20 ns for reset) at VDD, the step in the reset, run 2 (40 ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. Max step: A, B 20 ps, C 10 ps (C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).
 
-Corners in this table per core: A 27 of 27, B 14 of 27, C 27 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
+Corners in this table per core: A 27 of 27, B 27 of 27, C 27 of 27. 'Worst' below is over the corners present only; a partial table is not a sign-off (tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).
 
 ## Rival A
 
@@ -47,26 +47,39 @@ core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 
 
 | corner | starts | f_fast | f_slow | I avg | bit rate | start-up (->first bit) | ->first fast edge | df/dV fast | df/dV slow | steps | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mos_ss_1.08V_125C | yes | 0.566 GHz | 1.56 MHz | 25 uA | 1.56 Mb/s | 0 ns | 498 ps | +148.6 %/V | +127.5 %/V | 156252 |  |
-| mos_ff_1.32V_m40C | yes | 1.34 GHz | 4.19 MHz | 80.5 uA | 4.19 Mb/s | 0 ns | 1037 ps | +85.3 %/V | +74.7 %/V | 53843 |  |
-| mos_ss_1.08V_m40C | yes | 0.697 GHz | 2.69 MHz | 30.5 uA | 2.69 Mb/s | 1 ns | 419 ps | +184.3 %/V | +154.5 %/V | 86277 |  |
-| mos_ss_1.32V_m40C | yes | 0.984 GHz | 3.64 MHz | 54 uA | 3.64 Mb/s | 0 ns | 497 ps | +108.5 %/V | +102.3 %/V | 65163 |  |
-| mos_ss_1.32V_125C | yes | 0.756 GHz | 2.03 MHz | 42.9 uA | 2.03 Mb/s | 0 ns | 1752 ps | +97.9 %/V | +91.3 %/V | 117999 |  |
-| mos_ff_1.08V_m40C | yes | 1.03 GHz | 3.36 MHz | 48.2 uA | 3.36 Mb/s | 0 ns | 1482 ps | +137.9 %/V | +108.3 %/V | 71285 |  |
-| mos_ff_1.08V_125C | yes | 0.798 GHz | 1.92 MHz | 41 uA | 1.92 Mb/s | 0 ns | 1609 ps | +109.9 %/V | +95.1 %/V | 129090 |  |
-| mos_ff_1.32V_125C | yes | 0.995 GHz | 2.35 MHz | 67.7 uA | 2.35 Mb/s | 0 ns | 1282 ps | +75.2 %/V | +71.0 %/V | 97491 |  |
 | mos_tt_1.08V_m40C | yes | 0.858 GHz | 3.04 MHz | 38.5 uA | 3.04 Mb/s | 0 ns | 1956 ps | +159.4 %/V | +131.4 %/V | 94048 |  |
-| mos_tt_1.08V_125C | yes | 0.68 GHz | 1.75 MHz | 31.9 uA | 1.75 Mb/s | 0 ns | 1996 ps | +129.5 %/V | +111.0 %/V | 135880 |  |
-| mos_tt_1.32V_m40C | yes | 1.16 GHz | 3.95 MHz | 66.1 uA | 3.95 Mb/s | 0 ns | 1258 ps | +98.7 %/V | +88.6 %/V | 56673 |  |
 | mos_tt_1.08V_27C | yes | 0.774 GHz | 2.36 MHz | 34.8 uA | 2.36 Mb/s | 0 ns | 1944 ps | +148.4 %/V | +124.5 %/V | 100797 |  |
+| mos_tt_1.08V_125C | yes | 0.68 GHz | 1.75 MHz | 31.9 uA | 1.75 Mb/s | 0 ns | 1996 ps | +129.5 %/V | +111.0 %/V | 135880 |  |
 | mos_tt_1.20V_m40C | yes | 1.02 GHz | 3.51 MHz | 51.7 uA | 3.51 Mb/s | 0 ns | 1521 ps | +122.6 %/V | +106.8 %/V | 80310 |  |
 | mos_tt_1.20V_27C | yes | 0.907 GHz | 2.71 MHz | 46.4 uA | 2.71 Mb/s | 0 ns | 1575 ps | +115.0 %/V | +102.8 %/V | 86072 |  |
+| mos_tt_1.20V_125C | yes | 0.782 GHz | 1.98 MHz | 42 uA | 1.98 Mb/s | 0 ns | 1713 ps | +103.3 %/V | +94.1 %/V | 117276 |  |
+| mos_tt_1.32V_m40C | yes | 1.16 GHz | 3.95 MHz | 66.1 uA | 3.95 Mb/s | 0 ns | 1258 ps | +98.7 %/V | +88.6 %/V | 56673 |  |
+| mos_tt_1.32V_27C | yes | 1.03 GHz | 3.04 MHz | 59.3 uA | 3.04 Mb/s | 0 ns | 1345 ps | +92.4 %/V | +86.6 %/V | 75330 |  |
+| mos_tt_1.32V_125C | yes | 0.876 GHz | 2.2 MHz | 53.6 uA | 2.2 Mb/s | 0 ns | 1513 ps | +85.7 %/V | +81.1 %/V | 102618 |  |
+| mos_ss_1.08V_m40C | yes | 0.697 GHz | 2.69 MHz | 30.5 uA | 2.69 Mb/s | 1 ns | 419 ps | +184.3 %/V | +154.5 %/V | 86277 |  |
+| mos_ss_1.08V_27C | yes | 0.635 GHz | 2.09 MHz | 27.6 uA | 2.09 Mb/s | 0 ns | 484 ps | +170.9 %/V | +145.5 %/V | 114712 |  |
+| mos_ss_1.08V_125C | yes | 0.566 GHz | 1.56 MHz | 25 uA | 1.56 Mb/s | 0 ns | 498 ps | +148.6 %/V | +127.5 %/V | 156252 |  |
+| mos_ss_1.20V_m40C | yes | 0.847 GHz | 3.18 MHz | 41.7 uA | 3.18 Mb/s | 0 ns | 492 ps | +138.7 %/V | +124.2 %/V | 74454 |  |
+| mos_ss_1.20V_27C | yes | 0.761 GHz | 2.45 MHz | 37.4 uA | 2.45 Mb/s | 0 ns | 2021 ps | +132.8 %/V | +118.8 %/V | 98998 |  |
+| mos_ss_1.20V_125C | yes | 0.664 GHz | 1.8 MHz | 33.4 uA | 1.8 Mb/s | 0 ns | 2052 ps | +119.4 %/V | +106.9 %/V | 134833 |  |
+| mos_ss_1.32V_m40C | yes | 0.984 GHz | 3.64 MHz | 54 uA | 3.64 Mb/s | 0 ns | 497 ps | +108.5 %/V | +102.3 %/V | 65163 |  |
+| mos_ss_1.32V_27C | yes | 0.877 GHz | 2.79 MHz | 48.2 uA | 2.79 Mb/s | 0 ns | 1645 ps | +106.0 %/V | +99.2 %/V | 86618 |  |
+| mos_ss_1.32V_125C | yes | 0.756 GHz | 2.03 MHz | 42.9 uA | 2.03 Mb/s | 0 ns | 1752 ps | +97.9 %/V | +91.3 %/V | 117999 |  |
+| mos_ff_1.08V_m40C | yes | 1.03 GHz | 3.36 MHz | 48.2 uA | 3.36 Mb/s | 0 ns | 1482 ps | +137.9 %/V | +108.3 %/V | 71285 |  |
+| mos_ff_1.08V_27C | yes | 0.924 GHz | 2.62 MHz | 43.7 uA | 2.62 Mb/s | 0 ns | 1515 ps | +125.5 %/V | +103.6 %/V | 94758 |  |
+| mos_ff_1.08V_125C | yes | 0.798 GHz | 1.92 MHz | 41 uA | 1.92 Mb/s | 0 ns | 1609 ps | +109.9 %/V | +95.1 %/V | 129090 |  |
+| mos_ff_1.20V_m40C | yes | 1.19 GHz | 3.79 MHz | 63.5 uA | 3.79 Mb/s | 0 ns | 1212 ps | +106.2 %/V | +89.2 %/V | 61518 |  |
+| mos_ff_1.20V_27C | yes | 1.06 GHz | 2.94 MHz | 57.5 uA | 2.94 Mb/s | 0 ns | 1279 ps | +102.0 %/V | +86.7 %/V | 81772 |  |
+| mos_ff_1.20V_125C | yes | 0.9 GHz | 2.14 MHz | 53.5 uA | 2.14 Mb/s | 0 ns | 1418 ps | +92.8 %/V | +81.6 %/V | 111397 |  |
+| mos_ff_1.32V_m40C | yes | 1.34 GHz | 4.19 MHz | 80.5 uA | 4.19 Mb/s | 0 ns | 1038 ps | +85.3 %/V | +74.7 %/V | 53843 |  |
+| mos_ff_1.32V_27C | yes | 1.18 GHz | 3.24 MHz | 73 uA | 3.24 Mb/s | 0 ns | 1119 ps | +81.2 %/V | +73.7 %/V | 71566 |  |
+| mos_ff_1.32V_125C | yes | 0.995 GHz | 2.35 MHz | 67.7 uA | 2.35 Mb/s | 0 ns | 1282 ps | +75.2 %/V | +71.0 %/V | 97491 |  |
 
-Started at all 14 corners: **yes** (supply 1.08..1.32 V). Worst corners:
+Started at all 27 corners: **yes** (supply 1.08..1.32 V). Worst corners:
 
 ```
 bit_rate      mos_ss_1.08V_125C        limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.561 Mbit/s   margin 561 kbit/s     PASS
-core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 80.55 uA       margin -549.2 nA      FAIL
+core_current  mos_ff_1.32V_m40C        limit <= 80 uA         brief 'at most 80 uA'  measured 80.55 uA       margin -549 nA        FAIL
 ```
 
 ## Rival C
