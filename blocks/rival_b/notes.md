@@ -91,3 +91,19 @@ Why CI had only ff post: the resim windows were sized for the first floorplan (f
 Reading: at the slowest corner every die keeps the min_entropy row. The worst die has 0.021 of margin, against 0.050 for the nominal die. At ss the jitter is 2.1x the mean tap delay, so tap non-uniformity (0.17-0.32) and P1 (down to 0.478) cost little. At tt and ff the jitter is only 1.3x and 1.0x the tap delay, so each die's static split of rise and fall delays sets the bound. The nominal die is already below 0.9 there (0.899 tt, 0.859 ff). The spec row binds only at ss, so B passes it, but a die at tt/ff gives less than 0.9 bit per raw bit by the model. Someone who needs 0.9 at every corner needs a faster fast ring post-layout, or a post-processing rate to match.
 
 Commands: `make rival_b-mc-post` (40 dice x 3 corners, 2 ngspice jobs); CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
+
+## 27-corner whole-core sweep (session 6): complete, one honest FAIL
+`make cores-sweep` (B rows resumed with `python -m shiver.corebench --sweep --cores B --keep
+--extremes-first --jobs 7`; reports/core_sweep.md): the whole core (rings, clock gate, five
+dfrbp_1, XOR encoder, 2 fF on BIT and CLK), noiseless, 20 ps max step, 54k-156k accepted
+steps a corner.  It starts at all 27 corners, so the supply row holds (1.08..1.32 V); the
+worst bit rate is 1.561 Mbit/s at ss 1.08 V 125 C (margin 0.56 Mbit/s).
+**core_current FAILs at ff 1.32 V -40 C: 80.55 uA (limit 80 uA, margin -0.55 uA).**  The CI
+short-form bench of tests/test_rival_b.py (rings + flops, without the clock gate, the XOR
+encoder and the output loads) reads 79.73 uA there; the whole core adds 0.8 uA.  The extracted
+core draws 68.5 uA at that corner (its fast ring runs slower with the tap wiring), so the FAIL
+is a pre-layout one; the row must hold on both.  Next ff corners: tt 1.32 V -40 C 66.1,
+ff 1.32 V 27 C 73.0 uA.  Fix to try (not done): the fast ring's pmos 0.58 -> ~0.55 um
+(about -3 % of the ring's C V f at ff), then the tt/ff entropy (already below 0.9 after layout)
+and the ss post-layout entropy row must be re-measured; the ss row has 0.050 of margin.
+test_corebench's B worst-corner test is a strict xfail that records the FAIL row in CI.
