@@ -8,7 +8,8 @@
 #                record128-c-whole: the same with the sg13g2 counter (~5x the cost per race)
 #   record128-a  16 runs of 8 + 2 start-up slow periods of the whole A core, max
 #                step T_fast/60 (5.8 ps): 4.3 us per run, ~435 time points/ns in a probe,
-#                ~1.9x10^6 points per run, ~3x10^7 in all (many hours on 2 processes)
+#                1.87x10^6 points per run (session 6: ~36 min a run with one model thread per
+#                ngspice on a machine at load ~8; 16 runs ~9.6 CPU-h: ~1.5 h with --jobs 7)
 #   record128-b  16 runs of 8 + 2 capture periods of the whole B core (five flops, XOR
 #                encoder), max step t_d/10: ~400 points/ns, ~1.6x10^6 per run, each
 #                point ~9x an A point (probe at equal load): the costliest record
