@@ -49,7 +49,12 @@ frequency, block-frequency, runs and approximate-entropy tests on a bit file.
 CI (`.ci/run` → `make test`) runs the short form of every bench (tt and the two
 extreme corners: mos_ss/1.08 V/125 °C and mos_ff/1.32 V/−40 °C), the planted
 faults, and prints every specification row it measured (limit, brief figure,
-measured value, margin, PASS/FAIL) at the end of the pytest output.
+measured value, margin, PASS/FAIL) at the end of the pytest output, then the 30
+slowest tests.  Cost: `NPROC=2 make test` in a fresh clone took 38 min wall and
+66 CPU-min (user + sys) on a machine also running other simulations; every
+ngspice runs one model-evaluation thread (`shiver/spice.py` adds `set
+num_threads=1` to the kit's .spiceinit: ngspice 45's default second OpenMP
+thread on the OSDI PSP models bought no speed and had taken CI to 235 CPU-min).
 
 ## Layout of the repository
 
