@@ -88,9 +88,10 @@ CORES = {
 
 # first guess of the slowness of a corner (strobe period / tt); a wrong guess
 # costs a whole rerun (run_free retries with the measured period), a guess 5 %
-# long costs 5 % more steps; the cores' t_strobe_tt are 8-12 % above tt.  Process, supply and temperature factors from rival
-# A's slow ring over the 27 corners (reports/core_sweep.csv): ss/tt 1.12, ff/tt
-# 0.91 at 1.2 V 27 C; period ~ (1.2/V)^1.4; +0.33..0.37 %/C.
+# long costs 5 % more steps; the cores' t_strobe_tt are 8-12 % above tt.
+# Process, supply and temperature factors from rival A's slow ring over the 27
+# corners (reports/core_sweep.csv): ss/tt 1.12, ff/tt 0.91 at 1.2 V 27 C;
+# period ~ (1.2/V)^1.4; +0.33..0.37 %/C.
 _PROC = {"mos_tt": 1.0, "mos_ss": 1.15, "mos_ff": 0.95}
 
 

@@ -20,7 +20,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from . import figures, paths, spec
+from . import figures, paths, spec, spice
 
 PVTS = ("tt", "ss", "ff")
 COLS = [(p, s) for s in figures.STAGES for p in PVTS]
@@ -136,7 +136,7 @@ def mismatch_runs() -> dict:
         for c, k in rival_c.mc_counts_committed().items():
             k = np.array(k)
             out["C"].append((c, k.size, "collapse count", f"median {float(np.median(k)):.0f}, "
-                             f"{int((k >= 256).sum())} timeouts",
+                             f"{int((k >= 2 ** rival_c.NCNT).sum())} timeouts",
                              f"{int(((k >= lo) & (k <= hi)).sum())} of {k.size} in {lo:g}..{hi:g}",
                              "reports/rival_c_mc.md (`make rival_c-mc`, schematic ring)"))
     except OSError:
@@ -179,9 +179,7 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         out += [f"### `{row}`: {v['title']}", "", f"Limit **{lim}**; brief: '{v['brief']}'."
                 + (f" Limit reason: {v['reason']}" if v.get("reason") else ""), ""]
         blocks = [b for b in figures.RIVALS if figures.required(row, b)]
-        cols = [("layout", "post")] if row == "area" else \
-            ([("ss", "pre"), ("ss", "post")] if row == "min_entropy" else
-             figures.required(row, "A") if v["kind"] == "span" else COLS)
+        cols = figures.required(row, blocks[0]) if blocks else COLS
         out += ["| rival | " + " | ".join(f"{p} {s}" for p, s in cols)
                 + f" | {OTHER} | worst margin | verdict |",
                 "|---|" + "---|" * (len(cols) + 3)]
@@ -289,18 +287,14 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         summ.append("Every rival has at least one FAIL among its measured figures: no winner on "
                     "measured grounds yet (smallest first: "
                     + ", ".join(f"{b} {len(tally[b]['fail'])} FAIL" for b, _ in ranked) + ").")
-    slow = [(b, x) for b in figures.RIVALS for x in mm[b] if x[0] == spice_slow_name()]
+    slowest = spice.corner_name(spice.SLOW)
+    slow = [(b, x) for b in figures.RIVALS for x in mm[b] if x[0] == slowest]
     if slow:
         summ += ["", "Under mismatch at the slowest corner (committed 40-dice runs, section below): "
                  + "; ".join(f"{b}: {x[4]} ({x[2]})" for b, x in slow) + "."]
     summ.append("")
     out[sec_summary:sec_summary] = summ
     return "\n".join(out) + "\n", tally
-
-
-def spice_slow_name() -> str:
-    from . import spice
-    return spice.corner_name(spice.SLOW)
 
 
 def main(argv=None) -> int:

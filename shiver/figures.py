@@ -76,9 +76,8 @@ def corner_key(corner: str) -> tuple[str, str]:
     stage = "post" if ("post-layout" in s or s == "layout") else "pre"
     if s == "layout":
         return "layout", stage
-    end = s.split(" ")[0].lower()
-    if end in ("lowest", "highest"):       # a span row's ends, over a whole corner sweep
-        return end, stage
+    if spec.span_end(s):                   # a span row's ends, over a whole corner sweep
+        return spec.span_end(s), stage
     named = {spice.corner_name(c): k for c, k in
              ((spice.TT, "tt"), (spice.SLOW, "ss"), (spice.FAST, "ff"))}
     for name, k in named.items():

@@ -52,6 +52,13 @@ class Check:
                 f"{'PASS' if self.passed else 'FAIL'}")
 
 
+def span_end(corner: str) -> str:
+    """'lowest' / 'highest' when a figure's corner label names an end of an
+    operating range measured over a sweep ('lowest VDD working ...'), else ''."""
+    end = corner.strip().split(" ")[0].lower()
+    return end if end in ("lowest", "highest") else ""
+
+
 def check(row: str, measured: float, corner: str = "", spec=None) -> Check:
     spec = spec or load()
     r = spec[row]
@@ -66,7 +73,7 @@ def check(row: str, measured: float, corner: str = "", spec=None) -> Check:
         # an operating range that must cover lo..hi: a figure labelled as the
         # lowest (highest) supply at which the block works must reach lo (hi);
         # any other figure is one operating point and must lie inside lo..hi
-        end = corner.strip().split(" ")[0].lower()
+        end = span_end(corner)
         m = (r["lo"] - measured if end == "lowest" else measured - r["hi"] if end == "highest"
              else min(measured - r["lo"], r["hi"] - measured))
     else:
