@@ -5,7 +5,7 @@ One mechanism for the three cores:
 
   * a noisy transient of the core at tt, with trnoise drain-current sources
     sized from .noise exactly as that rival's own noisy benches size them
-    (A: shiver.rival_a.ring_noise + noise.sources per ring stage, NT = T/6;
+    (A: shiver.rival_a.ring_noise + noise.sources per ring stage, NT = t_stage/5 = T/30;
     B: shiver.rival_b.dev_noise + noise.sources per ring stage, NT = t_d/5;
     C: shiver.rival_c.noise_lines, NT = t_stage/5), split into independent
     runs (own trnoise seed each; start-up discarded), at most two ngspice
@@ -303,11 +303,10 @@ class CoreA:
         c, v, t = TT
         src = ""
         for kind, p in (("fast", "f"), ("slow", "s")):
-            nt = noise.nt_for_delay(self.T[kind] / 6 * 5 / 5)      # NT = T/6, as rival_a.characterise
+            nt = noise.nt_for_delay(self.T[kind] / 6)      # NT = t_stage/5 = T/30, as rival_a.characterise
             src += "".join(noise.sources(self.inv[kind], f"xa.{p}{i}", "VDD", "0", nt, 1.0,
                                          tag=f"{p}{i}") for i in range(3))
-        nt_f = self.T["fast"] / 6
-        tmax = min(nt_f, self.T["fast"] / 60)
+        tmax = self.T["fast"] / 60
         t_on = 5e-9
         tstop = t_on + (self.per_run + self.skip + 0.6) * self.T["slow"]
         return "\n".join([
@@ -735,7 +734,7 @@ NOTES = {
          "against sqrt2 zeta t_lap/drift.",
     "a": "\nA: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise "
          "source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), "
-         "NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; "
+         "NT = t_stage/5 (T/30) per ring and max step T_fast/60, as rival_a.characterise; "
          "sampling instant = rising crossing of the sampler's internal clk, phase from the "
          "rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the "
          "bit is Q 0.3 T_slow after the edge.  "

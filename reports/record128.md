@@ -25,7 +25,7 @@ Record summary and simulation cost (time points = rows of the wrdata file, the a
   - count against that race's early drift: d(K/<K>)/d(drift/<drift>) = -0.70 (correlation -0.96); generator (drift table) -0.71 (correlation -0.96); a linear walk to a fixed wall gives -1
   - whole walk against the noiseless drift table g(w) (walk_fit, 128 races, 89 laps each): per-lap change = a + b g(w) + white; (RSS multiplicative - RSS additive) / sigma^2 = 259 (> 0: an additive shift fits better, same number of parameters); two-parameter b 0.999, sd 0.075 over races against 0.056 from the white steps alone (additive shift) and ~0.135 were the shift multiplicative; additive shift a: sd 0.425 ps/lap (0.403 beyond the white steps; generator sqrt2 zeta t_lap / drift x |drift| 0.376)
 
-A: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), NT = T/6 per ring and max step min(NT_fast, T_fast/60), as rival_a.characterise; sampling instant = rising crossing of the sampler's internal clk, phase from the rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the bit is Q 0.3 T_slow after the edge.  Two start-up strobes per run are dropped.
+A: the whole core (blocks/rival_a/rival_a.spice) with one nmos and one pmos trnoise source per ring stage, sized from .noise of that ring's inverter (rival_a.ring_noise), NT = t_stage/5 (T/30) per ring and max step T_fast/60, as rival_a.characterise; sampling instant = rising crossing of the sampler's internal clk, phase from the rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the bit is Q 0.3 T_slow after the edge.  Two start-up strobes per run are dropped.
 
 B: the whole core (blocks/rival_b/rival_b.spice: rings, clock gate, five sg13g2_dfrbp_1 and the XOR encoder) with trnoise per ring stage from rival_b.dev_noise (NT = t_d/5, max step NT/2, the rival's own sizing); position = tap crossings since the last f0 rising crossing at the CLK rising edge; bit = BIT 0.3 T_slow later.
 
