@@ -26,7 +26,10 @@ $(1)-pex: setup kpex
 endef
 $(foreach c,$(CORES),$(eval $(call core_layout,$(c))))
 
-.PHONY: rival_b-resim
+.PHONY: rival_a-resim rival_b-resim
+#   rival_a-resim : A whole core, noiseless, pre and post (kpex) at tt/ss/ff -> reports/rival_a_resim.csv
+rival_a-resim: setup kpex
+	$(PY) blocks/rival_a/layout.py resim tt ss ff
 rival_b-resim: setup kpex
 	$(PY) blocks/rival_b/layout.py resim tt ff ss
-ALL_TARGETS += $(CORES:%=%-drc) $(CORES:%=%-lvs) rival_b-resim
+ALL_TARGETS += $(CORES:%=%-drc) $(CORES:%=%-lvs) rival_a-resim rival_b-resim

@@ -20,12 +20,61 @@ def folder() -> Path:
     return Path(os.environ.get("SHIVER_FIGURES", paths.BUILD / "figures"))
 
 
-def record(block: str, row: str, corner: str, value: float, source: str = "") -> None:
+def limit_text(row: str, sp=None) -> str:
+    """A checked spec row's limit as text ('<= 80 uA', '1.08 V .. 1.32 V')."""
+    r = (sp or spec.load())[row]
+    u = r.get("unit", "")
+    if r["kind"] in ("range", "span"):
+        return f"{spec.eng(r['lo'], u)} .. {spec.eng(r['hi'], u)}"
+    return f"{'>=' if r['kind'] == 'min' else '<='} {spec.eng(r['limit'], u)}"
+
+
+def record(block: str, row: str, corner: str, value: float, source: str = "", scope: str | None = None,
+           passed: bool | None = None, limit: str = "", measured: str = "") -> dict:
+    """Record one measured figure and return it.  A checked spec row is held by
+    spec.check (passed, margin, limit from the spec); a 'report' row is a spread
+    (passed None; passed=False forces a miss); any other row is a gate whose `passed` and `limit` the caller
+    gives (a planted fault caught, a record agreeing, ...).  The figure's key is
+    '<block> <row> <scope>'; scope defaults to the corner's 'pvt stage'."""
+    sp = spec.load()
+    scope = scope or " ".join(corner_key(corner))
+    rec = dict(block=block, row=row, corner=corner, value=float(value), source=source, scope=scope,
+               key=f"{block} {row} {scope}")
+    if row in sp and sp[row]["kind"] != "report":
+        c = spec.check(row, value, corner, sp)
+        u = sp[row].get("unit", "")
+        # passed=False from the caller forces a miss (a bound, not a value: e.g. a race
+        # that never collapsed gives a count that is only a lower bound)
+        rec.update(passed=c.passed and passed is not False, margin=c.margin, limit=limit_text(row, sp),
+                   measured=measured or f"{spec.eng(value, u)} at {corner}")
+    elif row in sp:
+        rec.update(passed=None, limit="reported", measured=measured or f"{value:.4g}")
+    else:
+        if passed is None or not limit:
+            raise ValueError(f"gate {row}: give passed= and limit=")
+        rec.update(passed=bool(passed), limit=limit, measured=measured or f"{value:.4g}")
     d = folder()
     d.mkdir(parents=True, exist_ok=True)
     with open(d / f"{os.getpid()}.jsonl", "a") as f:
-        f.write(json.dumps(dict(block=block, row=row, corner=corner, value=float(value),
-                                source=source)) + "\n")
+        f.write(json.dumps(rec) + "\n")
+    return rec
+
+
+def fault(block: str, name: str, row: str, corner: str, value: float, source: str = "") -> dict:
+    """Record a planted fault's figure as a gate: caught when the spec row FAILS
+    with the fault in (key '<block> fault_<name> fault <pvt> <stage>')."""
+    c = spec.check(row, value, corner)
+    u = spec.load()[row].get("unit", "")
+    return record(block, f"fault_{name}", f"fault {corner}", value, source, passed=not c.passed,
+                  limit=f"{row} FAILS ({limit_text(row)} missed)",
+                  measured=f"{row} {spec.eng(value, u)} ({'caught' if not c.passed else 'NOT caught'})")
+
+
+def hold(*a, **kw) -> dict:
+    """record(), then assert the figure against the list of figures not yet met
+    (shiver.unmet): it passes, or it misses and is listed."""
+    from . import unmet
+    return unmet.hold(record(*a, **kw))
 
 
 def load(d: Path | None = None) -> list[dict]:
@@ -46,13 +95,19 @@ def table(recs: list[dict] | None = None) -> tuple[str, int]:
     recs = load() if recs is None else recs
     sp = spec.load()
     lines, fails = [], 0
-    for r in sorted(recs, key=lambda r: (r["block"], list(sp).index(r["row"]) if r["row"] in sp else 99, r["corner"])):
-        if r["row"] not in sp or sp[r["row"]]["kind"] == "report":
-            lines.append(f"{r['block']:8s} {r['row']:13s} {r['corner']:24s} {r['value']:.4g} (reported) {r['source']}")
-            continue
-        c = spec.check(r["row"], r["value"], r["corner"], sp)
-        fails += not c.passed
-        lines.append(f"{r['block']:8s} " + c.line(sp) + (f"  [{r['source']}]" if r["source"] else ""))
+    order = lambda r: (r["block"], list(sp).index(r["row"]) if r["row"] in sp else 99, r["row"], r["corner"])
+    for r in sorted(recs, key=order):
+        src = f"  [{r['source']}]" if r["source"] else ""
+        if r["row"] in sp and sp[r["row"]]["kind"] != "report":
+            c = spec.check(r["row"], r["value"], r["corner"], sp)
+            fails += not c.passed
+            lines.append(f"{r['block']:8s} " + c.line(sp) + src)
+        elif r.get("passed") is not None:          # a gate of another kind
+            fails += not r["passed"]
+            lines.append(f"{r['block']:8s} {r['row']:13s} {r['scope']:24s} limit {r['limit']}  measured "
+                         f"{r['measured']}  {'PASS' if r['passed'] else 'FAIL'}{src}")
+        else:
+            lines.append(f"{r['block']:8s} {r['row']:13s} {r['corner']:24s} {r['value']:.4g} (reported){src}")
     return "\n".join(lines), fails
 
 
@@ -69,13 +124,20 @@ def corner_key(corner: str) -> tuple[str, str]:
     """A record's corner string -> (pvt, stage).  pvt is 'tt', 'ss', 'ff' for
     shiver.spice's TT/SLOW/FAST, 'layout' for a layout figure, else the PVT
     name as written, 'lowest' / 'highest' for the ends of an operating range
-    measured over a sweep (the supply row); stage is 'post' when the string says
+    measured over a sweep (the supply row), 'sweep' for the worst of a whole
+    sweep ('sweep worst of 27: ...'), 'mc <pvt>' / 'fault <pvt>' for a dice run
+    or a planted fault at a corner ('mc 40 dice mos_ss_1.08V_125C ...'); stage is 'post' when the string says
     post-layout (or it is a layout figure), else 'pre'."""
     from . import spice
     s = corner.strip()
     stage = "post" if ("post-layout" in s or s == "layout") else "pre"
     if s == "layout":
         return "layout", stage
+    first = s.split(" ")[0].lower()
+    if first == "sweep":                   # the worst of a whole corner sweep
+        return "sweep", stage
+    if first in ("mc", "fault"):           # a 40-dice run / a planted fault at a corner
+        return f"{first} {corner_key(s.split(' ', 1)[1])[0]}", stage
     if spec.span_end(s):                   # a span row's ends, over a whole corner sweep
         return spec.span_end(s), stage
     named = {spice.corner_name(c): k for c, k in
@@ -104,7 +166,7 @@ def required(row: str, block: str) -> list[tuple[str, str]]:
 def missing(recs: list[dict], block: str) -> dict[str, list[tuple[str, str]]]:
     """{row: [(pvt, stage) not on record]} for one block, checked rows only."""
     sp = spec.load()
-    have = {(r["row"],) + corner_key(r["corner"]) for r in recs if r["block"] == block}
+    have = {(r["row"],) + tuple(scope_of(r).rsplit(" ", 1)) for r in recs if r["block"] == block}
     out = {}
     for row, v in sp.items():
         if v["kind"] == "report":
@@ -113,6 +175,17 @@ def missing(recs: list[dict], block: str) -> dict[str, list[tuple[str, str]]]:
         if miss:
             out[row] = miss
     return out
+
+
+def scope_of(rec: dict) -> str:
+    """A record's scope (older records carry none: their corner's 'pvt stage')."""
+    return rec.get("scope") or " ".join(corner_key(rec["corner"]))
+
+
+def missing_keys(recs: list[dict], blocks=RIVALS) -> dict[str, str]:
+    """{figure key: limit text} of every required spec figure with no record."""
+    return {f"{b} {row} {p} {s}": limit_text(row) for b in blocks
+            for row, ks in missing(recs, b).items() for p, s in ks}
 
 
 def missing_text(recs: list[dict], blocks=RIVALS) -> list[str]:

@@ -2,118 +2,92 @@
 supply-step sensitivity, the spec rows they bear, and a planted fault.
 
 CI cost (one core): the planted fault is a static run of rival A (EN tied
-low, nothing switches); the spec-table test only reads the committed sweep
-(reports/core_sweep.csv, `make cores-sweep`).  The whole-core transients at
-tt and the two extreme corners (a fast ring at GHz for >= 3 slow periods,
-20 ps max step: 80k-150k time points each) are `slow`-marked: run them with
-`pytest -m slow tests/test_corebench.py`."""
+low, nothing switches).  The whole-core transients (a fast ring at GHz for
+>= 3 slow periods, 20 ps max step: 54k-156k time points a corner) are too long
+for CI: `make cores-sweep` runs all 27 corners of the three cores and commits
+reports/core_sweep.csv, which these tests read and hold: present, all 27
+corners per core, start-up and supply step at every corner, the worst corner
+of each spec row (figure scope 'sweep')."""
 import math
 
 import pytest
 
-from shiver import corebench as cb, figures, spec, spice
+from shiver import corebench as cb, figures, spec, spice, unmet
 
 SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
+SRC = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
 
 
-def _rec(core, row, corner, value, src):
-    figures.record(core, row, corner, value, src)
-    c = spec.check(row, value, corner)
-    print(c.line(spec.load()))
-    return c
+def _sweep_rows(core):
+    assert cb.CSV.exists(), "no reports/core_sweep.csv: run `make cores-sweep` and commit it"
+    rows = [r for r in cb.read_csv() if r.core == core]
+    got = sorted({r.corner for r in rows})
+    assert got == sorted(spice.corner_name(c) for c in spice.all_corners()), \
+        f"rival {core}: the committed sweep holds {len(got)} of 27 corners (make cores-sweep)"
+    return rows
 
 
-def _sweep_rows():
-    if not cb.CSV.exists():
-        pytest.skip("no reports/core_sweep.csv (make cores-sweep)")
-    return cb.read_csv()
+def _allowed(recs):
+    bad = [w for w in map(unmet.check, recs) if w]
+    assert not bad, "\n".join(bad)
 
 
-@pytest.mark.parametrize("core", ["A", pytest.param("B", marks=pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival B's whole core draws 80.55 uA at "
-           "mos_ff 1.32 V -40 C pre-layout (limit 80 uA, margin -0.55 uA; the short-form bench without the "
-           "clock gate, XOR encoder and output loads reads 79.73 uA; post-layout 68.5 uA, the extracted fast "
-           "ring being slower); supply 1.08..1.32 V and bit rate (worst 1.56 Mbit/s at ss 1.08 V 125 C) PASS")),
-    pytest.param("C", marks=pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival C at mos_ss 1.08 V 27 C does not "
-           "collapse within T_RUN (count 472 > 255, overflow: no bit, 0 bit/s; 80.5 uA > 80 uA); every "
-           "other corner gives a bit at 1.14 Mbit/s"))])
+@pytest.mark.parametrize("core", ["A", "B", "C"])
 def test_sweep_worst_corners_against_spec(core):
-    """The committed sweep's worst corners held against bit_rate and
-    core_current; the supply row: the lowest and highest VDD at which the
-    core was shown to start and produce bits at every swept process and
-    temperature corner of that VDD (a VDD with one dead corner does not count;
-    every swept corner must work)."""
-    rows = [r for r in _sweep_rows() if r.core == core]
-    src = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
-    n_all = len(spice.all_corners())
-    if len({r.corner for r in rows}) < n_all:
-        # a partial sweep gives no worst-corner PASS, but a corner that already
-        # fails is a FAIL of the row whatever the other corners do: record it
-        bad = [(row, r, v) for row, r, v in cb.worst(rows, core) if rows
-               and not spec.check(row, v, r.corner).passed]
-        for row, r, v in bad:
-            _rec(core, row, f"{r.corner} (worst of {len(rows)} of {n_all}, partial sweep)", v, src)
-        if bad:
-            pytest.xfail(f"rival {core}: honest FAIL on a partial sweep ({len(rows)} of {n_all}): "
-                         + "; ".join(f"{row} {v:.4g} at {r.corner}" for row, r, v in bad))
-        pytest.skip(f"rival {core}: the committed sweep holds {len(rows)} of {n_all} "
-                    "corners (make cores-sweep); no worst-corner figure from a partial sweep")
-    dead = [r.corner for r in rows if not r.started]
+    """The committed sweep's worst corners held against bit_rate, core_current
+    (and C's count window, lowest and highest); the supply row: the lowest and
+    highest VDD at which the core was shown to start and produce bits at every
+    swept process and temperature corner of that VDD."""
+    rows = _sweep_rows(core)
     vdd_of = {r.corner: cb._corner_tuple(r.corner)[1] for r in rows}
     vdds = sorted(v for v in set(vdd_of.values())
                   if all(r.started for r in rows if vdd_of[r.corner] == v))
-    assert vdds, f"no supply at which every corner works: dead at {dead}"
+    assert vdds, f"no supply at which every corner works: dead at {[r.corner for r in rows if not r.started]}"
     lab = f"VDD working at all its corners ({len(rows)} corners)"
-    ok = [_rec(core, "supply", f"lowest {lab}", vdds[0], src).passed,
-          _rec(core, "supply", f"highest {lab}", vdds[-1], src).passed]
+    recs = [figures.record(core, "supply", f"lowest {lab}", vdds[0], SRC),
+            figures.record(core, "supply", f"highest {lab}", vdds[-1], SRC)]
+    out = [r for r in rows if r.count == r.count
+           and not spec.check("rival_c_count_window", r.count).passed] if core == "C" else []
     for row, r, v in cb.worst(rows, core):
-        chk = _rec(core, row, f"{r.corner} (worst of {len(rows)})", v, src)
-        ok.append(chk.passed or row == "rival_c_count_window")    # held by the next test
-    assert not dead, f"did not start / no valid bit at {dead}"
-    assert vdds[0] <= spec.load()["supply"]["lo"] + 1e-9 and vdds[-1] >= spec.load()["supply"]["hi"] - 1e-9
-    assert all(ok)
+        note = f" ({len(out)} of {len(rows)} corners outside the window)" if row == "rival_c_count_window" else ""
+        recs.append(figures.record(core, row, f"sweep worst of {len(rows)}: {r.corner}", v, SRC,
+                                   measured=f"{v:.4g} at {r.corner}{note}"))
+    for r in recs:
+        print(r["key"], r["measured"], r["limit"], "PASS" if r["passed"] else "FAIL")
+    _allowed(recs)
 
 
+def _why_not(r: cb.CoreRow) -> str:
+    """'' when the corner started and behaved, else a short reason."""
+    if not r.started:
+        return f"did not start / no bit ({r.note})"
+    if not (r.sens_fast > 0 and math.isfinite(r.sens_fast)):
+        return f"fast ring not faster at the higher supply (sens {r.sens_fast} %/V; {r.note})"
+    if r.core == "C":
+        return "" if r.t_start < cb.c_design()[0] - cb.T_RST_C else "no collapse (bit) within the run"
+    if not r.t_start < 2.5 / r.bit_rate:
+        return f"first bit {r.t_start * 1e9:.0f} ns after EN: later than 2.5 strobe periods"
+    if not (r.sens_slow > 0 and math.isfinite(r.sens_slow)):
+        return f"slow-ring supply sensitivity {r.sens_slow} %/V ({r.note})"
+    return ""
 
-@pytest.mark.xfail(strict=True, reason="honest FAIL (reports/core_sweep.md, all 27 corners): rival C's "
-                   "noiseless count leaves the 40-160 window at 11 of 27 corners: low (21..35) at 6 of the 9 "
-                   "125 C corners and at ff 1.08 V 27 C, ss 1.32 V -40 C; high at tt 1.08 V -40 C (182), "
-                   "tt 1.32 V 27 C (173), ss 1.08 V 27 C (472, overflow). Not monotonic in temperature or "
-                   "supply (tt 1.32 V: 63 / 173 / 35 at -40 / 27 / 125 C), so a temperature-only tuning loop "
-                   "(next release) is not shown to be enough")
-def test_sweep_c_count_window_all_corners():
-    """Rival C's collapse count (run 1, noiseless) inside the spec window at
-    every one of the 27 corners (the lowest and highest count are recorded as
-    rows by the worst-corner test)."""
-    rows = [r for r in _sweep_rows() if r.core == "C"]
-    if len({r.corner for r in rows}) < len(spice.all_corners()):
-        pytest.skip(f"rival C: the committed sweep holds {len(rows)} of {len(spice.all_corners())} corners")
-    out = [(r.corner, r.count) for r in rows if not spec.check("rival_c_count_window", r.count, r.corner).passed]
-    assert not out, f"count outside the window at {len(out)} of {len(rows)} corners: {out}"
 
 def _check_row(r: cb.CoreRow):
-    print(r)
-    assert r.started, f"{r.core} {r.corner}: {r.note}"
-    assert r.sens_fast > 0 and math.isfinite(r.sens_fast)       # faster at the higher supply
-    if r.core == "C":
-        assert r.t_start < cb.c_design()[0] - cb.T_RST_C        # collapsed (bit ready) within the run
-    else:
-        assert r.t_start < 2.5 / r.bit_rate                     # first bit within 2.5 strobe periods
-        assert r.sens_slow > 0 and math.isfinite(r.sens_slow)
+    why = _why_not(r)
+    assert not why, f"{r.core} {r.corner}: {why}"
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)
-@pytest.mark.parametrize("core", ["A", "C", "B"])
-def test_start_up_and_supply_step(core, corner):
-    r = cb.run_corner(cb.CORES[core], corner, tag="_test")
-    src = "whole core, noiseless (tests/test_corebench.py)"
-    _rec(core, "bit_rate", r.corner, r.bit_rate, src)
-    _rec(core, "core_current", r.corner, r.i_avg, src)
-    _check_row(r)
+@pytest.mark.parametrize("core", ["A", "B", "C"])
+def test_sweep_start_up_and_supply_step(core):
+    """Every committed corner of the sweep: the core started, its first bit
+    came in time (A, B: within 2.5 strobe periods; C: collapsed within the run),
+    and the ring runs faster at the higher supply (the +50 mV step)."""
+    bad = [f"{r.corner}: {_why_not(r)}" for r in _sweep_rows(core) if _why_not(r)]
+    rec = figures.record(core, "start_up", "sweep", len(bad), SRC, passed=not bad,
+                         limit="start, first bit in time and f rising with VDD at 27 of 27 corners",
+                         measured=(f"fails at {len(bad)} of 27: " + "; ".join(bad)) if bad else "27 of 27")
+    print(rec["measured"])
+    _allowed([rec])
 
 
 def test_planted_fault_en_low_fails_start_up():
@@ -140,7 +114,7 @@ def test_strobe_guess_covers_committed_corners():
     t_strobe_tt) is not shorter than the period measured at any corner of the
     committed sweep: an under-guess costs a whole rerun of a corner (~36 CPU-min
     for B)."""
-    rows = [r for r in _sweep_rows() if cb.CORES[r.core].kind == "free" and r.bit_rate > 0]
+    rows = [r for c in "AB" for r in _sweep_rows(c) if cb.CORES[r.core].kind == "free" and r.bit_rate > 0]
     named = {spice.corner_name(k): k for k in spice.all_corners()}
     short = [(r.core, r.corner) for r in rows
              if cb.guess_scale(named[r.corner]) * cb.CORES[r.core].t_strobe_tt * r.bit_rate < 1]

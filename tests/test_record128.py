@@ -5,6 +5,7 @@ input (well under a second); the slow test re-checks the committed records
 import numpy as np
 import pytest
 
+from shiver import figures, unmet
 from shiver import record128 as r
 
 
@@ -69,15 +70,26 @@ def test_walk_fit_tells_additive_from_multiplicative_shift():
         assert (d > 0) == (mode == "add"), (mode, d)
 
 
-@pytest.mark.slow
 @pytest.mark.parametrize("core", "abc")
 def test_committed_record_agrees_with_generator(core):
+    """The committed record (reports/record128_<core>.csv, `make record128-<core>`)
+    has 128 bits and agrees with the generator driven by the same core's jitter
+    (ones fraction, phase / count distribution, white increment spread): a gate
+    whose misses (a partial, disagreeing or absent record) are listed in
+    spec/unmet.toml.  Cheap: no ngspice."""
     p = r.CSV(core)
-    if not p.exists():
-        pytest.skip(f"no record for {core} (make record128-{core})")
-    c = r.compare_csv(core)
-    assert c.n >= r.N_BITS, f"partial record: {c.n} bits"
-    assert c.agree, c
+    src = f"reports/{p.name} (make record128-{core}) against shiver.bitgen"
+    if p.exists():
+        c = r.compare_csv(core)
+        ok = c.n >= r.N_BITS and c.agree
+        meas = (f"{c.n} of {r.N_BITS} bits, " + ("agrees" if c.agree else "DISAGREES") + ": "
+                + ", ".join(f"{k} p {v[1]:.2g}" for k, v in c.tests.items()))
+    else:
+        ok, meas = False, f"0 of {r.N_BITS} bits (no record)"
+    rec = figures.record(core.upper(), "record128", "mos_tt_1.20V_27C", 0.0, src, passed=ok,
+                         limit=f"{r.N_BITS} bits agreeing with the generator", measured=meas)
+    print(rec["measured"])
+    unmet.hold(rec)
 
 
 def test_record_resumes_from_committed_csv(tmp_path, monkeypatch):

@@ -19,7 +19,7 @@ from shiver import rival_a as ra
 
 TT = spice.TT
 N_CI = 4
-needs_kpex = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
+
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +39,6 @@ def _delvto(deck, seed, name):
     return [float(x) for x in vals if re.fullmatch(r"-?[\d.]+(e-?\d+)?", x)]
 
 
-@needs_kpex
 def test_one_seed_is_one_die_in_ring_and_sampler_decks(post_net):
     ring = ra.ring_deck(TT, "fast", n_periods=5, t_period=1e-9, netlist_path=post_net)
     latch = ra.latch_deck(TT, 40e-9, True, netlist_path=post_net)
@@ -51,7 +50,6 @@ def test_one_seed_is_one_die_in_ring_and_sampler_decks(post_net):
     assert c != b and np.std(a) > 1e-3      # another seed, another die; mismatch is on
 
 
-@needs_kpex
 def test_mc_sampler_short_tt(post_net):
     res = cb.mc_a_sampler([TT], netlist=post_net, runs=N_CI, tag="_ci")[TT]
     d = np.array([x["d_eff"] for x in res["dies"]])
@@ -85,7 +83,6 @@ def test_sensitivity_alter_sets_the_kit_sigma_on_one_device():
     assert len(vals) == len(ra.sampler_devices()) and sorted(vals)[-1] == 0.0279 and vals.count(0.0) == len(vals) - 1
 
 
-@needs_kpex
 def test_post_device_names_maps_every_device(post_net):
     m = ra.post_device_names(post_net)
     assert len(m) == len(set(m.values())) == 50 and {k.lower() for k in m} == {d[0] for d in ra.devices(ra.netlist())}

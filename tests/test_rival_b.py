@@ -41,9 +41,9 @@ def test_core_has_no_ideal_element():
             assert cell in body or cell.startswith(("sg13_lv_", "sg13g2_")), line
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
 def test_schematic_netlists_to_committed_netlist(tmp_path):
     """The committed rival_b.spice is xschem's batch netlist of rival_b.sch."""
+    assert shutil.which("xschem"), "no xschem: `make test` installs it"
     before = CORE.read_text()
     subprocess.run([sys.executable, str(paths.ROOT / "blocks/rival_b/mksch.py")], check=True,
                    capture_output=True)
@@ -59,23 +59,20 @@ def short():
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_bit_rate(short, corner):
     s, _ = short[corner]
-    figures.record("B", "bit_rate", spice.corner_name(corner), s.f, "tests/test_rival_b.py noisy slow ring")
-    assert spec.check("bit_rate", s.f, spice.corner_name(corner)).passed
+    figures.hold("B", "bit_rate", spice.corner_name(corner), s.f, "tests/test_rival_b.py noisy slow ring")
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_core_current(short, corner):
     s, f = short[corner]
-    figures.record("B", "core_current", spice.corner_name(corner), s.i_avg + f.i_avg,
-                   "tests/test_rival_b.py slow+fast(+flops) supply")
-    assert spec.check("core_current", s.i_avg + f.i_avg, spice.corner_name(corner)).passed
+    figures.hold("B", "core_current", spice.corner_name(corner), s.i_avg + f.i_avg,
+                 "tests/test_rival_b.py slow+fast(+flops) supply")
 
 
 def test_min_entropy_slowest_corner(short):
     s, f = short[spice.SLOW]
-    figures.record("B", "min_entropy", spice.corner_name(spice.SLOW), rb.hmin(s, f),
-                   "model hmin_B, measured taps + noisy-transient kappa")
-    assert spec.check("min_entropy", rb.hmin(s, f), "slowest").passed
+    figures.hold("B", "min_entropy", "slowest " + spice.corner_name(spice.SLOW), rb.hmin(s, f),
+                 "model hmin_B, measured taps + noisy-transient kappa")
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
@@ -90,17 +87,13 @@ def test_vn_bias_with_measured_taps(short, corner):
                       0.0)
     x = bitgen.gen_b(p, 1_000_000, 7)
     b = st.bias(st.von_neumann(x))
-    figures.record("B", "vn_bias", name, b,
-                   f"bitgen 1e6 bits, measured taps; raw P(1) {x.mean():.4f}")
-    c = spec.check("vn_bias", b, name)
-    print(c.line(spec.load()))
-    assert c.passed, c.line(spec.load())
+    figures.hold("B", "vn_bias", name, b, f"bitgen 1e6 bits, measured taps; raw P(1) {x.mean():.4f}")
 
 
-@pytest.mark.xfail(strict=True, reason="honest FAIL (reports/rival_b.md): slow-ring stage 0 widened 4x "
-                   "only lowers f_slow at ss from 1.56 to 1.32 MHz, still >= 1 Mbit/s; the bit-rate row "
-                   "does not catch this fault with the present margin")
 def test_fault_wide_slow_stage_fails_bit_rate():
-    """Planted fault: stage 0 of the slow ring 4x wide -> bit-rate row fails at ss."""
+    """Planted fault: stage 0 of the slow ring 4x wide -> bit-rate row fails at ss.
+    Not caught today (listed in spec/unmet.toml): f_slow at ss goes from 1.56 to
+    1.32 MHz, still >= 1 Mbit/s (reports/rival_b.md)."""
     s, _ = rb.run_corner(spice.SLOW, widen=4.0, only_slow=True, **SHORT)
-    assert not spec.check("bit_rate", s.f, "fault").passed
+    figures.hold(figures.fault("B", "slow_stage_x4", "bit_rate", spice.corner_name(spice.SLOW), s.f,
+                               "tests/test_rival_b.py noisy slow ring, stage 0 4x wide"))

@@ -96,19 +96,18 @@ def test_count_window(sims, corner):
     r = sims[0][corner]
     k = r.count + 256 * r.ovf
     cn = spice.corner_name(corner)
-    figures.record("C", "rival_c_count_window", cn, k, SRC + " (noiseless)")
-    c = spec.check("rival_c_count_window", k, cn)
-    assert c.passed, c.line(spec.load())
+    figures.hold("C", "rival_c_count_window", cn, k, SRC + " (noiseless)", passed=False if r.ovf else None)
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
 def test_bit_rate(sims, corner):
     """n_lsb per run period; the period must hold a full 256-lap timeout and the reset."""
     r = sims[0][corner]
-    assert rc.timeout_fits(r.t_lap), (r.t_lap, rc.T_RUN)
-    rate = N_LSB / rc.T_RUN
-    figures.record("C", "bit_rate", spice.corner_name(corner), rate, SRC)
-    assert spec.check("bit_rate", rate).passed
+    fits = rc.timeout_fits(r.t_lap)
+    rate = N_LSB / rc.T_RUN if fits else 0.0
+    figures.hold("C", "bit_rate", spice.corner_name(corner), rate,
+                 f"{SRC}: lap {r.t_lap * 1e12:.0f} ps, 256-lap timeout {'fits' if fits else 'DOES NOT FIT'} "
+                 f"T_RUN {rc.T_RUN * 1e9:.0f} ns")
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
@@ -121,8 +120,7 @@ def test_counter_and_core_current(sims, corner):
     i = full.q_run / rc.T_RUN
     pts = len(spice.read_wrdata(paths.WORK / f"ci_rc_counter_{spice.corner_name(corner)}" / "race.dat"))
     print(f"count {full.count} (ring-only {ring.count}), I {i * 1e6:.2f} uA, {pts} time points")
-    figures.record("C", "core_current", spice.corner_name(corner), i, SRC + " (with counter)")
-    assert spec.check("core_current", i).passed
+    figures.hold("C", "core_current", spice.corner_name(corner), i, SRC + " (with counter)")
 
 
 def _hmin_slowest(sims):
@@ -137,11 +135,9 @@ def _hmin_slowest(sims):
 
 def test_min_entropy_slowest_corner(sims):
     h, sig, m, lam = _hmin_slowest(sims)
-    figures.record("C", "min_entropy", "slowest " + spice.corner_name(spice.SLOW), h,
-                   f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} noisy races, "
-                   f"mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
-    c = spec.check("min_entropy", h, "slowest")
-    assert c.passed, c.line(spec.load())
+    figures.hold("C", "min_entropy", "slowest " + spice.corner_name(spice.SLOW), h,
+                 f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} noisy races, "
+                 f"mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
 
 
 def test_noisy_sigma_near_model(sims):
@@ -154,4 +150,5 @@ def test_noisy_sigma_near_model(sims):
 def test_fault_wide_stage_leaves_window(sims):
     r = sims[0]["fault"]
     k = r.count + 256 * r.ovf
-    assert not spec.check("rival_c_count_window", k).passed, k
+    figures.hold(figures.fault("C", "wide_stage_x4", "rival_c_count_window", spice.corner_name(spice.TT), k,
+                               f"{SRC}: ring stage 3 4x wide (noiseless race)"))

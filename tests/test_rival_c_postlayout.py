@@ -13,8 +13,9 @@ one noiseless race per corner at tt and the two extremes; figures recorded as
   a race that never collapses runs all period (run_current).
 
 CI form (`test_post_ci`): max step CI_TMAX = 20 ps with gear integration.  Measured
-against the long form (5 ps, trapezoidal, `test_post_long`, slow-marked; the
-step the pre-layout count converged at), same extracted netlist, noiseless count
+against the long form (5 ps, trapezoidal, `make rival_c-post`, committed as
+reports/rival_c_postlayout_run.md and held by `test_committed_long`; the step the
+pre-layout count converged at), same extracted netlist, noiseless count
 tt / ss / ff: 71 / 50 / 105 vs 73 / 50 / 104 (within 2 counts; trapezoidal at 20 ps
 gives ff 89, gear at 30 ps tt 79 and ff no collapse in 165 laps: the ff drift,
 -2.6 ps/lap, is the most step-sensitive, so 20 ps gear is the coarsest that holds); current
@@ -53,7 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice
+from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
 
 CAP = 165                       # laps simulated (> the window's hi, 160)
 LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.2e-9, "mos_ff": 1.35e-9}   # post-layout lap, upper guess
@@ -62,8 +63,6 @@ SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, noiseless"
 N_LSB = 1                       # kept LSBs (as tests/test_rival_c.py)
 NOISY_RUNS, NOISY_SEED = 2, 700
 NOISY_LAPS = 34                 # > 0.6 x the ss post count (50) + 2: the laps sigma_from_laps uses
-
-pytestmark = pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
 
 
 @pytest.fixture(scope="module")
@@ -128,8 +127,8 @@ def ci(full):
 
 def _hold(res, tmax, method) -> list[str]:
     """Records count, bit rate and current per corner from the races `res`;
-    returns the failing spec lines."""
-    sp, bad = spec.load(), []
+    returns the misses not listed in spec/unmet.toml."""
+    bad = []
     src = f"{SRC}, max step {tmax * 1e12:.0f} ps {method or 'trap'})"
     for c, r, ok, i_run, _ in res:
         cn = spice.corner_name(c)
@@ -142,10 +141,11 @@ def _hold(res, tmax, method) -> list[str]:
                  f"{'fits' if fits else 'DOES NOT FIT'} T_RUN {rc.T_RUN * 1e9:.0f} ns"),
                 ("core_current", rc.core_current(r, ok, i_run), " (with counter)"))
         for row, v, note in rows:
-            figures.record("C", row, f"{cn} post-layout", v, src + note)
-            chk = spec.check(row, v, cn, sp)
-            print(chk.line(sp))
-            bad += [] if chk.passed and (ok or row != "rival_c_count_window") else [chk.line(sp)]
+            # a race that never collapsed gives a lower bound: outside the window whatever its value
+            rec = figures.record("C", row, f"{cn} post-layout", v, src + note,
+                                 passed=False if not ok and row == "rival_c_count_window" else None)
+            print(rec["key"], rec["measured"], rec["limit"])
+            bad += [w for w in [unmet.check(rec)] if w]
     return bad
 
 
@@ -176,15 +176,45 @@ def test_post_min_entropy_ss(ci):
            f"(seeds {NOISY_SEED}+k, {NOISY_LAPS} laps cap), count {k}, drift {d * 1e12:.2f} ps/lap, "
            f"mean {m:.1f}, sd {jitter.collapse_sd(m, lam):.2f}; noisy steps {'+'.join(map(str, n_st))}")
     print(src, "H_min", h, "clean ss steps", st_clean)
-    figures.record("C", "min_entropy", cn, h, src)
     assert 0.05e-12 < sig < 2e-12, sig
-    chk = spec.check("min_entropy", h, cn)
-    assert chk.passed, chk.line(spec.load())
+    figures.hold("C", "min_entropy", cn, h, src)
 
 
-@pytest.mark.slow
-def test_post_long(full):
-    """Long form: the same races at the converged step (rc.TMAX = 5 ps, trapezoidal)."""
-    res, _ = _races(full, rc.TMAX, None, "long")
-    bad = _hold(res, rc.TMAX, None)
+LONG_MD = paths.REPORTS / "rival_c_postlayout_run.md"
+
+
+def committed_long() -> tuple[dict, float]:
+    """The table `make rival_c-post` writes (long form: 5 ps, trapezoidal, the whole
+    extracted core with its counter), as committed: ({corner: {count, ovf, lap,
+    i_core}}, the T_RUN it was written for)."""
+    import re
+    text = LONG_MD.read_text()
+    t_run = float(re.search(r"T_RUN = ([\d.]+) ns", text).group(1)) * 1e-9
+    out = {}
+    for m in re.finditer(r"^\| (mos_\S+) \| [^|]+ \| ([^|]+) \| [^|]+ \| [\d.]+ / ([\d.]+) \| [^|]+ \| [^|]+ \| "
+                         r"[^|]+ \| ([\d.]+) uA", text, re.M):
+        name, cnt, lap, i = m.groups()
+        ovf = "timeout" in cnt
+        out[name] = dict(count=256 if ovf else int(cnt), ovf=ovf, t_lap=float(lap) * 1e-12, i_core=float(i) * 1e-6)
+    return out, t_run
+
+
+def test_committed_long():
+    """The long form committed by `make rival_c-post` (too long for CI: ~3.6x the
+    CI races' steps): present, written for today's T_RUN, tt/ss/ff parsed; count,
+    bit rate and current held against the spec (recorded as post-layout figures),
+    and the CI form's counts within 3 of it (tests/test_rival_c_postlayout.py
+    docstring: 71 / 50 / 105 vs 73 / 50 / 104)."""
+    res, t_run = committed_long()
+    assert t_run == pytest.approx(rc.T_RUN), f"{LONG_MD.name} was written for T_RUN {t_run * 1e9:.0f} ns: make rival_c-post"
+    assert set(res) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}, sorted(res)
+    src = f"{LONG_MD.relative_to(paths.ROOT)} (make rival_c-post: kpex 2.5D, whole core, 5 ps trap)"
+    bad = []
+    for cn, d in res.items():
+        fits = rc.timeout_fits(d["t_lap"])
+        for row, v in (("rival_c_count_window", d["count"]), ("bit_rate", 1 / rc.T_RUN if fits else 0.0),
+                       ("core_current", d["i_core"])):
+            rec = figures.record("C", row, f"{cn} post-layout", v, src,
+                                 passed=False if row == "rival_c_count_window" and d["ovf"] else None)
+            bad += [w for w in [unmet.check(rec)] if w]
     assert not bad, "\n".join(bad)

@@ -74,7 +74,6 @@ def test_fault_missized_device_fails_lvs_on_w(built):
     assert diff["W"][0] == pytest.approx(2 * diff["W"][1])
 
 
-@pytest.mark.skipif(not signoff.kpex_installed(), reason="klayout-pex not installed (make kpex)")
 def test_post_layout_ring_is_slower(built):
     from shiver import resim, spice
     b = _build(built, "ring")

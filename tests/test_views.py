@@ -64,9 +64,9 @@ def test_verilog_ports_match_symbol(core):
     assert views.parse_verilog_ports(_files(c)[1], c) == views.symbol_pins(c)
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="no yosys")
 def test_yosys_reads_blackbox_ports(core, tmp_path):
     c, _ = core
+    assert shutil.which("yosys"), "no yosys: `make test` installs it"
     j = tmp_path / "m.json"
     subprocess.run(["yosys", "-q", "-p", f"read_verilog -DSHIVER_BLACKBOX {paths.BLOCKS / c / (c + '.v')}; "
                     f"write_json {j}"], check=True, capture_output=True)
@@ -94,11 +94,11 @@ TB = {
 }
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 def test_behavioural_model_runs(core, tmp_path):
     """The behavioural model compiles and gives bits: ~100 us of A and B
     (about f_slow x 100 us strobes), 200 races of C with the count never 0."""
     c, _ = core
+    assert shutil.which("iverilog") and shutil.which("vvp"), "no iverilog: `make test` installs it"
     tb = tmp_path / "tb.v"
     tb.write_text(f"`timescale 1ps/1ps\nmodule tb;\n{TB[c]}\nendmodule\n")
     exe = tmp_path / "sim"

@@ -243,7 +243,7 @@ def main(argv=None):
     return stdrow.signoff_main("rival_a", build, lvs_netlist, FAULTS, OUT, argv)
 
 
-if __name__ == "__main__":
+if __name__ == "__main__" and sys.argv[1:2] != ["resim"]:
     raise SystemExit(main())
 
 
@@ -333,3 +333,29 @@ def analyse(corner, dat: Path, t_on=5e-9) -> dict:
     I = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
     return dict(f_fast=(len(tf) - 1) / (tf[-1] - tf[0]), f_slow=(len(tc) - 1) / (tc[-1] - tc[0]),
                 i_avg=I, t_start=tc[0] - t_on, duty_fast=duty(t[m], f2[m], v), n_clk=len(tc))
+
+
+RESIM_CSV = paths.REPORTS / "rival_a_resim.csv"
+
+
+def resim_main(names=("tt", "ss", "ff"), jobs=2) -> Path:
+    """`make rival_a-resim`: kpex 2.5D of the core, then resim() pre and post at
+    the named CI corners -> reports/rival_a_resim.csv (read by the CI test
+    tests/test_rival_a_postlayout.py::test_committed_resim)."""
+    from shiver import spice
+    named = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
+    corners = [named[n] for n in names]
+    res = resim(corners, extracted(OUT / "resim"), jobs=jobs)
+    lines = ["# rival A whole core, noiseless, pre/post-layout (kpex 2.5D), `make rival_a-resim` "
+             "(blocks/rival_a/layout.py resim_main; benches/rival_a_core.tpl, 20 ps max step)",
+             "corner,stage,f_fast,f_slow,i_avg,t_start,n_clk"]
+    for (c, tag), x in res.items():
+        lines.append(f"{spice.corner_name(c)},{tag},{x['f_fast']:.6g},{x['f_slow']:.6g},"
+                     f"{x['i_avg']:.6g},{x['t_start']:.6g},{x['n_clk']}")
+    RESIM_CSV.write_text("\n".join(lines) + "\n")
+    print(RESIM_CSV.read_text())
+    return RESIM_CSV
+
+
+if __name__ == "__main__" and sys.argv[1:2] == ["resim"]:
+    resim_main(tuple(sys.argv[2:]) or ("tt", "ss", "ff"))

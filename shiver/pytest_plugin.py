@@ -1,0 +1,59 @@
+"""pytest hooks of the shiver suite (imported by tests/conftest.py): clear the
+figure records at the start; at the end print the spec rows measured in this
+run, then the list of figures not yet met (spec/unmet.toml), and fail the run
+when a figure misses without a list row or a listed figure is met
+(shiver.unmet.violations).  `--whole-suite` (make test): a listed row no test
+measured, or a required figure with no record, fails too."""
+import os
+
+import pytest
+
+from shiver import figures, unmet
+
+
+def pytest_addoption(parser):
+    parser.addoption("--whole-suite", action="store_true",
+                     help="the whole suite runs: stale list rows and unmeasured required figures fail")
+
+
+def pytest_sessionstart(session):
+    if not os.environ.get("PYTEST_XDIST_WORKER"):
+        figures.clear()
+
+
+def _controller(session):
+    return not os.environ.get("PYTEST_XDIST_WORKER")
+
+
+def _violations(config):
+    recs = figures.load()
+    whole = config.getoption("--whole-suite")
+    return recs, unmet.load(), unmet.violations(recs, unmet.load(), figures.missing_keys(recs), whole)
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_sessionfinish(session, exitstatus):
+    if _controller(session) and exitstatus in (0, 1):
+        _, _, bad = _violations(session.config)
+        if bad:
+            session.exitstatus = pytest.ExitCode.TESTS_FAILED
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    recs, listed, bad = _violations(config)
+    txt, fails = figures.table(recs)
+    w = terminalreporter.write_line
+    terminalreporter.section("specification rows measured in this run")
+    if txt:
+        w(txt)
+    w(f"{fails} figure(s) FAIL")
+    for line in figures.missing_text(recs):
+        w(line)
+    terminalreporter.section(f"figures not yet met ({unmet.path().name}): {len(listed)} row(s)")
+    w(unmet.table(recs, listed))
+    if bad:
+        terminalreporter.section(f"CI FAILS: {len(bad)} figure(s) inconsistent with {unmet.path().name}")
+        for line in bad:
+            w(line)
+    else:
+        w(f"every figure of this run passes or is listed in {unmet.path().name}; no listed figure is met")
