@@ -7,7 +7,10 @@ error for the sign-off tests:
 - ``"short"``: Metal1 bridge between the gate wires of ring nodes n1 and n2;
 - ``"open"``:  the Metal2 stub and Via1 carrying n2 to stage 3 are left out;
 - ``"poly"``:  a GatPoly stub from one gate pad to 150 nm of the next (Gat.b 180);
-- ``"size"``:  the NMOS of stage 3 drawn at twice its width.
+- ``"size"``:  the NMOS of stage 3 drawn at twice its width;
+- ``"size1pct"``: the PMOS of stage 3 drawn 1 % wide, in whole 10 nm steps so
+  its contacts stay on the 5 nm grid (1000 -> 1010 nm): the LVS gate's
+  just-past case.
 """
 from __future__ import annotations
 
@@ -17,7 +20,7 @@ from . import tech as T
 from .mos import Draw
 from .row import PAD, PICK, Row
 
-FAULTS = ("short", "open", "poly", "size")
+FAULTS = ("short", "open", "poly", "size", "size1pct")
 
 
 @dataclass(frozen=True)
@@ -54,12 +57,12 @@ def ring_cell(layout, size: RingSize = RingSize(), fault=None, name="ring"):
     assert size.n % 2 == 1 and size.n >= 3 and fault in (None, *FAULTS)
     d = Draw(layout.create_cell(name))
     s = size
-    wn_big = 2 * s.wn if fault == "size" else s.wn
-    row = Row(d, max(wn_big, s.wn_nand),
-              max(s.wp, s.wp_nand), s.l)
+    wn3 = 2 * s.wn if fault == "size" else s.wn                         # stage 3's W
+    wp3 = s.wp + 10 * -(-s.wp // 1000) if fault == "size1pct" else s.wp
+    row = Row(d, max(wn3, s.wn_nand), max(wp3, s.wp_nand), s.l)
     st = [row.nand2(s.wn_nand, s.wp_nand)]
     for k in range(2, s.n + 1):
-        st.append(row.inverter(wn=wn_big if (fault == "size" and k == 3) else s.wn, wp=s.wp))
+        st.append(row.inverter(wn=wn3 if k == 3 else s.wn, wp=wp3 if k == 3 else s.wp))
     for k, (a, b) in enumerate(zip(st, st[1:]), start=1):   # a drives node n<k>
         if fault == "open" and k == 2:     # the gate wire of stage 3 only: n2 floats
             x = row.pickup(b)
