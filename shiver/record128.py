@@ -401,7 +401,6 @@ def make_core(name: str, **kw):
 
 
 # ------------------------------------------------------------------ runner
-RUN_TIMEOUT = 12 * 3600      # one A/B run is long (hours on a loaded machine)
 SEED0 = {"a": 51000, "b": 52000, "c": 53000}
 
 
@@ -433,8 +432,8 @@ def collect(core, n_bits=N_BITS, jobs=2, budget_s=None) -> list[dict]:
         try:
             seed = SEED0[core.name] + k
             ts = time.time()
-            res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}",
-                            timeout=RUN_TIMEOUT)
+            # no wall-clock limit: the deck's count (per_run strobes / races) sets its length
+            res = spice.run(core.deck(k, seed), f"record128/{core.cache}/w{k:04d}")
             try:
                 rec = core.parse(res)
             except Exception as e:          # waveform kept in build/work: --reparse

@@ -59,6 +59,7 @@ def measure(netlist: Path, subckt: str, corner, tag, nper=10, tstop=None):
     from .layout.cells import RingSize
     s = RingSize()
     c, vdd, temp = corner
+    paths.need(netlist, "make signoff (python -m shiver.resim)")
     tstop = tstop or 20
     deck = BENCH.format(tag=tag, wn=s.wn / 1000, wp=s.wp / 1000, l=s.l / 1000, lib=spice.model_lib_line(c), net=netlist.resolve(), temp=temp,
                         vdd=vdd, vh=vdd / 2, r1=5, r2=5 + nper, nper=nper, tstop=tstop,

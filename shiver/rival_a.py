@@ -389,8 +389,10 @@ CORE_TPL = paths.BENCHES / "rival_a_core.tpl"
 
 def core_deck(corner, t_slow, n_slow=1, t_on=5e-9, tstep=20e-12, netlist_path=None) -> str:
     c, v, t = corner
+    net = paths.need(netlist_path or BLOCK / "rival_a.spice",
+                     "make rival_a-netlist (the extracted core: make rival_a-post-entropy)")
     return Template(CORE_TPL.read_text()).substitute(
-        lib=spice.model_lib_line(c), temp=t, vdd=v, netlist=netlist_path or BLOCK / "rival_a.spice",
+        lib=spice.model_lib_line(c), temp=t, vdd=v, netlist=net,
         ton=t_on, tonr=t_on + 50e-12, tstep=tstep, tstop=f"{t_on + (n_slow + 1.5) * t_slow:.4g}")
 
 

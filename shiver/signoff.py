@@ -33,10 +33,10 @@ def _python():
     return EDA_PY if Path(EDA_PY).exists() else "python3"
 
 
-def _run(cmd, cwd, log, timeout=1800):
+def _run(cmd, cwd, log):
+    """Run a sign-off tool in `cwd`; no wall-clock limit (its work is set by the layout)."""
     cwd.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True,
-                       text=True, timeout=timeout)
+    p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True)
     (cwd / log).write_text(p.stdout + p.stderr)
     return p
 
@@ -122,6 +122,7 @@ def read_lvsdb(path) -> dict:
 
 
 def lvs(gds, netlist, topcell, run_dir=None, extra=()) -> LvsResult:
+    paths.need(netlist, "the cell's build() (make lvs; a core's blocks/<core>/layout.py)")
     run_dir = Path(run_dir or SIGNOFF / f"lvs_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -140,9 +141,11 @@ def kpex_installed() -> bool:
     return KPEX.exists()
 
 
-def pex(gds, topcell, run_dir=None, schematic=None, timeout=1800) -> Path:
+def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     """2.5D extraction (capacitances, CC mode) with klayout-pex, which runs the
     kit LVS deck for connectivity first; returns the extracted SPICE netlist."""
+    if schematic:
+        paths.need(schematic, "the cell's build() (make pex; a core's blocks/<core>/layout.py)")
     run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -152,7 +155,7 @@ def pex(gds, topcell, run_dir=None, schematic=None, timeout=1800) -> Path:
            "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "2"]
     if schematic:
         cmd += ["--schematic", Path(schematic).resolve()]
-    p = _run(cmd, run_dir, "kpex.out", timeout)
+    p = _run(cmd, run_dir, "kpex.out")
     nets = sorted(run_dir.rglob("*_k25d_pex_netlist.spice"))
     if p.returncode != 0 or not nets:
         raise RuntimeError(f"kpex failed in {run_dir}:\n{(p.stdout + p.stderr)[-3000:]}")

@@ -6,12 +6,19 @@ under build/work, puts the kit's .spiceinit beside it (PDK=ihp-sg13g2; plus one
 model-evaluation thread per process, SPICEINIT_EXTRA), runs
 ``ngspice -b`` and returns the log plus parsed ``meas``/``print`` scalars and any
 ``wrdata`` tables. `run_many()` runs decks in parallel processes.
+
+No run has a wall-clock limit: its length is set by its deck's counts (tstop =
+N periods / laps / races, and the max step), so a slow machine gives the same
+run, later.  The one stop besides is ngspice's own count guard: a transient
+whose step falls below its minimum stops ("timestep too small"); at the
+operating point it prints "Error:", which run(check=True) raises on.
 """
 from __future__ import annotations
 
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -20,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from . import paths
+from .paths import ShiverError
 
 CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 VDDS = (1.08, 1.2, 1.32)
@@ -40,8 +48,22 @@ def corner_name(corner) -> str:
     return f"{c}_{v:.2f}V_{int(t)}C".replace("-", "m")
 
 
+def corner(name: str):
+    """The corner named on a command line: tt, ss, ff (TT, SLOW, FAST) or one
+    of the 27 corner_name()s, e.g. mos_ss_1.08V_125C."""
+    known = {"tt": TT, "ss": SLOW, "ff": FAST, **{corner_name(c): c for c in all_corners()}}
+    if name not in known:
+        raise ShiverError(f"unknown corner {name!r}; known: tt, ss, ff, or "
+                          "{mos_tt|mos_ss|mos_ff}_{1.08|1.20|1.32}V_{m40|27|125}C (27 names, "
+                          "e.g. mos_tt_1.20V_27C)")
+    return known[name]
+
+
 def model_lib_line(corner: str) -> str:
     """``.lib`` line for MOS corner (mos_tt, mos_ss, mos_ff, mos_tt_mismatch)."""
+    if corner.removesuffix("_mismatch") not in CORNERS:
+        raise ShiverError(f"unknown MOS corner {corner!r}; known: mos_tt, mos_ss, mos_ff "
+                          "(each also with _mismatch)")
     return f".lib cornerMOSlv.lib {corner}"
 
 
@@ -84,8 +106,22 @@ def read_wrdata(path) -> np.ndarray:
 SPICEINIT_EXTRA = "\n* shiver (shiver/spice.py): one model-evaluation thread per ngspice\nset num_threads=1\n"
 
 
+_INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+[\"']?(/[^\s\"']+)", re.M | re.I)
+
+
 def run(deck: str, name: str | None = None, workdir: Path | None = None,
-        timeout: float = 3600, check: bool = True) -> Result:
+        check: bool = True) -> Result:
+    """Run `deck` in workdir, or paths.WORK / name (name: the deck's sha1).
+    No wall-clock limit: the deck's counts (tstop, max step) set its length.
+    Bad input (kit, ngspice, a file the deck includes) is a ShiverError
+    raised before anything is written."""
+    paths.check_kit()
+    if shutil.which("ngspice") is None:
+        raise ShiverError("ngspice is not on PATH; install it (make setup does: apt-get install ngspice)")
+    for inc in _INCLUDE.findall(deck):
+        if not Path(inc).exists():
+            raise ShiverError(f"the deck includes {inc}, which is missing; write it first "
+                              "(the make target of its block, mk/*.mk)")
     if name is None:
         name = hashlib.sha1(deck.encode()).hexdigest()[:12]
     d = Path(workdir) if workdir else paths.WORK / name
@@ -100,7 +136,7 @@ def run(deck: str, name: str | None = None, workdir: Path | None = None,
     env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK,
                OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", f.name], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=timeout)
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
     bad = p.returncode != 0 or re.search(
