@@ -733,6 +733,7 @@ def main(argv=None):
                     "bracket (10: 0.6 ps, 9: 1.2 ps)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
+    mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]      # bad names fail here
     if a.sweep:
         corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
         if a.extremes_first:
@@ -742,17 +743,16 @@ def main(argv=None):
     if a.mc_a:
         print(mc_a_report(mc_a(jobs=a.jobs)))
     if a.mc_a_sampler:
-        pick = dict(tt=spice.TT, ss=spice.SLOW, ff=spice.FAST)
         net = None
         res = {}
         if a.keep and MC_SAMPLER_CSV.exists():      # corners already measured and not rerun
-            ks = {spice.corner_name(pick[k]) for k in a.mc_corners.split(",")}
+            ks = {spice.corner_name(c) for c in mc_corners}
             res = {n: x for n, x in read_mc_sampler_csv().items() if n not in ks}
-        for k in a.mc_corners.split(","):           # csv rewritten after each corner
+        for c in mc_corners:                        # csv rewritten after each corner
             if net is None:
                 from . import rival_a as ra
                 net = ra.layout().extracted()
-            res.update(mc_a_sampler([pick[k]], netlist=net, runs=a.runs, jobs=a.jobs,
+            res.update(mc_a_sampler([c], netlist=net, runs=a.runs, jobs=a.jobs,
                                     ring_periods=a.ring_periods, n_bisect=a.n_bisect,
                                     jitter_csv=paths.REPORTS / "rival_a_postlayout.csv"))
             write_mc_sampler_csv(res)
@@ -760,4 +760,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    from . import cli
+    with cli.entry():
+        main()

@@ -151,17 +151,19 @@ def read_csv(path) -> list[DevParams]:
 
 
 if __name__ == "__main__":
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(paths.REPORTS / "devparams.csv"))
-    ap.add_argument("--short", action="store_true", help="tt + two extremes only")
-    ap.add_argument("--wn", type=float, default=0.5)
-    ap.add_argument("--wp", type=float, default=1.0)
-    ap.add_argument("--l", type=float, default=0.13)
-    ap.add_argument("--nring", type=int, default=5)
-    a = ap.parse_args()
-    rows = extract(list(spice.SHORT_CORNERS) if a.short else None, a.wn, a.wp, a.l, a.nring)
-    write_csv(rows, a.out)
-    print(f"{'corner':24s} {'Ieff':>8s} {'Vt':>6s} {'gamma':>6s} {'fc_n':>8s} {'td':>8s} {'C':>8s} {'kappa':>9s} {'f_ring':>11s} {'I_ring':>8s}")
-    for r in rows:
-        print(f"{r.name:24s} {r.ieff * 1e6:7.1f}u {r.vt:6.3f} {r.gamma:6.2f} {r.fc_n / 1e6:7.2f}M "
-              f"{r.td * 1e12:6.2f}ps {r.C * 1e15:6.2f}fF {r.kappa():9.3g} {r.f_ring / 1e6:8.1f}MHz {r.i_ring * 1e6:6.1f}uA")
+    from . import cli
+    with cli.entry():
+        ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+        ap.add_argument("--out", default=str(paths.REPORTS / "devparams.csv"))
+        ap.add_argument("--short", action="store_true", help="tt + two extremes only")
+        ap.add_argument("--wn", type=float, default=0.5)
+        ap.add_argument("--wp", type=float, default=1.0)
+        ap.add_argument("--l", type=float, default=0.13)
+        ap.add_argument("--nring", type=int, default=5)
+        a = ap.parse_args()
+        rows = extract(list(spice.SHORT_CORNERS) if a.short else None, a.wn, a.wp, a.l, a.nring)
+        write_csv(rows, a.out)
+        print(f"{'corner':24s} {'Ieff':>8s} {'Vt':>6s} {'gamma':>6s} {'fc_n':>8s} {'td':>8s} {'C':>8s} {'kappa':>9s} {'f_ring':>11s} {'I_ring':>8s}")
+        for r in rows:
+            print(f"{r.name:24s} {r.ieff * 1e6:7.1f}u {r.vt:6.3f} {r.gamma:6.2f} {r.fc_n / 1e6:7.2f}M "
+                  f"{r.td * 1e12:6.2f}ps {r.C * 1e15:6.2f}fF {r.kappa():9.3g} {r.f_ring / 1e6:8.1f}MHz {r.i_ring * 1e6:6.1f}uA")

@@ -291,13 +291,15 @@ def report(full=True) -> str:
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser(description="drain-noise table and static test")
-    ap.add_argument("--report", action="store_true", help="write reports/noise_static.md (27 corners)")
-    a = ap.parse_args()
-    if a.report:
-        (paths.REPORTS / "noise_static.md").write_text(report())
-    else:
-        for inv in extract_many(list(spice.SHORT_CORNERS)):
-            print(" ".join(f"{k}={x:.4g}" if isinstance(x, float) else f"{k}={x}"
-                           for k, x in inv.row().items()))
+    from . import cli
+    with cli.entry():
+        import argparse
+        ap = argparse.ArgumentParser(description="drain-noise table and static test")
+        ap.add_argument("--report", action="store_true", help="write reports/noise_static.md (27 corners)")
+        a = ap.parse_args()
+        if a.report:
+            (paths.REPORTS / "noise_static.md").write_text(report())
+        else:
+            for inv in extract_many(list(spice.SHORT_CORNERS)):
+                print(" ".join(f"{k}={x:.4g}" if isinstance(x, float) else f"{k}={x}"
+                               for k, x in inv.row().items()))

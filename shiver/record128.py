@@ -774,4 +774,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    from . import cli
+    with cli.entry():
+        main()

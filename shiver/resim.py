@@ -121,4 +121,6 @@ def main():
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from . import cli
+    with cli.entry():
+        raise SystemExit(main())

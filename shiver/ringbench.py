@@ -447,27 +447,29 @@ def mc_report(runs=40, path=paths.REPORTS / "ring_benches.md"):
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--full", action="store_true", help="27 corners (else TT/SLOW/FAST)")
-    ap.add_argument("--jobs", type=int, default=3)
-    ap.add_argument("--periods", type=int, default=400)
-    ap.add_argument("--netlist", action="store_true", help="(re)write blocks/ring/ring.spice and stop")
-    ap.add_argument("--white-section", action="store_true",
-                    help="append the white-kappa comparison to jitter_vs_model.md from corner_jitter.csv")
-    a = ap.parse_args()
-    if a.netlist:
-        print(write_netlist())
-    elif a.white_section:
-        white_section(read_rows())
-    else:
-        cs = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
-        res = table(cs, periods=a.periods, jobs=a.jobs)
-        rows = [r for r, _ in res]
-        write_csv(rows)
-        write_md(rows, cmd=f"python -m shiver.ringbench{' --full' if a.full else ''} --periods {a.periods}")
-        mc_report()
-        jitter_vs_model(rows, a.periods)
-        white_section(rows)
-        for r in rows:
-            print(r)
+    from . import cli
+    with cli.entry():
+        import argparse
+        ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+        ap.add_argument("--full", action="store_true", help="27 corners (else TT/SLOW/FAST)")
+        ap.add_argument("--jobs", type=int, default=3)
+        ap.add_argument("--periods", type=int, default=400)
+        ap.add_argument("--netlist", action="store_true", help="(re)write blocks/ring/ring.spice and stop")
+        ap.add_argument("--white-section", action="store_true",
+                        help="append the white-kappa comparison to jitter_vs_model.md from corner_jitter.csv")
+        a = ap.parse_args()
+        if a.netlist:
+            print(write_netlist())
+        elif a.white_section:
+            white_section(read_rows())
+        else:
+            cs = spice.all_corners() if a.full else list(spice.SHORT_CORNERS)
+            res = table(cs, periods=a.periods, jobs=a.jobs)
+            rows = [r for r, _ in res]
+            write_csv(rows)
+            write_md(rows, cmd=f"python -m shiver.ringbench{' --full' if a.full else ''} --periods {a.periods}")
+            mc_report()
+            jitter_vs_model(rows, a.periods)
+            white_section(rows)
+            for r in rows:
+                print(r)

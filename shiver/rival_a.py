@@ -945,4 +945,6 @@ def post_report(pl: dict) -> str:
 
 
 if __name__ == "__main__":
-    main()
+    from . import cli
+    with cli.entry():
+        main()

@@ -667,10 +667,9 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
 
 def post_main(a) -> int:
     post = post_netlist()
-    cs = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
     full = []
-    for k in a.post_corners.split(","):
-        full.append(post_corner(cs[k], post, slow_periods=a.slow_periods, tap_periods=a.tap_periods,
+    for c in a.post_corners:
+        full.append(post_corner(c, post, slow_periods=a.slow_periods, tap_periods=a.tap_periods,
                                 fast_periods=a.post_fast_periods))
         print(json.dumps(full[-1]), flush=True)
     text = post_report(full)
@@ -699,9 +698,12 @@ def main(argv=None):
     ap.add_argument("--mc-corners", default="ss", help="corners of --mc-post (tt,ss,ff)")
     ap.add_argument("--mc-runs", type=int, default=0)
     a = ap.parse_args(argv)
+    if a.corners not in ("short", "all"):
+        raise paths.ShiverError(f"--corners {a.corners}: short or all")
+    a.post_corners = [spice.corner(k) for k in a.post_corners.split(",")]    # bad names fail here
+    a.mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]
     if a.mc_post:
-        cs = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
-        res = mc_post([cs[k] for k in a.mc_corners.split(",")], post=post_netlist(), runs=a.mc_runs or None)
+        res = mc_post(a.mc_corners, post=post_netlist(), runs=a.mc_runs or None)
         print(mc_post_report(res))
         return 0
     if a.post:
@@ -734,4 +736,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from . import cli
+    with cli.entry():
+        raise SystemExit(main())

@@ -864,30 +864,35 @@ def mc_report(corners=None, path=None) -> str:
     return "\n".join(md)
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--jitter", action="store_true", help="noisy races -> reports/rival_c*")
-    ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
-    ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
-    ap.add_argument("--reuse", action="store_true", help="--jitter: parse kept runs of identical decks")
-    ap.add_argument("--corner", action="append", help="--jitter: only this corner (spice.corner_name, "
-                    "e.g. mos_tt_1.20V_27C); the other corners keep their committed rows")
-    ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
-    ap.add_argument("--noisy-runs", type=int, default=4, help="post: noisy races at the slowest corner")
-    ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
-    a = ap.parse_args()
-    if a.post:
-        print(post_report(noisy_runs=a.noisy_runs))
-        raise SystemExit(0)
-    if a.mc:
-        print(mc_report())
-        raise SystemExit(0)
-    if a.jitter:
-        from . import spice
-        cs = [c for c in spice.SHORT_CORNERS if not a.corner or spice.corner_name(c) in a.corner]
-        print(jitter_report(a.runs, corners=cs, runs_ext=a.runs_ext, jobs=a.jobs,
-                           reuse=a.reuse))
-        raise SystemExit(0)
-    write_block()
-    print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")
+    from . import cli
+    with cli.entry():
+        import argparse
+        ap = argparse.ArgumentParser()
+        ap.add_argument("--jitter", action="store_true", help="noisy races -> reports/rival_c*")
+        ap.add_argument("--runs", type=int, default=20, help="noisy runs at tt")
+        ap.add_argument("--runs-ext", type=int, default=8, help="noisy runs at the extremes")
+        ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+        ap.add_argument("--reuse", action="store_true", help="--jitter: parse kept runs of identical decks")
+        ap.add_argument("--corner", action="append", help="--jitter: only this corner (tt, ss, ff, "
+                        "or spice.corner_name, e.g. mos_tt_1.20V_27C); the other corners keep their committed rows")
+        ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
+        ap.add_argument("--noisy-runs", type=int, default=4, help="post: noisy races at the slowest corner")
+        ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
+        a = ap.parse_args()
+        if a.post:
+            print(post_report(noisy_runs=a.noisy_runs))
+            raise SystemExit(0)
+        if a.mc:
+            print(mc_report())
+            raise SystemExit(0)
+        if a.jitter:
+            from . import spice
+            pick = {spice.corner(k) for k in a.corner or ()}             # bad names fail here
+            if not pick <= set(spice.SHORT_CORNERS):
+                raise cli.ShiverError("--corner: rival C's jitter runs are at tt, ss, ff only")
+            cs = [c for c in spice.SHORT_CORNERS if not pick or c in pick]
+            print(jitter_report(a.runs, corners=cs, runs_ext=a.runs_ext, jobs=a.jobs,
+                               reuse=a.reuse))
+            raise SystemExit(0)
+        write_block()
+        print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")

@@ -250,4 +250,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from . import cli
+    with cli.entry():
+        raise SystemExit(main())

@@ -125,7 +125,9 @@ def report(preds, d) -> str:
 
 
 if __name__ == "__main__":
-    preds, d = predict()
-    txt = report(preds, d)
-    (paths.REPORTS / "milestone1_sizing.md").write_text(txt)
-    print(txt)
+    from . import cli
+    with cli.entry():
+        preds, d = predict()
+        txt = report(preds, d)
+        (paths.REPORTS / "milestone1_sizing.md").write_text(txt)
+        print(txt)

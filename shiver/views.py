@@ -257,4 +257,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    with cli.entry():
+        sys.exit(main())
