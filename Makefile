@@ -29,7 +29,7 @@ $(STAMP):
 	touch $@
 
 test: setup kpex
-	$(PY) -m pytest -n $${NPROC:-$$(nproc)} -q -rfE --durations=30 tests
+	$(PY) -m pytest -n $${NPROC:-$$(nproc)} -q -rfE --durations=30 --whole-suite tests
 
 spec: setup
 	$(PY) -m shiver.spec

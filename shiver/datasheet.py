@@ -9,7 +9,9 @@ generated from the figures on record and the layouts, never from typed numbers.
   where a rival has none, from its layout boundary (blocks/<core>/layout.py
   build(), drawn under build/views/);
 * figures of report-only rows and of other corners, with their sources;
-* a "which rival wins" paragraph derived from the same figures.
+* the list of figures not yet met (spec/unmet.toml, shiver.unmet);
+* a "which rival wins" paragraph derived from the same figures, the list and
+  the committed 40-dice runs: a rival with a listed row is not signed off.
 
 Records: build/figures/*.jsonl (shiver.figures, written by the tests of
 `make test` and by benches), or --figures DIR.  `make datasheet` after
@@ -20,7 +22,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from . import figures, paths, spec, spice
+from . import figures, paths, spec, spice, unmet
 
 PVTS = ("tt", "ss", "ff")
 COLS = [(p, s) for s in figures.STAGES for p in PVTS]
@@ -144,8 +146,9 @@ def mismatch_runs() -> dict:
     return out
 
 
-def build(recs: list[dict], src: str) -> tuple[str, dict]:
+def build(recs: list[dict], src: str, listed: dict | None = None) -> tuple[str, dict]:
     sp = spec.load()
+    listed = unmet.load() if listed is None else listed
     area = _area(recs, sp)
     # a rival without an area record gets the boundary of its layout drawn now
     recs = recs + [dict(block=b, row="area", corner="layout", value=a, source=s)
@@ -249,6 +252,14 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
         for b in figures.RIVALS:
             out += [f"| {b} | {c} | {n} | {w} | {v} | {f} | {s} |" for c, n, w, v, f, s in mm[b]]
         out.append("")
+    # --------------------------------------------------------------- the list
+    out += [f"## Figures not yet met ({len(listed)} row(s) in spec/unmet.toml)", "",
+            "The one list CI prints after the spec table: a figure may miss only through a row here. "
+            "No release is cut while it holds a row.", "",
+            "| rival | row | scope | measured | limit | why | fix | issue |", "|---|---|---|---|---|---|---|---|"]
+    out += [f"| {r['rival']} | {r['row']} | {r['scope']} | {r['measured']} | {r['limit']} | {r['why']} | "
+            f"{r['fix']} | #{r['issue']} |" for r in listed.values()] or ["| - | none | | | | | | |"]
+    out.append("")
     # --------------------------------------------------------------- gaps
     out += ["## Not measured (per rival: row, corner, stage with no figure on record)", ""]
     gaps = figures.missing_text(recs)
@@ -258,40 +269,41 @@ def build(recs: list[dict], src: str) -> tuple[str, dict]:
     # --------------------------------------------------------------- summary text
     summ = ["## Which rival wins, on measured grounds", ""]
     area_of = {b: a for b, (a, *_) in area.items()}
-    clean = [b for b, _ in ranked if not tally[b]["fail"]]
+    for b in tally:
+        tally[b]["listed"] = [k for k, r in listed.items() if r["rival"] == b]
+    # signed off: no FAIL among its figures and no row in the list of figures not yet met
+    clean = [b for b, _ in ranked if not tally[b]["fail"] and not tally[b]["listed"]]
     for b, _ in ranked:
         t = tally[b]
         summ.append(f"- **{b}** ({spec.eng(area_of[b], 'm^2')}): {t['passed']} figure(s) PASS, "
                     f"{len(t['fail'])} FAIL" + (f" ({', '.join(t['fail'])})" if t["fail"] else "")
-                    + f", {len(t['missing'])} required figure(s) not measured.")
+                    + f", {len(t['missing'])} required figure(s) not measured, "
+                    f"{len(t['listed'])} row(s) in the list of figures not yet met"
+                    + (f" ({'; '.join(k.split(' ', 1)[1] for k in t['listed'])})" if t["listed"] else "") + ".")
     summ.append("")
     if not recs:
         summ.append("No figures on record: run `make test` (or `make all`), then `make datasheet`.")
     elif clean:
         w = clean[0]
         smaller = [b for b, _ in ranked[:[b for b, _ in ranked].index(w)]]
-        txt = (f"**{w}** is the smallest rival with no FAIL among its measured figures "
-               f"({spec.eng(area_of[w], 'm^2')})")
+        txt = (f"**{w}** is the smallest rival signed off: no FAIL among its measured figures and no row "
+               f"in the list of figures not yet met ({spec.eng(area_of[w], 'm^2')})")
         if smaller:
-            txt += "; smaller but with a FAIL: " + ", ".join(smaller)
-        nxt = [b for b in clean if b != w]
-        if nxt:
-            txt += (f"; next without a FAIL: {nxt[0]} (+{(area_of[nxt[0]] - area_of[w]) * 1e12:.1f} um^2, "
-                    f"{100 * (area_of[nxt[0]] / area_of[w] - 1):.0f} % larger)")
+            txt += "; smaller but not signed off: " + ", ".join(smaller)
         txt += "."
         if tally[w]["missing"]:
             txt += (f" The choice is provisional: {len(tally[w]['missing'])} of {w}'s required figures are "
                     "not on record (list below), so a FAIL may still be hidden there.")
         summ.append(txt)
     else:
-        summ.append("Every rival has at least one FAIL among its measured figures: no winner on "
-                    "measured grounds yet (smallest first: "
-                    + ", ".join(f"{b} {len(tally[b]['fail'])} FAIL" for b, _ in ranked) + ").")
-    slowest = spice.corner_name(spice.SLOW)
-    slow = [(b, x) for b in figures.RIVALS for x in mm[b] if x[0] == slowest]
-    if slow:
-        summ += ["", "Under mismatch at the slowest corner (committed 40-dice runs, section below): "
-                 + "; ".join(f"{b}: {x[4]} ({x[2]})" for b, x in slow) + "."]
+        summ.append("**No rival is signed off**: every rival has a FAIL among its figures or a row in the "
+                    "list of figures not yet met (smallest first: "
+                    + ", ".join(f"{b} {len(tally[b]['fail'])} FAIL / {len(tally[b]['listed'])} listed"
+                                for b, _ in ranked) + "). No winner on measured grounds yet.")
+    dice = [(b, x) for b in figures.RIVALS for x in mm[b]]
+    if dice:       # a failing die is a failing die, not a spread: each run counts against signing off
+        summ += ["", "Under mismatch (committed 40-dice runs, section below; each listed as a row when a die "
+                 "fails): " + "; ".join(f"{b} {x[0]}: {x[4]} ({x[2]})" for b, x in dice) + "."]
     summ.append("")
     out[sec_summary:sec_summary] = summ
     return "\n".join(out) + "\n", tally

@@ -62,6 +62,9 @@ def check(rec: dict, listed: dict | None = None) -> str:
     k = rec["key"]
     if k in listed:
         return ""
+    if rec["measured"] == "not measured":
+        return (f"{k}: a required figure ({rec['limit']}) with no record in this run, and not in "
+                f"{path().name} (measure it, or list it as not measured with why/fix/issue)")
     return (f"{k}: {rec['measured']} misses {rec['limit']} and is not in {path().name} "
             f"(fix the block, or list it with why/fix/issue) [{rec['source']}]")
 
