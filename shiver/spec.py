@@ -29,9 +29,20 @@ def eng(x: float, unit: str = "") -> str:
     return f"{x / s:.4g} {p}{unit}"
 
 
-def load(path=SPEC_FILE) -> dict:
+def _read(path=SPEC_FILE) -> dict:
     with open(path, "rb") as f:
         return tomllib.load(f)
+
+
+def load(path=SPEC_FILE) -> dict:
+    """The spec rows (the tables with a `kind`), in file order."""
+    return {k: v for k, v in _read(path).items() if isinstance(v, dict) and "kind" in v}
+
+
+def conditions(path=SPEC_FILE) -> dict:
+    """The operating conditions ([conditions]: process corners, supplies,
+    temperatures, the CI corners, mismatch library and extraction per corner)."""
+    return _read(path)["conditions"]
 
 
 @dataclass

@@ -21,13 +21,14 @@ import numpy as np
 
 from . import paths
 
-CORNERS = ("mos_tt", "mos_ss", "mos_ff")
-VDDS = (1.08, 1.2, 1.32)
-TEMPS = (-40.0, 27.0, 125.0)
-#: the slow extreme (mos_ss, low supply, hot) and fast extreme (mos_ff, high supply, cold)
-TT = ("mos_tt", 1.2, 27.0)
-SLOW = ("mos_ss", 1.08, 125.0)
-FAST = ("mos_ff", 1.32, -40.0)
+# the operating conditions of spec/spec.toml [conditions]
+from . import spec as _spec  # noqa: E402
+_COND = _spec.conditions()
+CORNERS = tuple(_COND["process"])
+VDDS = tuple(float(v) for v in _COND["vdd"])
+TEMPS = tuple(float(t) for t in _COND["temp"])
+#: tt, the slow extreme (mos_ss, low supply, hot) and fast extreme (mos_ff, high supply, cold)
+TT, SLOW, FAST = ((_COND[k][0], float(_COND[k][1]), float(_COND[k][2])) for k in ("tt", "slow", "fast"))
 SHORT_CORNERS = (TT, SLOW, FAST)
 
 
