@@ -269,10 +269,13 @@ def mc_run(seed: int, corner=spice.TT, ring: Ring = DEFAULT, tstop=None, T=None,
     return (len(up) - 1) / (up[-1] - up[0])
 
 
-def monte_carlo(runs=40, seed0=None, corner=spice.TT, ring: Ring = DEFAULT, jobs=3):
+def monte_carlo(runs=None, seed0=None, corner=spice.TT, ring: Ring = DEFAULT, jobs=3):
+    """Fixed-seed MC: runs and seed0 default to spec row mc_spread."""
     from concurrent.futures import ThreadPoolExecutor
     from . import spec
-    seed0 = seed0 if seed0 is not None else int(spec.load()["mc_spread"]["seed"])
+    sp = spec.load()["mc_spread"]
+    runs = runs or int(sp["runs"])
+    seed0 = seed0 if seed0 is not None else int(sp["seed"])
     T = 1 / power(corner, ring).f
     with ThreadPoolExecutor(jobs) as ex:
         f = np.array(list(ex.map(lambda k: mc_run(seed0 + k, corner, ring, T=T), range(runs))))
@@ -434,8 +437,9 @@ def read_rows(path=paths.REPORTS / "corner_jitter.csv"):
                 for row in csv.DictReader(fh)]
 
 
-def mc_report(runs=40, path=paths.REPORTS / "ring_benches.md"):
+def mc_report(runs=None, path=paths.REPORTS / "ring_benches.md"):
     seed0, f = monte_carlo(runs)
+    runs = len(f)
     txt = (f"\n## Fixed-seed Monte Carlo of frequency (mos_tt_mismatch, TT, {runs} runs)\n\n"
            f"Seeds {seed0}..{seed0 + runs - 1} (`setseed` before the circuit is sourced; kit agauss "
            "mismatch).  A spread, never entropy.\n\n| mean | sigma | sigma/mean | min | max |\n|---|---|---|---|---|\n"
