@@ -5,8 +5,11 @@ export PDK      := ihp-sg13g2
 BUILD        := build
 VENV         := $(BUILD)/venv
 PY           := $(VENV)/bin/python
-STAMP        := $(VENV)/.installed-v1
-PYPKGS       := numpy scipy pytest pytest-xdist klayout
+STAMP        := $(VENV)/.installed-v2
+KLAYOUT_VERSION := 0.30.12
+PYPKGS       := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout==$(KLAYOUT_VERSION)
+# command:Debian package of every tool the flows and tests run (apt-get when missing)
+APT_TOOLS    := ngspice:ngspice klayout:klayout xschem:xschem yosys:yosys iverilog:iverilog vvp:iverilog
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS ?= 1
 
@@ -21,11 +24,12 @@ all: setup spec params milestone1 $(ALL_TARGETS)
 # --- set-up: idempotent; everything a fresh machine needs -----------------
 setup: $(STAMP)
 $(STAMP):
-	@command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
-	@command -v klayout >/dev/null || { apt-get update && apt-get install -y klayout; }
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q $(PYPKGS)
+	@for t in $(APT_TOOLS); do x=$${t%%:*}; pkg=$${t#*:}; \
+	  command -v $$x >/dev/null || { apt-get update && apt-get install -y $$pkg && command -v $$x >/dev/null; } || \
+	  { echo "make setup: could not install $$pkg (apt-get); install it by hand" >&2; exit 1; }; done
+	@{ python3 -m venv $(VENV) && $(VENV)/bin/pip install -q --upgrade pip && \
+	   $(VENV)/bin/pip install -q $(PYPKGS); } || \
+	  { echo "make setup: could not install $(PYPKGS) in $(VENV) (pip); install them by hand" >&2; exit 1; }
 	touch $@
 
 test: setup kpex
