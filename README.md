@@ -18,7 +18,7 @@ make test    # set-up, then the test suite (what CI runs: .ci/run)
 ```
 
 Both install what they need themselves (apt packages if missing; a venv in
-`build/venv` with numpy, scipy, pytest, klayout from PyPI; the klayout-pex venv
+`build/venv` with numpy, scipy, pytest, klayout, pinned (Packages below); the klayout-pex venv
 where the sign-off flow needs it) and are quick when already installed.
 The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 
@@ -70,7 +70,10 @@ thread on the OSDI PSP models bought no speed and had taken CI to 235 CPU-min).
 
 ## Packages
 
-Everything the brief names is served: numpy, scipy, pytest (+ pytest-xdist),
-klayout (PyPI, in `build/venv`), klayout-pex (PyPI, in its own Python 3.12 venv
-`build/kpex-venv`, installed with uv). ngspice, xschem and KLayout come from the
-machine (Debian packages if missing); the IHP kit from `$PDK_ROOT`.
+Everything the brief names is served, at pinned versions: numpy 2.4.6,
+scipy 1.17.1, pytest 9.2.0 (+ pytest-xdist 3.9.0), klayout 0.30.12 (pip, in
+`build/venv`), klayout-pex 0.6.12 (uv, in its own Python 3.12 venv
+`build/kpex-venv`). ngspice, KLayout, xschem, yosys and iverilog (`iverilog`,
+`vvp`) come from the machine; `make setup` apt-gets the Debian package of any
+that is missing and stops with one line naming it if that fails (as `make
+kpex` does for klayout-pex). The IHP kit comes from `$PDK_ROOT`.
