@@ -100,7 +100,7 @@ def _post_stub(c, post, periods=6):         # rival_b.mc_post's extracted-core d
     return rival_b.ring_deck(c, "slow", 8, noise_scale=0.0)
 
 
-MC_PATHS = {   # name: (call, seeds per call); kinds per run: mc_a stops at its first ring
+MC_PATHS = {   # name: (call, the seeds seen: rival_b.mc runs 2 decks a seed; mc_a stops at its first ring)
     "corebench.mc_a": (lambda c: corebench.mc_a(corner=c), SEEDS),
     "corebench.mc_a_sampler": (lambda c: corebench.mc_a_sampler(corners=[c], netlist="core.spice"), SEEDS),
     "rival_b.mc": (lambda c: rival_b.mc(corner=c), sorted(SEEDS * 2)),
