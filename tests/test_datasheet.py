@@ -19,7 +19,7 @@ def test_corner_key():
 
 def test_datasheet_from_case_records():
     recs = [json.loads(l) for l in CASE.read_text().splitlines() if l.strip()]
-    text, tally = datasheet.build(recs, "tests/cases")
+    text, tally = datasheet.build(recs, "tests/cases", listed={})
     a_row = next(l for l in text.splitlines() if l.startswith("| A | 50 uA"))
     assert "**FAIL**" in a_row and "| FAIL |" in a_row           # 90 uA post-layout at ff
     b_row = next(l for l in text.splitlines() if l.startswith("| B | 45 uA"))   # worst of two records
@@ -43,7 +43,15 @@ def test_datasheet_from_case_records():
     # ranking: C (900, recorded) first; the winner is the smallest rival with no FAIL
     rank = next(l for l in text.splitlines() if l.startswith("Ranking: "))
     assert rank.startswith("Ranking: C 900.0 um^2")
-    assert "**C** is the smallest rival with no FAIL" in text and "provisional" in text
+    assert "**C** is the smallest rival signed off" in text and "provisional" in text
+    # a row in the list of figures not yet met: C is not signed off; B (no FAIL, no row) is next
+    lst = {"C vn_bias tt post": dict(rival="C", row="vn_bias", scope="tt post", measured="not measured",
+                                     limit="<= 0.01", why="w", fix="f", issue=14)}
+    text, tally = datasheet.build(recs, "tests/cases", listed=lst)
+    assert tally["C"]["listed"] == ["C vn_bias tt post"]
+    assert "**B** is the smallest rival signed off" in text and "smaller but not signed off: C" in text
+    assert "## Figures not yet met (1 row(s) in spec/unmet.toml)" in text
+    assert "| C | vn_bias | tt post | not measured | <= 0.01 | w | f | #14 |" in text
 
 
 def test_mismatch_section_counts_the_committed_dice():
@@ -64,3 +72,6 @@ def test_mismatch_section_counts_the_committed_dice():
     assert n == k.size == 40 and inw.startswith(f"{int(((k >= 40) & (k <= 160)).sum())} of 40 in")
     text, _ = datasheet.build([], "none")
     assert "## Mismatch: the 40-dice runs on record" in text
+    # the committed list: every rival holds rows today, so none is signed off
+    text, tally = datasheet.build([dict(block="A", row="area", corner="layout", value=1e-9, source="x")], "x")
+    assert "**No rival is signed off**" in text and all(tally[b]["listed"] for b in "ABC")
