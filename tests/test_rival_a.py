@@ -11,7 +11,7 @@ import shutil
 
 import pytest
 
-from shiver import figures, paths, spec, spice
+from shiver import figures, paths, spice, unmet
 from shiver import rival_a as ra
 
 SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
@@ -81,7 +81,7 @@ def test_planted_fault_fast_stage_widened_4x_fails_current(tmp_path):
     deck = ra.core_deck(FAST, ra.T_SLOW_GUESS["mos_ff"], netlist_path=p)
     r = ra.core_analyse(FAST, spice.run(deck, "rival_a_test/core_fastx4_" + spice.corner_name(FAST)))
     print(f"fault (fast stage x4): I {r.i_avg * 1e6:.2f} uA, f_fast {r.f_fast / 1e9:.3g} GHz")
-    figures.hold(figures.fault("A", "fast_stage_x4", "core_current", spice.corner_name(FAST), r.i_avg,
+    unmet.hold(figures.fault("A", "fast_stage_x4", "core_current", spice.corner_name(FAST), r.i_avg,
                                "tests/test_rival_a.py whole core, F1 4x wide"))
 
 
@@ -106,7 +106,7 @@ def test_planted_fault_stage_widened_4x_fails_bit_rate():
     print(f"fault (stage x4): f_slow {f / 1e6:.3f} MHz")
     # not caught today (listed in spec/unmet.toml): its 4x drive pays for the 4x gate load on
     # the stage before (the load alone gives 1.00 MHz at ss), reports/rival_a.md
-    figures.hold(figures.fault("A", "slow_stage_x4", "bit_rate", spice.corner_name(SLOW), f,
+    unmet.hold(figures.fault("A", "slow_stage_x4", "bit_rate", spice.corner_name(SLOW), f,
                                "tests/test_rival_a.py slow-ring bench, S1 4x wide"))
 
 
@@ -134,5 +134,5 @@ def test_planted_fault_noise_tenth_fails_entropy(latch_slow):
     """Every trnoise source x 1/10: the entropy row must fail."""
     h, _ = _hmin(0.1, latch_slow, "_fault")
     print(f"fault trnoise/10: H_min {h:.3f}")
-    figures.hold(figures.fault("A", "noise_tenth", "min_entropy", spice.corner_name(SLOW), h,
+    unmet.hold(figures.fault("A", "noise_tenth", "min_entropy", spice.corner_name(SLOW), h,
                                "tests/test_rival_a.py noisy rings, every trnoise x 1/10"))

@@ -15,7 +15,7 @@ import sys
 import numpy as np
 import pytest
 
-from shiver import bitgen, figures, paths, spec, spice
+from shiver import bitgen, figures, paths, spice, unmet
 from shiver import rival_b as rb
 from shiver import sp800_22 as st
 
@@ -95,5 +95,5 @@ def test_fault_wide_slow_stage_fails_bit_rate():
     Not caught today (listed in spec/unmet.toml): f_slow at ss goes from 1.56 to
     1.32 MHz, still >= 1 Mbit/s (reports/rival_b.md)."""
     s, _ = rb.run_corner(spice.SLOW, widen=4.0, only_slow=True, **SHORT)
-    figures.hold(figures.fault("B", "slow_stage_x4", "bit_rate", spice.corner_name(spice.SLOW), s.f,
+    unmet.hold(figures.fault("B", "slow_stage_x4", "bit_rate", spice.corner_name(spice.SLOW), s.f,
                                "tests/test_rival_b.py noisy slow ring, stage 0 4x wide"))

@@ -24,7 +24,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from shiver import figures, jitter, noise, paths, rival_c as rc, spec, spice
+from shiver import figures, jitter, noise, paths, rival_c as rc, spice, unmet
 
 N_LSB = 1            # kept LSBs per run (reports/rival_c.md: n_lsb_for at the slowest corner)
 NOISY_RUNS = 2       # short form: per-stage sigma from 2 noisy races at the slowest corner
@@ -150,5 +150,5 @@ def test_noisy_sigma_near_model(sims):
 def test_fault_wide_stage_leaves_window(sims):
     r = sims[0]["fault"]
     k = r.count + 256 * r.ovf
-    figures.hold(figures.fault("C", "wide_stage_x4", "rival_c_count_window", spice.corner_name(spice.TT), k,
+    unmet.hold(figures.fault("C", "wide_stage_x4", "rival_c_count_window", spice.corner_name(spice.TT), k,
                                f"{SRC}: ring stage 3 4x wide (noiseless race)"))

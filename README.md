@@ -21,6 +21,9 @@ Both install what they need themselves (apt packages if missing; a venv in
 `build/venv` with numpy, scipy, pytest, klayout, pinned (Packages below); the klayout-pex venv
 where the sign-off flow needs it) and are quick when already installed.
 The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
+Bad input ends in one line, exit 2, nothing written (`shiver.cli.entry`): a
+missing kit (`$PDK_ROOT`), a wrong kit (`PDK` other than ihp-sg13g2), an unknown
+corner name, a missing netlist (with the make target that writes it).
 
 ## Other targets
 
@@ -38,6 +41,7 @@ The Makefile sets `PDK=ihp-sg13g2` (the machine's default `PDK` is sky130A).
 | `make cores-sweep` | whole cores A, B, C at the 27 corners, noiseless: f, current, start-up, supply step, bit rate (long; extreme corners first; resumable with `python -m shiver.corebench --sweep --cores ABC --extremes-first --keep`) | `reports/core_sweep.md`, `.csv` |
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
+| `make rival_a-resim`, `make rival_b-resim` | the whole core noiseless, pre- and post-layout (kpex) at tt/ss/ff: bit rate, current (too long for CI; CI reads the committed result) | `reports/rival_a_resim.csv`, the table in `reports/rival_b_signoff.md` |
 | `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A), rate/current (B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
 | `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, not in CI; resumable: the committed `reports/record128_<core>.csv` seeds the run cache, so a partial record grows across sessions and machines) | `reports/record128.md` |
 | `make rival_c-mc` | rival C fixed-seed 40-run mismatch MC of the collapse count and lap frequency (noiseless ring-only race to collapse) at tt and ss: dice in the count window, per-seed counts and drifts; CI runs the first 4 seeds at ss for 16 laps (`tests/test_rival_c_mc.py`: the counts reproduce the report, the drift spread is recorded) | `reports/rival_c_mc.md` |
@@ -48,13 +52,30 @@ frequency, block-frequency, runs and approximate-entropy tests on a bit file.
 
 CI (`.ci/run` → `make test`) runs the short form of every bench (tt and the two
 extreme corners: mos_ss/1.08 V/125 °C and mos_ff/1.32 V/−40 °C), the planted
-faults, and prints every specification row it measured (limit, brief figure,
-measured value, margin, PASS/FAIL) at the end of the pytest output, then the 30
-slowest tests.  Cost: `NPROC=2 make test` in a fresh clone took 38 min wall and
-66 CPU-min (user + sys) on a machine also running other simulations; every
-ngspice runs one model-evaluation thread (`shiver/spice.py` adds `set
-num_threads=1` to the kit's .spiceinit: ngspice 45's default second OpenMP
-thread on the OSDI PSP models bought no speed and had taken CI to 235 CPU-min).
+faults, every gate just past its limit (`tests/test_gates.py`), and reads the
+committed report of every run too long for CI (the 27-corner sweep, the
+pre/post-layout whole cores, C's long post-layout races, the 40-dice runs, the
+128-bit records) and holds it against the spec.  At the end of the pytest output
+it prints every figure it measured (limit, brief figure, measured value, margin,
+PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
+tests.  Nothing is skipped, deselected or xfailed.
+
+## Figures not yet met: `spec/unmet.toml`
+
+The only way a figure may miss.  One row per rival × figure × scope (`tt pre`,
+`ss post`, `sweep pre` = the worst of the 27-corner sweep, `mc ss post` = the
+worst die of a 40-dice run, `fault ss pre` = a planted fault), with the measured
+value, the limit, why it misses, what would fix it and its issue.  The rule
+(`shiver/unmet.py`, hooks in `shiver/pytest_plugin.py`):
+
+- a figure that misses and is not listed fails its test and CI;
+- a listed figure that is met in a run fails CI until its row is removed;
+- in the whole suite (`make test` passes `--whole-suite`) a listed row that no
+  test measures fails as stale, and a required spec figure (tt/ss/ff × pre/post;
+  min_entropy at ss) with no record fails unless listed as not measured.
+
+No release is cut while the list holds a row; the datasheet signs off no rival
+with a listed row.
 
 ## Layout of the repository
 
