@@ -55,7 +55,7 @@ def _slow_f(corner, sub=None):
     if sub:
         deck = deck.replace(ra.ring_subckt("slow"), sub)
     res = spice.run(deck, f"rival_a_test/slowf_{'x4_' if sub else ''}{spice.corner_name(corner)}")
-    return ra.analyse(corner, "slow", res, skip=3).f
+    return ra.analyse(corner, "slow", res, 3).f      # the first 3 periods dropped
 
 
 @pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)

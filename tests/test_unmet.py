@@ -114,3 +114,20 @@ def test_a_pytest_run_with_the_suite_hooks(tmp_path, value, listed, whole, rc, s
     assert p.returncode == rc, out[-3000:]
     assert say in out, out[-3000:]
     assert "figures not yet met" in out
+
+
+def test_no_test_is_left_out():
+    """The list is the only way a figure may miss: no other test file names a mark or
+    call that leaves a test out or expects it to fail, and neither pytest.ini nor
+    the Makefile's test recipe leaves any out (this file spells the words in pieces
+    and is not scanned)."""
+    words = ["x" + "fail", "sk" + "ip", "mark." + "slow", "des" + "elect"]
+    me = __file__.rsplit("/", 1)[-1]
+    for p in sorted((paths.ROOT / "tests").rglob("*.py")):
+        if p.name != me:
+            assert not [w for w in words if w in p.read_text()], p.name
+    ini = (paths.ROOT / "pytest.ini").read_text()
+    assert " -m " not in ini and " -k " not in ini and not [w for w in words if w in ini]
+    recipe = (paths.ROOT / "Makefile").read_text().split("\ntest:", 1)[1].split("\n\n", 1)[0]
+    args = recipe.split("-m pytest", 1)[1]
+    assert " -m " not in args and " -k " not in args and "--whole-suite" in args, recipe
