@@ -7,7 +7,7 @@
 * the post-layout min-entropy at the slowest corner (ss 1.08 V 125 C): the
   pre-layout entropy flow of shiver.rival_a (noisy ring benches with trnoise
   sized from .noise, sampler decision points, hmin_A with the effective duty)
-  run on the extracted core, in a short form (120 fast / 50 slow periods
+  run on the extracted core, in a short form (120 fast / 150 slow periods
   instead of 500 / 150; `make rival_a-post-entropy` runs the long form at
   tt/ss/ff and writes reports/rival_a_postlayout.md).
 
@@ -96,7 +96,11 @@ def test_ss_post_layout_min_entropy():
     from shiver import rival_a as ra, spice
     c = spice.SLOW
     post = L.extracted(OUT / "post_h")
-    pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 50}, tag="_ci_post", core=False)
+    # 150 slow periods (as the long form): the slow ring's period jitter is not Gaussian
+    # (kurtosis ~5, ~1 period in 7 jumps by > 2 ns), so with 50 periods the kappa fit fell
+    # to 0.11-0.5x its median in 4 of 36 runs of this bench (H_min 0.006 once in CI);
+    # with 150 periods 18 runs gave 0.82-1.11x (session of 2026-12-16, issue 14)
+    pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 150}, tag="_ci_post", core=False)
     r = pl["rows"][0]
     h = float(r["hmin"])
     # the bit rate is f_slow of the slow ring inside the extracted core (the noiseless
@@ -106,5 +110,5 @@ def test_ss_post_layout_min_entropy():
     assert np.isfinite(h)
     n = f"{spice.corner_name(c)} post-layout"
     figures.hold("A", "min_entropy", n, h,
-                 SRC + " kpex 2.5D, noisy ring benches in the extracted core (120/50 periods), "
+                 SRC + " kpex 2.5D, noisy ring benches in the extracted core (120/150 periods), "
                  "extracted sampler; hmin_A white only")
