@@ -42,13 +42,19 @@ def test_core_has_no_ideal_element():
 
 
 def test_schematic_netlists_to_committed_netlist(tmp_path):
-    """The committed rival_b.spice is xschem's batch netlist of rival_b.sch."""
+    """The committed schematics, symbols and rival_b.spice are what
+    blocks/rival_b/mksch.py draws and xschem netlists in batch.  The script runs
+    on a copy in tmp_path: the committed netlist is read by the benches of the
+    other xdist worker meanwhile, so it is never rewritten by a test."""
     assert shutil.which("xschem"), "no xschem: `make test` installs it"
-    before = CORE.read_text()
-    subprocess.run([sys.executable, str(paths.ROOT / "blocks/rival_b/mksch.py")], check=True,
-                   capture_output=True)
+    import shutil as sh
+    src = paths.ROOT / "blocks" / "rival_b"
+    sh.copy(src / "mksch.py", tmp_path / "mksch.py")
+    subprocess.run([sys.executable, str(tmp_path / "mksch.py")], check=True, capture_output=True)
     strip = lambda s: [l for l in s.splitlines() if not l.startswith("**")]
-    assert strip(CORE.read_text()) == strip(before)
+    assert strip((tmp_path / "rival_b.spice").read_text()) == strip(CORE.read_text())
+    for f in sorted(tmp_path.glob("*.s[cy][hm]")):
+        assert f.read_text() == (src / f.name).read_text(), f.name
 
 
 @pytest.fixture(scope="module")
