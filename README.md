@@ -59,11 +59,10 @@ pre/post-layout whole cores, C's long post-layout races, the 40-dice runs, the
 it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
-clone with an empty `HOME` and `NPROC=2` (venvs installed from scratch
-included): 296 passed, 24.0 min wall, 61.4 user + 0.7 sys CPU-min, on an 8-core
-machine with nothing else running (C's benches run two ngspice per worker, so
-more than two cores were busy at times; at ~62 CPU-min, two cores alone need
-about 31 min plus waits).  Every ngspice runs one model-evaluation thread
+clone with an empty `HOME` and `NPROC=2`, pinned to two cores (`taskset -c 0,1`;
+venvs installed from scratch included): 297 passed, 32.0 min wall, 60.4 user +
+0.7 sys CPU-min.  `.ci/run` also fails when the run leaves a committed file
+changed.  Every ngspice runs one model-evaluation thread
 (`shiver/spice.py` adds `set num_threads=1` to the kit's .spiceinit).
 
 ## Figures not yet met: `spec/unmet.toml`

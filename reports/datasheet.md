@@ -49,8 +49,8 @@ Limit **<= 80 uA**; brief: 'at most 80 uA'.
 | rival | tt pre | ss pre | ff pre | tt post | ss post | ff post | sweep / other corners | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | A | 43.84 uA PASS [1] | 24.01 uA PASS [1] | 76.13 uA PASS [2] | 43.32 uA PASS [1] | 23.08 uA PASS [1] | 76.82 uA PASS [1] | 76.13 uA PASS (sweep worst of 27: mos_ff_1.32V_m40C) [3] | 3.183 uA | PASS |
-| B | 46.01 uA PASS [4] | 24.82 uA PASS [4] | 79.68 uA PASS [4] | 38.48 uA PASS [5] | 20.47 uA PASS [5] | 68.46 uA PASS [5] | 80.55 uA **FAIL** (sweep worst of 27: mos_ff_1.32V_m40C) [3] | -549 nA | FAIL |
-| C | 18.08 uA PASS [6] | 6.976 uA PASS [6] | 26.88 uA PASS [6] | 18.7 uA PASS [7] | 11.2 uA PASS [7] | 31.24 uA PASS [8] | 80.52 uA **FAIL** (sweep worst of 27: mos_ss_1.08V_27C) [3] | -516 nA | FAIL |
+| B | 45.96 uA PASS [4] | 24.82 uA PASS [4] | 79.75 uA PASS [4] | 38.48 uA PASS [5] | 20.47 uA PASS [5] | 68.46 uA PASS [5] | 80.55 uA **FAIL** (sweep worst of 27: mos_ff_1.32V_m40C) [3] | -549 nA | FAIL |
+| C | 18.08 uA PASS [6] | 6.976 uA PASS [6] | 26.88 uA PASS [6] | 18.7 uA PASS [7] | 11.2 uA PASS [8] | 30.67 uA PASS [8] | 80.52 uA **FAIL** (sweep worst of 27: mos_ss_1.08V_27C) [3] | -516 nA | FAIL |
 
 [1] reports/rival_a_resim.csv (make rival_a-resim: whole core, noiseless, kpex 2.5D)  
 [2] whole core, noiseless  
@@ -94,18 +94,18 @@ Limit **>= 0.9 bit/bit**; brief: 'at least 0.9 at the slowest corner'.
 
 | rival | ss pre | ss post | sweep / other corners | worst margin | verdict |
 |---|---|---|---|---|---|
-| A | 0.9703 bit/bit PASS [1] | 0.9707 bit/bit PASS [2] | 0.7697 bit/bit **FAIL** (mc 40 dice mos_ss_1.08V_125C post-layout, worst of 3) [3] | -0.1303 bit/bit | FAIL |
-| B | 0.9729 bit/bit PASS [4] | 0.9489 bit/bit PASS [5] | 0.8185 bit/bit **FAIL** (mc 40 dice mos_ff_1.32V_m40C post-layout, worst of 3) [6] | -0.08153 bit/bit | FAIL |
-| C | 0.9986 bit/bit PASS [7] | 1 bit/bit PASS [8] | - | 0.09862 bit/bit | PASS |
+| A | 0.9698 bit/bit PASS [1] | 0.969 bit/bit PASS [2] | 0.7697 bit/bit **FAIL** (mc 40 dice mos_ss_1.08V_125C post-layout, worst of 3) [3] | -0.1303 bit/bit | FAIL |
+| B | 0.9728 bit/bit PASS [4] | 0.9452 bit/bit PASS [5] | 0.8185 bit/bit **FAIL** (mc 40 dice mos_ff_1.32V_m40C post-layout, worst of 3) [6] | -0.08153 bit/bit | FAIL |
+| C | 0.9997 bit/bit PASS [7] | 1 bit/bit PASS [8] | - | 0.09967 bit/bit | PASS |
 
 [1] noisy rings + sampler duty  
-[2] tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py) kpex 2.5D, noisy ring benches in the extracted core (120/50 periods), extracted sampler; hmin_A white only  
+[2] tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py) kpex 2.5D, noisy ring benches in the extracted core (120/150 periods), extracted sampler; hmin_A white only  
 [3] reports/rival_a_mc_sampler.csv (make rival_a-mc-sampler, kpex core, H_min per die)  
 [4] model hmin_B, measured taps + noisy-transient kappa  
 [5] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form)  
 [6] reports/rival_b_mc_post.csv (make rival_b-mc-post, kpex core, H_min per die)  
-[7] tests/test_rival_c.py short form: model, sigma_stage 435 fs from 2 noisy races, mean 41, sd 1.22  
-[8] tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, max step 20 ps gear): model, sigma_stage 527 fs from 2 noisy races (seeds 700+k, 34 laps cap), count 50, drift -11.85 ps/lap, mean 50.0, sd 1.78; noisy steps 14080+14071  
+[7] tests/test_rival_c.py short form: model, sigma_stage 478 fs from 2 noisy races, mean 41, sd 1.34  
+[8] tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, max step 20 ps gear): model, sigma_stage 587 fs from 2 noisy races (seeds 700+k, 34 laps cap), count 50, drift -11.85 ps/lap, mean 50.0, sd 1.98; noisy steps 14077+14075  
 
 Other corners on record: A mc ff post: 0.7703 bit/bit FAIL; A mc ss post: 0.7697 bit/bit FAIL; A mc tt post: 0.8126 bit/bit FAIL; B mc ff post: 0.8185 bit/bit FAIL; B mc ss post: 0.9205 bit/bit PASS; B mc tt post: 0.856 bit/bit FAIL
 
@@ -116,7 +116,7 @@ Limit **<= 0.01**; brief: 'within 1%'.
 | rival | tt pre | ss pre | ff pre | tt post | ss post | ff post | sweep / other corners | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | A | 0.00102 PASS [1] | 0.0003565 PASS [2] | 0.0006553 PASS [3] | 0.0003186 PASS [4] | 3.4e-05 PASS [5] | 0.0006241 PASS [6] | - | 0.00898 | PASS |
-| B | 0.001485 PASS [7] | 0.0003262 PASS [8] | 0.001734 PASS [9] | 0.001761 PASS [10] | 0.003083 PASS [11] | 2.612e-05 PASS [12] | - | 0.006917 | PASS |
+| B | 0.0008421 PASS [7] | 0.0007542 PASS [8] | 0.0006409 PASS [9] | 0.001856 PASS [10] | 0.0008966 PASS [11] | 0.001152 PASS [12] | - | 0.008144 | PASS |
 | C | 0.0001529 PASS [13] | 0.001359 PASS [14] | 0.0008544 PASS [15] | not measured | not measured | not measured | - | 0.008641 | PASS on 3/6 |
 
 [1] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_a_jitter.csv; raw P(1) 0.5014  
@@ -125,12 +125,12 @@ Limit **<= 0.01**; brief: 'within 1%'.
 [4] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_a_postlayout.csv; raw P(1) 0.5035  
 [5] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_a_postlayout.csv; raw P(1) 0.5117  
 [6] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_a_postlayout.csv; raw P(1) 0.4699  
-[7] bitgen 1e6 bits, measured taps; raw P(1) 0.4760  
-[8] bitgen 1e6 bits, measured taps; raw P(1) 0.4904  
-[9] bitgen 1e6 bits, measured taps; raw P(1) 0.4685  
-[10] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form; raw P(1) 0.4807, model H_min 0.9005)  
+[7] bitgen 1e6 bits, measured taps; raw P(1) 0.4764  
+[8] bitgen 1e6 bits, measured taps; raw P(1) 0.4903  
+[9] bitgen 1e6 bits, measured taps; raw P(1) 0.4705  
+[10] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form; raw P(1) 0.4800, model H_min 0.8908)  
 [11] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form)  
-[12] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form; raw P(1) 0.4732, model H_min 0.8513)  
+[12] tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form; raw P(1) 0.4738, model H_min 0.8410)  
 [13] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_c_jitter.csv; raw P(1) 0.5059  
 [14] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_c_jitter.csv; raw P(1) 0.5006  
 [15] tests/test_vn_bias.py bitgen 1e6 bits, reports/rival_c_jitter.csv; raw P(1) 0.5680  
@@ -155,11 +155,12 @@ Limit **40 .. 160**; brief: 'issue 8: a target window for the mean count (004 us
 
 | rival | tt pre | ss pre | ff pre | tt post | ss post | ff post | sweep / other corners | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| C | 93 PASS [1] | 41 PASS [1] | 120 PASS [1] | 71 PASS [2] | 50 PASS [2] | 105 PASS [2] | 472 **FAIL** (sweep worst of 27: mos_ss_1.08V_27C, worst of 2) [3] | -312 | FAIL |
+| C | 93 PASS [1] | 41 PASS [1] | 120 PASS [1] | 71 PASS [2] | 50 PASS [2] | 104 PASS [3] | 472 **FAIL** (sweep worst of 27: mos_ss_1.08V_27C, worst of 2) [4] | -312 | FAIL |
 
 [1] tests/test_rival_c.py short form (noiseless)  
 [2] tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, noiseless, max step 20 ps gear)  
-[3] reports/core_sweep.csv (make cores-sweep, noiseless whole core)  
+[3] reports/rival_c_postlayout_run.md (make rival_c-post: kpex 2.5D, whole core, 5 ps trap)  
+[4] reports/core_sweep.csv (make cores-sweep, noiseless whole core)  
 
 Other corners on record: C mc ss pre: 271 FAIL; C sweep pre: 472 FAIL
 
@@ -178,7 +179,7 @@ Ranking: B 1028.9 um^2 < A 1339.7 um^2 < C 1357.9 um^2
 | rival | row | corner | value | source |
 |---|---|---|---|---|
 | A | fault_fast_stage_x4 | fault mos_ff_1.32V_m40C | 8.743e-05 | tests/test_rival_a.py whole core, F1 4x wide |
-| A | fault_noise_tenth | fault mos_ss_1.08V_125C | 0.05133 | tests/test_rival_a.py noisy rings, every trnoise x 1/10 |
+| A | fault_noise_tenth | fault mos_ss_1.08V_125C | 0.01675 | tests/test_rival_a.py noisy rings, every trnoise x 1/10 |
 | A | fault_slow_stage_x4 | fault mos_ss_1.08V_125C | 1.388e+06 | tests/test_rival_a.py slow-ring bench, S1 4x wide |
 | A | mc_spread | mos_tt_1.20V_27C post-layout | 0.02678 | sd of d_eff over 4 dice (seeds 20261216+k), kpex core; H_min mean 0.9490 min 0.8948 (a die's static bias, not entropy) |
 | A | record128 | mos_tt_1.20V_27C | 0 | reports/record128_a.csv (make record128-a) against shiver.bitgen |
