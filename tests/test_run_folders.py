@@ -69,3 +69,10 @@ def test_no_wall_clock_limit_on_a_simulation():
     assert "timeout" not in inspect.signature(signoff.pex).parameters
     assert "timeout" not in inspect.getsource(record128.collect)
     assert not hasattr(record128, "RUN_TIMEOUT")
+    # nor on any tool call (xschem netlisting included): no timeout= keyword in our sources;
+    # a batch tool gets no stdin, so it cannot wait on a console
+    import re
+    hits = [f"{p.relative_to(paths.ROOT)}:{i + 1}" for d in ("shiver", "blocks", "benches")
+            for p in sorted((paths.ROOT / d).rglob("*.py"))
+            for i, ln in enumerate(p.read_text().splitlines()) if re.search(r"\btimeout\s*=", ln)]
+    assert not hits, hits

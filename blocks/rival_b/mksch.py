@@ -127,7 +127,7 @@ def netlist(top="rival_b") -> Path:
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     cmd = ["xschem", "--rcfile", str(RC), "-n", "-s", "-q", "-x", "-o", str(HERE),
            "-N", out.name, str(HERE / f"{top}.sch")]
-    p = subprocess.run(cmd, cwd=HERE, env=env, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(cmd, cwd=HERE, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode or not out.exists():
         raise RuntimeError(p.stdout + p.stderr)
     # the top as a subcircuit too, so benches instantiate it like the sub-cells

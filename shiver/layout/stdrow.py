@@ -288,7 +288,7 @@ def lvs_netlist(sch, top: str, out, stdcells=()) -> "Path":
     p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
                         "set top_subckt 1; set lvs_netlist 1", "-o", str(out), "-N", net.name,
                         str(sch)], cwd=sch.parent, env=env, capture_output=True,
-                       text=True, timeout=120)
+                       text=True, stdin=subprocess.DEVNULL)
     text = net.read_text() if net.exists() else ""
     if "IS MISSING" in text or f".subckt {top}" not in text:
         raise RuntimeError(f"xschem LVS netlist failed:\n{p.stdout}\n{p.stderr}\n{text[:2000]}")

@@ -80,7 +80,7 @@ def netlist(sch: Path, out: Path, lvs=True) -> str:
     env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK)
     p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
                         "--tcl", tcl, "-o", str(out.parent), "-N", out.name, str(sch)],
-                       capture_output=True, text=True, env=env, cwd=out.parent, timeout=120)
+                       capture_output=True, text=True, env=env, cwd=out.parent, stdin=subprocess.DEVNULL)
     if not out.exists():
         raise RuntimeError(f"xschem netlisting failed:\n{p.stdout}\n{p.stderr}")
     # top_subckt is not honoured outside LVS mode: un-comment the wrapper
