@@ -13,7 +13,7 @@ import json
 import os
 from pathlib import Path
 
-from . import paths, spec
+from . import paths, spec, unmet
 
 
 def folder() -> Path:
@@ -32,14 +32,15 @@ def limit_text(row: str, sp=None) -> str:
 def record(block: str, row: str, corner: str, value: float, source: str = "", scope: str | None = None,
            passed: bool | None = None, limit: str = "", measured: str = "") -> dict:
     """Record one measured figure and return it.  A checked spec row is held by
-    spec.check (passed, margin, limit from the spec); a 'report' row is a spread
-    (passed None; passed=False forces a miss); any other row is a gate whose `passed` and `limit` the caller
-    gives (a planted fault caught, a record agreeing, ...).  The figure's key is
+    spec.check (passed, margin, limit from the spec; passed=False from the caller
+    forces a miss); a 'report' row is a spread (passed None); any other row is a
+    gate whose `passed` and `limit` the caller gives (a planted fault caught, a
+    record agreeing, ...).  The figure's key is
     '<block> <row> <scope>'; scope defaults to the corner's 'pvt stage'."""
     sp = spec.load()
     scope = scope or " ".join(corner_key(corner))
     rec = dict(block=block, row=row, corner=corner, value=float(value), source=source, scope=scope,
-               key=f"{block} {row} {scope}")
+               key=unmet.key(block, row, scope))
     if row in sp and sp[row]["kind"] != "report":
         c = spec.check(row, value, corner, sp)
         u = sp[row].get("unit", "")
@@ -73,7 +74,6 @@ def fault(block: str, name: str, row: str, corner: str, value: float, source: st
 def hold(*a, **kw) -> dict:
     """record(), then assert the figure against the list of figures not yet met
     (shiver.unmet): it passes, or it misses and is listed."""
-    from . import unmet
     return unmet.hold(record(*a, **kw))
 
 
@@ -184,7 +184,7 @@ def scope_of(rec: dict) -> str:
 
 def missing_keys(recs: list[dict], blocks=RIVALS) -> dict[str, str]:
     """{figure key: limit text} of every required spec figure with no record."""
-    return {f"{b} {row} {p} {s}": limit_text(row) for b in blocks
+    return {unmet.key(b, row, f"{p} {s}"): limit_text(row) for b in blocks
             for row, ks in missing(recs, b).items() for p, s in ks}
 
 

@@ -16,31 +16,32 @@ def pytest_addoption(parser):
                      help="the whole suite runs: stale list rows and unmeasured required figures fail")
 
 
-def pytest_sessionstart(session):
-    if not os.environ.get("PYTEST_XDIST_WORKER"):
-        figures.clear()
-
-
-def _controller(session):
+def _controller() -> bool:
     return not os.environ.get("PYTEST_XDIST_WORKER")
 
 
-def _violations(config):
-    recs = figures.load()
-    whole = config.getoption("--whole-suite")
-    return recs, unmet.load(), unmet.violations(recs, unmet.load(), figures.missing_keys(recs), whole)
+def pytest_sessionstart(session):
+    if _controller():
+        figures.clear()
 
 
 @pytest.hookimpl(trylast=True)
 def pytest_sessionfinish(session, exitstatus):
-    if _controller(session) and exitstatus in (0, 1):
-        _, _, bad = _violations(session.config)
-        if bad:
-            session.exitstatus = pytest.ExitCode.TESTS_FAILED
+    """Once, on the controller after every worker is done: the run's records
+    against the list (kept on the config for the summary)."""
+    if not _controller():
+        return
+    recs, listed = figures.load(), unmet.load()
+    bad = unmet.violations(recs, listed, figures.missing_keys(recs), session.config.getoption("--whole-suite"))
+    session.config._shiver_unmet = recs, listed, bad
+    if bad and exitstatus in (0, 1):
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
 
 def pytest_terminal_summary(terminalreporter, config):
-    recs, listed, bad = _violations(config)
+    if not hasattr(config, "_shiver_unmet"):      # the session ended before its finish hook
+        return
+    recs, listed, bad = config._shiver_unmet
     txt, fails = figures.table(recs)
     w = terminalreporter.write_line
     terminalreporter.section("specification rows measured in this run")

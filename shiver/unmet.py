@@ -5,7 +5,7 @@ A *figure* is anything a test measures against a limit: a spec row at a
 corner and stage (value held by shiver.spec.check), or a gate of another kind
 (a planted fault caught, a 128-bit record agreeing with its generator, every
 swept corner starting).  Each is recorded by shiver.figures under a key
-``"<rival> <row> <scope>"`` (scope: "tt pre", "ss post", "sweep", "mc ss post",
+``"<rival> <row> <scope>"`` (scope: "tt pre", "ss post", "sweep pre", "mc ss post",
 "fault ss pre", ...).  The rule, per key:
 
 * a figure that misses and whose key is not listed fails (the test at once,
@@ -69,10 +69,16 @@ def check(rec: dict, listed: dict | None = None) -> str:
             f"(fix the block, or list it with why/fix/issue) [{rec['source']}]")
 
 
+def misses(recs: list[dict], listed: dict | None = None) -> list[str]:
+    """check() of each record (the list read once): the reasons, empty when all are allowed."""
+    listed = load() if listed is None else listed
+    return [w for w in (check(r, listed) for r in recs) if w]
+
+
 def hold(rec: dict) -> dict:
     """Assert a just-recorded figure (shiver.figures.record's return) against the list."""
-    why = check(rec)
-    assert not why, why
+    why = misses([rec])
+    assert not why, why[0]
     return rec
 
 
@@ -100,8 +106,7 @@ def violations(recs: list[dict], listed: dict, missing: dict | None = None,
                whole: bool = False) -> list[str]:
     """What makes CI fail, one line each (empty: the run is consistent with the list)."""
     v = verdicts(recs, missing if whole else None)
-    bad = [check(x["worst"], listed) for k, x in sorted(v.items()) if not x["met"]]
-    bad = [b for b in bad if b]
+    bad = misses([x["worst"] for k, x in sorted(v.items()) if not x["met"]], listed)
     bad += [f"{k}: listed in {path().name} but met in this run ({x['n']} figure(s), worst "
             f"{x['worst']['measured']} against {x['worst']['limit']}): remove its row"
             for k, x in sorted(v.items()) if x["met"] and k in listed]

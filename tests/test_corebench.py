@@ -28,7 +28,7 @@ def _sweep_rows(core):
 
 
 def _allowed(recs):
-    bad = [w for w in map(unmet.check, recs) if w]
+    bad = unmet.misses(recs)
     assert not bad, "\n".join(bad)
 
 

@@ -41,7 +41,7 @@ def test_every_die_meets_min_entropy(b):
                                    f"reports/{name} ({cmd}, kpex core, H_min per die)",
                                    measured=f"worst die {min(h):.3f}; {below} of {len(h)} dice below {lim:g}"))
         print(recs[-1]["key"], recs[-1]["measured"])
-    bad = [w for w in map(unmet.check, recs) if w]
+    bad = unmet.misses(recs)
     assert not bad, "\n".join(bad)
 
 
@@ -60,7 +60,7 @@ def test_every_die_in_count_window():
                                    measured=f"worst die {worst}; {out} of {len(k)} dice outside "
                                             f"{sp['lo']:g}..{sp['hi']:g}"))
         print(recs[-1]["key"], recs[-1]["measured"])
-    bad = [w for w in map(unmet.check, recs) if w]
+    bad = unmet.misses(recs)
     assert not bad, "\n".join(bad)
 
 

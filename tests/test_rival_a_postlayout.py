@@ -44,7 +44,7 @@ def _rows_ok(n, x, src=SRC + " kpex 2.5D, noiseless", tag="post-layout"):
     for row, v in (("core_current", x["i_avg"]), ("bit_rate", x["f_slow"])):
         rec = figures.record("A", row, f"{n} {tag}", v, src)
         print(rec["key"], rec["measured"], rec["limit"])
-        bad += [w for w in [unmet.check(rec)] if w]
+        bad += unmet.misses([rec])
     return bad
 
 

@@ -41,7 +41,7 @@ def _hold(name, tag, v, src=SRC):
     for row, x in (("bit_rate", v["f_slow"]), ("core_current", v["i_core"])):
         rec = figures.record("B", row, f"{name} {tag}", x, src)
         print(rec["key"], rec["measured"], rec["limit"])
-        out += [w for w in [unmet.check(rec)] if w]
+        out += unmet.misses([rec])
     return out
 
 

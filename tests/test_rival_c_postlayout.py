@@ -145,7 +145,7 @@ def _hold(res, tmax, method) -> list[str]:
             rec = figures.record("C", row, f"{cn} post-layout", v, src + note,
                                  passed=False if not ok and row == "rival_c_count_window" else None)
             print(rec["key"], rec["measured"], rec["limit"])
-            bad += [w for w in [unmet.check(rec)] if w]
+            bad += unmet.misses([rec])
     return bad
 
 
@@ -216,5 +216,5 @@ def test_committed_long():
                        ("core_current", d["i_core"])):
             rec = figures.record("C", row, f"{cn} post-layout", v, src,
                                  passed=False if row == "rival_c_count_window" and d["ovf"] else None)
-            bad += [w for w in [unmet.check(rec)] if w]
+            bad += unmet.misses([rec])
     assert not bad, "\n".join(bad)
