@@ -4,7 +4,17 @@ into ``.tran`` (where ngspice devices are noiseless).
 1. `extract()` runs ``.noise`` on one inverter biased at its trip point
    (benches/inv_noise.cir) and splits each device's drain-current noise into a
    white part ``sw`` (A^2/Hz) and a flicker part ``kf/f**af`` (PSP's own
-   ``flicker`` contribution, fitted).
+   ``flicker`` contribution, fitted).  ``sw`` is taken *in the band that makes
+   the ring's jitter*: the decade below the stage's own bandwidth,
+   ``band_for_stage(t_stage)`` = [f_s/10, f_s], f_s = 1/(2 pi t_stage).  A
+   short device's white drain noise is flat from its flicker corner to
+   ~10 GHz, so the band does not matter there; a long-channel device (the
+   L = 10-12 um slow rings of A and B) is flat only up to a few MHz and rises
+   3-5x above ~10-30 MHz (the kit model's high-frequency channel noise), far
+   above the few-MHz band of a stage that switches in tens of ns.  The old
+   fixed 0.3-3 GHz band (`GHZ_BAND`) read that rise and is kept only as the
+   static test's planted fault (reports/noise_static.md argues the choice
+   with the spectra).
 2. `trnoise()` sizes one ngspice ``trnoise(NA NT NALPHA NAMP)`` current source
    so that its one-sided spectrum is ``sw + kf/f**af``:
 
@@ -48,6 +58,12 @@ def _tpl(name: str) -> Template:
     return Template((paths.BENCHES / name).read_text())
 
 
+#: the white band before issue 15: the GHz plateau of a short device; on a
+#: long-channel device it sits on the high-frequency rise (3-5x the in-band
+#: level).  Used only as the planted fault of the static test.
+GHZ_BAND = (3e8, 3e9)
+
+
 @dataclass
 class DevNoise:
     sw: float      # white drain-current PSD, A^2/Hz (one-sided)
@@ -66,6 +82,7 @@ class InvNoise:
     id: float          # drain current at the trip point, A
     n: DevNoise
     p: DevNoise
+    band: tuple = GHZ_BAND     # Hz: where sw was taken (band_for_stage of the ring)
 
     def row(self) -> dict:
         c, v, t = self.corner
@@ -75,40 +92,62 @@ class InvNoise:
         return d
 
 
-def _split(f, tot, fl) -> DevNoise:
-    """Total and flicker drain-noise amplitude spectra (A/rtHz) -> DevNoise."""
+def band_for_stage(t_stage: float) -> tuple:
+    """The white band of a ring stage with delay t_stage: the decade below its
+    own bandwidth f_s = 1/(2 pi t_stage) (a single pole at f_s passes half the
+    power there).  0.3-3 GHz for a 53 ps stage; 0.24-2.4 MHz for A's slow
+    ring at tt (t_stage = T_slow/6 = 67 ns)."""
+    f = 1 / (2 * math.pi * t_stage)
+    return (f / 10, f)
+
+
+def _split(f, tot, fl, band) -> DevNoise:
+    """Total and flicker drain-noise amplitude spectra (A/rtHz) -> DevNoise;
+    the white level is the median of (total - flicker) PSD over `band` (Hz)."""
     tot2, fl2 = tot ** 2, fl ** 2
     lo = f <= 1e5                          # flicker fit where it dominates
     slope, icpt = np.polyfit(np.log(f[lo]), np.log(fl2[lo]), 1)
     af, kf = -slope, math.exp(icpt)
-    band = (f >= 3e8) & (f <= 3e9)         # white: above the corner, below the gate-coupling rise
-    sw = float(np.median(tot2[band] - fl2[band]))
+    m = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
+    if m.sum() < 5:
+        raise ValueError(f"white band {band[0]:.3g}-{band[1]:.3g} Hz holds {m.sum()} .noise points "
+                         f"(.noise runs {f[0]:.3g}-{f[-1]:.3g} Hz)")
+    sw = float(np.median(tot2[m] - fl2[m]))
     return DevNoise(sw, kf, af, (kf / sw) ** (1 / af))
 
 
-def inv_noise_deck(corner, wn=0.5e-6, wp=1e-6, l=0.13e-6, ppd=5, fmin=1e3, fmax=1e10) -> str:
+def white_spectrum(res) -> tuple:
+    """(f, n white PSD, p white PSD) from a .noise result (total minus PSP flicker), A^2/Hz."""
+    a = res.table("drain_noise.txt")
+    return a[:, 0], a[:, 1] ** 2 - a[:, 3] ** 2, a[:, 5] ** 2 - a[:, 7] ** 2
+
+
+def inv_noise_deck(corner, wn=0.5e-6, wp=1e-6, l=0.13e-6, ppd=20, fmin=1e3, fmax=3e10) -> str:
     c, v, t = corner
     return _tpl("inv_noise.cir").substitute(
         lib=spice.model_lib_line(c), temp=t, vdd=v, wn=wn, wp=wp, l=l,
         ppd=ppd, fmin=fmin, fmax=fmax)
 
 
-def _parse(corner, res) -> InvNoise:
+def _parse(corner, res, band) -> InvNoise:
     a = res.table("drain_noise.txt")
     f = a[:, 0]
     return InvNoise(corner, res["vm"], res["id_n"],
-                    _split(f, a[:, 1], a[:, 3]), _split(f, a[:, 5], a[:, 7]))
+                    _split(f, a[:, 1], a[:, 3], band), _split(f, a[:, 5], a[:, 7], band), tuple(band))
 
 
-def extract(corner=spice.TT, **sizes) -> InvNoise:
-    deck = inv_noise_deck(corner, **sizes)
-    return _parse(corner, spice.run(deck, "invnoise_" + spice.corner_name(corner)))
+def _run_name(corner, sizes) -> str:
+    g = "_".join(f"{sizes.get(k, d) * 1e6:g}" for k, d in (("wn", 0.5e-6), ("wp", 1e-6), ("l", 0.13e-6)))
+    return f"invnoise/{spice.corner_name(corner)}_{g}"
 
 
-def extract_many(corners, jobs=3, **sizes) -> list[InvNoise]:
-    decks = {"invnoise_" + spice.corner_name(c): inv_noise_deck(c, **sizes) for c in corners}
-    res = spice.run_many(decks, jobs=jobs)
-    return [_parse(c, res["invnoise_" + spice.corner_name(c)]) for c in corners]
+def extract(corner=spice.TT, *, t_stage=None, band=None, **sizes) -> InvNoise:
+    """.noise of one inverter (sizes wn, wp, l in m) at its trip point; the
+    white level taken in band_for_stage(t_stage) of the ring it sits in (or an
+    explicit `band`, Hz)."""
+    band = band or band_for_stage(t_stage)
+    res = spice.run(inv_noise_deck(corner, **sizes), _run_name(corner, sizes))
+    return _parse(corner, res, band)
 
 
 # --- trnoise sizing --------------------------------------------------------
@@ -148,7 +187,8 @@ class Sweep:
     kf_p: np.ndarray
 
 
-def sweep_deck(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25, fw=1e9, ff=1e4) -> str:
+def sweep_deck(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25, fw=None, ff=1e4) -> str:
+    fw = fw or math.sqrt(inv.band[0] * inv.band[1])
     c, v, t = inv.corner
     vgs = " ".join(f"{x:.4f}" for x in np.linspace(0, v, n))
     return _tpl("inv_noise_sweep.cir").substitute(
@@ -157,7 +197,7 @@ def sweep_deck(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25, fw=1e9, ff=1e
 
 
 def sweep(inv: InvNoise, wn=0.5e-6, wp=1e-6, l=0.13e-6, n=25) -> Sweep:
-    fw, ff = 1e9, 1e4
+    fw, ff = math.sqrt(inv.band[0] * inv.band[1]), 1e4     # white at the centre of the ring's band
     name = f"invsweep_{spice.corner_name(inv.corner)}_{wn:g}_{wp:g}_{l:g}"
     (paths.WORK / name / "sweep.txt").unlink(missing_ok=True)     # the deck appends
     r = spice.run(sweep_deck(inv, wn, wp, l, n, fw, ff), name)
@@ -198,6 +238,84 @@ def modulated_sources(inv: InvNoise, sw: Sweep, drain: str, gate: str, vdd: str,
 
 # --- the static test ----------------------------------------------------------
 
+@dataclass(frozen=True)
+class Geometry:
+    """One inverter geometry whose .noise sizes a core's trnoise sources (m),
+    and the committed figures its ring's stage delay is read from."""
+    name: str
+    wn: float
+    wp: float
+    l: float
+    source: str
+
+    def sizes(self) -> dict:
+        return dict(wn=self.wn, wp=self.wp, l=self.l)
+
+
+def _corner_of(text: str):
+    """A corner as our csv files write it (mos_tt_1.20V_27C, tt_1.20V_27C,
+    ff_1.32V_-40C) -> (process, vdd, temp)."""
+    proc, v, t = text.removeprefix("mos_").split("_")
+    return f"mos_{proc}", float(v.rstrip("V")), float(t.rstrip("C").replace("m", "-"))
+
+
+def core_geometries() -> list[tuple[Geometry, dict]]:
+    """Every inverter geometry that sizes noise in a core (A fast/slow, B
+    fast/slow, C's ring reference inverter) and the demo ring, with its stage
+    delay {corner: t_stage} from the committed per-corner figures."""
+    from . import rival_a, rival_b, rival_c
+    R = paths.REPORTS
+    a, u = rival_a.SIZES, 1e-6
+    out = []
+
+    def rows(name):
+        return [(_corner_of(r["corner"]), r) for r in paths.csv_rows(R / name)]
+    out.append((Geometry("A fast", a.f_wn * u, a.f_wp * u, a.f_l * u, "rival_a_jitter.csv 1/(6 f_fast)"),
+                {c: 1 / (6 * float(r["f_fast"])) for c, r in rows("rival_a_jitter.csv")}))
+    out.append((Geometry("A slow", a.s_wn * u, a.s_wp * u, a.s_l * u, "rival_a_jitter.csv 1/(6 f_slow)"),
+                {c: 1 / (6 * float(r["f_slow"])) for c, r in rows("rival_a_jitter.csv")}))
+    n = rival_b.N
+    (fn, fp, fl), (sn, sp, sl) = rival_b.FAST_DEV, rival_b.SLOW_DEV
+    out.append((Geometry("B fast", fn * u, fp * u, fl * u, "rival_b_jitter.csv t_tap"),
+                {c: float(r["t_tap"]) for c, r in rows("rival_b_jitter.csv")}))
+    out.append((Geometry("B slow", sn * u, sp * u, sl * u, f"rival_b_jitter.csv 1/({2 * n} f_slow)"),
+                {c: 1 / (2 * n * float(r["f_slow"])) for c, r in rows("rival_b_jitter.csv")}))
+    out.append((Geometry("C ring", 150e-9, 300e-9, rival_c.DESIGN.l * 1e-9, "rival_c_jitter.csv t_stage"),
+                {c: float(r["t_stage"]) for c, r in rows("rival_c_jitter.csv")}))
+    out.append((Geometry("demo ring", 0.5e-6, 1e-6, 0.13e-6, "corner_jitter.csv t_stage"),
+                {c: float(r["t_stage"]) for c, r in rows("corner_jitter.csv")}))
+    return out
+
+
+@dataclass(frozen=True)
+class Run:
+    """One .tran of the static bench: noise step NT, record, Welch segment,
+    compared band (Hz), start-up skipped.  Cost: t_stop / NT steps."""
+    nt: float
+    t_stop: float
+    seg: float
+    band: tuple
+    skip: float
+
+
+def white_run(band, segs=10) -> Run:
+    """The ring's white band (one decade): NT = 1/(50 f_hi) (sinc^4 -0.02 dB at
+    f_hi), `segs` Welch segments of 10/f_lo (90 bins in the band) after one
+    skipped: 5000 (segs + 1) steps."""
+    lo, hi = band
+    seg = 10 / lo
+    return Run(1 / (50 * hi), (segs + 1) * seg, seg, tuple(band), seg)
+
+
+def flicker_run(inv: InvNoise) -> Run:
+    """The decade where flicker is >= 4x white for both devices: f_hi = fc/4 of
+    the lower corner; NT = 1/(150 f_hi), 40 segments of 1.5/f_lo after 2
+    skipped (start-up of the 1/f generator): 280k steps."""
+    hi = min(inv.n.fc, inv.p.fc) / 4
+    seg = 1.5 / (hi / 10)
+    return Run(1 / (150 * hi), 42 * seg, seg, (hi / 10, hi), 2 * seg)
+
+
 @dataclass
 class StaticResult:
     corner: tuple
@@ -205,88 +323,160 @@ class StaticResult:
     flicker_db: float     # same, 1/f band
     white_band: tuple
     flicker_band: tuple
-    f: np.ndarray
-    p_tran: np.ndarray
-    p_noise: np.ndarray
+    steps: int            # .tran steps of the two runs
 
 
-def static_decks(inv: InvNoise, cl=10e-15, nt=100e-12, t_stop=20e-6, scale=1.0,
-                 wn=0.5e-6, wp=1e-6, l=0.13e-6):
+def static_decks(inv: InvNoise, sizes: dict, run: Run, scale=1.0, cl=10e-15):
     c, v, t = inv.corner
-    common = dict(lib=spice.model_lib_line(c), temp=t, vdd=v, wn=wn, wp=wp, l=l, cl=cl)
+    common = dict(lib=spice.model_lib_line(c), temp=t, vdd=v, cl=cl, **sizes)
     tpl = _tpl("inv_static.cir")
     noise = tpl.substitute(common, sources="", analysis=(
-        "noise v(out) vx dec 20 1e5 1e10 1\nsetplot previous\n"
+        "noise v(out) vx dec 20 10 1e11 1\nsetplot previous\n"
         "wrdata static_noise.txt onoise_spectrum"))
-    tran = tpl.substitute(common, sources=sources(inv, "out", "vdd", "0", nt, scale),
-                          analysis=(f"tran {nt} {t_stop} 0 {nt}\n"
+    tran = tpl.substitute(common, sources=sources(inv, "out", "vdd", "0", run.nt, scale),
+                          analysis=(f"tran {run.nt:.5g} {run.t_stop:.5g} 0 {run.nt:.5g}\n"
                                     f"linearize out\nwrdata static_tran.txt v(out)"))
     return noise, tran
 
 
-#: (NT, record, Welch segment, band): a white-band run at fine NT and a long
-#: coarse run for the 1/f band, where resolution and averaging matter more
-#: than bandwidth.  50k and 100k trnoise steps.
-WHITE_RUN = (100e-12, 5e-6, 0.5e-6, (20e6, 200e6))
-FLICKER_RUN = (2e-9, 200e-6, 5e-6, (0.3e6, 3e6))
-
-
-def _welch_vs_noise(tran_res, fn, pn, seg, band, skip=1e-6):
+def _welch_vs_noise(tran_res, fn, pn, run: Run):
+    """(dB, steps): the mean over the band's Welch bins of the ratio .tran /
+    .noise (each bin weighs the same, so the output pole that tilts the
+    spectrum across the band does not leave the figure to a few bins)."""
     w = tran_res.table("static_tran.txt")
     tt, vv = w[:, 0], w[:, 1]
     dt = float(np.median(np.diff(tt)))
-    vv = vv[tt > skip]                               # start-up of the op and the 1/f generator
-    f, p = signal.welch(vv - vv.mean(), fs=1 / dt, nperseg=int(round(seg / dt)))
+    vv = vv[tt > run.skip]                           # start-up of the op and the 1/f generator
+    f, p = signal.welch(vv - vv.mean(), fs=1 / dt, nperseg=int(round(run.seg / dt)))
     f, p = f[1:], p[1:]
     pn_i = np.exp(np.interp(np.log(f), np.log(fn), np.log(pn)))
-    m = (f >= band[0]) & (f <= band[1])
-    return 10 * math.log10(p[m].sum() / pn_i[m].sum()), f, p, pn_i
+    m = (f >= run.band[0]) & (f <= run.band[1])
+    return 10 * math.log10(np.mean(p[m] / pn_i[m])), len(tt)
 
 
-def static_test(inv: InvNoise, scale=1.0, tag="", white=WHITE_RUN, flicker=FLICKER_RUN,
-                jobs=3) -> StaticResult:
-    """Welch PSD of the .tran output with trnoise against .noise, in dB (+ = .tran higher)."""
-    name = f"static_{spice.corner_name(inv.corner)}{tag}"
-    nd, tw = static_decks(inv, nt=white[0], t_stop=white[1], scale=scale)
-    _, tf = static_decks(inv, nt=flicker[0], t_stop=flicker[1], scale=scale)
-    r = spice.run_many({name + "_noise": nd, name + "_w": tw, name + "_f": tf}, jobs=jobs)
-    a = r[name + "_noise"].table("static_noise.txt")
+def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs: int) -> dict:
+    """{key: (dB, .tran steps)} of the self-biased inverter of `sizes` with the
+    trnoise sources sized by `inv` (.tran, one run per Run in `runs`) against
+    its own .noise, band power ratio in each run's band (+ = .tran higher)."""
+    g = "_".join(f"{x * 1e6:g}" for x in sizes.values())
+    name = f"static/{spice.corner_name(inv.corner)}_{g}{tag}"
+    decks = {name + "_noise": static_decks(inv, sizes, next(iter(runs.values())), scale)[0]}
+    decks.update({f"{name}_{k}": static_decks(inv, sizes, r, scale)[1] for k, r in runs.items()})
+    res = spice.run_many(decks, jobs=jobs)
+    a = res[name + "_noise"].table("static_noise.txt")
     fn, pn = a[:, 0], a[:, 1] ** 2
-    dbw, f, p, pni = _welch_vs_noise(r[name + "_w"], fn, pn, white[2], white[3])
-    dbf, *_ = _welch_vs_noise(r[name + "_f"], fn, pn, flicker[2], flicker[3])
-    return StaticResult(inv.corner, dbw, dbf, white[3], flicker[3], f, p, pni)
+    return {k: _welch_vs_noise(res[f"{name}_{k}"], fn, pn, r) for k, r in runs.items()}
+
+
+def static_white(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", segs=10, jobs=2) -> tuple:
+    """(dB, steps) of the white band only (default inv.band, the ring's)."""
+    return _static(inv, sizes, {"w": white_run(band or inv.band, segs)}, scale, tag + "_wo", jobs)["w"]
+
+
+def static_test(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", jobs=3) -> StaticResult:
+    """White band (default inv.band, the ring's) and 1/f band (flicker_run)."""
+    wr, fr = white_run(band or inv.band), flicker_run(inv)
+    r = _static(inv, sizes, {"w": wr, "f": fr}, scale, tag, jobs)
+    return StaticResult(inv.corner, r["w"][0], r["f"][0], wr.band, fr.band, r["w"][1] + r["f"][1])
 
 
 def within(r: StaticResult, db=1.0) -> bool:
     return abs(r.white_db) <= db and abs(r.flicker_db) <= db
 
 
-def report(full=True) -> str:
-    cs = spice.all_corners() if full else list(spice.SHORT_CORNERS)
-    invs = extract_many(cs)
-    out = ["# Drain-current noise of one inverter at its trip point, and the static trnoise check",
-           "", "Generated by `python -m shiver.noise --report` (benches/inv_noise.cir, "
-           "benches/inv_static.cir); inverter wn=0.5u wp=1u l=0.13u.", "",
-           "sw: white drain-current PSD (one-sided); kf/f^af: PSP flicker, fitted 1 kHz-100 kHz; "
-           "fc: flicker corner.  NA/NAMP: trnoise amplitudes at NT = 5 ps.", "",
-           "| corner | vdd | T | Vm | Id | n sw A²/Hz | n kf | n af | n fc | p sw A²/Hz | p kf | p af | p fc | n NA, NAMP (5 ps) |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for i in invs:
-        c, v, t = i.corner
-        out.append(f"| {c} | {v} | {t:g} | {i.vm:.3f} | {i.id * 1e6:.2f} uA | {i.n.sw:.3g} | {i.n.kf:.3g} | "
-                   f"{i.n.af:.3f} | {i.n.fc / 1e6:.1f} MHz | {i.p.sw:.3g} | {i.p.kf:.3g} | {i.p.af:.3f} | "
-                   f"{i.p.fc / 1e6:.1f} MHz | `{trnoise(i.n, 5e-12)}` |")
-    out += ["", "## Static test: .tran with trnoise vs .noise (limit 1 dB)", "",
-            f"White band {WHITE_RUN[3][0] / 1e6:g}-{WHITE_RUN[3][1] / 1e6:g} MHz (NT {WHITE_RUN[0] * 1e12:g} ps, "
-            f"{WHITE_RUN[1] * 1e6:g} us); 1/f band {FLICKER_RUN[3][0] / 1e6:g}-{FLICKER_RUN[3][1] / 1e6:g} MHz "
-            f"(NT {FLICKER_RUN[0] * 1e9:g} ns, {FLICKER_RUN[1] * 1e6:g} us).  Ratio of band power, Welch / .noise.", "",
-            "| corner | trnoise scale | white band dB | 1/f band dB | within 1 dB |", "|---|---|---|---|---|"]
-    byc = {i.corner: i for i in invs}
-    for c in spice.SHORT_CORNERS:
-        for sc in (1.0, 2.0):
-            r = static_test(byc[c], scale=sc, tag=f"_s{sc:g}")
-            out.append(f"| {spice.corner_name(c)} | {sc:g} | {r.white_db:+.2f} | {r.flicker_db:+.2f} | "
-                       f"{'yes' if within(r) else 'NO'} |")
+def sinc_weighted(f, sw, t_stage, nt) -> float:
+    """The white PSD as a transition of length t_stage integrates it: the mean
+    of sw(f) weighted by sinc^2(f t_stage) up to the injected source's own
+    band 1/NT (a cross-check of the decade median, not the sizing)."""
+    m = f <= 1 / nt
+    w = np.sinc(f[m] * t_stage) ** 2
+    return float(np.trapezoid(sw[m] * w, f[m]) / np.trapezoid(w, f[m]))
+
+
+def _fmt_band(b) -> str:
+    return "-".join(f"{x / 1e9:.3g} GHz" if x >= 1e9 else f"{x / 1e6:.3g} MHz" if x >= 1e6 else
+                    f"{x / 1e3:.3g} kHz" for x in b)
+
+
+def _at(f, y, x):
+    return float(np.exp(np.interp(np.log(x), np.log(f), np.log(y))))
+
+
+def report(jobs=3) -> str:
+    """reports/noise_static.md: the spectra that argue the band, the white
+    level per core geometry and corner, and the static test of each."""
+    corners = list(spice.SHORT_CORNERS)
+    geos = core_geometries()
+    decks = {_run_name(c, g.sizes()): inv_noise_deck(c, **g.sizes()) for g, _ in geos for c in corners}
+    res = spice.run_many(decks, jobs=jobs)
+    cn = lambda c: spice.corner_name(c).removeprefix("mos_")
+    out = ["# Drain-current noise of the core inverters, the white band, and the static trnoise check", "",
+           "Generated by `python -m shiver.noise --report` (`make benches`; benches/inv_noise.cir, "
+           "benches/inv_static.cir).  Each geometry is the inverter whose `.noise` sizes a core's trnoise "
+           "sources; its ring's stage delay t_stage is read from the committed per-corner figures named "
+           "in the table.  White = total drain-current PSD minus PSP's own flicker contribution "
+           "(one-sided, A²/Hz), drain and gate held at the trip point.", "",
+           "## Why the white level is taken in the ring's band", "",
+           "White drain-current PSD against frequency (A²/Hz) of a short device (A's fast ring, L = "
+           f"{geos[0][0].l * 1e6:g} um) and a long one (A's slow ring, L = {geos[1][0].l * 1e6:g} um):", ""]
+    fr = [1e4, 1e5, 1e6, 3e6, 1e7, 3e7, 1e8, 3e8, 1e9, 3e9, 1e10, 3e10]
+    out += ["| device | corner | " + " | ".join(f"{x:.0e}" for x in fr) + " |",
+            "|---|---|" + "---|" * len(fr)]
+    for g, _ in geos[:2]:
+        for c in corners:
+            f, wn_, wp_ = white_spectrum(res[_run_name(c, g.sizes())])
+            for k, w in (("n", wn_), ("p", wp_)):
+                out.append(f"| {g.name} {k} | {cn(c)} | " + " | ".join(f"{_at(f, w, x):.3g}" for x in fr) + " |")
+    out += ["", "The short device is flat from its flicker corner to ~10 GHz.  The long device is flat only "
+            "up to a few MHz and rises 3-5x above ~10-30 MHz: there its channel is far beyond its "
+            "transit frequency and the kit model's high-frequency channel noise grows.  A ring stage "
+            "switches in t_stage; the noise that moves its edge is what the node integrates during "
+            "that transition, i.e. the spectrum below ~1/(2 pi t_stage).  The slow rings' stages take "
+            "tens of ns (f_s = 1/(2 pi t_stage) = 2-4 MHz), so the GHz level that sized them before "
+            "(0.3-3 GHz median) was 3-5x the level that makes their jitter.  The white level is now the "
+            "median over **the decade below f_s** (`noise.band_for_stage`); for a short device that "
+            "decade is where the old band was, and the level is unchanged.", "",
+            "Cross-check, columns sinc²: the white PSD weighted by sinc²(f t_stage) (a transition "
+            "integrating for t_stage, a rectangular window) up to the injected source's own band 1/NT, "
+            "over the decade median: how much the spectrum above the band would add if the transition "
+            "integrated it so.", "",
+            "## White level per core geometry and corner", "",
+            "| geometry | W/L n, p (um) | corner | t_stage | band | n white in band | n GHz / band | n sinc² / band "
+            "| p white in band | p GHz / band | p sinc² / band | fc n, p | t_stage from |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    invs = {}
+    for g, ts in geos:
+        for c in corners:
+            r = res[_run_name(c, g.sizes())]
+            inv = invs[g.name, c] = _parse(c, r, band_for_stage(ts[c]))
+            ghz = _parse(c, r, GHZ_BAND)
+            f, wn_, wp_ = white_spectrum(r)
+            sn, sp = (sinc_weighted(f, w, ts[c], nt_for_delay(ts[c])) for w in (wn_, wp_))
+            out.append(f"| {g.name} | {g.wn * 1e6:g}/{g.l * 1e6:g}, {g.wp * 1e6:g}/{g.l * 1e6:g} | {cn(c)} | "
+                       f"{ts[c] * 1e12:.4g} ps | {_fmt_band(inv.band)} | {inv.n.sw:.3g} | "
+                       f"{ghz.n.sw / inv.n.sw:.2f} | {sn / inv.n.sw:.3f} | {inv.p.sw:.3g} | "
+                       f"{ghz.p.sw / inv.p.sw:.2f} | {sp / inv.p.sw:.3f} | "
+                       f"{_fmt_band((inv.n.fc, inv.p.fc)).replace('-', ', ')} | {g.source} |")
+    out += ["", "## Static test: .tran with the sized trnoise vs .noise (limit 1 dB)", "",
+            "The inverter of each geometry self-biased at its trip point (10 fF load), its two trnoise "
+            "drain-current sources sized in the ring's band, against `.noise` on the same circuit: ratio "
+            "of band power, Welch / .noise.  White: the ring's band (`white_run`: NT = 1/(50 f_hi), 10 "
+            "Welch segments of 10/f_lo); 1/f: the decade below a quarter of the lower flicker corner "
+            "(`flicker_run`: 40 segments).  Faults that must fail: the old GHz sizing on the long "
+            "devices (compared in the ring's band), and the demo inverter's sources x2.", "",
+            "| geometry | corner | sizing | white band | white dB | 1/f band | 1/f dB | .tran steps | within 1 dB |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    cases = [(g, c, "in band", invs[g.name, c], 1.0) for g, _ in geos for c in corners]
+    cases += [(g, c, "GHz band (fault)", _parse(c, res[_run_name(c, g.sizes())], GHZ_BAND), 1.0)
+              for g, _ in geos if g.l > 1e-6 for c in corners]
+    demo = geos[-1][0]
+    cases.append((demo, spice.TT, "in band x2 (fault)", invs[demo.name, spice.TT], 2.0))
+    for g, c, what, inv, sc in cases:
+        r = static_test(inv, g.sizes(), band=invs[g.name, c].band, scale=sc,
+                        tag="_ghz" if "GHz" in what else f"_s{sc:g}", jobs=jobs)
+        out.append(f"| {g.name} | {cn(c)} | {what} | {_fmt_band(r.white_band)} | {r.white_db:+.2f} | "
+                   f"{_fmt_band(r.flicker_band)} | {r.flicker_db:+.2f} | {r.steps} | "
+                   f"{'yes' if within(r) else 'NO'} |")
     return "\n".join(out) + "\n"
 
 
@@ -295,11 +485,14 @@ if __name__ == "__main__":
     with cli.entry():
         import argparse
         ap = argparse.ArgumentParser(description="drain-noise table and static test")
-        ap.add_argument("--report", action="store_true", help="write reports/noise_static.md (27 corners)")
+        ap.add_argument("--report", action="store_true",
+                        help="write reports/noise_static.md (every core geometry at tt/ss/ff)")
         a = ap.parse_args()
         if a.report:
             (paths.REPORTS / "noise_static.md").write_text(report())
         else:
-            for inv in extract_many(list(spice.SHORT_CORNERS)):
-                print(" ".join(f"{k}={x:.4g}" if isinstance(x, float) else f"{k}={x}"
-                               for k, x in inv.row().items()))
+            for g, ts in core_geometries():
+                for c in spice.SHORT_CORNERS:
+                    inv = extract(c, t_stage=ts[c], **g.sizes())
+                    print(g.name, " ".join(f"{k}={x:.4g}" if isinstance(x, float) else f"{k}={x}"
+                                           for k, x in inv.row().items()))

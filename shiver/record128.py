@@ -255,9 +255,9 @@ class CoreC:
         from . import rival_c as rc
         self.rc, self.short = rc, short
         self.cache = "c" if short else "c_whole"
-        self.inv = rc.inv_noise(TT)
         clean = rc.race(TT, rc.DESIGN, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
                         name="record128/c_clean", reuse=True)
+        self.inv = rc.inv_noise(TT, clean.t_lap / rc.DESIGN.n_stages)
         self.nt = noise.nt_for_delay(clean.t_lap / rc.DESIGN.n_stages)
         self.t_lap, self.w_clean = clean.t_lap, rc.separation(clean)
 
@@ -293,7 +293,7 @@ class CoreA:
         self.cache = "a"
         r = jitter_row("a")
         self.T = {"fast": 1 / float(r["f_fast"]), "slow": 1 / float(r["f_slow"])}
-        self.inv = {k: ra.ring_noise(TT, k) for k in ("fast", "slow")}
+        self.inv = {k: ra.ring_noise(TT, k, self.T[k] / 6) for k in ("fast", "slow")}
 
     def runs(self, n_bits):
         return -(-n_bits // self.per_run)
@@ -358,7 +358,7 @@ class CoreB:
         c, v, t = TT
         src = ""
         for dev, td, pre in ((rb.FAST_DEV, rb.TD_FAST, "f"), (rb.SLOW_DEV, rb.TD_SLOW, "s")):
-            inv = rb.dev_noise(TT, dev)
+            inv = rb.dev_noise(TT, dev, td * rb._scale(TT))
             nt = noise.nt_for_delay(td * rb._scale(TT))
             src += "".join(noise.sources(inv, f"x1.{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}")
                            for i in range(rb.N))

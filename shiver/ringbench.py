@@ -225,12 +225,12 @@ def jitter_run(corner, ring: Ring = DEFAULT, inv=None, periods=400, T=None, nt=N
                scale=1.0, flicker=True, tag="", tmax_frac=1.0, modulated=True, sweep=None):
     """Noisy transient: `periods` periods of a ring with trnoise on every stage
     (bias-modulated by default; modulated=False: stationary at the trip point)."""
-    if inv is None:
-        inv = noise.extract(corner, wn=ring.wn, wp=ring.wp, l=ring.l)
-    if modulated and sweep is None:
-        sweep = noise.sweep(inv, ring.wn, ring.wp, ring.l)
     if T is None:
         T = 1 / power(corner, ring).f
+    if inv is None:
+        inv = noise.extract(corner, t_stage=T / (2 * ring.n), wn=ring.wn, wp=ring.wp, l=ring.l)
+    if modulated and sweep is None:
+        sweep = noise.sweep(inv, ring.wn, ring.wp, ring.l)
     nt = nt or noise.nt_for_delay(T / (2 * ring.n))
     tstop = 1e-9 + (periods + 25) * T
     t0 = time.time()
@@ -315,7 +315,7 @@ class CornerRow:
 
 def corner_row(corner, ring: Ring = DEFAULT, periods=400, scale=1.0) -> tuple[CornerRow, JitterResult]:
     p = power(corner, ring)
-    inv = noise.extract(corner, wn=ring.wn, wp=ring.wp, l=ring.l)
+    inv = noise.extract(corner, t_stage=1 / p.f / (2 * ring.n), wn=ring.wn, wp=ring.wp, l=ring.l)
     j = jitter_run(corner, ring, inv, periods, T=1 / p.f, scale=scale)
     row = CornerRow(ring.name, spice.corner_name(corner), p.f, p.i_avg, j.kappa, j.zeta,
                     model_kappa(corner, ring)[0],

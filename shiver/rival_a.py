@@ -148,11 +148,12 @@ def ring_sizes(kind, s=SIZES):
     return (s.f_wn, s.f_wp, s.f_l) if kind == "fast" else (s.s_wn, s.s_wp, s.s_l)
 
 
-def ring_noise(corner, kind, s=SIZES):
-    """Drain-noise of the ring's inverter devices at their trip point (.noise)."""
+def ring_noise(corner, kind, t_stage, s=SIZES):
+    """Drain-noise of the ring's inverter devices at their trip point (.noise),
+    white level in the band of a stage of delay t_stage (= T/6: 3 stages)."""
     from . import noise
     wn, wp, l = ring_sizes(kind, s)
-    return noise.extract(corner, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
+    return noise.extract(corner, t_stage=t_stage, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
 
 
 POST_RING_TPL = paths.BENCHES / "rival_a_post_ring.tpl"
@@ -324,7 +325,7 @@ def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
     T = {(c, k): 1 / analyse(c, k, quiet[name(c, k, "q")], skip=5).f for c, k in keys}
     invs = {}
     for c, k in keys:
-        invs[c, k] = ring_noise(c, k, s)
+        invs[c, k] = ring_noise(c, k, T[c, k] / 6, s)
     n_periods = n_periods or N_PERIODS
     decks = {name(c, k, "n"): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
                                         noise.nt_for_delay(T[c, k] / 6), scale, seed, s,

@@ -49,14 +49,15 @@ def _scale(corner):
     return {"mos_ss": 1.7, "mos_ff": 0.65}.get(corner[0], 1.0) * (1.2 / corner[1]) ** 1.5
 
 
-def dev_noise(corner, dev, cache={}):
-    """InvNoise (.noise at the trip point) of one stage's devices at a corner."""
-    key = (corner, dev)
+def dev_noise(corner, dev, t_stage, cache={}):
+    """InvNoise (.noise at the trip point) of one stage's devices at a corner,
+    white level in the band of a stage of delay t_stage (shiver.noise.band_for_stage)."""
+    key = (corner, dev, t_stage)
     if key not in cache:
         wn, wp, l = dev
         d = noise.inv_noise_deck(corner, wn=wn * 1e-6, wp=wp * 1e-6, l=l * 1e-6)
         name = f"rival_b/noise_{spice.corner_name(corner)}_{wn}_{wp}_{l}"
-        cache[key] = noise._parse(corner, spice.run(d, name))
+        cache[key] = noise._parse(corner, spice.run(d, name), noise.band_for_stage(t_stage))
     return cache[key]
 
 
@@ -119,7 +120,7 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
         dev, td, pre = ((SLOW_DEV, TD_SLOW, "s") if ring == "slow" else (FAST_DEV, TD_FAST, "f"))
         td *= _scale(corner)
         nodes = "v(s1) v(clk)" if ring == "slow" else " ".join(f"v(f{i})" for i in range(N))
-        inv = dev_noise(corner, dev)
+        inv = dev_noise(corner, dev, td)
         nt = noise.nt_for_delay(td)
         src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
                       for i in range(N))
@@ -153,7 +154,7 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
         if which.startswith("taps"):   # taps0: CLK low (masters open), taps1: CLK high
             dut += f"\nXC f0 f1 f2 f3 f4 {'0' if which == 'taps0' else 'vdd'} bit vdd 0 rb_capture"
         nodes = " ".join(f"v(f{i})" for i in range(N))
-    inv = dev_noise(corner, dev)
+    inv = dev_noise(corner, dev, td)
     nt = noise.nt_for_delay(td)
     src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
                   for i in range(N))

@@ -385,11 +385,12 @@ def write_drift_csv(out, tables: dict):
                  "bitgen.RivalC.from_table walks it.\ncorner,lap,w,g\n" + "\n".join(lines) + "\n")
 
 
-def inv_noise(corner):
-    """.noise of one reference inverter at the ring's L (wn 150 / wp 300 nm)."""
+def inv_noise(corner, t_stage):
+    """.noise of one reference inverter at the ring's L (wn 150 / wp 300 nm),
+    white level in the band of a stage of delay t_stage (= t_lap / n_stages)."""
     from . import noise
     s = DESIGN
-    return noise.extract(corner, wn=150e-9, wp=300e-9, l=s.l * 1e-9)
+    return noise.extract(corner, t_stage=t_stage, wn=150e-9, wp=300e-9, l=s.l * 1e-9)
 
 
 @dataclass
@@ -473,9 +474,9 @@ def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs
     shiver.noise) at one corner, two ngspice processes at a time."""
     from concurrent.futures import ThreadPoolExecutor
     from . import noise, spice
-    inv = inv_noise(corner)
     clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False, reuse=reuse)
     t_stage = clean.t_lap / s.n_stages
+    inv = inv_noise(corner, t_stage)
     nt = noise.nt_for_delay(t_stage)
     cn = spice.corner_name(corner)
     go = lambda k: race(corner, s, name=f"rc_noisy_{cn}_{k}", t_stop=T_STOP, tstep=TMAX,
@@ -717,7 +718,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     ent = None
     if slow in res and not res[slow]["post"]["ovf"] and noisy_runs:
         cl = res[slow]["post"]["race"]
-        inv = inv_noise(slow)
+        inv = inv_noise(slow, cl.t_lap / DESIGN.n_stages)
         nt = noise.nt_for_delay(cl.t_lap / DESIGN.n_stages)
         go = lambda k: race(slow, name=f"rc_post_noisy_{k}", t_stop=T_STOP, tstep=TMAX, counter=True,
                             inv=inv, nt=nt, seed=700 + k, core=full_post)

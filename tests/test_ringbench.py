@@ -73,7 +73,7 @@ def test_fault_trnoise_div10_misses_model(short):
 
 
 def test_modulated_sources_equal_static_at_trip_point():
-    inv = noise.extract(spice.TT)
+    inv = noise.extract(spice.TT, t_stage=1 / rb.power(spice.TT).f / (2 * rb.DEFAULT.n))
     sw = noise.sweep(inv)
     assert abs(np.interp(inv.vm, sw.vg, sw.sw_n) / inv.n.sw - 1) < 0.1
     assert abs(np.interp(inv.vm, sw.vg, sw.sw_p) / inv.p.sw - 1) < 0.1

@@ -70,8 +70,6 @@ def _clean(corner, s=rc.DESIGN, tag=""):
 def sims():
     """All short-form runs of this module, two ngspice processes at a time:
     worker 1 the three counter races (tt and the extremes), worker 2 the ring-only races."""
-    inv = rc.inv_noise(spice.SLOW)
-
     def counters():
         return {c: rc.race(c, name=f"ci_rc_counter_{spice.corner_name(c)}", t_stop=rc.T_STOP,
                            tstep=rc.TMAX, counter=True) for c in spice.SHORT_CORNERS}
@@ -81,6 +79,7 @@ def sims():
         out["fault"] = _clean(spice.TT, FAULT, "_fault")
         cl = out[spice.SLOW]
         nt = noise.nt_for_delay(cl.t_lap / rc.DESIGN.n_stages)
+        inv = rc.inv_noise(spice.SLOW, cl.t_lap / rc.DESIGN.n_stages)
         out["noisy"] = [rc.race(spice.SLOW, name=f"ci_rc_noisy_{k}", t_stop=rc.T_STOP,
                                 tstep=rc.TMAX, counter=False, inv=inv, nt=nt, seed=500 + k)
                         for k in range(NOISY_RUNS)]

@@ -96,10 +96,10 @@ def _races(full, tmax, method, tag, noisy: int = 0):
     order = [spice.SLOW] + [c for c in spice.SHORT_CORNERS if c != spice.SLOW]
     with ThreadPoolExecutor(2) as ex:
         fut = {c: ex.submit(one, c) for c in order}
-        inv = rc.inv_noise(spice.SLOW) if noisy else None
+        cl = fut[spice.SLOW].result()[1] if noisy else None
+        inv = rc.inv_noise(spice.SLOW, cl.t_lap / rc.DESIGN.n_stages) if noisy else None
 
         def go(k):
-            cl = fut[spice.SLOW].result()[1]
             nt = noise.nt_for_delay(cl.t_lap / rc.DESIGN.n_stages)
             name = f"ci_rc_post_{tag}_noisy_{k}"
             r = rc.race(spice.SLOW, name=name, t_stop=0.5e-9 + NOISY_LAPS * LAP["mos_ss"],
