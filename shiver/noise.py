@@ -402,7 +402,7 @@ def _at(f, y, x):
     return float(np.exp(np.interp(np.log(x), np.log(f), np.log(y))))
 
 
-def report(jobs=3) -> str:
+def report(jobs=2) -> str:
     """reports/noise_static.md: the spectra that argue the band, the white
     level per core geometry and corner, and the static test of each."""
     corners = list(spice.SHORT_CORNERS)

@@ -153,3 +153,35 @@ def run_many(decks: dict, jobs: int | None = None, **kw) -> dict:
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {k: ex.submit(run, v, k, **kw) for k, v in decks.items()}
         return {k: f.result() for k, f in futs.items()}
+
+
+# --- the kit model's stated range -------------------------------------------------
+
+def model_range() -> dict:
+    """{'L': (lo, hi), 'W': (lo, hi)} in um: the valid range the kit states
+    for its lv MOS model (header of cornerMOSlv.lib, 'Valid range for model')."""
+    text = (paths.NGSPICE_MODELS / "cornerMOSlv.lib").read_text()
+    i = text.index("Valid range for model")
+    out = {}
+    for k, lo, hi in re.findall(r"([LW])\s*=\s*\(\s*([\d.]+)\s*-\s*([\d.]+)\s*\)\s*um", text[i:i + 300]):
+        out[k] = (float(lo), float(hi))
+    if set(out) != {"L", "W"}:
+        raise ShiverError(f"{paths.NGSPICE_MODELS / 'cornerMOSlv.lib'}: no L and W valid range in its header")
+    return out
+
+
+def out_of_range(netlist: str, rng: dict | None = None) -> list[str]:
+    """Our own sg13_lv_nmos/pmos instances of a netlist whose W or L (per
+    finger) lies outside the kit model's valid range: 'XNAME w=..u l=..u'."""
+    rng = rng or model_range()
+    bad = []
+    for ln in netlist.splitlines():
+        f = ln.split()
+        if not f or f[0][0] not in "xX" or not any(x in ("sg13_lv_nmos", "sg13_lv_pmos") for x in f):
+            continue
+        kv = dict(x.lower().split("=", 1) for x in f if "=" in x)
+        w = float(kv["w"].rstrip("u")) / float(kv.get("ng", 1))
+        l = float(kv["l"].rstrip("u"))
+        if not (rng["W"][0] <= w <= rng["W"][1] and rng["L"][0] <= l <= rng["L"][1]):
+            bad.append(f"{f[0]} w={w:g}u l={l:g}u")
+    return bad
