@@ -439,7 +439,9 @@ def report(jobs=2) -> str:
             "Cross-check, columns sinc²: the white PSD weighted by sinc²(f t_stage) (a transition "
             "integrating for t_stage, a rectangular window) up to the injected source's own band 1/NT, "
             "over the decade median: how much the spectrum above the band would add if the transition "
-            "integrated it so.", "",
+            "integrated it so.  1.00-1.04 for the short devices, 1.03-1.08 for the long ones (the "
+            "window's slow sinc² tail reaching the rise): the decade median is within 8 % of it, the "
+            "GHz level is 3.1-5.1x off.", "",
             "## White level per core geometry and corner", "",
             "| geometry | W/L n, p (um) | corner | t_stage | band | n white in band | n GHz / band | n sinc² / band "
             "| p white in band | p GHz / band | p sinc² / band | fc n, p | t_stage from |",
@@ -459,8 +461,8 @@ def report(jobs=2) -> str:
                        f"{_fmt_band((inv.n.fc, inv.p.fc)).replace('-', ', ')} | {g.source} |")
     out += ["", "## Static test: .tran with the sized trnoise vs .noise (limit 1 dB)", "",
             "The inverter of each geometry self-biased at its trip point (10 fF load), its two trnoise "
-            "drain-current sources sized in the ring's band, against `.noise` on the same circuit: ratio "
-            "of band power, Welch / .noise.  White: the ring's band (`white_run`: NT = 1/(50 f_hi), 10 "
+            "drain-current sources sized in the ring's band, against `.noise` on the same circuit: the mean "
+            "over the band's Welch bins of the ratio Welch / .noise, in dB.  White: the ring's band (`white_run`: NT = 1/(50 f_hi), 10 "
             "Welch segments of 10/f_lo); 1/f: the decade below a quarter of the lower flicker corner "
             "(`flicker_run`: 40 segments).  Faults that must fail: the old GHz sizing on the long "
             "devices (compared in the ring's band), and the demo inverter's sources x2.", "",

@@ -7,11 +7,12 @@ stage delay); the 1/f band on the demo ring and A's slow ring.  Faults that
 must fail: the old GHz sizing on the long devices, and a 2x amplitude.
 
 Statistics: trnoise seeds are not reproducible (issue 16), so each figure is a
-random estimate.  The white band averages ~90 Welch bins x 19 half-overlapped
-segments (sigma ~0.15 dB), the 1/f band >= 1500 degrees of freedom (~0.16 dB):
-1 dB is > 6 sigma from a correct injection; the GHz sizing of a long device
-(+5-7 dB) and a 2x fault (+6.0 dB) are > 25 sigma outside it.
-Cost: 18 white runs of 60k .tran steps, 4 flicker runs of 94k, 3 fault runs.
+random estimate: the mean over the band's ~90 Welch bins of the ratio .tran /
+.noise, 9 half-overlapped segments (5 in CI; sigma ~0.15 dB), 1/f band 40
+segments: 1 dB is > 6 sigma from a correct injection; the GHz sizing of a long
+device (+6.2-6.4 dB measured) and a 2x fault (+6.0 dB) are far outside it.
+Cost: 18 white runs of 30k .tran steps, 4 runs of 55k + 94k, 2 fault runs of
+30k and one of 55k + 94k.
 """
 import numpy as np
 import pytest
@@ -21,6 +22,7 @@ from shiver import noise, spice
 GEOS = {g.name: (g, ts) for g, ts in noise.core_geometries()}
 CASES = [(name, c) for name in GEOS for c in spice.SHORT_CORNERS]
 LONG = [name for name, (g, _) in GEOS.items() if g.l > 1e-6]
+SEGS = 5          # Welch segments of the white runs in CI (the report: 10)
 
 
 def _id(case):
@@ -78,7 +80,7 @@ def test_white_level_is_a_plateau_in_band(invs, name):
 def test_static_white_band_within_1db(invs, case):
     name, c = case
     inv = invs[case]
-    db, steps = noise.static_white(inv, GEOS[name][0].sizes(), tag="_t")
+    db, steps = noise.static_white(inv, GEOS[name][0].sizes(), tag="_t", segs=SEGS)
     print(name, spice.corner_name(c), f"band {inv.band[0]:.3g}-{inv.band[1]:.3g} Hz: {db:+.2f} dB, {steps} steps")
     assert abs(db) <= 1.0
 
@@ -101,7 +103,7 @@ def test_fault_ghz_sizing_of_long_device_fails(invs, name):
     good = invs[name, c]
     res = spice.run(noise.inv_noise_deck(c, **g.sizes()), noise._run_name(c, g.sizes()))
     bad = noise._parse(c, res, noise.GHZ_BAND)
-    db, _ = noise.static_white(bad, g.sizes(), band=good.band, tag="_ghz")
+    db, _ = noise.static_white(bad, g.sizes(), band=good.band, tag="_ghz", segs=SEGS)
     print(name, f"GHz sizing in band {good.band[0]:.3g}-{good.band[1]:.3g} Hz: {db:+.2f} dB")
     assert db > 1.0
 

@@ -32,6 +32,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make spec` | prints the specification table with the brief's figure beside every limit | — |
 | `make params` | kit device figures (I_eff, Vt, γ, 1/f corner, t_d, C, ring f and I) at 27 corners | `reports/devparams.csv` |
 | `make milestone1` | sizes the three rivals from the jitter model with the kit's figures | `reports/milestone1_sizing.md` |
+| `make noise-report` | `.noise` of every inverter geometry that sizes a core's trnoise (A, B fast/slow, C, demo) at tt/ss/ff: white level in its ring's band (the decade below 1/(2π t_stage), `noise.band_for_stage`), spectra of a short and a long device, the static `.tran`-vs-`.noise` test of each; faults: the old GHz sizing on the long devices, sources ×2 | `reports/noise_static.md` |
 | `make benches` | ring benches at 27 corners: f, noisy two-sample jitter vs ΔT, κ/ζ fit, current, start-up, supply step, 40-run MC | `reports/ring_benches.md`, … |
 | `make bits` / `make bits-fault` | ≥10⁶-bit streams per rival and corner from the behavioural generators; SP800-22 tests, MCV, von Neumann bias; the noise/10 planted fault | `reports/bits.md` |
 | `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
