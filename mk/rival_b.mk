@@ -20,6 +20,16 @@ rival_b-mc: setup
 #                 noiseless tap bench (flops' D load) -> each die's 10 tap delays and P1;
 #                 hmin_B with the noisy post-layout sigma_w (reports/rival_b_postlayout.json) ->
 #                 reports/rival_b_mc_post.md / .csv (ss = the min_entropy row's corner; tt, ff too)
-.PHONY: rival_b-mc-post
+.PHONY: rival_b-mc-post rival_b-mc-post-rescore rival_b-model
 rival_b-mc-post: setup kpex
 	NPROC=2 $(PY) -m shiver.rival_b --mc-post --mc-corners ss,tt,ff
+#   rival_b-mc-post-rescore : no ngspice: the committed dice's tap delays (reports/rival_b_mc_post.csv)
+#                 re-scored with each corner's sigma_w from reports/rival_b_postlayout.json (after
+#                 `make rival_b-post`): hmin = jitter.hmin_B, P1 = jitter.p1_B -> the same .md / .csv
+rival_b-mc-post-rescore: setup
+	$(PY) -m shiver.rival_b --mc-post --rescore
+#   rival_b-model : kit device parameters of both rings' inverters (shiver.devparams) -> model
+#                 kappa against the measured kappa of reports/rival_b_benches.json (pre) and
+#                 reports/rival_b_postlayout.json (post) -> reports/rival_b_kappa.md
+rival_b-model: setup
+	NPROC=2 $(PY) -m shiver.rival_b --model

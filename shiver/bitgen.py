@@ -243,7 +243,9 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
     the placeholder tests/cases/nominal_corners.csv rows for rivals without one.
     Columns: rival, corner, f_fast, f_slow, kappa, zeta, t_tap, n_taps,
     tap_sigma, n_stages, t_stage, drift, kmax, n_lsb, seed (blank = n/a);
-    rival A may add `duty`, the sampled share of ones (blank or absent = 0.5)."""
+    rival A may add `duty`, the sampled share of ones (blank or absent = 0.5);
+    rival B may add d0..d<n_taps-1>, the measured per-transition delays in
+    firing order from a rise (absent: a die drawn from t_tap and tap_sigma)."""
     read = paths.csv_rows
     if path:
         return read(path), Path(path)
@@ -282,8 +284,11 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
     if riv == "A":
         return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta, _num(r, "duty") or 0.5)
     if riv == "B":
-        d = tap_delays(_num(r, "t_tap"), _num(r, "n_taps", int), _num(r, "tap_sigma") or 0.0,
-                       _num(r, "seed", int) + 1)
+        n = _num(r, "n_taps", int)
+        if all(_num(r, f"d{i}") for i in range(n)):      # the measured per-transition delays
+            d = np.array([_num(r, f"d{i}") for i in range(n)])
+        else:                                            # a die drawn from t_tap and tap_sigma
+            d = tap_delays(_num(r, "t_tap"), n, _num(r, "tap_sigma") or 0.0, _num(r, "seed", int) + 1)
         return RivalB(d, _num(r, "f_slow"), kap, zeta)
     if riv == "C" and (r.get("table") or "").strip():
         w, g = drift_table(r["table"].strip(), r["corner"])
@@ -303,8 +308,7 @@ def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
         return gen_a(p, n, seed)
     if isinstance(p, RivalB):
         if info is not None:   # P(1) set by the static tap mismatch when the phase is uniform
-            d = np.asarray(p.tap_delays)
-            info["p1_mismatch"] = float(d[1::2].sum() / d.sum())
+            info["p1_mismatch"] = jitter.p1_B(p.tap_delays)
         return gen_b(p, n, seed)
     ks: list = []
     x = gen_c(p, n, seed, ks)
@@ -381,8 +385,9 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
             f" | {'PASS' if r['vn_check'].passed else 'FAIL'} |")
     b = [r for r in rows if "p1_mismatch" in r]
     if b:
-        out += ["", "Rival B, P(1) predicted from this die's static tap mismatch (odd-tap share "
-                "of the period) against measured: " + "; ".join(
+        out += ["", "Rival B, P(1) predicted from the tap delays (jitter.p1_B: the odd bins' share of the "
+                "period; the measured delays where the jitter table carries d0..d9, else a die drawn from "
+                "t_tap and tap_sigma) against the stream's share of ones: " + "; ".join(
                     f"{r['corner']}: {r['p1_mismatch']:.4f} vs {r['ones']:.4f}" for r in b)
                 + ". Mismatch is a fixed bias, not entropy; the von Neumann corrector removes it."]
     c = [r for r in rows if "mean_count" in r]

@@ -157,6 +157,20 @@ def hmin_B(sigma_w: float, tap_delays) -> float:
     return hmin_pattern(sigma_w, bounds, np.arange(len(d)) % 2)
 
 
+def p1_B(tap_delays) -> float:
+    """Rival B's static P(1): the share of one period held by the bins labelled
+    1 when the phase is uniform, sum(tap_delays[1::2]) / sum(tap_delays) -- the
+    same bins hmin_B and bitgen.gen_b label 1.  With the delays in firing order
+    from a rising transition (shiver.rival_b.analyse_fast: f0r first, and the
+    delay of a transition is the time since the one before it) those are the
+    falling transitions' delays: the parity is 1 after a rise.  The one source
+    of B's P1 (bench reports and json, MC csv, generator, datasheet)."""
+    d = np.asarray(tap_delays, float)
+    if len(d) % 2:
+        raise ValueError("parity pattern needs an even number of bins per period")
+    return float(d[1::2].sum() / d.sum())
+
+
 def hmin_A_approx(sigma_w: float, T_fast: float) -> float:
     """First Fourier term of hmin_A for a 50% duty cycle:
     p_max ~ 1/2 + (2/pi) exp(-2 pi^2 (sigma/T)^2). For hand analysis."""

@@ -222,6 +222,7 @@ class SlowRes:
     sigma_T: float        # measured std of one period (lag 1)
     i_avg: float
     clk_high: float = 1.0 # share of time CLK is high (flop masters closed)
+    steps: int = 0        # accepted ngspice time points of the bench (its cost)
 
 
 @dataclass
@@ -231,8 +232,9 @@ class FastRes:
     zeta: float
     delays: list          # 10 per-transition delays (s), in firing order
     kinds: list           # "f2r" = node 2 rising, ...
-    p1: float             # share of the period with parity 1 (VDD/2 threshold)
+    p1: float             # static P(1) = jitter.p1_B(delays): share of the period with parity 1
     i_avg: float          # fast ring + flops, CLK low (after run_corner: duty-weighted)
+    steps: int = 0        # accepted ngspice time points (after run_corner: taps0 + taps1 + fastj)
 
 
 def analyse_slow(tab, vdd, skip=5) -> SlowRes:
@@ -271,21 +273,16 @@ def analyse_fast(tab, vdd, skip=5) -> FastRes:
     # firing order in one period, from f0 rising
     j0 = next(n for n in range(1, len(lab)) if lab[n] == "f0r" and keep[n - 1])
     order = lab[j0:j0 + 2 * N]
-    # parity (XOR of the five node states) in each interval
-    par = np.bitwise_xor.reduce(np.vstack([crossings_state(t, v[j], vdd, ts) for j in range(N)]), axis=0)
-    iv = np.diff(ts)
-    pm = par[:-1]
-    sel = ts[:-1] > t0[0]
-    p1 = float(iv[sel][pm[sel] == 1].sum() / iv[sel].sum())
+    # rise and fall alternate (each transition flips one node, so the parity
+    # alternates): the parity is 1 after a rise, i.e. over the delay of each
+    # fall, the odd positions of `order`; P1 is jitter.p1_B of the delays.
+    if not all(o.endswith("rf"[n % 2]) for n, o in enumerate(order)):
+        raise ValueError(f"fast ring's firing order {order} does not alternate rise/fall")
+    delays = [mean[o] for o in order]
     k, z, dT, sg = kappa_zeta(t0)
     m = t >= t0[0]
-    return FastRes(float(1 / np.diff(t0).mean()), k, z, [mean[o] for o in order], order, p1,
+    return FastRes(float(1 / np.diff(t0).mean()), k, z, delays, order, jitter.p1_B(delays),
                    avg_current(t[m], i[m]))
-
-
-def crossings_state(t, v, vdd, ts):
-    """Logic state of a node just after each event time ts (VDD/2 threshold)."""
-    return (np.interp(ts + 1e-15, t, v) > vdd / 2).astype(np.uint8)
 
 
 # ------------------------------------------------------------------ runs
@@ -306,9 +303,12 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
         decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale, post=post)
         if fast_periods:
             decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale, post=post)
-    r = spice.run_many({f"rival_b/{k}_{tag}": d for k, d in decks.items()}, jobs=jobs)
+    r = spice.run_many({f"rival_b/{k}_{tag}": d.replace(".endc", "rusage tranpoints\n.endc")
+                        for k, d in decks.items()}, jobs=jobs)
     tab = {k: r[f"rival_b/{k}_{tag}"].table("ring.dat") for k in decks}
+    steps = {k: _steps(r[f"rival_b/{k}_{tag}"].log) for k in decks}
     s = analyse_slow(tab["slow"], corner[1])
+    s.steps = steps["slow"]
     if only_slow:
         return s, None
     f = analyse_fast(tab["taps0"], corner[1], skip=2)   # delays as the taps are when sampled
@@ -319,7 +319,14 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
         f.kappa, f.zeta = fj.kappa, fj.zeta      # jitter from the long bare-ring record
     else:                                        # fast-ring jitter left out: conservative
         f.kappa = f.zeta = 0.0
+    f.steps = sum(v for k, v in steps.items() if k != "slow")
     return s, f
+
+
+def _steps(log: str) -> int:
+    """Accepted transient time points of one run (`rusage tranpoints`)."""
+    from .corebench import _steps as st
+    return st(log)
 
 
 def jitter_row(corner, s: SlowRes, f: FastRes, seed: int) -> dict:
@@ -329,7 +336,22 @@ def jitter_row(corner, s: SlowRes, f: FastRes, seed: int) -> dict:
                 kappa=float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)),
                 zeta=float(np.sqrt((s.zeta ** 2 + f.zeta ** 2) / 2)),
                 t_tap=float(d.mean()), n_taps=len(d), tap_sigma=float(d.std(ddof=0)),
-                n_stages="", t_stage="", drift="", kmax="", n_lsb="", seed=seed)
+                n_stages="", t_stage="", drift="", kmax="", n_lsb="", seed=seed,
+                **{f"d{i}": float(x) for i, x in enumerate(d)})
+
+
+def write_jitter_csv(full: list, path: Path = JITTER_CSV) -> None:
+    """reports/rival_b_jitter.csv (read by shiver.bitgen) from the benches' figures (main's `full`)."""
+    rows = [jitter_row(spice.corner(d["corner"]), SlowRes(**d["slow"]), FastRes(**d["fast"]), 211 + k)
+            for k, d in enumerate(full)]
+    with open(path, "w", newline="") as fh:
+        fh.write("# rival B, extracted by `python -m shiver.rival_b` from noisy transients "
+                 "(benches/rival_b_ring.tpl); kappa, zeta = sqrt((slow^2 + fast^2)/2); "
+                 "t_tap, tap_sigma = mean and spread of the 10 measured per-transition delays; "
+                 "d0..d9 = those delays in firing order from f0 rising (bitgen drives gen_b with them)\n")
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
 
 
 def hmin(s: SlowRes, f: FastRes) -> float:
@@ -396,7 +418,8 @@ def bits_row(d: dict, n: int = 1_000_000, seed: int = 7) -> dict:
     x = bitgen.gen_b(p, n, seed)
     v = st.von_neumann(x)
     res = st.all_tests(x)
-    return dict(n=x.size, ones=float(x.mean()), h_model=p.hmin_model(), h_mcv=st.mcv_min_entropy(x),
+    return dict(n=x.size, p1=jitter.p1_B(f["delays"]), ones=float(x.mean()), h_model=p.hmin_model(),
+                h_mcv=st.mcv_min_entropy(x),
                 sp800=all(r.passed for r in res), pmin=min(r.p for r in res),
                 vn_bias=st.bias(v), vn_sp800=all(r.passed for r in st.all_tests(v)))
 
@@ -411,13 +434,17 @@ def report(full: list, path: Path = paths.REPORTS / "rival_b.md") -> str:
            "sigma_w = white jitter of the sampling difference over one slow period, "
            "sqrt((kappa_s^2 + kappa_f^2) T_slow). Tap delays: the 10 per-transition delays of the "
            "fast ring loaded by the 5 flops (CLK low, masters open), at VDD/2; rise = a node rising. "
-           "P1 = share of the fast period with parity 1 (static bias, not entropy). "
+           "P1 = jitter.p1_B(tap delays) = sum of the fall delays / fast period: the share of the period with "
+           "parity 1 under a uniform phase (static bias, not entropy); the same function gives P1 in every B report, "
+           "the generator and the datasheet. "
            "H_min model = shiver.jitter.hmin_B(sigma_w, measured delays), worst case over phase; "
            "it includes the static rise/fall bias. Bits: shiver.bitgen.gen_b with the measured delays, "
-           "10^6 bits, seed 7.", "",
+           "10^6 bits, seed 7. Steps: accepted ngspice time points of the slow bench / the fast benches "
+           "(two tap benches, CLK low and high, and the bare-ring jitter bench).", "",
            "| corner | f_slow | f_fast | kappa_s | zeta_s | kappa_f | sigma_w | t_rise | t_fall | "
-           "non-unif (max-min)/mean | P1 | I core | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | vN bias |",
-           "|" + "---|" * 18]
+           "non-unif (max-min)/mean | P1 | I core | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | "
+           "vN bias | steps slow / fast |",
+           "|" + "---|" * 19]
     checks = []
     for d in full:
         s, f = d["slow"], d["fast"]
@@ -427,10 +454,10 @@ def report(full: list, path: Path = paths.REPORTS / "rival_b.md") -> str:
         d["bits"] = b
         out.append(f"| {d['corner']} | {s['f'] / 1e6:.3f} MHz | {f['f'] / 1e9:.3f} GHz | {s['kappa']:.3g} | "
                    f"{s['zeta']:.3g} | {f['kappa']:.3g} | {sw * 1e12:.0f} ps | {dl[0::2].mean() * 1e12:.1f} ps | "
-                   f"{dl[1::2].mean() * 1e12:.1f} ps | {(dl.max() - dl.min()) / dl.mean():.3f} | {f['p1']:.4f} | "
-                   f"{d['i_core'] * 1e6:.1f} uA | {d['hmin']:.4f} | {b['ones']:.4f} | {b['h_mcv']:.4f} | "
+                   f"{dl[1::2].mean() * 1e12:.1f} ps | {(dl.max() - dl.min()) / dl.mean():.3f} | "
+                   f"{jitter.p1_B(f['delays']):.4f} | {d['i_core'] * 1e6:.1f} uA | {d['hmin']:.4f} | {b['ones']:.4f} | {b['h_mcv']:.4f} | "
                    f"{'PASS' if b['sp800'] else 'FAIL'} (min p {b['pmin']:.3g}) | {'PASS' if b['vn_sp800'] else 'FAIL'} | "
-                   f"{b['vn_bias']:.5f} |")
+                   f"{b['vn_bias']:.5f} | {s.get('steps', 0)} / {f.get('steps', 0)} |")
         checks += [spec.check("bit_rate", s["f"], d["corner"], sp),
                    spec.check("core_current", d["i_core"], d["corner"], sp),
                    spec.check("min_entropy", min(d["hmin"], b["h_mcv"]), d["corner"], sp),
@@ -551,14 +578,25 @@ def mc_post_summary(r: dict) -> dict:
                 p1_min=float(p1.min()), p1_max=float(p1.max()), nu_mean=float(nu.mean()), nu_max=float(nu.max()))
 
 
-def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CSV) -> str:
-    """reports/rival_b_mc_post.md + .csv from mc_post()."""
+def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CSV,
+                   rescored: bool = False, sigma_src: Path = POST_JSON) -> str:
+    """reports/rival_b_mc_post.md + .csv from mc_post(), or from mc_post_rescore() (rescored: the dice's
+    tap delays stay those of the MC run); sigma_src: the post-layout json sigma_w was taken from."""
+    first = next(iter(res.values()))
+    sig_src = Path(sigma_src)
+    sig_src = sig_src.relative_to(paths.ROOT) if sig_src.is_relative_to(paths.ROOT) else sig_src
+    how = ("H_min re-scored without re-simulating the dice (`make rival_b-mc-post-rescore`, python -m "
+           "shiver.rival_b --mc-post --rescore): the tap delays d0..d9, f_fast, non-uniformity and steps are "
+           f"those of the MC run (`make rival_b-mc-post`, {first['periods']} fast periods of the noiseless tap "
+           f"bench per die); sigma_w from {sig_src}; hmin = jitter.hmin_B(sigma_w, d0..d9), "
+           "p1 = jitter.p1_B(d0..d9)" if rescored else
+           "`make rival_b-mc-post` (python -m shiver.rival_b --mc-post): tap delays d0..d9 from "
+           f"{first['periods']} fast periods of the noiseless tap bench per die; sigma_w from {sig_src}; "
+           "hmin = jitter.hmin_B(sigma_w, d0..d9), p1 = jitter.p1_B(d0..d9)")
     with open(csv_path, "w", newline="") as fh:
-        fh.write("# rival B, fixed-seed MC of the sampled pattern per die (`make rival_b-mc-post`, python -m "
-                 "shiver.rival_b --mc-post): kpex core, noiseless tap bench (CLK low, flops' D load) under kit "
-                 "mismatch; hmin = jitter.hmin_B(sigma_w, the die's 10 per-transition delays), sigma_w from the "
-                 "noisy post-layout benches (reports/rival_b_postlayout.json), the same for every die. Units: Hz, s. "
-                 "A spread between dice, never entropy.\n")
+        fh.write("# rival B, fixed-seed MC of the sampled pattern per die: kpex core, noiseless tap bench (CLK low, "
+                 f"flops' D load) under kit mismatch. {how}; sigma_w (the noisy post-layout benches' white jitter) "
+                 "is the same for every die. Units: Hz, s. A spread between dice, never entropy.\n")
         w = csv.writer(fh)
         w.writerow(["corner", "run", "seed", "f_fast", "p1", "nonunif", "hmin", "sigma_w", "steps"]
                    + [f"d{i}" for i in range(2 * N)])
@@ -567,10 +605,9 @@ def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CS
                 w.writerow([n, x["run"], "" if x["seed"] is None else x["seed"], f"{x['f_fast']:.6g}",
                             f"{x['p1']:.5f}", f"{x['nonunif']:.4f}", f"{x['hmin']:.5f}", f"{r['sigma_w']:.5g}",
                             x["steps"]] + [f"{d:.5g}" for d in x["delays"]])
-    first = next(iter(res.values()))
     out = ["# Rival B: per-die min-entropy bound under mismatch (post-layout; a spread, never entropy)", "",
-           "Generated by `make rival_b-mc-post` (`python -m shiver.rival_b --mc-post`; per-die figures in "
-           "reports/rival_b_mc_post.csv). The kpex 2.5D core (`blocks/rival_b/layout.py`, the layout as committed, "
+           "Generated by " + how + ". Per-die figures in reports/rival_b_mc_post.csv.", "",
+           "The kpex 2.5D core (`blocks/rival_b/layout.py`, the layout as committed, "
            f"every wire and coupling capacitance, the stdcells extracted too), {first['runs']} runs per corner, run k "
            f"seeded {first['seed0']} + k with the corner's kit mismatch library (cornerMOSlv.lib `mos_*_mismatch`: "
            "agauss() mismatch per device), rndseed set before the circuit is sourced (corebench.mc_run, as rival A's "
@@ -578,10 +615,11 @@ def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CS
            "* taps: noiseless tap bench of the core (`rival_b.mc_taps_deck`: ring_deck \"taps0\" without its trnoise "
            "sources: slow nodes s0, s1 held at VDD, so CLK is low and the five flops' open masters load the taps "
            f"as when sampled), {first['periods']} nominal fast periods (the first 2 skipped) -> the die's 10 "
-           "per-transition delays at VDD/2, P1 = odd-bin share of the period (the die's static raw bias);",
+           "per-transition delays at VDD/2 (the mean of each transition over the record); P1 = "
+           "`jitter.p1_B(delays)`, the fall delays' share of the period (the die's static raw bias);",
            "* H_min = `jitter.hmin_B(sigma_w, delays)`, the model function of the min_entropy row for B (worst case "
            "over phase, white jitter only), sigma_w = sqrt(kappa_s^2 + kappa_f^2) / sqrt(f_slow) of the corner's "
-           "noisy post-layout benches (reports/rival_b_postlayout.json), the same for every die.", "",
+           f"noisy post-layout benches ({sig_src}), the same for every die.", "",
            "Mismatch is a die's *static* bias, never entropy: the spread below is of the per-die bound (how many "
            "dice have taps so unequal, or a rise/fall split so far from 50 %, that H_min < 0.9 at that corner's "
            "jitter); the jitter that makes the entropy is the noisy benches' and is not touched by the MC. The "
@@ -596,14 +634,60 @@ def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CS
                    f"{s['p1_min']:.4f}..{s['p1_max']:.4f} | {s['nu_mean']:.3f} / {s['nu_max']:.3f} | "
                    f"{s['h_mean']:.4f} / {s['h_sd']:.4f} / {s['h_min']:.4f}..{s['h_max']:.4f} | "
                    f"**{s['below']} of {s['n']}** | {r['steps']} |")
-    out += ["", "steps: accepted ngspice time points of the corner's MC runs (the nominal die not counted).", "",
-            "Per die (run, seed, f_fast MHz, P1, non-uniformity, H_min):", ""]
+    out += ["", "steps: accepted ngspice time points of the corner's MC runs (the nominal die not counted)"
+            + (", as simulated by the MC run (the re-score runs no ngspice)." if rescored else "."), "",
+            "Per die (run, f_fast MHz, P1, non-uniformity, H_min):", ""]
     for n, r in res.items():
         out.append(f"- {n}: " + "; ".join(f"{x['run']} {x['f_fast'] / 1e6:.1f} {x['p1']:.4f} {x['nonunif']:.3f} "
                                           f"{x['hmin']:.3f}" for x in r["dies"]))
     text = "\n".join(out) + "\n"
     md.write_text(text)
     return text
+
+
+def mc_post_read(csv_path: Path = MC_POST_CSV) -> dict:
+    """The dice of a committed `make rival_b-mc-post` run, as mc_post() returns them
+    ({corner: dict(nominal, dies, sigma_w, runs, seed0, periods, steps, limit)}):
+    each die's tap delays d0..d9 (firing order from f0 rising), f_fast, P1,
+    non-uniformity, its hmin as written and the corner's sigma_w as written."""
+    import re
+    head = Path(csv_path).read_text().splitlines()[0]
+    m = re.search(r"(\d+) fast periods", head)
+    if not m and MC_POST_MD.exists():            # a csv written before the header named them
+        m = re.search(r"(\d+) nominal fast periods", MC_POST_MD.read_text())
+    out = {}
+    for r in paths.csv_rows(csv_path):
+        c = out.setdefault(r["corner"], dict(corner=r["corner"], nominal=None, dies=[], sigma_w=float(r["sigma_w"]),
+                                             periods=int(m.group(1)) if m else None,
+                                             limit=float(spec.load()["min_entropy"]["limit"])))
+        nom = r["run"] == "nom"
+        x = dict(run="nom" if nom else int(r["run"]), seed=None if nom else int(r["seed"]),
+                 f_fast=float(r["f_fast"]), p1=float(r["p1"]), nonunif=float(r["nonunif"]),
+                 delays=[float(r[f"d{i}"]) for i in range(2 * N)], hmin=float(r["hmin"]), steps=int(r["steps"]))
+        if float(r["sigma_w"]) != c["sigma_w"]:
+            raise ValueError(f"{csv_path}: two sigma_w at {r['corner']}")
+        if nom:
+            c["nominal"] = x
+        else:
+            c["dies"].append(x)
+    for c in out.values():
+        c.update(runs=len(c["dies"]), seed0=min(x["seed"] - x["run"] for x in c["dies"]),
+                 steps=sum(x["steps"] for x in c["dies"]))
+    return out
+
+
+def mc_post_rescore(res: dict, sigma: dict | None = None, post_json: Path = POST_JSON) -> dict:
+    """The dice of mc_post_read() with H_min re-derived, no ngspice: each die's
+    hmin = jitter.hmin_B(sigma_w, its tap delays) and P1 = jitter.p1_B(its tap
+    delays), sigma_w = sigma[corner] if given, else the corner's white jitter of
+    the noisy post-layout benches (post_sigma_w(corner, post_json))."""
+    out = {}
+    for n, r in res.items():
+        sig = sigma[n] if sigma is not None else post_sigma_w(spice.corner(n), post_json)
+        dice = [dict(x, hmin=jitter.hmin_B(sig, x["delays"]), p1=jitter.p1_B(x["delays"]))
+                for x in [r["nominal"]] + r["dies"]]
+        out[n] = dict(r, sigma_w=sig, nominal=dice[0], dies=dice[1:])
+    return out
 
 
 def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS / "rival_b_benches.json") -> str:
@@ -623,16 +707,21 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
            f"Record lengths: slow ring {per.get('slow')} periods (kappa_s, zeta_s from the two-sample std of "
            f"the s1 falling crossings vs dT); tap benches {per.get('taps')} fast periods each (the first 2 "
            "skipped). " + ("The fast ring's own jitter is left out (kappa_f = 0): with the flops on its taps "
-                            "it has no bare-ring bench post-layout; pre-layout kappa_f^2 is < 1 % of kappa_s^2, "
-                            "and leaving it out lowers H_min (conservative)." if not per.get("fast") else
-                            f"kappa_f from {per.get('fast')} loaded-ring periods."), "",
+                            "it has no bare-ring bench post-layout; pre-layout kappa_f^2 is "
+                            f"{_kf_share(pre.values())} of kappa_s^2, and leaving it out lowers H_min "
+                            "(conservative)." if not per.get("fast") else
+                            f"kappa_f from {per.get('fast')} periods of the loaded fast ring (CLK high: the "
+                            "flops' D load on every tap; post-layout the ring cannot run bare)."), "",
            "H_min model = shiver.jitter.hmin_B(sigma_w, the 10 measured per-transition delays), worst "
            "case over phase, white jitter only (zeta not counted). Bits: shiver.bitgen.gen_b with the "
-           "post-layout figures, 10^6 bits per corner, seed 7. Currents: see reports/rival_b_signoff.md "
-           "(noiseless re-simulation; the hold sources here draw current).", "",
+           "post-layout figures, 10^6 bits per corner, seed 7. P1 = jitter.p1_B(tap delays) (sum of the fall "
+           "delays / fast period: static bias, not entropy). Currents: see reports/rival_b_signoff.md "
+           "(noiseless re-simulation; the hold sources here draw current). Steps: accepted ngspice time "
+           "points of the slow bench / the fast benches (tap benches + loaded-ring jitter bench).", "",
            "| corner | | f_slow | f_fast | kappa_s | zeta_s | kappa_f | sigma_w | mean tap | t_rise | t_fall | "
-           "non-unif (max-min)/mean | P1 | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | vN bias |",
-           "|" + "---|" * 19]
+           "non-unif (max-min)/mean | P1 | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | vN bias | "
+           "steps slow / fast |",
+           "|" + "---|" * 20]
     checks = []
     for d in full:
         rows = [("post", d)] + ([("pre", pre[d["corner"]])] if d["corner"] in pre else [])
@@ -646,9 +735,11 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
             out.append(f"| {d['corner']} | {tag} | {s['f'] / 1e6:.3f} MHz | {f['f'] / 1e6:.1f} MHz | "
                        f"{s['kappa']:.3g} | {s['zeta']:.3g} | {f['kappa']:.3g} | {sw * 1e12:.0f} ps | "
                        f"{dl.mean() * 1e12:.1f} ps | {dl[0::2].mean() * 1e12:.1f} ps | {dl[1::2].mean() * 1e12:.1f} ps | "
-                       f"{(dl.max() - dl.min()) / dl.mean():.3f} | {f['p1']:.4f} | {x['hmin']:.4f} | {b['ones']:.4f} | "
+                       f"{(dl.max() - dl.min()) / dl.mean():.3f} | {jitter.p1_B(f['delays']):.4f} | {x['hmin']:.4f} | "
+                       f"{b['ones']:.4f} | "
                        f"{b['h_mcv']:.4f} | {'PASS' if b['sp800'] else 'FAIL'} (min p {b['pmin']:.3g}) | "
-                       f"{'PASS' if b['vn_sp800'] else 'FAIL'} | {b['vn_bias']:.5f} |")
+                       f"{'PASS' if b['vn_sp800'] else 'FAIL'} | {b['vn_bias']:.5f} | "
+                       f"{s.get('steps', 0)} / {f.get('steps', 0)} |")
         b = d["bits"]
         lab = f"{d['corner']} post-layout"
         checks += [spec.check("min_entropy", min(d["hmin"], b["h_mcv"]), lab, sp),
@@ -661,6 +752,96 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
             "min_entropy is the smaller of the model H_min and the generator stream's most-common-value "
             "estimate, as pre-layout.", "", "```"]
     out += [c.line(sp) for c in checks] + ["```", ""]
+    text = "\n".join(out) + "\n"
+    path.write_text(text)
+    return text
+
+
+def _kf_share(rows) -> str:
+    """kappa_f^2 / kappa_s^2 over some bench rows, as a percent range."""
+    r = [x["fast"]["kappa"] ** 2 / x["slow"]["kappa"] ** 2 for x in rows if x["slow"]["kappa"] > 0]
+    return f"{100 * min(r):.1f}-{100 * max(r):.1f} %" if r else "not measured"
+
+
+# ------------------------------------------------------------------ model vs measured kappa
+KAPPA_MD = paths.REPORTS / "rival_b_kappa.md"
+RINGS = {"fast": (FAST_DEV, TD_FAST), "slow": (SLOW_DEV, TD_SLOW)}
+
+
+def model_params(corners=spice.SHORT_CORNERS, rerun: bool = True) -> dict:
+    """{(corner name, ring): DevParams} of each ring's inverter (shiver.devparams:
+    kit Ieff, Vt, gamma from the floor of .noise, t_d and C of a bare 5-stage ring
+    of the same inverter), as rival A's --model; build/rival_b/devparams_<ring>.csv."""
+    from . import devparams
+    out = {}
+    for ring, ((wn, wp, l), _) in RINGS.items():
+        p = paths.BUILD / "rival_b" / f"devparams_{ring}.csv"
+        if rerun or not p.exists():
+            p.parent.mkdir(parents=True, exist_ok=True)
+            devparams.write_csv(devparams.extract(list(corners), wn, wp, l, nring=N), p)
+        for d in devparams.read_csv(p):
+            out[d.name, ring] = d
+    return out
+
+
+def kappa_rows(pre: list, post: list, model: dict) -> list[dict]:
+    """Per corner and ring: measured kappa pre- and post-layout (the noisy benches'
+    json), the model's (DevParams.kappa: shiver.jitter eq. 3 with the kit's
+    figures) and the white drain-noise PSD the benches inject (dev_noise, the
+    ring's band) against the model's 4 k T gamma gm."""
+    pre = {d["corner"]: d for d in pre}
+    post = {d["corner"]: d for d in post}
+    rows = []
+    for n in pre:
+        c = spice.corner(n)
+        for ring, (dev, td) in RINGS.items():
+            m = model[n, ring]
+            side = "slow" if ring == "slow" else "fast"
+            kp = pre[n][side]["kappa"]
+            po = post.get(n, {}).get(side, {})
+            per = post.get(n, {}).get("periods", {})
+            kq = po.get("kappa") if po and (ring == "slow" or per.get("fast")) else None
+            inv = dev_noise(c, dev, td * _scale(c))
+            kT4 = 4 * jitter.K_B * jitter.kelvin(c[2])
+            rows.append(dict(corner=n, ring=ring, model=m.kappa(), pre=kp, post=kq, td_model=m.td,
+                             td_pre=(1 / (2 * N * pre[n]["slow"]["f"]) if ring == "slow"
+                                     else 1 / (2 * N * pre[n]["fast"]["f"])),
+                             band=inv.band, sw_n=inv.n.sw, sw_p=inv.p.sw,
+                             mw_n=kT4 * m.gamma_n * m.gm_n, mw_p=kT4 * m.gamma_p * m.gm_p,
+                             gamma=m.gamma, ieff=m.ieff))
+    return rows
+
+
+def kappa_report(rows: list[dict], path: Path = KAPPA_MD) -> str:
+    """reports/rival_b_kappa.md: measured against model kappa, per ring and corner."""
+    f = lambda x, k=".3g": "-" if x is None else format(x, k)
+    r_ = lambda a, b: "-" if a is None or not b else f"{a / b:.2f}"
+    out = ["# Rival B: measured ring kappa against the jitter model", "",
+           "Generated by `make rival_b-model` (`python -m shiver.rival_b --model`), as rival A's `--model`. "
+           "Model: `DevParams.kappa()` = sqrt(sigma_stage^2 / t_d) with sigma_stage^2 of shiver.jitter "
+           "(004 eq. 3: 4 k T gamma t_d / (I (VDD - Vt)) + k T C / I^2), the kit's figures of each ring's inverter "
+           "from `shiver.devparams` (Ieff, Vt, gamma = floor of the .noise drain spectrum / 4 k T gm, t_d and "
+           "C = Ieff t_d / (VDD/2) of a bare 5-stage ring of the same inverter). With that C the model kappa^2 = "
+           "(k T / Ieff) (4 gamma / (VDD - Vt) + 2 / VDD) does not depend on the load, so the bare ring's figure "
+           "stands for the loaded rings too.", "",
+           "Measured: the two-sample fit of the noisy benches (trnoise drain-current sources sized from .noise "
+           "of each stage's devices, white level in the ring's band, `noise.band_for_stage` of the bench's "
+           "stage delay): pre-layout `reports/rival_b_benches.json` (`make rival_b`; slow ring with its clock "
+           "gate, bare fast ring), post-layout `reports/rival_b_postlayout.json` (`make rival_b-post`; kpex "
+           "core, fast ring loaded by the flops, CLK high). '-': not measured.", "",
+           "| corner | ring | kappa model | kappa pre | pre / model | kappa post | post / model | t_d model | "
+           "t_d pre | noise band | S_id white n, p (bench) | 4kT gamma gm n, p (model) | bench / model PSD n, p |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        band = noise._fmt_band(r["band"])
+        out.append(f"| {r['corner']} | {r['ring']} | {f(r['model'])} | {f(r['pre'])} | {r_(r['pre'], r['model'])} | "
+                   f"{f(r['post'])} | {r_(r['post'], r['model'])} | {r['td_model'] * 1e12:.4g} ps | "
+                   f"{r['td_pre'] * 1e12:.4g} ps | {band} | {r['sw_n']:.3g}, {r['sw_p']:.3g} | "
+                   f"{r['mw_n']:.3g}, {r['mw_p']:.3g} | {r['sw_n'] / r['mw_n']:.2f}, {r['sw_p'] / r['mw_p']:.2f} |")
+    out += ["", "kappa in sqrt(s); PSDs in A^2/Hz (one-sided). t_d pre: 1 / (2 N f) of the pre-layout bench "
+            "(slow: the ring with its clock gate; fast: the bare ring). The bench's sources are sized at the "
+            "inverter's trip point, the model's gm and gamma at |Vgs| = |Vds| = VDD/2: the last column is how "
+            "much of a ratio the injected noise level alone explains.", ""]
     text = "\n".join(out) + "\n"
     path.write_text(text)
     return text
@@ -688,6 +869,9 @@ def main(argv=None):
     ap.add_argument("--csv", type=Path, default=JITTER_CSV)
     ap.add_argument("--json", type=Path, default=paths.REPORTS / "rival_b_benches.json")
     ap.add_argument("--report-only", action="store_true", help="re-write rival_b.md from --json")
+    ap.add_argument("--model", action="store_true",
+                    help="devparams of both rings' inverters (model kappa) against the measured kappa of "
+                         "--json and --post-json -> reports/rival_b_kappa.md")
     ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_b_mc.md")
     ap.add_argument("--post", action="store_true",
                     help="noisy benches on the kpex netlist -> reports/rival_b_postlayout.md/.json")
@@ -696,6 +880,11 @@ def main(argv=None):
     ap.add_argument("--post-fast-periods", type=int, default=0)
     ap.add_argument("--mc-post", action="store_true",
                     help="per-die H_min bound under mismatch on the kpex core -> reports/rival_b_mc_post.md/.csv")
+    ap.add_argument("--rescore", action="store_true",
+                    help="with --mc-post: no ngspice; the committed dice's tap delays (reports/rival_b_mc_post.csv) "
+                         "re-scored with sigma_w from --post-json -> reports/rival_b_mc_post.md/.csv")
+    ap.add_argument("--post-json", type=Path, default=POST_JSON,
+                    help="the noisy post-layout figures sigma_w is taken from (--mc-post)")
     ap.add_argument("--mc-corners", default="ss", help="corners of --mc-post (tt,ss,ff)")
     ap.add_argument("--mc-runs", type=int, default=0)
     a = ap.parse_args(argv)
@@ -703,9 +892,17 @@ def main(argv=None):
         raise paths.ShiverError(f"--corners {a.corners}: short or all")
     a.post_corners = [spice.corner(k) for k in a.post_corners.split(",")]    # bad names fail here
     a.mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]
+    if a.model:
+        rows = kappa_rows(json.loads(a.json.read_text()), json.loads(a.post_json.read_text()), model_params())
+        print(kappa_report(rows))
+        return 0
+    if a.mc_post and a.rescore:
+        res = mc_post_rescore(mc_post_read(), post_json=a.post_json)
+        print(mc_post_report(res, rescored=True, sigma_src=a.post_json))
+        return 0
     if a.mc_post:
-        res = mc_post(a.mc_corners, post=post_netlist(), runs=a.mc_runs or None)
-        print(mc_post_report(res))
+        res = mc_post(a.mc_corners, post=post_netlist(), runs=a.mc_runs or None, post_json=a.post_json)
+        print(mc_post_report(res, sigma_src=a.post_json))
         return 0
     if a.post:
         return post_main(a)
@@ -713,24 +910,19 @@ def main(argv=None):
         print(mc_report(mc()))
         return 0
     if a.report_only:
-        print(report(json.loads(a.json.read_text())))
+        full = json.loads(a.json.read_text())
+        write_jitter_csv(full, a.csv)
+        print(report(full))
         return 0
     cs = list(spice.SHORT_CORNERS) if a.corners == "short" else spice.all_corners()
-    rows, full = [], []
-    for k, c in enumerate(cs):
+    full = []
+    for c in cs:
         s, f = run_corner(c, slow_periods=a.slow_periods, fast_periods=a.fast_periods,
                           noise_scale=a.noise_scale)
-        rows.append(jitter_row(c, s, f, 211 + k))
         full.append(dict(corner=spice.corner_name(c), slow=asdict(s), fast=asdict(f),
                          hmin=hmin(s, f), i_core=s.i_avg + f.i_avg))
         print(json.dumps(full[-1]), flush=True)
-    with open(a.csv, "w", newline="") as fh:
-        fh.write("# rival B, extracted by `python -m shiver.rival_b` from noisy transients "
-                 "(benches/rival_b_ring.tpl); kappa, zeta = sqrt((slow^2 + fast^2)/2); "
-                 "t_tap, tap_sigma = mean and spread of the 10 measured per-transition delays\n")
-        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
-        w.writeheader()
-        w.writerows(rows)
+    write_jitter_csv(full, a.csv)
     a.json.write_text(json.dumps(full, indent=1))
     print(report(full))
     return 0

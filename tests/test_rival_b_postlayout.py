@@ -117,7 +117,8 @@ def _entropy(corner, post):
     b = rb.bits_row(d, n=1_000_000)
     h = min(d["hmin"], b["h_mcv"])
     lab = f"{spice.corner_name(corner)} post-layout"
-    src = "tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short form)"
+    src = ("tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short "
+           f"form; P1 {b['p1']:.4f} (jitter.p1_B of the taps), raw ones {b['ones']:.4f})")
     print(d["slow"]["kappa"], d["fast"]["delays"], d["hmin"], b)
     return d, b, [figures.record("B", "min_entropy", lab, h, src),
                   figures.record("B", "vn_bias", lab, b["vn_bias"], src)]
@@ -147,7 +148,8 @@ def test_post_layout_vn_bias(post, corner):
     lab = f"{spice.corner_name(corner)} post-layout"
     rec = figures.record("B", "vn_bias", lab, b["vn_bias"],
                          "tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex "
-                         f"netlist, short form; raw P(1) {b['ones']:.4f}, model H_min {d['hmin']:.4f})")
+                         f"netlist, short form; P1 {b['p1']:.4f} (jitter.p1_B of the taps), raw ones "
+                         f"{b['ones']:.4f}, model H_min {d['hmin']:.4f})")
     print(rec["measured"], "H_min", d["hmin"])
     assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
     unmet.hold(rec)

@@ -41,8 +41,10 @@ corner name, a missing netlist (with the make target that writes it).
 | `make cores-sweep` | whole cores A, B, C at the 27 corners, noiseless: f, current, start-up, supply step, bit rate (long; extreme corners first; resumable with `python -m shiver.corebench --sweep --cores ABC --extremes-first --keep`) | `reports/core_sweep.md`, `.csv` |
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
+| `make rival_b-mc-post-rescore` | no ngspice: the committed 40 dice's tap delays (from the MC run) re-scored with each corner's sigma_w from `reports/rival_b_postlayout.json` (run it after `make rival_b-post`): every die's H_min and P1 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
+| `make rival_b-model` | rival B's model kappa (shiver.devparams of each ring's inverter, as `rival_a --model`) against the measured kappa pre- and post-layout, per ring and corner, with the ratio | `reports/rival_b_kappa.md` |
 | `make rival_a-resim`, `make rival_b-resim` | the whole core noiseless, pre- and post-layout (kpex) at tt/ss/ff: bit rate, current (too long for CI; CI reads the committed result) | `reports/rival_a_resim.csv`, the table in `reports/rival_b_signoff.md` |
-| `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A), rate/current (B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
+| `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A, B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
 | `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, not in CI; resumable: the committed `reports/record128_<core>.csv` seeds the run cache, so a partial record grows across sessions and machines) | `reports/record128.md` |
 | `make rival_c-mc` | rival C fixed-seed 40-run mismatch MC of the collapse count and lap frequency (noiseless ring-only race to collapse) at tt and ss: dice in the count window, per-seed counts and drifts; CI runs the first 4 seeds at ss for 16 laps (`tests/test_rival_c_mc.py`: the counts reproduce the report, the drift spread is recorded) | `reports/rival_c_mc.md` |
 | `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking, the committed 40-dice mismatch runs of each rival counted against their rows, and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
