@@ -213,3 +213,26 @@ def test_mc_post_scored_with_the_committed_post_layout_sigma():
     assert "rival_b_postlayout.json" in head and "make rival_b-mc-post" in head
     for n, r in rb.mc_post_read().items():
         assert r["sigma_w"] == pytest.approx(rb.post_sigma_w(spice.corner(n)), rel=1e-4), n
+
+
+def test_kappa_report_is_the_benches_figures():
+    """reports/rival_b_kappa.md (`make rival_b-model`): per corner and ring, the
+    measured kappa pre- and post-layout are those of the committed bench json,
+    and each ratio is measured / model."""
+    import json
+    pre = {d["corner"]: d for d in json.loads((paths.REPORTS / "rival_b_benches.json").read_text())}
+    post = {d["corner"]: d for d in json.loads(rb.POST_JSON.read_text())}
+    rows = {}
+    for ln in rb.KAPPA_MD.read_text().splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if ln.startswith("| mos_"):
+            rows[c[0], c[1]] = c
+    assert set(rows) == {(n, r) for n in pre for r in ("fast", "slow")}, sorted(rows)
+    for (n, ring), c in rows.items():
+        model, kp, rp, kq, rq = float(c[2]), float(c[3]), float(c[4]), c[5], c[6]
+        side = "slow" if ring == "slow" else "fast"
+        assert kp == float(f"{pre[n][side]['kappa']:.3g}"), (n, ring)
+        assert abs(rp - kp / model) < 0.011, (n, ring)
+        assert kq != "-", (n, ring)                        # measured post-layout too
+        assert float(kq) == float(f"{post[n][side]['kappa']:.3g}"), (n, ring)
+        assert abs(float(rq) - float(kq) / model) < 0.011, (n, ring)

@@ -14,96 +14,116 @@ Brief build-order step 4, issue 7. Theory: 000 ch. 7 (delay-line sampling) and
 
 BIT is the XOR of the 5 captured taps. Each transition of the ring flips exactly one node, so the XOR is the parity of the edge's position along the line. One fast period has 2N = 10 bins, rise and fall taken apart, and the labels alternate between bins. BIT is valid after CLK rises; the bit rate is f_slow. The core has no enable: both rings run free from power-up, and the benches start them from an `.ic` kick.
 
-Why CLK = NAND(s0, s1) and not a buffered copy of one node: the flop's master latch is open while CLK is low. With a plain 50 % clock, the internal nodes of 5 flops follow the ~1 GHz taps half the time. At tt that made the fast ring plus flops draw **93 uA**, over the 80 uA row (first bench iteration). s0 and s1 are both high for about one slow stage delay, ~1/10 of the period, so CLK is low only ~7-10 % of the time. The measured duty is in `clk_high`, and the tt current fell to 42 uA (second iteration, wp = 0.42). The capture edge (CLK rising) is s1 falling.
+Why CLK = NAND(s0, s1) and not a buffered copy of one node: the flop's master latch is open while CLK is low. With a plain 50 % clock the internal nodes of 5 flops follow the ~1 GHz taps half the time, and at tt the fast ring plus flops drew 93 uA, over the 80 uA row. s0 and s1 are both high for about one slow stage delay, ~1/10 of the period, so CLK is low only ~7 % of the time (measured CLK-high share 0.93-0.94 pre-layout, 0.92-0.93 post-layout). The capture edge (CLK rising) is s1 falling.
 
-Why wp = 0.58 um: the bit's static bias is the share of the period held by the odd bins. In the ring's firing order those bins are all the *falling* transitions (f0r, f1f, f2r, f3f, f4r, f0f, ...). So P(1) under a uniform phase = sum(fall delays) / period. Measured with the flops' D load at tt: wp = 0.3 gives rise/fall delays of 125/90 ps (P1 = 0.412), and wp = 0.42 gives 116/95 ps (P1 = 0.449). wp = 0.58 comes from extrapolating those two. That bias is static. It caps the worst-case min-entropy at -log2(max(P1, 1-P1)), however large the jitter, so it counts against the entropy row. It is not removed by adding noise.
+Why wp = 0.58 um: the parity is 1 after each rise, so the bit's static bias is the share of the period held by the *fall* delays: P1 = sum(fall delays) / period under a uniform phase (`jitter.p1_B`, the one function every B report, the jitter csv, the generator and the datasheet take P1 from). With the flops' D load at tt, wp = 0.3 gives rise/fall delays of 125/90 ps (P1 = 0.412) and wp = 0.42 gives 116/95 ps (P1 = 0.449); wp = 0.58 extrapolates those two. That bias is static. It caps the worst-case min-entropy at -log2(max(P1, 1-P1)), however large the jitter, so it counts against the entropy row, and no noise removes it.
 
-## Sizing from the jitter model, and what the benches measured
+## Jitter: model against measurement (`make rival_b-model`, `reports/rival_b_kappa.md`)
 
-Hand analysis (kit device parameters: `python -m shiver.devparams --short --wn 0.15 --wp 0.15 --l 10 --nring 5`):
-the slow ring runs at 2.74 / 1.58 / 4.23 MHz (tt / ss 1.08 V 125 C / ff 1.32 V -40 C), with model kappa
-1.39e-7 / 2.43e-7 / 8.7e-8 sqrt(s). The white jitter over one slow period, kappa*sqrt(T), is then 84 / 193 / 42 ps.
-hmin_B needs about 0.77 x the tap delay.
+Model: shiver.jitter eq. 3 with the kit's figures of each ring's inverter (shiver.devparams: Ieff, Vt, gamma from the floor of the `.noise` drain spectrum, a bare 5-stage ring's t_d and C), as rival A's `--model`. With C = Ieff t_d / (VDD/2) the model kappa does not depend on the load. Measured: the two-sample fit of the noisy benches, whose trnoise sources carry each device's white drain noise in the ring's own band (`noise.band_for_stage`: the decade below 1/(2 pi t_d); for the slow ring 0.35-3.5 MHz at tt).
 
-The noisy transients (trnoise drain-current sources sized from `.noise` of each stage's own devices at each corner, through shiver.noise) measure a slow-ring kappa **2.1-2.8x above the model** at tt and ss: 3.0e-7 to 3.7e-7 at tt, 6.9e-7 at ss. This is an open disagreement between model and transient, left to the noise issue (4). The long-L devices' flicker corner is only 4-8 kHz, so the slow ring's jitter is white over the 0.1-100 us window, and the fit gives zeta ~ 0.
+| ring | corner | kappa model | measured pre (ratio) | measured post (ratio) |
+|---|---|---|---|---|
+| fast | tt 1.2 V 27 C | 2.41e-8 | 1.89e-8 (0.78) | 2.29e-8 (0.95) |
+| fast | ss 1.08 V 125 C | 3.98e-8 | 3.19e-8 (0.80) | 3.59e-8 (0.90) |
+| fast | ff 1.32 V -40 C | 1.55e-8 | 1.22e-8 (0.79) | 1.30e-8 (0.84) |
+| slow | tt | 1.39e-7 | 1.62e-7 (1.16) | 2.10e-7 (1.51) |
+| slow | ss | 2.43e-7 | 3.21e-7 (1.32) | 3.44e-7 (1.41) |
+| slow | ff | 8.72e-8 | 1.16e-7 (1.33) | 1.27e-7 (1.46) |
 
-Measured by the noisy transients (`make rival_b`: 100 slow periods, 100 fast periods and 20 tap periods per corner). Full table: `reports/rival_b.md`.
+kappa in sqrt(s). Pre: slow ring with its clock gate, bare fast ring (300 periods). Post: kpex core, slow ring with the clock-gate wiring, fast ring loaded by the flops (CLK high, 150 nominal periods).
 
-| corner | f_slow | f_fast | sigma_w per bit | rise / fall tap delay | P1 (static) | I core | H_min model (worst case) |
-|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 182 ps | 112 / 102 ps | 0.476 | 45.9 uA | 0.931 |
-| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 483 ps | 175 / 168 ps | 0.491 | 24.8 uA | 0.973 |
-| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 91 ps | 76 / 68 ps | 0.459 | **79.8 uA** | 0.914 |
+Reading:
+- The fast ring sits at 0.8-0.95x the model; its injected white PSD (n + p) is 0.93-0.96x the model's 4 k T gamma gm, the nmos alone 0.77-0.82x (trip-point bias against the model's VDD/2).
+- The slow ring's measured kappa is **1.16-1.33x the model pre-layout and 1.41-1.51x post-layout**: not a factor 2-3. Its injected white PSD (n + p) is 0.85-0.88x the model's, so the excess is not in the noise level: eq. 3's transfer of drain noise to delay under-predicts this long-L ring by about a third (the cause is open; the 0.15/10 inverter's trip point is 0.37-0.47 V, well below the model's VDD/2 bias, and there the injected nmos PSD is 0.5-0.6x and the pmos 1.5-2x the model's). The model stays slightly conservative for B's slow ring.
+- Post against pre, the slow ring reads 1.07-1.30x: within the spread of a 400-period fit of this ring (its period jitter is not Gaussian; A's slow ring gave 0.82-1.11x its median over 18 runs of 150 periods). The noisy benches are not seeded (issue 16), so each figure here moves from run to run by about that much.
+- The long-L devices' flicker corner is a few kHz, so the slow ring's jitter is white over the 0.1-100 us window; zeta is 0 to 4.6e-5 and is not counted.
 
-What binds:
-- **current at ff**: 0.2 uA of margin on the 80 uA row. The fast ring plus the flops' D-input nodes draw 77 uA of it. The next lever is a longer fast-ring L (0.35-0.4 um): that cuts current as 1/t_d, and sigma_w / t_d at ff still has room (91 ps against 72 ps).
-- **H_min at ff, and bias everywhere**: the rise/fall inequality, not the jitter. At ss the jitter is 2.8x the tap delay.
-- **raw SP800-22 fails** on 10^6 bits at every corner, on the bias (P1 0.46-0.49). After von Neumann: bias <= 0.0015 and all four tests pass.
-- **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row. So the fault is **not caught** by the frequency limit, and `test_fault_wide_slow_stage_fails_bit_rate` fails, honestly. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
+## Measured figures, pre-layout (`make rival_b`, `reports/rival_b.md`)
 
-Monte Carlo (40 runs, seed 20261216, tt, mismatch library): `reports/rival_b_mc.md`. f_slow sd 0.22 %, f_fast sd 1.0 %; tap non-uniformity mean 0.165 / worst 0.228 (bare ring); P1 sd 0.0034.
+Noisy benches: 400 slow periods, 300 bare fast-ring periods, 2 tap benches (CLK low and high) of 20 nominal periods (the flops' load makes the ring slower than the step-size guess: ~12 periods at tt, ~10 at ff). sigma_w = sqrt(kappa_s^2 + kappa_f^2) / sqrt(f_slow), the white jitter of the sampling difference over one bit period.
 
-## Simulation cost (ratios)
+| corner | f_slow | f_fast | sigma_w | rise / fall tap delay | sigma_w / mean tap | P1 | I core | H_min model (worst case) | vN bias |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 99 ps | 112.0 / 101.7 ps | 0.93 | 0.4758 | 45.9 uA | 0.906 | 0.00023 |
+| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 258 ps | 174.9 / 168.2 ps | 1.50 | 0.4902 | 24.8 uA | **0.971** | 0.00028 |
+| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 57 ps | 76.2 / 67.5 ps | 0.79 | 0.4700 | **79.8 uA** | **0.840** | 0.00125 |
 
-- The slow-ring bench without the flops' clock pins runs ~6x faster than with them. The buffer isolates them, so they are left out of that bench.
-- The fast ring with 5 dfrbp_1 on its taps is ~15x slower per simulated ns than the bare ring. So the fast ring's kappa comes from the bare ring over 100-300 periods, and tap delays and current from 20 periods with the flops.
-- The trnoise step NT = t_stage/5, and ngspice's max step = NT/2. The slow bench needs `.option minbreak=1e-13`: without it, ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
+## Entropy after layout (`make rival_b-post`, `reports/rival_b_postlayout.md`)
+
+The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout): 400 slow periods, 2 tap benches of 10 nominal periods, 150 nominal periods of the loaded fast ring (CLK high) for kappa_f.
+
+| corner | f_slow | f_fast | sigma_w | mean tap (rise / fall) | non-uniformity | sigma_w / mean tap | P1 | H_min model | vN bias |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.23 MHz | 556 MHz | 141 ps | 179.7 ps (187.0 / 172.4) | 0.257 | 0.79 | 0.4797 | **0.792** | 0.00077 |
+| ss | 1.26 MHz | 338 MHz | 307 ps | 295.5 ps (299.6 / 291.4) | 0.203 | 1.04 | 0.4930 | **0.916** | 0.00039 |
+| ff | 3.51 MHz | 848 MHz | 68 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.58 | 0.4735 | **0.556** | 0.00105 |
+
+The row binds at ss, where B passes post-layout with 0.016 of margin (pre-layout 0.071). At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+
+## Per-die bound under mismatch (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` / `.csv`)
+
+Extracted core, each die a noiseless tap bench of the whole core (CLK low, the five flops' D load) under its corner's kit mismatch library, seeds 20261216 + k for 40 dice; each die's 10 tap delays and P1 come from that run. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)` with the corner's noisy post-layout sigma_w, the same for every die; `make rival_b-mc-post-rescore` re-scores the committed dice with a new post-layout sigma_w without re-simulating them.
+
+| corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
+|---|---|---|---|---|
+| **ss 1.08 V 125 C** (the row's corner) | 307 ps | 0.4928 / 0.0041 / 0.485..0.501 | 0.905 / 0.866..0.939 | **13 of 40** |
+| tt 1.2 V 27 C | 141 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.787 / 0.749..0.819 | **40 of 40** |
+| ff 1.32 V -40 C | 68 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.553 / 0.519..0.580 | **40 of 40** |
+
+For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 1.04x), 2.61x at tt (0.79x now) and 3.82x at ff (0.58x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
+
+## What binds (all listed in `spec/unmet.toml` under issue 20 where a test measures them)
+
+- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.916 (ss), 0.792 (tt), 0.556 (ff), and 13 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
+- **Current at ff pre-layout**: 79.8 uA in the split benches, 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
+- **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.0013 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: the runs test fails after vN at tt and ff pre-layout and runs and approximate entropy at ff post-layout.
+- **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
+
+Monte Carlo of the schematic rings (40 runs, tt, mismatch library, bare fast ring): `reports/rival_b_mc.md`.
+
+## Simulation cost (accepted ngspice time points)
+
+- Pre-layout, per corner: slow bench ~101k, fast benches (2 tap benches + bare-ring jitter) ~85k.
+- Post-layout, per corner: slow bench ~129k, fast benches (2 tap benches of 10 periods + 150 loaded-ring periods) ~136k.
+- 40-dice run: ~1940 per die, 77.5k per corner.
+- The slow-ring bench without the flops' clock pins runs ~6x faster than with them; the buffer isolates them, so they are left out of that bench. The fast ring with 5 dfrbp_1 on its taps is ~15x slower per simulated ns than the bare ring: pre-layout its kappa comes from the bare ring, tap delays and current from the short loaded benches.
+- The trnoise step NT = t_stage/5, and ngspice's max step = NT/2. The slow bench needs `.option minbreak=1e-13`: without it ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
 
 ## Known limits and approximations
 
 - The buffer (`rb_cbuf`) and the flops carry no noise sources, so their delays count as deterministic. That is conservative.
-- Tap delays are measured at the VDD/2 crossings of the ring nodes. The flops' own rise/fall setup skew is not in them. The 128-bit transistor-level record (not done yet) would show it.
+- Tap delays are measured at the VDD/2 crossings of the ring nodes. The flops' own rise/fall setup skew is not in them; the 128-bit transistor-level record (not done) would show it.
+- The benches size their noise sources with a stage delay from a scaled guess (`TD_SLOW`, `TD_FAST`, `_scale`), not the measured one: for the slow ring the band is the decade below 1.78 MHz at ss where the measured stage delay (64 ns) gives 2.5 MHz; the long devices' white PSD is flat there.
 - sg13g2_dfrbp_1 is 13.92 x 3.78 um and sg13g2_xor2_1 is 3.84 x 3.78 um (kit LEF). That puts 263 + 58 = 321 um^2 of stdcell area in the capture block.
 
 ## Layout (blocks/rival_b/layout.py, reports/rival_b_signoff.md)
 
-- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | 4 flops), and rows mirror about shared rails (R0/R1 share VDD). The shared VDD tie gets its contacts from one side only (R1 and its kit cells), because two rows of offset contacts merge into contact bars (CntB.*).
+- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | flops), and rows mirror about shared rails (R0/R1 share VDD). The shared VDD tie gets its contacts from one side only (R1 and its kit cells), because two rows of offset contacts merge into contact bars (CntB.*).
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
-- **Tap wiring (second floorplan).** The first floorplan (fast ring | F0..F3 in R1, F4 in R2) ran each tap up to ~50 um to its flop: the extracted taps carried 7-12 fF and the fast ring ran 3x slower than the schematic (tap delay 110 -> 342 ps at tt), which would cost the entropy row. Now the flops sit against the ring, each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. A first try of this idea (F1 | ring | F2 F3, F0 | F4 in R2) left one tap at 8.4 fF, because it ran beside the long x01 track, and ss H_min came out at 0.894. The assignment used now gives tap nets of 1.9-3.8 fF (kpex 2.5D, wire + coupling). Tap delay at tt: 342 -> 180 ps (mean; pre-layout 107 ps). No schematic change, no tap buffers.
-- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (first floorplan 988.8 um^2; the channel needs 8 tracks instead of 6), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
-- **Entropy after layout.** `make rival_b-post` runs this note's noisy benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout): `reports/rival_b_postlayout.md`. Model H_min post-layout: **0.950 at ss** (the row's corner: PASS), 0.898 tt, 0.859 ff (below 0.9). ff core current post-layout: 68.5 uA.
+- **Taps.** Each tap's wire loads the fast ring directly (no tap buffers), so the flops sit against the ring with each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. Tap nets carry 1.9-3.8 fF (kpex 2.5D, wire + coupling); flops placed ~50 um from the ring would carry 7-12 fF and triple the tap delay. The tap delay at tt is 180 ps post-layout against 107 ps pre-layout, and the unequal wires make the post-layout taps uneven (non-uniformity 0.20-0.28).
+- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (8-track channel), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
 
-## Sign-off figures completed (2026-12-16, wt-b)
+## Whole-core figures, noiseless (unchanged by the noise sizing)
 
-**What CI now measures for B** (each is recorded with `figures.record` and held by `spec.check`):
+- `make rival_b-resim` (table in `reports/rival_b_signoff.md`): f_slow pre / post 2.711 / 2.231 MHz (tt), 1.560 / 1.264 (ss), 4.191 / 3.510 (ff); I_core post 38.5 / 20.5 / 68.5 uA. The resim windows (`layout.POST_FAST` = 1.8) leave f2's 25th rise >= 13 % of the window to spare at every corner; accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k.
+- `make cores-sweep` (`reports/core_sweep.md`): the whole core (rings, clock gate, five dfrbp_1, XOR encoder, 2 fF on BIT and CLK) at the 27 corners, 20 ps max step, 54k-156k accepted steps a corner. It starts at all 27 corners (supply row 1.08..1.32 V holds); worst bit rate 1.561 Mbit/s at ss 1.08 V 125 C. **core_current fails at ff 1.32 V -40 C: 80.55 uA** (pre-layout; next ff corners: tt 1.32 V -40 C 66.1, ff 1.32 V 27 C 73.0 uA). Fix to try: the fast ring's pmos 0.58 -> ~0.55 um (about -3 % of the ring's C V f at ff), then re-measure the entropy rows.
 
-| row | corner | value | test |
-|---|---|---|---|
-| bit_rate / core_current | tt post | 2.231 Mbit/s / 38.16 uA | `tests/test_rival_b_postlayout.py::test_post_layout[tt]` |
-| bit_rate / core_current | ss post | 1.264 Mbit/s / 20.33 uA | `test_post_layout[ss]` |
-| bit_rate / core_current | ff post | 3.510 Mbit/s / 67.74 uA | `test_post_layout[ff]` (68.46 uA with the old window, see below) |
-| vn_bias | tt / ss / ff pre | 0.00171 / 0.00109 / 0.00118 (raw P1 0.476 / 0.491 / 0.470) | `tests/test_rival_b.py::test_vn_bias_with_measured_taps[...]` (10^6 generator bits, that corner's measured taps and noisy kappa) |
-| vn_bias | tt / ff post | 0.00030 / 0.00031 (a second run: 0.00169 / 0.00113. The trnoise draws are not seeded, so the short-form noisy figures move from run to run. In the same two runs, ss post gave vN bias 0.00085 / 0.00104 and H_min 0.946 / 0.952) | `test_post_layout_vn_bias[tt,ff]` (short-form noisy benches on the kpex netlist, as the ss entropy test; only vn_bias is recorded: the min_entropy row binds at ss. The short form's model H_min there is 0.887 tt and 0.853 ff: below 0.9, as the long form in `reports/rival_b_postlayout.md`) |
-| mc_spread (report) | ss post | sd of P1 0.0082 over 4 dice, H_min min 0.928, 0 of 4 below 0.9 | `test_mc_post_short_ss` |
+## What CI measures for B
 
-Why CI had only ff post: the resim windows were sized for the first floorplan (fast ring 3.2x the schematic's period), so the fast/bg windows were ~1.8x longer than needed with the short taps. `layout.POST_FAST` = 1.8 now (f2's 25th rise still has >= 13 % of the window to spare at every corner). Accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k (ff was ~35k: its 4 fast/bg windows were 3.2/1.8 = 1.78x longer). With that, all three corners cost about 3.3x the old ff-only test in steps. The shorter bg window moved ff post I_core from 68.46 to 67.74 uA (-1 %): bg current is now averaged over the same ~25 fast periods as the fast window, not a span twice as long that reached further into the slow cycle. On this machine (load ~18 on 8 cores) the whole post-layout test file took 7 min on 2 workers (kpex 72 s, ss 148 s, tt 104 s, ff 36 s, ss entropy 35 s, MC 23 s), plus 2 x ~45 s for the tt/ff vn_bias tests. `pytest -n 2 --dist loadfile tests/test_rival_b.py` took 96 s.
+Each figure is recorded with `figures.record` and held by `spec.check` against the list in `spec/unmet.toml`.
 
-**Per-die min-entropy bound under mismatch** (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` and `.csv`). Extracted (kpex) core, not the schematic: each die is a noiseless tap bench of the whole core (CLK low, the five flops' D load). Each corner uses its own kit mismatch library, with seeds 20261216 + k for 40 dice. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)`, where sigma_w is the corner's noisy post-layout figure, the same for every die. Each die costs ~1940 steps (77.5k steps per corner).
+| row | corner | test |
+|---|---|---|
+| bit_rate, core_current, vn_bias | tt / ss / ff pre (short-form noisy benches: 60 slow, 60 fast, 14 tap periods) | `tests/test_rival_b.py` |
+| min_entropy | ss pre | `test_min_entropy_slowest_corner` |
+| bit_rate, core_current | tt / ss / ff post (noiseless resim windows) | `tests/test_rival_b_postlayout.py::test_post_layout` |
+| min_entropy, vn_bias | ss post (short form: 200 slow periods, 6 tap periods) | `test_ss_post_layout_entropy` |
+| vn_bias | tt / ff post | `test_post_layout_vn_bias` |
+| mc_spread (report) | ss post, 4 dice | `test_mc_post_short_ss` |
+| min_entropy of every die | mc tt / ss / ff post (the committed 40 dice) | `tests/test_mismatch_dice.py` |
+| P1 one source, re-score, kappa report | committed reports | `tests/test_rival_b.py` (no ngspice) |
 
-| corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
-|---|---|---|---|---|
-| **ss 1.08 V 125 C** (the row's corner) | 614 ps | 0.4882 / 0.0058 / 0.478..0.499 | 0.949 / 0.921..0.974 | **0 of 40** |
-| tt 1.2 V 27 C | 238 ps | 0.4709 / 0.0062 / 0.460..0.487 | 0.892 / 0.856..0.923 | **29 of 40** |
-| ff 1.32 V -40 C | 121 ps | 0.4665 / 0.0085 / 0.451..0.479 | 0.851 / 0.819..0.882 | **40 of 40** |
-
-Reading: at the slowest corner every die keeps the min_entropy row. The worst die has 0.021 of margin, against 0.050 for the nominal die. At ss the jitter is 2.1x the mean tap delay, so tap non-uniformity (0.17-0.32) and P1 (down to 0.478) cost little. At tt and ff the jitter is only 1.3x and 1.0x the tap delay, so each die's static split of rise and fall delays sets the bound. The nominal die is already below 0.9 there (0.899 tt, 0.859 ff). The spec row binds only at ss, so B passes it, but a die at tt/ff gives less than 0.9 bit per raw bit by the model. Someone who needs 0.9 at every corner needs a faster fast ring post-layout, or a post-processing rate to match.
-
-Commands: `make rival_b-mc-post` (40 dice x 3 corners, 2 ngspice jobs); CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
-
-## 27-corner whole-core sweep (session 6): complete, one honest FAIL
-`make cores-sweep` (B rows resumed with `python -m shiver.corebench --sweep --cores B --keep
---extremes-first --jobs 7`; reports/core_sweep.md): the whole core (rings, clock gate, five
-dfrbp_1, XOR encoder, 2 fF on BIT and CLK), noiseless, 20 ps max step, 54k-156k accepted
-steps a corner.  It starts at all 27 corners, so the supply row holds (1.08..1.32 V); the
-worst bit rate is 1.561 Mbit/s at ss 1.08 V 125 C (margin 0.56 Mbit/s).
-**core_current FAILs at ff 1.32 V -40 C: 80.55 uA (limit 80 uA, margin -0.55 uA).**  The CI
-short-form bench of tests/test_rival_b.py (rings + flops, without the clock gate, the XOR
-encoder and the output loads) reads 79.73 uA there; the whole core adds 0.8 uA.  The extracted
-core draws 68.5 uA at that corner (its fast ring runs slower with the tap wiring), so the FAIL
-is a pre-layout one; the row must hold on both.  Next ff corners: tt 1.32 V -40 C 66.1,
-ff 1.32 V 27 C 73.0 uA.  Fix to try (not done): the fast ring's pmos 0.58 -> ~0.55 um
-(about -3 % of the ring's C V f at ff), then the tt/ff entropy (already below 0.9 after layout)
-and the ss post-layout entropy row must be re-measured; the ss row has 0.050 of margin.
-test_corebench's B worst-corner test is a strict xfail that records the FAIL row in CI.
+Commands: `make rival_b`, `make rival_b-post`, `make rival_b-mc-post-rescore`, `make rival_b-model`; CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
