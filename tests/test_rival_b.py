@@ -139,7 +139,7 @@ def test_analyse_fast_p1_on_a_record_of_partial_periods():
     exactly; a share of time taken over the record up to its last crossing
     counted the partial period (0.459 where the delays give 0.470 at ff)."""
     dr, df = 76e-12, 67e-12
-    f = rb.analyse_fast(_ring_table(dr, df, 7.4), 1.2, skip=2)
+    f = rb.analyse_fast(_ring_table(dr, df, 7.4), 1.2, 2)          # the first 2 periods are start-up
     assert f.kinds == ["f0r", "f1f", "f2r", "f3f", "f4r", "f0f", "f1r", "f2f", "f3r", "f4f"]
     assert np.allclose(f.delays, [dr, df] * N, rtol=1e-3)
     assert abs(f.p1 - df / (dr + df)) < 1e-4

@@ -80,7 +80,7 @@ For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean 
 - **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.0013 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: the runs test fails after vN at tt and ff pre-layout and runs and approximate entropy at ff post-layout.
 - **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
 
-Monte Carlo of the schematic rings (40 runs, tt, mismatch library, bare fast ring): `reports/rival_b_mc.md`.
+Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 40 runs, tt, mismatch library, noiseless, bare fast ring without the flops): f_slow sd 0.22 %, f_fast sd 1.04 %, tap non-uniformity mean 0.165 / worst 0.228, P1 0.4733 (sd 0.0028); 201.6k accepted time points in all.
 
 ## Simulation cost (accepted ngspice time points)
 
