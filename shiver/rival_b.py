@@ -12,8 +12,9 @@ own devices at that corner (shiver.noise):
     two-sample std of the capture-clock crossings vs dT -> kappa_s, zeta_s,
     its supply current;
   * fast: rb_fast + rb_capture (D toggling, clock static): f_fast, the 10
-    per-transition tap delays (rise and fall of each node at VDD/2), the
-    share of the period where the parity is 1, kappa_f, zeta_f, current.
+    per-transition tap delays (rise and fall of each node at VDD/2), P1 =
+    jitter.p1_B of them (the share of the period where the parity is 1),
+    kappa_f, zeta_f, current.
 The sampling difference of one bit is slow-edge jitter plus fast-ring jitter
 over one slow period; bitgen's RivalB models it as kappa * sqrt(2 T_slow), so
 the row's kappa is sqrt((kappa_s^2 + kappa_f^2) / 2) (zeta likewise).
@@ -294,7 +295,7 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
     (ring_deck); there the fast ring cannot run bare, so "fastj" is the loaded
     ring (CLK high) over fast_periods.  fast_periods=0: no fastj run, the
     fast ring's jitter is left out (kappa_f = 0: less jitter, a lower H_min,
-    so conservative; pre-layout kappa_f^2 is < 1 % of kappa_s^2)."""
+    so conservative; pre-layout kappa_f^2 is ~1-1.4 % of kappa_s^2)."""
     name = spice.corner_name(corner)
     tag = f"{name}_n{noise_scale:g}_w{widen:g}" + ("_post" if post else "")
     decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen, post=post)}

@@ -59,7 +59,7 @@ The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is
 | ss | 1.26 MHz | 338 MHz | 307 ps | 295.5 ps (299.6 / 291.4) | 0.203 | 1.04 | 0.4930 | **0.916** | 0.00039 |
 | ff | 3.51 MHz | 848 MHz | 68 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.58 | 0.4735 | **0.556** | 0.00105 |
 
-The row binds at ss, where B passes post-layout with 0.016 of margin (pre-layout 0.071). At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+The row binds at ss, where B passes post-layout with 0.016 of margin (pre-layout 0.071). CI's short form (200 slow periods, 6 tap periods, unseeded noise: issue 16) read 0.906 there in the run that checked these reports, 0.006 above the limit: a short-form run can fall below it. At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
 
 ## Per-die bound under mismatch (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` / `.csv`)
 
