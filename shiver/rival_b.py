@@ -508,6 +508,184 @@ def post_corner(corner, post, slow_periods=400, tap_periods=10, fast_periods=0, 
     return d
 
 
+# ------------------------------------------------------------------ pooled slow-ring kappa (ss post-layout)
+# The noisy benches are not seedable (ngspice 45 fills trnoise's Wallace pool
+# from the process id: issue 16), so one run's slow-ring kappa is one random
+# draw.  `make rival_b-post-pool` runs K independent slow benches of the
+# extracted core at the row's corner and pools them; the min_entropy figure of
+# that corner post-layout is H_min at the one-sided 95 % lower bound of the
+# pooled kappa_s (an entropy claim takes the lower confidence bound of the white
+# jitter, as SP 800-90B bounds its estimates).
+POOL_CSV = paths.REPORTS / "rival_b_post_pool.csv"
+POOL_MD = paths.REPORTS / "rival_b_post_pool.md"
+POOL_CMD = "make rival_b-post-pool"
+Z95 = 1.645              # one-sided 95 % quantile of the normal distribution
+# CI's short form (200 slow periods, one run) is a consistency gate on the pool:
+# its kappa_s must lie within a factor POOL_GATE of the pooled mean (see pool_gate)
+POOL_GATE = 1.4
+
+
+def post_pool(corner, post, runs: int = 8, slow_periods: int = 400, jobs: int = 2, tag: str = "") -> list[dict]:
+    """K independent noisy slow-ring benches of the extracted core at one corner
+    (ring_deck "slow", post=...; the same deck, distinct run folders
+    build/work/rival_b/post_pool<tag>/<corner>/slow_<k>, `jobs` ngspice at a
+    time): per run kappa_s, zeta_s, f_slow (analyse_slow) and its accepted time points."""
+    n = spice.corner_name(corner)
+    deck = ring_deck(corner, "slow", slow_periods, post=post).replace(".endc", "rusage tranpoints\n.endc")
+    names = [f"rival_b/post_pool{tag}/{n}/slow_{k}" for k in range(runs)]
+    r = spice.run_many({k: deck for k in names}, jobs=jobs)
+    out = []
+    for k, name in enumerate(names):
+        s = analyse_slow(r[name].table("ring.dat"), corner[1])
+        out.append(dict(corner=n, run=k, periods=slow_periods, kappa=s.kappa, zeta=s.zeta, f_slow=s.f,
+                        steps=_steps(r[name].log)))
+        print(json.dumps(out[-1]), flush=True)
+    return out
+
+
+def pool_stats(kappas, z: float = Z95) -> dict:
+    """Mean, sd (n-1), standard error and the one-sided lower bound mean - z SE of K kappas."""
+    k = np.asarray(kappas, float)
+    if k.size < 2:
+        raise ValueError("a pool needs at least 2 runs")
+    sd = float(k.std(ddof=1))
+    se = sd / np.sqrt(k.size)
+    return dict(n=int(k.size), mean=float(k.mean()), sd=sd, se=float(se), rel_sd=sd / float(k.mean()),
+                lo=float(k.mean() - z * se), z=z)
+
+
+def pool_write(rows: list[dict], path: Path = POOL_CSV) -> None:
+    """reports/rival_b_post_pool.csv: one line per independent run."""
+    with open(path, "w", newline="") as fh:
+        fh.write(f"# rival B, pooled slow-ring kappa post-layout ({POOL_CMD}: python -m shiver.rival_b --post-pool): "
+                 "K independent noisy slow benches of the kpex core (ring_deck 'slow', post-layout; trnoise "
+                 "unseeded, issue 16), kappa_s and zeta_s from the two-sample fit of the s1 falling crossings "
+                 "(analyse_slow); steps = accepted ngspice time points. Units: s^0.5, Hz.\n")
+        w = csv.writer(fh)
+        w.writerow(["corner", "run", "periods", "kappa", "zeta", "f_slow", "steps"])
+        for x in rows:
+            w.writerow([x["corner"], x["run"], x["periods"], f"{x['kappa']:.6g}", f"{x['zeta']:.6g}",
+                        f"{x['f_slow']:.7g}", x["steps"]])
+
+
+def pool_read(path: Path = POOL_CSV) -> list[dict]:
+    return [dict(corner=r["corner"], run=int(r["run"]), periods=int(r["periods"]), kappa=float(r["kappa"]),
+                 zeta=float(r["zeta"]), f_slow=float(r["f_slow"]), steps=int(r["steps"]))
+            for r in paths.csv_rows(path)]
+
+
+def pool_figure(rows: list[dict] | None = None, post_json: Path = POST_JSON, bits: bool = True) -> dict:
+    """The pooled figures of one corner: pool_stats of kappa_s, and sigma_w and
+    H_min at the pooled mean and at the lower bound kappa_lo.  sigma_w =
+    sqrt((kappa_s^2 + kappa_f^2) / f_slow) as hmin() does, with kappa_f and the
+    10 tap delays of the committed post-layout json (`make rival_b-post`) and
+    f_slow the pool's mean; H_min = jitter.hmin_B.  bits: also the min_entropy
+    figure as the row takes it, min(H_min at kappa_lo, the MCV estimate of 10^6
+    generator bits driven with kappa_lo)."""
+    rows = pool_read() if rows is None else rows
+    corners = {x["corner"] for x in rows}
+    if len(corners) != 1:
+        raise ValueError(f"a pool holds one corner, got {sorted(corners)}")
+    n = corners.pop()
+    ref = {d["corner"]: d for d in json.loads(Path(post_json).read_text())}[n]
+    kf, delays = ref["fast"]["kappa"], ref["fast"]["delays"]
+    st = pool_stats([x["kappa"] for x in rows])
+    fs = float(np.mean([x["f_slow"] for x in rows]))
+    sig = lambda ks: float(np.sqrt((ks ** 2 + kf ** 2) / fs))
+    t95 = _t95(st["n"] - 1)
+    out = dict(corner=n, stats=st, f_slow=fs, kappa_f=kf, delays=delays, periods=sorted({x["periods"] for x in rows}),
+               steps=sum(x["steps"] for x in rows), committed_kappa=ref["slow"]["kappa"],
+               sigma_mean=sig(st["mean"]), sigma_lo=sig(st["lo"]),
+               hmin_mean=jitter.hmin_B(sig(st["mean"]), delays), hmin_lo=jitter.hmin_B(sig(st["lo"]), delays),
+               t95=t95, hmin_lo_t=jitter.hmin_B(sig(st["mean"] - t95 * st["se"]), delays),
+               hmin_committed=ref["hmin"])
+    if bits:
+        zeta = float(np.mean([x["zeta"] for x in rows]))
+        b = bits_row(dict(slow=dict(f=fs, kappa=st["lo"], zeta=zeta), fast=ref["fast"]))
+        out.update(bits=b, figure=min(out["hmin_lo"], b["h_mcv"]))
+    return out
+
+
+def _t95(dof: int) -> float:
+    from scipy import stats
+    return float(stats.t.ppf(0.95, dof))
+
+
+def pool_gate(kappa: float, mean: float, factor: float = POOL_GATE) -> bool:
+    """CI's consistency gate: a short-form kappa_s lies within a factor `factor`
+    of the pooled mean (mean / factor <= kappa <= mean * factor)."""
+    return bool(mean / factor <= kappa <= mean * factor)
+
+
+def pool_report(fig: dict, rows: list[dict], path: Path = POOL_MD) -> str:
+    """reports/rival_b_post_pool.md: the runs, the pooled kappa_s, H_min at the mean and at the bound."""
+    sp = spec.load()
+    st = fig["stats"]
+    lim = float(sp["min_entropy"]["limit"])
+    k0 = fig["committed_kappa"]
+    b = fig["bits"]
+    out = ["# Rival B: pooled slow-ring kappa post-layout (the min_entropy row at its corner)", "",
+           f"Generated by `{POOL_CMD}` (`python -m shiver.rival_b --post-pool --runs {st['n']} "
+           f"--slow-periods {fig['periods'][0]}`); runs in `reports/rival_b_post_pool.csv`. "
+           f"{st['n']} independent noisy slow-ring benches of the kpex core at {fig['corner']} (the bench of "
+           "`make rival_b-post`: ring_deck \"slow\" on the extracted netlist, fast tap f0 held, the flops left out "
+           f"behind the clock gate), {fig['periods'][0]} slow periods each, in distinct run folders, two ngspice at a "
+           "time. The trnoise sources are not seedable (ngspice 45 fills their pool from the process id, issue 16): "
+           "each run is an independent draw, and one run's kappa_s is a random estimate.", "",
+           "**The rule.** An entropy claim uses the one-sided 95 % lower confidence bound of the white jitter, "
+           "as SP 800-90B bounds its estimates: kappa_lo = mean - 1.645 SE of the pooled kappa_s. The figure of "
+           f"B's min_entropy row at {fig['corner']} post-layout is H_min at kappa_lo, not a single run's.", "",
+           "sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow) (as `rival_b.hmin`), kappa_f "
+           f"{fig['kappa_f']:.3g} sqrt(s) and the 10 tap delays from `reports/rival_b_postlayout.json` "
+           f"(`make rival_b-post`), f_slow {fig['f_slow'] / 1e6:.4f} MHz the pool's mean; H_min = "
+           "`jitter.hmin_B(sigma_w, delays)` (worst case over phase, white jitter only). The row's figure is "
+           "min(H_min at kappa_lo, the MCV estimate of 10^6 generator bits driven with kappa_lo), as every B "
+           "entropy figure.", "",
+           "| run | periods | kappa_s (sqrt(s)) | / pooled mean | zeta_s | f_slow | steps |", "|---|---|---|---|---|---|---|"]
+    for x in rows:
+        out.append(f"| {x['run']} | {x['periods']} | {x['kappa']:.4g} | {x['kappa'] / st['mean']:.3f} | "
+                   f"{x['zeta']:.3g} | {x['f_slow'] / 1e6:.4f} MHz | {x['steps']} |")
+    out += ["", f"Cost: {fig['steps']} accepted ngspice time points in all "
+                f"({fig['steps'] / st['n']:.0f} a run).", "",
+            "| figure | kappa_s | sigma_w | sigma_w / mean tap | H_min |", "|---|---|---|---|---|"]
+    mt = float(np.mean(fig["delays"]))
+    for lab, k, s, h in (("pooled mean", st["mean"], fig["sigma_mean"], fig["hmin_mean"]),
+                         (f"**95 % lower bound** (mean - {st['z']} SE)", st["lo"], fig["sigma_lo"], fig["hmin_lo"])):
+        out.append(f"| {lab} | {k:.4g} | {s * 1e12:.0f} ps | {s / mt:.3f} | {h:.4f} |")
+    out += ["",
+            f"- pooled kappa_s: mean {st['mean']:.4g}, sd {st['sd']:.3g} (rel. {100 * st['rel_sd']:.1f} %), "
+            f"SE {st['se']:.3g}, kappa_lo {st['lo']:.4g} sqrt(s) ({st['lo'] / st['mean']:.3f}x the mean)",
+            f"- the committed single run (`make rival_b-post`, {k0:.4g}) is {k0 / st['mean']:.3f}x the pooled mean; "
+            f"its H_min {fig['hmin_committed']:.4f}",
+            f"- with Student's t ({st['n'] - 1} dof, {fig['t95']:.3f} in place of {st['z']}): H_min "
+            f"{fig['hmin_lo_t']:.4f} at the bound",
+            f"- generator bits at kappa_lo: MCV {b['h_mcv']:.4f}, raw ones {b['ones']:.4f}, vN bias {b['vn_bias']:.5f}",
+            "",
+            f"**Figure of the row (min_entropy, {fig['corner']} post-layout): {fig['figure']:.4f} bit/bit "
+            f"against >= {lim:g}: {'PASS' if fig['figure'] >= lim else 'FAIL'}** "
+            f"(H_min {fig['hmin_mean']:.4f} at the pooled mean).", "",
+            "## CI's short form: a consistency gate", "",
+            f"`tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` runs the short form (200 slow periods, "
+            f"one run) and no longer takes its H_min as the row's figure: its kappa_s must lie within a factor "
+            f"{POOL_GATE} of the pooled mean ({st['mean'] / POOL_GATE:.4g}..{st['mean'] * POOL_GATE:.4g} sqrt(s)) "
+            "(`rival_b.pool_gate`). A 200-period run of this bench repeats to a relative sd of ~9 % "
+            "(6 runs: 0.817-1.071x their reference), so the factor is ~3.7 sd above (ln 1.4 / 0.09) and ~3.1 sd below "
+            "the mean: wide enough for its repeatability, and a bench that halves or doubles kappa_s fails it. "
+            "The min_entropy figure comes from this pool; vn_bias stays the short form's.", ""]
+    text = "\n".join(out) + "\n"
+    path.write_text(text)
+    return text
+
+
+def pool_main(a) -> int:
+    if not a.report_only:
+        rows = post_pool(a.pool_corner, post_netlist(), runs=a.runs, slow_periods=a.slow_periods)
+        pool_write(rows)
+    rows = pool_read()
+    print(pool_report(pool_figure(rows), rows))
+    return 0
+
+
 MC_POST_CSV = paths.REPORTS / "rival_b_mc_post.csv"
 MC_POST_MD = paths.REPORTS / "rival_b_mc_post.md"
 
@@ -895,11 +1073,19 @@ def main(argv=None):
                     help="the noisy post-layout figures sigma_w is taken from (--mc-post)")
     ap.add_argument("--mc-corners", default="ss", help="corners of --mc-post (tt,ss,ff)")
     ap.add_argument("--mc-runs", type=int, default=0)
+    ap.add_argument("--post-pool", action="store_true",
+                    help="K independent noisy slow-ring benches of the kpex core at --pool-corner (--runs, "
+                         "--slow-periods) -> reports/rival_b_post_pool.csv/.md (with --report-only: the md from the csv)")
+    ap.add_argument("--runs", type=int, default=8, help="independent runs of --post-pool")
+    ap.add_argument("--pool-corner", default="ss", help="corner of --post-pool (the min_entropy row's: ss)")
     a = ap.parse_args(argv)
     if a.corners not in ("short", "all"):
         raise paths.ShiverError(f"--corners {a.corners}: short or all")
     a.post_corners = [spice.corner(k) for k in a.post_corners.split(",")]    # bad names fail here
     a.mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]
+    a.pool_corner = spice.corner(a.pool_corner)
+    if a.post_pool:
+        return pool_main(a)
     if a.model:
         rows = kappa_rows(json.loads(a.json.read_text()), json.loads(a.post_json.read_text()), model_params())
         print(kappa_report(rows))
