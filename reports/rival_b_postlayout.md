@@ -34,3 +34,5 @@ min_entropy   mos_ff_1.32V_m40C post-layout limit >= 0.9 bit/bit   brief 'at lea
 vn_bias       mos_ff_1.32V_m40C post-layout limit <= 0.01          brief 'within 1%'  measured 0.001054       margin 0.008946       PASS
 ```
 
+These are single runs. One run's slow-ring kappa is a random draw (unseeded trnoise, issue 16): the figure of the min_entropy row at mos_ss_1.08V_125C is H_min at the 95 % lower bound of the kappa_s pooled over independent runs, `reports/rival_b_post_pool.md` (`make rival_b-post-pool`), not the line above.
+
