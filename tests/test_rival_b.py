@@ -207,12 +207,20 @@ def test_mc_post_rescore_with_own_sigma_reproduces_hmin():
 
 def test_mc_post_scored_with_the_committed_post_layout_sigma():
     """The committed dice are scored with the committed post-layout sigma_w
-    (re-run `make rival_b-mc-post-rescore` after `make rival_b-post`), and the
-    csv says where the delays and sigma_w come from."""
+    (re-run `make rival_b-mc-post-rescore` after `make rival_b-post` and `make
+    rival_b-post-pool`): at ss the one of the row's figure, the 95 % lower bound
+    of the pooled slow-ring kappa (reports/rival_b_post_pool.csv), at tt and ff
+    the single run of reports/rival_b_postlayout.json; the csv says where the
+    delays and sigma_w come from."""
     head = rb.MC_POST_CSV.read_text().splitlines()[0]
     assert "rival_b_postlayout.json" in head and "make rival_b-mc-post" in head
-    for n, r in rb.mc_post_read().items():
+    assert "rival_b_post_pool.csv" in head and "lower bound" in head
+    ss = spice.corner_name(spice.SLOW)
+    assert rb.pooled_corners() == {ss}
+    res = rb.mc_post_read()
+    for n, r in res.items():
         assert r["sigma_w"] == pytest.approx(rb.post_sigma_w(spice.corner(n)), rel=1e-4), n
+    assert res[ss]["sigma_w"] == pytest.approx(rb.pool_figure(bits=False)["sigma_lo"], rel=1e-4)
 
 
 def test_kappa_report_is_the_benches_figures():

@@ -11,7 +11,14 @@ core_current margin, ss: least bit-rate margin); accepted time points of the
 5 windows: tt 33.9k, ss 57.5k, ff 23.8k, with the fast window sized for the second
 floorplan (layout.POST_FAST).  The rest (max-step check, the pre-layout side) is
 too long for CI: `make rival_b-resim` runs it all and its table is committed in
-reports/rival_b_signoff.md, which test_committed_resim reads and holds."""
+reports/rival_b_signoff.md, which test_committed_resim reads and holds.
+
+Entropy after layout at ss (where the min_entropy row binds): the row's figure
+is H_min at the 95 % lower bound of the slow-ring kappa pooled over independent
+runs (reports/rival_b_post_pool.csv, `make rival_b-post-pool`; trnoise is not
+seedable, issue 16, so one run is one draw).  CI's short form (200 slow
+periods, one run) is a consistency gate on that pool (kappa_s within x1.4 of
+the pooled mean) and records vn_bias."""
 import importlib.util
 
 import pytest
@@ -109,30 +116,104 @@ def test_committed_resim():
 # --- entropy after layout: noisy benches on the extracted core (shiver.rival_b post mode)
 # short form of `make rival_b-post`: fewer slow periods and tap periods
 SHORT = dict(slow_periods=200, tap_periods=6)
+POOL_SRC = ("reports/rival_b_post_pool.csv (make rival_b-post-pool: {n} independent noisy slow benches of the kpex "
+            "core, {p} slow periods each; H_min = jitter.hmin_B at kappa_lo = pooled mean - 1.645 SE, kappa_f and "
+            "tap delays of reports/rival_b_postlayout.json)")
 
 
 def _entropy(corner, post):
     from shiver import rival_b as rb
     d = rb.post_corner(corner, post, **SHORT)
     b = rb.bits_row(d, n=1_000_000)
-    h = min(d["hmin"], b["h_mcv"])
-    lab = f"{spice.corner_name(corner)} post-layout"
+    print(d["slow"]["kappa"], d["fast"]["delays"], d["hmin"], b)
+    return d, b
+
+
+@pytest.fixture(scope="module")
+def pooled():
+    """The committed pool of `make rival_b-post-pool` and its figures (no ngspice)."""
+    from shiver import rival_b as rb
+    rows = rb.pool_read()
+    return rows, rb.pool_figure(rows)
+
+
+def test_ss_post_layout_min_entropy_pooled(pooled):
+    """The min_entropy row at the slowest corner post-layout: one run's slow-ring
+    kappa is a random draw (unseeded trnoise, issue 16), so the row's figure is
+    H_min at the one-sided 95 % lower bound of kappa_s pooled over the committed
+    independent runs (reports/rival_b_post_pool.csv, `make rival_b-post-pool`),
+    min with the MCV of 10^6 generator bits at that bound.  The runs must be
+    independent draws of the same bench at ss, and the committed report must
+    state the figures computed here."""
+    from shiver import rival_b as rb
+    rows, fig = pooled
+    st = fig["stats"]
+    k = [x["kappa"] for x in rows]
+    assert {x["corner"] for x in rows} == {spice.corner_name(spice.SLOW)}
+    assert st["n"] >= 8 and all(x["periods"] >= 400 and x["steps"] > 0 for x in rows), rows
+    assert len(set(k)) == len(k) and all(v > 0 for v in k)               # independent, noisy draws
+    assert [x["run"] for x in rows] == list(range(len(rows)))
+    assert st["lo"] == pytest.approx(st["mean"] - 1.645 * st["sd"] / len(k) ** 0.5, rel=1e-12)
+    assert fig["hmin_lo"] <= fig["hmin_mean"] and fig["figure"] <= fig["hmin_lo"] + 1e-12
+    md = rb.POOL_MD.read_text()
+    for x in (f"{fig['figure']:.4f} bit/bit", f"{fig['hmin_mean']:.4f}", f"{st['mean']:.4g}", f"{st['lo']:.4g}",
+              f"Cost: {fig['steps']} accepted"):
+        assert x in md, x
+    rec = figures.record("B", "min_entropy", f"{spice.corner_name(spice.SLOW)} post-layout", fig["figure"],
+                         POOL_SRC.format(n=st["n"], p=rows[0]["periods"]),
+                         measured=f"{fig['figure']:.4f} bit/bit at kappa_lo (pooled mean: {fig['hmin_mean']:.4f})")
+    print(rec["key"], rec["measured"], "kappa mean", st["mean"], "lo", st["lo"], "rel sd", st["rel_sd"])
+    unmet.hold(rec)
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.0, True), (1.39, True), (1 / 1.39, True), (1.41, False),
+                                      (1 / 1.41, False), (2.0, False), (0.5, False)])
+def test_pool_gate_just_past_each_side(pooled, ratio, ok):
+    """The short form's consistency gate (rival_b.pool_gate, factor POOL_GATE = 1.4
+    about the pooled mean): a stub kappa_s just inside passes, just past each
+    side fails, and a bench that doubles or halves kappa_s fails."""
+    from shiver import rival_b as rb
+    mean = pooled[1]["stats"]["mean"]
+    assert rb.POOL_GATE == 1.4
+    assert rb.pool_gate(ratio * mean, mean) is ok
+
+
+def test_pool_gate_width_against_repeatability(pooled):
+    """The gate's factor against the short form's expected repeatability (the
+    pool's rel. sd scaled by sqrt(400/200) to the short form's record,
+    rival_b.gate_margins): each bound at least 2.5 sd from the pooled mean (a
+    sound run seldom fails it), a doubled or halved kappa_s at least 4 sd
+    away (a broken bench fails it)."""
+    from shiver import rival_b as rb
+    rows, fig = pooled
+    assert SHORT["slow_periods"] == rb.POOL_SHORT_PERIODS
+    g = rb.gate_margins(fig["stats"], rows[0]["periods"])
+    print(g)
+    assert g["up"] >= 2.5 and g["down"] >= 2.5, g
+    assert g["twice"] >= 4 and g["half"] >= 4, g
+
+
+def test_ss_post_layout_entropy(post, pooled):
+    """Slowest corner (where the min_entropy row binds), CI's short form on the
+    kpex netlist: 200 slow periods, one run.  Its kappa_s is a consistency gate
+    on the committed pool: within a factor 1.4 of the pooled mean (a 200-period
+    run repeats to ~9 % rel. sd: 1.4 is ~3.7 sd above, ~3.1 sd below; a factor 2
+    is caught); the row's min_entropy figure is the pool's
+    (test_ss_post_layout_min_entropy_pooled).  vn_bias of 10^6 generator bits is
+    recorded from this run."""
+    from shiver import rival_b as rb
+    d, b = _entropy(spice.SLOW, post)
+    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
+    mean = pooled[1]["stats"]["mean"]
+    k = d["slow"]["kappa"]
+    print(f"short-form kappa_s {k:.4g} = {k / mean:.3f}x the pooled mean {mean:.4g}; its model H_min {d['hmin']:.4f}")
+    assert rb.pool_gate(k, mean), (f"short-form kappa_s {k:.4g} is {k / mean:.3f}x the pooled mean {mean:.4g} "
+                                   f"(reports/rival_b_post_pool.csv): outside x{rb.POOL_GATE}; re-run "
+                                   "make rival_b-post-pool if the bench changed")
+    lab = f"{spice.corner_name(spice.SLOW)} post-layout"
     src = ("tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short "
            f"form; P1 {b['p1']:.4f} (jitter.p1_B of the taps), raw ones {b['ones']:.4f})")
-    print(d["slow"]["kappa"], d["fast"]["delays"], d["hmin"], b)
-    return d, b, [figures.record("B", "min_entropy", lab, h, src),
-                  figures.record("B", "vn_bias", lab, b["vn_bias"], src)]
-
-
-def test_ss_post_layout_entropy(post):
-    """Slowest corner (where the min_entropy row binds): model H_min from the
-    post-layout slow-ring kappa and the post-layout tap delays, 10^6 generator
-    bits, von Neumann bias."""
-    d, b, recs = _entropy(spice.SLOW, post)
-    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
-    for r in recs:
-        unmet.hold(r)
-
+    unmet.hold(figures.record("B", "vn_bias", lab, b["vn_bias"], src))
 
 
 @pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=["tt", "ff"])
@@ -166,10 +247,10 @@ def test_mc_post_short_ss(post):
     mc_spread 'report' row (sd of P1 between dice, no pass/fail on H_min: a
     die's static bias is not entropy).  Fails if the code path breaks: the
     nominal die must reproduce the noisy post-layout report's tap delays and
-    H_min, and mismatch must move the dice."""
+    H_min at the same sigma_w, and mismatch must move the dice."""
     import json
     import numpy as np
-    from shiver import rival_b as rb
+    from shiver import jitter, rival_b as rb
     res = rb.mc_post([spice.SLOW], post=post, runs=N_MC_CI, tag="_ci")[spice.corner_name(spice.SLOW)]
     s = rb.mc_post_summary(res)
     nom = res["nominal"]
@@ -182,7 +263,9 @@ def test_mc_post_short_ss(post):
     rep = {d["corner"]: d for d in json.loads(rb.POST_JSON.read_text())}[res["corner"]]
     # the nominal (noiseless) die against the noisy post-layout benches of the same core
     assert abs(np.mean(nom["delays"]) / np.mean(rep["fast"]["delays"]) - 1) < 0.03
-    assert abs(nom["hmin"] - rep["hmin"]) < 0.02
+    # the same sigma_w (rival_b.post_sigma_w: at ss the pool's lower bound) on the report's tap delays
+    assert abs(nom["hmin"] - jitter.hmin_B(res["sigma_w"], rep["fast"]["delays"])) < 0.02
+    assert res["sigma_w"] == pytest.approx(rb.post_sigma_w(spice.SLOW), rel=1e-12)
     figures.record("B", "mc_spread", f"{res['corner']} post-layout", s["p1_sd"],
                    f"sd of P1 over {N_MC_CI} dice (seeds {res['seed0']}+k), kpex core, noiseless taps; H_min "
                    f"mean {s['h_mean']:.4f} min {s['h_min']:.4f}, {s['below']} of {N_MC_CI} below 0.9 "
