@@ -24,8 +24,9 @@ rival_b-mc: setup
 rival_b-mc-post: setup kpex
 	NPROC=2 $(PY) -m shiver.rival_b --mc-post --mc-corners ss,tt,ff
 #   rival_b-mc-post-rescore : no ngspice: the committed dice's tap delays (reports/rival_b_mc_post.csv)
-#                 re-scored with each corner's sigma_w from reports/rival_b_postlayout.json (after
-#                 `make rival_b-post`): hmin = jitter.hmin_B, P1 = jitter.p1_B -> the same .md / .csv
+#                 re-scored with each corner's sigma_w from reports/rival_b_postlayout.json, at ss from the
+#                 pooled lower bound of reports/rival_b_post_pool.csv (after `make rival_b-post` and
+#                 `make rival_b-post-pool`): hmin = jitter.hmin_B, P1 = jitter.p1_B -> the same .md / .csv
 rival_b-mc-post-rescore: setup
 	$(PY) -m shiver.rival_b --mc-post --rescore
 #   rival_b-model : kit device parameters of both rings' inverters (shiver.devparams) -> model

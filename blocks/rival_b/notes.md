@@ -59,23 +59,41 @@ The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is
 | ss | 1.26 MHz | 338 MHz | 307 ps | 295.5 ps (299.6 / 291.4) | 0.203 | 1.04 | 0.4930 | **0.916** | 0.00039 |
 | ff | 3.51 MHz | 848 MHz | 68 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.58 | 0.4735 | **0.556** | 0.00105 |
 
-The row binds at ss, where B passes post-layout with 0.016 of margin (pre-layout 0.071). CI's short form (200 slow periods, 6 tap periods, unseeded noise: issue 16) read 0.906 there in the run that checked these reports, 0.006 above the limit: a short-form run can fall below it. At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+These are single runs. The row binds at ss, and there one run's slow-ring kappa is a random draw (trnoise is not seedable, issue 16): the 0.916 above came from a high draw. At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+
+## The row's figure at ss post-layout: pooled kappa and its lower bound (`make rival_b-post-pool`, `reports/rival_b_post_pool.md` / `.csv`)
+
+**Rule: an entropy claim uses the one-sided 95 % lower confidence bound of the white jitter** (as SP 800-90B bounds its estimates). The figure of B's min_entropy row at ss post-layout is H_min at kappa_lo = mean - 1.645 SE of the slow-ring kappa pooled over independent runs, not a single run's.
+
+`python -m shiver.rival_b --post-pool --runs 8 --slow-periods 400`: 8 independent noisy slow benches of the kpex core at ss 1.08 V 125 C (the slow bench of `make rival_b-post`), distinct run folders, two ngspice at a time; sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow) with kappa_f and the tap delays of `reports/rival_b_postlayout.json`.
+
+| | kappa_s | sigma_w | sigma_w / mean tap | H_min |
+|---|---|---|---|---|
+| 8 runs: 0.877-1.096x the mean | mean 3.246e-7, sd 7.2 %, SE 8.25e-9 | | | |
+| pooled mean | 3.246e-7 | 290 ps | 0.98 | 0.9062 |
+| **95 % lower bound** | **3.110e-7** (0.958x) | 278 ps | 0.94 | **0.8962** |
+
+- **Figure of the row: 0.8962, below 0.9**: listed in `spec/unmet.toml` (B min_entropy ss post, issue 20). B's ss post-layout H_min sits at the limit within its own uncertainty (0.906 at the mean; 0.894 with Student's t for 7 dof in place of 1.645). The MCV of 10^6 generator bits at kappa_lo is 0.977, so the model binds.
+- The committed single run (3.439e-7) is 1.06x the pooled mean. An earlier scatter check of the same bench (not committed) gave 6 x 200 periods at 0.82-1.07x and 4 x 400 periods at 0.82-0.99x of that run, rel. sd 9.1 % and 7.8 %: the pool agrees.
+- Cost: 1,036,803 accepted time points (~129.6k a run).
+- **CI** (`tests/test_rival_b_postlayout.py`): the min_entropy figure is read from the committed csv (`test_ss_post_layout_min_entropy_pooled`); the short form (200 slow periods, one run) still runs and is a consistency gate, its kappa_s within x1.4 of the pooled mean (`rival_b.pool_gate`). A 200-period run repeats to ~10 % rel. sd (the pool's 7.2 % x sqrt(2); 9.1 % measured earlier), so the bounds sit 3.9 sd above and 2.8 sd below (3.3 sd each side in log terms), and a doubled or halved kappa_s (9.8 / 4.9 sd) fails; `test_pool_gate_just_past_each_side` holds stubs at 1.39x / 1.41x, their inverses, 2x and 0.5x. vn_bias at ss stays the short form's.
+- tt and ff are not pooled: no CI figure there depends on a single kappa draw near a limit. Their min_entropy is far below 0.9 either way (0.79 / 0.56, listed through the dice), and vn_bias of the generator bits stays <= 0.0016 for kappa_s 0.6-1.25x the committed one at every corner (limit 0.01).
 
 ## Per-die bound under mismatch (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` / `.csv`)
 
-Extracted core, each die a noiseless tap bench of the whole core (CLK low, the five flops' D load) under its corner's kit mismatch library, seeds 20261216 + k for 40 dice; each die's 10 tap delays and P1 come from that run. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)` with the corner's noisy post-layout sigma_w, the same for every die; `make rival_b-mc-post-rescore` re-scores the committed dice with a new post-layout sigma_w without re-simulating them.
+Extracted core, each die a noiseless tap bench of the whole core (CLK low, the five flops' D load) under its corner's kit mismatch library, seeds 20261216 + k for 40 dice; each die's 10 tap delays and P1 come from that run. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)` with the corner's noisy post-layout sigma_w, the same for every die (`rival_b.post_sigma_w`): at ss the pooled lower bound (278 ps), because a die's H_min is an entropy figure of the same row at the same corner and takes the same rule, while the single-run 307 ps was a high draw; at tt and ff the single run of `make rival_b-post`; `make rival_b-mc-post-rescore` re-scores the committed dice with a new post-layout sigma_w without re-simulating them.
 
 | corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
 |---|---|---|---|---|
-| **ss 1.08 V 125 C** (the row's corner) | 307 ps | 0.4928 / 0.0041 / 0.485..0.501 | 0.905 / 0.866..0.939 | **13 of 40** |
+| **ss 1.08 V 125 C** (the row's corner) | 278 ps (pooled lower bound) | 0.4928 / 0.0041 / 0.485..0.501 | 0.885 / 0.845..0.920 | **34 of 40** |
 | tt 1.2 V 27 C | 141 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.787 / 0.749..0.819 | **40 of 40** |
 | ff 1.32 V -40 C | 68 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.553 / 0.519..0.580 | **40 of 40** |
 
-For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 1.04x), 2.61x at tt (0.79x now) and 3.82x at ff (0.58x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
+For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 0.94x at the pooled lower bound), 2.61x at tt (0.79x now) and 3.82x at ff (0.58x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
 
 ## What binds (all listed in `spec/unmet.toml` under issue 20 where a test measures them)
 
-- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.916 (ss), 0.792 (tt), 0.556 (ff), and 13 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
+- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.896 at ss (the 95 % lower bound of the pooled kappa; 0.906 at its mean), 0.792 (tt), 0.556 (ff), and 34 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
 - **Current at ff pre-layout**: 79.8 uA in the split benches, 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
 - **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.0013 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: the runs test fails after vN at tt and ff pre-layout and runs and approximate entropy at ff post-layout.
 - **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
@@ -87,6 +105,7 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 - Pre-layout, per corner: slow bench ~101k, fast benches (2 tap benches + bare-ring jitter) ~85k.
 - Post-layout, per corner: slow bench ~129k, fast benches (2 tap benches of 10 periods + 150 loaded-ring periods) ~136k.
 - 40-dice run: ~1940 per die, 77.5k per corner.
+- Pooled ss slow-ring kappa (`make rival_b-post-pool`): ~129.6k per run, 1.037M for 8 runs of 400 periods.
 - The slow-ring bench without the flops' clock pins runs ~6x faster than with them; the buffer isolates them, so they are left out of that bench. The fast ring with 5 dfrbp_1 on its taps is ~15x slower per simulated ns than the bare ring: pre-layout its kappa comes from the bare ring, tap delays and current from the short loaded benches.
 - The trnoise step NT = t_stage/5, and ngspice's max step = NT/2. The slow bench needs `.option minbreak=1e-13`: without it ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
 
@@ -120,10 +139,11 @@ Each figure is recorded with `figures.record` and held by `spec.check` against t
 | bit_rate, core_current, vn_bias | tt / ss / ff pre (short-form noisy benches: 60 slow, 60 fast, 14 tap periods) | `tests/test_rival_b.py` |
 | min_entropy | ss pre | `test_min_entropy_slowest_corner` |
 | bit_rate, core_current | tt / ss / ff post (noiseless resim windows) | `tests/test_rival_b_postlayout.py::test_post_layout` |
-| min_entropy, vn_bias | ss post (short form: 200 slow periods, 6 tap periods) | `test_ss_post_layout_entropy` |
+| min_entropy | ss post: H_min at the pooled lower bound, from the committed `reports/rival_b_post_pool.csv` | `test_ss_post_layout_min_entropy_pooled` |
+| pool consistency gate (kappa_s within x1.4 of the pooled mean), vn_bias | ss post (short form: 200 slow periods, 6 tap periods) | `test_ss_post_layout_entropy`; the gate just past each side: `test_pool_gate_just_past_each_side`, `test_pool_gate_width_against_repeatability` |
 | vn_bias | tt / ff post | `test_post_layout_vn_bias` |
 | mc_spread (report) | ss post, 4 dice | `test_mc_post_short_ss` |
 | min_entropy of every die | mc tt / ss / ff post (the committed 40 dice) | `tests/test_mismatch_dice.py` |
 | P1 one source, re-score, kappa report | committed reports | `tests/test_rival_b.py` (no ngspice) |
 
-Commands: `make rival_b`, `make rival_b-post`, `make rival_b-mc-post-rescore`, `make rival_b-model`; CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
+Commands: `make rival_b`, `make rival_b-post`, `make rival_b-post-pool`, `make rival_b-mc-post-rescore`, `make rival_b-model`; CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
