@@ -17,3 +17,11 @@ ALL_TARGETS += rival_a-mc-sampler
 .PHONY: rival_a-mc-sampler
 rival_a-mc-sampler: setup kpex
 	$(PY) -m shiver.corebench --mc-a-sampler --mc-corners tt,ss,ff --jobs 2
+
+# rival A: the committed 40 dice of reports/rival_a_mc_sampler.csv scored again with the white jitter of
+# reports/rival_a_postlayout.csv, WITHOUT re-simulating the dice (their patterns are noiseless: f_fast,
+# duty, skew, d_eff do not depend on the noise sizing); rewrites the csv (hmin, sigma_w, header naming
+# both origins) and the sampler section of reports/rival_a_mc.md.  No ngspice.
+.PHONY: rival_a-mc-sampler-rescore
+rival_a-mc-sampler-rescore: setup
+	$(PY) -m shiver.corebench --mc-a-sampler --rescore --jitter-csv $(CURDIR)/reports/rival_a_postlayout.csv

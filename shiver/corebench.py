@@ -35,6 +35,9 @@ run period (C).
 
 CLI: python -m shiver.corebench --sweep [--corners all|short] [--cores ABC]
      python -m shiver.corebench --mc-a     (rival A, 40 runs, seed from spec)
+     python -m shiver.corebench --mc-a-sampler [--rescore] [--jitter-csv CSV]
+                                           (rival A, per-die d_eff and H_min on the kpex core;
+                                            --rescore: the committed dice with a new sigma_w, no ngspice)
 """
 from __future__ import annotations
 
@@ -486,6 +489,26 @@ def _jitter_rows(path) -> dict:
     return {r["corner"]: r for r in paths.csv_rows(path)}
 
 
+#: where the 40-dice run takes each corner's white jitter (the noisy post-layout benches)
+MC_SIGMA_CSV = paths.REPORTS / "rival_a_postlayout.csv"
+
+
+def sigma_w_row(j: dict) -> float:
+    """A corner's white jitter over one slow period from a rival A jitter-csv row:
+    sqrt(kappa_fast^2 + kappa_slow^2) / sqrt(f_slow) (as rival_a.sigma_w)."""
+    return float(np.hypot(float(j["kappa_fast"]), float(j["kappa_slow"])) / np.sqrt(float(j["f_slow"])))
+
+
+def mc_sigma_w(path=None) -> dict:
+    """{corner name (mos_...): sigma_w} of every corner of a rival A jitter csv."""
+    return {"mos_" + k: sigma_w_row(j) for k, j in _jitter_rows(path or MC_SIGMA_CSV).items()}
+
+
+def _rel(p) -> str:
+    p = Path(p).resolve()
+    return str(p.relative_to(paths.ROOT)) if p.is_relative_to(paths.ROOT) else str(p)
+
+
 def _steps(log: str) -> int:
     """Accepted transient time points of one ngspice run (its cost)."""
     import re
@@ -518,13 +541,13 @@ def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, run
     sp = spec.load()["mc_spread"]
     runs, seed0 = runs or int(sp["runs"]), seed0 or int(sp["seed"])
     netlist = netlist or ra.layout().extracted()
-    jitter_csv = jitter_csv or paths.REPORTS / "rival_a_postlayout.csv"
+    jitter_csv = jitter_csv or MC_SIGMA_CSV
     jit = _jitter_rows(jitter_csv)
     out = {}
     for c in corners:
         n = spice.corner_name(c)
         j = jit[n.replace("mos_", "")]
-        sig = float(np.hypot(float(j["kappa_fast"]), float(j["kappa_slow"])) / np.sqrt(float(j["f_slow"])))
+        sig = sigma_w_row(j)
         T0 = 1 / float(j["f_fast"])
         base = f"corebench/mc_a_sampler{tag}/{n}"
         deck = lambda: ra.ring_deck(c, "fast", n_periods=ring_periods, t_period=T0, netlist_path=netlist)
@@ -563,7 +586,25 @@ def mc_a_sampler(corners=spice.SHORT_CORNERS, netlist=None, jitter_csv=None, run
         for sub in ["nom"] + [f"die{k}" for k in range(runs)]:     # the sampler runs' logs
             steps += sum(_steps(p.read_text()) for p in (paths.WORK / f"rival_a_mc{tag}" / n / sub).rglob("ngspice.log"))
         out[c] = dict(nominal=nom, dies=dies, sigma_w=sig, steps=steps, runs=runs, seed0=seed0,
-                      netlist=str(netlist), ring_periods=ring_periods, n_bisect=n_bisect)
+                      netlist=str(netlist), ring_periods=ring_periods, n_bisect=n_bisect,
+                      sigma_src=_rel(jitter_csv))
+    return out
+
+
+def rescore_mc_sampler(res: dict, sigma: dict, sigma_src: str) -> dict:
+    """The dice of a committed 40-dice run (read_mc_sampler_csv) scored again
+    with another white jitter, WITHOUT re-simulating them: each die's static
+    sampled pattern (f_fast, duty, skew, d_eff: noiseless, from the MC run) is
+    kept, and hmin = jitter.hmin_A(sigma_w, 1/f_fast, d_eff) is recomputed
+    with sigma = {corner name: sigma_w} (mc_sigma_w of `sigma_src`).  The
+    run's own cost (steps, ring periods, bisection steps) stays with it."""
+    from . import jitter
+    out = {}
+    for n, x in res.items():
+        sig = float(sigma[n])
+        rs = lambda d: {**d, "hmin": jitter.hmin_A(sig, 1 / d["f_fast"], d["d_eff"])}
+        out[n] = {**x, "nominal": rs(x["nominal"]), "dies": [rs(d) for d in x["dies"]],
+                  "sigma_w": sig, "sigma_src": sigma_src, "rescored": True}
     return out
 
 
@@ -605,14 +646,32 @@ MC_SAMPLER_COLS = ["corner", "run", "seed", "f_fast", "duty", "skew", "d_eff", "
                    "ring_periods", "n_bisect"]
 
 
+RESCORE_CMD = "`make rival_a-mc-sampler-rescore` (python -m shiver.corebench --mc-a-sampler --rescore)"
+
+
+def _sigma_origin(res: dict) -> str:
+    """Where the sigma_w (and so hmin) of a run's csv/report comes from."""
+    src = sorted({x.get("sigma_src") or _rel(MC_SIGMA_CSV) for x in res.values()})
+    how = ("re-scored by " + RESCORE_CMD + ", the dice not re-simulated"
+           if any(x.get("rescored") for x in res.values()) else "scored in the MC run")
+    return (f"sigma_w = the corner's white jitter from {', '.join(src)} (sqrt(kappa_fast^2 + "
+            f"kappa_slow^2) / sqrt(f_slow), the noisy post-layout benches), the same for every die; "
+            f"hmin {how}")
+
+
 def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
     """One row per die (run 'nom': the nominal die, no mismatch) and corner;
-    steps (accepted time points of the corner's MC runs) on the nominal row."""
+    steps (accepted time points of the corner's MC runs) on the nominal row.
+    The header names the origin of each figure: the per-die patterns from the
+    MC run, sigma_w from which jitter csv (and whether hmin was re-scored)."""
     with open(path, "w", newline="") as fh:
-        fh.write("# rival A, fixed-seed MC of the sampled pattern per die (`make rival_a-mc-sampler`, "
-                 "python -m shiver.corebench --mc-a-sampler): kpex core, noiseless fast ring + sampler "
-                 "decision skew under kit mismatch; hmin = jitter.hmin_A(sigma_w, 1/f_fast, d_eff), sigma_w "
-                 "from the noisy benches. Units: Hz, s. A spread between dice, never entropy.\n")
+        fh.write("# rival A, fixed-seed MC of the sampled pattern per die: f_fast, duty, skew, d_eff (and "
+                 "steps, ring_periods, n_bisect: the MC run's own cost and settings) from the 40-dice MC run "
+                 "(`make rival_a-mc-sampler`, python -m shiver.corebench --mc-a-sampler): kpex core, "
+                 "noiseless fast ring + sampler decision skew under kit mismatch. hmin = "
+                 "jitter.hmin_A(sigma_w, 1/f_fast, d_eff). Units: Hz, s. A spread between dice, never "
+                 "entropy.\n")
+        fh.write(f"# {_sigma_origin(res)}.\n")
         w = csv.DictWriter(fh, MC_SAMPLER_COLS)
         w.writeheader()
         for c, x in res.items():
@@ -628,10 +687,17 @@ def write_mc_sampler_csv(res: dict, path=MC_SAMPLER_CSV):
 
 
 def read_mc_sampler_csv(path=MC_SAMPLER_CSV) -> dict:
-    """{corner name: dict(nominal, dies, sigma_w, steps)} as written by write_mc_sampler_csv."""
+    """{corner name: dict(nominal, dies, sigma_w, steps)} as written by write_mc_sampler_csv
+    (plus sigma_src and rescored when its header says so)."""
+    import re
+    head = "".join(ln for ln in open(path) if ln.startswith("#"))
+    m = re.search(r"sigma_w = the corner's white jitter from (\S+) ", head)
+    meta = dict(sigma_src=m.group(1)) if m else {}
+    if "re-scored by" in head:
+        meta["rescored"] = True
     out = {}
     for r in paths.csv_rows(path):
-        x = out.setdefault(r["corner"], dict(dies=[], sigma_w=float(r["sigma_w"]), steps=0))
+        x = out.setdefault(r["corner"], dict(dies=[], sigma_w=float(r["sigma_w"]), steps=0, **meta))
         d = dict(run=None if r["run"] == "nom" else int(r["run"]), seed=int(r["seed"]) if r["seed"] else None,
                  **{k: float(r[k]) for k in ("f_fast", "duty", "skew", "d_eff", "hmin")})
         if d["run"] is None:
@@ -656,7 +722,8 @@ def _deff_window(sig, T, h=0.9):
 
 def mc_sampler_report(res: dict, path=MC_MD) -> str:
     """The sampler section of reports/rival_a_mc.md from {corner name: ...}
-    (read_mc_sampler_csv); the ring-MC part above the section is kept."""
+    (read_mc_sampler_csv); the ring-MC part above the section and the
+    sections after it (per-device sensitivity) are kept."""
     sp = spec.load()
     lim = sp["min_entropy"]["limit"]
     L = [MC_SAMPLER_MARK + ": per-die d_eff and H_min (post-layout)", "",
@@ -676,13 +743,14 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
          "* skew = dt_rise - dt_fall: `rival_a.latch_char` on the core with the fast ring broken at f0, "
          "bisection (10 steps: 0.6 ps, or 9: 1.2 ps, per corner in the table) in a +-0.3 ns bracket around "
          "the nominal die's decision point;",
-         "* d_eff = duty + skew / T_fast; H_min = jitter.hmin_A(sigma_w, T_fast, d_eff), sigma_w the "
-         "corner's white jitter from the noisy post-layout benches (reports/rival_a_postlayout.csv), the "
-         "same for every die.", "",
+         "* d_eff = duty + skew / T_fast; H_min = jitter.hmin_A(sigma_w, T_fast, d_eff); "
+         f"{_sigma_origin(res)}.", "",
+         "The per-die patterns (T_fast, duty, skew, d_eff) and the steps are the MC run's; sigma_w, "
+         "H_min, the d_eff window and the dice below 0.9 follow the jitter file named above.", "",
          "Mismatch is a die's *static* bias, never entropy: the spread below is of the per-die bound "
          "(which share of dice have a sampled pattern far enough from 50 % that H_min < 0.9), the jitter "
          "that makes the entropy is the noisy benches' and is not touched by the MC.", "",
-         "| corner | sigma_w / T_fast | nominal d_eff, H_min | d_eff mean / sd / min..max | skew mean / sd "
+         "| corner | sigma_w, / T_fast | nominal d_eff, H_min | d_eff mean / sd / min..max | skew mean / sd "
          "| duty sd | H_min mean / sd / min | d_eff window for H_min >= 0.9 | dice below 0.9 | steps "
          "| ring periods, bisection steps |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -693,7 +761,7 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
         T0 = 1 / nom["f_fast"]
         w = _deff_window(x["sigma_w"], T0, lim)
         below = int((a["hmin"] < lim).sum())
-        L.append(f"| {n} | {x['sigma_w'] * nom['f_fast']:.2f} | {nom['d_eff']:.4f}, {nom['hmin']:.4f} | "
+        L.append(f"| {n} | {x['sigma_w'] * 1e12:.0f} ps, {x['sigma_w'] * nom['f_fast']:.2f} | {nom['d_eff']:.4f}, {nom['hmin']:.4f} | "
                  f"{a['d_eff'].mean():.4f} / {a['d_eff'].std(ddof=1):.4f} / {a['d_eff'].min():.4f}.."
                  f"{a['d_eff'].max():.4f} | {a['skew'].mean() * 1e12:.1f} / {a['skew'].std(ddof=1) * 1e12:.1f} ps | "
                  f"{a['duty'].std(ddof=1):.4f} | {a['hmin'].mean():.4f} / {a['hmin'].std(ddof=1):.4f} / "
@@ -707,8 +775,10 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
             f"{d['run']} {1e12 / d['f_fast']:.0f} {d['duty']:.4f} {d['skew'] * 1e12:.1f} {d['d_eff']:.4f} "
             f"{d['hmin']:.3f}" for d in x["dies"]))
     sec = "\n".join(L) + "\n"
-    head = Path(path).read_text().split(MC_SAMPLER_MARK)[0] if Path(path).exists() else ""
-    Path(path).write_text(head.rstrip("\n") + "\n\n" + sec)
+    old = Path(path).read_text() if Path(path).exists() else ""
+    head, _, rest = old.partition(MC_SAMPLER_MARK)
+    tail = rest[rest.index("\n## "):] if "\n## " in rest else ""     # the sections after this one are kept
+    Path(path).write_text(head.rstrip("\n") + "\n\n" + sec + tail)
     return sec
 
 
@@ -726,6 +796,12 @@ def main(argv=None):
     ap.add_argument("--mc-a", action="store_true")
     ap.add_argument("--mc-a-sampler", action="store_true",
                     help="rival A: per-die d_eff and H_min (fast ring + sampler skew under mismatch, kpex core)")
+    ap.add_argument("--rescore", action="store_true",
+                    help="with --mc-a-sampler: no simulation; the committed dice of reports/rival_a_mc_sampler.csv "
+                         "(their static patterns) scored again with sigma_w from --jitter-csv; rewrites the csv "
+                         "and the sampler section of reports/rival_a_mc.md")
+    ap.add_argument("--jitter-csv", type=Path, default=MC_SIGMA_CSV,
+                    help="--mc-a-sampler: the corners' white jitter (default reports/rival_a_postlayout.csv)")
     ap.add_argument("--mc-corners", default="tt,ss,ff")
     ap.add_argument("--runs", type=int, default=None)
     ap.add_argument("--ring-periods", type=int, default=40, help="--mc-a-sampler: noiseless fast-ring periods")
@@ -742,7 +818,12 @@ def main(argv=None):
         print(MD.read_text())
     if a.mc_a:
         print(mc_a_report(mc_a(jobs=a.jobs)))
-    if a.mc_a_sampler:
+    if a.mc_a_sampler and a.rescore:
+        src = paths.need(a.jitter_csv, "make rival_a-post-entropy")
+        res = rescore_mc_sampler(read_mc_sampler_csv(), mc_sigma_w(src), _rel(src))
+        write_mc_sampler_csv(res)
+        print(mc_sampler_report(read_mc_sampler_csv()))
+    elif a.mc_a_sampler:
         net = None
         res = {}
         if a.keep and MC_SAMPLER_CSV.exists():      # corners already measured and not rerun
@@ -754,7 +835,7 @@ def main(argv=None):
                 net = ra.layout().extracted()
             res.update(mc_a_sampler([c], netlist=net, runs=a.runs, jobs=a.jobs,
                                     ring_periods=a.ring_periods, n_bisect=a.n_bisect,
-                                    jitter_csv=paths.REPORTS / "rival_a_postlayout.csv"))
+                                    jitter_csv=a.jitter_csv))
             write_mc_sampler_csv(res)
         print(mc_sampler_report(read_mc_sampler_csv()))
 

@@ -928,6 +928,22 @@ def post_report(pl: dict) -> str:
                    f"{(lr.dt_rise - lr.dt_fall) * 1e12 if lr else float('nan'):.1f} ps | "
                    f"{de:.4f}{pq('duty', '.4f')} | **{h:.4f}**{pq('hmin', '.4f')} |")
         chk.append(spec.check("min_entropy", h, f"{n} post-layout"))
+    out += ["", "## Measured against model kappa, per ring and corner", "",
+            "kappa model: shiver.jitter.stage_delay_variance with the kit-extracted parameters of the ring's "
+            "inverter (shiver.devparams, 3-stage ring; build/rival_a/devparams_<ring>.csv written by "
+            "`make rival_a-jitter`, the same figure as reports/rival_a_jitter.md). It knows neither the "
+            "ring's buffer load nor the layout's wiring. Pre-layout kappa: reports/rival_a_jitter.csv (ring "
+            "alone with its buffer load); post-layout: the table above (ring inside the extracted core).", "",
+            "| corner | ring | kappa model | kappa pre | pre/model | kappa post | post/model | post/pre |",
+            "|---|---|---|---|---|---|---|---|"]
+    for c, d in by.items():
+        q = pre.get(spice.corner_name(c).replace("mos_", ""), {})
+        for k in ("fast", "slow"):
+            km = model_kappa(c, k)
+            kp = float(q[f"kappa_{k}"]) if q.get(f"kappa_{k}") else float("nan")
+            ko = d[k].kappa
+            out.append(f"| {spice.corner_name(c)} | {k} | {km:.3g} | {kp:.3g} | {kp / km:.2f} | {ko:.3g} | "
+                       f"{ko / km:.2f} | {ko / kp:.2f} |")
     out += ["", "sigma(dT) points (s) of the noisy post-layout ring runs:", ""]
     for r in pl["results"]:
         out.append(f"- {spice.corner_name(r.corner)} {r.kind} ({r.n_edges} edges): " + ", ".join(

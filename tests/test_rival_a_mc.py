@@ -86,3 +86,58 @@ def test_sensitivity_alter_sets_the_kit_sigma_on_one_device():
 def test_post_device_names_maps_every_device(post_net):
     m = ra.post_device_names(post_net)
     assert len(m) == len(set(m.values())) == 50 and {k.lower() for k in m} == {d[0] for d in ra.devices(ra.netlist())}
+
+
+# --------------------------------------------------------------------------- re-scoring the dice
+CASE_MC = paths.ROOT / "tests" / "cases" / "rival_a_mc_sampler_c016461.csv"   # the MC run as it scored itself
+
+
+def _tol(x, d):
+    """What the csv's printed digits allow between a die's written hmin and one recomputed
+    from its written d_eff (5 decimals) and sigma_w (5 significant digits): half a unit of
+    hmin's last digit plus |dH/dd_eff| and |dH/dsigma| times half a unit of theirs."""
+    from shiver import jitter
+    T, de, s = 1 / d["f_fast"], d["d_eff"], x["sigma_w"]
+    dd = abs(jitter.hmin_A(s, T, de + 1e-4) - jitter.hmin_A(s, T, de - 1e-4)) / 2e-4
+    ds = abs(jitter.hmin_A(s * 1.001, T, de) - jitter.hmin_A(s * 0.999, T, de)) / (0.002 * s)
+    return 0.5e-5 + dd * 0.5e-5 + ds * 0.5e-4 * s + 1e-9
+
+
+def test_rescore_with_own_sigma_reproduces_the_mc_runs_hmin(tmp_path):
+    """corebench.rescore_mc_sampler (make rival_a-mc-sampler-rescore) on the 40-dice run as
+    the MC run wrote it (tests/cases: commit c016461, hmin scored inside the run from
+    unrounded figures), given that csv's own sigma_w: every die's hmin comes back within
+    the csv's printed precision, and so do the dice below 0.9 per corner; a csv written
+    from the result reads back the same patterns.  A different sigma_w moves hmin."""
+    old = cb.read_mc_sampler_csv(CASE_MC)
+    assert set(old) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}
+    lim = spec.load()["min_entropy"]["limit"]
+    new = cb.rescore_mc_sampler(old, {n: x["sigma_w"] for n, x in old.items()}, CASE_MC.name)
+    worst = 0.0
+    for n, x in old.items():
+        for a, b in zip([x["nominal"]] + x["dies"], [new[n]["nominal"]] + new[n]["dies"]):
+            assert (a["run"], a["f_fast"], a["d_eff"]) == (b["run"], b["f_fast"], b["d_eff"])
+            assert abs(a["hmin"] - b["hmin"]) <= _tol(x, a), (n, a["run"], a["hmin"], b["hmin"])
+            worst = max(worst, abs(a["hmin"] - b["hmin"]))
+        assert sum(d["hmin"] < lim for d in x["dies"]) == sum(d["hmin"] < lim for d in new[n]["dies"]), n
+    print(f"largest |hmin rescored - hmin of the MC run| {worst:.2g} over 123 dice")
+    p = tmp_path / "mc.csv"
+    cb.write_mc_sampler_csv(new, p)
+    back = cb.read_mc_sampler_csv(p)
+    assert back[n]["rescored"] and back[n]["sigma_src"] == CASE_MC.name
+    assert [d["skew"] for d in back[n]["dies"]] == [d["skew"] for d in old[n]["dies"]]
+    low = cb.rescore_mc_sampler(old, {k: 0.5 * v["sigma_w"] for k, v in old.items()}, "x")
+    assert all(a["hmin"] < b["hmin"] - 1e-3 for a, b in zip(low[n]["dies"], old[n]["dies"]))
+
+
+def test_committed_dice_are_scored_with_the_committed_post_layout_jitter():
+    """reports/rival_a_mc_sampler.csv's sigma_w is the white jitter of reports/rival_a_postlayout.csv
+    at each corner, and its hmin column is what hmin_A gives with it on each die's written d_eff:
+    a new `make rival_a-post-entropy` without `make rival_a-mc-sampler-rescore` fails here."""
+    res = cb.read_mc_sampler_csv()
+    sig = cb.mc_sigma_w(paths.REPORTS / "rival_a_postlayout.csv")
+    again = cb.rescore_mc_sampler(res, sig, "reports/rival_a_postlayout.csv")
+    for n, x in res.items():
+        assert f"{x['sigma_w']:.5g}" == f"{sig[n]:.5g}", (n, x["sigma_w"], sig[n])
+        assert [f"{d['hmin']:.5f}" for d in [x["nominal"]] + x["dies"]] == \
+            [f"{d['hmin']:.5f}" for d in [again[n]["nominal"]] + again[n]["dies"]], n

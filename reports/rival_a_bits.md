@@ -7,6 +7,6 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9968 | 0.9924 | 0.0063 | 0.0856 | 0.3542 | 0.4324 | FAIL | PASS (9/10) | FAIL (8/10) | 0.5014 | 0.00102 | 2.476 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 0.9700 | 0.9653 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5109 | 0.00036 | 1.412 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.9340 | 0.9441 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4815 | 0.00066 | 3.902 Mbit/s | PASS | PASS |
+| A | tt_1.20V_27C | 0.9711 | 0.9928 | 0.0161 | 0.6127 | 0.0000 | 0.3042 | FAIL | PASS (9/10) | PASS (9/10) | 0.5012 | 0.00129 | 2.476 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9700 | 0.9681 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5099 | 0.00095 | 1.412 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.7699 | 0.9440 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (4/10) | 0.4815 | 0.00085 | 3.902 Mbit/s | FAIL | PASS |
