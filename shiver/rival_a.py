@@ -158,6 +158,15 @@ def ring_noise(corner, kind, t_stage, s=SIZES):
 
 POST_RING_TPL = paths.BENCHES / "rival_a_post_ring.tpl"
 
+#: max step of a NOISY ring run, T / n.  The slow ring's stage (L = 12 um, sub-uA) is
+#: moved by its trnoise sources a large fraction of its own current; at T/60 the
+#: integration error per edge made a flat sigma(dT) floor that the kappa fit read as
+#: white jitter (inside the extracted core at tt: kappa 7.9e-7 at T/60, 2.6e-7 at
+#: T/600, 2.1e-7 at T/1800, 2.35e-7 at T/5400, same noise seed; the ring alone
+#: 2.34e-7 / 2.08e-7 / 2.12e-7 at T/60 / T/600 / T/1800).  Noiseless runs keep T/60
+#: (their floor is 1e-11 s).
+NOISY_STEPS = {"fast": 60, "slow": 1800}
+
 
 def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
               scale=1.0, seed=1, s=SIZES, netlist_path=None) -> str:
@@ -180,6 +189,8 @@ def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
                        for i in range(3))
     tstop = n_periods * t_period
     tmax = min(nt, t_period / 60) if nt else t_period / 60
+    if inv is not None:
+        tmax = min(tmax, t_period / NOISY_STEPS[kind])
     if netlist_path is not None:
         hold = "Vhold xa.f0 0 0" if kind == "slow" else "Vhold xa.s0 0 0"
         return Template(POST_RING_TPL.read_text()).substitute(
@@ -448,7 +459,8 @@ def jitter_report(results, hm) -> str:
            "Command: `make rival_a-jitter` (`python -m shiver.rival_a --jitter`). Each ring of the core "
            "alone with its buffer load (benches/rival_a_ring.tpl), one nmos and one pmos trnoise "
            "drain-current source per stage sized from `.noise` on that ring's inverter at its trip "
-           "point (shiver.noise), NT = t_stage/5. sigma(dT) = std of t[k+m] - t[k] over rising "
+           "point (shiver.noise), NT = t_stage/5; max step T/60 (fast ring) and T/1800 (slow ring: at T/60 "
+           "its integration error made a flat sigma(dT) floor, rival_a.NOISY_STEPS). sigma(dT) = std of t[k+m] - t[k] over rising "
            "crossings at VDD/2; kappa, zeta from sigma^2 = kappa^2 dT + zeta^2 dT^2 (shiver.jitter.fit_kappa_zeta). "
            "Model kappa: shiver.jitter.stage_delay_variance with the kit-extracted parameters of the "
            "same inverter (shiver.devparams, 3-stage ring).", "",
@@ -897,7 +909,8 @@ def post_report(pl: dict) -> str:
            "`post_netlist` (ring nodes by name). The pre-layout flow of `make rival_a-jitter` is run on it "
            "unchanged except for the netlist: each ring *inside the extracted core* "
            "(benches/rival_a_post_ring.tpl) gets one nmos and one pmos trnoise drain-current source per "
-           "stage, sized from `.noise` on that ring's inverter (shiver.noise); kappa/zeta from the "
+           "stage, sized from `.noise` on that ring's inverter (shiver.noise), max step T/60 (fast) and "
+           "T/1800 (slow ring, rival_a.NOISY_STEPS); kappa/zeta from the "
            "two-sample std of VDD/2 crossings (shiver.jitter.fit_kappa_zeta). For the slow-ring run the "
            "fast ring is held by a bench source on f0; for the fast-ring run the slow ring is held at s0 = 0 "
            "(clk low, master TG transparent: the sampling state), so the sampler's clock does not "

@@ -4,12 +4,12 @@ Command: `make rival_a-jitter` (`python -m shiver.rival_a --model --jitter`).  s
 
 | corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | decision pt rise / fall | skew | d_eff | H_min duty 0.5 | **H_min d_eff** | clk->Q |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt_1.20V_27C | 343 ps | 159 ps | 0.46 | 0.457 | -91 / -106 ps | 15.1 ps | 0.5008 | 0.9733 | **0.9710** | 152 ps |
-| mos_ss_1.08V_125C | 552 ps | 343 ps | 0.62 | 0.465 | -116 / -141 ps | 24.9 ps | 0.5102 | 0.9991 | **0.9700** | 247 ps |
-| mos_ff_1.32V_m40C | 227 ps | 76 ps | 0.34 | 0.451 | -68 / -75 ps | 6.8 ps | 0.4813 | 0.8162 | **0.7698** | 84 ps |
+| mos_tt_1.20V_27C | 343 ps | 136 ps | 0.39 | 0.457 | -91 / -106 ps | 15.1 ps | 0.5012 | 0.9177 | **0.9145** | 152 ps |
+| mos_ss_1.08V_125C | 552 ps | 279 ps | 0.50 | 0.465 | -116 / -141 ps | 24.9 ps | 0.5103 | 0.9880 | **0.9588** | 247 ps |
+| mos_ff_1.32V_m40C | 227 ps | 77 ps | 0.34 | 0.451 | -68 / -75 ps | 6.8 ps | 0.4812 | 0.8217 | **0.7749** | 84 ps |
 
 ```
-min_entropy   mos_tt_1.20V_27C         limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.971 bit/bit  margin 0.07096 bit/bit PASS
-min_entropy   mos_ss_1.08V_125C        limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.97 bit/bit   margin 0.06996 bit/bit PASS
-min_entropy   mos_ff_1.32V_m40C        limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.7698 bit/bit margin -0.1302 bit/bit FAIL
+min_entropy   mos_tt_1.20V_27C         limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.9145 bit/bit margin 0.01453 bit/bit PASS
+min_entropy   mos_ss_1.08V_125C        limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.9588 bit/bit margin 0.0588 bit/bit PASS
+min_entropy   mos_ff_1.32V_m40C        limit >= 0.9 bit/bit   brief 'at least 0.9 at the slowest corner'  measured 0.7749 bit/bit margin -0.1251 bit/bit FAIL
 ```
