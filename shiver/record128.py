@@ -737,7 +737,11 @@ NOTES = {
          "sampling instant = rising crossing of the sampler's internal clk, phase from the "
          "rising crossings of f2 (Q follows f2: d = !f2 and the DFF output stage inverts); the "
          "bit is Q 0.3 T_slow after the edge.  "
-         "Two start-up strobes per run are dropped.",
+         "Two start-up strobes per run are dropped.  The committed 65 bits were recorded before "
+         "issue 15, with the slow ring's white drain noise sized on the GHz plateau (3-4x the "
+         "in-band PSD); the reference is driven by "
+         "the current reports/rival_a_jitter.csv (in-band sizing), so the two differ in their noise "
+         "sizing until the record is re-run.",
     "b": "\nB: the whole core (blocks/rival_b/rival_b.spice: rings, clock gate, five sg13g2_dfrbp_1 "
          "and the XOR encoder) with trnoise per ring stage from rival_b.dev_noise (NT = t_d/5, "
          "max step NT/2, the rival's own sizing); position = tap crossings since the last f0 "
