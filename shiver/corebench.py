@@ -765,7 +765,7 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
                  f"{a['d_eff'].mean():.4f} / {a['d_eff'].std(ddof=1):.4f} / {a['d_eff'].min():.4f}.."
                  f"{a['d_eff'].max():.4f} | {a['skew'].mean() * 1e12:.1f} / {a['skew'].std(ddof=1) * 1e12:.1f} ps | "
                  f"{a['duty'].std(ddof=1):.4f} | {a['hmin'].mean():.4f} / {a['hmin'].std(ddof=1):.4f} / "
-                 f"{a['hmin'].min():.4f} | {w[0]:.3f}..{w[1]:.3f} | **{below} of {len(dd)}** | {x['steps']} | "
+                 f"{a['hmin'].min():.4f} | {f'{w[0]:.3f}..{w[1]:.3f}' if w[0] == w[0] else 'none'} | **{below} of {len(dd)}** | {x['steps']} | "
                  f"{x.get('ring_periods', '')}, {x.get('n_bisect', '')} |")
     L += ["", "steps: accepted ngspice time points of the corner's MC runs (40 ring runs and 40 x (3 + 2 n_bisect) "
           "sampler runs; the nominal die's ~30 runs not counted).", "",

@@ -7,6 +7,6 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9908 | 0.9862 | 0.0000 | 0.0464 | 0.0000 | 0.3807 | FAIL | FAIL (6/10) | PASS (9/10) | 0.5035 | 0.00032 | 1.886 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 0.9689 | 0.9631 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5117 | 0.00003 | 1.054 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.9113 | 0.9122 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4699 | 0.00062 | 3.035 Mbit/s | PASS | PASS |
+| A | tt_1.20V_27C | 0.2433 | 0.9854 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5038 | 0.00025 | 1.885 Mbit/s | FAIL | PASS |
+| A | ss_1.08V_125C | 0.4593 | 0.9639 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5114 | 0.00065 | 1.053 Mbit/s | FAIL | PASS |
+| A | ff_1.32V_m40C | 0.0342 | 0.9131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.4703 | 0.00019 | 3.034 Mbit/s | FAIL | PASS |
