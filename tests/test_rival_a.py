@@ -6,7 +6,8 @@ Cost: the whole-core noiseless transient (core current) runs at tt and the
 two extremes (56.5k / 122k / 37.8k time points at tt / ss / ff, 20 ps max step;
 ~1.7 min wall for the three on two cores); tt and the slow corner take bit rate from the slow-ring
 bench and entropy from short noisy ring runs plus the sampler's decision
-points (the full whole-core table: `make rival_a-core`, reports/rival_a_core.md)."""
+points (slow ring 150 periods at max step T/1800, rival_a.NOISY_STEPS: ~2.7e5
+time points per run, two runs with the planted fault) (the full whole-core table: `make rival_a-core`, reports/rival_a_core.md)."""
 import shutil
 
 import pytest

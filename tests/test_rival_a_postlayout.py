@@ -96,10 +96,9 @@ def test_ss_post_layout_min_entropy():
     from shiver import rival_a as ra, spice
     c = spice.SLOW
     post = L.extracted(OUT / "post_h")
-    # 150 slow periods (as the long form): the slow ring's period jitter is not Gaussian
-    # (kurtosis ~5, ~1 period in 7 jumps by > 2 ns), so with 50 periods the kappa fit fell
-    # to 0.11-0.5x its median in 4 of 36 runs of this bench (H_min 0.006 once in CI);
-    # with 150 periods 18 runs gave 0.82-1.11x (session of 2026-12-16, issue 14)
+    # 150 slow periods, as the long form, at the slow ring's max step T/1800
+    # (rival_a.NOISY_STEPS: ~2.7e5 accepted time points for the slow ring; at T/60 the
+    # integration error made a flat sigma(dT) floor, with jumps of > 2 ns between periods)
     pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 150}, tag="_ci_post", core=False)
     r = pl["rows"][0]
     h = float(r["hmin"])

@@ -3,17 +3,23 @@
 Theory: 000 ch. 6 (a fast ring sampled by a slow, jittery ring; only the
 accumulated *white* jitter of one sampling period counts), 000 §6.5.1 (make the
 slow ring deliberately jittery: starved, minimum width, low current).
-Model: `shiver.jitter.hmin_A` — worst-case min-entropy of a 50 % square wave
+Model: `shiver.jitter.hmin_A` — worst-case min-entropy of a square wave of duty d
 sampled with white jitter sigma_w = sqrt(kappa_fast^2 + kappa_slow^2) *
-sqrt(T_slow); H_min >= 0.9 needs sigma_w >= ~0.38 T_fast.
+sqrt(T_slow); with d = 0.5, H_min >= 0.9 needs sigma_w >= ~0.39 T_fast.
+
+**Status: the core misses its entropy row after layout** (H_min 0.24 / 0.46 / 0.03 at
+tt / ss / ff; spec/unmet.toml, issue 19).  Pre-layout it passes at the slowest corner
+(0.959) and at tt (0.915) and misses at ff (0.775).  After layout the fast ring runs
+2.6-2.8x slower (its wiring) while the slow ring's white jitter does not grow, so
+sigma_w / T_fast falls to 0.12-0.23.
 
 ## Circuit (blocks/rival_a/rival_a.spice, .sch, .sym — all written by `python -m shiver.rival_a --netlist` from `shiver.rival_a.SIZES`)
 
 | part | devices (W/L um) | role |
 |---|---|---|
 | fast ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30 series) / p 0.30, L = 0.20 | the sampled phase; short L for a small T_fast |
-| slow ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30) / p 0.15, L = 12 | the jittery clock; long L -> sub-uA, weak-inversion switching, large kappa |
-| data buffer | inv n 0.15 / p 0.65, L 0.13 (`d_wn`, `d_wp`; 0.70 before the post-layout re-centring) | f2 -> d; p width sets the sampler's rise/fall skew (see below) |
+| slow ring | NAND2(EN) + 2 inv, n 0.15 (NAND 2x0.30) / p 0.15, L = 12 | the jittery clock; long L -> sub-uA, large kappa |
+| data buffer | inv n 0.15 / p 0.65, L 0.13 (`d_wn`, `d_wp`) | f2 -> d; p width sets the sampler's rise/fall skew (see below) |
 | clock buffers | inv 0.15/0.30 L 0.13 (cb1-cb3); BC4 0.30/0.60 (`c4_wn/wp`); BCK and BCT 0.45/0.90 (`c_wn/wp`) | s2 -> cb1 .. cb4 (`n_clk` = 4) -> clkb, cb4 -> always-on TG -> clk; the CLKO output inverter is driven from cb3 (clkb's phase), not from clkb |
 | sampler | static transmission-gate master-slave DFF (12 devices) + Q buffer | Q = f2 at the rising edge of clk |
 | pins | VDD VSS EN Q CLKO | CLKO = bit strobe (one raw bit per slow period) |
@@ -22,100 +28,110 @@ sqrt(T_slow); H_min >= 0.9 needs sigma_w >= ~0.38 T_fast.
 (not TSPC/dynamic) flop was chosen because the clock period is ~0.3–0.7 us and
 a dynamic node would leak away at 125 C.  EN low stops both rings (NAND stages).
 
-## Sizing from the model, and what the noisy benches say
+## Jitter: measured against the model
 
-Hand analysis (reports/milestone1_sizing.md, lead): fast 3-stage L=0.3, slow
-L=14, H_min 0.917 at the slowest corner but 0.38 at ff — the model's slow-ring
-kappa (1.5–2.9e-7) gives a thin margin.
+Every noisy bench injects one nmos and one pmos trnoise drain-current source per ring
+stage, sized from `.noise` on that ring's inverter at its trip point, with the white level
+taken in the ring's own band (`noise.band_for_stage(T/6)`: the decade below the stage's
+bandwidth, 0.24-2.4 MHz for the slow ring at tt; the L = 12 um devices' drain noise rises
+3-4x above ~10-30 MHz, which is not the ring's band).  Max step: T/60 for the fast ring,
+T/1800 for the slow ring (`rival_a.NOISY_STEPS`).  The slow ring needs the fine step: at
+T/60 its integration error per edge made a flat sigma(dT) floor (~1.6 ns at tt inside the
+extracted core) that the kappa fit read as white jitter.  Inside the extracted core at tt,
+same noise seed: kappa 7.9e-7 / 2.6e-7 / 2.1e-7 / 2.35e-7 at T/60 / 600 / 1800 / 5400; the
+ring alone 2.34e-7 / 2.08e-7 / 2.12e-7 at T/60 / 600 / 1800.  The fast ring is converged at
+T/60 (in the core at tt, T/300 moves the first-lag sigma by 4 %).
 
-Measured with trnoise sized from `.noise` (reports/rival_a_jitter.md):
+Model kappa: `shiver.jitter.stage_delay_variance` with the kit-extracted parameters of the
+same inverter (`shiver.devparams`, 3-stage ring; `python -m shiver.rival_a --model`, part of
+`make rival_a-jitter`).  It knows
+neither the buffer load nor the layout's wiring.  Measured (reports/rival_a_jitter.md
+pre-layout, ring alone with its buffer load; reports/rival_a_postlayout.md post-layout,
+the ring inside the extracted core, where the same table is):
 
-* the **fast** ring's kappa agrees with the model within 16 % (meas/model 0.84–1.04);
-* the **slow** ring's kappa is **2.3–3.0x the model** (3.5e-7 tt, 8.1e-7 ss,
-  2.8e-7 ff).  Reason: the model's thermal term uses the square-law
-  gm/I = 2/(VDD-Vt); the L = 12 um stage switches in weak/moderate inversion
-  (`.noise` trip-point current 0.05–0.25 uA, white drain noise ~2qI), where
-  gm/I ~ 1/(n Ut) is ~10x larger, i.e. ~3x in kappa.  This is a model
-  limitation for starved rings, not a bench artefact: the noiseless floor of
-  the same bench is kappa 2.3e-8 (3 % of the noisy figure, 0.1 % in variance).
-* Flicker: zeta up to 1.3e-4 (slow ring, ss); corner dT (kappa/zeta)^2 ~ 40 us,
-  far above one sampling period (0.26–0.71 us).  Flicker is not counted.
-
-With the measured kappa the design has room, so the fast ring went from
-L = 0.3 to L = 0.2 (smaller T_fast, more entropy at ff) and the slow ring from
-L = 14 to 12 (bit rate margin at ss: 1.41 Mbit/s).
-
-Earlier figures (first sampler, data buffer 0.15/0.30): T_fast 319 / 514 / 211 ps,
-sigma_w 225 / 678 / 144 ps (tt/ss/ff).  Current netlist (data buffer p 0.70 loads f2 more;
-re-run of `make rival_a-jitter`, same seeds): T_fast 347 / 557 / 229 ps, sigma_w 256 / 740 /
-94 ps, slow-ring kappa 4.0e-7 / 8.8e-7 / 1.8e-7 (meas/model 2.6 / 3.3 / 1.9), fast-ring
-kappa meas/model 0.94 / 0.61 / 1.02.  The slow ring is unchanged, yet its ff kappa came out
-1.8e-7 against 2.8e-7 in the first CSV (commit c3a3ae6; same f_slow 3.902 MHz).  Not
-investigated: it may be fit scatter over 400 periods or a change in the noise setup since;
-ff (sigma_w/T_fast 0.41) is where it matters, ss is not sensitive to it.
-
-**The jitter is not what limits this core — the sampler is.**  Once
-sigma_w >> T_fast the sampled phase is uniform and P(1) tends to the
-*effective duty* d_eff = duty(f2) + (dt_rise - dt_fall)/T_fast, the share of the fast
-period in which the sampler returns 1 (dt = decision point of a rising / falling f2 edge
-relative to clk, `latch_char`), so H_min tends to -log2(max(d_eff, 1 - d_eff)); the 0.9 row
-needs |d_eff - 0.5| < 0.036.
-
-First design: duty(f2) 0.46-0.47 and a 120-180 ps skew, d_eff 0.83-0.85, H_min 0.23-0.27: FAIL.
-Fix, in two steps (measured at ss with the latch bench):
-
-1. The skew was mostly the *clock*: the slow ring's s2 edge takes ns, and after two
-   inverters clk still rose in 640 ps (10-90 %) at ss, so the TG's nmos and pmos turned off
-   at different instants for rising and falling data.  Four inverters (`n_clk = 4`):
-   183 -> 56 ps; six: 61 ps (no further gain — the rest is the data path).
-2. The data buffer's p width sets how fast a rising d reaches the master: skew at ss
-   56 / 23 / 14 / 6 ps for d_wp = 0.3 / 0.6 / 0.8 / 1.0 um.  The fast ring's high time is
-   12-21 ps short of half a period (NAND stage), so d_wp = 0.7 leaves +4..+19 ps of skew
-   that cancels most of it.
-
-Result (reports/rival_a_entropy.md, `make rival_a-jitter`):
-
-| corner | T_fast | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
+| corner | ring | kappa model | pre | pre/model | post | post/model |
 |---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 347 ps | 0.74 | 0.455 | 11.2 ps | 0.487 | 0.964 |
-| ss 1.08 V 125 C | 557 ps | 1.33 | 0.464 | 18.6 ps | 0.497 | **0.991** (row PASS) |
-| ff 1.32 V -40 C | 229 ps | 0.41 | 0.450 | 4.4 ps | 0.469 | 0.852 |
+| tt 1.2 V 27 C | fast | 2.44e-8 | 2.04e-8 | 0.83 | 2.41e-8 | 0.99 |
+| tt 1.2 V 27 C | slow | 1.52e-7 | 2.12e-7 | 1.40 | 2.23e-7 | 1.47 |
+| ss 1.08 V 125 C | fast | 4.06e-8 | 2.93e-8 | 0.72 | 3.41e-8 | 0.84 |
+| ss 1.08 V 125 C | slow | 2.65e-7 | 3.30e-7 | 1.24 | 3.68e-7 | 1.39 |
+| ff 1.32 V -40 C | fast | 1.56e-8 | 1.63e-8 | 1.05 | 1.72e-8 | 1.10 |
+| ff 1.32 V -40 C | slow | 9.53e-8 | 1.51e-7 | 1.59 | 1.18e-7 | 1.24 |
 
-Re-run with the second-pass sizes (clock drivers 3x, CLKO off cb3, d_wp 0.65; `make
-rival_a-jitter`, same seeds; 1.18 M accepted ngspice time points: noisy fast rings 3 x 300 k,
-slow 3 x 60 k, 99 sampler runs 84 k): the skew is 15.1 / 24.9 / 6.8 ps, d_eff 0.501 / 0.511 /
-0.482, and **H_min 0.997 / 0.970 / 0.934** (tt/ss/ff; ff was 0.852). Pre-layout core
-(`make rival_a-core`): ff current 76.1 uA; bit rate 2.48 / 1.41 / 3.90 Mbit/s, unchanged.
+* The fast ring agrees with the model within 0.72-1.10.
+* The slow ring measures 1.24-1.59x the model, before and after layout.  The larger excess
+  once read here (2.3-3.0x) came from the noise sizing (the white level was taken on the
+  long devices' GHz rise, 3-4x the in-band PSD) and from the T/60 step floor; neither is
+  in these figures.  The rest (1.2-1.6x, i.e. 1.5-2.5x in variance) is not resolved: the
+  model's thermal term uses the square-law gm/I of a stage that switches at 0.05-0.25 uA.
+* The trnoise sequence cannot be seeded (issue 16), so kappa moves by ~10-20 % from run to
+  run (the fast ring at ss: 2.9e-8 and 3.5e-8 in two runs of the same bench).
+* Flicker: the fits give zeta <= 3.6e-5, and 0 at several corners; over one sampling period
+  (0.26-0.95 us) the flicker term is far below the slow ring's white term.  It is not counted.
 
-This balances two asymmetries by sizing; it is not symmetric by construction and its
-mismatch spread is not yet measured (40-run MC open).  A divide-by-2 was not built: it only
-halves the skew's weight (skew / 2 T_fast) and a TG toggle flop at up to 4.4 GHz would add
-well over the 3.8 uA left at ff.  A differential sense-amplifier sampler remains the
-by-construction option if the MC spread of d_eff is too wide.
+## The sampler: effective duty
+
+Once sigma_w >> T_fast the sampled phase is uniform and P(1) tends to the *effective duty*
+d_eff = duty(f2) + (dt_rise - dt_fall)/T_fast, the share of the fast period in which the
+sampler returns 1 (dt = decision point of a rising / falling f2 edge relative to clk,
+`latch_char`); H_min then tends to -log2(max(d_eff, 1 - d_eff)), and the 0.9 row needs
+|d_eff - 0.5| < 0.036.  Two asymmetries are balanced by sizing:
+
+1. The clock: the slow ring's s2 edge takes ns, so clk is squared up by four inverters
+   (`n_clk` = 4; two left a 640 ps clk edge at ss and a 183 ps skew, six gain nothing more).
+   BC4 (0.30/0.60) drives BCK (-> clkb) and the always-on TG BCT (-> clk), both 0.45/0.90, so
+   the 16-17 fF clock nets of the layout switch sharply; cb1-cb3 stay minimum (BC1 sees the
+   slow s2 edge: a wider one only adds crowbar current).  The bit-strobe inverter OC is
+   driven from cb3 (clkb's phase), so clkb loads only the four TG gates.  The clock toggles
+   at 1-3 MHz: no measurable current.
+2. The data buffer's p width sets how fast a rising d reaches the master.  The fast ring's
+   high time is 12-21 ps short of half a period (NAND stage), and d_wp = 0.65 um leaves a
+   skew that cancels most of it.  On the extracted core d_eff moves ~0.22 per um of d_wp at
+   ss and ff together, so no one width centres all three corners; 0.65 centres ss and tt
+   and leaves ff at 0.470.
+
+This is balanced by sizing, not symmetric by construction; its mismatch spread is below.
+
+## Pre-layout result (`make rival_a-jitter`, reports/rival_a_entropy.md)
+
+| corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
+|---|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 343 ps | 136 ps | 0.39 | 0.457 | 15.1 ps | 0.501 | **0.915** |
+| ss 1.08 V 125 C | 552 ps | 279 ps | 0.50 | 0.465 | 24.9 ps | 0.510 | **0.959** (spec row PASS) |
+| ff 1.32 V -40 C | 227 ps | 77 ps | 0.34 | 0.451 | 6.8 ps | 0.481 | **0.775** |
+
+ff is jitter-limited (with d = 0.5 its H_min would be 0.82).  Cost: 3.26 M accepted ngspice
+time points (noisy fast rings 3 x 300 k, noisy slow rings 3 x 756 k at T/1800, 99 sampler
+runs 84 k, noiseless period runs 11 k).
 
 ## Costs and margins
 
 * Core current is set by the fast ring plus the d buffer toggling at f_fast:
-  43.8 / 24.0 / **76.2 uA** (tt/ss/ff, whole-core noiseless bench, `make rival_a-core`).
-  ff margin is only 3.8 uA before layout parasitics.  Fall-back if extraction breaks
-  the row: fast ring L = 0.25 measures 64.8 uA at ff (duty 0.435, so d_wp must be
+  43.8 / 24.0 / **76.2 uA** (tt/ss/ff, whole-core noiseless bench, `make rival_a-core`);
+  after layout 43.3 / 23.1 / **76.8 uA** (margin 3.2 uA at ff).  Fall-back if the row
+  breaks: fast ring L = 0.25 measures 64.8 uA at ff (duty 0.435, so d_wp must be
   re-centred), but then the planted fast-stage fault is no longer caught (76.0 uA).
 * Planted fault: the fast ring's F1 inverter 4x wide gives 87.2 uA at ff -> the current
   row fails (caught, `test_planted_fault_fast_stage_widened_4x_fails_current`); the slow
-  ring's stage 4x wide moves f_slow 1.41 -> 1.39 MHz only (strict xfail kept; the 4x gate load alone gives
-  0.998 MHz, S2 4x 1.201, S0 4x 1.132 MHz: the wide stage's drive pays for its load; reports/rival_a.md).
-* Bit rate = f_slow: 2.48 / 1.41 / 3.90 Mbit/s.
-* Raw ones-fraction = d_eff (0.469-0.497); shiver.bitgen.RivalA reads it from the `duty`
-  column of reports/rival_a_jitter.csv.  Raw 10^6-bit streams fail the SP800-22 frequency
-  test at every corner (the bias), pass after the von Neumann corrector; vN bias <= 0.0011.
+  ring's stage 4x wide moves f_slow 1.41 -> 1.39 MHz only (listed in spec/unmet.toml; the
+  4x gate load alone gives 0.998 MHz, S2 4x 1.201, S0 4x 1.132 MHz: the wide stage's drive
+  pays for its load; reports/rival_a.md).
+* Bit rate = f_slow: 2.48 / 1.41 / 3.90 Mbit/s pre-layout, 1.885 / **1.053** / 3.033 after
+  layout (ss margin 53 kHz).
 
-## Open
+## Bit streams (reports/rival_a_bits.md, reports/rival_a_postlayout_bits.md)
 
-Layout (sign-off flow) not started for this core; 128-bit transistor-level
-record not run; full 27-corner sweep, supply-step sensitivity and 40-run MC
-not run.  See the report in the issue.
+10^6 raw bits per corner from `shiver.bitgen.RivalA`, driven by the jitter csv (white and
+flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.502 / 0.511 / 0.481
+pre-layout, 0.504 / 0.511 / 0.470 after.  The von Neumann corrector removes the bias (vN
+bias <= 0.0026 pre-layout, <= 6.5e-4 after: the vn_bias row passes), but not the correlation
+between successive bits that a small sigma_w/T_fast leaves: after vN the SP800-22
+proportion rule fails at tt (6/10) and ff (1/10) pre-layout and at all three corners after
+layout (0/10); only ss pre-layout (sigma_w/T_fast 0.50) passes (10/10).  The MCV estimate
+(0.91-0.99) sees only the marginal ones-fraction, not that correlation; the model H_min is
+the binding figure.
 
-## Layout (issue 6)
+## Layout
 
 `blocks/rival_a/layout.py` draws the whole core from `blocks/rival_a/rival_a.spice`. All
 50 devices are our own `sg13_lv_nmos` / `sg13_lv_pmos` primitives (`shiver.layout.mos.mos`);
@@ -152,196 +168,104 @@ there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targe
 * Post-layout: see reports/rival_a_signoff.md. kpex 2.5D and the whole-core noiseless
   bench (`resim()`; the extracted subckt is wrapped with f2 and s2 brought out by name).
   The fast ring runs 2.5x slower after extraction (ff: 4.33 -> 1.69 GHz), because its
-  nodes carry 2-5 fF of wiring against ~1.5 fF of device load. The entropy figures
-  (d_eff, sigma_w/T_fast) have not been re-derived with the extracted rings.
+  nodes carry 2-5 fF of wiring against ~1.5 fF of device load. That slower fast
+  ring is what breaks the entropy after layout (below).
 
-## Entropy after layout (issue 6, `make rival_a-post-entropy`)
+## Entropy after layout (`make rival_a-post-entropy`, reports/rival_a_postlayout.md)
 
 `python -m shiver.rival_a --post` runs the pre-layout entropy flow on the kpex 2.5D netlist
-(`layout.extracted()`; `post_netlist` now brings out f0 f1 f2 s0 s1 s2 clk by name, found
-from the devices by `ring_nodes`). `characterise`, `ring_deck`, `latch_char` and
-`latch_deck` take `netlist_path`: each ring is measured *inside the extracted core*
-(benches/rival_a_post_ring.tpl) with the same trnoise sources (from `.noise`) on its three
-stage outputs; the other ring is held by a bench source (fast-ring run: s0 = 0, clk low,
-master TG transparent; slow-ring run: f0 = 0). A first run with the slow ring free gave a
-fast-ring "kappa" 5x too large: the sampler's clock state modulates the fast period
-(sigma grew linearly with the lag: deterministic, not jitter), hence the hold. The sampler
-is characterised on the extracted core with the fast ring broken at f0 and times taken at
-f2's crossing (benches/rival_a_post_latch.tpl). Periods: 500 fast / 150 slow
-(`POST_N_PERIODS`; inside the whole core a fast period costs far more than the isolated ring).
+(`layout.extracted()`; `post_netlist` brings out f0 f1 f2 s0 s1 s2 clk by name, found from
+the devices by `ring_nodes`).  Each ring is measured *inside the extracted core*
+(benches/rival_a_post_ring.tpl) with the same trnoise sources on its three stage outputs;
+the other ring is held by a bench source (fast-ring run: s0 = 0, clk low, master TG
+transparent, so the sampler's clock state does not modulate the fast period; slow-ring run:
+f0 = 0).  The sampler is characterised on the extracted core with the fast ring broken at
+f0 and times taken at f2's crossing (benches/rival_a_post_latch.tpl).  Periods: 500 fast /
+150 slow (`POST_N_PERIODS`).
 
-| corner | T_fast pre -> post | sigma_w/T_fast | duty f2 | skew rise-fall | d_eff | H_min pre -> post |
-|---|---|---|---|---|---|---|
-| tt | 347 -> 927 ps | 0.61 | 0.458 | 87 ps | 0.552 | 0.964 -> **0.858** FAIL |
-| ss 1.08 V 125 C | 557 -> 1547 ps | 0.82 | 0.467 | 152 ps | 0.566 | 0.991 -> **0.822** FAIL (spec row) |
-| ff 1.32 V -40 C | 229 -> 588 ps | 0.60 | 0.452 | 29 ps | 0.501 | 0.852 -> **0.997** PASS |
+| corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
+|---|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 923 ps | 163 ps | 0.18 | 0.459 | 41 ps | 0.504 | **0.243** FAIL |
+| ss 1.08 V 125 C | 1542 ps | 360 ps | 0.23 | 0.468 | 66 ps | 0.511 | **0.459** FAIL (spec row) |
+| ff 1.32 V -40 C | 585 ps | 68 ps | 0.12 | 0.453 | 10 ps | 0.470 | **0.034** FAIL |
 
-Finding: the **jitter is not the problem after layout** — the slow ring's kappa rose
-(7.7e-7 / 1.29e-6 / 6.1e-7, its nodes carry 15-22 fF), so sigma_w/T_fast stays 0.6-0.8 and
-H_min with a 50 % duty would be >= 0.998 at all three corners. What breaks the row is the
-**sampler's rise/fall decision skew** on the extracted netlist: 87 / 152 / 29 ps
-(pre-layout 11 / 19 / 4 ps). The clock nets clk/clkb carry 16-21 fF on min-size buffers and
-m1 13.6 fF; at ss the clk->Q delay is 1.38 ns (pre 0.23 ns) and f2 must cross ~0.84 ns
-(rising) / 0.99 ns (falling) before clk. The pre-layout balance (duty deficit ~-0.04 against
-+skew) is overshot to d_eff 0.55-0.57. The ff corner improved only because its skew
-happens to land on the duty deficit.
+Cost: 1.52 M accepted time points (noisy fast rings 3 x 75 k, noisy slow rings 3 x 284 k at
+T/1800, 105 sampler runs 90 k, noiseless cores 346 k, period runs 12 k).
 
-The table above is the first post-layout run (d_wp 0.70, minimum-size clock drivers). The
-fix that followed is below.
+**Finding: after layout the jitter is too small against the fast period.**  The fast ring
+slows 2.6-2.8x (2-5 fF of wiring per node against ~1.5 fF of device load), the slow ring's
+kappa stays within 0.78-1.12x of its pre-layout figure, so sigma_w/T_fast falls from
+0.34-0.50 to 0.12-0.23, where ~0.39 is needed with a centred duty.  d_eff is near 0.5 at tt
+and ss: the sampler is not what fails first.  What would fix it, for the redesign (issue 19):
 
-## Fix of the post-layout sampler skew (issue 6, second pass)
+* keep the fast ring's pre-layout period in layout: less wiring on f0-f2 (a compact fast
+  ring placed away from the long slow-ring devices; the compact floorplan tried for the
+  sampler put more wiring on f0-f2 and m1 and failed the ff current at 90.7 uA);
+* or ~3x the slow ring's white jitter per sampling period: a longer T_slow has no room (ss
+  bit rate 1.053 Mbit/s, margin 53 kHz), so more kappa per stage (less current, more stages
+  at the same period);
+* then the sampler's offset spread (next section), which the jitter no longer hides.
 
-Circuit (`shiver.rival_a.Sizes`, .spice/.sch regenerated with `make rival_a-netlist`; 50
-devices as before, all own sg13_lv primitives):
+## Mismatch spread of d_eff and H_min (40-run MC, reports/rival_a_mc.md)
 
-1. **Clock drivers upsized.** BCK (-> clkb) and the always-on TG BCT (-> clk) went from
-   0.15/0.30 to 0.45/0.90. BC4, which drives both, went to 0.30/0.60. cb1-cb3 stay at the
-   minimum size: BC1 sees the slow s2 edge, so a wider BC1 would only add crowbar current.
-   The clock toggles at 1-3 MHz, so this costs no measurable current. The single-finger
-   devices keep their x ranges, so the **boundary does not change: 97.93 x 13.68 um =
-   1339.7 um^2**.
-2. **CLKO taken off clkb.** The bit-strobe inverter OC is now driven from cb3, which has
-   clkb's phase, so CLKO keeps its polarity. clkb now loads only the four TG gates.
-3. **d_wp re-centred** from 0.70 to 0.65 um. On the kpex core (quick bench, see below) d_eff
-   was 0.501 / 0.494 / 0.461 (ss/tt/ff) at 0.70 and 0.548 / 0.539 / 0.502 at 0.50. At
-   0.65 it is 0.511 / 0.503 / 0.470. That value is the one that keeps all three corners
-   above 0.9. Post-layout, ss and ff move together at about 0.22 per um of d_wp, so no one
-   width centres all three.
-
-Layout: the floorplan is unchanged. A compact one was tried: fast ring, data buffer,
-flop and clock chain in one contiguous run of row R1, over the slow ring in R0. clk and
-clkb fell to 8.3 / 7.1 fF of wiring, against 16-17 fF in this floorplan. But the fast-ring
-nodes and m1 went up: f0/f1/f2 5.2/4.0/5.8 fF against 3.8/2.3/4.5 fF, and m1 9.5 fF.
-**The ff current failed at 90.7 uA.** In the sampling state (clk low, master transparent)
-m1, m2 and m3 toggle at f_fast. Removing m1's extracted capacitors alone took the
-transparent-state current from 105 to 87 uA. The first floorplan is kept: with 3x clock
-drivers its 16-17 fF clock nets switch sharply enough.
-
-Quick per-iteration check (not committed; build/iter/quick.py on the kpex netlist, one
-step of the loop (tt, ss and ff) costs 156 k accepted ngspice time points). It runs `latch_char` on the
-extracted core, plus a 40-period noiseless fast-ring run for T_fast and duty (these agree
-with the noisy runs within 0.3 %), plus the ff whole-core bench for current.
-
-Result, `make rival_a-post-entropy` (reports/rival_a_postlayout.md, 500 fast / 150 slow
-periods, kpex 2.5D, 743.8 k accepted ngspice time points in all: noisy fast rings 3 x 75 k,
-noisy slow rings 3 x 24 k, 105 sampler runs 90 k, noiseless cores 60 k / 90 k / 195 k at
-ff / tt / ss):
-
-| corner | T_fast | sigma_w/T_fast | duty f2 | skew rise-fall (was) | d_eff | H_min (was) |
-|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 923 ps | 0.85 | 0.458 | 41 ps (87) | 0.503 | **0.991** (0.858) PASS |
-| ss 1.08 V 125 C | 1542 ps | 1.26 | 0.468 | 66 ps (152) | 0.511 | **0.969** (0.822) PASS, spec row |
-| ff 1.32 V -40 C | 585 ps | 0.55 | 0.453 | 10 ps (29) | 0.470 | **0.911** (0.997) PASS, margin 0.011 |
-
-Whole extracted core, noiseless: bit rate 1.885 / **1.053** / 3.033 MHz (tt/ss/ff; ss was
-1.047, margin 53 kHz); current 43.3 / 23.1 / **76.8 uA** (ff was 76.4, margin 3.2 uA).
-10^6-bit streams (reports/rival_a_postlayout_bits.md): MCV H_min 0.986 / 0.963 / 0.912. Raw
-SP800-22 fails on the bias (ones 0.504 / 0.512 / 0.470). All pass after von Neumann; vN
-bias <= 6.2e-4.
-
-Caveats:
-* The slow ring's kappa in these runs is 1.08e-6 / 2.0e-6 / 5.6e-7, against 7.7e-7 / 1.29e-6
-  / 6.1e-7 in the first post-layout run. The slow ring and its s2 load are unchanged.
-  That is 150 periods per run, and the extracted netlist is numbered differently. The
-  spread was not investigated. It does not limit H_min: with sigma_w/T_fast >= 0.55,
-  H_min is set by d_eff.
-* ff now binds, at margin 0.011: d_eff 0.470 where 0.9 needs about 0.465. ss, the
-  spec row, has margin 0.069. The d_eff mismatch spread: see the next section (it is wide:
-  about 40 % of dice fall below 0.9 at ss and ff).
-* The ff current margin is 3.2 uA, about the same as before.
-
-## Mismatch spread of d_eff and H_min (issue 6, sampler skew in the 40-run MC)
-
-`make rival_a-mc-sampler` (`python -m shiver.corebench --mc-a-sampler`), reports/rival_a_mc.md
-(section "Sampler decision skew under mismatch") and reports/rival_a_mc_sampler.csv.
-
-Mechanism. This is the same fixed-seed MC as `make rival_a-mc`: run k is seeded 20261216 + k,
-and rndseed is set before the circuit is sourced (`corebench.mc_run`). It runs on the kpex
-core at tt, ss and ff. The kit has a mismatch library for each corner (cornerMOSlv.lib
-`mos_ss_mismatch` and `mos_ff_mismatch` are the corner's parameters plus the agauss() draws of
-w, l, delvto and factuo per device), so no tt deltas were carried over to the other corners.
-
-One seed is one die only if every bench of that run draws the same value for the same device.
-The agauss() draws follow the parse order, so both benches include the whole extracted core
-and nothing else that draws:
+`make rival_a-mc-sampler` (`python -m shiver.corebench --mc-a-sampler`) measures each die's
+static sampled pattern on the kpex core at tt, ss and ff: run k seeded 20261216 + k, rndseed
+set before the circuit is sourced (`corebench.mc_run`), the corner's own kit mismatch library
+(cornerMOSlv.lib `mos_tt_mismatch`, `mos_ss_mismatch`, `mos_ff_mismatch`: the corner's
+parameters plus the agauss() draws of w, l, delvto and factuo per device).  One seed is one
+die only if every bench of the run draws the same value for the same device; the draws follow
+the parse order, so both benches include the whole extracted core and nothing else that
+draws:
 
 * the fast ring inside the core, noiseless, with s0 held, gives T_fast and duty;
-* `latch_char` on the core with f0 driven gives the skew; its new `mc_seed` argument runs each
-  bisection deck under mismatch.
+* `latch_char` on the core with f0 driven gives the skew (`mc_seed` runs each bisection deck
+  under mismatch).
 
 Checked: all 50 devices' delvto are identical in the two decks for one seed and differ for the
-next seed (`tests/test_rival_a_mc.py`). The old split decks do not share a die: the sampler
-deck alone drew TM's nmos delvto +22 mV, and the whole core drew -41 mV for the same seed.
+next seed (`tests/test_rival_a_mc.py`).
 
-sigma_w is the corner's white-jitter figure from the noisy post-layout benches. It is the same
-for every die: mismatch is a static bias and never entropy. The nominal die reproduces
-reports/rival_a_postlayout.md: H_min 0.9909 / 0.9692 / 0.9117 against 0.9908 / 0.9689 /
-0.9112 (tt/ss/ff).
+The patterns are noiseless, so they do not depend on the noise sizing.  Each die's H_min =
+hmin_A(sigma_w, T_fast, d_eff) with the corner's sigma_w from reports/rival_a_postlayout.csv,
+the same for every die (mismatch is a static bias, never entropy).  `make
+rival_a-mc-sampler-rescore` scores the committed dice again with a new post-layout csv
+without re-simulating them (the csv header and the report name both origins;
+`tests/test_rival_a_mc.py` checks that rescoring with a csv's own sigma_w reproduces its
+hmin column).
 
-| corner | d_eff mean / sd / min..max | skew mean / sd | duty sd | H_min mean / sd / min | below 0.9 |
-|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.933 / 0.046 / 0.813 | **10 of 40** |
-| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.911 / 0.059 / 0.770 | **16 of 40** |
-| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.904 / 0.059 / 0.770 | **19 of 40** |
+| corner | d_eff mean / sd / min..max | skew mean / sd | duty sd | H_min mean / min | below 0.9 | d_eff outside 0.465..0.535 |
+|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.216 / 0.162 | **40 of 40** | 11 of 40 |
+| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.420 / 0.330 | **40 of 40** | 16 of 40 |
+| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.034 / 0.017 | **40 of 40** | 19 of 40 |
 
-Cost, in accepted ngspice time points of the MC runs (the nominal die's runs are not
-counted): ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings,
-9 steps, 1.2 ps). The CI short form (4 dice at tt) costs 89 k; its dice match the 40-die run
-within 0.0006 in d_eff with the finer settings.
+Cost of the MC run, in accepted ngspice time points (the nominal die's runs not counted):
+ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings, 9
+steps, 1.2 ps).  The CI short form (4 dice at tt) costs 89 k.
 
-**Finding: the nominal PASS hides a die yield problem.** H_min >= 0.9 needs d_eff within
-0.465..0.535 at every corner, i.e. +-0.035. The sampler's rise/fall decision skew varies from
-die to die with sd 13 / 26 / 57 ps (ff/tt/ss), which is 0.022 / 0.028 / 0.037 of T_fast. The
-fast ring's own duty varies by only 0.007-0.009. So the skew is about 90 % of the d_eff
-variance.
+With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.12-0.23).  The
+spread matters once the jitter is fixed: with sigma_w >> T_fast H_min >= 0.9 needs d_eff
+within 0.465..0.535, and 11 / 16 / 19 of 40 dice (tt/ss/ff) fall outside it.  The sampler's
+rise/fall decision skew varies from die to die with sd 26 / 57 / 13 ps (tt/ss/ff), 0.028 /
+0.037 / 0.022 of T_fast; the fast ring's own duty by only 0.007-0.009, so the skew is ~90 %
+of the d_eff variance.  To keep 3 sigma inside +-0.035 a centred design needs sd(d_eff) <=
+0.012, at ss a skew sd of ~18 ps.
 
-* ff: the nominal die sits at 0.470, at the window's edge, so about half the dice fail
-  (19 of 40).
-* ss: the nominal die is centred (0.511), but the spread is wide, so 16 of 40 fail.
+Options, in the order I would try them (each re-verified with `make rival_a-jitter
+rival_a-core`, layout, `make rival_a-post-entropy` and `make rival_a-mc-sampler`):
 
-Read at the die level, the spec row (judged at ss) holds for 24 of 40 dice. The datasheet's
-PASS is for the nominal die only. No spec limit was changed. The von Neumann corrector still
-removes the static bias from the output (vn_bias row); the spread is in the raw bit's bound.
+1. Upsize the devices that set the skew (below), with the current found elsewhere in the fast
+   path.
+2. A per-die trim of the data buffer's pmos width (2-3 bits, about 0.02 d_eff per step at ss,
+   about 0.22 per um).  A die's bias is static and measurable from its ones-fraction, so a
+   trim removes it; it costs a few devices and a test step.
+3. A sampler symmetric by construction, such as a clocked sense amplifier on f2/f2b (its
+   input offset is still a mismatch term), or a divide-by-2 toggle sampled on both phases.
 
-No sizes were changed: there is no small fix. To keep 3 sigma inside +-0.035, a centred
-design needs sd(d_eff) <= 0.012. At ss that is a skew sd of about 18 ps, against 57 ps now,
-so the skew-setting devices would need about 10x their area (Pelgrom). Those devices are
-probably:
-
-* the master TG TM, n 0.15 x 0.13 um, sigma Vt about 28 mV;
-* the master inverter M1, whose trip point decides the captured value;
-* the data buffer BD's nmos, 0.15 x 0.13 um.
-
-A Vt offset moves the rise and fall decision points in opposite directions, by offset / slew.
-The skew sd follows the corners' edge times (13 / 26 / 57 ps), which fits that picture. **This
-attribution is a hypothesis: no per-device sensitivity was run.** Larger devices load d and
-m1, which toggle at f_fast, and the ff current margin is 3.2 uA. They also need a new layout,
-kpex run and post-layout entropy run.
-
-Other options, in the order I would try them:
-
-1. Per-device sensitivity first (one delvto step per sampler device, at ss, with the
-   nominal-die bisection: about 30 sampler runs per device). This finds the one or two
-   devices that set the skew.
-2. Upsize only those devices, and re-centre ff with d_wp. ff and ss move together with d_wp,
-   so ff's nominal 0.470 also needs the duty deficit of the NAND stage fixed: for example, a
-   NAND pull-up sized against the inverters. The current margin caps this option.
-3. If upsizing cannot reach the target: a per-die trim of the data buffer's pmos width (2-3
-   bits, about 0.02 d_eff per step at ss, about 0.22 per um). A die's bias is static and
-   measurable from its ones-fraction, so a trim removes it. It costs a few devices and a
-   test step.
-4. A sampler that is symmetric by construction, such as a clocked sense amplifier on
-   f2/f2b. Its input offset is still a mismatch term, so it would also need the MC.
-
-Re-verify each option with `make rival_a-jitter rival_a-core` (pre-layout), then layout,
-`make rival_a-post-entropy` and `make rival_a-mc-sampler`.
-
-
-### Per-device sensitivity (done; reports/rival_a_mc.md "Per-device sensitivity")
+### Per-device sensitivity of the skew (reports/rival_a_mc.md "Per-device sensitivity")
 
 `python -m shiver.rival_a --sens-post` at ss: +1 kit sigma of delvto on one device at a time (ngspice
 `alter` on the PSP instance, sigma from the kit's sg13g2_moslv_mismatch.lib), skew by the nominal-die
-bisection on the kpex core. The hypothesis above holds in part: the data buffer's nmos NBD
+bisection on the kpex core. The data buffer's nmos NBD
 (-33.6 ps, 47 % of the variance), the master inverter's nmos NM1 (+26.4 ps, 29 %) and the master TG's
 nmos NTM (-16.7 ps, 12 %) carry 88 %; all three are 0.15 x 0.13 um (sigma Vt 28 mV). The RSS, 48.9 ps,
 is 86 % of the MC's 57 ps (delvto only; factuo/W/L make up the rest). The schematic sampler bench
@@ -362,7 +286,7 @@ unchanged (0.15 x 0.13).
   ff comes to the centre without a d_wp change). Skew sensitivity at ss after the change:
   NBD -8.3, NM1 +9.9, NTM -2.1, PM1 -11.5, PTM +5.2 ps; with the unchanged rest of the table the
   delvto RSS is 21 ps (from 49), i.e. ~24 ps MC-equivalent against 57 ps: d_eff sd at ss ~0.017,
-  about 2 of 40 dice below 0.9 expected (16 now). Not measured by MC.
+  with sigma_w >> T_fast about 2 of 40 dice outside 0.465..0.535 expected (16 now). Not measured by MC.
 * the schematic netlist with a = 3: layout 1339.7 um^2 (unchanged: the row has room), kit DRC 0,
   LVS MATCH (50 devices); whole-core bench (`rival_a.core_runs`): ss bit rate 1.412 MHz (PASS),
   **ff 1.32 V -40 C core current 88.81 uA, limit 80 uA: FAIL** (76.13 uA now; f_fast 4.37 -> 3.90 GHz).
@@ -377,14 +301,15 @@ pre-layout H_min, kpex and the MC were not run for it.
 What is left (in order): (1) find current for the upsizing elsewhere in the fast path, e.g. a
 smaller d_wp/BD together with a fast ring whose own duty is centred (the 0.65 um pmos in BD exists
 only to pull d_eff up from the ring's 0.45 duty, and the slow d edge it makes is what turns NBD's
-Vt into time), then a = 2-3 on NBD/NM1/NTM; (2) or the per-die trim of notes option 3; each then
+Vt into time), then a = 2-3 on NBD/NM1/NTM; (2) or the per-die trim (option 2 above); each then
 through `make rival_a-jitter rival_a-core`, layout drc lvs, `--mc-a-sampler --mc-corners ss`
 and `make rival_a-post-entropy`.
 
-## The tt vN stream's SP800-22 proportion FAIL (8/10) in reports/rival_a_bits.md (checked, session 6)
-The committed stream (seed 101, tt row of reports/rival_a_jitter.csv) fails the §4.2.1
-proportion rule after von Neumann on one test only (runs, 8 of 10 pieces pass; the rule
-needs 9).  The same generator with seeds 200..299 fails that rule on 1 of 100 streams
-(seeds 1..20: 0 of 20), about the rate the rule's own false alarm gives for four tests
-at alpha 0.01 on ten pieces; raw lag-1..3 correlations are below 1e-3.  A chance event
-of that seed, not a defect of the stream; left as generated (no seed picked to pass).
+## Open (spec/unmet.toml, issues 19 and 22)
+
+* min_entropy after layout at tt/ss/ff and in the 40-dice runs: the redesign of issue 19
+  (sigma_w/T_fast after layout first, then the sampler's offset spread).
+* The 128-bit transistor-level record (`make record128-a`): 65 of 128 bits, recorded with the
+  old GHz noise sizing; to be re-recorded with the in-band sizing (issue 22).
+* The 27-corner sweep's start-up check at mos_ff_1.08V_27C and mos_ff_1.32V_125C (post-step
+  window too short) and the slow-stage 4x fault that the bit-rate row does not catch.
