@@ -62,7 +62,10 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
   and data buffer centred it (0.497 at ss), H_min 0.991 at ss, 0.85 at ff
   (`reports/rival_a.md`). The long-L slow rings' measured κ is 2–3× the model
   (weak inversion, which eq. (3)'s strong-inversion form does not describe):
-  the model is conservative there.
+  the model is conservative there.  [Corrected later (issue 15): most of that
+  excess was the noise sizing (white level read on the long devices' GHz rise)
+  and a max-step floor of the slow-ring bench; measured now 1.2-1.6x the model,
+  and after layout A misses its entropy row (blocks/rival_a/notes.md).]
 * B's XOR-of-taps parity makes P(1) = Σ fall delays / period; the rise/fall
   balance (p-width 0.58 µm) is part of the entropy design (`reports/rival_b.md`).
 * C needed 16 stages, not 8: in an 8-stage ring the two edges interact and the
