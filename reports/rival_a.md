@@ -49,7 +49,7 @@ long before the next strobe.
 
 The behavioural generator (10^6 bits per corner; reports/rival_a_bits.md, `make
 rival_a-bits`, and reports/rival_a_postlayout_bits.md): ones 0.502 / 0.511 / 0.481 pre-layout,
-0.504 / 0.511 / 0.470 post-layout (tt/ss/ff); vN bias <= 0.0026 (PASS, limit 0.01).  The raw
+0.504 / 0.511 / 0.470 post-layout (tt/ss/ff); vN bias at most 0.0026 (PASS, limit 0.01).  The raw
 streams fail SP800-22 at every corner (bias, and the correlation a small sigma_w/T_fast
 leaves); after the von Neumann corrector only ss pre-layout passes the proportion rule.
 

@@ -124,7 +124,7 @@ runs 84 k, noiseless period runs 11 k).
 10^6 raw bits per corner from `shiver.bitgen.RivalA`, driven by the jitter csv (white and
 flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.502 / 0.511 / 0.481
 pre-layout, 0.504 / 0.511 / 0.470 after.  The von Neumann corrector removes the bias (vN
-bias <= 0.0026 pre-layout, <= 6.5e-4 after: the vn_bias row passes), but not the correlation
+bias at most 0.0026 pre-layout, 6.5e-4 after: the vn_bias row passes), but not the correlation
 between successive bits that a small sigma_w/T_fast leaves: after vN the SP800-22
 proportion rule fails at tt (6/10) and ff (1/10) pre-layout and at all three corners after
 layout (0/10); only ss pre-layout (sigma_w/T_fast 0.50) passes (10/10).  The MCV estimate
