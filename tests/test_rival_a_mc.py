@@ -24,7 +24,10 @@ N_CI = 4
 
 @pytest.fixture(scope="module")
 def post_net():
-    return ra.layout().extracted(paths.BUILD / "rival_a_layout" / "tests" / "mc")
+    """kpex once per pytest run: the xdist workers that run this module's tests
+    share the extraction under a file lock (two kpex in one folder collide)."""
+    d = paths.BUILD / "rival_a_layout" / "tests" / "mc"
+    return signoff.once_per_run(d, lambda rerun: ra.layout().extracted(d, rerun=rerun))
 
 
 def _delvto(deck, seed, name):

@@ -298,10 +298,11 @@ def post_netlist(pex_net: Path, out: Path) -> Path:
     return p
 
 
-def extracted(out: Path = OUT / "post") -> Path:
-    """Build, kpex 2.5D and wrap: the post-layout netlist of the core."""
+def extracted(out: Path = OUT / "post", rerun=True) -> Path:
+    """Build, kpex 2.5D and wrap: the post-layout netlist of the core
+    (rerun=False reuses an extraction already in `out`)."""
     from shiver import signoff
-    return post_netlist(signoff.extracted("rival_a", build, lvs_netlist, out), Path(out))
+    return post_netlist(signoff.extracted("rival_a", build, lvs_netlist, out, rerun), Path(out))
 
 
 def resim(corners, post_net: Path, jobs=2):
