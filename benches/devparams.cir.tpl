@@ -13,8 +13,10 @@ XN2 vh  vdd 0   0   sg13_lv_nmos w={wn}u l={l}u ng=1
 XP1 0   0   vdd vdd sg13_lv_pmos w={wp}u l={l}u ng=1
 XP2 vh  0   vdd vdd sg13_lv_pmos w={wp}u l={l}u ng=1
 
-* --- noise devices biased at the inverter's mid-rail (|Vgs|=|Vds|=VDD/2):
-*     drain-current noise read through a CCVS (1 V/A)
+* --- noise devices: gate at mid-rail, drain at the far rail, i.e.
+*     |Vgs| = VDD/2, |Vds| = VDD (saturated): XN3's drain dn is tied to vdd
+*     and XP3's drain dp to 0 through the 0 V ammeters Vmn, Vmp; their
+*     drain-current noise is read through a CCVS (1 V/A)
 Vgn gn 0 {{vdd/2}} ac 1
 Vmn vdd dn 0
 XN3 dn gn 0 0 sg13_lv_nmos w={wn}u l={l}u ng=1

@@ -3,8 +3,10 @@
 One batch-ngspice bench per corner (benches/devparams.cir.tpl) on one
 sg13_lv_nmos/pmos inverter gives:
   Idsat (|Vgs|=|Vds|=VDD) and I at |Vds|=VDD/2 -> Ieff = mean of the two;
-  Vt (PSP's vth at Idsat bias); gm and gamma = S_id,white / (4 k T gm) at
-  mid-rail bias from .noise; the 1/f drain-noise at 1 kHz and its corner;
+  Vt (PSP's vth at Idsat bias); gm and gamma = S_id,white / (4 k T gm) from
+  .noise with the gate at mid-rail and the drain at the far rail
+  (|Vgs| = VDD/2, |Vds| = VDD, saturated); the 1/f drain-noise at 1 kHz and
+  its corner;
   t_d from an N-stage ring of the same inverters (t_d = T / 2N);
   the effective switched node capacitance C = Ieff * t_d / (VDD/2).
 `model()` turns them into the per-stage sigma and kappa of shiver.jitter.

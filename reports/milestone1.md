@@ -14,7 +14,8 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
 * Every symbol comes from the kit, not from a textbook (`shiver/devparams.py`,
   bench `benches/devparams.cir.tpl`, PSP 103 via OSDI): I = I_eff (mean of the
   |V_DS| = VDD and VDD/2 saturation currents), Vt = PSP's vth, γ = S_id,white/(4kT·g_m)
-  from `.noise` at mid-rail (the floor of the spectrum between its 1/f and
+  from `.noise` with the gate at mid-rail and the drain at the far rail (|V_GS| = VDD/2,
+  |V_DS| = VDD; the floor of the spectrum between its 1/f and
   high-frequency parts), t_d from a ring of the same inverters, and
   C = I_eff·t_d/(VDD/2) so that the model's t_d = C·VDD/(2I) is consistent with
   the simulated delay. Extracted γ is 1.0–1.2 for both devices at every corner.
