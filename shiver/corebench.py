@@ -33,7 +33,12 @@ Supply-step sensitivity: (f_after - f_before) / f_before / dV in %/V per ring.
 Current: average over whole strobe periods before the step (A, B), over one
 run period (C).
 
+Max step: CORES[...].tmax, chosen from the sweep's own bench at h and h/2
+(step_convergence, reports/core_step.md): f_fast, f_slow and the current move
+< STEP_TOL % when the step halves; step_short() is the short form for CI.
+
 CLI: python -m shiver.corebench --sweep [--corners all|short] [--cores ABC]
+     python -m shiver.corebench --step-convergence --cores A --step-corners ff,tt,ss --steps-ps 20,10,5
      python -m shiver.corebench --mc-a     (rival A, 40 runs, seed from spec)
 """
 from __future__ import annotations
@@ -42,7 +47,7 @@ import argparse
 import csv
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, asdict, field
+from dataclasses import dataclass, asdict, field, replace
 from pathlib import Path
 from string import Template
 
@@ -75,7 +80,7 @@ class Core:
 
 CORES = {
     "A": Core("A", paths.BLOCKS / "rival_a" / "rival_a.spice", "XA VDD 0 EN Q CLKO rival_a",
-              ("v(xa.f2)", "v(xa.s2)", "v(CLKO)", "v(Q)"), "free", 0.45e-6, 20e-12,
+              ("v(xa.f2)", "v(xa.s2)", "v(CLKO)", "v(Q)"), "free", 0.45e-6, 5e-12,
               en_pin="EN", loads="CQ Q 0 2f\nCC CLKO 0 2f"),
     "B": Core("B", paths.BLOCKS / "rival_b" / "rival_b.spice", "XB VDD 0 BIT CLK rival_b",
               ("v(xb.f0)", "v(xb.s1)", "v(CLK)", "v(BIT)"), "free", 0.40e-6, 20e-12,
@@ -125,11 +130,12 @@ N_PRE, N_POST = 2.0, 1.8     # strobe periods before / after the supply step (fr
 
 
 def deck(core: Core, corner, t_strobe: float = 0.0, n_pre: float = N_PRE, n_post: float = N_POST,
-         en: str | None = None, dv: float = DV) -> str:
+         en: str | None = None, dv: float = DV, t_stop: float | None = None) -> str:
     """The bench deck.  Free-running cores: EN at T_EN, the supply step at
     T_EN + (0.5 + n_pre) strobe periods, stop n_post periods later.  Race (C):
     run 1 of rival_c.T_RUN, the step in its reset, then run 2 for T_RUN2_C.
-    en: override the EN source (planted fault: 'dc 0')."""
+    en: override the EN source (planted fault: 'dc 0').  t_stop: stop there
+    instead (the short form of step_short(); the same bench, cut)."""
     c, v, t = corner
     if core.kind == "free":
         t0 = T_EN if core.en_pin else TRISE
@@ -141,6 +147,8 @@ def deck(core: Core, corner, t_strobe: float = 0.0, n_pre: float = N_PRE, n_post
         tsup = T_EN + t_run - t_rst / 2
         tstop = T_EN + t_run + T_RUN2_C
         en_src = en or f"pulse(0 {v} {T_EN:g} 20p 20p {t_run - t_rst - 20e-12:.6g} {t_run:.6g})"
+    if t_stop is not None:
+        tstop = t_stop
     inc = [f".include {core.netlist}"]
     if core.stdcells:
         inc.insert(0, f".include {STDCELLS}")
@@ -180,6 +188,7 @@ class CoreRow:
     count: float = math.nan  # C: noiseless collapse count of run 1
     note: str = ""
     steps: int = 0           # time points of the transient (cost)
+    tmax: float = math.nan   # s, the run's max time step (nan: not recorded)
 
     def as_csv(self):
         d = asdict(self)
@@ -279,15 +288,221 @@ def run_corner(core: Core, corner, tag="", en=None, n_pre=N_PRE, n_post=N_POST, 
     base = f"corebench{tag}/{core.name}_{spice.corner_name(corner)}"
     if core.kind == "race":
         r = spice.run(deck(core, corner, en=en), base)
-        return analyse_race(core, corner, r.table("core.dat"))
+        return replace(analyse_race(core, corner, r.table("core.dat")), tmax=core.tmax)
     T = core.t_strobe_tt * guess_scale(corner)
     for k in range(tries):
         r = spice.run(deck(core, corner, T, n_pre, n_post, en=en), f"{base}_{k}")
         row, T_meas = analyse_free(core, corner, r.table("core.dat"), T, n_pre)
+        row.tmax = core.tmax
         if row.started or en:         # en override = a planted fault: one run, no retry
             return row
         T = 1.15 * T_meas if T_meas == T_meas else 2 * T
     return row
+
+
+def at_step(r: CoreRow) -> bool:
+    """The row was made at its core's current max step (CORES[...].tmax)."""
+    return abs(r.tmax - CORES[r.core].tmax) < 1e-3 * CORES[r.core].tmax
+
+
+# ------------------------------------------------------------------ max-step convergence
+STEP_FIGS = ("f_fast", "f_slow", "i_avg")   # the sweep's figures the max step must hold
+STEP_TOL = 0.5                               # %: largest |change| of a figure when the step halves
+STEP_CSV = paths.REPORTS / "core_step.csv"
+STEP_MD = paths.REPORTS / "core_step.md"
+SHORT_WIN = (2e-9, 22e-9)                    # step_short(): window after EN (A, C) / the ramp (B)
+
+
+def with_step(core: Core, h: float) -> Core:
+    """The core's bench at max step h."""
+    return replace(core, tmax=h)
+
+
+def _fig(x, k):
+    return getattr(x, k) if hasattr(x, k) else x[k]
+
+
+def step_change(a, b, figs=STEP_FIGS) -> dict:
+    """{figure: 100 (b - a) / a in %} for the figures finite in both (a at
+    step h, b at h/2; CoreRow or dict)."""
+    out = {}
+    for k in figs:
+        x, y = float(_fig(a, k)), float(_fig(b, k))
+        if math.isfinite(x) and math.isfinite(y) and x != 0:
+            out[k] = 100 * (y - x) / x
+    return out
+
+
+def step_short(core: Core, corner, h: float, win=SHORT_WIN, tag="") -> dict:
+    """The short form of the max-step check (cheap enough for CI): the sweep's
+    own bench of a free-running core (deck(): the same netlist, supply ramp and
+    EN) cut at EN + win[1], max step h.  f_fast over the whole fast periods
+    from EN + win[0] to the end; the supply current over the same periods
+    (charge interpolated at the two crossings, so the window is exact at any
+    step).  -> dict(f_fast, i_avg, periods, steps)."""
+    if core.kind != "free":
+        raise ValueError(f"step_short: rival {core.name} is not a free-running core")
+    c, v, _ = corner
+    t0 = T_EN if core.en_pin else TRISE
+    T = core.t_strobe_tt * guess_scale(corner)       # the sweep's deck: its step is after the window
+    r = spice.run(deck(with_step(core, h), corner, T, t_stop=t0 + win[1]),
+                  f"corebench{tag}/short_{core.name}_{spice.corner_name(corner)}_{h * 1e12:g}ps")
+    tab = r.table("core.dat")
+    t, i = tab[:, 0], tab[:, -1]
+    tf = crossings(t, tab[:, 1], v / 2)
+    tf = tf[tf >= t0 + win[0]]
+    if len(tf) < 3:
+        raise ValueError(f"step_short: {len(tf)} fast-ring edges in the window of rival {core.name}")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    I = float((np.interp(tf[-1], t, q) - np.interp(tf[0], t, q)) / (tf[-1] - tf[0]))
+    return dict(f_fast=_rate(tf), i_avg=I, periods=len(tf) - 1, steps=len(t), h=h)
+
+
+STEP_COLS = ["h"] + [k for k in CoreRow.__dataclass_fields__ if k != "tmax"]   # h: the step
+
+
+def read_step_csv(path=STEP_CSV) -> list[dict]:
+    """[{h (s), core, corner, the CoreRow figures as floats, steps}] of reports/core_step.csv."""
+    out = []
+    for r in paths.csv_rows(path):
+        d = dict(r)
+        for k in STEP_COLS:
+            if k in ("core", "corner", "note", "started"):
+                continue
+            d[k] = int(r[k]) if k == "steps" else float(r[k])
+        out.append(d)
+    return out
+
+
+def write_step_csv(rows, path=STEP_CSV):
+    with open(path, "w", newline="") as fh:
+        fh.write("# max-step convergence of the core sweep's figures (python -m shiver.corebench "
+                 "--step-convergence): the sweep's bench (run_corner) at max step h. Units: s, Hz, A, "
+                 "bit/s, s, %/V; steps = accepted time points.\n")
+        w = csv.DictWriter(fh, STEP_COLS)
+        w.writeheader()
+        for d in rows:
+            w.writerow({k: (f"{d[k]:.7g}" if isinstance(d[k], float) else d[k]) for k in STEP_COLS})
+    return path
+
+
+def step_pairs(rows):
+    """{(core, corner): [(h, row at h, row at h/2, {fig: change %})]} for every
+    h in rows whose h/2 is there too, h largest first."""
+    by = {}
+    for d in rows:
+        by.setdefault((d["core"], d["corner"]), {})[round(d["h"] * 1e15)] = d
+    out = {}
+    for key, hs in by.items():
+        out[key] = [(k * 1e-15, hs[k], hs[k // 2], step_change(hs[k], hs[k // 2]))
+                    for k in sorted(hs, reverse=True) if k % 2 == 0 and k // 2 in hs]
+    return out
+
+
+def step_verdict(rows, cores=None) -> list[str]:
+    """Failures of the committed steps: for each core, every corner measured at
+    CORES[core].tmax and half of it must move each of STEP_FIGS by < STEP_TOL %;
+    a core with no such pair fails too."""
+    cores = cores or sorted({d["core"] for d in rows})
+    pairs = step_pairs(rows)
+    bad = []
+    for c in cores:
+        h = CORES[c].tmax
+        got = [(k[1], ch) for k, v in pairs.items() if k[0] == c for hh, _, _, ch in v
+               if abs(hh - h) < 1e-16]
+        if not got:
+            bad.append(f"{c}: no corner measured at its max step {h * 1e12:g} ps and {h * 1e12 / 2:g} ps")
+        bad += [f"{c} {n}: {k} moves {x:+.3f} % from {h * 1e12:g} to {h * 1e12 / 2:g} ps"
+                for n, ch in got for k, x in ch.items() if not abs(x) < STEP_TOL]
+    return bad
+
+
+def step_report(rows) -> str:
+    g = lambda x, k=1.0, f=".6g": "n/a" if x != x else format(x * k, f)
+    rank = {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}
+    L = ["# Max time step of the core sweep: convergence", "",
+         "Command: `python -m shiver.corebench --step-convergence --cores A --step-corners ff,tt,ss "
+         "--steps-ps 20,10,5,2.5` (per core; rows merge into reports/core_step.csv).  The sweep's own "
+         "bench (`run_corner`, benches/corebench.tpl, noiseless) of one core at one corner, the whole "
+         "run at max step h; the figures as the sweep reports them.  Change = (figure at h/2 - figure "
+         f"at h) / figure at h.  The sweep's step for a core is one at which every figure of "
+         f"{', '.join(STEP_FIGS)} moves by < {STEP_TOL} % when it halves, at every corner measured "
+         "(ff 1.32 V -40 C is the fastest).  steps = accepted time points of the run.", "",
+         "Max step of the sweep: " + ", ".join(f"{c} {CORES[c].tmax * 1e12:g} ps" for c in CORES) + ".", ""]
+    pairs = step_pairs(rows)
+    for c in sorted({d["core"] for d in rows}):
+        L += [f"## Rival {c}", "",
+              "| corner | h | f_fast | f_slow | I avg | df/dV fast | count | steps | change at h/2: f_fast | f_slow | I avg | df/dV fast |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for n in sorted({d["corner"] for d in rows if d["core"] == c}, key=lambda n: rank.get(n, -1)):
+            ds = sorted((d for d in rows if d["core"] == c and d["corner"] == n), key=lambda d: -d["h"])
+            chg = {round(h * 1e15): step_change(a, b, STEP_FIGS + ("sens_fast",))
+                   for h, a, b, _ in pairs.get((c, n), [])}
+            for d in ds:
+                ch = chg.get(round(d["h"] * 1e15), {})
+                pc = lambda k: f"{ch[k]:+.3f} %" if k in ch else ""
+                L.append(f"| {n} | {d['h'] * 1e12:g} ps | {g(d['f_fast'], 1e-9)} GHz | {g(d['f_slow'], 1e-6)} MHz | "
+                         f"{g(d['i_avg'], 1e6)} uA | {g(d['sens_fast'], 1, '+.2f')} %/V | {g(d['count'], 1, '.0f')} | "
+                         f"{d['steps']} | {pc('f_fast')} | {pc('f_slow')} | {pc('i_avg')} | {pc('sens_fast')} |")
+        L.append("")
+    bad = step_verdict(rows)
+    L += ["Verdict at the sweep's steps: " + ("**PASS** (every figure < "
+          f"{STEP_TOL} % at every corner measured)" if not bad else "**FAIL**: " + "; ".join(bad)), ""]
+    return "\n".join(L) + "\n"
+
+
+class _file_lock:
+    """An exclusive lock on `path` (flock) while the table is read, merged and
+    written: two step_convergence processes may share reports/core_step.csv."""
+    def __init__(self, path):
+        self.path = path
+
+    def __enter__(self):
+        import fcntl
+        if self.path:
+            self.fh = open(self.path, "w")
+            fcntl.flock(self.fh, fcntl.LOCK_EX)
+
+    def __exit__(self, *a):
+        if self.path:
+            self.fh.close()
+
+
+def step_convergence(cores="A", corners=(spice.FAST,), hs=(20e-12, 10e-12), jobs=2, keep=True,
+                     out=STEP_CSV) -> list[dict]:
+    """The sweep's bench of each core at each corner and max step h; the rows
+    merge into `out` (a row of the same core, corner and h replaced; the file
+    is read again at each merge, so two runs of different cores can share it)
+    and reports/core_step.md, rewritten as each run ends."""
+    import threading
+    rows = read_step_csv(out) if keep and out and Path(out).exists() else []
+    lock = threading.Lock()
+    work = [(c, k, h) for c in cores for k in corners for h in hs]
+
+    def one(w):
+        c, k, h = w
+        r = run_corner(with_step(CORES[c], h), k, tag=f"_step{h * 1e12:g}ps")
+        d = dict(h=h, **asdict(r))
+        for x, y in d.items():
+            d[x] = float(y) if isinstance(y, (float, np.floating)) else y
+        print(f"{c} {r.corner} h {h * 1e12:g} ps: f_fast {r.f_fast:.6g} f_slow {r.f_slow:.6g} "
+              f"I {r.i_avg:.6g} count {r.count} steps {r.steps}", flush=True)
+        with lock, _file_lock(paths.BUILD / (Path(out).name + ".lock") if out else None):
+            if keep and out and Path(out).exists():
+                have = {(x["core"], x["corner"], round(x["h"] * 1e15)) for x in rows}
+                rows.extend(x for x in read_step_csv(out)
+                            if (x["core"], x["corner"], round(x["h"] * 1e15)) not in have)
+            rows[:] = [x for x in rows if (x["core"], x["corner"], round(x["h"] * 1e15)) !=
+                       (c, r.corner, round(h * 1e15))] + [d]
+            rows.sort(key=lambda x: (x["core"], x["corner"], -x["h"]))
+            if out:
+                write_step_csv(rows, out)
+                STEP_MD.write_text(step_report(rows))
+        return d
+
+    with ThreadPoolExecutor(jobs) as ex:
+        list(ex.map(one, work))
+    return rows
 
 
 def extremes_first(corners):
@@ -308,9 +523,11 @@ def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[
     """Every (core, corner), `jobs` ngspice processes at a time.  With `out`
     (a csv path) the table and reports/core_sweep.md are rewritten as each
     corner finishes, so a long sweep leaves its finished rows behind.
-    keep: rows already measured (e.g. read_csv()) that are kept, not rerun."""
+    keep: rows already measured (e.g. read_csv()) that are kept, not rerun,
+    when made at the core's current max step (at_step); the others rerun."""
     import threading
     corners = corners or spice.all_corners()
+    keep = [r for r in keep if at_step(r) or r.core not in cores]
     have = {(r.core, r.corner) for r in keep}
     allw = [(CORES[c], k) for c in cores for k in corners]
     work = [w for w in allw if (w[0].name, spice.corner_name(w[1])) not in have]
@@ -348,7 +565,7 @@ def read_csv(path=CSV) -> list[CoreRow]:
     for d in csv.DictReader(lines):
         kw = {}
         for k, f in CoreRow.__dataclass_fields__.items():
-            x = d[k]
+            x = d[k] if k in d else "nan"    # a column added later (tmax): not recorded
             kw[k] = (x == "True") if f.type in ("bool", bool) else \
                 int(x) if f.type in ("int", int) else x if f.type in ("str", str) else float(x)
         out.append(CoreRow(**kw))
@@ -390,32 +607,38 @@ def report(rows) -> str:
            f"reset, run 2 ({T_RUN2_C * 1e9:.0f} ns, lap frequency only) at VDD + 50 mV; bit rate = kept LSBs / T_RUN if run 1 collapsed before EN fell without "
            "overflow (else 0), start-up = EN to collapse (bit ready), f = lap frequency, count = the "
            "counter's Q7..Q0 (+256 x OVF). Sensitivity = (df/f)/dV in %/V. "
-           f"Max step: A, B {CORES['A'].tmax * 1e12:.0f} ps, C {CORES['C'].tmax * 1e12:.0f} ps "
-           "(C's noiseless count depends on the max step: rival_c uses 5 ps, see its notes; 10 ps here reads a few counts lower at tt).", "",
+           "Max step (column h; CORES[...].tmax): " + ", ".join(f"{c} {CORES[c].tmax * 1e12:g} ps" for c in CORES)
+           + f": f_fast, f_slow and the current move < {STEP_TOL} % when it halves (reports/core_step.md, "
+           "measured at ff 1.32 V -40 C, tt and ss; the figures move by more at a coarser step).", "",
            "Corners in this table per core: " + ", ".join(
                f"{c} {sum(r.core == c for r in rows)} of {len(spice.all_corners())}" for c in sorted({r.core for r in rows}))
            + ". 'Worst' below is over the corners present only; a partial table is not a sign-off "
-           "(tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep).", ""]
+           "(tests/test_corebench.py records worst-corner figures only from a complete 27-corner sweep)."
+           + "".join(f" **Rival {c}: {n} of its rows made at another max step than its {CORES[c].tmax * 1e12:g} ps "
+                     "(stale until rerun: `--cores " + c + " --keep` reruns them).**"
+                     for c in sorted({r.core for r in rows}) for n in [sum(not at_step(r) for r in rows if r.core == c)] if n), ""]
     for cname in sorted({r.core for r in rows}):
         rs = [r for r in rows if r.core == cname]
         out += [f"## Rival {cname}", ""]
         if cname == "C":
             out += ["| corner | starts | f_lap | count (run 1) | I avg | bit rate | start-up (EN->bit) | "
-                    "EN->first edge | df/dV lap | steps | note |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+                    "EN->first edge | df/dV lap | steps | h | note |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for r in rs:
                 out.append(f"| {r.corner} | {'yes' if r.started else '**NO**'} | {g(r.f_fast, 1e-9)} GHz | "
                            f"{g(r.count, 1, '.0f')} | {g(r.i_avg, 1e6)} uA | "
                            f"{g(r.bit_rate, 1e-6)} Mb/s | {g(r.t_start, 1e9, '.1f')} ns | "
-                           f"{g(r.t_osc, 1e12, '.0f')} ps | {g(r.sens_fast, 1, '+.1f')} %/V | {r.steps} | {r.note} |")
+                           f"{g(r.t_osc, 1e12, '.0f')} ps | {g(r.sens_fast, 1, '+.1f')} %/V | {r.steps} | "
+                           f"{g(r.tmax, 1e12, 'g')} ps | {r.note} |")
         else:
             out += ["| corner | starts | f_fast | f_slow | I avg | bit rate | start-up (->first bit) | "
-                    "->first fast edge | df/dV fast | df/dV slow | steps | note |",
-                    "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                    "->first fast edge | df/dV fast | df/dV slow | steps | h | note |",
+                    "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for r in rs:
                 out.append(f"| {r.corner} | {'yes' if r.started else '**NO**'} | {g(r.f_fast, 1e-9)} GHz | "
                            f"{g(r.f_slow, 1e-6)} MHz | {g(r.i_avg, 1e6)} uA | {g(r.bit_rate, 1e-6)} Mb/s | "
                            f"{g(r.t_start, 1e9, '.0f')} ns | {g(r.t_osc, 1e12, '.0f')} ps | "
-                           f"{g(r.sens_fast, 1, '+.1f')} %/V | {g(r.sens_slow, 1, '+.1f')} %/V | {r.steps} | {r.note} |")
+                           f"{g(r.sens_fast, 1, '+.1f')} %/V | {g(r.sens_slow, 1, '+.1f')} %/V | {r.steps} | "
+                           f"{g(r.tmax, 1e12, 'g')} ps | {r.note} |")
         w = worst(rows, cname)
         ok = all(r.started for r in rs)
         out += ["", f"Started at all {len(rs)} corners: **{'yes' if ok else 'NO'}** "
@@ -731,6 +954,12 @@ def main(argv=None):
     ap.add_argument("--ring-periods", type=int, default=40, help="--mc-a-sampler: noiseless fast-ring periods")
     ap.add_argument("--n-bisect", type=int, default=10, help="--mc-a-sampler: bisection steps in the +-0.3 ns "
                     "bracket (10: 0.6 ps, 9: 1.2 ps)")
+    ap.add_argument("--step-convergence", action="store_true",
+                    help="the sweep's bench of --cores at --step-corners and each of --steps-ps "
+                         "-> reports/core_step.csv, .md (rows merge with those there)")
+    ap.add_argument("--step-corners", default="ff,tt,ss", help="--step-convergence: corners (tt, ss, ff "
+                    "or corner names)")
+    ap.add_argument("--steps-ps", default="20,10,5", help="--step-convergence: max steps in ps")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]      # bad names fail here
@@ -740,6 +969,10 @@ def main(argv=None):
             corners = extremes_first(corners)
         sweep(a.cores, corners, a.jobs, out=CSV, keep=read_csv() if a.keep and CSV.exists() else ())
         print(MD.read_text())
+    if a.step_convergence:
+        step_convergence(a.cores, [spice.corner(k) for k in a.step_corners.split(",")],
+                         [float(x) * 1e-12 for x in a.steps_ps.split(",")], a.jobs)
+        print(STEP_MD.read_text())
     if a.mc_a:
         print(mc_a_report(mc_a(jobs=a.jobs)))
     if a.mc_a_sampler:

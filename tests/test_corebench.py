@@ -119,3 +119,69 @@ def test_strobe_guess_covers_committed_corners():
     short = [(r.core, r.corner) for r in rows
              if cb.guess_scale(named[r.corner]) * cb.CORES[r.core].t_strobe_tt * r.bit_rate < 1]
     assert rows and not short, short
+
+
+# ------------------------------------------------------------------ max step (issue 15 item 5)
+def test_max_step_short_form_converges():
+    """The max-step check, short form (cheap enough for CI): rival A at ff
+    1.32 V -40 C (its fastest corner: the fewest steps a fast period), the
+    sweep's own bench cut at EN + 22 ns (~85 fast periods in the window):
+    f_fast and the supply current at the sweep's step h = CORES['A'].tmax and
+    at h/2 move by < STEP_TOL %.  Gate: the old 20 ps against 10 ps moves
+    f_fast by more than STEP_TOL, so the check can fail."""
+    core = cb.CORES["A"]
+    h = core.tmax
+    hs = sorted({20e-12, 10e-12, h, h / 2}, reverse=True)
+    r = {x: cb.step_short(core, FAST, x, tag="_ci") for x in hs}
+    for x in hs:
+        print(f"A {spice.corner_name(FAST)} short form h {x * 1e12:g} ps: f_fast {r[x]['f_fast'] / 1e9:.5f} GHz "
+              f"I {r[x]['i_avg'] * 1e6:.4f} uA over {r[x]['periods']} fast periods, {r[x]['steps']} steps")
+    figs = ("f_fast", "i_avg")
+    gate = cb.step_change(r[20e-12], r[10e-12], figs)
+    got = cb.step_change(r[h], r[h / 2], figs)
+    print(f"change 20 -> 10 ps: {gate}; {h * 1e12:g} -> {h * 1e12 / 2:g} ps: {got}; "
+          f"steps in all {sum(x['steps'] for x in r.values())}")
+    assert set(got) == set(figs) and set(gate) == set(figs)
+    assert max(abs(x) for x in gate.values()) > cb.STEP_TOL, \
+        f"gate: 20 -> 10 ps moves no figure by more than {cb.STEP_TOL} %: {gate}"
+    assert all(abs(x) < cb.STEP_TOL for x in got.values()), \
+        f"rival A's max step {h * 1e12:g} ps is not converged at ff: {got}"
+
+
+def test_committed_max_step_converged():
+    """reports/core_step.csv (python -m shiver.corebench --step-convergence,
+    the sweep's whole bench at h and h/2): at every core's committed max step,
+    every corner measured (ff 1.32 V -40 C among them) moves f_fast, f_slow and
+    the current by < STEP_TOL % when the step halves."""
+    assert cb.STEP_CSV.exists(), "no reports/core_step.csv: run python -m shiver.corebench --step-convergence"
+    rows = cb.read_step_csv()
+    bad = cb.step_verdict(rows, "ABC")
+    fast = spice.corner_name(FAST)
+    bad += [f"{c}: {fast} not measured at {cb.CORES[c].tmax * 1e12:g} ps and half of it" for c in "ABC"
+            if not any(abs(h - cb.CORES[c].tmax) < 1e-16 for h, *_ in cb.step_pairs(rows).get((c, fast), []))]
+    assert not bad, "\n".join(bad)
+
+
+def test_committed_sweep_ran_at_committed_max_step():
+    """Each row of reports/core_sweep.csv records the max step it was made at
+    (column tmax): it must be the core's committed one.  And every accepted
+    step is <= the max step, so a run of length t_stop takes >= t_stop / tmax
+    steps: each row holds at least
+    the steps its bench needs at the core's committed max step (A, B: t_stop >=
+    EN or ramp + (0.5 + N_PRE + N_POST) measured strobe periods; C: the two
+    runs).  A sweep made at twice the step fails this."""
+    short = []
+    for c in "ABC":
+        core = cb.CORES[c]
+        for r in _sweep_rows(c):
+            if core.kind == "race":
+                t_stop = cb.T_EN + cb.c_design()[0] + cb.T_RUN2_C
+            else:
+                if not r.bit_rate > 0:
+                    continue
+                t_stop = (cb.T_EN if core.en_pin else cb.TRISE) + (0.5 + cb.N_PRE + cb.N_POST) / r.bit_rate
+            if not cb.at_step(r):
+                short.append(f"{c} {r.corner}: made at max step {r.tmax * 1e12:g} ps, not {core.tmax * 1e12:g} ps")
+            elif r.steps < t_stop / core.tmax * (1 - 1e-3):
+                short.append(f"{c} {r.corner}: {r.steps} steps < {t_stop / core.tmax:.0f} at {core.tmax * 1e12:g} ps")
+    assert not short, "the committed sweep is not of the committed max steps (make cores-sweep):\n" + "\n".join(short)
