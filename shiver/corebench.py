@@ -427,7 +427,11 @@ def step_report(rows) -> str:
          "run at max step h; the figures as the sweep reports them.  Change = (figure at h/2 - figure "
          f"at h) / figure at h.  The sweep's step for a core is one at which every figure of "
          f"{', '.join(STEP_FIGS)} moves by < {STEP_TOL} % when it halves, at every corner measured "
-         "(ff 1.32 V -40 C is the fastest).  steps = accepted time points of the run.", "",
+         "(ff 1.32 V -40 C is the fastest).  C: f_fast is the lap frequency; its current is the run-1 "
+         "charge over T_RUN and the ring runs until the race collapses, so the current follows the "
+         "noiseless collapse count (column count; one count is ~1/count of the current), which "
+         "depends on the step through the small lap-time difference of the two rings.  "
+         "steps = accepted time points of the run.", "",
          "Max step of the sweep: " + ", ".join(f"{c} {CORES[c].tmax * 1e12:g} ps" for c in CORES) + ".", ""]
     pairs = step_pairs(rows)
     for c in sorted({d["core"] for d in rows}):

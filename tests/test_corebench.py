@@ -2,12 +2,15 @@
 supply-step sensitivity, the spec rows they bear, and a planted fault.
 
 CI cost (one core): the planted fault is a static run of rival A (EN tied
-low, nothing switches).  The whole-core transients (a fast ring at GHz for
->= 3 slow periods, 20 ps max step: 54k-156k time points a corner) are too long
-for CI: `make cores-sweep` runs all 27 corners of the three cores and commits
+low, nothing switches); the max-step short form is 4 runs of rival A cut at
+27 ns (20, 10, 5, 2.5 ps: 20k time points in all).  The whole-core transients
+(a fast ring at GHz for >= 3 slow periods; A at 5 ps: 243k-704k time points a
+corner, B at 20 ps: 54k-156k, C at 10 ps: 92k) are too long for CI: `make
+cores-sweep` runs all 27 corners of the three cores and commits
 reports/core_sweep.csv, which these tests read and hold: present, all 27
-corners per core, start-up and supply step at every corner, the worst corner
-of each spec row (figure scope 'sweep')."""
+corners per core, made at the committed max steps, start-up and supply step at
+every corner, the worst corner of each spec row (figure scope 'sweep'); and
+reports/core_step.csv, the max-step convergence of the sweep's bench."""
 import math
 
 import pytest
