@@ -17,3 +17,13 @@ ALL_TARGETS += rival_a-mc-sampler
 .PHONY: rival_a-mc-sampler
 rival_a-mc-sampler: setup kpex
 	$(PY) -m shiver.corebench --mc-a-sampler --mc-corners tt,ss,ff --jobs 2
+
+# max-step convergence of the sweep's bench (issue 15 item 5): each core at ff 1.32 V -40 C, tt and ss,
+# whole run at max step h and h/2 -> reports/core_step.csv, .md (long; not in ALL_TARGETS; rows merge)
+.PHONY: cores-step
+cores-step: setup
+	$(PY) -m shiver.corebench --step-convergence --cores A --step-corners ff --steps-ps 20,10,5,2.5 --jobs 2
+	$(PY) -m shiver.corebench --step-convergence --cores A --step-corners tt,ss --steps-ps 5,2.5 --jobs 2
+	$(PY) -m shiver.corebench --step-convergence --cores B --step-corners ff,tt,ss --steps-ps 20,10 --jobs 2
+	$(PY) -m shiver.corebench --step-convergence --cores C --step-corners ff --steps-ps 10,5,2.5 --jobs 2
+	$(PY) -m shiver.corebench --step-convergence --cores C --step-corners tt,ss --steps-ps 5,2.5 --jobs 2

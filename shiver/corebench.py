@@ -421,8 +421,9 @@ def step_report(rows) -> str:
     g = lambda x, k=1.0, f=".6g": "n/a" if x != x else format(x * k, f)
     rank = {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}
     L = ["# Max time step of the core sweep: convergence", "",
-         "Command: `python -m shiver.corebench --step-convergence --cores A --step-corners ff,tt,ss "
-         "--steps-ps 20,10,5,2.5` (per core; rows merge into reports/core_step.csv).  The sweep's own "
+         "Command: `make cores-step` (`python -m shiver.corebench --step-convergence --cores A "
+         "--step-corners ff --steps-ps 20,10,5,2.5`, ... per core and corner, the steps of the rows below; "
+         "rows merge into reports/core_step.csv).  The sweep's own "
          "bench (`run_corner`, benches/corebench.tpl, noiseless) of one core at one corner, the whole "
          "run at max step h; the figures as the sweep reports them.  Change = (figure at h/2 - figure "
          f"at h) / figure at h.  The sweep's step for a core is one at which every figure of "

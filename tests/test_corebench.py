@@ -151,18 +151,31 @@ def test_max_step_short_form_converges():
         f"rival A's max step {h * 1e12:g} ps is not converged at ff: {got}"
 
 
-def test_committed_max_step_converged():
+@pytest.mark.parametrize("core", ["A", "B", "C"])
+def test_committed_max_step_converged(core):
     """reports/core_step.csv (python -m shiver.corebench --step-convergence,
-    the sweep's whole bench at h and h/2): at every core's committed max step,
-    every corner measured (ff 1.32 V -40 C among them) moves f_fast, f_slow and
-    the current by < STEP_TOL % when the step halves."""
+    the sweep's whole bench at h and h/2), gate 'max_step' (scope sweep pre):
+    at the core's committed max step h, every corner measured at h and h/2
+    (ff 1.32 V -40 C among them) moves f_fast, f_slow and the current by
+    < STEP_TOL % when the step halves.  A miss is held by spec/unmet.toml."""
     assert cb.STEP_CSV.exists(), "no reports/core_step.csv: run python -m shiver.corebench --step-convergence"
     rows = cb.read_step_csv()
-    bad = cb.step_verdict(rows, "ABC")
+    h = cb.CORES[core].tmax
+    bad = cb.step_verdict(rows, [core])
+    pairs = [(n, ch) for (c, n), v in cb.step_pairs(rows).items() if c == core
+             for hh, _, _, ch in v if abs(hh - h) < 1e-16]
     fast = spice.corner_name(FAST)
-    bad += [f"{c}: {fast} not measured at {cb.CORES[c].tmax * 1e12:g} ps and half of it" for c in "ABC"
-            if not any(abs(h - cb.CORES[c].tmax) < 1e-16 for h, *_ in cb.step_pairs(rows).get((c, fast), []))]
-    assert not bad, "\n".join(bad)
+    if fast not in {n for n, _ in pairs}:
+        bad.append(f"{core}: {fast} not measured at {h * 1e12:g} ps and {h * 1e12 / 2:g} ps")
+    worst = max(((abs(x), k, n) for n, ch in pairs for k, x in ch.items()), default=(math.nan, "", ""))
+    lim = f"f_fast, f_slow, current move < {cb.STEP_TOL} % from h to h/2 (ff 1.32 V -40 C, tt, ss)"
+    rec = figures.record(core, "max_step", "sweep", worst[0], "reports/core_step.csv (shiver.corebench "
+                         "--step-convergence)", passed=not bad, limit=lim,
+                         measured=(f"h {h * 1e12:g} ps: " + ("; ".join(bad) if bad else
+                                   f"largest change {worst[0]:.3f} % ({worst[1]} at {worst[2]}) "
+                                   f"over {len(pairs)} corners")))
+    print(rec["measured"])
+    _allowed([rec])
 
 
 def test_committed_sweep_ran_at_committed_max_step():

@@ -39,6 +39,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_a-layout rival_a-drc rival_a-lvs rival_a-pex` (and `rival_b-…`, `rival_c-…`) | the core's layout from our own primitives (kit stdcells by reference for B and C), kit DRC/LVS, kpex | `build/rival_*_layout/`, `reports/rival_*_signoff.md` |
 | `make views` | hand-over views of each core, generated: LEF abstract (size from the layout boundary, top-level pin shapes, directions from the symbol) and Verilog model (ports from the symbol; behavioural, or `-DSHIVER_BLACKBOX`) | `blocks/rival_*/rival_*.lef`, `.v` |
 | `make cores-sweep` | whole cores A, B, C at the 27 corners, noiseless: f, current, start-up, supply step, bit rate (long; extreme corners first; resumable with `python -m shiver.corebench --sweep --cores ABC --extremes-first --keep`) | `reports/core_sweep.md`, `.csv` |
+| `make cores-step` | max-step convergence of the sweep's bench: each core at ff 1.32 V −40 °C, tt and ss, the whole run at max step h and h/2 (f_fast, f_slow, current must move < 0.5 %; long, not in `make all`) | `reports/core_step.md`, `.csv` |
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
 | `make rival_a-resim`, `make rival_b-resim` | the whole core noiseless, pre- and post-layout (kpex) at tt/ss/ff: bit rate, current (too long for CI; CI reads the committed result) | `reports/rival_a_resim.csv`, the table in `reports/rival_b_signoff.md` |
