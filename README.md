@@ -67,7 +67,10 @@ PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
 clone with an empty `HOME` and `NPROC=2`, pinned to two cores (`taskset -c 0,1`;
 venvs installed from scratch included): 297 passed, 32.0 min wall, 60.4 user +
-0.7 sys CPU-min.  `.ci/run` also fails when the run leaves a committed file
+0.7 sys CPU-min before issue 15.  Issue 15 made it longer (rival A's noisy slow ring at max step T/1800, 12x its
+steps; the static noise test of every core geometry at three corners; the max-step check): a
+clean-clone run of a0b65cf on two pinned cores of a shared machine had passed 206 tests, none failed,
+after 47 min; not re-measured whole.  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread
 (`shiver/spice.py` adds `set num_threads=1` to the kit's .spiceinit).
 
