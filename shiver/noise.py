@@ -49,7 +49,7 @@ from string import Template
 import numpy as np
 from scipy import signal
 
-from . import paths, spice
+from . import noisesrc, paths, spice
 
 KT = 1.380649e-23
 
@@ -152,15 +152,33 @@ def extract(corner=spice.TT, *, t_stage=None, band=None, **sizes) -> InvNoise:
 
 # --- trnoise sizing --------------------------------------------------------
 
-def trnoise(dev: DevNoise, nt: float, scale: float = 1.0, flicker: bool = True) -> str:
-    """``trnoise(NA NT NALPHA NAMP)`` text for a current source with PSD
-    ``scale^2 * dev.psd(f)`` (scale multiplies the amplitude; 0.1 = the planted fault)."""
+def amplitudes(dev: DevNoise, nt: float, scale: float = 1.0, flicker: bool = True) -> tuple:
+    """(NA, NT, NALPHA, NAMP) of a source with PSD ``scale^2 * dev.psd(f)``
+    (scale multiplies the amplitude; 0.1 = the planted fault); NAMP = 0
+    without flicker."""
     na = scale * math.sqrt(dev.sw / (2 * nt))
     if flicker and dev.kf > 0:
         af = min(max(dev.af, 0.2), 1.95)
-        namp = scale * math.sqrt(dev.kf * (2 * math.pi * nt) ** af / (2 * nt))
+        return na, nt, af, scale * math.sqrt(dev.kf * (2 * math.pi * nt) ** af / (2 * nt))
+    return na, nt, 0.0, 0.0
+
+
+def trnoise(dev: DevNoise, nt: float, scale: float = 1.0, flicker: bool = True) -> str:
+    """``trnoise(NA NT NALPHA NAMP)`` text for a current source (the brief's
+    reference source; not seedable in ngspice 45, see shiver.noisesrc)."""
+    na, nt, af, namp = amplitudes(dev, nt, scale, flicker)
+    if namp > 0:
         return f"trnoise({na:.6g} {nt:.6g} {af:.4g} {namp:.6g})"
     return f"trnoise({na:.6g} {nt:.6g} 0 0)"
+
+
+def source(name: str, pos: str, neg: str, dev: DevNoise, nt: float, scale: float = 1.0,
+           flicker: bool = True, seed: str | None = None) -> str:
+    """One drain-current source pos -> neg: seeded (shiver.noisesrc, stream
+    key `seed` + '|' + name) or, with seed=None, ngspice's trnoise."""
+    if seed is None:
+        return f"I{name} {pos} {neg} dc 0 {trnoise(dev, nt, scale, flicker)}\n"
+    return noisesrc.lines(name, pos, neg, *amplitudes(dev, nt, scale, flicker), key=f"{seed}|{name}")
 
 
 def nt_for_delay(td: float) -> float:
@@ -168,10 +186,11 @@ def nt_for_delay(td: float) -> float:
 
 
 def sources(inv: InvNoise, drain: str, vdd: str, vss: str, nt: float,
-            scale: float = 1.0, tag: str = "", flicker: bool = True) -> str:
-    """Two trnoise drain-current sources for one stage (bench files only)."""
-    return (f"Inn{tag} {drain} {vss} dc 0 {trnoise(inv.n, nt, scale, flicker)}\n"
-            f"Inp{tag} {vdd} {drain} dc 0 {trnoise(inv.p, nt, scale, flicker)}\n")
+            scale: float = 1.0, tag: str = "", flicker: bool = True, seed: str | None = None) -> str:
+    """Two drain-current sources for one stage (bench files only): seeded
+    with the run's key `seed` (bench|corner|run), or trnoise (seed=None)."""
+    return (source(f"nn{tag}", drain, vss, inv.n, nt, scale, flicker, seed)
+            + source(f"np{tag}", vdd, drain, inv.p, nt, scale, flicker, seed))
 
 
 # --- bias-modulated (cyclostationary) sources for switching circuits -----------
@@ -326,14 +345,14 @@ class StaticResult:
     steps: int            # .tran steps of the two runs
 
 
-def static_decks(inv: InvNoise, sizes: dict, run: Run, scale=1.0, cl=10e-15):
+def static_decks(inv: InvNoise, sizes: dict, run: Run, scale=1.0, cl=10e-15, seed=None):
     c, v, t = inv.corner
     common = dict(lib=spice.model_lib_line(c), temp=t, vdd=v, cl=cl, **sizes)
     tpl = _tpl("inv_static.cir")
     noise = tpl.substitute(common, sources="", analysis=(
         "noise v(out) vx dec 20 10 1e11 1\nsetplot previous\n"
         "wrdata static_noise.txt onoise_spectrum"))
-    tran = tpl.substitute(common, sources=sources(inv, "out", "vdd", "0", run.nt, scale),
+    tran = tpl.substitute(common, sources=sources(inv, "out", "vdd", "0", run.nt, scale, seed=seed),
                           analysis=(f"tran {run.nt:.5g} {run.t_stop:.5g} 0 {run.nt:.5g}\n"
                                     f"linearize out\nwrdata static_tran.txt v(out)"))
     return noise, tran
@@ -354,29 +373,32 @@ def _welch_vs_noise(tran_res, fn, pn, run: Run):
     return 10 * math.log10(np.mean(p[m] / pn_i[m])), len(tt)
 
 
-def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs: int) -> dict:
+def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs: int,
+            seed=None) -> dict:
     """{key: (dB, .tran steps)} of the self-biased inverter of `sizes` with the
     trnoise sources sized by `inv` (.tran, one run per Run in `runs`) against
     its own .noise, band power ratio in each run's band (+ = .tran higher)."""
     g = "_".join(f"{x * 1e6:g}" for x in sizes.values())
-    name = f"static/{spice.corner_name(inv.corner)}_{g}{tag}"
+    name = f"static/{spice.corner_name(inv.corner)}_{g}{tag}" + ("_trnoise" if seed is None else "_seeded")
     decks = {name + "_noise": static_decks(inv, sizes, next(iter(runs.values())), scale)[0]}
-    decks.update({f"{name}_{k}": static_decks(inv, sizes, r, scale)[1] for k, r in runs.items()})
+    decks.update({f"{name}_{k}": static_decks(inv, sizes, r, scale, seed=seed and f"{seed}|{k}")[1]
+                  for k, r in runs.items()})
     res = spice.run_many(decks, jobs=jobs)
     a = res[name + "_noise"].table("static_noise.txt")
     fn, pn = a[:, 0], a[:, 1] ** 2
     return {k: _welch_vs_noise(res[f"{name}_{k}"], fn, pn, r) for k, r in runs.items()}
 
 
-def static_white(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", segs=10, jobs=2) -> tuple:
+def static_white(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", segs=10, jobs=2,
+                 seed=None) -> tuple:
     """(dB, steps) of the white band only (default inv.band, the ring's)."""
-    return _static(inv, sizes, {"w": white_run(band or inv.band, segs)}, scale, tag + "_wo", jobs)["w"]
+    return _static(inv, sizes, {"w": white_run(band or inv.band, segs)}, scale, tag + "_wo", jobs, seed)["w"]
 
 
-def static_test(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", jobs=3) -> StaticResult:
+def static_test(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", jobs=3, seed=None) -> StaticResult:
     """White band (default inv.band, the ring's) and 1/f band (flicker_run)."""
     wr, fr = white_run(band or inv.band), flicker_run(inv)
-    r = _static(inv, sizes, {"w": wr, "f": fr}, scale, tag, jobs)
+    r = _static(inv, sizes, {"w": wr, "f": fr}, scale, tag, jobs, seed)
     return StaticResult(inv.corner, r["w"][0], r["f"][0], wr.band, fr.band, r["w"][1] + r["f"][1])
 
 

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import paths
+from . import noisesrc, paths
 from .paths import ShiverError
 
 # the operating conditions of spec/spec.toml [conditions]
@@ -134,6 +134,7 @@ def run(deck: str, name: str | None = None, workdir: Path | None = None,
     (d / ".spiceinit").write_text(paths.SPICEINIT.read_text() + SPICEINIT_EXTRA)
     f = d / "deck.cir"
     f.write_text(deck)
+    noisesrc.write_streams(deck, d)        # the seeded noise sources' files (*@noise lines)
     env = dict(os.environ, PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK,
                OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", f.name], cwd=d, env=env,
