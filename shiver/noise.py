@@ -236,20 +236,32 @@ def _pwl(gate: str, x, y) -> str:
 
 
 def modulated_sources(inv: InvNoise, sw: Sweep, drain: str, gate: str, vdd: str, vss: str,
-                      nt: float, scale: float = 1.0, tag: str = "", flicker: bool = True) -> str:
-    """Per device: unit-PSD trnoise voltages (white, and 1/f with the fitted
+                      nt: float, scale: float = 1.0, tag: str = "", flicker: bool = True,
+                      seed: str | None = None) -> str:
+    """Per device: unit-PSD noise voltages (white, and 1/f with the fitted
     exponent) scaled by sqrt(S(V(gate))) from the sweep, injected drain to
     source by a B-source.  At V(gate) = Vm this is `sources()`; away from it
-    the noise follows the device's bias through the transition."""
+    the noise follows the device's bias through the transition.  Seeded
+    (shiver.noisesrc, key `seed`|zw<k><tag>) or trnoise (seed=None)."""
     out = []
     for k, (s_w, k_f, af, a, b) in {"n": (sw.sw_n, sw.kf_n, inv.n.af, drain, vss),
                                    "p": (sw.sw_p, sw.kf_p, inv.p.af, vdd, drain)}.items():
         nm = f"{k}{tag}"
-        out.append(f"Vzw{nm} zw{nm} 0 dc 0 {trnoise(DevNoise(1.0, 0, 1, 0), nt, scale, False)}")
+        white = DevNoise(1.0, 0, 1, 0)
+        fl = DevNoise(0.0, 1.0, af, 0)          # unit 1/f^af: amplitudes() gives NAMP, NA = 0
+        na_f, _, af_f, namp = amplitudes(fl, nt, scale, True)
+        if seed is None:
+            out.append(f"Vzw{nm} zw{nm} 0 dc 0 {trnoise(white, nt, scale, False)}")
+            if flicker:
+                out.append(f"Vzf{nm} zf{nm} 0 dc 0 trnoise(0 {nt:.6g} {af_f:.4g} {namp:.6g})")
+        else:
+            out.append(noisesrc.lines(f"zw{nm}", f"zw{nm}", "0", *amplitudes(white, nt, scale, False),
+                                      key=f"{seed}|zw{nm}", kind="v").rstrip("\n"))
+            if flicker:
+                out.append(noisesrc.lines(f"zf{nm}", f"zf{nm}", "0", 0.0, nt, af_f, namp,
+                                          key=f"{seed}|zf{nm}", kind="v").rstrip("\n"))
         expr = f"V(zw{nm})*{_pwl(gate, sw.vg, np.sqrt(s_w))}"
         if flicker:
-            out.append(f"Vzf{nm} zf{nm} 0 dc 0 trnoise(0 {nt:.6g} {min(max(af, 0.2), 1.95):.4g} "
-                       f"{scale * math.sqrt((2 * math.pi * nt) ** af / (2 * nt)):.6g})")
             expr += f" + V(zf{nm})*{_pwl(gate, sw.vg, np.sqrt(k_f))}"
         out.append(f"B{nm} {a} {b} I = {expr}")
     return "\n".join(out) + "\n"

@@ -94,7 +94,8 @@ def _ringlib(ring: Ring):
 
 
 def deck(corner, ring: Ring = DEFAULT, mode="power", tstop=20e-9, tmax=2e-12,
-         t_step=None, dv=0.05, inv=None, nt=None, scale=1.0, flicker=True, sweep=None) -> str:
+         t_step=None, dv=0.05, inv=None, nt=None, scale=1.0, flicker=True, sweep=None,
+         seed=None) -> str:
     c, v, t = corner
     trise = 1e-9
     if mode == "power":
@@ -106,11 +107,12 @@ def deck(corner, ring: Ring = DEFAULT, mode="power", tstop=20e-9, tmax=2e-12,
         supply = f"Vdd vdd 0 dc {v}"
         nodes = [n if n == "out" else f"xr.{n}" for n in ring.nodes()]
         if sweep is None:      # stationary, sized at the trip point
-            src = "".join(noise.sources(inv, y, "vdd", "0", nt, scale, tag=str(k), flicker=flicker)
+            src = "".join(noise.sources(inv, y, "vdd", "0", nt, scale, tag=str(k), flicker=flicker,
+                                        seed=seed)
                           for k, y in enumerate(nodes))
         else:                  # modulated by each stage's gate voltage (its input node)
             src = "".join(noise.modulated_sources(inv, sweep, y, nodes[k - 1], "vdd", "0", nt,
-                                                  scale, tag=str(k), flicker=flicker)
+                                                  scale, tag=str(k), flicker=flicker, seed=seed)
                           for k, y in enumerate(nodes))
     return Template((paths.BENCHES / "ring_tran.cir").read_text()).substitute(
         lib=spice.model_lib_line(c), temp=t, vdd=v, ringlib=_ringlib(ring), supply=supply,
@@ -222,9 +224,12 @@ def analyse_jitter(tab, vdd, skip=20, max_frac=0.1):
 
 
 def jitter_run(corner, ring: Ring = DEFAULT, inv=None, periods=400, T=None, nt=None,
-               scale=1.0, flicker=True, tag="", tmax_frac=1.0, modulated=True, sweep=None):
-    """Noisy transient: `periods` periods of a ring with trnoise on every stage
-    (bias-modulated by default; modulated=False: stationary at the trip point)."""
+               scale=1.0, flicker=True, tag="", tmax_frac=1.0, modulated=True, sweep=None, run=0):
+    """Noisy transient: `periods` periods of a ring with seeded noise on every
+    stage (bias-modulated by default; modulated=False: stationary at the trip
+    point).  Stream key ringbench|ring|corner|run<run>: variants of one run
+    (scale, NT, flicker, modulation) draw the same white samples where their
+    sample count agrees, so their comparison is not a comparison of draws."""
     if T is None:
         T = 1 / power(corner, ring).f
     if inv is None:
@@ -235,7 +240,8 @@ def jitter_run(corner, ring: Ring = DEFAULT, inv=None, periods=400, T=None, nt=N
     tstop = 1e-9 + (periods + 25) * T
     t0 = time.time()
     r = spice.run(deck(corner, ring, "noise", tstop, tmax=nt * tmax_frac, inv=inv, nt=nt,
-                       scale=scale, flicker=flicker, sweep=sweep if modulated else None),
+                       scale=scale, flicker=flicker, sweep=sweep if modulated else None,
+                       seed=f"ringbench|{ring.name}|{spice.corner_name(corner)}|run{run}"),
                   f"ringbench/{ring.name}/noise_{spice.corner_name(corner)}_s{scale:g}"
                   f"{'_mod' if modulated else ''}{tag}")
     tab = r.table("ring.dat")
