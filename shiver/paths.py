@@ -53,3 +53,16 @@ def csv_rows(path) -> list[dict]:
     import csv
     with open(path) as fh:
         return list(csv.DictReader(ln for ln in fh if not ln.startswith("#")))
+
+
+def code_commit() -> str:
+    """The commit of the code that writes a long report (git HEAD, 12
+    digits), '+dirty' when shiver/, benches/, blocks/ or spec/ differ from it:
+    a long report carries it with its noise seed key (issue 16), so its
+    figures can be reproduced from that commit."""
+    import subprocess
+    def git(*a):
+        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    head = git("rev-parse", "--short=12", "HEAD") or "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", "shiver", "benches", "blocks", "spec")
+    return head + ("+dirty" if dirty else "")

@@ -305,7 +305,8 @@ class CoreA:
         for kind, p in (("fast", "f"), ("slow", "s")):
             nt = noise.nt_for_delay(self.T[kind] / 6)      # NT = t_stage/5 = T/30, as rival_a.characterise
             src += "".join(noise.sources(self.inv[kind], f"xa.{p}{i}", "VDD", "0", nt, 1.0,
-                                         tag=f"{p}{i}") for i in range(3))
+                                         tag=f"{p}{i}", seed=f"record128|rival_a|tt|seed{seed}")
+                           for i in range(3))
         tmax = self.T["fast"] / 60
         t_on = 5e-9
         tstop = t_on + (self.per_run + self.skip + 0.6) * self.T["slow"]
@@ -360,8 +361,8 @@ class CoreB:
         for dev, td, pre in ((rb.FAST_DEV, rb.TD_FAST, "f"), (rb.SLOW_DEV, rb.TD_SLOW, "s")):
             inv = rb.dev_noise(TT, dev, td * rb._scale(TT))
             nt = noise.nt_for_delay(td * rb._scale(TT))
-            src += "".join(noise.sources(inv, f"x1.{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}")
-                           for i in range(rb.N))
+            src += "".join(noise.sources(inv, f"x1.{pre}{i}", "vdd", "0", nt, 1.0, tag=f"{pre}{i}",
+                                         seed=f"record128|rival_b|tt|seed{seed}") for i in range(rb.N))
         nt_f = noise.nt_for_delay(rb.TD_FAST * rb._scale(TT))
         tstop = (self.per_run + self.skip + 0.6) * self.T_slow
         ic = " ".join(f"v(x1.s{i})={v * b}" for i, b in enumerate((0, 1, 0, 1, 0)))
