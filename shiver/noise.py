@@ -354,7 +354,8 @@ class StaticResult:
     flicker_db: float     # same, 1/f band
     white_band: tuple
     flicker_band: tuple
-    steps: int            # .tran steps of the two runs
+    steps: int            # accepted .tran time points of the two runs
+    rejected: int = 0     # rejected ones
 
 
 def static_decks(inv: InvNoise, sizes: dict, run: Run, scale=1.0, cl=10e-15, seed=None):
@@ -366,14 +367,26 @@ def static_decks(inv: InvNoise, sizes: dict, run: Run, scale=1.0, cl=10e-15, see
         "wrdata static_noise.txt onoise_spectrum"))
     tran = tpl.substitute(common, sources=sources(inv, "out", "vdd", "0", run.nt, scale, seed=seed),
                           analysis=(f"tran {run.nt:.5g} {run.t_stop:.5g} 0 {run.nt:.5g}\n"
+                                    "rusage accept rejected\n"
                                     f"linearize out\nwrdata static_tran.txt v(out)"))
     return noise, tran
 
 
+def solver_steps(log: str) -> tuple[int, int]:
+    """(accepted, rejected) time points of the transient (ngspice `rusage`)."""
+    import re
+    a = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    r = re.search(r"Rejected timepoints\s*=\s*(\d+)", log)
+    if not (a and r):
+        raise spice.SpiceError("no rusage accepted/rejected time points in the log")
+    return int(a.group(1)), int(r.group(1))
+
+
 def _welch_vs_noise(tran_res, fn, pn, run: Run):
-    """(dB, steps): the mean over the band's Welch bins of the ratio .tran /
-    .noise (each bin weighs the same, so the output pole that tilts the
-    spectrum across the band does not leave the figure to a few bins)."""
+    """(dB, accepted, rejected): the mean over the band's Welch bins of the
+    ratio .tran / .noise (each bin weighs the same, so the output pole that
+    tilts the spectrum across the band does not leave the figure to a few
+    bins), and the solver's time points."""
     w = tran_res.table("static_tran.txt")
     tt, vv = w[:, 0], w[:, 1]
     dt = float(np.median(np.diff(tt)))
@@ -382,7 +395,7 @@ def _welch_vs_noise(tran_res, fn, pn, run: Run):
     f, p = f[1:], p[1:]
     pn_i = np.exp(np.interp(np.log(f), np.log(fn), np.log(pn)))
     m = (f >= run.band[0]) & (f <= run.band[1])
-    return 10 * math.log10(np.mean(p[m] / pn_i[m])), len(tt)
+    return (10 * math.log10(np.mean(p[m] / pn_i[m])), *solver_steps(tran_res.log))
 
 
 def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs: int,
@@ -403,15 +416,16 @@ def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs
 
 def static_white(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", segs=10, jobs=2,
                  seed=None) -> tuple:
-    """(dB, steps) of the white band only (default inv.band, the ring's)."""
-    return _static(inv, sizes, {"w": white_run(band or inv.band, segs)}, scale, tag + "_wo", jobs, seed)["w"]
+    """(dB, accepted steps) of the white band only (default inv.band, the ring's)."""
+    return _static(inv, sizes, {"w": white_run(band or inv.band, segs)}, scale, tag + "_wo", jobs, seed)["w"][:2]
 
 
 def static_test(inv: InvNoise, sizes: dict, band=None, scale=1.0, tag="", jobs=3, seed=None) -> StaticResult:
     """White band (default inv.band, the ring's) and 1/f band (flicker_run)."""
     wr, fr = white_run(band or inv.band), flicker_run(inv)
     r = _static(inv, sizes, {"w": wr, "f": fr}, scale, tag, jobs, seed)
-    return StaticResult(inv.corner, r["w"][0], r["f"][0], wr.band, fr.band, r["w"][1] + r["f"][1])
+    return StaticResult(inv.corner, r["w"][0], r["f"][0], wr.band, fr.band, r["w"][1] + r["f"][1],
+                        r["w"][2] + r["f"][2])
 
 
 def within(r: StaticResult, db=1.0) -> bool:

@@ -1,18 +1,23 @@
-"""Noise injection proof (issue 15): the trnoise sources sized from .noise in
-the ring's band reproduce the .noise spectrum of the biased inverter within
-1 dB, for every inverter geometry that sizes a core's noise (A fast/slow, B
-fast/slow, C's ring, the demo ring) at tt and the two extreme corners, in the
-band that makes that ring's jitter (noise.band_for_stage of its committed
-stage delay); the 1/f band on the demo ring and A's slow ring.  Faults that
-must fail: the old GHz sizing on the long devices, and a 2x amplitude.
+"""Noise injection proof (issues 15, 16): the drain-current sources sized from
+.noise in the ring's band reproduce the .noise spectrum of the biased inverter
+within 1 dB, for every inverter geometry that sizes a core's noise (A
+fast/slow, B fast/slow, C's ring, the demo ring) at tt and the two extreme
+corners, in the band that makes that ring's jitter (noise.band_for_stage of
+its committed stage delay); the 1/f band on the demo ring and A's slow ring.
 
-Statistics: trnoise seeds are not reproducible (issue 16), so each figure is a
-random estimate: the mean over the band's ~90 Welch bins of the ratio .tran /
-.noise, 9 half-overlapped segments (5 in CI; sigma ~0.15 dB), 1/f band 40
-segments: 1 dB is > 6 sigma from a correct injection; the GHz sizing of a long
-device (+6.2-6.4 dB measured) and a 2x fault (+6.0 dB) are far outside it.
-Cost: 18 white runs of 30k .tran steps, 4 runs of 55k + 94k, 2 fault runs of
-30k and one of 55k + 94k.
+The source under test is the seeded one (shiver.noisesrc) every bench uses:
+each figure here is a fixed number (same key -> same samples -> same .tran).
+ngspice's trnoise, the brief's reference, is not seedable; it is run on the
+demo inverter at tt (tt/ss/ff: reports/noise_static.md) and must agree with .noise and with the seeded
+source within 1 dB (its figure is a random estimate: sigma ~0.15 dB white,
+~0.3 dB 1/f, so 1 dB is > 3 sigma away).
+
+Faults that must fail: the old GHz sizing on the long devices, the amplitude
+x2, and just past the limit on each side (x1.17 = +1.36 dB, x0.87 = -1.21 dB
+on a figure that reads within 0.25 dB).  Cost: 18 white runs of 30k output
+points, 4 white + 1/f runs of 55k + 94k, a trnoise reference at tt (white + 1/f,
+~4.5x the accepted solver steps of the seeded source: reports/noise_static.md),
+6 fault runs.
 """
 import numpy as np
 import pytest
@@ -27,6 +32,11 @@ SEGS = 5          # Welch segments of the white runs in CI (the report: 10)
 
 def _id(case):
     return f"{case[0].replace(' ', '_')}-{spice.corner_name(case[1])}"
+
+
+def _key(case):
+    """The seed key of a static run: geometry and corner (never the scale)."""
+    return f"static|{case[0].replace(' ', '_')}|{spice.corner_name(case[1])}"
 
 
 @pytest.fixture(scope="module")
@@ -80,7 +90,7 @@ def test_white_level_is_a_plateau_in_band(invs, name):
 def test_static_white_band_within_1db(invs, case):
     name, c = case
     inv = invs[case]
-    db, steps = noise.static_white(inv, GEOS[name][0].sizes(), tag="_t", segs=SEGS)
+    db, steps = noise.static_white(inv, GEOS[name][0].sizes(), tag="_t", segs=SEGS, seed=_key(case))
     print(name, spice.corner_name(c), f"band {inv.band[0]:.3g}-{inv.band[1]:.3g} Hz: {db:+.2f} dB, {steps} steps")
     assert abs(db) <= 1.0
 
@@ -88,7 +98,7 @@ def test_static_white_band_within_1db(invs, case):
 @pytest.mark.parametrize("case", [("demo ring", c) for c in spice.SHORT_CORNERS] + [("A slow", spice.TT)], ids=_id)
 def test_static_flicker_band_within_1db(invs, case):
     name, c = case
-    r = noise.static_test(invs[case], GEOS[name][0].sizes(), tag="_t")
+    r = noise.static_test(invs[case], GEOS[name][0].sizes(), tag="_t", seed=_key(case))
     print(name, spice.corner_name(c), f"white {r.white_db:+.2f} dB, 1/f {r.flicker_db:+.2f} dB "
           f"({r.flicker_band[0]:.3g}-{r.flicker_band[1]:.3g} Hz), {r.steps} steps")
     assert noise.within(r, 1.0)
@@ -103,14 +113,15 @@ def test_fault_ghz_sizing_of_long_device_fails(invs, name):
     good = invs[name, c]
     res = spice.run(noise.inv_noise_deck(c, **g.sizes()), noise._run_name(c, g.sizes()))
     bad = noise._parse(c, res, noise.GHZ_BAND)
-    db, _ = noise.static_white(bad, g.sizes(), band=good.band, tag="_ghz", segs=SEGS)
+    db, _ = noise.static_white(bad, g.sizes(), band=good.band, tag="_ghz", segs=SEGS, seed=_key((name, c)))
     print(name, f"GHz sizing in band {good.band[0]:.3g}-{good.band[1]:.3g} Hz: {db:+.2f} dB")
     assert db > 1.0
 
 
 def test_fault_trnoise_amplitude_x2_fails(invs):
     inv = invs["demo ring", spice.TT]
-    r = noise.static_test(inv, GEOS["demo ring"][0].sizes(), scale=2.0, tag="_fault")
+    r = noise.static_test(inv, GEOS["demo ring"][0].sizes(), scale=2.0, tag="_fault",
+                          seed=_key(("demo ring", spice.TT)))
     assert not noise.within(r, 1.0)
     assert r.white_db > 5 and r.flicker_db > 5
 
@@ -119,3 +130,87 @@ def test_band_for_stage():
     lo, hi = noise.band_for_stage(53e-12)
     assert abs(hi - 3.0e9) / 3e9 < 0.01 and abs(hi / lo - 10) < 1e-9
     assert np.isclose(noise.band_for_stage(67e-9)[1], 1 / (2 * np.pi * 67e-9))
+
+
+# --- just past the 1 dB limit, on each side (the seeded figure is a fixed number) ------
+
+@pytest.mark.parametrize("scale", [1.17, 0.87])
+def test_fault_just_past_the_limit_fails(invs, scale):
+    """x1.17 adds +1.36 dB, x0.87 -1.21 dB to the demo inverter's white figure
+    at tt (which reads -0.18 dB in CI's 5 segments): each must fall outside
+    1 dB, on its own side, by the amount the scale sets (the same stream
+    scaled; the solver's steps move with the amplitude, 0.012 dB measured)."""
+    case = ("demo ring", spice.TT)
+    g = GEOS[case[0]][0].sizes()
+    base, _ = noise.static_white(invs[case], g, tag="_t", segs=SEGS, seed=_key(case))
+    db, _ = noise.static_white(invs[case], g, scale=scale, tag=f"_s{scale:g}", segs=SEGS, seed=_key(case))
+    print(f"x{scale}: {db:+.3f} dB (base {base:+.3f})")
+    assert abs(base) < 0.25
+    assert abs(db) > 1.0 and np.sign(db) == np.sign(scale - 1)
+    # the same stream, scaled: the figure moves by exactly 20 log10(scale)
+    assert abs(db - base - 20 * np.log10(scale)) < 0.05
+
+
+# --- the brief's reference: trnoise, and the seeded source against it ------------------
+
+@pytest.mark.parametrize("c", [spice.TT], ids=spice.corner_name)
+def test_trnoise_reference_agrees(invs, c):
+    """trnoise (unseeded) on the demo inverter: within 1 dB of .noise in the
+    white and 1/f bands, and within 1 dB of the seeded source (at tt in CI,
+    ~4.5x the seeded source's solver steps; tt/ss/ff in reports/noise_static.md)."""
+    case = ("demo ring", c)
+    g = GEOS[case[0]][0].sizes()
+    ref = noise.static_test(invs[case], g, tag="_t", seed=None)
+    sd = noise.static_test(invs[case], g, tag="_t", seed=_key(case))
+    print(spice.corner_name(c), f"trnoise white {ref.white_db:+.2f} 1/f {ref.flicker_db:+.2f} dB, "
+          f"{ref.steps} accepted steps; seeded {sd.white_db:+.2f} / {sd.flicker_db:+.2f} dB, {sd.steps}")
+    assert noise.within(ref, 1.0)
+    assert abs(ref.white_db - sd.white_db) <= 1.0 and abs(ref.flicker_db - sd.flicker_db) <= 1.0
+
+
+# --- the seeded stream itself -----------------------------------------------------------
+
+def test_seeded_static_figure_is_reproducible(invs):
+    """Two runs of the same key (in two run folders) give the same figure to
+    the last bit; another key gives another waveform."""
+    case = ("C ring", spice.TT)
+    g = GEOS[case[0]][0].sizes()
+    a = noise.static_white(invs[case], g, tag="_r1", segs=2, seed=_key(case))
+    b = noise.static_white(invs[case], g, tag="_r2", segs=2, seed=_key(case))
+    o = noise.static_white(invs[case], g, tag="_r3", segs=2, seed=_key(case) + "|other")
+    assert a == b
+    assert o[0] != a[0]
+
+
+def test_stream_psd_matches_the_sizing():
+    """numpy only: the samples' white variance is NA^2, the Kasdin 1/f part
+    has the PSD 2 NAMP^2 NT / (2 pi f NT)^af the sizing assumes (within
+    10 % over a decade, 64 segments), and the stream is a pure function of
+    the seed."""
+    from scipy import signal
+    from shiver import noisesrc
+    n, nt = 1 << 20, 1e-9
+    w = noisesrc.samples(2.0, nt, 0, 0, n, 11)
+    assert abs(w.var() / 4.0 - 1) < 0.01
+    assert np.array_equal(w, noisesrc.samples(2.0, nt, 0, 0, n, 11))
+    assert not np.array_equal(w, noisesrc.samples(2.0, nt, 0, 0, n, 12))
+    for af in (0.8, 1.0, 1.2):
+        x = noisesrc.samples(0.0, nt, af, 1.0, n, 5)
+        f, p = signal.welch(x, fs=1 / nt, nperseg=n // 64)
+        m = (f > 1e5) & (f < 1e6)
+        want = 2 * 1.0 ** 2 * nt / (2 * np.pi * f[m] * nt) ** af
+        ratio = np.mean(p[m] / want)
+        print(af, ratio)
+        assert abs(ratio - 1) < 0.10, (af, ratio)
+
+
+def test_stream_files_cover_the_tran_and_need_one(tmp_path):
+    from shiver import noisesrc
+    from shiver.paths import ShiverError
+    dev = noise.DevNoise(1e-22, 1e-14, 1.0, 1e8)
+    deck = noise.source("nn0", "a", "0", dev, 1e-10, seed="k") + "R1 a 0 1k\n.control\ntran 1p 2.5n\n.endc\n"
+    assert noisesrc.write_streams(deck, tmp_path) == 27
+    t = np.loadtxt(tmp_path / "nz_nn0.txt")
+    assert t[-1, 0] >= 2.5e-9 and np.allclose(np.diff(t[:, 0]), 1e-10)
+    with pytest.raises(ShiverError):
+        noisesrc.write_streams(deck.replace("tran 1p 2.5n", "op"), tmp_path)
