@@ -2,8 +2,8 @@
 * (transistors only) between an ideal supply and an observer inverter on `out`.
 * mode=power: supply ramps 0 -> VDD in 1 ns (en follows it): start-up, then
 *             frequency and current, then a supply step: sensitivity.
-* mode=noise: constant supply, one nmos + one pmos trnoise drain-current source
-*             per stage node (sized by shiver.noise), edges for the jitter.
+* mode=noise: constant supply, one nmos + one pmos drain-current noise source
+*             per stage node (sized by shiver.noise, seeded: shiver.noisesrc), edges for the jitter.
 $lib
 .temp $temp
 .include $ringlib
@@ -16,6 +16,7 @@ $sources
 .control
 set wr_singlescale
 tran $tmax $tstop 0 $tmax
+rusage accept rejected
 let ivdd = -i(vdd)
 wrdata ring.dat v(out) ivdd
 .endc

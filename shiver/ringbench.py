@@ -11,7 +11,7 @@ Benches (`bench()` runs both for one corner):
   (supply at 50 % to the first full-swing period, 10 %/90 %), frequency and
   average supply current over whole periods, then a +dv supply step ->
   frequency sensitivity in %/V;
-* noise: constant supply, one nmos + one pmos trnoise drain-current source at
+* noise: constant supply, one nmos + one pmos seeded drain-current source at
   every stage node (shiver.noise, sized from .noise at that corner,
   NT = t_stage/5); rising threshold crossings of ``out`` at VDD/2;
   two-sample std sigma(dT) = std(t[k+m] - t[k]) over k at dT = m*T0, the
@@ -28,7 +28,6 @@ from __future__ import annotations
 
 import csv
 import math
-import time
 from dataclasses import dataclass, field, fields
 from string import Template
 
@@ -148,8 +147,7 @@ class PowerResult:
     t_start: float          # supply at 50 % -> first full-swing period ends
     started: bool
     sens: float             # (df/f)/dV, 1/V
-    cost_steps: int
-    wall: float
+    cost_steps: int         # accepted solver steps (ngspice rusage)
 
 
 def analyse_power(tab, vdd, t_step, dv=0.05, trise=1e-9):
@@ -167,12 +165,12 @@ def analyse_power(tab, vdd, t_step, dv=0.05, trise=1e-9):
     pre = up[(up > t_start + 0.25 * (t_step - t_start)) & (up < t_step)]
     post = up[up > t_step + 0.25 * (t[-1] - t_step)]
     if not started or len(pre) < 4 or len(post) < 4:
-        return PowerResult(math.nan, math.nan, t_start, started, math.nan, len(t), 0)
+        return PowerResult(math.nan, math.nan, t_start, started, math.nan, len(t))
     f1 = (len(pre) - 1) / (pre[-1] - pre[0])
     f2 = (len(post) - 1) / (post[-1] - post[0])
     m = (t >= pre[0]) & (t <= pre[-1])
     i_avg = float(np.trapezoid(i[m], t[m]) / (pre[-1] - pre[0]))
-    return PowerResult(f1, i_avg, t_start, True, (f2 - f1) / f1 / dv, len(t), 0)
+    return PowerResult(f1, i_avg, t_start, True, (f2 - f1) / f1 / dv, len(t))
 
 
 def power(corner, ring: Ring = DEFAULT, periods=60, t_guess=None, tag=""):
@@ -181,11 +179,10 @@ def power(corner, ring: Ring = DEFAULT, periods=60, t_guess=None, tag=""):
     T = t_guess or 0.4e-9
     for _ in range(3):
         tstop = 1e-9 + 2 * periods * T
-        t0 = time.time()
         r = spice.run(deck(corner, ring, "power", tstop, tmax=T / 100),
                       f"ringbench/{ring.name}/power_{spice.corner_name(corner)}{tag}")
         res = analyse_power(r.table("ring.dat"), corner[1], tstop * 0.6)
-        res.wall = time.time() - t0
+        res.cost_steps = noise.solver_steps(r.log)[0]
         if res.started and not math.isnan(res.f) and res.f * (tstop - 1e-9) > 1.5 * periods:
             return res
         if res.started and not math.isnan(res.f):
@@ -206,8 +203,7 @@ class JitterResult:
     dT: np.ndarray = field(repr=False)
     sigma: np.ndarray = field(repr=False)
     nt: float = 0.0
-    cost_steps: int = 0
-    wall: float = 0.0
+    cost_steps: int = 0     # accepted solver steps (ngspice rusage)
 
     @property
     def kappa_ci(self):
@@ -238,7 +234,6 @@ def jitter_run(corner, ring: Ring = DEFAULT, inv=None, periods=400, T=None, nt=N
         sweep = noise.sweep(inv, ring.wn, ring.wp, ring.l)
     nt = nt or noise.nt_for_delay(T / (2 * ring.n))
     tstop = 1e-9 + (periods + 25) * T
-    t0 = time.time()
     r = spice.run(deck(corner, ring, "noise", tstop, tmax=nt * tmax_frac, inv=inv, nt=nt,
                        scale=scale, flicker=flicker, sweep=sweep if modulated else None,
                        seed=f"ringbench|{ring.name}|{spice.corner_name(corner)}|run{run}"),
@@ -247,7 +242,7 @@ def jitter_run(corner, ring: Ring = DEFAULT, inv=None, periods=400, T=None, nt=N
     tab = r.table("ring.dat")
     tc, dT, sig, k, z = analyse_jitter(tab, corner[1])
     return JitterResult(1 / float(np.mean(np.diff(tc))), k, z, len(tc), dT, sig, nt,
-                        len(tab), time.time() - t0)
+                        noise.solver_steps(r.log)[0])
 
 
 # --- fixed-seed Monte Carlo of frequency (mismatch: a spread, never entropy) -----
@@ -314,9 +309,7 @@ class CornerRow:
     n_edges: int
     nt: float
     steps_noise: int
-    wall_noise: float
     steps_power: int
-    wall_power: float
 
 
 def corner_row(corner, ring: Ring = DEFAULT, periods=400, scale=1.0) -> tuple[CornerRow, JitterResult]:
@@ -326,7 +319,7 @@ def corner_row(corner, ring: Ring = DEFAULT, periods=400, scale=1.0) -> tuple[Co
     row = CornerRow(ring.name, spice.corner_name(corner), p.f, p.i_avg, j.kappa, j.zeta,
                     model_kappa(corner, ring)[0],
                     1 / p.f / (2 * ring.n), p.t_start, p.started, 100 * p.sens, j.f, j.n_edges,
-                    j.nt, j.cost_steps, j.wall, p.cost_steps, p.wall)
+                    j.nt, j.cost_steps, p.cost_steps)
     return row, j
 
 
@@ -336,28 +329,32 @@ def table(corners, ring: Ring = DEFAULT, periods=400, jobs=3):
         return list(ex.map(lambda c: corner_row(c, ring, periods), corners))
 
 
+def csv_line(r: CornerRow) -> str:
+    """One row of corner_jitter.csv as written (the CI test compares its
+    own tt/ss/ff rows with the committed file's, byte for byte)."""
+    return ",".join(f"{x:.5g}" if isinstance(x, float) else str(x)
+                    for x in (getattr(r, f.name) for f in fields(CornerRow)))
+
+
 def write_csv(rows, path=paths.REPORTS / "corner_jitter.csv"):
-    with open(path, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow([f.name for f in fields(CornerRow)])
-        for r in rows:
-            w.writerow([f"{x:.5g}" if isinstance(x, float) else x
-                        for x in (getattr(r, f.name) for f in fields(CornerRow))])
+    lines = [",".join(f.name for f in fields(CornerRow))] + [csv_line(r) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_md(rows, path=paths.REPORTS / "ring_benches.md", cmd="python -m shiver.ringbench --full"):
     out = ["# Ring-oscillator benches", "",
            f"Generated by `{cmd}` (benches/ring_tran.cir, blocks/ring/ring.spice).  "
            "f, current, start-up and sensitivity from the noiseless power-on run; kappa/zeta from the "
-           "noisy transient (trnoise from .noise, NT = t_stage/5).  Start-up: supply at 50 % to the end "
+           "noisy transient (seeded sources sized from .noise, NT = t_stage/5; stream key "
+           "ringbench|demo|<corner>|run0, shiver.noisesrc).  Start-up: supply at 50 % to the end "
            "of the first full-swing (10-90 %) rising edge.  Sensitivity: +50 mV supply step.", "",
-           "| ring | corner | f | I avg | t_stage | start-up | starts | df/f per V | kappa (sqrt s) | model kappa | zeta | edges | noisy steps | noisy wall s |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| ring | corner | f | I avg | t_stage | start-up | starts | df/f per V | kappa (sqrt s) | model kappa | zeta | edges | noisy steps |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r.ring} | {r.corner} | {r.f / 1e9:.3f} GHz | {r.i_avg * 1e6:.1f} uA | "
                    f"{r.t_stage * 1e12:.1f} ps | {r.t_start * 1e12:.0f} ps | {'yes' if r.started else 'NO'} | "
                    f"{r.sens_pct_per_v:+.1f} %/V | {r.kappa:.3g} | {r.kappa_model:.3g} | {r.zeta:.3g} | {r.n_edges} | "
-                   f"{r.steps_noise} | {r.wall_noise:.0f} |")
+                   f"{r.steps_noise} |")
     path.write_text("\n".join(out) + "\n")
 
 
@@ -378,8 +375,10 @@ def jitter_vs_model(rows, periods=400, path=paths.REPORTS / "jitter_vs_model.md"
                                                               modulated=False, tag="_stat")),
               ("white only (no 1/f)", jitter_run(spice.TT, periods=periods, T=T, flicker=False,
                                                  tag="_white")),
-              ("FAULT trnoise x 0.1", jitter_run(spice.TT, periods=periods, T=T, scale=0.1,
-                                                 tag="_fault"))]
+              ("FAULT noise x 0.1", jitter_run(spice.TT, periods=periods, T=T, scale=0.1,
+                                               tag="_fault")),
+              ("solver floor (noise x 0)", jitter_run(spice.TT, periods=periods, T=T, scale=0.0,
+                                                      tag="_floor"))]
     km = tt.kappa_model
     out = ["# Jitter slope from the noisy transient against the model", "",
            "Reproduce: `python -m shiver.ringbench --full` (this file, ring_benches.md, corner_jitter.csv).",
@@ -394,19 +393,22 @@ def jitter_vs_model(rows, periods=400, path=paths.REPORTS / "jitter_vs_model.md"
         out.append(f"| {r.corner} | {r.kappa:.3g} | {r.kappa_model:.3g} | {q:.3f} | "
                    f"{'yes' if abs(q - 1) <= TOL else 'NO'} |")
     out += ["", "## Checks at mos_tt_1.20V_27C", "",
-            "| run | NT | kappa | ratio to model | zeta | noisy steps | steps per simulated ns | wall s |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| run | NT | kappa | ratio to model | zeta | noisy steps | steps per simulated ns |",
+            "|---|---|---|---|---|---|---|"]
     for name, j in checks:
         ns = (periods + 25) * T * 1e9 + 1
         out.append(f"| {name} | {j.nt * 1e12:.2f} ps | {j.kappa:.3g} | {j.kappa / km:.3f} | {j.zeta:.3g} | "
-                   f"{j.cost_steps} | {j.cost_steps / ns:.0f} | {j.wall:.0f} |")
+                   f"{j.cost_steps} | {j.cost_steps / ns:.0f} |")
     p_ns = (1e-9 + 2 * 60 * T) * 1e9
     out += ["", f"Noiseless power-on run at TT: {tt.steps_power} steps over {p_ns:.1f} ns = "
             f"{tt.steps_power / p_ns:.0f} steps/ns (max step T/100).  Noisy: "
             f"{base.cost_steps / ((periods + 25) * T * 1e9 + 1):.0f} steps/ns (max step NT); cost ratio noisy/noiseless "
             f"per simulated ns = {(base.cost_steps / ((periods + 25) * T * 1e9 + 1)) / (tt.steps_power / p_ns):.1f} in "
-            "steps (wall-clock per step is higher with noise: 20 trnoise sources and 10 B-sources; "
-            "wall times above are on a shared, loaded machine).",
+            "accepted solver steps (ngspice rusage; 20 seeded sources and 10 B-sources).  Every run above "
+            "draws the stream key ringbench|demo|mos_tt_1.20V_27C|run0 (shiver.noisesrc): the x0.1 and x0 "
+            "runs are the same waveform scaled, so the floor row is what the solver alone puts into sigma(dT) "
+            f"on this bench: its kappa^2 is {(checks[-1][1].kappa / base.kappa) ** 2:.2%} of the noisy kappa^2 "
+            "(tests/test_ringbench.py holds it below 10 %).",
             "",
             "Reading: the jitter estimate is honest at NT = t_stage/5 if halving NT leaves kappa inside its "
             "statistical band; stationary trip-point sources underestimate kappa (the switching device's noise "
