@@ -507,26 +507,45 @@ def report(jobs=2) -> str:
                        f"{ghz.n.sw / inv.n.sw:.2f} | {sn / inv.n.sw:.3f} | {inv.p.sw:.3g} | "
                        f"{ghz.p.sw / inv.p.sw:.2f} | {sp / inv.p.sw:.3f} | "
                        f"{_fmt_band((inv.n.fc, inv.p.fc)).replace('-', ', ')} | {g.source} |")
-    out += ["", "## Static test: .tran with the sized trnoise vs .noise (limit 1 dB)", "",
-            "The inverter of each geometry self-biased at its trip point (10 fF load), its two trnoise "
+    out += ["", "## Static test: .tran with the sized sources vs .noise (limit 1 dB), seeded and trnoise", "",
+            "The inverter of each geometry self-biased at its trip point (10 fF load), its two "
             "drain-current sources sized in the ring's band, against `.noise` on the same circuit: the mean "
-            "over the band's Welch bins of the ratio Welch / .noise, in dB.  White: the ring's band (`white_run`: NT = 1/(50 f_hi), 10 "
-            "Welch segments of 10/f_lo); 1/f: the decade below a quarter of the lower flicker corner "
-            "(`flicker_run`: 40 segments).  Faults that must fail: the old GHz sizing on the long "
-            "devices (compared in the ring's band), and the demo inverter's sources x2.", "",
-            "| geometry | corner | sizing | white band | white dB | 1/f band | 1/f dB | .tran steps | within 1 dB |",
-            "|---|---|---|---|---|---|---|---|---|"]
-    cases = [(g, c, "in band", invs[g.name, c], 1.0) for g, _ in geos for c in corners]
-    cases += [(g, c, "GHz band (fault)", _parse(c, res[_run_name(c, g.sizes())], GHZ_BAND), 1.0)
+            "over the band's Welch bins of the ratio Welch / .noise, in dB.  White: the ring's band "
+            "(`white_run`: NT = 1/(50 f_hi), 10 Welch segments of 10/f_lo); 1/f: the decade below a quarter "
+            "of the lower flicker corner (`flicker_run`: 40 segments).  Two sources of the same sizing "
+            "(`noise.amplitudes`): **seeded** (shiver.noisesrc: numpy white + Kasdin 1/f through an XSPICE "
+            "filesource, linear interpolation; stream key static|<geometry>|<corner>|<w or f>|<device>, "
+            "the figure is a fixed number) and **trnoise** (ngspice's own, the brief's reference; not "
+            "seedable, so its figure is one random draw: sigma ~0.15 dB white, ~0.3 dB 1/f).  Faults that "
+            "must fail (seeded): the old GHz sizing on the long devices (compared in the ring's band), and "
+            "the demo inverter's sources x2.  Cost: accepted and rejected solver time points of the two "
+            "runs (ngspice `rusage`), same max step (NT) and tolerances.", "",
+            "| geometry | corner | sizing | source | white band | white dB | 1/f band | 1/f dB | accepted steps "
+            "| rejected steps | within 1 dB |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    cases = [(g, c, "in band", invs[g.name, c], 1.0, src) for g, _ in geos for c in corners
+             for src in ("seeded", "trnoise")]
+    cases += [(g, c, "GHz band (fault)", _parse(c, res[_run_name(c, g.sizes())], GHZ_BAND), 1.0, "seeded")
               for g, _ in geos if g.l > 1e-6 for c in corners]
     demo = geos[-1][0]
-    cases.append((demo, spice.TT, "in band x2 (fault)", invs[demo.name, spice.TT], 2.0))
-    for g, c, what, inv, sc in cases:
+    cases.append((demo, spice.TT, "in band x2 (fault)", invs[demo.name, spice.TT], 2.0, "seeded"))
+    cost = {}
+    for g, c, what, inv, sc, src in cases:
+        key = f"static|{g.name.replace(' ', '_')}|{spice.corner_name(c)}" if src == "seeded" else None
         r = static_test(inv, g.sizes(), band=invs[g.name, c].band, scale=sc,
-                        tag="_ghz" if "GHz" in what else f"_s{sc:g}", jobs=jobs)
-        out.append(f"| {g.name} | {cn(c)} | {what} | {_fmt_band(r.white_band)} | {r.white_db:+.2f} | "
-                   f"{_fmt_band(r.flicker_band)} | {r.flicker_db:+.2f} | {r.steps} | "
+                        tag="_ghz" if "GHz" in what else f"_s{sc:g}", jobs=jobs, seed=key)
+        if what == "in band":
+            cost.setdefault((g.name, c), {})[src] = r.steps
+        out.append(f"| {g.name} | {cn(c)} | {what} | {src} | {_fmt_band(r.white_band)} | {r.white_db:+.2f} | "
+                   f"{_fmt_band(r.flicker_band)} | {r.flicker_db:+.2f} | {r.steps} | {r.rejected} | "
                    f"{'yes' if within(r) else 'NO'} |")
+    q = np.array([v["trnoise"] / v["seeded"] for v in cost.values()])
+    out += ["", f"Cost: trnoise takes {q.min():.2f}-{q.max():.2f}x (median {np.median(q):.2f}x) the accepted "
+            "solver steps of the seeded source at the same max step and tolerances: trnoise sets a "
+            "breakpoint at every sample (the solver restarts its step there), the filesource none (its "
+            "slope changes are found by the truncation-error control, the rejected column).", "",
+            f"Written by the code at commit {paths.code_commit()} (`make noise-report`); the trnoise rows are "
+            "one unseeded draw each and move by their sigma on every run, the seeded rows are fixed."]
     return "\n".join(out) + "\n"
 
 

@@ -28,3 +28,14 @@ def test_model_kappa_reasonable(tt):
     # thermal term dominates kTC term for a fast minimum stage
     th = 4 * jitter.K_B * jitter.kelvin(tt.temp) * tt.gamma * tt.td / (tt.ieff * (tt.vdd - tt.vt))
     assert th > 0.5 * tt.sigma2_stage()
+
+
+def test_row_equals_the_committed_report(tt, tmp_path):
+    """reports/devparams.csv is what `make params` writes today: this run's
+    tt row, written by the same code, is the committed tt row byte for byte
+    (issue 16; the 26 other corners are the same code at other conditions)."""
+    devparams.write_csv([tt], tmp_path / "tt.csv")
+    mine = (tmp_path / "tt.csv").read_bytes().splitlines(keepends=True)
+    committed = (devparams.paths.REPORTS / "devparams.csv").read_bytes().splitlines(keepends=True)
+    assert mine[0] == committed[0], "reports/devparams.csv columns stale: make params"
+    assert mine[1] in committed, "reports/devparams.csv tt row stale: make params"
