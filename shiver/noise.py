@@ -453,6 +453,7 @@ def _at(f, y, x):
 def report(jobs=2) -> str:
     """reports/noise_static.md: the spectra that argue the band, the white
     level per core geometry and corner, and the static test of each."""
+    commit = paths.code_commit()          # at the start: the code that runs is the code named
     corners = list(spice.SHORT_CORNERS)
     geos = core_geometries()
     decks = {_run_name(c, g.sizes()): inv_noise_deck(c, **g.sizes()) for g, _ in geos for c in corners}
@@ -544,7 +545,7 @@ def report(jobs=2) -> str:
             "solver steps of the seeded source at the same max step and tolerances: trnoise sets a "
             "breakpoint at every sample (the solver restarts its step there), the filesource none (its "
             "slope changes are found by the truncation-error control, the rejected column).", "",
-            f"Written by the code at commit {paths.code_commit()} (`make noise-report`); the trnoise rows are "
+            f"Written by the code at commit {commit} (`make noise-report`); the trnoise rows are "
             "one unseeded draw each and move by their sigma on every run, the seeded rows are fixed."]
     return "\n".join(out) + "\n"
 
