@@ -408,7 +408,7 @@ def _static(inv: InvNoise, sizes: dict, runs: dict, scale: float, tag: str, jobs
     decks = {name + "_noise": static_decks(inv, sizes, next(iter(runs.values())), scale)[0]}
     decks.update({f"{name}_{k}": static_decks(inv, sizes, r, scale, seed=seed and f"{seed}|{k}")[1]
                   for k, r in runs.items()})
-    res = spice.run_many(decks, jobs=jobs)
+    res = spice.run_many(decks, jobs=jobs, trnoise_ok=seed is None)
     a = res[name + "_noise"].table("static_noise.txt")
     fn, pn = a[:, 0], a[:, 1] ** 2
     return {k: _welch_vs_noise(res[f"{name}_{k}"], fn, pn, r) for k, r in runs.items()}

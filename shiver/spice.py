@@ -110,13 +110,22 @@ SPICEINIT_EXTRA = "\n* shiver (shiver/spice.py): one model-evaluation thread per
 _INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+[\"']?(/[^\s\"']+)", re.M | re.I)
 
 
+_TRNOISE = re.compile(r"^[^*\n][^\n]*\btr(?:noise|random)\s*\(", re.M | re.I)
+
+
 def run(deck: str, name: str | None = None, workdir: Path | None = None,
-        check: bool = True) -> Result:
+        check: bool = True, trnoise_ok: bool = False) -> Result:
     """Run `deck` in workdir, or paths.WORK / name (name: the deck's sha1).
     No wall-clock limit: the deck's counts (tstop, max step) set its length.
     Bad input (kit, ngspice, a file the deck includes) is a ShiverError
-    raised before anything is written."""
+    raised before anything is written.  A deck with ngspice's trnoise or
+    trrandom (not seedable: its figure moves run to run) is refused unless
+    trnoise_ok (the static test's reference run): benches use the seeded
+    sources of shiver.noisesrc."""
     paths.check_kit()
+    if not trnoise_ok and _TRNOISE.search(deck):
+        raise ShiverError("the deck uses ngspice's trnoise/trrandom, which ngspice 45 cannot seed; "
+                          "pass seed=<key> to shiver.noise.source(s) (shiver.noisesrc)")
     if shutil.which("ngspice") is None:
         raise ShiverError("ngspice is not on PATH; install it (make setup does: apt-get install ngspice)")
     for inc in _INCLUDE.findall(deck):

@@ -214,3 +214,16 @@ def test_stream_files_cover_the_tran_and_need_one(tmp_path):
     assert t[-1, 0] >= 2.5e-9 and np.allclose(np.diff(t[:, 0]), 1e-10)
     with pytest.raises(ShiverError):
         noisesrc.write_streams(deck.replace("tran 1p 2.5n", "op"), tmp_path)
+
+
+def test_runner_refuses_unseedable_noise(tmp_path):
+    """Every bench draws seeded noise: spice.run refuses a deck with trnoise
+    or trrandom (outside a comment) unless it is the static reference."""
+    from shiver.paths import ShiverError
+    dev = noise.DevNoise(1e-22, 0, 1.0, 0)
+    for deck in ("V1 a 0 dc 0 trrandom(2 1n 0 1)\n", "I" + noise.source("x", "a", "0", dev, 1e-9)[1:]):
+        with pytest.raises(ShiverError, match="cannot seed"):
+            spice.run(deck + "R1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", workdir=tmp_path)
+    ok = noise.source("x", "a", "0", dev, 1e-9, seed="t") + "* a comment on trnoise(1 2)\n"
+    r = spice.run(ok + "R1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", workdir=tmp_path)
+    assert "cannot seed" not in r.log
