@@ -33,4 +33,3 @@ Device figures per cell and corner (kit, ngspice):
 | race8 | mos_tt_1.20V_27C | 65.7 ps | 1087 MHz | 21.47 uA | 37.76 uA | 1.13 | 4.14 fF | 223.5 fs | 2.76e-08 |
 | race8 | mos_ss_1.08V_125C | 105.9 ps | 674.3 MHz | 11.45 uA | 20.19 uA | 1.10 | 3.96 fF | 475.7 fs | 4.62e-08 |
 | race8 | mos_ff_1.32V_m40C | 44.0 ps | 1623 MHz | 37.55 uA | 63.90 uA | 1.16 | 4.26 fF | 116.4 fs | 1.75e-08 |
-
