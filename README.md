@@ -32,7 +32,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make spec` | prints the specification table with the brief's figure beside every limit | — |
 | `make params` | kit device figures (I_eff, Vt, γ, 1/f corner, t_d, C, ring f and I) at 27 corners | `reports/devparams.csv` |
 | `make milestone1` | sizes the three rivals from the jitter model with the kit's figures | `reports/milestone1_sizing.md` |
-| `make noise-report` | `.noise` of every inverter geometry that sizes a core's trnoise (A, B fast/slow, C, demo) at tt/ss/ff: white level in its ring's band (the decade below 1/(2π t_stage), `noise.band_for_stage`), spectra of a short and a long device, the static `.tran`-vs-`.noise` test of each; faults: the old GHz sizing on the long devices, sources ×2 | `reports/noise_static.md` |
+| `make noise-report` | `.noise` of every inverter geometry that sizes a core's noise sources (A, B fast/slow, C, demo) at tt/ss/ff: white level in its ring's band (the decade below 1/(2π t_stage), `noise.band_for_stage`), spectra of a short and a long device, the static `.tran`-vs-`.noise` test of each with the seeded source and with trnoise (accepted/rejected solver steps of each); faults: the old GHz sizing on the long devices, sources ×2 | `reports/noise_static.md` |
 | `make benches` | ring benches at 27 corners: f, noisy two-sample jitter vs ΔT, κ/ζ fit, current, start-up, supply step, 40-run MC | `reports/ring_benches.md`, … |
 | `make bits` / `make bits-fault` | ≥10⁶-bit streams per rival and corner from the behavioural generators; SP800-22 tests, MCV, von Neumann bias; the noise/10 planted fault | `reports/bits.md` |
 | `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
@@ -73,6 +73,24 @@ clean-clone run of a0b65cf on two pinned cores of a shared machine had passed 20
 after 47 min; not re-measured whole.  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread
 (`shiver/spice.py` adds `set num_threads=1` to the kit's .spiceinit).
+
+## Noise in the benches: seeded, sized from `.noise`
+
+Devices are noiseless in `.tran`.  Every noisy bench adds one drain-current
+source per device, sized from the kit's `.noise` of that device's inverter in
+the band its ring's jitter comes from (`shiver/noise.py`), and **seeded**:
+`shiver/noisesrc.py` draws white + Kasdin 1/f samples with numpy from
+`sha256(key)`, the key naming bench, corner, device and run (never the
+amplitude, so a noise/10 fault or a zero-amplitude solver-floor run is the same
+waveform scaled), writes them into the run folder and injects them through an
+XSPICE `filesource` (linear interpolation, the PSD of ngspice's `trnoise` of the
+same sizing).  The same deck therefore gives the same figure on every run and
+machine; `spice.run` refuses a deck with `trnoise`/`trrandom` (ngspice 45 seeds
+their pool from its process id) except the static test's reference run.
+Reports quote their stream key; a long report also the commit of the code that
+wrote it (`paths.code_commit`).  Proof and cost: `reports/noise_static.md`
+(both sources within 1 dB of `.noise` at tt/ss/ff; trnoise takes several times
+the seeded source's accepted solver steps).
 
 ## Figures not yet met: `spec/unmet.toml`
 
