@@ -33,7 +33,7 @@ $(STAMP):
 	touch $@
 
 test: setup kpex
-	$(PY) -m pytest -n $${NPROC:-$$(nproc)} -q -rfE --durations=30 --whole-suite tests
+	$(PY) -m pytest -n $${NPROC:-$$(nproc)} --dist loadgroup -q -rfE --durations=30 --whole-suite tests
 
 spec: setup
 	$(PY) -m shiver.spec
