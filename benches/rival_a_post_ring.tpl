@@ -1,11 +1,11 @@
 * rival A after layout: one ring of the EXTRACTED whole core (kpex netlist wrapped by
 * blocks/rival_a/layout.py post_netlist, ring nodes reachable as xa.f0.. / xa.s0..),
-* noisy transient.  trnoise drain-current sources on the ring's three stage outputs,
-* sized from .noise exactly as benches/rival_a_ring.tpl; none in the core.
+* noisy transient.  Seeded drain-current noise sources on the ring's three stage outputs
+* (shiver.noisesrc, key rival_a|<ring>|post|<corner>|run<k>), sized from .noise exactly as
+* benches/rival_a_ring.tpl; none in the core.
 * $holdnote
 $lib
 .temp $temp
-.option seed=$seed
 .include $netlist
 Vdd VDD 0 $vdd
 Ven EN 0 $vdd

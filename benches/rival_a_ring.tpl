@@ -1,8 +1,8 @@
 * rival A: one ring of the core alone (with its buffer load), noisy transient.
-* trnoise drain-current sources per stage sized from .noise (shiver.noise); none in the core.
+* seeded drain-current noise sources per stage (shiver.noisesrc, key rival_a|<ring>|pre|<corner>|run<k>),
+* sized from .noise (shiver.noise); none in the core.
 $lib
 .temp $temp
-.option seed=$seed
 $subckt
 Vdd VDD 0 $vdd
 Ven EN 0 $vdd

@@ -10,8 +10,12 @@ from the same sizes) is
   sampler    : static transmission-gate master-slave DFF, rising CLK
   pins       : VDD VSS EN Q CLKO  (CLKO = bit strobe, one bit per slow period)
 
-Only sg13_lv_nmos / sg13_lv_pmos inside; sources, trnoise and loads live in
-the bench decks built here (benches/rival_a_*.tpl).
+Only sg13_lv_nmos / sg13_lv_pmos inside; sources, noise sources and loads live
+in the bench decks built here (benches/rival_a_*.tpl).  Noise: seeded
+drain-current sources (shiver.noisesrc), stream key `run_key()`:
+"rival_a|<fast|slow>|<pre|post>|<corner name>|run<k>" (+ "|<device>", added by
+shiver.noise.source); the amplitude scale is not in the key, so a scale 0.1 or
+0 run draws the same stream x0.1 or x0 (the noise/10 fault, the solver floor).
 """
 from __future__ import annotations
 
@@ -159,7 +163,7 @@ def ring_noise(corner, kind, t_stage, s=SIZES):
 POST_RING_TPL = paths.BENCHES / "rival_a_post_ring.tpl"
 
 #: max step of a NOISY ring run, T / n.  The slow ring's stage (L = 12 um, sub-uA) is
-#: moved by its trnoise sources a large fraction of its own current; at T/60 the
+#: moved by its noise sources a large fraction of its own current; at T/60 the
 #: integration error per edge made a flat sigma(dT) floor that the kappa fit read as
 #: white jitter (inside the extracted core at tt: kappa 7.9e-7 at T/60, 2.6e-7 at
 #: T/600, 2.1e-7 at T/1800, 2.35e-7 at T/5400, same noise seed; the ring alone
@@ -168,10 +172,19 @@ POST_RING_TPL = paths.BENCHES / "rival_a_post_ring.tpl"
 NOISY_STEPS = {"fast": 60, "slow": 1800}
 
 
+def run_key(corner, kind, post=False, run=0) -> str:
+    """The seeded noise stream of one noisy ring run (shiver.noisesrc): bench,
+    ring, stage (pre: the ring alone; post: inside the extracted core), corner,
+    run index.  Neither the amplitude scale nor a path is in it."""
+    return f"rival_a|{kind}|{'post' if post else 'pre'}|{spice.corner_name(corner)}|run{run}"
+
+
 def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
-              scale=1.0, seed=1, s=SIZES, netlist_path=None) -> str:
+              scale=1.0, run=0, s=SIZES, netlist_path=None) -> str:
     """Noisy (inv given) or noiseless ring transient.  One nmos and one pmos
-    drain-current trnoise per stage output, sized from .noise on that ring's inverter.
+    drain-current noise source per stage output, sized from .noise on that ring's
+    inverter, seeded with run_key(corner, kind, post, run) (scale 0: the same deck
+    with every source at zero, the solver's floor).
     With `netlist_path` (an extracted core from blocks/rival_a/layout.py post_netlist)
     the ring is the one inside that whole core (benches/rival_a_post_ring.tpl), with
     its real loads.  The other ring is held by a bench source (f0 or s0 = 0): for the
@@ -185,7 +198,8 @@ def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
     node = f"xr.n{{}}" if netlist_path is None else f"xa.{p}{{}}"
     srcs = ""
     if inv is not None:
-        srcs = "".join(noise.sources(inv, node.format(i), "VDD", "0", nt, scale, tag=str(i))
+        key = run_key(corner, kind, netlist_path is not None, run)
+        srcs = "".join(noise.sources(inv, node.format(i), "VDD", "0", nt, scale, tag=str(i), seed=key)
                        for i in range(3))
     tstop = n_periods * t_period
     tmax = min(nt, t_period / 60) if nt else t_period / 60
@@ -194,12 +208,12 @@ def ring_deck(corner, kind, inv=None, n_periods=400, t_period=None, nt=None,
     if netlist_path is not None:
         hold = "Vhold xa.f0 0 0" if kind == "slow" else "Vhold xa.s0 0 0"
         return Template(POST_RING_TPL.read_text()).substitute(
-            lib=spice.model_lib_line(c), temp=t, vdd=v, seed=seed, netlist=netlist_path, p=p,
+            lib=spice.model_lib_line(c), temp=t, vdd=v, netlist=netlist_path, p=p,
             hold=hold, holdnote="fast ring held at f0 = 0 (slow-ring run)" if kind == "slow" else
             "slow ring held at s0 = 0, so clk is low and the master TG transparent (fast-ring run)",
             sources=srcs, tstep=f"{tmax:.4g}", tstop=f"{tstop:.4g}", tmax=f"{tmax:.4g}")
     return Template(RING_TPL.read_text()).substitute(
-        lib=spice.model_lib_line(c), temp=t, vdd=v, seed=seed, subckt=ring_subckt(kind, s),
+        lib=spice.model_lib_line(c), temp=t, vdd=v, subckt=ring_subckt(kind, s),
         sources=srcs, tstep=f"{tmax:.4g}", tstop=f"{tstop:.4g}", tmax=f"{tmax:.4g}")
 
 
@@ -230,6 +244,8 @@ class RingResult:
     sigma: np.ndarray
     n_edges: int
     duty: float = float("nan")    # high fraction of node n2 (= the core's f2)
+    key: str = ""                 # noise stream key (run_key), "" if noiseless
+    scale: float = 1.0            # noise amplitude scale of the run (0: the solver floor)
 
 
 def analyse(corner, kind, res, skip=20, kappa_model=float("nan")) -> RingResult:
@@ -320,13 +336,16 @@ N_PERIODS = {"fast": 2000, "slow": 400}
 T_GUESS = {"fast": 3.5e-10, "slow": 5e-7}   # first guess; refined by a noiseless run
 
 
-def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
-                 n_periods=None, netlist_path=None) -> list[RingResult]:
+def characterise(corners, s=SIZES, scale=1.0, run=0, jobs=2, tag="",
+                 n_periods=None, netlist_path=None, kinds=("fast", "slow"),
+                 scales=None) -> list[RingResult]:
     """For each corner and ring: .noise on the ring's inverter, a short
-    noiseless run for the period, then the noisy transient; kappa/zeta fit.
-    `netlist_path`: measure the rings inside that (extracted) core instead."""
+    noiseless run for the period, then the noisy transient (stream run_key(..., run));
+    kappa/zeta fit.  `netlist_path`: measure the rings inside that (extracted) core
+    instead.  `scales` (e.g. (1.0, 0.0)): the noisy run at each scale, the same stream
+    (results in corner, ring, scale order); default (scale,)."""
     from . import noise
-    keys = [(c, k) for c in corners for k in ("fast", "slow")]
+    keys = [(c, k) for c in corners for k in kinds]
     name = lambda c, k, x: f"rival_a{tag}/{x}_{k}_{spice.corner_name(c)}"
     slower = 3.0 if netlist_path else 1.0     # extracted fast ring: ~2.7x the period
     quiet = spice.run_many({name(c, k, "q"): ring_deck(c, k, n_periods=30, t_period=T_GUESS[k]
@@ -338,12 +357,19 @@ def characterise(corners, s=SIZES, scale=1.0, seed=1, jobs=2, tag="",
     for c, k in keys:
         invs[c, k] = ring_noise(c, k, T[c, k] / 6, s)
     n_periods = n_periods or N_PERIODS
-    decks = {name(c, k, "n"): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
-                                        noise.nt_for_delay(T[c, k] / 6), scale, seed, s,
-                                        netlist_path)
-             for c, k in keys}
+    scales = tuple(scales or (scale,))
+    sn = lambda c, k, x: name(c, k, "n" if x == 1 else f"n_s{x:g}")
+    decks = {sn(c, k, x): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
+                                    noise.nt_for_delay(T[c, k] / 6), x, run, s, netlist_path)
+             for c, k in keys for x in scales}
     res = spice.run_many(decks, jobs=jobs)
-    return [analyse(c, k, res[name(c, k, "n")]) for c, k in keys]
+    out = []
+    for c, k in keys:
+        for x in scales:
+            r = analyse(c, k, res[sn(c, k, x)])
+            r.key, r.scale = run_key(c, k, netlist_path is not None, run), x
+            out.append(r)
+    return out
 
 
 CSV_COLS = ["rival", "corner", "f_fast", "f_slow", "kappa", "zeta", "t_tap", "n_taps", "tap_sigma",
@@ -383,12 +409,14 @@ def csv_rows(results: list[RingResult], seed0=101, latch: dict | None = None) ->
     return rows
 
 
-def write_csv(rows, path=None, how="`python -m shiver.rival_a --jitter`"):
+def write_csv(rows, path=None, how="`python -m shiver.rival_a --jitter`", stage="pre", commit=""):
     path = path or paths.REPORTS / "rival_a_jitter.csv"
     with open(path, "w", newline="") as fh:
         fh.write(f"# rival A, extracted by {how} from noisy ring "
-                 "transients (trnoise sized from .noise); kappa = rms of the two rings (see "
-                 "shiver.rival_a.csv_rows); f_fast/f_slow from the ring benches.\n")
+                 "transients (seeded drain-current noise sized from .noise, shiver.noisesrc); kappa = rms of "
+                 "the two rings (see shiver.rival_a.csv_rows); f_fast/f_slow from the ring benches; "
+                 f"noise keys rival_a|<fast|slow>|{stage}|<corner>|run0; code {commit}; "
+                 "the seed column seeds the behavioural generator (shiver.bitgen).\n")
         w = csv.DictWriter(fh, CSV_COLS, extrasaction="ignore")
         w.writeheader()
         w.writerows(rows)
@@ -454,22 +482,54 @@ def model_kappa(corner, kind, s=SIZES):
     return float("nan")
 
 
-def jitter_report(results, hm) -> str:
+FLOOR_LIMIT = 0.1     # the solver floor's kappa^2 must stay below this share of the noisy kappa^2 (issue 16)
+
+
+def provenance(stage: str, commit: str, scale_note: str = "") -> str:
+    """The report line naming the noise streams and the code: one seeded run (run0)."""
+    return (f"Noise: one seeded run, stream keys `rival_a|<fast|slow>|{stage}|<corner name>|run0` "
+            f"(+ `|<device>`; shiver.noisesrc: white + Kasdin 1/f from sha256 of the key, the same deck "
+            f"gives the same figures); code commit `{commit}` (shiver.paths.code_commit).{scale_note}")
+
+
+def floor_lines(results: list[RingResult], floor: list[RingResult]) -> list[str]:
+    """Solver floor: the same decks (same stream key, same max step) with every noise
+    source at scale 0; its kappa^2 against the noisy run's."""
+    fl = {(r.corner, r.kind): r for r in floor}
+    out = ["| corner | ring | kappa noisy | kappa floor (scale 0) | floor^2 / noisy^2 | limit |",
+           "|---|---|---|---|---|---|"]
+    for r in results:
+        f = fl.get((r.corner, r.kind))
+        if f is None:
+            continue
+        q = (f.kappa / r.kappa) ** 2
+        out.append(f"| {spice.corner_name(r.corner)} | {r.kind} | {r.kappa:.4g} | {f.kappa:.3g} | {q:.2g} | "
+                   f"< {FLOOR_LIMIT:g} {'PASS' if q < FLOOR_LIMIT else 'FAIL'} |")
+    return out
+
+
+def jitter_report(results, hm, floor=(), commit="") -> str:
     out = ["# Rival A: ring jitter from noisy transients", "",
            "Command: `make rival_a-jitter` (`python -m shiver.rival_a --jitter`). Each ring of the core "
-           "alone with its buffer load (benches/rival_a_ring.tpl), one nmos and one pmos trnoise "
-           "drain-current source per stage sized from `.noise` on that ring's inverter at its trip "
+           "alone with its buffer load (benches/rival_a_ring.tpl), one nmos and one pmos seeded "
+           "drain-current noise source per stage sized from `.noise` on that ring's inverter at its trip "
            "point (shiver.noise), NT = t_stage/5; max step T/60 (fast ring) and T/1800 (slow ring: at T/60 "
            "its integration error made a flat sigma(dT) floor, rival_a.NOISY_STEPS). sigma(dT) = std of t[k+m] - t[k] over rising "
            "crossings at VDD/2; kappa, zeta from sigma^2 = kappa^2 dT + zeta^2 dT^2 (shiver.jitter.fit_kappa_zeta). "
            "Model kappa: shiver.jitter.stage_delay_variance with the kit-extracted parameters of the "
-           "same inverter (shiver.devparams, 3-stage ring).", "",
+           "same inverter (shiver.devparams, 3-stage ring).", "", provenance("pre", commit), "",
            "| corner | ring | f | I (ring+buffer) | edges | kappa meas | kappa model | meas/model | zeta meas |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         km = hm.get((r.corner, r.kind), float("nan"))
         out.append(f"| {spice.corner_name(r.corner)} | {r.kind} | {r.f / 1e6:.4g} MHz | {r.i * 1e6:.3g} uA | "
                    f"{r.n_edges} | {r.kappa:.3g} | {km:.3g} | {r.kappa / km:.2f} | {r.zeta:.3g} |")
+    if floor:
+        out += ["", "## Solver floor (noise scale 0)", "",
+                "The same decks with every source at scale 0 (same key, same max step, same periods): the "
+                "jitter the integration alone makes, read by the same fit.  Held below "
+                f"{FLOOR_LIMIT:g} of the noisy kappa^2 (tests/test_rival_a.py runs it at ss).", ""]
+        out += floor_lines(results, floor)
     out += ["", "sigma(dT) points (s), per corner and ring:", ""]
     for r in results:
         out.append(f"- {spice.corner_name(r.corner)} {r.kind}: " + ", ".join(
@@ -514,24 +574,26 @@ def main(argv=None):
             (paths.BUILD / "rival_a").mkdir(parents=True, exist_ok=True)
             devparams.write_csv(devparams.extract(corners, wn, wp, l, nring=3),
                                 paths.BUILD / "rival_a" / f"devparams_{kind}.csv")
+    commit = paths.code_commit()
     if a.jitter:
-        rs = characterise(corners)
+        allr = characterise(corners, scales=(1.0, 0.0))
+        rs, fl = [r for r in allr if r.scale == 1], [r for r in allr if r.scale != 1]
         latch = {c: latch_char(c) for c in corners}
-        write_csv(csv_rows(rs, latch=latch))
-        (paths.REPORTS / "rival_a_entropy.md").write_text(entropy_report(rs, latch))
+        write_csv(csv_rows(rs, latch=latch), commit=commit)
+        (paths.REPORTS / "rival_a_entropy.md").write_text(entropy_report(rs, latch, commit))
         print((paths.REPORTS / "rival_a_entropy.md").read_text())
         hm = {(r.corner, r.kind): model_kappa(r.corner, r.kind) for r in rs}
-        (paths.REPORTS / "rival_a_jitter.md").write_text(jitter_report(rs, hm))
+        (paths.REPORTS / "rival_a_jitter.md").write_text(jitter_report(rs, hm, fl, commit))
         print((paths.REPORTS / "rival_a_jitter.md").read_text())
     if a.core:
         (paths.REPORTS / "rival_a_core.md").write_text(core_report(corners))
         print((paths.REPORTS / "rival_a_core.md").read_text())
     if a.post:
         net = layout().extracted()
-        pl = post_layout(corners, net, n_periods=POST_N_PERIODS)
+        pl = post_layout(corners, net, n_periods=POST_N_PERIODS, scales=POST_SCALES)
         write_csv(pl["rows"], paths.REPORTS / "rival_a_postlayout.csv",
-                  "`make rival_a-post-entropy` (`python -m shiver.rival_a --post`, kpex 2.5D core)")
-        (paths.REPORTS / "rival_a_postlayout.md").write_text(post_report(pl))
+                  "`make rival_a-post-entropy` (`python -m shiver.rival_a --post`, kpex 2.5D core)", "post", commit)
+        (paths.REPORTS / "rival_a_postlayout.md").write_text(post_report(pl, commit))
         print((paths.REPORTS / "rival_a_postlayout.md").read_text())
 
 
@@ -817,7 +879,7 @@ def hmin_corner(fast: RingResult, slow: RingResult, d_eff: float) -> float:
     return jitter.hmin_A(sigma_w(fast, slow), 1 / fast.f, d_eff)
 
 
-def entropy_report(results: list[RingResult], latch: dict) -> str:
+def entropy_report(results: list[RingResult], latch: dict, commit: str = "") -> str:
     """Model H_min per raw bit at each corner: white jitter of both rings over
     one slow period, the sampler's effective duty (ring duty + decision skew)."""
     from . import spec
@@ -831,6 +893,7 @@ def entropy_report(results: list[RingResult], latch: dict) -> str:
            "(benches/rival_a_latch.tpl, `latch_char`, f2 edge time minus clk crossing at which Q "
            "flips); d_eff = duty(f2) + (dt_rise - dt_fall)/T_fast; H_min = "
            "shiver.jitter.hmin_A(sigma_w, T_fast, d_eff), worst case over the phase.", "",
+           provenance("pre", commit), "",
            "| corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | decision pt rise / fall | skew | d_eff "
            "| H_min duty 0.5 | **H_min d_eff** | clk->Q |",
            "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -866,15 +929,18 @@ def layout():
 # ring inside the whole extracted core (50 devices, ~200 coupling capacitors, the held
 # sampler's master toggling at f_fast) costs far more per period than the isolated ring.
 POST_N_PERIODS = {"fast": 500, "slow": 150}
+#: noise scales of `make rival_a-post-entropy`: the noisy run and the solver floor (scale 0)
+POST_SCALES = (1.0, 0.0)
 
 
 def post_layout(corners, netlist_path, n_periods=None, jobs=2, tag="_post", latch=True,
-                core=True, seed=1) -> dict:
+                core=True, run=0, scales=None) -> dict:
     """The pre-layout entropy flow on the extracted core: noisy ring benches
     (characterise), sampler decision points (latch_char), csv rows with
     H_min (csv_rows); plus the noiseless whole core (bit rate, current)."""
-    rs = characterise(corners, jobs=jobs, tag=tag, n_periods=n_periods, netlist_path=netlist_path,
-                      seed=seed)
+    allr = characterise(corners, jobs=jobs, tag=tag, n_periods=n_periods, netlist_path=netlist_path,
+                        run=run, scales=scales)
+    rs = [r for r in allr if r.scale == 1]          # the noisy runs; the others: scale-0 floor runs
     lt = {c: latch_char(c, tag=tag, netlist_path=netlist_path) for c in corners} if latch else {}
     cr = {}
     if core:
@@ -884,7 +950,8 @@ def post_layout(corners, netlist_path, n_periods=None, jobs=2, tag="_post", latc
                            netlist_path=netlist_path) for c in corners}
         spice.run_many(decks, jobs=jobs)
         cr = {c: L.analyse(c, paths.WORK / k / "core.dat") for c, k in zip(corners, decks)}
-    return dict(corners=list(corners), results=rs, latch=lt, core=cr, netlist=netlist_path,
+    return dict(corners=list(corners), results=rs, floor=[r for r in allr if r.scale != 1], latch=lt,
+                core=cr, netlist=netlist_path,
                 rows=csv_rows(rs, latch=lt) if lt else csv_rows(rs))
 
 
@@ -895,7 +962,7 @@ def _pre_rows():
     return {r["corner"]: r for r in paths.csv_rows(p)}
 
 
-def post_report(pl: dict) -> str:
+def post_report(pl: dict, commit: str = "") -> str:
     from . import spec
     sp = spec.load()
     pre = _pre_rows()
@@ -908,7 +975,7 @@ def post_report(pl: dict) -> str:
            "The core is drawn by blocks/rival_a/layout.py, extracted with kpex 2.5D and wrapped by "
            "`post_netlist` (ring nodes by name). The pre-layout flow of `make rival_a-jitter` is run on it "
            "unchanged except for the netlist: each ring *inside the extracted core* "
-           "(benches/rival_a_post_ring.tpl) gets one nmos and one pmos trnoise drain-current source per "
+           "(benches/rival_a_post_ring.tpl) gets one nmos and one pmos seeded drain-current noise source per "
            "stage, sized from `.noise` on that ring's inverter (shiver.noise), max step T/60 (fast) and "
            "T/1800 (slow ring, rival_a.NOISY_STEPS); kappa/zeta from the "
            "two-sample std of VDD/2 crossings (shiver.jitter.fit_kappa_zeta). For the slow-ring run the "
@@ -918,6 +985,7 @@ def post_report(pl: dict) -> str:
            "The sampler's decision points come from the extracted core with the fast ring broken at f0 "
            "(benches/rival_a_post_latch.tpl), timed at f2's crossing. H_min = shiver.jitter.hmin_A("
            "sigma_w, T_fast, d_eff), worst case over the phase, white jitter only (zeta not counted).", "",
+           provenance("post", commit), "",
            "## Jitter and entropy (post-layout; pre-layout from reports/rival_a_jitter.csv in brackets)", "",
            "| corner | T_fast | f_slow | kappa fast | kappa slow | zeta fast / slow | sigma_w | sigma_w/T_fast "
            "| duty f2 | skew rise-fall | d_eff | **H_min** |",
@@ -957,6 +1025,11 @@ def post_report(pl: dict) -> str:
             ko = d[k].kappa
             out.append(f"| {spice.corner_name(c)} | {k} | {km:.3g} | {kp:.3g} | {kp / km:.2f} | {ko:.3g} | "
                        f"{ko / km:.2f} | {ko / kp:.2f} |")
+    if pl.get("floor"):
+        out += ["", "## Solver floor (noise scale 0)", "",
+                "The same post-layout decks with every source at scale 0 (same key, same max step, same "
+                f"periods); held below {FLOOR_LIMIT:g} of the noisy kappa^2.", ""]
+        out += floor_lines(pl["results"], pl["floor"])
     out += ["", "sigma(dT) points (s) of the noisy post-layout ring runs:", ""]
     for r in pl["results"]:
         out.append(f"- {spice.corner_name(r.corner)} {r.kind} ({r.n_edges} edges): " + ", ".join(

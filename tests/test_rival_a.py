@@ -2,14 +2,22 @@
 corners.  Measured figures are held against spec rows (and recorded for the
 CI spec table) and can fail.
 
-Cost: the whole-core noiseless transient (core current) runs at tt and the
-two extremes (56.5k / 122k / 37.8k time points at tt / ss / ff, 20 ps max step;
-~1.7 min wall for the three on two cores); tt and the slow corner take bit rate from the slow-ring
-bench and entropy from short noisy ring runs plus the sampler's decision
-points (slow ring 150 periods at max step T/1800, rival_a.NOISY_STEPS: ~2.7e5
-time points per run, two runs with the planted fault) (the full whole-core table: `make rival_a-core`, reports/rival_a_core.md)."""
+Cost: the whole-core noiseless transient (core current) runs at ff only, the
+spec's worst corner for current (37.8k time points, 20 ps max step); tt and ss
+pre-layout come from the committed whole-core runs of `make rival_a-resim`
+(reports/rival_a_resim.csv, held against the spec by
+tests/test_rival_a_postlayout.py::test_committed_resim; the full table:
+`make rival_a-core`, reports/rival_a_core.md).  Bit rate from the slow-ring bench
+at the three corners.  Entropy at the slowest corner from short noisy ring runs
+(seeded noise, key rival_a|<ring>|pre|mos_ss_1.08V_125C|run0; fast ring 600
+periods, slow ring 150 periods at max step T/1800, rival_a.NOISY_STEPS: ~2.7e5
+time points) plus the sampler's decision points; the planted noise/10 fault and
+the solver floor are the same decks at scale 0.1 and 0 (the same stream x0.1,
+x0), run in the same fixture.  Reproducibility: a short fast-ring run twice
+with one key (bit-identical kappa) and once with the next run index."""
 import shutil
 
+import numpy as np
 import pytest
 
 from shiver import figures, paths, spice, unmet
@@ -38,11 +46,13 @@ def test_xschem_netlist_matches_spice():
     assert ra.devices(ra.xschem_netlist()) == ra.devices(ra.netlist())
 
 
-@pytest.mark.parametrize("corner", [TT, SLOW, FAST], ids=spice.corner_name)
+@pytest.mark.parametrize("corner", [FAST], ids=spice.corner_name)
 def test_core_current(corner):
     """The whole core (noiseless, EN at 5 ns, ~2.5 slow periods, 20 ps max
     step), average supply current over whole strobe periods, held against
-    core_current; start-up within two slow periods of EN."""
+    core_current; start-up within two slow periods of EN.  At ff only, the
+    corner of the largest current (76 uA against 80 uA); tt and ss: the
+    committed reports/rival_a_resim.csv (test_committed_resim)."""
     r = ra.core_runs([corner], tag="_test")[0]
     pts = len(spice.read_wrdata(paths.WORK / "rival_a_test" / f"core_{spice.corner_name(corner)}" / "core.dat"))
     print(f"f_fast {r.f_fast / 1e9:.3g} GHz, f_slow {r.f_slow / 1e6:.3g} MHz, "
@@ -112,6 +122,7 @@ def test_planted_fault_stage_widened_4x_fails_bit_rate():
 
 
 SHORT = {"fast": 600, "slow": 150}
+SCALES = (1.0, 0.1, 0.0)        # noisy, the planted noise/10 fault, the solver floor: one stream
 
 
 @pytest.fixture(scope="module")
@@ -119,21 +130,65 @@ def latch_slow():
     return ra.latch_char(SLOW, tag="_test")
 
 
-def _hmin(scale, latch, tag):
-    rs = {r.kind: r for r in ra.characterise([SLOW], tag=tag, scale=scale, n_periods=SHORT)}
-    d = ra.duty_eff(rs["fast"].duty, 1 / rs["fast"].f, latch)
-    return ra.hmin_corner(rs["fast"], rs["slow"], d), d
+@pytest.fixture(scope="module")
+def rings_slow():
+    """{(ring, scale): RingResult} at ss: both rings, the same seeded stream (run0) at
+    scale 1, 0.1 and 0 (one .noise sizing and one period run for the three)."""
+    rs = ra.characterise([SLOW], tag="_test", n_periods=SHORT, scales=SCALES)
+    for r in rs:
+        print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
+              f"({r.n_edges} edges, key {r.key})")
+    return {(r.kind, r.scale): r for r in rs}
 
 
-def test_min_entropy_slowest_corner(latch_slow):
-    h, d = _hmin(1.0, latch_slow, "_test")
+def _hmin(rings, scale, latch):
+    f, s = rings["fast", scale], rings["slow", scale]
+    d = ra.duty_eff(f.duty, 1 / f.f, latch)
+    return ra.hmin_corner(f, s, d), d
+
+
+def test_min_entropy_slowest_corner(rings_slow, latch_slow):
+    h, d = _hmin(rings_slow, 1.0, latch_slow)
     print(f"effective duty {d:.4f}")
-    _check("min_entropy", h, SLOW, "noisy rings + sampler duty")
+    _check("min_entropy", h, SLOW, "noisy rings (seeded, run0) + sampler duty")
 
 
-def test_planted_fault_noise_tenth_fails_entropy(latch_slow):
-    """Every trnoise source x 1/10: the entropy row must fail."""
-    h, _ = _hmin(0.1, latch_slow, "_fault")
-    print(f"fault trnoise/10: H_min {h:.3f}")
+def test_planted_fault_noise_tenth_fails_entropy(rings_slow, latch_slow):
+    """Every noise source x 1/10 (the same stream x 0.1): the entropy row must fail."""
+    h, _ = _hmin(rings_slow, 0.1, latch_slow)
+    print(f"fault noise/10: H_min {h:.3f}")
     unmet.hold(figures.fault("A", "noise_tenth", "min_entropy", spice.corner_name(SLOW), h,
-                               "tests/test_rival_a.py noisy rings, every trnoise x 1/10"))
+                               "tests/test_rival_a.py noisy rings, every noise source x 1/10 (same stream)"))
+
+
+def test_solver_floor_pre_layout(rings_slow):
+    """The noisy ring decks at scale 0 (same key, max step and periods): the kappa the
+    integration alone makes must stay below 10 % of the noisy kappa^2, per ring."""
+    for kind in ("fast", "slow"):
+        q = (rings_slow[kind, 0.0].kappa / rings_slow[kind, 1.0].kappa) ** 2
+        print(f"{kind}: floor kappa {rings_slow[kind, 0.0].kappa:.3g}, noisy {rings_slow[kind, 1.0].kappa:.4g}, "
+              f"floor^2/noisy^2 {q:.2g}")
+        figures.hold("A", f"solver_floor_{kind}", spice.corner_name(SLOW), q,
+                     f"tests/test_rival_a.py {kind} ring bench at noise scale 0 (key run0)",
+                     passed=bool(q < ra.FLOOR_LIMIT), limit=f"floor kappa^2 < {ra.FLOOR_LIMIT:g} x noisy kappa^2",
+                     measured=f"floor^2/noisy^2 {q:.2g}")
+
+
+def _fast_kappa(run, name):
+    """A short noisy fast-ring run at tt, seeded run_key(TT, 'fast', run=run)."""
+    inv = ra.ring_noise(TT, "fast", ra.T_GUESS["fast"] / 6)
+    deck = ra.ring_deck(TT, "fast", inv, 300, ra.T_GUESS["fast"], ra.T_GUESS["fast"] / 30, run=run)
+    r = ra.analyse(TT, "fast", spice.run(deck, f"rival_a_test/repro_{name}"))
+    return r.kappa, r.sigma
+
+
+def test_same_key_same_kappa_other_run_other_kappa():
+    """Seeded noise (issue 16): the same deck (key rival_a|fast|pre|tt|run0) run twice in two
+    folders gives a bit-identical kappa and sigma(dT); run1 draws another stream."""
+    k0, s0 = _fast_kappa(0, "a")
+    k0b, s0b = _fast_kappa(0, "b")
+    k1, s1 = _fast_kappa(1, "c")
+    print(f"kappa run0 {k0!r} / {k0b!r}, run1 {k1!r}")
+    assert k0 == k0b and np.array_equal(s0, s0b)
+    assert k1 != k0 and not np.array_equal(s1, s0)
+    assert 0.5 < k1 / k0 < 2            # another draw of the same noise, not another noise
