@@ -15,8 +15,8 @@ module rival_a (
     output wire CLKO
 );
 `ifndef SHIVER_BLACKBOX
-    // slow ring (bit strobe) f_slow = 2.477e+06 Hz; fast ring 2.913e+09 Hz
-    localparam integer HALF_PS = 201865;
+    // slow ring (bit strobe) f_slow = 2.477e+06 Hz; fast ring 2.911e+09 Hz
+    localparam integer HALF_PS = 201857;
     reg clko = 1'b0, q = 1'b0;
     integer seed = 1;
     always begin

@@ -1,12 +1,12 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_a_jitter.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 2 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0.  Command: `make bits`.
 
 H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9143 | 0.9919 | 0.0022 | 0.0145 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (6/10) | 0.5015 | 0.00261 | 2.477 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 0.9589 | 0.9659 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5107 | 0.00111 | 1.413 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.7751 | 0.9431 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (1/10) | 0.4812 | 0.00037 | 3.903 Mbit/s | FAIL | PASS |
+| A | tt_1.20V_27C | 0.9097 | 0.9959 | 0.7933 | 0.2604 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (5/10) | 0.4999 | 0.00050 | 2.477 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9453 | 0.9662 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5106 | 0.00068 | 1.413 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.8272 | 0.9445 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (2/10) | 0.4817 | 0.00062 | 3.903 Mbit/s | FAIL | PASS |
