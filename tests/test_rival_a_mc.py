@@ -2,7 +2,10 @@
 
 `make rival_a-mc-sampler` runs 40 dice at tt/ss/ff on the kpex core
 (reports/rival_a_mc.md); CI runs 4 dice at tt, seeds 20261216 + k (spec row
-mc_spread), and records the spread of d_eff as a 'report' row -- a spread
+mc_spread), in a cheaper form: 20 noiseless fast-ring periods instead of 40
+(noiseless: the period and duty need no averaging) and 8 bisection steps
+instead of 10 in the +-0.3 ns bracket (2.3 ps, i.e. 0.0025 of d_eff at tt,
+against a spread of sd 0.02-0.04), and records the spread of d_eff as a 'report' row -- a spread
 between dice, never entropy, so there is no pass/fail on H_min here.  The
 tests fail if the code path breaks: a run's seed must give the same device
 draws in the ring and the sampler decks (one die), different seeds different
@@ -24,9 +27,10 @@ N_CI = 4
 
 @pytest.fixture(scope="module")
 def post_net():
-    """kpex once per pytest run: the xdist workers that run this module's tests
-    share the extraction under a file lock (two kpex in one folder collide)."""
-    d = paths.BUILD / "rival_a_layout" / "tests" / "mc"
+    """kpex once per pytest run: the xdist workers that run this module's tests and
+    tests/test_rival_a_postlayout.py share one extraction under a file lock (two kpex in
+    one folder collide)."""
+    d = paths.BUILD / "rival_a_layout" / "tests" / "shared"
     return signoff.once_per_run(d, lambda rerun: ra.layout().extracted(d, rerun=rerun))
 
 
@@ -54,7 +58,7 @@ def test_one_seed_is_one_die_in_ring_and_sampler_decks(post_net):
 
 
 def test_mc_sampler_short_tt(post_net):
-    res = cb.mc_a_sampler([TT], netlist=post_net, runs=N_CI, tag="_ci")[TT]
+    res = cb.mc_a_sampler([TT], netlist=post_net, runs=N_CI, tag="_ci", ring_periods=20, n_bisect=8)[TT]
     d = np.array([x["d_eff"] for x in res["dies"]])
     h = np.array([x["hmin"] for x in res["dies"]])
     print(f"nominal d_eff {res['nominal']['d_eff']:.4f} H_min {res['nominal']['hmin']:.4f}; "

@@ -1,15 +1,22 @@
 """Rival A core after parasitic extraction (kpex 2.5D).
 
-* ff current and bit rate on the extracted netlist (noiseless whole core);
-* tt current and bit rate (noiseless whole core); tt, ss and ff pre- and
-  post-layout from the committed `make rival_a-resim` (reports/rival_a_resim.csv:
-  the ss whole core is too long for CI);
+One extraction per pytest run (`post_net`, shared with tests/test_rival_a_mc.py
+under a file lock), then:
+
+* ff current and bit rate on the extracted netlist (noiseless whole core): ff
+  is the corner of the largest current (the 80 uA row's smallest margin);
+* tt, ss and ff pre- and post-layout current and bit rate from the committed
+  `make rival_a-resim` (reports/rival_a_resim.csv: the ss whole core is too
+  long for CI, tt is covered there too);
 * the post-layout min-entropy at the slowest corner (ss 1.08 V 125 C): the
-  pre-layout entropy flow of shiver.rival_a (noisy ring benches with trnoise
-  sized from .noise, sampler decision points, hmin_A with the effective duty)
-  run on the extracted core, in a short form (120 fast / 150 slow periods
-  instead of 500 / 150; `make rival_a-post-entropy` runs the long form at
-  tt/ss/ff and writes reports/rival_a_postlayout.md).
+  pre-layout entropy flow of shiver.rival_a (noisy ring benches with seeded
+  noise sized from .noise, key rival_a|<ring>|post|mos_ss_1.08V_125C|run0,
+  sampler decision points, hmin_A with the effective duty) run on the extracted
+  core in a short form (120 fast / 70 slow periods instead of 500 / 150;
+  `make rival_a-post-entropy` runs the long form at tt/ss/ff and writes
+  reports/rival_a_postlayout.md); the same decks at noise scale 0 (the solver
+  floor); the short form's slow-ring kappa against the committed long form's
+  within their statistical error.
 
 DRC/LVS/area/faults of all cores: tests/test_core_layouts.py."""
 import importlib.util
@@ -26,8 +33,17 @@ _spec.loader.exec_module(L)
 SRC = "tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py)"
 
 
-def _build(tag, fault=None):
-    return L.build(OUT / tag, fault)
+#: periods of the CI short form at ss (the long form: rival_a.POST_N_PERIODS); the first 20
+#: edges of each run are dropped (rival_a.analyse), so the slow ring gives ~50 edges
+CI_PERIODS = {"fast": 120, "slow": 70}
+
+
+@pytest.fixture(scope="module")
+def post_net():
+    """kpex once per pytest run: the xdist workers running this module and
+    tests/test_rival_a_mc.py share the extraction under a file lock."""
+    d = OUT / "shared"
+    return signoff.once_per_run(d, lambda rerun: L.extracted(d, rerun=rerun))
 
 
 def _core(c, post, tag):
@@ -48,23 +64,13 @@ def _rows_ok(n, x, src=SRC + " kpex 2.5D, noiseless", tag="post-layout"):
     return bad
 
 
-def test_ff_post_layout_current_and_bit_rate():
-    """kpex 2.5D of the core, then the whole-core noiseless bench at ff on the
-    extracted netlist: the 80 uA current row (pre-layout margin 3.8 uA) and the
-    bit-rate row must hold with the parasitics."""
+def test_ff_post_layout_current_and_bit_rate(post_net):
+    """kpex 2.5D of the core (build, kpex, wrap: layout.extracted), then the
+    whole-core noiseless bench at ff on the extracted netlist: the 80 uA current
+    row (pre-layout margin 3.8 uA) and the bit-rate row must hold with the
+    parasitics.  tt and ss: test_committed_resim."""
     from shiver import spice
-    b = _build("pex")
-    net = signoff.pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=L.lvs_netlist(b["dir"]))
-    post = L.post_netlist(net, b["dir"])
-    bad = _rows_ok(spice.corner_name(spice.FAST), _core(spice.FAST, post, "ff"))
-    assert not bad, bad
-
-
-def test_tt_post_layout_current_and_bit_rate():
-    """The same bench at tt."""
-    from shiver import spice
-    post = L.extracted(OUT / "post_tt")
-    bad = _rows_ok(spice.corner_name(spice.TT), _core(spice.TT, post, "tt"))
+    bad = _rows_ok(spice.corner_name(spice.FAST), _core(spice.FAST, post_net, "ff"))
     assert not bad, bad
 
 
@@ -89,17 +95,28 @@ def test_committed_resim():
     assert not bad, bad
 
 
-def test_ss_post_layout_min_entropy():
+@pytest.fixture(scope="module")
+def ss_post(post_net):
+    """The post-layout entropy flow at ss, short form, noisy (scale 1) and floor (scale 0)
+    runs of the same seeded stream (run0), at the slow ring's max step T/1800
+    (rival_a.NOISY_STEPS: ~1.3e5 accepted time points for 70 slow periods; at T/60 the
+    integration error made a flat sigma(dT) floor)."""
+    from shiver import rival_a as ra, spice
+    pl = ra.post_layout([spice.SLOW], post_net, n_periods=CI_PERIODS, tag="_ci_post", core=False,
+                        scales=(1.0, 0.0))
+    for r in pl["results"] + pl["floor"]:
+        print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
+              f"({r.n_edges} edges, key {r.key})")
+    return pl
+
+
+def test_ss_post_layout_min_entropy(ss_post):
     """Model min-entropy per raw bit at the slowest corner after layout, from
     noisy benches of the rings inside the extracted core (white jitter only)
     and the extracted sampler's effective duty.  The spec row binds here."""
-    from shiver import rival_a as ra, spice
+    from shiver import spice
     c = spice.SLOW
-    post = L.extracted(OUT / "post_h")
-    # 150 slow periods, as the long form, at the slow ring's max step T/1800
-    # (rival_a.NOISY_STEPS: ~2.7e5 accepted time points for the slow ring; at T/60 the
-    # integration error made a flat sigma(dT) floor, with jumps of > 2 ns between periods)
-    pl = ra.post_layout([c], post, n_periods={"fast": 120, "slow": 150}, tag="_ci_post", core=False)
+    pl = ss_post
     r = pl["rows"][0]
     h = float(r["hmin"])
     # the bit rate is f_slow of the slow ring inside the extracted core (the noiseless
@@ -109,5 +126,42 @@ def test_ss_post_layout_min_entropy():
     assert np.isfinite(h)
     n = f"{spice.corner_name(c)} post-layout"
     figures.hold("A", "min_entropy", n, h,
-                 SRC + " kpex 2.5D, noisy ring benches in the extracted core (120/150 periods), "
-                 "extracted sampler; hmin_A white only")
+                 SRC + f" kpex 2.5D, noisy ring benches in the extracted core ({CI_PERIODS['fast']}/"
+                 f"{CI_PERIODS['slow']} periods, seeded run0), extracted sampler; hmin_A white only")
+
+
+def test_solver_floor_post_layout(ss_post):
+    """The post-layout ring decks at noise scale 0 (same key, max step, periods): the
+    integration's own kappa must stay below 10 % of the noisy kappa^2, per ring."""
+    from shiver import rival_a as ra, spice
+    fl = {r.kind: r for r in ss_post["floor"]}
+    for r in ss_post["results"]:
+        q = (fl[r.kind].kappa / r.kappa) ** 2
+        print(f"{r.kind}: floor kappa {fl[r.kind].kappa:.3g}, noisy {r.kappa:.4g}, floor^2/noisy^2 {q:.2g}")
+        figures.hold("A", f"solver_floor_{r.kind}", f"{spice.corner_name(r.corner)} post-layout", q,
+                     SRC + f" {r.kind} ring in the extracted core at noise scale 0 (key run0)",
+                     passed=bool(q < ra.FLOOR_LIMIT), limit=f"floor kappa^2 < {ra.FLOOR_LIMIT:g} x noisy kappa^2",
+                     measured=f"floor^2/noisy^2 {q:.2g}")
+
+
+def _se(n_edges):
+    """Relative standard error of a kappa read from n_edges crossings of a ring with white
+    period jitter: that of a standard deviation from n_edges - 1 independent periods,
+    1/sqrt(2 (n - 1)) (the fit's longer spans add little independent information)."""
+    return 1 / np.sqrt(2 * (n_edges - 1))
+
+
+def test_ss_post_slow_kappa_agrees_with_committed_report(ss_post):
+    """The short form's slow-ring kappa (the term that sets sigma_w) against the committed
+    long form (reports/rival_a_postlayout.csv, 150 periods, the same key run0): within three
+    combined standard errors.  A new long run that is not committed, or a bench that moved,
+    fails here."""
+    from shiver import rival_a as ra, spice
+    r = next(x for x in ss_post["results"] if x.kind == "slow")
+    rep = {q["corner"]: q for q in paths.csv_rows(paths.REPORTS / "rival_a_postlayout.csv")}
+    k_rep = float(rep[spice.corner_name(spice.SLOW).replace("mos_", "")]["kappa_slow"])
+    n_rep = ra.POST_N_PERIODS["slow"] - 20
+    tol = 3 * np.hypot(_se(r.n_edges), _se(n_rep))
+    print(f"kappa slow: CI {r.kappa:.4g} ({r.n_edges} edges), report {k_rep:.4g} (~{n_rep} edges); "
+          f"ratio {r.kappa / k_rep:.3f}, allowed 1 +- {tol:.3f}")
+    assert abs(r.kappa / k_rep - 1) < tol
