@@ -125,48 +125,38 @@ SHORT = {"fast": 600, "slow": 150}
 SCALES = (1.0, 0.1, 0.0)        # noisy, the planted noise/10 fault, the solver floor: one stream
 
 
-@pytest.fixture(scope="module")
-def latch_slow():
-    return ra.latch_char(SLOW, tag="_test")
-
-
-@pytest.fixture(scope="module")
-def rings_slow():
-    """{(ring, scale): RingResult} at ss: both rings, the same seeded stream (run0) at
-    scale 1, 0.1 and 0 (one .noise sizing and one period run for the three)."""
-    rs = ra.characterise([SLOW], tag="_test", n_periods=SHORT, scales=SCALES)
-    for r in rs:
-        print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
-              f"({r.n_edges} edges, key {r.key})")
-    return {(r.kind, r.scale): r for r in rs}
-
-
 def _hmin(rings, scale, latch):
     f, s = rings["fast", scale], rings["slow", scale]
     d = ra.duty_eff(f.duty, 1 / f.f, latch)
     return ra.hmin_corner(f, s, d), d
 
 
-def test_min_entropy_slowest_corner(rings_slow, latch_slow):
-    h, d = _hmin(rings_slow, 1.0, latch_slow)
+def test_min_entropy_slowest_corner_noise_tenth_fault_and_solver_floor():
+    """At ss, both rings with one seeded stream (run0) at three scales, one .noise sizing
+    and one period run for the three (one test, so that xdist does not run the benches
+    twice on two workers):
+
+    * scale 1 with the sampler's effective duty: the min_entropy row;
+    * scale 0.1, every noise source x 1/10 (the same stream x 0.1): the planted fault,
+      the entropy row must fail;
+    * scale 0 (same key, max step and periods): the solver floor, the kappa the
+      integration alone makes must stay below 10 % of the noisy kappa^2, per ring."""
+    latch = ra.latch_char(SLOW, tag="_test")
+    rs = ra.characterise([SLOW], tag="_test", n_periods=SHORT, scales=SCALES)
+    for r in rs:
+        print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
+              f"({r.n_edges} edges, key {r.key})")
+    rings = {(r.kind, r.scale): r for r in rs}
+    h, d = _hmin(rings, 1.0, latch)
     print(f"effective duty {d:.4f}")
     _check("min_entropy", h, SLOW, "noisy rings (seeded, run0) + sampler duty")
-
-
-def test_planted_fault_noise_tenth_fails_entropy(rings_slow, latch_slow):
-    """Every noise source x 1/10 (the same stream x 0.1): the entropy row must fail."""
-    h, _ = _hmin(rings_slow, 0.1, latch_slow)
-    print(f"fault noise/10: H_min {h:.3f}")
+    h, _ = _hmin(rings, 0.1, latch)
+    print(f"fault noise/10: H_min {h:.3g}")
     unmet.hold(figures.fault("A", "noise_tenth", "min_entropy", spice.corner_name(SLOW), h,
                                "tests/test_rival_a.py noisy rings, every noise source x 1/10 (same stream)"))
-
-
-def test_solver_floor_pre_layout(rings_slow):
-    """The noisy ring decks at scale 0 (same key, max step and periods): the kappa the
-    integration alone makes must stay below 10 % of the noisy kappa^2, per ring."""
     for kind in ("fast", "slow"):
-        q = (rings_slow[kind, 0.0].kappa / rings_slow[kind, 1.0].kappa) ** 2
-        print(f"{kind}: floor kappa {rings_slow[kind, 0.0].kappa:.3g}, noisy {rings_slow[kind, 1.0].kappa:.4g}, "
+        q = (rings[kind, 0.0].kappa / rings[kind, 1.0].kappa) ** 2
+        print(f"{kind}: floor kappa {rings[kind, 0.0].kappa:.3g}, noisy {rings[kind, 1.0].kappa:.4g}, "
               f"floor^2/noisy^2 {q:.2g}")
         figures.hold("A", f"solver_floor_{kind}", spice.corner_name(SLOW), q,
                      f"tests/test_rival_a.py {kind} ring bench at noise scale 0 (key run0)",

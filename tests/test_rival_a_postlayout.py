@@ -12,10 +12,10 @@ under a file lock), then:
   pre-layout entropy flow of shiver.rival_a (noisy ring benches with seeded
   noise sized from .noise, key rival_a|<ring>|post|mos_ss_1.08V_125C|run0,
   sampler decision points, hmin_A with the effective duty) run on the extracted
-  core in a short form (120 fast / 70 slow periods instead of 500 / 150;
+  core in a short form (120 fast / 60 slow periods instead of 500 / 150;
   `make rival_a-post-entropy` runs the long form at tt/ss/ff and writes
-  reports/rival_a_postlayout.md); the same decks at noise scale 0 (the solver
-  floor); the short form's slow-ring kappa against the committed long form's
+  reports/rival_a_postlayout.md); in the same test the same decks at noise
+  scale 0 (the solver floor), and the short form's slow-ring kappa against the committed long form's
   within their statistical error.
 
 DRC/LVS/area/faults of all cores: tests/test_core_layouts.py."""
@@ -34,8 +34,8 @@ SRC = "tests/test_rival_a_postlayout.py (blocks/rival_a/layout.py)"
 
 
 #: periods of the CI short form at ss (the long form: rival_a.POST_N_PERIODS); the first 20
-#: edges of each run are dropped (rival_a.analyse), so the slow ring gives ~50 edges
-CI_PERIODS = {"fast": 120, "slow": 70}
+#: edges of each run are dropped (rival_a.analyse), so the slow ring gives ~40 edges
+CI_PERIODS = {"fast": 120, "slow": 60}
 
 
 @pytest.fixture(scope="module")
@@ -95,28 +95,32 @@ def test_committed_resim():
     assert not bad, bad
 
 
-@pytest.fixture(scope="module")
-def ss_post(post_net):
-    """The post-layout entropy flow at ss, short form, noisy (scale 1) and floor (scale 0)
-    runs of the same seeded stream (run0), at the slow ring's max step T/1800
-    (rival_a.NOISY_STEPS: ~1.3e5 accepted time points for 70 slow periods; at T/60 the
-    integration error made a flat sigma(dT) floor)."""
-    from shiver import rival_a as ra, spice
-    pl = ra.post_layout([spice.SLOW], post_net, n_periods=CI_PERIODS, tag="_ci_post", core=False,
-                        scales=(1.0, 0.0))
-    for r in pl["results"] + pl["floor"]:
-        print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
-              f"({r.n_edges} edges, key {r.key})")
-    return pl
+def _se(n_edges):
+    """Relative standard error of a kappa read from n_edges crossings of a ring with white
+    period jitter: that of a standard deviation from n_edges - 1 independent periods,
+    1/sqrt(2 (n - 1)) (the fit's longer spans add little independent information)."""
+    return 1 / np.sqrt(2 * (n_edges - 1))
 
 
-def test_ss_post_layout_min_entropy(ss_post):
+def test_ss_post_layout_min_entropy(post_net):
     """Model min-entropy per raw bit at the slowest corner after layout, from
     noisy benches of the rings inside the extracted core (white jitter only)
-    and the extracted sampler's effective duty.  The spec row binds here."""
-    from shiver import spice
+    and the extracted sampler's effective duty.  The spec row binds here.  In the
+    same test (one run of the benches, not one per xdist worker): the solver
+    floor, the same decks at noise scale 0 (same key, max step, periods), whose
+    kappa^2 must stay below 10 % of the noisy kappa^2 per ring; and the slow-ring
+    kappa (the term that sets sigma_w) against the committed long form
+    (reports/rival_a_postlayout.csv, 150 periods, the same key run0) within three
+    combined standard errors: a new long run left uncommitted, or a bench that
+    moved, fails here."""
+    from shiver import rival_a as ra, spice
     c = spice.SLOW
-    pl = ss_post
+    # the slow ring at its max step T/1800 (rival_a.NOISY_STEPS: ~1.1e5 accepted time points
+    # for 60 periods; at T/60 the integration error made a flat sigma(dT) floor)
+    pl = ra.post_layout([c], post_net, n_periods=CI_PERIODS, tag="_ci_post", core=False, scales=(1.0, 0.0))
+    for x in pl["results"] + pl["floor"]:
+        print(f"{x.kind} scale {x.scale:g}: kappa {x.kappa:.4g} zeta {x.zeta:.3g} f {x.f:.6g} "
+              f"({x.n_edges} edges, key {x.key})")
     r = pl["rows"][0]
     h = float(r["hmin"])
     # the bit rate is f_slow of the slow ring inside the extracted core (the noiseless
@@ -128,40 +132,19 @@ def test_ss_post_layout_min_entropy(ss_post):
     figures.hold("A", "min_entropy", n, h,
                  SRC + f" kpex 2.5D, noisy ring benches in the extracted core ({CI_PERIODS['fast']}/"
                  f"{CI_PERIODS['slow']} periods, seeded run0), extracted sampler; hmin_A white only")
-
-
-def test_solver_floor_post_layout(ss_post):
-    """The post-layout ring decks at noise scale 0 (same key, max step, periods): the
-    integration's own kappa must stay below 10 % of the noisy kappa^2, per ring."""
-    from shiver import rival_a as ra, spice
-    fl = {r.kind: r for r in ss_post["floor"]}
-    for r in ss_post["results"]:
-        q = (fl[r.kind].kappa / r.kappa) ** 2
-        print(f"{r.kind}: floor kappa {fl[r.kind].kappa:.3g}, noisy {r.kappa:.4g}, floor^2/noisy^2 {q:.2g}")
-        figures.hold("A", f"solver_floor_{r.kind}", f"{spice.corner_name(r.corner)} post-layout", q,
-                     SRC + f" {r.kind} ring in the extracted core at noise scale 0 (key run0)",
+    fl = {x.kind: x for x in pl["floor"]}
+    for x in pl["results"]:
+        q = (fl[x.kind].kappa / x.kappa) ** 2
+        print(f"{x.kind}: floor kappa {fl[x.kind].kappa:.3g}, noisy {x.kappa:.4g}, floor^2/noisy^2 {q:.2g}")
+        figures.hold("A", f"solver_floor_{x.kind}", n, q,
+                     SRC + f" {x.kind} ring in the extracted core at noise scale 0 (key run0)",
                      passed=bool(q < ra.FLOOR_LIMIT), limit=f"floor kappa^2 < {ra.FLOOR_LIMIT:g} x noisy kappa^2",
                      measured=f"floor^2/noisy^2 {q:.2g}")
-
-
-def _se(n_edges):
-    """Relative standard error of a kappa read from n_edges crossings of a ring with white
-    period jitter: that of a standard deviation from n_edges - 1 independent periods,
-    1/sqrt(2 (n - 1)) (the fit's longer spans add little independent information)."""
-    return 1 / np.sqrt(2 * (n_edges - 1))
-
-
-def test_ss_post_slow_kappa_agrees_with_committed_report(ss_post):
-    """The short form's slow-ring kappa (the term that sets sigma_w) against the committed
-    long form (reports/rival_a_postlayout.csv, 150 periods, the same key run0): within three
-    combined standard errors.  A new long run that is not committed, or a bench that moved,
-    fails here."""
-    from shiver import rival_a as ra, spice
-    r = next(x for x in ss_post["results"] if x.kind == "slow")
-    rep = {q["corner"]: q for q in paths.csv_rows(paths.REPORTS / "rival_a_postlayout.csv")}
-    k_rep = float(rep[spice.corner_name(spice.SLOW).replace("mos_", "")]["kappa_slow"])
+    x = next(y for y in pl["results"] if y.kind == "slow")
+    rows = {q["corner"]: q for q in paths.csv_rows(paths.REPORTS / "rival_a_postlayout.csv")}
+    k_rep = float(rows[spice.corner_name(c).replace("mos_", "")]["kappa_slow"])
     n_rep = ra.POST_N_PERIODS["slow"] - 20
-    tol = 3 * np.hypot(_se(r.n_edges), _se(n_rep))
-    print(f"kappa slow: CI {r.kappa:.4g} ({r.n_edges} edges), report {k_rep:.4g} (~{n_rep} edges); "
-          f"ratio {r.kappa / k_rep:.3f}, allowed 1 +- {tol:.3f}")
-    assert abs(r.kappa / k_rep - 1) < tol
+    tol = 3 * np.hypot(_se(x.n_edges), _se(n_rep))
+    print(f"kappa slow: CI {x.kappa:.4g} ({x.n_edges} edges), report {k_rep:.4g} (~{n_rep} edges); "
+          f"ratio {x.kappa / k_rep:.3f}, allowed 1 +- {tol:.3f}")
+    assert abs(x.kappa / k_rep - 1) < tol

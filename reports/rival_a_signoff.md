@@ -3,7 +3,7 @@
 Layout: `blocks/rival_a/layout.py`, using only our own primitives (`shiver.layout.mos`, with
 `StdRow` rails/implants and `Channel` from `shiver.layout.stdrow`). GDS goes under
 `build/rival_a_layout/` only. Commands: `make rival_a-layout | rival_a-drc | rival_a-lvs |
-rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.py` (5 tests, about 63 s on 2 workers; the fifth runs kpex and the ff post-layout bench, and records the ff current and bit rate as `<corner> post-layout`).
+rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.py` (the latter runs kpex once per pytest run, shared with tests/test_rival_a_mc.py, then the ff post-layout bench, and records the ff current and bit rate as `<corner> post-layout`; tt and ss come from the committed `make rival_a-resim`).
 
 | item | result |
 |---|---|
@@ -18,7 +18,7 @@ No rule is waived. Density and fill rules are off because they apply only to a f
 
 ## Post-layout (kpex 2.5D, whole core, noiseless)
 
-The core is extracted with kpex (`--2.5D`) in about 15 s. The extracted subckt is wrapped by
+The core is extracted with kpex (`--2.5D`). The extracted subckt is wrapped by
 `post_netlist()` so that f2 and s2 are reachable by name: they are the gates of the stage-0
 NMOS with source VSS, (0.3, 0.2) um in the fast ring and (0.3, 12) um in the slow one. The
 bench is `benches/rival_a_core.tpl` (the same deck as `make rival_a-core`) with a window

@@ -7,11 +7,13 @@ Model: `shiver.jitter.hmin_A` — worst-case min-entropy of a square wave of dut
 sampled with white jitter sigma_w = sqrt(kappa_fast^2 + kappa_slow^2) *
 sqrt(T_slow); with d = 0.5, H_min >= 0.9 needs sigma_w >= ~0.39 T_fast.
 
-**Status: the core misses its entropy row after layout** (H_min 0.24 / 0.46 / 0.03 at
+**Status: the core misses its entropy row after layout** (H_min 0.24 / 0.45 / 0.13 at
 tt / ss / ff; spec/unmet.toml, issue 19).  Pre-layout it passes at the slowest corner
-(0.959) and at tt (0.915) and misses at ff (0.775).  After layout the fast ring runs
+(0.945) and at tt (0.910) and misses at ff (0.827).  After layout the fast ring runs
 2.6-2.8x slower (its wiring) while the slow ring's white jitter does not grow, so
-sigma_w / T_fast falls to 0.12-0.23.
+sigma_w / T_fast falls to 0.15-0.23.  Every noisy figure here is one seeded run (issue 16:
+keys `rival_a|<fast|slow>|<pre|post>|<corner>|run0`, named in each report with its code
+commit); the same deck gives the same figure.
 
 ## Circuit (blocks/rival_a/rival_a.spice, .sch, .sym — all written by `python -m shiver.rival_a --netlist` from `shiver.rival_a.SIZES`)
 
@@ -30,15 +32,16 @@ a dynamic node would leak away at 125 C.  EN low stops both rings (NAND stages).
 
 ## Jitter: measured against the model
 
-Every noisy bench injects one nmos and one pmos trnoise drain-current source per ring
-stage, sized from `.noise` on that ring's inverter at its trip point, with the white level
+Every noisy bench injects one nmos and one pmos seeded drain-current noise source
+(`shiver.noisesrc`: white + Kasdin 1/f, the trnoise spectrum, from a numpy stream named by the
+run's key) per ring stage, sized from `.noise` on that ring's inverter at its trip point, with the white level
 taken in the ring's own band (`noise.band_for_stage(T/6)`: the decade below the stage's
 bandwidth, 0.24-2.4 MHz for the slow ring at tt; the L = 12 um devices' drain noise rises
 3-4x above ~10-30 MHz, which is not the ring's band).  Max step: T/60 for the fast ring,
 T/1800 for the slow ring (`rival_a.NOISY_STEPS`).  The slow ring needs the fine step: at
 T/60 its integration error per edge made a flat sigma(dT) floor (~1.6 ns at tt inside the
-extracted core) that the kappa fit read as white jitter.  Inside the extracted core at tt,
-same noise seed: kappa 7.9e-7 / 2.6e-7 / 2.1e-7 / 2.35e-7 at T/60 / 600 / 1800 / 5400; the
+extracted core) that the kappa fit read as white jitter.  Inside the extracted core at tt
+(trnoise runs before issue 16, each its own draw): kappa 7.9e-7 / 2.6e-7 / 2.1e-7 / 2.35e-7 at T/60 / 600 / 1800 / 5400; the
 ring alone 2.34e-7 / 2.08e-7 / 2.12e-7 at T/60 / 600 / 1800.  The fast ring is converged at
 T/60 (in the core at tt, T/300 moves the first-lag sigma by 4 %).
 
@@ -51,22 +54,28 @@ the ring inside the extracted core, where the same table is):
 
 | corner | ring | kappa model | pre | pre/model | post | post/model |
 |---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | fast | 2.44e-8 | 2.04e-8 | 0.83 | 2.41e-8 | 0.99 |
-| tt 1.2 V 27 C | slow | 1.52e-7 | 2.12e-7 | 1.40 | 2.23e-7 | 1.47 |
-| ss 1.08 V 125 C | fast | 4.06e-8 | 2.93e-8 | 0.72 | 3.41e-8 | 0.84 |
-| ss 1.08 V 125 C | slow | 2.65e-7 | 3.30e-7 | 1.24 | 3.68e-7 | 1.39 |
-| ff 1.32 V -40 C | fast | 1.56e-8 | 1.63e-8 | 1.05 | 1.72e-8 | 1.10 |
-| ff 1.32 V -40 C | slow | 9.53e-8 | 1.51e-7 | 1.59 | 1.18e-7 | 1.24 |
+| tt 1.2 V 27 C | fast | 2.44e-8 | 2.06e-8 | 0.84 | 2.24e-8 | 0.92 |
+| tt 1.2 V 27 C | slow | 1.52e-7 | 2.10e-7 | 1.38 | 2.23e-7 | 1.47 |
+| ss 1.08 V 125 C | fast | 4.06e-8 | 3.33e-8 | 0.82 | 3.36e-8 | 0.83 |
+| ss 1.08 V 125 C | slow | 2.65e-7 | 3.03e-7 | 1.14 | 3.65e-7 | 1.37 |
+| ff 1.32 V -40 C | fast | 1.56e-8 | 1.56e-8 | 1.00 | 1.56e-8 | 1.00 |
+| ff 1.32 V -40 C | slow | 9.53e-8 | 1.64e-7 | 1.72 | 1.55e-7 | 1.63 |
 
-* The fast ring agrees with the model within 0.72-1.10.
-* The slow ring measures 1.24-1.59x the model, before and after layout.  The larger excess
+* The fast ring agrees with the model within 0.82-1.00.
+* The slow ring measures 1.14-1.72x the model, before and after layout.  The larger excess
   once read here (2.3-3.0x) came from the noise sizing (the white level was taken on the
   long devices' GHz rise, 3-4x the in-band PSD) and from the T/60 step floor; neither is
-  in these figures.  The rest (1.2-1.6x, i.e. 1.5-2.5x in variance) is not resolved: the
+  in these figures.  The rest (1.1-1.7x, i.e. 1.3-3.0x in variance) is not resolved: the
   model's thermal term uses the square-law gm/I of a stage that switches at 0.05-0.25 uA.
-* The trnoise sequence cannot be seeded (issue 16), so kappa moves by ~10-20 % from run to
-  run (the fast ring at ss: 2.9e-8 and 3.5e-8 in two runs of the same bench).
-* Flicker: the fits give zeta <= 3.6e-5, and 0 at several corners; over one sampling period
+* One seeded run per ring and corner: the same deck gives bit-identical figures
+  (`tests/test_rival_a.py::test_same_key_same_kappa_other_run_other_kappa`).  Another run
+  index is another draw: one run's kappa carries a statistical error of roughly
+  1/sqrt(2 (n - 1)) for n edges (about 4 % for the 380 slow-ring edges pre-layout, 6 % for the
+  130 after layout); the trnoise runs before issue 16 moved by ~10-20 % from run to run.
+* Solver floor: the same decks with every source at scale 0 (same key, same max step) give
+  a kappa^2 below 8e-5 of the noisy one pre-layout and below 0.024 after layout (the slow
+  ring in the extracted core at ff; reports/rival_a_jitter.md, reports/rival_a_postlayout.md).
+* Flicker: the fits give zeta <= 4.1e-5, and 0 at several corners; over one sampling period
   (0.26-0.95 us) the flicker term is far below the slow ring's white term.  It is not counted.
 
 ## The sampler: effective duty
@@ -96,13 +105,14 @@ This is balanced by sizing, not symmetric by construction; its mismatch spread i
 
 | corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 343 ps | 136 ps | 0.39 | 0.457 | 15.1 ps | 0.501 | **0.915** |
-| ss 1.08 V 125 C | 552 ps | 279 ps | 0.50 | 0.465 | 24.9 ps | 0.510 | **0.959** (spec row PASS) |
-| ff 1.32 V -40 C | 227 ps | 77 ps | 0.34 | 0.451 | 6.8 ps | 0.481 | **0.775** |
+| tt 1.2 V 27 C | 344 ps | 134 ps | 0.39 | 0.457 | 15.1 ps | 0.501 | **0.910** |
+| ss 1.08 V 125 C | 552 ps | 256 ps | 0.46 | 0.465 | 24.9 ps | 0.510 | **0.945** (spec row PASS) |
+| ff 1.32 V -40 C | 227 ps | 83 ps | 0.37 | 0.451 | 6.8 ps | 0.481 | **0.827** |
 
-ff is jitter-limited (with d = 0.5 its H_min would be 0.82).  Cost: 3.26 M accepted ngspice
-time points (noisy fast rings 3 x 300 k, noisy slow rings 3 x 756 k at T/1800, 99 sampler
-runs 84 k, noiseless period runs 11 k).
+ff is jitter-limited (with d = 0.5 its H_min would be 0.876).  Cost: noisy fast rings 3 x 120 k
+accepted ngspice time points, noisy slow rings 3 x 720 k at T/1800 (the seeded source sets no
+breakpoints: trnoise's runs took 300 k and 756 k), the same again at scale 0 (the floor), 99
+sampler runs 84 k, noiseless period runs 11 k.
 
 ## Costs and margins
 
@@ -122,11 +132,11 @@ runs 84 k, noiseless period runs 11 k).
 ## Bit streams (reports/rival_a_bits.md, reports/rival_a_postlayout_bits.md)
 
 10^6 raw bits per corner from `shiver.bitgen.RivalA`, driven by the jitter csv (white and
-flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.502 / 0.511 / 0.481
-pre-layout, 0.504 / 0.511 / 0.470 after.  The von Neumann corrector removes the bias (vN
-bias at most 0.0026 pre-layout, 6.5e-4 after: the vn_bias row passes), but not the correlation
+flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.500 / 0.511 / 0.482
+pre-layout, 0.503 / 0.511 / 0.470 after.  The von Neumann corrector removes the bias (vN
+bias at most 6.8e-4 pre-layout, 1.1e-3 after: the vn_bias row passes), but not the correlation
 between successive bits that a small sigma_w/T_fast leaves: after vN the SP800-22
-proportion rule fails at tt (6/10) and ff (1/10) pre-layout and at all three corners after
+proportion rule fails at tt (5/10) and ff (2/10) pre-layout and at all three corners after
 layout (0/10); only ss pre-layout (sigma_w/T_fast 0.50) passes (10/10).  The MCV estimate
 (0.91-0.99) sees only the marginal ones-fraction, not that correlation; the model H_min is
 the binding figure.
@@ -176,7 +186,7 @@ there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targe
 `python -m shiver.rival_a --post` runs the pre-layout entropy flow on the kpex 2.5D netlist
 (`layout.extracted()`; `post_netlist` brings out f0 f1 f2 s0 s1 s2 clk by name, found from
 the devices by `ring_nodes`).  Each ring is measured *inside the extracted core*
-(benches/rival_a_post_ring.tpl) with the same trnoise sources on its three stage outputs;
+(benches/rival_a_post_ring.tpl) with the same seeded noise sources on its three stage outputs;
 the other ring is held by a bench source (fast-ring run: s0 = 0, clk low, master TG
 transparent, so the sampler's clock state does not modulate the fast period; slow-ring run:
 f0 = 0).  The sampler is characterised on the extracted core with the fast ring broken at
@@ -185,17 +195,18 @@ f0 and times taken at f2's crossing (benches/rival_a_post_latch.tpl).  Periods: 
 
 | corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 923 ps | 163 ps | 0.18 | 0.459 | 41 ps | 0.504 | **0.243** FAIL |
-| ss 1.08 V 125 C | 1542 ps | 360 ps | 0.23 | 0.468 | 66 ps | 0.511 | **0.459** FAIL (spec row) |
-| ff 1.32 V -40 C | 585 ps | 68 ps | 0.12 | 0.453 | 10 ps | 0.470 | **0.034** FAIL |
+| tt 1.2 V 27 C | 924 ps | 163 ps | 0.18 | 0.458 | 41 ps | 0.503 | **0.243** FAIL |
+| ss 1.08 V 125 C | 1543 ps | 357 ps | 0.23 | 0.468 | 66 ps | 0.511 | **0.450** FAIL (spec row) |
+| ff 1.32 V -40 C | 586 ps | 90 ps | 0.15 | 0.453 | 10 ps | 0.470 | **0.126** FAIL |
 
-Cost: 1.52 M accepted time points (noisy fast rings 3 x 75 k, noisy slow rings 3 x 284 k at
-T/1800, 105 sampler runs 90 k, noiseless cores 346 k, period runs 12 k).
+Cost: noisy fast rings 3 x 30 k accepted time points, noisy slow rings 3 x 272 k at T/1800
+(the seeded source sets no breakpoints: trnoise's runs took 75 k and 284 k), the same again at
+scale 0 (the floor), 105 sampler runs 90 k, noiseless cores 346 k, period runs 12 k.
 
 **Finding: after layout the jitter is too small against the fast period.**  The fast ring
 slows 2.6-2.8x (2-5 fF of wiring per node against ~1.5 fF of device load), the slow ring's
-kappa stays within 0.78-1.12x of its pre-layout figure, so sigma_w/T_fast falls from
-0.34-0.50 to 0.12-0.23, where ~0.39 is needed with a centred duty.  d_eff is near 0.5 at tt
+kappa stays within 0.95-1.20x of its pre-layout figure, so sigma_w/T_fast falls from
+0.37-0.46 to 0.15-0.23, where ~0.39 is needed with a centred duty.  d_eff is near 0.5 at tt
 and ss: the sampler is not what fails first.  What would fix it, for the redesign (issue 19):
 
 * keep the fast ring's pre-layout period in layout: less wiring on f0-f2 (a compact fast
@@ -235,14 +246,14 @@ hmin column).
 | corner | d_eff mean / sd / min..max | skew mean / sd | duty sd | H_min mean / min | below 0.9 | d_eff outside 0.465..0.535 |
 |---|---|---|---|---|---|---|
 | tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.216 / 0.162 | **40 of 40** | 11 of 40 |
-| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.420 / 0.330 | **40 of 40** | 16 of 40 |
-| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.034 / 0.017 | **40 of 40** | 19 of 40 |
+| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.413 / 0.323 | **40 of 40** | 16 of 40 |
+| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.124 / 0.082 | **40 of 40** | 19 of 40 |
 
 Cost of the MC run, in accepted ngspice time points (the nominal die's runs not counted):
 ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings, 9
 steps, 1.2 ps).  The CI short form (4 dice at tt) costs 89 k.
 
-With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.12-0.23).  The
+With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.15-0.23).  The
 spread matters once the jitter is fixed: with sigma_w >> T_fast H_min >= 0.9 needs d_eff
 within 0.465..0.535, and 11 / 16 / 19 of 40 dice (tt/ss/ff) fall outside it.  The sampler's
 rise/fall decision skew varies from die to die with sd 26 / 57 / 13 ps (tt/ss/ff), 0.028 /
