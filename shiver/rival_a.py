@@ -338,12 +338,13 @@ T_GUESS = {"fast": 3.5e-10, "slow": 5e-7}   # first guess; refined by a noiseles
 
 def characterise(corners, s=SIZES, scale=1.0, run=0, jobs=2, tag="",
                  n_periods=None, netlist_path=None, kinds=("fast", "slow"),
-                 scales=None) -> list[RingResult]:
+                 scales=None, n_periods_at=None) -> list[RingResult]:
     """For each corner and ring: .noise on the ring's inverter, a short
     noiseless run for the period, then the noisy transient (stream run_key(..., run));
     kappa/zeta fit.  `netlist_path`: measure the rings inside that (extracted) core
     instead.  `scales` (e.g. (1.0, 0.0)): the noisy run at each scale, the same stream
-    (results in corner, ring, scale order); default (scale,)."""
+    (results in corner, ring, scale order); default (scale,).  `n_periods_at`
+    {scale: {ring: periods}}: other periods at that scale (default n_periods)."""
     from . import noise
     keys = [(c, k) for c in corners for k in kinds]
     name = lambda c, k, x: f"rival_a{tag}/{x}_{k}_{spice.corner_name(c)}"
@@ -359,7 +360,8 @@ def characterise(corners, s=SIZES, scale=1.0, run=0, jobs=2, tag="",
     n_periods = n_periods or N_PERIODS
     scales = tuple(scales or (scale,))
     sn = lambda c, k, x: name(c, k, "n" if x == 1 else f"n_s{x:g}")
-    decks = {sn(c, k, x): ring_deck(c, k, invs[c, k], n_periods[k], T[c, k],
+    per = lambda x, k: (n_periods_at or {}).get(x, n_periods)[k]
+    decks = {sn(c, k, x): ring_deck(c, k, invs[c, k], per(x, k), T[c, k],
                                     noise.nt_for_delay(T[c, k] / 6), x, run, s, netlist_path)
              for c, k in keys for x in scales}
     res = spice.run_many(decks, jobs=jobs)

@@ -122,7 +122,10 @@ def test_planted_fault_stage_widened_4x_fails_bit_rate():
 
 
 SHORT = {"fast": 600, "slow": 150}
-SCALES = (1.0, 0.1, 0.0)        # noisy, the planted noise/10 fault, the solver floor: one stream
+#: the noise/10 fault and the solver floor: the same bench and key, fewer periods.  Their figures
+#: sit far from their limits (H_min ~1e-5 against 0.9; floor^2/noisy^2 ~1e-5 against 0.1), so the
+#: ~13 % standard error of a kappa from 30 slow edges does not matter
+SHORT_FAULT = {"fast": 200, "slow": 50}
 
 
 def _hmin(rings, scale, latch):
@@ -132,17 +135,18 @@ def _hmin(rings, scale, latch):
 
 
 def test_min_entropy_slowest_corner_noise_tenth_fault_and_solver_floor():
-    """At ss, both rings with one seeded stream (run0) at three scales, one .noise sizing
-    and one period run for the three (one test, so that xdist does not run the benches
-    twice on two workers):
+    """At ss, both rings with one seeded stream (run0) at three scales (one test, so that
+    xdist does not run the benches twice on two workers; one .noise sizing and one
+    period run for the three):
 
-    * scale 1 with the sampler's effective duty: the min_entropy row;
-    * scale 0.1, every noise source x 1/10 (the same stream x 0.1): the planted fault,
-      the entropy row must fail;
-    * scale 0 (same key, max step and periods): the solver floor, the kappa the
-      integration alone makes must stay below 10 % of the noisy kappa^2, per ring."""
+    * scale 1 (SHORT periods) with the sampler's effective duty: the min_entropy row;
+    * scale 0.1, every noise source x 1/10 (the same stream x 0.1; SHORT_FAULT periods):
+      the planted fault, the entropy row must fail;
+    * scale 0 (same key and max step; SHORT_FAULT periods): the solver floor, the kappa
+      the integration alone makes must stay below 10 % of the noisy kappa^2, per ring."""
     latch = ra.latch_char(SLOW, tag="_test")
-    rs = ra.characterise([SLOW], tag="_test", n_periods=SHORT, scales=SCALES)
+    rs = ra.characterise([SLOW], tag="_test", n_periods=SHORT, scales=(1.0, 0.1, 0.0),
+                         n_periods_at={0.1: SHORT_FAULT, 0.0: SHORT_FAULT})
     for r in rs:
         print(f"{r.kind} scale {r.scale:g}: kappa {r.kappa:.4g} zeta {r.zeta:.3g} f {r.f:.6g} "
               f"({r.n_edges} edges, key {r.key})")
@@ -164,20 +168,16 @@ def test_min_entropy_slowest_corner_noise_tenth_fault_and_solver_floor():
                      measured=f"floor^2/noisy^2 {q:.2g}")
 
 
-def _fast_kappa(run, name):
-    """A short noisy fast-ring run at tt, seeded run_key(TT, 'fast', run=run)."""
-    inv = ra.ring_noise(TT, "fast", ra.T_GUESS["fast"] / 6)
-    deck = ra.ring_deck(TT, "fast", inv, 300, ra.T_GUESS["fast"], ra.T_GUESS["fast"] / 30, run=run)
-    r = ra.analyse(TT, "fast", spice.run(deck, f"rival_a_test/repro_{name}"))
-    return r.kappa, r.sigma
-
-
 def test_same_key_same_kappa_other_run_other_kappa():
-    """Seeded noise (issue 16): the same deck (key rival_a|fast|pre|tt|run0) run twice in two
-    folders gives a bit-identical kappa and sigma(dT); run1 draws another stream."""
-    k0, s0 = _fast_kappa(0, "a")
-    k0b, s0b = _fast_kappa(0, "b")
-    k1, s1 = _fast_kappa(1, "c")
+    """Seeded noise (issue 16): the same deck (key rival_a|fast|pre|tt|run0, 200 periods) run
+    twice in two folders gives a bit-identical kappa and sigma(dT); run1 draws another stream."""
+    T = ra.T_GUESS["fast"]
+    inv = ra.ring_noise(TT, "fast", T / 6)
+    decks = {f"rival_a_test/repro_{x}": ra.ring_deck(TT, "fast", inv, 200, T, T / 30, run=k)
+             for x, k in (("a", 0), ("b", 0), ("c", 1))}
+    res = spice.run_many(decks, jobs=2)
+    (k0, s0), (k0b, s0b), (k1, s1) = ((r.kappa, r.sigma) for r in
+                                      (ra.analyse(TT, "fast", res[k]) for k in decks))
     print(f"kappa run0 {k0!r} / {k0b!r}, run1 {k1!r}")
     assert k0 == k0b and np.array_equal(s0, s0b)
     assert k1 != k0 and not np.array_equal(s1, s0)

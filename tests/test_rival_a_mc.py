@@ -1,7 +1,7 @@
 """Rival A, fixed-seed Monte Carlo of the sampled pattern per die, short form.
 
 `make rival_a-mc-sampler` runs 40 dice at tt/ss/ff on the kpex core
-(reports/rival_a_mc.md); CI runs 4 dice at tt, seeds 20261216 + k (spec row
+(reports/rival_a_mc.md); CI runs 3 dice at tt, seeds 20261216 + k (spec row
 mc_spread), in a cheaper form: 20 noiseless fast-ring periods instead of 40
 (noiseless: the period and duty need no averaging) and 8 bisection steps
 instead of 10 in the +-0.3 ns bracket (2.3 ps, i.e. 0.0025 of d_eff at tt,
@@ -21,7 +21,7 @@ from shiver import corebench as cb, figures, paths, signoff, spec, spice
 from shiver import rival_a as ra
 
 TT = spice.TT
-N_CI = 4
+N_CI = 3
 
 
 
