@@ -251,7 +251,7 @@ hmin column).
 
 Cost of the MC run, in accepted ngspice time points (the nominal die's runs not counted):
 ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings, 9
-steps, 1.2 ps).  The CI short form (4 dice at tt) costs 89 k.
+steps, 1.2 ps).  The CI short form (3 dice at tt, 20-period rings, 8 bisection steps) costs 53 k.
 
 With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.15-0.23).  The
 spread matters once the jitter is fixed: with sigma_w >> T_fast H_min >= 0.9 needs d_eff
