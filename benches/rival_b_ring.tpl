@@ -1,6 +1,7 @@
 * rival B ring bench: one ring of the core (sub-cell $cell from the xschem
-* netlist) with its real loads, trnoise drain-current sources at every stage
-* (sized from .noise by shiver.noise), free-running from an .ic kick.
+* netlist) with its real loads, seeded drain-current sources at every stage
+* (shiver.noisesrc, sized from .noise by shiver.noise; none in the noiseless MC),
+* free-running from an .ic kick.
 * corner $corner  VDD=$vdd V  T=$temp C
 $lib
 .include $stdcells

@@ -1,8 +1,10 @@
 # Rival B (delay-line sampling), issue 7.
 #   rival_b-sch : xschem schematics/symbols from blocks/rival_b/mksch.py, batch netlist
-#   rival_b     : noisy-transient benches at tt + the two extreme corners ->
-#                 reports/rival_b_jitter.csv (read by shiver.bitgen) and
-#                 reports/rival_b_benches.json
+#   rival_b     : noisy-transient benches at tt + the two extreme corners, one seeded run each
+#                 (key rival_b|<bench>|pre|<corner>|run0), with the solver floor (noise
+#                 amplitude 0) and CI's short forms at ss and ff (rival_b.CI_PRE) ->
+#                 reports/rival_b.md, reports/rival_b_jitter.csv (read by shiver.bitgen) and
+#                 reports/rival_b_benches.json.  Commit the code first (the report names it).
 #   rival_b-all : the same at all 27 corners (long)
 ALL_TARGETS += rival_b
 .PHONY: rival_b rival_b-sch rival_b-all rival_b-mc
@@ -24,9 +26,8 @@ rival_b-mc: setup
 rival_b-mc-post: setup kpex
 	NPROC=2 $(PY) -m shiver.rival_b --mc-post --mc-corners ss,tt,ff
 #   rival_b-mc-post-rescore : no ngspice: the committed dice's tap delays (reports/rival_b_mc_post.csv)
-#                 re-scored with each corner's sigma_w from reports/rival_b_postlayout.json, at ss from the
-#                 pooled lower bound of reports/rival_b_post_pool.csv (after `make rival_b-post` and
-#                 `make rival_b-post-pool`): hmin = jitter.hmin_B, P1 = jitter.p1_B -> the same .md / .csv
+#                 re-scored with each corner's sigma_w from reports/rival_b_postlayout.json (the seeded
+#                 run of `make rival_b-post`): hmin = jitter.hmin_B, P1 = jitter.p1_B -> the same .md / .csv
 rival_b-mc-post-rescore: setup
 	$(PY) -m shiver.rival_b --mc-post --rescore
 #   rival_b-model : kit device parameters of both rings' inverters (shiver.devparams) -> model

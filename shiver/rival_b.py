@@ -5,9 +5,10 @@ a 5-stage fast ring whose 5 nodes are the taps, sampled by 5 sg13g2_dfrbp_1 on
 the buffered edge of a 5-stage long-L slow ring; BIT = XOR of the 5 captured
 taps = parity of the edge's position (each transition flips exactly one node).
 
-Benches (benches/rival_b_ring.tpl), each a noisy transient with trnoise
-drain-current sources on every ring stage, sized from .noise of that stage's
-own devices at that corner (shiver.noise):
+Benches (benches/rival_b_ring.tpl), each a noisy transient with seeded
+drain-current sources on every ring stage (shiver.noisesrc: key
+rival_b|<bench>|<pre|post>|<corner>|run<k>, noise_key), sized from .noise of
+that stage's own devices at that corner (shiver.noise):
   * slow: rb_slow + rb_cbuf + rb_capture (clocked, D static): f_slow, the
     two-sample std of the capture-clock crossings vs dT -> kappa_s, zeta_s,
     its supply current;
@@ -104,14 +105,27 @@ def _no_capture(path: Path) -> Path:
     return dst
 
 
+def noise_key(corner, which: str, post: bool, run: int = 0) -> str:
+    """Stream key of one bench's seeded noise (shiver.noisesrc; noise.source
+    appends the device name): rival_b|<bench>|<pre|post>|<corner name>|run<k>.
+    It names no amplitude scale, widened stage or path: the planted faults and
+    the scale-0 solver floor draw the same stream as the bench they alter."""
+    return f"rival_b|{which}|{'post' if post else 'pre'}|{spice.corner_name(corner)}|run{run}"
+
+
 def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
-              widen: float = 1.0, post=None) -> str:
+              widen: float = 1.0, post=None, run: int = 0, noisy: bool = True) -> str:
     """Noisy-transient deck of one ring: "slow" (with its clock buffer), "taps" (fast ring with the flops' D load) or "fastj"
     (bare fast ring, for its jitter: the 5 flops make a deck ~15x slower).
     widen: multiply the widths of stage 0 of that ring (the planted fault).
     post: (extracted netlist, node map) -> the same bench on the extracted
-    core (post_dut); the trnoise sources are the same."""
+    core (post_dut); the noise sources are the same.
+    Noise: seeded drain-current sources on every stage (noise.sources, stream
+    key noise_key(corner, which, post, run)), amplitude x noise_scale (0: the
+    solver's floor, same deck topology); noisy=False: no source at all (the
+    noiseless mismatch MC)."""
     c, vdd, temp = corner
+    key = noise_key(corner, which, post is not None, run)
     if post is not None:
         assert widen == 1.0
         core_path = Path(post[0]).resolve()
@@ -121,10 +135,8 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
         dev, td, pre = ((SLOW_DEV, TD_SLOW, "s") if ring == "slow" else (FAST_DEV, TD_FAST, "f"))
         td *= _scale(corner)
         nodes = "v(s1) v(clk)" if ring == "slow" else " ".join(f"v(f{i})" for i in range(N))
-        inv = dev_noise(corner, dev, td)
         nt = noise.nt_for_delay(td)
-        src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
-                      for i in range(N))
+        src = _sources(corner, dev, td, pre, nt, noise_scale, key) if noisy else ""
         tstop = periods * 2 * N * td * POST_SCALE[ring]
         st = {"slow": (0, 1, 0, 1, 0), "taps1": (0, 1, 0, 1, 0), "fastj": (0, 1, 0, 1, 0),
               "taps0": (1, 1, 0, 1, 0)}[which]
@@ -155,16 +167,22 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
         if which.startswith("taps"):   # taps0: CLK low (masters open), taps1: CLK high
             dut += f"\nXC f0 f1 f2 f3 f4 {'0' if which == 'taps0' else 'vdd'} bit vdd 0 rb_capture"
         nodes = " ".join(f"v(f{i})" for i in range(N))
-    inv = dev_noise(corner, dev, td)
     nt = noise.nt_for_delay(td)
-    src = "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, noise_scale, tag=str(i))
-                  for i in range(N))
+    src = _sources(corner, dev, td, pre, nt, noise_scale, key) if noisy else ""
     tstop = periods * 2 * N * td
     ic = " ".join(f"v({pre}{i})={0 if i % 2 == 0 else vdd}" for i in range(N))
     return Template(TPL.read_text()).substitute(
         cell=which, corner=c, vdd=vdd, temp=temp, lib=spice.model_lib_line(c),
         stdcells=STDCELLS, core=core_path, dut=dut, noise=src, ic=ic, nodes=nodes,
         tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / 2:.4g}")
+
+
+def _sources(corner, dev, td, pre, nt, scale, key) -> str:
+    """The two seeded drain-current sources of each of the N stages of a ring
+    (nodes <pre>0..4), sized from .noise of that stage's devices (dev_noise)."""
+    inv = dev_noise(corner, dev, td)
+    return "".join(noise.sources(inv, f"{pre}{i}", "vdd", "0", nt, scale, tag=str(i), seed=key)
+                   for i in range(N))
 
 
 def _widen(core: str, cell: str, k: float) -> str:
@@ -242,7 +260,7 @@ def analyse_slow(tab, vdd, skip=5) -> SlowRes:
     """Jitter of the slow ring's falling crossings at s1 (VDD/2), the edge
     that makes the capture edge (CLK = NAND(s0, s1) rises): its ramp is slow, so interpolation between time
     points is exact enough; the squared clk edge falls between the coarse
-    points the trnoise step allows (~ns error), so it is not used here.  The
+    points the noise step allows (~ns error), so it is not used here.  The
     buffer carries no noise source: its delay is counted deterministic."""
     t, s1, clk, i = tab[:, 0], tab[:, 1], tab[:, 3], -tab[:, 5]
     tc = crossings(t, s1, vdd / 2, rising=False)[skip:]
@@ -288,22 +306,26 @@ def analyse_fast(tab, vdd, skip=5) -> FastRes:
 
 # ------------------------------------------------------------------ runs
 def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise_scale=1.0,
-               jobs=2, widen=1.0, only_slow=False, post=None):
+               jobs=2, widen=1.0, only_slow=False, post=None, run=0, taps1=True):
     """Slow, taps and fast-jitter benches of one corner -> (SlowRes, FastRes).
     widen: stage 0 of the slow ring k x wide (planted fault).
     post: (extracted netlist, node map): the benches on the extracted core
     (ring_deck); there the fast ring cannot run bare, so "fastj" is the loaded
     ring (CLK high) over fast_periods.  fast_periods=0: no fastj run, the
     fast ring's jitter is left out (kappa_f = 0: less jitter, a lower H_min,
-    so conservative; pre-layout kappa_f^2 is ~1-1.4 % of kappa_s^2)."""
+    so conservative; pre-layout kappa_f^2 is ~1-1.4 % of kappa_s^2).
+    run: the k of every bench's noise key (noise_key): the same k, the same
+    streams and the same figures.  taps1=False: no CLK-high tap bench (it only
+    weighs the current: f.i_avg is then the CLK-low bench's)."""
     name = spice.corner_name(corner)
-    tag = f"{name}_n{noise_scale:g}_w{widen:g}" + ("_post" if post else "")
-    decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen, post=post)}
+    tag = f"{name}_n{noise_scale:g}_w{widen:g}_r{run}_p{slow_periods}" + ("_post" if post else "")
+    decks = {"slow": ring_deck(corner, "slow", slow_periods, noise_scale, widen, post=post, run=run)}
     if not only_slow:
-        decks["taps0"] = ring_deck(corner, "taps0", tap_periods, noise_scale, post=post)
-        decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale, post=post)
+        decks["taps0"] = ring_deck(corner, "taps0", tap_periods, noise_scale, post=post, run=run)
+        if taps1:
+            decks["taps1"] = ring_deck(corner, "taps1", tap_periods, noise_scale, post=post, run=run)
         if fast_periods:
-            decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale, post=post)
+            decks["fastj"] = ring_deck(corner, "fastj", fast_periods, noise_scale, post=post, run=run)
     r = spice.run_many({f"rival_b/{k}_{tag}": d.replace(".endc", "rusage tranpoints\n.endc")
                         for k, d in decks.items()}, jobs=jobs)
     tab = {k: r[f"rival_b/{k}_{tag}"].table("ring.dat") for k in decks}
@@ -313,8 +335,9 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
     if only_slow:
         return s, None
     f = analyse_fast(tab["taps0"], corner[1], skip=2)   # delays as the taps are when sampled
-    f1 = analyse_fast(tab["taps1"], corner[1], skip=2)
-    f.i_avg = (1 - s.clk_high) * f.i_avg + s.clk_high * f1.i_avg
+    if taps1:
+        f1 = analyse_fast(tab["taps1"], corner[1], skip=2)
+        f.i_avg = (1 - s.clk_high) * f.i_avg + s.clk_high * f1.i_avg
     if fast_periods:
         fj = analyse_fast(tab["fastj"], corner[1])
         f.kappa, f.zeta = fj.kappa, fj.zeta      # jitter from the long bare-ring record
@@ -322,6 +345,65 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
         f.kappa = f.zeta = 0.0
     f.steps = sum(v for k, v in steps.items() if k != "slow")
     return s, f
+
+
+# CI's short forms (tests/test_rival_b.py, tests/test_rival_b_postlayout.py): the same benches and
+# keys as the reports, shorter records.  `make rival_b` / `make rival_b-post` run them too and
+# commit their figures beside the full records (the 'ci' entry of the json), so CI compares
+# the same deck with the same figure; the json also shows the short record against the long one.
+CI_PRE = dict(slow_periods=60, fast_periods=60, tap_periods=10)
+CI_PRE_CORNERS = (spice.SLOW, spice.FAST)       # min_entropy / bit_rate: ss; core_current, vn_bias: ff
+CI_POST = dict(slow_periods=200, tap_periods=6, fast_periods=0)
+CI_POST_CORNERS = (spice.SLOW,)                 # the min_entropy row's corner
+
+
+def ci_pre(corner) -> dict:
+    """CI's pre-layout short form at one corner (CI_PRE, key run0); the CLK-high
+    tap bench (current weighting) at ff only, where core_current is held."""
+    t1 = corner == spice.FAST
+    s, f = run_corner(corner, taps1=t1, **CI_PRE)
+    return dict(periods=dict(CI_PRE), taps1=t1, slow=asdict(s), fast=asdict(f), hmin=hmin(s, f),
+                i_core=s.i_avg + f.i_avg if t1 else None, key=noise_key(corner, "<bench>", False))
+
+
+def ci_post(corner, post) -> dict:
+    """CI's post-layout short form at one corner (CI_POST, key run0)."""
+    return post_corner(corner, post, **CI_POST)
+
+
+def floor_corner(corner, slow_periods, fast_periods, post=None, run=0, jobs=2) -> dict:
+    """The solver's jitter floor of the slow and the fast-jitter bench: the same
+    decks (same seeded sources, same key, same steps) at amplitude 0 -> the
+    kappa the two-sample fit finds with no noise, its lag-1 period std, and the
+    accepted time points.  fast_periods = 0: the slow bench only."""
+    name = spice.corner_name(corner)
+    tag = f"{name}_n0_w1_r{run}" + ("_post" if post else "")
+    decks = {"slow": ring_deck(corner, "slow", slow_periods, 0.0, post=post, run=run)}
+    if fast_periods:
+        decks["fastj"] = ring_deck(corner, "fastj", fast_periods, 0.0, post=post, run=run)
+    r = spice.run_many({f"rival_b/{k}_{tag}": d.replace(".endc", "rusage tranpoints\n.endc")
+                        for k, d in decks.items()}, jobs=jobs)
+    s = analyse_slow(r[f"rival_b/slow_{tag}"].table("ring.dat"), corner[1])
+    out = dict(kappa_s=s.kappa, zeta_s=s.zeta, sigma_T_s=s.sigma_T, steps_s=_steps(r[f"rival_b/slow_{tag}"].log),
+               periods_s=slow_periods, kappa_f=None, sigma_T_f=None, steps_f=0, periods_f=fast_periods)
+    if fast_periods:
+        tab = r[f"rival_b/fastj_{tag}"].table("ring.dat")
+        fj = analyse_fast(tab, corner[1])
+        t0 = crossings(tab[:, 0], tab[:, 1], corner[1] / 2)[5:]
+        out.update(kappa_f=fj.kappa, sigma_T_f=float(np.diff(t0).std(ddof=1)),
+                   steps_f=_steps(r[f"rival_b/fastj_{tag}"].log))
+    return out
+
+
+def floor_share(floor: dict, kappa_s: float, kappa_f: float | None = None) -> dict:
+    """floor kappa^2 / noisy kappa^2 of the slow (and fast) bench (the gate: < FLOOR_SHARE)."""
+    out = dict(slow=floor["kappa_s"] ** 2 / kappa_s ** 2)
+    if floor.get("kappa_f") is not None and kappa_f:
+        out["fast"] = floor["kappa_f"] ** 2 / kappa_f ** 2
+    return out
+
+
+FLOOR_SHARE = 0.10      # the solver floor's kappa^2 must stay below 10 % of the noisy kappa^2 (issue 16)
 
 
 def _steps(log: str) -> int:
@@ -371,7 +453,7 @@ def mc(runs=None, seed0=None, corner=spice.TT, jobs=2) -> list[dict]:
     decks = {}
     for k in range(runs):
         for which, per in (("slow", 8), ("fastj", 12)):
-            d = ring_deck(corner, which, per, noise_scale=0.0)
+            d = ring_deck(corner, which, per, noisy=False)
             d = d.replace(spice.model_lib_line(corner[0]), spice.model_lib_line(corner[0] + "_mismatch"))
             d = d.replace(".option minbreak", f".option seed={seed0 + k}\n.option minbreak")
             decks[f"rival_b/mc/{which}_{k}"] = d.replace(".endc", "rusage tranpoints\n.endc")
@@ -397,7 +479,7 @@ def mc_report(r: list, path: Path = paths.REPORTS / "rival_b_mc.md") -> str:
     text = "\n".join([
         "# Rival B: fixed-seed Monte Carlo (spread, never entropy)", "",
         f"`python -m shiver.rival_b --mc`: {len(r)} runs, kit mismatch library mos_tt_mismatch, "
-        f"`.option seed` = {sp['seed']} + run, tt 1.2 V 27 C, noiseless (trnoise 0). Slow ring with its "
+        f"`.option seed` = {sp['seed']} + run, tt 1.2 V 27 C, noiseless (no noise source). Slow ring with its "
         "clock gate, 8 periods; bare fast ring (no flop load), 12 periods.", "",
         f"- f_slow (bit rate): {st(fs, 'MHz', 1e-6)}",
         f"- f_fast: {st(ff, 'GHz', 1e-9)}",
@@ -437,7 +519,8 @@ def report(full: list, path: Path = paths.REPORTS / "rival_b.md") -> str:
     sp = spec.load()
     out = ["# Rival B (delay-line sampling): measured figures", "",
            "Generated by `python -m shiver.rival_b` (make rival_b) from noisy transients "
-           "(benches/rival_b_ring.tpl; trnoise sized from .noise of each stage's devices). "
+           "(benches/rival_b_ring.tpl; seeded drain-current sources, shiver.noisesrc, sized from .noise of each "
+           "stage's devices). " + _seed_line(full) + " "
            "sigma_w = white jitter of the sampling difference over one slow period, "
            "sqrt((kappa_s^2 + kappa_f^2) T_slow). Tap delays: the 10 per-transition delays of the "
            "fast ring loaded by the 5 flops (CLK low, masters open), at VDD/2; rise = a node rising. "
@@ -471,9 +554,75 @@ def report(full: list, path: Path = paths.REPORTS / "rival_b.md") -> str:
                    spec.check("vn_bias", b["vn_bias"], d["corner"], sp)]
     out += ["", "## Spec rows (entropy row binding at the slowest corner; all corners shown)", "", "```"]
     out += [c.line(sp) for c in checks] + ["```", ""]
+    out += floor_table(full) + ci_table(full)
     text = "\n".join(out) + "\n"
     path.write_text(text)
     return text
+
+
+def _seed_line(full: list) -> str:
+    """The report's noise keys and the commit of the code that ran the benches (from its json)."""
+    keys = sorted({d.get("key", "not seeded") for d in full})
+    code = sorted({d.get("code", "unknown") for d in full})
+    sc = sorted({d.get("noise_scale", 1.0) for d in full})
+    return (f"Noise: one seeded run per bench and corner, stream key {', '.join(f'`{k}`' for k in keys)} "
+            "(<bench> = slow, taps0, taps1, fastj; each source appends its device, e.g. `|nn0`; "
+            f"shiver.noisesrc), amplitude x{', '.join(f'{x:g}' for x in sc)}; code commit "
+            f"{', '.join(f'`{c}`' for c in code)} (shiver.paths.code_commit): the same commit and key give "
+            "the same figures.")
+
+
+def ci_table(full: list) -> list[str]:
+    """The section of a report with CI's short forms (the 'ci' entries): the same
+    keys, shorter records, against the full record of the same corner."""
+    rows = [d for d in full if d.get("ci")]
+    if not rows:
+        return []
+    out = ["## CI's short form (same benches and keys, shorter records)", "",
+           "CI runs these decks and compares its figures with these (the same deck gives the same figures); "
+           "the last columns show the short record against the full one above (the same streams over the "
+           "first part of the record: the white samples agree, the 1/f samples are drawn for the record's "
+           "length).", "",
+           "| corner | periods slow / taps / fast | kappa_s | / full | kappa_f | f_slow / full - 1 | "
+           "mean tap / full - 1 | H_min | H_min full |", "|---|---|---|---|---|---|---|---|---|"]
+    for d in rows:
+        c, per = d["ci"], d["ci"]["periods"]
+        ks, kl = c["slow"]["kappa"], d["slow"]["kappa"]
+        mt = float(np.mean(c["fast"]["delays"])) / float(np.mean(d["fast"]["delays"])) - 1
+        out.append(f"| {d['corner']} | {per['slow_periods']} / {per['tap_periods']} / {per['fast_periods']} | "
+                   f"{ks:.4g} | {ks / kl:.3f} | {c['fast']['kappa']:.3g} | {c['slow']['f'] / d['slow']['f'] - 1:+.2e} | "
+                   f"{mt:+.2e} | {c['hmin']:.4f} | {d['hmin']:.4f} |")
+    return out + [""]
+
+
+def floor_table(full: list) -> list[str]:
+    """The solver-floor section of a report: per corner with a 'floor' entry, the
+    scale-0 kappa of the slow (and fast-jitter) bench against the noisy one."""
+    rows = [d for d in full if d.get("floor")]
+    if not rows:
+        return []
+    out = ["## Solver floor (noise amplitude 0)", "",
+           "The same decks (same seeded sources and key, every sample x0: the deck's topology and the solver's "
+           "steps unchanged) at amplitude 0: the jitter the two-sample fit finds with no noise is the solver's "
+           "(time-step and interpolation error). Gate (issue 16): floor kappa^2 < "
+           f"{FLOOR_SHARE:.0%} of the noisy kappa^2 of the same bench, `rival_b.floor_share`.", "",
+           "| corner | bench | periods | kappa floor | kappa noisy | floor^2 / noisy^2 | period std floor / noisy | "
+           "steps floor / noisy | gate |", "|---|---|---|---|---|---|---|---|---|"]
+    for d in rows:
+        fl, s, f = d["floor"], d["slow"], d["fast"]
+        sh = floor_share(fl, s["kappa"], f["kappa"])
+        per = d.get("periods", {})
+        items = [("slow", fl["periods_s"], fl["kappa_s"], s["kappa"], sh["slow"], fl["sigma_T_s"], s["sigma_T"],
+                  fl["steps_s"], s.get("steps", 0))]
+        if "fast" in sh:
+            items.append(("fastj", fl["periods_f"], fl["kappa_f"], f["kappa"], sh["fast"], fl["sigma_T_f"], None,
+                          fl["steps_f"], None))
+        for b, n, kf, kn, r, sf, sn, stf, stn in items:
+            out.append(f"| {d['corner']} | {b} | {n} | {kf:.3g} | {kn:.3g} | {100 * r:.3f} % | "
+                       f"{sf * 1e12:.3g} ps / {'-' if sn is None else format(sn * 1e12, '.3g') + ' ps'} | "
+                       f"{stf} / {'-' if stn is None else stn} | {'PASS' if r < FLOOR_SHARE else 'FAIL'} |")
+    out += ["", "Steps of the noisy fastj bench: in the fast benches' column of the table above.", ""]
+    return out
 
 
 # ------------------------------------------------------------------ post-layout
@@ -497,234 +646,43 @@ def post_netlist(out=None, rerun=True):
     return L.post_netlist(L.extracted(out / "pex", rerun=rerun), out / "rival_b_post.spice")
 
 
-def post_corner(corner, post, slow_periods=400, tap_periods=10, fast_periods=0, jobs=2) -> dict:
-    """Noisy post-layout benches of one corner -> the figures of one row."""
+def ci_post_netlist():
+    """CI's kpex extraction of the core as drawn (build/rival_b_layout/tests/resim),
+    once per pytest run: the xdist workers share it under a file lock
+    (signoff.once_per_run); -> (netlist, node map) as post_netlist."""
+    from . import signoff
+    L = layout_module()
+    out = paths.BUILD / "rival_b_layout" / "tests" / "resim"
+    return signoff.once_per_run(out, lambda rerun: L.post_netlist(
+        L.extracted(out / "pex", rerun=rerun), out / "rival_b_post.spice"))
+
+
+def post_corner(corner, post, slow_periods=400, tap_periods=10, fast_periods=0, jobs=2, run=0) -> dict:
+    """Noisy post-layout benches of one corner -> the figures of one row
+    (noise keys noise_key(corner, bench, post, run))."""
     s, f = run_corner(corner, slow_periods=slow_periods, fast_periods=fast_periods,
-                      tap_periods=tap_periods, jobs=jobs, post=post)
+                      tap_periods=tap_periods, jobs=jobs, post=post, run=run, taps1=False)
     d = dict(corner=spice.corner_name(corner), slow=asdict(s), fast=asdict(f), hmin=hmin(s, f),
-             periods=dict(slow=slow_periods, taps=tap_periods, fast=fast_periods))
+             periods=dict(slow=slow_periods, taps=tap_periods, fast=fast_periods),
+             key=noise_key(corner, "<bench>", True, run))
     # currents of the noisy post-layout benches include the hold sources' fight: not a figure
     d["slow"]["i_avg"] = d["fast"]["i_avg"] = None
     return d
-
-
-# ------------------------------------------------------------------ pooled slow-ring kappa (ss post-layout)
-# The noisy benches are not seedable (ngspice 45 fills trnoise's Wallace pool
-# from the process id: issue 16), so one run's slow-ring kappa is one random
-# draw.  `make rival_b-post-pool` runs K independent slow benches of the
-# extracted core at the row's corner and pools them; the min_entropy figure of
-# that corner post-layout is H_min at the one-sided 95 % lower bound of the
-# pooled kappa_s (an entropy claim takes the lower confidence bound of the white
-# jitter, as SP 800-90B bounds its estimates).
-POOL_CSV = paths.REPORTS / "rival_b_post_pool.csv"
-POOL_MD = paths.REPORTS / "rival_b_post_pool.md"
-POOL_CMD = "make rival_b-post-pool"
-Z95 = 1.645              # one-sided 95 % quantile of the normal distribution
-# CI's short form (200 slow periods, one run) is a consistency gate on the pool:
-# its kappa_s must lie within a factor POOL_GATE of the pooled mean (see pool_gate)
-POOL_GATE = 1.4
-POOL_SHORT_PERIODS = 200  # slow periods of CI's short form (tests/test_rival_b_postlayout.py SHORT)
-
-
-def post_pool(corner, post, runs: int = 8, slow_periods: int = 400, jobs: int = 2, tag: str = "") -> list[dict]:
-    """K independent noisy slow-ring benches of the extracted core at one corner
-    (ring_deck "slow", post=...; the same deck, distinct run folders
-    build/work/rival_b/post_pool<tag>/<corner>/slow_<k>, `jobs` ngspice at a
-    time): per run kappa_s, zeta_s, f_slow (analyse_slow) and its accepted time points."""
-    n = spice.corner_name(corner)
-    deck = ring_deck(corner, "slow", slow_periods, post=post).replace(".endc", "rusage tranpoints\n.endc")
-    names = [f"rival_b/post_pool{tag}/{n}/slow_{k}" for k in range(runs)]
-    r = spice.run_many({k: deck for k in names}, jobs=jobs)
-    out = []
-    for k, name in enumerate(names):
-        s = analyse_slow(r[name].table("ring.dat"), corner[1])
-        out.append(dict(corner=n, run=k, periods=slow_periods, kappa=s.kappa, zeta=s.zeta, f_slow=s.f,
-                        steps=_steps(r[name].log)))
-        print(json.dumps(out[-1]), flush=True)
-    return out
-
-
-def pool_stats(kappas, z: float = Z95) -> dict:
-    """Mean, sd (n-1), standard error and the one-sided lower bound mean - z SE of K kappas."""
-    k = np.asarray(kappas, float)
-    if k.size < 2:
-        raise ValueError("a pool needs at least 2 runs")
-    sd = float(k.std(ddof=1))
-    se = sd / np.sqrt(k.size)
-    return dict(n=int(k.size), mean=float(k.mean()), sd=sd, se=float(se), rel_sd=sd / float(k.mean()),
-                lo=float(k.mean() - z * se), z=z)
-
-
-def pool_write(rows: list[dict], path: Path = POOL_CSV) -> None:
-    """reports/rival_b_post_pool.csv: one line per independent run."""
-    with open(path, "w", newline="") as fh:
-        fh.write(f"# rival B, pooled slow-ring kappa post-layout ({POOL_CMD}: python -m shiver.rival_b --post-pool): "
-                 "K independent noisy slow benches of the kpex core (ring_deck 'slow', post-layout; trnoise "
-                 "unseeded, issue 16), kappa_s and zeta_s from the two-sample fit of the s1 falling crossings "
-                 "(analyse_slow); steps = accepted ngspice time points. Units: s^0.5, Hz.\n")
-        w = csv.writer(fh)
-        w.writerow(["corner", "run", "periods", "kappa", "zeta", "f_slow", "steps"])
-        for x in rows:
-            w.writerow([x["corner"], x["run"], x["periods"], f"{x['kappa']:.6g}", f"{x['zeta']:.6g}",
-                        f"{x['f_slow']:.7g}", x["steps"]])
-
-
-def pool_read(path: Path = POOL_CSV) -> list[dict]:
-    return [dict(corner=r["corner"], run=int(r["run"]), periods=int(r["periods"]), kappa=float(r["kappa"]),
-                 zeta=float(r["zeta"]), f_slow=float(r["f_slow"]), steps=int(r["steps"]))
-            for r in paths.csv_rows(path)]
-
-
-def pool_figure(rows: list[dict] | None = None, post_json: Path = POST_JSON, bits: bool = True) -> dict:
-    """The pooled figures of one corner: pool_stats of kappa_s, and sigma_w and
-    H_min at the pooled mean and at the lower bound kappa_lo.  sigma_w =
-    sqrt((kappa_s^2 + kappa_f^2) / f_slow) as hmin() does, with kappa_f and the
-    10 tap delays of the committed post-layout json (`make rival_b-post`) and
-    f_slow the pool's mean; H_min = jitter.hmin_B.  bits: also the min_entropy
-    figure as the row takes it, min(H_min at kappa_lo, the MCV estimate of 10^6
-    generator bits driven with kappa_lo)."""
-    rows = pool_read() if rows is None else rows
-    corners = {x["corner"] for x in rows}
-    if len(corners) != 1:
-        raise ValueError(f"a pool holds one corner, got {sorted(corners)}")
-    n = corners.pop()
-    ref = {d["corner"]: d for d in json.loads(Path(post_json).read_text())}[n]
-    kf, delays = ref["fast"]["kappa"], ref["fast"]["delays"]
-    st = pool_stats([x["kappa"] for x in rows])
-    fs = float(np.mean([x["f_slow"] for x in rows]))
-    sig = lambda ks: float(np.sqrt((ks ** 2 + kf ** 2) / fs))
-    t95 = _t95(st["n"] - 1)
-    out = dict(corner=n, stats=st, f_slow=fs, kappa_f=kf, delays=delays, periods=sorted({x["periods"] for x in rows}),
-               steps=sum(x["steps"] for x in rows), committed_kappa=ref["slow"]["kappa"],
-               sigma_mean=sig(st["mean"]), sigma_lo=sig(st["lo"]),
-               hmin_mean=jitter.hmin_B(sig(st["mean"]), delays), hmin_lo=jitter.hmin_B(sig(st["lo"]), delays),
-               t95=t95, hmin_lo_t=jitter.hmin_B(sig(st["mean"] - t95 * st["se"]), delays),
-               hmin_committed=ref["hmin"])
-    if bits:
-        zeta = float(np.mean([x["zeta"] for x in rows]))
-        b = bits_row(dict(slow=dict(f=fs, kappa=st["lo"], zeta=zeta), fast=ref["fast"]))
-        out.update(bits=b, figure=min(out["hmin_lo"], b["h_mcv"]))
-    return out
-
-
-def _t95(dof: int) -> float:
-    from scipy import stats
-    return float(stats.t.ppf(0.95, dof))
-
-
-def pool_gate(kappa: float, mean: float, factor: float = POOL_GATE) -> bool:
-    """CI's consistency gate: a short-form kappa_s lies within a factor `factor`
-    of the pooled mean (mean / factor <= kappa <= mean * factor)."""
-    return bool(mean / factor <= kappa <= mean * factor)
-
-
-def gate_margins(st: dict, periods: int, short: int | None = None, factor: float = POOL_GATE) -> dict:
-    """The short form's expected rel. sd (the pool's, scaled by sqrt(periods / short)) and how many
-    of those sd the gate's bounds (x factor, / factor) and a factor 2 / 0.5 sit from the pooled mean."""
-    sd = st["rel_sd"] * np.sqrt(periods / (short or POOL_SHORT_PERIODS))
-    return dict(sd=float(sd), up=(factor - 1) / sd, down=(1 - 1 / factor) / sd, twice=1 / sd, half=0.5 / sd)
-
-
-def pool_report(fig: dict, rows: list[dict], path: Path = POOL_MD) -> str:
-    """reports/rival_b_post_pool.md: the runs, the pooled kappa_s, H_min at the mean and at the bound."""
-    sp = spec.load()
-    st = fig["stats"]
-    lim = float(sp["min_entropy"]["limit"])
-    k0 = fig["committed_kappa"]
-    b = fig["bits"]
-    g = gate_margins(st, fig["periods"][0])
-    out = ["# Rival B: pooled slow-ring kappa post-layout (the min_entropy row at its corner)", "",
-           f"Generated by `{POOL_CMD}` (`python -m shiver.rival_b --post-pool --runs {st['n']} "
-           f"--slow-periods {fig['periods'][0]}`); runs in `reports/rival_b_post_pool.csv`. "
-           f"{st['n']} independent noisy slow-ring benches of the kpex core at {fig['corner']} (the bench of "
-           "`make rival_b-post`: ring_deck \"slow\" on the extracted netlist, fast tap f0 held, the flops left out "
-           f"behind the clock gate), {fig['periods'][0]} slow periods each, in distinct run folders, two ngspice at a "
-           "time. The trnoise sources are not seedable (ngspice 45 fills their pool from the process id, issue 16): "
-           "each run is an independent draw, and one run's kappa_s is a random estimate.", "",
-           "**The rule.** An entropy claim uses the one-sided 95 % lower confidence bound of the white jitter, "
-           "as SP 800-90B bounds its estimates: kappa_lo = mean - 1.645 SE of the pooled kappa_s. The figure of "
-           f"B's min_entropy row at {fig['corner']} post-layout is H_min at kappa_lo, not a single run's.", "",
-           "sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow) (as `rival_b.hmin`), kappa_f "
-           f"{fig['kappa_f']:.3g} sqrt(s) and the 10 tap delays from `reports/rival_b_postlayout.json` "
-           f"(`make rival_b-post`), f_slow {fig['f_slow'] / 1e6:.4f} MHz the pool's mean; H_min = "
-           "`jitter.hmin_B(sigma_w, delays)` (worst case over phase, white jitter only). The row's figure is "
-           "min(H_min at kappa_lo, the MCV estimate of 10^6 generator bits driven with kappa_lo), as every B "
-           "entropy figure.", "",
-           "| run | periods | kappa_s (sqrt(s)) | / pooled mean | zeta_s | f_slow | steps |", "|---|---|---|---|---|---|---|"]
-    for x in rows:
-        out.append(f"| {x['run']} | {x['periods']} | {x['kappa']:.4g} | {x['kappa'] / st['mean']:.3f} | "
-                   f"{x['zeta']:.3g} | {x['f_slow'] / 1e6:.4f} MHz | {x['steps']} |")
-    out += ["", f"Cost: {fig['steps']} accepted ngspice time points in all "
-                f"({fig['steps'] / st['n']:.0f} a run).", "",
-            "| figure | kappa_s | sigma_w | sigma_w / mean tap | H_min |", "|---|---|---|---|---|"]
-    mt = float(np.mean(fig["delays"]))
-    for lab, k, s, h in (("pooled mean", st["mean"], fig["sigma_mean"], fig["hmin_mean"]),
-                         (f"**95 % lower bound** (mean - {st['z']} SE)", st["lo"], fig["sigma_lo"], fig["hmin_lo"])):
-        out.append(f"| {lab} | {k:.4g} | {s * 1e12:.0f} ps | {s / mt:.3f} | {h:.4f} |")
-    out += ["",
-            f"- pooled kappa_s: mean {st['mean']:.4g}, sd {st['sd']:.3g} (rel. {100 * st['rel_sd']:.1f} %), "
-            f"SE {st['se']:.3g}, kappa_lo {st['lo']:.4g} sqrt(s) ({st['lo'] / st['mean']:.3f}x the mean)",
-            f"- the committed single run (`make rival_b-post`, {k0:.4g}) is {k0 / st['mean']:.3f}x the pooled mean; "
-            f"its H_min {fig['hmin_committed']:.4f}",
-            f"- with Student's t ({st['n'] - 1} dof, {fig['t95']:.3f} in place of {st['z']}): H_min "
-            f"{fig['hmin_lo_t']:.4f} at the bound",
-            f"- generator bits at kappa_lo: MCV {b['h_mcv']:.4f}, raw ones {b['ones']:.4f}, vN bias {b['vn_bias']:.5f}",
-            "",
-            f"**Figure of the row (min_entropy, {fig['corner']} post-layout): {fig['figure']:.4f} bit/bit "
-            f"against >= {lim:g}: {'PASS' if fig['figure'] >= lim else 'FAIL'}** "
-            f"(H_min {fig['hmin_mean']:.4f} at the pooled mean).", "",
-            "## CI's short form: a consistency gate", "",
-            f"`tests/test_rival_b_postlayout.py::test_ss_post_layout_entropy` runs the short form "
-            f"({POOL_SHORT_PERIODS} slow periods, one run) and no longer takes its H_min as the row's figure: its "
-            f"kappa_s must lie within a factor {POOL_GATE} of the pooled mean ({st['mean'] / POOL_GATE:.4g}.."
-            f"{st['mean'] * POOL_GATE:.4g} sqrt(s); `rival_b.pool_gate`). A {POOL_SHORT_PERIODS}-period run repeats "
-            f"to about this pool's rel. sd scaled by sqrt({fig['periods'][0]}/{POOL_SHORT_PERIODS}): "
-            f"{100 * g['sd']:.1f} %. The factor is then {g['up']:.1f} sd above and {g['down']:.1f} sd below the "
-            f"mean (wide enough for its repeatability), and a bench that doubles or halves kappa_s sits "
-            f"{g['twice']:.1f} / {g['half']:.1f} sd away and fails it. The min_entropy figure comes from this pool; "
-            "vn_bias stays the short form's.", ""]
-    text = "\n".join(out) + "\n"
-    path.write_text(text)
-    return text
-
-
-def pool_main(a) -> int:
-    if not a.report_only:
-        rows = post_pool(a.pool_corner, post_netlist(), runs=a.runs, slow_periods=a.slow_periods)
-        pool_write(rows)
-    rows = pool_read()
-    print(pool_report(pool_figure(rows), rows))
-    return 0
 
 
 MC_POST_CSV = paths.REPORTS / "rival_b_mc_post.csv"
 MC_POST_MD = paths.REPORTS / "rival_b_mc_post.md"
 
 
-def post_sigma_w(corner, post_json: Path = POST_JSON, pool_csv: Path | None = None) -> float:
+def post_sigma_w(corner, post_json: Path = POST_JSON) -> float:
     """The corner's white jitter of the sampling difference over one slow period,
     sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow), the same for every die of
-    the mismatch MC (the MC is noiseless; its spread is static).  At a corner
-    with a committed pool (reports/rival_b_post_pool.csv, `make
-    rival_b-post-pool`: ss) kappa_s is the pool's 95 % lower bound and f_slow
-    its mean (pool_figure: the rule of every entropy figure there); elsewhere
-    the single run of the noisy post-layout benches (reports/rival_b_postlayout.json,
-    `make rival_b-post`).  kappa_f from that json in both cases."""
-    pool_csv = POOL_CSV if pool_csv is None else Path(pool_csv)
-    n = spice.corner_name(corner)
-    if pool_csv.exists():
-        rows = [x for x in pool_read(pool_csv) if x["corner"] == n]
-        if rows:
-            return pool_figure(rows, post_json, bits=False)["sigma_lo"]
-    d = {x["corner"]: x for x in json.loads(Path(post_json).read_text())}[n]
+    the mismatch MC (the MC is noiseless; its spread is static): the seeded run
+    of the noisy post-layout benches (reports/rival_b_postlayout.json, `make
+    rival_b-post`, key rival_b|<bench>|post|<corner>|run0)."""
+    d = {x["corner"]: x for x in json.loads(Path(post_json).read_text())}[spice.corner_name(corner)]
     s, f = d["slow"], d["fast"]
     return float(np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / s["f"]))
-
-
-def pooled_corners(pool_csv: Path | None = None) -> set:
-    """Corner names with a committed pool (post_sigma_w takes their kappa_s from it)."""
-    pool_csv = POOL_CSV if pool_csv is None else Path(pool_csv)
-    return {x["corner"] for x in pool_read(pool_csv)} if pool_csv.exists() else set()
 
 
 def _rel(p: Path) -> Path:
@@ -735,9 +693,9 @@ def _rel(p: Path) -> Path:
 def mc_taps_deck(corner, post, periods: int = 6) -> str:
     """Noiseless tap bench of the extracted core (ring_deck "taps0": slow nodes
     s0, s1 held at VDD, so CLK is low and the 5 flops' masters load the taps as
-    when sampled), its trnoise sources left out (noiseless MC)."""
-    d = ring_deck(corner, "taps0", periods, noise_scale=0.0, post=post)
-    return "\n".join(ln for ln in d.splitlines() if not ln.startswith(("Inn", "Inp"))) + "\n"
+    when sampled), without noise sources (ring_deck noisy=False: no source, no
+    sample file; noiseless MC)."""
+    return ring_deck(corner, "taps0", periods, post=post, noisy=False)
 
 
 def mc_post(corners=(spice.SLOW,), post=None, runs=None, seed0=None, periods: int = 6, jobs: int = 2,
@@ -800,10 +758,7 @@ def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CS
     """reports/rival_b_mc_post.md + .csv from mc_post(), or from mc_post_rescore() (rescored: the dice's
     tap delays stay those of the MC run); sigma_src: the post-layout json sigma_w was taken from."""
     first = next(iter(res.values()))
-    pooled = [n for n in res if n in pooled_corners()]
-    sig_src = f"{_rel(sigma_src)} (make rival_b-post)" + (
-        f"; at {', '.join(pooled)} with kappa_s = the 95 % lower bound of the pooled kappa_s in "
-        f"{_rel(POOL_CSV)} ({POOL_CMD}; post_sigma_w), the rule of every entropy figure there" if pooled else "")
+    sig_src = f"{_rel(sigma_src)} (make rival_b-post: one seeded run per corner, post_sigma_w)"
     how = ("H_min re-scored without re-simulating the dice (`make rival_b-mc-post-rescore`, python -m "
            "shiver.rival_b --mc-post --rescore): the tap delays d0..d9, f_fast, non-uniformity and steps are "
            f"those of the MC run (`make rival_b-mc-post`, {first['periods']} fast periods of the noiseless tap "
@@ -831,7 +786,7 @@ def mc_post_report(res: dict, md: Path = MC_POST_MD, csv_path: Path = MC_POST_CS
            f"seeded {first['seed0']} + k with the corner's kit mismatch library (cornerMOSlv.lib `mos_*_mismatch`: "
            "agauss() mismatch per device), rndseed set before the circuit is sourced (corebench.mc_run, as rival A's "
            "sampler MC). Every device of the extracted core draws, the flops' and XORs' transistors too.", "",
-           "* taps: noiseless tap bench of the core (`rival_b.mc_taps_deck`: ring_deck \"taps0\" without its trnoise "
+           "* taps: noiseless tap bench of the core (`rival_b.mc_taps_deck`: ring_deck \"taps0\" without noise "
            "sources: slow nodes s0, s1 held at VDD, so CLK is low and the five flops' open masters load the taps "
            f"as when sampled), {first['periods']} nominal fast periods (the first 2 skipped) -> the die's 10 "
            "per-transition delays at VDD/2 (the mean of each transition over the record); P1 = "
@@ -918,13 +873,14 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
            "Generated by `make rival_b-post` (`python -m shiver.rival_b --post`). The extracted core "
            "(kpex 2.5D of `blocks/rival_b/layout.py`, every wire and coupling capacitance, the stdcells "
            "extracted too) replaces the schematic in the same benches as `reports/rival_b.md`; the "
-           "trnoise drain-current sources are the same, sized from .noise of each stage's devices at "
-           "each corner (shiver.noise). The other ring is held still by a source on one of its nodes "
-           "(slow bench: fast tap f0 at 0; tap benches: slow node s0 at 0 for CLK high, s0 and s1 at VDD "
-           "for CLK low). The slow bench leaves the flops and XORs out, as pre-layout (behind the clock "
+           "seeded drain-current sources are the same, sized from .noise of each stage's devices at "
+           "each corner (shiver.noise), with the post-layout keys. " + _seed_line(full) + " The other ring is "
+           "held still by a source on one of its nodes (slow bench: fast tap f0 at 0; tap bench: s0 and s1 at VDD "
+           "for CLK low, the flops' masters open as when sampled; loaded fast-jitter bench: slow node s0 at 0 for "
+           "CLK high). The slow bench leaves the flops and XORs out, as pre-layout (behind the clock "
            "gate; their wires stay).", "",
            f"Record lengths: slow ring {per.get('slow')} periods (kappa_s, zeta_s from the two-sample std of "
-           f"the s1 falling crossings vs dT); tap benches {per.get('taps')} fast periods each (the first 2 "
+           f"the s1 falling crossings vs dT); tap bench {per.get('taps')} fast periods (the first 2 "
            "skipped). " + ("The fast ring's own jitter is left out (kappa_f = 0): with the flops on its taps "
                             "it has no bare-ring bench post-layout; pre-layout kappa_f^2 is "
                             f"{_kf_share(pre.values())} of kappa_s^2, and leaving it out lowers H_min "
@@ -936,7 +892,7 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
            "post-layout figures, 10^6 bits per corner, seed 7. P1 = jitter.p1_B(tap delays) (sum of the fall "
            "delays / fast period: static bias, not entropy). Currents: see reports/rival_b_signoff.md "
            "(noiseless re-simulation; the hold sources here draw current). Steps: accepted ngspice time "
-           "points of the slow bench / the fast benches (tap benches + loaded-ring jitter bench).", "",
+           "points of the slow bench / the fast benches (tap bench + loaded-ring jitter bench).", "",
            "| corner | | f_slow | f_fast | kappa_s | zeta_s | kappa_f | sigma_w | mean tap | t_rise | t_fall | "
            "non-unif (max-min)/mean | P1 | H_min model | ones | H_MCV | SP800-22 raw | SP800-22 after vN | vN bias | "
            "steps slow / fast |",
@@ -971,11 +927,7 @@ def post_report(full: list, path: Path = POST_MD, pre_json: Path = paths.REPORTS
             "min_entropy is the smaller of the model H_min and the generator stream's most-common-value "
             "estimate, as pre-layout.", "", "```"]
     out += [c.line(sp) for c in checks] + ["```", ""]
-    pooled = sorted(pooled_corners())
-    if pooled:
-        out += [f"These are single runs. One run's slow-ring kappa is a random draw (unseeded trnoise, issue 16): the "
-                f"figure of the min_entropy row at {', '.join(pooled)} is H_min at the 95 % lower bound of the kappa_s "
-                f"pooled over independent runs, `{_rel(POOL_MD)}` (`{POOL_CMD}`), not the line above.", ""]
+    out += floor_table(full) + ci_table(full)
     text = "\n".join(out) + "\n"
     path.write_text(text)
     return text
@@ -1048,7 +1000,7 @@ def kappa_report(rows: list[dict], path: Path = KAPPA_MD) -> str:
            "C = Ieff t_d / (VDD/2) of a bare 5-stage ring of the same inverter). With that C the model kappa^2 = "
            "(k T / Ieff) (4 gamma / (VDD - Vt) + 2 / VDD) does not depend on the load, so the bare ring's figure "
            "stands for the loaded rings too.", "",
-           "Measured: the two-sample fit of the noisy benches (trnoise drain-current sources sized from .noise "
+           "Measured: the two-sample fit of the noisy benches (seeded drain-current sources sized from .noise "
            "of each stage's devices, white level in the ring's band, `noise.band_for_stage` of the bench's "
            "stage delay): pre-layout `reports/rival_b_benches.json` (`make rival_b`; slow ring with its clock "
            "gate, bare fast ring), post-layout `reports/rival_b_postlayout.json` (`make rival_b-post`; kpex "
@@ -1077,14 +1029,19 @@ def post_main(a) -> int:
         print(post_report(json.loads(POST_JSON.read_text())))
         return 0
     post = post_netlist()
-    full = []
+    full, code = [], paths.code_commit()
     for c in a.post_corners:
-        full.append(post_corner(c, post, slow_periods=a.slow_periods, tap_periods=a.tap_periods,
-                                fast_periods=a.post_fast_periods))
+        d = post_corner(c, post, slow_periods=a.slow_periods, tap_periods=a.tap_periods,
+                        fast_periods=a.post_fast_periods)
+        d["code"] = code
+        if c in a.floor_corners:
+            d["floor"] = floor_corner(c, a.slow_periods, a.post_fast_periods, post=post)
+        if c in CI_POST_CORNERS:
+            d["ci"] = ci_post(c, post)
+        full.append(d)
         print(json.dumps(full[-1]), flush=True)
-    text = post_report(full)
     POST_JSON.write_text(json.dumps(full, indent=1))
-    print(text)
+    print(post_report(full))
     return 0
 
 
@@ -1097,8 +1054,7 @@ def main(argv=None):
     ap.add_argument("--csv", type=Path, default=JITTER_CSV)
     ap.add_argument("--json", type=Path, default=paths.REPORTS / "rival_b_benches.json")
     ap.add_argument("--report-only", action="store_true",
-                    help="re-write rival_b.md from --json (with --post: rival_b_postlayout.md from its json; "
-                         "with --post-pool: rival_b_post_pool.md from its csv)")
+                    help="re-write rival_b.md from --json (with --post: rival_b_postlayout.md from its json)")
     ap.add_argument("--model", action="store_true",
                     help="devparams of both rings' inverters (model kappa) against the measured kappa of "
                          "--json and --post-json -> reports/rival_b_kappa.md")
@@ -1108,6 +1064,9 @@ def main(argv=None):
     ap.add_argument("--post-corners", default="tt,ss,ff")
     ap.add_argument("--tap-periods", type=int, default=10)
     ap.add_argument("--post-fast-periods", type=int, default=0)
+    ap.add_argument("--floor-corners", default="ss",
+                    help="with --post: corners whose slow and fast-jitter benches also run at noise amplitude 0 "
+                         "(the solver's jitter floor; pre-layout every corner does)")
     ap.add_argument("--mc-post", action="store_true",
                     help="per-die H_min bound under mismatch on the kpex core -> reports/rival_b_mc_post.md/.csv")
     ap.add_argument("--rescore", action="store_true",
@@ -1117,19 +1076,12 @@ def main(argv=None):
                     help="the noisy post-layout figures sigma_w is taken from (--mc-post)")
     ap.add_argument("--mc-corners", default="ss", help="corners of --mc-post (tt,ss,ff)")
     ap.add_argument("--mc-runs", type=int, default=0)
-    ap.add_argument("--post-pool", action="store_true",
-                    help="K independent noisy slow-ring benches of the kpex core at --pool-corner (--runs, "
-                         "--slow-periods) -> reports/rival_b_post_pool.csv/.md (with --report-only: the md from the csv)")
-    ap.add_argument("--runs", type=int, default=8, help="independent runs of --post-pool")
-    ap.add_argument("--pool-corner", default="ss", help="corner of --post-pool (the min_entropy row's: ss)")
     a = ap.parse_args(argv)
     if a.corners not in ("short", "all"):
         raise paths.ShiverError(f"--corners {a.corners}: short or all")
     a.post_corners = [spice.corner(k) for k in a.post_corners.split(",")]    # bad names fail here
     a.mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]
-    a.pool_corner = spice.corner(a.pool_corner)
-    if a.post_pool:
-        return pool_main(a)
+    a.floor_corners = [spice.corner(k) for k in a.floor_corners.split(",") if k]
     if a.model:
         rows = kappa_rows(json.loads(a.json.read_text()), json.loads(a.post_json.read_text()), model_params())
         print(kappa_report(rows))
@@ -1153,12 +1105,16 @@ def main(argv=None):
         print(report(full))
         return 0
     cs = list(spice.SHORT_CORNERS) if a.corners == "short" else spice.all_corners()
-    full = []
+    full, code = [], paths.code_commit()
     for c in cs:
         s, f = run_corner(c, slow_periods=a.slow_periods, fast_periods=a.fast_periods,
                           noise_scale=a.noise_scale)
         full.append(dict(corner=spice.corner_name(c), slow=asdict(s), fast=asdict(f),
-                         hmin=hmin(s, f), i_core=s.i_avg + f.i_avg))
+                         hmin=hmin(s, f), i_core=s.i_avg + f.i_avg, key=noise_key(c, "<bench>", False),
+                         code=code, noise_scale=a.noise_scale,
+                         floor=floor_corner(c, a.slow_periods, a.fast_periods)))
+        if c in CI_PRE_CORNERS and a.noise_scale == 1.0:
+            full[-1]["ci"] = ci_pre(c)
         print(json.dumps(full[-1]), flush=True)
     write_jitter_csv(full, a.csv)
     a.json.write_text(json.dumps(full, indent=1))

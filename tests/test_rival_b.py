@@ -1,9 +1,15 @@
-"""Rival B (delay-line sampling): netlist, short-form noisy benches against the
-spec rows at tt and the two extreme corners, and the planted 4x-wide stage.
+"""Rival B (delay-line sampling): netlist, seeded short-form noisy benches
+against the spec rows and the committed report, the planted 4x-wide stage,
+reproducibility and the solver floor of the seeded noise (issue 16).
 
-The bench tests run ngspice (two processes at a time) and hold the measured
-figure against spec/spec.toml; they can fail.  Record lengths are the short
-form (CI): 60 slow periods, 60 fast periods, 14 tap periods (of the unloaded ring, ~8 loaded) per corner.
+Every noisy bench draws the seeded stream of its key
+(rival_b|<bench>|pre|<corner>|run0, rival_b.noise_key): the same deck gives the
+same figures, so CI runs its short forms (rival_b.CI_PRE: 60 slow, 10 tap, 60
+fast-jitter periods) at the corners where the rows bind (ss: bit_rate,
+min_entropy; ff: core_current, vn_bias) and compares them with the figures
+`make rival_b` committed for the same decks; the rows at tt come from the
+committed report of the full records (test_committed_report).  The bench
+tests run ngspice (two processes at a time) and can fail.
 """
 from __future__ import annotations
 
@@ -20,7 +26,19 @@ from shiver import rival_b as rb
 from shiver import sp800_22 as st
 
 CORE = rb.CORE
-SHORT = dict(slow_periods=60, fast_periods=60, tap_periods=14)
+
+
+def test_kpex_ports_bound():
+    """kpex 2.5D of the core as drawn (rival_b.ci_post_netlist, once per pytest
+    run, shared with tests/test_rival_b_postlayout.py): ports bound by name, every
+    ring node found, the slow ring's exposed as ports for .ic.  First in this file,
+    so the extraction runs while the other xdist worker runs the pre-layout benches."""
+    from shiver import resim as rs
+    path, nodes = rb.ci_post_netlist()
+    ports = rs.ports(path.read_text(), "rival_b")
+    for p in ("VDD", "VSS", "CLK", "BIT"):
+        assert p in ports
+    assert all(nodes[f"s{k}"] in ports and nodes[f"f{k}"] in ports for k in range(5))
 
 
 def _subckts(text):
@@ -55,55 +73,6 @@ def test_schematic_netlists_to_committed_netlist(tmp_path):
     assert strip((tmp_path / "rival_b.spice").read_text()) == strip(CORE.read_text())
     for f in sorted(tmp_path.glob("*.s[cy][hm]")):
         assert f.read_text() == (src / f.name).read_text(), f.name
-
-
-@pytest.fixture(scope="module")
-def short():
-    return {c: rb.run_corner(c, **SHORT) for c in spice.SHORT_CORNERS}
-
-
-@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_bit_rate(short, corner):
-    s, _ = short[corner]
-    figures.hold("B", "bit_rate", spice.corner_name(corner), s.f, "tests/test_rival_b.py noisy slow ring")
-
-
-@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_core_current(short, corner):
-    s, f = short[corner]
-    figures.hold("B", "core_current", spice.corner_name(corner), s.i_avg + f.i_avg,
-                 "tests/test_rival_b.py slow+fast(+flops) supply")
-
-
-def test_min_entropy_slowest_corner(short):
-    s, f = short[spice.SLOW]
-    figures.hold("B", "min_entropy", "slowest " + spice.corner_name(spice.SLOW), rb.hmin(s, f),
-                 "model hmin_B, measured taps + noisy-transient kappa")
-
-
-@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_vn_bias_with_measured_taps(short, corner):
-    """10^6 bits from the behavioural generator with that corner's measured
-    per-transition delays (rise/fall unequal) and noisy-transient jitter; the
-    raw stream's bias is reported, the von Neumann output must hold the
-    vn_bias row (tt and the two extreme corners)."""
-    s, f = short[corner]
-    name = spice.corner_name(corner)
-    p = bitgen.RivalB(np.array(f.delays), s.f, float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)),
-                      0.0)
-    x = bitgen.gen_b(p, 1_000_000, 7)
-    b = st.bias(st.von_neumann(x))
-    figures.hold("B", "vn_bias", name, b, f"bitgen 1e6 bits, measured taps; P1 {jitter.p1_B(f.delays):.4f} "
-                 f"(jitter.p1_B of the taps), raw ones {x.mean():.4f}")
-
-
-def test_fault_wide_slow_stage_fails_bit_rate():
-    """Planted fault: stage 0 of the slow ring 4x wide -> bit-rate row fails at ss.
-    Not caught today (listed in spec/unmet.toml): f_slow at ss goes from 1.56 to
-    1.32 MHz, still >= 1 Mbit/s (reports/rival_b.md)."""
-    s, _ = rb.run_corner(spice.SLOW, widen=4.0, only_slow=True, **SHORT)
-    unmet.hold(figures.fault("B", "slow_stage_x4", "bit_rate", spice.corner_name(spice.SLOW), s.f,
-                               "tests/test_rival_b.py noisy slow ring, stage 0 4x wide"))
 
 
 # --- P1, one source: jitter.p1_B of the tap delays (no ngspice) ----------------------
@@ -207,20 +176,15 @@ def test_mc_post_rescore_with_own_sigma_reproduces_hmin():
 
 def test_mc_post_scored_with_the_committed_post_layout_sigma():
     """The committed dice are scored with the committed post-layout sigma_w
-    (re-run `make rival_b-mc-post-rescore` after `make rival_b-post` and `make
-    rival_b-post-pool`): at ss the one of the row's figure, the 95 % lower bound
-    of the pooled slow-ring kappa (reports/rival_b_post_pool.csv), at tt and ff
-    the single run of reports/rival_b_postlayout.json; the csv says where the
-    delays and sigma_w come from."""
+    (re-run `make rival_b-mc-post-rescore` after `make rival_b-post`): at every
+    corner the seeded single run of reports/rival_b_postlayout.json; the csv
+    says where the delays and sigma_w come from."""
     head = rb.MC_POST_CSV.read_text().splitlines()[0]
-    assert "rival_b_postlayout.json" in head and "make rival_b-mc-post" in head
-    assert "rival_b_post_pool.csv" in head and "lower bound" in head
-    ss = spice.corner_name(spice.SLOW)
-    assert rb.pooled_corners() == {ss}
+    assert "rival_b_postlayout.json" in head and "make rival_b-mc-post" in head and "seeded" in head
     res = rb.mc_post_read()
+    assert set(res) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}
     for n, r in res.items():
         assert r["sigma_w"] == pytest.approx(rb.post_sigma_w(spice.corner(n)), rel=1e-4), n
-    assert res[ss]["sigma_w"] == pytest.approx(rb.pool_figure(bits=False)["sigma_lo"], rel=1e-4)
 
 
 def test_kappa_report_is_the_benches_figures():
@@ -244,3 +208,175 @@ def test_kappa_report_is_the_benches_figures():
         assert kq != "-", (n, ring)                        # measured post-layout too
         assert float(kq) == float(f"{post[n][side]['kappa']:.3g}"), (n, ring)
         assert abs(float(rq) - float(kq) / model) < 0.011, (n, ring)
+
+
+# --- the short forms: CI's seeded decks, their figures committed in reports/rival_b_benches.json
+BENCHES_JSON = paths.REPORTS / "rival_b_benches.json"
+# the same deck gives the same figures (test_same_key_bit_identical_other_run_differs); against the
+# committed figures of another machine (another libm) the solver may take other steps: kappa within
+# 1 % (a 60-period record's statistical error is ~20 %), times (f_slow, tap delays) within 0.1 %
+REL_KAPPA, REL_TIME = 0.01, 0.001
+
+
+def _committed():
+    import json
+    return {d["corner"]: d for d in json.loads(BENCHES_JSON.read_text())}
+
+
+def _reproduces(got, ref):
+    """CI's short form (got: SlowRes, FastRes) against its committed figures (ref: the json's 'ci' entry)."""
+    s, f = got
+    print(f"kappa_s {s.kappa!r} / committed {ref['slow']['kappa']!r}, kappa_f {f.kappa!r} / {ref['fast']['kappa']!r}, "
+          f"f_slow {s.f!r} / {ref['slow']['f']!r}: "
+          + ("identical" if (s.kappa, f.kappa, s.f, f.delays) == (ref['slow']['kappa'], ref['fast']['kappa'],
+                                                                 ref['slow']['f'], ref['fast']['delays']) else "differ"))
+    assert abs(s.kappa / ref["slow"]["kappa"] - 1) <= REL_KAPPA
+    assert abs(f.kappa / ref["fast"]["kappa"] - 1) <= REL_KAPPA
+    assert abs(s.f / ref["slow"]["f"] - 1) <= REL_TIME
+    assert np.allclose(f.delays, ref["fast"]["delays"], rtol=REL_TIME, atol=0), (f.delays, ref["fast"]["delays"])
+
+
+def test_short_form_ss():
+    """The slowest corner (bit_rate and min_entropy bind there): CI's short form
+    (rival_b.CI_PRE: 60 slow, 10 tap, 60 fast-jitter periods, key run0) must give
+    the figures `make rival_b` committed for the same decks; bit_rate, min_entropy
+    (model H_min with the measured taps) and vn_bias (10^6 generator bits) held."""
+    c = spice.SLOW
+    ref = _committed()[spice.corner_name(c)]["ci"]
+    s, f = rb.run_corner(c, taps1=False, **rb.CI_PRE)
+    _reproduces((s, f), ref)
+    name = spice.corner_name(c)
+    recs = [figures.record("B", "bit_rate", name, s.f, "tests/test_rival_b.py seeded slow ring (CI_PRE)"),
+            figures.record("B", "min_entropy", "slowest " + name, rb.hmin(s, f),
+                           "model hmin_B, measured taps + seeded noisy-transient kappa (CI_PRE)"),
+            _vn_record(c, s, f)]
+    assert not unmet.misses(recs), unmet.misses(recs)
+
+
+def test_short_form_ff():
+    """The fast corner (core_current and vn_bias bind there): CI's short form
+    with both tap benches (CLK low and high weigh the current) must give the
+    committed figures of the same decks; bit_rate, core_current, vn_bias held."""
+    c = spice.FAST
+    ref = _committed()[spice.corner_name(c)]["ci"]
+    s, f = rb.run_corner(c, taps1=True, **rb.CI_PRE)
+    _reproduces((s, f), ref)
+    assert abs((s.i_avg + f.i_avg) / ref["i_core"] - 1) <= REL_TIME
+    name = spice.corner_name(c)
+    recs = [figures.record("B", "bit_rate", name, s.f, "tests/test_rival_b.py seeded slow ring (CI_PRE)"),
+            figures.record("B", "core_current", name, s.i_avg + f.i_avg,
+                           "tests/test_rival_b.py slow+fast(+flops) supply (CI_PRE)"),
+            _vn_record(c, s, f)]
+    assert not unmet.misses(recs), unmet.misses(recs)
+
+
+def _vn_record(corner, s, f, src="tests/test_rival_b.py (CI_PRE)"):
+    """vn_bias of 10^6 bits from the behavioural generator with that corner's
+    measured per-transition delays (rise/fall unequal) and noisy-transient jitter."""
+    p = bitgen.RivalB(np.array(f.delays), s.f, float(np.sqrt((s.kappa ** 2 + f.kappa ** 2) / 2)), 0.0)
+    x = bitgen.gen_b(p, 1_000_000, 7)
+    b = st.bias(st.von_neumann(x))
+    return figures.record("B", "vn_bias", spice.corner_name(corner), b,
+                          f"bitgen 1e6 bits, measured taps; P1 {jitter.p1_B(f.delays):.4f} (jitter.p1_B of the "
+                          f"taps), raw ones {x.mean():.4f}; {src}")
+
+
+def test_committed_report():
+    """reports/rival_b.md / rival_b_benches.json (`make rival_b`): one seeded run
+    per corner (key rival_b|<bench>|pre|<corner>|run0, amplitude 1) of a
+    committed code state (not '+dirty'), both named in the md; each H_min is
+    hmin_B of its own figures; the solver floor of the slow and fast-jitter
+    bench below 10 % of kappa^2 at every corner; CI's short forms on record at
+    ss and ff.  The rows CI does not re-run are held from it: at tt bit_rate,
+    core_current and vn_bias (10^6 generator bits, seeded, recomputed), at ss
+    core_current."""
+    md = (paths.REPORTS / "rival_b.md").read_text()
+    com = _committed()
+    assert set(com) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}, sorted(com)
+    recs = []
+    for c in spice.SHORT_CORNERS:
+        n = spice.corner_name(c)
+        d = com[n]
+        assert d["key"] == rb.noise_key(c, "<bench>", False, 0) and f"`{d['key']}`" in md, n
+        assert d["code"] not in ("", "unknown") and not d["code"].endswith("+dirty") and f"`{d['code']}`" in md, n
+        assert d["noise_scale"] == 1.0
+        s, f = rb.SlowRes(**d["slow"]), rb.FastRes(**d["fast"])
+        assert d["hmin"] == pytest.approx(rb.hmin(s, f), rel=1e-12), n
+        assert ("ci" in d) == (c in rb.CI_PRE_CORNERS), n
+        if "ci" in d:
+            assert d["ci"]["periods"] == rb.CI_PRE and d["ci"]["key"] == d["key"], n
+        share = rb.floor_share(d["floor"], s.kappa, f.kappa)
+        for bench, r in share.items():
+            recs.append(figures.record("B", f"solver_floor_{bench}", n, r,
+                                       f"reports/rival_b.md (make rival_b, code {d['code']}): amplitude 0, "
+                                       f"{d['floor']['periods_s']} slow / {d['floor']['periods_f']} fast periods",
+                                       passed=r < rb.FLOOR_SHARE, limit=f"< {rb.FLOOR_SHARE:.0%} of noisy kappa^2",
+                                       measured=f"{r:.3%} of noisy kappa^2"))
+        src = f"reports/rival_b.md (make rival_b, key {d['key']}, code {d['code']})"
+        if c == spice.TT:                 # CI's short forms run ss and ff
+            recs += [figures.record("B", "bit_rate", n, s.f, src), _vn_record(c, s, f, src)]
+        if c != spice.FAST:               # CI's ss short form has no CLK-high tap bench
+            recs.append(figures.record("B", "core_current", n, d["i_core"], src))
+    assert not unmet.misses(recs), unmet.misses(recs)
+
+
+def test_fault_wide_slow_stage_fails_bit_rate():
+    """Planted fault: stage 0 of the slow ring 4x wide -> bit-rate row fails at ss.
+    Not caught today (listed in spec/unmet.toml): f_slow at ss goes from 1.56 to
+    1.32 MHz, still >= 1 Mbit/s (reports/rival_b.md).  The same noise key as the
+    sound bench (the fault draws the same stream)."""
+    s, _ = rb.run_corner(spice.SLOW, widen=4.0, only_slow=True, **rb.CI_PRE)
+    unmet.hold(figures.fault("B", "slow_stage_x4", "bit_rate", spice.corner_name(spice.SLOW), s.f,
+                               "tests/test_rival_b.py seeded slow ring, stage 0 4x wide"))
+
+
+# --- seeded noise (issue 16): the same key gives the same figures, another run another draw
+REPRO_PERIODS = 40
+
+
+def test_same_key_bit_identical_other_run_differs():
+    """The pre-layout slow bench at ss, 40 periods: the deck of key run0 run twice
+    (two run folders, two ngspice) gives a bit-identical waveform and so the same
+    kappa_s, zeta_s, f_slow and step count; the deck of run1 (another stream) gives
+    another waveform and another kappa_s."""
+    c = spice.SLOW
+    d0 = rb.ring_deck(c, "slow", REPRO_PERIODS, run=0)
+    d1 = rb.ring_deck(c, "slow", REPRO_PERIODS, run=1)
+    assert "key=rival_b|slow|pre|mos_ss_1.08V_125C|run0|nn0" in d0 and "trnoise" not in d0
+    same = lambda d: re.sub(r"seed=\d+ ", "", d).replace("|run1|", "|run0|")
+    assert d1 != d0 and same(d1) == same(d0)            # only the streams differ
+    r = spice.run_many({f"rival_b/repro/{k}": d.replace(".endc", "rusage tranpoints\n.endc")
+                        for k, d in (("a0", d0), ("b0", d0), ("a1", d1))}, jobs=2)
+    tab = {k: r[f"rival_b/repro/{k}"].table("ring.dat") for k in ("a0", "b0", "a1")}
+    res = {k: rb.analyse_slow(t, c[1]) for k, t in tab.items()}
+    steps = {k: rb._steps(r[f"rival_b/repro/{k}"].log) for k in tab}
+    print({k: (v.kappa, v.zeta, v.f, steps[k]) for k, v in res.items()})
+    assert np.array_equal(tab["a0"], tab["b0"])                          # bit-identical waveform
+    assert (res["a0"].kappa, res["a0"].zeta, res["a0"].f, steps["a0"]) == \
+        (res["b0"].kappa, res["b0"].zeta, res["b0"].f, steps["b0"])
+    assert res["a0"].kappa > 0 and res["a1"].kappa > 0
+    assert tab["a0"].shape != tab["a1"].shape or not np.array_equal(tab["a0"], tab["a1"])
+    assert res["a1"].kappa != res["a0"].kappa
+
+
+def test_solver_floor_ss():
+    """The solver's jitter floor at ss (the min_entropy row's corner), CI's record
+    lengths: the slow and the bare fast-jitter bench with every noise sample x0
+    (same decks, same keys, rival_b.floor_corner); each bench's floor kappa^2 must
+    stay below 10 % of the noisy kappa^2 of the same short-form bench (the
+    committed figure test_short_form_ss reproduces).  The full records' floors
+    at tt/ss/ff: reports/rival_b.md (test_committed_report)."""
+    ref = _committed()[spice.corner_name(spice.SLOW)]["ci"]
+    ks, kf = ref["slow"]["kappa"], ref["fast"]["kappa"]
+    fl = rb.floor_corner(spice.SLOW, rb.CI_PRE["slow_periods"], rb.CI_PRE["fast_periods"])
+    share = rb.floor_share(fl, ks, kf)
+    recs = []
+    for bench, k0, k1 in (("slow", fl["kappa_s"], ks), ("fast", fl["kappa_f"], kf)):
+        print(f"{bench}: floor kappa {k0:.3g}, noisy {k1:.3g}, floor^2/noisy^2 {share[bench]:.4%}")
+        recs.append(figures.record("B", f"solver_floor_{bench}", spice.corner_name(spice.SLOW), share[bench],
+                                   f"tests/test_rival_b.py rival_b.floor_corner, {rb.CI_PRE['slow_periods']} slow / "
+                                   f"{rb.CI_PRE['fast_periods']} fast periods, amplitude 0 vs the short form",
+                                   passed=share[bench] < rb.FLOOR_SHARE,
+                                   limit=f"< {rb.FLOOR_SHARE:.0%} of noisy kappa^2",
+                                   measured=f"{share[bench]:.3%} of noisy kappa^2 (floor {k0:.3g}, noisy {k1:.3g})"))
+    assert not unmet.misses(recs), unmet.misses(recs)

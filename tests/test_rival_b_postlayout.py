@@ -6,24 +6,27 @@ fast ring held; fast ring ~20 periods with everything running); f_slow
 rows are recorded (shiver.figures, corner '<corner> pre-layout' /
 '<corner> post-layout') and must hold.
 
-CI runs kpex (~2 min) and the post-layout windows at tt, ss and ff (ff: least
-core_current margin, ss: least bit-rate margin); accepted time points of the
-5 windows: tt 33.9k, ss 57.5k, ff 23.8k, with the fast window sized for the second
-floorplan (layout.POST_FAST).  The rest (max-step check, the pre-layout side) is
-too long for CI: `make rival_b-resim` runs it all and its table is committed in
+CI runs kpex (~2 min; rival_b.ci_post_netlist, started by
+tests/test_rival_b.py::test_kpex_ports_bound) and the five post-layout windows
+at ff (least core_current margin; accepted time points ~23.8k).  The bit rate
+at ss (least margin) comes from the seeded slow bench of the extracted core,
+which CI runs for the entropy anyway and which gives the windows' f_slow within
+0.2 %.  The rest (tt, ss, the max-step check, the pre-layout side) is too long
+for CI: `make rival_b-resim` runs it all and its table is committed in
 reports/rival_b_signoff.md, which test_committed_resim reads and holds.
 
-Entropy after layout at ss (where the min_entropy row binds): the row's figure
-is H_min at the 95 % lower bound of the slow-ring kappa pooled over independent
-runs (reports/rival_b_post_pool.csv, `make rival_b-post-pool`; trnoise is not
-seedable, issue 16, so one run is one draw).  CI's short form (200 slow
-periods, one run) is a consistency gate on that pool (kappa_s within x1.4 of
-the pooled mean) and records vn_bias."""
+Entropy after layout (`make rival_b-post`, reports/rival_b_postlayout.json):
+one seeded run per corner (key rival_b|<bench>|post|<corner>|run0); the row's
+figure at ss (where min_entropy binds) is that run's.  CI runs its short form
+at ss (rival_b.CI_POST) and compares it with the figures the report committed
+for the same decks; vn_bias is held from the report at tt, ss, ff and from
+CI's run at ss; a 3-dice mismatch MC checks the code path of the 40-dice run."""
 import importlib.util
+import json
 
 import pytest
 
-from shiver import figures, paths, signoff, spec, spice, unmet
+from shiver import figures, paths, spice, unmet
 
 _spec = importlib.util.spec_from_file_location("rb_layout_resim", paths.BLOCKS / "rival_b" / "layout.py")
 L = importlib.util.module_from_spec(_spec)
@@ -31,15 +34,15 @@ _spec.loader.exec_module(L)
 SRC = "tests/test_rival_b_postlayout.py (blocks/rival_b/layout.py resim, kpex 2.5D, noiseless windows)"
 
 
-OUT = paths.BUILD / "rival_b_layout" / "tests" / "resim"
 
 
 @pytest.fixture(scope="module")
 def post():
-    """kpex once per pytest run: the xdist workers of one run share the
-    extraction under a file lock; a later run always extracts afresh."""
-    return signoff.once_per_run(OUT, lambda rerun: L.post_netlist(
-        L.extracted(OUT / "pex", rerun=rerun), OUT / "rival_b_post.spice"))
+    """kpex once per pytest run (rival_b.ci_post_netlist): the xdist workers of
+    one run share the extraction under a file lock; a later run extracts afresh.
+    tests/test_rival_b.py::test_kpex_ports_bound asks for it first."""
+    from shiver import rival_b as rb
+    return rb.ci_post_netlist()
 
 
 def _hold(name, tag, v, src=SRC):
@@ -52,24 +55,16 @@ def _hold(name, tag, v, src=SRC):
     return out
 
 
-def test_ports_bound(post):
-    """Ports bound by name; every ring node found, the slow ring's exposed as ports for .ic."""
-    path, nodes = post
-    from shiver import resim as rs
-    ports = rs.ports(path.read_text(), "rival_b")
-    for p in ("VDD", "VSS", "CLK", "BIT"):
-        assert p in ports
-    assert all(nodes[f"s{k}"] in ports and nodes[f"f{k}"] in ports for k in range(5))
-
-
-@pytest.mark.parametrize("corner", [spice.TT, spice.SLOW, spice.FAST], ids=["tt", "ss", "ff"])
-def test_post_layout(post, corner):
-    """Post-layout bit rate and core current at tt and the two extreme corners
-    against the spec (ff: least current margin; ss: least bit-rate margin)."""
-    v = L.resim(corner, *post)
-    print(spice.corner_name(corner), v)
+def test_post_layout_ff(post):
+    """Post-layout bit rate and core current of the whole core (five noiseless
+    windows, L.resim) at ff 1.32 V -40 C, where core_current has its least margin.
+    ss (least bit-rate margin) is held by the seeded slow bench of the extracted
+    core (test_ss_post_layout_reproduces_report: the same f_slow as this bench
+    within 0.2 %), tt from the committed table (test_committed_resim)."""
+    v = L.resim(spice.FAST, *post)
+    print(spice.corner_name(spice.FAST), v)
     assert v["steps"] > 0
-    assert not _hold(spice.corner_name(corner), "post-layout", v)
+    assert not _hold(spice.corner_name(spice.FAST), "post-layout", v)
 
 
 RESIM_MD = paths.REPORTS / "rival_b_signoff.md"
@@ -113,144 +108,138 @@ def test_committed_resim():
     assert not bad, bad
 
 
-# --- entropy after layout: noisy benches on the extracted core (shiver.rival_b post mode)
-# short form of `make rival_b-post`: fewer slow periods and tap periods
-SHORT = dict(slow_periods=200, tap_periods=6)
-POOL_SRC = ("reports/rival_b_post_pool.csv (make rival_b-post-pool: {n} independent noisy slow benches of the kpex "
-            "core, {p} slow periods each; H_min = jitter.hmin_B at kappa_lo = pooled mean - 1.645 SE, kappa_f and "
-            "tap delays of reports/rival_b_postlayout.json)")
-
-
-def _entropy(corner, post):
+# --- entropy after layout: seeded noisy benches on the extracted core (shiver.rival_b post mode)
+def _committed():
+    """The committed `make rival_b-post` figures, by corner (one seeded run each)."""
     from shiver import rival_b as rb
-    d = rb.post_corner(corner, post, **SHORT)
+    return {d["corner"]: d for d in json.loads(rb.POST_JSON.read_text())}
+
+
+def _vn_row(d):
+    """min_entropy (min of the model H_min and the MCV of the generator stream) and
+    vn_bias of 10^6 generator bits driven with a row's figures (rival_b.bits_row, seed 7)."""
+    from shiver import rival_b as rb
     b = rb.bits_row(d, n=1_000_000)
-    print(d["slow"]["kappa"], d["fast"]["delays"], d["hmin"], b)
-    return d, b
+    return min(d["hmin"], b["h_mcv"]), b
 
 
-@pytest.fixture(scope="module")
-def pooled():
-    """The committed pool of `make rival_b-post-pool` and its figures (no ngspice)."""
+def test_committed_post_layout_report():
+    """reports/rival_b_postlayout.json / .md (`make rival_b-post`): at tt, ss and ff
+    one seeded run (key rival_b|<bench>|post|<corner>|run0) of a committed code
+    state (not '+dirty'), both named in the md; its H_min is jitter.hmin_B of its
+    own kappa_s, kappa_f, f_slow and tap delays; the floor of the slow and the
+    loaded fast bench at ss is below 10 % of kappa^2.  The rows are held from
+    it: min_entropy at ss post-layout (where the row binds; the generator bits are
+    seeded, so they are recomputed here) and vn_bias at tt, ss and ff
+    post-layout.  CI's seeded runs below reproduce its figures at ss and ff."""
+    import numpy as np
+    from shiver import jitter, rival_b as rb
+    com, md = _committed(), rb.POST_MD.read_text()
+    assert set(com) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}, sorted(com)
+    bad = []
+    for c in spice.SHORT_CORNERS:
+        n = spice.corner_name(c)
+        d = com[n]
+        assert d["key"] == rb.noise_key(c, "<bench>", True, 0) and f"`{d['key']}`" in md, n
+        assert d["code"] not in ("", "unknown") and not d["code"].endswith("+dirty") and f"`{d['code']}`" in md, n
+        s, f = d["slow"], d["fast"]
+        assert d["periods"]["slow"] >= 400 and s["kappa"] > 0 and f["kappa"] > 0, (n, d["periods"])
+        sw = np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / s["f"])
+        assert d["hmin"] == pytest.approx(jitter.hmin_B(sw, f["delays"]), rel=1e-12), n
+        h, b = _vn_row(d)
+        lab = f"{n} post-layout"
+        src = (f"reports/rival_b_postlayout.json (make rival_b-post, key {d['key']}, code {d['code']}; "
+               f"{d['periods']['slow']} slow periods, P1 {b['p1']:.4f}, raw ones {b['ones']:.4f})")
+        print(n, "H_min", d["hmin"], "MCV", b["h_mcv"], "vN bias", b["vn_bias"])
+        recs = [figures.record("B", "vn_bias", lab, b["vn_bias"], src)]
+        if c == spice.SLOW:
+            fl = d["floor"]
+            share = rb.floor_share(fl, s["kappa"], f["kappa"])
+            assert set(share) == {"slow", "fast"}, share
+            for bench in share:
+                assert f"| {n} | {'slow' if bench == 'slow' else 'fastj'} |" in md, bench
+                recs.append(figures.record("B", f"solver_floor_{bench}", lab, share[bench], src,
+                                           passed=share[bench] < rb.FLOOR_SHARE,
+                                           limit=f"< {rb.FLOOR_SHARE:.0%} of noisy kappa^2",
+                                           measured=f"{share[bench]:.3%} of noisy kappa^2"))
+            recs.append(figures.record("B", "min_entropy", lab, h, src,
+                                       measured=f"{h:.4f} bit/bit (model H_min {d['hmin']:.4f}, MCV {b['h_mcv']:.4f}; "
+                                                f"kappa_s {s['kappa']:.4g} from one seeded run of "
+                                                f"{d['periods']['slow']} slow periods)"))
+        bad += unmet.misses(recs)
+    assert not bad, bad
+
+
+# A seeded deck gives bit-identical figures on one machine (tests/test_rival_b.py); against the
+# committed figures of another machine (another libm, another kpex run) the solver may take
+# other steps: kappa_s within 1 % (the statistical error of a 200-period record is ~10 %), the
+# times (f_slow, tap delays) within 0.1 %.
+REL_KAPPA, REL_TIME = 0.01, 0.001
+# the seeded slow bench (no flops behind the clock gate) against the whole-core resim window:
+# f_slow agrees to 0.03-0.08 % at tt/ss/ff (reports/rival_b_postlayout.md vs rival_b_signoff.md)
+REL_BENCH = 0.002
+
+
+def test_ss_post_layout_reproduces_report(post):
+    """Slowest corner (bit_rate and min_entropy bind there): CI's short form
+    (rival_b.CI_POST: 200 slow periods, 6 periods of the CLK-low tap bench, key
+    run0) on this run's kpex netlist must give the figures `make rival_b-post`
+    committed for the same decks (kappa_s, f_slow, the 10 tap delays), so the
+    row's min_entropy held from the report's full record
+    (test_committed_post_layout_report) is this code's.  Its f_slow is the ss
+    bit_rate post-layout (the same as the whole-core resim window within
+    REL_BENCH, checked against the committed table); vn_bias of 10^6 generator
+    bits from this run is recorded."""
+    import numpy as np
     from shiver import rival_b as rb
-    rows = rb.pool_read()
-    return rows, rb.pool_figure(rows)
+    c = spice.SLOW
+    n = spice.corner_name(c)
+    full = _committed()[n]
+    ref = full["ci"]
+    d = rb.ci_post(c, post)
+    k, k0 = d["slow"]["kappa"], ref["slow"]["kappa"]
+    same = (k, d["slow"]["f"], d["fast"]["delays"]) == (k0, ref["slow"]["f"], ref["fast"]["delays"])
+    print(f"kappa_s {k!r} vs committed {k0!r} ({'identical' if same else f'{k / k0 - 1:+.2e}'}); full record "
+          f"{full['slow']['kappa']!r}; f_slow {d['slow']['f']!r} vs {ref['slow']['f']!r}")
+    assert d["periods"] == ref["periods"] and d["key"] == ref["key"] == full["key"]
+    assert abs(k / k0 - 1) <= REL_KAPPA, (k, k0)
+    assert abs(d["slow"]["f"] / ref["slow"]["f"] - 1) <= REL_TIME
+    assert np.allclose(d["fast"]["delays"], ref["fast"]["delays"], rtol=REL_TIME, atol=0), \
+        (d["fast"]["delays"], ref["fast"]["delays"])
+    resim, _ = committed_resim()
+    f_resim = resim[n]["post-layout"]["f_slow"]
+    assert abs(d["slow"]["f"] / f_resim - 1) <= REL_BENCH, (d["slow"]["f"], f_resim)
+    _, b = _vn_row(d)
+    lab = f"{n} post-layout"
+    src = (f"tests/test_rival_b_postlayout.py (rival_b.ci_post: seeded benches of the kpex core, key {d['key']}, "
+           f"{d['periods']['slow']} slow periods")
+    recs = [figures.record("B", "bit_rate", lab, d["slow"]["f"],
+                           src + f"; the whole-core resim window {f_resim / 1e6:.3f} MHz)"),
+            figures.record("B", "vn_bias", lab, b["vn_bias"],
+                           src + f"; P1 {b['p1']:.4f}, raw ones {b['ones']:.4f})")]
+    assert not unmet.misses(recs), unmet.misses(recs)
 
-
-def test_ss_post_layout_min_entropy_pooled(pooled):
-    """The min_entropy row at the slowest corner post-layout: one run's slow-ring
-    kappa is a random draw (unseeded trnoise, issue 16), so the row's figure is
-    H_min at the one-sided 95 % lower bound of kappa_s pooled over the committed
-    independent runs (reports/rival_b_post_pool.csv, `make rival_b-post-pool`),
-    min with the MCV of 10^6 generator bits at that bound.  The runs must be
-    independent draws of the same bench at ss, and the committed report must
-    state the figures computed here."""
-    from shiver import rival_b as rb
-    rows, fig = pooled
-    st = fig["stats"]
-    k = [x["kappa"] for x in rows]
-    assert {x["corner"] for x in rows} == {spice.corner_name(spice.SLOW)}
-    assert st["n"] >= 8 and all(x["periods"] >= 400 and x["steps"] > 0 for x in rows), rows
-    assert len(set(k)) == len(k) and all(v > 0 for v in k)               # independent, noisy draws
-    assert [x["run"] for x in rows] == list(range(len(rows)))
-    assert st["lo"] == pytest.approx(st["mean"] - 1.645 * st["sd"] / len(k) ** 0.5, rel=1e-12)
-    assert fig["hmin_lo"] <= fig["hmin_mean"] and fig["figure"] <= fig["hmin_lo"] + 1e-12
-    md = rb.POOL_MD.read_text()
-    for x in (f"{fig['figure']:.4f} bit/bit", f"{fig['hmin_mean']:.4f}", f"{st['mean']:.4g}", f"{st['lo']:.4g}",
-              f"Cost: {fig['steps']} accepted"):
-        assert x in md, x
-    rec = figures.record("B", "min_entropy", f"{spice.corner_name(spice.SLOW)} post-layout", fig["figure"],
-                         POOL_SRC.format(n=st["n"], p=rows[0]["periods"]),
-                         measured=f"{fig['figure']:.4f} bit/bit at kappa_lo (pooled mean: {fig['hmin_mean']:.4f})")
-    print(rec["key"], rec["measured"], "kappa mean", st["mean"], "lo", st["lo"], "rel sd", st["rel_sd"])
-    unmet.hold(rec)
-
-
-@pytest.mark.parametrize("ratio,ok", [(1.0, True), (1.39, True), (1 / 1.39, True), (1.41, False),
-                                      (1 / 1.41, False), (2.0, False), (0.5, False)])
-def test_pool_gate_just_past_each_side(pooled, ratio, ok):
-    """The short form's consistency gate (rival_b.pool_gate, factor POOL_GATE = 1.4
-    about the pooled mean): a stub kappa_s just inside passes, just past each
-    side fails, and a bench that doubles or halves kappa_s fails."""
-    from shiver import rival_b as rb
-    mean = pooled[1]["stats"]["mean"]
-    assert rb.POOL_GATE == 1.4
-    assert rb.pool_gate(ratio * mean, mean) is ok
-
-
-def test_pool_gate_width_against_repeatability(pooled):
-    """The gate's factor against the short form's expected repeatability (the
-    pool's rel. sd scaled by sqrt(400/200) to the short form's record,
-    rival_b.gate_margins): each bound at least 2.5 sd from the pooled mean (a
-    sound run seldom fails it), a doubled or halved kappa_s at least 4 sd
-    away (a broken bench fails it)."""
-    from shiver import rival_b as rb
-    rows, fig = pooled
-    assert SHORT["slow_periods"] == rb.POOL_SHORT_PERIODS
-    g = rb.gate_margins(fig["stats"], rows[0]["periods"])
-    print(g)
-    assert g["up"] >= 2.5 and g["down"] >= 2.5, g
-    assert g["twice"] >= 4 and g["half"] >= 4, g
-
-
-def test_ss_post_layout_entropy(post, pooled):
-    """Slowest corner (where the min_entropy row binds), CI's short form on the
-    kpex netlist: 200 slow periods, one run.  Its kappa_s is a consistency gate
-    on the committed pool: within a factor 1.4 of the pooled mean (a 200-period
-    run repeats to ~9 % rel. sd: 1.4 is ~3.7 sd above, ~3.1 sd below; a factor 2
-    is caught); the row's min_entropy figure is the pool's
-    (test_ss_post_layout_min_entropy_pooled).  vn_bias of 10^6 generator bits is
-    recorded from this run."""
-    from shiver import rival_b as rb
-    d, b = _entropy(spice.SLOW, post)
-    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
-    mean = pooled[1]["stats"]["mean"]
-    k = d["slow"]["kappa"]
-    print(f"short-form kappa_s {k:.4g} = {k / mean:.3f}x the pooled mean {mean:.4g}; its model H_min {d['hmin']:.4f}")
-    assert rb.pool_gate(k, mean), (f"short-form kappa_s {k:.4g} is {k / mean:.3f}x the pooled mean {mean:.4g} "
-                                   f"(reports/rival_b_post_pool.csv): outside x{rb.POOL_GATE}; re-run "
-                                   "make rival_b-post-pool if the bench changed")
-    lab = f"{spice.corner_name(spice.SLOW)} post-layout"
-    src = ("tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex netlist, short "
-           f"form; P1 {b['p1']:.4f} (jitter.p1_B of the taps), raw ones {b['ones']:.4f})")
-    unmet.hold(figures.record("B", "vn_bias", lab, b["vn_bias"], src))
-
-
-@pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=["tt", "ff"])
-def test_post_layout_vn_bias(post, corner):
-    """vn_bias at tt and ff post-layout: the same short-form noisy benches on the
-    kpex netlist and 10^6 generator bits as the ss test.  Only vn_bias is
-    recorded here: the min_entropy row binds at the slowest corner (ss, above);
-    the model H_min at tt/ff is printed, and is below 0.9 post-layout
-    (reports/rival_b_postlayout.md)."""
-    from shiver import rival_b as rb
-    d = rb.post_corner(corner, post, **SHORT)
-    b = rb.bits_row(d, n=1_000_000)
-    lab = f"{spice.corner_name(corner)} post-layout"
-    rec = figures.record("B", "vn_bias", lab, b["vn_bias"],
-                         "tests/test_rival_b_postlayout.py (shiver.rival_b post_corner: noisy benches on the kpex "
-                         f"netlist, short form; P1 {b['p1']:.4f} (jitter.p1_B of the taps), raw ones "
-                         f"{b['ones']:.4f}, model H_min {d['hmin']:.4f})")
-    print(rec["measured"], "H_min", d["hmin"])
-    assert d["slow"]["kappa"] > 0 and len(d["fast"]["delays"]) == 10
-    unmet.hold(rec)
 
 # --- per-die H_min bound under mismatch (spread, never entropy): short form of
 # `make rival_b-mc-post` (40 dice per corner, reports/rival_b_mc_post.md)
-N_MC_CI = 4
+N_MC_CI = 3
 
 
 def test_mc_post_short_ss(post):
-    """4 fixed-seed dice (seeds 20261216 + k, mos_ss_mismatch) of the kpex core
+    """3 fixed-seed dice (seeds 20261216 + k, mos_ss_mismatch) of the kpex core
     at the slowest corner: each die's noiseless tap delays -> hmin_B with the
     noisy post-layout sigma_w (the same for every die).  Recorded as the
     mc_spread 'report' row (sd of P1 between dice, no pass/fail on H_min: a
     die's static bias is not entropy).  Fails if the code path breaks: the
     nominal die must reproduce the noisy post-layout report's tap delays and
-    H_min at the same sigma_w, and mismatch must move the dice."""
-    import json
+    H_min at the same sigma_w, and mismatch must move the dice; the noiseless
+    deck holds no noise source (rival_b.mc_taps_deck).  The nominal die and 3
+    dice are 4 decks, two rounds of two ngspice."""
     import numpy as np
     from shiver import jitter, rival_b as rb
+    deck = rb.mc_taps_deck(spice.SLOW, post)
+    assert not any(x in deck for x in ("*@noise", "filesource", "trnoise", "nzm_")), "noise in the MC deck"
+    assert not [ln for ln in deck.splitlines() if ln[:1].lower() == "a" or ln[:1] == "I"], "a source in the MC deck"
     res = rb.mc_post([spice.SLOW], post=post, runs=N_MC_CI, tag="_ci")[spice.corner_name(spice.SLOW)]
     s = rb.mc_post_summary(res)
     nom = res["nominal"]
@@ -263,7 +252,7 @@ def test_mc_post_short_ss(post):
     rep = {d["corner"]: d for d in json.loads(rb.POST_JSON.read_text())}[res["corner"]]
     # the nominal (noiseless) die against the noisy post-layout benches of the same core
     assert abs(np.mean(nom["delays"]) / np.mean(rep["fast"]["delays"]) - 1) < 0.03
-    # the same sigma_w (rival_b.post_sigma_w: at ss the pool's lower bound) on the report's tap delays
+    # the same sigma_w (rival_b.post_sigma_w: the seeded run of the report) on the report's tap delays
     assert abs(nom["hmin"] - jitter.hmin_B(res["sigma_w"], rep["fast"]["delays"])) < 0.02
     assert res["sigma_w"] == pytest.approx(rb.post_sigma_w(spice.SLOW), rel=1e-12)
     figures.record("B", "mc_spread", f"{res['corner']} post-layout", s["p1_sd"],

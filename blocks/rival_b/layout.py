@@ -18,6 +18,7 @@ Everything is written under build/rival_b_layout/ (or `out`).
 """
 from __future__ import annotations
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -340,7 +341,10 @@ def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     m = re.search(r"^\.SUBCKT rival_b .*(\n\+.*)*", text, re.M)
     text = text[:m.end()] + "\n+ " + " ".join(extra) + text[m.end():]
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    if not out.exists() or out.read_text() != text:   # the other xdist worker may be reading it:
+        tmp = out.with_name(out.name + f".{os.getpid()}")   # never rewrite in place
+        tmp.write_text(text)
+        os.replace(tmp, out)
     return out, nodes
 
 
