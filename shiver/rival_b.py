@@ -69,6 +69,13 @@ def dev_noise(corner, dev, t_stage, cache={}):
 POST_SCALE = {"slow": 1.25, "fast": 3.2}
 
 
+# max step = NT / TMAX_DIV (NT = the noise sample step, t_stage / 5).  The slow ring at NT/2 had a
+# solver floor (the bench at noise amplitude 0) of 11.2 % of its noisy kappa^2 at ss pre-layout
+# (7.9 % tt, 6.7 % ff; 49.5k accepted points for 400 periods); at NT/4 0.58 % at ss (86.2k points),
+# kappa_s +1.0 %, f_slow +0.036 %.  The fast ring's floor at NT/2 is <= 0.006 % (reports/rival_b.md).
+TMAX_DIV = {"slow": 4, "fast": 2}
+
+
 def post_dut(post, which: str, vdd: float) -> str:
     """Instance of the extracted core (post = (netlist path, {s0..s4, f0..f4: net})
     from blocks/rival_b/layout.py post_netlist) plus the hold sources of a
@@ -148,7 +155,7 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
         return Template(TPL.read_text()).substitute(
             cell=f"{which} post-layout", corner=c, vdd=vdd, temp=temp, lib=spice.model_lib_line(c),
             stdcells=none, core=core_path, dut=post_dut(post, which, vdd), noise=src, ic=ic,
-            nodes=nodes, tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / 2:.4g}")
+            nodes=nodes, tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / TMAX_DIV[ring]:.4g}")
     core = CORE.read_text()
     if widen != 1.0:
         core = _widen(core, "rb_slow" if which == "slow" else "rb_fast", widen)
@@ -174,7 +181,7 @@ def ring_deck(corner, which: str, periods: int, noise_scale: float = 1.0,
     return Template(TPL.read_text()).substitute(
         cell=which, corner=c, vdd=vdd, temp=temp, lib=spice.model_lib_line(c),
         stdcells=STDCELLS, core=core_path, dut=dut, noise=src, ic=ic, nodes=nodes,
-        tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / 2:.4g}")
+        tstep=f"{nt:.4g}", tstop=f"{tstop:.4g}", tmax=f"{nt / TMAX_DIV['slow' if which == 'slow' else 'fast']:.4g}")
 
 
 def _sources(corner, dev, td, pre, nt, scale, key) -> str:
@@ -353,7 +360,7 @@ def run_corner(corner, slow_periods=400, fast_periods=300, tap_periods=20, noise
 # the same deck with the same figure; the json also shows the short record against the long one.
 CI_PRE = dict(slow_periods=60, fast_periods=60, tap_periods=10)
 CI_PRE_CORNERS = (spice.SLOW, spice.FAST)       # min_entropy / bit_rate: ss; core_current, vn_bias: ff
-CI_POST = dict(slow_periods=200, tap_periods=6, fast_periods=0)
+CI_POST = dict(slow_periods=100, tap_periods=6, fast_periods=0)
 CI_POST_CORNERS = (spice.SLOW,)                 # the min_entropy row's corner
 
 
@@ -602,9 +609,9 @@ def floor_table(full: list) -> list[str]:
     if not rows:
         return []
     out = ["## Solver floor (noise amplitude 0)", "",
-           "The same decks (same seeded sources and key, every sample x0: the deck's topology and the solver's "
-           "steps unchanged) at amplitude 0: the jitter the two-sample fit finds with no noise is the solver's "
-           "(time-step and interpolation error). Gate (issue 16): floor kappa^2 < "
+           "The same decks (same seeded sources and key, every sample x0: the deck's topology unchanged) at "
+           "amplitude 0: the jitter the two-sample fit finds with no noise is the solver's (time-step error, "
+           f"max step NT/{TMAX_DIV['slow']} in the slow bench, NT/{TMAX_DIV['fast']} in the fast ones). Gate (issue 16): floor kappa^2 < "
            f"{FLOOR_SHARE:.0%} of the noisy kappa^2 of the same bench, `rival_b.floor_share`.", "",
            "| corner | bench | periods | kappa floor | kappa noisy | floor^2 / noisy^2 | period std floor / noisy | "
            "steps floor / noisy | gate |", "|---|---|---|---|---|---|---|---|---|"]

@@ -172,7 +172,7 @@ def test_committed_post_layout_report():
 
 # A seeded deck gives bit-identical figures on one machine (tests/test_rival_b.py); against the
 # committed figures of another machine (another libm, another kpex run) the solver may take
-# other steps: kappa_s within 1 % (the statistical error of a 200-period record is ~10 %), the
+# other steps: kappa_s within 1 % (the statistical error of a 100-period record is ~14 %), the
 # times (f_slow, tap delays) within 0.1 %.
 REL_KAPPA, REL_TIME = 0.01, 0.001
 # the seeded slow bench (no flops behind the clock gate) against the whole-core resim window:
@@ -182,7 +182,7 @@ REL_BENCH = 0.002
 
 def test_ss_post_layout_reproduces_report(post):
     """Slowest corner (bit_rate and min_entropy bind there): CI's short form
-    (rival_b.CI_POST: 200 slow periods, 6 periods of the CLK-low tap bench, key
+    (rival_b.CI_POST: 100 slow periods, 6 periods of the CLK-low tap bench, key
     run0) on this run's kpex netlist must give the figures `make rival_b-post`
     committed for the same decks (kappa_s, f_slow, the 10 tap delays), so the
     row's min_entropy held from the report's full record
