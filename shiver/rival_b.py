@@ -593,10 +593,12 @@ def ci_table(full: list) -> list[str]:
            "| corner | periods slow / taps / fast | kappa_s | / full | kappa_f | f_slow / full - 1 | "
            "mean tap / full - 1 | H_min | H_min full |", "|---|---|---|---|---|---|---|---|---|"]
     for d in rows:
-        c, per = d["ci"], d["ci"]["periods"]
+        c, p = d["ci"], d["ci"]["periods"]           # pre: CI_PRE's names; post: post_corner's
+        per = {k: p.get(f"{k}_periods", p.get(k)) for k in ("slow", "tap", "fast")}
+        per["tap"] = p.get("tap_periods", p.get("taps"))
         ks, kl = c["slow"]["kappa"], d["slow"]["kappa"]
         mt = float(np.mean(c["fast"]["delays"])) / float(np.mean(d["fast"]["delays"])) - 1
-        out.append(f"| {d['corner']} | {per['slow_periods']} / {per['tap_periods']} / {per['fast_periods']} | "
+        out.append(f"| {d['corner']} | {per['slow']} / {per['tap']} / {per['fast']} | "
                    f"{ks:.4g} | {ks / kl:.3f} | {c['fast']['kappa']:.3g} | {c['slow']['f'] / d['slow']['f'] - 1:+.2e} | "
                    f"{mt:+.2e} | {c['hmin']:.4f} | {d['hmin']:.4f} |")
     return out + [""]
