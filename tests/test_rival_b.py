@@ -119,6 +119,8 @@ def _md_rows(path, lead):
     """Rows of a report's first table whose first cells are `lead` (tuple), as cell lists."""
     out = {}
     for ln in path.read_text().splitlines():
+        if out and not ln.startswith("|"):            # the first table ends
+            break
         c = [x.strip() for x in ln.strip().strip("|").split("|")]
         if ln.startswith("| mos_") and tuple(c[1:1 + len(lead) - 1]) == lead[1:]:
             out[c[0]] = c
