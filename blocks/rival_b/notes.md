@@ -20,94 +20,80 @@ Why wp = 0.58 um: the parity is 1 after each rise, so the bit's static bias is t
 
 ## Jitter: model against measurement (`make rival_b-model`, `reports/rival_b_kappa.md`)
 
-Model: shiver.jitter eq. 3 with the kit's figures of each ring's inverter (shiver.devparams: Ieff, Vt, gamma from the floor of the `.noise` drain spectrum, a bare 5-stage ring's t_d and C), as rival A's `--model`. With C = Ieff t_d / (VDD/2) the model kappa does not depend on the load. Measured: the two-sample fit of the noisy benches, whose trnoise sources carry each device's white drain noise in the ring's own band (`noise.band_for_stage`: the decade below 1/(2 pi t_d); for the slow ring 0.35-3.5 MHz at tt).
+Model: shiver.jitter eq. 3 with the kit's figures of each ring's inverter (shiver.devparams: Ieff, Vt, gamma from the floor of the `.noise` drain spectrum, a bare 5-stage ring's t_d and C), as rival A's `--model`. With C = Ieff t_d / (VDD/2) the model kappa does not depend on the load. Measured: the two-sample fit of the noisy benches, whose seeded sources carry each device's white drain noise in the ring's own band (`noise.band_for_stage`: the decade below 1/(2 pi t_d); for the slow ring 0.35-3.5 MHz at tt).
 
 | ring | corner | kappa model | measured pre (ratio) | measured post (ratio) |
 |---|---|---|---|---|
-| fast | tt 1.2 V 27 C | 2.41e-8 | 1.89e-8 (0.78) | 2.29e-8 (0.95) |
-| fast | ss 1.08 V 125 C | 3.98e-8 | 3.19e-8 (0.80) | 3.59e-8 (0.90) |
-| fast | ff 1.32 V -40 C | 1.55e-8 | 1.22e-8 (0.79) | 1.30e-8 (0.84) |
-| slow | tt | 1.39e-7 | 1.62e-7 (1.16) | 2.10e-7 (1.51) |
-| slow | ss | 2.43e-7 | 3.21e-7 (1.32) | 3.44e-7 (1.41) |
-| slow | ff | 8.72e-8 | 1.16e-7 (1.33) | 1.27e-7 (1.46) |
+| fast | tt 1.2 V 27 C | 2.41e-8 | 1.75e-8 (0.72) | 1.40e-8 (0.58) |
+| fast | ss 1.08 V 125 C | 3.98e-8 | 2.86e-8 (0.72) | 3.03e-8 (0.76) |
+| fast | ff 1.32 V -40 C | 1.55e-8 | 1.35e-8 (0.87) | 1.03e-8 (0.66) |
+| slow | tt | 1.39e-7 | 1.90e-7 (1.36) | 2.04e-7 (1.47) |
+| slow | ss | 2.43e-7 | 3.10e-7 (1.28) | 3.06e-7 (1.26) |
+| slow | ff | 8.72e-8 | 1.10e-7 (1.27) | 1.32e-7 (1.52) |
 
-kappa in sqrt(s). Pre: slow ring with its clock gate, bare fast ring (300 periods). Post: kpex core, slow ring with the clock-gate wiring, fast ring loaded by the flops (CLK high, 150 nominal periods).
+kappa in sqrt(s), one seeded run per ring, corner and stage. Pre: slow ring with its clock gate (400 periods, max step NT/4), bare fast ring (300 periods). Post: kpex core, slow ring with the clock-gate wiring, fast ring loaded by the flops (CLK high, 150 nominal periods).
 
 Reading:
-- The fast ring sits at 0.8-0.95x the model; its injected white PSD (n + p) is 0.93-0.96x the model's 4 k T gamma gm, the nmos alone 0.77-0.82x (trip-point bias against the model's VDD/2).
-- The slow ring's measured kappa is **1.16-1.33x the model pre-layout and 1.41-1.51x post-layout**: not a factor 2-3. Its injected white PSD (n + p) is 0.85-0.88x the model's, so the excess is not in the noise level: eq. 3's transfer of drain noise to delay under-predicts this long-L ring by about a third (the cause is open; the 0.15/10 inverter's trip point is 0.37-0.47 V, well below the model's VDD/2 bias, and there the injected nmos PSD is 0.5-0.6x and the pmos 1.5-2x the model's). The model stays slightly conservative for B's slow ring.
-- Post against pre, the slow ring reads 1.07-1.30x: within the spread of a 400-period fit of this ring (its period jitter is not Gaussian; A's slow ring gave 0.82-1.11x its median over 18 runs of 150 periods). The noisy benches are not seeded (issue 16), so each figure here moves from run to run by about that much.
-- The long-L devices' flicker corner is a few kHz, so the slow ring's jitter is white over the 0.1-100 us window; zeta is 0 to 4.6e-5 and is not counted.
+- The fast ring sits at 0.6-0.9x the model; its injected white PSD (n + p) is 0.93-0.96x the model's 4 k T gamma gm, the nmos alone 0.77-0.82x (trip-point bias against the model's VDD/2).
+- The slow ring's measured kappa is **1.27-1.36x the model pre-layout and 1.26-1.52x post-layout**: not a factor 2-3. Its injected white PSD (n + p) is 0.85-0.88x the model's, so the excess is not in the noise level: eq. 3's transfer of drain noise to delay under-predicts this long-L ring by about a third (the cause is open; the 0.15/10 inverter's trip point is 0.37-0.47 V, well below the model's VDD/2 bias, and there the injected nmos PSD is 0.5-0.6x and the pmos 1.5-2x the model's). The model stays slightly conservative for B's slow ring.
+- Post against pre, the slow ring reads 0.99-1.20x: within the spread of a 400-period fit of this ring (8 unseeded draws of the post-layout ss bench: rel. sd 7.2 %; its period jitter is not Gaussian). The runs are seeded now (issue 16): each figure repeats bit for bit, but a record of another length or another key moves by about that much.
+- The long-L devices' flicker corner is a few kHz, so the slow ring's jitter is white over the 0.1-100 us window; zeta is 0 to 3.5e-5 and is not counted.
 
 ## Measured figures, pre-layout (`make rival_b`, `reports/rival_b.md`)
 
-Noisy benches: 400 slow periods, 300 bare fast-ring periods, 2 tap benches (CLK low and high) of 20 nominal periods (the flops' load makes the ring slower than the step-size guess: ~12 periods at tt, ~10 at ff). sigma_w = sqrt(kappa_s^2 + kappa_f^2) / sqrt(f_slow), the white jitter of the sampling difference over one bit period.
+Noisy benches, one seeded run per corner (key `rival_b|<bench>|pre|<corner>|run0`; the report names the key and the code commit): 400 slow periods, 300 bare fast-ring periods, 2 tap benches (CLK low and high) of 20 nominal periods (the flops' load makes the ring slower than the step-size guess: ~12 periods at tt, ~10 at ff). sigma_w = sqrt(kappa_s^2 + kappa_f^2) / sqrt(f_slow), the white jitter of the sampling difference over one bit period.
 
 | corner | f_slow | f_fast | sigma_w | rise / fall tap delay | sigma_w / mean tap | P1 | I core | H_min model (worst case) | vN bias |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 99 ps | 112.0 / 101.7 ps | 0.93 | 0.4758 | 45.9 uA | 0.906 | 0.00023 |
-| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 258 ps | 174.9 / 168.2 ps | 1.50 | 0.4902 | 24.8 uA | **0.971** | 0.00028 |
-| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 57 ps | 76.2 / 67.5 ps | 0.79 | 0.4700 | **79.8 uA** | **0.840** | 0.00125 |
+| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 116 ps | 112.0 / 101.7 ps | 1.08 | 0.4758 | 45.9 uA | 0.926 | 0.00048 |
+| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 249 ps | 174.9 / 168.4 ps | 1.45 | 0.4905 | 24.8 uA | **0.972** | 0.00024 |
+| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 54 ps | 76.2 / 67.6 ps | 0.76 | 0.4698 | **79.7 uA** | **0.815** | 0.00115 |
+
+Solver floor (the same decks with every noise sample x0, `rival_b.floor_corner`): the slow bench at max step NT/2 (NT = t_stage/5, the noise sample step) had a floor of 11.2 % of its noisy kappa^2 at ss (7.9 % tt, 6.7 % ff): the ring integrates the step-placement error of each transition like jitter. At NT/4 the floor is 0.29 / 0.58 / 0.38 % (tt / ss / ff) for 1.75x the steps (86-87k points for 400 periods), and kappa_s moved +1.0 % at ss. The fast benches' floor at NT/2 is <= 0.006 %. The seeded runs' kappa_s (1.90 / 3.10 / 1.10e-7) against the earlier unseeded trnoise draws (1.62 / 3.21 / 1.16e-7): within the ~7 % spread of a 400-period record at ss and ff, +17 % at tt.
 
 ## Entropy after layout (`make rival_b-post`, `reports/rival_b_postlayout.md`)
 
-The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout): 400 slow periods, 2 tap benches of 10 nominal periods, 150 nominal periods of the loaded fast ring (CLK high) for kappa_f.
+The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is held by a source, and the slow bench leaves out the flops as pre-layout), one seeded run per corner (key `rival_b|<bench>|post|<corner>|run0`; the report names it and the code commit): 400 slow periods, a CLK-low tap bench of 10 nominal periods, 150 nominal periods of the loaded fast ring (CLK high) for kappa_f.
 
 | corner | f_slow | f_fast | sigma_w | mean tap (rise / fall) | non-uniformity | sigma_w / mean tap | P1 | H_min model | vN bias |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.23 MHz | 556 MHz | 141 ps | 179.7 ps (187.0 / 172.4) | 0.257 | 0.79 | 0.4797 | **0.792** | 0.00077 |
-| ss | 1.26 MHz | 338 MHz | 307 ps | 295.5 ps (299.6 / 291.4) | 0.203 | 1.04 | 0.4930 | **0.916** | 0.00039 |
-| ff | 3.51 MHz | 848 MHz | 68 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.58 | 0.4735 | **0.556** | 0.00105 |
+| tt | 2.23 MHz | 556 MHz | 137 ps | 179.8 ps (187.2 / 172.4) | 0.256 | 0.76 | 0.4794 | **0.775** | 0.00080 |
+| ss | 1.26 MHz | 338 MHz | 273 ps | 295.5 ps (299.7 / 291.3) | 0.205 | 0.92 | 0.4929 | **0.891** | 0.00183 |
+| ff | 3.51 MHz | 849 MHz | 71 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.60 | 0.4735 | **0.589** | 0.00084 |
 
-These are single runs. The row binds at ss, and there one run's slow-ring kappa is a random draw (trnoise is not seedable, issue 16): the 0.916 above came from a high draw. At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.20-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+**The row's figure at ss post-layout is this run's: 0.8906, below 0.9** (the MCV of 10^6 generator bits is 0.976, so the model binds); listed in `spec/unmet.toml` (B min_entropy ss post, issue 20). The seeded run reproduces bit for bit, but it is still one 400-period record: 8 unseeded draws of this bench (issue 16's earlier pool, max step NT/2) spread by 7.2 % in kappa_s, about +-0.017 in H_min, so B's ss post-layout entropy sits at the limit within its own statistical error either way (that pool: 0.906 at its mean, 0.896 at its 95 % lower bound). At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.21-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
 
-## The row's figure at ss post-layout: pooled kappa and its lower bound (`make rival_b-post-pool`, `reports/rival_b_post_pool.md` / `.csv`)
-
-**Rule: an entropy claim uses the one-sided 95 % lower confidence bound of the white jitter** (as SP 800-90B bounds its estimates). The figure of B's min_entropy row at ss post-layout is H_min at kappa_lo = mean - 1.645 SE of the slow-ring kappa pooled over independent runs, not a single run's.
-
-`python -m shiver.rival_b --post-pool --runs 8 --slow-periods 400`: 8 independent noisy slow benches of the kpex core at ss 1.08 V 125 C (the slow bench of `make rival_b-post`), distinct run folders, two ngspice at a time; sigma_w = sqrt((kappa_s^2 + kappa_f^2) / f_slow) with kappa_f and the tap delays of `reports/rival_b_postlayout.json`.
-
-| | kappa_s | sigma_w | sigma_w / mean tap | H_min |
-|---|---|---|---|---|
-| 8 runs: 0.877-1.096x the mean | mean 3.246e-7, sd 7.2 %, SE 8.25e-9 | | | |
-| pooled mean | 3.246e-7 | 290 ps | 0.98 | 0.9062 |
-| **95 % lower bound** | **3.110e-7** (0.958x) | 278 ps | 0.94 | **0.8962** |
-
-- **Figure of the row: 0.8962, below 0.9**: listed in `spec/unmet.toml` (B min_entropy ss post, issue 20). B's ss post-layout H_min sits at the limit within its own uncertainty (0.906 at the mean; 0.894 with Student's t for 7 dof in place of 1.645). The MCV of 10^6 generator bits at kappa_lo is 0.977, so the model binds.
-- The committed single run (3.439e-7) is 1.06x the pooled mean. An earlier scatter check of the same bench (not committed) gave 6 x 200 periods at 0.82-1.07x and 4 x 400 periods at 0.82-0.99x of that run, rel. sd 9.1 % and 7.8 %: the pool agrees.
-- Cost: 1,036,803 accepted time points (~129.6k a run).
-- **CI** (`tests/test_rival_b_postlayout.py`): the min_entropy figure is read from the committed csv (`test_ss_post_layout_min_entropy_pooled`); the short form (200 slow periods, one run) still runs and is a consistency gate, its kappa_s within x1.4 of the pooled mean (`rival_b.pool_gate`). A 200-period run repeats to ~10 % rel. sd (the pool's 7.2 % x sqrt(2); 9.1 % measured earlier), so the bounds sit 3.9 sd above and 2.8 sd below (3.3 sd each side in log terms), and a doubled or halved kappa_s (9.8 / 4.9 sd) fails; `test_pool_gate_just_past_each_side` holds stubs at 1.39x / 1.41x, their inverses, 2x and 0.5x. vn_bias at ss stays the short form's.
-- tt and ff are not pooled: no CI figure there depends on a single kappa draw near a limit. Their min_entropy is far below 0.9 either way (0.79 / 0.56, listed through the dice), and vn_bias of the generator bits stays <= 0.0016 for kappa_s 0.6-1.25x the committed one at every corner (limit 0.01).
+Solver floor at ss (noise x0, the same decks): 0.071 % of kappa_s^2 for the slow bench (400 periods, max step NT/4), ~0 for the loaded fast bench. CI's short form at ss (`CI_POST`: 100 slow periods, 6 tap periods) is on record beside the full run; its 100-period kappa_s is 1.21x the 400-period one (the same stream, a shorter record: within the ~14 % statistical error of 100 periods).
 
 ## Per-die bound under mismatch (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` / `.csv`)
 
-Extracted core, each die a noiseless tap bench of the whole core (CLK low, the five flops' D load) under its corner's kit mismatch library, seeds 20261216 + k for 40 dice; each die's 10 tap delays and P1 come from that run. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)` with the corner's noisy post-layout sigma_w, the same for every die (`rival_b.post_sigma_w`): at ss the pooled lower bound (278 ps), because a die's H_min is an entropy figure of the same row at the same corner and takes the same rule, while the single-run 307 ps was a high draw; at tt and ff the single run of `make rival_b-post`; `make rival_b-mc-post-rescore` re-scores the committed dice with a new post-layout sigma_w without re-simulating them.
+Extracted core, each die a noiseless tap bench of the whole core (CLK low, the five flops' D load; no noise source in the deck) under its corner's kit mismatch library, seeds 20261216 + k for 40 dice; each die's 10 tap delays and P1 come from that run. H_min = `jitter.hmin_B(sigma_w, the die's 10 delays)` with the corner's noisy post-layout sigma_w, the same for every die (`rival_b.post_sigma_w`: the seeded run of `make rival_b-post`); `make rival_b-mc-post-rescore` re-scores the committed dice with a new post-layout sigma_w without re-simulating them.
 
 | corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
 |---|---|---|---|---|
-| **ss 1.08 V 125 C** (the row's corner) | 278 ps (pooled lower bound) | 0.4928 / 0.0041 / 0.485..0.501 | 0.885 / 0.845..0.920 | **34 of 40** |
-| tt 1.2 V 27 C | 141 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.787 / 0.749..0.819 | **40 of 40** |
-| ff 1.32 V -40 C | 68 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.553 / 0.519..0.580 | **40 of 40** |
+| **ss 1.08 V 125 C** (the row's corner) | 273 ps | 0.4928 / 0.0041 / 0.485..0.501 | 0.879 / 0.840..0.914 | **38 of 40** |
+| tt 1.2 V 27 C | 137 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.770 / 0.733..0.801 | **40 of 40** |
+| ff 1.32 V -40 C | 71 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.585 / 0.552..0.614 | **40 of 40** |
 
-For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 0.94x at the pooled lower bound), 2.61x at tt (0.79x now) and 3.82x at ff (0.58x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
+For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 0.92x), 2.61x at tt (0.76x now) and 3.82x at ff (0.60x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
 
 ## What binds (all listed in `spec/unmet.toml` under issue 20 where a test measures them)
 
-- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.896 at ss (the 95 % lower bound of the pooled kappa; 0.906 at its mean), 0.792 (tt), 0.556 (ff), and 34 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
-- **Current at ff pre-layout**: 79.8 uA in the split benches, 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
+- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.891 at ss (one seeded 400-period run), 0.775 (tt), 0.589 (ff), and 38 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
+- **Current at ff pre-layout**: 79.7 uA in the split benches (CI's short form 79.8 uA), 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
 - **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.0013 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: the runs test fails after vN at tt and ff pre-layout and runs and approximate entropy at ff post-layout.
 - **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
 
-Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 40 runs, tt, mismatch library, noiseless, bare fast ring without the flops): f_slow sd 0.22 %, f_fast sd 1.04 %, tap non-uniformity mean 0.165 / worst 0.228, P1 0.4733 (sd 0.0028); 201.6k accepted time points in all.
+Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 40 runs, tt, mismatch library, noiseless with no noise source in the deck, bare fast ring without the flops): f_slow sd 0.22 %, f_fast sd 1.04 %, tap non-uniformity mean 0.166 / worst 0.229, P1 0.4731 (sd 0.0028); 113.1k accepted time points in all.
 
 ## Simulation cost (accepted ngspice time points)
 
-- Pre-layout, per corner: slow bench ~101k, fast benches (2 tap benches + bare-ring jitter) ~85k.
-- Post-layout, per corner: slow bench ~129k, fast benches (2 tap benches of 10 periods + 150 loaded-ring periods) ~136k.
+- Pre-layout, per corner: slow bench ~86-87k (400 periods, max step NT/4), fast benches (2 tap benches + bare-ring jitter) ~34k; the solver-floor runs as much again for the slow and jitter benches.
+- Post-layout, per corner: slow bench ~113-116k, fast benches (CLK-low tap bench of 10 periods + 150 loaded-ring periods) ~51k.
 - 40-dice run: ~1940 per die, 77.5k per corner.
-- Pooled ss slow-ring kappa (`make rival_b-post-pool`): ~129.6k per run, 1.037M for 8 runs of 400 periods.
+- The seeded sources (XSPICE filesource, linear between samples) set no breakpoint at each sample (trnoise does): at the same max step NT/2 the slow bench took ~49.5k points where trnoise took ~101k, and its solver floor was 11 % of kappa^2 at ss, hence NT/4 there.
 - The slow-ring bench without the flops' clock pins runs ~6x faster than with them; the buffer isolates them, so they are left out of that bench. The fast ring with 5 dfrbp_1 on its taps is ~15x slower per simulated ns than the bare ring: pre-layout its kappa comes from the bare ring, tap delays and current from the short loaded benches.
-- The trnoise step NT = t_stage/5, and ngspice's max step = NT/2. The slow bench needs `.option minbreak=1e-13`: without it ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
+- The noise sample step NT = t_stage/5; ngspice's max step NT/4 in the slow bench, NT/2 in the fast ones. The slow bench needs `.option minbreak=1e-13`: without it ngspice stopped with "timestep too small" at s0 after 5-20 us, with both gear and trap.
 
 ## Known limits and approximations
 
@@ -132,18 +118,23 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 
 ## What CI measures for B
 
-Each figure is recorded with `figures.record` and held by `spec.check` against the list in `spec/unmet.toml`.
+Every noisy bench draws the seeded stream of its key (`rival_b.noise_key`: `rival_b|<bench>|<pre|post>|<corner>|run<k>`, each source appending its device; shiver.noisesrc, issue 16): the same deck gives bit-identical figures, so CI runs short forms of the reports' own decks at the corners where each row binds and compares them with the figures `make rival_b` / `make rival_b-post` committed for the same decks (the json's `ci` entry; kappa within 1 %, times within 0.1 %, allowing another machine's floating point); the other corners' rows are held from the committed reports of the full records, whose keys and code commit the tests check. Each figure is recorded with `figures.record` and held by `spec.check` against the list in `spec/unmet.toml`.
 
 | row | corner | test |
 |---|---|---|
-| bit_rate, core_current, vn_bias | tt / ss / ff pre (short-form noisy benches: 60 slow, 60 fast, 14 tap periods) | `tests/test_rival_b.py` |
-| min_entropy | ss pre | `test_min_entropy_slowest_corner` |
-| bit_rate, core_current | tt / ss / ff post (noiseless resim windows) | `tests/test_rival_b_postlayout.py::test_post_layout` |
-| min_entropy | ss post: H_min at the pooled lower bound, from the committed `reports/rival_b_post_pool.csv` | `test_ss_post_layout_min_entropy_pooled` |
-| pool consistency gate (kappa_s within x1.4 of the pooled mean), vn_bias | ss post (short form: 200 slow periods, 6 tap periods) | `test_ss_post_layout_entropy`; the gate just past each side: `test_pool_gate_just_past_each_side`, `test_pool_gate_width_against_repeatability` |
-| vn_bias | tt / ff post | `test_post_layout_vn_bias` |
-| mc_spread (report) | ss post, 4 dice | `test_mc_post_short_ss` |
+| bit_rate, min_entropy, vn_bias | ss pre (short form `CI_PRE`: 60 slow, 10 tap, 60 fast-jitter periods, = the committed `ci` figures) | `tests/test_rival_b.py::test_short_form_ss` |
+| bit_rate, core_current, vn_bias | ff pre (the same, both tap benches) | `test_short_form_ff` |
+| bit_rate, core_current, vn_bias at tt pre; core_current at ss pre; solver floor at tt/ss/ff | the committed `reports/rival_b.md` (keys, code commit, H_min recomputed) | `test_committed_report` |
+| same key -> bit-identical waveform and figures, run1 -> another | ss pre slow bench, 40 periods, 3 runs | `test_same_key_bit_identical_other_run_differs` |
+| solver floor (noise x0) < 10 % of kappa^2 | ss pre, slow and fast-jitter benches at CI's lengths | `test_solver_floor_ss` |
+| planted fault: slow stage 0 4x wide | ss pre (same key as the sound bench) | `test_fault_wide_slow_stage_fails_bit_rate` |
+| kpex ports and ring nodes | layout | `test_kpex_ports_bound` (first, so kpex runs beside the pre-layout benches) |
+| bit_rate, core_current | ff post (the five noiseless resim windows) | `tests/test_rival_b_postlayout.py::test_post_layout_ff` |
+| bit_rate, core_current | tt / ss / ff pre and post (the committed `make rival_b-resim` table) | `test_committed_resim` |
+| bit_rate, vn_bias; the committed figures reproduced | ss post (short form `CI_POST`: 100 slow periods, 6 tap periods, = the committed `ci` figures; its f_slow within 0.2 % of the resim window's) | `test_ss_post_layout_reproduces_report` |
+| min_entropy ss post, vn_bias tt/ss/ff post, solver floor ss post | the committed `reports/rival_b_postlayout.json` (one seeded run per corner) | `test_committed_post_layout_report` |
+| mc_spread (report) | ss post, 3 dice + nominal; the MC deck holds no noise source | `test_mc_post_short_ss` |
 | min_entropy of every die | mc tt / ss / ff post (the committed 40 dice) | `tests/test_mismatch_dice.py` |
 | P1 one source, re-score, kappa report | committed reports | `tests/test_rival_b.py` (no ngspice) |
 
-Commands: `make rival_b`, `make rival_b-post`, `make rival_b-post-pool`, `make rival_b-mc-post-rescore`, `make rival_b-model`; CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
+Commands: `make rival_b`, `make rival_b-post`, `make rival_b-mc-post-rescore`, `make rival_b-model`; CI: `pytest -n 2 tests/test_rival_b.py tests/test_rival_b_postlayout.py`.
