@@ -364,6 +364,28 @@ CI_POST = dict(slow_periods=100, tap_periods=6, fast_periods=0)
 CI_POST_CORNERS = (spice.SLOW,)                 # the min_entropy row's corner
 
 
+# CI's short form against the committed figures of the same decks: bit-identical on one machine;
+# on another (another libm, another kpex run) the solver may take other steps, so kappa within
+# REL_KAPPA (well inside a short record's statistical error, 14-20 %) and the times (f_slow, the
+# tap delays) within REL_TIME
+REL_KAPPA, REL_TIME = 0.01, 0.001
+
+
+def same_figures(got: dict, ref: dict, rel_kappa: float = REL_KAPPA, rel_time: float = REL_TIME) -> list[str]:
+    """The figures of a short-form run (got: {slow: {f, kappa}, fast: {kappa, delays}}) that
+    differ from the committed ones (ref, the same shape) by more than the tolerances."""
+    out = []
+    for side, key, rel in (("slow", "kappa", rel_kappa), ("fast", "kappa", rel_kappa), ("slow", "f", rel_time)):
+        a, b = got[side][key], ref[side][key]
+        if (a == b == 0) or (b and abs(a / b - 1) <= rel):
+            continue
+        out.append(f"{side} {key} {a:.6g} vs committed {b:.6g}")
+    d, r = np.asarray(got["fast"]["delays"]), np.asarray(ref["fast"]["delays"])
+    if d.shape != r.shape or np.any(np.abs(d / r - 1) > rel_time):
+        out.append(f"tap delays {d} vs committed {r}")
+    return out
+
+
 def ci_pre(corner) -> dict:
     """CI's pre-layout short form at one corner (CI_PRE, key run0); the CLK-high
     tap bench (current weighting) at ff only, where core_current is held."""

@@ -214,28 +214,56 @@ def test_kappa_report_is_the_benches_figures():
 
 # --- the short forms: CI's seeded decks, their figures committed in reports/rival_b_benches.json
 BENCHES_JSON = paths.REPORTS / "rival_b_benches.json"
-# the same deck gives the same figures (test_same_key_bit_identical_other_run_differs); against the
-# committed figures of another machine (another libm) the solver may take other steps: kappa within
-# 1 % (a 60-period record's statistical error is ~20 %), times (f_slow, tap delays) within 0.1 %
-REL_KAPPA, REL_TIME = 0.01, 0.001
-
-
 def _committed():
     import json
     return {d["corner"]: d for d in json.loads(BENCHES_JSON.read_text())}
 
 
 def _reproduces(got, ref):
-    """CI's short form (got: SlowRes, FastRes) against its committed figures (ref: the json's 'ci' entry)."""
+    """CI's short form (got: SlowRes, FastRes) against its committed figures (ref: the json's 'ci' entry):
+    rival_b.same_figures (bit-identical here; REL_KAPPA / REL_TIME for another machine)."""
+    from dataclasses import asdict
     s, f = got
+    g = dict(slow=asdict(s), fast=asdict(f))
+    same = all(g[k][x] == ref[k][x] for k, x in (("slow", "kappa"), ("slow", "f"), ("fast", "kappa"), ("fast", "delays")))
     print(f"kappa_s {s.kappa!r} / committed {ref['slow']['kappa']!r}, kappa_f {f.kappa!r} / {ref['fast']['kappa']!r}, "
-          f"f_slow {s.f!r} / {ref['slow']['f']!r}: "
-          + ("identical" if (s.kappa, f.kappa, s.f, f.delays) == (ref['slow']['kappa'], ref['fast']['kappa'],
-                                                                 ref['slow']['f'], ref['fast']['delays']) else "differ"))
-    assert abs(s.kappa / ref["slow"]["kappa"] - 1) <= REL_KAPPA
-    assert abs(f.kappa / ref["fast"]["kappa"] - 1) <= REL_KAPPA
-    assert abs(s.f / ref["slow"]["f"] - 1) <= REL_TIME
-    assert np.allclose(f.delays, ref["fast"]["delays"], rtol=REL_TIME, atol=0), (f.delays, ref["fast"]["delays"])
+          f"f_slow {s.f!r} / {ref['slow']['f']!r}: " + ("identical" if same else "differ"))
+    bad = rb.same_figures(g, ref)
+    assert not bad, bad
+
+
+def test_reproduction_gate_just_past_each_side():
+    """rival_b.same_figures: a short form whose kappa_s, kappa_f, f_slow or one tap
+    delay sits just inside its tolerance (REL_KAPPA 1 %, REL_TIME 0.1 %) passes,
+    just past it (either side) fails; so does a record with fewer tap delays."""
+    ref = dict(slow=dict(kappa=3e-7, f=1.5e6), fast=dict(kappa=3e-8, delays=[1.7e-10, 1.6e-10] * 5))
+    import copy
+    assert rb.same_figures(ref, ref) == []
+    for side, key, rel in (("slow", "kappa", rb.REL_KAPPA), ("fast", "kappa", rb.REL_KAPPA), ("slow", "f", rb.REL_TIME)):
+        for sign in (1, -1):
+            for k, ok in ((0.99, True), (1.01, False)):
+                g = copy.deepcopy(ref)
+                g[side][key] *= 1 + sign * k * rel
+                assert (rb.same_figures(g, ref) == []) is ok, (side, key, sign, k)
+    for sign in (1, -1):
+        for k, ok in ((0.99, True), (1.01, False)):
+            g = copy.deepcopy(ref)
+            g["fast"]["delays"][3] *= 1 + sign * k * rb.REL_TIME
+            assert (rb.same_figures(g, ref) == []) is ok, (sign, k)
+    g = copy.deepcopy(ref)
+    g["fast"]["delays"] = g["fast"]["delays"][:8]
+    assert rb.same_figures(g, ref)
+
+
+def test_floor_gate_just_past():
+    """rival_b.floor_share against FLOOR_SHARE (10 % of the noisy kappa^2): a floor
+    just under passes the gate, just over fails, for the slow and the fast bench."""
+    k_s, k_f = 3e-7, 3e-8
+    for r, ok in ((0.099, True), (0.101, False)):
+        fl = dict(kappa_s=k_s * r ** 0.5, kappa_f=k_f * r ** 0.5)
+        sh = rb.floor_share(fl, k_s, k_f)
+        assert set(sh) == {"slow", "fast"}
+        assert all((v < rb.FLOOR_SHARE) is ok for v in sh.values()), sh
 
 
 def test_short_form_ss():
@@ -263,7 +291,7 @@ def test_short_form_ff():
     ref = _committed()[spice.corner_name(c)]["ci"]
     s, f = rb.run_corner(c, taps1=True, **rb.CI_PRE)
     _reproduces((s, f), ref)
-    assert abs((s.i_avg + f.i_avg) / ref["i_core"] - 1) <= REL_TIME
+    assert abs((s.i_avg + f.i_avg) / ref["i_core"] - 1) <= rb.REL_TIME
     name = spice.corner_name(c)
     recs = [figures.record("B", "bit_rate", name, s.f, "tests/test_rival_b.py seeded slow ring (CI_PRE)"),
             figures.record("B", "core_current", name, s.i_avg + f.i_avg,

@@ -170,11 +170,6 @@ def test_committed_post_layout_report():
     assert not bad, bad
 
 
-# A seeded deck gives bit-identical figures on one machine (tests/test_rival_b.py); against the
-# committed figures of another machine (another libm, another kpex run) the solver may take
-# other steps: kappa_s within 1 % (the statistical error of a 100-period record is ~14 %), the
-# times (f_slow, tap delays) within 0.1 %.
-REL_KAPPA, REL_TIME = 0.01, 0.001
 # the seeded slow bench (no flops behind the clock gate) against the whole-core resim window:
 # f_slow agrees to 0.03-0.08 % at tt/ss/ff (reports/rival_b_postlayout.md vs rival_b_signoff.md)
 REL_BENCH = 0.002
@@ -186,11 +181,11 @@ def test_ss_post_layout_reproduces_report(post):
     run0) on this run's kpex netlist must give the figures `make rival_b-post`
     committed for the same decks (kappa_s, f_slow, the 10 tap delays), so the
     row's min_entropy held from the report's full record
-    (test_committed_post_layout_report) is this code's.  Its f_slow is the ss
+    (test_committed_post_layout_report) is this code's (rival_b.same_figures:
+    bit-identical here, REL_KAPPA / REL_TIME for another machine).  Its f_slow is the ss
     bit_rate post-layout (the same as the whole-core resim window within
     REL_BENCH, checked against the committed table); vn_bias of 10^6 generator
     bits from this run is recorded."""
-    import numpy as np
     from shiver import rival_b as rb
     c = spice.SLOW
     n = spice.corner_name(c)
@@ -202,10 +197,8 @@ def test_ss_post_layout_reproduces_report(post):
     print(f"kappa_s {k!r} vs committed {k0!r} ({'identical' if same else f'{k / k0 - 1:+.2e}'}); full record "
           f"{full['slow']['kappa']!r}; f_slow {d['slow']['f']!r} vs {ref['slow']['f']!r}")
     assert d["periods"] == ref["periods"] and d["key"] == ref["key"] == full["key"]
-    assert abs(k / k0 - 1) <= REL_KAPPA, (k, k0)
-    assert abs(d["slow"]["f"] / ref["slow"]["f"] - 1) <= REL_TIME
-    assert np.allclose(d["fast"]["delays"], ref["fast"]["delays"], rtol=REL_TIME, atol=0), \
-        (d["fast"]["delays"], ref["fast"]["delays"])
+    bad = rb.same_figures(d, ref)          # kappa_f is 0 in both (no loaded fast-jitter bench)
+    assert not bad, bad
     resim, _ = committed_resim()
     f_resim = resim[n]["post-layout"]["f_slow"]
     assert abs(d["slow"]["f"] / f_resim - 1) <= REL_BENCH, (d["slow"]["f"], f_resim)
