@@ -1,4 +1,4 @@
-* rival C bench: one race (EN low -> high at t_en), transient, optional trnoise
+* rival C bench: one race (EN low -> high at t_en), transient, optional seeded noise sources
 * corner $corner  VDD=$vdd V  T=$temp C   ($note)
 * Bench-only watchdog (ideal elements, not in the core): w1 (w2) charges while
 * n0 is low (high) and is reset while n0 is high (low) or EN is low; the

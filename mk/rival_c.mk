@@ -1,8 +1,10 @@
 # Rival C (issue 8): edge-racing collapse core. Netlist/schematic/symbol are
 # written from shiver/rival_c.py sizes; benches in benches/rival_c_tran.tpl.
 #   rival_c         netlist + CI short form (tests/test_rival_c.py, ~7 min, 2 ngspice)
-#   rival_c-jitter  20 noisy races at tt + 4 at each extreme -> reports/rival_c_jitter.csv,
-#                   reports/rival_c.md (~25 min on a loaded machine, 2 ngspice)
+#   rival_c-jitter  20 seeded noisy races at tt + 10 at each extreme (keys
+#                   rival_c|race|pre|<corner>|run<k>) and one amplitude-0 race per corner
+#                   (the solver floor) -> reports/rival_c_jitter.csv, reports/rival_c.md
+#                   (46 ring-only races, 2 ngspice)
 #   rival_c-bits    behavioural generator on those figures -> reports/rival_c_bits.md
 #   rival_c-bits-dropovf  the same with timed-out runs giving no bit (a proposed fix)
 ALL_TARGETS += rival_c
@@ -12,7 +14,7 @@ rival_c-netlist: setup
 rival_c: rival_c-netlist
 	$(PY) -m pytest -q tests/test_rival_c.py
 rival_c-jitter: setup
-	$(PY) -m shiver.rival_c --jitter --runs 20 --runs-ext 4
+	$(PY) -m shiver.rival_c --jitter --runs 20 --runs-ext 10
 rival_c-bits: setup
 	$(PY) -m shiver.bitgen --corners $(CURDIR)/reports/rival_c_jitter.csv --n 1000000 \
 	    --out $(BUILD)/bits-c --report reports/rival_c_bits.md

@@ -198,11 +198,14 @@ def write_block(s: Size = DESIGN, d: Path = BLOCK):
 
 
 # ---------------------------------------------------------------- benches
-def noise_lines(s: Size, inv, nt: float, scale: float, w_ref=(150, 300)) -> list[str]:
-    """trnoise drain-current sources (bench copies only), one per ring MOS,
-    D to S, sized from the .noise of one reference inverter (`inv`, an
-    shiver.noise.InvNoise at wn/wp = w_ref, same L) with the white and flicker
-    PSD scaled by W/W_ref (drain noise ~ gm ~ W at equal bias)."""
+def noise_lines(s: Size, inv, nt: float, scale: float, key: str, w_ref=(150, 300)) -> list[str]:
+    """Seeded drain-current sources (bench copies only; shiver.noise.source,
+    stream key `key`|<device>), one per ring MOS, D to S, sized from the
+    .noise of one reference inverter (`inv`, an shiver.noise.InvNoise at
+    wn/wp = w_ref, same L) with the white and flicker PSD scaled by W/W_ref
+    (drain noise ~ gm ~ W at equal bias).  `scale` multiplies every amplitude
+    and is never part of the key: scale 0.1 is the same waveform x0.1, scale 0
+    the solver's floor with the same deck topology."""
     from . import noise
     out = []
     for kind, nm, pins, p in instances(s):
@@ -210,8 +213,15 @@ def noise_lines(s: Size, inv, nt: float, scale: float, w_ref=(150, 300)) -> list
             continue
         dev, wr = (inv.n, w_ref[0]) if kind == "n" else (inv.p, w_ref[1])
         d, _, src, _ = pins
-        out.append(f"I{nm} {d} {src} dc 0 " + noise.trnoise(dev, nt, scale * (p["w"] / wr) ** 0.5))
+        out.append(noise.source(nm, d, src, dev, nt, scale * (p["w"] / wr) ** 0.5, seed=key).rstrip("\n"))
     return out
+
+
+def race_key(corner, run, post: bool = False) -> str:
+    """The noise stream key of one noisy race: rival_c|race|<pre|post>|<corner
+    name>|run<k> (k the race index; never the amplitude scale or a path)."""
+    from . import spice
+    return f"rival_c|race|{'post' if post else 'pre'}|{spice.corner_name(corner)}|run{run}"
 
 
 def post_core(path, counter: bool = True) -> str:
@@ -229,28 +239,33 @@ def post_core(path, counter: bool = True) -> str:
 
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
-              seed=1, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
+              seed=None, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
               core=None, method=None) -> str:
     """One race.  tmax: max time step (default tstep); method: ngspice integration
     method (default trap; 'gear' for the coarse-step CI post-layout form); counter=False: ring and
     taps only (short form); t_idle: the bench watchdog stops the transient once
     n0 has not toggled for t_idle (collapse), so a run costs its own length.
     core: a post-layout `rc_core` text (post_core()) instead of the schematic's;
-    the noise sources go on the same named nets."""
+    the noise sources go on the same named nets.  inv/nt: seeded noise sources
+    (noise_lines); seed: their stream key (text), or a race index k for the key
+    race_key(corner, k, post) (rival_c|race|<pre|post>|<corner>|run<k>)."""
     from string import Template
     from . import spice
     c, v, t = corner
     post = core is not None
     core = core if post else subckt(s, "rc_core", counter=counter)
     if inv is not None:
-        core = re.sub(r"(?mi)^\.ends rc_core", lambda _: "\n".join(noise_lines(s, inv, nt, scale))
+        if seed is None:
+            raise paths.ShiverError("a noisy race needs its noise seed (a key or a race index)")
+        key = seed if isinstance(seed, str) else race_key(corner, int(seed), post)
+        core = re.sub(r"(?mi)^\.ends rc_core", lambda _: "\n".join(noise_lines(s, inv, nt, scale, key))
                       + "\n.ends rc_core", core)
     qs = " ".join(f"Q{i}" for i in range(NCNT))
     finals = [f"q{i}" for i in range(NCNT)] + ["ovf"] if counter else []
     deck = Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
         corner=c, vdd=v, temp=t, note="noisy" if inv else "noiseless", lib=spice.model_lib_line(c),
         core=core, t_en=t_en, qs=qs, cell="rc_core", iwd=f"{0.5e-12 / t_idle:.4g}",
-        opts=f"setseed {seed}" if inv else "", tstep=tstep, tstop=t_stop,
+        opts="", tstep=tstep, tstop=t_stop,
         tmax=f"0 {tmax or tstep}", finals="\n".join(
             f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
     if method:
@@ -405,6 +420,12 @@ class Corner:
     fc: float                  # device 1/f corner (reference inverter), Hz
     kappa_sep: float = float("nan")   # fitted white coefficient of the separation walk, sqrt(s)
     zeta_sep: float = float("nan")    # fitted flicker coefficient of the separation walk (dimensionless)
+    floor: "Race | None" = None       # race 0's noisy deck at scale 0: the solver's floor
+
+    def floor_ratio(self) -> float:
+        """(floor sigma_stage / noisy sigma_stage)^2 = the floor's share of kappa^2
+        (same stage delay): must stay below 0.1."""
+        return (floor_sigma(self.clean, self.floor, DESIGN.n_stages) / self.sigma_stage) ** 2
 
     @property
     def counts(self):
@@ -444,6 +465,21 @@ def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
     return float(np.std(d) / np.sqrt(S))
 
 
+def floor_sigma(clean: Race, floor: Race, S: int) -> float:
+    """The solver's jitter floor per stage: RMS lap-time deviation (not about
+    its mean: a systematic offset counts too) of a race with the noisy deck at
+    amplitude 0 (same sources, scale 0, same key) from the noiseless race, over
+    the laps sigma_from_laps uses, divided by sqrt(S)."""
+    dev = []
+    for a, b in ((floor.fall, clean.fall), (floor.rise, clean.rise)):
+        n = min(a.size, b.size) - 1
+        n = min(n, int(0.6 * min(clean.fall.size, clean.rise.size)))
+        if n > 2:
+            dev.append(np.diff(a[: n + 1]) - np.diff(b[: n + 1]))
+    d = np.concatenate(dev)
+    return float(np.sqrt(np.mean(d ** 2)) / np.sqrt(S))
+
+
 def fit_separation(clean: Race, noisy: list):
     """(kappa_sep, zeta_sep, dT, sd): the separation walk of the noisy races
     about the noiseless one, over the first 60 % of its laps (before the final
@@ -468,10 +504,12 @@ def fit_separation(clean: Race, noisy: list):
     return float(np.sqrt(step2 / clean.t_lap)), float(np.sqrt(drift2) / clean.t_lap), dT, sd
 
 
-def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs: int = 2,
-               scale: float = 1.0, reuse: bool = False) -> Corner:
-    """Noiseless race + `runs` noisy races (trnoise per device from .noise,
-    shiver.noise) at one corner, two ngspice processes at a time."""
+def run_corner(corner, runs: int = 20, s: Size = DESIGN, jobs: int = 2,
+               scale: float = 1.0, reuse: bool = False, floor: bool = True) -> Corner:
+    """Noiseless race + `runs` noisy races (seeded drain-current source per
+    device from .noise, shiver.noise; race k: key race_key(corner, k)) at one
+    corner, two ngspice processes at a time; floor: race 0's deck at scale 0
+    too (the solver's jitter floor, Corner.floor_ratio)."""
     from concurrent.futures import ThreadPoolExecutor
     from . import noise, spice
     clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False, reuse=reuse)
@@ -479,15 +517,18 @@ def run_corner(corner, runs: int = 20, s: Size = DESIGN, seed0: int = 1000, jobs
     inv = inv_noise(corner, t_stage)
     nt = noise.nt_for_delay(t_stage)
     cn = spice.corner_name(corner)
-    go = lambda k: race(corner, s, name=f"rc_noisy_{cn}_{k}", t_stop=T_STOP, tstep=TMAX,
-                        counter=False, inv=inv, nt=nt, scale=scale, seed=seed0 + k, reuse=reuse)
+    go = lambda k, sc=scale, tag="noisy": race(
+        corner, s, name=f"rc_{tag}_{cn}_{k}", t_stop=T_STOP, tstep=TMAX, counter=False, inv=inv,
+        nt=nt, scale=sc, seed=k, reuse=reuse)
     with ThreadPoolExecutor(jobs) as ex:
+        fl = ex.submit(go, 0, 0.0, "floor") if floor else None
         noisy = list(ex.map(go, range(runs)))
+        fl = fl.result() if fl else None
     _, d = drift_fit(clean)
     sig = sigma_from_laps(clean, noisy, s.n_stages)
     ks, zs, _, _ = fit_separation(clean, noisy)
     return Corner(corner, clean, noisy, sig, t_stage, clean.count * abs(d), d,
-                  max(inv.n.fc, inv.p.fc), ks, zs)
+                  max(inv.n.fc, inv.p.fc), ks, zs, fl)
 
 
 CSV_HEAD = ("rival,corner,f_fast,f_slow,kappa,zeta,t_tap,n_taps,tap_sigma,n_stages,"
@@ -534,14 +575,12 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
                   reuse: bool = False) -> str:
     """Noisy races per corner -> reports/rival_c_jitter.csv (bitgen rows) and
     reports/rival_c.md (counts, spread against the model, sigma, drift)."""
-    import time
     from . import jitter, spice
     corners = corners or spice.SHORT_CORNERS
     out = out or paths.REPORTS
-    res = {}
-    for c in corners:
-        t0 = time.time()
-        res[c] = (run_corner(c, runs if c == spice.TT else runs_ext, jobs=jobs, reuse=reuse), time.time() - t0)
+    commit = paths.code_commit()
+    res = {c: (run_corner(c, runs if c == spice.TT else runs_ext, jobs=jobs, reuse=reuse), None)
+           for c in corners}
     # corners not rerun keep their rows of the committed csv / md (a partial rerun)
     kept, kept_md = _kept_rows(out, [spice.corner_name(c) for c in corners])
     # the kept LSBs are fixed by the slowest corner (one design for all corners)
@@ -549,11 +588,14 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
     seeds = {r["corner"]: r["seed"] for r in _read_csv_rows(out)}
     rows, md = [], [
         "# Rival C: collapse count, per-stage jitter and drift per corner", "",
-        f"Command: `python -m shiver.rival_c --jitter --runs {runs}`.  Design {asdict(DESIGN)}.",
+        f"Command: `python -m shiver.rival_c --jitter --runs {runs} --runs-ext {runs_ext}` "
+        f"(`make rival_c-jitter`), code commit {commit}.  Design {asdict(DESIGN)}.",
         "Noiseless race: count of counter clock edges (tap) until collapse, drift = linear fit of "
         "the separation over the first 20 laps, d0 = count x |drift| (usable separation).  Noisy: "
-        "trnoise drain-current source per ring device sized from .noise of one reference inverter "
-        "(shiver.noise), one seed per run.  sigma_stage from the noisy lap times against the "
+        "seeded drain-current source per ring device (shiver.noisesrc: numpy white + Kasdin 1/f, "
+        "the trnoise PSD) sized from .noise of one reference inverter (shiver.noise); race k of a "
+        "corner draws the streams of key rival_c|race|pre|<corner>|run<k>|<device> "
+        "(rival_c.race_key), so every figure here reproduces bit for bit from this commit.  sigma_stage from the noisy lap times against the "
         "noiseless ones.  Model: 004 eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
         "with (d0, drift, sigma_stage, S).  Fitted (fit_separation): the noisy separation walk "
         "about the noiseless one over the first 60 % of its laps, from its per-lap changes: "
@@ -561,20 +603,26 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
         "the steps, i.e. the two terms of sigma^2 = kappa_sep^2 dT + zeta_sep^2 dT^2 (white + "
         "flicker); these drive the generator "
         "(rival_c_jitter.csv: kappa = kappa_sep/sqrt2, zeta = zeta_sep/sqrt2, times u); only "
-        "the white part counts toward H_min.", "",
+        "the white part counts toward H_min.  Solver floor: race 0's deck at amplitude 0 (same "
+        "sources and key, scale 0) against the noiseless race: floor sigma_stage = RMS lap deviation "
+        "/ sqrt(S) over the same laps (floor_sigma); its share of kappa^2 = (floor / sigma_stage)^2 "
+        "must stay < 10 % (tests/test_rival_c.py holds it at the slowest corner).", "",
         "| corner | lap | count (noiseless) | drift ps/lap | d0 ps | sigma_stage fs | runs | "
-        "mean count (noisy) | sd count (noisy) | sd model | H_min model, n_lsb | bit rate | I avg (ring only) | wall s | "
-        "kappa_sep fitted (white) | kappa_sep from sigma_stage | zeta_sep fitted |",
-        "|" + "---|" * 17]
-    for c, (r, wall) in res.items():
+        "mean count (noisy) | sd count (noisy) | sd model | H_min model, n_lsb | bit rate | I avg (ring only) | "
+        "kappa_sep fitted (white) | kappa_sep from sigma_stage | zeta_sep fitted | floor sigma_stage fs "
+        "(count) | floor share of kappa^2 |",
+        "|" + "---|" * 18]
+    for c, (r, _) in res.items():
         k = r.counts
         m, lam = r.model()
         h = jitter.hmin_C(m, lam, n_lsb)
         md.append(f"| {spice.corner_name(c)} | {r.clean.t_lap * 1e12:.0f} ps | {r.clean.count} | "
                   f"{r.drift * 1e12:.2f} | {r.d0 * 1e12:.0f} | {r.sigma_stage * 1e15:.0f} | {k.size} | "
                   f"{k.mean():.1f} | {k.std(ddof=1):.2f} | {r.sd_model():.2f} | {h:.3f} ({n_lsb}) | "
-                  f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | {wall:.0f} | "
-                  f"{r.kappa_sep:.3g} | {r.sigma_stage * np.sqrt(2 / r.t_stage):.3g} | {r.zeta_sep:.3g} |")
+                  f"{r.bit_rate(n_lsb) / 1e6:.1f} Mbit/s | {r.i_avg() * 1e6:.1f} uA | "
+                  f"{r.kappa_sep:.3g} | {r.sigma_stage * np.sqrt(2 / r.t_stage):.3g} | {r.zeta_sep:.3g} | "
+                  + (f"{floor_sigma(r.clean, r.floor, DESIGN.n_stages) * 1e15:.2f} ({r.floor.count}) | "
+                     f"{r.floor_ratio():.2e} |" if r.floor else "- | - |"))
         md.append("")
         row = csv_row(r, n_lsb, 300 + len(rows) + 1).split(",")
         row[14] = seeds.get(row[1]) or row[14]     # the row's committed bitgen seed
@@ -720,15 +768,21 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
         cl = res[slow]["post"]["race"]
         inv = inv_noise(slow, cl.t_lap / DESIGN.n_stages)
         nt = noise.nt_for_delay(cl.t_lap / DESIGN.n_stages)
-        go = lambda k: race(slow, name=f"rc_post_noisy_{k}", t_stop=T_STOP, tstep=TMAX, counter=True,
-                            inv=inv, nt=nt, seed=700 + k, core=full_post)
+        go = lambda k, sc=1.0, tag="noisy": race(
+            slow, name=f"rc_post_{tag}_{k}", t_stop=T_STOP, tstep=TMAX, counter=True, inv=inv, nt=nt,
+            scale=sc, seed=k, core=full_post)
         with ThreadPoolExecutor(2) as ex:
+            fl = ex.submit(go, 0, 0.0, "floor")
             noisy = list(ex.map(go, range(noisy_runs)))
+            fl = fl.result()
         sig = sigma_from_laps(cl, noisy, DESIGN.n_stages)
+        fsig = floor_sigma(cl, fl, DESIGN.n_stages)
         _, dr = drift_fit(cl)
         m, lam = jitter.collapse_params(cl.count * abs(dr), abs(dr), sig, DESIGN.n_stages)
         ent = dict(sigma=sig, mean=m, sd=jitter.collapse_sd(m, lam), h=jitter.hmin_C(m, lam, 1),
-                   counts=[r.count + 256 * r.ovf for r in noisy])
+                   counts=[r.count + 256 * r.ovf for r in noisy], floor_sigma=fsig,
+                   floor_count=fl.count + 256 * fl.ovf, floor_share=(fsig / sig) ** 2,
+                   keys=race_key(slow, 0, post=True)[:-1] + f"0..{noisy_runs - 1}")
     rows = ["| corner | count pre | count post | window 40-160 (post) | lap pre/post ps | drift pre/post "
             "ps/lap (first 20 laps) | separation start/end post ps | bit rate post | I_core post | "
             "current row |", "|" + "---|" * 10]
@@ -757,12 +811,16 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
           "the collapsed race's own supply charge (ring + counter) once per run period "
           f"T_RUN = {T_RUN * 1e9:.0f} ns; a race that does not collapse: the core running 40 laps, "
           "all period.  Bit rate: "
-          "1 LSB per T_RUN when a 256-lap timeout fits T_RUN.", "", *rows, ""]
+          f"1 LSB per T_RUN when a 256-lap timeout fits T_RUN.  Code commit {paths.code_commit()}.",
+          "", *rows, ""]
     if ent:
         md += [f"Noisy races on the extracted netlist at {spice.corner_name(slow)}: "
                f"{noisy_runs} runs, counts {' '.join(map(str, ent['counts']))}; sigma_stage "
                f"{ent['sigma'] * 1e15:.0f} fs; model (004 eqs. 8-9) mean {ent['mean']:.1f}, sd "
-               f"{ent['sd']:.2f}; **H_min (1 LSB) {ent['h']:.3f}** (spec >= 0.9).", ""]
+               f"{ent['sd']:.2f}; **H_min (1 LSB) {ent['h']:.3f}** (spec >= 0.9).  Seeded noise "
+               f"(shiver.noisesrc), stream keys {ent['keys']} (+ |<device>).  Solver floor (run 0's "
+               f"deck at amplitude 0): sigma_stage {ent['floor_sigma'] * 1e15:.2f} fs, count "
+               f"{ent['floor_count']}, share of kappa^2 {ent['floor_share']:.2e} (< 0.1 required).", ""]
         js["entropy_slowest"] = ent
     elif slow in res:
         md += [f"No post-layout H_min at {spice.corner_name(slow)}: the extracted race does not collapse there.", ""]
