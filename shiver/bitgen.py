@@ -355,8 +355,8 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
     out = ["# Bit streams from the behavioural generators", "",
            f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
            + ("  (**placeholders**, not extracted)" if src == NOMINAL_CSV else ""),
-           f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}; "
-           f"generation + tests: {seconds:.0f} s.  Command: `make bits`.", ""] + (
+           f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}.  "
+           "Command: `make bits`.", ""] + (
            ["**C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a "
             "proposed design fix, behavioural only -- the core as built outputs the saturated "
             "count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.",

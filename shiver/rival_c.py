@@ -651,6 +651,28 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
 
 
 
+def committed_jitter(path=None) -> dict:
+    """{corner name: dict(counts, sigma_fs, floor_fs, floor_count)} of the committed
+    reports/rival_c.md (jitter_report): per-run noisy counts (race k = key
+    race_key(corner, k)), sigma_stage and the amplitude-0 floor race."""
+    lines = Path(path or paths.REPORTS / "rival_c.md").read_text().splitlines()
+    head = next(x for x in lines if x.startswith("| corner |"))
+    cols = [c.strip() for c in head.strip("|").split("|")]
+    out = {}
+    for x in lines:
+        if x.startswith("| mos_"):
+            v = dict(zip(cols, (c.strip() for c in x.strip("|").split("|"))))
+            fl = v.get("floor sigma_stage fs (count)", "-")
+            out[v["corner"]] = dict(sigma_fs=float(v["sigma_stage fs"]), counts=[],
+                                    floor_fs=float(fl.split()[0]) if fl != "-" else float("nan"),
+                                    floor_count=int(fl.split()[1].strip("()")) if fl != "-" else -1)
+        if x.startswith("Counts per run: "):
+            for part in x[len("Counts per run: "):].split(";"):
+                name, vals = part.split(":")
+                out[name.strip()]["counts"] = [int(k) for k in vals.split()]
+    return out
+
+
 def _read_csv_rows(out) -> list[dict]:
     f = Path(out) / "rival_c_jitter.csv"
     return paths.csv_rows(f) if f.exists() else []
@@ -832,6 +854,58 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
 
 
 
+# ---------------------------------------------------------------- counter races
+COUNTER_MD = "rival_c_counter.md"
+
+
+def counter_report(corners=None, out=None) -> str:
+    """The full core with its dfrbp_1 counter (noiseless, max step TMAX) against
+    the ring-only short form at tt, ss, ff: counter count, tap-edge count,
+    supply charge per race -> core current per T_RUN -> reports/rival_c_counter.md.
+    CI (tests/test_rival_c.py) re-runs ff and must reproduce its row exactly."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import spice
+    corners = corners or spice.SHORT_CORNERS
+    commit = paths.code_commit()
+
+    def one(job):
+        c, cnt = job
+        tag = "counter" if cnt else "clean"
+        return race(c, name=f"rc_{tag}_{spice.corner_name(c)}", t_stop=T_STOP, tstep=TMAX, counter=cnt)
+    jobs = [(c, True) for c in corners] + [(c, False) for c in corners]
+    with ThreadPoolExecutor(2) as ex:
+        res = dict(zip(jobs, ex.map(one, jobs)))
+    md = ["# Rival C: the counter race (whole core with its dfrbp_1 counter), pre-layout", "",
+          f"Command: `make rival_c-counter` (`python -m shiver.rival_c --counter`), code commit {commit}.  "
+          "Noiseless race bench (benches/rival_c_tran.tpl, watchdog stop at collapse, max step "
+          f"{TMAX * 1e12:.0f} ps, T_STOP {T_STOP * 1e9:.0f} ns): the whole core (counter flops in, count "
+          "read from the flops) and the ring-only short form (count = the counter's clock edges at "
+          f"tapb).  Core current = the counter race's supply charge per run period T_RUN = "
+          f"{T_RUN * 1e9:.0f} ns.  tests/test_rival_c.py re-runs ff (the highest current and longest "
+          "count) and must reproduce its row exactly (noiseless: the same deck, the same figures).", "",
+          "| corner | count (counter) | OVF | count (ring-only) | charge fC | I_core uA | lap ps |",
+          "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        a, b = res[(c, True)], res[(c, False)]
+        md.append(f"| {spice.corner_name(c)} | {a.count} | {int(a.ovf)} | {b.count + 256 * b.ovf} | "
+                  f"{a.q_run * 1e15:.6g} | {a.q_run / T_RUN * 1e6:.3f} | {a.t_lap * 1e12:.1f} |")
+    out = Path(out or paths.REPORTS)
+    (out / COUNTER_MD).write_text("\n".join(md) + "\n")
+    return "\n".join(md)
+
+
+def committed_counter(path=None) -> dict:
+    """{corner name: dict(count, ovf, ring_count, q_fc, commit)} of the committed
+    reports/rival_c_counter.md."""
+    text = Path(path or paths.REPORTS / COUNTER_MD).read_text()
+    commit = re.search(r"code commit (\S+?)\.", text).group(1)
+    out = {}
+    for m in re.finditer(r"^\| (mos_\S+) \| (\d+) \| (\d) \| (\d+) \| ([\d.e+-]+) \|", text, re.M):
+        out[m.group(1)] = dict(count=int(m.group(2)), ovf=bool(int(m.group(3))), ring_count=int(m.group(4)),
+                               q_fc=float(m.group(5)), commit=commit)
+    return out
+
+
 # ---------------------------------------------------------------- Monte Carlo
 def mc_race(seed: int, corner, t_stop: float, name: str) -> Race:
     """One noiseless ring-only race with the kit mismatch library
@@ -937,7 +1011,12 @@ if __name__ == "__main__":
         ap.add_argument("--post", action="store_true", help="post-layout re-simulation (table on stdout)")
         ap.add_argument("--noisy-runs", type=int, default=4, help="post: noisy races at the slowest corner")
         ap.add_argument("--mc", action="store_true", help="40-run fixed-seed MC -> reports/rival_c_mc.md")
+        ap.add_argument("--counter", action="store_true",
+                        help="counter races at tt/ss/ff -> reports/rival_c_counter.md")
         a = ap.parse_args()
+        if a.counter:
+            print(counter_report())
+            raise SystemExit(0)
         if a.post:
             print(post_report(noisy_runs=a.noisy_runs))
             raise SystemExit(0)

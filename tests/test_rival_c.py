@@ -4,30 +4,41 @@ for the CI spec table (shiver.figures):
 * netlist = schematic, block file current, no ideal element in the core;
 * noiseless race (short-form bench: ring + taps, no counter flops, watchdog
   stop at collapse) at tt and the two extremes: collapse count against the
-  count window, bit rate (n_lsb per run period, the 255-lap timeout must fit
+  count window, bit rate (n_lsb per run period, the 256-lap timeout must fit
   the period);
-* the full core with its sg13g2_dfrbp_1 counter at tt and the two extremes: the counter's
-  own count agrees with the tap-edge count, core current per run period;
-* noisy races (trnoise per device from .noise) at the slowest corner: per-stage
-  jitter -> model min-entropy of the kept LSBs (004 eqs. 8-9, jitter.hmin_C);
+* the full core with its sg13g2_dfrbp_1 counter at ff (the spec's worst for
+  core_current, and the longest count: the most counter clock edges): the
+  counter's own count agrees with the tap-edge count, core current per run
+  period; tt and ss are read from the committed reports/rival_c_counter.md
+  (`make rival_c-counter`, the same bench at all three corners), whose ff row
+  the CI race must reproduce exactly (a noiseless deck: bit-identical);
+* seeded noisy races (shiver.noisesrc, keys rival_c|race|pre|<corner>|run<k>)
+  at the slowest corner: per-stage jitter -> model min-entropy of the kept LSBs
+  (004 eqs. 8-9, jitter.hmin_C); the same key gives a bit-identical race twice,
+  another run index another one; the races and the amplitude-0 race (the
+  solver floor, held below 10 % of kappa^2) are the decks of the committed
+  reports/rival_c.md, whose figures they must reproduce;
 * planted fault: one ring inverter widened 4x moves the count out of its window.
 
-Two ngspice processes at a time; ~7 min on two cores.  A noiseless count is
-the designed drift plus device skews: never entropy.
+Every race runs once per pytest run (`_once`: a file lock per race shared by
+the xdist workers), one ngspice per worker.  Cost: ~705 s of ngspice in all
+(the ff counter race 384 s of it), measured on this machine.  A noiseless
+count is the designed drift plus device skews: never entropy.
 """
 from __future__ import annotations
 
+import functools
+import pickle
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from shiver import figures, jitter, noise, paths, rival_c as rc, spice, unmet
+from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
 
 N_LSB = 1            # kept LSBs per run (reports/rival_c.md: n_lsb_for at the slowest corner)
-NOISY_RUNS = 2       # short form: per-stage sigma from 2 noisy races at the slowest corner
+NOISY_RUNS = 2       # short form: per-stage sigma from noisy races 0 and 1 at the slowest corner
 FAULT = replace(rc.DESIGN, wide_stage=3)
 SRC = "tests/test_rival_c.py short form"
 
@@ -61,93 +72,172 @@ def test_fault_is_a_4x_stage():
 
 
 # ------------------------------------------------------------------ ngspice
-def _clean(corner, s=rc.DESIGN, tag=""):
-    return rc.race(corner, s, name=f"ci_rc_clean{tag}_{spice.corner_name(corner)}",
-                   t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False)
+SLOW = spice.SLOW
 
 
-@pytest.fixture(scope="module")
-def sims():
-    """All short-form runs of this module, two ngspice processes at a time:
-    worker 1 the three counter races (tt and the extremes), worker 2 the ring-only races."""
-    def counters():
-        return {c: rc.race(c, name=f"ci_rc_counter_{spice.corner_name(c)}", t_stop=rc.T_STOP,
-                           tstep=rc.TMAX, counter=True) for c in spice.SHORT_CORNERS}
+def _once(name, make):
+    """make() once per pytest run, shared by the xdist workers under a file
+    lock per item (signoff.once_per_run): no race is run twice in one run, and
+    a worker waits only for an item another worker is running."""
+    pk = paths.BUILD / "ci_rc" / name / "result.pkl"
 
-    def rings():
-        out = {c: _clean(c) for c in spice.SHORT_CORNERS}
-        out["fault"] = _clean(spice.TT, FAULT, "_fault")
-        cl = out[spice.SLOW]
-        nt = noise.nt_for_delay(cl.t_lap / rc.DESIGN.n_stages)
-        inv = rc.inv_noise(spice.SLOW, cl.t_lap / rc.DESIGN.n_stages)
-        out["noisy"] = [rc.race(spice.SLOW, name=f"ci_rc_noisy_{k}", t_stop=rc.T_STOP,
-                                tstep=rc.TMAX, counter=False, inv=inv, nt=nt, seed=500 + k)
-                        for k in range(NOISY_RUNS)]
-        return out
+    def mk(rerun):
+        if rerun or not pk.exists():
+            pk.write_bytes(pickle.dumps(make()))
+        return pickle.loads(pk.read_bytes())
+    return signoff.once_per_run(pk.parent, mk)
 
-    with ThreadPoolExecutor(2) as ex:
-        fc, fr = ex.submit(counters), ex.submit(rings)
-        return fr.result(), fc.result()
+
+@functools.cache
+def clean(corner, s=rc.DESIGN, tag=""):
+    """Noiseless ring-only race (the short-form bench)."""
+    name = f"ci_rc_clean{tag}_{spice.corner_name(corner)}"
+    return _once(name, lambda: rc.race(corner, s, name=name, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False))
+
+
+@functools.cache
+def counter(corner):
+    """The full core with its dfrbp_1 counter (noiseless)."""
+    name = f"ci_rc_counter_{spice.corner_name(corner)}"
+    return _once(name, lambda: rc.race(corner, name=name, t_stop=rc.T_STOP, tstep=rc.TMAX, counter=True))
+
+
+@functools.cache
+def noise_of(corner):
+    """(inv, nt): the seeded sources' sizing from the noiseless race's stage delay."""
+    t_stage = clean(corner).t_lap / rc.DESIGN.n_stages
+    return rc.inv_noise(corner, t_stage), noise.nt_for_delay(t_stage)
+
+
+@functools.cache
+def noisy(corner, k, scale=1.0, tag=""):
+    """Seeded noisy race k (key rc.race_key(corner, k)); scale 0: the solver floor.
+    The deck of `make rival_c-jitter`'s race k (and floor) at this corner."""
+    inv, nt = noise_of(corner)
+    name = f"ci_rc_noisy{tag}_{spice.corner_name(corner)}_{k}_s{scale:g}"
+    return _once(name, lambda: rc.race(corner, name=name, t_stop=rc.T_STOP, tstep=rc.TMAX,
+                                       counter=False, inv=inv, nt=nt, scale=scale, seed=k))
+
+
+def _hold_all(recs):
+    bad = unmet.misses(recs)
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_count_window(sims, corner):
-    r = sims[0][corner]
+def test_count_window_and_bit_rate(corner):
+    """Noiseless ring-only race: the collapse count against the window, and
+    n_lsb per run period (the period must hold a full 256-lap timeout and the
+    reset).  A noiseless count is one fixed number: no draw-to-draw error."""
+    r = clean(corner)
     k = r.count + 256 * r.ovf
     cn = spice.corner_name(corner)
-    figures.hold("C", "rival_c_count_window", cn, k, SRC + " (noiseless)", passed=False if r.ovf else None)
-
-
-@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_bit_rate(sims, corner):
-    """n_lsb per run period; the period must hold a full 256-lap timeout and the reset."""
-    r = sims[0][corner]
     fits = rc.timeout_fits(r.t_lap)
-    rate = N_LSB / rc.T_RUN if fits else 0.0
-    figures.hold("C", "bit_rate", spice.corner_name(corner), rate,
-                 f"{SRC}: lap {r.t_lap * 1e12:.0f} ps, 256-lap timeout {'fits' if fits else 'DOES NOT FIT'} "
-                 f"T_RUN {rc.T_RUN * 1e9:.0f} ns")
+    _hold_all([
+        figures.record("C", "rival_c_count_window", cn, k, SRC + " (noiseless)",
+                       passed=False if r.ovf else None),
+        figures.record("C", "bit_rate", cn, N_LSB / rc.T_RUN if fits else 0.0,
+                       f"{SRC}: lap {r.t_lap * 1e12:.0f} ps, 256-lap timeout "
+                       f"{'fits' if fits else 'DOES NOT FIT'} T_RUN {rc.T_RUN * 1e9:.0f} ns")])
 
 
-@pytest.mark.parametrize("corner", spice.SHORT_CORNERS, ids=spice.corner_name)
-def test_counter_and_core_current(sims, corner):
-    """The full core (dfrbp_1 counter): its count agrees with the ring-only
-    tap-edge count within 1 (the last, shrinking pulse), and one race's supply
-    charge per run period holds core_current."""
-    full, ring = sims[1][corner], sims[0][corner]
+COUNTER_MD = paths.REPORTS / "rival_c_counter.md"
+
+
+def test_counter_and_core_current():
+    """The full core (dfrbp_1 counter) at ff: its count agrees with the
+    ring-only tap-edge count within 1 (the last, shrinking pulse), one race's
+    supply charge per run period holds core_current, and the committed
+    reports/rival_c_counter.md ff row is reproduced exactly (count, charge to
+    4 digits); that report's tt and ss rows are held against core_current too."""
+    ff = spice.FAST
+    full = counter(ff)                      # the long race first, the shared one after
+    ring = clean(ff)
     assert not full.ovf and abs(full.count - ring.count) <= 1, (full.count, ring.count)
+    com = rc.committed_counter(COUNTER_MD)
+    cn = spice.corner_name(ff)
     i = full.q_run / rc.T_RUN
-    pts = len(spice.read_wrdata(paths.WORK / f"ci_rc_counter_{spice.corner_name(corner)}" / "race.dat"))
-    print(f"count {full.count} (ring-only {ring.count}), I {i * 1e6:.2f} uA, {pts} time points")
-    figures.hold("C", "core_current", spice.corner_name(corner), i, SRC + " (with counter)")
+    print(f"{cn}: count {full.count} (ring-only {ring.count}), I {i * 1e6:.3f} uA; committed {com[cn]}")
+    assert com[cn]["count"] == full.count and f"{full.q_run * 1e15:.4g}" == f"{com[cn]['q_fc']:.4g}", com[cn]
+    recs = [figures.record("C", "core_current", cn, i, SRC + " (with counter)")]
+    for c in spice.SHORT_CORNERS:
+        n = spice.corner_name(c)
+        if n == cn:
+            continue
+        d = com[n]
+        assert d["commit"] and abs(d["count"] - d["ring_count"]) <= 1, (n, d)
+        recs.append(figures.record("C", "core_current", n, d["q_fc"] * 1e-15 / rc.T_RUN,
+                                   f"{COUNTER_MD.relative_to(paths.ROOT)} (make rival_c-counter, "
+                                   f"code {d['commit']}): count {d['count']} (ring-only {d['ring_count']})"))
+    _hold_all(recs)
 
 
-def _hmin_slowest(sims):
-    rings = sims[0]
-    cl = rings[spice.SLOW]
+def _hmin_slowest():
+    races = [noisy(SLOW, k) for k in range(NOISY_RUNS)]
+    cl = clean(SLOW)
     S = rc.DESIGN.n_stages
-    sig = rc.sigma_from_laps(cl, rings["noisy"], S)
+    sig = rc.sigma_from_laps(cl, races, S)
     _, d = rc.drift_fit(cl)
     m, lam = jitter.collapse_params(cl.count * abs(d), abs(d), sig, S)
-    return jitter.hmin_C(m, lam, N_LSB), sig, m, lam
+    return jitter.hmin_C(m, lam, N_LSB), sig, m, lam, races
 
 
-def test_min_entropy_slowest_corner(sims):
-    h, sig, m, lam = _hmin_slowest(sims)
-    figures.hold("C", "min_entropy", "slowest " + spice.corner_name(spice.SLOW), h,
-                 f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} noisy races, "
-                 f"mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
-
-
-def test_noisy_sigma_near_model(sims):
-    """Per-stage jitter from the noisy laps within a factor 2 of the hand model
-    figure of the kit devices (reports/rival_c.md has the 20-run comparison)."""
-    _, sig, _, _ = _hmin_slowest(sims)
+def test_min_entropy_slowest_corner():
+    """Model min-entropy (1 LSB) at the slowest corner from seeded races 0 and 1,
+    and the per-stage jitter within a factor ~2 of the hand model figure of the
+    kit devices (reports/rival_c.md has the 10-run comparison).  Statistical
+    error of sigma_stage from 2 races (~2 x 2 x 24 lap deviations): ~7 %; H_min
+    stays >= 0.99 for sigma_stage down to 0.8x (printed)."""
+    h, sig, m, lam, races = _hmin_slowest()
+    h08 = jitter.hmin_C(*jitter.collapse_params(m * abs(rc.drift_fit(clean(SLOW))[1]),
+                                                abs(rc.drift_fit(clean(SLOW))[1]), 0.8 * sig,
+                                                rc.DESIGN.n_stages), N_LSB)
+    keys = rc.race_key(SLOW, 0)[:-1] + f"0..{NOISY_RUNS - 1}"
+    print(f"sigma_stage {sig * 1e15:.1f} fs, H_min {h:.4f} (at 0.8 sigma {h08:.4f}), counts "
+          f"{[r.count for r in races]}, keys {keys}")
     assert 0.05e-12 < sig < 2e-12, sig
+    figures.hold("C", "min_entropy", "slowest " + spice.corner_name(SLOW), h,
+                 f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} seeded noisy races "
+                 f"(keys {keys}), mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
 
 
-def test_fault_wide_stage_leaves_window(sims):
-    r = sims[0]["fault"]
+def test_seeded_race_reproducible():
+    """Same key -> bit-identical race (count and every lap time) on two runs of
+    one deck in two run folders; another run index -> another race; and the
+    committed reports/rival_c.md (the same decks) reproduced: its counts of
+    races 0 and 1 at the slowest corner."""
+    a, b = noisy(SLOW, 0, tag="_again"), noisy(SLOW, 0)
+    other = noisy(SLOW, 1)
+    assert a.count == b.count and np.array_equal(a.fall, b.fall) and np.array_equal(a.rise, b.rise)
+    k = min(a.fall.size, other.fall.size)
+    assert not np.array_equal(a.fall[:k], other.fall[:k]), "run 1 drew run 0's streams"
+    com = rc.committed_jitter()[spice.corner_name(SLOW)]
+    print(f"counts run0 {a.count} (twice), run1 {other.count}; committed {com['counts'][:2]}")
+    assert [a.count, other.count] == com["counts"][:2], com["counts"]
+
+
+def test_solver_floor():
+    """Race 0's noisy deck at amplitude 0 (same sources and key, scale 0) against
+    the noiseless race: the solver's own lap jitter (floor_sigma) holds < 10 %
+    of the noisy kappa^2 (same stage delay: (floor / sigma_stage)^2), and its
+    count is the noiseless count; the committed report's floor is reproduced."""
+    fl, cl = noisy(SLOW, 0, scale=0.0), clean(SLOW)
+    _, sig, *_ = _hmin_slowest()
+    f = rc.floor_sigma(cl, fl, rc.DESIGN.n_stages)
+    share = (f / sig) ** 2
+    com = rc.committed_jitter()[spice.corner_name(SLOW)]
+    print(f"floor sigma_stage {f * 1e15:.3f} fs (count {fl.count}) vs noisy {sig * 1e15:.1f} fs: share of "
+          f"kappa^2 {share:.2e}; committed floor {com['floor_fs']} fs ({com['floor_count']})")
+    figures.record("C", "solver_floor", spice.corner_name(SLOW), share,
+                   f"{SRC}: (floor sigma_stage {f * 1e15:.2f} fs / noisy {sig * 1e15:.0f} fs)^2, amplitude-0 race "
+                   f"(key {rc.race_key(SLOW, 0)})", scope=f"solver floor {spice.corner_name(SLOW)} pre",
+                   passed=share < 0.1, limit="< 0.1 of kappa^2")
+    assert share < 0.1 and fl.count == cl.count, (share, fl.count, cl.count)
+    assert f"{f * 1e15:.2f}" == f"{com['floor_fs']:.2f}" and fl.count == com["floor_count"], com
+
+
+def test_fault_wide_stage_leaves_window():
+    r = clean(spice.TT, FAULT, "_fault")
     k = r.count + 256 * r.ovf
     unmet.hold(figures.fault("C", "wide_stage_x4", "rival_c_count_window", spice.corner_name(spice.TT), k,
                                f"{SRC}: ring stage 3 4x wide (noiseless race)"))

@@ -1,55 +1,40 @@
 """Rival C (issue 8) post-layout: the kpex 2.5D netlist of blocks/rival_c/layout.py,
 the whole extracted core with its counter flops (the ring-only form leaves the
-counter's wires floating, which couples ring nodes: a bench artefact, notes.md),
-one noiseless race per corner at tt and the two extremes; figures recorded as
-"<corner> post-layout" for the CI spec table (shiver.figures), pass or fail:
+counter's wires floating, which couples ring nodes: a bench artefact, notes.md).
 
-* collapse count (the counter's own value, OVF) against the count window; a race
-  not collapsed in CAP laps is a lower bound and lies outside the window;
-* bit rate: 1 LSB per T_RUN when 0.5 ns + a 256-lap timeout + the reset fit T_RUN
-  (rival_c.timeout_fits), else 0 (a run may be cut before its bit is ready): a miss
-  is recorded and FAILs, never "not measured";
-* core current: the collapsed race's own supply charge (ring + counter) per T_RUN;
-  a race that never collapses runs all period (run_current).
+The long form (`make rival_c-post`: 5 ps trapezoidal, tt / ss / ff, 4 seeded noisy
+races at ss, committed as reports/rival_c_postlayout_run.md) is held by
+`test_committed_long`: collapse count (the counter's own value, OVF) against the
+window, bit rate (1 LSB per T_RUN when 0.5 ns + a 256-lap timeout + the reset fit
+T_RUN, rival_c.timeout_fits, else 0), core current (the collapsed race's supply
+charge per T_RUN; a race that never collapses runs all period), recorded as
+"<corner> post-layout" figures, pass or fail.
 
-CI form (`test_post_ci`): max step CI_TMAX = 20 ps with gear integration.  Measured
-against the long form (5 ps, trapezoidal, `make rival_c-post`, committed as
-reports/rival_c_postlayout_run.md and held by `test_committed_long`; the step the
-pre-layout count converged at), same extracted netlist, noiseless count
-tt / ss / ff: 71 / 50 / 105 vs 73 / 50 / 104 (within 2 counts; trapezoidal at 20 ps
-gives ff 89, gear at 30 ps tt 79 and ff no collapse in 165 laps: the ff drift,
--2.6 ps/lap, is the most step-sensitive, so 20 ps gear is the coarsest that holds); current
-18.2 / 11.2 / 31.2 uA at 800 ns vs 20.4 / 12.3 / 33.4.  Accepted steps 7.8k /
-8.6k / 8.1k = 24.5k vs ~89k (29k / 33k / 27k): 3.6x fewer.  Cost on the loaded
-shared machine (load 15-18 on 8 cores): ~285 s wall per corner with 2 ngspice,
-~10-11 CPU-min in all (2 OpenMP threads per ngspice), plus kpex ~2.8 CPU-min.
-Long form with noisy races: `make rival_c-post` -> reports/rival_c_postlayout.md.
+CI form (`test_post_slowest_corner`): the slowest corner only (mos_ss 1.08 V 125 C,
+the spec's worst for the count window (count 50, 10 above lo) and the bit rate (the
+256-lap timeout fits T_RUN by 4.8 %), and the corner of the min_entropy row); tt and
+ff post-layout are the committed long form's (core current's worst, ff 30.5 uA,
+is 2.6x inside its limit).  Max step CI_TMAX = 20 ps with gear integration; measured
+against the long form, same netlist, noiseless count tt / ss / ff 71 / 50 / 105 vs
+73 / 50 / 104 (trapezoidal at 20 ps gives ff 89, gear at 30 ps tt 79 and ff no collapse
+in 165 laps: 20 ps gear is the coarsest that holds); the CI ss count must stay within
+3 of the committed long form's.  One race per item, one ngspice at a time:
 
-min_entropy at the slowest corner post-layout (`test_post_min_entropy_ss`): on the
-same extracted whole core, NOISY_RUNS = 2 noisy races at mos_ss 1.08 V 125 C
-(trnoise per ring device sized from .noise, nt = stage delay / 5 from the
-noiseless post-layout lap, as tests/test_rival_c.py; fixed seeds 700, 701, the
-seeds of `make rival_c-post`), same CI step (20 ps, gear) as the noiseless race
-they are compared with; each capped at NOISY_LAPS laps (sigma_from_laps uses only
-the laps before 60 % of the noiseless count).  sigma_stage from the lap jitter,
-the model (jitter.collapse_params / hmin_C, 1 LSB) with the post-layout count and
-drift: the pre-layout short form's method.  All races of this module run once per
-pytest run (shared by the xdist workers under a file lock), two ngspice at a time.
-Measured (session 5), two runs: sigma_stage 810 / 578 fs (white-only cross-check from
-the separation's per-lap steps, fit_separation: 809 / 611 fs; long form 5 ps trap, uncapped:
-753 fs), count 50, drift -11.85 ps/lap, model sd 2.73 / 1.95, H_min 1.000 in both.
-NOT reproducible despite the fixed seeds: ngspice 45 fills trnoise's Wallace pool
-(initw) from the process id at start-up, before any rndseed/setseed/.option seed
-takes effect (checked on a 1-resistor deck: all three leave trnoise unrepeatable,
-while sgauss() repeats); the seeds are kept as labels.  Added cost 14.1k + 14.1k =
-28.2k accepted steps against the noiseless races' 24.5k (1.15x); the whole file 320 s
-wall with -n 2 (kpex included) on the loaded machine.
-Two ngspice processes at a time.  A noiseless count is never entropy.
+* the noiseless race: count / bit rate / current at ss post-layout;
+* NOISY_RUNS = 2 seeded noisy races (keys rival_c|race|post|mos_ss_1.08V_125C|run0,1,
+  the keys of the long form's races 0 and 1, on a different deck: 20 ps gear and
+  capped at NOISY_LAPS laps), seeded drain-current source per ring device sized from
+  .noise (nt = stage delay / 5 from the noiseless post-layout lap): sigma_stage from
+  the lap jitter (rc.sigma_from_laps) -> model min-entropy (jitter.collapse_params /
+  hmin_C, 1 LSB) with the post-layout count and drift.  NOISY_LAPS = 20: 2 races x 2
+  edges x 19 lap deviations, statistical error of sigma_stage ~8 %; H_min is ~1.000
+  there (model sd ~2.7 counts; 0.9 is first reached near sd 0.5 counts);
+* the amplitude-0 race (race 0's deck at scale 0, capped as the noisy ones): the
+  solver's own lap jitter on this coarse-step bench, held below 10 % of the noisy
+  kappa^2.
+A noiseless count is never entropy.
 """
 from __future__ import annotations
-
-import pickle
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -61,8 +46,8 @@ LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.2e-9, "mos_ff": 1.35e-9}   # post-layout l
 CI_TMAX, CI_METHOD = 20e-12, "gear"
 SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, noiseless"
 N_LSB = 1                       # kept LSBs (as tests/test_rival_c.py)
-NOISY_RUNS, NOISY_SEED = 2, 700
-NOISY_LAPS = 34                 # > 0.6 x the ss post count (50) + 2: the laps sigma_from_laps uses
+NOISY_RUNS = 2
+NOISY_LAPS = 20                 # laps per noisy race (sigma_from_laps: the laps before 0.6 x the count, 30)
 
 
 @pytest.fixture(scope="module")
@@ -80,49 +65,10 @@ def steps(name: str) -> int:
         return sum(1 for line in f if line.strip() and not line.lstrip().startswith(("t", "#")))
 
 
-def _races(full, tmax, method, tag, noisy: int = 0):
-    """One noiseless race per corner and `noisy` noisy races at the slowest corner
-    (after its noiseless race: nt from its lap), 2 ngspice at a time."""
-    def one(c):
-        cn = spice.corner_name(c)
-        t_stop = 0.5e-9 + CAP * LAP[c[0]]
-        name = f"ci_rc_post_{tag}_{cn}"
-        r = rc.race(c, name=name, t_stop=t_stop, tstep=tmax, counter=True,
-                    core=full, method=method)
-        ok = rc.collapsed(r, t_stop)
-        i_run = None if ok else rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
-        return c, r, ok, i_run, steps(name)
-
-    order = [spice.SLOW] + [c for c in spice.SHORT_CORNERS if c != spice.SLOW]
-    with ThreadPoolExecutor(2) as ex:
-        fut = {c: ex.submit(one, c) for c in order}
-        cl = fut[spice.SLOW].result()[1] if noisy else None
-        inv = rc.inv_noise(spice.SLOW, cl.t_lap / rc.DESIGN.n_stages) if noisy else None
-
-        def go(k):
-            nt = noise.nt_for_delay(cl.t_lap / rc.DESIGN.n_stages)
-            name = f"ci_rc_post_{tag}_noisy_{k}"
-            r = rc.race(spice.SLOW, name=name, t_stop=0.5e-9 + NOISY_LAPS * LAP["mos_ss"],
-                        tstep=tmax, counter=True, inv=inv, nt=nt, seed=NOISY_SEED + k,
-                        core=full, method=method)
-            return r, steps(name)
-
-        nfut = [ex.submit(go, k) for k in range(noisy)]
-        res = [fut[c].result() for c in spice.SHORT_CORNERS]
-        return res, [f.result() for f in nfut]
-
-
-@pytest.fixture(scope="module")
-def ci(full):
-    """The CI races once per pytest run: the first xdist worker runs them, the
-    others wait on the lock and load them (never more than 2 ngspice)."""
-    pk = paths.BUILD / "rival_c_layout" / "ci_races" / "races.pkl"
-
-    def make(rerun):
-        if rerun or not pk.exists():
-            pk.write_bytes(pickle.dumps(_races(full, CI_TMAX, CI_METHOD, "ci", NOISY_RUNS)))
-        return pickle.loads(pk.read_bytes())
-    return signoff.once_per_run(pk.parent, make)
+def _race(full, name, t_stop, **kw):
+    r = rc.race(spice.SLOW, name=name, t_stop=t_stop, tstep=CI_TMAX, counter=True, core=full,
+                method=CI_METHOD, **kw)
+    return r, steps(name)
 
 
 def _hold(res, tmax, method) -> list[str]:
@@ -149,35 +95,50 @@ def _hold(res, tmax, method) -> list[str]:
     return bad
 
 
-def test_post_ci(ci):
-    """CI form: coarse step (20 ps, gear), count / bit rate / current at tt, ss, ff."""
-    print("accepted steps (noiseless races):", [s for *_, s in ci[0]])
-    bad = _hold(ci[0], CI_TMAX, CI_METHOD)
-    assert not bad, "\n".join(bad)
-
-
-def test_post_min_entropy_ss(ci):
-    """Model min-entropy (1 LSB) at the slowest corner post-layout: sigma_stage
-    from the NOISY_RUNS noisy races' lap jitter against the noiseless post-layout
-    race (rc.sigma_from_laps), the model with the post-layout count and drift."""
-    res, noisy = ci
-    c, cl, ok, _, st_clean = next(x for x in res if x[0] == spice.SLOW)
+def test_post_slowest_corner(full):
+    """CI form at ss post-layout (module docstring): count / bit rate / current,
+    model min-entropy from 2 seeded noisy races, the solver floor; one test, so
+    no xdist worker waits on another for the same races."""
+    c = spice.SLOW
+    cn = spice.corner_name(c)
+    t_stop = 0.5e-9 + CAP * LAP[c[0]]
+    cl, st_clean = _race(full, f"ci_rc_post_ci_{cn}", t_stop)
+    ok = rc.collapsed(cl, t_stop)
+    i_run = None if ok else rc.run_current(c, full, laps=16, name=f"ci_rc_post_i_{cn}")
+    bad = _hold([(c, cl, ok, i_run, st_clean)], CI_TMAX, CI_METHOD)
     assert ok, "the ss post-layout race does not collapse: no model H_min"
     S = rc.DESIGN.n_stages
+    inv = rc.inv_noise(c, cl.t_lap / S)
+    nt = noise.nt_for_delay(cl.t_lap / S)
+    t_noisy = 0.5e-9 + NOISY_LAPS * LAP[c[0]]
+    noisy = [_race(full, f"ci_rc_post_ci_noisy_{k}", t_noisy, inv=inv, nt=nt, seed=k)
+             for k in range(NOISY_RUNS)]
+    fl, st_fl = _race(full, "ci_rc_post_ci_floor_0", t_noisy, inv=inv, nt=nt, seed=0, scale=0.0)
     sig = rc.sigma_from_laps(cl, [r for r, _ in noisy], S)
+    fsig = rc.floor_sigma(cl, fl, S)
+    share = (fsig / sig) ** 2
     _, d = rc.drift_fit(cl)
     k = cl.count + 256 * cl.ovf
     m, lam = jitter.collapse_params(k * abs(d), abs(d), sig, S)
     h = jitter.hmin_C(m, lam, N_LSB)
-    n_st = [s for _, s in noisy]
-    cn = f"slowest {spice.corner_name(c)} post-layout"
+    keys = rc.race_key(c, 0, post=True)[:-1] + f"0..{NOISY_RUNS - 1}"
     src = (f"tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, max step {CI_TMAX * 1e12:.0f} ps "
-           f"{CI_METHOD}): model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} noisy races "
-           f"(seeds {NOISY_SEED}+k, {NOISY_LAPS} laps cap), count {k}, drift {d * 1e12:.2f} ps/lap, "
-           f"mean {m:.1f}, sd {jitter.collapse_sd(m, lam):.2f}; noisy steps {'+'.join(map(str, n_st))}")
-    print(src, "H_min", h, "clean ss steps", st_clean)
+           f"{CI_METHOD}): model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} seeded noisy races "
+           f"(keys {keys}, {NOISY_LAPS} laps cap), count {k}, drift {d * 1e12:.2f} ps/lap, "
+           f"mean {m:.1f}, sd {jitter.collapse_sd(m, lam):.2f}")
+    long_k = committed_long()[0][cn]["count"]
+    print(src, f"H_min {h:.4f}; floor sigma_stage {fsig * 1e15:.2f} fs, share of kappa^2 {share:.2e}; "
+          f"accepted steps clean {st_clean}, noisy {'+'.join(str(s) for _, s in noisy)}, floor {st_fl}; "
+          f"long-form count {long_k}")
     assert 0.05e-12 < sig < 2e-12, sig
-    figures.hold("C", "min_entropy", cn, h, src)
+    assert abs(k - long_k) <= 3, (k, long_k)
+    recs = [figures.record("C", "min_entropy", f"slowest {cn} post-layout", h, src),
+            figures.record("C", "solver_floor", cn, share,
+                           f"tests/test_rival_c_postlayout.py: (floor sigma_stage {fsig * 1e15:.2f} fs / noisy "
+                           f"{sig * 1e15:.0f} fs)^2, amplitude-0 race (key {rc.race_key(c, 0, post=True)})",
+                           scope=f"solver floor {cn} post", passed=share < 0.1, limit="< 0.1 of kappa^2")]
+    bad += unmet.misses(recs)
+    assert not bad, "\n".join(bad)
 
 
 LONG_MD = paths.REPORTS / "rival_c_postlayout_run.md"
