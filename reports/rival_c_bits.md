@@ -1,14 +1,14 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_c_jitter.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 28 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0.  Command: `make bits`.
 
 H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min (MCV): SP800-90B §6.3.1 on the raw stream. p-values: SP800-22 §2.1, §2.2 (M = smallest legal), §2.3, §2.12 (m = 10) on the whole stream; '1x10^6': all four p >= 0.01; '10x10^5': the §4.2.1 proportion rule on ten 10^5-bit pieces (fewest pieces passing any one test shown; >= 9 of 10 needed); 'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). vN bias: |P(1) - 1/2| after the von Neumann corrector. Entropy row checked on min(model, MCV) against spec `min_entropy`. Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean count x lap time, reset time not included.
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C | tt_1.20V_27C | 1.0000 | 0.9795 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (5/10) | PASS (10/10) | 0.5059 | 0.00015 | 7.77 Mbit/s | PASS | PASS |
-| C | ss_1.08V_125C | 0.9920 | 0.9946 | 0.2436 | 0.3128 | 0.3916 | 0.4428 | PASS | PASS (9/10) | PASS (9/10) | 0.5006 | 0.00136 | 11.85 Mbit/s | PASS | PASS |
-| C | ff_1.32V_-40C | 1.0000 | 0.8128 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (9/10) | 0.5680 | 0.00085 | 8.364 Mbit/s | FAIL | PASS |
+| C | tt_1.20V_27C | 1.0000 | 0.9956 | 0.6312 | 0.9840 | 0.0352 | 0.5974 | PASS | PASS (10/10) | PASS (10/10) | 0.4998 | 0.00016 | 8.154 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9923 | 0.9935 | 0.0514 | 0.3604 | 0.0978 | 0.0991 | PASS | PASS (10/10) | PASS (9/10) | 0.4990 | 0.00084 | 11.92 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.9874 | 0.0000 | 0.0000 | 0.0000 | 0.3311 | FAIL | FAIL (7/10) | PASS (9/10) | 0.5031 | 0.00040 | 9.32 Mbit/s | PASS | PASS |
 
-Rival C collapse counts: tt_1.20V_27C: mean 101.6, timeouts 1.163%; ss_1.08V_125C: mean 41.4, timeouts 0.000%; ff_1.32V_-40C: mean 140.1, timeouts 13.647%
+Rival C collapse counts: tt_1.20V_27C: mean 96.8, timeouts 0.056%; ss_1.08V_125C: mean 41.2, timeouts 0.000%; ff_1.32V_-40C: mean 125.7, timeouts 0.526%

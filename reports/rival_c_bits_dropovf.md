@@ -1,7 +1,7 @@
 # Bit streams from the behavioural generators
 
 Source of per-corner figures: `reports/rival_c_jitter.csv`
-Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0; generation + tests: 40 s.  Command: `make bits`.
+Bits per stream: 1000000; jitter-noise scale (kappa and zeta): 1.0.  Command: `make bits`.
 
 **C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a proposed design fix, behavioural only -- the core as built outputs the saturated count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.
 
@@ -9,8 +9,8 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C | tt_1.20V_27C | 1.0000 | 0.9947 | 0.2775 | 0.0507 | 0.6507 | 0.1182 | PASS | PASS (10/10) | PASS (10/10) | 0.4995 | 0.00087 | 7.754 Mbit/s | PASS | PASS |
-| C | ss_1.08V_125C | 0.9920 | 0.9949 | 0.3291 | 0.2035 | 0.8894 | 0.6684 | PASS | PASS (10/10) | PASS (9/10) | 0.5005 | 0.00134 | 11.82 Mbit/s | PASS | PASS |
-| C | ff_1.32V_-40C | 1.0000 | 0.9958 | 0.7084 | 0.1066 | 0.1092 | 0.9962 | PASS | PASS (9/10) | PASS (10/10) | 0.4998 | 0.00096 | 8.345 Mbit/s | PASS | PASS |
+| C | tt_1.20V_27C | 1.0000 | 0.9952 | 0.4605 | 0.3347 | 0.7707 | 0.0815 | PASS | PASS (10/10) | PASS (10/10) | 0.5004 | 0.00039 | 8.146 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9923 | 0.9956 | 0.6312 | 0.0489 | 0.8948 | 0.1708 | PASS | PASS (10/10) | PASS (9/10) | 0.5002 | 0.00168 | 11.9 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.9954 | 0.5339 | 0.2870 | 0.7884 | 0.3632 | PASS | PASS (9/10) | PASS (9/10) | 0.4997 | 0.00015 | 9.314 Mbit/s | PASS | PASS |
 
-Rival C collapse counts: tt_1.20V_27C: mean 101.8, timeouts 1.225%; ss_1.08V_125C: mean 41.5, timeouts 0.000%; ff_1.32V_-40C: mean 140.4, timeouts 13.687%
+Rival C collapse counts: tt_1.20V_27C: mean 96.9, timeouts 0.061%; ss_1.08V_125C: mean 41.2, timeouts 0.000%; ff_1.32V_-40C: mean 125.8, timeouts 0.558%
