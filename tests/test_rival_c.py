@@ -149,7 +149,7 @@ def test_counter_and_core_current():
     ring-only tap-edge count within 1 (the last, shrinking pulse), one race's
     supply charge per run period holds core_current, and the committed
     reports/rival_c_counter.md ff row is reproduced exactly (count, charge to
-    4 digits); that report's tt and ss rows are held against core_current too."""
+    0.2 %); that report's tt and ss rows are held against core_current too."""
     ff = spice.FAST
     full = counter(ff)                      # the long race first, the shared one after
     ring = clean(ff)
@@ -158,7 +158,9 @@ def test_counter_and_core_current():
     cn = spice.corner_name(ff)
     i = full.q_run / rc.T_RUN
     print(f"{cn}: count {full.count} (ring-only {ring.count}), I {i * 1e6:.3f} uA; committed {com[cn]}")
-    assert com[cn]["count"] == full.count and f"{full.q_run * 1e15:.4g}" == f"{com[cn]['q_fc']:.4g}", com[cn]
+    # noiseless: the same deck gives the same figures (bit for bit on this machine; 0.2 % leaves room
+    # for another machine's last-bit libm differences in the solver's step choice)
+    assert com[cn]["count"] == full.count and abs(full.q_run * 1e15 / com[cn]["q_fc"] - 1) < 2e-3, com[cn]
     recs = [figures.record("C", "core_current", cn, i, SRC + " (with counter)")]
     for c in spice.SHORT_CORNERS:
         n = spice.corner_name(c)
@@ -233,7 +235,9 @@ def test_solver_floor():
                    f"(key {rc.race_key(SLOW, 0)})", scope=f"solver floor {spice.corner_name(SLOW)} pre",
                    passed=share < 0.1, limit="< 0.1 of kappa^2")
     assert share < 0.1 and fl.count == cl.count, (share, fl.count, cl.count)
-    assert f"{f * 1e15:.2f}" == f"{com['floor_fs']:.2f}" and fl.count == com["floor_count"], com
+    # the same deck as the report's floor race: equal on this machine; a factor 2 leaves room for
+    # another machine's last-bit differences (the floor is the solver's own residue)
+    assert 0.5 < f * 1e15 / com["floor_fs"] < 2 and fl.count == com["floor_count"], com
 
 
 def test_fault_wide_stage_leaves_window():

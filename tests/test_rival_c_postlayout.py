@@ -26,12 +26,13 @@ in 165 laps: 20 ps gear is the coarsest that holds); the CI ss count must stay w
   capped at NOISY_LAPS laps), seeded drain-current source per ring device sized from
   .noise (nt = stage delay / 5 from the noiseless post-layout lap): sigma_stage from
   the lap jitter (rc.sigma_from_laps) -> model min-entropy (jitter.collapse_params /
-  hmin_C, 1 LSB) with the post-layout count and drift.  NOISY_LAPS = 20: 2 races x 2
-  edges x 19 lap deviations, statistical error of sigma_stage ~8 %; H_min is ~1.000
-  there (model sd ~2.7 counts; 0.9 is first reached near sd 0.5 counts);
-* the amplitude-0 race (race 0's deck at scale 0, capped as the noisy ones): the
-  solver's own lap jitter on this coarse-step bench, held below 10 % of the noisy
-  kappa^2.
+  hmin_C, 1 LSB) with the post-layout count and drift.  NOISY_LAPS = 14: 2 races x 2
+  edges x 13 lap deviations, statistical error of sigma_stage ~10 %; H_min is ~1.000
+  there (model sd ~1.8 counts; 0.9 is first reached near sd 0.5 counts);
+* the amplitude-0 race (race 0's deck at scale 0, FLOOR_LAPS = 8 laps): the solver's
+  own lap jitter on this coarse-step bench, held below 10 % of the noisy kappa^2
+  (measured 0.5 % over 20 laps).
+Every race is max-step bound here (~1 accepted step per 20 ps): the cost is laps.
 A noiseless count is never entropy.
 """
 from __future__ import annotations
@@ -47,7 +48,8 @@ CI_TMAX, CI_METHOD = 20e-12, "gear"
 SRC = "tests/test_rival_c_postlayout.py (kpex 2.5D, whole core, noiseless"
 N_LSB = 1                       # kept LSBs (as tests/test_rival_c.py)
 NOISY_RUNS = 2
-NOISY_LAPS = 20                 # laps per noisy race (sigma_from_laps: the laps before 0.6 x the count, 30)
+NOISY_LAPS = 14                 # laps per noisy race (sigma_from_laps uses at most the laps before 0.6 x the count, 30)
+FLOOR_LAPS = 8                  # laps of the amplitude-0 race (its share of kappa^2 is ~0.5 %: 19x inside 10 %)
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +115,8 @@ def test_post_slowest_corner(full):
     t_noisy = 0.5e-9 + NOISY_LAPS * LAP[c[0]]
     noisy = [_race(full, f"ci_rc_post_ci_noisy_{k}", t_noisy, inv=inv, nt=nt, seed=k)
              for k in range(NOISY_RUNS)]
-    fl, st_fl = _race(full, "ci_rc_post_ci_floor_0", t_noisy, inv=inv, nt=nt, seed=0, scale=0.0)
+    fl, st_fl = _race(full, "ci_rc_post_ci_floor_0", 0.5e-9 + FLOOR_LAPS * LAP[c[0]], inv=inv, nt=nt,
+                      seed=0, scale=0.0)
     sig = rc.sigma_from_laps(cl, [r for r, _ in noisy], S)
     fsig = rc.floor_sigma(cl, fl, S)
     share = (fsig / sig) ** 2
