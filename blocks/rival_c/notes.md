@@ -448,3 +448,40 @@ build/rival_c_layout/ci_races/, so the xdist workers never run more than 2 ngspi
   white kappa, the flicker zeta (race-to-race drift spread; 2 capped races cannot fit it,
   and it causes the timeouts that set the bias) and the drift table per corner; only ss
   has noisy post-layout races, tt/ff none.  Not added rather than invented.
+
+## Session 6 (issue 16): seeded noise, reproducible figures, CI cost (measured)
+* **Noise source.** Every noisy race now carries one seeded drain-current source per ring
+  device (`rival_c.noise_lines` -> `shiver.noise.source`, XSPICE filesource, numpy white +
+  Kasdin 1/f), stream key `rival_c|race|<pre|post>|<corner name>|run<k>|<device>`
+  (`rival_c.race_key`; k = the race index; the amplitude scale is never in the key).
+  `race_deck(seed=...)` takes a key (text) or a race index.
+* **Reproducible.** ss pre-layout, race 0 run twice in two folders: count 47 both times,
+  every edge time bit-identical; race 1: count 45, other edges
+  (`tests/test_rival_c.py::test_seeded_race_reproducible`, which also checks the committed
+  counts of races 0 and 1 in reports/rival_c.md).
+* **Solver floor.** Race 0's deck at amplitude 0 against the noiseless race (RMS lap
+  deviation / sqrt(S), `rival_c.floor_sigma`): pre-layout 5 ps trap tt / ss / ff
+  3.03 / 2.06 / 6.33 fs = 1.9e-4 / 2.4e-5 / 2.5e-3 of kappa^2 (reports/rival_c.md);
+  post-layout CI bench (20 ps gear, 20 laps) 38.9 fs = 5.3e-3 of kappa^2.  Limit 0.1.
+* **Seeded figures (make rival_c-jitter, 20 / 10 / 10 races):** sigma_stage tt / ss / ff
+  219 / 424 / 126 fs (trnoise run: 225 / 427 / 134), kappa_sep 3.5 / 5.42 / 2.48e-8
+  (3.57 / 5.4 / 2.43e-8): the white part agrees.  zeta_sep 1.92 / 1.81 / 1.46e-4
+  (trnoise 2.75 / 2.66 / 3.39e-4): 0.5-0.2x in zeta^2.  Cause (checked in numpy, not in
+  ngspice): shiver.noisesrc filters the 1/f stream by a *linear* convolution from a zero
+  state at t = 0, while ngspice's trnoise (f_alpha, 1-f-code.c) multiplies the FFTs of
+  length n, a *circular* convolution, stationary over the record.  C's race lives in the
+  first ~20 % of the 600 ns record, where the zero-state stream has not built its low
+  frequencies: the variance of a 7500-sample window mean (af = 1, record 37500) is 0.42x the
+  circular one's.  So the seeded 1/f under-represents the race-to-race drift spread of a
+  bench that measures right after t = 0 (C's race); the generator's ff timeouts fell from
+  13.6 % to 0.53 % with it (reports/rival_c_bits.md).  Left to the source's owner (a burn-in
+  or circular filtering in noisesrc.samples); then `make rival_c-jitter rival_c-bits` again.
+* **Counter race report** (`make rival_c-counter`, reports/rival_c_counter.md): the whole
+  core with its counter at tt / ss / ff, count 92 / 41 / 119 (ring-only 93 / 41 / 120),
+  I_core 18.08 / 6.98 / 26.88 uA per 875 ns.  CI re-runs ff only (the highest current, the
+  longest count) and must reproduce its row.
+* **CI cost** (`NPROC=2 pytest -n 2 --durations=0 tests/test_rival_c.py
+  tests/test_rival_c_postlayout.py tests/test_rival_c_mc.py tests/test_gates.py`): every
+  race once per pytest run (a file lock per race), one ngspice per worker; post-layout CI at
+  ss only (tt / ff from the committed long form).  Sum of durations 1266 s with the post
+  noisy races at 20 laps (C files 1203 s; the lead's -n 6 measure before: ~3620 s).
