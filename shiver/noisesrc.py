@@ -9,11 +9,19 @@ reads a two-column file (time, current) written by `write_streams()` into the
 run folder just before ngspice starts:
 
 * the samples: white ``NA * N(0,1)`` every NT, plus (flicker) ``NAMP * N(0,1)``
-  filtered by Kasdin's ``(1 - z^-1)^(-af/2)`` (linear convolution from a zero
-  state at t = 0), the generator trnoise itself uses
-  (src/frontend/trannoise/1-f-code.c), so NA, NAMP, NT come from the same
+  filtered by Kasdin's ``(1 - z^-1)^(-af/2)``, the generator trnoise itself
+  uses (src/frontend/trannoise/1-f-code.c), so NA, NAMP, NT come from the same
   sizing (`noise.trnoise`) and the one-sided PSD is the same:
   ``2 NA^2 NT sinc^4(f NT) + 2 NAMP^2 NT sinc^4(f NT) / (2 pi f NT)^af``;
+* the 1/f filter is a *circular* convolution over the record (as trnoise's
+  FFT product of length n), so the stream is stationary: every stretch of the
+  record, the first included, holds the same low-frequency content down to
+  1/record.  A linear convolution from a zero state would start with no
+  history (the variance of a mean over the first fifth of the record is 0.42x
+  the stationary one at af = 1; a bench that measures right after t = 0,
+  C's race, would see too little drift).  Unlike trnoise we do not subtract
+  the first sample (trnoise pins its 1/f part to 0 A at t = 0, which adds a
+  per-run constant of one sample's whole flicker variance);
 * hold/interpolation: filesource interpolates linearly between the samples
   (``amplstep=false``), as trnoise does: sinc^4(f NT), -1 dB at 0.19/NT, above
   the ring's band for NT = t_stage/5.  Unlike trnoise it sets no breakpoint at
@@ -36,7 +44,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.signal import fftconvolve
 
 from .paths import ShiverError
 
@@ -61,11 +68,12 @@ def kasdin(af: float, n: int) -> np.ndarray:
 
 def samples(na: float, nt: float, af: float, namp: float, n: int, seed: int) -> np.ndarray:
     """n samples (A) every nt: white NA-rms plus Kasdin 1/f^af of NAMP-rms
-    white (none if namp = 0), from one numpy stream."""
+    white, circularly filtered (none if namp = 0), from one numpy stream."""
     rng = np.random.default_rng(seed)
     x = rng.standard_normal(n) * na
-    if namp > 0:
-        x += fftconvolve(rng.standard_normal(n) * namp, kasdin(af, n))[:n]
+    if namp > 0:      # circular: stationary over the record (module docstring)
+        w = rng.standard_normal(n) * namp
+        x += np.fft.irfft(np.fft.rfft(w) * np.fft.rfft(kasdin(af, n)), n)
     return x
 
 

@@ -204,6 +204,37 @@ def test_stream_psd_matches_the_sizing():
         assert abs(ratio - 1) < 0.10, (af, ratio)
 
 
+def _window_mean_var(gen, n=20000, runs=300):
+    """Variance over `runs` seeds of the mean of the first and of the last
+    fifth of an n-sample 1/f stream from gen(seed)."""
+    first, last = [], []
+    for s in range(runs):
+        x = gen(s)
+        first.append(x[: n // 5].mean())
+        last.append(x[-n // 5:].mean())
+    return np.var(first), np.var(last)
+
+
+def test_flicker_stream_is_stationary():
+    """numpy only: the 1/f stream holds as much drift in the first fifth of
+    the record as in the last (within 25 %, 300 seeds: SE of a variance
+    ratio ~12 %); the linear zero-state filter (no history at t = 0) must
+    fail the same check (0.42x at af = 1)."""
+    from scipy.signal import fftconvolve
+    from shiver import noisesrc
+    n = 20000
+    a, b = _window_mean_var(lambda s: noisesrc.samples(0.0, 1e-9, 1.0, 1.0, n, s), n)
+    print("circular first/last", a / b)
+    assert abs(a / b - 1) < 0.25
+
+    def zero_state(s):
+        w = np.random.default_rng(s).standard_normal(n)
+        return fftconvolve(w, noisesrc.kasdin(1.0, n))[:n]
+    a, b = _window_mean_var(zero_state, n)
+    print("zero-state first/last", a / b)
+    assert not abs(a / b - 1) < 0.25
+
+
 def test_stream_files_cover_the_tran_and_need_one(tmp_path):
     from shiver import noisesrc
     from shiver.paths import ShiverError
