@@ -80,7 +80,8 @@ Devices are noiseless in `.tran`.  Every noisy bench adds one drain-current
 source per device, sized from the kit's `.noise` of that device's inverter in
 the band its ring's jitter comes from (`shiver/noise.py`), and **seeded**:
 `shiver/noisesrc.py` draws white + Kasdin 1/f samples with numpy from
-`sha256(key)`, the key naming bench, corner, device and run (never the
+`sha256(key)` (the 1/f part filtered circularly over the record, so it is
+stationary from t = 0, as trnoise's), the key naming bench, corner, device and run (never the
 amplitude, so a noise/10 fault or a zero-amplitude solver-floor run is the same
 waveform scaled), writes them into the run folder and injects them through an
 XSPICE `filesource` (linear interpolation, the PSD of ngspice's `trnoise` of the
