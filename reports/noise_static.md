@@ -29,17 +29,17 @@ Cross-check, columns sinc²: the white PSD weighted by sinc²(f t_stage) (a tran
 
 | geometry | W/L n, p (um) | corner | t_stage | band | n white in band | n GHz / band | n sinc² / band | p white in band | p GHz / band | p sinc² / band | fc n, p | t_stage from |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A fast | 0.15/0.2, 0.3/0.2 | tt_1.20V_27C | 57.21 ps | 278 MHz-2.78 GHz | 5.02e-25 | 1.00 | 1.002 | 7.35e-25 | 1.00 | 1.007 | 14 MHz, 18.2 MHz | rival_a_jitter.csv 1/(6 f_fast) |
-| A fast | 0.15/0.2, 0.3/0.2 | ss_1.08V_125C | 91.98 ps | 173 MHz-1.73 GHz | 3.3e-25 | 1.00 | 1.002 | 5e-25 | 1.00 | 1.011 | 7.8 MHz, 9.28 MHz | rival_a_jitter.csv 1/(6 f_fast) |
-| A fast | 0.15/0.2, 0.3/0.2 | ff_1.32V_m40C | 37.84 ps | 421 MHz-4.21 GHz | 7.49e-25 | 1.00 | 1.001 | 1.08e-24 | 1.00 | 1.003 | 22.4 MHz, 39 MHz | rival_a_jitter.csv 1/(6 f_fast) |
+| A fast | 0.15/0.2, 0.3/0.2 | tt_1.20V_27C | 57.26 ps | 278 MHz-2.78 GHz | 5.02e-25 | 1.00 | 1.002 | 7.35e-25 | 1.00 | 1.007 | 14 MHz, 18.2 MHz | rival_a_jitter.csv 1/(6 f_fast) |
+| A fast | 0.15/0.2, 0.3/0.2 | ss_1.08V_125C | 92.04 ps | 173 MHz-1.73 GHz | 3.3e-25 | 1.00 | 1.002 | 5e-25 | 1.00 | 1.011 | 7.8 MHz, 9.28 MHz | rival_a_jitter.csv 1/(6 f_fast) |
+| A fast | 0.15/0.2, 0.3/0.2 | ff_1.32V_m40C | 37.87 ps | 420 MHz-4.2 GHz | 7.49e-25 | 1.00 | 1.001 | 1.08e-24 | 1.00 | 1.003 | 22.4 MHz, 39 MHz | rival_a_jitter.csv 1/(6 f_fast) |
 | A slow | 0.15/12, 0.15/12 | tt_1.20V_27C | 6.729e+04 ps | 237 kHz-2.37 MHz | 1.2e-26 | 4.03 | 1.032 | 1.46e-26 | 3.43 | 1.055 | 10.5 kHz, 20.3 kHz | rival_a_jitter.csv 1/(6 f_slow) |
 | A slow | 0.15/12, 0.15/12 | ss_1.08V_125C | 1.18e+05 ps | 135 kHz-1.35 MHz | 7.66e-27 | 5.07 | 1.035 | 1.01e-26 | 3.97 | 1.057 | 5.42 kHz, 9.31 kHz | rival_a_jitter.csv 1/(6 f_slow) |
 | A slow | 0.15/12, 0.15/12 | ff_1.32V_m40C | 4.27e+04 ps | 373 kHz-3.73 MHz | 1.79e-26 | 3.49 | 1.028 | 2.02e-26 | 3.13 | 1.050 | 18.8 kHz, 48.1 kHz | rival_a_jitter.csv 1/(6 f_slow) |
 | B fast | 0.15/0.3, 0.58/0.3 | tt_1.20V_27C | 106.8 ps | 149 MHz-1.49 GHz | 4.99e-25 | 1.00 | 1.003 | 9.67e-25 | 1.00 | 1.023 | 11.4 MHz, 7.71 MHz | rival_b_jitter.csv t_tap |
-| B fast | 0.15/0.3, 0.58/0.3 | ss_1.08V_125C | 171.5 ps | 92.8 MHz-928 MHz | 3.44e-25 | 1.00 | 1.004 | 6.78e-25 | 1.00 | 1.036 | 6.61 MHz, 4.04 MHz | rival_b_jitter.csv t_tap |
-| B fast | 0.15/0.3, 0.58/0.3 | ff_1.32V_m40C | 71.87 ps | 221 MHz-2.21 GHz | 7.04e-25 | 1.00 | 1.002 | 1.37e-24 | 1.00 | 1.014 | 18 MHz, 15.7 MHz | rival_b_jitter.csv t_tap |
-| B slow | 0.15/10, 0.15/10 | tt_1.20V_27C | 3.687e+04 ps | 432 kHz-4.32 MHz | 1.44e-26 | 4.00 | 1.048 | 1.74e-26 | 3.42 | 1.079 | 15 kHz, 29 kHz | rival_b_jitter.csv 1/(10 f_slow) |
-| B slow | 0.15/10, 0.15/10 | ss_1.08V_125C | 6.408e+04 ps | 248 kHz-2.48 MHz | 9.12e-27 | 5.07 | 1.053 | 1.21e-26 | 3.98 | 1.083 | 7.73 kHz, 13.2 kHz | rival_b_jitter.csv 1/(10 f_slow) |
+| B fast | 0.15/0.3, 0.58/0.3 | ss_1.08V_125C | 171.7 ps | 92.7 MHz-927 MHz | 3.44e-25 | 1.00 | 1.004 | 6.78e-25 | 1.00 | 1.036 | 6.61 MHz, 4.04 MHz | rival_b_jitter.csv t_tap |
+| B fast | 0.15/0.3, 0.58/0.3 | ff_1.32V_m40C | 71.9 ps | 221 MHz-2.21 GHz | 7.04e-25 | 1.00 | 1.002 | 1.37e-24 | 1.00 | 1.014 | 18 MHz, 15.7 MHz | rival_b_jitter.csv t_tap |
+| B slow | 0.15/10, 0.15/10 | tt_1.20V_27C | 3.688e+04 ps | 432 kHz-4.32 MHz | 1.44e-26 | 4.00 | 1.048 | 1.74e-26 | 3.42 | 1.079 | 15 kHz, 29 kHz | rival_b_jitter.csv 1/(10 f_slow) |
+| B slow | 0.15/10, 0.15/10 | ss_1.08V_125C | 6.407e+04 ps | 248 kHz-2.48 MHz | 9.12e-27 | 5.07 | 1.053 | 1.21e-26 | 3.98 | 1.083 | 7.73 kHz, 13.2 kHz | rival_b_jitter.csv 1/(10 f_slow) |
 | B slow | 0.15/10, 0.15/10 | ff_1.32V_m40C | 2.388e+04 ps | 666 kHz-6.66 MHz | 2.15e-26 | 3.43 | 1.040 | 2.41e-26 | 3.11 | 1.069 | 27 kHz, 68.7 kHz | rival_b_jitter.csv 1/(10 f_slow) |
 | C ring | 0.15/0.3, 0.3/0.3 | tt_1.20V_27C | 79.19 ps | 201 MHz-2.01 GHz | 4.05e-25 | 1.00 | 1.005 | 6.18e-25 | 1.00 | 1.020 | 9.37 MHz, 10.8 MHz | rival_c_jitter.csv t_stage |
 | C ring | 0.15/0.3, 0.3/0.3 | ss_1.08V_125C | 127.3 ps | 125 MHz-1.25 GHz | 2.72e-25 | 1.00 | 1.007 | 4.34e-25 | 1.00 | 1.034 | 5.25 MHz, 5.49 MHz | rival_c_jitter.csv t_stage |
@@ -54,50 +54,50 @@ The inverter of each geometry self-biased at its trip point (10 fF load), its tw
 
 | geometry | corner | sizing | source | white band | white dB | 1/f band | 1/f dB | accepted steps | rejected steps | within 1 dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A fast | tt_1.20V_27C | in band | seeded | 278 MHz-2.78 GHz | +0.25 | 349 kHz-3.49 MHz | +0.32 | 149620 | 48 | yes |
-| A fast | tt_1.20V_27C | in band | trnoise | 278 MHz-2.78 GHz | -0.06 | 349 kHz-3.49 MHz | +0.19 | 713552 | 12497 | yes |
-| A fast | ss_1.08V_125C | in band | seeded | 173 MHz-1.73 GHz | +0.17 | 195 kHz-1.95 MHz | +0.01 | 156710 | 3285 | yes |
-| A fast | ss_1.08V_125C | in band | trnoise | 173 MHz-1.73 GHz | +0.05 | 195 kHz-1.95 MHz | -0.19 | 698211 | 13850 | yes |
-| A fast | ff_1.32V_m40C | in band | seeded | 421 MHz-4.21 GHz | -0.06 | 561 kHz-5.61 MHz | +0.00 | 161269 | 5288 | yes |
-| A fast | ff_1.32V_m40C | in band | trnoise | 421 MHz-4.21 GHz | +0.09 | 561 kHz-5.61 MHz | -0.05 | 709522 | 13310 | yes |
-| A slow | tt_1.20V_27C | in band | seeded | 237 kHz-2.37 MHz | +0.11 | 0.262 kHz-2.62 kHz | +0.40 | 149514 | 0 | yes |
-| A slow | tt_1.20V_27C | in band | trnoise | 237 kHz-2.37 MHz | +0.22 | 0.262 kHz-2.62 kHz | -0.07 | 663046 | 0 | yes |
-| A slow | ss_1.08V_125C | in band | seeded | 135 kHz-1.35 MHz | +0.06 | 0.136 kHz-1.36 kHz | +0.20 | 149516 | 0 | yes |
-| A slow | ss_1.08V_125C | in band | trnoise | 135 kHz-1.35 MHz | +0.10 | 0.136 kHz-1.36 kHz | +0.00 | 656261 | 8 | yes |
-| A slow | ff_1.32V_m40C | in band | seeded | 373 kHz-3.73 MHz | -0.17 | 0.471 kHz-4.71 kHz | +0.26 | 149518 | 0 | yes |
-| A slow | ff_1.32V_m40C | in band | trnoise | 373 kHz-3.73 MHz | -0.04 | 0.471 kHz-4.71 kHz | -0.09 | 664136 | 24 | yes |
-| B fast | tt_1.20V_27C | in band | seeded | 149 MHz-1.49 GHz | -0.13 | 193 kHz-1.93 MHz | -0.04 | 150547 | 481 | yes |
-| B fast | tt_1.20V_27C | in band | trnoise | 149 MHz-1.49 GHz | +0.09 | 193 kHz-1.93 MHz | -0.07 | 681437 | 8282 | yes |
-| B fast | ss_1.08V_125C | in band | seeded | 92.8 MHz-928 MHz | -0.07 | 101 kHz-1.01 MHz | +0.03 | 155635 | 2802 | yes |
-| B fast | ss_1.08V_125C | in band | trnoise | 92.8 MHz-928 MHz | +0.04 | 101 kHz-1.01 MHz | +0.08 | 692709 | 11724 | yes |
-| B fast | ff_1.32V_m40C | in band | seeded | 221 MHz-2.21 GHz | -0.20 | 392 kHz-3.92 MHz | +0.16 | 154360 | 2232 | yes |
-| B fast | ff_1.32V_m40C | in band | trnoise | 221 MHz-2.21 GHz | -0.44 | 392 kHz-3.92 MHz | +0.15 | 719098 | 17580 | yes |
-| B slow | tt_1.20V_27C | in band | seeded | 432 kHz-4.32 MHz | -0.73 | 0.375 kHz-3.75 kHz | +0.18 | 149518 | 0 | yes |
-| B slow | tt_1.20V_27C | in band | trnoise | 432 kHz-4.32 MHz | +0.17 | 0.375 kHz-3.75 kHz | -0.59 | 655614 | 0 | yes |
-| B slow | ss_1.08V_125C | in band | seeded | 248 kHz-2.48 MHz | -0.10 | 0.193 kHz-1.93 kHz | -0.04 | 149516 | 0 | yes |
-| B slow | ss_1.08V_125C | in band | trnoise | 248 kHz-2.48 MHz | +0.18 | 0.193 kHz-1.93 kHz | +0.03 | 664104 | 13 | yes |
-| B slow | ff_1.32V_m40C | in band | seeded | 666 kHz-6.66 MHz | +0.01 | 0.674 kHz-6.74 kHz | +0.10 | 149516 | 0 | yes |
-| B slow | ff_1.32V_m40C | in band | trnoise | 666 kHz-6.66 MHz | +0.03 | 0.674 kHz-6.74 kHz | -0.16 | 660579 | 38 | yes |
-| C ring | tt_1.20V_27C | in band | seeded | 201 MHz-2.01 GHz | -0.20 | 234 kHz-2.34 MHz | -0.10 | 159915 | 4700 | yes |
-| C ring | tt_1.20V_27C | in band | trnoise | 201 MHz-2.01 GHz | +0.05 | 234 kHz-2.34 MHz | +0.41 | 700378 | 12755 | yes |
-| C ring | ss_1.08V_125C | in band | seeded | 125 MHz-1.25 GHz | +0.03 | 131 kHz-1.31 MHz | -0.08 | 150449 | 438 | yes |
-| C ring | ss_1.08V_125C | in band | trnoise | 125 MHz-1.25 GHz | +0.20 | 131 kHz-1.31 MHz | +0.21 | 673066 | 5229 | yes |
-| C ring | ff_1.32V_m40C | in band | seeded | 298 MHz-2.98 GHz | +0.12 | 380 kHz-3.8 MHz | -0.04 | 150732 | 568 | yes |
-| C ring | ff_1.32V_m40C | in band | trnoise | 298 MHz-2.98 GHz | +0.10 | 380 kHz-3.8 MHz | +0.01 | 487253 | 2568 | yes |
-| demo ring | tt_1.20V_27C | in band | seeded | 471 MHz-4.71 GHz | -0.14 | 324 kHz-3.24 MHz | -0.25 | 152203 | 1246 | yes |
-| demo ring | tt_1.20V_27C | in band | trnoise | 471 MHz-4.71 GHz | +0.23 | 324 kHz-3.24 MHz | +0.43 | 690220 | 8245 | yes |
-| demo ring | ss_1.08V_125C | in band | seeded | 296 MHz-2.96 GHz | +0.03 | 174 kHz-1.74 MHz | +0.23 | 150325 | 377 | yes |
-| demo ring | ss_1.08V_125C | in band | trnoise | 296 MHz-2.96 GHz | -0.23 | 174 kHz-1.74 MHz | -0.03 | 699314 | 9916 | yes |
-| demo ring | ff_1.32V_m40C | in band | seeded | 711 MHz-7.11 GHz | +0.11 | 551 kHz-5.51 MHz | +0.47 | 153547 | 1846 | yes |
-| demo ring | ff_1.32V_m40C | in band | trnoise | 711 MHz-7.11 GHz | +0.20 | 551 kHz-5.51 MHz | +0.00 | 692818 | 9302 | yes |
-| A slow | tt_1.20V_27C | GHz band (fault) | seeded | 237 kHz-2.37 MHz | +5.70 | 0.0651 kHz-0.651 kHz | +0.64 | 149517 | 0 | NO |
-| A slow | ss_1.08V_125C | GHz band (fault) | seeded | 135 kHz-1.35 MHz | +6.51 | 0.0268 kHz-0.268 kHz | +0.42 | 149513 | 0 | NO |
-| A slow | ff_1.32V_m40C | GHz band (fault) | seeded | 373 kHz-3.73 MHz | +4.89 | 0.135 kHz-1.35 kHz | +0.40 | 149516 | 0 | NO |
-| B slow | tt_1.20V_27C | GHz band (fault) | seeded | 432 kHz-4.32 MHz | +2.27 | 0.0937 kHz-0.937 kHz | +0.46 | 149515 | 0 | NO |
-| B slow | ss_1.08V_125C | GHz band (fault) | seeded | 248 kHz-2.48 MHz | +6.02 | 0.0381 kHz-0.381 kHz | +0.27 | 149517 | 0 | NO |
-| B slow | ff_1.32V_m40C | GHz band (fault) | seeded | 666 kHz-6.66 MHz | +5.08 | 0.197 kHz-1.97 kHz | +0.27 | 149517 | 0 | NO |
-| demo ring | tt_1.20V_27C | in band x2 (fault) | seeded | 471 MHz-4.71 GHz | +5.87 | 324 kHz-3.24 MHz | +5.78 | 151195 | 781 | NO |
+| A fast | tt_1.20V_27C | in band | seeded | 278 MHz-2.78 GHz | +0.22 | 349 kHz-3.49 MHz | +0.24 | 149604 | 39 | yes |
+| A fast | tt_1.20V_27C | in band | trnoise | 278 MHz-2.78 GHz | +0.05 | 349 kHz-3.49 MHz | -0.14 | 710164 | 12264 | yes |
+| A fast | ss_1.08V_125C | in band | seeded | 173 MHz-1.73 GHz | +0.15 | 195 kHz-1.95 MHz | -0.05 | 154799 | 2430 | yes |
+| A fast | ss_1.08V_125C | in band | trnoise | 173 MHz-1.73 GHz | -0.13 | 195 kHz-1.95 MHz | +0.18 | 600710 | 8530 | yes |
+| A fast | ff_1.32V_m40C | in band | seeded | 420 MHz-4.2 GHz | -0.05 | 561 kHz-5.61 MHz | -0.08 | 162239 | 5700 | yes |
+| A fast | ff_1.32V_m40C | in band | trnoise | 420 MHz-4.2 GHz | -0.12 | 561 kHz-5.61 MHz | -0.12 | 719866 | 16842 | yes |
+| A slow | tt_1.20V_27C | in band | seeded | 237 kHz-2.37 MHz | +0.10 | 0.262 kHz-2.62 kHz | +0.29 | 149515 | 0 | yes |
+| A slow | tt_1.20V_27C | in band | trnoise | 237 kHz-2.37 MHz | -0.01 | 0.262 kHz-2.62 kHz | -0.34 | 669247 | 63 | yes |
+| A slow | ss_1.08V_125C | in band | seeded | 135 kHz-1.35 MHz | +0.07 | 0.136 kHz-1.36 kHz | +0.05 | 149516 | 0 | yes |
+| A slow | ss_1.08V_125C | in band | trnoise | 135 kHz-1.35 MHz | -0.01 | 0.136 kHz-1.36 kHz | +0.47 | 655146 | 15 | yes |
+| A slow | ff_1.32V_m40C | in band | seeded | 373 kHz-3.73 MHz | -0.18 | 0.471 kHz-4.71 kHz | +0.18 | 149517 | 0 | yes |
+| A slow | ff_1.32V_m40C | in band | trnoise | 373 kHz-3.73 MHz | -0.27 | 0.471 kHz-4.71 kHz | +0.14 | 664735 | 45 | yes |
+| B fast | tt_1.20V_27C | in band | seeded | 149 MHz-1.49 GHz | -0.13 | 193 kHz-1.93 MHz | -0.13 | 150564 | 489 | yes |
+| B fast | tt_1.20V_27C | in band | trnoise | 149 MHz-1.49 GHz | -0.18 | 193 kHz-1.93 MHz | +0.11 | 682284 | 8485 | yes |
+| B fast | ss_1.08V_125C | in band | seeded | 92.7 MHz-927 MHz | -0.06 | 101 kHz-1.01 MHz | -0.07 | 157865 | 3778 | yes |
+| B fast | ss_1.08V_125C | in band | trnoise | 92.7 MHz-927 MHz | +0.06 | 101 kHz-1.01 MHz | -0.25 | 560001 | 7027 | yes |
+| B fast | ff_1.32V_m40C | in band | seeded | 221 MHz-2.21 GHz | -0.19 | 392 kHz-3.92 MHz | +0.08 | 154625 | 2350 | yes |
+| B fast | ff_1.32V_m40C | in band | trnoise | 221 MHz-2.21 GHz | -0.12 | 392 kHz-3.92 MHz | -0.20 | 690754 | 8497 | yes |
+| B slow | tt_1.20V_27C | in band | seeded | 432 kHz-4.32 MHz | -0.58 | 0.375 kHz-3.75 kHz | +0.06 | 149518 | 0 | yes |
+| B slow | tt_1.20V_27C | in band | trnoise | 432 kHz-4.32 MHz | -0.24 | 0.375 kHz-3.75 kHz | +0.03 | 655457 | 0 | yes |
+| B slow | ss_1.08V_125C | in band | seeded | 248 kHz-2.48 MHz | -0.10 | 0.193 kHz-1.93 kHz | -0.10 | 149516 | 0 | yes |
+| B slow | ss_1.08V_125C | in band | trnoise | 248 kHz-2.48 MHz | +0.07 | 0.193 kHz-1.93 kHz | -0.09 | 663978 | 0 | yes |
+| B slow | ff_1.32V_m40C | in band | seeded | 666 kHz-6.66 MHz | +0.01 | 0.674 kHz-6.74 kHz | +0.09 | 149516 | 0 | yes |
+| B slow | ff_1.32V_m40C | in band | trnoise | 666 kHz-6.66 MHz | +0.03 | 0.674 kHz-6.74 kHz | -0.10 | 661096 | 51 | yes |
+| C ring | tt_1.20V_27C | in band | seeded | 201 MHz-2.01 GHz | -0.22 | 234 kHz-2.34 MHz | -0.22 | 159750 | 4628 | yes |
+| C ring | tt_1.20V_27C | in band | trnoise | 201 MHz-2.01 GHz | +0.06 | 234 kHz-2.34 MHz | +0.17 | 699435 | 12492 | yes |
+| C ring | ss_1.08V_125C | in band | seeded | 125 MHz-1.25 GHz | +0.02 | 131 kHz-1.31 MHz | -0.17 | 150388 | 408 | yes |
+| C ring | ss_1.08V_125C | in band | trnoise | 125 MHz-1.25 GHz | -0.16 | 131 kHz-1.31 MHz | -0.17 | 672323 | 5034 | yes |
+| C ring | ff_1.32V_m40C | in band | seeded | 298 MHz-2.98 GHz | +0.11 | 380 kHz-3.8 MHz | -0.14 | 150655 | 532 | yes |
+| C ring | ff_1.32V_m40C | in band | trnoise | 298 MHz-2.98 GHz | +0.16 | 380 kHz-3.8 MHz | +0.18 | 698285 | 9371 | yes |
+| demo ring | tt_1.20V_27C | in band | seeded | 471 MHz-4.71 GHz | -0.16 | 324 kHz-3.24 MHz | -0.33 | 153172 | 1701 | yes |
+| demo ring | tt_1.20V_27C | in band | trnoise | 471 MHz-4.71 GHz | +0.20 | 324 kHz-3.24 MHz | -0.04 | 717115 | 17257 | yes |
+| demo ring | ss_1.08V_125C | in band | seeded | 296 MHz-2.96 GHz | +0.03 | 174 kHz-1.74 MHz | +0.15 | 150294 | 363 | yes |
+| demo ring | ss_1.08V_125C | in band | trnoise | 296 MHz-2.96 GHz | -0.25 | 174 kHz-1.74 MHz | +0.11 | 494060 | 1220 | yes |
+| demo ring | ff_1.32V_m40C | in band | seeded | 711 MHz-7.11 GHz | +0.10 | 551 kHz-5.51 MHz | +0.39 | 153872 | 1998 | yes |
+| demo ring | ff_1.32V_m40C | in band | trnoise | 711 MHz-7.11 GHz | +0.27 | 551 kHz-5.51 MHz | +0.07 | 699992 | 11687 | yes |
+| A slow | tt_1.20V_27C | GHz band (fault) | seeded | 237 kHz-2.37 MHz | +5.70 | 0.0651 kHz-0.651 kHz | +0.52 | 149518 | 0 | NO |
+| A slow | ss_1.08V_125C | GHz band (fault) | seeded | 135 kHz-1.35 MHz | +6.52 | 0.0268 kHz-0.268 kHz | +0.35 | 149513 | 0 | NO |
+| A slow | ff_1.32V_m40C | GHz band (fault) | seeded | 373 kHz-3.73 MHz | +4.89 | 0.135 kHz-1.35 kHz | +0.33 | 149515 | 0 | NO |
+| B slow | tt_1.20V_27C | GHz band (fault) | seeded | 432 kHz-4.32 MHz | +2.42 | 0.0937 kHz-0.937 kHz | +0.33 | 149515 | 0 | NO |
+| B slow | ss_1.08V_125C | GHz band (fault) | seeded | 248 kHz-2.48 MHz | +5.99 | 0.0381 kHz-0.381 kHz | +0.21 | 149517 | 0 | NO |
+| B slow | ff_1.32V_m40C | GHz band (fault) | seeded | 666 kHz-6.66 MHz | +5.08 | 0.197 kHz-1.97 kHz | +0.25 | 149517 | 0 | NO |
+| demo ring | tt_1.20V_27C | in band x2 (fault) | seeded | 471 MHz-4.71 GHz | +5.86 | 324 kHz-3.24 MHz | +5.69 | 151272 | 813 | NO |
 
-Cost: trnoise takes 3.23-4.77x (median 4.45x) the accepted solver steps of the seeded source at the same max step and tolerances: trnoise sets a breakpoint at every sample (the solver restarts its step there), the filesource none (its slope changes are found by the truncation-error control, the rejected column).
+Cost: trnoise takes 3.29-4.75x (median 4.44x) the accepted solver steps of the seeded source at the same max step and tolerances: trnoise sets a breakpoint at every sample (the solver restarts its step there), the filesource none (its slope changes are found by the truncation-error control, the rejected column).
 
-Written by the code at commit 3337c55ff969 (`make noise-report`); the trnoise rows are one unseeded draw each and move by their sigma on every run, the seeded rows are fixed.
+Written by the code at commit 663225adc353 (`make noise-report`); the trnoise rows are one unseeded draw each and move by their sigma on every run, the seeded rows are fixed.
