@@ -44,8 +44,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_a-mc-sampler-rescore` | rival A's committed 40 dice re-scored without simulation: each die's noiseless sampled pattern (f_fast, duty, skew, d_eff) from the MC run, H_min = hmin_A with the corner's white jitter from `reports/rival_a_postlayout.csv` (after a new `make rival_a-post-entropy`); the csv header and the report name both origins | `reports/rival_a_mc_sampler.csv`, the sampler section of `reports/rival_a_mc.md` |
 | `make rival_b-mc-post` | rival B fixed-seed 40-run mismatch MC of the sampled pattern per die on the extracted core (noiseless tap delays with the flops' load, P1, hmin_B with the noisy post-layout jitter) at ss/tt/ff: how many dice fall below 0.9 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
-| `make rival_b-post-pool` | rival B's min_entropy figure at ss post-layout: one run's slow-ring kappa is a random draw (unseeded trnoise, issue 16), so 8 independent noisy slow benches of the extracted core (400 periods, ~130k accepted time points each, 2 at a time) are pooled: mean, sd, SE, the one-sided 95 % lower bound kappa_lo = mean - 1.645 SE, H_min at the mean and at kappa_lo. An entropy claim takes the lower bound: the row's figure is H_min at kappa_lo (CI reads it; its short form is a consistency gate on the pooled mean) | `reports/rival_b_post_pool.csv`, `reports/rival_b_post_pool.md` |
-| `make rival_b-mc-post-rescore` | no ngspice: the committed 40 dice's tap delays (from the MC run) re-scored with each corner's sigma_w from `reports/rival_b_postlayout.json`, at ss from the pooled lower bound of `reports/rival_b_post_pool.csv` (run it after `make rival_b-post` and `make rival_b-post-pool`): every die's H_min and P1 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
+| `make rival_b-mc-post-rescore` | no ngspice: the committed 40 dice's tap delays (from the MC run) re-scored with each corner's sigma_w from `reports/rival_b_postlayout.json` (the seeded run of `make rival_b-post`; run it after that): every die's H_min and P1 | `reports/rival_b_mc_post.md`, `reports/rival_b_mc_post.csv` |
 | `make rival_b-model` | rival B's model kappa (shiver.devparams of each ring's inverter, as `rival_a --model`) against the measured kappa pre- and post-layout, per ring and corner, with the ratio | `reports/rival_b_kappa.md` |
 | `make rival_a-resim`, `make rival_b-resim` | the whole core noiseless, pre- and post-layout (kpex) at tt/ss/ff: bit rate, current (too long for CI; CI reads the committed result) | `reports/rival_a_resim.csv`, the table in `reports/rival_b_signoff.md` |
 | `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A, B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
