@@ -5,19 +5,19 @@ Model: shiver.jitter.stage_delay_variance with the kit figures of shiver.devpara
 
 | corner | kappa measured | kappa model | ratio | within tolerance |
 |---|---|---|---|---|
-| mos_tt_1.20V_27C | 1.5e-08 | 1.3e-08 | 1.156 | yes |
-| mos_ss_1.08V_125C | 2.52e-08 | 2.16e-08 | 1.168 | yes |
-| mos_ff_1.32V_m40C | 9.82e-09 | 8.15e-09 | 1.205 | yes |
+| mos_tt_1.20V_27C | 1.47e-08 | 1.3e-08 | 1.128 | yes |
+| mos_ss_1.08V_125C | 2.52e-08 | 2.16e-08 | 1.169 | yes |
+| mos_ff_1.32V_m40C | 9.67e-09 | 8.15e-09 | 1.187 | yes |
 
 ## Checks at mos_tt_1.20V_27C
 
 | run | NT | kappa | ratio to model | zeta | noisy steps | steps per simulated ns |
 |---|---|---|---|---|---|---|
-| as tabled (modulated, NT = t_stage/5) | 6.76 ps | 1.5e-08 | 1.156 | 0.000123 | 21409 | 148 |
-| NT halved (t_stage/10) | 3.38 ps | 1.59e-08 | 1.224 | 0.000241 | 42807 | 296 |
-| stationary sources at trip point | 6.76 ps | 9.77e-09 | 0.750 | 7.66e-05 | 21409 | 148 |
+| as tabled (modulated, NT = t_stage/5) | 6.76 ps | 1.47e-08 | 1.128 | 0.000117 | 21409 | 148 |
+| NT halved (t_stage/10) | 3.38 ps | 1.58e-08 | 1.217 | 0.000211 | 42807 | 296 |
+| stationary sources at trip point | 6.76 ps | 9.55e-09 | 0.734 | 7.78e-05 | 21409 | 148 |
 | white only (no 1/f) | 6.76 ps | 1.36e-08 | 1.043 | 0 | 21409 | 148 |
-| FAULT noise x 0.1 | 6.76 ps | 2.2e-09 | 0.169 | 0 | 21409 | 148 |
+| FAULT noise x 0.1 | 6.76 ps | 2.14e-09 | 0.165 | 0 | 21409 | 148 |
 | solver floor (noise x 0) | 6.76 ps | 3.4e-10 | 0.026 | 2.24e-06 | 21409 | 148 |
 
 Noiseless power-on run at TT: 12267 steps over 41.6 ns = 295 steps/ns (max step T/100).  Noisy: 148 steps/ns (max step NT); cost ratio noisy/noiseless per simulated ns = 0.5 in accepted solver steps (ngspice rusage; 20 seeded sources and 10 B-sources).  Every run above draws the stream key ringbench|demo|mos_tt_1.20V_27C|run0 (shiver.noisesrc): the x0.1 and x0 runs are the same waveform scaled, so the floor row is what the solver alone puts into sigma(dT) on this bench: its kappa^2 is 0.05% of the noisy kappa^2 (tests/test_ringbench.py holds it below 10 %).
