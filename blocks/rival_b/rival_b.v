@@ -15,7 +15,7 @@ module rival_b (
 );
 `ifndef SHIVER_BLACKBOX
     // free-running slow ring f_slow = 2.712e+06 Hz (no enable); BIT valid after CLK rises
-    localparam integer HALF_PS = 184382;
+    localparam integer HALF_PS = 184384;
     reg clk = 1'b0, bit_q = 1'b0;
     integer seed = 2;
     always begin
