@@ -25,19 +25,19 @@ Model: shiver.jitter eq. 3 with the kit's figures of each ring's inverter (shive
 | ring | corner | kappa model | measured pre (ratio) | measured post (ratio) |
 |---|---|---|---|---|
 | fast | tt 1.2 V 27 C | 2.41e-8 | 1.75e-8 (0.72) | 1.40e-8 (0.58) |
-| fast | ss 1.08 V 125 C | 3.98e-8 | 2.86e-8 (0.72) | 3.03e-8 (0.76) |
-| fast | ff 1.32 V -40 C | 1.55e-8 | 1.35e-8 (0.87) | 1.03e-8 (0.66) |
-| slow | tt | 1.39e-7 | 1.90e-7 (1.36) | 2.04e-7 (1.47) |
-| slow | ss | 2.43e-7 | 3.10e-7 (1.28) | 3.06e-7 (1.26) |
-| slow | ff | 8.72e-8 | 1.10e-7 (1.27) | 1.32e-7 (1.52) |
+| fast | ss 1.08 V 125 C | 3.98e-8 | 2.85e-8 (0.72) | 3.03e-8 (0.76) |
+| fast | ff 1.32 V -40 C | 1.55e-8 | 1.35e-8 (0.87) | 1.02e-8 (0.66) |
+| slow | tt | 1.39e-7 | 1.88e-7 (1.35) | 2.04e-7 (1.47) |
+| slow | ss | 2.43e-7 | 3.12e-7 (1.28) | 3.08e-7 (1.27) |
+| slow | ff | 8.72e-8 | 1.12e-7 (1.28) | 1.26e-7 (1.45) |
 
 kappa in sqrt(s), one seeded run per ring, corner and stage. Pre: slow ring with its clock gate (400 periods, max step NT/4), bare fast ring (300 periods). Post: kpex core, slow ring with the clock-gate wiring, fast ring loaded by the flops (CLK high, 150 nominal periods).
 
 Reading:
 - The fast ring sits at 0.6-0.9x the model; its injected white PSD (n + p) is 0.93-0.96x the model's 4 k T gamma gm, the nmos alone 0.77-0.82x (trip-point bias against the model's VDD/2).
-- The slow ring's measured kappa is **1.27-1.36x the model pre-layout and 1.26-1.52x post-layout**: not a factor 2-3. Its injected white PSD (n + p) is 0.85-0.88x the model's, so the excess is not in the noise level: eq. 3's transfer of drain noise to delay under-predicts this long-L ring by about a third (the cause is open; the 0.15/10 inverter's trip point is 0.37-0.47 V, well below the model's VDD/2 bias, and there the injected nmos PSD is 0.5-0.6x and the pmos 1.5-2x the model's). The model stays slightly conservative for B's slow ring.
-- Post against pre, the slow ring reads 0.99-1.20x: within the spread of a 400-period fit of this ring (8 unseeded draws of the post-layout ss bench: rel. sd 7.2 %; its period jitter is not Gaussian). The runs are seeded now (issue 16): each figure repeats bit for bit, but a record of another length or another key moves by about that much.
-- The long-L devices' flicker corner is a few kHz, so the slow ring's jitter is white over the 0.1-100 us window; zeta is 0 to 3.5e-5 and is not counted.
+- The slow ring's measured kappa is **1.28-1.35x the model pre-layout and 1.27-1.47x post-layout**: not a factor 2-3. Its injected white PSD (n + p) is 0.85-0.88x the model's, so the excess is not in the noise level: eq. 3's transfer of drain noise to delay under-predicts this long-L ring by about a third (the cause is open; the 0.15/10 inverter's trip point is 0.37-0.47 V, well below the model's VDD/2 bias, and there the injected nmos PSD is 0.5-0.6x and the pmos 1.5-2x the model's). The model stays slightly conservative for B's slow ring.
+- Post against pre, the slow ring reads 0.99-1.13x: within the spread of a 400-period fit of this ring (8 unseeded draws of the post-layout ss bench: rel. sd 7.2 %; its period jitter is not Gaussian). The runs are seeded now (issue 16): each figure repeats bit for bit, but a record of another length or another key moves by about that much.
+- The long-L devices' flicker corner is a few kHz, so the slow ring's jitter is white over the 0.1-100 us window; zeta is 0 to 3.0e-5 and is not counted.
 
 ## Measured figures, pre-layout (`make rival_b`, `reports/rival_b.md`)
 
@@ -45,11 +45,11 @@ Noisy benches, one seeded run per corner (key `rival_b|<bench>|pre|<corner>|run0
 
 | corner | f_slow | f_fast | sigma_w | rise / fall tap delay | sigma_w / mean tap | P1 | I core | H_min model (worst case) | vN bias |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 116 ps | 112.0 / 101.7 ps | 1.08 | 0.4758 | 45.9 uA | 0.926 | 0.00048 |
-| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 249 ps | 174.9 / 168.4 ps | 1.45 | 0.4905 | 24.8 uA | **0.972** | 0.00024 |
-| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 54 ps | 76.2 / 67.6 ps | 0.76 | 0.4698 | **79.7 uA** | **0.815** | 0.00115 |
+| tt 1.2 V 27 C | 2.71 MHz | 0.94 GHz | 114 ps | 112.0 / 101.7 ps | 1.07 | 0.4757 | 46.0 uA | 0.925 | 0.00094 |
+| ss 1.08 V 125 C | 1.56 MHz | 0.58 GHz | 251 ps | 174.9 / 168.4 ps | 1.46 | 0.4905 | 24.8 uA | **0.972** | 0.00075 |
+| ff 1.32 V -40 C | 4.19 MHz | 1.39 GHz | 55 ps | 76.2 / 67.6 ps | 0.76 | 0.4698 | **79.7 uA** | **0.820** | 0.00060 |
 
-Solver floor (the same decks with every noise sample x0, `rival_b.floor_corner`): the slow bench at max step NT/2 (NT = t_stage/5, the noise sample step) had a floor of 11.2 % of its noisy kappa^2 at ss (7.9 % tt, 6.7 % ff): the ring integrates the step-placement error of each transition like jitter. At NT/4 the floor is 0.29 / 0.58 / 0.38 % (tt / ss / ff) for 1.75x the steps (86-87k points for 400 periods), and kappa_s moved +1.0 % at ss. The fast benches' floor at NT/2 is <= 0.006 %. The seeded runs' kappa_s (1.90 / 3.10 / 1.10e-7) against the earlier unseeded trnoise draws (1.62 / 3.21 / 1.16e-7): within the ~7 % spread of a 400-period record at ss and ff, +17 % at tt.
+Solver floor (the same decks with every noise sample x0, `rival_b.floor_corner`): the slow bench at max step NT/2 (NT = t_stage/5, the noise sample step) had a floor of 11.2 % of its noisy kappa^2 at ss (7.9 % tt, 6.7 % ff): the ring integrates the step-placement error of each transition like jitter. At NT/4 the floor is 0.30 / 0.57 / 0.38 % (tt / ss / ff) for 1.75x the steps (85-86k points for 400 periods), and kappa_s moved +1.0 % at ss. The fast benches' floor at NT/2 is <= 0.006 %. The seeded runs' kappa_s (1.88 / 3.12 / 1.12e-7) against the earlier unseeded trnoise draws (1.62 / 3.21 / 1.16e-7): within the ~7 % spread of a 400-period record at ss and ff (-3 %, -4 %), +16 % at tt.
 
 ## Entropy after layout (`make rival_b-post`, `reports/rival_b_postlayout.md`)
 
@@ -57,13 +57,13 @@ The same benches on the kpex netlist (`shiver.rival_b --post`; the other ring is
 
 | corner | f_slow | f_fast | sigma_w | mean tap (rise / fall) | non-uniformity | sigma_w / mean tap | P1 | H_min model | vN bias |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.23 MHz | 556 MHz | 137 ps | 179.8 ps (187.2 / 172.4) | 0.256 | 0.76 | 0.4794 | **0.775** | 0.00080 |
-| ss | 1.26 MHz | 338 MHz | 273 ps | 295.5 ps (299.7 / 291.3) | 0.205 | 0.92 | 0.4929 | **0.891** | 0.00183 |
-| ff | 3.51 MHz | 849 MHz | 71 ps | 117.9 ps (124.1 / 111.6) | 0.282 | 0.60 | 0.4735 | **0.589** | 0.00084 |
+| tt | 2.23 MHz | 556 MHz | 137 ps | 179.8 ps (187.2 / 172.4) | 0.256 | 0.76 | 0.4794 | **0.776** | 0.00033 |
+| ss | 1.26 MHz | 338 MHz | 275 ps | 295.5 ps (299.7 / 291.4) | 0.205 | 0.93 | 0.4929 | **0.893** | 0.00016 |
+| ff | 3.51 MHz | 849 MHz | 68 ps | 117.9 ps (124.1 / 111.6) | 0.281 | 0.57 | 0.4735 | **0.547** | 0.00007 |
 
-**The row's figure at ss post-layout is this run's: 0.8906, below 0.9** (the MCV of 10^6 generator bits is 0.976, so the model binds); listed in `spec/unmet.toml` (B min_entropy ss post, issue 20). The seeded run reproduces bit for bit, but it is still one 400-period record: 8 unseeded draws of this bench (issue 16's earlier pool, max step NT/2) spread by 7.2 % in kappa_s, about +-0.017 in H_min, so B's ss post-layout entropy sits at the limit within its own statistical error either way (that pool: 0.906 at its mean, 0.896 at its 95 % lower bound). At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.21-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
+**The row's figure at ss post-layout is this run's: 0.8929, below 0.9** (the MCV of 10^6 generator bits is 0.977, so the model binds); listed in `spec/unmet.toml` (B min_entropy ss post, issue 20). The seeded run reproduces bit for bit, but it is still one 400-period record: 8 unseeded draws of this bench (issue 16's earlier pool, max step NT/2) spread by 7.2 % in kappa_s, about +-0.017 in H_min, so B's ss post-layout entropy sits at the limit within its own statistical error either way (that pool: 0.906 at its mean, 0.896 at its 95 % lower bound). At tt and ff the model H_min is below 0.9 post-layout (and at ff pre-layout): the capture edge's white jitter no longer spans a tap there, so the tap pattern (rise/fall split, the uneven tap wiring: non-uniformity 0.21-0.28 post-layout against 0.04-0.12 pre-layout) sets the bound.
 
-Solver floor at ss (noise x0, the same decks): 0.071 % of kappa_s^2 for the slow bench (400 periods, max step NT/4), ~0 for the loaded fast bench. CI's short form at ss (`CI_POST`: 100 slow periods, 6 tap periods) is on record beside the full run; its 100-period kappa_s is 1.21x the 400-period one (the same stream, a shorter record: within the ~14 % statistical error of 100 periods).
+Solver floor at ss (noise x0, the same decks): 0.070 % of kappa_s^2 for the slow bench (400 periods, max step NT/4), ~0 for the loaded fast bench. CI's short form at ss (`CI_POST`: 100 slow periods, 6 tap periods) is on record beside the full run; its 100-period kappa_s is 1.17x the 400-period one (the same stream, a shorter record: within the ~14 % statistical error of 100 periods).
 
 ## Per-die bound under mismatch (`make rival_b-mc-post`, `reports/rival_b_mc_post.md` / `.csv`)
 
@@ -71,24 +71,24 @@ Extracted core, each die a noiseless tap bench of the whole core (CLK low, the f
 
 | corner | sigma_w | P1 mean / sd / range | H_min mean / min..max | dice below 0.9 |
 |---|---|---|---|---|
-| **ss 1.08 V 125 C** (the row's corner) | 273 ps | 0.4928 / 0.0041 / 0.485..0.501 | 0.879 / 0.840..0.914 | **38 of 40** |
-| tt 1.2 V 27 C | 137 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.770 / 0.733..0.801 | **40 of 40** |
-| ff 1.32 V -40 C | 71 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.585 / 0.552..0.614 | **40 of 40** |
+| **ss 1.08 V 125 C** (the row's corner) | 275 ps | 0.4928 / 0.0041 / 0.485..0.501 | 0.882 / 0.843..0.917 | **36 of 40** |
+| tt 1.2 V 27 C | 137 ps | 0.4792 / 0.0040 / 0.472..0.488 | 0.771 / 0.734..0.802 | **40 of 40** |
+| ff 1.32 V -40 C | 68 ps | 0.4731 / 0.0040 / 0.466..0.482 | 0.544 / 0.510..0.570 | **40 of 40** |
 
-For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 0.92x), 2.61x at tt (0.76x now) and 3.82x at ff (0.60x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
+For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean tap delay at ss (the median die 1.01x; now 0.93x), 2.61x at tt (0.76x now) and 3.82x at ff (0.57x now), where a die's P1 down to 0.466 caps its H_min near 0.9 whatever the jitter.
 
 ## What binds (all listed in `spec/unmet.toml` under issue 20 where a test measures them)
 
-- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.891 at ss (one seeded 400-period run), 0.775 (tt), 0.589 (ff), and 38 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
+- **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.893 at ss (one seeded 400-period run), 0.776 (tt), 0.547 (ff), and 36 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
 - **Current at ff pre-layout**: 79.7 uA in the split benches (CI's short form 79.8 uA), 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
-- **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.0013 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: the runs test fails after vN at tt and ff pre-layout and runs and approximate entropy at ff post-layout.
+- **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.001 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: after vN the runs test fails at ff pre-layout, and runs and approximate entropy fail at tt and ff post-layout (ss passes pre- and post-layout).
 - **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
 
 Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 40 runs, tt, mismatch library, noiseless with no noise source in the deck, bare fast ring without the flops): f_slow sd 0.22 %, f_fast sd 1.04 %, tap non-uniformity mean 0.166 / worst 0.229, P1 0.4731 (sd 0.0028); 113.1k accepted time points in all.
 
 ## Simulation cost (accepted ngspice time points)
 
-- Pre-layout, per corner: slow bench ~86-87k (400 periods, max step NT/4), fast benches (2 tap benches + bare-ring jitter) ~34k; the solver-floor runs as much again for the slow and jitter benches.
+- Pre-layout, per corner: slow bench ~85-86k (400 periods, max step NT/4), fast benches (2 tap benches + bare-ring jitter) ~34k; the solver-floor runs as much again for the slow and jitter benches.
 - Post-layout, per corner: slow bench ~113-116k, fast benches (CLK-low tap bench of 10 periods + 150 loaded-ring periods) ~51k.
 - 40-dice run: ~1940 per die, 77.5k per corner.
 - The seeded sources (XSPICE filesource, linear between samples) set no breakpoint at each sample (trnoise does): at the same max step NT/2 the slow bench took ~49.5k points where trnoise took ~101k, and its solver floor was 11 % of kappa^2 at ss, hence NT/4 there.
