@@ -7,6 +7,6 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.9097 | 0.9959 | 0.7933 | 0.2604 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (5/10) | 0.4999 | 0.00050 | 2.477 Mbit/s | PASS | PASS |
-| A | ss_1.08V_125C | 0.9453 | 0.9662 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5106 | 0.00068 | 1.413 Mbit/s | PASS | PASS |
-| A | ff_1.32V_m40C | 0.8272 | 0.9445 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (2/10) | 0.4817 | 0.00062 | 3.903 Mbit/s | FAIL | PASS |
+| A | tt_1.20V_27C | 0.9118 | 0.9956 | 0.6213 | 0.3304 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (4/10) | 0.5002 | 0.00049 | 2.477 Mbit/s | PASS | PASS |
+| A | ss_1.08V_125C | 0.9442 | 0.9661 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.5106 | 0.00148 | 1.413 Mbit/s | PASS | PASS |
+| A | ff_1.32V_m40C | 0.8278 | 0.9434 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (6/10) | 0.4813 | 0.00137 | 3.903 Mbit/s | FAIL | PASS |
