@@ -20,18 +20,18 @@ shiver.bitgen.RivalA reads.
 
 | corner | T_fast pre / post | sigma_w/T_fast pre / post | d_eff pre / post | **H_min pre / post** |
 |---|---|---|---|---|
-| tt_1.20V_27C | 344 / 924 ps | 0.39 / 0.18 | 0.501 / 0.503 | **0.910 / 0.243** |
-| ss_1.08V_125C | 552 / 1543 ps | 0.46 / 0.23 | 0.510 / 0.511 | **0.945 / 0.450** |
-| ff_1.32V_m40C | 227 / 586 ps | 0.37 / 0.15 | 0.481 / 0.470 | **0.827 / 0.126** |
+| tt_1.20V_27C | 344 / 924 ps | 0.39 / 0.19 | 0.501 / 0.503 | **0.912 / 0.286** |
+| ss_1.08V_125C | 552 / 1543 ps | 0.46 / 0.22 | 0.510 / 0.511 | **0.944 / 0.394** |
+| ff_1.32V_m40C | 227 / 586 ps | 0.37 / 0.15 | 0.481 / 0.470 | **0.828 / 0.112** |
 
-**min_entropy row (>= 0.9 at the slowest corner): PASS pre-layout (0.945 at ss), FAIL after
-layout (0.450 at ss; listed in spec/unmet.toml, issue 19).**  After layout the fast ring is
+**min_entropy row (>= 0.9 at the slowest corner): PASS pre-layout (0.944 at ss), FAIL after
+layout (0.394 at ss; listed in spec/unmet.toml, issue 19).**  After layout the fast ring is
 2.6-2.8x slower (its wiring) and the slow ring's white jitter is unchanged, so sigma_w/T_fast
 falls below the ~0.39 a centred duty needs.  The 40-dice run on the extracted core
 (reports/rival_a_mc.md) has every die below 0.9 at tt, ss and ff.
 
 Kappa measured against the model (shiver.jitter with the kit's device figures): fast ring
-0.82-1.00x, slow ring 1.14-1.72x, pre- and post-layout (table in reports/rival_a_postlayout.md).
+0.79-1.01x, slow ring 1.14-1.72x, pre- and post-layout (table in reports/rival_a_postlayout.md).
 
 Sampler design (why d_eff is near 0.5; blocks/rival_a/notes.md):
 1. **Clock edge.** The slow ring's edge at s2 takes ns; four inverters before the clk/clkb
@@ -49,8 +49,8 @@ Latch: clk->Q 84-247 ps pre-layout against 0.26-0.95 us slow periods; metastabil
 long before the next strobe.
 
 The behavioural generator (10^6 bits per corner; reports/rival_a_bits.md, `make
-rival_a-bits`, and reports/rival_a_postlayout_bits.md): ones 0.500 / 0.511 / 0.482 pre-layout,
-0.503 / 0.511 / 0.470 post-layout (tt/ss/ff); vN bias at most 0.0012 (PASS, limit 0.01).  The raw
+rival_a-bits`, and reports/rival_a_postlayout_bits.md): ones 0.500 / 0.511 / 0.481 pre-layout,
+0.503 / 0.512 / 0.470 post-layout (tt/ss/ff); vN bias at most 0.0016 (PASS, limit 0.01).  The raw
 streams fail SP800-22 at every corner (bias, and the correlation a small sigma_w/T_fast
 leaves); after the von Neumann corrector only ss pre-layout passes the proportion rule.
 

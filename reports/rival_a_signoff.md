@@ -52,9 +52,9 @@ What changes and is not re-derived:
   The entropy model (d_eff, H_min per corner) must be re-run on extracted rings before the
   entropy row can be claimed post-layout. Done since: reports/rival_a_postlayout.md
   (`make rival_a-post-entropy`, in-band noise sizing, slow-ring max step T/1800):
-  **H_min 0.243 / 0.459 / 0.034 (tt/ss/ff), FAIL** (spec/unmet.toml, issue 19):
-  sigma_w/T_fast is 0.18 / 0.23 / 0.12 after layout, so the jitter limits it; d_eff is
-  0.504 / 0.511 / 0.470 (sampler skew 41 / 66 / 10 ps).
+  **H_min 0.286 / 0.394 / 0.112 (tt/ss/ff), FAIL** (spec/unmet.toml, issue 19):
+  sigma_w/T_fast is 0.19 / 0.22 / 0.15 after layout, so the jitter limits it; d_eff is
+  0.503 / 0.511 / 0.470 (sampler skew 41 / 66 / 10 ps).
 - The slow ring is 26-30% slower: its nodes carry 14-22 fF. At ss 1.08 V 125 C the bit
   rate keeps only a 4.6% margin. The other 24 corners of the full sweep have not been
   re-simulated post-layout, so a slower one may fail the 1 Mbit/s row. **Not checked.**

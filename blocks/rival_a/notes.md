@@ -7,11 +7,11 @@ Model: `shiver.jitter.hmin_A` — worst-case min-entropy of a square wave of dut
 sampled with white jitter sigma_w = sqrt(kappa_fast^2 + kappa_slow^2) *
 sqrt(T_slow); with d = 0.5, H_min >= 0.9 needs sigma_w >= ~0.39 T_fast.
 
-**Status: the core misses its entropy row after layout** (H_min 0.24 / 0.45 / 0.13 at
+**Status: the core misses its entropy row after layout** (H_min 0.29 / 0.39 / 0.11 at
 tt / ss / ff; spec/unmet.toml, issue 19).  Pre-layout it passes at the slowest corner
-(0.945) and at tt (0.910) and misses at ff (0.827).  After layout the fast ring runs
+(0.944) and at tt (0.912) and misses at ff (0.828).  After layout the fast ring runs
 2.6-2.8x slower (its wiring) while the slow ring's white jitter does not grow, so
-sigma_w / T_fast falls to 0.15-0.23.  Every noisy figure here is one seeded run (issue 16:
+sigma_w / T_fast falls to 0.15-0.22.  Every noisy figure here is one seeded run (issue 16:
 keys `rival_a|<fast|slow>|<pre|post>|<corner>|run0`, named in each report with its code
 commit); the same deck gives the same figure.
 
@@ -54,14 +54,14 @@ the ring inside the extracted core, where the same table is):
 
 | corner | ring | kappa model | pre | pre/model | post | post/model |
 |---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | fast | 2.44e-8 | 2.06e-8 | 0.84 | 2.24e-8 | 0.92 |
-| tt 1.2 V 27 C | slow | 1.52e-7 | 2.10e-7 | 1.38 | 2.23e-7 | 1.47 |
-| ss 1.08 V 125 C | fast | 4.06e-8 | 3.33e-8 | 0.82 | 3.36e-8 | 0.83 |
-| ss 1.08 V 125 C | slow | 2.65e-7 | 3.03e-7 | 1.14 | 3.65e-7 | 1.37 |
-| ff 1.32 V -40 C | fast | 1.56e-8 | 1.56e-8 | 1.00 | 1.56e-8 | 1.00 |
-| ff 1.32 V -40 C | slow | 9.53e-8 | 1.64e-7 | 1.72 | 1.55e-7 | 1.63 |
+| tt 1.2 V 27 C | fast | 2.44e-8 | 2.12e-8 | 0.87 | 2.22e-8 | 0.91 |
+| tt 1.2 V 27 C | slow | 1.52e-7 | 2.11e-7 | 1.39 | 2.37e-7 | 1.56 |
+| ss 1.08 V 125 C | fast | 4.06e-8 | 3.21e-8 | 0.79 | 3.36e-8 | 0.83 |
+| ss 1.08 V 125 C | slow | 2.65e-7 | 3.01e-7 | 1.14 | 3.42e-7 | 1.29 |
+| ff 1.32 V -40 C | fast | 1.56e-8 | 1.56e-8 | 1.00 | 1.57e-8 | 1.01 |
+| ff 1.32 V -40 C | slow | 9.53e-8 | 1.64e-7 | 1.72 | 1.51e-7 | 1.58 |
 
-* The fast ring agrees with the model within 0.82-1.00.
+* The fast ring agrees with the model within 0.79-1.01.
 * The slow ring measures 1.14-1.72x the model, before and after layout.  The larger excess
   once read here (2.3-3.0x) came from the noise sizing (the white level was taken on the
   long devices' GHz rise, 3-4x the in-band PSD) and from the T/60 step floor; neither is
@@ -73,9 +73,9 @@ the ring inside the extracted core, where the same table is):
   1/sqrt(2 (n - 1)) for n edges (about 4 % for the 380 slow-ring edges pre-layout, 6 % for the
   130 after layout); the trnoise runs before issue 16 moved by ~10-20 % from run to run.
 * Solver floor: the same decks with every source at scale 0 (same key, same max step) give
-  a kappa^2 below 8e-5 of the noisy one pre-layout and below 0.024 after layout (the slow
+  a kappa^2 below 8e-5 of the noisy one pre-layout and below 0.025 after layout (the slow
   ring in the extracted core at ff; reports/rival_a_jitter.md, reports/rival_a_postlayout.md).
-* Flicker: the fits give zeta <= 4.1e-5, and 0 at several corners; over one sampling period
+* Flicker: the fits give zeta <= 3.1e-5, and 0 at several corners; over one sampling period
   (0.26-0.95 us) the flicker term is far below the slow ring's white term.  It is not counted.
 
 ## The sampler: effective duty
@@ -105,9 +105,9 @@ This is balanced by sizing, not symmetric by construction; its mismatch spread i
 
 | corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 344 ps | 134 ps | 0.39 | 0.457 | 15.1 ps | 0.501 | **0.910** |
-| ss 1.08 V 125 C | 552 ps | 256 ps | 0.46 | 0.465 | 24.9 ps | 0.510 | **0.945** (spec row PASS) |
-| ff 1.32 V -40 C | 227 ps | 83 ps | 0.37 | 0.451 | 6.8 ps | 0.481 | **0.827** |
+| tt 1.2 V 27 C | 344 ps | 135 ps | 0.39 | 0.457 | 15.1 ps | 0.501 | **0.912** |
+| ss 1.08 V 125 C | 552 ps | 255 ps | 0.46 | 0.465 | 24.9 ps | 0.510 | **0.944** (spec row PASS) |
+| ff 1.32 V -40 C | 227 ps | 83 ps | 0.37 | 0.451 | 6.8 ps | 0.481 | **0.828** |
 
 ff is jitter-limited (with d = 0.5 its H_min would be 0.876).  Cost: noisy fast rings 3 x 120 k
 accepted ngspice time points, noisy slow rings 3 x 720 k at T/1800 (the seeded source sets no
@@ -132,13 +132,13 @@ sampler runs 84 k, noiseless period runs 11 k.
 ## Bit streams (reports/rival_a_bits.md, reports/rival_a_postlayout_bits.md)
 
 10^6 raw bits per corner from `shiver.bitgen.RivalA`, driven by the jitter csv (white and
-flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.500 / 0.511 / 0.482
-pre-layout, 0.503 / 0.511 / 0.470 after.  The von Neumann corrector removes the bias (vN
-bias at most 6.8e-4 pre-layout, 1.1e-3 after: the vn_bias row passes), but not the correlation
+flicker of both rings, the `duty` column = d_eff).  Raw ones-fraction 0.500 / 0.511 / 0.481
+pre-layout, 0.503 / 0.512 / 0.470 after.  The von Neumann corrector removes the bias (vN
+bias at most 1.5e-3 pre-layout, 1.6e-3 after: the vn_bias row passes), but not the correlation
 between successive bits that a small sigma_w/T_fast leaves: after vN the SP800-22
-proportion rule fails at tt (5/10) and ff (2/10) pre-layout and at all three corners after
-layout (0/10); only ss pre-layout (sigma_w/T_fast 0.50) passes (10/10).  The MCV estimate
-(0.91-0.99) sees only the marginal ones-fraction, not that correlation; the model H_min is
+proportion rule fails at tt (4/10) and ff (6/10) pre-layout and at all three corners after
+layout (0/10); only ss pre-layout (sigma_w/T_fast 0.46) passes (10/10).  The MCV estimate
+(0.91-0.996) sees only the marginal ones-fraction, not that correlation; the model H_min is
 the binding figure.
 
 ## Layout
@@ -195,9 +195,9 @@ f0 and times taken at f2's crossing (benches/rival_a_post_latch.tpl).  Periods: 
 
 | corner | T_fast | sigma_w | sigma_w/T_fast | duty f2 | skew | d_eff | H_min |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 924 ps | 163 ps | 0.18 | 0.458 | 41 ps | 0.503 | **0.243** FAIL |
-| ss 1.08 V 125 C | 1543 ps | 357 ps | 0.23 | 0.468 | 66 ps | 0.511 | **0.450** FAIL (spec row) |
-| ff 1.32 V -40 C | 586 ps | 90 ps | 0.15 | 0.453 | 10 ps | 0.470 | **0.126** FAIL |
+| tt 1.2 V 27 C | 924 ps | 173 ps | 0.19 | 0.458 | 41 ps | 0.503 | **0.286** FAIL |
+| ss 1.08 V 125 C | 1543 ps | 335 ps | 0.22 | 0.468 | 66 ps | 0.511 | **0.394** FAIL (spec row) |
+| ff 1.32 V -40 C | 586 ps | 87 ps | 0.15 | 0.453 | 10 ps | 0.470 | **0.112** FAIL |
 
 Cost: noisy fast rings 3 x 30 k accepted time points, noisy slow rings 3 x 272 k at T/1800
 (the seeded source sets no breakpoints: trnoise's runs took 75 k and 284 k), the same again at
@@ -205,8 +205,8 @@ scale 0 (the floor), 105 sampler runs 90 k, noiseless cores 346 k, period runs 1
 
 **Finding: after layout the jitter is too small against the fast period.**  The fast ring
 slows 2.6-2.8x (2-5 fF of wiring per node against ~1.5 fF of device load), the slow ring's
-kappa stays within 0.95-1.20x of its pre-layout figure, so sigma_w/T_fast falls from
-0.37-0.46 to 0.15-0.23, where ~0.39 is needed with a centred duty.  d_eff is near 0.5 at tt
+kappa stays within 0.92-1.14x of its pre-layout figure, so sigma_w/T_fast falls from
+0.37-0.46 to 0.15-0.22, where ~0.39 is needed with a centred duty.  d_eff is near 0.5 at tt
 and ss: the sampler is not what fails first.  What would fix it, for the redesign (issue 19):
 
 * keep the fast ring's pre-layout period in layout: less wiring on f0-f2 (a compact fast
@@ -245,15 +245,15 @@ hmin column).
 
 | corner | d_eff mean / sd / min..max | skew mean / sd | duty sd | H_min mean / min | below 0.9 | d_eff outside 0.465..0.535 |
 |---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.216 / 0.162 | **40 of 40** | 11 of 40 |
-| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.413 / 0.323 | **40 of 40** | 16 of 40 |
-| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.124 / 0.082 | **40 of 40** | 19 of 40 |
+| tt 1.2 V 27 C | 0.499 / 0.030 / 0.431..0.550 | 37 / 26 ps | 0.008 | 0.257 / 0.198 | **40 of 40** | 11 of 40 |
+| ss 1.08 V 125 C (spec row) | 0.505 / 0.039 / 0.413..0.570 | 57 / 57 ps | 0.009 | 0.359 / 0.276 | **40 of 40** | 16 of 40 |
+| ff 1.32 V -40 C | 0.467 / 0.023 / 0.415..0.509 | 8 / 13 ps | 0.007 | 0.111 / 0.072 | **40 of 40** | 19 of 40 |
 
 Cost of the MC run, in accepted ngspice time points (the nominal die's runs not counted):
 ff 893 k (40-period rings, 10 bisection steps), ss 757 k and tt 759 k (15-period rings, 9
 steps, 1.2 ps).  The CI short form (3 dice at tt, 20-period rings, 8 bisection steps) costs 53 k.
 
-With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.15-0.23).  The
+With today's jitter no die reaches 0.9 (no d_eff does: sigma_w/T_fast 0.15-0.22).  The
 spread matters once the jitter is fixed: with sigma_w >> T_fast H_min >= 0.9 needs d_eff
 within 0.465..0.535, and 11 / 16 / 19 of 40 dice (tt/ss/ff) fall outside it.  The sampler's
 rise/fall decision skew varies from die to die with sd 26 / 57 / 13 ps (tt/ss/ff), 0.028 /
