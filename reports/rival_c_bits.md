@@ -7,8 +7,8 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C | tt_1.20V_27C | 1.0000 | 0.9956 | 0.6312 | 0.9840 | 0.0352 | 0.5974 | PASS | PASS (10/10) | PASS (10/10) | 0.4998 | 0.00016 | 8.154 Mbit/s | PASS | PASS |
-| C | ss_1.08V_125C | 0.9923 | 0.9935 | 0.0514 | 0.3604 | 0.0978 | 0.0991 | PASS | PASS (10/10) | PASS (9/10) | 0.4990 | 0.00084 | 11.92 Mbit/s | PASS | PASS |
-| C | ff_1.32V_-40C | 1.0000 | 0.9874 | 0.0000 | 0.0000 | 0.0000 | 0.3311 | FAIL | FAIL (7/10) | PASS (9/10) | 0.5031 | 0.00040 | 9.32 Mbit/s | PASS | PASS |
+| C | tt_1.20V_27C | 1.0000 | 0.9907 | 0.0001 | 0.0000 | 0.0199 | 0.0044 | FAIL | FAIL (7/10) | PASS (10/10) | 0.5020 | 0.00057 | 7.982 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9924 | 0.9960 | 0.8368 | 0.4245 | 0.3650 | 0.9350 | PASS | PASS (10/10) | PASS (10/10) | 0.5001 | 0.00060 | 11.88 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.9960 | 0.8477 | 0.2078 | 0.6730 | 0.3598 | PASS | PASS (10/10) | PASS (9/10) | 0.5001 | 0.00130 | 9.664 Mbit/s | PASS | PASS |
 
-Rival C collapse counts: tt_1.20V_27C: mean 96.8, timeouts 0.056%; ss_1.08V_125C: mean 41.2, timeouts 0.000%; ff_1.32V_-40C: mean 125.7, timeouts 0.526%
+Rival C collapse counts: tt_1.20V_27C: mean 98.9, timeouts 0.359%; ss_1.08V_125C: mean 41.3, timeouts 0.000%; ff_1.32V_-40C: mean 121.2, timeouts 0.000%

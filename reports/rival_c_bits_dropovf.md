@@ -9,8 +9,8 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C | tt_1.20V_27C | 1.0000 | 0.9952 | 0.4605 | 0.3347 | 0.7707 | 0.0815 | PASS | PASS (10/10) | PASS (10/10) | 0.5004 | 0.00039 | 8.146 Mbit/s | PASS | PASS |
-| C | ss_1.08V_125C | 0.9923 | 0.9956 | 0.6312 | 0.0489 | 0.8948 | 0.1708 | PASS | PASS (10/10) | PASS (9/10) | 0.5002 | 0.00168 | 11.9 Mbit/s | PASS | PASS |
-| C | ff_1.32V_-40C | 1.0000 | 0.9954 | 0.5339 | 0.2870 | 0.7884 | 0.3632 | PASS | PASS (9/10) | PASS (9/10) | 0.4997 | 0.00015 | 9.314 Mbit/s | PASS | PASS |
+| C | tt_1.20V_27C | 1.0000 | 0.9960 | 0.8368 | 0.7242 | 0.4066 | 0.4029 | PASS | PASS (10/10) | PASS (9/10) | 0.4999 | 0.00099 | 7.97 Mbit/s | PASS | PASS |
+| C | ss_1.08V_125C | 0.9924 | 0.9955 | 0.6031 | 0.6138 | 0.4438 | 0.4731 | PASS | PASS (10/10) | PASS (10/10) | 0.4997 | 0.00105 | 11.86 Mbit/s | PASS | PASS |
+| C | ff_1.32V_-40C | 1.0000 | 0.9962 | 0.9745 | 0.6330 | 0.6143 | 0.8549 | PASS | PASS (10/10) | PASS (9/10) | 0.5000 | 0.00097 | 9.662 Mbit/s | PASS | PASS |
 
-Rival C collapse counts: tt_1.20V_27C: mean 96.9, timeouts 0.061%; ss_1.08V_125C: mean 41.2, timeouts 0.000%; ff_1.32V_-40C: mean 125.8, timeouts 0.558%
+Rival C collapse counts: tt_1.20V_27C: mean 99.0, timeouts 0.381%; ss_1.08V_125C: mean 41.4, timeouts 0.000%; ff_1.32V_-40C: mean 121.3, timeouts 0.000%
