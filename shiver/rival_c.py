@@ -751,6 +751,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     from concurrent.futures import ThreadPoolExecutor
     from . import jitter, noise, spec, spice
     corners = corners or spice.SHORT_CORNERS
+    commit = paths.code_commit()        # at the start: the code that ran, not the tree at the end
     post = post_netlist(rerun)
     full_post = post_core(post, counter=True)
     res = {}
@@ -833,7 +834,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
           "the collapsed race's own supply charge (ring + counter) once per run period "
           f"T_RUN = {T_RUN * 1e9:.0f} ns; a race that does not collapse: the core running 40 laps, "
           "all period.  Bit rate: "
-          f"1 LSB per T_RUN when a 256-lap timeout fits T_RUN.  Code commit {paths.code_commit()}.",
+          f"1 LSB per T_RUN when a 256-lap timeout fits T_RUN.  Code commit {commit}.",
           "", *rows, ""]
     if ent:
         md += [f"Noisy races on the extracted netlist at {spice.corner_name(slow)}: "
