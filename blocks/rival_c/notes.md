@@ -463,19 +463,23 @@ build/rival_c_layout/ci_races/, so the xdist workers never run more than 2 ngspi
   deviation / sqrt(S), `rival_c.floor_sigma`): pre-layout 5 ps trap tt / ss / ff
   3.03 / 2.06 / 6.33 fs = 1.9e-4 / 2.4e-5 / 2.5e-3 of kappa^2 (reports/rival_c.md);
   post-layout CI bench (20 ps gear, 20 laps) 38.9 fs = 5.3e-3 of kappa^2.  Limit 0.1.
-* **Seeded figures (make rival_c-jitter, 20 / 10 / 10 races):** sigma_stage tt / ss / ff
-  219 / 424 / 126 fs (trnoise run: 225 / 427 / 134), kappa_sep 3.5 / 5.42 / 2.48e-8
-  (3.57 / 5.4 / 2.43e-8): the white part agrees.  zeta_sep 1.92 / 1.81 / 1.46e-4
-  (trnoise 2.75 / 2.66 / 3.39e-4): 0.5-0.2x in zeta^2.  Cause (checked in numpy, not in
-  ngspice): shiver.noisesrc filters the 1/f stream by a *linear* convolution from a zero
-  state at t = 0, while ngspice's trnoise (f_alpha, 1-f-code.c) multiplies the FFTs of
-  length n, a *circular* convolution, stationary over the record.  C's race lives in the
-  first ~20 % of the 600 ns record, where the zero-state stream has not built its low
-  frequencies: the variance of a 7500-sample window mean (af = 1, record 37500) is 0.42x the
-  circular one's.  So the seeded 1/f under-represents the race-to-race drift spread of a
-  bench that measures right after t = 0 (C's race); the generator's ff timeouts fell from
-  13.6 % to 0.53 % with it (reports/rival_c_bits.md).  Left to the source's owner (a burn-in
-  or circular filtering in noisesrc.samples); then `make rival_c-jitter rival_c-bits` again.
+* **Seeded figures (make rival_c-jitter, 20 / 10 / 10 races, code 663225a):** sigma_stage
+  tt / ss / ff 219 / 427 / 125 fs, kappa_sep 3.49 / 5.43 / 2.49e-8 (the white part agrees
+  with the trnoise run's 3.57 / 5.4 / 2.43e-8); zeta_sep 2.32 / 2.32 / 0.698e-4 (trnoise
+  run 2.75 / 2.66 / 3.39e-4); noisy count mean / sd tt 98.0 / 11.11, ss 43.0 / 2.31, ff
+  130.1 / 16.31 (reports/rival_c.md).  The 1/f stream is filtered circularly over the
+  record (shiver.noisesrc, as trnoise's FFT product), so it is stationary from t = 0, where
+  C's race lives (the first ~20 % of the 600 ns record).  trnoise itself pins its 1/f to 0
+  at t = 0 (x - x0), which adds one sample's flicker variance as a per-run offset: its
+  zeta_sep is therefore higher than the stationary figure, not a truer one.  ff's zeta_sep
+  comes from 10 races and is uncertain (a 10-race variance estimate has ~45 % relative
+  error); it drives the generator's ff timeouts (0.000 %).
+* **Generator on these figures** (reports/rival_c_bits.md, 10^6 bits per corner): tt MCV
+  0.9907 with SP800-22 FAIL (frequency p 1e-4; timeouts 0.359 %, each gives a saturated
+  count), ss MCV 0.9960 PASS, ff MCV 0.9960 PASS; with timed-out runs giving no bit
+  (reports/rival_c_bits_dropovf.md) all three pass.  SP800-22 of the raw stream is not a spec
+  row (the spec gates min-entropy and the vN bias); the tt failure is the timeouts' bias,
+  for #18's tuning loop or the drop-on-timeout rule.
 * **Counter race report** (`make rival_c-counter`, reports/rival_c_counter.md): the whole
   core with its counter at tt / ss / ff, count 92 / 41 / 119 (ring-only 93 / 41 / 120),
   I_core 18.08 / 6.98 / 26.88 uA per 875 ns.  CI re-runs ff only (the highest current, the
