@@ -54,50 +54,50 @@ The inverter of each geometry self-biased at its trip point (10 fF load), its tw
 
 | geometry | corner | sizing | source | white band | white dB | 1/f band | 1/f dB | accepted steps | rejected steps | within 1 dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A fast | tt_1.20V_27C | in band | seeded | 278 MHz-2.78 GHz | +0.22 | 349 kHz-3.49 MHz | +0.24 | 149604 | 39 | yes |
-| A fast | tt_1.20V_27C | in band | trnoise | 278 MHz-2.78 GHz | +0.05 | 349 kHz-3.49 MHz | -0.14 | 710164 | 12264 | yes |
+| A fast | tt_1.20V_27C | in band | seeded | 278 MHz-2.78 GHz | +0.22 | 349 kHz-3.49 MHz | +0.24 | 149605 | 40 | yes |
+| A fast | tt_1.20V_27C | in band | trnoise | 278 MHz-2.78 GHz | -0.26 | 349 kHz-3.49 MHz | -0.06 | 386844 | 10364 | yes |
 | A fast | ss_1.08V_125C | in band | seeded | 173 MHz-1.73 GHz | +0.15 | 195 kHz-1.95 MHz | -0.05 | 154799 | 2430 | yes |
-| A fast | ss_1.08V_125C | in band | trnoise | 173 MHz-1.73 GHz | -0.13 | 195 kHz-1.95 MHz | +0.18 | 600710 | 8530 | yes |
-| A fast | ff_1.32V_m40C | in band | seeded | 420 MHz-4.2 GHz | -0.05 | 561 kHz-5.61 MHz | -0.08 | 162239 | 5700 | yes |
-| A fast | ff_1.32V_m40C | in band | trnoise | 420 MHz-4.2 GHz | -0.12 | 561 kHz-5.61 MHz | -0.12 | 719866 | 16842 | yes |
+| A fast | ss_1.08V_125C | in band | trnoise | 173 MHz-1.73 GHz | -0.16 | 195 kHz-1.95 MHz | -0.40 | 694588 | 12583 | yes |
+| A fast | ff_1.32V_m40C | in band | seeded | 420 MHz-4.2 GHz | -0.04 | 561 kHz-5.61 MHz | -0.08 | 161057 | 5180 | yes |
+| A fast | ff_1.32V_m40C | in band | trnoise | 420 MHz-4.2 GHz | +0.09 | 561 kHz-5.61 MHz | +0.14 | 705118 | 11857 | yes |
 | A slow | tt_1.20V_27C | in band | seeded | 237 kHz-2.37 MHz | +0.10 | 0.262 kHz-2.62 kHz | +0.29 | 149515 | 0 | yes |
-| A slow | tt_1.20V_27C | in band | trnoise | 237 kHz-2.37 MHz | -0.01 | 0.262 kHz-2.62 kHz | -0.34 | 669247 | 63 | yes |
+| A slow | tt_1.20V_27C | in band | trnoise | 237 kHz-2.37 MHz | +0.10 | 0.262 kHz-2.62 kHz | -0.03 | 669184 | 65 | yes |
 | A slow | ss_1.08V_125C | in band | seeded | 135 kHz-1.35 MHz | +0.07 | 0.136 kHz-1.36 kHz | +0.05 | 149516 | 0 | yes |
-| A slow | ss_1.08V_125C | in band | trnoise | 135 kHz-1.35 MHz | -0.01 | 0.136 kHz-1.36 kHz | +0.47 | 655146 | 15 | yes |
+| A slow | ss_1.08V_125C | in band | trnoise | 135 kHz-1.35 MHz | -0.04 | 0.136 kHz-1.36 kHz | +0.35 | 655111 | 12 | yes |
 | A slow | ff_1.32V_m40C | in band | seeded | 373 kHz-3.73 MHz | -0.18 | 0.471 kHz-4.71 kHz | +0.18 | 149517 | 0 | yes |
-| A slow | ff_1.32V_m40C | in band | trnoise | 373 kHz-3.73 MHz | -0.27 | 0.471 kHz-4.71 kHz | +0.14 | 664735 | 45 | yes |
+| A slow | ff_1.32V_m40C | in band | trnoise | 373 kHz-3.73 MHz | -0.14 | 0.471 kHz-4.71 kHz | +0.42 | 664827 | 78 | yes |
 | B fast | tt_1.20V_27C | in band | seeded | 149 MHz-1.49 GHz | -0.13 | 193 kHz-1.93 MHz | -0.13 | 150564 | 489 | yes |
-| B fast | tt_1.20V_27C | in band | trnoise | 149 MHz-1.49 GHz | -0.18 | 193 kHz-1.93 MHz | +0.11 | 682284 | 8485 | yes |
-| B fast | ss_1.08V_125C | in band | seeded | 92.7 MHz-927 MHz | -0.06 | 101 kHz-1.01 MHz | -0.07 | 157865 | 3778 | yes |
-| B fast | ss_1.08V_125C | in band | trnoise | 92.7 MHz-927 MHz | +0.06 | 101 kHz-1.01 MHz | -0.25 | 560001 | 7027 | yes |
-| B fast | ff_1.32V_m40C | in band | seeded | 221 MHz-2.21 GHz | -0.19 | 392 kHz-3.92 MHz | +0.08 | 154625 | 2350 | yes |
-| B fast | ff_1.32V_m40C | in band | trnoise | 221 MHz-2.21 GHz | -0.12 | 392 kHz-3.92 MHz | -0.20 | 690754 | 8497 | yes |
-| B slow | tt_1.20V_27C | in band | seeded | 432 kHz-4.32 MHz | -0.58 | 0.375 kHz-3.75 kHz | +0.06 | 149518 | 0 | yes |
-| B slow | tt_1.20V_27C | in band | trnoise | 432 kHz-4.32 MHz | -0.24 | 0.375 kHz-3.75 kHz | +0.03 | 655457 | 0 | yes |
-| B slow | ss_1.08V_125C | in band | seeded | 248 kHz-2.48 MHz | -0.10 | 0.193 kHz-1.93 kHz | -0.10 | 149516 | 0 | yes |
-| B slow | ss_1.08V_125C | in band | trnoise | 248 kHz-2.48 MHz | +0.07 | 0.193 kHz-1.93 kHz | -0.09 | 663978 | 0 | yes |
+| B fast | tt_1.20V_27C | in band | trnoise | 149 MHz-1.49 GHz | -0.04 | 193 kHz-1.93 MHz | +0.15 | 682147 | 8397 | yes |
+| B fast | ss_1.08V_125C | in band | seeded | 92.7 MHz-927 MHz | -0.06 | 101 kHz-1.01 MHz | -0.07 | 157783 | 3755 | yes |
+| B fast | ss_1.08V_125C | in band | trnoise | 92.7 MHz-927 MHz | -0.13 | 101 kHz-1.01 MHz | +0.02 | 592210 | 7997 | yes |
+| B fast | ff_1.32V_m40C | in band | seeded | 221 MHz-2.21 GHz | -0.20 | 392 kHz-3.92 MHz | +0.08 | 154538 | 2310 | yes |
+| B fast | ff_1.32V_m40C | in band | trnoise | 221 MHz-2.21 GHz | -0.01 | 392 kHz-3.92 MHz | -0.04 | 692470 | 8768 | yes |
+| B slow | tt_1.20V_27C | in band | seeded | 432 kHz-4.32 MHz | -0.59 | 0.375 kHz-3.75 kHz | +0.06 | 149517 | 0 | yes |
+| B slow | tt_1.20V_27C | in band | trnoise | 432 kHz-4.32 MHz | +0.13 | 0.375 kHz-3.75 kHz | -0.09 | 658616 | 7 | yes |
+| B slow | ss_1.08V_125C | in band | seeded | 248 kHz-2.48 MHz | -0.11 | 0.193 kHz-1.93 kHz | -0.10 | 149516 | 0 | yes |
+| B slow | ss_1.08V_125C | in band | trnoise | 248 kHz-2.48 MHz | -0.16 | 0.193 kHz-1.93 kHz | +0.05 | 661678 | 9 | yes |
 | B slow | ff_1.32V_m40C | in band | seeded | 666 kHz-6.66 MHz | +0.01 | 0.674 kHz-6.74 kHz | +0.09 | 149516 | 0 | yes |
-| B slow | ff_1.32V_m40C | in band | trnoise | 666 kHz-6.66 MHz | +0.03 | 0.674 kHz-6.74 kHz | -0.10 | 661096 | 51 | yes |
+| B slow | ff_1.32V_m40C | in band | trnoise | 666 kHz-6.66 MHz | +0.12 | 0.674 kHz-6.74 kHz | -0.03 | 660574 | 33 | yes |
 | C ring | tt_1.20V_27C | in band | seeded | 201 MHz-2.01 GHz | -0.22 | 234 kHz-2.34 MHz | -0.22 | 159750 | 4628 | yes |
-| C ring | tt_1.20V_27C | in band | trnoise | 201 MHz-2.01 GHz | +0.06 | 234 kHz-2.34 MHz | +0.17 | 699435 | 12492 | yes |
+| C ring | tt_1.20V_27C | in band | trnoise | 201 MHz-2.01 GHz | -0.14 | 234 kHz-2.34 MHz | -0.07 | 699007 | 12341 | yes |
 | C ring | ss_1.08V_125C | in band | seeded | 125 MHz-1.25 GHz | +0.02 | 131 kHz-1.31 MHz | -0.17 | 150388 | 408 | yes |
-| C ring | ss_1.08V_125C | in band | trnoise | 125 MHz-1.25 GHz | -0.16 | 131 kHz-1.31 MHz | -0.17 | 672323 | 5034 | yes |
+| C ring | ss_1.08V_125C | in band | trnoise | 125 MHz-1.25 GHz | +0.06 | 131 kHz-1.31 MHz | -0.23 | 672947 | 5177 | yes |
 | C ring | ff_1.32V_m40C | in band | seeded | 298 MHz-2.98 GHz | +0.11 | 380 kHz-3.8 MHz | -0.14 | 150655 | 532 | yes |
-| C ring | ff_1.32V_m40C | in band | trnoise | 298 MHz-2.98 GHz | +0.16 | 380 kHz-3.8 MHz | +0.18 | 698285 | 9371 | yes |
+| C ring | ff_1.32V_m40C | in band | trnoise | 298 MHz-2.98 GHz | -0.03 | 380 kHz-3.8 MHz | -0.27 | 698639 | 9506 | yes |
 | demo ring | tt_1.20V_27C | in band | seeded | 471 MHz-4.71 GHz | -0.16 | 324 kHz-3.24 MHz | -0.33 | 153172 | 1701 | yes |
-| demo ring | tt_1.20V_27C | in band | trnoise | 471 MHz-4.71 GHz | +0.20 | 324 kHz-3.24 MHz | -0.04 | 717115 | 17257 | yes |
+| demo ring | tt_1.20V_27C | in band | trnoise | 471 MHz-4.71 GHz | -0.07 | 324 kHz-3.24 MHz | +0.16 | 689854 | 8142 | yes |
 | demo ring | ss_1.08V_125C | in band | seeded | 296 MHz-2.96 GHz | +0.03 | 174 kHz-1.74 MHz | +0.15 | 150294 | 363 | yes |
-| demo ring | ss_1.08V_125C | in band | trnoise | 296 MHz-2.96 GHz | -0.25 | 174 kHz-1.74 MHz | +0.11 | 494060 | 1220 | yes |
+| demo ring | ss_1.08V_125C | in band | trnoise | 296 MHz-2.96 GHz | -0.13 | 174 kHz-1.74 MHz | +0.18 | 699046 | 9818 | yes |
 | demo ring | ff_1.32V_m40C | in band | seeded | 711 MHz-7.11 GHz | +0.10 | 551 kHz-5.51 MHz | +0.39 | 153872 | 1998 | yes |
-| demo ring | ff_1.32V_m40C | in band | trnoise | 711 MHz-7.11 GHz | +0.27 | 551 kHz-5.51 MHz | +0.07 | 699992 | 11687 | yes |
+| demo ring | ff_1.32V_m40C | in band | trnoise | 711 MHz-7.11 GHz | +0.06 | 551 kHz-5.51 MHz | -0.12 | 693014 | 9306 | yes |
 | A slow | tt_1.20V_27C | GHz band (fault) | seeded | 237 kHz-2.37 MHz | +5.70 | 0.0651 kHz-0.651 kHz | +0.52 | 149518 | 0 | NO |
 | A slow | ss_1.08V_125C | GHz band (fault) | seeded | 135 kHz-1.35 MHz | +6.52 | 0.0268 kHz-0.268 kHz | +0.35 | 149513 | 0 | NO |
 | A slow | ff_1.32V_m40C | GHz band (fault) | seeded | 373 kHz-3.73 MHz | +4.89 | 0.135 kHz-1.35 kHz | +0.33 | 149515 | 0 | NO |
-| B slow | tt_1.20V_27C | GHz band (fault) | seeded | 432 kHz-4.32 MHz | +2.42 | 0.0937 kHz-0.937 kHz | +0.33 | 149515 | 0 | NO |
-| B slow | ss_1.08V_125C | GHz band (fault) | seeded | 248 kHz-2.48 MHz | +5.99 | 0.0381 kHz-0.381 kHz | +0.21 | 149517 | 0 | NO |
+| B slow | tt_1.20V_27C | GHz band (fault) | seeded | 432 kHz-4.32 MHz | +2.41 | 0.0937 kHz-0.937 kHz | +0.33 | 149514 | 0 | NO |
+| B slow | ss_1.08V_125C | GHz band (fault) | seeded | 248 kHz-2.48 MHz | +5.96 | 0.0381 kHz-0.381 kHz | +0.21 | 149517 | 0 | NO |
 | B slow | ff_1.32V_m40C | GHz band (fault) | seeded | 666 kHz-6.66 MHz | +5.08 | 0.197 kHz-1.97 kHz | +0.25 | 149517 | 0 | NO |
 | demo ring | tt_1.20V_27C | in band x2 (fault) | seeded | 471 MHz-4.71 GHz | +5.86 | 324 kHz-3.24 MHz | +5.69 | 151272 | 813 | NO |
 
-Cost: trnoise takes 3.29-4.75x (median 4.44x) the accepted solver steps of the seeded source at the same max step and tolerances: trnoise sets a breakpoint at every sample (the solver restarts its step there), the filesource none (its slope changes are found by the truncation-error control, the rejected column).
+Cost: trnoise takes 2.59-4.65x (median 4.46x) the accepted solver steps of the seeded source at the same max step and tolerances: trnoise sets a breakpoint at every sample (the solver restarts its step there), the filesource none (its slope changes are found by the truncation-error control, the rejected column).
 
-Written by the code at commit 663225adc353 (`make noise-report`); the trnoise rows are one unseeded draw each and move by their sigma on every run, the seeded rows are fixed.
+Written by the code at commit 6b0c07bd804a (`make noise-report`); the trnoise rows are one unseeded draw each and move by their sigma on every run, the seeded rows are fixed.
