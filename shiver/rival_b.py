@@ -656,6 +656,23 @@ def floor_table(full: list) -> list[str]:
     return out
 
 
+def provenance_errors(rows: dict, md: str, post: bool) -> list[str]:
+    """What is wrong with committed figures' provenance (rows by corner name,
+    md the report's text): every short corner once, each the seeded run 0 of
+    its corner (key quoted in md) from a committed code state (not '+dirty',
+    quoted in md too)."""
+    want = {spice.corner_name(c): c for c in spice.SHORT_CORNERS}
+    bad = [] if set(rows) == set(want) else [f"corners {sorted(rows)}"]
+    for n, c in want.items():
+        d = rows.get(n, {})
+        if d.get("key") != noise_key(c, "<bench>", post, 0) or f"`{d.get('key')}`" not in md:
+            bad.append(f"{n}: key {d.get('key')}")
+        code = d.get("code", "")
+        if code in ("", "unknown") or code.endswith("+dirty") or f"`{code}`" not in md:
+            bad.append(f"{n}: code {code!r}")
+    return bad
+
+
 # ------------------------------------------------------------------ post-layout
 POST_JSON = paths.REPORTS / "rival_b_postlayout.json"
 POST_MD = paths.REPORTS / "rival_b_postlayout.md"

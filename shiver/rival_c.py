@@ -454,15 +454,22 @@ def sigma_from_laps(clean: Race, noisy: list, S: int) -> float:
     """Per-stage white jitter: lap-time deviation of each edge from the
     noiseless lap times (first laps, before the pulse shrinks), pooled over
     runs and both edges, divided by sqrt(S)."""
-    dev = []
-    for r in noisy:
-        for a, b in ((r.fall, clean.fall), (r.rise, clean.rise)):
-            n = min(a.size, b.size) - 1
-            n = min(n, int(0.6 * min(clean.fall.size, clean.rise.size)))
-            if n > 2:
-                dev.append(np.diff(a[: n + 1]) - np.diff(b[: n + 1]))
-    d = np.concatenate(dev)
+    d = np.concatenate([_lap_devs(r, clean) for r in noisy])
+    if d.size == 0:
+        raise ValueError("no race has more than 3 laps to compare")
     return float(np.std(d) / np.sqrt(S))
+
+
+def _lap_devs(r: Race, clean: Race) -> np.ndarray:
+    """Lap-time deviations of race r from the noiseless race, both edges, over
+    the first 60 % of the noiseless laps (before the pulse shrinks)."""
+    dev = [np.zeros(0)]
+    for a, b in ((r.fall, clean.fall), (r.rise, clean.rise)):
+        n = min(a.size, b.size) - 1
+        n = min(n, int(0.6 * min(clean.fall.size, clean.rise.size)))
+        if n > 2:
+            dev.append(np.diff(a[: n + 1]) - np.diff(b[: n + 1]))
+    return np.concatenate(dev)
 
 
 def floor_sigma(clean: Race, floor: Race, S: int) -> float:
@@ -470,13 +477,9 @@ def floor_sigma(clean: Race, floor: Race, S: int) -> float:
     its mean: a systematic offset counts too) of a race with the noisy deck at
     amplitude 0 (same sources, scale 0, same key) from the noiseless race, over
     the laps sigma_from_laps uses, divided by sqrt(S)."""
-    dev = []
-    for a, b in ((floor.fall, clean.fall), (floor.rise, clean.rise)):
-        n = min(a.size, b.size) - 1
-        n = min(n, int(0.6 * min(clean.fall.size, clean.rise.size)))
-        if n > 2:
-            dev.append(np.diff(a[: n + 1]) - np.diff(b[: n + 1]))
-    d = np.concatenate(dev)
+    d = _lap_devs(floor, clean)
+    if d.size == 0:
+        raise ValueError("the floor race has no more than 3 laps to compare")
     return float(np.sqrt(np.mean(d ** 2)) / np.sqrt(S))
 
 

@@ -311,6 +311,19 @@ def _vn_record(corner, s, f, src="tests/test_rival_b.py (CI_PRE)"):
                           f"taps), raw ones {x.mean():.4f}; {src}")
 
 
+def test_provenance_faults_fail():
+    """rival_b.provenance_errors flags a '+dirty' code, another run's key and a missing corner."""
+    md = (paths.REPORTS / "rival_b.md").read_text()
+    com = _committed()
+    assert not rb.provenance_errors(com, md, post=False)
+    n = spice.corner_name(spice.SLOW)
+    for field, value in (("code", com[n]["code"] + "+dirty"), ("key", com[n]["key"].replace("run0", "run1"))):
+        bad = {k: (dict(d, **{field: value}) if k == n else d) for k, d in com.items()}
+        assert rb.provenance_errors(bad, md, post=False), field
+    assert rb.provenance_errors({k: d for k, d in com.items() if k != n}, md, post=False)
+    assert rb.provenance_errors(com, md, post=True)          # pre-layout keys are not post-layout runs
+
+
 def test_committed_report():
     """reports/rival_b.md / rival_b_benches.json (`make rival_b`): one seeded run
     per corner (key rival_b|<bench>|pre|<corner>|run0, amplitude 1) of a
@@ -322,13 +335,11 @@ def test_committed_report():
     core_current."""
     md = (paths.REPORTS / "rival_b.md").read_text()
     com = _committed()
-    assert set(com) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}, sorted(com)
+    assert not rb.provenance_errors(com, md, post=False)
     recs = []
     for c in spice.SHORT_CORNERS:
         n = spice.corner_name(c)
         d = com[n]
-        assert d["key"] == rb.noise_key(c, "<bench>", False, 0) and f"`{d['key']}`" in md, n
-        assert d["code"] not in ("", "unknown") and not d["code"].endswith("+dirty") and f"`{d['code']}`" in md, n
         assert d["noise_scale"] == 1.0
         s, f = rb.SlowRes(**d["slow"]), rb.FastRes(**d["fast"])
         assert d["hmin"] == pytest.approx(rb.hmin(s, f), rel=1e-12), n

@@ -135,13 +135,11 @@ def test_committed_post_layout_report():
     import numpy as np
     from shiver import jitter, rival_b as rb
     com, md = _committed(), rb.POST_MD.read_text()
-    assert set(com) == {spice.corner_name(c) for c in spice.SHORT_CORNERS}, sorted(com)
+    assert not rb.provenance_errors(com, md, post=True)
     bad = []
     for c in spice.SHORT_CORNERS:
         n = spice.corner_name(c)
         d = com[n]
-        assert d["key"] == rb.noise_key(c, "<bench>", True, 0) and f"`{d['key']}`" in md, n
-        assert d["code"] not in ("", "unknown") and not d["code"].endswith("+dirty") and f"`{d['code']}`" in md, n
         s, f = d["slow"], d["fast"]
         assert d["periods"]["slow"] >= 400 and s["kappa"] > 0 and f["kappa"] > 0, (n, d["periods"])
         sw = np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / s["f"])
