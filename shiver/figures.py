@@ -95,7 +95,8 @@ def table(recs: list[dict] | None = None) -> tuple[str, int]:
     recs = load() if recs is None else recs
     sp = spec.load()
     lines, fails = [], 0
-    order = lambda r: (r["block"], list(sp).index(r["row"]) if r["row"] in sp else 99, r["row"], r["corner"])
+    order = lambda r: (r["block"], list(sp).index(r["row"]) if r["row"] in sp else 99, r["row"], r["corner"],
+                       str(r.get("source")), repr(r["value"]))    # rows of one key in a fixed order, whichever worker wrote first
     for r in sorted(recs, key=order):
         src = f"  [{r['source']}]" if r["source"] else ""
         if r["row"] in sp and sp[r["row"]]["kind"] != "report":

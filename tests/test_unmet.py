@@ -52,6 +52,16 @@ def test_rule_on_a_run(tmp_path, monkeypatch):
     assert unmet.violations([ok, listed_miss], lst2, need, whole=True) == []
 
 
+def test_table_is_the_same_whichever_worker_wrote_first(tmp_path, monkeypatch):
+    """Two CI runs print the same table: rows of one key (a figure held from a
+    run and from a report) come in a fixed order, not in the order written."""
+    recs = [_rec(tmp_path, monkeypatch, "B", "bit_rate", "mos_ss_1.08V_125C post-layout", v, src)
+            for v, src in ((1.264e6, "bench"), (1.264e6, "report"), (1.3e6, "bench"))]
+    recs.append(_rec(tmp_path, monkeypatch, "A", "bit_rate", "mos_ss_1.08V_125C", 1.4e6, "x"))
+    assert figures.table(recs) == figures.table(recs[::-1])
+    assert figures.table(recs)[0] != figures.table(recs[:2])[0]
+
+
 def test_gates_and_faults(tmp_path, monkeypatch):
     caught = _rec(tmp_path, monkeypatch, "A", "fault_x", "fault mos_ss_1.08V_125C", 0.9e6, passed=True,
                   limit="bit_rate FAILS")
