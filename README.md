@@ -64,12 +64,12 @@ pre/post-layout whole cores, C's long post-layout races, the 40-dice runs, the
 it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
-clone with an empty `HOME` and `NPROC=2`, pinned to two cores (`taskset -c 0,1`;
-venvs installed from scratch included): 297 passed, 32.0 min wall, 60.4 user +
-0.7 sys CPU-min before issue 15.  Issue 15 made it longer (rival A's noisy slow ring at max step T/1800, 12x its
-steps; the static noise test of every core geometry at three corners; the max-step check): a
-clean-clone run of a0b65cf on two pinned cores of a shared machine had passed 206 tests, none failed,
-after 47 min; not re-measured whole.  `.ci/run` also fails when the run leaves a committed file
+clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: two clean clones of
+523123a run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 0,1` and
+`2,3`): 347 passed in both, 24.4 and 23.7 min wall (0.41 and 0.40 of the 60 min budget), 44.8 and
+43.7 user CPU-min; both printed the same measured figures (every noisy bench is seeded).  The
+heaviest tests are A's post-layout min-entropy at ss, C's counter race and C's post-layout race
+(about 170-190 s each on one core in those runs, C's post-layout race plus 127 s of extraction in its setup).  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread
 (`shiver/spice.py` adds `set num_threads=1` to the kit's .spiceinit).
 
