@@ -1,9 +1,11 @@
 """Sign-off wrappers: the kit's KLayout DRC and LVS scripts, klayout-pex, and
 parsers of what they write.  Everything runs in its own folder under build/.
 
-- `drc()`  runs libs.tech/klayout/tech/drc/run_drc.py (full deck, extra rules on,
-  density off: density/fill apply only to a finished tile) and returns
-  {rule: count} read from the .lyrdb result databases.
+- `drc()`  runs libs.tech/klayout/tech/drc/run_drc.py with every rule group of
+  the kit's deck except those in `DRC_OFF` (density: a finished tile's job),
+  antenna included, and returns {rule: count} read from the .lyrdb databases.
+- `tie_runs()` measures, on a GDS, how far each tie diffusion runs beyond its
+  nearest contact (the kit's latch-up rule LU.d / LU.d1).
 - `lvs()`  runs libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (strict
   top-level ports) and returns an `LvsResult` read from the .lvsdb.
 - `pex()`  runs ``kpex --pdk ihp_sg13g2 --2.5D`` from the kpex venv and returns
@@ -11,6 +13,7 @@ parsers of what they write.  Everything runs in its own folder under build/.
 """
 from __future__ import annotations
 
+import ast
 import os
 import shutil
 import subprocess
@@ -51,12 +54,55 @@ def parse_lyrdb(path) -> Counter:
     return counts
 
 
+# The kit deck's rule groups: each switch of run_drc.py that turns one on or
+# off (its "--no_<g>" / "--disable_<g>" options, "Disable ...", and its "--<g>"
+# options, "Enable ..."; read from the kit script by `kit_drc_groups()`).
+# We run every one of them except these, each with its reason:
+DRC_OFF = {
+    "density": "density and fill apply to a finished tile (filled there), not to one core",
+    "density_sanity": "boundary markers of the density deck, which is off",
+}
+DRC_ON = ("feol", "beol", "extra_rules", "recommended", "offgrid", "angle", "antenna")
+
+
+def kit_drc_groups(script=None) -> dict:
+    """{group: (option, on by default)} of the kit's run_drc.py: its store_true
+    options whose help starts with "Disable" (on unless passed) or "Enable"
+    (off unless passed), parsed from the script (`ast`), not typed."""
+    tree = ast.parse(Path(script or RUN_DRC).read_text())
+    out = {}
+    for n in ast.walk(tree):
+        if not (isinstance(n, ast.Call) and getattr(n.func, "attr", "") == "add_argument"):
+            continue
+        kw = {k.arg: k.value.value for k in n.keywords if isinstance(k.value, ast.Constant)}
+        opt = n.args[0].value if n.args and isinstance(n.args[0], ast.Constant) else ""
+        help_ = kw.get("help", "")
+        if kw.get("action") != "store_true" or not help_.startswith(("Disable", "Enable")):
+            continue
+        on = help_.startswith("Disable")
+        g = opt.removeprefix("--")
+        g = g.removeprefix("no_").removeprefix("disable_") if on else g
+        out[g] = (opt, on)
+    return out
+
+
+def drc_options(groups=None) -> list:
+    """run_drc.py options that run the groups of DRC_ON and not those of DRC_OFF;
+    a group of the kit in neither list (or a listed one the kit lacks) is an error."""
+    groups = kit_drc_groups() if groups is None else groups
+    known = set(DRC_ON) | set(DRC_OFF)
+    if set(groups) != known:
+        raise RuntimeError(f"kit DRC groups {sorted(groups)} != ours {sorted(known)}: "
+                           "list each in signoff.DRC_ON or DRC_OFF (with its reason)")
+    return [opt for g, (opt, on) in groups.items() if on == (g in DRC_OFF)]
+
+
 def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
     run_dir = Path(run_dir or SIGNOFF / f"drc_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     p = _run([_python(), RUN_DRC, f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-              f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={mp}"],
+              f"--run_dir={run_dir}", "--run_mode=deep", *drc_options(), f"--mp={mp}"],
              run_dir, "run_drc.out")
     dbs = [f for f in run_dir.glob("*.lyrdb")]
     if not dbs:
@@ -68,6 +114,49 @@ def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
     for f in merged[:1] or dbs:
         counts.update(parse_lyrdb(f))
     return counts
+
+
+def lu_d_limit_nm() -> int:
+    """The kit's LU.d / LU.d1 limit (nm): max. extension of a tie's Activ beyond
+    its contact (rule_decks/sg13g2_tech_default.json, 'LU_d')."""
+    import json
+    rules = json.loads((paths.KLAYOUT_TECH / "drc" / "rule_decks" /
+                        "sg13g2_tech_default.json").read_text())["drc_rules"]
+    return round(rules["LU_d"] * 1000)
+
+
+def tie_runs(gds, topcell) -> list:
+    """[(run nm, kind, tie bbox, bbox of its farthest points)] for every tie of
+    `topcell`, longest run first.
+    Ties from the drawn layers: n+ VDD tie = Activ in NWell outside pSD, p+ VSS
+    tie = Activ in pSD outside NWell, both outside GatPoly; each merged tie is
+    one diffusion.  Its run = the largest distance (square metric, from a
+    contact's edge) of any of its points from the nearest Cont on it, exact to
+    1 nm (bisection); a tie without a contact runs its whole length."""
+    import klayout.db as kdb
+    from .layout.tech import LAYERS
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(topcell)
+
+    def reg(name):
+        li = ly.find_layer(*LAYERS[name])
+        return kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li)).merged()
+    act, psd, nw, poly, cont = (reg(n) for n in ("Activ", "pSD", "NWell", "GatPoly", "Cont"))
+    out = []
+    for kind, ties in (("n+ VDD", (act & nw) - psd - poly), ("p+ VSS", (act & psd) - nw - poly)):
+        for t in ties.merged().each():
+            tie = kdb.Region(t)
+            c = cont & tie
+            bb = t.bbox()
+            lo, hi = 0, max(bb.width(), bb.height())
+            if not c.is_empty():
+                while lo < hi:          # smallest d with the tie inside its contacts grown by d
+                    d = (lo + hi) // 2
+                    lo, hi = (lo, d) if (tie - c.sized(d, d, 2)).is_empty() else (d + 1, hi)
+            far = (tie - c.sized(hi - 1, hi - 1, 2)).bbox() if hi else bb
+            out.append((hi, kind, bb, far))
+    return sorted(out, key=lambda r: -r[0])
 
 
 @dataclass

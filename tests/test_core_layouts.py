@@ -1,6 +1,7 @@
 """The three cores' layouts (blocks/rival_<x>/layout.py), one set of checks:
-zero errors on the kit's full DRC deck (no density: density/fill apply to a
-finished tile), LVS match against the xschem netlist of the core's schematic
+zero errors on the kit's DRC deck with every rule group but density (antenna
+included: signoff.DRC_ON / DRC_OFF), every tie within the kit's LU.d of a
+contact (measured on the GDS: signoff.tie_runs), LVS match against the xschem netlist of the core's schematic
 (with the kit CDL's stdcell subckts where it uses stdcells: pins, nets, W/L,
 no black box), the area row from the layout boundary, and the two planted
 layout faults (ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b).
@@ -42,6 +43,19 @@ def test_drc_clean(x):
     b = _build(x, "drc")
     errs = signoff.drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
     assert sum(errs.values()) == 0, dict(errs)
+
+
+@pytest.mark.parametrize("x", "abc")
+def test_ties_within_lu_d_of_a_contact(x):
+    """Every point of every n+ (VDD) and p+ (VSS) tie within the kit's LU.d /
+    LU.d1 (6 um) of a contact on it: the longest run measured on the GDS."""
+    b = _build(x, "ties")
+    runs = signoff.tie_runs(b["gds"], b["topcell"])
+    lim = signoff.lu_d_limit_nm()
+    print(f"{x.upper()}: {len(runs)} ties, longest run {runs[0][0]} nm ({runs[0][1]}, "
+          f"at {runs[0][3]}), LU.d {lim} nm")
+    assert {k for _, k, _, _ in runs} == {"n+ VDD", "p+ VSS"}
+    assert runs[0][0] <= lim, runs[0]
 
 
 @pytest.mark.parametrize("x", "abc")

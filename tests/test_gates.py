@@ -3,6 +3,8 @@ one step inside passes, on each side and of each kind.
 
 - spec.check: every checked row of spec/spec.toml (limits read, never typed);
 - DRC: two Metal1 pairs, at the kit's M1.b space and one 5 nm grid step closer;
+- tie runs (LU.d / LU.d1): a p+ and an n+ tie running the kit's 6 um beyond
+  their one contact, and one 5 nm grid step further;
 - LVS: one device 1 % wide (1010 nm against 1000 nm);
 - entropy row: the noise scale at which each rival's slowest-corner H_min model
   crosses the limit, bracketed to 0.1 %; nominal passes, noise x 1/10 fails;
@@ -92,6 +94,41 @@ def test_drc_metal1_space_at_rule_passes_one_grid_step_closer_fails():
     where = [v.text for v in ET.parse(db).getroot().iter("value")]
     xy = [float(t) for t in re.findall(r"-?[\d.]+", where[0])]   # (x,y;x,y)|(x,y;x,y)
     assert all(20.4 < x < 20.8 for x in xy[0::2]) and all(0 <= y <= 0.5 for y in xy[1::2]), where
+
+
+def _tie(d, kind, x, y, run):
+    """A lone tie with one contact at its left end, its Activ `run` nm beyond
+    the contact's right edge (Cnt.c enclosure on the other sides)."""
+    from shiver.layout import tech as T
+    e, c = T.ACT_ENC_CNT, T.CNT
+    x1 = x + e + c + run
+    d.box("Activ", x, y - 150, x1, y + 150)
+    d.cbox("Cont", x + e + c / 2, y, c, c)
+    d.cbox("Metal1", x + e + c / 2, y, 300, 300)
+    if kind == "p+ VSS":
+        d.box("pSD", x - T.PSD_ENC_PTAP, y - 180, x1 + T.PSD_ENC_PTAP, y + 180)
+    else:
+        d.box("NWell", x - T.NW_ENC_NTAP, y - 150 - T.NW_ENC_NTAP, x1 + T.NW_ENC_NTAP,
+              y + 150 + T.NW_ENC_NTAP)
+
+
+@pytest.mark.parametrize("kind", ["p+ VSS", "n+ VDD"])
+def test_tie_run_at_lu_d_passes_one_grid_step_longer_fails(kind):
+    """signoff.tie_runs on a tie at the kit's LU.d (read from the kit) and one
+    5 nm step longer: measured to the nm, the first holds, the second fails."""
+    from shiver.layout import mos
+    lim = signoff.lu_d_limit_nm()
+    got = {}
+    for run in (lim, lim + 5):
+        ly = mos.new_layout()
+        top = ly.create_cell("tie")
+        _tie(mos.Draw(top), kind, 0, 0, run)
+        gds = mos.write(top, OUT / "tie" / f"tie_{kind[0]}_{run}.gds")
+        (got[run], k, _, _), = signoff.tie_runs(gds, "tie")
+        assert k == kind
+    print(f"{kind} tie: drawn {lim}/{lim + 5} nm past the contact, measured {got}")
+    assert got == {lim: lim, lim + 5: lim + 5}
+    assert got[lim] <= lim < got[lim + 5]
 
 
 # ------------------------------------------------------------------ LVS

@@ -1,6 +1,10 @@
-"""Inverter and ring: zero errors on the kit's full DRC deck (no density), LVS
+"""The DRC wrapper runs every rule group of the kit's run_drc.py but density
+(groups parsed from the kit script).  Inverter and ring: zero errors on that
+deck (antenna included), LVS
 match against the xschem netlist (pins, nets, W/L), and the four planted layout
 faults each caught by the check meant to catch it."""
+import xml.etree.ElementTree as ET
+
 import pytest
 
 from shiver import paths, signoff
@@ -22,6 +26,27 @@ def test_committed_schematics_are_current():
     assert (paths.BLOCKS / "ring" / "ring.sch").read_text() == xsch.ring_sch(cells.RingSize())
 
 
+def test_drc_runs_every_kit_rule_group_but_density(monkeypatch):
+    """The wrapper's lists (signoff.DRC_ON, DRC_OFF) name every group the kit's
+    run_drc.py offers, only density's are off, and the options turn each on or
+    off; a list that loses a group, or a kit group in neither, is refused."""
+    kit = signoff.kit_drc_groups()
+    print("kit DRC groups:", kit, "-> options", signoff.drc_options())
+    assert set(kit) == set(signoff.DRC_ON) | set(signoff.DRC_OFF)
+    assert not set(signoff.DRC_ON) & set(signoff.DRC_OFF)
+    assert all(g.startswith("density") for g in signoff.DRC_OFF) and "antenna" in signoff.DRC_ON
+    opts = signoff.drc_options()
+    for g, (opt, on) in kit.items():     # passed iff it flips the group to what we want
+        assert (opt in opts) == (on == (g in signoff.DRC_OFF)), g
+    for g in signoff.DRC_ON:
+        monkeypatch.setattr(signoff, "DRC_ON", tuple(x for x in signoff.DRC_ON if x != g))
+        with pytest.raises(RuntimeError, match="kit DRC groups"):
+            signoff.drc_options()
+        monkeypatch.undo()
+    with pytest.raises(RuntimeError, match="kit DRC groups"):
+        signoff.drc_options({**kit, "newgroup": ("--no_newgroup", True)})
+
+
 def test_drc_clean():
     """inv, ring and the three LVS-only faults, side by side in one DRC run:
     all must be free of errors (the faults are LVS faults, not DRC ones)."""
@@ -39,6 +64,10 @@ def test_drc_clean():
     gds = mos.write(top, out / "drc_set.gds")
     errs = signoff.drc(gds, "drc_set", out / "drc", mp=1)
     assert sum(errs.values()) == 0, dict(errs)
+    # the antenna deck and the extra rules (LU.d) ran: their rules are in the database
+    db, = (out / "drc").glob("*_full.lyrdb")
+    cats = {c.findtext("name", "").strip("'") for c in ET.parse(db).getroot().iter("category")}
+    assert {"Ant.a", "LU.d", "LU.d1"} <= cats, sorted(cats)
 
 
 @pytest.mark.parametrize("cell,ndev", [("inv", 2), ("ring", 2 * cells.RingSize().n + 2)])

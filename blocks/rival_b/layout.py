@@ -47,7 +47,8 @@ FLOP, XOR = "sg13g2_dfrbp_1", "sg13g2_xor2_1"
 
 
 def row0(ly, fault=None):
-    """Slow ring + clock gate; returns (cell, {net: (x, y) of its riser}, x1)."""
+    """Slow ring + clock gate; returns (cell, {net: (x, y) of its riser}, x1, row):
+    the row's VDD tie, shared with R1, gets its contacts once R1 is placed."""
     d = Draw(ly.create_cell("rb_r0"))
     r = StdRow(d, 300, 1200, wn_min=150, wp_min=150)
     wn, wp, l = SLOW
@@ -87,8 +88,8 @@ def row0(ly, fault=None):
     if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
         d.box("GatPoly", s[1].gates[0], r.yg - 150, s[2].gates[0] - l / 2 - 150, r.yg + 150)
     x1 = snap(d.cell.bbox().right + 400)
-    r.finish(XL, x1, contacts=("vss",))      # the VDD tie's contacts: row 1 and its kit cells
-    return d.cell, {"CLK": (i3.out[0], r.ydrain("p", 600))}, x1
+    r.finish(XL, x1, contacts=("vss",))
+    return d.cell, {"CLK": (i3.out[0], r.ydrain("p", 600))}, x1, r
 
 
 def row1_own(ly):
@@ -122,7 +123,7 @@ def build(out=OUT, fault=None) -> dict:
     fp, xp = pins(flop), pins(xor)
     wf, wx = flop.bbox().width() if False else 13920, 3840
 
-    r0, r0_nets, x0_end = row0(ly, fault)
+    r0, r0_nets, x0_end, r0row = row0(ly, fault)
     place(top, r0, 0, 0)
     # R1: F0 (turned 180 deg: D pin faces the ring) | fast ring | F1 F2; R2 holds
     # F3 (turned) and F4 with their D pins at a seam over the ring's right end.
@@ -132,6 +133,7 @@ def build(out=OUT, fault=None) -> dict:
     xo = wf - xa_own                         # the ring segment abuts F1
     place(top, r1, xo, 2 * H, mirror=True)
     x1_own = xo + xb_own
+    r0row.tie_contacts("vdd", skip=[(0, x1_own + 2 * wf)])   # R1 (F0 | ring | F1 F2) contacts that span
     ch = Channel(y0=2 * H)
     # R0 riser (CLK) and the fast-ring taps rise into the channel
     x, y = r0_nets["CLK"]

@@ -70,7 +70,8 @@ def snap_contacts(d: Draw):
 
 def row0(ly, top, fault=None):
     """Own ring (segment A: XL .. xa1), Xdum, tap pair (segment B), Xtap Xend Xrst.
-    Returns (risers [(net, x, y, via)], x_end)."""
+    Returns (risers [(net, x, y, via)], x_end, xd, rows): the rows' VDD tie,
+    shared with R1, gets its contacts once R1 is placed."""
     d = Draw(ly.create_cell("rc_r0"))
     inv, = [stdcell(ly, INV)]
     ip = pins(inv)
@@ -147,7 +148,7 @@ def row0(ly, top, fault=None):
         d.box("GatPoly", st[1].gates[0], yg - 150, st[2].gates[0] - L_RING / 2 - 150, yg + 150)
     snap_contacts(d)
     place(top, d.cell, 0, 0)
-    return up, xr + W_INV, xd
+    return up, xr + W_INV, xd, (r, rb)
 
 
 FAST = re.compile(r"^(n\d+|tapb?)$")    # ring nodes and the lap clock
@@ -191,7 +192,7 @@ def build(out=OUT, fault=None) -> dict:
     d = Draw(top)
     flop = stdcell(ly, FLOP)
     fp = pins(flop)
-    up, x0_end, xd = row0(ly, top, fault)
+    up, x0_end, xd, r0rows = row0(ly, top, fault)
     base = Channel(y0=2 * H)
     for net, x, y, v in up:
         base.add(net, x, y, via=v)
@@ -241,6 +242,8 @@ def build(out=OUT, fault=None) -> dict:
     if best is None:
         raise RuntimeError("no collision-free offset for row 1")
     x1 = best
+    for r in r0rows:      # R1's flops contact the shared VDD tie over their span
+        r.tie_contacts("vdd", skip=[(x1, x1 + n1 * W_FLOP)])
     best = None
     for x2 in range(XL + 240, XL + 240 + 14000, 40):
         c, _ = channel(x1, x2)

@@ -113,21 +113,40 @@ class StdRow(Row):
 
     def finish(self, x0, x1, contacts=("vss", "vdd")):
         """Rails, ties and implants over [x0, x1] with the kit cells' geometry.
-        contacts: rails whose tie gets contacts (leave one out where a mirrored
-        row shares the rail and draws its own)."""
+        contacts: the ties contacted now (`tie_contacts`); one left out (the VDD
+        tie a mirrored row shares, when that row is placed later) gets
+        `tie_contacts(rail, skip=...)` once the other row's span is known."""
         d = self.d
-        for y, name in ((0, "vss"), (H, "vdd")):
+        for y in (0, H):
             d.box("Activ", x0, y - 150, x1, y + 150)
             d.box("Metal1", x0, y - RAIL_HW, x1, y + RAIL_HW)
-            pitch = T.CNT + 2 * T.CNT_SP           # 520: sparse, clear of the kit cells' ties
-            xs = range(x0 + 200 + T.CNT // 2, x1 - 200 - T.CNT // 2 + 1, pitch)
-            for x in xs if name in contacts else ():
-                d.cbox("Cont", x, y, T.CNT, T.CNT)
         d.box("pSD", x0 - PSD_X, -180, x1 + PSD_X, 180)
         d.box("pSD", x0 - PSD_X, PSD_Y0, x1 + PSD_X, PSD_Y1)
         d.box("NWell", x0 - NW_X, NW_Y0, x1 + NW_X, H + NW_OVER)
         self.x0, self.x1 = x0, x1
+        for rail in contacts:
+            self.tie_contacts(rail)
         return x0, x1
+
+    def tie_contacts(self, rail, skip=()):
+        """Contacts along the tie of `rail` ("vss" at y = 0, "vdd" at y = H) over
+        [x0, x1] on a 520 nm pitch (sparse, clear of the kit cells' ties), 200 nm
+        in from each end of every stretch not in `skip`: the x spans (cell
+        coordinates) over which a mirrored row's cells contact this shared tie.
+        Every point of the tie is then within 6 um of a contact (the kit's LU.d /
+        LU.d1; `signoff.tie_runs` measures it); next to a skipped span our
+        contacts keep 200 nm clear of its edge, the kit cells' 80 nm in from
+        theirs: 280 nm >= Cnt.b."""
+        y = {"vss": 0, "vdd": H}[rail]
+        pitch = T.CNT + 2 * T.CNT_SP           # 520
+        free, a = [], self.x0
+        for s0, s1 in sorted(skip):
+            free.append((a, min(s0, self.x1)))
+            a = max(a, s1)
+        free.append((a, self.x1))
+        for a, b in free:
+            for x in range(a + 200 + T.CNT // 2, b - 200 - T.CNT // 2 + 1, pitch):
+                self.d.cbox("Cont", x, y, T.CNT, T.CNT)
 
 
 # --- kit standard cells by reference ------------------------------------------
