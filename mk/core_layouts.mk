@@ -3,7 +3,7 @@
 # reference for B and C, read from the kit GDS at build time); GDS only under
 # build/<core>_layout/.
 #   <core>-layout : draw build/<core>_layout/core/<core>.gds, print the area
-#   <core>-drc    : kit DRC, full deck, --no_density (density/fill: finished tile only)
+#   <core>-drc    : kit DRC, every rule group but density, antenna on (density/fill: finished tile only)
 #   <core>-lvs    : kit LVS (deep) vs the xschem LVS netlist (+ kit CDL stdcell subckts)
 #   <core>-pex    : klayout-pex 2.5D of the core
 #   rival_b-resim : B pre- vs post-layout f_slow, f_fast, I_core at tt/ff/ss in short

@@ -1,5 +1,5 @@
-# Sign-off flow on our laid-out cells (issue 5): kit DRC (full deck, no density:
-# density/fill apply to a finished tile only), kit LVS (deep) against the xschem
+# Sign-off flow on our laid-out cells (issue 5): kit DRC (every rule group of the
+# kit deck, antenna included, but density: density/fill apply to a finished tile only), kit LVS (deep) against the xschem
 # netlist, klayout-pex 2.5D extraction, and pre/post-layout re-simulation.
 SIGNOFF_CELLS ?= inv ring
 PEX_CELLS     ?= ring

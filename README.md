@@ -35,7 +35,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make noise-report` | `.noise` of every inverter geometry that sizes a core's noise sources (A, B fast/slow, C, demo) at tt/ss/ff: white level in its ring's band (the decade below 1/(2π t_stage), `noise.band_for_stage`), spectra of a short and a long device, the static `.tran`-vs-`.noise` test of each with the seeded source and with trnoise (accepted/rejected solver steps of each); faults: the old GHz sizing on the long devices, sources ×2 | `reports/noise_static.md` |
 | `make benches` | ring benches at 27 corners: f, noisy two-sample jitter vs ΔT, κ/ζ fit, current, start-up, supply step, 40-run MC | `reports/ring_benches.md`, … |
 | `make bits` / `make bits-fault` | ≥10⁶-bit streams per rival and corner from the behavioural generators; SP800-22 tests, MCV, von Neumann bias; the noise/10 planted fault | `reports/bits.md` |
-| `make drc lvs pex signoff` | kit DRC (full deck, `--no_density`: density/fill apply only to a finished tile), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
+| `make drc lvs pex signoff` | kit DRC (every rule group of `run_drc.py`, antenna included, but density: density/fill apply only to a finished tile; `signoff.DRC_ON`/`DRC_OFF`), kit LVS (deep), klayout-pex 2.5D, pre/post-layout re-simulation | `reports/signoff.md` |
 | `make rival_a`, `make rival_b`, `make rival_c` | each rival's benches, jitter extraction and bits | `reports/rival_*` |
 | `make rival_a-layout rival_a-drc rival_a-lvs rival_a-pex` (and `rival_b-…`, `rival_c-…`) | the core's layout from our own primitives (kit stdcells by reference for B and C), kit DRC/LVS, kpex | `build/rival_*_layout/`, `reports/rival_*_signoff.md` |
 | `make views` | hand-over views of each core, generated: LEF abstract (size from the layout boundary, top-level pin shapes, directions from the symbol) and Verilog model (ports from the symbol; behavioural, or `-DSHIVER_BLACKBOX`) | `blocks/rival_*/rival_*.lef`, `.v` |

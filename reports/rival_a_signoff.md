@@ -10,7 +10,8 @@ rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.
 | devices | 50 own devices (fast ring 8, slow ring 8 at L = 12 um, clock chain 12, data buffer 2, TG master-slave flop 16, output buffers 4), one finger each; clock drivers BCK/BCT 0.45/0.90 and BC4 0.30/0.60 um, data-buffer pmos 0.65 um (issue 6, second pass) |
 | floorplan | two rows on the 3.78 um stdcell pitch (R0 mirrored, R1 normal), VSS rails facing one 10-track Metal1/Metal2 channel; Metal2 straps at the left edge join the rails; EN/Q/CLKO pins on their tracks at the right edge |
 | boundary | 97.93 x 13.68 um = **1339.7 um^2** (unchanged by the second pass) (spec `area` <= 1500 um^2: PASS, margin 160 um^2; recorded with `figures.record('A', 'area', 'layout', ...)` by the CI test) |
-| kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
+| kit DRC (`run_drc.py`, every rule group but density, antenna included: `--no_density --antenna`) | **0 errors** |
+| ties: kit LU.d / LU.d1 (tie Activ <= 6 um beyond a contact), `signoff.tie_runs` on the GDS (CI) | longest run 0.43 um |
 | kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
 | planted faults (CI) | Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails; GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b` |
 

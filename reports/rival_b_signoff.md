@@ -9,7 +9,8 @@ and their LVS subckts from the kit CDL. No copy of either is committed.
 |---|---|
 | floorplan | R0: slow ring (5 x n/p 0.15/10 um, L drawn unfolded) + clock gate (own, 10 devices); R1 (mirrored, shares VDD with R0): F0 (turned 180 deg) \| fast ring (own) \| F1 F2 (dfrbp_1); 8-track Metal1/Metal2 channel; R2: xor2_1, F3 (mirrored about its vertical axis) \| F4, 3 x xor2_1, with the F3\|F4 seam over the ring. Every flop's D pin faces the ring (second floorplan, below) |
 | boundary | 62.85 x 16.37 um = **1028.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 471 um^2; recorded as `figures.record('B', 'area', 'layout', ...)`). First floorplan: 988.8 um^2 |
-| kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
+| kit DRC (`run_drc.py`, every rule group but density, antenna included: `--no_density --antenna`) | **0 errors** |
+| ties: kit LU.d / LU.d1 (tie Activ <= 6 um beyond a contact), `signoff.tie_runs` on the GDS (CI) | longest run 0.65 um (was 12.5 um: R0's VDD tie beyond R1) |
 | kit LVS (`run_lvs.py --run_mode=deep`, strict top ports) vs the xschem LVS netlist of `rival_b.sch` + kit CDL `sg13g2_dfrbp_1`, `sg13g2_xor2_1` | **match**: pins VDD VSS BIT CLK, no device, net or pin mismatch, stdcell transistors compared (no black box) |
 | planted faults (CI) | Metal1 bridge between slow-ring gate wires s1/s2 -> LVS fails; GatPoly stub 150 nm from the next gate -> DRC `Gat.b` |
 | CI | `tests/test_core_layouts.py -k 'b]'`: 4 tests pass (DRC 0, LVS match, area row, both faults caught), 70 s on 2 workers on a loaded machine (load ~22 on 8 cores) |

@@ -10,7 +10,8 @@ and their LVS subckts come from the kit CDL. No copy of either is committed.
 |---|---|
 | floorplan | R0: own ring in the order NOR(8), 9..15, NAND(0), 1..7, then the dummy-tap pair (L = 0.13) with Xdum, the tap pair with Xtap, then Xend and Xrst (kit inv_1). R1 (mirrored, shares VDD with R0): Xq0..Xq4. 11-track Metal1/Metal2 channel: every ring-net track (n0, n2, n7, n9, tapb) between quiet ones (`TRACK_SPLIT`), plus a 5.5 um open stub on n0 past its riser, the layout-only drift trim (`TRIM_N0`, +~1.7 fF; reports/rival_c_postlayout.md). R2: Xq5..Xq7, Xovf |
 | boundary | 76.50 x 17.75 um = **1357.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 142 um^2; was 76.50 x 17.29 = 1322.7 before the session-3 trim track; recorded as `figures.record('C', 'area', 'layout', ...)` by the CI test) |
-| kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
+| kit DRC (`run_drc.py`, every rule group but density, antenna included: `--no_density --antenna`) | **0 errors** |
+| ties: kit LU.d / LU.d1 (tie Activ <= 6 um beyond a contact), `signoff.tie_runs` on the GDS (CI) | longest run 0.34 um (was 6.6 um: R0's VDD tie left of R1) |
 | kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
 | planted faults (CI) | A Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. A GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b` |
 | CI | `tests/test_core_layouts.py`: 4 tests, 29 s on 2 workers (`pytest -n 2`) |
@@ -39,7 +40,7 @@ could save roughly 100 um^2.
 
 ## Session 3 (post-layout fix) sign-off, re-run
 `python blocks/rival_c/layout.py drc lvs` (= `make rival_c-drc rival_c-lvs`) on the committed
-layout (`TRACK_SPLIT = True`, `TRIM_N0 = 5500`): **DRC 0 errors** (full deck, no density),
+layout (`TRACK_SPLIT = True`, `TRIM_N0 = 5500`): **DRC 0 errors** (full deck, no density; with antenna on since issue 17: still 0),
 **LVS MATCH**, 76 devices, no device, net or pin mismatch.  The schematic is unchanged
 (wp_even 405 nm); the trim is wire only.  `make views` regenerated the LEF (17.75 um high).
 

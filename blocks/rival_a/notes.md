@@ -171,7 +171,9 @@ there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targe
   The unfolded slow ring (8 x 12.9 um = 103 um of row) sets the width. Folding it, or
   packing N and P of the short devices into shared x ranges (as `StdRow.inverter`
   does), are the obvious savings. Neither has been tried.
-* Sign-off: kit DRC (full deck, `--no_density`) 0 errors; kit LVS (deep) against the xschem
+* Sign-off: kit DRC (every rule group of `run_drc.py` but density, antenna included:
+  `--no_density --antenna`) 0 errors; every tie within LU.d (6 um) of a contact
+  (`signoff.tie_runs`: longest run 0.43 um); kit LVS (deep) against the xschem
   LVS netlist of `rival_a.sch`: match, with pins VDD VSS EN Q CLKO and all 50 W/L
   identical. Planted faults in CI: a Metal1 bridge between the f0 and f1 tracks fails
   LVS, and a GatPoly stub 150 nm from the next gate pad fails DRC on Gat.b.

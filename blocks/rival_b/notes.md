@@ -104,12 +104,12 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 
 ## Layout (blocks/rival_b/layout.py, reports/rival_b_signoff.md)
 
-- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | flops), and rows mirror about shared rails (R0/R1 share VDD). The shared VDD tie gets its contacts from one side only (R1 and its kit cells), because two rows of offset contacts merge into contact bars (CntB.*).
+- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | flops), and rows mirror about shared rails (R0/R1 share VDD). Over R1's span (F0 .. F2) the shared VDD tie gets its contacts from R1 only, because two rows of offset contacts merge into contact bars (CntB.*); beyond that span R0 contacts it itself (`StdRow.tie_contacts("vdd", skip=[R1's span])`), so every point of every tie is within the kit's LU.d (6 um) of a contact (`signoff.tie_runs`: longest run 0.65 um; it was 12.5 um, x 48.4-60.9 um, when R0 left its VDD tie to R1 alone).
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
 - **Taps.** Each tap's wire loads the fast ring directly (no tap buffers), so the flops sit against the ring with each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. Tap nets carry 1.9-3.8 fF (kpex 2.5D, wire + coupling); flops placed ~50 um from the ring would carry 7-12 fF and triple the tap delay. The tap delay at tt is 180 ps post-layout against 107 ps pre-layout, and the unequal wires make the post-layout taps uneven (non-uniformity 0.20-0.28).
-- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (8-track channel), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
+- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (8-track channel), DRC 0 (every kit rule group but density, antenna included), LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
 
 ## Whole-core figures, noiseless (unchanged by the noise sizing)
 

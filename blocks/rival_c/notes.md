@@ -155,14 +155,18 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
   channel. The kit cells hold no Metal2, so this works, and R0 needs no Metal2 tracks of
   its own. ENd runs from Xend.Y to the NAND's B drop on the Metal2 bottom track
   (y = 0, over the VSS rail).
-* **Sign-off:** area 1322.7 um^2 (76.50 x 17.29 um, boundary), kit DRC 0 (full deck,
-  no density), kit LVS match (pins, sizes, stdcells compared).
+* **Sign-off:** area 1322.7 um^2 (76.50 x 17.29 um, boundary), kit DRC 0 (every rule group
+  of the kit deck but density, antenna included), kit LVS match (pins, sizes, stdcells compared).
 * **CI:** tests/test_core_layouts.py, with planted faults: an n2/n3 short fails LVS,
   and a poly-space cut gives DRC Gat.b.
 * **DRC lessons:**
   * The 0.405 um PMOS puts its contact on a half nm. `snap_contacts` fixes it.
   * The kit cells' rail tie contacts on the shared VDD rail must be on a common 480 nm
     phase, or they merge into contact bars (`CntB.*`).
+  * LU.d: R0's own segments contact the shared VDD tie outside R1's span (the flops
+    Xq0..Xq4 contact it over theirs): `StdRow.tie_contacts("vdd", skip=...)`.  Every tie
+    point is within 6 um of a contact (`signoff.tie_runs`: longest run 0.34 um; it was
+    6.6 um at R0's left end, x -1.5..5.1 um, with no contact of R0's own there).
 * **Not done:** post-layout extraction and re-simulation.
 
 ## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse (superseded: session 3 below)
