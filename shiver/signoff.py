@@ -98,7 +98,7 @@ def drc_options(groups=None) -> list:
 
 
 def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
-    run_dir = Path(run_dir or SIGNOFF / f"drc_{topcell}")
+    run_dir = Path(run_dir or SIGNOFF / f"drc_{topcell}").resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     p = _run([_python(), RUN_DRC, f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
@@ -117,8 +117,12 @@ def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
 
 
 def lu_d_limit_nm() -> int:
-    """The kit's LU.d / LU.d1 limit (nm): max. extension of a tie's Activ beyond
-    its contact (rule_decks/sg13g2_tech_default.json, 'LU_d')."""
+    """The kit's LU.d / LU.d1 limit (nm), layout rules section 7.2 Latch-up: "Max.
+    extension of NWell tie Activ tie beyond Cont" / "... of an substrate tie Activ
+    beyond Cont" (libs.tech/klayout/tech/drc/docs/extra_rules.md; magic:
+    libs.tech/magic/ihp-sg13g2-drc.tech, "Latchup rules", "Extension of tie
+    diffusion beyond tie contact < 6.0um (LU.d, LU.d1)"), value from
+    rule_decks/sg13g2_tech_default.json 'LU_d'."""
     import json
     rules = json.loads((paths.KLAYOUT_TECH / "drc" / "rule_decks" /
                         "sg13g2_tech_default.json").read_text())["drc_rules"]
@@ -132,7 +136,11 @@ def tie_runs(gds, topcell) -> list:
     tie = Activ in pSD outside NWell, both outside GatPoly; each merged tie is
     one diffusion.  Its run = the largest distance (square metric, from a
     contact's edge) of any of its points from the nearest Cont on it, exact to
-    1 nm (bisection); a tie without a contact runs its whole length."""
+    1 nm (bisection); a tie without a contact runs its whole length.
+    Checked against the kit's decks on lone ties 6.000 / 6.005 / 6.1 um past their
+    contact: magic (ihp-sg13g2-drc.tech, LU.d) flags the 6.005 and 6.1 um ties, as
+    run > LU.d here does; the KLayout LU.d (sg13g2_maximal.drc: contacts grown in
+    0.21 um steps) flags only the 6.1 um ones."""
     import klayout.db as kdb
     from .layout.tech import LAYERS
     ly = kdb.Layout()

@@ -4,7 +4,8 @@ included: signoff.DRC_ON / DRC_OFF), every tie within the kit's LU.d of a
 contact (measured on the GDS: signoff.tie_runs), LVS match against the xschem netlist of the core's schematic
 (with the kit CDL's stdcell subckts where it uses stdcells: pins, nets, W/L,
 no black box), the area row from the layout boundary, and the two planted
-layout faults (ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b).
+layout faults (ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b),
+and B and C with R0's shared VDD tie left to R1 -> a tie run past LU.d.
 Each test draws into its own folder under build/ (xdist-safe)."""
 import importlib.util
 import re
@@ -56,6 +57,21 @@ def test_ties_within_lu_d_of_a_contact(x):
           f"at {runs[0][3]}), LU.d {lim} nm")
     assert {k for _, k, _, _ in runs} == {"n+ VDD", "p+ VSS"}
     assert runs[0][0] <= lim, runs[0]
+
+
+@pytest.mark.parametrize("x", "bc")
+def test_fault_shared_vdd_tie_left_to_r1_fails_lu_d(x, monkeypatch):
+    """B and C with R0 leaving its shared VDD tie to R1's contacts alone (the
+    layout before issue 17: no tie_contacts call that skips R1's span draws
+    anything): a run past LU.d, on that n+ tie."""
+    from shiver.layout import stdrow
+    own = stdrow.StdRow.tie_contacts
+    monkeypatch.setattr(stdrow.StdRow, "tie_contacts",
+                        lambda self, rail, skip=(): None if skip else own(self, rail))
+    b = _build(x, "ties_fault")
+    run, kind, _, far = signoff.tie_runs(b["gds"], b["topcell"])[0]
+    print(f"{x.upper()} without R0's VDD tie contacts: {run} nm ({kind}, at {far})")
+    assert kind == "n+ VDD" and run > signoff.lu_d_limit_nm()
 
 
 @pytest.mark.parametrize("x", "abc")
