@@ -1,11 +1,12 @@
 """The three cores' layouts (blocks/rival_<x>/layout.py), one set of checks:
 zero errors on the kit's DRC deck with every rule group but density (antenna
 included: signoff.DRC_ON / DRC_OFF), every tie within the kit's LU.d of a
-contact (measured on the GDS: signoff.tie_runs), LVS match against the xschem netlist of the core's schematic
-(with the kit CDL's stdcell subckts where it uses stdcells: pins, nets, W/L,
-no black box), the area row from the layout boundary, and the two planted
-layout faults (ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b),
-and B and C with R0's shared VDD tie left to R1 -> a tie run past LU.d.
+contact (measured on the GDS: signoff.tie_runs), LVS match against the xschem
+netlist of the core's schematic (with the kit CDL's stdcell subckts where it
+uses stdcells: pins, nets, W/L, no black box), the area row from the layout
+boundary, and the planted layout faults (ring nodes shorted -> LVS fails; poly
+space cut -> DRC Gat.b; B and C with R0's shared VDD tie left to R1 -> a tie
+run past LU.d).
 Each test draws into its own folder under build/ (xdist-safe)."""
 import importlib.util
 import re
