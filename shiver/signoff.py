@@ -4,8 +4,8 @@ parsers of what they write.  Everything runs in its own folder under build/.
 - `drc()`  runs libs.tech/klayout/tech/drc/run_drc.py (full deck, extra rules on,
   density off: density/fill apply only to a finished tile) and returns
   {rule: count} read from the .lyrdb result databases.
-- `lvs()`  runs libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (strict
-  top-level ports) and returns an `LvsResult` read from the .lvsdb.
+- `lvs()`  runs libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (`LVS_MODE`;
+  strict top-level ports) and returns an `LvsResult` read from the .lvsdb.
 - `pex()`  runs ``kpex --pdk ihp_sg13g2 --2.5D`` from the kpex venv and returns
   the extracted SPICE netlist path.
 """
@@ -27,6 +27,10 @@ RUN_LVS = paths.KLAYOUT_TECH / "lvs" / "run_lvs.py"
 SIGNOFF = paths.BUILD / "signoff"
 KPEX_VENV = paths.BUILD / "kpex-venv"
 KPEX = KPEX_VENV / "bin" / "kpex"
+# LVS run mode (the kit's default is flat) and why; the sign-off reports quote both
+LVS_MODE = "deep"
+LVS_MODE_WHY = ("hierarchical: in the kit's flat mode the stdcell pin labels flatten into the "
+                "top cell and rename B's and C's ports")
 
 
 def _python():
@@ -76,6 +80,7 @@ class LvsResult:
     log: str
     run_dir: Path
     device_mismatches: list = field(default_factory=list)  # (layout, schematic, {W/L diffs})
+    mismatch_nets: dict = field(default_factory=dict)      # schematic device -> its terminal nets
     net_mismatches: list = field(default_factory=list)
     pin_mismatches: list = field(default_factory=list)
     unmatched_devices: list = field(default_factory=list)
@@ -92,7 +97,7 @@ def read_lvsdb(path) -> dict:
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(path))
     xref = lvs.xref()
-    out = dict(device_mismatches=[], net_mismatches=[], pin_mismatches=[],
+    out = dict(device_mismatches=[], mismatch_nets={}, net_mismatches=[], pin_mismatches=[],
                unmatched_devices=[], layout_devices=[])
     good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
     for cp in xref.each_circuit_pair():
@@ -105,6 +110,9 @@ def read_lvsdb(path) -> dict:
                 diff = {k: (a.parameter(k), b.parameter(k)) for k in ("W", "L")
                         if abs(a.parameter(k) - b.parameter(k)) > 1e-6}
                 out["device_mismatches"].append((a.expanded_name(), b.expanded_name(), diff))
+                out["mismatch_nets"][b.expanded_name()] = sorted(
+                    {b.net_for_terminal(t.id()).expanded_name()
+                     for t in b.device_class().terminal_definitions() if b.net_for_terminal(t.id())})
         for np_ in xref.each_net_pair(cp):
             if np_.status() not in good:
                 a, b = np_.first(), np_.second()
@@ -121,14 +129,14 @@ def read_lvsdb(path) -> dict:
     return out
 
 
-def lvs(gds, netlist, topcell, run_dir=None, extra=()) -> LvsResult:
+def lvs(gds, netlist, topcell, run_dir=None, extra=(), mode=LVS_MODE) -> LvsResult:
     paths.need(netlist, "the cell's build() (make lvs; a core's blocks/<core>/layout.py)")
     run_dir = Path(run_dir or SIGNOFF / f"lvs_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     p = _run([_python(), RUN_LVS, f"--layout={Path(gds).resolve()}",
               f"--netlist={Path(netlist).resolve()}", f"--topcell={topcell}",
-              f"--run_dir={run_dir}", "--run_mode=deep", *extra], run_dir, "run_lvs.out")
+              f"--run_dir={run_dir}", f"--run_mode={mode}", *extra], run_dir, "run_lvs.out")
     log = p.stdout + p.stderr
     logs = "".join(f.read_text(errors="replace") for f in run_dir.glob("*.log"))
     match = "Congratulations! Netlists match." in logs and "don't match" not in logs

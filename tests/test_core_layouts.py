@@ -2,8 +2,14 @@
 zero errors on the kit's full DRC deck (no density: density/fill apply to a
 finished tile), LVS match against the xschem netlist of the core's schematic
 (with the kit CDL's stdcell subckts where it uses stdcells: pins, nets, W/L,
-no black box), the area row from the layout boundary, and the two planted
-layout faults (ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b).
+no black box), the area row from the layout boundary, and the four planted
+layout faults of shiver.layout.faults, each recorded as a gate (key
+'<X> fault_<name> fault layout') and each failing the check meant to catch it:
+ring nodes shorted -> LVS fails; poly space cut -> DRC Gat.b; one key device
+(blocks/rival_<x>/layout.py MISSIZE) at L + 10 nm -> LVS names that device and
+L, nothing else; one Via1 left out -> LVS fails on the split net, and the GDS
+differs from the fault-free one by that Via1 alone.  The same gates read on
+the fault-free LVS result say "not caught" (test_lvs_match_and_area).
 Each test draws into its own folder under build/ (xdist-safe)."""
 import importlib.util
 import re
@@ -11,6 +17,7 @@ import re
 import pytest
 
 from shiver import figures, paths, signoff, spec
+from shiver.layout import faults, tech
 
 
 def _load(x):
@@ -59,21 +66,114 @@ def test_lvs_match_and_area(x):
         assert sorted(head) == sorted(L[x].PORTS)
     for dev in MUST.get(x, ()):
         assert dev in lay, dev
+    for f in ("short", "missize", "open"):     # each LVS fault's gate reads "not caught" here
+        assert not _lvs_gate(x, f, r)[0], f
     area = b["area_um2"] * 1e-12
     figures.hold(x.upper(), "area", "layout", area,
                  f"tests/test_core_layouts.py (blocks/rival_{x}/layout.py, boundary)")
 
 
+SRC = "tests/test_core_layouts.py (blocks/rival_{x}/layout.py, shiver.layout.faults)"
+
+
+def _lvs_gate(x, fault, r):
+    """(caught, measured) of an LVS fault's gate read on an LVS result:
+    short -> any mismatch; open -> a net mismatch; missize -> the mismatch
+    names MISSIZE and its L, laid out DL longer than drawn in the schematic."""
+    if fault == "missize":
+        dev, hit = L[x].MISSIZE, []
+        for _, sch, diff in r.device_mismatches:
+            lay_l, sch_l = diff.get("L", (0, 0))
+            if sch == dev and lay_l - sch_l == pytest.approx(faults.DL / 1000, abs=1e-6):
+                hit.append(f"{sch} L {lay_l:g} um vs {sch_l:g} um")
+        return bool(hit) and not r.match, "LVS: " + ("; ".join(hit) or f"no L mismatch on {dev}")
+    bad = r.net_mismatches if fault == "open" else (r.net_mismatches or r.unmatched_devices
+                                                     or r.device_mismatches)
+    return bool(bad) and not r.match, (f"LVS: {len(r.net_mismatches)} net, {len(r.device_mismatches)} "
+                                       f"device, {len(r.unmatched_devices)} unmatched mismatches")
+
+
+LIMITS = {"short": "LVS fails", "poly": "DRC Gat.b >= 1", "open": "LVS fails on a net",
+          "missize": "LVS fails naming {dev} and L"}
+
+
+def _record(x, fault, caught, value, measured):
+    """The planted fault as a gate on record (key '<X> fault_<name> fault layout'), held."""
+    figures.hold(x.upper(), f"fault_{fault}", "fault layout", value, SRC.format(x=x), scope="fault layout",
+                 passed=caught, limit=LIMITS[fault].format(dev=getattr(L[x], "MISSIZE", "")),
+                 measured=f"{measured} ({'caught' if caught else 'NOT caught'})")
+
+
+def _lvs(x, b):
+    return signoff.lvs(b["gds"], L[x].lvs_netlist(b["dir"]), b["topcell"], b["dir"] / "lvs")
+
+
 @pytest.mark.parametrize("x", "abc")
 def test_fault_ring_nodes_shorted_fails_lvs(x):
-    b = _build(x, "short", "short")
-    r = signoff.lvs(b["gds"], L[x].lvs_netlist(b["dir"]), b["topcell"], b["dir"] / "lvs")
-    assert not r.match
-    assert r.net_mismatches or r.unmatched_devices or r.device_mismatches
+    r = _lvs(x, _build(x, "short", "short"))
+    caught, meas = _lvs_gate(x, "short", r)
+    _record(x, "short", caught, len(r.net_mismatches), meas)
 
 
 @pytest.mark.parametrize("x", "abc")
 def test_fault_poly_space_fails_drc_on_gat_b(x):
     b = _build(x, "poly", "poly")
     errs = signoff.drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
-    assert errs.get("Gat.b", 0) >= 1, dict(errs)
+    n = errs.get("Gat.b", 0)
+    _record(x, "poly", n >= 1, n, f"DRC Gat.b {n}, all {sum(errs.values())}")
+
+
+@pytest.mark.parametrize("x", "abc")
+def test_fault_missized_device_fails_lvs_naming_it(x):
+    """One key device at L + DL: LVS names it and L; every other device pairs
+    and matches, no pin mismatch, only that device's nets are flagged."""
+    r = _lvs(x, _build(x, "missize", "missize"))
+    caught, meas = _lvs_gate(x, "missize", r)
+    _record(x, "missize", caught, len(r.device_mismatches), meas)
+    (_, sch, diff), = r.device_mismatches
+    assert set(diff) == {"L"}
+    assert not (r.unmatched_devices or r.pin_mismatches)
+    assert {n for _, n in r.net_mismatches} <= set(r.mismatch_nets[sch]), (r.net_mismatches, r.mismatch_nets)
+
+
+def _xor(gds_a, gds_b):
+    """{(layer, datatype): Region} where two GDS files' flattened top cells differ."""
+    import klayout.db as kdb
+    la, lb = kdb.Layout(), kdb.Layout()
+    la.read(str(gds_a))
+    lb.read(str(gds_b))
+    out = {}
+    for info in {la.get_info(i) for i in la.layer_indexes()} | {lb.get_info(i) for i in lb.layer_indexes()}:
+        ra, rb = (kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(info))) for ly in (la, lb))
+        x = ra ^ rb
+        if not x.is_empty():
+            out[(info.layer, info.datatype)] = x
+    return out
+
+
+@pytest.mark.parametrize("x", "abc")
+def test_fault_open_via_fails_lvs(x):
+    """One Via1 left out: the GDS differs from the fault-free one by that Via1
+    alone, and LVS fails on the split net (no pin mismatch)."""
+    ok, b = _build(x, "open"), _build(x, "open", "open")
+    d = _xor(ok["gds"], b["gds"])
+    assert list(d) == [tech.LAYERS["Via1"]], list(d)
+    assert [(p.bbox().width(), p.bbox().height()) for p in d[tech.LAYERS["Via1"]].each()] == [(tech.VIA1, tech.VIA1)]
+    r = _lvs(x, b)
+    caught, meas = _lvs_gate(x, "open", r)
+    _record(x, "open", caught, len(r.net_mismatches), meas)
+    assert not r.pin_mismatches
+
+
+def test_lvs_mode_is_deep_because_flat_renames_b_ports():
+    """Why shiver.signoff.LVS_MODE is deep (signoff.LVS_MODE_WHY): in the kit's
+    flat mode B's stdcell pin labels flatten into the top cell, its extracted
+    ports become e.g. 'BIT|X' and 'RESET_B|VDD', and LVS fails on the sound layout
+    (which matches in deep mode: test_lvs_match_and_area)."""
+    from shiver import resim
+    b = _build("b", "flat")
+    r = signoff.lvs(b["gds"], L["b"].lvs_netlist(b["dir"]), b["topcell"], b["dir"] / "lvs", mode="flat")
+    ports = resim.ports((b["dir"] / "lvs" / "rival_b_extracted.cir").read_text(), "rival_b")
+    assert signoff.LVS_MODE == "deep"
+    assert not r.match
+    assert "BIT|X" in ports and "BIT" not in ports and "VDD" not in ports, ports

@@ -82,3 +82,14 @@ def test_post_layout_ring_is_slower(built):
     f1, i1 = resim.measure(post, "ring", spice.TT, "post_t")
     assert 0.3 < f1 / f0 < 0.98          # extracted wiring capacitance slows the ring
     assert i1 == pytest.approx(i0, rel=0.2)
+
+
+@pytest.mark.parametrize("report", ["signoff.md", "rival_a_signoff.md", "rival_b_signoff.md",
+                                    "rival_c_signoff.md"])
+def test_report_names_the_lvs_mode_used(report):
+    """Every sign-off report states the LVS mode shiver.signoff.lvs passes, and why
+    (reports/signoff.md is written from the same constants by shiver.resim)."""
+    text = (paths.REPORTS / report).read_text()
+    assert f"run_lvs.py --run_mode={signoff.LVS_MODE}`" in text
+    assert signoff.LVS_MODE_WHY in text
+    assert "--run_mode=" + ("flat" if signoff.LVS_MODE == "deep" else "deep") + "`" not in text

@@ -21,7 +21,11 @@ Devices and nets come from blocks/rival_a/rival_a.spice (written by
 shiver.rival_a); LVS compares against the xschem LVS netlist of rival_a.sch.
 Everything is written under build/rival_a_layout/ (or `out`).
 
-    python blocks/rival_a/layout.py [drc] [lvs] [--fault short|poly]
+Planted faults (`shiver.layout.faults`): short (Metal1 bridge f0-f1 tracks), poly
+(GatPoly stub, Gat.b), missize (slow-ring NMOS NS1 at L + 10 nm), open (the channel
+Via1 of MNS2's gate on s1 left out).
+
+    python blocks/rival_a/layout.py [drc] [lvs] [--fault short|poly|missize|open]
 """
 from __future__ import annotations
 
@@ -39,11 +43,12 @@ from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import DOGBONE, Draw, mos, new_layout, poly_contact, snap, via1  # noqa: E402
 from shiver.layout.row import _pad  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
+from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import H, RAIL_HW, Y0P_MIN, Channel, StdRow  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 OUT = paths.BUILD / "rival_a_layout"
-FAULTS = ("short", "poly")
+MISSIZE = "NS1"     # the missize fault's device (as LVS names it): slow-ring stage 1 NMOS, L + DL
 TP = 480                   # column-to-gate pitch (Metal1 pad / Metal2 vertical clearances)
 M2P = T.M2_W + T.M2_SP + 40   # Metal2 vertical pitch (with margin)
 XL = -1500                 # left edge of the rails
@@ -85,7 +90,8 @@ def draw_device(d: Draw, k, w, l, x):
 
 
 def row_cell(ly, name, devs, fault=None, avoid=()):
-    """A row of devices; returns (cell, terminals [(net, x, y_local)], x1).
+    """A row of devices; returns (cell, terminals [(net, x, y_local)], x1,
+    {device: gate x}).
     avoid: x of the other row's channel verticals; a device moves right until
     none of its own channel verticals comes within a Metal2 pitch of them."""
     d = Draw(ly.create_cell(name))
@@ -130,7 +136,7 @@ def row_cell(ly, name, devs, fault=None, avoid=()):
         (ga, ya), (gb, _) = list(gates.values())[:2]
         d.box("GatPoly", ga, ya - 150, gb - devs[1][6] / 2 - 150, ya + 150)
     r.finish(XL, x1)
-    return d.cell, terms, x1
+    return d.cell, terms, x1, {nm: x for nm, (x, _) in gates.items()}
 
 
 FIRST = ("NBD", "PBD", "NTM", "PTM")   # data buffer and master TG next to the fast ring (short f2, d)
@@ -159,10 +165,11 @@ def build(out=OUT, fault=None) -> dict:
     ly = new_layout()
     top = ly.create_cell("rival_a")
     d = Draw(top)
-    devs = devices()
+    devs = [(n, k, dn, g, s, w, l + DL if fault == "missize" and n == MISSIZE else l)
+            for n, k, dn, g, s, w, l in devices()]
     d0, d1 = split(devs)
-    c0, t0, x0e = row_cell(ly, "ra_r0", d0, fault)
-    c1, t1, x1e = row_cell(ly, "ra_r1", d1, avoid=[x for _, x, _ in t0])
+    c0, t0, x0e, g0 = row_cell(ly, "ra_r0", d0, fault)
+    c1, t1, x1e, g1 = row_cell(ly, "ra_r1", d1, avoid=[x for _, x, _ in t0])
     xr = max(x0e, x1e)
     # R0 mirrored: VDD at y = 0, VSS at y = H (channel side)
     top.insert(kdb.CellInstArray(c0.cell_index(), kdb.Trans(kdb.Trans.M0, 0, H)))
@@ -199,6 +206,8 @@ def build(out=OUT, fault=None) -> dict:
         xa = max(min(t[0] for t in ch.nets["f0"]), min(t[0] for t in ch.nets["f1"]))
         d.box("Metal1", xa - 120, min(ya, yb), xa + 120, max(ya, yb))
     ch.draw(d)
+    if fault == "open":       # the track Via1 of MNS2's gate: s1 splits (gate of stage 2 floats)
+        open_via(top, g0["NS2"] if "NS2" in g0 else g1["NS2"] + dx, ch.track_y(ch.trk["s1"]))
     top.insert(kdb.CellInstArray(c1.cell_index(), kdb.Trans(dx, yc)))
     # rails: R1 extends from XL + dx; straps at the left edge
     xe = xr + 700

@@ -14,7 +14,11 @@ Nets follow blocks/rival_b/rival_b.sch (netlisted by xschem for LVS; the kit
 CDL's subckts of sg13g2_dfrbp_1 / sg13g2_xor2_1 are appended at build time).
 Everything is written under build/rival_b_layout/ (or `out`).
 
-    python blocks/rival_b/layout.py [drc] [lvs] [--fault short|poly]
+Planted faults (`shiver.layout.faults`): short (Metal1 bridge s1-s2 gate wires), poly
+(GatPoly stub, Gat.b), missize (slow-ring stage 2 NMOS at L + 10 nm), open (the pick-up
+Via1 of slow-ring stage 3 left out: its gate floats off s2).
+
+    python blocks/rival_b/layout.py [drc] [lvs] [--fault short|poly|missize|open]
 """
 from __future__ import annotations
 
@@ -32,18 +36,19 @@ from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
+from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import (place, H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
                                   stdcell)
 
 HERE = Path(__file__).resolve().parent
 OUT = paths.BUILD / "rival_b_layout"
-FAULTS = ("short", "poly")
 # sizes (nm): as blocks/rival_b/mksch.py
 FAST = (150, 580, 300)
 SLOW = (150, 150, 10000)
 XL = -1500                 # left edge of the rails (power straps at -1200 / -600)
 X_VDD, X_VSS = -1100, -500
 FLOP, XOR = "sg13g2_dfrbp_1", "sg13g2_xor2_1"
+MISSIZE = "S.MN2"   # the missize fault's device (as LVS names it): slow-ring stage 2 NMOS, L + DL
 
 
 def row0(ly, fault=None):
@@ -51,7 +56,7 @@ def row0(ly, fault=None):
     d = Draw(ly.create_cell("rb_r0"))
     r = StdRow(d, 300, 1200, wn_min=150, wp_min=150)
     wn, wp, l = SLOW
-    s = [r.inverter(wn, wp, l=l) for _ in range(5)]
+    s = [r.inverter(wn, wp, l=l, dl=(DL if fault == "missize" and k == 2 else 0, 0)) for k in range(5)]
     for a, b in zip(s, s[1:]):
         r.connect(a, b)
     yn, yp = r.ydrain("n", wn), r.ydrain("p", wp)
@@ -86,6 +91,8 @@ def row0(ly, fault=None):
         d.box("Metal1", s[2].gates[0], r.yg - 150, r.pickup(s[3]), r.yg + 150)
     if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
         d.box("GatPoly", s[1].gates[0], r.yg - 150, s[2].gates[0] - l / 2 - 150, r.yg + 150)
+    if fault == "open":       # stage 3's pick-up Via1: its gate floats off s2
+        open_via(d.cell, r.pickup(s[3]), r.yg)
     x1 = snap(d.cell.bbox().right + 400)
     r.finish(XL, x1, contacts=("vss",))      # the VDD tie's contacts: row 1 and its kit cells
     return d.cell, {"CLK": (i3.out[0], r.ydrain("p", 600))}, x1

@@ -16,7 +16,11 @@ R0 has no Metal2 tracks of its own: the ring's loop (n7 -> NOR B), the taps
 the channel.  ENd runs on the Metal2 bottom track (y = 0) from Xend.Y to the
 NAND's B drop.  Q0..Q7 / OVF pins are labelled on the flops' Q pins.
 
-    python blocks/rival_c/layout.py [drc] [lvs] [--fault short|poly]
+Planted faults (`shiver.layout.faults`): short (Metal1 bridge n2-n3 gate wires), poly
+(GatPoly stub, Gat.b), missize (ring stage 5 NMOS at L + 10 nm), open (the pick-up Via1
+of ring stage 6 left out: its gate floats off n5).
+
+    python blocks/rival_c/layout.py [drc] [lvs] [--fault short|poly|missize|open]
 """
 from __future__ import annotations
 
@@ -33,12 +37,12 @@ from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
+from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import (place, H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
                                   stdcell)
 
 HERE = Path(__file__).resolve().parent
 OUT = paths.BUILD / "rival_c_layout"
-FAULTS = ("short", "poly")
 L_RING = 300
 # Post-layout drift (notes.md, post-layout session 3): the extracted ring's own
 # parasitics take ~+3 ps/lap off the schematic's designed drift at tt (wp_even 405:
@@ -51,6 +55,7 @@ TRIM_N0 = 5500       # n0 drift trim: open channel track length past the riser, 
 XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
+MISSIZE = "M18"     # the missize fault's device (as LVS names it): ring stage 5 NMOS (n4 -> n5), L + DL
 W_FLOP, W_INV = 13920, 1440
 TIE_PITCH = 480           # the kit cells' rail tie contacts (160 + k * 480 from the cell origin)
 # ring stage PMOS widths (nm), stages 1..7 and 9..15 (schematic: 405 on 2 and 10)
@@ -88,7 +93,7 @@ def row0(ly, top, fault=None):
     r.connect(prev, nand)
     st[0] = prev = nand
     for k in range(1, 8):
-        st[k] = r.inverter(150, WP[k])
+        st[k] = r.inverter(150, WP[k], dl=(DL if fault == "missize" and k == 5 else 0, 0))
         r.connect(prev, st[k])
         prev = st[k]
     r.space(450)
@@ -145,6 +150,8 @@ def row0(ly, top, fault=None):
         d.box("Metal1", st[3].gates[0], yg - 150, r.pickup(st[4]), yg + 150)
     if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
         d.box("GatPoly", st[1].gates[0], yg - 150, st[2].gates[0] - L_RING / 2 - 150, yg + 150)
+    if fault == "open":       # stage 6's pick-up Via1: its gate floats off n5
+        open_via(d.cell, r.pickup(st[6]), yg)
     snap_contacts(d)
     place(top, d.cell, 0, 0)
     return up, xr + W_INV, xd
