@@ -56,7 +56,7 @@ def row0(ly, fault=None):
     d = Draw(ly.create_cell("rb_r0"))
     r = StdRow(d, 300, 1200, wn_min=150, wp_min=150)
     wn, wp, l = SLOW
-    s = [r.inverter(wn, wp, l=l, dl=(DL if fault == "missize" and k == 2 else 0, 0)) for k in range(5)]
+    s = [r.inverter(wn, wp, l=l, dln=DL if fault == "missize" and k == 2 else 0) for k in range(5)]
     for a, b in zip(s, s[1:]):
         r.connect(a, b)
     yn, yp = r.ydrain("n", wn), r.ydrain("p", wp)

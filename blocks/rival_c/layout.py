@@ -93,7 +93,7 @@ def row0(ly, top, fault=None):
     r.connect(prev, nand)
     st[0] = prev = nand
     for k in range(1, 8):
-        st[k] = r.inverter(150, WP[k], dl=(DL if fault == "missize" and k == 5 else 0, 0))
+        st[k] = r.inverter(150, WP[k], dln=DL if fault == "missize" and k == 5 else 0)
         r.connect(prev, st[k])
         prev = st[k]
     r.space(450)

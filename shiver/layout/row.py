@@ -57,19 +57,19 @@ class Row:
         self.stages = []
 
     # --- devices -------------------------------------------------------------
-    def _pair(self, wn, wp, ng, sd, ncontacted=None, dl=(0, 0)):
-        """dl: extra L (nm) of the NMOS / PMOS (the planted missize fault,
-        shiver.layout.faults); the other device's columns grow by as much, so
-        both keep one pitch and one gate centre line."""
-        g = max(dl)
+    def _pair(self, wn, wp, ng, sd, ncontacted=None, dln=0):
+        """dln: extra L (nm) of the NMOS (the planted missize fault,
+        shiver.layout.faults).  The PMOS columns grow by as much, so both keep
+        one pitch and gate centre line; the NMOS's wider poly stops Gat.d short
+        of the PMOS Activ (dog-bone included) and the PMOS poly runs down to it."""
         x0 = self.x + T.CNT // 2 + T.ACT_ENC_CNT
         if self.stages:   # room for the input pick-up between the gate pads
-            x0 = max(x0, self.stages[-1].gates[-1] + 2 * PICK - (sd + g + self.l) // 2)
-        top = self.y0p - self.y0n - wn // ng      # NMOS poly runs up to the PMOS
-        n = mos(self.d, "n", wn, self.l + dl[0], ng, x0, self.y0n, contacted=ncontacted,
-                poly_ext=(T.POLY_ENDCAP, top), sd=sd + g - dl[0])
-        p = mos(self.d, "p", wp, self.l + dl[1], ng, x0, self.y0p, poly_ext=(0, T.POLY_ENDCAP),
-                sd=sd + g - dl[1])
+            x0 = max(x0, self.stages[-1].gates[-1] + 2 * PICK - (sd + dln + self.l) // 2)
+        joint = self.y0p - (_pad(wp // ng) + T.POLY_ACT if dln else 0)   # NMOS poly runs up to here
+        n = mos(self.d, "n", wn, self.l + dln, ng, x0, self.y0n, contacted=ncontacted,
+                poly_ext=(T.POLY_ENDCAP, joint - self.y0n - wn // ng), sd=sd)
+        p = mos(self.d, "p", wp, self.l, ng, x0, self.y0p, poly_ext=(self.y0p - joint, T.POLY_ENDCAP),
+                sd=sd + dln)
         for g in n.gates:
             poly_contact(self.d, g, self.yg)
         return n, p
@@ -90,14 +90,14 @@ class Row:
         via1(self.d, m.cols[col], y)
         return y
 
-    def inverter(self, wn=None, wp=None, ng=1, l=None, dl=(0, 0)) -> Stage:
+    def inverter(self, wn=None, wp=None, ng=1, l=None, dln=0) -> Stage:
         """Inverter of total widths wn/wp (nm) in ng fingers; drains on odd
-        columns, sources on even ones.  dl: see _pair."""
+        columns, sources on even ones.  dln: see _pair."""
         wn, wp = wn or self.wn * ng, wp or self.wp * ng
         assert wn // ng <= self.wn and wp // ng <= self.wp, "device taller than the row"
         lsave, self.l = self.l, l or self.l
         sd = max(sd_width(wn // ng), sd_width(wp // ng))
-        n, p = self._pair(wn, wp, ng, sd, dl=dl)
+        n, p = self._pair(wn, wp, ng, sd, dln=dln)
         self.l = lsave
         for c in range(0, ng + 1, 2):
             self._rail(n, c, up=False)

@@ -11,8 +11,8 @@ rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.
 | floorplan | two rows on the 3.78 um stdcell pitch (R0 mirrored, R1 normal), VSS rails facing one 10-track Metal1/Metal2 channel; Metal2 straps at the left edge join the rails; EN/Q/CLKO pins on their tracks at the right edge |
 | boundary | 97.93 x 13.68 um = **1339.7 um^2** (unchanged by the second pass) (spec `area` <= 1500 um^2: PASS, margin 160 um^2; recorded with `figures.record('A', 'area', 'layout', ...)` by the CI test) |
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
-| kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
-| planted faults (CI) | Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails; GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b` |
+| kit LVS (`run_lvs.py --run_mode=deep`: hierarchical: in the kit's flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports; A has no stdcell, one mode for the three cores) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
+| planted faults (CI, `shiver.layout.faults`; each a gate on record, `A fault_<name> fault layout`) | short: Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails (7 net, 5 device mismatches); poly: GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b`; missize: slow-ring NMOS NS1 (MNS1) drawn L = 12.01 um (L + 10 nm) -> LVS names NS1 and L (12.01 vs 12 um), no other device, no pin; open: the channel Via1 of NS2's gate on s1 left out (the GDS differs from the sound one by that Via1 alone) -> LVS fails on s1. The missize and open layouts: DRC 0 errors (checked by hand, `layout.py drc --fault missize|open`) |
 
 No rule is waived. Density and fill rules are off because they apply only to a finished tile.
 

@@ -10,8 +10,8 @@ and their LVS subckts from the kit CDL. No copy of either is committed.
 | floorplan | R0: slow ring (5 x n/p 0.15/10 um, L drawn unfolded) + clock gate (own, 10 devices); R1 (mirrored, shares VDD with R0): F0 (turned 180 deg) \| fast ring (own) \| F1 F2 (dfrbp_1); 8-track Metal1/Metal2 channel; R2: xor2_1, F3 (mirrored about its vertical axis) \| F4, 3 x xor2_1, with the F3\|F4 seam over the ring. Every flop's D pin faces the ring (second floorplan, below) |
 | boundary | 62.85 x 16.37 um = **1028.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 471 um^2; recorded as `figures.record('B', 'area', 'layout', ...)`). First floorplan: 988.8 um^2 |
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
-| kit LVS (`run_lvs.py --run_mode=deep`, strict top ports) vs the xschem LVS netlist of `rival_b.sch` + kit CDL `sg13g2_dfrbp_1`, `sg13g2_xor2_1` | **match**: pins VDD VSS BIT CLK, no device, net or pin mismatch, stdcell transistors compared (no black box) |
-| planted faults (CI) | Metal1 bridge between slow-ring gate wires s1/s2 -> LVS fails; GatPoly stub 150 nm from the next gate -> DRC `Gat.b` |
+| kit LVS (`run_lvs.py --run_mode=deep`: hierarchical: in the kit's flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports: flat mode on this layout extracts the ports `VSS RESET_B|VDD Q_N ... BIT|X ...` and ends in "Netlists don't match", `test_lvs_mode_is_deep_because_flat_renames_b_ports`; strict top ports) vs the xschem LVS netlist of `rival_b.sch` + kit CDL `sg13g2_dfrbp_1`, `sg13g2_xor2_1` | **match**: pins VDD VSS BIT CLK, no device, net or pin mismatch, stdcell transistors compared (no black box) |
+| planted faults (CI, `shiver.layout.faults`; each a gate on record, `B fault_<name> fault layout`) | short: Metal1 bridge between slow-ring gate wires s1/s2 -> LVS fails; poly: GatPoly stub 150 nm from the next gate -> DRC `Gat.b`; missize: slow-ring stage 2 NMOS S.MN2 drawn L = 10.01 um (L + 10 nm) -> LVS names S.MN2 and L (10.01 vs 10 um), no other device, no pin; open: the pick-up Via1 of slow-ring stage 3 left out (its gate floats off s2; the GDS differs by that Via1 alone) -> LVS fails on s2. The missize and open layouts: DRC 0 errors (checked by hand) |
 | CI | `tests/test_core_layouts.py -k 'b]'`: 4 tests pass (DRC 0, LVS match, area row, both faults caught), 70 s on 2 workers on a loaded machine (load ~22 on 8 cores) |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.

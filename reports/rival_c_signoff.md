@@ -11,8 +11,8 @@ and their LVS subckts come from the kit CDL. No copy of either is committed.
 | floorplan | R0: own ring in the order NOR(8), 9..15, NAND(0), 1..7, then the dummy-tap pair (L = 0.13) with Xdum, the tap pair with Xtap, then Xend and Xrst (kit inv_1). R1 (mirrored, shares VDD with R0): Xq0..Xq4. 11-track Metal1/Metal2 channel: every ring-net track (n0, n2, n7, n9, tapb) between quiet ones (`TRACK_SPLIT`), plus a 5.5 um open stub on n0 past its riser, the layout-only drift trim (`TRIM_N0`, +~1.7 fF; reports/rival_c_postlayout.md). R2: Xq5..Xq7, Xovf |
 | boundary | 76.50 x 17.75 um = **1357.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 142 um^2; was 76.50 x 17.29 = 1322.7 before the session-3 trim track; recorded as `figures.record('C', 'area', 'layout', ...)` by the CI test) |
 | kit DRC (`run_drc.py`, full deck, `--no_density`) | **0 errors** |
-| kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
-| planted faults (CI) | A Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. A GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b` |
+| kit LVS (`run_lvs.py --run_mode=deep`: hierarchical: in the kit's flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports: flat mode on this layout extracts EN as `A|D|EN|RESET_B`, Q0 as `Q|Q0`, OVF as `OVF|Q` and ends in "Netlists don't match") vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
+| planted faults (CI, `shiver.layout.faults`; each a gate on record, `C fault_<name> fault layout`) | short: a Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. poly: a GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b`. missize: ring stage 5 NMOS M18 (MM18, n4 -> n5) drawn L = 0.31 um (L + 10 nm): LVS names M18 and L (0.31 vs 0.3 um), no other device, no pin. open: the pick-up Via1 of ring stage 6 left out (its gate floats off n5; the GDS differs by that Via1 alone): LVS fails on n5. The missize and open layouts: DRC 0 errors (checked by hand) |
 | CI | `tests/test_core_layouts.py`: 4 tests, 29 s on 2 workers (`pytest -n 2`) |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.

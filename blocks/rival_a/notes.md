@@ -173,8 +173,12 @@ there are no kit cells. The GDS goes to `build/rival_a_layout/` only. Make targe
   does), are the obvious savings. Neither has been tried.
 * Sign-off: kit DRC (full deck, `--no_density`) 0 errors; kit LVS (deep) against the xschem
   LVS netlist of `rival_a.sch`: match, with pins VDD VSS EN Q CLKO and all 50 W/L
-  identical. Planted faults in CI: a Metal1 bridge between the f0 and f1 tracks fails
-  LVS, and a GatPoly stub 150 nm from the next gate pad fails DRC on Gat.b.
+  identical. LVS mode: deep (hierarchical): in the kit's default flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports (`shiver.signoff.LVS_MODE`).
+  Four planted faults in CI (`shiver.layout.faults`, each a gate on record): a Metal1
+  bridge between the f0 and f1 tracks fails LVS; a GatPoly stub 150 nm from the next gate
+  pad fails DRC on Gat.b; the slow-ring NMOS NS1 at L + 10 nm (`MISSIZE`) fails LVS with
+  a mismatch naming NS1 and L only; the channel Via1 of NS2's gate on s1 left out fails
+  LVS on s1.
 * Post-layout: see reports/rival_a_signoff.md. kpex 2.5D and the whole-core noiseless
   bench (`resim()`; the extracted subckt is wrapped with f2 and s2 brought out by name).
   The fast ring runs 2.5x slower after extraction (ff: 4.33 -> 1.69 GHz), because its

@@ -109,7 +109,7 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.
 - **Taps.** Each tap's wire loads the fast ring directly (no tap buffers), so the flops sit against the ring with each D pin facing it: R1 is F0 (turned 180 deg) | fast ring | F1 F2, and R2 holds F3 (mirrored about its vertical axis) and F4 with their D pins at a seam over the ring's right end (R2's offset is searched for no Metal2 collision, fewest tracks, then the seam nearest the ring). Which flop takes which tap is free, because BIT is the XOR of all five. Tap nets carry 1.9-3.8 fF (kpex 2.5D, wire + coupling); flops placed ~50 um from the ring would carry 7-12 fF and triple the tap delay. The tap delay at tt is 180 ps post-layout against 107 ps pre-layout, and the unequal wires make the post-layout taps uneven (non-uniformity 0.20-0.28).
-- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (8-track channel), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). CI: `tests/test_core_layouts.py`.
+- **Result.** 62.85 x 16.37 um = 1028.9 um^2 (8-track channel), DRC 0, LVS match with pins and sizes (own devices and the kit cells' transistors). LVS mode: deep (hierarchical): in the kit's default flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports (here BIT becomes `BIT|X`, VDD `RESET_B|VDD`; `shiver.signoff.LVS_MODE`). CI: `tests/test_core_layouts.py`, with four planted faults (`shiver.layout.faults`, each a gate on record): s1/s2 short -> LVS; poly-space cut -> DRC Gat.b; slow-ring stage 2 NMOS S.MN2 at L + 10 nm (`MISSIZE`) -> LVS names S.MN2 and L only; stage 3's pick-up Via1 left out -> LVS fails on s2.
 
 ## Whole-core figures, noiseless (unchanged by the noise sizing)
 

@@ -155,15 +155,18 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
   channel. The kit cells hold no Metal2, so this works, and R0 needs no Metal2 tracks of
   its own. ENd runs from Xend.Y to the NAND's B drop on the Metal2 bottom track
   (y = 0, over the VSS rail).
-* **Sign-off:** area 1322.7 um^2 (76.50 x 17.29 um, boundary), kit DRC 0 (full deck,
+* **Sign-off:** area 1357.9 um^2 (76.50 x 17.75 um, boundary, with the session-3 trim track), kit DRC 0 (full deck,
   no density), kit LVS match (pins, sizes, stdcells compared).
-* **CI:** tests/test_core_layouts.py, with planted faults: an n2/n3 short fails LVS,
-  and a poly-space cut gives DRC Gat.b.
+* **LVS mode:** deep (hierarchical): in the kit's default flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports (here EN becomes `A|D|EN|RESET_B`, Q0 `Q|Q0`; `shiver.signoff.LVS_MODE`).
+* **CI:** tests/test_core_layouts.py, with four planted faults (`shiver.layout.faults`, each
+  a gate on record): an n2/n3 short fails LVS; a poly-space cut gives DRC Gat.b; ring
+  stage 5's NMOS M18 at L + 10 nm (`MISSIZE`) fails LVS naming M18 and L only; stage 6's
+  pick-up Via1 left out fails LVS on n5.
 * **DRC lessons:**
   * The 0.405 um PMOS puts its contact on a half nm. `snap_contacts` fixes it.
   * The kit cells' rail tie contacts on the shared VDD rail must be on a common 480 nm
     phase, or they merge into contact bars (`CntB.*`).
-* **Not done:** post-layout extraction and re-simulation.
+* **Post-layout:** kpex 2.5D and re-simulation, sessions 2-5 below.
 
 ## Post-layout (issue 8, session 2): FAIL, the extracted race does not collapse (superseded: session 3 below)
 Details and figures are in reports/rival_c_postlayout.md. This is a summary.
