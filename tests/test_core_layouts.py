@@ -100,7 +100,7 @@ LIMITS = {"short": "LVS fails", "poly": "DRC Gat.b >= 1", "open": "LVS fails on 
 def _record(x, fault, caught, value, measured):
     """The planted fault as a gate on record (key '<X> fault_<name> fault layout'), held."""
     figures.hold(x.upper(), f"fault_{fault}", "fault layout", value, SRC.format(x=x), scope="fault layout",
-                 passed=caught, limit=LIMITS[fault].format(dev=getattr(L[x], "MISSIZE", "")),
+                 passed=caught, limit=LIMITS[fault].format(dev=L[x].MISSIZE),
                  measured=f"{measured} ({'caught' if caught else 'NOT caught'})")
 
 

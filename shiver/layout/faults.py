@@ -7,7 +7,7 @@ Each core plants the same four faults, each one caught by the check meant to cat
 - ``"missize"``: one key device drawn ``DL`` = 10 nm long (L + 10 nm, on the 5 nm grid)
   -> LVS fails with a property (L) mismatch on that device; the core names it in
   ``MISSIZE`` (schematic device name) and draws it through the row template's
-  ``dl`` (`shiver.layout.row.Row.inverter`) or its own device call;
+  ``dln`` (`shiver.layout.row.Row.inverter`) or its own device call (A);
 - ``"open"``:    one Via1 on a signal net left out (`open_via`) -> that net splits, LVS fails.
 
 The fault-free layout of the same build() matches (tests/test_core_layouts.py).
