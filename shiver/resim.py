@@ -99,8 +99,9 @@ def main():
              "not typed.", "",
              "Kit DRC: `run_drc.py` with every rule group of the kit deck (extra rules and "
              f"antenna included) but density (`{' '.join(signoff.drc_options())}`: density and fill apply "
-             "to a finished tile only). Kit LVS: `run_lvs.py --run_mode=deep`, "
-             "strict top-level ports, against the xschem netlist. PEX: klayout-pex 2.5D "
+             f"to a finished tile only). Kit LVS: `run_lvs.py --run_mode={signoff.LVS_MODE}` "
+             f"({signoff.LVS_MODE_WHY}), strict top-level ports, against the xschem netlist. "
+             "PEX: klayout-pex 2.5D "
              "(`kpex extract --pdk ihp_sg13g2 --2.5D`, capacitance only, CC mode).", "",
              f"Ring: N = {s.n} (NAND2 enable + {s.n - 1} inverters), inverter "
              f"W_n/W_p = {s.wn / 1000:g}/{s.wp / 1000:g} um, NAND2 {s.wn_nand / 1000:g}/"

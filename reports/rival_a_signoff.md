@@ -12,8 +12,8 @@ rival_a-pex`. CI: `tests/test_core_layouts.py and tests/test_rival_a_postlayout.
 | boundary | 97.93 x 13.68 um = **1339.7 um^2** (unchanged by the second pass) (spec `area` <= 1500 um^2: PASS, margin 160 um^2; recorded with `figures.record('A', 'area', 'layout', ...)` by the CI test) |
 | kit DRC (`run_drc.py`, every rule group but density, antenna included: `--no_density --antenna`) | **0 errors** |
 | ties: kit LU.d / LU.d1 (tie Activ <= 6 um beyond a contact), `signoff.tie_runs` on the GDS (CI) | longest run 0.43 um |
-| kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
-| planted faults (CI) | Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails; GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b` |
+| kit LVS (`run_lvs.py --run_mode=deep`: hierarchical: in the kit's flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports; A has no stdcell, one mode for the three cores) vs the xschem LVS netlist (M-prefixed) of `rival_a.sch` | **match**: pins VDD VSS EN Q CLKO; no device, net or pin mismatch; the 50 extracted (W, L) equal the schematic's one for one |
+| planted faults (CI, `shiver.layout.faults`; each a gate on record, `A fault_<name> fault layout`) | short: Metal1 bridge between the fast-ring tracks f0/f1 -> LVS fails (7 net, 5 device mismatches); poly: GatPoly stub 150 nm from the next gate pad -> DRC `Gat.b`; missize: slow-ring NMOS NS1 (MNS1) drawn L = 12.01 um (L + 10 nm) -> LVS names NS1 and L (12.01 vs 12 um), no other device, no pin; open: the channel Via1 of NS2's gate on s1 left out (the GDS differs from the sound one by that Via1 alone) -> LVS fails on s1. The missize and open layouts: DRC 0 errors (checked by hand, `layout.py drc --fault missize|open`) |
 
 No rule is waived. Density and fill rules are off because they apply only to a finished tile.
 

@@ -12,8 +12,8 @@ and their LVS subckts come from the kit CDL. No copy of either is committed.
 | boundary | 76.50 x 17.75 um = **1357.9 um^2** (spec `area` <= 1500 um^2: PASS, margin 142 um^2; was 76.50 x 17.29 = 1322.7 before the session-3 trim track; recorded as `figures.record('C', 'area', 'layout', ...)` by the CI test) |
 | kit DRC (`run_drc.py`, every rule group but density, antenna included: `--no_density --antenna`) | **0 errors** |
 | ties: kit LU.d / LU.d1 (tie Activ <= 6 um beyond a contact), `signoff.tie_runs` on the GDS (CI) | longest run 0.34 um (was 6.6 um: R0's VDD tie left of R1) |
-| kit LVS (`run_lvs.py --run_mode=deep`) vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
-| planted faults (CI) | A Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. A GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b` |
+| kit LVS (`run_lvs.py --run_mode=deep`: hierarchical: in the kit's flat mode the stdcell pin labels flatten into the top cell and rename B's and C's ports: flat mode on this layout extracts EN as `A|D|EN|RESET_B`, Q0 as `Q|Q0`, OVF as `OVF|Q` and ends in "Netlists don't match") vs the xschem LVS netlist of `rival_c.sch` + kit CDL `sg13g2_inv_1`, `sg13g2_dfrbp_1` | **match**: pins EN, Q0..Q7, OVF, VDD, VSS; no device, net or pin mismatch. The series order of the NAND and NOR stacks matches the schematic (NAND: n15 on the VSS side; NOR: RST on the VDD side). W/L as in the schematic, including the 0.405 um PMOS of stages 2 and 10. The stdcell transistors are compared too (no black box) |
+| planted faults (CI, `shiver.layout.faults`; each a gate on record, `C fault_<name> fault layout`) | short: a Metal1 bridge from stage 3's gate pad to stage 4's pick-up shorts n2 and n3, and LVS fails. poly: a GatPoly stub 150 nm from stage 2's gate gives DRC `Gat.b`. missize: ring stage 5 NMOS M18 (MM18, n4 -> n5) drawn L = 0.31 um (L + 10 nm): LVS names M18 and L (0.31 vs 0.3 um), no other device, no pin. open: the pick-up Via1 of ring stage 6 left out (its gate floats off n5; the GDS differs by that Via1 alone): LVS fails on n5. The missize and open layouts: DRC 0 errors (checked by hand) |
 | CI | `tests/test_core_layouts.py`: 4 tests, 29 s on 2 workers (`pytest -n 2`) |
 
 Density and fill rules are off because they apply only to a finished tile. No rule is waived.
