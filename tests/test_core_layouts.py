@@ -70,12 +70,12 @@ def test_ties_within_lu_d_of_a_contact(x):
 @pytest.mark.parametrize("x", "bc")
 def test_fault_shared_vdd_tie_left_to_r1_fails_lu_d(x, monkeypatch):
     """B and C with R0 leaving its shared VDD tie to R1's contacts alone (the
-    layout before issue 17: no tie_contacts call that skips R1's span draws
+    layout before issue 17: no tie_contacts call over R1's shared span draws
     anything): a run past LU.d, on that n+ tie."""
     from shiver.layout import stdrow
     own = stdrow.StdRow.tie_contacts
     monkeypatch.setattr(stdrow.StdRow, "tie_contacts",
-                        lambda self, rail, skip=(): None if skip else own(self, rail))
+                        lambda self, rail, shared=(): None if shared else own(self, rail))
     b = _build(x, "ties_fault")
     run, kind, _, far = signoff.tie_runs(b["gds"], b["topcell"])[0]
     print(f"{x.upper()} without R0's VDD tie contacts: {run} nm ({kind}, at {far})")

@@ -140,7 +140,7 @@ def build(out=OUT, fault=None) -> dict:
     xo = wf - xa_own                         # the ring segment abuts F1
     place(top, r1, xo, 2 * H, mirror=True)
     x1_own = xo + xb_own
-    r0row.tie_contacts("vdd", skip=[(0, x1_own + 2 * wf)])   # R1 (F0 | ring | F1 F2) contacts that span
+    r0row.tie_contacts("vdd", shared=[(0, x1_own + 2 * wf)])   # R1 (F0 | ring | F1 F2) contacts that span
     ch = Channel(y0=2 * H)
     # R0 riser (CLK) and the fast-ring taps rise into the channel
     x, y = r0_nets["CLK"]

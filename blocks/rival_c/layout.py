@@ -250,7 +250,7 @@ def build(out=OUT, fault=None) -> dict:
         raise RuntimeError("no collision-free offset for row 1")
     x1 = best
     for r in r0rows:      # R1's flops contact the shared VDD tie over their span
-        r.tie_contacts("vdd", skip=[(x1, x1 + n1 * W_FLOP)])
+        r.tie_contacts("vdd", shared=[(x1, x1 + n1 * W_FLOP)])
     best = None
     for x2 in range(XL + 240, XL + 240 + 14000, 40):
         c, _ = channel(x1, x2)

@@ -115,7 +115,7 @@ class StdRow(Row):
         """Rails, ties and implants over [x0, x1] with the kit cells' geometry.
         contacts: the ties contacted now (`tie_contacts`); one left out (the VDD
         tie a mirrored row shares, when that row is placed later) gets
-        `tie_contacts(rail, skip=...)` once the other row's span is known."""
+        `tie_contacts(rail, shared=...)` once the other row's span is known."""
         d = self.d
         for y in (0, H):
             d.box("Activ", x0, y - 150, x1, y + 150)
@@ -128,19 +128,19 @@ class StdRow(Row):
             self.tie_contacts(rail)
         return x0, x1
 
-    def tie_contacts(self, rail, skip=()):
+    def tie_contacts(self, rail, shared=()):
         """Contacts along the tie of `rail` ("vss" at y = 0, "vdd" at y = H) over
         [x0, x1] on a 520 nm pitch (sparse, clear of the kit cells' ties), 200 nm
-        in from each end of every stretch not in `skip`: the x spans (cell
+        in from each end of every stretch not in `shared`: the x spans (cell
         coordinates) over which a mirrored row's cells contact this shared tie.
         Every point of the tie is then within 6 um of a contact (the kit's LU.d /
-        LU.d1; `signoff.tie_runs` measures it); next to a skipped span our
+        LU.d1; `signoff.tie_runs` measures it); next to a shared span our
         contacts keep 200 nm clear of its edge, the kit cells' 80 nm in from
         theirs: 280 nm >= Cnt.b."""
         y = {"vss": 0, "vdd": H}[rail]
         pitch = T.CNT + 2 * T.CNT_SP           # 520
         free, a = [], self.x0
-        for s0, s1 in sorted(skip):
+        for s0, s1 in sorted(shared):
             free.append((a, min(s0, self.x1)))
             a = max(a, s1)
         free.append((a, self.x1))

@@ -104,7 +104,7 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 
 ## Layout (blocks/rival_b/layout.py, reports/rival_b_signoff.md)
 
-- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | flops), and rows mirror about shared rails (R0/R1 share VDD). Over R1's span (F0 .. F2) the shared VDD tie gets its contacts from R1 only, because two rows of offset contacts merge into contact bars (CntB.*); beyond that span R0 contacts it itself (`StdRow.tie_contacts("vdd", skip=[R1's span])`), so every point of every tie is within the kit's LU.d (6 um) of a contact (`signoff.tie_runs`: longest run 0.65 um; it was 12.5 um, x 48.4-60.9 um, when R0 left its VDD tie to R1 alone).
+- **Rows on the 3.78 um stdcell pitch.** `shiver/layout/stdrow.py` `StdRow` is the row template with the kit cells' cross-section: rails Metal1 +-0.22 over ties, NWell 1.75-4.17 um, pSD 1.76-3.6 um. PMOS sit at y >= 2.06 (NW.c) and NMOS top at <= 1.44 (NW.d). An own segment therefore abuts a kit cell in the same row (R1: fast ring | flops), and rows mirror about shared rails (R0/R1 share VDD). Over R1's span (F0 .. F2) the shared VDD tie gets its contacts from R1 only, because two rows of offset contacts merge into contact bars (CntB.*); beyond that span R0 contacts it itself (`StdRow.tie_contacts("vdd", shared=[R1's span])`), so every point of every tie is within the kit's LU.d (6 um) of a contact (`signoff.tie_runs`: longest run 0.65 um; it was 12.5 um, x 48.4-60.9 um, when R0 left its VDD tie to R1 alone).
 - **Long L.** The slow ring's 0.15/10 um devices are drawn unfolded: one 10 um poly per device, horizontal in the row. The `mos` primitive handles L = 10 um as drawn, and LVS extracts L = 10 um. A series fold would not survive LVS: the deck does not combine series devices. 5 stages take 55 um of R0's 60 um.
 - **Clock gate NOR2.** NMOS in parallel, with drains on the outer columns joined by a Metal1 link above the NMOS. PMOS in series. Input B drops to the bottom Metal2 track, so that drop clears the output strap (the gate pitch is set by 2 x the Metal2 pitch, as in the row's NAND2).
 - **Routing.** Inside a row: Metal2 on a bottom track (slow-ring loop, a1b) and T1/T2 above the PMOS straps (s1 and s0 to the gate), with Metal1 pick-ups to the gate pads. Between R1 and R2: a two-layer channel (Metal1 tracks packed left-edge first; Metal2 verticals from a Via1 on each kit pin, whose Metal1 is used as drawn). R2's x offset is searched so that no two verticals collide. RESET_B of each flop goes by Metal2 to its row's VDD rail. VSS and VDD rails are joined by Metal2 straps at the left edge.

@@ -168,7 +168,7 @@ row's reason still says "400 ns run phase" (T_RUN is 800 ns; spec/ not mine).
   * The kit cells' rail tie contacts on the shared VDD rail must be on a common 480 nm
     phase, or they merge into contact bars (`CntB.*`).
   * LU.d: R0's own segments contact the shared VDD tie outside R1's span (the flops
-    Xq0..Xq4 contact it over theirs): `StdRow.tie_contacts("vdd", skip=...)`.  Every tie
+    Xq0..Xq4 contact it over theirs): `StdRow.tie_contacts("vdd", shared=...)`.  Every tie
     point is within 6 um of a contact (`signoff.tie_runs`: longest run 0.34 um; it was
     6.6 um at R0's left end, x -1.5..5.1 um, with no contact of R0's own there).
 * **Post-layout:** kpex 2.5D and re-simulation, sessions 2-5 below.
