@@ -674,6 +674,28 @@ def provenance_errors(rows: dict, md: str, post: bool) -> list[str]:
 
 
 # ------------------------------------------------------------------ post-layout
+RESIM_MD = paths.REPORTS / "rival_b_signoff.md"
+NUM = r"([-+\d.]+)"
+
+
+def committed_resim(path=None) -> tuple[dict, dict | None]:
+    """The table `make rival_b-resim` prints (blocks/rival_b/layout.py resim_table),
+    as committed in reports/rival_b_signoff.md: {corner: {pre: {...}, post: {...}}}
+    and the max-step check {d_fast, d_slow} (fractions)."""
+    import re
+    text = Path(path or RESIM_MD).read_text()
+    rows = re.findall(rf"^\| (mos_\S+) \| {NUM} / {NUM} \| {NUM} / {NUM} \| {NUM} / {NUM} \| "
+                      rf"{NUM} / {NUM} \| {NUM} / {NUM} \|$", text, re.M)
+    out = {}
+    for name, *x in rows:        # the last table of the file is the current floorplan's
+        x = list(map(float, x))
+        out[name] = {tag: dict(f_slow=x[0 + k] * 1e6, f_fast=x[2 + k] * 1e6, t_tap=x[4 + k] * 1e-12,
+                               i_core=x[6 + k] * 1e-6) for k, tag in ((0, "pre-layout"), (1, "post-layout"))}
+    m = re.findall(rf"Max-step check \(post-layout, tt\): f_fast .*?\({NUM} %\); f_slow .*?\({NUM} %\)", text)
+    step = dict(d_fast=float(m[-1][0]) / 100, d_slow=float(m[-1][1]) / 100) if m else None
+    return out, step
+
+
 POST_JSON = paths.REPORTS / "rival_b_postlayout.json"
 POST_MD = paths.REPORTS / "rival_b_postlayout.md"
 

@@ -1,0 +1,470 @@
+"""A second, independent measurement behind the datasheet rows (issue 17, item 4).
+
+Every pair holds one datasheet figure (``a``: the bench, report or file the
+datasheet's cell comes from) against a second measurement of the same thing
+taken from a different quantity (``b``), at tt and the corner where the row
+binds, with one comparison, ``agree``, and a tolerance argued per row
+(``TOL``).  Each pair also carries its planted slips: the wrong figures a unit
+slip, a swapped edge, a swapped sense or a min reported for a max would have
+put in the datasheet; the tolerance must pass the pair and fail every slip
+(tests/test_crosscheck.py).  A slip that cannot move the figure by more than
+the tolerance is named in ``INVISIBLE`` with the reason.
+
+No simulation: the pairs read committed reports (the long benches CI does not
+re-run) and the behavioural generator's seeded streams; the area pair draws
+the layouts (< 1 s each).
+
+    python -m shiver.crosscheck      # writes reports/crosscheck.md
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bitgen, paths, spice
+from . import sp800_22 as st
+
+REPORT = paths.REPORTS / "crosscheck.md"
+TT, SS, FF = (spice.corner_name(c) for c in (spice.TT, spice.SLOW, spice.FAST))
+
+
+def agree(a: float, b: float, rel_tol: float = 0.0, abs_tol: float = 0.0) -> bool:
+    """Two measurements of one figure agree: |a - b| <= max(rel_tol * max(|a|, |b|), abs_tol).
+    A non-finite figure never agrees."""
+    if not (math.isfinite(a) and math.isfinite(b)):
+        return False
+    return abs(a - b) <= max(rel_tol * max(abs(a), abs(b)), abs_tol)
+
+
+# row -> (rel_tol, abs_tol, the argument).  Each is wider than the spread of the
+# two methods on the committed data (reports/crosscheck.md lists it) and
+# narrower than the smallest planted slip of the row.
+TOL = {
+    "area": (1e-4, 0.0, "the LEF writes SIZE in um to 3 decimals from the drawn boundary: rounding <= 0.5 nm a "
+             "side, < 4e-5 of the shortest side (13.68 um); the smallest slip, one rival's area for another's "
+             "(A 1339.7 vs C 1357.9 um^2), is 1.3e-2"),
+    "bit_rate": (0.02, 0.0, "strobe count of the noiseless whole core against 1/T_slow of the ring bench (noisy, "
+                 "ring alone, other max step): measured within 0.2 %; 2 % stays 10x below the smallest slip "
+                 "(tt for ss: x1.75; ff for ss: x2.76; both strobe edges: x2)"),
+    "core_current": (0.03, 0.0, "charge over whole strobe (A, B) or run (C) periods of the whole-core sweep "
+                     "against a second bench (A: rival_a-resim deck, 20 ps step; B: split ring benches; C: the "
+                     "counter race, 5 ps): measured within 1.1 %; 3 % is 10x below the smallest slip "
+                     "(tt for ff: x0.58 A, x0.67 C)"),
+    "rival_c_count_window": (0.0, 1.0, "an integer count: the counter flops (whole core) against the counter's "
+                             "clock edges at tapb (ring-only race); the flops' load moves the lap time and the count "
+                             "by at most one (measured 0-1); the smallest slip (tt 93 for ss 41) is 52 counts"),
+    "min_entropy": (0.0, 0.02, "model hmin (Gaussian white jitter integrated over the pattern, worst phase) "
+                    "against the same worst-case conditional counted on the generator's white-only stream "
+                    "(P(1) per bin of the expected phase, worst bin chosen on one half, counted on the other): "
+                    "over 5 seeds per corner the estimate's error had sd <= 0.006 and never passed 0.010 "
+                    "(A 4e6 bits, B 8e6, C 1e6); 0.02 fails x2 and /2 (>= 0.4 at H >= 0.8), the swapped sense "
+                    "and A's best phase for the worst; a slip that moves H by less (B's flat phase curve, C near "
+                    "1) is below what any estimate on 10^6-10^7 bits resolves"),
+    "vn_bias": (1e-9, 0.0, "the corrector's output ones share against the same stream's raw pair counts "
+                "abs(n10 - n01) / (2 (n10 + n01)) (no corrector): the same bits, so they agree to rounding; the "
+                "figure itself is sampling noise (sd 0.5/sqrt(n_vN) ~ 1e-3), checked apart"),
+    "p1": (0.0, 0.003, "raw P(1) by formula (A: the sampled fast-wave duty; B: jitter.p1_B of the tap delays) "
+           "against the ones share of 1e6 generator bits: measured within 0.0007 (sd of the share ~5e-4 on a "
+           "correlated phase walk); 0.003 fails 1-P1 wherever |P1 - 1/2| > 0.0015"),
+}
+
+# slips that cannot move a row's figure (checked to be so in the tests), with the reason
+INVISIBLE = {
+    ("vn_bias", "1-P1"): "|P(1) - 1/2| = |P(0) - 1/2|: the vN bias row cannot see the sense (nor can the spec)",
+    ("min_entropy", "1-P1"): "H_min takes max(P1, P0): labels swapped give the same figure",
+    ("bit_rate", "1-P1"): "a rate has no sense",
+    ("core_current", "1-P1"): "a current has no sense",
+    ("area", "1-P1"): "an area has no sense",
+    ("rival_c_count_window", "1-P1"): "a count has no sense",
+}
+
+
+@dataclass
+class Pair:
+    block: str
+    row: str            # the spec row it stands behind ('p1': the raw P(1) under vn_bias)
+    corner: str         # the datasheet's corner string ('mos_tt_1.20V_27C', '... post-layout', 'layout')
+    a: float            # the datasheet's figure
+    a_src: str
+    b: float            # the second measurement
+    b_src: str
+    slips: dict = field(default_factory=dict)   # name -> the wrong figure a slip would have put for a
+    scope: str = ""     # the gate's scope when the corner's 'pvt stage' is taken by another pair
+
+    @property
+    def tol(self):
+        return TOL[self.row][:2]
+
+    def ok(self) -> bool:
+        return agree(self.a, self.b, *self.tol)
+
+    def caught(self) -> dict:
+        return {k: not agree(v, self.b, *self.tol) for k, v in self.slips.items()}
+
+    def dev(self) -> float:
+        """a - b, relative for a relative tolerance (not for the vN bias: a noise figure near 0)."""
+        return (self.a - self.b) / self.b if self.tol[0] and self.row != "vn_bias" else self.a - self.b
+
+    def dev_text(self) -> str:
+        if abs(self.a - self.b) <= 1e-12 * max(abs(self.a), abs(self.b)):   # equal but for float rounding
+            return "0"
+        return f"{self.dev():+.2%}" if self.tol[0] and self.row != "vn_bias" else f"{self.dev():+.2g}"
+
+
+def record(p: Pair) -> dict:
+    """The pair as a gate figure '<rival> xcheck_<row> <scope>' (CI prints it)."""
+    from . import figures
+    rel, ab = p.tol
+    tol = f"{rel:.2g} rel" if rel else f"{ab:g} abs"
+    dev = p.dev_text()
+    return figures.record(p.block, f"xcheck_{p.row}", p.corner, p.a, f"{p.a_src} vs {p.b_src}",
+                          scope=p.scope or None, passed=p.ok(), limit=f"agrees with the second measurement within {tol}",
+                          measured=f"{p.a:.5g} vs {p.b:.5g} ({dev})")
+
+
+# ------------------------------------------------------------------ sources
+def _csv(name: str) -> dict:
+    """{corner name: row} of a committed per-corner csv (corner written 'tt_1.20V_27C' or 'mos_...')."""
+    out = {}
+    for r in paths.csv_rows(paths.REPORTS / name):
+        c = r["corner"].strip().replace("-", "m")
+        out[(c if c.startswith("mos_") else "mos_" + c) + (" " + r["stage"] if r.get("stage") else "")] = r
+    return out
+
+
+def _sweep(core: str) -> dict:
+    from . import corebench as cb
+    return {r.corner: r for r in cb.read_csv() if r.core == core}
+
+
+SWEEP = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
+
+
+# ------------------------------------------------------------------ area
+def area_pairs() -> list[Pair]:
+    """Area row: the drawn boundary (blocks/rival_<x>/layout.py build, the figure
+    tests/test_core_layouts.py records) against the committed LEF's SIZE."""
+    from . import views
+    got = {}
+    with tempfile.TemporaryDirectory() as d:
+        for c in views.CORES:
+            b = views.layout_module(c).build(Path(d) / c)
+            w, h = views.parse_lef((paths.BLOCKS / c / f"{c}.lef").read_text())["size"]
+            got[c] = (b["area_um2"] * 1e-12, w * h * 1e-12, w, h)
+    out = []
+    for i, c in enumerate(views.CORES):
+        a, lef, w, h = got[c]
+        other = got[views.CORES[(i + 1) % 3]][0] if c != "rival_a" else got["rival_c"][0]
+        out.append(Pair(c[-1].upper(), "area", "layout", a, f"blocks/{c}/layout.py boundary",
+                        lef, f"blocks/{c}/{c}.lef SIZE {w:g} x {h:g} um",
+                        slips={"x2": 2 * a, "/2": a / 2, "side squared (w*w for w*h)": w * w * 1e-12,
+                               "another rival's area": other}))
+    return out
+
+
+# ------------------------------------------------------------------ bit rate
+def bit_rate_pairs() -> list[Pair]:
+    """A and B: 1/T_slow of the slow-ring bench (the committed noisy ring
+    benches, rival_<x>_jitter.csv; post-layout: the ring benches in the
+    extracted core) against the strobe count of the whole core (CLKO / CLK
+    rising edges over whole strobe periods: core_sweep.csv pre, the
+    rival_a-resim core post; B post: the resim's strobe window)."""
+    out = []
+    for x in "AB":
+        ring, sw = _csv(f"rival_{x.lower()}_jitter.csv"), _sweep(x)
+        f = {c: float(ring[c]["f_slow"]) for c in (TT, SS, FF)}
+        for c, other in ((TT, SS), (SS, TT)):
+            a = f[c]
+            out.append(Pair(x, "bit_rate", c, a, f"reports/rival_{x.lower()}_jitter.csv f_slow (slow-ring bench)",
+                            sw[c].bit_rate, SWEEP + ": strobe edges",
+                            slips={"x2 (both strobe edges)": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}": f[other],
+                                   "ff (the max) for the min" if c == SS else "ss (the min) for tt": f[FF] if c == SS else f[SS]}))
+    post = _csv("rival_a_postlayout.csv")
+    res = _csv("rival_a_resim.csv")
+    fp = {c: float(post[c]["f_slow"]) for c in (TT, SS, FF)}
+    for c, other in ((TT, SS), (SS, TT)):
+        a = fp[c]
+        out.append(Pair("A", "bit_rate", c + " post-layout", a,
+                        "reports/rival_a_postlayout.csv f_slow (ring benches in the kpex core)",
+                        float(res[c + " post"]["f_slow"]), "reports/rival_a_resim.csv post (CLKO edges, whole kpex core)",
+                        slips={"x2 (both strobe edges)": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}": fp[other],
+                               "pre-layout for post": float(_csv("rival_a_jitter.csv")[c]["f_slow"])}))
+    from .rival_b import committed_resim
+    rb, _ = committed_resim()
+    bp = {d["corner"]: d for d in json.loads((paths.REPORTS / "rival_b_postlayout.json").read_text())}
+    for c, other in ((TT, SS), (SS, TT)):
+        a = rb[c]["post-layout"]["f_slow"]
+        out.append(Pair("B", "bit_rate", c + " post-layout", a,
+                        "reports/rival_b_signoff.md (make rival_b-resim: CLK rises of the kpex core)",
+                        bp[c]["slow"]["f"], "reports/rival_b_postlayout.json slow f (seeded noisy bench, kpex core)",
+                        slips={"x2 (both strobe edges)": 2 * a, "/2": a / 2,
+                               f"{other[4:6]} for {c[4:6]}": rb[other]["post-layout"]["f_slow"],
+                               "pre-layout for post": rb[c]["pre-layout"]["f_slow"]}))
+    return out
+
+
+# ------------------------------------------------------------------ current
+def current_pairs() -> list[Pair]:
+    """Pre-layout core current at tt and ff (the row binds at ff): the
+    datasheet's bench against the whole-core sweep's supply charge over whole
+    strobe (A, B) or run (C) periods; B's post-layout bench (the resim's split
+    windows) against the same sweep on its pre-layout netlist."""
+    from . import rival_c as rc
+    from .rival_b import committed_resim
+    out = []
+    res = _csv("rival_a_resim.csv")
+    bj = {d["corner"]: d for d in json.loads((paths.REPORTS / "rival_b_benches.json").read_text())}
+    cc = rc.committed_counter()
+    rbs, _ = committed_resim()
+    first = {
+        "A": ({c: float(res[c + " pre"]["i_avg"]) for c in (TT, SS, FF)},
+              "reports/rival_a_resim.csv pre (make rival_a-resim, whole core, 20 ps)"),
+        "B": ({c: bj[c]["i_core"] for c in (TT, SS, FF)},
+              "reports/rival_b.md / rival_b_benches.json i_core (split ring benches + flops)"),
+        "C": ({c: cc[c]["q_fc"] * 1e-15 / rc.T_RUN for c in (TT, SS, FF)},
+              "reports/rival_c_counter.md (counter race, charge per T_RUN)"),
+        "B resim": ({c: rbs[c]["pre-layout"]["i_core"] for c in (TT, SS, FF)},
+                    "reports/rival_b_signoff.md pre (make rival_b-resim, noiseless split windows: the bench of B's "
+                    "post-layout current)"),
+    }
+    for x, (v, src) in first.items():
+        sw = _sweep(x.split()[0])
+        for c in (TT, FF):
+            a = v[c]
+            slips = {"x2": 2 * a, "/2": a / 2, "ss (the min) for ff" if c == FF else "ss for tt": v[SS]}
+            if c == FF:
+                slips["tt for ff"] = v[TT]
+            out.append(Pair(x.split()[0], "core_current", c, a, src, sw[c].i_avg,
+                            SWEEP + ": charge over whole periods", slips=slips,
+                            scope=f"{c[4:6]} pre resim-bench" if " " in x else ""))
+    return out
+
+
+# ------------------------------------------------------------------ C's count
+def count_pairs() -> list[Pair]:
+    """C's collapse count at tt and ss (the window's low end binds at ss): the
+    counter's clock edges at tapb of the ring-only race (the datasheet's bench,
+    tests/test_rival_c.py short form) against the count read from the counter
+    flops of the whole core (reports/rival_c_counter.md)."""
+    from . import rival_c as rc
+    cc = rc.committed_counter()
+    out = []
+    for c, other in ((TT, SS), (SS, TT)):
+        a = cc[c]["ring_count"]
+        out.append(Pair("C", "rival_c_count_window", c, a, "reports/rival_c_counter.md ring-only race (tapb edges)",
+                        cc[c]["count"], "reports/rival_c_counter.md counter flops (whole core)",
+                        slips={"x2 (both edges of tapb)": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}":
+                               cc[other]["ring_count"], "ff (the max) for the min" if c == SS else "ss (the min) for tt":
+                               cc[FF]["ring_count"] if c == SS else cc[SS]["ring_count"]}))
+    return out
+
+
+# ------------------------------------------------------------------ entropy
+N_H = {"A": 4_000_000, "B": 8_000_000, "C": 1_000_000}
+
+
+def _phase_stream(p, n: int, seed: int):
+    """(expected phase of bit k given bit k-1's phase, bit k) of the generator's
+    stream: the same draws as bitgen.gen_a / gen_b with this seed."""
+    rng = np.random.default_rng(seed)
+    if isinstance(p, bitgen.RivalA):
+        T, x = 1.0 / p.f_fast, bitgen.gen_a(p, n, seed)
+        ph = bitgen._fast_phase(p.f_fast, p.f_slow, p.kappa, p.zeta, n, rng)
+    else:
+        T, x = float(np.sum(p.tap_delays)), bitgen.gen_b(p, n, seed)
+        ph = bitgen._fast_phase(1.0 / T, p.f_slow, p.kappa, p.zeta, n, rng)
+    mu = (ph[:-1] + (1.0 / p.f_slow / T) % 1.0) % 1.0
+    return mu, x[1:]
+
+
+def hmin_stream(p, n: int, seed: int) -> float:
+    """The model's worst-case conditional min-entropy counted on the generator's
+    stream.  A, B: P(1) per bin of the expected sampling phase (given the
+    previous sample's phase; 10 bins per pattern bin), the worst bin chosen on
+    the first half of the stream and its P(1) counted on the second (no
+    selection bias).  C: the kept LSB's share of ones."""
+    if isinstance(p, bitgen.RivalC):
+        q = bitgen.generate(p, n, seed).mean()
+        return float(-np.log2(max(q, 1 - q)))
+    mu, y = _phase_stream(p, n, seed)
+    nb = 20 if isinstance(p, bitgen.RivalA) else 5 * len(p.tap_delays)
+    k = np.minimum((mu * nb).astype(np.int64), nb - 1)
+    h = y.size // 2
+    p1 = [np.bincount(k[s], weights=y[s], minlength=nb) / np.bincount(k[s], minlength=nb)
+          for s in (slice(0, h), slice(h, None))]
+    j = int(np.argmax(np.maximum(p1[0], 1 - p1[0])))
+    return float(-np.log2(max(p1[1][j], 1 - p1[1][j])))
+
+
+def _model_phases(p):
+    """The model's P(1) over the expected phase (A, B), for the slips."""
+    from . import jitter
+    if isinstance(p, bitgen.RivalA):
+        T = 1.0 / p.f_fast
+        bounds, labels = [0.0, p.duty * T, T], [1, 0]
+    else:
+        d = np.asarray(p.tap_delays, float)
+        bounds, labels = np.concatenate([[0.0], np.cumsum(d)]), np.arange(d.size) % 2
+    mu = np.linspace(0.0, bounds[-1], 2001)
+    return jitter._p_one_given_mu(mu, p.sigma_white(), bounds, labels)
+
+
+def hmin_pairs() -> list[Pair]:
+    """H_min model (white jitter only: the datasheet's row) against the stream
+    estimate, at tt and ss (the row is the slowest corner's), from the committed
+    jitter tables the generator runs on (A also post-layout)."""
+    out = []
+    tables = [("A", "rival_a_jitter.csv", ""), ("B", "rival_b_jitter.csv", ""), ("C", "rival_c_jitter.csv", ""),
+              ("A", "rival_a_postlayout.csv", " post-layout")]
+    for x, name, stage in tables:
+        rows = _csv(name)
+        h = {}
+        for c in (TT, SS):
+            r = rows[c]
+            p = bitgen.make_rival(r, flicker_scale=0.0)
+            h[c] = (p, p.hmin_model(), hmin_stream(p, N_H[x], int(r["seed"])))
+        for c, other in ((TT, SS), (SS, TT)):
+            p, a, b = h[c]
+            slips = {"x2": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}": h[other][1]}
+            if not isinstance(p, bitgen.RivalC):
+                p1 = _model_phases(p)
+                pm = np.max(np.maximum(p1, 1 - p1))
+                slips["P0 for P1 (min(P1, P0) in -log2)"] = float(-np.log2(1 - pm))
+                slips["best phase (max) for the worst"] = float(-np.log2(np.min(np.maximum(p1, 1 - p1))))
+            how = "the kept LSB's share of ones" if x == "C" else "worst phase bin counted"
+            out.append(Pair(x, "min_entropy", c + stage, a, f"reports/{name}: model hmin (white only)", b,
+                            f"{N_H[x]:.0e} generator bits (white only, seed {rows[c]['seed']}): {how}",
+                            slips=slips))
+    return out
+
+
+# ------------------------------------------------------------------ vn bias, raw P1
+def _pair_bias(x) -> float:
+    """vN output bias from the raw stream's pair counts, without the corrector."""
+    a, b = x[0: x.size - 1: 2].astype(np.int8), x[1::2][: x.size // 2].astype(np.int8)
+    n10, n01 = int(np.sum(a > b)), int(np.sum(a < b))
+    return abs(n10 - n01) / (2 * (n10 + n01))
+
+
+def vn_pairs() -> list[Pair]:
+    """vn_bias at tt and the corner where it is largest (A ss, B ff, C ff) on
+    the 10^6-bit streams of tests/test_vn_bias.py (A, C) and bits.md (B): the
+    corrector's output against the raw pair counts; and the raw P(1) of A and B
+    by formula against the stream's ones."""
+    from . import jitter
+    out = []
+    for x, name, worst in (("A", "rival_a_jitter.csv", SS), ("B", "rival_b_jitter.csv", FF),
+                           ("C", "rival_c_jitter.csv", FF)):
+        rows = _csv(name)
+        v, ones, f1 = {}, {}, {}
+        for c in (TT, SS, FF):
+            p = bitgen.make_rival(rows[c])
+            bits = bitgen.generate(p, 1_000_000, int(rows[c]["seed"]))
+            v[c] = (st.bias(st.von_neumann(bits)), _pair_bias(bits), abs(bits.mean() - 0.5))
+            ones[c] = float(bits.mean())
+            if x == "A":
+                f1[c] = p.duty
+            elif x == "B":
+                f1[c] = jitter.p1_B(p.tap_delays)
+        for c in (TT, worst):
+            a, b, raw = v[c]
+            best = min((k for k in v if k != c), key=lambda k: v[k][0])
+            out.append(Pair(x, "vn_bias", c, a, f"1e6 bits of reports/{name} after the vN corrector",
+                            b, "the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01))",
+                            slips={"x2": 2 * a, "/2": a / 2, "raw bias (before the corrector)": raw,
+                                   f"{best[4:6]} (the min) for {c[4:6]}": v[best][0]}))
+            if f1:
+                q = f1[c]
+                out.append(Pair(x, "p1", c, q, "duty of the sampled fast wave" if x == "A" else "jitter.p1_B of the taps",
+                                ones[c], f"ones of 1e6 bits of reports/{name}",
+                                slips={"1-P1": 1 - q}))
+    return out
+
+
+def all_pairs() -> list[Pair]:
+    return area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
+
+
+# ------------------------------------------------------------------ the survey
+# (row, rival, the datasheet's bench, the second measurement in CI) -- what report and tests hold
+SURVEY = [
+    ("supply", "A B C", "core_sweep.csv: lowest/highest VDD at which all 9 corners of that VDD start and give bits",
+     "none: the only whole-core run at 1.08/1.32 V x all process/temperature corners is the sweep"),
+    ("core_current", "A", "rival_a_resim.csv (tt, ss pre/post); CI whole core (ff pre)",
+     "core_sweep.csv charge over whole strobe periods (tt, ff pre): here; post: none"),
+    ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); resim split windows (post)",
+     "core_sweep.csv (tt, ff pre): here; the resim bench of the post figures against the sweep on its pre netlist: here"),
+    ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
+     "core_sweep.csv (tt, ff pre): here; tests/test_rival_c.py ff re-run reproduces the committed row (same bench)"),
+    ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in kpex core (ss post)",
+     "core_sweep.csv strobe count vs rival_a_jitter.csv 1/T_slow (tt, ss pre); resim CLKO vs ring benches in "
+     "the kpex core (tt, ss post): here"),
+    ("bit_rate", "B", "rival_b.md / CI seeded slow ring (pre); rival_b_signoff.md resim (post)",
+     "core_sweep.csv strobe count vs rival_b_jitter.csv (tt, ss pre); resim CLK vs rival_b_postlayout.json (tt, ss "
+     "post): here; tests/test_rival_b_postlayout.py already quotes the resim window beside the CI figure"),
+    ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a rate measured)",
+     "none for the rate (it is the design's period); what is measured, the collapse in time, is the count pair"),
+    ("min_entropy", "A B C", "model hmin on measured jitter (CI short forms, committed post reports)",
+     "bits.md: MCV of 1e6 generator bits (an upper bound on the marginal, not the same quantity: B ss post "
+     "takes the min of both); here: the worst-phase conditional counted on the white-only stream (tt, ss; A post)"),
+    ("vn_bias", "A B C", "bitgen 1e6 bits after vN (tests/test_vn_bias.py, tests/test_rival_b.py)",
+     "here: raw pair counts of the same bits; raw P(1) by formula (A duty, B p1_B of the taps) vs the stream's "
+     "ones (bits.md printed the B pair before)"),
+    ("area", "A B C", "layout boundary (tests/test_core_layouts.py)",
+     "LEF SIZE (tests/test_views.py asserted it; here a recorded gate with slips)"),
+    ("rival_c_count_window", "C", "CI ring-only race (tapb edges), rival_c_postlayout_run.md (post)",
+     "counter flops of the whole core, rival_c_counter.md (tests/test_rival_c.py asserted abs(diff) <= 1; here a "
+     "recorded gate with slips); post: none"),
+    ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
+     "none (the ring benches' start-up in reports/ring_benches.md are rings, not cores)"),
+    ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
+    ("mc_spread / mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
+    ("record128", "A B C", "128-bit transistor records vs the generator", "it is itself a cross-check of the generator"),
+    ("solver_floor", "A B C", "amplitude-0 runs of the noisy benches", "none"),
+]
+
+
+def report(pairs: list[Pair] | None = None) -> str:
+    pairs = all_pairs() if pairs is None else pairs
+    g = lambda v: f"{v:.5g}"
+    lines = ["# Cross-checks: a second, independent measurement behind the datasheet rows", "",
+             "Generated by `python -m shiver.crosscheck` (shiver/crosscheck.py); tests/test_crosscheck.py holds "
+             "every pair and records it as a gate (`<rival> xcheck_<row>`), and plants every slip. No simulation: "
+             "committed reports, the layouts and the generator's seeded streams.", "",
+             "## Survey: each datasheet row, its bench and its second measurement", "",
+             "| row | rival | datasheet's bench | second measurement |", "|---|---|---|---|"]
+    lines += [f"| {r} | {b} | {s} | {t} |" for r, b, s, t in SURVEY]
+    lines += ["", "## Tolerances", "", "| row | rel | abs | why |", "|---|---|---|---|"]
+    lines += [f"| {r} | {t[0]:g} | {t[1]:g} | {t[2]} |" for r, t in TOL.items()]
+    lines += ["", "## Pairs", "", "a = the datasheet's figure, b = the second measurement; slips: the planted wrong "
+              "figures for a, each must fail.", "",
+              "| rival | row | corner | a | b | a - b | agree | slips caught | a from | b from |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pairs:
+        c = p.caught()
+        corner = p.corner + (f" ({p.scope})" if p.scope else "")
+        miss = [k for k, v in c.items() if not v]
+        lines.append(f"| {p.block} | {p.row} | {corner} | {g(p.a)} | {g(p.b)} | {p.dev_text()} | "
+                     f"{'yes' if p.ok() else '**NO**'} | {sum(c.values())}/{len(c)}"
+                     f"{' (not: ' + '; '.join(miss) + ')' if miss else ''} | {p.a_src} | {p.b_src} |")
+    lines += ["", "Slips no pair can see (the figure does not move):", ""]
+    lines += [f"- {r}, {s}: {why}" for (r, s), why in INVISIBLE.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    REPORT.write_text(report())
+    print(REPORT.read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    from . import cli
+    with cli.entry():
+        raise SystemExit(main())

@@ -1,0 +1,101 @@
+"""A second, independent measurement behind the datasheet rows (shiver/crosscheck.py,
+issue 17 item 4): every pair at tt and the corner where its row binds agrees
+within its row's tolerance and is recorded as a gate ('<rival> xcheck_<row>');
+every planted slip (x2, /2, the other edge, the other sense, the other corner
+or the min for the max) fails the same comparison, or moves the figure by less
+than the tolerance and is named below; the committed reports/crosscheck.md is
+what the code makes today.  No simulation: committed reports, the layouts (<1 s
+each) and the generator's seeded streams (A 4e6, B 8e6 bits: ~30 s in all)."""
+import math
+
+import pytest
+
+from shiver import crosscheck as cc, spec, unmet
+
+ROWS = ("area", "bit_rate", "core_current", "rival_c_count_window", "min_entropy", "vn_bias", "p1")
+
+# slips that move the figure by less than the row's tolerance (below what the
+# second method resolves; each is checked to be that small): B's phase curve
+# is flat (best and worst phase 0.013 apart at tt, 0.001 at ss), C's H is ~1
+# at both corners, A's tt duty is 0.5009 (1-P1 moves P1 by 0.0018)
+BELOW_RESOLUTION = {
+    ("B", "min_entropy", "mos_tt_1.20V_27C", "best phase (max) for the worst"),
+    ("B", "min_entropy", "mos_ss_1.08V_125C", "best phase (max) for the worst"),
+    ("C", "min_entropy", "mos_tt_1.20V_27C", "ss for tt"),
+    ("C", "min_entropy", "mos_ss_1.08V_125C", "tt for ss"),
+    ("A", "p1", "mos_tt_1.20V_27C", "1-P1"),
+}
+
+
+@pytest.fixture(scope="module")
+def pairs():
+    return cc.all_pairs()
+
+
+def test_agree_just_past_its_tolerance_fails():
+    assert cc.agree(100.0, 102.0, rel_tol=0.02) and not cc.agree(100.0, 102.05, rel_tol=0.02)
+    assert cc.agree(0.9, 0.92, abs_tol=0.02 + 1e-12) and not cc.agree(0.9, 0.9201, abs_tol=0.02)
+    assert not cc.agree(math.nan, 1.0, 1.0) and not cc.agree(1.0, math.inf, 1.0)
+    assert cc.agree(2.0, 1.0, rel_tol=0.5) and not cc.agree(2.0, 1.0, rel_tol=0.49)
+
+
+def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
+    """Each rival's checked rows (C's bit rate is the design period T_RUN: its
+    measured part, the collapse, is the count pair) at tt and the binding corner."""
+    have = {(p.block, p.row, p.corner) for p in pairs}
+    bind = {"bit_rate": "ss", "core_current": "ff", "min_entropy": "ss", "rival_c_count_window": "ss"}
+    vn_worst = {"A": "ss", "B": "ff", "C": "ff"}
+    for b in "ABC":
+        assert (b, "area", "layout") in have
+        for row in ("bit_rate", "core_current", "min_entropy", "vn_bias", "rival_c_count_window"):
+            if (row, b) in (("bit_rate", "C"),) or (row == "rival_c_count_window" and b != "C"):
+                continue
+            for pvt in ("tt", bind.get(row) or vn_worst[b]):
+                c = {"tt": cc.TT, "ss": cc.SS, "ff": cc.FF}[pvt]
+                assert (b, row, c) in have, (b, row, c)
+    rows = {r for r, *_ in cc.SURVEY}
+    assert {r for r, v in spec.load().items() if v["kind"] != "report"} <= rows
+
+
+@pytest.mark.parametrize("row", ROWS)
+def test_pairs_agree(pairs, row):
+    recs = [cc.record(p) for p in pairs if p.row == row]
+    assert recs
+    for r in recs:
+        print(r["key"], r["measured"], "PASS" if r["passed"] else "FAIL")
+    bad = unmet.misses(recs)
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("row", ROWS)
+def test_planted_slips_fail(pairs, row):
+    seen = set()
+    for p in (p for p in pairs if p.row == row):
+        assert len(p.slips) >= (1 if row == "p1" else 3), (p.block, p.corner, p.slips)
+        for name, v in p.slips.items():
+            if not cc.agree(v, p.b, *p.tol):
+                continue
+            k = (p.block, p.row, p.corner, name)
+            assert k in BELOW_RESOLUTION, f"slip not caught: {k}: {v} vs {p.b}"
+            rel, ab = p.tol
+            assert abs(v - p.a) <= max(2 * rel * abs(p.a), 2 * ab), (k, v, p.a)   # it barely moves the figure
+            seen.add(k)
+    assert seen == {k for k in BELOW_RESOLUTION if k[1] == row}
+
+
+def test_invisible_slips_leave_the_figure(pairs):
+    """The slips named in crosscheck.INVISIBLE really cannot move their row:
+    the vN bias and H_min are symmetric in P1 <-> P0."""
+    import numpy as np
+    from shiver import bitgen, jitter
+    from shiver import sp800_22 as st
+    x = bitgen.gen_a(bitgen.RivalA(2.9e9, 2.47e6, 1.5e-7, 0.0, 0.48), 20_000, 5)
+    assert st.bias(st.von_neumann(x)) == st.bias(st.von_neumann(1 - x))
+    d = np.array([1.1, 1.0, 1.2, 0.9, 1.0, 1.05, 0.95, 1.0, 1.1, 0.9]) * 1e-10
+    # labels swapped = the pattern shifted by one bin; equal up to hmin_pattern's 2001-point phase grid
+    assert jitter.hmin_B(5e-11, d) == pytest.approx(jitter.hmin_B(5e-11, np.roll(d, 1)), abs=1e-4)
+    assert jitter.hmin_B(5e-11, d) - jitter.hmin_B(5e-11, 0.5 * d) > 0.1     # while the figure can move
+
+
+def test_report_is_current(pairs):
+    assert cc.REPORT.read_text() == cc.report(pairs), "reports/crosscheck.md stale: python -m shiver.crosscheck"
