@@ -19,6 +19,7 @@ ALL_TARGETS  :=
 
 .PHONY: all test setup spec params milestone1 bits benches drc lvs pex clean
 all: setup spec params milestone1 $(ALL_TARGETS)
+	$(PY) -m shiver.crosscheck
 	$(PY) -m shiver.datasheet
 
 # --- set-up: idempotent; everything a fresh machine needs -----------------

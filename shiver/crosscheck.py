@@ -49,13 +49,14 @@ TOL = {
     "area": (1e-4, 0.0, "the LEF writes SIZE in um to 3 decimals from the drawn boundary: rounding <= 0.5 nm a "
              "side, < 4e-5 of the shortest side (13.68 um); the smallest slip, one rival's area for another's "
              "(A 1339.7 vs C 1357.9 um^2), is 1.3e-2"),
-    "bit_rate": (0.02, 0.0, "strobe count of the noiseless whole core against 1/T_slow of the ring bench (noisy, "
-                 "ring alone, other max step): measured within 0.2 %; 2 % stays 10x below the smallest slip "
-                 "(tt for ss: x1.75; ff for ss: x2.76; both strobe edges: x2)"),
+    "bit_rate": (0.02, 0.0, "strobe count of the noiseless whole core against 1/T_slow of the ring bench (noisy "
+                 "long form, or CI's 12-period noiseless short form of A; ring alone, other max step): measured "
+                 "within 0.5 % at tt and ss; 2 % stays well below the smallest slip (tt for ss: x1.75; ff for "
+                 "ss: x2.76; both strobe edges: x2)"),
     "core_current": (0.03, 0.0, "charge over whole strobe (A, B) or run (C) periods of the whole-core sweep "
-                     "against a second bench (A: rival_a-resim deck, 20 ps step; B: split ring benches; C: the "
-                     "counter race, 5 ps): measured within 1.1 %; 3 % is 10x below the smallest slip "
-                     "(tt for ff: x0.58 A, x0.67 C)"),
+                     "against a second bench (A: the rival_a-resim deck, 20 ps; B: split ring benches + flops; C: "
+                     "the counter race, 5 ps): measured within 1.1 % at tt and ff; 3 % is well below the smallest "
+                     "slip (tt for ff: x0.58 A, x0.58 B, x0.67 C)"),
     "rival_c_count_window": (0.0, 1.0, "an integer count: the counter flops (whole core) against the counter's "
                              "clock edges at tapb (ring-only race); the flops' load moves the lap time and the count "
                              "by at most one (measured 0-1); the smallest slip (tt 93 for ss 41) is 52 counts"),
@@ -144,6 +145,38 @@ def _sweep(core: str) -> dict:
 
 
 SWEEP = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
+# tt and the corner where each row binds (min rows: the slowest; max rows: the fastest)
+BIND = {"bit_rate": (TT, SS), "core_current": (TT, FF), "rival_c_count_window": (TT, SS)}
+
+
+def second(block: str, row: str, corner: str):
+    """(value, source) of the second measurement of a pre-layout figure at a
+    corner of the committed whole-core sweep, or None: the sweep's strobe count
+    (bit_rate, A and B), its supply charge over whole periods (core_current),
+    C's count from the counter flops (rival_c_counter.md).  For the benches
+    that record a datasheet figure in CI (tests/test_rival_{a,b,c}.py); at tt
+    and the corner where the row binds (BIND)."""
+    if corner not in BIND.get(row, ()):
+        return None
+    if row == "rival_c_count_window" and block == "C":
+        from . import rival_c as rc
+        return float(rc.committed_counter()[corner]["count"]), "reports/rival_c_counter.md counter flops (whole core)"
+    if row == "core_current" or (row == "bit_rate" and block in "AB"):
+        r = _sweep(block)[corner]
+        return ((r.bit_rate, SWEEP + ": strobe edges") if row == "bit_rate" else
+                (r.i_avg, SWEEP + ": charge over whole periods"))
+    return None
+
+
+def seconds(recs: list[dict]) -> list[dict]:
+    """The gate records ('<rival> xcheck_<row> <scope>') of every record in
+    recs that has a second measurement (second()); hold them with the rest."""
+    out = []
+    for r in recs:
+        s = second(r["block"], r["row"], r["corner"])
+        if s:
+            out.append(record(Pair(r["block"], r["row"], r["corner"], r["value"], r["source"], *s)))
+    return out
 
 
 # ------------------------------------------------------------------ area
@@ -313,6 +346,20 @@ def _model_phases(p):
         bounds, labels = np.concatenate([[0.0], np.cumsum(d)]), np.arange(d.size) % 2
     mu = np.linspace(0.0, bounds[-1], 2001)
     return jitter._p_one_given_mu(mu, p.sigma_white(), bounds, labels)
+
+
+SEED_H = 17     # the stream of hmin_second (any fixed seed: the estimate's error is the tolerance's)
+
+
+def hmin_second(block: str, corner: str, h: float, p, src: str) -> dict:
+    """Record (and return) the gate of a bench's model H_min h against the
+    worst-phase conditional counted on the generator's white-only stream of
+    the same measured figures p (a bitgen.RivalA / RivalB with zeta 0); the
+    benches that record a datasheet H_min in CI call it."""
+    b = hmin_stream(p, N_H[block], SEED_H)
+    return record(Pair(block, "min_entropy", corner, h, src, b,
+                       f"{N_H[block]:.0e} generator bits of the same figures (white only, seed {SEED_H}): "
+                       "worst phase bin counted"))
 
 
 def hmin_pairs() -> list[Pair]:

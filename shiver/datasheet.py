@@ -234,7 +234,19 @@ def build(recs: list[dict], src: str, listed: dict | None = None) -> tuple[str, 
             out.append(f"| - | {b} | - | - | not measured | {s} |")
     out += ["", "Ranking: " + " < ".join(f"{b} {spec.eng(a, 'm^2')}" for b, (a, *_ ) in ranked), ""]
     # --------------------------------------------------------------- reported rows / unknown rows
-    rep = [r for r in recs if r["row"] not in sp or sp[r["row"]]["kind"] == "report"]
+    xc = [r for r in recs if r["row"].startswith("xcheck_")]
+    if xc:
+        out += ["## Cross-checks: a second, independent measurement behind the rows", "",
+                "Each pair (shiver/crosscheck.py, reports/crosscheck.md): the row's figure against a second "
+                "measurement of another quantity, within a tolerance that a x2, /2, swapped edge, swapped sense or "
+                "min-for-max slip fails.", "",
+                "| rival | row | scope | datasheet's figure vs second | tolerance | verdict | sources |",
+                "|---|---|---|---|---|---|---|"]
+        out += [f"| {r['block']} | {r['row'][7:]} | {r['scope']} | {r['measured']} | {r['limit']} | "
+                f"{'PASS' if r['passed'] else '**FAIL**'} | {r['source']} |"
+                for r in sorted(xc, key=lambda r: (r["block"], r["row"], r["scope"]))]
+        out.append("")
+    rep = [r for r in recs if (r["row"] not in sp or sp[r["row"]]["kind"] == "report") and r not in xc]
     if rep:
         out += ["## Reported figures (no limit: spreads, never entropy)", "",
                 "| rival | row | corner | value | source |", "|---|---|---|---|---|"]

@@ -94,7 +94,7 @@ def test_invisible_slips_leave_the_figure(pairs):
     d = np.array([1.1, 1.0, 1.2, 0.9, 1.0, 1.05, 0.95, 1.0, 1.1, 0.9]) * 1e-10
     # labels swapped = the pattern shifted by one bin; equal up to hmin_pattern's 2001-point phase grid
     assert jitter.hmin_B(5e-11, d) == pytest.approx(jitter.hmin_B(5e-11, np.roll(d, 1)), abs=1e-4)
-    assert jitter.hmin_B(5e-11, d) - jitter.hmin_B(5e-11, 0.5 * d) > 0.1     # while the figure can move
+    assert abs(jitter.hmin_B(5e-11, d) - jitter.hmin_B(5e-11, 0.5 * d)) > 0.1     # while the figure can move
 
 
 def test_report_is_current(pairs):

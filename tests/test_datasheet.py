@@ -75,3 +75,18 @@ def test_mismatch_section_counts_the_committed_dice():
     # the committed list: every rival holds rows today, so none is signed off
     text, tally = datasheet.build([dict(block="A", row="area", corner="layout", value=1e-9, source="x")], "x")
     assert "**No rival is signed off**" in text and all(tally[b]["listed"] for b in "ABC")
+
+
+def test_crosscheck_gates_get_their_own_section():
+    """A cross-check gate (shiver.crosscheck.record, row 'xcheck_<row>') is listed
+    with its verdict in the cross-check section, not among the reported spreads."""
+    recs = [json.loads(l) for l in CASE.read_text().splitlines() if l.strip()]
+    xc = [dict(block=b, row="xcheck_bit_rate", corner="mos_ss_1.08V_125C", value=1.4e6, scope="ss pre",
+               key=f"{b} xcheck_bit_rate ss pre", source="bench vs sweep", passed=ok,
+               limit="agrees with the second measurement within 0.02 rel", measured=m)
+          for b, ok, m in (("A", True, "1.4e+06 vs 1.41e+06 (-0.71%)"), ("B", False, "2.8e+06 vs 1.4e+06 (+100.00%)"))]
+    text, _ = datasheet.build(recs + xc, "tests/cases", listed={})
+    sec = text.split("## Cross-checks", 1)[1].split("\n## ", 1)[0]
+    assert "| A | bit_rate | ss pre | 1.4e+06 vs 1.41e+06 (-0.71%) |" in sec and "| PASS |" in sec
+    assert "| B | bit_rate | ss pre | 2.8e+06 vs 1.4e+06 (+100.00%) |" in sec and "| **FAIL** |" in sec
+    assert "xcheck_" not in text.split("## Reported figures", 1)[-1].split("\n## ", 1)[0]

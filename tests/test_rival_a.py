@@ -20,7 +20,7 @@ import shutil
 import numpy as np
 import pytest
 
-from shiver import figures, paths, spice, unmet
+from shiver import bitgen, crosscheck as cc, figures, paths, spice, unmet
 from shiver import rival_a as ra
 
 SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
@@ -29,6 +29,9 @@ SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
 def _check(row, value, corner, src):
     rec = figures.hold("A", row, spice.corner_name(corner), value, src)
     print(rec["key"], rec["measured"], rec["limit"])
+    for x in cc.seconds([rec]):          # bit rate (tt, ss), current (ff) against the whole-core sweep
+        print(x["key"], x["measured"], x["limit"])
+        unmet.hold(x)
     return rec
 
 
@@ -154,6 +157,9 @@ def test_min_entropy_slowest_corner_noise_tenth_fault_and_solver_floor():
     h, d = _hmin(rings, 1.0, latch)
     print(f"effective duty {d:.4f}")
     _check("min_entropy", h, SLOW, "noisy rings (seeded, run0) + sampler duty")
+    f1, s1 = rings["fast", 1.0], rings["slow", 1.0]
+    p = bitgen.RivalA(f1.f, s1.f, float(np.hypot(f1.kappa, s1.kappa) / np.sqrt(2)), 0.0, d)   # sigma_w as ra.sigma_w
+    unmet.hold(cc.hmin_second("A", spice.corner_name(SLOW), h, p, "noisy rings + sampler duty (hmin_A)"))
     h, _ = _hmin(rings, 0.1, latch)
     print(f"fault noise/10: H_min {h:.3g}")
     unmet.hold(figures.fault("A", "noise_tenth", "min_entropy", spice.corner_name(SLOW), h,

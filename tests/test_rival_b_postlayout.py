@@ -26,7 +26,7 @@ import json
 
 import pytest
 
-from shiver import figures, paths, spice, unmet
+from shiver import bitgen, crosscheck as cc, figures, paths, spice, unmet
 from shiver import rival_b as rb
 
 _spec = importlib.util.spec_from_file_location("rb_layout_resim", paths.BLOCKS / "rival_b" / "layout.py")
@@ -146,6 +146,8 @@ def test_committed_post_layout_report():
                                        measured=f"{h:.4f} bit/bit (model H_min {d['hmin']:.4f}, MCV {b['h_mcv']:.4f}; "
                                                 f"kappa_s {s['kappa']:.4g} from one seeded run of "
                                                 f"{d['periods']['slow']} slow periods)"))
+            kap = float(np.sqrt((s["kappa"] ** 2 + f["kappa"] ** 2) / 2))     # bitgen's per-ring kappa
+            recs.append(cc.hmin_second("B", lab, h, bitgen.RivalB(np.asarray(f["delays"]), s["f"], kap, 0.0), src))
         bad += unmet.misses(recs)
     assert not bad, bad
 

@@ -35,7 +35,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
+from shiver import crosscheck as cc, figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
 
 N_LSB = 1            # kept LSBs per run (reports/rival_c.md: n_lsb_for at the slowest corner)
 NOISY_RUNS = 2       # short form: per-stage sigma from noisy races 0 and 1 at the slowest corner
@@ -120,6 +120,7 @@ def noisy(corner, k, scale=1.0, tag=""):
 
 
 def _hold_all(recs):
+    recs = recs + cc.seconds(recs)        # count (tt, ss) and current (tt, ff) against a second measurement
     bad = unmet.misses(recs)
     assert not bad, "\n".join(bad)
 
