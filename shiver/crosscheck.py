@@ -442,36 +442,43 @@ def all_pairs() -> list[Pair]:
 # (row, rival, the datasheet's bench, the second measurement in CI) -- what report and tests hold
 SURVEY = [
     ("supply", "A B C", "core_sweep.csv: lowest/highest VDD at which all 9 corners of that VDD start and give bits",
-     "none: the only whole-core run at 1.08/1.32 V x all process/temperature corners is the sweep"),
-    ("core_current", "A", "rival_a_resim.csv (tt, ss pre/post); CI whole core (ff pre)",
-     "core_sweep.csv charge over whole strobe periods (tt, ff pre): here; post: none"),
-    ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); resim split windows (post)",
-     "core_sweep.csv (tt, ff pre): here; the resim bench of the post figures against the sweep on its pre netlist: here"),
+     "none: the sweep is the only whole-core run at 1.08/1.32 V over all process and temperature corners"),
+    ("core_current", "A", "rival_a_resim.csv (tt, ss pre; post); CI whole core (ff pre)",
+     "core_sweep.csv charge over whole strobe periods: tt (resim, here), ff (the CI figure, "
+     "tests/test_rival_a.py; resim, here); post: none"),
+    ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); rival_b-resim split windows "
+     "(post)", "core_sweep.csv: tt (tests/test_rival_b.py, here), ff (the CI figure, tests/test_rival_b.py; the "
+     "long form, here); the post figures' bench against the sweep on the pre-layout netlist: DISAGREES (listed)"),
     ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
-     "core_sweep.csv (tt, ff pre): here; tests/test_rival_c.py ff re-run reproduces the committed row (same bench)"),
-    ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in kpex core (ss post)",
-     "core_sweep.csv strobe count vs rival_a_jitter.csv 1/T_slow (tt, ss pre); resim CLKO vs ring benches in "
-     "the kpex core (tt, ss post): here"),
-    ("bit_rate", "B", "rival_b.md / CI seeded slow ring (pre); rival_b_signoff.md resim (post)",
-     "core_sweep.csv strobe count vs rival_b_jitter.csv (tt, ss pre); resim CLK vs rival_b_postlayout.json (tt, ss "
-     "post): here; tests/test_rival_b_postlayout.py already quotes the resim window beside the CI figure"),
-    ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a rate measured)",
-     "none for the rate (it is the design's period); what is measured, the collapse in time, is the count pair"),
-    ("min_entropy", "A B C", "model hmin on measured jitter (CI short forms, committed post reports)",
-     "bits.md: MCV of 1e6 generator bits (an upper bound on the marginal, not the same quantity: B ss post "
-     "takes the min of both); here: the worst-phase conditional counted on the white-only stream (tt, ss; A post)"),
+     "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post: none"),
+    ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
+     "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
+     "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss, here)"),
+    ("bit_rate", "B", "rival_b.md (tt), CI seeded slow ring (ss, ff); rival_b-resim (post), CI short form (ss post)",
+     "strobe count, core_sweep.csv: tt, ss (tests/test_rival_b.py, here); post: resim CLK edges vs "
+     "rival_b_postlayout.json (tt, ss, here; tests/test_rival_b_postlayout.py quotes the resim beside CI's)"),
+    ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a measured rate)",
+     "none for the rate; what is measured, the collapse in time, is the count pair"),
+    ("min_entropy", "A", "CI noisy rings + sampler duty (ss pre); CI short form in the kpex core (ss post)",
+     "worst-phase conditional on the generator's white-only stream: ss pre CI figure (tests/test_rival_a.py), "
+     "tt/ss pre and post committed tables (here); the ss post CI short form: none"),
+    ("min_entropy", "B", "CI_PRE short form (ss pre); rival_b_postlayout.json, min(model, MCV) (ss post)",
+     "the same stream estimate: ss pre (tests/test_rival_b.py), ss post (tests/test_rival_b_postlayout.py), "
+     "tt/ss committed table (here); bits.md: MCV of 1e6 bits (the marginal, an upper bound)"),
+    ("min_entropy", "C", "hmin_C of the CI races (ss pre, ss post)",
+     "the kept LSB's share on the generator's white-only stream of the committed table (tt, ss, here); the CI "
+     "races' figure: none"),
     ("vn_bias", "A B C", "bitgen 1e6 bits after vN (tests/test_vn_bias.py, tests/test_rival_b.py)",
-     "here: raw pair counts of the same bits; raw P(1) by formula (A duty, B p1_B of the taps) vs the stream's "
-     "ones (bits.md printed the B pair before)"),
+     "raw pair counts of the same bits (here); raw P(1) by formula (A duty, B p1_B of the taps) vs the stream's "
+     "ones (here; bits.md printed the B pair)"),
     ("area", "A B C", "layout boundary (tests/test_core_layouts.py)",
      "LEF SIZE (tests/test_views.py asserted it; here a recorded gate with slips)"),
-    ("rival_c_count_window", "C", "CI ring-only race (tapb edges), rival_c_postlayout_run.md (post)",
-     "counter flops of the whole core, rival_c_counter.md (tests/test_rival_c.py asserted abs(diff) <= 1; here a "
-     "recorded gate with slips); post: none"),
+    ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
+     "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post: none"),
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
      "none (the ring benches' start-up in reports/ring_benches.md are rings, not cores)"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
-    ("mc_spread / mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
+    ("mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
     ("record128", "A B C", "128-bit transistor records vs the generator", "it is itself a cross-check of the generator"),
     ("solver_floor", "A B C", "amplitude-0 runs of the noisy benches", "none"),
 ]
