@@ -68,11 +68,12 @@ TOL = {
                     "and A's best phase for the worst; a slip that moves H by less (B's flat phase curve, C near "
                     "1) is below what any estimate on 10^6-10^7 bits resolves"),
     "vn_bias": (1e-9, 0.0, "the corrector's output ones share against the same stream's raw pair counts "
-                "abs(n10 - n01) / (2 (n10 + n01)) (no corrector): the same bits, so they agree to rounding; the "
-                "figure itself is sampling noise (sd 0.5/sqrt(n_vN) ~ 1e-3), checked apart"),
+                "abs(n10 - n01) / (2 (n10 + n01)) (no corrector): the same bits, so they agree to rounding. The "
+                "figure itself is sampling noise (sd 0.5/sqrt(n_vN) ~ 1e-3 on 10^6 bits): no second method on "
+                "other bits resolves x2 of it; the pair checks the arithmetic and the stage (raw vs corrected)"),
     "p1": (0.0, 0.003, "raw P(1) by formula (A: the sampled fast-wave duty; B: jitter.p1_B of the tap delays) "
            "against the ones share of 1e6 generator bits: measured within 0.0007 (sd of the share ~5e-4 on a "
-           "correlated phase walk); 0.003 fails 1-P1 wherever |P1 - 1/2| > 0.0015"),
+           "correlated phase walk); 0.003 fails 1-P1 wherever abs(P1 - 1/2) > 0.0015"),
 }
 
 # slips that cannot move a row's figure (checked to be so in the tests), with the reason
@@ -217,7 +218,7 @@ def bit_rate_pairs() -> list[Pair]:
             out.append(Pair(x, "bit_rate", c, a, f"reports/rival_{x.lower()}_jitter.csv f_slow (slow-ring bench)",
                             sw[c].bit_rate, SWEEP + ": strobe edges",
                             slips={"x2 (both strobe edges)": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}": f[other],
-                                   "ff (the max) for the min" if c == SS else "ss (the min) for tt": f[FF] if c == SS else f[SS]}))
+                                   f"ff (the max) for {c[4:6]}": f[FF]}))
     post = _csv("rival_a_postlayout.csv")
     res = _csv("rival_a_resim.csv")
     fp = {c: float(post[c]["f_slow"]) for c in (TT, SS, FF)}
@@ -293,8 +294,7 @@ def count_pairs() -> list[Pair]:
         out.append(Pair("C", "rival_c_count_window", c, a, "reports/rival_c_counter.md ring-only race (tapb edges)",
                         cc[c]["count"], "reports/rival_c_counter.md counter flops (whole core)",
                         slips={"x2 (both edges of tapb)": 2 * a, "/2": a / 2, f"{other[4:6]} for {c[4:6]}":
-                               cc[other]["ring_count"], "ff (the max) for the min" if c == SS else "ss (the min) for tt":
-                               cc[FF]["ring_count"] if c == SS else cc[SS]["ring_count"]}))
+                               cc[other]["ring_count"], f"ff (the max) for {c[4:6]}": cc[FF]["ring_count"]}))
     return out
 
 
@@ -497,7 +497,8 @@ def report(pairs: list[Pair] | None = None) -> str:
     lines += ["", "## Tolerances", "", "| row | rel | abs | why |", "|---|---|---|---|"]
     lines += [f"| {r} | {t[0]:g} | {t[1]:g} | {t[2]} |" for r, t in TOL.items()]
     lines += ["", "## Pairs", "", "a = the datasheet's figure, b = the second measurement; slips: the planted wrong "
-              "figures for a, each must fail.", "",
+              "figures for a, each must fail the comparison or move the figure by less than the row's tolerance "
+              "(named 'not:', listed in tests/test_crosscheck.py BELOW_RESOLUTION).", "",
               "| rival | row | corner | a | b | a - b | agree | slips caught | a from | b from |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for p in pairs:
