@@ -155,8 +155,18 @@ def second(block: str, row: str, corner: str):
     corner of the committed whole-core sweep, or None: the sweep's strobe count
     (bit_rate, A and B), its supply charge over whole periods (core_current),
     C's count from the counter flops (rival_c_counter.md).  For the benches
-    that record a datasheet figure in CI (tests/test_rival_{a,b,c}.py); at tt
-    and the corner where the row binds (BIND)."""
+    that record a datasheet figure in CI (tests/test_rival_{a,b,c}*.py); at tt
+    and the corner where the row binds (BIND).  Post-layout bit rate of A and
+    B: the strobe count of the whole extracted core (rival_a_resim.csv, the
+    rival_b-resim table)."""
+    post = corner.endswith(" post-layout")
+    if post and row == "bit_rate" and block in "AB" and corner[:-12] in BIND[row]:
+        if block == "A":
+            return (float(_csv("rival_a_resim.csv")[corner[:-12] + " post"]["f_slow"]),
+                    "reports/rival_a_resim.csv post (CLKO edges, whole kpex core)")
+        from .rival_b import committed_resim
+        return (committed_resim()[0][corner[:-12]]["post-layout"]["f_slow"],
+                "reports/rival_b_signoff.md (make rival_b-resim: CLK rises of the kpex core)")
     if corner not in BIND.get(row, ()):
         return None
     if row == "rival_c_count_window" and block == "C":
@@ -453,15 +463,17 @@ SURVEY = [
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post: none"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
      "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
-     "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss, here)"),
+     "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss: the long form "
+     "here, the CI ss figure in tests/test_rival_a_postlayout.py)"),
     ("bit_rate", "B", "rival_b.md (tt), CI seeded slow ring (ss, ff); rival_b-resim (post), CI short form (ss post)",
      "strobe count, core_sweep.csv: tt, ss (tests/test_rival_b.py, here); post: resim CLK edges vs "
-     "rival_b_postlayout.json (tt, ss, here; tests/test_rival_b_postlayout.py quotes the resim beside CI's)"),
+     "rival_b_postlayout.json (tt, ss, here); the CI ss figure vs the resim CLK edges "
+     "(tests/test_rival_b_postlayout.py)"),
     ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a measured rate)",
      "none for the rate; what is measured, the collapse in time, is the count pair"),
     ("min_entropy", "A", "CI noisy rings + sampler duty (ss pre); CI short form in the kpex core (ss post)",
      "worst-phase conditional on the generator's white-only stream: ss pre CI figure (tests/test_rival_a.py), "
-     "tt/ss pre and post committed tables (here); the ss post CI short form: none"),
+     "ss post CI figure (tests/test_rival_a_postlayout.py), tt/ss pre and post committed tables (here)"),
     ("min_entropy", "B", "CI_PRE short form (ss pre); rival_b_postlayout.json, min(model, MCV) (ss post)",
      "the same stream estimate: ss pre (tests/test_rival_b.py), ss post (tests/test_rival_b_postlayout.py), "
      "tt/ss committed table (here); bits.md: MCV of 1e6 bits (the marginal, an upper bound)"),

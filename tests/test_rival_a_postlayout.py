@@ -24,7 +24,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from shiver import figures, paths, signoff, spec, unmet
+from shiver import bitgen, crosscheck as cc, figures, paths, signoff, spec, unmet
 
 OUT = paths.BUILD / "rival_a_layout" / "tests"
 _spec = importlib.util.spec_from_file_location("ra_layout", paths.BLOCKS / "rival_a" / "layout.py")
@@ -125,13 +125,18 @@ def test_ss_post_layout_min_entropy(post_net):
     h = float(r["hmin"])
     # the bit rate is f_slow of the slow ring inside the extracted core (the noiseless
     # whole-core ss bench, marked slow above, agrees within 0.1 %)
-    figures.record("A", "bit_rate", f"{spice.corner_name(c)} post-layout", float(r["f_slow"]),
-                   SRC + " kpex 2.5D, slow ring in the extracted core")
+    rate = figures.record("A", "bit_rate", f"{spice.corner_name(c)} post-layout", float(r["f_slow"]),
+                          SRC + " kpex 2.5D, slow ring in the extracted core")
     assert np.isfinite(h)
     n = f"{spice.corner_name(c)} post-layout"
     figures.hold("A", "min_entropy", n, h,
                  SRC + f" kpex 2.5D, noisy ring benches in the extracted core ({CI_PERIODS['fast']}/"
                  f"{CI_PERIODS['slow']} periods, seeded run0), extracted sampler; hmin_A white only")
+    # second measurements: the strobe count of the whole extracted core; the generator's stream
+    for x in cc.seconds([rate]) + [cc.hmin_second("A", n, h, bitgen.make_rival(r, flicker_scale=0.0),
+                                                  "hmin_A of this run's figures")]:
+        print(x["key"], x["measured"], x["limit"])
+        unmet.hold(x)
     fl = {x.kind: x for x in pl["floor"]}
     for x in pl["results"]:
         q = (fl[x.kind].kappa / x.kappa) ** 2

@@ -192,6 +192,7 @@ def test_ss_post_layout_reproduces_report(post):
                            src + f"; the whole-core resim window {f_resim / 1e6:.3f} MHz)"),
             figures.record("B", "vn_bias", lab, b["vn_bias"],
                            src + f"; P1 {b['p1']:.4f}, raw ones {b['ones']:.4f})")]
+    recs += cc.seconds(recs)          # bit rate against the strobe count of the whole extracted core
     assert not unmet.misses(recs), unmet.misses(recs)
 
 
