@@ -274,8 +274,8 @@ def current_pairs() -> list[Pair]:
         "C": ({c: cc[c]["q_fc"] * 1e-15 / rc.T_RUN for c in (TT, SS, FF)},
               "reports/rival_c_counter.md (counter race, charge per T_RUN)"),
         "B resim": ({c: rbs[c]["pre-layout"]["i_core"] for c in (TT, SS, FF)},
-                    "reports/rival_b_signoff.md pre (make rival_b-resim, noiseless split windows: the bench of B's "
-                    "post-layout current)"),
+                    "reports/rival_b_signoff.md pre (make rival_b-resim, noiseless split windows, CLK held: the "
+                    "bench of B's post-layout current)"),
     }
     for x, (v, src) in first.items():
         sw = _sweep(x.split()[0])
@@ -458,7 +458,8 @@ SURVEY = [
      "tests/test_rival_a.py; resim, here); post: none"),
     ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); rival_b-resim split windows "
      "(post)", "core_sweep.csv: tt (tests/test_rival_b.py, here), ff (the CI figure, tests/test_rival_b.py; the "
-     "long form, here); the post figures' bench against the sweep on the pre-layout netlist: DISAGREES (listed)"),
+     "long form, here); the post figures' bench (rival_b-resim) against the sweep on the pre-layout netlist: "
+     "here (it read 6-7 % low until its windows held CLK in their state: found by this pair)"),
     ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post: none"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "

@@ -263,6 +263,13 @@ if __name__ == "__main__" and sys.argv[1:2] != ["resim"]:
 #   slow  : fast ring held as in bg, ~5.6 slow periods from the start -> f_slow
 #           (CLK rises 2..5, 3 periods), CLK-high share, I(VDD) - i(Vhold).
 # I_core = I_slow + sum over CLK states of share * (I_fast - I_bg).
+# In the fast and bg windows two sources (Vs0, Vs1) hold the clock gate's slow
+# inputs s0, s1 at the state's values, so CLK stays high ('hi') or low ('lo')
+# through the window; their currents are the same in both windows and cancel
+# in I_fast - I_bg.  Without them the slow ring, started from the 'lo' state,
+# raised CLK within the window (mean v(CLK) 0.88 V of 1.2 V at tt pre-layout):
+# I_core 43.15 uA against the whole core's 46.37 uA (core_sweep.csv); with them
+# 46.20 uA (reports/crosscheck.md, spec row core_current's cross-check).
 RESIM = """* rival B core re-simulation ({tag})
 {lib}
 {std}
@@ -284,13 +291,15 @@ MEAS_FAST = """meas tran t1 when v({f2})={vh} rise=5
 meas tran t2 when v({f2})={vh} rise=25
 let ffast = 20/(t2-t1)
 meas tran iavg avg i(vdd) from=t1 to=t2
+meas tran clkavg avg v(clk) from=t1 to=t2
 {ihold}
 let idd = -iavg - ihavg
-print ffast idd"""
+print ffast idd clkavg"""
 MEAS_BG = """meas tran iavg avg i(vdd) from={t1} to={t2}
+meas tran clkavg avg v(clk) from={t1} to={t2}
 {ihold}
 let idd = -iavg - ihavg
-print idd"""
+print idd clkavg"""
 MEAS_SLOW = """meas tran c1 when v(clk)={vh} rise=2
 meas tran c2 when v(clk)={vh} rise=5
 let fslow = 3/(c2-c1)
@@ -379,9 +388,12 @@ def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tma
     else:
         meas = MEAS_SLOW.format(vh=vdd / 2)
         tstop, step = 5.6 * T_SLOW * sc * (1.25 if post else 1.0), tmax
+    hold = ["Vhold f0 0 0"] if held else []
+    if kind != "slow":           # CLK held in its state through the window (comment above RESIM)
+        hold += [f"Vs{k} s{k} 0 {vdd * STATES[state][k]}" for k in (0, 1)]
     deck = RESIM.format(tag=f"{tag} {kind} {state}", lib=spice.model_lib_line(c), std=std,
                         net=Path(lib_net).resolve(), temp=temp, vdd=vdd,
-                        hold="Vhold f0 0 0" if held else "", inst=inst, ic=ic,
+                        hold="\n".join(hold), inst=inst, ic=ic,
                         tstep=f"{min(step, 1e-12):.3g}", tstop=f"{tstop:.4g}", tmax=f"{step:.3g}", meas=meas)
     return deck
 
@@ -398,6 +410,9 @@ def resim(corner, post: Path | None = None, nodes=None, jobs=2, tmax_fast=10e-12
     r = spice.run_many(decks, jobs=jobs)
     g = lambda k, s, v: r[f"rival_b_layout/{tag}_{k}_{s}_{name}"][v]
     hi = g("slow", "hi", "hiavg")
+    for k in ("fast", "bg"):     # CLK stayed in its state through every window
+        for st, want in (("hi", corner[1]), ("lo", 0.0)):
+            assert abs(g(k, st, "clkavg") - want) < 0.02 * corner[1], (k, st, g(k, st, "clkavg"))
     i_fast = {s: g("fast", s, "idd") - g("bg", s, "idd") for s in ("hi", "lo")}
     ff = {s: g("fast", s, "ffast") for s in ("hi", "lo")}
     f_fast = hi * ff["hi"] + (1 - hi) * ff["lo"]

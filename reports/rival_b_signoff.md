@@ -39,42 +39,42 @@ kpex (`kpex --pdk ihp_sg13g2 --2.5D`) extracts the whole core in about 2 min. Th
 `post_netlist()` changes only names. It renames `\$I35` to `nI35` and adds the slow-ring nodes to the port list so that `.ic` can reach them. It finds the ring nodes from the devices: the slow ring as the inverters with L = 10 um, the fast ring as the 0.15/0.3 um NMOS, and s0/s1 as the two slow nodes that drive the clock gate. One transient of the whole core, with a ~1 GHz ring running for 3 slow periods, did not finish in 20 min. Each corner therefore runs five short windows instead, all started from a `.ic` ring state with `uic`:
 
 - **slow**: fast tap f0 held at 0 by a source. The run covers 5.6 slow periods, max step 200 ps. f_slow is taken from CLK rises 2..5 (3 periods). The window also gives the CLK-high share and I(VDD) minus i(Vhold), because the fast stage driving f0 fights the source and its current is subtracted.
-- **fast** (CLK high, then CLK low): everything runs for 27 fast periods, max step 10 ps. f_fast is taken from tap f2 rises 5..25 (20 periods), along with I(VDD) over the same span.
-- **bg** (CLK high, then CLK low): the same state as the fast window with f0 held, giving the current of everything except the fast ring in that window.
+- **fast** (CLK high, then CLK low): everything runs for 27 fast periods, max step 10 ps, with two sources holding the clock gate's slow inputs s0, s1 at the state's values, so that CLK stays high or low through the window (`resim()` checks the window's mean v(CLK) within 2 % of its rail). f_fast is taken from tap f2 rises 5..25 (20 periods), along with I(VDD) over the same span.
+- **bg** (CLK high, then CLK low): the same state and holds as the fast window with f0 held too, giving the current of everything except the fast ring in that window (the s0/s1 holds' currents are the same in both windows and cancel).
 - I_core = I_slow + sum over the two CLK states of (CLK share) x (I_fast - I_bg). Tap delay = 1/(10 f_fast), the mean of the 10 transitions.
 
 Max-step check of the first floorplan (post-layout, tt): f_fast is 292.83 MHz at 10 ps and 292.90 MHz at 2.5 ps (-0.02 %). f_slow is 2.2322 MHz at 200 ps and 2.2327 MHz at 50 ps (-0.02 %). Pre-layout tt f_slow at 200 ps (2.7114 MHz) agrees with the noisy bench in `reports/rival_b.md` (2.712 MHz).
 
-Command: `make rival_b-resim` (= `python blocks/rival_b/layout.py resim tt ff ss`; kpex plus about 10 min of ngspice on 2 cores). It prints this table and writes `build/rival_b_layout/resim/resim.json`. The bench is noiseless, so the pre-layout currents here differ from the noisy split benches of `reports/rival_b.md` (ff: 75.8 uA here, 79.8 uA there). Compare pre and post within this table.
+Command: `make rival_b-resim` (= `python blocks/rival_b/layout.py resim tt ff ss`; kpex plus about 10 min of ngspice on 2 cores). It prints this table and writes `build/rival_b_layout/resim/resim.json`. Until 2026-12-17 the fast and bg windows did not hold s0, s1: started from the CLK-low state, the slow ring raised CLK within the window (mean v(CLK) 0.88 V of 1.2 V at tt pre-layout), so the CLK-low share weighted a mostly CLK-high current and I_core read 43.15 / 75.79 / 23.22 uA pre-layout (tt / ff / ss) against the whole core's 46.37 / 80.55 / 24.98 uA (`reports/core_sweep.csv`), and 38.48 / 68.46 / 20.47 uA post-layout. The cross-check of the current row found it (`reports/crosscheck.md`): the whole core at tt draws 42.0 uA while CLK is high (this window: 42.2 uA) and 105.6 uA while CLK is low (the five flops' masters follow the taps; the old window: 57.1 uA).
 
-**Current floorplan (1028.9 um^2), re-run 2026-12-16** with `make rival_b-resim` (kpex of the committed layout, noiseless split windows, 2 ngspice processes):
+**Current floorplan (1028.9 um^2), re-run 2026-12-17** with `make rival_b-resim` (kpex of the committed layout, noiseless split windows with CLK held in each window's state, 2 ngspice processes):
 
 | corner | f_slow = bit rate pre / post (MHz) | f_fast pre / post (MHz) | tap delay pre / post (ps) | I_core pre / post (uA) | CLK high share pre / post |
 |---|---|---|---|---|---|
-| mos_tt_1.20V_27C | 2.711 / 2.231 | 906.7 / 548.1 | 110.3 / 182.4 | 43.15 / 38.48 | 0.932 / 0.925 |
-| mos_ff_1.32V_m40C | 4.191 / 3.510 | 1340.5 / 832.6 | 74.6 / 120.1 | 75.79 / 68.46 | 0.928 / 0.923 |
-| mos_ss_1.08V_125C | 1.560 / 1.264 | 566.0 / 334.1 | 176.7 / 299.3 | 23.22 / 20.47 | 0.937 / 0.931 |
+| mos_tt_1.20V_27C | 2.711 / 2.231 | 908.1 / 548.5 | 110.1 / 182.3 | 46.16 / 39.85 | 0.932 / 0.925 |
+| mos_ff_1.32V_m40C | 4.191 / 3.510 | 1342.5 / 833.4 | 74.5 / 120.0 | 80.37 / 70.65 | 0.928 / 0.923 |
+| mos_ss_1.08V_125C | 1.560 / 1.264 | 566.9 / 334.3 | 176.4 / 299.2 | 24.93 / 21.16 | 0.937 / 0.931 |
 
-Max-step check (post-layout, tt): f_fast 547.90 MHz at 10 ps vs 548.38 MHz at 2.5 ps (-0.09 %); f_slow 2.2308 MHz at 200 ps vs 2.2312 MHz at 50 ps (-0.02 %).
+Max-step check (post-layout, tt): f_fast 547.90 MHz at 10 ps vs 548.35 MHz at 2.5 ps (-0.08 %); f_slow 2.2308 MHz at 200 ps vs 2.2312 MHz at 50 ps (-0.02 %).
 
 ```
 bit_rate      mos_tt_1.20V_27C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.711 Mbit/s   margin 1.711 Mbit/s   PASS
-core_current  mos_tt_1.20V_27C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 43.15 uA       margin 36.85 uA       PASS
+core_current  mos_tt_1.20V_27C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 46.16 uA       margin 33.84 uA       PASS
 bit_rate      mos_tt_1.20V_27C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 2.231 Mbit/s   margin 1.231 Mbit/s   PASS
-core_current  mos_tt_1.20V_27C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 38.48 uA       margin 41.52 uA       PASS
+core_current  mos_tt_1.20V_27C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 39.85 uA       margin 40.15 uA       PASS
 bit_rate      mos_ff_1.32V_m40C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 4.191 Mbit/s   margin 3.191 Mbit/s   PASS
-core_current  mos_ff_1.32V_m40C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 75.79 uA       margin 4.213 uA       PASS
+core_current  mos_ff_1.32V_m40C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 80.37 uA       margin -365.4 nA      FAIL
 bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 3.51 Mbit/s    margin 2.51 Mbit/s    PASS
-core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 68.46 uA       margin 11.54 uA       PASS
+core_current  mos_ff_1.32V_m40C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 70.65 uA       margin 9.351 uA       PASS
 bit_rate      mos_ss_1.08V_125C pre-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.56 Mbit/s    margin 560.5 kbit/s   PASS
-core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 23.22 uA       margin 56.78 uA       PASS
+core_current  mos_ss_1.08V_125C pre-layout limit <= 80 uA         brief 'at most 80 uA'  measured 24.93 uA       margin 55.07 uA       PASS
 bit_rate      mos_ss_1.08V_125C post-layout limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 1.264 Mbit/s   margin 264.2 kbit/s   PASS
-core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 20.47 uA       margin 59.53 uA       PASS
+core_current  mos_ss_1.08V_125C post-layout limit <= 80 uA         brief 'at most 80 uA'  measured 21.16 uA       margin 58.84 uA       PASS
 ```
 
-First floorplan (988.8 um^2), for comparison: post-layout f_fast 292.8 / 453.9 / 175.5 MHz, tap delay 341.5 / 220.3 / 569.6 ps, I_core 34.97 / 62.86 / 18.50 uA, bit rate 2.232 / 3.512 / 1.265 MHz (tt / ff / ss). The second floorplan's short taps make the fast ring 1.8-1.9x faster than the first's post-layout (tap delay 1.65-1.70x the schematic's instead of 3.0-3.2x); the cost is current (ff 62.9 -> 68.5 uA, still 11.5 uA of margin).
+First floorplan (988.8 um^2), for comparison: post-layout f_fast 292.8 / 453.9 / 175.5 MHz, tap delay 341.5 / 220.3 / 569.6 ps, I_core 34.97 / 62.86 / 18.50 uA, bit rate 2.232 / 3.512 / 1.265 MHz (tt / ff / ss). The second floorplan's short taps make the fast ring 1.8-1.9x faster than the first's post-layout (tap delay 1.65-1.70x the schematic's instead of 3.0-3.2x); the cost is current (ff 62.9 -> 68.5 uA in the windows of then, 70.65 uA with CLK held: 9.35 uA of margin).
 
-Current floorplan, ff (then `tests/test_rival_b_postlayout.py::test_ff_post_layout`, now `test_post_layout[ff]`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 832.6 MHz (pre 1340.5), tap delay 120.1 ps (pre 74.6, first floorplan 220.3), CLK high share 0.923, **I_core 68.47 uA** (limit 80 uA: PASS, margin 11.5 uA; first floorplan 62.86 uA, pre-layout 75.79 uA).
+Current floorplan, ff (then `tests/test_rival_b_postlayout.py::test_ff_post_layout`, now `test_post_layout[ff]`, kpex of the layout as committed, noiseless windows): f_slow = bit rate **3.510 MHz**, f_fast 833.4 MHz (pre 1342.5), tap delay 120.0 ps (pre 74.5, first floorplan 220.3), CLK high share 0.923, **I_core 70.65 uA** (limit 80 uA: PASS, margin 9.35 uA; first floorplan 62.86 uA in the windows of then, pre-layout 80.37 uA: FAIL, listed with the sweep's 80.55 uA).
 
 ```
 bit_rate      mos_ff_1.32V_m40C post-layout limit >= 1 Mbit/s      measured 3.51 Mbit/s    margin 2.51 Mbit/s    PASS

@@ -80,7 +80,7 @@ For every die of this run to reach 0.9, sigma_w would have to be 1.59x the mean 
 ## What binds (all listed in `spec/unmet.toml` under issue 20 where a test measures them)
 
 - **Entropy per tap delay.** The slow ring's white jitter is about the tap delay at ss post-layout and well under it at tt and ff: H_min post-layout 0.893 at ss (one seeded 400-period run), 0.776 (tt), 0.547 (ff), and 36 / 40 / 40 of 40 dice below 0.9. The redesign of #20 (item 1) must keep sigma_w / tap delay at every corner: a slower or noisier capture ring, or a fast ring whose post-layout taps are faster and more even.
-- **Current at ff pre-layout**: 79.7 uA in the split benches (CI's short form 79.8 uA), 80.55 uA in the whole-core sweep (over the 80 uA row); the extracted core draws 68.5 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
+- **Current at ff pre-layout**: 79.7 uA in the split benches (CI's short form 79.8 uA), 80.55 uA in the whole-core sweep and 80.37 uA in `make rival_b-resim` (both over the 80 uA row); the extracted core draws 70.65 uA. The fast ring plus the flops' D-input nodes draw 77 uA of it.
 - **raw SP800-22 fails** on 10^6 generator bits at every corner (bias, P1 0.47-0.49). After von Neumann the bias is <= 0.001 everywhere, but where sigma_w is below the tap delay successive raw bits are correlated, which the corrector does not remove: after vN the runs test fails at ff pre-layout, and runs and approximate entropy fail at tt and ff post-layout (ss passes pre- and post-layout).
 - **planted fault** (slow-ring stage 0 widened 4x, ss): f_slow 1.56 -> 1.32 MHz, which still meets the 1 Mbit/s row, so the frequency limit does not catch it. To catch it, f_slow at ss would have to sit within ~15 % of the limit (L ~ 12 um), which leaves little room for mismatch and supply.
 
@@ -113,7 +113,7 @@ Monte Carlo of the schematic rings (`make rival_b-mc`, `reports/rival_b_mc.md`; 
 
 ## Whole-core figures, noiseless (unchanged by the noise sizing)
 
-- `make rival_b-resim` (table in `reports/rival_b_signoff.md`): f_slow pre / post 2.711 / 2.231 MHz (tt), 1.560 / 1.264 (ss), 4.191 / 3.510 (ff); I_core post 38.5 / 20.5 / 68.5 uA. The resim windows (`layout.POST_FAST` = 1.8) leave f2's 25th rise >= 13 % of the window to spare at every corner; accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k.
+- `make rival_b-resim` (table in `reports/rival_b_signoff.md`): f_slow pre / post 2.711 / 2.231 MHz (tt), 1.560 / 1.264 (ss), 4.191 / 3.510 (ff); I_core pre / post 46.16 / 39.85 (tt), 24.93 / 21.16 (ss), 80.37 / 70.65 uA (ff). Its fast and bg windows hold the clock gate's inputs s0, s1 so that CLK stays in the window's state; before 2026-12-17 the CLK-low window let CLK rise and the current read 6-7 % low against the whole core (post 38.5 / 20.5 / 68.5 uA; found by the current row's cross-check, `reports/crosscheck.md`). The resim windows (`layout.POST_FAST` = 1.8) leave f2's 25th rise >= 13 % of the window to spare at every corner; accepted time points of the 5 windows: tt 33.9k, ss 57.5k, ff 23.8k.
 - `make cores-sweep` (`reports/core_sweep.md`): the whole core (rings, clock gate, five dfrbp_1, XOR encoder, 2 fF on BIT and CLK) at the 27 corners, 20 ps max step, 54k-156k accepted steps a corner. It starts at all 27 corners (supply row 1.08..1.32 V holds); worst bit rate 1.561 Mbit/s at ss 1.08 V 125 C. **core_current fails at ff 1.32 V -40 C: 80.55 uA** (pre-layout; next ff corners: tt 1.32 V -40 C 66.1, ff 1.32 V 27 C 73.0 uA). Fix to try: the fast ring's pmos 0.58 -> ~0.55 um (about -3 % of the ring's C V f at ff), then re-measure the entropy rows.
 
 ## What CI measures for B
