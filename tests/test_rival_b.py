@@ -427,3 +427,23 @@ def test_solver_floor_ss():
                                    limit=f"< {rb.FLOOR_SHARE:.0%} of noisy kappa^2",
                                    measured=f"{share[bench]:.3%} of noisy kappa^2 (floor {k0:.3g}, noisy {k1:.3g})"))
     assert not unmet.misses(recs), unmet.misses(recs)
+
+
+def test_resim_windows_hold_clk_and_the_unheld_window_fails():
+    """blocks/rival_b/layout.py resim: the CLK-low fast window (pre-layout, tt)
+    keeps CLK low with the s0/s1 holds (layout.clk_held); the planted fault, the
+    same window without them (as before 2026-12-17), lets the slow ring raise CLK
+    and fails the check (its mean v(CLK) was 0.88 V of 1.2 V).  Two 27-period
+    windows, ~3k time points each."""
+    import importlib.util
+    sp = importlib.util.spec_from_file_location("rb_layout_clk", paths.BLOCKS / "rival_b" / "layout.py")
+    L = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(L)
+    c = spice.TT
+    decks = {f"rival_b_test/clk_{h}": L.resim_deck("fast", c, "clk", None, None, "lo", hold_clk=h)
+             for h in (True, False)}
+    r = spice.run_many(decks, jobs=1)
+    held, loose = (r[f"rival_b_test/clk_{h}"]["clkavg"] for h in (True, False))
+    print(f"CLK-low window: mean v(CLK) {held:.4f} V held, {loose:.3f} V without the holds")
+    assert L.clk_held(held, "lo", c[1]) and not L.clk_held(loose, "lo", c[1])
+    assert L.clk_held(0.0199 * c[1], "lo", c[1]) and not L.clk_held(0.0201 * c[1], "lo", c[1])

@@ -357,8 +357,14 @@ def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     return out, nodes
 
 
-def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tmax=10e-12):
-    """One window deck; post = the post_netlist() path (None: the schematic)."""
+def clk_held(clkavg: float, state: str, vdd: float) -> bool:
+    """A fast/bg window kept CLK in its state: mean v(CLK) within 2 % of VDD of its rail."""
+    return abs(clkavg - (vdd if state == "hi" else 0.0)) < 0.02 * vdd
+
+
+def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tmax=10e-12, hold_clk=True):
+    """One window deck; post = the post_netlist() path (None: the schematic);
+    hold_clk=False: without the s0/s1 holds (the planted fault of the CLK check)."""
     from shiver import spice, rival_b as rb, resim as rs
     c, vdd, temp = corner
     sc = SCALE.get(c, 1.0)
@@ -389,7 +395,7 @@ def resim_deck(kind, corner, tag, post: Path | None, nodes=None, state="hi", tma
         meas = MEAS_SLOW.format(vh=vdd / 2)
         tstop, step = 5.6 * T_SLOW * sc * (1.25 if post else 1.0), tmax
     hold = ["Vhold f0 0 0"] if held else []
-    if kind != "slow":           # CLK held in its state through the window (comment above RESIM)
+    if kind != "slow" and hold_clk:      # CLK held in its state through the window (comment above RESIM)
         hold += [f"Vs{k} s{k} 0 {vdd * STATES[state][k]}" for k in (0, 1)]
     deck = RESIM.format(tag=f"{tag} {kind} {state}", lib=spice.model_lib_line(c), std=std,
                         net=Path(lib_net).resolve(), temp=temp, vdd=vdd,
@@ -411,8 +417,8 @@ def resim(corner, post: Path | None = None, nodes=None, jobs=2, tmax_fast=10e-12
     g = lambda k, s, v: r[f"rival_b_layout/{tag}_{k}_{s}_{name}"][v]
     hi = g("slow", "hi", "hiavg")
     for k in ("fast", "bg"):     # CLK stayed in its state through every window
-        for st, want in (("hi", corner[1]), ("lo", 0.0)):
-            assert abs(g(k, st, "clkavg") - want) < 0.02 * corner[1], (k, st, g(k, st, "clkavg"))
+        for st in ("hi", "lo"):
+            assert clk_held(g(k, st, "clkavg"), st, corner[1]), (k, st, g(k, st, "clkavg"))
     i_fast = {s: g("fast", s, "idd") - g("bg", s, "idd") for s in ("hi", "lo")}
     ff = {s: g("fast", s, "ffast") for s in ("hi", "lo")}
     f_fast = hi * ff["hi"] + (1 - hi) * ff["lo"]
