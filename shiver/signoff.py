@@ -257,7 +257,10 @@ def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     if not kpex_installed():
         raise RuntimeError(f"klayout-pex is not installed in {KPEX_VENV} (make kpex)")
     cmd = [KPEX, "extract", "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(),
-           "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "2"]
+           "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "1"]
+    # one thread: with 2, one clean-clone CI run of six extracted B's devices in another
+    # order (same devices and caps), which moved its post-layout figures at the rounding
+    # level and so the seeded noisy ones by their sampling noise (vN bias 4.2e-4 vs 3.7e-4)
     if schematic:
         cmd += ["--schematic", Path(schematic).resolve()]
     p = _run(cmd, run_dir, "kpex.out")
