@@ -75,6 +75,24 @@ TOL = {
            "against the ones share of 1e6 generator bits: measured within 0.0007 (sd of the share ~5e-4 on a "
            "correlated phase walk); 0.003 fails 1-P1 wherever abs(P1 - 1/2) > 0.0015"),
 }
+TOL.update({
+    "supply": (0.03, 0.0, "the fast ring's (C: the lap's) frequency of the whole core at the corner's VDD, 0 where "
+               "no bit came out (the sweep's 'started'): the sweep (5/20/10 ps) against a second whole-core deck "
+               "(A: rival_a-resim, DC supply, 20 ps; B: rival_b-resim's split windows; C: the counter race, 5 ps): "
+               "measured within 2.2 % (A at ff: 20 ps reads f_fast low, reports/core_step.md); f moves 11-21 % "
+               "between adjacent VDDs (1.08/1.20/1.32 V) at every process and temperature of the sweep, so 3 % "
+               "fails the other VDD's figure, the other extreme's, x2 and 'did not start' (0)"),
+    "start_up": (0.05, 0.0, "C: EN to the collapse (the first bit ready) of the sweep against the counter race's "
+                 "count x its lap (rival_c_counter.md): the count lags or leads the collapse by at most 2 laps "
+                 "(the first lap's offset, the last shrinking pulse), 4.9 % of ss's 41 laps; measured +1.9..3.0 %; "
+                 "the smallest slip, the adjacent VDD's time at ss, is 5.7 % off"),
+    "start_up A": (0.0, 1.0, "A: EN to the first CLKO rise in strobe periods: deck-dependent within one period. "
+                   "The sweep raises EN 4 ns after its 1 ns supply ramp, before the held slow ring (12 um "
+                   "devices, ~70 ns a stage at tt) has settled, so its first rise is the settling edge (0.13-0.14 "
+                   "periods); the resim deck starts from the DC operating point (settled), so its first rise ends "
+                   "a whole period (0.99). Both within the spec's 2.5 periods; the pair catches 'did not start', "
+                   "the 2.5-period allowance reported for the time and a time in fast-ring periods, not x2"),
+})
 
 # slips that cannot move a row's figure (checked to be so in the tests), with the reason
 INVISIBLE = {
@@ -84,6 +102,8 @@ INVISIBLE = {
     ("core_current", "1-P1"): "a current has no sense",
     ("area", "1-P1"): "an area has no sense",
     ("rival_c_count_window", "1-P1"): "a count has no sense",
+    ("supply", "1-P1"): "a frequency has no sense",
+    ("start_up", "1-P1"): "a time has no sense",
 }
 
 
@@ -101,7 +121,7 @@ class Pair:
 
     @property
     def tol(self):
-        return TOL[self.row][:2]
+        return TOL.get(f"{self.row} {self.block}", TOL.get(self.row))[:2]
 
     def ok(self) -> bool:
         return agree(self.a, self.b, *self.tol)
@@ -444,15 +464,125 @@ def vn_pairs() -> list[Pair]:
     return out
 
 
+# ------------------------------------------------------------------ supply, start-up
+VDD_OF = {TT: "1.20", SS: "1.08", FF: "1.32"}
+OTHER_VDD = {TT: "1.08", SS: "1.20", FF: "1.20"}        # the adjacent VDD at the same process, temperature
+END = {TT: "tt", SS: "lowest VDD", FF: "highest VDD"}
+
+
+def _c_counter_lap() -> dict:
+    """{corner: lap time (s)} of the counter race, reports/rival_c_counter.md (last column)."""
+    text = (paths.REPORTS / "rival_c_counter.md").read_text()
+    return {m.group(1): float(m.group(2)) * 1e-12
+            for m in re.finditer(r"^\| (mos_\S+) \|.*\| ([\d.]+) \|$", text, re.M)}
+
+
+def _sweep_f(r) -> float:
+    """The sweep's frequency of the core at a corner, 0 where no bit came out."""
+    return r.f_fast if r.started and r.bit_rate > 0 else 0.0
+
+
+def supply_seconds() -> dict:
+    """{core: {corner: (f, source)}}: the fast ring's (C: lap) frequency of a
+    second whole-core deck at tt and the supply row's two binding corners, 0
+    where that deck gave no bit."""
+    from . import rival_c as rc
+    from .rival_b import committed_resim
+    a, (b, _), cn, lap = _csv("rival_a_resim.csv"), committed_resim(), rc.committed_counter(), _c_counter_lap()
+    src = {"A": "reports/rival_a_resim.csv pre (make rival_a-resim: whole core, DC supply, 20 ps; 0 if < 2 CLKO rises)",
+           "B": "reports/rival_b_signoff.md pre f_fast (make rival_b-resim split windows; 0 if no CLK)",
+           "C": "reports/rival_c_counter.md lap (counter race, 5 ps; 0 if no collapse)"}
+    out = {x: {} for x in "ABC"}
+    for c in (TT, SS, FF):
+        r = a[c + " pre"]
+        out["A"][c] = (float(r["f_fast"]) if int(r["n_clk"]) >= 2 else 0.0, src["A"])
+        r = b[c]["pre-layout"]
+        out["B"][c] = (r["f_fast"] if r["f_slow"] > 0 else 0.0, src["B"])
+        out["C"][c] = (0.0 if cn[c]["ovf"] else 1.0 / lap[c], src["C"])
+    return out
+
+
+def supply_pairs() -> list[Pair]:
+    """The supply row at tt and its two binding corners (lowest VDD: ss 1.08 V
+    125 C; highest: ff 1.32 V -40 C): the sweep's core ran and gave bits at
+    that VDD, its frequency there (0: no bit) against a second whole-core deck.
+    The frequency pins the VDD (11-21 % between adjacent VDDs)."""
+    out = []
+    sec = supply_seconds()
+    for x in "ABC":
+        sw = _sweep(x)
+        for c in (TT, SS, FF):
+            a, (b, src) = _sweep_f(sw[c]), sec[x][c]
+            adj = c.replace(VDD_OF[c] + "V", OTHER_VDD[c] + "V")
+            ext = {TT: SS, SS: FF, FF: SS}[c]
+            out.append(Pair(x, "supply", c, a, SWEEP + f": the core ran at {END[c]} ({VDD_OF[c]} V), f_fast" +
+                            (" (lap)" if x == "C" else ""), b, src,
+                            slips={"x2": 2 * a, "did not start (0)": 0.0, f"{OTHER_VDD[c]} V for {VDD_OF[c]} V":
+                                   _sweep_f(sw[adj]), f"{END[ext]} ({VDD_OF[ext]} V) for {END[c]}": _sweep_f(sw[ext])}))
+    return out
+
+
+def start_up_pairs() -> list[Pair]:
+    """start_up at tt and the two extreme corners.  C: EN to the collapse (the
+    bit) of the sweep against the counter race's count x lap.  A: EN to the
+    first CLKO rise in strobe periods, the sweep against the rival_a-resim deck
+    (deck-dependent within one period: TOL['start_up A']).  B: none (its
+    benches start from an .ic kick, not from the supply)."""
+    from . import rival_c as rc
+    out, sw = [], _sweep("C")
+    cn, lap = rc.committed_counter(), _c_counter_lap()
+    for c in (TT, SS, FF):
+        a = sw[c].t_start
+        adj = sw[c.replace(VDD_OF[c] + "V", OTHER_VDD[c] + "V")].t_start
+        ext = {TT: SS, SS: FF, FF: SS}[c]
+        out.append(Pair("C", "start_up", c, a, SWEEP + ": EN -> collapse",
+                        math.nan if cn[c]["ovf"] else cn[c]["count"] * lap[c],
+                        "reports/rival_c_counter.md: count (counter flops) x lap",
+                        slips={"x2": 2 * a, "/2": a / 2, f"{OTHER_VDD[c]} V for {VDD_OF[c]} V": adj,
+                               f"{END[ext]} for {END[c]}": sw[ext].t_start, "did not start (nan)": math.nan}))
+    sw, res = _sweep("A"), _csv("rival_a_resim.csv")
+    for c in (TT, SS, FF):
+        r, q = sw[c], res[c + " pre"]
+        a = r.t_start * r.bit_rate
+        out.append(Pair("A", "start_up", c, a, SWEEP + ": EN -> first CLKO rise, strobe periods",
+                        float(q["t_start"]) * float(q["f_slow"]),
+                        "reports/rival_a_resim.csv pre: EN -> first CLKO rise, strobe periods",
+                        slips={"x2": 2 * a, "did not start (nan)": math.nan, "the allowance (2.5 periods) for "
+                               "the time": 2.5, "in fast-ring periods": r.t_start * r.f_fast}))
+    return out
+
+
+def live_seconds(block: str, corner: str, src: str, f: float | None = None,
+                 t_start: float | None = None) -> list[dict]:
+    """A CI bench's own whole-core figures at a corner of SUPPLY_CORNERS as the
+    second measurement of the sweep's supply row (f: the fast ring's or lap
+    frequency, 0 where no bit came out) and start_up (t_start: A in strobe
+    periods, C EN -> collapse in s); recorded as gates, returned."""
+    if corner not in VDD_OF:
+        return []
+    r, out = _sweep(block)[corner], []
+    if f is not None:
+        out.append(Pair(block, "supply", corner, _sweep_f(r), SWEEP + ": f_fast (0: no bit)", f, src))
+    if t_start is not None:
+        a = r.t_start * r.bit_rate if block == "A" else r.t_start
+        out.append(Pair(block, "start_up", corner, a, SWEEP + ": EN -> first bit", t_start, src))
+    return [record(p) for p in out]
+
+
 def all_pairs() -> list[Pair]:
-    return area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
+    return (area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
+            + supply_pairs() + start_up_pairs())
 
 
 # ------------------------------------------------------------------ the survey
 # (row, rival, the datasheet's bench, the second measurement in CI) -- what report and tests hold
 SURVEY = [
     ("supply", "A B C", "core_sweep.csv: lowest/highest VDD at which all 9 corners of that VDD start and give bits",
-     "none: the sweep is the only whole-core run at 1.08/1.32 V over all process and temperature corners"),
+     "at the two binding corners (ss 1.08 V 125 C, ff 1.32 V -40 C) and tt: the core ran and gave bits there, its "
+     "fast-ring (C: lap) frequency pinning the VDD, from a second whole-core deck: A rival_a_resim.csv (here; CI's "
+     "ff whole core, tests/test_rival_a.py), B rival_b-resim split windows (here), C the counter race (here; CI's "
+     "ring-only races at all three, tests/test_rival_c.py); the other 24 corners: none (C's lowest-VDD miss is at "
+     "ss 1.08 V 27 C, which no second bench runs)"),
     ("core_current", "A", "rival_a_resim.csv (tt, ss pre; post); CI whole core (ff pre)",
      "core_sweep.csv charge over whole strobe periods: tt (resim, here), ff (the CI figure, "
      "tests/test_rival_a.py; resim, here); post: none"),
@@ -489,7 +619,10 @@ SURVEY = [
     ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
      "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post: none"),
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
-     "none (the ring benches' start-up in reports/ring_benches.md are rings, not cores)"),
+     "tt, ss, ff: C EN -> collapse against the counter race's count x lap (here; CI's ring-only races, "
+     "tests/test_rival_c.py); A EN -> first CLKO rise in strobe periods against the rival_a-resim deck (here; CI's "
+     "ff whole core), deck-dependent within one period; B: none (its benches start from an .ic kick); f rising "
+     "with VDD: the supply pairs' slips"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
     ("mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
     ("record128", "A B C", "128-bit transistor records vs the generator", "it is itself a cross-check of the generator"),

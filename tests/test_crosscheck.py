@@ -12,7 +12,8 @@ import pytest
 
 from shiver import crosscheck as cc, spec, unmet
 
-ROWS = ("area", "bit_rate", "core_current", "rival_c_count_window", "min_entropy", "vn_bias", "p1")
+ROWS = ("area", "bit_rate", "core_current", "rival_c_count_window", "min_entropy", "vn_bias", "p1", "supply",
+        "start_up")
 
 # slips that move the figure by less than the row's tolerance (below what the
 # second method resolves; each is checked to be that small): B's phase curve
@@ -24,6 +25,10 @@ BELOW_RESOLUTION = {
     ("C", "min_entropy", "mos_tt_1.20V_27C", "ss for tt"),
     ("C", "min_entropy", "mos_ss_1.08V_125C", "tt for ss"),
     ("A", "p1", "mos_tt_1.20V_27C", "1-P1"),
+    # A's first CLKO rise is deck-dependent within one strobe period (TOL['start_up A']): x2 of 0.13 is not seen
+    ("A", "start_up", "mos_tt_1.20V_27C", "x2"),
+    ("A", "start_up", "mos_ss_1.08V_125C", "x2"),
+    ("A", "start_up", "mos_ff_1.32V_m40C", "x2"),
 }
 
 
@@ -53,6 +58,9 @@ def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
             for pvt in ("tt", bind.get(row) or vn_worst[b]):
                 c = {"tt": cc.TT, "ss": cc.SS, "ff": cc.FF}[pvt]
                 assert (b, row, c) in have, (b, row, c)
+        for row in ("supply", "start_up"):            # tt and both ends of the supply range
+            for c in (cc.TT, cc.SS, cc.FF):
+                assert (b, row, c) in have or (row, b) == ("start_up", "B"), (b, row, c)
     rows = {r for r, *_ in cc.SURVEY}
     assert {r for r, v in spec.load().items() if v["kind"] != "report"} <= rows
 
