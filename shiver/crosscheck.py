@@ -83,9 +83,10 @@ TOL.update({
                "between adjacent VDDs (1.08/1.20/1.32 V) at every process and temperature of the sweep, so 3 % "
                "fails the other VDD's figure, the other extreme's, x2 and 'did not start' (0)"),
     "start_up": (0.05, 0.0, "C: EN to the collapse (the first bit ready) of the sweep against the counter race's "
-                 "count x its lap (rival_c_counter.md): the count lags or leads the collapse by at most 2 laps "
-                 "(the first lap's offset, the last shrinking pulse), 4.9 % of ss's 41 laps; measured +1.9..3.0 %; "
-                 "the smallest slip, the adjacent VDD's time at ss, is 5.7 % off"),
+                 "count x its lap (rival_c_counter.md, 5 ps) or CI's ring-only race (tests/test_rival_c.py): laps x "
+                 "lap time; the laps agree within 0.3 % (the supply pairs), the counts within 2 at tt and ss and 4 "
+                 "at ff (the sweep's 10 ps step: 116 against 119-120 at 5 ps, listed as C's max_step): measured "
+                 "-0.05..-3.9 %; the smallest slip, the adjacent VDD's time at ss, is 5.7 % off"),
     "start_up A": (0.0, 1.0, "A: EN to the first CLKO rise in strobe periods: deck-dependent within one period. "
                    "The sweep raises EN 4 ns after its 1 ns supply ramp, before the held slow ring (12 um "
                    "devices, ~70 ns a stage at tt) has settled, so its first rise is the settling edge (0.13-0.14 "

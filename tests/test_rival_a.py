@@ -61,6 +61,10 @@ def test_core_current(corner):
     print(f"f_fast {r.f_fast / 1e9:.3g} GHz, f_slow {r.f_slow / 1e6:.3g} MHz, "
           f"start-up {r.t_start * 1e9:.0f} ns, I {r.i_avg * 1e6:.2f} uA, {pts} time points")
     _check("core_current", r.i_avg, corner, "whole core, noiseless")
+    for x in cc.live_seconds("A", spice.corner_name(corner), "tests/test_rival_a.py whole core (20 ps)",
+                             f=r.f_fast if len(r.bits) >= 2 else 0.0, t_start=r.t_start * r.f_slow):
+        print(x["key"], x["measured"], x["limit"])      # supply, start_up against the sweep's row
+        unmet.hold(x)
     assert r.t_start < 2 / r.f_slow          # first strobe within two slow periods of EN
 
 

@@ -139,7 +139,10 @@ def test_count_window_and_bit_rate(corner):
                        passed=False if r.ovf else None),
         figures.record("C", "bit_rate", cn, N_LSB / rc.T_RUN if fits else 0.0,
                        f"{SRC}: lap {r.t_lap * 1e12:.0f} ps, 256-lap timeout "
-                       f"{'fits' if fits else 'DOES NOT FIT'} T_RUN {rc.T_RUN * 1e9:.0f} ns")])
+                       f"{'fits' if fits else 'DOES NOT FIT'} T_RUN {rc.T_RUN * 1e9:.0f} ns")]
+             # supply (the lap f, 0: no bit) and start_up (EN -> collapse) against the sweep's row
+             + cc.live_seconds("C", cn, SRC + " (noiseless)", f=1 / r.t_lap if rc.collapsed(r, rc.T_STOP) else 0.0,
+                               t_start=r.t_collapse - 0.5e-9))
 
 
 COUNTER_MD = paths.REPORTS / "rival_c_counter.md"
