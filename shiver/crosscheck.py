@@ -555,12 +555,10 @@ def start_up_pairs() -> list[Pair]:
 
 def live_seconds(block: str, corner: str, src: str, f: float | None = None,
                  t_start: float | None = None) -> list[dict]:
-    """A CI bench's own whole-core figures at a corner of SUPPLY_CORNERS as the
+    """A CI bench's own whole-core figures at a corner of the sweep as the
     second measurement of the sweep's supply row (f: the fast ring's or lap
     frequency, 0 where no bit came out) and start_up (t_start: A in strobe
     periods, C EN -> collapse in s); recorded as gates, returned."""
-    if corner not in VDD_OF:
-        return []
     r, out = _sweep(block)[corner], []
     if f is not None:
         out.append(Pair(block, "supply", corner, _sweep_f(r), SWEEP + ": f_fast (0: no bit)", f, src))
@@ -582,8 +580,9 @@ SURVEY = [
      "at the two binding corners (ss 1.08 V 125 C, ff 1.32 V -40 C) and tt: the core ran and gave bits there, its "
      "fast-ring (C: lap) frequency pinning the VDD, from a second whole-core deck: A rival_a_resim.csv (here; CI's "
      "ff whole core, tests/test_rival_a.py), B rival_b-resim split windows (here), C the counter race (here; CI's "
-     "ring-only races at all three, tests/test_rival_c.py); the other 24 corners: none (C's lowest-VDD miss is at "
-     "ss 1.08 V 27 C, which no second bench runs)"),
+     "ring-only races at all three, tests/test_rival_c.py); C's lowest-VDD miss (ss 1.08 V 27 C, no bit): CI's "
+     "ring-only race there to 260 laps does not collapse either, both 0 Hz (tests/test_rival_c.py); the other "
+     "23 corners: none"),
     ("core_current", "A", "rival_a_resim.csv (tt, ss pre; post); CI whole core (ff pre)",
      "core_sweep.csv charge over whole strobe periods: tt (resim, here), ff (the CI figure, "
      "tests/test_rival_a.py; resim, here); post: none"),

@@ -19,10 +19,14 @@ for the CI spec table (shiver.figures):
   solver floor, held below 10 % of kappa^2) are the decks of the committed
   reports/rival_c.md, whose figures they must reproduce;
 * planted fault: one ring inverter widened 4x moves the count out of its window.
+* the supply row's miss at 1.08 V (ss 27 C): the same race there to 260 laps
+  does not collapse either (both measurements: no bit); the supply and
+  start_up rows at tt and the extremes against the sweep (lap f, EN -> collapse).
 
 Every race runs once per pytest run (`_once`: a file lock per race shared by
 the xdist workers), one ngspice per worker.  Cost: ~705 s of ngspice in all
-(the ff counter race 384 s of it), measured on this machine.  A noiseless
+(the ff counter race 384 s of it), measured on this machine, and a 260-lap race at ss
+1.08 V 27 C (470 ns at 5 ps, 4x the tt race: 84 s on one core).  A noiseless
 count is the designed drift plus device skews: never entropy.
 """
 from __future__ import annotations
@@ -143,6 +147,25 @@ def test_count_window_and_bit_rate(corner):
              # supply (the lap f, 0: no bit) and start_up (EN -> collapse) against the sweep's row
              + cc.live_seconds("C", cn, SRC + " (noiseless)", f=1 / r.t_lap if rc.collapsed(r, rc.T_STOP) else 0.0,
                                t_start=r.t_collapse - 0.5e-9))
+
+
+def test_lowest_supply_miss_has_a_second_measurement():
+    """C's supply row misses at 1.08 V (spec/unmet.toml): the sweep's race at
+    ss 1.08 V 27 C gave no bit (overflow of the 256-lap timeout).  The short
+    form's ring-only race at that corner, run to 260 laps (sized by the sweep's
+    lap), must not collapse either: both 0 Hz, gate 'C xcheck_supply' (both
+    agree it fails).  Had it collapsed (the sweep's 'no bit' a slip), its lap
+    frequency would fail the same comparison: checked on the run's own lap."""
+    c = ("mos_ss", 1.08, 27.0)
+    cn = spice.corner_name(c)
+    t_stop = 0.5e-9 + 260 / cc._sweep("C")[cn].f_fast
+    name = f"ci_rc_clean_{cn}"
+    r = _once(name, lambda: rc.race(c, name=name, t_stop=t_stop, tstep=rc.TMAX, counter=False))
+    ok = rc.collapsed(r, t_stop)
+    print(f"{cn}: count {r.count} + 256 x ovf {r.ovf}, lap {r.t_lap * 1e12:.0f} ps, collapsed {ok}")
+    recs = cc.live_seconds("C", cn, SRC + " (noiseless, 260 laps)", f=1 / r.t_lap if ok else 0.0)
+    assert not cc.agree(1 / r.t_lap, recs[0]["value"], *cc.TOL["supply"][:2])    # a bit there would disagree
+    _hold_all(recs)
 
 
 COUNTER_MD = paths.REPORTS / "rival_c_counter.md"
