@@ -79,8 +79,9 @@ TOL.update({
     "supply": (0.03, 0.0, "the fast ring's (C: the lap's) frequency of the whole core at the corner's VDD, 0 where "
                "no bit came out (the sweep's 'started'): the sweep (5/20/10 ps) against a second whole-core deck "
                "(A: rival_a-resim, DC supply, 20 ps; B: rival_b-resim's split windows; C: the counter race, 5 ps): "
-               "measured within 2.2 % (A at ff: 20 ps reads f_fast low, reports/core_step.md); f moves 11-21 % "
-               "between adjacent VDDs (1.08/1.20/1.32 V) at every process and temperature of the sweep, so 3 % "
+               "measured within 2.3 % (A at ff: 20 ps reads f_fast low, reports/core_step.md); f moves 10.6-27 % "
+               "between adjacent VDDs (1.08/1.20/1.32 V) at every process and temperature where the sweep's core "
+               "ran (9.6 % of the larger), so 3 % "
                "fails the other VDD's figure, the other extreme's, x2 and 'did not start' (0)"),
     "start_up": (0.05, 0.0, "C: EN to the collapse (the first bit ready) of the sweep against the counter race's "
                  "count x its lap (rival_c_counter.md, 5 ps) or CI's ring-only race (tests/test_rival_c.py): laps x "
@@ -88,10 +89,11 @@ TOL.update({
                  "at ff (the sweep's 10 ps step: 116 against 119-120 at 5 ps, listed as C's max_step): measured "
                  "-0.05..-3.9 %; the smallest slip, the adjacent VDD's time at ss, is 5.7 % off"),
     "start_up A": (0.0, 1.0, "A: EN to the first CLKO rise in strobe periods: deck-dependent within one period. "
-                   "The sweep raises EN 4 ns after its 1 ns supply ramp, before the held slow ring (12 um "
-                   "devices, ~70 ns a stage at tt) has settled, so its first rise is the settling edge (0.13-0.14 "
-                   "periods); the resim deck starts from the DC operating point (settled), so its first rise ends "
-                   "a whole period (0.99). Both within the spec's 2.5 periods; the pair catches 'did not start', "
+                   "The resim deck starts from the DC operating point (the held state settled), so its first "
+                   "rise ends a whole period (0.99); the sweep raises EN 4 ns after its 1 ns supply ramp, less than "
+                   "a stage delay of the held slow ring (12 um devices, ~70 ns a stage at tt), and its first rise "
+                   "comes at 0.13-0.14 periods (read as the held state still settling; not probed). Both within "
+                   "the spec's 2.5 periods; the pair catches 'did not start', "
                    "the 2.5-period allowance reported for the time and a time in fast-ring periods, not x2"),
 })
 

@@ -44,6 +44,15 @@ def test_agree_just_past_its_tolerance_fails():
     assert cc.agree(2.0, 1.0, rel_tol=0.5) and not cc.agree(2.0, 1.0, rel_tol=0.49)
 
 
+@pytest.mark.parametrize("row", ["supply", "start_up", "start_up A"])
+def test_supply_start_up_tolerances_just_past_fail(row):
+    rel, ab, _ = cc.TOL[row]
+    x = 1.0
+    inside, past = (x * (1 + rel), x / (1 - rel) * (1 + 1e-6)) if rel else (x + ab, x + ab * 1.001)
+    assert cc.agree(x, inside, rel, ab) and not cc.agree(x, past, rel, ab)
+    assert cc.agree(0.0, 0.0, rel, ab)          # no bit from both measurements: they agree
+
+
 def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
     """Each rival's checked rows (C's bit rate is the design period T_RUN: its
     measured part, the collapse, is the count pair) at tt and the binding corner."""
