@@ -92,7 +92,8 @@ TOL.update({
                    "The resim deck starts from the DC operating point (the held state settled), so its first "
                    "rise ends a whole period (0.99); the sweep raises EN 4 ns after its 1 ns supply ramp, less than "
                    "a stage delay of the held slow ring (12 um devices, ~70 ns a stage at tt), and its first rise "
-                   "comes at 0.13-0.14 periods (read as the held state still settling; not probed). Both within "
+                   "comes at 0.13-0.14 periods: the held state settling (a 20 ps probe of the sweep's deck at tt: "
+                   "at EN s0, s1, s2 sit at 0.40, 0.50, 0.42 V; CLKO rises at ~55 ns as s2 settles high). Both within "
                    "the spec's 2.5 periods; the pair catches 'did not start', "
                    "the 2.5-period allowance reported for the time and a time in fast-ring periods, not x2"),
 })
