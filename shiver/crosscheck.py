@@ -55,16 +55,23 @@ TOL = {
                  "ss: x2.76; both strobe edges: x2)"),
     "core_current": (0.03, 0.0, "charge over whole strobe (A, B) or run (C) periods of the whole-core sweep "
                      "against a second bench (A: the rival_a-resim deck, 20 ps; B: split ring benches + flops; C: "
-                     "the counter race, 5 ps): measured within 1.1 % at tt and ff; 3 % is well below the smallest "
-                     "slip (tt for ff: x0.58 A, x0.58 B, x0.67 C)"),
+                     "the counter race, 5 ps): measured within 1.1 % at tt and ff; C post-layout: the long form's "
+                     "charge per T_RUN against a CI post race's (20 ps gear) current while racing x the long "
+                     "form's racing time: within 1.2 % at tt, ss, ff; 3 % is well below the smallest slip (tt for "
+                     "ff: x0.58 A, x0.58 B, x0.67 C pre, x0.61 C post)"),
     "rival_c_count_window": (0.0, 1.0, "an integer count: the counter flops (whole core) against the counter's "
                              "clock edges at tapb (ring-only race); the flops' load moves the lap time and the count "
-                             "by at most one (measured 0-1); the smallest slip (tt 93 for ss 41) is 52 counts"),
+                             "by at most one (measured 0-1); post-layout: the flops against the tapb edges of the "
+                             "same waveform (measured 0 at tt, ss, ff); the smallest slip (ss 50 for tt 71 post) "
+                             "is 21 counts"),
     "min_entropy": (0.0, 0.02, "model hmin (Gaussian white jitter integrated over the pattern, worst phase) "
                     "against the same worst-case conditional counted on the generator's white-only stream "
                     "(P(1) per bin of the expected phase, worst bin chosen on one half, counted on the other): "
                     "over 5 seeds per corner the estimate's error had sd <= 0.006 and never passed 0.010 "
-                    "(A 4e6 bits, B 8e6, C 1e6); 0.02 fails x2 and /2 (>= 0.4 at H >= 0.8), the swapped sense "
+                    "(A 4e6 bits, B 8e6, C 1e6); C's CI races (hmin_C, the worst over the counter's sub-cycle "
+                    "shift, against the stream's one shift: within 0.01 while the count's sd >= 1, 0.039 at sd "
+                    "0.87): ss pre +0.0010 (sd 1.21), ss post +0.0009 (sd 1.84); 0.02 fails x2 and /2 (>= 0.4 "
+                    "at H >= 0.8), the swapped sense "
                     "and A's best phase for the worst; a slip that moves H by less (B's flat phase curve, C near "
                     "1) is below what any estimate on 10^6-10^7 bits resolves"),
     "vn_bias": (1e-9, 0.0, "the corrector's output ones share against the same stream's raw pair counts "
@@ -74,6 +81,13 @@ TOL = {
     "p1": (0.0, 0.003, "raw P(1) by formula (A: the sampled fast-wave duty; B: jitter.p1_B of the tap delays) "
            "against the ones share of 1e6 generator bits: measured within 0.0007 (sd of the share ~5e-4 on a "
            "correlated phase walk); 0.003 fails 1-P1 wherever abs(P1 - 1/2) > 0.0015"),
+    "rival_c_lap": (0.03, 0.0, "C's lap, the figure the bit-rate row's fit (0.5 ns + 256 laps + reset <= T_RUN) "
+                    "reads: the median n0 fall-to-fall lap against the racing time over the count ((last n0 edge "
+                    "- EN) / count from the flops or tapb edges): the collapse falls within about one lap of "
+                    "count x lap, <= 1/40 at the window's low end; measured within 1.9 % (pre CI races tt "
+                    "+0.85 %, ss +1.81 %; post long form tt +0.87 %, ss -0.03 %; CI post races tt +0.98 %, ss "
+                    "+1.40 %, ff +0.68 %); 3 % fails both "
+                    "edges of n0 (/2), the pre-layout lap for the post (x0.65), tt for ss (x0.61)"),
 }
 
 # slips that cannot move a row's figure (checked to be so in the tests), with the reason
@@ -84,6 +98,7 @@ INVISIBLE = {
     ("core_current", "1-P1"): "a current has no sense",
     ("area", "1-P1"): "an area has no sense",
     ("rival_c_count_window", "1-P1"): "a count has no sense",
+    ("rival_c_lap", "1-P1"): "a lap time has no sense",
 }
 
 
@@ -443,9 +458,120 @@ def vn_pairs() -> list[Pair]:
                                 slips={"1-P1": 1 - q}))
     return out
 
+# ------------------------------------------------------------------ C: post-layout count, lap, current; H_min of the races
+C_LONG = paths.REPORTS / "rival_c_postlayout_run.md"
+
+
+def c_post_long(path=None) -> dict:
+    """{corner: dict(count, lap_pre, lap, i_core, i_run)} of the committed long
+    post-layout table (`make rival_c-post`); i_run: the collapsed race's charge
+    over its racing time (rival_c.post_report), so T_RUN i_core / i_run is the
+    racing time (last n0 edge - EN)."""
+    text = Path(path or C_LONG).read_text()
+    out = {}
+    for m in re.finditer(r"^\| (mos_\S+) \| \d+[^|]* \| (\d+) \| \w+ \| ([\d.]+) / ([\d.]+) \|[^|]*\|[^|]*\|"
+                         r"[^|]*\| ([\d.]+) uA \(running ([\d.]+) uA\)", text, re.M):
+        n, k, lp, lq, i, ir = m.groups()
+        out[n] = dict(count=int(k), lap_pre=float(lp) * 1e-12, lap=float(lq) * 1e-12,
+                      i_core=float(i) * 1e-6, i_run=float(ir) * 1e-6)
+    return out
+
+
+def tap_edges(dat, vdd: float, t_en: float = 0.5e-9) -> int:
+    """The counter's clock edges read off a kept race waveform (tapb rising
+    through VDD/2 after EN, benches/rival_c_tran.tpl race.dat): the count
+    without the flops."""
+    from . import rival_c as rc
+    a = spice.read_wrdata(dat)
+    return int((rc._cross(a[:, 0], a[:, 5], vdd / 2, True) > t_en).sum())
+
+
+def race_lap(r, t_en: float = 0.5e-9) -> float:
+    """The lap from the collapse in time: (last n0 edge - EN) / count."""
+    return (r.t_collapse - t_en) / (r.count + 256 * r.ovf)
+
+
+def _lap_slips(a: float, others: dict) -> dict:
+    return {"/2 (both edges of n0)": a / 2, "x2": 2 * a, **others}
+
+
+def c_lap_pairs() -> list[Pair]:
+    """C's bit rate is a design period (n_lsb / T_RUN) that holds when the
+    256-lap timeout + reset fit T_RUN: the measured figure is the post-layout
+    lap (tt, and ss where the fit binds).  The long form's median lap against
+    its racing time over its count (T_RUN i_core / i_run / count)."""
+    from . import rival_c as rc
+    L = c_post_long()
+    out = []
+    for c, other in ((TT, SS), (SS, TT)):
+        d = L[c]
+        out.append(Pair("C", "rival_c_lap", c + " post-layout", d["lap"], f"{C_LONG.name} median lap (n0 falls)",
+                        rc.T_RUN * d["i_core"] / d["i_run"] / d["count"],
+                        f"{C_LONG.name}: racing time T_RUN I_core / I_running over the flops' count",
+                        slips=_lap_slips(d["lap"], {"pre-layout lap for the post": d["lap_pre"],
+                                                    f"{other[4:6]} for {c[4:6]}": L[other]["lap"]})))
+    return out
+
+
+def c_pre_lap_pair(r, corner, src: str) -> Pair:
+    """C's pre-layout lap (the ring-only CI race r): median against racing time
+    over count; slips from the long form's table (its pre-layout column is
+    the same ring-only bench)."""
+    L = c_post_long()
+    cn = spice.corner_name(corner)
+    other = TT if cn != TT else SS
+    return Pair("C", "rival_c_lap", cn, r.t_lap, src + ": median lap (n0 falls)", race_lap(r),
+                src + ": (last n0 edge - EN) / the tapb count",
+                slips=_lap_slips(r.t_lap, {"post-layout lap for the pre": L[cn]["lap"],
+                                           f"{other[4:6]} for {cn[4:6]}": L[other]["lap_pre"]}))
+
+
+def c_race_pairs(r, taps: int, corner, src: str) -> list[Pair]:
+    """A CI post-layout race r (whole extracted core with its counter) at
+    `corner`: its flops' count against the tapb edges of the same waveform
+    (taps, tap_edges), its median lap against its racing time over the count,
+    and the long form's core current against this race's current while racing
+    times the long form's racing time (a second deck: other step, method and
+    extraction run).  Slips: x2, /2, and each other corner's figure of the long form."""
+    from . import rival_c as rc
+    L = c_post_long()
+    cn = spice.corner_name(corner)
+    d = L[cn]
+    others = lambda key: {f"{o[4:6]} for {cn[4:6]}": L[o][key] for o in L if o != cn}
+    k = r.count + 256 * r.ovf
+    i_run = r.q_run / (r.t_collapse - 0.5e-9)
+    t_race = rc.T_RUN * d["i_core"] / d["i_run"]
+    return [Pair("C", "rival_c_count_window", cn + " post-layout", k, src + ": the counter flops", taps,
+                 src + ": tapb rising edges of the same waveform",
+                 slips={"x2 (both edges of tapb)": 2 * k, "/2": k / 2, **others("count")}),
+            Pair("C", "rival_c_lap", cn + " post-layout", r.t_lap, src + ": median lap (n0 falls)", race_lap(r),
+                 src + ": (last n0 edge - EN) / the flops' count",
+                 slips=_lap_slips(r.t_lap, {"pre-layout lap for the post": d["lap_pre"], **others("lap")}),
+                 scope=f"{cn[4:6]} post race"),
+            Pair("C", "core_current", cn + " post-layout", d["i_core"], f"{C_LONG.name} (5 ps trap, charge per T_RUN)",
+                 i_run * t_race / rc.T_RUN, src + ": supply current while racing x the long form's racing time / T_RUN",
+                 slips={"x2": 2 * d["i_core"], "/2": d["i_core"] / 2, "running all period (no collapse)": d["i_run"],
+                        **others("i_core")})]
+
+
+def hmin_c_second(corner, h: float, count: int, drift: float, sigma_stage: float, t_lap: float, S: int,
+                  src: str, scope: str = "") -> Pair:
+    """C's model H_min of a CI race (hmin_C of the count, drift and sigma_stage)
+    against the kept LSB's share of ones on the generator's white-only stream
+    of the same figures (the walk w0 = count |drift|, separation jitter per lap
+    sqrt(2 S) sigma_stage: the same inverse Gaussian).  hmin_C is the worst over
+    the counter's sub-cycle shift, the stream has one: they agree within 0.01
+    while the count's sd is >= 1 (0.039 apart at sd 0.87)."""
+    p = bitgen.RivalC(t_lap, count * abs(drift), drift, math.sqrt(2 * S) * sigma_stage, 0.0, kmax=1023, n_lsb=1)
+    b = hmin_stream(p, N_H["C"], SEED_H)
+    return Pair("C", "min_entropy", corner, h, src, b, f"{N_H['C']:.0e} generator bits of the same figures "
+                f"(white only, seed {SEED_H}): the kept LSB's share of ones", slips={"x2": 2 * h, "/2": h / 2},
+                scope=scope)
+
 
 def all_pairs() -> list[Pair]:
-    return area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
+    return (area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
+            + c_lap_pairs())
 
 
 # ------------------------------------------------------------------ the survey
@@ -455,13 +581,17 @@ SURVEY = [
      "none: the sweep is the only whole-core run at 1.08/1.32 V over all process and temperature corners"),
     ("core_current", "A", "rival_a_resim.csv (tt, ss pre; post); CI whole core (ff pre)",
      "core_sweep.csv charge over whole strobe periods: tt (resim, here), ff (the CI figure, "
-     "tests/test_rival_a.py; resim, here); post: none"),
+     "tests/test_rival_a.py; resim, here); post: none: the CI ff post run is the resim's own deck (a repeat), "
+     "and the ring benches in the kpex core hold the other ring's node with a 0 V source against its driver "
+     "(their i_slow post, 42 uA at tt against 0.83 uA pre, is that contention, not a ring current)"),
     ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); rival_b-resim split windows "
      "(post)", "core_sweep.csv: tt (tests/test_rival_b.py, here), ff (the CI figure, tests/test_rival_b.py; the "
      "long form, here); the post figures' bench (rival_b-resim) against the sweep on the pre-layout netlist: "
      "here (it read 6-7 % low until its windows held CLK in their state: found by this pair)"),
     ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
-     "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post: none"),
+     "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post ss: the CI post race's supply current while "
+     "racing (20 ps gear, its own extraction) x the long form's racing time (tests/test_rival_c_postlayout.py); "
+     "post tt, ff: the same with a CI race of its own (test_post_second_measurements)"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
      "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
      "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss: the long form "
@@ -471,7 +601,9 @@ SURVEY = [
      "rival_b_postlayout.json (tt, ss, here); the CI ss figure vs the resim CLK edges "
      "(tests/test_rival_b_postlayout.py)"),
     ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a measured rate)",
-     "none for the rate; what is measured, the collapse in time, is the count pair"),
+     "the lap the fit reads (median n0 lap) against the racing time over the count (rival_c_lap): tt, ss pre "
+     "(tests/test_rival_c.py), tt, ss post long form (here), tt, ss, ff post CI races "
+     "(tests/test_rival_c_postlayout.py)"),
     ("min_entropy", "A", "CI noisy rings + sampler duty (ss pre); CI short form in the kpex core (ss post)",
      "worst-phase conditional on the generator's white-only stream: ss pre CI figure (tests/test_rival_a.py), "
      "ss post CI figure (tests/test_rival_a_postlayout.py), tt/ss pre and post committed tables (here)"),
@@ -480,14 +612,18 @@ SURVEY = [
      "tt/ss committed table (here); bits.md: MCV of 1e6 bits (the marginal, an upper bound)"),
     ("min_entropy", "C", "hmin_C of the CI races (ss pre, ss post)",
      "the kept LSB's share on the generator's white-only stream of the committed table (tt, ss, here); the CI "
-     "races' figure: none"),
+     "races' figure (hmin_C of their count, drift, sigma_stage) against the same share on the stream of those "
+     "figures: ss pre (tests/test_rival_c.py), ss post (tests/test_rival_c_postlayout.py)"),
     ("vn_bias", "A B C", "bitgen 1e6 bits after vN (tests/test_vn_bias.py, tests/test_rival_b.py)",
      "raw pair counts of the same bits (here); raw P(1) by formula (A duty, B p1_B of the taps) vs the stream's "
      "ones (here; bits.md printed the B pair)"),
     ("area", "A B C", "layout boundary (tests/test_core_layouts.py)",
      "LEF SIZE (tests/test_views.py asserted it; here a recorded gate with slips)"),
     ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
-     "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post: none"),
+     "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post ss: the "
+     "CI post race's flops against the tapb edges of the same waveform (tests/test_rival_c_postlayout.py); "
+     "post tt, ff: the same on a CI race of its own (test_post_second_measurements; the long form wrote no "
+     "tap-edge count)"),
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
      "none (the ring benches' start-up in reports/ring_benches.md are rings, not cores)"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),

@@ -12,7 +12,7 @@ import pytest
 
 from shiver import crosscheck as cc, spec, unmet
 
-ROWS = ("area", "bit_rate", "core_current", "rival_c_count_window", "min_entropy", "vn_bias", "p1")
+ROWS = ("area", "bit_rate", "core_current", "rival_c_count_window", "min_entropy", "vn_bias", "p1", "rival_c_lap")
 
 # slips that move the figure by less than the row's tolerance (below what the
 # second method resolves; each is checked to be that small): B's phase curve
@@ -37,11 +37,14 @@ def test_agree_just_past_its_tolerance_fails():
     assert cc.agree(0.9, 0.92, abs_tol=0.02 + 1e-12) and not cc.agree(0.9, 0.9201, abs_tol=0.02)
     assert not cc.agree(math.nan, 1.0, 1.0) and not cc.agree(1.0, math.inf, 1.0)
     assert cc.agree(2.0, 1.0, rel_tol=0.5) and not cc.agree(2.0, 1.0, rel_tol=0.49)
+    lap = cc.TOL["rival_c_lap"][:2]         # C's lap pairs: 3 % of the larger
+    assert cc.agree(1.0, 1.03, *lap) and not cc.agree(1.0, 1.032, *lap)
 
 
 def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
     """Each rival's checked rows (C's bit rate is the design period T_RUN: its
-    measured part, the collapse, is the count pair) at tt and the binding corner."""
+    measured part, the lap its 256-lap fit reads, is the rival_c_lap pair) at tt
+    and the binding corner."""
     have = {(p.block, p.row, p.corner) for p in pairs}
     bind = {"bit_rate": "ss", "core_current": "ff", "min_entropy": "ss", "rival_c_count_window": "ss"}
     vn_worst = {"A": "ss", "B": "ff", "C": "ff"}
@@ -53,6 +56,8 @@ def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
             for pvt in ("tt", bind.get(row) or vn_worst[b]):
                 c = {"tt": cc.TT, "ss": cc.SS, "ff": cc.FF}[pvt]
                 assert (b, row, c) in have, (b, row, c)
+    for c in (cc.TT, cc.SS):    # C's bit rate: the lap its T_RUN fit reads, post-layout (where the fit binds)
+        assert ("C", "rival_c_lap", c + " post-layout") in have
     rows = {r for r, *_ in cc.SURVEY}
     assert {r for r, v in spec.load().items() if v["kind"] != "report"} <= rows
 

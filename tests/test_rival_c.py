@@ -119,6 +119,13 @@ def noisy(corner, k, scale=1.0, tag=""):
                                        counter=False, inv=inv, nt=nt, scale=scale, seed=k))
 
 
+def _caught(pairs):
+    """Every planted slip of a second-measurement pair fails its comparison."""
+    for x in pairs:
+        miss = [k for k, v in x.caught().items() if not v]
+        assert x.slips and not miss, (x.row, x.corner, miss)
+
+
 def _hold_all(recs):
     recs = recs + cc.seconds(recs)        # count (tt, ss) and current (tt, ff) against a second measurement
     bad = unmet.misses(recs)
@@ -134,6 +141,10 @@ def test_count_window_and_bit_rate(corner):
     k = r.count + 256 * r.ovf
     cn = spice.corner_name(corner)
     fits = rc.timeout_fits(r.t_lap)
+    if corner in (spice.TT, SLOW):          # the lap the fit reads, against the racing time / count
+        xs = [cc.c_pre_lap_pair(r, corner, SRC + " (noiseless)")]
+        _caught(xs)
+        _hold_all([cc.record(x) for x in xs])
     _hold_all([
         figures.record("C", "rival_c_count_window", cn, k, SRC + " (noiseless)",
                        passed=False if r.ovf else None),
@@ -199,9 +210,15 @@ def test_min_entropy_slowest_corner():
     print(f"sigma_stage {sig * 1e15:.1f} fs, H_min {h:.4f} (at 0.8 sigma {h08:.4f}), counts "
           f"{[r.count for r in races]}, keys {keys}")
     assert 0.05e-12 < sig < 2e-12, sig
-    figures.hold("C", "min_entropy", "slowest " + spice.corner_name(SLOW), h,
-                 f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} seeded noisy races "
-                 f"(keys {keys}), mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
+    src = (f"{SRC}: model, sigma_stage {sig * 1e15:.0f} fs from {NOISY_RUNS} seeded noisy races "
+           f"(keys {keys}), mean {m:.0f}, sd {jitter.collapse_sd(m, lam):.2f}")
+    figures.hold("C", "min_entropy", "slowest " + spice.corner_name(SLOW), h, src)
+    cl = clean(SLOW)    # second measurement: the generator's stream of the same figures
+    x = cc.hmin_c_second(spice.corner_name(SLOW), h, cl.count + 256 * cl.ovf, rc.drift_fit(cl)[1], sig, cl.t_lap,
+                         rc.DESIGN.n_stages, "hmin_C of " + src, scope="ss pre CI races")
+    print(x.a, x.b, x.dev_text())
+    _caught([x])
+    _hold_all([cc.record(x)])
 
 
 def test_seeded_race_reproducible():

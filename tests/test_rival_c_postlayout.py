@@ -32,6 +32,12 @@ in 165 laps: 20 ps gear is the coarsest that holds); the CI ss count must stay w
 * the amplitude-0 race (race 0's deck at scale 0, FLOOR_LAPS = 8 laps): the solver's
   own lap jitter on this coarse-step bench, held below 10 % of the noisy kappa^2
   (measured 0.5 % over 20 laps).
+Second measurements (shiver/crosscheck.py c_race_pairs, gates `C xcheck_<row>`): on the ss race
+and on one race each at tt and ff (`test_post_second_measurements`, ~7.8k / 8.1k accepted steps,
+~66 s each on one core) the flops' count against the tapb edges of the same waveform, the median
+lap (what the bit rate's T_RUN fit reads) against the racing time over the count, and the long
+form's core current against the race's current while racing x the long form's racing time; at ss
+also the model H_min against the generator's stream of the same figures (hmin_c_second).
 Every race is max-step bound here (~1 accepted step per 20 ps): the cost is laps.
 A noiseless count is never entropy.
 """
@@ -40,7 +46,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from shiver import figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
+from shiver import crosscheck as cc, figures, jitter, noise, paths, rival_c as rc, signoff, spec, spice, unmet
 
 CAP = 165                       # laps simulated (> the window's hi, 160)
 LAP = {"mos_tt": 1.95e-9, "mos_ss": 3.2e-9, "mos_ff": 1.35e-9}   # post-layout lap, upper guess
@@ -140,7 +146,44 @@ def test_post_slowest_corner(full):
                            f"tests/test_rival_c_postlayout.py: (floor sigma_stage {fsig * 1e15:.2f} fs / noisy "
                            f"{sig * 1e15:.0f} fs)^2, amplitude-0 race (key {rc.race_key(c, 0, post=True)})",
                            scope=f"solver floor {cn} post", passed=share < 0.1, limit="< 0.1 of kappa^2")]
-    bad += unmet.misses(recs)
+    # second measurements (shiver/crosscheck.py): the tapb edges of this waveform, the racing time,
+    # the current while racing, the generator's stream of these figures; every planted slip fails
+    taps = cc.tap_edges(paths.WORK / f"ci_rc_post_ci_{cn}" / "race.dat", c[1])
+    xs = cc.c_race_pairs(cl, taps, c, f"tests/test_rival_c_postlayout.py ss race ({CI_TMAX * 1e12:.0f} ps "
+                         f"{CI_METHOD})") + [cc.hmin_c_second(f"{cn} post-layout", h, k, d, sig, cl.t_lap, S,
+                                                              "hmin_C of " + src, scope="ss post CI races")]
+    bad += unmet.misses(recs + [_second(x) for x in xs])
+    assert not bad, "\n".join(bad)
+
+
+def _second(x) -> dict:
+    """Record a second-measurement pair as its gate; every planted slip must fail it."""
+    rec = cc.record(x)
+    miss = [n for n, v in x.caught().items() if not v]
+    print(rec["key"], rec["measured"], "PASS" if rec["passed"] else "FAIL", "slips not caught:", miss)
+    assert x.slips and not miss, (x.row, miss)
+    return rec
+
+
+@pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=spice.corner_name)
+def test_post_second_measurements(full, corner):
+    """tt and ff (the current row's binding corner) post-layout: one noiseless
+    race of the CI form (20 ps gear, CAP laps) whose figures are only second
+    measurements of the long form's (the datasheet's): the flops' count
+    against the tapb edges of the same waveform, the median lap against the
+    racing time over the count, the current while racing x the long form's
+    racing time against the long form's core current (shiver/crosscheck.py
+    c_race_pairs).  ~7k accepted steps each (ss: 8.6k)."""
+    cn = spice.corner_name(corner)
+    name = f"ci_rc_post_x_{cn}"
+    t_stop = 0.5e-9 + CAP * LAP[corner[0]]
+    r = rc.race(corner, name=name, t_stop=t_stop, tstep=CI_TMAX, counter=True, core=full, method=CI_METHOD)
+    assert rc.collapsed(r, t_stop), f"{cn}: the CI post-layout race does not collapse in {CAP} laps"
+    print(f"{cn}: count {r.count}, lap {r.t_lap * 1e12:.0f} ps, accepted steps {steps(name)}")
+    taps = cc.tap_edges(paths.WORK / name / "race.dat", corner[1])
+    recs = [_second(x) for x in cc.c_race_pairs(r, taps, corner, f"tests/test_rival_c_postlayout.py {cn[4:6]} "
+                                                f"race ({CI_TMAX * 1e12:.0f} ps {CI_METHOD})")]
+    bad = unmet.misses(recs)
     assert not bad, "\n".join(bad)
 
 
