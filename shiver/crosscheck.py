@@ -57,12 +57,12 @@ TOL = {
                      "against a second bench (A: the rival_a-resim deck, 20 ps; B: split ring benches + flops; C: "
                      "the counter race, 5 ps): measured within 1.1 % at tt and ff; C post-layout: the long form's "
                      "charge per T_RUN against a CI post race's (20 ps gear) current while racing x the long "
-                     "form's racing time: within 1.2 % at tt, ss, ff; 3 % is well below the smallest slip (tt for "
+                     "form's racing time: within 1.2 % at tt, ss (and ff, measured once); 3 % is well below the smallest slip (tt for "
                      "ff: x0.58 A, x0.58 B, x0.67 C pre, x0.61 C post)"),
     "rival_c_count_window": (0.0, 1.0, "an integer count: the counter flops (whole core) against the counter's "
                              "clock edges at tapb (ring-only race); the flops' load moves the lap time and the count "
                              "by at most one (measured 0-1); post-layout: the flops against the tapb edges of the "
-                             "same waveform (measured 0 at tt, ss, ff); the smallest slip (ss 50 for tt 71 post) "
+                             "same waveform (measured 0 at tt, ss and a one-off ff); the smallest slip (ss 50 for tt 71 post) "
                              "is 21 counts"),
     "min_entropy": (0.0, 0.02, "model hmin (Gaussian white jitter integrated over the pattern, worst phase) "
                     "against the same worst-case conditional counted on the generator's white-only stream "
@@ -86,7 +86,7 @@ TOL = {
                     "- EN) / count from the flops or tapb edges): the collapse falls within about one lap of "
                     "count x lap, <= 1/40 at the window's low end; measured within 1.9 % (pre CI races tt "
                     "+0.85 %, ss +1.81 %; post long form tt +0.87 %, ss -0.03 %; CI post races tt +0.98 %, ss "
-                    "+1.40 %, ff +0.68 %); 3 % fails both "
+                    "+1.40 %; a one-off ff post race +0.68 %); 3 % fails both "
                     "edges of n0 (/2), the pre-layout lap for the post (x0.65), tt for ss (x0.61)"),
 }
 
@@ -591,7 +591,8 @@ SURVEY = [
     ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post ss: the CI post race's supply current while "
      "racing (20 ps gear, its own extraction) x the long form's racing time (tests/test_rival_c_postlayout.py); "
-     "post tt, ff: the same with a CI race of its own (test_post_second_measurements)"),
+     "post tt: the same with a CI race of its own (test_post_second_measurements); post ff: none in CI (a "
+     "second race, ~8k steps, would pass this item's CI budget; measured once: -0.08 %)"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
      "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
      "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss: the long form "
@@ -602,7 +603,7 @@ SURVEY = [
      "(tests/test_rival_b_postlayout.py)"),
     ("bit_rate", "C", "n_lsb / T_RUN when the 256-lap timeout fits T_RUN (a design period, not a measured rate)",
      "the lap the fit reads (median n0 lap) against the racing time over the count (rival_c_lap): tt, ss pre "
-     "(tests/test_rival_c.py), tt, ss post long form (here), tt, ss, ff post CI races "
+     "(tests/test_rival_c.py), tt, ss post long form (here), tt, ss post CI races "
      "(tests/test_rival_c_postlayout.py)"),
     ("min_entropy", "A", "CI noisy rings + sampler duty (ss pre); CI short form in the kpex core (ss post)",
      "worst-phase conditional on the generator's white-only stream: ss pre CI figure (tests/test_rival_a.py), "
@@ -622,7 +623,7 @@ SURVEY = [
     ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
      "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post ss: the "
      "CI post race's flops against the tapb edges of the same waveform (tests/test_rival_c_postlayout.py); "
-     "post tt, ff: the same on a CI race of its own (test_post_second_measurements; the long form wrote no "
+     "post tt: the same on a CI race of its own (test_post_second_measurements; the long form wrote no "
      "tap-edge count)"),
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
      "none (the ring benches' start-up in reports/ring_benches.md are rings, not cores)"),

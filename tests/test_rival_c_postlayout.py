@@ -33,8 +33,8 @@ in 165 laps: 20 ps gear is the coarsest that holds); the CI ss count must stay w
   own lap jitter on this coarse-step bench, held below 10 % of the noisy kappa^2
   (measured 0.5 % over 20 laps).
 Second measurements (shiver/crosscheck.py c_race_pairs, gates `C xcheck_<row>`): on the ss race
-and on one race each at tt and ff (`test_post_second_measurements`, ~7.8k / 8.1k accepted steps,
-~66 s each on one core) the flops' count against the tapb edges of the same waveform, the median
+and on one race at tt (`test_post_second_measurements`, 7.8k accepted steps, 66-101 s on one
+core) the flops' count against the tapb edges of the same waveform, the median
 lap (what the bit rate's T_RUN fit reads) against the racing time over the count, and the long
 form's core current against the race's current while racing x the long form's racing time; at ss
 also the model H_min against the generator's stream of the same figures (hmin_c_second).
@@ -165,15 +165,17 @@ def _second(x) -> dict:
     return rec
 
 
-@pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=spice.corner_name)
+# tt only: a race at ff too (8.1k steps, the same again) would pass the CI budget of this item
+# (measured once: count 105 vs 105 tapb edges, lap +0.68 %, current -0.08 % against the long form)
+@pytest.mark.parametrize("corner", [spice.TT], ids=spice.corner_name)
 def test_post_second_measurements(full, corner):
-    """tt and ff (the current row's binding corner) post-layout: one noiseless
-    race of the CI form (20 ps gear, CAP laps) whose figures are only second
-    measurements of the long form's (the datasheet's): the flops' count
-    against the tapb edges of the same waveform, the median lap against the
-    racing time over the count, the current while racing x the long form's
-    racing time against the long form's core current (shiver/crosscheck.py
-    c_race_pairs).  ~7k accepted steps each (ss: 8.6k)."""
+    """tt post-layout: one noiseless race of the CI form (20 ps gear, CAP laps)
+    whose figures are only second measurements of the long form's (the
+    datasheet's): the flops' count against the tapb edges of the same
+    waveform, the median lap against the racing time over the count, the
+    current while racing x the long form's racing time against the long
+    form's core current (shiver/crosscheck.py c_race_pairs).  7.8k accepted
+    steps (ss: 8.6k)."""
     cn = spice.corner_name(corner)
     name = f"ci_rc_post_x_{cn}"
     t_stop = 0.5e-9 + CAP * LAP[corner[0]]
