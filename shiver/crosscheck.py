@@ -592,7 +592,7 @@ SURVEY = [
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post ss: the CI post race's supply current while "
      "racing (20 ps gear, its own extraction) x the long form's racing time (tests/test_rival_c_postlayout.py); "
      "post tt: the same with a CI race of its own (test_post_second_measurements); post ff: none in CI (a "
-     "second race, ~8k steps, would pass this item's CI budget; measured once: -0.08 %)"),
+     "second race, ~8k steps, would exceed this item's CI budget; measured once: -0.08 %)"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
      "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
      "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss: the long form "

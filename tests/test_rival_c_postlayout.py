@@ -165,7 +165,7 @@ def _second(x) -> dict:
     return rec
 
 
-# tt only: a race at ff too (8.1k steps, the same again) would pass the CI budget of this item
+# tt only: a race at ff too (8.1k steps, the same again) would exceed the CI budget of this item
 # (measured once: count 105 vs 105 tapb edges, lap +0.68 %, current -0.08 % against the long form)
 @pytest.mark.parametrize("corner", [spice.TT], ids=spice.corner_name)
 def test_post_second_measurements(full, corner):
