@@ -66,11 +66,12 @@ it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
 clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: two clean clones of
-523123a run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 0,1` and
-`2,3`): 347 passed in both, 24.4 and 23.7 min wall (0.41 and 0.40 of the 60 min budget), 44.8 and
-43.7 user CPU-min; both printed the same measured figures (every noisy bench is seeded).  The
-heaviest tests are A's post-layout min-entropy at ss, C's counter race and C's post-layout race
-(about 170-190 s each on one core in those runs, C's post-layout race plus 127 s of extraction in its setup).  `.ci/run` also fails when the run leaves a committed file
+6cd2cba run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 2,3` and
+`4,5`): 396 passed in both, 23.0 and 22.9 min wall (0.38 of the 60 min budget), 42.6 and 42.3 user
+CPU-min; the two printed byte-identical tables of measured figures (every noisy bench is seeded,
+kpex runs one thread).  The heaviest tests are A's post-layout min-entropy at ss, C's post-layout
+race and C's counter race (about 150-220 s each on one core; C's post-layout tests also wait
+~110 s for the extraction in their setup).  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread
 (`shiver/spice.py` adds `set num_threads=1` to the kit's .spiceinit).
 
