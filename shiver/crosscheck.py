@@ -723,8 +723,7 @@ SURVEY = [
     ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post ss: the CI post race's supply current while "
      "racing (20 ps gear, its own extraction) x the long form's racing time (tests/test_rival_c_postlayout.py); "
-     "post tt: the same with a CI race of its own (test_post_second_measurements); post ff: none in CI (a "
-     "second race, ~8k steps, would exceed this item's CI budget; measured once: -0.08 %)"),
+     "post tt and ff: the same with a CI race of its own (test_post_second_measurements)"),
     ("bit_rate", "A", "CI slow-ring bench (pre); rival_a_resim.csv (tt, ff post); CI ring in the kpex core (ss "
      "post)", "strobe count of the whole core, core_sweep.csv: tt, ss (the CI figure, tests/test_rival_a.py; the "
      "noisy long form, here); post: resim CLKO edges vs the ring benches in the kpex core (tt, ss: the long form "
@@ -755,8 +754,8 @@ SURVEY = [
     ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
      "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post ss: the "
      "CI post race's flops against the tapb edges of the same waveform (tests/test_rival_c_postlayout.py); "
-     "post tt: the same on a CI race of its own (test_post_second_measurements; the long form wrote no "
-     "tap-edge count)"),
+     "post tt and ff: the same on a CI race of its own (test_post_second_measurements; the long form wrote "
+     "no tap-edge count)"),
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
      "tt, ss, ff: C EN -> collapse against the counter race's count x lap (here; CI's ring-only races, "
      "tests/test_rival_c.py); A EN -> first CLKO rise in strobe periods against the rival_a-resim deck (here; CI's "

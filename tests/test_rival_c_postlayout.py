@@ -165,17 +165,16 @@ def _second(x) -> dict:
     return rec
 
 
-# tt only: a race at ff too (8.1k steps, the same again) would exceed the CI budget of this item
-# (measured once: count 105 vs 105 tapb edges, lap +0.68 %, current -0.08 % against the long form)
-@pytest.mark.parametrize("corner", [spice.TT], ids=spice.corner_name)
+# tt and ff, where core_current binds (ss: the CI noisy races above hold the count and lap there)
+@pytest.mark.parametrize("corner", [spice.TT, spice.FAST], ids=spice.corner_name)
 def test_post_second_measurements(full, corner):
-    """tt post-layout: one noiseless race of the CI form (20 ps gear, CAP laps)
+    """Post-layout at tt and ff: one noiseless race of the CI form (20 ps gear, CAP laps)
     whose figures are only second measurements of the long form's (the
     datasheet's): the flops' count against the tapb edges of the same
     waveform, the median lap against the racing time over the count, the
     current while racing x the long form's racing time against the long
     form's core current (shiver/crosscheck.py c_race_pairs).  7.8k accepted
-    steps (ss: 8.6k)."""
+    steps at tt, 8.1k at ff."""
     cn = spice.corner_name(corner)
     name = f"ci_rc_post_x_{cn}"
     t_stop = 0.5e-9 + CAP * LAP[corner[0]]
