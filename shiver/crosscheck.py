@@ -57,8 +57,12 @@ TOL = {
                      "against a second bench (A: the rival_a-resim deck, 20 ps; B: split ring benches + flops; C: "
                      "the counter race, 5 ps): measured within 1.1 % at tt and ff; C post-layout: the long form's "
                      "charge per T_RUN against a CI post race's (20 ps gear) current while racing x the long "
-                     "form's racing time: within 1.2 % at tt, ss (and ff, measured once); 3 % is well below the smallest slip (tt for "
-                     "ff: x0.58 A, x0.58 B, x0.67 C pre, x0.61 C post)"),
+                     "form's racing time: within 1.2 % at tt, ss (and ff, measured once); A post-layout: the rival_a-resim "
+                     "figure against the sweep's deck on CI's extraction (supply ramp and EN, the steady strobe period "
+                     "after the start-up one, 20 ps): +0.02 % tt, +0.06 % ff (at 10 ps the ff bench moved +0.04 %, "
+                     "measured once); 3 % is well below the smallest slip (tt for ff: x0.58 A, x0.58 B, x0.67 C pre, "
+                     "x0.61 C post, x0.56 A post); the pre-layout figure for the post is not one (A: 0.9 % at ff, "
+                     "1.2 % at tt: the layout moves A's current by less than the tolerance)"),
     "rival_c_count_window": (0.0, 1.0, "an integer count: the counter flops (whole core) against the counter's "
                              "clock edges at tapb (ring-only race); the flops' load moves the lap time and the count "
                              "by at most one (measured 0-1); post-layout: the flops against the tapb edges of the "
@@ -327,6 +331,23 @@ def current_pairs() -> list[Pair]:
                             SWEEP + ": charge over whole periods", slips=slips,
                             scope=f"{c[4:6]} pre resim-bench" if " " in x else ""))
     return out
+
+
+A_RESIM_POST = "reports/rival_a_resim.csv post (make rival_a-resim: whole kpex core from the DC state of EN low, 20 ps)"
+
+
+def a_post_current_pair(corner, i: float, src: str) -> Pair:
+    """A's post-layout core current at a corner: the committed rival_a-resim
+    figure (the datasheet's; CI's ff post run repeats its deck) against i, a
+    second bench on the same extracted core (blocks/rival_a/layout.py
+    post_current: the sweep's supply ramp and EN, one whole strobe period
+    after the start-up one).  Slips: x2, /2, each other corner's resim figure."""
+    res = _csv("rival_a_resim.csv")
+    v = {c: float(res[c + " post"]["i_avg"]) for c in (TT, SS, FF)}
+    cn = spice.corner_name(corner)
+    a = v[cn]
+    return Pair("A", "core_current", cn + " post-layout", a, A_RESIM_POST, i, src,
+                slips={"x2": 2 * a, "/2": a / 2, **{f"{o[4:6]} for {cn[4:6]}": v[o] for o in v if o != cn}})
 
 
 # ------------------------------------------------------------------ C's count
@@ -713,9 +734,12 @@ SURVEY = [
      "23 corners: none"),
     ("core_current", "A", "rival_a_resim.csv (tt, ss pre; post); CI whole core (ff pre)",
      "core_sweep.csv charge over whole strobe periods: tt (resim, here), ff (the CI figure, "
-     "tests/test_rival_a.py; resim, here); post: none: the CI ff post run is the resim's own deck (a repeat), "
-     "and the ring benches in the kpex core hold the other ring's node with a 0 V source against its driver "
-     "(their i_slow post, 42 uA at tt against 0.83 uA pre, is that contention, not a ring current)"),
+     "tests/test_rival_a.py; resim, here); post tt, ff: the sweep's deck (supply ramp and EN, 20 ps) on CI's "
+     "extraction, charge over the strobe period after the start-up one, against the resim's start from the DC "
+     "state, first to last CLKO rise (tests/test_rival_a_postlayout.py test_post_current_second_measurement); "
+     "not the CI ff post run (the resim's own deck, a repeat) nor the ring benches in the kpex core (they hold "
+     "the other ring's node with a 0 V source against its driver: their i_slow post, 42 uA at tt against "
+     "0.83 uA pre, is that contention, not a ring current)"),
     ("core_current", "B", "rival_b.md split benches (tt, ss); CI split benches (ff); rival_b-resim split windows "
      "(post)", "core_sweep.csv: tt (tests/test_rival_b.py, here), ff (the CI figure, tests/test_rival_b.py; the "
      "long form, here); the post figures' bench (rival_b-resim) against the sweep on the pre-layout netlist: "

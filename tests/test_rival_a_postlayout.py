@@ -8,6 +8,9 @@ under a file lock), then:
 * tt, ss and ff pre- and post-layout current and bit rate from the committed
   `make rival_a-resim` (reports/rival_a_resim.csv: the ss whole core is too
   long for CI, tt is covered there too);
+* a second measurement of the post-layout current at tt and ff (the resim
+  figure against the sweep's deck on this extraction, gate
+  `A xcheck_core_current <corner> post-layout`, shiver/crosscheck.py);
 * the post-layout min-entropy at the slowest corner (ss 1.08 V 125 C): the
   pre-layout entropy flow of shiver.rival_a (noisy ring benches with seeded
   noise sized from .noise, key rival_a|<ring>|post|mos_ss_1.08V_125C|run0,
@@ -93,6 +96,30 @@ def test_committed_resim():
         assert pre["n_clk"] >= 2 and po["n_clk"] >= 2, n
         bad += _rows_ok(n, pre, src, "pre-layout") + _rows_ok(n, po, src)
     assert not bad, bad
+
+
+@pytest.mark.parametrize("name", ["tt", "ff"])
+def test_post_current_second_measurement(post_net, name):
+    """A's post-layout core current at tt and ff (the row binds at ff): the
+    committed resim figure (the datasheet's) against a second bench on this
+    run's extraction (layout.post_current: the sweep's supply ramp and EN,
+    one whole strobe period after the start-up one, interpolated charge
+    between CLKO rises; ~37k steps at ff, ~60k at tt), recorded as the gate
+    'A xcheck_core_current <corner> post-layout'.  Every planted slip (x2,
+    /2, another corner's figure) and a figure just past the tolerance fail."""
+    from shiver import spice
+    c = {"tt": spice.TT, "ff": spice.FAST}[name]
+    x = L.post_current(c, post_net)
+    print(f"{name}: {x['i_avg'] * 1e6:.4f} uA over {x['periods']} strobe period(s), {x['steps']} steps, "
+          f"CLKO rises {x['t_rise']}")
+    p = cc.a_post_current_pair(c, x["i_avg"], SRC + f" kpex 2.5D, corebench deck (supply ramp, EN), 20 ps: "
+                               "charge over the strobe period after the start-up one")
+    rec = cc.record(p)
+    print(rec["key"], rec["measured"], rec["limit"], "slips caught:", p.caught())
+    assert p.slips and all(p.caught().values()), p.caught()
+    rel = p.tol[0]
+    assert cc.agree(p.b * (1 + 0.999 * rel), p.b, *p.tol) and not cc.agree(p.b / (1 - rel) * (1 + 1e-6), p.b, *p.tol)
+    unmet.hold(rec)
 
 
 def _se(n_edges):
