@@ -137,10 +137,11 @@ class Pair:
     b_src: str
     slips: dict = field(default_factory=dict)   # name -> the wrong figure a slip would have put for a
     scope: str = ""     # the gate's scope when the corner's 'pvt stage' is taken by another pair
+    tol_key: str = ""   # the TOL row when not '<row> <block>' or '<row>'
 
     @property
     def tol(self):
-        return TOL.get(f"{self.row} {self.block}", TOL.get(self.row))[:2]
+        return (TOL[self.tol_key] if self.tol_key else TOL.get(f"{self.row} {self.block}", TOL.get(self.row)))[:2]
 
     def ok(self) -> bool:
         return agree(self.a, self.b, *self.tol)
@@ -681,6 +682,32 @@ def start_up_pairs() -> list[Pair]:
     return out
 
 
+def own_deck_start_up_pairs(path=None) -> list[Pair]:
+    """A's and B's start_up at tt and the binding corner (ss 1.08 V 125 C): the
+    sweep's time to the first strobe rise (B: VDD at 50 % -> first CLK rise; A:
+    EN -> first CLKO rise) against the same quantity of a deck of their own on
+    the sweep's start convention (shiver.startup: no supply step, 10 ps, cut by
+    count; nan where the strobe did not rise twice).  Slips: x2, /2, the other
+    edge (the deck's first strobe fall), the running ring's first strobe (the
+    first rise after a fall) for the first rise, the 2.5-period allowance for
+    the time, the other corner's figure."""
+    from . import startup
+    d, out, name = startup.read_csv(path or startup.CSV), [], {TT: "tt", SS: "ss"}
+    for x in "AB":
+        sw, st, ref = _sweep(x), startup.STROBE[x], "EN" if x == "A" else "VDD 50 %"
+        src = f"reports/start_second.csv (make start-second: own deck, 10 ps): {ref} -> first {st} rise"
+        for c, o in ((TT, SS), (SS, TT)):
+            a, r = sw[c].t_start, d[x, c]
+            out.append(Pair(x, "start_up", c, a, SWEEP + f": {ref} -> first {st} rise",
+                            r["t_start"] if r["started"] else math.nan, src,
+                            slips={"x2": 2 * a, "/2": a / 2, f"the other edge (first {st} fall)": r["t_fall"],
+                                   "the ring's first strobe (rise after a fall)": r["t_ring"],
+                                   "the allowance (2.5 strobe periods)": 2.5 / sw[c].bit_rate,
+                                   f"{name[o]} for {name[c]}": sw[o].t_start, "did not start (nan)": math.nan},
+                            scope=f"{name[c]} pre own deck" if x == "A" else "", tol_key="start_up own deck"))
+    return out
+
+
 def live_seconds(block: str, corner: str, src: str, f: float | None = None,
                  t_start: float | None = None) -> list[dict]:
     """A CI bench's own whole-core figures at a corner of the sweep as the
@@ -698,7 +725,7 @@ def live_seconds(block: str, corner: str, src: str, f: float | None = None,
 
 def all_pairs() -> list[Pair]:
     return (area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
-            + supply_pairs() + start_up_pairs() + c_lap_pairs())
+            + supply_pairs() + start_up_pairs() + own_deck_start_up_pairs() + c_lap_pairs())
 
 
 # ------------------------------------------------------------------ the survey
