@@ -109,7 +109,17 @@ TOL.update({
                    "comes at 0.13-0.14 periods: the held state settling (a 20 ps probe of the sweep's deck at tt: "
                    "at EN s0, s1, s2 sit at 0.40, 0.50, 0.42 V; CLKO rises at ~55 ns as s2 settles high). Both within "
                    "the spec's 2.5 periods; the pair catches 'did not start', "
-                   "the 2.5-period allowance reported for the time and a time in fast-ring periods, not x2"),
+                   "the 2.5-period allowance reported for the time and a time in fast-ring periods, not x2 "
+                   "(the own-deck pair, 'start_up own deck', does)"),
+    "start_up own deck": (0.05, 0.0, "A, B: the sweep's time to the first strobe rise (B: VDD 50 % -> CLK, "
+                          "which follows the supply up while the held slow ring sits low, 0.34-0.41 ns; A: EN -> "
+                          "CLKO as the held slow ring settles, 54-101 ns) against the same quantity, on the same "
+                          "start convention, of a deck of their own (shiver.startup: no supply step, 10 ps max "
+                          "step against the sweep's 20 ps (B) and 5 ps (A), the start point read from the "
+                          "source's waveform): measured within 0.2 % (B tt +0.11 %, ss +0.11 %; A tt -0.05 %, ss "
+                          "A_SS); 5 % fails x2, /2, the other corner's figure (B tt/ss 16.6 %, A 46 %), the other "
+                          "edge (the first fall: B 298-527 ns, A 181-AFALL ns), the running ring's first strobe "
+                          "(0.87-1.08 periods) and the 2.5-period allowance"),
 })
 
 # slips that cannot move a row's figure (checked to be so in the tests), with the reason
@@ -656,8 +666,8 @@ def start_up_pairs() -> list[Pair]:
     """start_up at tt and the two extreme corners.  C: EN to the collapse (the
     bit) of the sweep against the counter race's count x lap.  A: EN to the
     first CLKO rise in strobe periods, the sweep against the rival_a-resim deck
-    (deck-dependent within one period: TOL['start_up A']).  B: none (its
-    benches start from an .ic kick, not from the supply)."""
+    (deck-dependent within one period: TOL['start_up A']).  A and B on the
+    sweep's own start convention: own_deck_start_up_pairs."""
     from . import rival_c as rc
     out, sw = [], _sweep("C")
     cn, lap = rc.committed_counter(), _c_counter_lap()
@@ -787,8 +797,10 @@ SURVEY = [
     ("start_up", "A B C", "core_sweep.csv: started, first bit in time, f rising with VDD at 27 corners",
      "tt, ss, ff: C EN -> collapse against the counter race's count x lap (here; CI's ring-only races, "
      "tests/test_rival_c.py); A EN -> first CLKO rise in strobe periods against the rival_a-resim deck (here; CI's "
-     "ff whole core), deck-dependent within one period; B: none (its benches start from an .ic kick); f rising "
-     "with VDD: the supply pairs' slips"),
+     "ff whole core), deck-dependent within one period; tt, ss: A and B, the time to the first strobe rise against "
+     "a deck of their own on the sweep's start convention (start_second.csv, make start-second; here): it checks "
+     "the measurement, and its first rise after a fall is the running ring's first strobe (B 0.87-0.89, A 1.08 "
+     "strobe periods), within the spec's 2.5 too; f rising with VDD: the supply pairs' slips"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
     ("mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
     ("record128", "A B C", "128-bit transistor records vs the generator", "it is itself a cross-check of the generator"),

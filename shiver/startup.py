@@ -35,11 +35,12 @@ STROBE = {"A": "CLKO", "B": "CLK"}
 FIELDS = ("core", "corner", "started", "t_start", "t_fall", "t_ring", "steps", "tmax")
 
 
-def deck(core: str, corner) -> str:
+def deck(core: str, corner, t_stop: float | None = None) -> str:
+    """The deck; t_stop: cut there instead (CI's short form: the first rise only)."""
     c, v, t = corner
     k = cb.CORES[core]
     t0 = cb.T_EN if k.en_pin else cb.TRISE
-    tstop = t0 + N_T[core] * k.t_strobe_tt * cb.guess_scale(corner)
+    tstop = t_stop or t0 + N_T[core] * k.t_strobe_tt * cb.guess_scale(corner)
     start = "v(EN)" if k.en_pin else "v(VDD)"
     return "\n".join([
         f"* rival {core} start-up, second deck (shiver.startup): {c} VDD={v} V T={t} C, noiseless",

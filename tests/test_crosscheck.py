@@ -46,7 +46,7 @@ def test_agree_just_past_its_tolerance_fails():
     assert cc.agree(1.0, 1.03, *lap) and not cc.agree(1.0, 1.032, *lap)
 
 
-@pytest.mark.parametrize("row", ["supply", "start_up", "start_up A"])
+@pytest.mark.parametrize("row", ["supply", "start_up", "start_up A", "start_up own deck"])
 def test_supply_start_up_tolerances_just_past_fail(row):
     rel, ab, _ = cc.TOL[row]
     x = 1.0
@@ -70,9 +70,9 @@ def test_every_datasheet_row_has_a_pair_at_tt_and_its_binding_corner(pairs):
             for pvt in ("tt", bind.get(row) or vn_worst[b]):
                 c = {"tt": cc.TT, "ss": cc.SS, "ff": cc.FF}[pvt]
                 assert (b, row, c) in have, (b, row, c)
-        for row in ("supply", "start_up"):            # tt and both ends of the supply range
+        for row in ("supply", "start_up"):            # tt and both ends of the supply range (B's start_up: tt, ss)
             for c in (cc.TT, cc.SS, cc.FF):
-                assert (b, row, c) in have or (row, b) == ("start_up", "B"), (b, row, c)
+                assert (b, row, c) in have or (row, b, c) == ("start_up", "B", cc.FF), (b, row, c)
     for c in (cc.TT, cc.SS):    # C's bit rate: the lap its T_RUN fit reads, post-layout (where the fit binds)
         assert ("C", "rival_c_lap", c + " post-layout") in have
     rows = {r for r, *_ in cc.SURVEY}
@@ -121,3 +121,32 @@ def test_invisible_slips_leave_the_figure(pairs):
 
 def test_report_is_current(pairs):
     assert cc.REPORT.read_text() == cc.report(pairs), "reports/crosscheck.md stale: python -m shiver.crosscheck"
+
+
+def test_own_deck_start_up_pairs_catch_x2(pairs):
+    """A's and B's start_up at tt and ss against a deck of their own on the
+    sweep's start convention (shiver.startup): x2, /2 and the other corner fail
+    there (A's resim pair cannot see x2, BELOW_RESOLUTION)."""
+    own = [p for p in pairs if p.tol_key == "start_up own deck"]
+    assert {(p.block, p.corner) for p in own} == {(x, c) for x in "AB" for c in (cc.TT, cc.SS)}
+    for p in own:
+        assert p.ok() and p.caught()["x2"] and p.caught()["/2"], (p.block, p.corner, p.a, p.b)
+
+
+def test_start_deck_analysis_on_a_planted_waveform():
+    """shiver.startup.analyse on a synthetic waveform: the strobe follows the
+    supply up (first rise), falls, then the ring's first strobe; a strobe that
+    only follows the supply did not start (nan time: its pair fails)."""
+    import numpy as np
+    from shiver import spice, startup
+    v = spice.TT[1]
+    t = np.linspace(0, 400e-9, 40001)
+    vdd = np.clip(t / 1e-9, 0, 1) * v
+    follow = np.clip((t - 0.3e-9) / 1e-9, 0, 1) * v       # the strobe follows the supply 0.3 ns late
+    clk = follow * ((t < 300e-9) | (t > 320e-9))
+    r = startup.analyse("B", spice.TT, np.column_stack([t, vdd, clk]))
+    assert r["started"] and r["t_start"] == pytest.approx(0.3e-9, abs=2e-11)
+    assert r["t_fall"] == pytest.approx(299.5e-9, abs=2e-11) and r["t_ring"] == pytest.approx(319.5e-9, abs=2e-11)
+    dead = startup.analyse("B", spice.TT, np.column_stack([t, vdd, follow]))
+    assert not dead["started"] and math.isnan(dead["t_ring"])
+    assert not cc.agree(2.0 * r["t_start"], r["t_start"], *cc.TOL["start_up own deck"][:2])

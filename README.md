@@ -40,6 +40,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_a-layout rival_a-drc rival_a-lvs rival_a-pex` (and `rival_b-…`, `rival_c-…`) | the core's layout from our own primitives (kit stdcells by reference for B and C), kit DRC/LVS, kpex | `build/rival_*_layout/`, `reports/rival_*_signoff.md` |
 | `make views` | hand-over views of each core, generated: LEF abstract (size from the layout boundary, top-level pin shapes, directions from the symbol) and Verilog model (ports from the symbol; behavioural, or `-DSHIVER_BLACKBOX`) | `blocks/rival_*/rival_*.lef`, `.v` |
 | `make cores-sweep` | whole cores A, B, C at the 27 corners, noiseless: f, current, start-up, supply step, bit rate (long; extreme corners first; resumable with `python -m shiver.corebench --sweep --cores ABC --extremes-first --keep`) | `reports/core_sweep.md`, `.csv` |
+| `make start-second` | A and B whole cores at tt and ss 1.08 V 125 °C, noiseless, on the sweep's start convention in a deck of their own (1 ns ramp, A's EN at 5 ns, no supply step, 10 ps, cut by count at 1.1-1.25 guessed strobe periods): first strobe rise and fall, the running ring's first strobe, started; the second measurement of the start_up rows (`make crosscheck`) | `reports/start_second.csv` |
 | `make cores-step` | max-step convergence of the sweep's bench: each core at ff 1.32 V −40 °C, tt and ss, the whole run at max step h and h/2 (f_fast, f_slow, current must move < 0.5 %; long, not in `make all`) | `reports/core_step.md`, `.csv` |
 | `make rival_a-mc`, `make rival_a-mc-sampler` | rival A fixed-seed 40-run mismatch MC: rings (tt); the sampled pattern per die (duty + sampler decision skew, d_eff, H_min spread) on the extracted core at tt/ss/ff | `reports/rival_a_mc.md`, `reports/rival_a_mc_sampler.csv` |
 | `make rival_a-mc-sampler-rescore` | rival A's committed 40 dice re-scored without simulation: each die's noiseless sampled pattern (f_fast, duty, skew, d_eff) from the MC run, H_min = hmin_A with the corner's white jitter from `reports/rival_a_postlayout.csv` (after a new `make rival_a-post-entropy`); the csv header and the report name both origins | `reports/rival_a_mc_sampler.csv`, the sampler section of `reports/rival_a_mc.md` |
@@ -50,7 +51,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_a-post-entropy`, `make rival_b-post`, `make rival_c-post` | post-layout (kpex) re-simulation: noisy jitter → entropy (A, B), collapse count/current (C) | `reports/rival_*_postlayout.md` |
 | `make record128-c`, `record128-a`, `record128-b` | 128-bit transistor-level noisy records at tt against the behavioural generator (long, not in CI; resumable: the committed `reports/record128_<core>.csv` seeds the run cache, so a partial record grows across sessions and machines) | `reports/record128.md` |
 | `make rival_c-mc` | rival C fixed-seed 40-run mismatch MC of the collapse count and lap frequency (noiseless ring-only race to collapse) at tt and ss: dice in the count window, per-seed counts and drifts; CI runs the first 4 seeds at ss for 16 laps (`tests/test_rival_c_mc.py`: the counts reproduce the report, the drift spread is recorded) | `reports/rival_c_mc.md` |
-| `make crosscheck` | a second, independent measurement behind every datasheet row at tt and its binding corner (bit rate: strobe count vs 1/T_slow; current: whole-core sweep vs a second bench; area: boundary vs LEF SIZE; H_min: model vs the worst-phase conditional counted on the generator's stream; vN bias: corrector vs pair counts, raw P(1) by formula vs the stream; C's count: counter flops vs tapb edges; supply: the core's fast-ring/lap f at tt and both ends of the range vs a second whole-core deck; start-up: C's EN->collapse, A's first strobe in periods; C's lap, which its bit rate's T_RUN fit reads: median lap vs racing time / count; C post-layout: count, lap and current against CI post races at tt and ss, `tests/test_rival_c_postlayout.py`; C's H_min of the CI races vs the generator's stream of their figures), each with its planted slips (x2, /2, other edge, other sense, min for max); no ngspice; CI holds the pairs as gates `xcheck_<row>` (`tests/test_crosscheck.py`) | `reports/crosscheck.md` |
+| `make crosscheck` | a second, independent measurement behind every datasheet row at tt and its binding corner (bit rate: strobe count vs 1/T_slow; current: whole-core sweep vs a second bench; area: boundary vs LEF SIZE; H_min: model vs the worst-phase conditional counted on the generator's stream; vN bias: corrector vs pair counts, raw P(1) by formula vs the stream; C's count: counter flops vs tapb edges; supply: the core's fast-ring/lap f at tt and both ends of the range vs a second whole-core deck; start-up: C's EN->collapse, A's first strobe in periods, A's and B's first strobe rise against a deck of their own on the sweep's start convention (`make start-second`); C's lap, which its bit rate's T_RUN fit reads: median lap vs racing time / count; C post-layout: count, lap and current against CI post races at tt and ss, `tests/test_rival_c_postlayout.py`; C's H_min of the CI races vs the generator's stream of their figures), each with its planted slips (x2, /2, other edge, other sense, min for max); no ngspice; CI holds the pairs as gates `xcheck_<row>` (`tests/test_crosscheck.py`) | `reports/crosscheck.md` |
 | `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking, the committed 40-dice mismatch runs of each rival counted against their rows, and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
 
 `python -m shiver.bits FILE [--format ascii|binary]` runs our SP800-22
