@@ -116,10 +116,10 @@ TOL.update({
                           "CLKO as the held slow ring settles, 54-101 ns) against the same quantity, on the same "
                           "start convention, of a deck of their own (shiver.startup: no supply step, 10 ps max "
                           "step against the sweep's 20 ps (B) and 5 ps (A), the start point read from the "
-                          "source's waveform): measured within 0.2 % (B tt +0.11 %, ss +0.11 %; A tt -0.05 %, ss "
-                          "A_SS); 5 % fails x2, /2, the other corner's figure (B tt/ss 16.6 %, A 46 %), the other "
-                          "edge (the first fall: B 298-527 ns, A 181-AFALL ns), the running ring's first strobe "
-                          "(0.87-1.08 periods) and the 2.5-period allowance"),
+                          "source's waveform): measured within 0.2 % (a - b: B tt -0.11 %, ss -0.11 %; A tt +0.05 %, ss "
+                          "+0.02 %); 5 % fails x2, /2, the other corner's figure (B tt/ss 16.6 %, A 46 %), the other "
+                          "edge (the first fall: B 298-527 ns, A 181-314 ns), the running ring's first strobe "
+                          "(0.88-1.09 periods) and the 2.5-period allowance"),
 })
 
 # slips that cannot move a row's figure (checked to be so in the tests), with the reason
@@ -799,7 +799,7 @@ SURVEY = [
      "tests/test_rival_c.py); A EN -> first CLKO rise in strobe periods against the rival_a-resim deck (here; CI's "
      "ff whole core), deck-dependent within one period; tt, ss: A and B, the time to the first strobe rise against "
      "a deck of their own on the sweep's start convention (start_second.csv, make start-second; here): it checks "
-     "the measurement, and its first rise after a fall is the running ring's first strobe (B 0.87-0.89, A 1.08 "
+     "the measurement, and its first rise after a fall is the running ring's first strobe (B 0.88-0.89, A 1.08-1.09 "
      "strobe periods), within the spec's 2.5 too; f rising with VDD: the supply pairs' slips"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
     ("mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),

@@ -28,7 +28,7 @@ from . import corebench as cb, paths, spice
 
 CSV = paths.REPORTS / "start_second.csv"
 TMAX = {"A": 10e-12, "B": 10e-12}     # the sweep's: A 5 ps, B 20 ps
-# run length in guessed strobe periods: B must see its ring's first strobe (0.87 periods at tt in the
+# run length in guessed strobe periods: B must see its ring's first strobe (0.88 periods at tt in the
 # sweep's deck) and a second CLK rise; A its first two CLKO rises (the settling one at 0.13-0.14 periods)
 N_T = {"A": 1.25, "B": 1.1}
 STROBE = {"A": "CLKO", "B": "CLK"}
