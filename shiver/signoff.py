@@ -258,9 +258,12 @@ def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
         raise RuntimeError(f"klayout-pex is not installed in {KPEX_VENV} (make kpex)")
     cmd = [KPEX, "extract", "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(),
            "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "1"]
-    # one thread: with 2, one clean-clone CI run of six extracted B's devices in another
-    # order (same devices and caps), which moved its post-layout figures at the rounding
-    # level and so the seeded noisy ones by their sampling noise (vN bias 4.2e-4 vs 3.7e-4)
+    # One thread, as every other tool run here.  It does not fix the order of the devices
+    # kpex writes for rival B (same devices and caps; another order in about 1 run of 4,
+    # at 1 or 2 threads, whatever PYTHONHASHSEED), and two of B's CI post-layout figures
+    # move with it (vN bias ss post 4.18e-4 vs 3.73e-4, mc P1 sd 2.46e-3 vs 2.62e-3; likely
+    # through what follows the card order: the mismatch draws, the names).  Left for
+    # issue 16: a canonical card order here, then the post-layout reports re-run on it.
     if schematic:
         cmd += ["--schematic", Path(schematic).resolve()]
     p = _run(cmd, run_dir, "kpex.out")

@@ -69,8 +69,11 @@ tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
 clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: two clean clones of
 6cd2cba run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 2,3` and
 `4,5`): 396 passed in both, 23.0 and 22.9 min wall (0.38 of the 60 min budget), 42.6 and 42.3 user
-CPU-min; the two printed byte-identical tables of measured figures (every noisy bench is seeded,
-kpex runs one thread).  The heaviest tests are A's post-layout min-entropy at ss, C's post-layout
+CPU-min; the two printed byte-identical tables of measured figures (every noisy bench is seeded).
+Not every pair does: kpex writes rival B's extracted devices in another order in about one run
+of four (same devices and caps), and then two of B's CI post-layout figures move (vN bias ss
+post 4.18e-4 instead of 3.73e-4, the 3-dice P1 sd 2.46e-3 instead of 2.62e-3; both pass);
+a canonical card order is left for issue 16 (`shiver/signoff.py` `pex`).  The heaviest tests are A's post-layout min-entropy at ss, C's post-layout
 race and C's counter race (about 150-220 s each on one core; C's post-layout tests also wait
 ~110 s for the extraction in their setup).  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread
