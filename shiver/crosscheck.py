@@ -515,22 +515,15 @@ def vn_pairs() -> list[Pair]:
     return out
 
 # ------------------------------------------------------------------ C: post-layout count, lap, current; H_min of the races
-C_LONG = paths.REPORTS / "rival_c_postlayout_run.md"
+C_LONG = paths.REPORTS / "rival_c_postlayout_run.csv"
 
 
 def c_post_long(path=None) -> dict:
-    """{corner: dict(count, lap_pre, lap, i_core, i_run)} of the committed long
-    post-layout table (`make rival_c-post`); i_run: the collapsed race's charge
-    over its racing time (rival_c.post_report), so T_RUN i_core / i_run is the
-    racing time (last n0 edge - EN)."""
-    text = Path(path or C_LONG).read_text()
-    out = {}
-    for m in re.finditer(r"^\| (mos_\S+) \| \d+[^|]* \| (\d+) \| \w+ \| ([\d.]+) / ([\d.]+) \|[^|]*\|[^|]*\|"
-                         r"[^|]*\| ([\d.]+) uA \(running ([\d.]+) uA\)", text, re.M):
-        n, k, lp, lq, i, ir = m.groups()
-        out[n] = dict(count=int(k), lap_pre=float(lp) * 1e-12, lap=float(lq) * 1e-12,
-                      i_core=float(i) * 1e-6, i_run=float(ir) * 1e-6)
-    return out
+    """rival_c.post_long() (the committed long post-layout table of `make rival_c-post`)
+    without the corners whose race timed out; i_run: the collapsed race's charge over
+    its racing time, so T_RUN i_core / i_run is the racing time (last n0 edge - EN)."""
+    from . import rival_c as rc
+    return {c: d for c, d in rc.post_long(path).items() if not d["ovf"]}
 
 
 def tap_edges(dat, vdd: float, t_en: float = 0.5e-9) -> int:
@@ -539,7 +532,7 @@ def tap_edges(dat, vdd: float, t_en: float = 0.5e-9) -> int:
     without the flops."""
     from . import rival_c as rc
     a = spice.read_wrdata(dat)
-    return int((rc._cross(a[:, 0], a[:, 5], vdd / 2, True) > t_en).sum())
+    return int((rc.cross(a[:, 0], a[:, 5], vdd / 2, True) > t_en).sum())
 
 
 def race_lap(r, t_en: float = 0.5e-9) -> float:
@@ -781,7 +774,7 @@ SURVEY = [
      "(post)", "core_sweep.csv: tt (tests/test_rival_b.py, here), ff (the CI figure, tests/test_rival_b.py; the "
      "long form, here); the post figures' bench (rival_b-resim) against the sweep on the pre-layout netlist: "
      "here (it read 6-7 % low until its windows held CLK in their state: found by this pair)"),
-    ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.md (post)",
+    ("core_current", "C", "rival_c_counter.md (tt, ss); CI counter race (ff); rival_c_postlayout_run.csv (post)",
      "core_sweep.csv: tt, ff (tests/test_rival_c.py, here); post ss: the CI post race's supply current while "
      "racing (20 ps gear, its own extraction) x the long form's racing time (tests/test_rival_c_postlayout.py); "
      "post tt and ff: the same with a CI race of its own (test_post_second_measurements)"),
@@ -812,7 +805,7 @@ SURVEY = [
      "ones (here; bits.md printed the B pair)"),
     ("area", "A B C", "layout boundary (tests/test_core_layouts.py)",
      "LEF SIZE (tests/test_views.py asserted it; here a recorded gate with slips)"),
-    ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.md (post)",
+    ("rival_c_count_window", "C", "CI ring-only race (tapb edges); rival_c_postlayout_run.csv (post)",
      "counter flops of the whole core, rival_c_counter.md: tt, ss (tests/test_rival_c.py, here); post ss: the "
      "CI post race's flops against the tapb edges of the same waveform (tests/test_rival_c_postlayout.py); "
      "post tt and ff: the same on a CI race of its own (test_post_second_measurements; the long form wrote "

@@ -272,7 +272,7 @@ class CoreC:
     def parse(self, res):
         r = self.rc.parse_race(res, TT[1])
         a = res.table("race.dat")
-        tk = self.rc._cross(a[:, 0], a[:, 5], TT[1] / 2, True)
+        tk = self.rc.cross(a[:, 0], a[:, 5], TT[1] / 2, True)
         edges = int((tk > 0.5e-9).sum())
         out = dict(bit=int(r.count & 1), var=int(r.count + 256 * r.ovf), ovf=int(r.ovf),
                    t_collapse=r.t_collapse, clk_edges=edges)

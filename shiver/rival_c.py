@@ -288,7 +288,8 @@ class Race:
     w0: float              # separation at the first lap, s
 
 
-def _cross(t, x, vm, rising):
+def cross(t, x, vm, rising):
+    """Times where x crosses vm (rising or falling), linearly interpolated."""
     b = x > vm
     i = np.nonzero((b[1:] & ~b[:-1]) if rising else (~b[1:] & b[:-1]))[0]
     return t[i] + (vm - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
@@ -297,12 +298,12 @@ def _cross(t, x, vm, rising):
 def parse_race(res, vdd, t_en=0.5e-9) -> Race:
     a = res.table("race.dat")
     t, n0, tapb, idd = a[:, 0], a[:, 1], a[:, 5], a[:, 7]
-    fall, rise = _cross(t, n0, vdd / 2, False), _cross(t, n0, vdd / 2, True)
+    fall, rise = cross(t, n0, vdd / 2, False), cross(t, n0, vdd / 2, True)
     if "q0e" in res.values:     # the counter's own value
         bits = [res[f"q{i}e"] > vdd / 2 for i in range(NCNT)]
         count, ovf = sum(b << i for i, b in enumerate(bits)), res["ovfe"] > vdd / 2
     else:                       # short form: the counter's clock edges (tapb rising)
-        tk = _cross(t, tapb, vdd / 2, True)
+        tk = cross(t, tapb, vdd / 2, True)
         count = int((tk > t_en).sum())
         ovf, count = count >= 2 ** NCNT, count % 2 ** NCNT
     m = t >= t_en
@@ -749,7 +750,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     collapse count against the window, lap, drift, bit rate, core current
     (counter included), and at the slowest corner noisy races on the
     extracted netlist -> sigma per stage and model H_min (when the race
-    collapses).  -> reports/rival_c_postlayout_run.md, build/.../post.json."""
+    collapses).  -> reports/rival_c_postlayout_run.md / .csv, build/.../post.json."""
     import json
     from concurrent.futures import ThreadPoolExecutor
     from . import jitter, noise, spec, spice
@@ -854,7 +855,43 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     (paths.BUILD / "rival_c_layout" / "resim").mkdir(parents=True, exist_ok=True)
     (paths.BUILD / "rival_c_layout" / "resim" / "post.json").write_text(json.dumps(js, indent=1, default=float))
     (out / "rival_c_postlayout_run.md").write_text("\n".join(md) + "\n")
+    write_post_csv(res, out / POST_CSV.name, commit)
     return "\n".join(md)
+
+
+POST_CSV = paths.REPORTS / "rival_c_postlayout_run.csv"
+POST_COLS = ("corner", "count_pre", "timeout_pre", "count_post", "timeout_post", "lap_pre_s", "lap_post_s",
+             "drift_pre_s", "drift_post_s", "i_core_A", "i_run_A", "timeout_fits", "t_run_s")
+
+
+def write_post_csv(res: dict, path, commit: str):
+    """The table of post_report() as csv (reports/rival_c_postlayout_run.csv), read by post_long()."""
+    import csv
+    from . import spice
+    with open(path, "w", newline="") as fh:
+        fh.write(f"# rival C pre/post-layout races (make rival_c-post; python -m shiver.rival_c --post), "
+                 f"kpex 2.5D whole core, noiseless, max step {TMAX * 1e12:.0f} ps; code commit {commit}; "
+                 f"count of a race that times out: >= 256 (timeout_* 1); i_core: mean over T_RUN\n")
+        w = csv.writer(fh, lineterminator="\n")
+        w.writerow(POST_COLS)
+        for c, d in res.items():
+            a, b = d["pre"], d["post"]
+            w.writerow([spice.corner_name(c), a["count"], int(bool(a["ovf"])), b["count"], int(bool(b["ovf"])),
+                        f"{a['t_lap']:.6g}", f"{b['t_lap']:.6g}", f"{a['drift']:.6g}", f"{b['drift']:.6g}",
+                        f"{b['i_core']:.6g}", f"{b['i_run']:.6g}", int(bool(b["timeout_fits"])), f"{T_RUN:.6g}"])
+
+
+def post_long(path=None) -> dict:
+    """{corner name: dict(count, ovf, lap_pre, lap, drift, i_core, i_run, t_run)} of the
+    committed long post-layout table (`make rival_c-post`, reports/rival_c_postlayout_run.csv);
+    count and lap are the post-layout race's, ovf: it timed out (count then >= 256)."""
+    out = {}
+    for r in paths.csv_rows(path or POST_CSV):
+        out[r["corner"]] = dict(count=int(r["count_post"]), ovf=r["timeout_post"] == "1",
+                                lap_pre=float(r["lap_pre_s"]), lap=float(r["lap_post_s"]),
+                                drift=float(r["drift_post_s"]), i_core=float(r["i_core_A"]),
+                                i_run=float(r["i_run_A"]), t_run=float(r["t_run_s"]))
+    return out
 
 
 

@@ -3,7 +3,7 @@ the whole extracted core with its counter flops (the ring-only form leaves the
 counter's wires floating, which couples ring nodes: a bench artefact, notes.md).
 
 The long form (`make rival_c-post`: 5 ps trapezoidal, tt / ss / ff, 4 seeded noisy
-races at ss, committed as reports/rival_c_postlayout_run.md) is held by
+races at ss, committed as reports/rival_c_postlayout_run.md / .csv) is held by
 `test_committed_long`: collapse count (the counter's own value, OVF) against the
 window, bit rate (1 LSB per T_RUN when 0.5 ns + a 256-lap timeout + the reset fit
 T_RUN, rival_c.timeout_fits, else 0), core current (the collapsed race's supply
@@ -188,23 +188,18 @@ def test_post_second_measurements(full, corner):
     assert not bad, "\n".join(bad)
 
 
-LONG_MD = paths.REPORTS / "rival_c_postlayout_run.md"
+LONG_MD = rc.POST_CSV
 
 
 def committed_long() -> tuple[dict, float]:
     """The table `make rival_c-post` writes (long form: 5 ps, trapezoidal, the whole
-    extracted core with its counter), as committed: ({corner: {count, ovf, lap,
-    i_core}}, the T_RUN it was written for)."""
-    import re
-    text = LONG_MD.read_text()
-    t_run = float(re.search(r"T_RUN = ([\d.]+) ns", text).group(1)) * 1e-9
-    out = {}
-    for m in re.finditer(r"^\| (mos_\S+) \| [^|]+ \| ([^|]+) \| [^|]+ \| [\d.]+ / ([\d.]+) \| [^|]+ \| [^|]+ \| "
-                         r"[^|]+ \| ([\d.]+) uA", text, re.M):
-        name, cnt, lap, i = m.groups()
-        ovf = "timeout" in cnt
-        out[name] = dict(count=256 if ovf else int(cnt), ovf=ovf, t_lap=float(lap) * 1e-12, i_core=float(i) * 1e-6)
-    return out, t_run
+    extracted core with its counter), as committed (rival_c.post_long):
+    ({corner: {count, ovf, t_lap, i_core}}, the T_RUN it was written for)."""
+    res = rc.post_long()
+    t_run = {d["t_run"] for d in res.values()}
+    assert len(t_run) == 1, t_run
+    return ({c: dict(count=d["count"], ovf=d["ovf"], t_lap=d["lap"], i_core=d["i_core"]) for c, d in res.items()},
+            t_run.pop())
 
 
 def test_committed_long():
