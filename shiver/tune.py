@@ -1,0 +1,187 @@
+"""Rival C's on-die tuning loop (issue 18): blocks/rival_c_tune/rival_c_tune.v.
+
+- `synth()`: yosys (read_verilog, synth, dfflibmap + abc on the kit's sg13g2 typ
+  Liberty) -> the gate-level netlist blocks/rival_c_tune/rival_c_tune_gl.v, its
+  SPICE subcircuit rival_c_tune.spice (kit stdcells by reference, pins in the
+  order of the kit's SPICE subckts) and the cell count and area (Liberty areas).
+- `Loop`: the same loop in Python (a second model of the RTL, bit for bit).
+- `gate_sim()`: the gate-level netlist with the kit's Verilog cell models in
+  iverilog against a plant table: race r answers the code the loop holds with
+  count[r][code] (a timeout as 256), so the plant follows the loop (closed loop)
+  and may change from race to race (a temperature ramp, fresh noise draws).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import paths
+
+BLOCK = paths.BLOCKS / "rival_c_tune"
+RTL = BLOCK / "rival_c_tune.v"
+GL = BLOCK / "rival_c_tune_gl.v"
+SPICE = BLOCK / "rival_c_tune.spice"
+STD = paths.KIT / "libs.ref" / "sg13g2_stdcell"
+LIB = STD / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELLS_V = (STD / "verilog" / "sg13g2_udp.v", STD / "verilog" / "sg13g2_stdcell.v")
+K = 2            # the loop integrates 2^K net votes per code step
+NB = 5           # trim code bits
+LO, HI = 48, 128  # a count < LO votes "too fast", >= HI (or a timeout) "too slow"
+TIMEOUT = 256    # the core's 256-lap timeout (OVF)
+
+
+def synth(k: int = K, nb: int = NB, out: Path = BLOCK) -> dict:
+    """yosys -> gate-level Verilog and SPICE views in `out`; {cells: {name: n}, area, n_cells}."""
+    out = Path(out)
+    gl, stat = out / GL.name, paths.BUILD / "tune" / "stat.txt"
+    stat.parent.mkdir(parents=True, exist_ok=True)
+    script = (f"read_verilog {RTL}; chparam -set K {k} -set NB {nb} rival_c_tune; "
+              "synth -top rival_c_tune -flatten; "
+              f"dfflibmap -liberty {LIB}; abc -liberty {LIB}; opt_clean -purge; "
+              f"tee -q -o {stat} stat -liberty {LIB}; write_verilog -noattr -noexpr {gl}")
+    p = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if p.returncode != 0:
+        raise RuntimeError(f"yosys failed:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")
+    cells = {m.group(2): int(m.group(1)) for m in
+             re.finditer(r"^\s+(\d+)\s+[\d.]+\s+(sg13g2_\w+)\s*$", stat.read_text(), re.M)}
+    area = float(re.search(r"Chip area for module .*?: ([\d.]+)", stat.read_text()).group(1))
+    (out / SPICE.name).write_text(gl_spice(gl.read_text(), k, nb))
+    return dict(cells=cells, n_cells=sum(cells.values()), area_um2=area, k=k, nb=nb)
+
+
+def kit_pins() -> dict:
+    """{cell: [pin, ...]} in the kit SPICE subckt order."""
+    text = (STD / "spice" / "sg13g2_stdcell.spice").read_text()
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt (sg13g2_\w+) (.*)$", text, re.M | re.I)}
+
+
+def _net(s: str) -> str:
+    """A yosys net expression as a SPICE node name: \\a[3] -> a_3, 1'h0 -> VSS."""
+    s = s.strip()
+    if s in ("1'h0", "1'b0"):
+        return "VSS"
+    if s in ("1'h1", "1'b1"):
+        return "VDD"
+    return re.sub(r"\[(\d+)\]", r"_\1", s.lstrip("\\")).replace(".", "_")
+
+
+def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
+    """The gate-level netlist as a SPICE subcircuit of kit stdcells (by reference)."""
+    pins = kit_pins()
+    ports = ["SMP", "RESET_B", "FREEZE", *[f"Q_{i}" for i in range(8)], "OVF",
+             *[f"TRIM_{i}" for i in range(nb)], "LOCK", "FLAG", "VDD", "VSS"]
+    lines = [f"* rival C tuning loop (issue 18): yosys netlist of blocks/rival_c_tune/rival_c_tune.v, "
+             f"K={k}, NB={nb}; shiver.tune.synth writes this file",
+             "* stdcells by reference: .include sg13g2_stdcell.spice in the bench",
+             f".subckt rival_c_tune {' '.join(ports)}"]
+    body = gl.split(");", 1)[1]
+    alias = {}
+    for m in re.finditer(r"assign (\S+) = (\S+);", body):
+        alias[_net(m.group(1))] = _net(m.group(2))
+    for m in re.finditer(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", body, re.M | re.S):
+        cell, inst, conns = m.groups()
+        c = dict((a, _net(b)) for a, b in re.findall(r"\.(\w+)\(([^()]*)\)", conns))
+        c.update(VDD="VDD", VSS="VSS")
+        nodes = [c.get(p, "") for p in pins[cell]]
+        assert all(nodes), (cell, inst, c)
+        lines.append(f"X{_net(inst).replace('$', '_')} {' '.join(nodes)} {cell}")
+    for a, b in alias.items():   # an output driven by an assign: a 0-ohm short is not for SPICE
+        lines.append(f"R_{a} {a} {b} 1m")
+    lines.append(".ends rival_c_tune")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Loop:
+    """The RTL's loop in Python: an (NB+K)-bit saturating up/down counter of votes."""
+    k: int = K
+    nb: int = NB
+    acc: int = -1
+    lock: int = 0
+    flag: int = 0
+    freeze: bool = False
+
+    def __post_init__(self):
+        if self.acc < 0:     # reset: mid code, the fraction at half a step (the RTL's INIT)
+            self.acc = (1 << (self.nb + self.k - 1)) | ((1 << (self.k - 1)) if self.k else 0)
+
+    @property
+    def code(self) -> int:
+        return self.acc >> self.k
+
+    def step(self, count: int) -> int:
+        """One race with this (count, >= 256 for a timeout); returns the code for the next race."""
+        top, slow = (1 << (self.nb + self.k)) - 1, count >= HI
+        fast = count < LO
+        self.lock, self.flag = int(not slow and not fast), int((slow and self.acc == top) or (fast and self.acc == 0))
+        if not self.freeze and slow and self.acc < top:
+            self.acc += 1
+        elif not self.freeze and fast and self.acc > 0:
+            self.acc -= 1
+        return self.code
+
+
+def run_model(table: np.ndarray, loop: Loop | None = None) -> np.ndarray:
+    """Closed loop in Python on table[race, code] (count, 256 = timeout): rows
+    (code before the race, count, lock after, flag after) per race."""
+    lp = loop or Loop()
+    out = []
+    for row in table:
+        c = lp.code
+        n = int(row[c])
+        lp.step(n)
+        out.append((c, n, lp.lock, lp.flag))
+    return np.array(out, dtype=int)
+
+
+TB = """`timescale 1ns/1ps
+module tb;
+  reg smp = 0, rb = 0, frz = {freeze}; reg [8:0] mem [0:{n_mem}]; reg [8:0] c; reg [{nbm}:0] c0;
+  wire [{nbm}:0] trim; wire lock, flag;
+  rival_c_tune dut(.SMP(smp), .RESET_B(rb), .FREEZE(frz), .Q(c[7:0]), .OVF(c[8]),
+                   .TRIM(trim), .LOCK(lock), .FLAG(flag));
+  integer r;
+  initial begin
+    $readmemh("{mem}", mem);
+    #5 rb = 1;
+    for (r = 0; r < {n_races}; r = r + 1) begin
+      c0 = trim; c = mem[r * {n_codes} + trim];
+      #10 smp = 1;
+      #10 $display("race %0d code %0d count %0d lock %0d flag %0d", r, c0, c, lock, flag);
+      smp = 0;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def gate_sim(table: np.ndarray, run_dir: Path, gl: Path = GL, freeze: bool = False, nb: int = NB) -> np.ndarray:
+    """The gate-level netlist (iverilog, the kit's cell models, specify blocks off)
+    closed around table[race, code]; rows as run_model()."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    n_races, n_codes = table.shape
+    assert n_codes == 1 << nb
+    assert table.min() >= 0, "a count is not negative"
+    mem = run_dir / "plant.hex"
+    mem.write_text("\n".join(f"{min(int(x), 256):03x}" for x in table.reshape(-1)) + "\n")
+    tb = run_dir / "tb.v"
+    tb.write_text(TB.format(freeze=int(freeze), n_mem=table.size - 1, nbm=nb - 1, mem=mem, n_races=n_races,
+                            n_codes=n_codes))
+    exe = run_dir / "tb.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(exe), str(tb), str(gl), *map(str, CELLS_V)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    err = [ln for ln in p.stderr.splitlines() if "sorry: ifnone" not in ln]
+    if p.returncode != 0 or err:
+        raise RuntimeError("iverilog failed:\n" + "\n".join(err[-30:]))
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=run_dir, stdin=subprocess.DEVNULL)
+    rows = [tuple(map(int, m.groups())) for m in
+            re.finditer(r"race \d+ code (\d+) count (\d+) lock (\d+) flag (\d+)", p.stdout)]
+    if len(rows) != n_races:
+        raise RuntimeError(f"vvp gave {len(rows)} of {n_races} races:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    return np.array(rows, dtype=int)
