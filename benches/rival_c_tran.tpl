@@ -10,7 +10,7 @@ $lib
 $core
 Vdd VDD 0 $vdd
 Ven EN 0 pulse(0 $vdd $t_en 20p 20p 1 2)
-Xc EN $qs OVF VDD 0 $cell
+Xc EN $qs OVF ${extra}VDD 0 $cell
 Cw1 w1 0 1p
 Rw1 w1 0 1Meg
 Iw1 0 w1 dc $iwd

@@ -60,9 +60,35 @@ class Size:
     wp_tap: int = 300
     wide_stage: int | None = None   # planted fault: this inverter stage ...
     wide_x: float = 4.0             # ... widened by this factor
+    trim_stages: tuple = ()         # drift trim (issue 18): bit b acts on even stage trim_stages[b]
+    wp_trim: int = 0                # PMOS of the trim stages (its source on the header node vh<i>)
+    hdr_wl0: float = 15.3           # header W/L of bit 0; bit b: hdr_wl0 / 2^b (two headers per bit)
+    l_hdr: int = 130                # header L (longer where W would drop below 150 nm)
 
 
 DESIGN = Size()
+# The configurable core of issue 18 (blocks/rival_c_trim): no wp_even knob; five even
+# stages whose PMOS source runs through two equal headers to VDD, one always on, one
+# switched by TRIM<b> (1 = off: more series resistance, a later B rise, drift up);
+# bit b's headers have W/L = hdr_wl0 / 2^b, so its drift step is ~2^b LSB (additive
+# over stages).  DIR (the dummy tap's output, = n9 = NOT n0 once the ring has stopped)
+# tells which gap collapsed: 0 = drift < 0 (edge B catches A), 1 = drift > 0.
+TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12), wp_trim=620)
+
+
+def ports(s: Size = DESIGN) -> list[str]:
+    """The core's ports: EN Q0..Q7 OVF [TRIM0..TRIM<n-1> DIR] VDD VSS."""
+    trim = [f"TRIM{b}" for b in range(len(s.trim_stages))] + ["DIR"] if s.trim_stages else []
+    return ["EN"] + [f"Q{i}" for i in range(NCNT)] + ["OVF"] + trim + ["VDD", "VSS"]
+
+
+def header_size(s: Size, b: int) -> tuple[int, int]:
+    """(W, L) in nm of bit b's two headers: W/L = hdr_wl0 / 2^b on a 5 nm grid, W >= 150."""
+    wl = s.hdr_wl0 / 2 ** b
+    w, l = wl * s.l_hdr, s.l_hdr
+    if w < 150:
+        w, l = 150, 150 / wl
+    return int(5 * round(w / 5)), int(5 * round(l / 5))
 
 
 def knob_nodes(s: Size = DESIGN) -> tuple[int, int]:
@@ -94,13 +120,19 @@ def instances(s: Size = DESIGN):
             continue
         x = s.wide_x if s.wide_stage == i else 1.0
         wp = s.wp_even if (i in knob_nodes(s) and s.wp_even) else s.wp
-        mos("p", f"MP{i}", n[i], n[i - 1], "VDD", round(wp * x), s.l)
+        src = "VDD"
+        if i in s.trim_stages:
+            b, wp, src = s.trim_stages.index(i), s.wp_trim, f"vh{i}"
+            wh, lh = header_size(s, b)
+            mos("p", f"MHa{i}", src, "VSS", "VDD", wh, lh)          # always on
+            mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", wh, lh)     # on when TRIM<b> = 0
+        mos("p", f"MP{i}", n[i], n[i - 1], src, round(wp * x), s.l)
         mos("n", f"MN{i}", n[i], n[i - 1], "VSS", round(s.wn * x), s.l)
     # counter tap on n2, dummy tap on n5
     for node, t in (("n2", "tap"), (f"n{h + 1}", "dum")):
         mos("p", f"MP_{t}", t, node, "VDD", s.wp_tap, s.l_tap)
         mos("n", f"MN_{t}", t, node, "VSS", s.wn_tap, s.l_tap)
-        out.append(("inv_1", f"X{t}", (f"{t}b", t), {}))
+        out.append(("inv_1", f"X{t}", ("DIR" if t == "dum" and s.trim_stages else f"{t}b", t), {}))
     out.append(("inv_1", "Xrst", ("RST", "EN"), {}))
     out.append(("inv_1", "Xend", ("ENd", "RST"), {}))   # A's launch delayed like B's: w0 ~ lap/2
     clk = "tapb"
@@ -115,7 +147,7 @@ def subckt(s: Size = DESIGN, name: str = "rival_c", counter: bool = True) -> str
     """The core subckt; counter=False drops the dfrbp_1 counter (bench-only
     short form: the ring sees only its own tap inverters, so its timing is
     unchanged; the laps are then counted from the tap waveform)."""
-    lines = [f".subckt {name} " + " ".join(PORTS)]
+    lines = [f".subckt {name} " + " ".join(ports(s))]
     for kind, nm, pins, p in instances(s):
         if not counter and kind == "dfrbp_1":
             continue
@@ -209,7 +241,7 @@ def noise_lines(s: Size, inv, nt: float, scale: float, key: str, w_ref=(150, 300
     from . import noise
     out = []
     for kind, nm, pins, p in instances(s):
-        if kind not in "np" or "_" in nm:          # ring devices only, not the taps
+        if kind not in "np" or "_" in nm or nm.startswith("MH"):   # ring devices only: not the taps, not the trim headers
             continue
         dev, wr = (inv.n, w_ref[0]) if kind == "n" else (inv.p, w_ref[1])
         d, _, src, _ = pins
@@ -240,7 +272,7 @@ def post_core(path, counter: bool = True) -> str:
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
               seed=None, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
-              core=None, method=None) -> str:
+              core=None, method=None, code=None) -> str:
     """One race.  tmax: max time step (default tstep); method: ngspice integration
     method (default trap; 'gear' for the coarse-step CI post-layout form); counter=False: ring and
     taps only (short form); t_idle: the bench watchdog stops the transient once
@@ -248,10 +280,16 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
     core: a post-layout `rc_core` text (post_core()) instead of the schematic's;
     the noise sources go on the same named nets.  inv/nt: seeded noise sources
     (noise_lines); seed: their stream key (text), or a race index k for the key
-    race_key(corner, k, post) (rival_c|race|<pre|post>|<corner>|run<k>)."""
+    race_key(corner, k, post) (rival_c|race|<pre|post>|<corner>|run<k>).
+    code: the trim code of a trimmed core (s.trim_stages), held by bench sources."""
     from string import Template
     from . import spice
     c, v, t = corner
+    nb = len(s.trim_stages)
+    if nb and code is None:
+        raise paths.ShiverError("a race of the trimmed core needs its trim code")
+    extra = "".join(f"TRIM{b} " for b in range(nb)) + ("DIR " if nb else "")
+    trimsrc = "".join(f"Vtrim{b} TRIM{b} 0 {v if (code >> b) & 1 else 0}\n" for b in range(nb))
     post = core is not None
     core = core if post else subckt(s, "rc_core", counter=counter)
     if inv is not None:
@@ -264,7 +302,7 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
     finals = [f"q{i}" for i in range(NCNT)] + ["ovf"] if counter else []
     deck = Template((paths.BENCHES / "rival_c_tran.tpl").read_text()).substitute(
         corner=c, vdd=v, temp=t, note="noisy" if inv else "noiseless", lib=spice.model_lib_line(c),
-        core=core, t_en=t_en, qs=qs, cell="rc_core", iwd=f"{0.5e-12 / t_idle:.4g}",
+        core=core + trimsrc, t_en=t_en, qs=qs, extra=extra, cell="rc_core", iwd=f"{0.5e-12 / t_idle:.4g}",
         opts="", tstep=tstep, tstop=t_stop,
         tmax=f"0 {tmax or tstep}", finals="\n".join(
             f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
@@ -286,6 +324,7 @@ class Race:
     t_lap: float           # median lap time, s
     drift: float           # separation change per lap (B - A), s
     w0: float              # separation at the first lap, s
+    n0_end: float = float("nan")   # n0 at the end, V: high once edge B caught A (drift < 0), low for the other gap
 
 
 def cross(t, x, vm, rising):
@@ -319,7 +358,7 @@ def parse_race(res, vdd, t_en=0.5e-9) -> Race:
         drift, w0 = float("nan"), float("nan")
     edges = np.concatenate([fall, rise])
     return Race(fall, rise, int(count), bool(ovf),
-                float(edges.max()) if edges.size else float("nan"), q, lap, float(drift), float(w0))
+                float(edges.max()) if edges.size else float("nan"), q, lap, float(drift), float(w0), float(n0[-1]))
 
 
 def race(corner, s: Size = DESIGN, name=None, reuse: bool = False, **kw) -> Race:
@@ -948,14 +987,14 @@ def committed_counter(path=None) -> dict:
 
 
 # ---------------------------------------------------------------- Monte Carlo
-def mc_race(seed: int, corner, t_stop: float, name: str) -> Race:
+def mc_race(seed: int, corner, t_stop: float, name: str, s: Size = DESIGN, code=None) -> Race:
     """One noiseless ring-only race with the kit mismatch library
     (<corner>_mismatch).  The kit draws mismatch with agauss() while the netlist
     is parsed, so, as shiver.ringbench.mc_run does, the deck is a control script
     that sets the seed before it sources the circuit."""
     from . import spice
     c = (corner[0] + "_mismatch", corner[1], corner[2])
-    deck = race_deck(c, t_stop=t_stop, tstep=TMAX, counter=False)
+    deck = race_deck(c, s, t_stop=t_stop, tstep=TMAX, counter=False, code=code)
     circ, ctl = deck.split(".control", 1)
     d = paths.WORK / name
     d.mkdir(parents=True, exist_ok=True)

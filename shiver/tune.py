@@ -7,8 +7,9 @@
 - `Loop`: the same loop in Python (a second model of the RTL, bit for bit).
 - `gate_sim()`: the gate-level netlist with the kit's Verilog cell models in
   iverilog against a plant table: race r answers the code the loop holds with
-  count[r][code] (a timeout as 256), so the plant follows the loop (closed loop)
-  and may change from race to race (a temperature ramp, fresh noise draws).
+  count[r][code] (a timeout as 256) and dir[r][code] (1: positive drift), so the
+  plant follows the loop (closed loop) and may change from race to race (a
+  temperature ramp, fresh noise draws).
 """
 from __future__ import annotations
 
@@ -72,7 +73,7 @@ def _net(s: str) -> str:
 def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
     """The gate-level netlist as a SPICE subcircuit of kit stdcells (by reference)."""
     pins = kit_pins()
-    ports = ["SMP", "RESET_B", "FREEZE", *[f"Q_{i}" for i in range(8)], "OVF",
+    ports = ["SMP", "RESET_B", "FREEZE", *[f"Q_{i}" for i in range(8)], "OVF", "DIR",
              *[f"TRIM_{i}" for i in range(nb)], "LOCK", "FLAG", "VDD", "VSS"]
     lines = [f"* rival C tuning loop (issue 18): yosys netlist of blocks/rival_c_tune/rival_c_tune.v, "
              f"K={k}, NB={nb}; shiver.tune.synth writes this file",
@@ -113,36 +114,42 @@ class Loop:
     def code(self) -> int:
         return self.acc >> self.k
 
-    def step(self, count: int) -> int:
-        """One race with this (count, >= 256 for a timeout); returns the code for the next race."""
-        top, slow = (1 << (self.nb + self.k)) - 1, count >= HI
-        fast = count < LO
-        self.lock, self.flag = int(not slow and not fast), int((slow and self.acc == top) or (fast and self.acc == 0))
-        if not self.freeze and slow and self.acc < top:
+    def step(self, count: int, pos: bool = False) -> int:
+        """One race with this count (>= 256: a timeout) and side (pos: drift > 0, DIR 1);
+        returns the code for the next race."""
+        top, ovf = (1 << (self.nb + self.k)) - 1, count >= TIMEOUT
+        slow, fast = not ovf and count >= HI, not ovf and count < LO
+        inc = (fast and not pos) or (slow and pos)
+        dec = ovf or (slow and not pos) or (fast and pos)
+        self.lock, self.flag = int(not ovf and not slow and not fast), int((inc and self.acc == top) or
+                                                                         (dec and self.acc == 0))
+        if not self.freeze and inc and self.acc < top:
             self.acc += 1
-        elif not self.freeze and fast and self.acc > 0:
+        elif not self.freeze and dec and self.acc > 0:
             self.acc -= 1
         return self.code
 
 
-def run_model(table: np.ndarray, loop: Loop | None = None) -> np.ndarray:
-    """Closed loop in Python on table[race, code] (count, 256 = timeout): rows
-    (code before the race, count, lock after, flag after) per race."""
+def run_model(table: np.ndarray, pos: np.ndarray | None = None, loop: Loop | None = None) -> np.ndarray:
+    """Closed loop in Python on table[race, code] (count, >= 256 = timeout) and
+    pos[race, code] (drift > 0): rows (code before the race, count, lock after,
+    flag after) per race."""
     lp = loop or Loop()
+    pos = np.zeros(table.shape, dtype=bool) if pos is None else pos
     out = []
-    for row in table:
+    for row, prow in zip(table, pos):
         c = lp.code
         n = int(row[c])
-        lp.step(n)
-        out.append((c, n, lp.lock, lp.flag))
+        lp.step(n, bool(prow[c]))
+        out.append((c, min(n, TIMEOUT), lp.lock, lp.flag))
     return np.array(out, dtype=int)
 
 
 TB = """`timescale 1ns/1ps
 module tb;
-  reg smp = 0, rb = 0, frz = {freeze}; reg [8:0] mem [0:{n_mem}]; reg [8:0] c; reg [{nbm}:0] c0;
+  reg smp = 0, rb = 0, frz = {freeze}; reg [9:0] mem [0:{n_mem}]; reg [9:0] c; reg [{nbm}:0] c0;
   wire [{nbm}:0] trim; wire lock, flag;
-  rival_c_tune dut(.SMP(smp), .RESET_B(rb), .FREEZE(frz), .Q(c[7:0]), .OVF(c[8]),
+  rival_c_tune dut(.SMP(smp), .RESET_B(rb), .FREEZE(frz), .Q(c[7:0]), .OVF(c[8]), .DIR(c[9]),
                    .TRIM(trim), .LOCK(lock), .FLAG(flag));
   integer r;
   initial begin
@@ -151,7 +158,7 @@ module tb;
     for (r = 0; r < {n_races}; r = r + 1) begin
       c0 = trim; c = mem[r * {n_codes} + trim];
       #10 smp = 1;
-      #10 $display("race %0d code %0d count %0d lock %0d flag %0d", r, c0, c, lock, flag);
+      #10 $display("race %0d code %0d count %0d lock %0d flag %0d", r, c0, c[8:0], lock, flag);
       smp = 0;
     end
     $finish;
@@ -160,16 +167,19 @@ endmodule
 """
 
 
-def gate_sim(table: np.ndarray, run_dir: Path, gl: Path = GL, freeze: bool = False, nb: int = NB) -> np.ndarray:
+def gate_sim(table: np.ndarray, run_dir: Path, pos: np.ndarray | None = None, gl: Path = GL,
+             freeze: bool = False, nb: int = NB) -> np.ndarray:
     """The gate-level netlist (iverilog, the kit's cell models, specify blocks off)
-    closed around table[race, code]; rows as run_model()."""
+    closed around table[race, code] and pos[race, code]; rows as run_model()."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     n_races, n_codes = table.shape
     assert n_codes == 1 << nb
     assert table.min() >= 0, "a count is not negative"
     mem = run_dir / "plant.hex"
-    mem.write_text("\n".join(f"{min(int(x), 256):03x}" for x in table.reshape(-1)) + "\n")
+    pos = np.zeros(table.shape, dtype=bool) if pos is None else pos
+    mem.write_text("\n".join(f"{min(int(x), 256) | (int(p) << 9):03x}"
+                             for x, p in zip(table.reshape(-1), pos.reshape(-1))) + "\n")
     tb = run_dir / "tb.v"
     tb.write_text(TB.format(freeze=int(freeze), n_mem=table.size - 1, nbm=nb - 1, mem=mem, n_races=n_races,
                             n_codes=n_codes))

@@ -1,0 +1,116 @@
+"""Rival C's drift trim (issue 18): the trimmed core rival_c.TRIMMED characterised
+against its trim code, and the plant the tuning loop (shiver.tune) closes around.
+
+`characterise()` runs noiseless ring-only races (the pre-layout short form of
+shiver.rival_c: ring and taps, the laps from the tap's edges, watchdog stop at
+collapse) of the trimmed core at given corners and codes, nominal or on fixed-seed
+mismatch dice (the kit's <corner>_mismatch library, seeds of spec row mc_spread),
+-> rows (corner, die, code, count, timeout, drift, lap, w0, mode) for
+reports/rival_c_trim.csv.  `Plant` turns the rows of one corner and die into the
+count the core answers at every code: the drift is linear between the characterised
+codes; count = a * gap / |drift| with gap = w0 (edge B catches A, drift < 0) or
+lap - w0 (the other gap), a fitted on the characterised races of that corner; a
+count >= 256 is the timeout.
+"""
+from __future__ import annotations
+
+import csv
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import paths, rival_c as rc, spice
+
+CSV = paths.REPORTS / "rival_c_trim.csv"
+COLS = ("corner", "die", "code", "count", "timeout", "drift_ps", "lap_ps", "w0_ps", "mode")
+T_STOP = 600e-9          # rival_c.T_STOP: a 256-lap timeout at the slowest corner fits
+NCODE = 1 << len(rc.TRIMMED.trim_stages)
+
+
+def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED) -> dict:
+    """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None)."""
+    cn = spice.corner_name(corner)
+    if die is None:
+        r = rc.race(corner, s, name=f"rival_c_trim/{cn}_c{code}", t_stop=T_STOP, tstep=rc.TMAX,
+                    counter=False, code=code)
+    else:
+        r = rc.mc_race(die, corner, T_STOP, f"rival_c_trim/{cn}_d{die}_c{code}", s, code)
+    w0, d = rc.drift_fit(r)
+    return dict(corner=cn, die="nominal" if die is None else die, code=code, count=r.count + 256 * r.ovf,
+                timeout=int(r.ovf), drift_ps=round(d * 1e12, 3), lap_ps=round(r.t_lap * 1e12, 1),
+                w0_ps=round(w0 * 1e12, 1), mode="B catches A" if r.n0_end > corner[1] / 2 else "A catches B")
+
+
+def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=None):
+    """Rows for every corner x die x code, `jobs` ngspice at a time (one thread each);
+    rows already in `done` ({(corner, die, code)}) are not run again; each new row is
+    appended to `out` (csv) as it comes, with progress n of N."""
+    todo = [(c, d, k) for c in corners for d in dice for k in codes
+            if (spice.corner_name(c), "nominal" if d is None else str(d), str(k)) not in (done or set())]
+    rows = []
+    with ThreadPoolExecutor(jobs) as ex:
+        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
+            rows.append(row)
+            if out:
+                append(row, out)
+            print(f"trim {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
+                  f"count {row['count']}, drift {row['drift_ps']} ps/lap, {row['mode']}", flush=True)
+    return rows
+
+
+def append(row: dict, path=CSV):
+    path = Path(path)
+    new = not path.exists()
+    with open(path, "a", newline="") as fh:
+        if new:
+            fh.write("# rival C trimmed core (shiver/trim.py, rival_c.TRIMMED): noiseless ring-only races per "
+                     "corner, die (mismatch seed or nominal) and trim code; drift fitted over the first 20 laps; "
+                     "mode: which gap collapsed (B catches A: drift < 0, n0 ends high)\n")
+            csv.writer(fh, lineterminator="\n").writerow(COLS)
+        csv.writer(fh, lineterminator="\n").writerow([row[c] for c in COLS])
+
+
+def rows(path=CSV) -> list[dict]:
+    return paths.csv_rows(path)
+
+
+@dataclass
+class Plant:
+    """The count one corner and die answers at every code (module docstring)."""
+    codes: np.ndarray
+    drift: np.ndarray        # ps/lap at the characterised codes
+    w0: float
+    lap: float
+    a: float                 # count = a * gap / |drift|
+
+    @classmethod
+    def from_rows(cls, rs: list[dict], a: float | None = None) -> "Plant":
+        rs = sorted(rs, key=lambda r: int(r["code"]))
+        codes = np.array([int(r["code"]) for r in rs])
+        drift = np.array([float(r["drift_ps"]) for r in rs])
+        w0 = float(np.mean([float(r["w0_ps"]) for r in rs]))
+        lap = float(np.mean([float(r["lap_ps"]) for r in rs]))
+        return cls(codes, drift, w0, lap, a if a is not None else fit_a(rs))
+
+    def drift_at(self, code) -> np.ndarray:
+        return np.interp(code, self.codes, self.drift)
+
+    def count(self, code) -> np.ndarray:
+        d = self.drift_at(np.asarray(code, dtype=float))
+        gap = np.where(d < 0, self.w0, self.lap - self.w0)
+        with np.errstate(divide="ignore"):
+            n = np.floor(self.a * gap / np.abs(d))
+        return np.minimum(n, 256).astype(int)
+
+    def mode_neg(self, code) -> np.ndarray:
+        """drift < 0 (edge B catches A; DIR = 0)."""
+        return self.drift_at(np.asarray(code, dtype=float)) < 0
+
+
+def fit_a(rs: list[dict]) -> float:
+    """count * |drift| / gap over the races that collapsed (median)."""
+    v = [int(r["count"]) * abs(float(r["drift_ps"])) / (float(r["w0_ps"]) if float(r["drift_ps"]) < 0
+         else float(r["lap_ps"]) - float(r["w0_ps"])) for r in rs if int(r["timeout"]) == 0 and int(r["count"]) > 4]
+    return float(np.median(v)) if v else 0.56
