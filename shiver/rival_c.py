@@ -73,7 +73,7 @@ DESIGN = Size()
 # bit b's headers have W/L = hdr_wl0 / 2^b, so its drift step is ~2^b LSB (additive
 # over stages).  DIR (the dummy tap's output, = n9 = NOT n0 once the ring has stopped)
 # tells which gap collapsed: 0 = drift < 0 (edge B catches A), 1 = drift > 0.
-TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12), wp_trim=620)
+TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12), wp_trim=615)
 
 
 def ports(s: Size = DESIGN) -> list[str]:

@@ -114,3 +114,31 @@ def fit_a(rs: list[dict]) -> float:
     v = [int(r["count"]) * abs(float(r["drift_ps"])) / (float(r["w0_ps"]) if float(r["drift_ps"]) < 0
          else float(r["lap_ps"]) - float(r["w0_ps"])) for r in rs if int(r["timeout"]) == 0 and int(r["count"]) > 4]
     return float(np.median(v)) if v else 0.56
+
+
+def main(argv=None):
+    """make rival_c-trim: the 27 corners at the characterised codes (nominal die) and
+    the 40 fixed-seed dice at tt and ss -> reports/rival_c_trim.csv (resumes: rows
+    already in the csv are kept and not run again)."""
+    import argparse
+    from . import spec
+    ap = argparse.ArgumentParser(prog="python -m shiver.trim")
+    ap.add_argument("--corners", default="all", help="all | short (tt, ss, ff)")
+    ap.add_argument("--codes", default="0,8,16,24,31")
+    ap.add_argument("--dice", default="", help="mismatch dice at tt and ss: N (seeds of spec mc_spread)")
+    ap.add_argument("--dice-codes", default="0,16,31")
+    ap.add_argument("--jobs", type=int, default=int(__import__("os").environ.get("NPROC", "2")))
+    ap.add_argument("--out", type=Path, default=CSV)
+    a = ap.parse_args(argv)
+    done = {(r["corner"], r["die"], r["code"]) for r in rows(a.out)} if a.out.exists() else set()
+    corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
+    characterise(corners, [int(x) for x in a.codes.split(",")], jobs=a.jobs, done=done, out=a.out)
+    if a.dice:
+        sp = spec.load()["mc_spread"]
+        seeds = [int(sp["seed"]) + k for k in range(int(a.dice))]
+        characterise([spice.TT, spice.SLOW], [int(x) for x in a.dice_codes.split(",")], dice=seeds,
+                     jobs=a.jobs, done=done, out=a.out)
+
+
+if __name__ == "__main__":
+    main()
