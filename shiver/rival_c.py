@@ -159,11 +159,16 @@ def subckt(s: Size = DESIGN, name: str = "rival_c", counter: bool = True) -> str
     return "\n".join(lines + [f".ends {name}", ""])
 
 
-def netlist_text(s: Size = DESIGN) -> str:
-    hdr = ("* rival C: edge-racing collapse TRNG core (shiver/rival_c.py writes this file)\n"
+def netlist_text(s: Size = DESIGN, name: str = "rival_c") -> str:
+    sizes = asdict(s)
+    if not s.trim_stages:      # the untrimmed core's file stays as it was before the trim existed
+        for k in ("trim_stages", "wp_trim", "hdr_wl0", "l_hdr"):
+            sizes.pop(k)
+    hdr = (f"* rival C{' with the drift trim (issue 18)' if s.trim_stages else ''}: edge-racing collapse "
+           "TRNG core (shiver/rival_c.py writes this file)\n"
            "* stdcells by reference: .include sg13g2_stdcell.spice in the bench\n"
-           f"* sizes (nm): {asdict(s)}\n")
-    return hdr + subckt(s)
+           f"* sizes (nm): {sizes}\n")
+    return hdr + subckt(s, name)
 
 
 # ---------------------------------------------------------------- xschem
@@ -196,16 +201,17 @@ def schematic(s: Size = DESIGN) -> str:
         loc = _sym_pins(kind)
         for pin, net in zip(STD_PINS[kind], pins):
             sch.lab(x0 + loc[pin][0], y0 + loc[pin][1], net)
-    for i, net in enumerate(PORTS):
-        kind = "in" if net == "EN" else "io" if net in ("VDD", "VSS") else "out"
+    for i, net in enumerate(ports(s)):
+        kind = "in" if net == "EN" or net.startswith("TRIM") else "io" if net in ("VDD", "VSS") else "out"
         sch.pin(net, kind, -400, -400 + 40 * i)
     return sch.text()
 
 
-def symbol() -> str:
-    """xschem symbol: EN, VDD, VSS on the left, Q0..Q7 and OVF on the right."""
-    left = ["EN", "VDD", "VSS"]
-    right = [p for p in PORTS if p not in left]
+def symbol(s: Size = DESIGN) -> str:
+    """xschem symbol: EN, VDD, VSS (and TRIM*) on the left, Q0..Q7, OVF (and DIR) on the right."""
+    pp = ports(s)
+    left = ["EN", "VDD", "VSS"] + [p for p in pp if p.startswith("TRIM")]
+    right = [p for p in pp if p not in left]
     h = 20 * max(len(left), len(right)) + 20
     L = ["v {xschem version=3.4.5 file_version=1.2}",
          "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
@@ -214,7 +220,7 @@ def symbol() -> str:
     for side, names in ((-1, left), (1, right)):
         for i, n in enumerate(names):
             y = 20 * i
-            d = "in" if n == "EN" else "inout" if n in ("VDD", "VSS") else "out"
+            d = "in" if n == "EN" or n.startswith("TRIM") else "inout" if n in ("VDD", "VSS") else "out"
             x = 100 * side
             L.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={n} dir={d}}}")
             L.append(f"L 4 {x} {y} {80 * side} {y} {{}}")
@@ -222,11 +228,15 @@ def symbol() -> str:
     return "\n".join(L) + "\n"
 
 
-def write_block(s: Size = DESIGN, d: Path = BLOCK):
+def write_block(s: Size = DESIGN, d: Path = BLOCK, name: str = "rival_c"):
+    """blocks/<name>/<name>.spice, .sch, .sym of core `s` (rival_c: DESIGN; rival_c_trim: TRIMMED)."""
     d.mkdir(parents=True, exist_ok=True)
-    (d / "rival_c.spice").write_text(netlist_text(s))
-    (d / "rival_c.sch").write_text(schematic(s))
-    (d / "rival_c.sym").write_text(symbol())
+    (d / f"{name}.spice").write_text(netlist_text(s, name))
+    (d / f"{name}.sch").write_text(schematic(s))
+    (d / f"{name}.sym").write_text(symbol(s))
+
+
+TRIM_BLOCK = paths.BLOCKS / "rival_c_trim"
 
 
 # ---------------------------------------------------------------- benches
@@ -1113,4 +1123,5 @@ if __name__ == "__main__":
                                reuse=a.reuse))
             raise SystemExit(0)
         write_block()
-        print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch")
+        write_block(TRIMMED, TRIM_BLOCK, "rival_c_trim")
+        print("wrote", BLOCK / "rival_c.spice", BLOCK / "rival_c.sch", TRIM_BLOCK / "rival_c_trim.spice")
