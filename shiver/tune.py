@@ -195,3 +195,70 @@ def gate_sim(table: np.ndarray, run_dir: Path, pos: np.ndarray | None = None, gl
     if len(rows) != n_races:
         raise RuntimeError(f"vvp gave {len(rows)} of {n_races} races:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
     return np.array(rows, dtype=int)
+
+
+# ---------------------------------------------------------------- closed loop against the trim plant
+SPREAD = 0.2     # race-to-race count sd / mean in the settling runs: the largest measured on the
+                 # untrimmed core's noisy races (ff: sd 23.8 at a mean of 120, blocks/rival_c/notes.md)
+
+
+def plant_table(count_at, pos_at, n_races: int, seed: int, spread: float = SPREAD, n_codes: int = 1 << NB):
+    """(table, pos) for n_races: count_at(r) -> [count per code] (the noiseless plant at race r),
+    each race a fresh Gaussian draw of sd spread * count (a timeout stays a timeout)."""
+    rng = np.random.default_rng(seed)
+    mean = np.array([count_at(r) for r in range(n_races)], dtype=float)
+    pos = np.array([pos_at(r) for r in range(n_races)], dtype=bool)
+    x = np.rint(mean + rng.normal(0.0, 1.0, mean.shape) * spread * mean)
+    x = np.where(mean >= TIMEOUT, TIMEOUT, np.clip(x, 0, TIMEOUT))
+    return x.astype(int), pos
+
+
+def settled(rows: np.ndarray, ok_code, tail: int = 64) -> dict:
+    """Figures of one closed-loop run (rows of run_model / gate_sim): settle_races = the
+    race from which every race runs at a code whose noiseless count is in the spec
+    window (ok_code(code) -> bool); the code it ends on; over the last `tail` races the
+    share of counts in the loop's window, timeouts and the mean count."""
+    codes, counts = rows[:, 0], rows[:, 1]
+    bad = np.flatnonzero(~np.array([ok_code(int(c)) for c in codes]))
+    settle = int(bad[-1] + 1) if bad.size else 0
+    t = counts[-tail:]
+    return dict(code=int(codes[-1]), settle_races=settle if settle < len(codes) else -1,
+                codes_seen=sorted({int(c) for c in codes[settle:]}) if settle < len(codes) else [],
+                in_window=float(np.mean((t >= LO) & (t < HI))), timeouts=int(np.sum(t >= TIMEOUT)),
+                mean_count=float(np.mean(np.minimum(t, TIMEOUT))), flag=int(rows[-1, 3]), lock=int(rows[-1, 2]))
+
+
+def corner_plants(rows: list[dict]) -> dict:
+    """{(corner, die): trim.Plant} from reports/rival_c_trim.csv rows; `a` per corner
+    from its nominal races (dice take their corner's)."""
+    from . import trim
+    by = {}
+    for r in rows:
+        by.setdefault((r["corner"], r["die"]), []).append(r)
+    a = {c: trim.fit_a(rs) for (c, d), rs in by.items() if d == "nominal"}
+    return {(c, d): trim.Plant.from_rows(rs, a.get(c)) for (c, d), rs in by.items()}
+
+
+def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int = 0) -> dict:
+    """The loop closed around one plant for n_races from reset (mid code): the Python
+    model, and when run_dir is given the gate-level netlist too (their rows must agree
+    bit for bit).  start_low: that many forced timeouts first (the code walks down to
+    its bottom: the worst initial code), not counted in the settling."""
+    codes = np.arange(1 << NB)
+    tab, pos = plant_table(lambda r: plant.count(codes), lambda r: ~plant.mode_neg(codes), n_races + start_low, seed)
+    tab[:start_low] = TIMEOUT
+    rows = run_model(tab, pos)
+    lo, hi = spec_window()
+    out = settled(rows[start_low:], lambda c: lo <= plant.count(c) <= hi)
+    out["model_count"] = int(plant.count(out["code"]))
+    if run_dir is not None:
+        g = gate_sim(tab, run_dir, pos)
+        out["gate_agrees"] = bool((g == rows).all())
+    return out
+
+
+def spec_window() -> tuple[int, int]:
+    """The spec's count window (row rival_c_count_window)."""
+    from . import spec
+    lim = spec.load()["rival_c_count_window"]
+    return int(lim["lo"]), int(lim["hi"])
