@@ -38,6 +38,7 @@ TIMEOUT = 256    # the core's 256-lap timeout (OVF)
 def synth(k: int = K, nb: int = NB, out: Path = BLOCK) -> dict:
     """yosys -> gate-level Verilog and SPICE views in `out`; {cells: {name: n}, area, n_cells}."""
     out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
     gl, stat = out / GL.name, paths.BUILD / "tune" / "stat.txt"
     stat.parent.mkdir(parents=True, exist_ok=True)
     script = (f"read_verilog {RTL}; chparam -set K {k} -set NB {nb} rival_c_tune; "
@@ -98,7 +99,8 @@ def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
 
 @dataclass
 class Loop:
-    """The RTL's loop in Python: an (NB+K)-bit saturating up/down counter of votes."""
+    """The RTL's loop in Python: an (NB+K)-bit saturating up/down counter of votes whose
+    K fraction bits go back to half a step on a race in the window."""
     k: int = K
     nb: int = NB
     acc: int = -1
@@ -127,6 +129,8 @@ class Loop:
             self.acc += 1
         elif not self.freeze and dec and self.acc > 0:
             self.acc -= 1
+        elif not self.freeze and not inc and not dec:      # in the window: fraction back to half a step
+            self.acc = (self.acc >> self.k << self.k) | ((1 << (self.k - 1)) if self.k else 0)
         return self.code
 
 
@@ -262,3 +266,123 @@ def spec_window() -> tuple[int, int]:
     from . import spec
     lim = spec.load()["rival_c_count_window"]
     return int(lim["lo"]), int(lim["hi"])
+
+
+def ramp_plant(plants: dict, process: str, vdd: str, n_races: int):
+    """(count_at, pos_at) for a temperature ramp -40 -> 125 C over n_races at one process
+    and supply: each characterised code's drift, w0 and lap interpolated linearly in
+    temperature between the plants at -40, 27 and 125 C."""
+    temps = [-40.0, 27.0, 125.0]
+    ps = [plants[(f"{process}_{vdd}V_{'m40' if t < 0 else int(t)}C", "nominal")] for t in temps]
+    codes = np.arange(1 << NB)
+
+    def at(r):
+        t = -40.0 + 165.0 * r / max(1, n_races - 1)
+        d = [np.interp(t, temps, [p.drift_at(c) for p in ps]) for c in codes]
+        w0 = np.interp(t, temps, [p.w0 for p in ps])
+        lap = np.interp(t, temps, [p.lap for p in ps])
+        a = np.interp(t, temps, [p.a for p in ps])
+        return np.array(d), w0, lap, a
+
+    def count_at(r):
+        d, w0, lap, a = at(r)
+        gap = np.where(d < 0, w0, lap - w0)
+        with np.errstate(divide="ignore"):
+            return np.minimum(np.floor(a * gap / np.abs(d)), TIMEOUT)
+
+    return count_at, lambda r: at(r)[0] > 0
+
+
+def ramp(plants: dict, process: str, vdd: str, n_races: int = 4000, seed: int = 3, run_dir=None) -> dict:
+    """The loop from reset through a temperature ramp: share of races in the loop's and the
+    spec's window, timeouts, the codes it took."""
+    count_at, pos_at = ramp_plant(plants, process, vdd, n_races)
+    tab, pos = plant_table(count_at, pos_at, n_races, seed)
+    rows = run_model(tab, pos)
+    lo, hi = spec_window()
+    skip = 128                       # the first races settle from reset at -40 C
+    c = rows[skip:, 1]
+    mean = np.array([count_at(r)[rows[r, 0]] for r in range(skip, n_races)])
+    out = dict(process=process, vdd=vdd, races=n_races, in_loop_window=float(np.mean((c >= LO) & (c < HI))),
+               mean_in_spec=float(np.mean((mean >= lo) & (mean <= hi))), timeouts=int(np.sum(c >= TIMEOUT)),
+               codes=f"{rows[skip, 0]} -> {rows[-1, 0]}", steps=int(np.sum(np.diff(rows[skip:, 0]) != 0)),
+               flag=int(rows[:, 3].max()))
+    if run_dir is not None:
+        out["gate_agrees"] = bool((gate_sim(tab, run_dir, pos) == rows).all())
+    return out
+
+
+REPORT = paths.REPORTS / "rival_c_tune.md"
+
+
+def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
+    """reports/rival_c_tune.md from reports/rival_c_trim.csv: the loop's cells and area,
+    per corner and die the closed loop from reset and from the bottom code (model and,
+    with gate=True, the gate-level netlist, which must agree bit for bit), and the
+    temperature ramps at tt and ss.  No ngspice (the plant is the characterised table)."""
+    from . import spice, trim
+    rows = rows if rows is not None else trim.rows()
+    plants = corner_plants(rows)
+    syn = synth(out=paths.BUILD / "tune" / "synth")
+    same = (paths.BUILD / "tune" / "synth" / GL.name).read_text() == GL.read_text()
+    work = paths.WORK / "tune"
+    lo, hi = spec_window()
+    md = ["# Rival C: tuning loop closed around the trimmed core (issue 18)", "",
+          f"Command: `make rival_c-tune` (`python -m shiver.tune --report`).  Plant: reports/rival_c_trim.csv "
+          f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 5 codes per corner and "
+          f"3 per die), drift linear between codes, count = a gap / |drift| (shiver/trim.py Plant), each race "
+          f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
+          f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
+          f"window {LO}..{HI - 1}; Python model (tune.Loop) and the yosys netlist "
+          f"(blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  "
+          f"Settling: races from reset until every race runs at a code whose noiseless count is in the spec "
+          f"window {lo}..{hi}; 'from bottom': after forced timeouts have walked the code to 0.", "",
+          f"Loop: {syn['n_cells']} cells, {syn['area_um2']:.0f} um^2 (kit Liberty areas), "
+          f"{syn['cells'].get('sg13g2_dfrbpq_1', 0)} flops; committed netlist is yosys's output now: "
+          f"{'yes' if same else 'NO'}.", "",
+          "| corner | die | drift at code 0 / 16 / 31 ps/lap | settled code | its count | settle races (reset / bottom) "
+          "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
+    bad = []
+    for i, ((cn, die), p) in enumerate(sorted(plants.items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal",
+                                                                              kv[0][1]))):
+        a = close(p, n_races, seed=1 + i, run_dir=work / f"r{i}" if gate else None)
+        b = close(p, n_races, seed=1001 + i, start_low=4 << (NB + K - 2) if K else 1 << NB,
+                  run_dir=work / f"b{i}" if gate else None)
+        ok = a["settle_races"] >= 0 and b["settle_races"] >= 0 and not a["flag"] and lo <= a["model_count"] <= hi
+        if not ok or (gate and not (a["gate_agrees"] and b["gate_agrees"])):
+            bad.append((cn, die))
+        md.append(f"| {cn} | {die} | {p.drift_at(0):.1f} / {p.drift_at(16):.1f} / {p.drift_at(31):.1f} | {a['code']} | "
+                  f"{a['model_count']} | {a['settle_races']} / {b['settle_races']} | {a['in_window']:.2f} | "
+                  f"{a['timeouts']} | {a['flag']} | {'yes' if not gate else ('yes' if a['gate_agrees'] and b['gate_agrees'] else 'NO')} |")
+    md += ["", f"Not settled into the spec window, FLAG raised or gate != model: {len(bad)} of {len(plants)}"
+           + (f": {', '.join(f'{c} {d}' for c, d in bad)}" if bad else ""), ""]
+    md += ["## Temperature ramp -40 -> 125 C (the plants at -40, 27, 125 C interpolated in temperature)", "",
+           "| process | VDD | races | share in loop window | share at a code whose mean is in the spec window | "
+           "timeouts | code | steps | FLAG | gate = model |", "|" + "---|" * 10]
+    for k, (pr, v) in enumerate((("mos_tt", "1.20"), ("mos_ss", "1.08"), ("mos_ss", "1.20"))):
+        if not all((f"{pr}_{v}V_{t}C", "nominal") in plants for t in ("m40", "27", "125")):
+            continue
+        r = ramp(plants, pr, v, run_dir=work / f"ramp{k}" if gate else None)
+        md.append(f"| {pr} | {v} | {r['races']} | {r['in_loop_window']:.3f} | {r['mean_in_spec']:.3f} | "
+                  f"{r['timeouts']} | {r['codes']} | {r['steps']} | {r['flag']} | "
+                  f"{'yes' if not gate else ('yes' if r['gate_agrees'] else 'NO')} |")
+    text = "\n".join(md) + "\n"
+    Path(out).write_text(text)
+    return text
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m shiver.tune")
+    ap.add_argument("--synth", action="store_true", help="yosys -> blocks/rival_c_tune/ views")
+    ap.add_argument("--report", action="store_true", help="closed loop on reports/rival_c_trim.csv -> reports/rival_c_tune.md")
+    ap.add_argument("--no-gate", action="store_true")
+    a = ap.parse_args(argv)
+    if a.synth:
+        print(synth())
+    if a.report:
+        print(report(gate=not a.no_gate))
+
+
+if __name__ == "__main__":
+    main()

@@ -11,8 +11,12 @@
 //   timeout (OVF, the side unknown):       code down (toward the designed side, drift < 0)
 // A higher TRIM code is a higher (more positive) drift.  The votes are integrated in an
 // (NB+K)-bit up/down counter, saturating at both ends; TRIM is its NB upper bits, so
-// the code moves one step after a net 2^K votes of one sense.  LOCK: the last race was
-// in the window.  FLAG: the counter sits at an end and the last race pushed outward.
+// the code moves one step after a net 2^K votes of one sense.  A race in the window
+// puts the K fraction bits back to half a step: the code moves only after a run of
+// votes of one sense (2^(K-1) up, 2^(K-1)+1 down) with no race in the window between,
+// so the rare out-of-window count of a settled code (its spread) never adds up to a
+// step.  LOCK: the last race was in the window.  FLAG: the counter sits at an end and
+// the last race pushed outward.
 // FREEZE holds the counter (test: the loop opened).  RESET_B low: TRIM = 2^(NB-1)
 // (mid range) with the fraction at half a step, LOCK 0, FLAG 0.
 module rival_c_tune #(parameter K = 2, parameter NB = 5) (
@@ -44,5 +48,6 @@ module rival_c_tune #(parameter K = 2, parameter NB = 5) (
             FLAG <= (inc & top) | (dec & bottom);
             if (!FREEZE && inc && !top) acc <= acc + 1'b1;
             else if (!FREEZE && dec && !bottom) acc <= acc - 1'b1;
+            else if (!FREEZE && !inc && !dec) acc <= {acc[W-1:K], INIT[K-1:0]};   // in the window
         end
 endmodule
