@@ -1,0 +1,15 @@
+# Rival C, next release (issue 18): the trimmed core and its on-die tuning loop.
+#   rival_c-trim       noiseless ring-only races of blocks/rival_c_trim at 5 trim codes x 27
+#                      corners and 3 codes x 40 fixed-seed dice at tt and ss -> reports/rival_c_trim.csv
+#                      (resumes: rows already there are not run again; NPROC ngspice at a time)
+#   rival_c-tune-synth yosys: blocks/rival_c_tune/rival_c_tune.v -> rival_c_tune_gl.v, rival_c_tune.spice
+#   rival_c-tune       the loop (Python model and gate-level netlist in iverilog) closed around the
+#                      characterised plant at every corner and die, temperature ramps -> reports/rival_c_tune.md
+ALL_TARGETS += rival_c-trim rival_c-tune
+.PHONY: rival_c-trim rival_c-tune rival_c-tune-synth
+rival_c-trim: setup
+	$(PY) -m shiver.trim --corners all --dice 40
+rival_c-tune-synth: setup
+	$(PY) -m shiver.tune --synth
+rival_c-tune: setup
+	$(PY) -m shiver.tune --report

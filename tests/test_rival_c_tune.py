@@ -1,0 +1,83 @@
+"""Rival C's on-die tuning loop (issue 18, blocks/rival_c_tune): the committed
+gate-level views are yosys's output of the RTL now; the gate-level netlist (kit cell
+models in iverilog) and the Python model (shiver.tune.Loop) give the same code, LOCK
+and FLAG race for race; the loop's window edges (48, 128), the timeout and the side
+(DIR) each steer the code the way the design note says, with a case just past each
+edge; saturation raises FLAG; FREEZE holds the code."""
+import numpy as np
+import pytest
+
+from shiver import paths, tune
+
+N = 1 << tune.NB
+
+
+def _const(count, pos, races=12):
+    """A plant that answers `count` and side `pos` at every code."""
+    return np.full((races, N), count), np.full((races, N), pos)
+
+
+def test_committed_views_are_yosys_output(tmp_path):
+    r = tune.synth(out=tmp_path)
+    assert (tmp_path / tune.GL.name).read_text() == tune.GL.read_text()
+    assert (tmp_path / tune.SPICE.name).read_text() == tune.SPICE.read_text()
+    assert r["cells"]["sg13g2_dfrbpq_1"] == tune.NB + tune.K + 2       # acc, LOCK, FLAG
+    n_x = sum(1 for ln in tune.SPICE.read_text().splitlines() if ln.startswith("X"))
+    assert n_x == r["n_cells"]
+
+
+@pytest.mark.parametrize("count,pos,moves", [
+    (47, False, +1), (48, False, 0), (127, False, 0), (128, False, -1), (255, False, -1),
+    (47, True, -1), (48, True, 0), (127, True, 0), (128, True, +1), (255, True, +1),
+    (256, False, -1), (256, True, -1),            # a timeout: the side is unknown, code down
+])
+def test_window_edges_and_side(count, pos, moves, tmp_path):
+    """12 races of one count: in the window the code holds and LOCK is up; out of it the
+    code moves one way only (up after 2 votes, down after 3: the fraction starts at half)."""
+    tab, side = _const(count, pos)
+    m = tune.run_model(tab, side)
+    g = tune.gate_sim(tab, tmp_path, side)
+    assert (g == m).all()
+    codes = m[:, 0]
+    if moves == 0:
+        assert set(codes) == {N // 2} and m[-1, 2] == 1
+    else:
+        d = np.diff(codes)
+        assert set(d) <= {0, moves} and moves in set(d), codes
+        assert m[-1, 2] == 0
+
+
+def test_votes_reset_by_a_race_in_the_window(tmp_path):
+    """Out, in, out, in ...: the fraction goes back to half on every in-window race, so
+    alternating outliers never step the code (an integrator without that would)."""
+    tab = np.tile([[40] * N, [80] * N], (20, 1))
+    side = np.zeros(tab.shape, dtype=bool)
+    m = tune.run_model(tab, side)
+    assert (tune.gate_sim(tab, tmp_path, side) == m).all()
+    assert set(m[:, 0]) == {N // 2}
+
+
+def test_saturation_flag_and_freeze(tmp_path):
+    tab, side = _const(256, False, races=4 * N + 8)
+    m = tune.run_model(tab, side)
+    assert (tune.gate_sim(tab, tmp_path / "down", side) == m).all()
+    assert m[-1, 0] == 0 and m[-1, 3] == 1 and m[: 2 * N, 3].max() == 0
+    tab, side = _const(47, False, races=4 * N + 8)
+    m = tune.run_model(tab, side)
+    assert (tune.gate_sim(tab, tmp_path / "up", side) == m).all()
+    assert m[-1, 0] == N - 1 and m[-1, 3] == 1
+    frozen = tune.gate_sim(tab, tmp_path / "frozen", side, freeze=True)
+    assert set(frozen[:, 0]) == {N // 2}
+
+
+def test_closed_loop_settles_both_sides(tmp_path):
+    """A synthetic plant (drift linear in the code through zero at code 10): from reset the
+    loop settles on the side it starts on and stays in the spec window; from the bottom
+    (forced timeouts) too; model = gate level."""
+    from shiver import trim
+    p = trim.Plant(np.array([0, 31]), np.array([-30.0, 63.0]), 700.0, 1400.0, 0.55)
+    for start in (0, 4 << (tune.NB + tune.K - 2)):
+        r = tune.close(p, 300, seed=5, run_dir=tmp_path / f"s{start}", start_low=start)
+        assert r["gate_agrees"] and r["settle_races"] >= 0 and not r["flag"], r
+        lo, hi = tune.spec_window()
+        assert lo <= r["model_count"] <= hi
