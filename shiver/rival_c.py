@@ -60,31 +60,39 @@ class Size:
     wp_tap: int = 300
     wide_stage: int | None = None   # planted fault: this inverter stage ...
     wide_x: float = 4.0             # ... widened by this factor
-    trim_stages: tuple = ()         # drift trim (issue 18): bit b acts on even stage trim_stages[b]
+    trim_stages: tuple = ()         # drift trim (issue 18): even stages with a header pair each ...
+    trim_bits: tuple = ()           # ... switched by TRIM<trim_bits[k]>
+    hdr_wl: tuple = ()              # ... of W/L hdr_wl[k] (both headers of the pair)
     wp_trim: int = 0                # PMOS of the trim stages (its source on the header node vh<i>)
-    hdr_wl0: float = 15.3           # header W/L of bit 0; bit b: hdr_wl0 / 2^b (two headers per bit)
     l_hdr: int = 130                # header L (longer where W would drop below 150 nm)
 
 
 DESIGN = Size()
-# The configurable core of issue 18 (blocks/rival_c_trim): no wp_even knob; five even
+# The configurable core of issue 18 (blocks/rival_c_trim): no wp_even knob; six even
 # stages whose PMOS source runs through two equal headers to VDD, one always on, one
-# switched by TRIM<b> (1 = off: more series resistance, a later B rise, drift up);
-# bit b's headers have W/L = hdr_wl0 / 2^b, so its drift step is ~2^b LSB (additive
-# over stages).  DIR (the dummy tap's output, = n9 = NOT n0 once the ring has stopped)
+# switched by TRIM<b> (1 = off: more series resistance, a later B rise, drift up).
+# The steps add over stages; bits 0-2 have their own stage and W/L sized by measurement
+# for 1, 2, 4 LSB; bit 3 one stage and bit 4 two stages with the same headers as bit 3,
+# so bit 4 = 2 x bit 3 at every corner (a header's step compresses as R grows).  DIR (the dummy tap's output, = n9 = NOT n0 once the ring has stopped)
 # tells which gap collapsed: 0 = drift < 0 (edge B catches A), 1 = drift > 0.
-TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12), wp_trim=615)
+TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12, 14), trim_bits=(0, 1, 2, 3, 4, 4),
+               hdr_wl=(21.5, 8.6, 4.3, 1.91, 1.91, 1.91), wp_trim=620)
+
+
+def n_trim(s: Size) -> int:
+    """Trim code bits."""
+    return max(s.trim_bits) + 1 if s.trim_stages else 0
 
 
 def ports(s: Size = DESIGN) -> list[str]:
     """The core's ports: EN Q0..Q7 OVF [TRIM0..TRIM<n-1> DIR] VDD VSS."""
-    trim = [f"TRIM{b}" for b in range(len(s.trim_stages))] + ["DIR"] if s.trim_stages else []
+    trim = [f"TRIM{b}" for b in range(n_trim(s))] + ["DIR"] if s.trim_stages else []
     return ["EN"] + [f"Q{i}" for i in range(NCNT)] + ["OVF"] + trim + ["VDD", "VSS"]
 
 
-def header_size(s: Size, b: int) -> tuple[int, int]:
-    """(W, L) in nm of bit b's two headers: W/L = hdr_wl0 / 2^b on a 5 nm grid, W >= 150."""
-    wl = s.hdr_wl0 / 2 ** b
+def header_size(s: Size, k: int) -> tuple[int, int]:
+    """(W, L) in nm of the two headers of trim stage k: W/L = hdr_wl[k] on a 5 nm grid, W >= 150."""
+    wl = s.hdr_wl[k]
     w, l = wl * s.l_hdr, s.l_hdr
     if w < 150:
         w, l = 150, 150 / wl
@@ -122,8 +130,9 @@ def instances(s: Size = DESIGN):
         wp = s.wp_even if (i in knob_nodes(s) and s.wp_even) else s.wp
         src = "VDD"
         if i in s.trim_stages:
-            b, wp, src = s.trim_stages.index(i), s.wp_trim, f"vh{i}"
-            wh, lh = header_size(s, b)
+            k = s.trim_stages.index(i)
+            b, wp, src = s.trim_bits[k], s.wp_trim, f"vh{i}"
+            wh, lh = header_size(s, k)
             mos("p", f"MHa{i}", src, "VSS", "VDD", wh, lh)          # always on
             mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", wh, lh)     # on when TRIM<b> = 0
         mos("p", f"MP{i}", n[i], n[i - 1], src, round(wp * x), s.l)
@@ -162,7 +171,7 @@ def subckt(s: Size = DESIGN, name: str = "rival_c", counter: bool = True) -> str
 def netlist_text(s: Size = DESIGN, name: str = "rival_c") -> str:
     sizes = asdict(s)
     if not s.trim_stages:      # the untrimmed core's file stays as it was before the trim existed
-        for k in ("trim_stages", "wp_trim", "hdr_wl0", "l_hdr"):
+        for k in ("trim_stages", "trim_bits", "hdr_wl", "wp_trim", "l_hdr"):
             sizes.pop(k)
     hdr = (f"* rival C{' with the drift trim (issue 18)' if s.trim_stages else ''}: edge-racing collapse "
            "TRNG core (shiver/rival_c.py writes this file)\n"
@@ -295,7 +304,7 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
     from string import Template
     from . import spice
     c, v, t = corner
-    nb = len(s.trim_stages)
+    nb = n_trim(s)
     if nb and code is None:
         raise paths.ShiverError("a race of the trimmed core needs its trim code")
     extra = "".join(f"TRIM{b} " for b in range(nb)) + ("DIR " if nb else "")

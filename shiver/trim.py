@@ -26,7 +26,7 @@ from . import paths, rival_c as rc, spice
 CSV = paths.REPORTS / "rival_c_trim.csv"
 COLS = ("corner", "die", "code", "count", "timeout", "drift_ps", "lap_ps", "w0_ps", "mode")
 T_STOP = 600e-9          # rival_c.T_STOP: a 256-lap timeout at the slowest corner fits
-NCODE = 1 << len(rc.TRIMMED.trim_stages)
+NCODE = 1 << rc.n_trim(rc.TRIMMED)
 
 
 def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED) -> dict:
@@ -124,7 +124,7 @@ def main(argv=None):
     from . import spec
     ap = argparse.ArgumentParser(prog="python -m shiver.trim")
     ap.add_argument("--corners", default="all", help="all | short (tt, ss, ff)")
-    ap.add_argument("--codes", default="0,8,16,24,31")
+    ap.add_argument("--codes", default="0,8,15,16,24,31")
     ap.add_argument("--dice", default="", help="mismatch dice at tt and ss: N (seeds of spec mc_spread)")
     ap.add_argument("--dice-codes", default="0,16,31")
     ap.add_argument("--jobs", type=int, default=int(__import__("os").environ.get("NPROC", "2")))

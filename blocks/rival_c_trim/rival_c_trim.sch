@@ -54,17 +54,17 @@ C {lab_pin.sym} 920 70 0 0 {name=l46 lab=n1}
 C {lab_pin.sym} 880 100 0 0 {name=l47 lab=n0}
 C {lab_pin.sym} 920 130 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 920 100 0 0 {name=l49 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M11 l=0.13u w=1.99u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M11 l=0.13u w=2.795u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 0 {name=l51 lab=vh2}
 C {lab_pin.sym} 980 -100 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1020 -130 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1020 -100 0 0 {name=l54 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=M12 l=0.13u w=1.99u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=M12 l=0.13u w=2.795u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -70 0 0 {name=l56 lab=vh2}
 C {lab_pin.sym} 1080 -100 0 0 {name=l57 lab=TRIM0}
 C {lab_pin.sym} 1120 -130 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1120 -100 0 0 {name=l59 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M13 l=0.3u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M13 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 0 {name=l61 lab=n2}
 C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=n1}
 C {lab_pin.sym} 1220 -130 0 0 {name=l63 lab=vh2}
@@ -84,17 +84,17 @@ C {lab_pin.sym} 1520 70 0 0 {name=l76 lab=n3}
 C {lab_pin.sym} 1480 100 0 0 {name=l77 lab=n2}
 C {lab_pin.sym} 1520 130 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1520 100 0 0 {name=l79 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M17 l=0.13u w=0.995u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M17 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -70 0 0 {name=l81 lab=vh4}
 C {lab_pin.sym} 1580 -100 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1620 -130 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 1620 -100 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M18 l=0.13u w=0.995u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M18 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -70 0 0 {name=l86 lab=vh4}
 C {lab_pin.sym} 1680 -100 0 0 {name=l87 lab=TRIM1}
 C {lab_pin.sym} 1720 -130 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 1720 -100 0 0 {name=l89 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M19 l=0.3u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M19 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -70 0 0 {name=l91 lab=n4}
 C {lab_pin.sym} 1780 -100 0 0 {name=l92 lab=n3}
 C {lab_pin.sym} 1820 -130 0 0 {name=l93 lab=vh4}
@@ -114,17 +114,17 @@ C {lab_pin.sym} 2120 70 0 0 {name=l106 lab=n5}
 C {lab_pin.sym} 2080 100 0 0 {name=l107 lab=n4}
 C {lab_pin.sym} 2120 130 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 2120 100 0 0 {name=l109 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M23 l=0.13u w=0.495u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M23 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -70 0 0 {name=l111 lab=vh6}
 C {lab_pin.sym} 2180 -100 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 2220 -130 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 2220 -100 0 0 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M24 l=0.13u w=0.495u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M24 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -70 0 0 {name=l116 lab=vh6}
 C {lab_pin.sym} 2280 -100 0 0 {name=l117 lab=TRIM2}
 C {lab_pin.sym} 2320 -130 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 2320 -100 0 0 {name=l119 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M25 l=0.3u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M25 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -70 0 0 {name=l121 lab=n6}
 C {lab_pin.sym} 2380 -100 0 0 {name=l122 lab=n5}
 C {lab_pin.sym} 2420 -130 0 0 {name=l123 lab=vh6}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 3120 -70 0 0 {name=l156 lab=vh10}
 C {lab_pin.sym} 3080 -100 0 0 {name=l157 lab=TRIM3}
 C {lab_pin.sym} 3120 -130 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 3120 -100 0 0 {name=l159 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -100 0 0 {name=M33 l=0.3u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -100 0 0 {name=M33 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -70 0 0 {name=l161 lab=n10}
 C {lab_pin.sym} 3180 -100 0 0 {name=l162 lab=n9}
 C {lab_pin.sym} 3220 -130 0 0 {name=l163 lab=vh10}
@@ -184,17 +184,17 @@ C {lab_pin.sym} 3520 70 0 0 {name=l176 lab=n11}
 C {lab_pin.sym} 3480 100 0 0 {name=l177 lab=n10}
 C {lab_pin.sym} 3520 130 0 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 3520 100 0 0 {name=l179 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=M37 l=0.155u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=M37 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -70 0 0 {name=l181 lab=vh12}
 C {lab_pin.sym} 3580 -100 0 0 {name=l182 lab=VSS}
 C {lab_pin.sym} 3620 -130 0 0 {name=l183 lab=VDD}
 C {lab_pin.sym} 3620 -100 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=M38 l=0.155u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=M38 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -70 0 0 {name=l186 lab=vh12}
 C {lab_pin.sym} 3680 -100 0 0 {name=l187 lab=TRIM4}
 C {lab_pin.sym} 3720 -130 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} 3720 -100 0 0 {name=l189 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -100 0 0 {name=M39 l=0.3u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -100 0 0 {name=M39 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -70 0 0 {name=l191 lab=n12}
 C {lab_pin.sym} 3780 -100 0 0 {name=l192 lab=n11}
 C {lab_pin.sym} 3820 -130 0 0 {name=l193 lab=vh12}
@@ -214,127 +214,137 @@ C {lab_pin.sym} 4120 70 0 0 {name=l206 lab=n13}
 C {lab_pin.sym} 4080 100 0 0 {name=l207 lab=n12}
 C {lab_pin.sym} 4120 130 0 0 {name=l208 lab=VSS}
 C {lab_pin.sym} 4120 100 0 0 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 0 {name=M43 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -70 0 0 {name=l211 lab=n14}
-C {lab_pin.sym} 4180 -100 0 0 {name=l212 lab=n13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 0 {name=M43 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -70 0 0 {name=l211 lab=vh14}
+C {lab_pin.sym} 4180 -100 0 0 {name=l212 lab=VSS}
 C {lab_pin.sym} 4220 -130 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 4220 -100 0 0 {name=l214 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 100 0 0 {name=M44 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 70 0 0 {name=l216 lab=n14}
-C {lab_pin.sym} 4280 100 0 0 {name=l217 lab=n13}
-C {lab_pin.sym} 4320 130 0 0 {name=l218 lab=VSS}
-C {lab_pin.sym} 4320 100 0 0 {name=l219 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -100 0 0 {name=M45 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 -70 0 0 {name=l221 lab=n15}
-C {lab_pin.sym} 4380 -100 0 0 {name=l222 lab=n14}
-C {lab_pin.sym} 4420 -130 0 0 {name=l223 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -100 0 0 {name=M44 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 -70 0 0 {name=l216 lab=vh14}
+C {lab_pin.sym} 4280 -100 0 0 {name=l217 lab=TRIM4}
+C {lab_pin.sym} 4320 -130 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 4320 -100 0 0 {name=l219 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -100 0 0 {name=M45 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 -70 0 0 {name=l221 lab=n14}
+C {lab_pin.sym} 4380 -100 0 0 {name=l222 lab=n13}
+C {lab_pin.sym} 4420 -130 0 0 {name=l223 lab=vh14}
 C {lab_pin.sym} 4420 -100 0 0 {name=l224 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M46 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 0 {name=l226 lab=n15}
-C {lab_pin.sym} 4480 100 0 0 {name=l227 lab=n14}
+C {lab_pin.sym} 4520 70 0 0 {name=l226 lab=n14}
+C {lab_pin.sym} 4480 100 0 0 {name=l227 lab=n13}
 C {lab_pin.sym} 4520 130 0 0 {name=l228 lab=VSS}
 C {lab_pin.sym} 4520 100 0 0 {name=l229 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -100 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -70 0 0 {name=l231 lab=tap}
-C {lab_pin.sym} 4580 -100 0 0 {name=l232 lab=n2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -100 0 0 {name=M47 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -70 0 0 {name=l231 lab=n15}
+C {lab_pin.sym} 4580 -100 0 0 {name=l232 lab=n14}
 C {lab_pin.sym} 4620 -130 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} 4620 -100 0 0 {name=l234 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 100 0 0 {name=M48 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4720 70 0 0 {name=l236 lab=tap}
-C {lab_pin.sym} 4680 100 0 0 {name=l237 lab=n2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 100 0 0 {name=M48 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 70 0 0 {name=l236 lab=n15}
+C {lab_pin.sym} 4680 100 0 0 {name=l237 lab=n14}
 C {lab_pin.sym} 4720 130 0 0 {name=l238 lab=VSS}
 C {lab_pin.sym} 4720 100 0 0 {name=l239 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -70 0 0 {name=l241 lab=dum}
-C {lab_pin.sym} 4780 -100 0 0 {name=l242 lab=n9}
+C {lab_pin.sym} 4820 -70 0 0 {name=l241 lab=tap}
+C {lab_pin.sym} 4780 -100 0 0 {name=l242 lab=n2}
 C {lab_pin.sym} 4820 -130 0 0 {name=l243 lab=VDD}
 C {lab_pin.sym} 4820 -100 0 0 {name=l244 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 0 {name=l246 lab=dum}
-C {lab_pin.sym} 4880 100 0 0 {name=l247 lab=n9}
+C {lab_pin.sym} 4920 70 0 0 {name=l246 lab=tap}
+C {lab_pin.sym} 4880 100 0 0 {name=l247 lab=n2}
 C {lab_pin.sym} 4920 130 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 4920 100 0 0 {name=l249 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -100 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -70 0 0 {name=l251 lab=dum}
+C {lab_pin.sym} 4980 -100 0 0 {name=l252 lab=n9}
+C {lab_pin.sym} 5020 -130 0 0 {name=l253 lab=VDD}
+C {lab_pin.sym} 5020 -100 0 0 {name=l254 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 100 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 70 0 0 {name=l256 lab=dum}
+C {lab_pin.sym} 5080 100 0 0 {name=l257 lab=n9}
+C {lab_pin.sym} 5120 130 0 0 {name=l258 lab=VSS}
+C {lab_pin.sym} 5120 100 0 0 {name=l259 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 400 0 0 {name=Xtap VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 40.0 400.0 0 0 {name=l251 lab=tapb}
-C {lab_pin.sym} -40.0 400.0 0 0 {name=l252 lab=tap}
+C {lab_pin.sym} 40.0 400.0 0 0 {name=l261 lab=tapb}
+C {lab_pin.sym} -40.0 400.0 0 0 {name=l262 lab=tap}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 400 0 0 {name=Xdum VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 340.0 400.0 0 0 {name=l254 lab=DIR}
-C {lab_pin.sym} 260.0 400.0 0 0 {name=l255 lab=dum}
+C {lab_pin.sym} 340.0 400.0 0 0 {name=l264 lab=DIR}
+C {lab_pin.sym} 260.0 400.0 0 0 {name=l265 lab=dum}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 400 0 0 {name=Xrst VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640.0 400.0 0 0 {name=l257 lab=RST}
-C {lab_pin.sym} 560.0 400.0 0 0 {name=l258 lab=EN}
+C {lab_pin.sym} 640.0 400.0 0 0 {name=l267 lab=RST}
+C {lab_pin.sym} 560.0 400.0 0 0 {name=l268 lab=EN}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 400 0 0 {name=Xend VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 940.0 400.0 0 0 {name=l260 lab=ENd}
-C {lab_pin.sym} 860.0 400.0 0 0 {name=l261 lab=RST}
+C {lab_pin.sym} 940.0 400.0 0 0 {name=l270 lab=ENd}
+C {lab_pin.sym} 860.0 400.0 0 0 {name=l271 lab=RST}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 400 0 0 {name=Xq0 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1290.0 380.0 0 0 {name=l263 lab=Q0}
-C {lab_pin.sym} 1290.0 400.0 0 0 {name=l264 lab=Q0_N}
-C {lab_pin.sym} 1110.0 380.0 0 0 {name=l265 lab=tapb}
-C {lab_pin.sym} 1110.0 400.0 0 0 {name=l266 lab=Q0_N}
-C {lab_pin.sym} 1110.0 420.0 0 0 {name=l267 lab=EN}
+C {lab_pin.sym} 1290.0 380.0 0 0 {name=l273 lab=Q0}
+C {lab_pin.sym} 1290.0 400.0 0 0 {name=l274 lab=Q0_N}
+C {lab_pin.sym} 1110.0 380.0 0 0 {name=l275 lab=tapb}
+C {lab_pin.sym} 1110.0 400.0 0 0 {name=l276 lab=Q0_N}
+C {lab_pin.sym} 1110.0 420.0 0 0 {name=l277 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 400 0 0 {name=Xq1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1590.0 380.0 0 0 {name=l269 lab=Q1}
-C {lab_pin.sym} 1590.0 400.0 0 0 {name=l270 lab=Q1_N}
-C {lab_pin.sym} 1410.0 380.0 0 0 {name=l271 lab=Q0_N}
-C {lab_pin.sym} 1410.0 400.0 0 0 {name=l272 lab=Q1_N}
-C {lab_pin.sym} 1410.0 420.0 0 0 {name=l273 lab=EN}
+C {lab_pin.sym} 1590.0 380.0 0 0 {name=l279 lab=Q1}
+C {lab_pin.sym} 1590.0 400.0 0 0 {name=l280 lab=Q1_N}
+C {lab_pin.sym} 1410.0 380.0 0 0 {name=l281 lab=Q0_N}
+C {lab_pin.sym} 1410.0 400.0 0 0 {name=l282 lab=Q1_N}
+C {lab_pin.sym} 1410.0 420.0 0 0 {name=l283 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 600 0 0 {name=Xq2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 90.0 580.0 0 0 {name=l275 lab=Q2}
-C {lab_pin.sym} 90.0 600.0 0 0 {name=l276 lab=Q2_N}
-C {lab_pin.sym} -90.0 580.0 0 0 {name=l277 lab=Q1_N}
-C {lab_pin.sym} -90.0 600.0 0 0 {name=l278 lab=Q2_N}
-C {lab_pin.sym} -90.0 620.0 0 0 {name=l279 lab=EN}
+C {lab_pin.sym} 90.0 580.0 0 0 {name=l285 lab=Q2}
+C {lab_pin.sym} 90.0 600.0 0 0 {name=l286 lab=Q2_N}
+C {lab_pin.sym} -90.0 580.0 0 0 {name=l287 lab=Q1_N}
+C {lab_pin.sym} -90.0 600.0 0 0 {name=l288 lab=Q2_N}
+C {lab_pin.sym} -90.0 620.0 0 0 {name=l289 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 600 0 0 {name=Xq3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 390.0 580.0 0 0 {name=l281 lab=Q3}
-C {lab_pin.sym} 390.0 600.0 0 0 {name=l282 lab=Q3_N}
-C {lab_pin.sym} 210.0 580.0 0 0 {name=l283 lab=Q2_N}
-C {lab_pin.sym} 210.0 600.0 0 0 {name=l284 lab=Q3_N}
-C {lab_pin.sym} 210.0 620.0 0 0 {name=l285 lab=EN}
+C {lab_pin.sym} 390.0 580.0 0 0 {name=l291 lab=Q3}
+C {lab_pin.sym} 390.0 600.0 0 0 {name=l292 lab=Q3_N}
+C {lab_pin.sym} 210.0 580.0 0 0 {name=l293 lab=Q2_N}
+C {lab_pin.sym} 210.0 600.0 0 0 {name=l294 lab=Q3_N}
+C {lab_pin.sym} 210.0 620.0 0 0 {name=l295 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 600 0 0 {name=Xq4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 690.0 580.0 0 0 {name=l287 lab=Q4}
-C {lab_pin.sym} 690.0 600.0 0 0 {name=l288 lab=Q4_N}
-C {lab_pin.sym} 510.0 580.0 0 0 {name=l289 lab=Q3_N}
-C {lab_pin.sym} 510.0 600.0 0 0 {name=l290 lab=Q4_N}
-C {lab_pin.sym} 510.0 620.0 0 0 {name=l291 lab=EN}
+C {lab_pin.sym} 690.0 580.0 0 0 {name=l297 lab=Q4}
+C {lab_pin.sym} 690.0 600.0 0 0 {name=l298 lab=Q4_N}
+C {lab_pin.sym} 510.0 580.0 0 0 {name=l299 lab=Q3_N}
+C {lab_pin.sym} 510.0 600.0 0 0 {name=l300 lab=Q4_N}
+C {lab_pin.sym} 510.0 620.0 0 0 {name=l301 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 600 0 0 {name=Xq5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 990.0 580.0 0 0 {name=l293 lab=Q5}
-C {lab_pin.sym} 990.0 600.0 0 0 {name=l294 lab=Q5_N}
-C {lab_pin.sym} 810.0 580.0 0 0 {name=l295 lab=Q4_N}
-C {lab_pin.sym} 810.0 600.0 0 0 {name=l296 lab=Q5_N}
-C {lab_pin.sym} 810.0 620.0 0 0 {name=l297 lab=EN}
+C {lab_pin.sym} 990.0 580.0 0 0 {name=l303 lab=Q5}
+C {lab_pin.sym} 990.0 600.0 0 0 {name=l304 lab=Q5_N}
+C {lab_pin.sym} 810.0 580.0 0 0 {name=l305 lab=Q4_N}
+C {lab_pin.sym} 810.0 600.0 0 0 {name=l306 lab=Q5_N}
+C {lab_pin.sym} 810.0 620.0 0 0 {name=l307 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 600 0 0 {name=Xq6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1290.0 580.0 0 0 {name=l299 lab=Q6}
-C {lab_pin.sym} 1290.0 600.0 0 0 {name=l300 lab=Q6_N}
-C {lab_pin.sym} 1110.0 580.0 0 0 {name=l301 lab=Q5_N}
-C {lab_pin.sym} 1110.0 600.0 0 0 {name=l302 lab=Q6_N}
-C {lab_pin.sym} 1110.0 620.0 0 0 {name=l303 lab=EN}
+C {lab_pin.sym} 1290.0 580.0 0 0 {name=l309 lab=Q6}
+C {lab_pin.sym} 1290.0 600.0 0 0 {name=l310 lab=Q6_N}
+C {lab_pin.sym} 1110.0 580.0 0 0 {name=l311 lab=Q5_N}
+C {lab_pin.sym} 1110.0 600.0 0 0 {name=l312 lab=Q6_N}
+C {lab_pin.sym} 1110.0 620.0 0 0 {name=l313 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 600 0 0 {name=Xq7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1590.0 580.0 0 0 {name=l305 lab=Q7}
-C {lab_pin.sym} 1590.0 600.0 0 0 {name=l306 lab=Q7_N}
-C {lab_pin.sym} 1410.0 580.0 0 0 {name=l307 lab=Q6_N}
-C {lab_pin.sym} 1410.0 600.0 0 0 {name=l308 lab=Q7_N}
-C {lab_pin.sym} 1410.0 620.0 0 0 {name=l309 lab=EN}
+C {lab_pin.sym} 1590.0 580.0 0 0 {name=l315 lab=Q7}
+C {lab_pin.sym} 1590.0 600.0 0 0 {name=l316 lab=Q7_N}
+C {lab_pin.sym} 1410.0 580.0 0 0 {name=l317 lab=Q6_N}
+C {lab_pin.sym} 1410.0 600.0 0 0 {name=l318 lab=Q7_N}
+C {lab_pin.sym} 1410.0 620.0 0 0 {name=l319 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 800 0 0 {name=Xovf VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 90.0 780.0 0 0 {name=l311 lab=OVF}
-C {lab_pin.sym} 90.0 800.0 0 0 {name=l312 lab=OVF_N}
-C {lab_pin.sym} -90.0 780.0 0 0 {name=l313 lab=Q7_N}
-C {lab_pin.sym} -90.0 800.0 0 0 {name=l314 lab=EN}
-C {lab_pin.sym} -90.0 820.0 0 0 {name=l315 lab=EN}
-C {ipin.sym} -400 -400 0 0 {name=p316 lab=EN}
-C {opin.sym} -400 -360 0 0 {name=p317 lab=Q0}
-C {opin.sym} -400 -320 0 0 {name=p318 lab=Q1}
-C {opin.sym} -400 -280 0 0 {name=p319 lab=Q2}
-C {opin.sym} -400 -240 0 0 {name=p320 lab=Q3}
-C {opin.sym} -400 -200 0 0 {name=p321 lab=Q4}
-C {opin.sym} -400 -160 0 0 {name=p322 lab=Q5}
-C {opin.sym} -400 -120 0 0 {name=p323 lab=Q6}
-C {opin.sym} -400 -80 0 0 {name=p324 lab=Q7}
-C {opin.sym} -400 -40 0 0 {name=p325 lab=OVF}
-C {ipin.sym} -400 0 0 0 {name=p326 lab=TRIM0}
-C {ipin.sym} -400 40 0 0 {name=p327 lab=TRIM1}
-C {ipin.sym} -400 80 0 0 {name=p328 lab=TRIM2}
-C {ipin.sym} -400 120 0 0 {name=p329 lab=TRIM3}
-C {ipin.sym} -400 160 0 0 {name=p330 lab=TRIM4}
-C {opin.sym} -400 200 0 0 {name=p331 lab=DIR}
-C {iopin.sym} -400 240 0 0 {name=p332 lab=VDD}
-C {iopin.sym} -400 280 0 0 {name=p333 lab=VSS}
+C {lab_pin.sym} 90.0 780.0 0 0 {name=l321 lab=OVF}
+C {lab_pin.sym} 90.0 800.0 0 0 {name=l322 lab=OVF_N}
+C {lab_pin.sym} -90.0 780.0 0 0 {name=l323 lab=Q7_N}
+C {lab_pin.sym} -90.0 800.0 0 0 {name=l324 lab=EN}
+C {lab_pin.sym} -90.0 820.0 0 0 {name=l325 lab=EN}
+C {ipin.sym} -400 -400 0 0 {name=p326 lab=EN}
+C {opin.sym} -400 -360 0 0 {name=p327 lab=Q0}
+C {opin.sym} -400 -320 0 0 {name=p328 lab=Q1}
+C {opin.sym} -400 -280 0 0 {name=p329 lab=Q2}
+C {opin.sym} -400 -240 0 0 {name=p330 lab=Q3}
+C {opin.sym} -400 -200 0 0 {name=p331 lab=Q4}
+C {opin.sym} -400 -160 0 0 {name=p332 lab=Q5}
+C {opin.sym} -400 -120 0 0 {name=p333 lab=Q6}
+C {opin.sym} -400 -80 0 0 {name=p334 lab=Q7}
+C {opin.sym} -400 -40 0 0 {name=p335 lab=OVF}
+C {ipin.sym} -400 0 0 0 {name=p336 lab=TRIM0}
+C {ipin.sym} -400 40 0 0 {name=p337 lab=TRIM1}
+C {ipin.sym} -400 80 0 0 {name=p338 lab=TRIM2}
+C {ipin.sym} -400 120 0 0 {name=p339 lab=TRIM3}
+C {ipin.sym} -400 160 0 0 {name=p340 lab=TRIM4}
+C {opin.sym} -400 200 0 0 {name=p341 lab=DIR}
+C {iopin.sym} -400 240 0 0 {name=p342 lab=VDD}
+C {iopin.sym} -400 280 0 0 {name=p343 lab=VSS}
