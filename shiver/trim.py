@@ -7,10 +7,7 @@ collapse) of the trimmed core at given corners and codes, nominal or on fixed-se
 mismatch dice (the kit's <corner>_mismatch library, seeds of spec row mc_spread),
 -> rows (corner, die, code, count, timeout, drift, lap, w0, mode) for
 reports/rival_c_trim.csv.  `Plant` turns the rows of one corner and die into the
-count the core answers at every code: the drift is linear between the characterised
-codes; count = a * gap / |drift| with gap = w0 (edge B catches A, drift < 0) or
-lap - w0 (the other gap), a fitted on the characterised races of that corner; a
-count >= 256 is the timeout.
+count the core answers at every code (its docstring).
 """
 from __future__ import annotations
 
@@ -78,30 +75,32 @@ def rows(path=CSV) -> list[dict]:
 
 @dataclass
 class Plant:
-    """The count one corner and die answers at every code (module docstring)."""
+    """The count one corner and die answers at every code: the drift linear between the
+    characterised codes, and 1/count = alpha * |drift| + beta, alpha per side (the gap
+    differs: w0 when B catches A, lap - w0 for the other) and beta shared, fitted by least
+    squares on the corner's collapsed nominal races.  beta is the collapse that a drift of
+    zero still has (the pulse narrowing speeds the last laps); a count >= 256 is the timeout."""
     codes: np.ndarray
     drift: np.ndarray        # ps/lap at the characterised codes
-    w0: float
-    lap: float
-    a: float                 # count = a * gap / |drift|
+    alpha_neg: float
+    alpha_pos: float
+    beta: float
 
     @classmethod
-    def from_rows(cls, rs: list[dict], a: float | None = None) -> "Plant":
+    def from_rows(cls, rs: list[dict], fit=None) -> "Plant":
         rs = sorted(rs, key=lambda r: int(r["code"]))
         codes = np.array([int(r["code"]) for r in rs])
         drift = np.array([float(r["drift_ps"]) for r in rs])
-        w0 = float(np.mean([float(r["w0_ps"]) for r in rs]))
-        lap = float(np.mean([float(r["lap_ps"]) for r in rs]))
-        return cls(codes, drift, w0, lap, a if a is not None else fit_a(rs))
+        return cls(codes, drift, *(fit or fit_count(rs)))
 
     def drift_at(self, code) -> np.ndarray:
         return np.interp(code, self.codes, self.drift)
 
     def count(self, code) -> np.ndarray:
         d = self.drift_at(np.asarray(code, dtype=float))
-        gap = np.where(d < 0, self.w0, self.lap - self.w0)
+        inv = np.where(d < 0, self.alpha_neg, self.alpha_pos) * np.abs(d) + self.beta
         with np.errstate(divide="ignore"):
-            n = np.floor(self.a * gap / np.abs(d))
+            n = np.where(inv > 0, np.floor(1.0 / np.maximum(inv, 1e-12)), 256)
         return np.minimum(n, 256).astype(int)
 
     def mode_neg(self, code) -> np.ndarray:
@@ -109,11 +108,20 @@ class Plant:
         return self.drift_at(np.asarray(code, dtype=float)) < 0
 
 
-def fit_a(rs: list[dict]) -> float:
-    """count * |drift| / gap over the races that collapsed (median)."""
-    v = [int(r["count"]) * abs(float(r["drift_ps"])) / (float(r["w0_ps"]) if float(r["drift_ps"]) < 0
-         else float(r["lap_ps"]) - float(r["w0_ps"])) for r in rs if int(r["timeout"]) == 0 and int(r["count"]) > 4]
-    return float(np.median(v)) if v else 0.56
+def fit_count(rs: list[dict]) -> tuple[float, float, float]:
+    """(alpha_neg, alpha_pos, beta): least squares of 1/count on |drift| by side over the
+    collapsed races (count > 2, no timeout); one side without races takes the other's alpha."""
+    ok = [r for r in rs if int(r["timeout"]) == 0 and int(r["count"]) > 2]
+    d = np.array([float(r["drift_ps"]) for r in ok])
+    y = 1.0 / np.array([int(r["count"]) for r in ok], dtype=float)
+    neg, pos = d < 0, d >= 0
+    if neg.any() and pos.any():
+        A = np.column_stack([np.abs(d) * neg, np.abs(d) * pos, np.ones_like(d)])
+        an, ap, b = np.linalg.lstsq(A, y, rcond=None)[0]
+    else:
+        (an, b) = np.linalg.lstsq(np.column_stack([np.abs(d), np.ones_like(d)]), y, rcond=None)[0]
+        ap = an
+    return float(an), float(ap), float(b)
 
 
 def main(argv=None):

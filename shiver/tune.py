@@ -31,7 +31,7 @@ LIB = STD / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS_V = (STD / "verilog" / "sg13g2_udp.v", STD / "verilog" / "sg13g2_stdcell.v")
 K = 2            # the loop integrates 2^K net votes per code step
 NB = 5           # trim code bits
-LO, HI = 48, 128  # a count < LO votes "too fast", >= HI (or a timeout) "too slow"
+LO, HI = 40, 160  # a count < LO votes "too fast", >= HI "too slow" (the spec window; 160 itself is slow)
 TIMEOUT = 256    # the core's 256-lap timeout (OVF)
 
 
@@ -233,14 +233,27 @@ def settled(rows: np.ndarray, ok_code, tail: int = 64) -> dict:
 
 
 def corner_plants(rows: list[dict]) -> dict:
-    """{(corner, die): trim.Plant} from reports/rival_c_trim.csv rows; `a` per corner
-    from its nominal races (dice take their corner's)."""
+    """{(corner, die): trim.Plant} from reports/rival_c_trim.csv rows; the count model
+    (trim.fit_count) from the corner's nominal races.  A die is characterised at fewer
+    codes: its drift is the nominal curve of its corner plus the die's offset from it,
+    linear between the die's codes (so the nominal curve's steps between them stay)."""
     from . import trim
     by = {}
     for r in rows:
         by.setdefault((r["corner"], r["die"]), []).append(r)
-    a = {c: trim.fit_a(rs) for (c, d), rs in by.items() if d == "nominal"}
-    return {(c, d): trim.Plant.from_rows(rs, a.get(c)) for (c, d), rs in by.items()}
+    nom = {c: trim.Plant.from_rows(rs) for (c, d), rs in by.items() if d == "nominal"}
+    out = {}
+    for (c, d), rs in by.items():
+        if d == "nominal":
+            out[(c, d)] = nom[c]
+            continue
+        n = nom.get(c)
+        fit = (n.alpha_neg, n.alpha_pos, n.beta) if n else None
+        p = trim.Plant.from_rows(rs, fit)
+        if n:
+            p = trim.Plant(n.codes, n.drift + np.interp(n.codes, p.codes, p.drift - n.drift_at(p.codes)), *fit)
+        out[(c, d)] = p
+    return out
 
 
 def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int = 0) -> dict:
@@ -270,27 +283,20 @@ def spec_window() -> tuple[int, int]:
 
 def ramp_plant(plants: dict, process: str, vdd: str, n_races: int):
     """(count_at, pos_at) for a temperature ramp -40 -> 125 C over n_races at one process
-    and supply: each characterised code's drift, w0 and lap interpolated linearly in
+    and supply: each code's drift and the count model interpolated linearly in
     temperature between the plants at -40, 27 and 125 C."""
+    from . import trim
     temps = [-40.0, 27.0, 125.0]
     ps = [plants[(f"{process}_{vdd}V_{'m40' if t < 0 else int(t)}C", "nominal")] for t in temps]
     codes = np.arange(1 << NB)
 
-    def at(r):
+    def plant(r):
         t = -40.0 + 165.0 * r / max(1, n_races - 1)
-        d = [np.interp(t, temps, [p.drift_at(c) for p in ps]) for c in codes]
-        w0 = np.interp(t, temps, [p.w0 for p in ps])
-        lap = np.interp(t, temps, [p.lap for p in ps])
-        a = np.interp(t, temps, [p.a for p in ps])
-        return np.array(d), w0, lap, a
+        lin = lambda f: float(np.interp(t, temps, [f(p) for p in ps]))
+        d = np.array([np.interp(t, temps, [p.drift_at(c) for p in ps]) for c in codes])
+        return trim.Plant(codes, d, lin(lambda p: p.alpha_neg), lin(lambda p: p.alpha_pos), lin(lambda p: p.beta))
 
-    def count_at(r):
-        d, w0, lap, a = at(r)
-        gap = np.where(d < 0, w0, lap - w0)
-        with np.errstate(divide="ignore"):
-            return np.minimum(np.floor(a * gap / np.abs(d)), TIMEOUT)
-
-    return count_at, lambda r: at(r)[0] > 0
+    return (lambda r: plant(r).count(codes)), (lambda r: ~plant(r).mode_neg(codes))
 
 
 def ramp(plants: dict, process: str, vdd: str, n_races: int = 4000, seed: int = 3, run_dir=None) -> dict:
@@ -330,7 +336,8 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
     md = ["# Rival C: tuning loop closed around the trimmed core (issue 18)", "",
           f"Command: `make rival_c-tune` (`python -m shiver.tune --report`).  Plant: reports/rival_c_trim.csv "
           f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 5 codes per corner and "
-          f"3 per die), drift linear between codes, count = a gap / |drift| (shiver/trim.py Plant), each race "
+          f"3 per die), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
+          f"(shiver/trim.py Plant), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
           f"window {LO}..{HI - 1}; Python model (tune.Loop) and the yosys netlist "

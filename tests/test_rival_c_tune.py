@@ -1,7 +1,7 @@
 """Rival C's on-die tuning loop (issue 18, blocks/rival_c_tune): the committed
 gate-level views are yosys's output of the RTL now; the gate-level netlist (kit cell
 models in iverilog) and the Python model (shiver.tune.Loop) give the same code, LOCK
-and FLAG race for race; the loop's window edges (48, 128), the timeout and the side
+and FLAG race for race; the loop's window edges (40, 160), the timeout and the side
 (DIR) each steer the code the way the design note says, with a case just past each
 edge; saturation raises FLAG; FREEZE holds the code."""
 import numpy as np
@@ -27,8 +27,8 @@ def test_committed_views_are_yosys_output(tmp_path):
 
 
 @pytest.mark.parametrize("count,pos,moves", [
-    (47, False, +1), (48, False, 0), (127, False, 0), (128, False, -1), (255, False, -1),
-    (47, True, -1), (48, True, 0), (127, True, 0), (128, True, +1), (255, True, +1),
+    (39, False, +1), (40, False, 0), (159, False, 0), (160, False, -1), (255, False, -1),
+    (39, True, -1), (40, True, 0), (159, True, 0), (160, True, +1), (255, True, +1),
     (256, False, -1), (256, True, -1),            # a timeout: the side is unknown, code down
 ])
 def test_window_edges_and_side(count, pos, moves, tmp_path):
@@ -50,7 +50,7 @@ def test_window_edges_and_side(count, pos, moves, tmp_path):
 def test_votes_reset_by_a_race_in_the_window(tmp_path):
     """Out, in, out, in ...: the fraction goes back to half on every in-window race, so
     alternating outliers never step the code (an integrator without that would)."""
-    tab = np.tile([[40] * N, [80] * N], (20, 1))
+    tab = np.tile([[30] * N, [80] * N], (20, 1))
     side = np.zeros(tab.shape, dtype=bool)
     m = tune.run_model(tab, side)
     assert (tune.gate_sim(tab, tmp_path, side) == m).all()
@@ -62,7 +62,7 @@ def test_saturation_flag_and_freeze(tmp_path):
     m = tune.run_model(tab, side)
     assert (tune.gate_sim(tab, tmp_path / "down", side) == m).all()
     assert m[-1, 0] == 0 and m[-1, 3] == 1 and m[: 2 * N, 3].max() == 0
-    tab, side = _const(47, False, races=4 * N + 8)
+    tab, side = _const(39, False, races=4 * N + 8)
     m = tune.run_model(tab, side)
     assert (tune.gate_sim(tab, tmp_path / "up", side) == m).all()
     assert m[-1, 0] == N - 1 and m[-1, 3] == 1
@@ -75,7 +75,7 @@ def test_closed_loop_settles_both_sides(tmp_path):
     loop settles on the side it starts on and stays in the spec window; from the bottom
     (forced timeouts) too; model = gate level."""
     from shiver import trim
-    p = trim.Plant(np.array([0, 31]), np.array([-30.0, 63.0]), 700.0, 1400.0, 0.55)
+    p = trim.Plant(np.array([0, 31]), np.array([-30.0, 63.0]), 1 / 385, 1 / 385, 1 / 300)
     for start in (0, 4 << (tune.NB + tune.K - 2)):
         r = tune.close(p, 300, seed=5, run_dir=tmp_path / f"s{start}", start_low=start)
         assert r["gate_agrees"] and r["settle_races"] >= 0 and not r["flag"], r

@@ -2,12 +2,14 @@
 //
 // One race per run period: the trimmed core (blocks/rival_c_trim) counts laps to
 // collapse in Q[7:0] (OVF: the 256-lap timeout) and tells in DIR which gap closed
-// (0: edge B caught A, the drift is negative; 1: positive).  SMP rises once per race
+// (0: edge B caught A, the drift is negative; 1: positive).  The window is the spec's
+// (row rival_c_count_window, 40..160): a code moves only after a run of races out of
+// it, so the codes it settles on have their mean well inside.  SMP rises once per race
 // while EN is high, after the race has collapsed (count and DIR valid), before EN
 // falls (the counter resets with EN low).  The count depends on |drift| only, so the
 // loop steps the drift toward the window from whichever side it is on:
-//   too slow (a count >= HI = 128, Q[7]):  |drift| up:   DIR 0 -> code down, DIR 1 -> up
-//   too fast (a count <  LO = 48):         |drift| down: DIR 0 -> code up,   DIR 1 -> down
+//   too slow (a count >= HI = 160):        |drift| up:   DIR 0 -> code down, DIR 1 -> up
+//   too fast (a count <  LO = 40):         |drift| down: DIR 0 -> code up,   DIR 1 -> down
 //   timeout (OVF, the side unknown):       code down (toward the designed side, drift < 0)
 // A higher TRIM code is a higher (more positive) drift.  The votes are integrated in an
 // (NB+K)-bit up/down counter, saturating at both ends; TRIM is its NB upper bits, so
@@ -32,8 +34,8 @@ module rival_c_tune #(parameter K = 2, parameter NB = 5) (
 );
     localparam W = NB + K;
     localparam [W-1:0] INIT = (1 << (W - 1)) | ((K > 0) ? (1 << (K - 1)) : 0);   // mid code, half a step
-    wire slow = ~OVF & Q[7];                                 // count >= 128
-    wire fast = ~OVF & ~Q[7] & ~Q[6] & ~(Q[5] & Q[4]);       // count < 48
+    wire slow = ~OVF & Q[7] & (Q[6] | Q[5]);                 // count >= 160
+    wire fast = ~OVF & ~Q[7] & ~Q[6] & ~(Q[5] & (Q[4] | Q[3]));   // count < 40
     wire inc  = (fast & ~DIR) | (slow & DIR);
     wire dec  = OVF | (slow & ~DIR) | (fast & DIR);
     reg  [W-1:0] acc;
