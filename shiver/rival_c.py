@@ -62,21 +62,29 @@ class Size:
     wide_x: float = 4.0             # ... widened by this factor
     trim_stages: tuple = ()         # drift trim (issue 18): even stages with a header pair each ...
     trim_bits: tuple = ()           # ... switched by TRIM<trim_bits[k]>
-    hdr_wl: tuple = ()              # ... of W/L hdr_wl[k] (both headers of the pair)
+    hdr_wl: tuple = ()              # ... of W/L hdr_wl[k] (both headers of the pair) ...
+    byp_wl: tuple = ()              # ... or, where byp_wl[k] > 0, one header hdr_wl[k] bypassed by a
+                                    #     switch of W/L byp_wl[k] (R_h <-> R_h || R_s: no 2R, a small fixed part)
     wp_trim: int = 0                # PMOS of the trim stages (its source on the header node vh<i>)
+    fix_stages: tuple = ()          # odd stages with a fixed header (W/L fix_wl): they slow edge A's rise
+    fix_wl: float = 0.0             #     by the same mechanism the trim slows B's, so the two track in T
     l_hdr: int = 130                # header L (longer where W would drop below 150 nm)
 
 
 DESIGN = Size()
-# The configurable core of issue 18 (blocks/rival_c_trim): no wp_even knob; six even
-# stages whose PMOS source runs through two equal headers to VDD, one always on, one
-# switched by TRIM<b> (1 = off: more series resistance, a later B rise, drift up).
-# The steps add over stages; bits 0-2 have their own stage and W/L sized by measurement
-# for 1, 2, 4 LSB; bit 3 one stage and bit 4 two stages with the same headers as bit 3,
-# so bit 4 = 2 x bit 3 at every corner (a header's step compresses as R grows).  DIR (the dummy tap's output, = n9 = NOT n0 once the ring has stopped)
-# tells which gap collapsed: 0 = drift < 0 (edge B catches A), 1 = drift > 0.
+# The configurable core of issue 18 (blocks/rival_c_trim): no wp_even knob, every PMOS
+# 450 nm.  Six even stages (they carry edge B's rising transitions) take their PMOS
+# source through a header: bits 0-2 a pair of equal headers, one always on, one switched
+# by TRIM<b> (1 = off: R -> 2R), bits 3 and 4 one header bypassed by a wide switch
+# (TRIM<b> = 1 opens it); a later B rise raises the drift.  The steps add over stages;
+# bit 4 has two stages with bit 3's kind of header, so it stays ~2 x bit 3 at every
+# corner.  Four odd stages (edge A's rising) carry a fixed header of the same kind: the
+# asymmetry that puts mid code near zero drift is made of headers on both edges, so it
+# moves little with temperature (a wider PMOS did: 53 against 19 ps/lap over -40..125 C
+# at tt, blocks/rival_c_trim/notes.md).
 TRIMMED = Size(wp_even=0, trim_stages=(2, 4, 6, 10, 12, 14), trim_bits=(0, 1, 2, 3, 4, 4),
-               hdr_wl=(21.5, 8.6, 4.3, 1.91, 1.91, 1.91), wp_trim=620)
+               hdr_wl=(21.5, 8.6, 4.3, 3.3, 3.55, 3.55), byp_wl=(0, 0, 0, 26, 26, 26), wp_trim=450,
+               fix_stages=(3, 5, 11, 13), fix_wl=6.7)
 
 
 def n_trim(s: Size) -> int:
@@ -90,9 +98,10 @@ def ports(s: Size = DESIGN) -> list[str]:
     return ["EN"] + [f"Q{i}" for i in range(NCNT)] + ["OVF"] + trim + ["VDD", "VSS"]
 
 
-def header_size(s: Size, k: int) -> tuple[int, int]:
-    """(W, L) in nm of the two headers of trim stage k: W/L = hdr_wl[k] on a 5 nm grid, W >= 150."""
-    wl = s.hdr_wl[k]
+def header_size(s: Size, k: int, bypass: bool = False) -> tuple[int, int]:
+    """(W, L) in nm of trim stage k's header (bypass: its bypass switch): W/L = hdr_wl[k]
+    (byp_wl[k]) on a 5 nm grid, W >= 150."""
+    wl = s.byp_wl[k] if bypass else s.hdr_wl[k]
     w, l = wl * s.l_hdr, s.l_hdr
     if w < 150:
         w, l = 150, 150 / wl
@@ -133,8 +142,14 @@ def instances(s: Size = DESIGN):
             k = s.trim_stages.index(i)
             b, wp, src = s.trim_bits[k], s.wp_trim, f"vh{i}"
             wh, lh = header_size(s, k)
+            ws, ls = header_size(s, k, bypass=True) if s.byp_wl and s.byp_wl[k] else (wh, lh)
             mos("p", f"MHa{i}", src, "VSS", "VDD", wh, lh)          # always on
-            mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", wh, lh)     # on when TRIM<b> = 0
+            mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", ws, ls)     # on when TRIM<b> = 0
+        if i in s.fix_stages:
+            src = f"vo{i}"
+            wl = s.fix_wl
+            wf, lf = (5 * round(wl * s.l_hdr / 5), s.l_hdr) if wl * s.l_hdr >= 150 else (150, 5 * round(150 / wl / 5))
+            mos("p", f"MHf{i}", src, "VSS", "VDD", wf, lf)          # fixed header
         mos("p", f"MP{i}", n[i], n[i - 1], src, round(wp * x), s.l)
         mos("n", f"MN{i}", n[i], n[i - 1], "VSS", round(s.wn * x), s.l)
     # counter tap on n2, dummy tap on n5
@@ -171,7 +186,7 @@ def subckt(s: Size = DESIGN, name: str = "rival_c", counter: bool = True) -> str
 def netlist_text(s: Size = DESIGN, name: str = "rival_c") -> str:
     sizes = asdict(s)
     if not s.trim_stages:      # the untrimmed core's file stays as it was before the trim existed
-        for k in ("trim_stages", "trim_bits", "hdr_wl", "wp_trim", "l_hdr"):
+        for k in ("trim_stages", "trim_bits", "hdr_wl", "byp_wl", "wp_trim", "fix_stages", "fix_wl", "l_hdr"):
             sizes.pop(k)
     hdr = (f"* rival C{' with the drift trim (issue 18)' if s.trim_stages else ''}: edge-racing collapse "
            "TRNG core (shiver/rival_c.py writes this file)\n"

@@ -64,7 +64,7 @@ C {lab_pin.sym} 1120 -70 0 0 {name=l56 lab=vh2}
 C {lab_pin.sym} 1080 -100 0 0 {name=l57 lab=TRIM0}
 C {lab_pin.sym} 1120 -130 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1120 -100 0 0 {name=l59 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M13 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M13 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 0 {name=l61 lab=n2}
 C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=n1}
 C {lab_pin.sym} 1220 -130 0 0 {name=l63 lab=vh2}
@@ -74,277 +74,297 @@ C {lab_pin.sym} 1320 70 0 0 {name=l66 lab=n2}
 C {lab_pin.sym} 1280 100 0 0 {name=l67 lab=n1}
 C {lab_pin.sym} 1320 130 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 1320 100 0 0 {name=l69 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=M15 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -70 0 0 {name=l71 lab=n3}
-C {lab_pin.sym} 1380 -100 0 0 {name=l72 lab=n2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=M15 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -70 0 0 {name=l71 lab=vo3}
+C {lab_pin.sym} 1380 -100 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 1420 -130 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1420 -100 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 0 {name=l76 lab=n3}
-C {lab_pin.sym} 1480 100 0 0 {name=l77 lab=n2}
-C {lab_pin.sym} 1520 130 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 1520 100 0 0 {name=l79 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M17 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -70 0 0 {name=l81 lab=vh4}
-C {lab_pin.sym} 1580 -100 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1620 -130 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 1620 -100 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M16 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -70 0 0 {name=l76 lab=n3}
+C {lab_pin.sym} 1480 -100 0 0 {name=l77 lab=n2}
+C {lab_pin.sym} 1520 -130 0 0 {name=l78 lab=vo3}
+C {lab_pin.sym} 1520 -100 0 0 {name=l79 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M17 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l81 lab=n3}
+C {lab_pin.sym} 1580 100 0 0 {name=l82 lab=n2}
+C {lab_pin.sym} 1620 130 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1620 100 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M18 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -70 0 0 {name=l86 lab=vh4}
-C {lab_pin.sym} 1680 -100 0 0 {name=l87 lab=TRIM1}
+C {lab_pin.sym} 1680 -100 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1720 -130 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 1720 -100 0 0 {name=l89 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M19 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -70 0 0 {name=l91 lab=n4}
-C {lab_pin.sym} 1780 -100 0 0 {name=l92 lab=n3}
-C {lab_pin.sym} 1820 -130 0 0 {name=l93 lab=vh4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M19 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -70 0 0 {name=l91 lab=vh4}
+C {lab_pin.sym} 1780 -100 0 0 {name=l92 lab=TRIM1}
+C {lab_pin.sym} 1820 -130 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1820 -100 0 0 {name=l94 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=M20 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 70 0 0 {name=l96 lab=n4}
-C {lab_pin.sym} 1880 100 0 0 {name=l97 lab=n3}
-C {lab_pin.sym} 1920 130 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 1920 100 0 0 {name=l99 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M21 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -70 0 0 {name=l101 lab=n5}
-C {lab_pin.sym} 1980 -100 0 0 {name=l102 lab=n4}
-C {lab_pin.sym} 2020 -130 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 2020 -100 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M22 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 0 {name=l106 lab=n5}
-C {lab_pin.sym} 2080 100 0 0 {name=l107 lab=n4}
-C {lab_pin.sym} 2120 130 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 2120 100 0 0 {name=l109 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M23 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -70 0 0 {name=l111 lab=vh6}
-C {lab_pin.sym} 2180 -100 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} 2220 -130 0 0 {name=l113 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=M20 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -70 0 0 {name=l96 lab=n4}
+C {lab_pin.sym} 1880 -100 0 0 {name=l97 lab=n3}
+C {lab_pin.sym} 1920 -130 0 0 {name=l98 lab=vh4}
+C {lab_pin.sym} 1920 -100 0 0 {name=l99 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M21 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l101 lab=n4}
+C {lab_pin.sym} 1980 100 0 0 {name=l102 lab=n3}
+C {lab_pin.sym} 2020 130 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 2020 100 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=M22 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -70 0 0 {name=l106 lab=vo5}
+C {lab_pin.sym} 2080 -100 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 2120 -130 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 2120 -100 0 0 {name=l109 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M23 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -70 0 0 {name=l111 lab=n5}
+C {lab_pin.sym} 2180 -100 0 0 {name=l112 lab=n4}
+C {lab_pin.sym} 2220 -130 0 0 {name=l113 lab=vo5}
 C {lab_pin.sym} 2220 -100 0 0 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M24 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -70 0 0 {name=l116 lab=vh6}
-C {lab_pin.sym} 2280 -100 0 0 {name=l117 lab=TRIM2}
-C {lab_pin.sym} 2320 -130 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 2320 -100 0 0 {name=l119 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M25 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -70 0 0 {name=l121 lab=n6}
-C {lab_pin.sym} 2380 -100 0 0 {name=l122 lab=n5}
-C {lab_pin.sym} 2420 -130 0 0 {name=l123 lab=vh6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M24 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 0 {name=l116 lab=n5}
+C {lab_pin.sym} 2280 100 0 0 {name=l117 lab=n4}
+C {lab_pin.sym} 2320 130 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 2320 100 0 0 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M25 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -70 0 0 {name=l121 lab=vh6}
+C {lab_pin.sym} 2380 -100 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 2420 -130 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 2420 -100 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=M26 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 70 0 0 {name=l126 lab=n6}
-C {lab_pin.sym} 2480 100 0 0 {name=l127 lab=n5}
-C {lab_pin.sym} 2520 130 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} 2520 100 0 0 {name=l129 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -100 0 0 {name=M26 l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -70 0 0 {name=l126 lab=vh6}
+C {lab_pin.sym} 2480 -100 0 0 {name=l127 lab=TRIM2}
+C {lab_pin.sym} 2520 -130 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} 2520 -100 0 0 {name=l129 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -100 0 0 {name=M27 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -70 0 0 {name=l131 lab=n7}
-C {lab_pin.sym} 2580 -100 0 0 {name=l132 lab=n6}
-C {lab_pin.sym} 2620 -130 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 2620 -70 0 0 {name=l131 lab=n6}
+C {lab_pin.sym} 2580 -100 0 0 {name=l132 lab=n5}
+C {lab_pin.sym} 2620 -130 0 0 {name=l133 lab=vh6}
 C {lab_pin.sym} 2620 -100 0 0 {name=l134 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=M28 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 0 {name=l136 lab=n7}
-C {lab_pin.sym} 2680 100 0 0 {name=l137 lab=n6}
+C {lab_pin.sym} 2720 70 0 0 {name=l136 lab=n6}
+C {lab_pin.sym} 2680 100 0 0 {name=l137 lab=n5}
 C {lab_pin.sym} 2720 130 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 2720 100 0 0 {name=l139 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=M29 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -70 0 0 {name=l141 lab=n9}
-C {lab_pin.sym} 2780 -100 0 0 {name=l142 lab=n8}
+C {lab_pin.sym} 2820 -70 0 0 {name=l141 lab=n7}
+C {lab_pin.sym} 2780 -100 0 0 {name=l142 lab=n6}
 C {lab_pin.sym} 2820 -130 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 2820 -100 0 0 {name=l144 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 100 0 0 {name=M30 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 70 0 0 {name=l146 lab=n9}
-C {lab_pin.sym} 2880 100 0 0 {name=l147 lab=n8}
+C {lab_pin.sym} 2920 70 0 0 {name=l146 lab=n7}
+C {lab_pin.sym} 2880 100 0 0 {name=l147 lab=n6}
 C {lab_pin.sym} 2920 130 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 2920 100 0 0 {name=l149 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=M31 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -70 0 0 {name=l151 lab=vh10}
-C {lab_pin.sym} 2980 -100 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=M31 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -70 0 0 {name=l151 lab=n9}
+C {lab_pin.sym} 2980 -100 0 0 {name=l152 lab=n8}
 C {lab_pin.sym} 3020 -130 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 3020 -100 0 0 {name=l154 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=M32 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -70 0 0 {name=l156 lab=vh10}
-C {lab_pin.sym} 3080 -100 0 0 {name=l157 lab=TRIM3}
-C {lab_pin.sym} 3120 -130 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 3120 -100 0 0 {name=l159 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -100 0 0 {name=M33 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -70 0 0 {name=l161 lab=n10}
-C {lab_pin.sym} 3180 -100 0 0 {name=l162 lab=n9}
-C {lab_pin.sym} 3220 -130 0 0 {name=l163 lab=vh10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=M32 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 70 0 0 {name=l156 lab=n9}
+C {lab_pin.sym} 3080 100 0 0 {name=l157 lab=n8}
+C {lab_pin.sym} 3120 130 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 3120 100 0 0 {name=l159 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -100 0 0 {name=M33 l=0.13u w=0.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -70 0 0 {name=l161 lab=vh10}
+C {lab_pin.sym} 3180 -100 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 3220 -130 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 3220 -100 0 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=M34 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 70 0 0 {name=l166 lab=n10}
-C {lab_pin.sym} 3280 100 0 0 {name=l167 lab=n9}
-C {lab_pin.sym} 3320 130 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 3320 100 0 0 {name=l169 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -100 0 0 {name=M34 l=0.13u w=3.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -70 0 0 {name=l166 lab=vh10}
+C {lab_pin.sym} 3280 -100 0 0 {name=l167 lab=TRIM3}
+C {lab_pin.sym} 3320 -130 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 3320 -100 0 0 {name=l169 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -100 0 0 {name=M35 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -70 0 0 {name=l171 lab=n11}
-C {lab_pin.sym} 3380 -100 0 0 {name=l172 lab=n10}
-C {lab_pin.sym} 3420 -130 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 3420 -70 0 0 {name=l171 lab=n10}
+C {lab_pin.sym} 3380 -100 0 0 {name=l172 lab=n9}
+C {lab_pin.sym} 3420 -130 0 0 {name=l173 lab=vh10}
 C {lab_pin.sym} 3420 -100 0 0 {name=l174 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=M36 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 70 0 0 {name=l176 lab=n11}
-C {lab_pin.sym} 3480 100 0 0 {name=l177 lab=n10}
+C {lab_pin.sym} 3520 70 0 0 {name=l176 lab=n10}
+C {lab_pin.sym} 3480 100 0 0 {name=l177 lab=n9}
 C {lab_pin.sym} 3520 130 0 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 3520 100 0 0 {name=l179 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=M37 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -70 0 0 {name=l181 lab=vh12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=M37 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -70 0 0 {name=l181 lab=vo11}
 C {lab_pin.sym} 3580 -100 0 0 {name=l182 lab=VSS}
 C {lab_pin.sym} 3620 -130 0 0 {name=l183 lab=VDD}
 C {lab_pin.sym} 3620 -100 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=M38 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -70 0 0 {name=l186 lab=vh12}
-C {lab_pin.sym} 3680 -100 0 0 {name=l187 lab=TRIM4}
-C {lab_pin.sym} 3720 -130 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=M38 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -70 0 0 {name=l186 lab=n11}
+C {lab_pin.sym} 3680 -100 0 0 {name=l187 lab=n10}
+C {lab_pin.sym} 3720 -130 0 0 {name=l188 lab=vo11}
 C {lab_pin.sym} 3720 -100 0 0 {name=l189 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -100 0 0 {name=M39 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -70 0 0 {name=l191 lab=n12}
-C {lab_pin.sym} 3780 -100 0 0 {name=l192 lab=n11}
-C {lab_pin.sym} 3820 -130 0 0 {name=l193 lab=vh12}
-C {lab_pin.sym} 3820 -100 0 0 {name=l194 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 100 0 0 {name=M40 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 70 0 0 {name=l196 lab=n12}
-C {lab_pin.sym} 3880 100 0 0 {name=l197 lab=n11}
-C {lab_pin.sym} 3920 130 0 0 {name=l198 lab=VSS}
-C {lab_pin.sym} 3920 100 0 0 {name=l199 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -100 0 0 {name=M41 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -70 0 0 {name=l201 lab=n13}
-C {lab_pin.sym} 3980 -100 0 0 {name=l202 lab=n12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 100 0 0 {name=M39 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 70 0 0 {name=l191 lab=n11}
+C {lab_pin.sym} 3780 100 0 0 {name=l192 lab=n10}
+C {lab_pin.sym} 3820 130 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 3820 100 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -100 0 0 {name=M40 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -70 0 0 {name=l196 lab=vh12}
+C {lab_pin.sym} 3880 -100 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 3920 -130 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 3920 -100 0 0 {name=l199 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -100 0 0 {name=M41 l=0.13u w=3.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -70 0 0 {name=l201 lab=vh12}
+C {lab_pin.sym} 3980 -100 0 0 {name=l202 lab=TRIM4}
 C {lab_pin.sym} 4020 -130 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 4020 -100 0 0 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 100 0 0 {name=M42 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 70 0 0 {name=l206 lab=n13}
-C {lab_pin.sym} 4080 100 0 0 {name=l207 lab=n12}
-C {lab_pin.sym} 4120 130 0 0 {name=l208 lab=VSS}
-C {lab_pin.sym} 4120 100 0 0 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 0 {name=M43 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -70 0 0 {name=l211 lab=vh14}
-C {lab_pin.sym} 4180 -100 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 4220 -130 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} 4220 -100 0 0 {name=l214 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -100 0 0 {name=M44 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 -70 0 0 {name=l216 lab=vh14}
-C {lab_pin.sym} 4280 -100 0 0 {name=l217 lab=TRIM4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -100 0 0 {name=M42 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4120 -70 0 0 {name=l206 lab=n12}
+C {lab_pin.sym} 4080 -100 0 0 {name=l207 lab=n11}
+C {lab_pin.sym} 4120 -130 0 0 {name=l208 lab=vh12}
+C {lab_pin.sym} 4120 -100 0 0 {name=l209 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=M43 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 70 0 0 {name=l211 lab=n12}
+C {lab_pin.sym} 4180 100 0 0 {name=l212 lab=n11}
+C {lab_pin.sym} 4220 130 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 4220 100 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -100 0 0 {name=M44 l=0.13u w=0.87u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 -70 0 0 {name=l216 lab=vo13}
+C {lab_pin.sym} 4280 -100 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 4320 -130 0 0 {name=l218 lab=VDD}
 C {lab_pin.sym} 4320 -100 0 0 {name=l219 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -100 0 0 {name=M45 l=0.3u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 -70 0 0 {name=l221 lab=n14}
-C {lab_pin.sym} 4380 -100 0 0 {name=l222 lab=n13}
-C {lab_pin.sym} 4420 -130 0 0 {name=l223 lab=vh14}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -100 0 0 {name=M45 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 -70 0 0 {name=l221 lab=n13}
+C {lab_pin.sym} 4380 -100 0 0 {name=l222 lab=n12}
+C {lab_pin.sym} 4420 -130 0 0 {name=l223 lab=vo13}
 C {lab_pin.sym} 4420 -100 0 0 {name=l224 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M46 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 0 {name=l226 lab=n14}
-C {lab_pin.sym} 4480 100 0 0 {name=l227 lab=n13}
+C {lab_pin.sym} 4520 70 0 0 {name=l226 lab=n13}
+C {lab_pin.sym} 4480 100 0 0 {name=l227 lab=n12}
 C {lab_pin.sym} 4520 130 0 0 {name=l228 lab=VSS}
 C {lab_pin.sym} 4520 100 0 0 {name=l229 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -100 0 0 {name=M47 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -70 0 0 {name=l231 lab=n15}
-C {lab_pin.sym} 4580 -100 0 0 {name=l232 lab=n14}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -100 0 0 {name=M47 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -70 0 0 {name=l231 lab=vh14}
+C {lab_pin.sym} 4580 -100 0 0 {name=l232 lab=VSS}
 C {lab_pin.sym} 4620 -130 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} 4620 -100 0 0 {name=l234 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 100 0 0 {name=M48 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4720 70 0 0 {name=l236 lab=n15}
-C {lab_pin.sym} 4680 100 0 0 {name=l237 lab=n14}
-C {lab_pin.sym} 4720 130 0 0 {name=l238 lab=VSS}
-C {lab_pin.sym} 4720 100 0 0 {name=l239 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -70 0 0 {name=l241 lab=tap}
-C {lab_pin.sym} 4780 -100 0 0 {name=l242 lab=n2}
-C {lab_pin.sym} 4820 -130 0 0 {name=l243 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -100 0 0 {name=M48 l=0.13u w=3.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 -70 0 0 {name=l236 lab=vh14}
+C {lab_pin.sym} 4680 -100 0 0 {name=l237 lab=TRIM4}
+C {lab_pin.sym} 4720 -130 0 0 {name=l238 lab=VDD}
+C {lab_pin.sym} 4720 -100 0 0 {name=l239 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=M49 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -70 0 0 {name=l241 lab=n14}
+C {lab_pin.sym} 4780 -100 0 0 {name=l242 lab=n13}
+C {lab_pin.sym} 4820 -130 0 0 {name=l243 lab=vh14}
 C {lab_pin.sym} 4820 -100 0 0 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 0 {name=l246 lab=tap}
-C {lab_pin.sym} 4880 100 0 0 {name=l247 lab=n2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M50 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 70 0 0 {name=l246 lab=n14}
+C {lab_pin.sym} 4880 100 0 0 {name=l247 lab=n13}
 C {lab_pin.sym} 4920 130 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 4920 100 0 0 {name=l249 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -100 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 -70 0 0 {name=l251 lab=dum}
-C {lab_pin.sym} 4980 -100 0 0 {name=l252 lab=n9}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -100 0 0 {name=M51 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -70 0 0 {name=l251 lab=n15}
+C {lab_pin.sym} 4980 -100 0 0 {name=l252 lab=n14}
 C {lab_pin.sym} 5020 -130 0 0 {name=l253 lab=VDD}
 C {lab_pin.sym} 5020 -100 0 0 {name=l254 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 100 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 70 0 0 {name=l256 lab=dum}
-C {lab_pin.sym} 5080 100 0 0 {name=l257 lab=n9}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 100 0 0 {name=M52 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 70 0 0 {name=l256 lab=n15}
+C {lab_pin.sym} 5080 100 0 0 {name=l257 lab=n14}
 C {lab_pin.sym} 5120 130 0 0 {name=l258 lab=VSS}
 C {lab_pin.sym} 5120 100 0 0 {name=l259 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -100 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -70 0 0 {name=l261 lab=tap}
+C {lab_pin.sym} 5180 -100 0 0 {name=l262 lab=n2}
+C {lab_pin.sym} 5220 -130 0 0 {name=l263 lab=VDD}
+C {lab_pin.sym} 5220 -100 0 0 {name=l264 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 100 0 0 {name=M54 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 70 0 0 {name=l266 lab=tap}
+C {lab_pin.sym} 5280 100 0 0 {name=l267 lab=n2}
+C {lab_pin.sym} 5320 130 0 0 {name=l268 lab=VSS}
+C {lab_pin.sym} 5320 100 0 0 {name=l269 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -100 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -70 0 0 {name=l271 lab=dum}
+C {lab_pin.sym} 5380 -100 0 0 {name=l272 lab=n9}
+C {lab_pin.sym} 5420 -130 0 0 {name=l273 lab=VDD}
+C {lab_pin.sym} 5420 -100 0 0 {name=l274 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 100 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 70 0 0 {name=l276 lab=dum}
+C {lab_pin.sym} 5480 100 0 0 {name=l277 lab=n9}
+C {lab_pin.sym} 5520 130 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 5520 100 0 0 {name=l279 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 400 0 0 {name=Xtap VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 40.0 400.0 0 0 {name=l261 lab=tapb}
-C {lab_pin.sym} -40.0 400.0 0 0 {name=l262 lab=tap}
+C {lab_pin.sym} 40.0 400.0 0 0 {name=l281 lab=tapb}
+C {lab_pin.sym} -40.0 400.0 0 0 {name=l282 lab=tap}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 400 0 0 {name=Xdum VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 340.0 400.0 0 0 {name=l264 lab=DIR}
-C {lab_pin.sym} 260.0 400.0 0 0 {name=l265 lab=dum}
+C {lab_pin.sym} 340.0 400.0 0 0 {name=l284 lab=DIR}
+C {lab_pin.sym} 260.0 400.0 0 0 {name=l285 lab=dum}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 400 0 0 {name=Xrst VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640.0 400.0 0 0 {name=l267 lab=RST}
-C {lab_pin.sym} 560.0 400.0 0 0 {name=l268 lab=EN}
+C {lab_pin.sym} 640.0 400.0 0 0 {name=l287 lab=RST}
+C {lab_pin.sym} 560.0 400.0 0 0 {name=l288 lab=EN}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 400 0 0 {name=Xend VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 940.0 400.0 0 0 {name=l270 lab=ENd}
-C {lab_pin.sym} 860.0 400.0 0 0 {name=l271 lab=RST}
+C {lab_pin.sym} 940.0 400.0 0 0 {name=l290 lab=ENd}
+C {lab_pin.sym} 860.0 400.0 0 0 {name=l291 lab=RST}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 400 0 0 {name=Xq0 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1290.0 380.0 0 0 {name=l273 lab=Q0}
-C {lab_pin.sym} 1290.0 400.0 0 0 {name=l274 lab=Q0_N}
-C {lab_pin.sym} 1110.0 380.0 0 0 {name=l275 lab=tapb}
-C {lab_pin.sym} 1110.0 400.0 0 0 {name=l276 lab=Q0_N}
-C {lab_pin.sym} 1110.0 420.0 0 0 {name=l277 lab=EN}
+C {lab_pin.sym} 1290.0 380.0 0 0 {name=l293 lab=Q0}
+C {lab_pin.sym} 1290.0 400.0 0 0 {name=l294 lab=Q0_N}
+C {lab_pin.sym} 1110.0 380.0 0 0 {name=l295 lab=tapb}
+C {lab_pin.sym} 1110.0 400.0 0 0 {name=l296 lab=Q0_N}
+C {lab_pin.sym} 1110.0 420.0 0 0 {name=l297 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 400 0 0 {name=Xq1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1590.0 380.0 0 0 {name=l279 lab=Q1}
-C {lab_pin.sym} 1590.0 400.0 0 0 {name=l280 lab=Q1_N}
-C {lab_pin.sym} 1410.0 380.0 0 0 {name=l281 lab=Q0_N}
-C {lab_pin.sym} 1410.0 400.0 0 0 {name=l282 lab=Q1_N}
-C {lab_pin.sym} 1410.0 420.0 0 0 {name=l283 lab=EN}
+C {lab_pin.sym} 1590.0 380.0 0 0 {name=l299 lab=Q1}
+C {lab_pin.sym} 1590.0 400.0 0 0 {name=l300 lab=Q1_N}
+C {lab_pin.sym} 1410.0 380.0 0 0 {name=l301 lab=Q0_N}
+C {lab_pin.sym} 1410.0 400.0 0 0 {name=l302 lab=Q1_N}
+C {lab_pin.sym} 1410.0 420.0 0 0 {name=l303 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 600 0 0 {name=Xq2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 90.0 580.0 0 0 {name=l285 lab=Q2}
-C {lab_pin.sym} 90.0 600.0 0 0 {name=l286 lab=Q2_N}
-C {lab_pin.sym} -90.0 580.0 0 0 {name=l287 lab=Q1_N}
-C {lab_pin.sym} -90.0 600.0 0 0 {name=l288 lab=Q2_N}
-C {lab_pin.sym} -90.0 620.0 0 0 {name=l289 lab=EN}
+C {lab_pin.sym} 90.0 580.0 0 0 {name=l305 lab=Q2}
+C {lab_pin.sym} 90.0 600.0 0 0 {name=l306 lab=Q2_N}
+C {lab_pin.sym} -90.0 580.0 0 0 {name=l307 lab=Q1_N}
+C {lab_pin.sym} -90.0 600.0 0 0 {name=l308 lab=Q2_N}
+C {lab_pin.sym} -90.0 620.0 0 0 {name=l309 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 600 0 0 {name=Xq3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 390.0 580.0 0 0 {name=l291 lab=Q3}
-C {lab_pin.sym} 390.0 600.0 0 0 {name=l292 lab=Q3_N}
-C {lab_pin.sym} 210.0 580.0 0 0 {name=l293 lab=Q2_N}
-C {lab_pin.sym} 210.0 600.0 0 0 {name=l294 lab=Q3_N}
-C {lab_pin.sym} 210.0 620.0 0 0 {name=l295 lab=EN}
+C {lab_pin.sym} 390.0 580.0 0 0 {name=l311 lab=Q3}
+C {lab_pin.sym} 390.0 600.0 0 0 {name=l312 lab=Q3_N}
+C {lab_pin.sym} 210.0 580.0 0 0 {name=l313 lab=Q2_N}
+C {lab_pin.sym} 210.0 600.0 0 0 {name=l314 lab=Q3_N}
+C {lab_pin.sym} 210.0 620.0 0 0 {name=l315 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 600 0 0 {name=Xq4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 690.0 580.0 0 0 {name=l297 lab=Q4}
-C {lab_pin.sym} 690.0 600.0 0 0 {name=l298 lab=Q4_N}
-C {lab_pin.sym} 510.0 580.0 0 0 {name=l299 lab=Q3_N}
-C {lab_pin.sym} 510.0 600.0 0 0 {name=l300 lab=Q4_N}
-C {lab_pin.sym} 510.0 620.0 0 0 {name=l301 lab=EN}
+C {lab_pin.sym} 690.0 580.0 0 0 {name=l317 lab=Q4}
+C {lab_pin.sym} 690.0 600.0 0 0 {name=l318 lab=Q4_N}
+C {lab_pin.sym} 510.0 580.0 0 0 {name=l319 lab=Q3_N}
+C {lab_pin.sym} 510.0 600.0 0 0 {name=l320 lab=Q4_N}
+C {lab_pin.sym} 510.0 620.0 0 0 {name=l321 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 600 0 0 {name=Xq5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 990.0 580.0 0 0 {name=l303 lab=Q5}
-C {lab_pin.sym} 990.0 600.0 0 0 {name=l304 lab=Q5_N}
-C {lab_pin.sym} 810.0 580.0 0 0 {name=l305 lab=Q4_N}
-C {lab_pin.sym} 810.0 600.0 0 0 {name=l306 lab=Q5_N}
-C {lab_pin.sym} 810.0 620.0 0 0 {name=l307 lab=EN}
+C {lab_pin.sym} 990.0 580.0 0 0 {name=l323 lab=Q5}
+C {lab_pin.sym} 990.0 600.0 0 0 {name=l324 lab=Q5_N}
+C {lab_pin.sym} 810.0 580.0 0 0 {name=l325 lab=Q4_N}
+C {lab_pin.sym} 810.0 600.0 0 0 {name=l326 lab=Q5_N}
+C {lab_pin.sym} 810.0 620.0 0 0 {name=l327 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 600 0 0 {name=Xq6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1290.0 580.0 0 0 {name=l309 lab=Q6}
-C {lab_pin.sym} 1290.0 600.0 0 0 {name=l310 lab=Q6_N}
-C {lab_pin.sym} 1110.0 580.0 0 0 {name=l311 lab=Q5_N}
-C {lab_pin.sym} 1110.0 600.0 0 0 {name=l312 lab=Q6_N}
-C {lab_pin.sym} 1110.0 620.0 0 0 {name=l313 lab=EN}
+C {lab_pin.sym} 1290.0 580.0 0 0 {name=l329 lab=Q6}
+C {lab_pin.sym} 1290.0 600.0 0 0 {name=l330 lab=Q6_N}
+C {lab_pin.sym} 1110.0 580.0 0 0 {name=l331 lab=Q5_N}
+C {lab_pin.sym} 1110.0 600.0 0 0 {name=l332 lab=Q6_N}
+C {lab_pin.sym} 1110.0 620.0 0 0 {name=l333 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 600 0 0 {name=Xq7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1590.0 580.0 0 0 {name=l315 lab=Q7}
-C {lab_pin.sym} 1590.0 600.0 0 0 {name=l316 lab=Q7_N}
-C {lab_pin.sym} 1410.0 580.0 0 0 {name=l317 lab=Q6_N}
-C {lab_pin.sym} 1410.0 600.0 0 0 {name=l318 lab=Q7_N}
-C {lab_pin.sym} 1410.0 620.0 0 0 {name=l319 lab=EN}
+C {lab_pin.sym} 1590.0 580.0 0 0 {name=l335 lab=Q7}
+C {lab_pin.sym} 1590.0 600.0 0 0 {name=l336 lab=Q7_N}
+C {lab_pin.sym} 1410.0 580.0 0 0 {name=l337 lab=Q6_N}
+C {lab_pin.sym} 1410.0 600.0 0 0 {name=l338 lab=Q7_N}
+C {lab_pin.sym} 1410.0 620.0 0 0 {name=l339 lab=EN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 800 0 0 {name=Xovf VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 90.0 780.0 0 0 {name=l321 lab=OVF}
-C {lab_pin.sym} 90.0 800.0 0 0 {name=l322 lab=OVF_N}
-C {lab_pin.sym} -90.0 780.0 0 0 {name=l323 lab=Q7_N}
-C {lab_pin.sym} -90.0 800.0 0 0 {name=l324 lab=EN}
-C {lab_pin.sym} -90.0 820.0 0 0 {name=l325 lab=EN}
-C {ipin.sym} -400 -400 0 0 {name=p326 lab=EN}
-C {opin.sym} -400 -360 0 0 {name=p327 lab=Q0}
-C {opin.sym} -400 -320 0 0 {name=p328 lab=Q1}
-C {opin.sym} -400 -280 0 0 {name=p329 lab=Q2}
-C {opin.sym} -400 -240 0 0 {name=p330 lab=Q3}
-C {opin.sym} -400 -200 0 0 {name=p331 lab=Q4}
-C {opin.sym} -400 -160 0 0 {name=p332 lab=Q5}
-C {opin.sym} -400 -120 0 0 {name=p333 lab=Q6}
-C {opin.sym} -400 -80 0 0 {name=p334 lab=Q7}
-C {opin.sym} -400 -40 0 0 {name=p335 lab=OVF}
-C {ipin.sym} -400 0 0 0 {name=p336 lab=TRIM0}
-C {ipin.sym} -400 40 0 0 {name=p337 lab=TRIM1}
-C {ipin.sym} -400 80 0 0 {name=p338 lab=TRIM2}
-C {ipin.sym} -400 120 0 0 {name=p339 lab=TRIM3}
-C {ipin.sym} -400 160 0 0 {name=p340 lab=TRIM4}
-C {opin.sym} -400 200 0 0 {name=p341 lab=DIR}
-C {iopin.sym} -400 240 0 0 {name=p342 lab=VDD}
-C {iopin.sym} -400 280 0 0 {name=p343 lab=VSS}
+C {lab_pin.sym} 90.0 780.0 0 0 {name=l341 lab=OVF}
+C {lab_pin.sym} 90.0 800.0 0 0 {name=l342 lab=OVF_N}
+C {lab_pin.sym} -90.0 780.0 0 0 {name=l343 lab=Q7_N}
+C {lab_pin.sym} -90.0 800.0 0 0 {name=l344 lab=EN}
+C {lab_pin.sym} -90.0 820.0 0 0 {name=l345 lab=EN}
+C {ipin.sym} -400 -400 0 0 {name=p346 lab=EN}
+C {opin.sym} -400 -360 0 0 {name=p347 lab=Q0}
+C {opin.sym} -400 -320 0 0 {name=p348 lab=Q1}
+C {opin.sym} -400 -280 0 0 {name=p349 lab=Q2}
+C {opin.sym} -400 -240 0 0 {name=p350 lab=Q3}
+C {opin.sym} -400 -200 0 0 {name=p351 lab=Q4}
+C {opin.sym} -400 -160 0 0 {name=p352 lab=Q5}
+C {opin.sym} -400 -120 0 0 {name=p353 lab=Q6}
+C {opin.sym} -400 -80 0 0 {name=p354 lab=Q7}
+C {opin.sym} -400 -40 0 0 {name=p355 lab=OVF}
+C {ipin.sym} -400 0 0 0 {name=p356 lab=TRIM0}
+C {ipin.sym} -400 40 0 0 {name=p357 lab=TRIM1}
+C {ipin.sym} -400 80 0 0 {name=p358 lab=TRIM2}
+C {ipin.sym} -400 120 0 0 {name=p359 lab=TRIM3}
+C {ipin.sym} -400 160 0 0 {name=p360 lab=TRIM4}
+C {opin.sym} -400 200 0 0 {name=p361 lab=DIR}
+C {iopin.sym} -400 240 0 0 {name=p362 lab=VDD}
+C {iopin.sym} -400 280 0 0 {name=p363 lab=VSS}

@@ -1,6 +1,6 @@
 * rival C with the drift trim (issue 18): edge-racing collapse TRNG core (shiver/rival_c.py writes this file)
 * stdcells by reference: .include sg13g2_stdcell.spice in the bench
-* sizes (nm): {'l': 300, 'wn': 150, 'wp': 450, 'wn_nand': 300, 'wp_nand': 600, 'wn_nor': 150, 'skew_wp_nor': 900, 'wp_even': 0, 'n_stages': 16, 'l_tap': 130, 'wn_tap': 150, 'wp_tap': 300, 'wide_stage': None, 'wide_x': 4.0, 'trim_stages': (2, 4, 6, 10, 12, 14), 'trim_bits': (0, 1, 2, 3, 4, 4), 'hdr_wl': (21.5, 8.6, 4.3, 1.91, 1.91, 1.91), 'wp_trim': 620, 'l_hdr': 130}
+* sizes (nm): {'l': 300, 'wn': 150, 'wp': 450, 'wn_nand': 300, 'wp_nand': 600, 'wn_nor': 150, 'skew_wp_nor': 900, 'wp_even': 0, 'n_stages': 16, 'l_tap': 130, 'wn_tap': 150, 'wp_tap': 300, 'wide_stage': None, 'wide_x': 4.0, 'trim_stages': (2, 4, 6, 10, 12, 14), 'trim_bits': (0, 1, 2, 3, 4, 4), 'hdr_wl': (21.5, 8.6, 4.3, 3.3, 3.55, 3.55), 'byp_wl': (0, 0, 0, 26, 26, 26), 'wp_trim': 450, 'fix_stages': (3, 5, 11, 13), 'fix_wl': 6.7, 'l_hdr': 130}
 .subckt rival_c_trim EN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OVF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DIR VDD VSS
 XMP0a n0 n15 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
 XMP0b n0 ENd VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
@@ -14,39 +14,43 @@ XMP1 n1 n0 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN1 n1 n0 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMHa2 vh2 VSS VDD VDD sg13_lv_pmos w=2.795u l=0.13u ng=1 m=1
 XMHb2 vh2 TRIM0 VDD VDD sg13_lv_pmos w=2.795u l=0.13u ng=1 m=1
-XMP2 n2 n1 vh2 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMP2 n2 n1 vh2 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN2 n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMP3 n3 n2 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
+XMHf3 vo3 VSS VDD VDD sg13_lv_pmos w=0.87u l=0.13u ng=1 m=1
+XMP3 n3 n2 vo3 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN3 n3 n2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMHa4 vh4 VSS VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMHb4 vh4 TRIM1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XMP4 n4 n3 vh4 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMP4 n4 n3 vh4 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN4 n4 n3 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMP5 n5 n4 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
+XMHf5 vo5 VSS VDD VDD sg13_lv_pmos w=0.87u l=0.13u ng=1 m=1
+XMP5 n5 n4 vo5 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN5 n5 n4 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMHa6 vh6 VSS VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
 XMHb6 vh6 TRIM2 VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
-XMP6 n6 n5 vh6 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMP6 n6 n5 vh6 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN6 n6 n5 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMP7 n7 n6 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN7 n7 n6 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMP9 n9 n8 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN9 n9 n8 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMHa10 vh10 VSS VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMHb10 vh10 TRIM3 VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMP10 n10 n9 vh10 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMHa10 vh10 VSS VDD VDD sg13_lv_pmos w=0.43u l=0.13u ng=1 m=1
+XMHb10 vh10 TRIM3 VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=1 m=1
+XMP10 n10 n9 vh10 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN10 n10 n9 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMP11 n11 n10 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
+XMHf11 vo11 VSS VDD VDD sg13_lv_pmos w=0.87u l=0.13u ng=1 m=1
+XMP11 n11 n10 vo11 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN11 n11 n10 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMHa12 vh12 VSS VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMHb12 vh12 TRIM4 VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMP12 n12 n11 vh12 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMHa12 vh12 VSS VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+XMHb12 vh12 TRIM4 VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=1 m=1
+XMP12 n12 n11 vh12 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN12 n12 n11 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMP13 n13 n12 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
+XMHf13 vo13 VSS VDD VDD sg13_lv_pmos w=0.87u l=0.13u ng=1 m=1
+XMP13 n13 n12 vo13 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN13 n13 n12 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
-XMHa14 vh14 VSS VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMHb14 vh14 TRIM4 VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-XMP14 n14 n13 vh14 VDD sg13_lv_pmos w=0.62u l=0.3u ng=1 m=1
+XMHa14 vh14 VSS VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+XMHb14 vh14 TRIM4 VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=1 m=1
+XMP14 n14 n13 vh14 VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN14 n14 n13 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 XMP15 n15 n14 VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 m=1
 XMN15 n15 n14 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
