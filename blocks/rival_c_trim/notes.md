@@ -2,7 +2,7 @@
 
 The core of `blocks/rival_c` (16-stage even ring, NAND launch at n0, NOR at n8, tap on n2,
 8-bit ripple counter of `sg13g2_dfrbp_1` + OVF, ref 004 §II-A) with the fixed `wp_even`
-knob replaced by a 5-bit trim of the drift, so that an on-die loop
+knob replaced by a 5-bit trim of the drift, so that the on-die loop
 (`blocks/rival_c_tune`) can hold the mean collapse count in its window at every corner
 and on every die.  Written by `python -m shiver.rival_c --netlist` from
 `shiver/rival_c.py:TRIMMED` (netlist, xschem schematic and symbol in this folder).
@@ -10,48 +10,56 @@ Schematic level: the layout follows in its own issue; `blocks/rival_c` stays the
 laid-out, signed-off core until then.
 
 ## Circuit
-- Even stages 2, 4, 6, 10, 12 (they carry edge B's rising transitions): PMOS
-  W/L = 0.615/0.3 um with its source on a header node `vh<i>`; two equal header PMOS
-  from `vh<i>` to VDD, one always on (gate VSS), one switched by `TRIM<b>`
-  (gate = TRIM<b>: 1 = off).  Bit b sits on stage `trim_stages[b]`; its headers have
-  W/L = 15.3 / 2^b (W x L: 1.99/0.13, 0.995/0.13, 0.495/0.13, 0.25/0.13,
-  0.15/0.155 um).  TRIM<b> = 1 doubles that stage's header resistance (R -> 2R), so
-  its rising edge comes later and the drift (B - A separation change per lap) rises.
-- The steps add: each bit acts on its own stage, and the lap's rise/fall asymmetry is
-  a sum over stages (two headers at once, stages 2 and 4: +51.9 ps/lap against
-  +7.8 + 44.6 measured alone, tt).  A header's drift shift is about linear in its
-  resistance (stage 2, tt: 0.056 / 0.028 squares -> +7.8 / +3.9 ps/lap), so bit b's
-  step is about 2^b LSB.  The headers' gates are static: the ring nodes see no more
-  load than the wider PMOS of the trim stages.
+- Every ring PMOS is 450 nm (no knob).  Six even stages (2, 4, 6, 10, 12, 14: they carry
+  edge B's rising transitions) take their PMOS source through a header node `vh<i>`:
+  - bits 0-2 (stages 2, 4, 6): two equal headers, one always on (gate VSS), one
+    switched by TRIM<b> (1 = off: R -> 2R); W/L 21.5, 8.6, 4.3 (W 2.795 / 1.12 / 0.56 um,
+    L 0.13 um);
+  - bits 3-4 (stage 10; stages 12 and 14): one header (W/L 3.3; 3.55) bypassed by a wide
+    switch (W/L 26: 3.38/0.13 um) that TRIM<b> = 1 opens.
+  A larger header resistance delays B's rise, so a higher code is a higher (more
+  positive) drift.  Bit 4 acts on two stages with bit 3's kind of header, so it stays
+  about twice bit 3 at every corner (a header's step compresses as its R grows; one
+  stage sized for 16 LSB made bit 4 smaller than bits 0-3 together: a non-monotonic code).
+- Four odd stages (3, 5, 11, 13: edge A's rising) carry a fixed header, W/L 6.7
+  (0.87/0.13 um).  They make the asymmetry that puts mid code near zero drift out of the
+  same kind of element as the trim, on the other edge, so the balance moves little with
+  temperature.  (A first version made that asymmetry with wider trim-stage PMOS, 620 nm:
+  its mid-code drift moved by 53 ps/lap from -40 to 125 C at tt and 1.2 V and the range
+  missed the window at ff 125 C; with the headers it moves by 19 ps/lap.)
+- The steps add over stages (two headers at once, stages 2 and 4, tt: +51.9 ps/lap
+  against +7.8 and +44.6 alone), since the lap's rise/fall asymmetry is a sum over
+  stages.  The headers' gates are static: the ring nodes carry no more load.
 - `DIR` (new output) = the dummy tap's inverter on n9.  Once the race has collapsed the
   ring stops in the alternating pattern, n9 = NOT n0, and n0 ends high when edge B
   caught A (drift < 0) and low when A caught B (drift > 0): the loop reads the side.
-  The count depends on |drift| only, so both sides give bits; the loop steps |drift|
-  toward the window from whichever side the die is on.
+  The count depends on |drift|, so both sides give bits; the loop steps |drift| toward
+  the window from whichever side the die is on.
 - Ports: EN, Q0..Q7, OVF, TRIM0..TRIM4 (in), DIR (out), VDD, VSS.
 
 ## Sizing
-- Needed range: the untrimmed core's drift moves x10 over corners (-1.4 .. -13 ps/lap
-  at the three CI corners, ~0 at ss 1.08 V 27 C) and spreads -20.5 +- 24.1 ps/lap over
-  the 40 dice at ss (reports/rival_c_mc.md): about +-75 ps/lap at ss.
-- Needed step: the count is about a * gap / |drift| (a ~ 0.55 fitted on our races, gap
-  ~ half a lap), so the loop's count window 48..127 is a drift window of
-  [0.55 gap / 128, 0.55 gap / 48]: at tt (gap ~770 ps) 3.3 .. 8.8 ps/lap, at ff ~2.3 ..
-  6.1.  The LSB must stay below that width at every corner.
-- wp_trim sets where mid code (16) sits: at tt 1.20 V 27 C, 620 nm gave -8.3 ps/lap
-  (count 45), 610 nm -1.1 (count 210); 615 nm puts mid code inside the window.
-- Measured, tt, wp_trim 620 nm, noiseless ring-only races: code 0 / 8 / 16 / 24 / 31 ->
-  drift -49.9 / -23.3 / -8.3 / +18.9 / +46.2 ps/lap: range 96 ps/lap, LSB ~3.1 ps/lap.
-  The lap is 1377 ps (the untrimmed core: 1267 ps): the wider trim PMOS load their
-  previous nodes.
-- The full characterisation (27 corners x 5 codes, and the 40 dice at tt and ss) is in
-  reports/rival_c_trim.csv (`make rival_c-trim`); the loop's closed-loop figures in
-  reports/rival_c_tune.md.
+- Range: the untrimmed core's drift moves x10 over corners (about -1.4 .. -13 ps/lap at
+  the CI corners, ~0 at ss 1.08 V 27 C) and spreads -20.5 +- 24.1 ps/lap over the 40
+  dice at ss (reports/rival_c_mc.md): about +-75 ps/lap at ss.
+- Step: 1/count is about alpha |drift| + beta (fitted per corner on our races,
+  shiver/trim.py), so the spec window 40..160 is a window in |drift| a few LSB wide;
+  the largest step (15 -> 16, the major carry) must stay inside it at every corner.
+- Measured at tt 1.2 V 27 C (noiseless ring-only races, sizes as above but bit 4
+  W/L 3.3): code 0 / 8 / 15 / 16 / 31 -> -50.8 / -25.6 / -3.9 / +2.7 / +50.0 ps/lap; bits
+  0-3 +3.1 / +5.9 / +12.4 / +25.2, bit 4 +53.4 (2.12 x bit 3; now W/L 3.55 for ~2.0).
+  Code 0 / 16 / 31 at -40 C: -43.9 / +8.5 / +54.5; at 125 C: -63.3 / -10.3 / +37.6;
+  ss 1.08 V 125 C: -86.1 / -3.5 / +69.1; ff 1.32 V -40 C: -32.0 / +0.9 / +30.4;
+  ss 1.08 V -40 C: -64.5 / +22.6 / +98.4; ff 1.08 V 125 C: -66.8 / -19.2 / +24.0.
+  The lap is 1346 ps at tt (the untrimmed core 1267 ps) and 2158 ps at ss (2037 ps).
+- The full characterisation (27 corners x 6 codes, 40 dice at tt and ss x 3 codes) is
+  reports/rival_c_trim.csv (`make rival_c-trim`); the loop closed around it in
+  reports/rival_c_tune.md (`make rival_c-tune`).
 
 ## Area (estimate, schematic level)
-Ten header PMOS (total W 6.2 um at L 0.13-0.155) and the wider PMOS of five stages
-(+0.165 um each, stages 2 and 10 +0.21 um against the old knob): about 15-25 um^2 of
-drawn devices; the loop (blocks/rival_c_tune) 65 cells, 1038 um^2 (kit Liberty areas).
+Twenty header and switch PMOS (total W about 21 um at L 0.13 um) on top of the
+untrimmed ring: some 20-30 um^2 of drawn devices.  The loop (blocks/rival_c_tune) is
+70 cells, 1045 um^2 (kit Liberty areas, 9 flops); core + trim + loop is about 2.4e3 um^2
+against the untrimmed core's 1358 um^2 (the area row's limit is 1500 um^2 per core).
 
 ## Open
 - No noise source on the headers in the noisy benches (the seeded sources are sized from
