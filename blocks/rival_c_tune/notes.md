@@ -1,0 +1,49 @@
+# rival_c_tune — the on-die tuning loop of rival C (issue 18)
+
+RTL `rival_c_tune.v`; `make rival_c-tune-synth` (`python -m shiver.tune --synth`) runs
+yosys (synth, dfflibmap and abc on the kit's sg13g2 typ Liberty) and writes the
+gate-level netlist `rival_c_tune_gl.v` and its SPICE subcircuit `rival_c_tune.spice`
+(kit stdcells by reference, pins in the kit's SPICE order).  It closes around the
+trimmed core `blocks/rival_c_trim`: Q0..Q7, OVF, DIR in; TRIM0..TRIM4 out.
+
+## What it does
+- One race per run period; SMP rises once per race while EN is high, after the race
+  has collapsed and before EN falls (the counter resets with EN low).
+- Each race votes on its count against the spec window 40..160 (row
+  rival_c_count_window): too slow (>= 160) asks for more |drift|, too fast (< 40) for
+  less; DIR says on which side of zero the drift is (0: negative), so the code moves
+  down (slow, DIR 0 / fast, DIR 1) or up (fast, DIR 0 / slow, DIR 1).  A timeout (OVF)
+  cannot tell the side and moves the code down, toward the designed side.
+- The votes go into a 7-bit saturating up/down counter (K = 2 fraction bits, NB = 5
+  code bits): the code steps after a net 4 votes.  A race in the window puts the
+  fraction back to half a step, so the code moves only after a run of 2 (up) or 3
+  (down) out-of-window votes: the rare outlier of a settled code (the count spreads by
+  a few counts around a mean that the window holds) never adds up to a step, where a
+  plain integrator random-walked into a neighbouring code after some hundred races.
+- The comparisons are gates on the counter bits (>= 160: Q7 (Q6 + Q5); < 40:
+  not Q7, not Q6, not Q5 (Q4 + Q3)), so there is no count accumulator: the
+  run-of-votes rule makes the loop follow the count's median, which for a count spread
+  of a few counts stands for its mean.
+- LOCK: the last race was in the window.  FLAG: the counter sits at an end and the last
+  race pushed outward (the trim cannot reach the window).  FREEZE holds the code (test:
+  the loop opened).  RESET_B: code 16 (mid range), fraction at half a step.
+
+## Size
+70 cells, 1045 um^2 from the kit Liberty (9 `sg13g2_dfrbpq_1`: 441 um^2; the rest
+comparators, the up/down adder and the saturation).  K = 0 would save about 200 um^2
+(no run-of-votes filter).  This is as large as the core itself (1358 um^2); the area
+ranking quotes C with and without it.
+
+## Verification (this issue, schematic level)
+- tests/test_rival_c_tune.py: the committed views are yosys's output now; the
+  gate-level netlist in iverilog (kit cell models, specify blocks off) and the Python
+  model `shiver.tune.Loop` give the same code, LOCK and FLAG race for race at the
+  window edges (39/40, 159/160, 255/256) on both sides, on alternating outliers, at
+  both saturations and frozen.
+- reports/rival_c_tune.md (`make rival_c-tune`): the loop closed around the trimmed
+  core's characterised plant (reports/rival_c_trim.csv) at the 27 corners and the 40
+  dice at tt and ss, from reset and from the bottom code, and through temperature ramps
+  -40 -> 125 C; model and gate level agree race for race in every run.
+- Left for this issue: the loop closed once at transistor level with the core (tt,
+  from the worst initial code), the generator with the loop settled, C's spec rows at
+  27 corners with the loop settled, the 4x-stage fault with the loop.
