@@ -360,7 +360,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
             bad.append((cn, die))
         md.append(f"| {cn} | {die} | {p.drift_at(0):.1f} / {p.drift_at(16):.1f} / {p.drift_at(31):.1f} | {a['code']} | "
                   f"{a['model_count']} | {a['settle_races']} / {b['settle_races']} | {a['in_window']:.2f} | "
-                  f"{a['timeouts']} | {a['flag']} | {'yes' if not gate else ('yes' if a['gate_agrees'] and b['gate_agrees'] else 'NO')} |")
+                  f"{a['timeouts']} | {a['flag']} | {'-' if not gate else ('yes' if a['gate_agrees'] and b['gate_agrees'] else 'NO')} |")
     md += ["", f"Not settled into the spec window, FLAG raised or gate != model: {len(bad)} of {len(plants)}"
            + (f": {', '.join(f'{c} {d}' for c, d in bad)}" if bad else ""), ""]
     md += ["## Temperature ramp -40 -> 125 C (the plants at -40, 27, 125 C interpolated in temperature)", "",
@@ -372,7 +372,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
         r = ramp(plants, pr, v, run_dir=work / f"ramp{k}" if gate else None)
         md.append(f"| {pr} | {v} | {r['races']} | {r['in_loop_window']:.3f} | {r['mean_in_spec']:.3f} | "
                   f"{r['timeouts']} | {r['codes']} | {r['steps']} | {r['flag']} | "
-                  f"{'yes' if not gate else ('yes' if r['gate_agrees'] else 'NO')} |")
+                  f"{'-' if not gate else ('yes' if r['gate_agrees'] else 'NO')} |")
     text = "\n".join(md) + "\n"
     Path(out).write_text(text)
     return text

@@ -81,3 +81,26 @@ def test_closed_loop_settles_both_sides(tmp_path):
         assert r["gate_agrees"] and r["settle_races"] >= 0 and not r["flag"], r
         lo, hi = tune.spec_window()
         assert lo <= r["model_count"] <= hi
+
+
+def _strip_gate(text):
+    """The report without its gate-level column (the last cell of each table row)."""
+    return [ln.rsplit("|", 2)[0] if ln.startswith("| mos_") else ln for ln in text.splitlines()]
+
+
+def test_committed_report_regenerates(tmp_path):
+    """reports/rival_c_tune.md from the committed reports/rival_c_trim.csv: the model
+    side regenerates line for line (no ngspice, fixed seeds); the committed gate-level
+    column says yes everywhere, and the gate-level netlist is rerun here on the three CI
+    corners' closed loops and must agree with the model."""
+    from shiver import spice, trim
+    committed = tune.REPORT.read_text()
+    got = tune.report(gate=False, out=tmp_path / "r.md")
+    assert _strip_gate(got) == _strip_gate(committed)
+    gate_cells = [ln.rsplit("|", 2)[1].strip() for ln in committed.splitlines() if ln.startswith("| mos_")]
+    assert gate_cells and set(gate_cells) == {"yes"}
+    assert "Not settled into the spec window, FLAG raised or gate != model: 0 of" in committed
+    plants = tune.corner_plants(trim.rows())
+    for i, c in enumerate(spice.SHORT_CORNERS):
+        r = tune.close(plants[(spice.corner_name(c), "nominal")], 200, seed=77 + i, run_dir=tmp_path / f"g{i}")
+        assert r["gate_agrees"] and r["settle_races"] >= 0, (c, r)
