@@ -137,7 +137,11 @@ def main(argv=None):
     ap.add_argument("--dice-codes", default="0,16,31")
     ap.add_argument("--jobs", type=int, default=int(__import__("os").environ.get("NPROC", "2")))
     ap.add_argument("--out", type=Path, default=CSV)
+    ap.add_argument("--settled", action="store_true",
+                    help="race every corner and die at the code the loop settles on -> reports/rival_c_trim_settled.csv")
     a = ap.parse_args(argv)
+    if a.settled:
+        return settled_races(jobs=a.jobs)
     done = {(r["corner"], r["die"], r["code"]) for r in rows(a.out)} if a.out.exists() else set()
     corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
     characterise(corners, [int(x) for x in a.codes.split(",")], jobs=a.jobs, done=done, out=a.out)
@@ -146,6 +150,25 @@ def main(argv=None):
         seeds = [int(sp["seed"]) + k for k in range(int(a.dice))]
         characterise([spice.TT, spice.SLOW], [int(x) for x in a.dice_codes.split(",")], dice=seeds,
                      jobs=a.jobs, done=done, out=a.out)
+
+
+SETTLED_CSV = paths.REPORTS / "rival_c_trim_settled.csv"
+
+
+def settled_races(jobs: int = 2, out=SETTLED_CSV):
+    """The check of the plant model where it matters: a noiseless race of every corner
+    and die at the code the loop settles on (shiver.tune.settled_codes) -> out (resumes)."""
+    from . import tune
+    codes = tune.settled_codes()
+    corners = {spice.corner_name(c): c for c in spice.all_corners()}
+    done = {(r["corner"], r["die"], r["code"]) for r in rows(out)} if Path(out).exists() else set()
+    todo = [(corners[cn], None if d == "nominal" else int(d), k) for (cn, d), k in codes.items()
+            if (cn, d, str(k)) not in done]
+    with ThreadPoolExecutor(jobs) as ex:
+        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
+            append(row, out)
+            print(f"settled {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
+                  f"count {row['count']}, drift {row['drift_ps']} ps/lap", flush=True)
 
 
 if __name__ == "__main__":

@@ -335,8 +335,8 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
     lo, hi = spec_window()
     md = ["# Rival C: tuning loop closed around the trimmed core (issue 18)", "",
           f"Command: `make rival_c-tune` (`python -m shiver.tune --report`).  Plant: reports/rival_c_trim.csv "
-          f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 5 codes per corner and "
-          f"3 per die), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
+          f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 6 codes per corner and "
+          f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
           f"(shiver/trim.py Plant), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
@@ -349,7 +349,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           f"{'yes' if same else 'NO'}.", "",
           "| corner | die | drift at code 0 / 16 / 31 ps/lap | settled code | its count | settle races (reset / bottom) "
           "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
-    bad = []
+    bad, figs = [], []
     for i, ((cn, die), p) in enumerate(sorted(plants.items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal",
                                                                               kv[0][1]))):
         a = close(p, n_races, seed=1 + i, run_dir=work / f"r{i}" if gate else None)
@@ -358,11 +358,19 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
         ok = a["settle_races"] >= 0 and b["settle_races"] >= 0 and not a["flag"] and lo <= a["model_count"] <= hi
         if not ok or (gate and not (a["gate_agrees"] and b["gate_agrees"])):
             bad.append((cn, die))
+        figs.append((die == "nominal", a["code"], a["model_count"], a["settle_races"], b["settle_races"]))
         md.append(f"| {cn} | {die} | {p.drift_at(0):.1f} / {p.drift_at(16):.1f} / {p.drift_at(31):.1f} | {a['code']} | "
                   f"{a['model_count']} | {a['settle_races']} / {b['settle_races']} | {a['in_window']:.2f} | "
                   f"{a['timeouts']} | {a['flag']} | {'-' if not gate else ('yes' if a['gate_agrees'] and b['gate_agrees'] else 'NO')} |")
     md += ["", f"Not settled into the spec window, FLAG raised or gate != model: {len(bad)} of {len(plants)}"
-           + (f": {', '.join(f'{c} {d}' for c, d in bad)}" if bad else ""), ""]
+           + (f": {', '.join(f'{c} {d}' for c, d in bad)}" if bad else "") + "."]
+    for nom, what in ((True, "27 corners, nominal die"), (False, "dice at tt and ss")):
+        f = [x for x in figs if x[0] == nom]
+        if f:
+            md.append(f"- {what}: settled codes {min(x[1] for x in f)}..{max(x[1] for x in f)}, their counts "
+                      f"{min(x[2] for x in f)}..{max(x[2] for x in f)}; settling from reset at most {max(x[3] for x in f)} "
+                      f"races, from the bottom code at most {max(x[4] for x in f)} races.")
+    md.append("")
     md += ["## Temperature ramp -40 -> 125 C (the plants at -40, 27, 125 C interpolated in temperature)", "",
            "| process | VDD | races | share in loop window | share at a code whose mean is in the spec window | "
            "timeouts | code | steps | FLAG | gate = model |", "|" + "---|" * 10]
@@ -393,3 +401,12 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+
+
+def settled_codes(rows=None, n_races: int = 400) -> dict:
+    """{(corner, die): the code the loop ends on from reset} for every characterised plant
+    (the same runs as report(): seed 1 + the plant's index in report order)."""
+    from . import trim
+    plants = corner_plants(rows if rows is not None else trim.rows())
+    order = sorted(plants.items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal", kv[0][1]))
+    return {k: close(p, n_races, seed=1 + i)["code"] for i, (k, p) in enumerate(order)}
