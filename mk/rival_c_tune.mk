@@ -13,3 +13,13 @@ rival_c-tune-synth: setup
 	$(PY) -m shiver.tune --synth
 rival_c-tune: setup
 	$(PY) -m shiver.tune --report
+#   rival_c-trim-settled  a race of every corner and die at the code the loop settles on
+#                      -> reports/rival_c_trim_settled.csv (the plant model checked where it matters)
+#   rival_c-trim-sweep the sweep's whole-core bench on the trimmed core, TRIM held at the settled
+#                      code of each corner -> reports/rival_c_trim_sweep.csv
+ALL_TARGETS += rival_c-trim-settled rival_c-trim-sweep
+.PHONY: rival_c-trim-settled rival_c-trim-sweep
+rival_c-trim-settled: setup
+	$(PY) -m shiver.trim --settled
+rival_c-trim-sweep: setup
+	$(PY) -m shiver.corebench --sweep-trim --jobs $${NPROC:-2}

@@ -94,6 +94,49 @@ CORES = {
               "race", 0.0, 10e-12, stdcells=True, en_pin="EN"),
 }
 
+# rival C with the drift trim (issue 18), each corner at the code its tuning loop settles on
+# (shiver.tune.settled_codes, the nominal die): the bench holds TRIM0..TRIM4 at that code
+CT = Core("C", paths.BLOCKS / "rival_c_trim" / "rival_c_trim.spice",
+          "XC EN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OVF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DIR VDD 0 rival_c_trim",
+          ("v(xc.n0)", "v(xc.tapb)") + tuple(f"v(Q{i})" for i in range(8)) + ("v(OVF)",),
+          "race", 0.0, 10e-12, stdcells=True, en_pin="EN")
+TRIM_SWEEP_CSV = paths.REPORTS / "rival_c_trim_sweep.csv"
+
+
+def trimmed(code: int, vdd: float) -> Core:
+    """CT with the bench's trim sources at `code` (ideal sources: bench only)."""
+    return replace(CT, loads="\n".join(f"Vtrim{b} TRIM{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5)))
+
+
+def sweep_trim(jobs=2, out=TRIM_SWEEP_CSV) -> list:
+    """The whole-core bench of the sweep (deck(), analyse_race) on the trimmed core at every
+    corner, TRIM held at the code the loop settles on there -> out (resumes)."""
+    from . import tune
+    codes = {cn: k for (cn, d), k in tune.settled_codes().items() if d == "nominal"}
+    keep = read_csv(out) if Path(out).exists() else []
+    have = {r.corner for r in keep}
+    rows, rank = list(keep), {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}
+    work = [c for c in extremes_first(spice.all_corners()) if spice.corner_name(c) not in have]
+    import threading
+    lock = threading.Lock()
+
+    def one(c):
+        cn = spice.corner_name(c)
+        r = run_corner(trimmed(codes[cn], c[1]), c, "_trim")
+        r.note = (r.note + "; " if r.note else "") + f"trim code {codes[cn]}"
+        with lock:
+            rows.append(r)
+            rows.sort(key=lambda x: rank.get(x.corner, -1))
+            write_csv(rows, out)
+            print(f"trimmed C {len(rows)} of 27: {cn} code {codes[cn]}: count {r.count:.0f}, "
+                  f"{r.bit_rate / 1e6:.3f} Mbit/s, {r.i_avg * 1e6:.2f} uA, {r.note}", flush=True)
+        return r
+
+    with ThreadPoolExecutor(jobs) as ex:
+        list(ex.map(one, work))
+    return rows
+
+
 # first guess of the slowness of a corner (strobe period / tt); a wrong guess
 # costs a whole rerun (run_free retries with the measured period), a guess 5 %
 # long costs 5 % more steps; the cores' t_strobe_tt are 8-12 % above tt.
@@ -1013,6 +1056,8 @@ def mc_sampler_report(res: dict, path=MC_MD) -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sweep", action="store_true")
+    ap.add_argument("--sweep-trim", action="store_true",
+                    help="rival C with the drift trim at its loop's settled codes, 27 corners -> reports/rival_c_trim_sweep.csv")
     ap.add_argument("--corners", default="all", choices=("all", "short"),
                     help="all 27, or tt + the two extreme corners")
     ap.add_argument("--cores", default="ABC")
@@ -1044,6 +1089,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     mc_corners = [spice.corner(k) for k in a.mc_corners.split(",")]      # bad names fail here
+    if a.sweep_trim:
+        sweep_trim(jobs=a.jobs)
     if a.sweep:
         corners = spice.all_corners() if a.corners == "all" else list(spice.SHORT_CORNERS)
         if a.extremes_first:
