@@ -155,20 +155,33 @@ def main(argv=None):
 SETTLED_CSV = paths.REPORTS / "rival_c_trim_settled.csv"
 
 
-def settled_races(jobs: int = 2, out=SETTLED_CSV):
-    """The check of the plant model where it matters: a noiseless race of every corner
-    and die at the code the loop settles on (shiver.tune.settled_codes) -> out (resumes)."""
+def settled_races(jobs: int = 2, out=SETTLED_CSV, rounds: int = 6):
+    """The plant model checked where it matters, and mended there: race every corner and
+    die at the code the loop settles on (shiver.tune.settled_codes); each such race is a
+    characterisation row too (appended to reports/rival_c_trim.csv), so the plant now
+    holds that code as measured and the loop may settle elsewhere; repeat until every
+    settled code has been raced (at most `rounds` times) -> out: the rows at the final
+    settled codes."""
     from . import tune
-    codes = tune.settled_codes()
     corners = {spice.corner_name(c): c for c in spice.all_corners()}
-    done = {(r["corner"], r["die"], r["code"]) for r in rows(out)} if Path(out).exists() else set()
-    todo = [(corners[cn], None if d == "nominal" else int(d), k) for (cn, d), k in codes.items()
-            if (cn, d, str(k)) not in done]
-    with ThreadPoolExecutor(jobs) as ex:
-        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
-            append(row, out)
-            print(f"settled {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
-                  f"count {row['count']}, drift {row['drift_ps']} ps/lap", flush=True)
+    for k in range(rounds):
+        have = {(r["corner"], r["die"], r["code"]): r for r in rows()}
+        codes = tune.settled_codes(list(have.values()))
+        todo = [(corners[cn], None if d == "nominal" else int(d), c) for (cn, d), c in codes.items()
+                if (cn, d, str(c)) not in have]
+        print(f"settled round {k + 1}: {len(todo)} of {len(codes)} settled codes not yet raced", flush=True)
+        if not todo:
+            break
+        with ThreadPoolExecutor(jobs) as ex:
+            for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
+                append(row)
+                print(f"settled {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
+                      f"count {row['count']}, drift {row['drift_ps']} ps/lap", flush=True)
+    Path(out).unlink(missing_ok=True)
+    for (cn, d), c in sorted(codes.items()):
+        r = have.get((cn, d, str(c)))
+        if r is not None:
+            append(r, out)
 
 
 if __name__ == "__main__":

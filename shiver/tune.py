@@ -336,7 +336,8 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
     md = ["# Rival C: tuning loop closed around the trimmed core (issue 18)", "",
           f"Command: `make rival_c-tune` (`python -m shiver.tune --report`).  Plant: reports/rival_c_trim.csv "
           f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 6 codes per corner and "
-          f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
+          f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library, and at every code the loop "
+          f"settled on in the rounds of `make rival_c-trim-settled`, each raced and added), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
           f"(shiver/trim.py Plant), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "

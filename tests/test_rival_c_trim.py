@@ -67,3 +67,37 @@ def test_drift_rises_with_code_and_dir_follows_its_sign(races):
     d = [r["drift_ps"] for r in races]
     assert d[0] < d[1] < d[2] and d[0] < 0 < d[2]
     assert races[0]["mode"] == "B catches A" and races[2]["mode"] == "A catches B"
+
+
+def test_settled_codes_race_in_the_window():
+    """reports/rival_c_trim_settled.csv (make rival_c-trim-settled): every corner and die
+    raced at the code its loop settles on (tune.settled_codes, recomputed here from the
+    committed characterisation) collapses inside the spec window, no timeout."""
+    from shiver import spec, tune
+    rows = trim.rows(trim.SETTLED_CSV)
+    codes = tune.settled_codes()
+    got = {(r["corner"], r["die"]): r for r in rows}
+    assert set(got) == set(codes) and len(codes) == 27 + 80
+    bad = [k for k, r in got.items() if int(r["code"]) != codes[k] or int(r["timeout"])
+           or not spec.check("rival_c_count_window", int(r["count"]), k[0]).passed]
+    assert not bad, bad
+
+
+def test_trimmed_core_sweep_at_settled_codes():
+    """reports/rival_c_trim_sweep.csv (make rival_c-trim-sweep): the whole-core bench of
+    the 27-corner sweep on the trimmed core, TRIM at each corner's settled code: at every
+    corner in the file it starts, collapses within the run period (bit rate = 1 LSB per
+    T_RUN), its count is in the window and its current within the limit."""
+    from shiver import corebench as cb, spec
+    rows = cb.read_csv(cb.TRIM_SWEEP_CSV)
+    # the make target resumes corner by corner; until all 27 are in, C's sweep rows stay on
+    # the unmet list (measured on the untrimmed core) and this holds the corners done
+    assert rows and len({r.corner for r in rows}) == len(rows)
+    bad = []
+    for r in rows:
+        for row, v in (("bit_rate", r.bit_rate), ("core_current", r.i_avg), ("rival_c_count_window", r.count)):
+            if not spec.check(row, v, r.corner).passed:
+                bad.append((r.corner, row, v))
+        if not r.started:
+            bad.append((r.corner, "started", r.note))
+    assert not bad, bad
