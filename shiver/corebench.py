@@ -127,7 +127,7 @@ def sweep_trim(jobs=2, out=TRIM_SWEEP_CSV) -> list:
         with lock:
             rows.append(r)
             rows.sort(key=lambda x: rank.get(x.corner, -1))
-            write_csv(rows, out)
+            write_csv(rows, out, TRIM_HEAD)
             print(f"trimmed C {len(rows)} of 27: {cn} code {codes[cn]}: count {r.count:.0f}, "
                   f"{r.bit_rate / 1e6:.3f} Mbit/s, {r.i_avg * 1e6:.2f} uA, {r.note}", flush=True)
         return r
@@ -601,10 +601,16 @@ def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[
 
 
 # ------------------------------------------------------------------ reports
-def write_csv(rows, path=CSV):
+SWEEP_HEAD = ("# core sweep, `make cores-sweep` (python -m shiver.corebench --sweep): whole cores, "
+              "pre-layout, noiseless (no trnoise): not entropy. Units: Hz, A, bit/s, s, %/V.")
+TRIM_HEAD = ("# rival C with the drift trim, `make rival_c-trim-sweep` (python -m shiver.corebench --sweep-trim): "
+             "the sweep's whole-core bench, TRIM held at the code the loop settles on at each corner "
+             "(note column), pre-layout, noiseless: not entropy. Units: Hz, A, bit/s, s, %/V.")
+
+
+def write_csv(rows, path=CSV, head=SWEEP_HEAD):
     with open(path, "w", newline="") as fh:
-        fh.write("# core sweep, `make cores-sweep` (python -m shiver.corebench --sweep): whole cores, "
-                 "pre-layout, noiseless (no trnoise): not entropy. Units: Hz, A, bit/s, s, %/V.\n")
+        fh.write(head + "\n")
         w = csv.DictWriter(fh, list(CoreRow.__dataclass_fields__))
         w.writeheader()
         w.writerows(r.as_csv() for r in rows)

@@ -85,27 +85,37 @@ class Plant:
     alpha_neg: float
     alpha_pos: float
     beta: float
+    raced: dict = None       # {code: count} of the races of this corner and die (a timeout 256)
 
     @classmethod
     def from_rows(cls, rs: list[dict], fit=None) -> "Plant":
         rs = sorted(rs, key=lambda r: int(r["code"]))
         codes = np.array([int(r["code"]) for r in rs])
         drift = np.array([float(r["drift_ps"]) for r in rs])
-        return cls(codes, drift, *(fit or fit_count(rs)))
+        return cls(codes, drift, *(fit or fit_count(rs)), raced=raced_counts(rs))
 
     def drift_at(self, code) -> np.ndarray:
         return np.interp(code, self.codes, self.drift)
 
     def count(self, code) -> np.ndarray:
-        d = self.drift_at(np.asarray(code, dtype=float))
+        """The raced count at a raced code, else the model's."""
+        c = np.asarray(code, dtype=float)
+        d = self.drift_at(c)
         inv = np.where(d < 0, self.alpha_neg, self.alpha_pos) * np.abs(d) + self.beta
         with np.errstate(divide="ignore"):
-            n = np.where(inv > 0, np.floor(1.0 / np.maximum(inv, 1e-12)), 256)
-        return np.minimum(n, 256).astype(int)
+            n = np.minimum(np.where(inv > 0, np.floor(1.0 / np.maximum(inv, 1e-12)), 256), 256).astype(int)
+        if self.raced:
+            n = np.where(np.isin(c, list(self.raced)), np.vectorize(lambda k: self.raced.get(int(k), 0))(c), n)
+        return n.astype(int)
 
     def mode_neg(self, code) -> np.ndarray:
         """drift < 0 (edge B catches A; DIR = 0)."""
         return self.drift_at(np.asarray(code, dtype=float)) < 0
+
+
+def raced_counts(rs: list[dict]) -> dict:
+    """{code: count} of races (a timeout as 256)."""
+    return {int(r["code"]): 256 if int(r["timeout"]) else min(int(r["count"]), 256) for r in rs}
 
 
 def fit_count(rs: list[dict]) -> tuple[float, float, float]:

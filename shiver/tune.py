@@ -251,7 +251,8 @@ def corner_plants(rows: list[dict]) -> dict:
         fit = (n.alpha_neg, n.alpha_pos, n.beta) if n else None
         p = trim.Plant.from_rows(rs, fit)
         if n:
-            p = trim.Plant(n.codes, n.drift + np.interp(n.codes, p.codes, p.drift - n.drift_at(p.codes)), *fit)
+            p = trim.Plant(n.codes, n.drift + np.interp(n.codes, p.codes, p.drift - n.drift_at(p.codes)), *fit,
+                           raced=trim.raced_counts(rs))
         out[(c, d)] = p
     return out
 
@@ -338,7 +339,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 6 codes per corner and "
           f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library, and at every code the loop "
           f"settled on in the rounds of `make rival_c-trim-settled`, each raced and added), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
-          f"(shiver/trim.py Plant), each race "
+          f"(shiver/trim.py Plant; at a raced code its race's count), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
           f"window {LO}..{HI - 1}; Python model (tune.Loop) and the yosys netlist "
