@@ -70,10 +70,13 @@ clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included:
 6cd2cba run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 2,3` and
 `4,5`): 396 passed in both, 23.0 and 22.9 min wall (0.38 of the 60 min budget), 42.6 and 42.3 user
 CPU-min; the two printed byte-identical tables of measured figures (every noisy bench is seeded).
-Not every pair does: kpex writes rival B's extracted devices in another order in about one run
-of four (same devices and caps), and then two of B's CI post-layout figures move (vN bias ss
-post 4.18e-4 instead of 3.73e-4, the 3-dice P1 sd 2.46e-3 instead of 2.62e-3; both pass);
-a canonical card order is left for issue 16 (`shiver/signoff.py` `pex`).  The heaviest tests are A's post-layout min-entropy at ss, C's post-layout
+kpex numbers the extracted devices in the order KLayout's LVS extraction made them, which
+changes on a loaded machine (rival B: 2 of 8 extractions run at once under load; same cards,
+other numbers and order), and ngspice draws mismatch and orders its matrix in card order; so
+`signoff.pex` rewrites kpex's netlist in a canonical form (`signoff.canonical`: each
+subcircuit's instances and MOS sorted by their card without the name and renumbered, caps by
+name, one card per line, no date line; kpex's own text is kept next to it as `*.kpex.spice`),
+and every post-layout report was re-run on that form.  The heaviest tests are A's post-layout min-entropy at ss, C's post-layout
 race and C's counter race (about 150-220 s each on one core; C's post-layout tests also wait
 ~110 s for the extraction in their setup).  `.ci/run` also fails when the run leaves a committed file
 changed.  Every ngspice runs one model-evaluation thread

@@ -7,6 +7,6 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 
 | rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn | SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt_1.20V_27C | 0.2865 | 0.9868 | 0.0000 | 0.7535 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5033 | 0.00163 | 1.885 Mbit/s | FAIL | PASS |
-| A | ss_1.08V_125C | 0.3941 | 0.9623 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5120 | 0.00009 | 1.053 Mbit/s | FAIL | PASS |
-| A | ff_1.32V_m40C | 0.1118 | 0.9121 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.4699 | 0.00028 | 3.034 Mbit/s | FAIL | PASS |
+| A | tt_1.20V_27C | 0.2625 | 0.9866 | 0.0000 | 0.5377 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5034 | 0.00149 | 1.884 Mbit/s | FAIL | PASS |
+| A | ss_1.08V_125C | 0.4463 | 0.9644 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.5112 | 0.00001 | 1.053 Mbit/s | FAIL | PASS |
+| A | ff_1.32V_m40C | 0.0891 | 0.9150 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (0/10) | 0.4709 | 0.00004 | 3.034 Mbit/s | FAIL | PASS |
