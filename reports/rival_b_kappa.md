@@ -7,11 +7,11 @@ Measured: the two-sample fit of the noisy benches (seeded drain-current sources 
 | corner | ring | kappa model | kappa pre | pre / model | kappa post | post / model | t_d model | t_d pre | noise band | S_id white n, p (bench) | 4kT gamma gm n, p (model) | bench / model PSD n, p |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mos_tt_1.20V_27C | fast | 2.41e-08 | 1.75e-08 | 0.73 | 1.4e-08 | 0.58 | 75.67 ps | 106.8 ps | 253 MHz-2.53 GHz | 4.99e-25, 9.67e-25 | 6.46e-25, 8.97e-25 | 0.77, 1.08 |
-| mos_tt_1.20V_27C | slow | 1.39e-07 | 1.88e-07 | 1.35 | 2.04e-07 | 1.47 | 3.647e+04 ps | 3.688e+04 ps | 354 kHz-3.54 MHz | 1.44e-26, 1.74e-26 | 2.7e-26, 1.01e-26 | 0.53, 1.73 |
+| mos_tt_1.20V_27C | slow | 1.39e-07 | 1.88e-07 | 1.35 | 2.05e-07 | 1.47 | 3.647e+04 ps | 3.688e+04 ps | 354 kHz-3.54 MHz | 1.44e-26, 1.74e-26 | 2.7e-26, 1.01e-26 | 0.53, 1.73 |
 | mos_ss_1.08V_125C | fast | 3.98e-08 | 2.85e-08 | 0.72 | 3.03e-08 | 0.76 | 121.6 ps | 171.7 ps | 127 MHz-1.27 GHz | 3.44e-25, 6.78e-25 | 4.2e-25, 6.8e-25 | 0.82, 1.00 |
 | mos_ss_1.08V_125C | slow | 2.43e-07 | 3.12e-07 | 1.28 | 3.08e-07 | 1.27 | 6.337e+04 ps | 6.407e+04 ps | 178 kHz-1.78 MHz | 9.12e-27, 1.21e-26 | 1.81e-26, 6.09e-27 | 0.50, 1.98 |
 | mos_ff_1.32V_m40C | fast | 1.55e-08 | 1.35e-08 | 0.87 | 1.02e-08 | 0.66 | 51.04 ps | 71.9 ps | 448 MHz-4.48 GHz | 7.04e-25, 1.37e-24 | 8.95e-25, 1.26e-24 | 0.79, 1.09 |
-| mos_ff_1.32V_m40C | slow | 8.72e-08 | 1.12e-07 | 1.28 | 1.26e-07 | 1.45 | 2.363e+04 ps | 2.388e+04 ps | 628 kHz-6.28 MHz | 2.15e-26, 2.41e-26 | 3.72e-26, 1.63e-26 | 0.58, 1.48 |
+| mos_ff_1.32V_m40C | slow | 8.72e-08 | 1.12e-07 | 1.28 | 1.28e-07 | 1.47 | 2.363e+04 ps | 2.388e+04 ps | 628 kHz-6.28 MHz | 2.15e-26, 2.41e-26 | 3.72e-26, 1.63e-26 | 0.58, 1.48 |
 
 kappa in sqrt(s); PSDs in A^2/Hz (one-sided). t_d pre: 1 / (2 N f) of the pre-layout bench (slow: the ring with its clock gate; fast: the ring loaded by the flops in the tap bench, whose mean tap delay it is). The bench's sources are sized at the inverter's trip point, the model's gm and gamma at |Vgs| = |Vds| = VDD/2: the last column is how much of a ratio the injected noise level alone explains.
 
