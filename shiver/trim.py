@@ -5,7 +5,7 @@ against its trim code, and the plant the tuning loop (shiver.tune) closes around
 shiver.rival_c: ring and taps, the laps from the tap's edges, watchdog stop at
 collapse) of the trimmed core at given corners and codes, nominal or on fixed-seed
 mismatch dice (the kit's <corner>_mismatch library, seeds of spec row mc_spread),
--> rows (corner, die, code, count, timeout, drift, lap, w0, mode) for
+-> rows (corner, die, code, count, ovf (the 256-lap timeout), drift, lap, w0, mode) for
 reports/rival_c_trim.csv.  `Plant` turns the rows of one corner and die into the
 count the core answers at every code (its docstring).
 """
@@ -21,7 +21,7 @@ import numpy as np
 from . import paths, rival_c as rc, spice
 
 CSV = paths.REPORTS / "rival_c_trim.csv"
-COLS = ("corner", "die", "code", "count", "timeout", "drift_ps", "lap_ps", "w0_ps", "mode")
+COLS = ("corner", "die", "code", "count", "ovf", "drift_ps", "lap_ps", "w0_ps", "mode")
 T_STOP = 600e-9          # rival_c.T_STOP: a 256-lap timeout at the slowest corner fits
 NCODE = 1 << rc.n_trim(rc.TRIMMED)
 
@@ -36,7 +36,7 @@ def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED) -> dict:
         r = rc.mc_race(die, corner, T_STOP, f"rival_c_trim/{cn}_d{die}_c{code}", s, code)
     w0, d = rc.drift_fit(r)
     return dict(corner=cn, die="nominal" if die is None else die, code=code, count=r.count + 256 * r.ovf,
-                timeout=int(r.ovf), drift_ps=round(d * 1e12, 3), lap_ps=round(r.t_lap * 1e12, 1),
+                ovf=int(r.ovf), drift_ps=round(d * 1e12, 3), lap_ps=round(r.t_lap * 1e12, 1),
                 w0_ps=round(w0 * 1e12, 1), mode="B catches A" if r.n0_end > corner[1] / 2 else "A catches B")
 
 
@@ -115,13 +115,13 @@ class Plant:
 
 def raced_counts(rs: list[dict]) -> dict:
     """{code: count} of races (a timeout as 256)."""
-    return {int(r["code"]): 256 if int(r["timeout"]) else min(int(r["count"]), 256) for r in rs}
+    return {int(r["code"]): 256 if int(r["ovf"]) else min(int(r["count"]), 256) for r in rs}
 
 
 def fit_count(rs: list[dict]) -> tuple[float, float, float]:
     """(alpha_neg, alpha_pos, beta): least squares of 1/count on |drift| by side over the
     collapsed races (count > 2, no timeout); one side without races takes the other's alpha."""
-    ok = [r for r in rs if int(r["timeout"]) == 0 and int(r["count"]) > 2]
+    ok = [r for r in rs if int(r["ovf"]) == 0 and int(r["count"]) > 2]
     d = np.array([float(r["drift_ps"]) for r in ok])
     y = 1.0 / np.array([int(r["count"]) for r in ok], dtype=float)
     neg, pos = d < 0, d >= 0

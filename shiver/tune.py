@@ -342,7 +342,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           f"(shiver/trim.py Plant; at a raced code its race's count), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
-          f"window {LO}..{HI - 1}; Python model (tune.Loop) and the yosys netlist "
+          f"votes on the spec window {LO}..{HI} (a count of {HI} votes too slow); Python model (tune.Loop) and the yosys netlist "
           f"(blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  "
           f"Settling: races from reset until every race runs at a code whose noiseless count is in the spec "
           f"window {lo}..{hi}; 'from bottom': after forced timeouts have walked the code to 0.", "",

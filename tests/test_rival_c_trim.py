@@ -78,7 +78,7 @@ def test_settled_codes_race_in_the_window():
     codes = tune.settled_codes()
     got = {(r["corner"], r["die"]): r for r in rows}
     assert set(got) == set(codes) and len(codes) == 27 + 80
-    bad = [k for k, r in got.items() if int(r["code"]) != codes[k] or int(r["timeout"])
+    bad = [k for k, r in got.items() if int(r["code"]) != codes[k] or int(r["ovf"])
            or not spec.check("rival_c_count_window", int(r["count"]), k[0]).passed]
     assert not bad, bad
 
