@@ -49,6 +49,7 @@ from __future__ import annotations
 import argparse
 import csv
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, asdict, field, replace
 from pathlib import Path
@@ -108,32 +109,54 @@ def trimmed(code: int, vdd: float) -> Core:
     return replace(CT, loads="\n".join(f"Vtrim{b} TRIM{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5)))
 
 
+def trim_code(r: "CoreRow") -> int | None:
+    """The TRIM code a row of the trimmed sweep was made at (its note), None if it has none."""
+    m = re.search(r"trim code (\d+)", r.note or "")
+    return int(m.group(1)) if m else None
+
+
 def sweep_trim(jobs=2, out=TRIM_SWEEP_CSV) -> list:
     """The whole-core bench of the sweep (deck(), analyse_race) on the trimmed core at every
-    corner, TRIM held at the code the loop settles on there -> out (resumes)."""
+    corner, TRIM held at the code the loop settles on there -> out (resumes: a row made at
+    another code than the one the loop now settles on is stale and runs again)."""
     from . import tune
     codes = {cn: k for (cn, d), k in tune.settled_codes().items() if d == "nominal"}
-    keep = read_csv(out) if Path(out).exists() else []
+    keep = [r for r in (read_csv(out) if Path(out).exists() else []) if trim_code(r) == codes.get(r.corner)]
     have = {r.corner for r in keep}
-    rows, rank = list(keep), {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}
     work = [c for c in extremes_first(spice.all_corners()) if spice.corner_name(c) not in have]
-    import threading
-    lock = threading.Lock()
 
     def one(c):
         cn = spice.corner_name(c)
         r = run_corner(trimmed(codes[cn], c[1]), c, "_trim")
         r.note = (r.note + "; " if r.note else "") + f"trim code {codes[cn]}"
+        return r
+
+    return _run_rows(work, one, keep, jobs, out, TRIM_HEAD)
+
+
+def _run_rows(work, one, rows, jobs, out=None, head=None, md=None) -> list:
+    """one(w) -> CoreRow for every w of work, `jobs` at a time; each finished row joins
+    `rows` (table order: core, corner) and, with `out`, the csv (and `md`, the report) is
+    rewritten at once, so a long sweep leaves its finished rows behind; progress n of N."""
+    import threading
+    lock, rank = threading.Lock(), {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}
+    rows, n0 = list(rows), len(rows)
+
+    def go(w):
+        r = one(w)
         with lock:
             rows.append(r)
-            rows.sort(key=lambda x: rank.get(x.corner, -1))
-            write_csv(rows, out, TRIM_HEAD)
-            print(f"trimmed C {len(rows)} of 27: {cn} code {codes[cn]}: count {r.count:.0f}, "
+            rows.sort(key=lambda x: (x.core, rank.get(x.corner, -1)))
+            if out:
+                write_csv(rows, out, head or SWEEP_HEAD)
+            if md:
+                md.write_text(report(rows))
+            print(f"{len(rows) - n0} of {len(work)}: {r.core} {r.corner}: started {r.started}, count {r.count:.0f}, "
                   f"{r.bit_rate / 1e6:.3f} Mbit/s, {r.i_avg * 1e6:.2f} uA, {r.note}", flush=True)
         return r
 
     with ThreadPoolExecutor(jobs) as ex:
-        list(ex.map(one, work))
+        list(ex.map(go, work))
     return rows
 
 
@@ -576,28 +599,12 @@ def sweep(cores="ABC", corners=None, jobs=2, tag="", out=None, keep=()) -> list[
     corner finishes, so a long sweep leaves its finished rows behind.
     keep: rows already measured (e.g. read_csv()) that are kept, not rerun,
     when made at the core's current max step (at_step); the others rerun."""
-    import threading
     corners = corners or spice.all_corners()
     keep = [r for r in keep if at_step(r) or r.core not in cores]
     have = {(r.core, r.corner) for r in keep}
     allw = [(CORES[c], k) for c in cores for k in corners]
     work = [w for w in allw if (w[0].name, spice.corner_name(w[1])) not in have]
-    rows, lock = list(keep), threading.Lock()
-    rank = {spice.corner_name(k): j for j, k in enumerate(spice.all_corners())}   # table order
-
-    def one(w):
-        r = run_corner(w[0], w[1], tag)
-        with lock:
-            rows.append(r)
-            if out:
-                rows.sort(key=lambda x: (x.core, rank.get(x.corner, -1)))
-                write_csv(rows, out)
-                MD.write_text(report(rows))
-        return r
-
-    with ThreadPoolExecutor(jobs) as ex:
-        list(ex.map(one, work))
-    return rows
+    return _run_rows(work, lambda w: run_corner(w[0], w[1], tag), keep, jobs, out, SWEEP_HEAD, MD if out else None)
 
 
 # ------------------------------------------------------------------ reports

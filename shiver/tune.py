@@ -13,6 +13,7 @@
 """
 from __future__ import annotations
 
+import functools
 import re
 import subprocess
 from dataclasses import dataclass
@@ -291,7 +292,8 @@ def ramp_plant(plants: dict, process: str, vdd: str, n_races: int):
     ps = [plants[(f"{process}_{vdd}V_{'m40' if t < 0 else int(t)}C", "nominal")] for t in temps]
     codes = np.arange(1 << NB)
 
-    def plant(r):
+    @functools.lru_cache(maxsize=2)
+    def plant(r):                  # count_at(r) and pos_at(r) build it once per race
         t = -40.0 + 165.0 * r / max(1, n_races - 1)
         lin = lambda f: float(np.interp(t, temps, [f(p) for p in ps]))
         d = np.array([np.interp(t, temps, [p.drift_at(c) for p in ps]) for c in codes])
@@ -352,10 +354,9 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           "| corner | die | drift at code 0 / 16 / 31 ps/lap | settled code | its count | settle races (reset / bottom) "
           "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
     bad, figs = [], []
-    for i, ((cn, die), p) in enumerate(sorted(plants.items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal",
-                                                                              kv[0][1]))):
+    for i, (cn, die), p in ordered_plants(rows):
         a = close(p, n_races, seed=1 + i, run_dir=work / f"r{i}" if gate else None)
-        b = close(p, n_races, seed=1001 + i, start_low=4 << (NB + K - 2) if K else 1 << NB,
+        b = close(p, n_races, seed=1001 + i, start_low=1 << (NB + K),
                   run_dir=work / f"b{i}" if gate else None)
         ok = a["settle_races"] >= 0 and b["settle_races"] >= 0 and not a["flag"] and lo <= a["model_count"] <= hi
         if not ok or (gate and not (a["gate_agrees"] and b["gate_agrees"])):
@@ -405,10 +406,26 @@ if __name__ == "__main__":
     main()
 
 
+_SETTLED: dict = {}
+
+
 def settled_codes(rows=None, n_races: int = 400) -> dict:
     """{(corner, die): the code the loop ends on from reset} for every characterised plant
-    (the same runs as report(): seed 1 + the plant's index in report order)."""
+    (the same runs as report(): seed 1 + the plant's index in report order); from the
+    committed characterisation when rows is None (kept per file content: the closed-loop
+    runs are deterministic)."""
     from . import trim
-    plants = corner_plants(rows if rows is not None else trim.rows())
-    order = sorted(plants.items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal", kv[0][1]))
-    return {k: close(p, n_races, seed=1 + i)["code"] for i, (k, p) in enumerate(order)}
+    if rows is None:
+        key = (trim.CSV.read_text(), n_races)
+        if key not in _SETTLED:
+            _SETTLED.clear()
+            _SETTLED[key] = settled_codes(trim.rows(), n_races)
+        return dict(_SETTLED[key])
+    return {k: close(p, n_races, seed=1 + i)["code"] for i, k, p in ordered_plants(rows)}
+
+
+def ordered_plants(rows) -> list:
+    """[(index, (corner, die), plant)] in report order (corner; its nominal die first): the
+    index seeds a plant's closed-loop runs (1 + index from reset, 1001 + index from the bottom)."""
+    order = sorted(corner_plants(rows).items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal", kv[0][1]))
+    return [(i, k, p) for i, (k, p) in enumerate(order)]

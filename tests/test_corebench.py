@@ -7,7 +7,9 @@ low, nothing switches); the max-step short form is 4 runs of rival A cut at
 (a fast ring at GHz for >= 3 slow periods; A at 5 ps: 243k-704k time points a
 corner, B at 20 ps: 54k-156k, C at 10 ps: 92k) are too long for CI: `make
 cores-sweep` runs all 27 corners of the three cores and commits
-reports/core_sweep.csv, which these tests read and hold: present, all 27
+reports/core_sweep.csv (C's rows of record: `make rival_c-trim-sweep`,
+reports/rival_c_trim_sweep.csv, the trimmed core at each corner's settled
+code), which these tests read and hold: present, all 27
 corners per core, made at the committed max steps, start-up and supply step at
 every corner, the worst corner of each spec row (figure scope 'sweep'); and
 reports/core_step.csv, the max-step convergence of the sweep's bench."""
@@ -18,15 +20,24 @@ import pytest
 from shiver import corebench as cb, figures, spec, spice, unmet
 
 SLOW, TT, FAST = spice.SLOW, spice.TT, spice.FAST
-SRC = "reports/core_sweep.csv (make cores-sweep, noiseless whole core)"
+# C's rows of record: the trimmed core (blocks/rival_c_trim) with TRIM at the code its loop
+# settles on at each corner (issue 18); the untrimmed core's rows stay in core_sweep.csv
+SWEEPS = {"A": (cb.CSV, "make cores-sweep"), "B": (cb.CSV, "make cores-sweep"),
+          "C": (cb.TRIM_SWEEP_CSV, "make rival_c-trim-sweep")}
+
+
+def _src(core):
+    path, cmd = SWEEPS[core]
+    return f"reports/{path.name} ({cmd}, noiseless whole core)"
 
 
 def _sweep_rows(core):
-    assert cb.CSV.exists(), "no reports/core_sweep.csv: run `make cores-sweep` and commit it"
-    rows = [r for r in cb.read_csv() if r.core == core]
+    path, cmd = SWEEPS[core]
+    assert path.exists(), f"no reports/{path.name}: run `{cmd}` and commit it"
+    rows = [r for r in cb.read_csv(path) if r.core == core]
     got = sorted({r.corner for r in rows})
-    assert got == sorted(spice.corner_name(c) for c in spice.all_corners()), \
-        f"rival {core}: the committed sweep holds {len(got)} of 27 corners (make cores-sweep)"
+    assert got == sorted(spice.corner_name(c) for c in spice.all_corners()) and len(got) == len(rows), \
+        f"rival {core}: reports/{path.name} holds {len(got)} of 27 corners ({len(rows)} rows; {cmd})"
     return rows
 
 
@@ -47,13 +58,14 @@ def test_sweep_worst_corners_against_spec(core):
                   if all(r.started for r in rows if vdd_of[r.corner] == v))
     assert vdds, f"no supply at which every corner works: dead at {[r.corner for r in rows if not r.started]}"
     lab = f"VDD working at all its corners ({len(rows)} corners)"
-    recs = [figures.record(core, "supply", f"lowest {lab}", vdds[0], SRC),
-            figures.record(core, "supply", f"highest {lab}", vdds[-1], SRC)]
+    src = _src(core)
+    recs = [figures.record(core, "supply", f"lowest {lab}", vdds[0], src),
+            figures.record(core, "supply", f"highest {lab}", vdds[-1], src)]
     out = [r for r in rows if r.count == r.count
            and not spec.check("rival_c_count_window", r.count).passed] if core == "C" else []
     for row, r, v in cb.worst(rows, core):
         note = f" ({len(out)} of {len(rows)} corners outside the window)" if row == "rival_c_count_window" else ""
-        recs.append(figures.record(core, row, f"sweep worst of {len(rows)}: {r.corner}", v, SRC,
+        recs.append(figures.record(core, row, f"sweep worst of {len(rows)}: {r.corner}", v, src,
                                    measured=f"{v:.4g} at {r.corner}{note}"))
     for r in recs:
         print(r["key"], r["measured"], r["limit"], "PASS" if r["passed"] else "FAIL")
@@ -86,7 +98,7 @@ def test_sweep_start_up_and_supply_step(core):
     came in time (A, B: within 2.5 strobe periods; C: collapsed within the run),
     and the ring runs faster at the higher supply (the +50 mV step)."""
     bad = [f"{r.corner}: {_why_not(r)}" for r in _sweep_rows(core) if _why_not(r)]
-    rec = figures.record(core, "start_up", "sweep", len(bad), SRC, passed=not bad,
+    rec = figures.record(core, "start_up", "sweep", len(bad), _src(core), passed=not bad,
                          limit="start, first bit in time and f rising with VDD at 27 of 27 corners",
                          measured=(f"fails at {len(bad)} of 27: " + "; ".join(bad)) if bad else "27 of 27")
     print(rec["measured"])

@@ -85,19 +85,25 @@ def test_settled_codes_race_in_the_window():
 
 def test_trimmed_core_sweep_at_settled_codes():
     """reports/rival_c_trim_sweep.csv (make rival_c-trim-sweep): the whole-core bench of
-    the 27-corner sweep on the trimmed core, TRIM at each corner's settled code: at every
-    corner in the file it starts, collapses within the run period (bit rate = 1 LSB per
-    T_RUN), its count is in the window and its current within the limit."""
-    from shiver import corebench as cb, spec
+    the 27-corner sweep on the trimmed core, one row per corner, each made at the code its
+    loop settles on now (tune.settled_codes, recomputed here from the committed
+    characterisation: a row at another code is stale).  The spec rows it bears are held in
+    tests/test_corebench.py (C's rows of record)."""
+    from shiver import corebench as cb, tune
     rows = cb.read_csv(cb.TRIM_SWEEP_CSV)
-    # the make target resumes corner by corner; until all 27 are in, C's sweep rows stay on
-    # the unmet list (measured on the untrimmed core) and this holds the corners done
-    assert rows and len({r.corner for r in rows}) == len(rows)
-    bad = []
-    for r in rows:
-        for row, v in (("bit_rate", r.bit_rate), ("core_current", r.i_avg), ("rival_c_count_window", r.count)):
-            if not spec.check(row, v, r.corner).passed:
-                bad.append((r.corner, row, v))
-        if not r.started:
-            bad.append((r.corner, "started", r.note))
-    assert not bad, bad
+    codes = {cn: k for (cn, d), k in tune.settled_codes().items() if d == "nominal"}
+    assert sorted(r.corner for r in rows) == sorted(codes) and len(codes) == 27
+    stale = [(r.corner, cb.trim_code(r), codes[r.corner]) for r in rows if cb.trim_code(r) != codes[r.corner]]
+    assert not stale, f"rows at another code than the settled one (corner, row's, settled): {stale}"
+
+
+def test_trim_code_of_a_row():
+    """The code is read from the row's note; a row with none gives None (stale, never a match)."""
+    from shiver import corebench as cb
+    r = cb.CoreRow("C", "mos_tt_1.20V_27C", True, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 77.0,
+                   "trim code 15", 1)
+    assert cb.trim_code(r) == 15
+    r.note = "overflow (timeout); trim code 7"
+    assert cb.trim_code(r) == 7
+    r.note = "overflow (timeout)"
+    assert cb.trim_code(r) is None

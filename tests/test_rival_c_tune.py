@@ -17,6 +17,12 @@ def _const(count, pos, races=12):
     return np.full((races, N), count), np.full((races, N), pos)
 
 
+def test_loop_window_is_the_spec_window():
+    """The loop's vote edges (tune.LO, tune.HI: the gates of the RTL, held at 39/40 and
+    159/160 below) are the spec's count window: a spec change cannot pass silently."""
+    assert (tune.LO, tune.HI) == tune.spec_window()
+
+
 def test_committed_views_are_yosys_output(tmp_path):
     r = tune.synth(out=tmp_path)
     assert (tmp_path / tune.GL.name).read_text() == tune.GL.read_text()
