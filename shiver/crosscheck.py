@@ -94,6 +94,11 @@ TOL = {
                     "edges of n0 (/2), the pre-layout lap for the post (x0.65), tt for ss (x0.61)"),
 }
 TOL.update({
+    "rival_c_count_window trim": (0.05, 0.0, "C's trimmed core (issue 18): the sweep's counter flops (whole core, "
+                                  "10 ps) against the tapb edges of the ring-only race at the same code (5 ps): "
+                                  "the flops' load and the sweep's step (C's max_step row: one count in 116 at ff "
+                                  "between 10 and 5 ps) move the count by a few; 5 % fails x2, /2 and a count read "
+                                  "after EN fell (0)"),
     "supply": (0.03, 0.0, "the fast ring's (C: the lap's) frequency of the whole core at the corner's VDD, 0 where "
                "no bit came out (the sweep's 'started'): the sweep (5/20/10 ps) against a second whole-core deck "
                "(A: rival_a-resim, DC supply, 20 ps; B: rival_b-resim's split windows; C: the counter race, 5 ps): "
@@ -732,6 +737,42 @@ def own_deck_start_up_pairs(path=None) -> list[Pair]:
     return out
 
 
+TRIM_SWEEP = "reports/rival_c_trim_sweep.csv (make rival_c-trim-sweep: the trimmed core at the loop's settled code)"
+TRIM_RACE = "reports/rival_c_trim_settled.csv (make rival_c-trim-settled: ring-only race at that code, 5 ps)"
+
+
+def trim_sweep_pairs() -> list[Pair]:
+    """C's rows of record (the trimmed core, TRIM at each corner's settled code; issue 18) at
+    tt and the supply range's two ends: the sweep's whole core (counter flops, 10 ps) against
+    the ring-only race at the same code (tapb edges, 5 ps): the count, the lap frequency
+    (supply) and EN -> collapse against count x lap (start_up)."""
+    from . import corebench as cb, trim
+    sw = {r.corner: r for r in cb.read_csv(cb.TRIM_SWEEP_CSV)}
+    race = {r["corner"]: r for r in trim.rows(trim.SETTLED_CSV) if r["die"] == "nominal"}
+    out = []
+    for c in (TT, SS, FF):
+        r, q = sw[c], race[c]
+        code = cb.trim_code(r)
+        assert code == int(q["code"]), f"{c}: the sweep's code {code} is not the raced code {q['code']}"
+        lap, n = float(q["lap_ps"]) * 1e-12, int(q["count"]) + 256 * int(q["ovf"])
+        ext = {TT: SS, SS: FF, FF: SS}[c]
+        adj = sw[c.replace(VDD_OF[c] + "V", OTHER_VDD[c] + "V")]
+        sc = f"{END[c]} trim sweep"
+        f = _sweep_f(r)
+        out += [Pair("C", "rival_c_count_window", c, r.count, TRIM_SWEEP + f": counter flops, code {code}", n,
+                     TRIM_RACE + ": tapb edges", scope=sc, tol_key="rival_c_count_window trim",
+                     slips={"x2": 2 * r.count, "/2": r.count / 2, "read after EN fell (reset: 0)": 0.0}),
+                Pair("C", "supply", c, f, TRIM_SWEEP + ": lap frequency (0: no bit)", 0.0 if int(q["ovf"]) else 1 / lap,
+                     TRIM_RACE + ": 1 / lap", scope=sc,
+                     slips={"x2": 2 * f, "did not start (0)": 0.0, f"{OTHER_VDD[c]} V for {VDD_OF[c]} V": _sweep_f(adj),
+                            f"{END[ext]} for {END[c]}": _sweep_f(sw[ext])}),
+                Pair("C", "start_up", c, r.t_start, TRIM_SWEEP + ": EN -> collapse", n * lap,
+                     TRIM_RACE + ": count x lap", scope=sc,
+                     slips={"x2": 2 * r.t_start, "/2": r.t_start / 2, f"{OTHER_VDD[c]} V for {VDD_OF[c]} V": adj.t_start,
+                            f"{END[ext]} for {END[c]}": sw[ext].t_start, "did not start (nan)": math.nan})]
+    return out
+
+
 def live_seconds(block: str, corner: str, src: str, f: float | None = None,
                  t_start: float | None = None) -> list[dict]:
     """A CI bench's own whole-core figures at a corner of the sweep as the
@@ -749,7 +790,7 @@ def live_seconds(block: str, corner: str, src: str, f: float | None = None,
 
 def all_pairs() -> list[Pair]:
     return (area_pairs() + bit_rate_pairs() + current_pairs() + count_pairs() + hmin_pairs() + vn_pairs()
-            + supply_pairs() + start_up_pairs() + own_deck_start_up_pairs() + c_lap_pairs())
+            + supply_pairs() + start_up_pairs() + own_deck_start_up_pairs() + c_lap_pairs() + trim_sweep_pairs())
 
 
 # ------------------------------------------------------------------ the survey
@@ -817,6 +858,13 @@ SURVEY = [
      "a deck of their own on the sweep's start convention (start_second.csv, make start-second; here): it checks "
      "the measurement, and its first rise after a fall is the running ring's first strobe (B 0.88-0.89, A 1.08-1.09 "
      "strobe periods), within the spec's 2.5 too; f rising with VDD: the supply pairs' slips"),
+    ("supply, start_up, rival_c_count_window", "C (trimmed, rows of record at schematic level)",
+     "rival_c_trim_sweep.csv (make rival_c-trim-sweep: the sweep's whole-core bench, TRIM at each corner's "
+     "settled code, 10 ps)", "tt and both ends of the supply range: the ring-only race at the same code "
+     "(rival_c_trim_settled.csv, 5 ps; here): its lap frequency, its tapb count, count x lap for EN -> collapse"),
+    ("core_current, bit_rate", "C (trimmed)", "rival_c_trim_sweep.csv (charge per T_RUN; n_lsb / T_RUN when it "
+     "collapsed in time)", "none yet: no second bench of the trimmed core's current (the extracted block's 27-corner "
+     "bench of issue 30 is to give one); the bit rate's collapse-in-time is the start_up pair above"),
     ("max_step", "A B C", "core_step.csv (h vs h/2)", "none (it is itself the check of the sweep's bench)"),
     ("mc rows", "A B C", "committed 40-dice runs", "CI short forms of 3-4 dice reproduce the runs' dice"),
     ("record128", "A B C", "128-bit transistor records vs the generator", "it is itself a cross-check of the generator"),

@@ -226,7 +226,7 @@ def build(recs: list[dict], src: str, listed: dict | None = None) -> tuple[str, 
         c = spec.check("area", a, "layout", sp)
         out.append(f"| {i + 1} | {b} | {spec.eng(a, 'm^2')} | "
                    + ((f"{w:.2f} x {h:.2f} um" if abs(w * h * 1e-12 / a - 1) < 1e-3 else
-                       f"recorded; the layout now draws {w:.2f} x {h:.2f} um = {w * h:.1f} um^2 (re-run the test)")
+                       f"the layout draws {w:.2f} x {h:.2f} um = {w * h:.1f} um^2; the area is the record's (source)")
                       if w else "-")
                    + f" | {'PASS' if c.passed else 'FAIL'} (margin {spec.eng(c.margin, 'm^2')}) | {s} |")
     for b, (a, _, _, s) in area.items():

@@ -114,11 +114,12 @@ def knob_nodes(s: Size = DESIGN) -> tuple[int, int]:
 
 
 def instances(s: Size = DESIGN):
-    """[(kind, name, pins, params)]: kind 'n'/'p' = own MOS (pins D G S B),
+    """[(kind, name, pins, params)]: kind 'n'/'p' = own MOS (pins D G S B; params w, l in nm
+    and role: 'ring' (a ring stage, NAND and NOR included), 'tap' or 'header' (trim)),
     else a stdcell name (pins in the kit symbol's netlist order)."""
     out = []
-    mos = lambda k, name, d, g, src, w, l: out.append(
-        (k, name, (d, g, src, "VSS" if k == "n" else "VDD"), dict(w=w, l=l)))
+    mos = lambda k, name, d, g, src, w, l, role="ring": out.append(
+        (k, name, (d, g, src, "VSS" if k == "n" else "VDD"), dict(w=w, l=l, role=role)))
     S = s.n_stages
     h = S // 2
     n = [f"n{i}" for i in range(S)]
@@ -143,19 +144,19 @@ def instances(s: Size = DESIGN):
             b, wp, src = s.trim_bits[k], s.wp_trim, f"vh{i}"
             wh, lh = header_size(s, k)
             ws, ls = header_size(s, k, bypass=True) if s.byp_wl and s.byp_wl[k] else (wh, lh)
-            mos("p", f"MHa{i}", src, "VSS", "VDD", wh, lh)          # always on
-            mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", ws, ls)     # on when TRIM<b> = 0
+            mos("p", f"MHa{i}", src, "VSS", "VDD", wh, lh, "header")          # always on
+            mos("p", f"MHb{i}", src, f"TRIM{b}", "VDD", ws, ls, "header")     # on when TRIM<b> = 0
         if i in s.fix_stages:
             src = f"vo{i}"
             wl = s.fix_wl
             wf, lf = (5 * round(wl * s.l_hdr / 5), s.l_hdr) if wl * s.l_hdr >= 150 else (150, 5 * round(150 / wl / 5))
-            mos("p", f"MHf{i}", src, "VSS", "VDD", wf, lf)          # fixed header
+            mos("p", f"MHf{i}", src, "VSS", "VDD", wf, lf, "header")          # fixed header
         mos("p", f"MP{i}", n[i], n[i - 1], src, round(wp * x), s.l)
         mos("n", f"MN{i}", n[i], n[i - 1], "VSS", round(s.wn * x), s.l)
     # counter tap on n2, dummy tap on n5
     for node, t in (("n2", "tap"), (f"n{h + 1}", "dum")):
-        mos("p", f"MP_{t}", t, node, "VDD", s.wp_tap, s.l_tap)
-        mos("n", f"MN_{t}", t, node, "VSS", s.wn_tap, s.l_tap)
+        mos("p", f"MP_{t}", t, node, "VDD", s.wp_tap, s.l_tap, "tap")
+        mos("n", f"MN_{t}", t, node, "VSS", s.wn_tap, s.l_tap, "tap")
         out.append(("inv_1", f"X{t}", ("DIR" if t == "dum" and s.trim_stages else f"{t}b", t), {}))
     out.append(("inv_1", "Xrst", ("RST", "EN"), {}))
     out.append(("inv_1", "Xend", ("ENd", "RST"), {}))   # A's launch delayed like B's: w0 ~ lap/2
@@ -275,7 +276,7 @@ def noise_lines(s: Size, inv, nt: float, scale: float, key: str, w_ref=(150, 300
     from . import noise
     out = []
     for kind, nm, pins, p in instances(s):
-        if kind not in "np" or "_" in nm or nm.startswith("MH"):   # ring devices only: not the taps, not the trim headers
+        if kind not in "np" or p["role"] != "ring":      # ring devices only: not the taps, not the trim headers
             continue
         dev, wr = (inv.n, w_ref[0]) if kind == "n" else (inv.p, w_ref[1])
         d, _, src, _ = pins

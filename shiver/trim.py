@@ -46,13 +46,19 @@ def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=Non
     appended to `out` (csv) as it comes, with progress n of N."""
     todo = [(c, d, k) for c in corners for d in dice for k in codes
             if (spice.corner_name(c), "nominal" if d is None else str(d), str(k)) not in (done or set())]
+    return run_rows(todo, jobs, out)
+
+
+def run_rows(todo, jobs: int = 2, out=None, what: str = "trim") -> list[dict]:
+    """race_row of every (corner, die, code) in todo, `jobs` at a time; each row appended to
+    `out` (csv) as it comes, progress n of N printed."""
     rows = []
     with ThreadPoolExecutor(jobs) as ex:
         for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
             rows.append(row)
             if out:
                 append(row, out)
-            print(f"trim {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
+            print(f"{what} {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
                   f"count {row['count']}, drift {row['drift_ps']} ps/lap, {row['mode']}", flush=True)
     return rows
 
@@ -182,11 +188,7 @@ def settled_races(jobs: int = 2, out=SETTLED_CSV, rounds: int = 6):
         print(f"settled round {k + 1}: {len(todo)} of {len(codes)} settled codes not yet raced", flush=True)
         if not todo:
             break
-        with ThreadPoolExecutor(jobs) as ex:
-            for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
-                append(row)
-                print(f"settled {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
-                      f"count {row['count']}, drift {row['drift_ps']} ps/lap", flush=True)
+        run_rows(todo, jobs, CSV, what="settled")
     Path(out).unlink(missing_ok=True)
     for (cn, d), c in sorted(codes.items()):
         r = have.get((cn, d, str(c)))

@@ -45,3 +45,22 @@ def test_mc_short_slowest_corner():
                    f"tests/test_rival_c_mc.py: sd of the designed drift (ps/lap) over {N_CI} dice "
                    f"(seeds {seed0}+k, first 12 laps, noiseless), mean {dr.mean():+.2f} ps/lap; "
                    "40 dice: reports/rival_c_mc.md")
+
+
+def test_trimmed_die_short_form():
+    """C's dice of record (issue 18): the trimmed core, each die raced at the code its loop
+    settles on (reports/rival_c_trim_settled.csv, make rival_c-trim-settled).  CI re-races
+    the die of the slowest corner with the fewest laps to collapse (the cheapest race: about
+    50 laps) at its settled code, recomputed here from the committed characterisation, and
+    must reproduce its committed count and drift (noiseless, fixed seed)."""
+    from shiver import trim, tune
+    name = spice.corner_name(SLOW)
+    dice = [r for r in trim.rows(trim.SETTLED_CSV) if r["corner"] == name and r["die"] != "nominal"]
+    assert len(dice) == int(spec.load()["mc_spread"]["runs"]), len(dice)
+    d = min(dice, key=lambda r: int(r["count"]) + 256 * int(r["ovf"]))
+    code = tune.settled_codes()[(name, d["die"])]
+    assert code == int(d["code"]), (d, code)
+    r = trim.race_row(SLOW, code, int(d["die"]))
+    print(f"die {d['die']} code {code}: count {r['count']} (committed {d['count']}), drift {r['drift_ps']} ps/lap")
+    assert r["count"] == int(d["count"]) and r["ovf"] == int(d["ovf"]) and r["mode"] == d["mode"], (r, d)
+    assert abs(r["drift_ps"] - float(d["drift_ps"])) <= 0.01, (r, d)

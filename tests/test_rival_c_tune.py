@@ -127,7 +127,7 @@ def test_block_area_with_trim_and_loop(tmp_path):
     bound, held against the row."""
     from shiver import figures, rival_c as rc, unmet
     syn = tune.synth(out=tmp_path)
-    gates = sum(p["w"] * p["l"] * 1e-6 for k, nm, _, p in rc.instances(rc.TRIMMED) if nm.startswith("MH"))
+    gates = sum(p["w"] * p["l"] * 1e-6 for k, nm, _, p in rc.instances(rc.TRIMMED) if p.get("role") == "header")
     lef = (paths.BLOCKS / "rival_c" / "rival_c.lef").read_text()
     a = block_area_estimate(lef, syn["area_um2"], gates)
     unmet.hold(figures.record("C", "area", "estimate core + trim + loop", a,
