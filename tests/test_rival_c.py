@@ -161,8 +161,9 @@ def test_count_window_and_bit_rate(corner):
 
 
 def test_lowest_supply_miss_has_a_second_measurement():
-    """C's supply row misses at 1.08 V (spec/unmet.toml): the sweep's race at
-    ss 1.08 V 27 C gave no bit (overflow of the 256-lap timeout).  The short
+    """The untrimmed core (blocks/rival_c, the laid-out one) has no working 1.08 V: the
+    sweep's race at ss 1.08 V 27 C gave no bit (overflow of the 256-lap timeout); C's
+    supply row of record is the trimmed core's (tests/test_corebench.py, issue 18).  The short
     form's ring-only race at that corner, run to 260 laps (sized by the sweep's
     lap), must not collapse either: both 0 Hz, gate 'C xcheck_supply' (both
     agree it fails).  Had it collapsed (the sweep's 'no bit' a slip), its lap
