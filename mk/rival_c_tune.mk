@@ -23,3 +23,11 @@ rival_c-trim-settled: setup
 	$(PY) -m shiver.trim --settled
 rival_c-trim-sweep: setup
 	$(PY) -m shiver.corebench --sweep-trim --jobs $${NPROC:-2}
+#   rival_c-trim-fault the planted fault (tests/faults/rival_c_trim_wide_stage.patch: ring stage 7 4x wide,
+#                      on a copy): survey of the 14 stages at tt, races of the faulted copy at tt/ss/ff
+#                      -> reports/rival_c_trim_fault{_survey,}.csv (resumes), loop frozen and closed
+#                      -> reports/rival_c_trim_fault.md
+ALL_TARGETS += rival_c-trim-fault
+.PHONY: rival_c-trim-fault
+rival_c-trim-fault: setup
+	$(PY) -m shiver.trim_fault --races --survey --report

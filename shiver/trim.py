@@ -12,6 +12,7 @@ count the core answers at every code (its docstring).
 from __future__ import annotations
 
 import csv
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,11 +27,31 @@ T_STOP = 600e-9          # rival_c.T_STOP: a 256-lap timeout at the slowest corn
 NCODE = 1 << rc.n_trim(rc.TRIMMED)
 
 
-def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED) -> dict:
-    """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None)."""
+def core_text(netlist) -> str:
+    """A trimmed core's netlist file (e.g. a patched copy of blocks/rival_c_trim/rival_c_trim.spice)
+    as the race bench's ring-only `rc_core`: comments and the counter flops dropped, the subckt
+    renamed (the product file gives rc.subckt(TRIMMED, "rc_core", counter=False) exactly)."""
+    lines = [ln for ln in Path(netlist).read_text().splitlines()
+             if ln.strip() and not ln.startswith("*") and not ln.rstrip().endswith("sg13g2_dfrbp_1")]
+    text = "\n".join(lines) + "\n"
+    text, n = re.subn(r"(?m)^(\.subckt|\.ends) \S+", r"\1 rc_core", text)
+    if n != 2:
+        raise paths.ShiverError(f"{netlist}: not one .subckt ... .ends")
+    return text
+
+
+def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED, netlist=None, run=None) -> dict:
+    """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None);
+    netlist: the core read from that file (a copy: core_text) instead of written from `s`;
+    run: the run folder (under paths.WORK) of a nominal race, default rival_c_trim or the file's stem."""
     cn = spice.corner_name(corner)
-    if die is None:
-        r = rc.race(corner, s, name=f"rival_c_trim/{cn}_c{code}", t_stop=T_STOP, tstep=rc.TMAX,
+    if netlist is not None:
+        if die is not None:
+            raise paths.ShiverError("a netlist file is raced on the nominal die only")
+        r = rc.race(corner, s, name=f"{run or Path(netlist).stem}/{cn}_c{code}", t_stop=T_STOP, tstep=rc.TMAX,
+                    counter=False, code=code, core=core_text(netlist))
+    elif die is None:
+        r = rc.race(corner, s, name=f"{run or 'rival_c_trim'}/{cn}_c{code}", t_stop=T_STOP, tstep=rc.TMAX,
                     counter=False, code=code)
     else:
         r = rc.mc_race(die, corner, T_STOP, f"rival_c_trim/{cn}_d{die}_c{code}", s, code)
@@ -40,31 +61,35 @@ def race_row(corner, code: int, die=None, s: rc.Size = rc.TRIMMED) -> dict:
                 w0_ps=round(w0 * 1e12, 1), mode="B catches A" if r.n0_end > corner[1] / 2 else "A catches B")
 
 
-def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=None):
+def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=None, netlist=None, head=None):
     """Rows for every corner x die x code, `jobs` ngspice at a time (one thread each);
     rows already in `done` ({(corner, die, code)}) are not run again; each new row is
-    appended to `out` (csv) as it comes, with progress n of N."""
+    appended to `out` (csv, first line `head` when new) as it comes, with progress n of N.
+    netlist: race that core file (race_row) instead of rival_c.TRIMMED."""
     todo = [(c, d, k) for c in corners for d in dice for k in codes
             if (spice.corner_name(c), "nominal" if d is None else str(d), str(k)) not in (done or set())]
     rows = []
     with ThreadPoolExecutor(jobs) as ex:
-        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1]), todo), 1):
+        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1], netlist=netlist), todo), 1):
             rows.append(row)
             if out:
-                append(row, out)
+                append(row, out, head or HEAD)
             print(f"trim {i} of {len(todo)}: {row['corner']} die {row['die']} code {row['code']}: "
                   f"count {row['count']}, drift {row['drift_ps']} ps/lap, {row['mode']}", flush=True)
     return rows
 
 
-def append(row: dict, path=CSV):
+HEAD = ("# rival C trimmed core (shiver/trim.py, rival_c.TRIMMED): noiseless ring-only races per "
+        "corner, die (mismatch seed or nominal) and trim code; drift fitted over the first 20 laps; "
+        "mode: which gap collapsed (B catches A: drift < 0, n0 ends high)")
+
+
+def append(row: dict, path=CSV, head: str = HEAD):
     path = Path(path)
     new = not path.exists()
     with open(path, "a", newline="") as fh:
         if new:
-            fh.write("# rival C trimmed core (shiver/trim.py, rival_c.TRIMMED): noiseless ring-only races per "
-                     "corner, die (mismatch seed or nominal) and trim code; drift fitted over the first 20 laps; "
-                     "mode: which gap collapsed (B catches A: drift < 0, n0 ends high)\n")
+            fh.write(head + "\n")
             csv.writer(fh, lineterminator="\n").writerow(COLS)
         csv.writer(fh, lineterminator="\n").writerow([row[c] for c in COLS])
 
