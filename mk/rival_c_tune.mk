@@ -30,4 +30,4 @@ rival_c-trim-sweep: setup
 ALL_TARGETS += rival_c-trim-fault
 .PHONY: rival_c-trim-fault
 rival_c-trim-fault: setup
-	$(PY) -m shiver.trim_fault --races --survey --report
+	$(PY) -m shiver.trim_fault --races --sweep --survey --report

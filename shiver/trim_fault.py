@@ -56,16 +56,16 @@ def faulted_copy(d=None) -> Path:
     return dst
 
 
-def healthy_codes() -> dict:
+def healthy_codes(corners=CORNERS) -> dict:
     """{corner name: the code the loop settles on for the healthy core} (tune.settled_codes, nominal die)."""
     codes = tune.settled_codes()
-    return {spice.corner_name(c): codes[(spice.corner_name(c), "nominal")] for c in CORNERS}
+    return {spice.corner_name(c): codes[(spice.corner_name(c), "nominal")] for c in corners}
 
 
 def load(path=CSV) -> list[dict]:
     """The fault csv's rows, each checked (columns, numbers, code range, a known corner, the
     nominal die, the mode); a missing file, no row or any garbled field raises."""
-    names = {spice.corner_name(c) for c in CORNERS}
+    names = {spice.corner_name(c) for c in spice.all_corners()}
     with open(path) as fh:
         rd = csv.DictReader(ln for ln in fh if not ln.startswith("#"))
         if tuple(rd.fieldnames or ()) != trim.COLS:
@@ -115,13 +115,22 @@ def closed(rows: list[dict], gate_dir=None, n_races: int = 400) -> list[dict]:
         gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
         a = tune.close(p, n_races, seed=1 + i, run_dir=gd("r"))
         b = tune.close(p, n_races, seed=1001 + i, start_low=4 << (tune.NB + tune.K - 2), run_dir=gd("b"))
-        inside = lambda x: x["settle_races"] >= 0 and not x["flag"] and lo <= x["model_count"] <= hi
-        flags = lambda x: x["flag"] == 1 and x["code"] in (0, trim.NCODE - 1) and not lo <= x["model_count"] <= hi
+        va, vb = verdict(a, lo, hi), verdict(b, lo, hi)
         out.append(dict(corner=cn, reset=a, bottom=b, raced=a["code"] in p.raced and b["code"] in p.raced,
-                        ok=all(inside(x) for x in (a, b)) or all(flags(x) for x in (a, b)),
-                        outcome="settles" if inside(a) else ("FLAG" if flags(a) else "NEITHER"),
+                        ok=va == vb != "NEITHER", outcome=va,
                         gate=None if gate_dir is None else a["gate_agrees"] and b["gate_agrees"]))
     return out
+
+
+def verdict(x: dict, lo: int, hi: int) -> str:
+    """One closed-loop run (tune.close): 'settles' (settled, no FLAG, its count in lo..hi), 'FLAG'
+    (FLAG up at an end code whose count is out of lo..hi: the trim cannot reach the window), else
+    'NEITHER' (the loop out of the window without saying so, or a FLAG where it need not be)."""
+    if x["settle_races"] >= 0 and not x["flag"] and lo <= x["model_count"] <= hi:
+        return "settles"
+    if x["flag"] == 1 and x["code"] in (0, trim.NCODE - 1) and not lo <= x["model_count"] <= hi:
+        return "FLAG"
+    return "NEITHER"
 
 
 def races(jobs: int = 2, rounds: int = 4, out=CSV):
@@ -141,6 +150,20 @@ def races(jobs: int = 2, rounds: int = 4, out=CSV):
             break
         for c, code in todo:
             trim.characterise([c], [code], jobs=1, done=have(), out=out, netlist=net, head=HEAD)
+
+
+def sweep(jobs: int = 2, out=CSV):
+    """The faulted copy at all 27 corners at the healthy settled code (loop frozen) and at code 0
+    (the trim's most negative drift: where a positive fault shift is pulled back furthest)."""
+    net, hc = faulted_copy(), healthy_codes(spice.all_corners())
+    done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)} if Path(out).exists() else set()
+    todo = [(spice.corner(cn), code) for cn in sorted(hc) for code in sorted({0, hc[cn]})
+            if (cn, "nominal", str(code)) not in done]
+    with ThreadPoolExecutor(jobs) as ex:
+        for i, r in enumerate(ex.map(lambda x: trim.race_row(x[0], x[1], netlist=net), todo), 1):
+            trim.append(r, out, HEAD)
+            print(f"sweep {i} of {len(todo)}: {r['corner']} code {r['code']}: count {r['count']}, "
+                  f"drift {r['drift_ps']} ps/lap", flush=True)
 
 
 def survey(jobs: int = 2, out=SURVEY_CSV) -> list[dict]:
@@ -170,6 +193,12 @@ def most_moving(survey_rows: list[dict], healthy_drift: float) -> int:
     return int(max(survey_rows, key=lambda r: abs(float(r["drift_ps"]) - healthy_drift))["stage"])
 
 
+def unreachable(row0: dict, lo: int) -> bool:
+    """The faulted core's race at code 0 (the trim's most negative drift) is still too fast on the
+    positive side: no code brings the count up into the window."""
+    return float(row0["drift_ps"]) > 0 and int(row0["count"]) < lo
+
+
 def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
     """reports/rival_c_trim_fault.md from the committed csv files (no ngspice)."""
     rows, sv = load(), paths.csv_rows(SURVEY_CSV)
@@ -194,20 +223,36 @@ def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
     for r in sv:
         md.append(f"| {r['stage']} | {r['count']} | {r['drift_ps']} | "
                   f"{float(r['drift_ps']) - float(h_tt['drift_ps']):+.1f} | {r['lap_ps']} |")
-    md += ["", f"Moves the drift most: stage {pick} (the patch widens stage {STAGE}).  Its 4x gate load falls on "
-           f"stage {STAGE - 1}, whose rising edge (edge B's) comes through a trim header: B's rise is delayed, "
-           f"the drift goes positive by tens of ps/lap, and the count falls out of the window below {lo}.", "",
+    md += ["", f"Moves the drift most: stage {pick} (the patch widens stage {STAGE}).  A plain inverter (no header: "
+           f"its devices are its two transistors); its 4x gate load falls on n{STAGE - 1}, driven by trim stage "
+           f"{STAGE - 1}, whose rise (edge B's) comes through its header: the drift moves positive (B later each "
+           f"lap) and the count falls below {lo}.", "",
            "## Loop frozen", "",
-           f"The faulted core at the code the loop settled on for the healthy core (tune.settled_codes); the spec "
-           f"window is {lo}..{hi} (row rival_c_count_window).", "",
-           "| corner | frozen code | healthy count | faulted count | faulted drift ps/lap | outside the window |",
-           "|---|---|---|---|---|---|"]
-    fz = frozen(rows, hc)
+           f"The faulted core at the code the loop settled on for the healthy core (tune.settled_codes), at every "
+           f"corner (`--sweep`); the spec window is {lo}..{hi} (row rival_c_count_window).  Code 0 is the trim's "
+           f"most negative drift: where it is still positive with the count below the window, no code reaches "
+           f"the window.", "",
+           "| corner | frozen code | healthy count | faulted count | faulted drift ps/lap | outside the window | "
+           "code 0: count (drift ps/lap) | reach |", "|" + "---|" * 8]
+    hc27 = healthy_codes(spice.all_corners())
+    fz = frozen(rows, {cn: hc27[cn] for cn in sorted(hc27) if (cn, hc27[cn]) in {(r["corner"], int(r["code"])) for r in rows}})
+    at0 = {r["corner"]: r for r in rows if int(r["code"]) == 0}
     for f in fz:
+        z = at0.get(f["corner"])
+        reach = ("-" if z is None else "code 0 in the window" if lo <= int(z["count"]) <= hi else
+                 "NONE: drift > 0 at code 0" if unreachable(z, lo) else "zero drift between code 0 and the frozen code")
+        c0 = "-" if z is None else f"{z['count']} ({z['drift_ps']})"
         md.append(f"| {f['corner']} | {f['code']} | {healthy[(f['corner'], f['code'])]['count']} | {f['count']}"
-                  f"{' (timeout)' if f['ovf'] else ''} | {f['drift_ps']} | {'yes' if f['caught'] else 'NO'} |")
-    md += ["", f"Frozen count outside the window: {sum(f['caught'] for f in fz)} of {len(fz)} corners.", "",
-           "## The faulted plant", "", "| corner | code: count (drift ps/lap; healthy drift) |", "|---|---|"]
+                  f"{' (timeout)' if f['ovf'] else ''} | {f['drift_ps']} | {'yes' if f['caught'] else 'NO'} | "
+                  f"{c0} | {reach} |")
+    md += ["", f"Frozen count outside the window: {sum(f['caught'] for f in fz)} of {len(fz)} corners; no code "
+           f"reaches the window (drift > 0 at code 0): {sum(f['corner'] in at0 and unreachable(at0[f['corner']], lo) for f in fz)} of {len(fz)}.", "",
+           "## The faulted plant", "",
+           "Codes 1, 2, 4, 8, 16 step one bit each from code 0: every step is positive at these corners (each "
+           "header slows edge B's rise), so code 0 is the trim's most negative drift, the premise of the reach "
+           f"column above.  Bit 2 (trim stage {STAGE - 1}, the wide stage's load) steps more than bit 3: with the "
+           "fault in, code 4 has a higher drift than code 8 (the code is not monotonic).", "",
+           "| corner | code: count (drift ps/lap; healthy drift) |", "|---|---|"]
     for c in CORNERS:
         cn = spice.corner_name(c)
         rs = sorted((r for r in rows if r["corner"] == cn), key=lambda r: int(r["code"]))
@@ -242,6 +287,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m shiver.trim_fault")
     ap.add_argument("--survey", action="store_true", help="the 14 stages 4x wide at tt -> " + SURVEY_CSV.name)
     ap.add_argument("--races", action="store_true", help="the faulted copy's races -> " + CSV.name)
+    ap.add_argument("--sweep", action="store_true", help="27 corners at the frozen code and code 0 -> " + CSV.name)
     ap.add_argument("--report", action="store_true", help="loop frozen and closed -> " + REPORT.name)
     ap.add_argument("--jobs", type=int, default=int(__import__("os").environ.get("NPROC", "2")))
     a = ap.parse_args(argv)
@@ -249,6 +295,8 @@ def main(argv=None):
         survey(a.jobs)
     if a.races:
         races(a.jobs)
+    if a.sweep:
+        sweep(a.jobs)
     if a.report:
         print(report())
 

@@ -5,8 +5,8 @@ blocks/rival_c_trim/rival_c_trim.spice.
 * the patch applies to a fresh copy, which differs from the product netlist only in the
   stage's two devices (W x4); the product netlist stays as its writer makes it;
 * loop frozen: reports/rival_c_trim_fault.csv (make rival_c-trim-fault) raced at the code the
-  loop settled on for the healthy core: the count is outside the spec window at tt, ss and ff,
-  a gate on record (figures.fault, key 'C fault_trim_wide_stage_x4 fault <pvt> pre');
+  loop settled on for the healthy core: the count is outside the spec window at each of the 27
+  corners, a gate on record (figures.fault, key 'C fault_trim_wide_stage_x4 fault <pvt> pre');
 * loop closed: the loop around the faulted plant settles into the window or raises FLAG at an
   end code, the Python model and the gate-level netlist (iverilog) race for race; a gate on
   record ('C fault_trim_wide_stage_x4_loop fault <pvt> pre'); the committed report regenerates;
@@ -79,9 +79,10 @@ def test_short_form_race_reproduces_the_committed_row(tmp_path, codes):
     assert not spec.check("rival_c_count_window", r["count"], cn).passed
 
 
-def test_frozen_count_leaves_the_window(codes):
-    fz = tf.frozen(tf.load(), codes)
-    assert sorted(f["corner"] for f in fz) == sorted(spice.corner_name(c) for c in tf.CORNERS)
+def test_frozen_count_leaves_the_window():
+    """At all 27 corners (make rival_c-trim-fault --sweep), each a gate on record."""
+    fz = tf.frozen(tf.load(), tf.healthy_codes(spice.all_corners()))
+    assert len(fz) == 27
     for f in fz:
         unmet.hold(figures.fault("C", tf.NAME, "rival_c_count_window", f["corner"], f["count"],
                                  f"{SRC}: reports/rival_c_trim_fault.csv, ring stage {tf.STAGE} 4x wide, "
@@ -174,6 +175,18 @@ def test_closed_loop_settles_or_flags(tmp_path):
             limit="settles in the count window, or FLAG at an end code it cannot leave",
             measured=f"{x['outcome']}: code {a['code']} (count {a['model_count']}), settle {a['settle_races']} races, "
                      f"FLAG {a['flag']}"))
+
+
+@pytest.mark.parametrize("settle,flag,code,count,want", [
+    (10, 0, 2, 40, "settles"), (10, 0, 2, 160, "settles"), (10, 0, 2, 39, "NEITHER"), (10, 0, 2, 161, "NEITHER"),
+    (-1, 0, 2, 80, "NEITHER"),                                      # never settled, no FLAG
+    (-1, 1, 0, 39, "FLAG"), (-1, 1, 31, 161, "FLAG"), (-1, 1, 0, 40, "NEITHER"), (-1, 1, 31, 160, "NEITHER"),
+    (-1, 1, 1, 17, "NEITHER"),                                      # FLAG off an end code
+    (-1, 0, 0, 17, "NEITHER"),                                      # at the end, out of the window, silent
+])
+def test_loop_verdict_edges(settle, flag, code, count, want):
+    lo, hi = 40, 160
+    assert tf.verdict(dict(settle_races=settle, flag=flag, code=code, model_count=count), lo, hi) == want
 
 
 def test_committed_report_regenerates(tmp_path):
