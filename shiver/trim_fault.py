@@ -208,12 +208,13 @@ def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
     h_tt = healthy[(tt, hc[tt])]
     pick = most_moving(sv, float(h_tt["drift_ps"]))
     md = ["# Rival C: the planted 4x-wide ring stage on the trimmed core (issue 18 item 5)", "",
-          "Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --survey --report`): noiseless "
+          "Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --sweep --survey --report`): noiseless "
           "ring-only races (shiver/trim.py race_row, the bench of reports/rival_c_trim.csv) of a COPY of "
           "blocks/rival_c_trim/rival_c_trim.spice with tests/faults/rival_c_trim_wide_stage.patch applied "
           f"(a deliberate test bug: ring stage {STAGE}, XMP{STAGE} and XMN{STAGE}, W x4) -> "
-          "reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the other 24 corners, "
-          "the mismatch dice, the transistor-level closed loop with the fault.",
+          "reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the closed loop at the "
+          "other 24 corners (raced there only at the frozen code and code 0), the mismatch dice, the "
+          "transistor-level closed loop with the fault.",
           f"Commit: {commit or paths.code_commit()}.", "",
           "## Which stage", "",
           f"Each inverter stage 4x wide in turn (rival_c.Size.wide_stage on TRIMMED; the patched copy's core is "

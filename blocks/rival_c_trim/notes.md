@@ -61,6 +61,17 @@ untrimmed ring: some 20-30 um^2 of drawn devices.  The loop (blocks/rival_c_tune
 70 cells, 1045 um^2 (kit Liberty areas, 9 flops); core + trim + loop is about 2.4e3 um^2
 against the untrimmed core's 1358 um^2 (the area row's limit is 1500 um^2 per core).
 
+## Planted fault: one ring stage 4x wide (issue 18 item 5)
+`tests/faults/rival_c_trim_wide_stage.patch` widens ring stage 7 (XMP7, XMN7) 4x in a copy of
+this netlist (`make rival_c-trim-fault`, reports/rival_c_trim_fault.md).  Of the 14 inverter
+stages widened one at a time (tt, code 15) stage 7 moves the drift most, +91.7 ps/lap: its
+gate load sits on n6, which trim stage 6 pulls up through its header.  Loop frozen at the
+healthy settled code, the count falls to 5..11 at all 27 corners (window 40..160).  The trim
+cannot undo it where the drift at code 0 is still positive (17 of 27 corners: every ff and
+most tt corners); there the loop ends at code 0 with FLAG up (tt, ff closed at model and
+gate level).  At ss 1.08 V 125 C it settles at code 2 (count 79).  Bit 2's step grows with the
+fault (tt: +33.8 against +12.4 ps/lap healthy), so code 4 has more drift than code 8.
+
 ## Open
 - No noise source on the headers in the noisy benches (the seeded sources are sized from
   an inverter's .noise; a triode header is not one): its channel noise is left out.
