@@ -20,6 +20,7 @@ plants it: the copy is raced as a netlist file (shiver.trim.race_row(netlist=...
 from __future__ import annotations
 
 import csv
+import functools
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -56,9 +57,14 @@ def faulted_copy(d=None) -> Path:
     return dst
 
 
+@functools.cache
+def _settled() -> dict:
+    return tune.settled_codes()      # 107 closed-loop runs in Python, once a process
+
+
 def healthy_codes(corners=CORNERS) -> dict:
     """{corner name: the code the loop settles on for the healthy core} (tune.settled_codes, nominal die)."""
-    codes = tune.settled_codes()
+    codes = _settled()
     return {spice.corner_name(c): codes[(spice.corner_name(c), "nominal")] for c in corners}
 
 
