@@ -24,11 +24,11 @@ rival_c-trim-settled: setup
 rival_c-trim-sweep: setup
 	$(PY) -m shiver.corebench --sweep-trim --jobs $${NPROC:-2}
 #   rival_c-trim-fault the planted fault (tests/faults/rival_c_trim_wide_stage.patch: ring stage 7 4x wide,
-#                      on a copy): survey of the 14 stages at tt, races of the faulted copy at tt/ss/ff
+#                      on a copy): survey of the 14 stages at tt, races of the faulted copy at tt/ss/ff + the hardest corner
 #                      (9 codes + the loop's end codes) and at 27 corners (frozen code, code 0)
 #                      -> reports/rival_c_trim_fault{_survey,}.csv (resumes), loop frozen and closed
 #                      -> reports/rival_c_trim_fault.md
 ALL_TARGETS += rival_c-trim-fault
 .PHONY: rival_c-trim-fault
 rival_c-trim-fault: setup
-	$(PY) -m shiver.trim_fault --races --sweep --survey --report
+	$(PY) -m shiver.trim_fault --races --survey --report

@@ -10,9 +10,11 @@ plants it: the copy is raced as a netlist file (shiver.trim.race_row(netlist=...
   untrimmed core's fault field, on TRIMMED), one noiseless ring-only race at tt at the
   healthy core's settled code -> reports/rival_c_trim_fault_survey.csv: the stage that moves
   the drift most is the one the patch widens;
-- races: the faulted copy at tt, ss, ff (spec corners) at codes 0, 1, 2, 4, 8, 15, 16, 24, 31 and the
-  healthy core's settled code, then in rounds at the codes the loop settles on around the
-  faulted plant -> reports/rival_c_trim_fault.csv (resumes; progress n of N);
+- races: the faulted copy at all 27 corners at the healthy core's settled code (loop frozen)
+  and at code 0 (the trim's most negative drift); then at tt, ss, ff (spec corners) and the
+  corner where the fault bites hardest (`hardest`) at codes 0, 1, 2, 4, 8, 15, 16, 24, 31 and
+  the healthy settled code, and in rounds at the codes the loop ends on around the faulted
+  plant -> reports/rival_c_trim_fault.csv (resumes; progress n of N);
 - report: loop frozen (the healthy settled code: the faulted count against the spec window)
   and loop closed (shiver.tune.close, model and gate level, around the faulted plant, from
   reset and from the bottom code) -> reports/rival_c_trim_fault.md.
@@ -115,8 +117,7 @@ def closed(rows: list[dict], gate_dir=None, n_races: int = 400) -> list[dict]:
     plants = tune.corner_plants(rows)
     lo, hi = tune.spec_window()
     out = []
-    for i, c in enumerate(CORNERS):
-        cn = spice.corner_name(c)
+    for i, cn in enumerate(loop_corners(rows)):
         p = plants[(cn, "nominal")]
         gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
         a = tune.close(p, n_races, seed=1 + i, run_dir=gd("r"))
@@ -126,6 +127,18 @@ def closed(rows: list[dict], gate_dir=None, n_races: int = 400) -> list[dict]:
                         ok=va == vb != "NEITHER", outcome=va,
                         gate=None if gate_dir is None else a["gate_agrees"] and b["gate_agrees"]))
     return out
+
+
+def hardest(rows: list[dict]) -> str:
+    """The corner where the fault bites hardest: its race at code 0 (the trim's most negative
+    drift) has the most positive drift, the furthest the trim leaves it from zero."""
+    return max((r for r in rows if int(r["code"]) == 0), key=lambda r: float(r["drift_ps"]))["corner"]
+
+
+def loop_corners(rows: list[dict]) -> list[str]:
+    """The corners characterised at every code and closed: tt, ss, ff and hardest(rows) if another."""
+    cs = [spice.corner_name(c) for c in CORNERS]
+    return cs + [h for h in [hardest(rows)] if h not in cs]
 
 
 def verdict(x: dict, lo: int, hi: int) -> str:
@@ -140,14 +153,15 @@ def verdict(x: dict, lo: int, hi: int) -> str:
 
 
 def races(jobs: int = 2, rounds: int = 4, out=CSV):
-    """The faulted copy at CORNERS x (CODES + the healthy settled code), then rounds at the
-    codes the closed loop ends on (from reset and bottom) until each has been raced."""
+    """sweep(), then the faulted copy at loop_corners() x (CODES + the healthy settled code), then
+    rounds at the codes the closed loop ends on (from reset and bottom) until each has been raced."""
+    sweep(jobs, out)
     net = faulted_copy()
     have = lambda: {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)} if Path(out).exists() else set()
-    hc = healthy_codes()
-    for c in CORNERS:
-        codes = sorted(set(CODES) | {hc[spice.corner_name(c)]})
-        trim.characterise([c], codes, jobs=jobs, done=have(), out=out, netlist=net, head=HEAD)
+    hc = healthy_codes(spice.all_corners())
+    for cn in loop_corners(load(out)):
+        codes = sorted(set(CODES) | {hc[cn]})
+        trim.characterise([spice.corner(cn)], codes, jobs=jobs, done=have(), out=out, netlist=net, head=HEAD)
     for k in range(rounds):
         ends = {(x["corner"], x[s]["code"]) for x in closed(load(out)) for s in ("reset", "bottom")}
         todo = [(spice.corner(cn), code) for cn, code in sorted(ends) if (cn, "nominal", str(code)) not in have()]
@@ -214,13 +228,13 @@ def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
     h_tt = healthy[(tt, hc[tt])]
     pick = most_moving(sv, float(h_tt["drift_ps"]))
     md = ["# Rival C: the planted 4x-wide ring stage on the trimmed core (issue 18 item 5)", "",
-          "Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --sweep --survey --report`): noiseless "
+          "Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --survey --report`): noiseless "
           "ring-only races (shiver/trim.py race_row, the bench of reports/rival_c_trim.csv) of a COPY of "
           "blocks/rival_c_trim/rival_c_trim.spice with tests/faults/rival_c_trim_wide_stage.patch applied "
           f"(a deliberate test bug: ring stage {STAGE}, XMP{STAGE} and XMN{STAGE}, W x4) -> "
           "reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the closed loop at the "
-          "other 24 corners (raced there only at the frozen code and code 0), the mismatch dice, the "
-          "transistor-level closed loop with the fault.",
+          f"other {27 - len(loop_corners(rows))} corners (raced there only at the frozen code and code 0), the "
+          "mismatch dice, the transistor-level closed loop with the fault.",
           f"Commit: {commit or paths.code_commit()}.", "",
           "## Which stage", "",
           f"Each inverter stage 4x wide in turn (rival_c.Size.wide_stage on TRIMMED; the patched copy's core is "
@@ -236,7 +250,7 @@ def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
            f"lap) and the count falls below {lo}.", "",
            "## Loop frozen", "",
            f"The faulted core at the code the loop settled on for the healthy core (tune.settled_codes), at every "
-           f"corner (`--sweep`); the spec window is {lo}..{hi} (row rival_c_count_window).  Code 0 is the trim's "
+           f"corner; the spec window is {lo}..{hi} (row rival_c_count_window).  Code 0 is the trim's "
            f"most negative drift: where it is still positive with the count below the window, no code reaches "
            f"the window.", "",
            "| corner | frozen code | healthy count | faulted count | faulted drift ps/lap | outside the window | "
@@ -253,15 +267,16 @@ def report(gate: bool = True, out=REPORT, commit: str | None = None) -> str:
                   f"{' (timeout)' if f['ovf'] else ''} | {f['drift_ps']} | {'yes' if f['caught'] else 'NO'} | "
                   f"{c0} | {reach} |")
     md += ["", f"Frozen count outside the window: {sum(f['caught'] for f in fz)} of {len(fz)} corners; no code "
-           f"reaches the window (drift > 0 at code 0): {sum(f['corner'] in at0 and unreachable(at0[f['corner']], lo) for f in fz)} of {len(fz)}.", "",
+           f"reaches the window (drift > 0 at code 0): {sum(f['corner'] in at0 and unreachable(at0[f['corner']], lo) for f in fz)} of {len(fz)}.  "
+           f"Bites hardest (the most positive drift at code 0): {hardest(rows)}, "
+           f"{at0[hardest(rows)]['drift_ps']} ps/lap; characterised and closed below with tt, ss and ff.", "",
            "## The faulted plant", "",
            "Codes 1, 2, 4, 8, 16 step one bit each from code 0: every step is positive at these corners (each "
            "header slows edge B's rise), so code 0 is the trim's most negative drift, the premise of the reach "
            f"column above.  Bit 2 (trim stage {STAGE - 1}, the wide stage's load) steps more than bit 3: with the "
            "fault in, code 4 has a higher drift than code 8 (the code is not monotonic).", "",
            "| corner | code: count (drift ps/lap; healthy drift) |", "|---|---|"]
-    for c in CORNERS:
-        cn = spice.corner_name(c)
+    for cn in loop_corners(rows):
         rs = sorted((r for r in rows if r["corner"] == cn), key=lambda r: int(r["code"]))
         md.append(f"| {cn} | " + "; ".join(
             f"{r['code']}: {r['count']} ({r['drift_ps']}; "
@@ -294,7 +309,6 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m shiver.trim_fault")
     ap.add_argument("--survey", action="store_true", help="the 14 stages 4x wide at tt -> " + SURVEY_CSV.name)
     ap.add_argument("--races", action="store_true", help="the faulted copy's races -> " + CSV.name)
-    ap.add_argument("--sweep", action="store_true", help="27 corners at the frozen code and code 0 -> " + CSV.name)
     ap.add_argument("--report", action="store_true", help="loop frozen and closed -> " + REPORT.name)
     ap.add_argument("--jobs", type=int, default=int(__import__("os").environ.get("NPROC", "2")))
     a = ap.parse_args(argv)
@@ -302,8 +316,6 @@ def main(argv=None):
         survey(a.jobs)
     if a.races:
         races(a.jobs)
-    if a.sweep:
-        sweep(a.jobs)
     if a.report:
         print(report())
 

@@ -7,8 +7,8 @@ blocks/rival_c_trim/rival_c_trim.spice.
 * loop frozen: reports/rival_c_trim_fault.csv (make rival_c-trim-fault) raced at the code the
   loop settled on for the healthy core: the count is outside the spec window at each of the 27
   corners, a gate on record (figures.fault, key 'C fault_trim_wide_stage_x4 fault <pvt> pre');
-* loop closed: the loop around the faulted plant settles into the window or raises FLAG at an
-  end code, the Python model and the gate-level netlist (iverilog) race for race; a gate on
+* loop closed (tt, ss, ff and the corner where the fault bites hardest): the loop around the
+  faulted plant settles into the window or raises FLAG at an end code, the Python model and the gate-level netlist (iverilog) race for race; a gate on
   record ('C fault_trim_wide_stage_x4_loop fault <pvt> pre'); the committed report regenerates;
 * CI short form: ONE noiseless ring-only race of the faulted copy at tt at the frozen code
   reproduces the committed row (the race stops at collapse: 5 laps, some 1.7e3 time points);
@@ -149,6 +149,22 @@ def test_stage_choice_is_the_largest_shift_both_orders(order):
     assert tf.most_moving(rs[::order], -4.0) == 5
     rs = [dict(stage="3", drift_ps="30.0"), dict(stage="5", drift_ps="-20.0")]
     assert tf.most_moving(rs[::order], -4.0) == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hardest_corner_is_the_most_positive_drift_at_code_0(order):
+    """Code-0 drifts +30, -40, +5 (and a code-15 row of +90 that must not count): the hardest is
+    the +30 corner (a min would pick -40, a max over every code the code-15 row's)."""
+    rs = [dict(_row(20, 0, "mos_ff_1.08V_m40C"), drift_ps="30.0"), dict(_row(30, 0, "mos_ss_1.08V_125C"), drift_ps="-40.0"),
+          dict(_row(90, 0, "mos_tt_1.20V_27C"), drift_ps="5.0"), dict(_row(5, 15, "mos_tt_1.08V_27C"), drift_ps="90.0")]
+    assert tf.hardest(rs[::order]) == "mos_ff_1.08V_m40C"
+
+
+def test_committed_hardest_corner_is_closed():
+    rows = tf.load()
+    h = tf.hardest(rows)
+    assert h in tf.loop_corners(rows) and len({r["corner"] for r in rows}) == 27
+    assert {int(r["code"]) for r in rows if r["corner"] == h} >= set(tf.CODES)
 
 
 def test_committed_survey_picks_the_patched_stage(codes):

@@ -1,7 +1,7 @@
 # Rival C: the planted 4x-wide ring stage on the trimmed core (issue 18 item 5)
 
-Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --sweep --survey --report`): noiseless ring-only races (shiver/trim.py race_row, the bench of reports/rival_c_trim.csv) of a COPY of blocks/rival_c_trim/rival_c_trim.spice with tests/faults/rival_c_trim_wide_stage.patch applied (a deliberate test bug: ring stage 7, XMP7 and XMN7, W x4) -> reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the closed loop at the other 24 corners (raced there only at the frozen code and code 0), the mismatch dice, the transistor-level closed loop with the fault.
-Commit: f4f1da2014cc+dirty.
+Command: `make rival_c-trim-fault` (`python -m shiver.trim_fault --races --survey --report`): noiseless ring-only races (shiver/trim.py race_row, the bench of reports/rival_c_trim.csv) of a COPY of blocks/rival_c_trim/rival_c_trim.spice with tests/faults/rival_c_trim_wide_stage.patch applied (a deliberate test bug: ring stage 7, XMP7 and XMN7, W x4) -> reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the closed loop at the other 23 corners (raced there only at the frozen code and code 0), the mismatch dice, the transistor-level closed loop with the fault.
+Commit: 4f26f465eb3a+dirty.
 
 ## Which stage
 
@@ -28,7 +28,7 @@ Moves the drift most: stage 7 (the patch widens stage 7).  A plain inverter (no 
 
 ## Loop frozen
 
-The faulted core at the code the loop settled on for the healthy core (tune.settled_codes), at every corner (`--sweep`); the spec window is 40..160 (row rival_c_count_window).  Code 0 is the trim's most negative drift: where it is still positive with the count below the window, no code reaches the window.
+The faulted core at the code the loop settled on for the healthy core (tune.settled_codes), at every corner; the spec window is 40..160 (row rival_c_count_window).  Code 0 is the trim's most negative drift: where it is still positive with the count below the window, no code reaches the window.
 
 | corner | frozen code | healthy count | faulted count | faulted drift ps/lap | outside the window | code 0: count (drift ps/lap) | reach |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The faulted core at the code the loop settled on for the healthy core (tune.sett
 | mos_tt_1.32V_27C | 15 | 99 | 5 | 70.163 | yes | 21 (13.068) | NONE: drift > 0 at code 0 |
 | mos_tt_1.32V_m40C | 15 | 65 | 5 | 66.419 | yes | 21 (11.751) | NONE: drift > 0 at code 0 |
 
-Frozen count outside the window: 27 of 27 corners; no code reaches the window (drift > 0 at code 0): 17 of 27.
+Frozen count outside the window: 27 of 27 corners; no code reaches the window (drift > 0 at code 0): 17 of 27.  Bites hardest (the most positive drift at code 0): mos_ff_1.08V_m40C, 33.212 ps/lap; characterised and closed below with tt, ss and ff.
 
 ## The faulted plant
 
@@ -71,6 +71,7 @@ Codes 1, 2, 4, 8, 16 step one bit each from code 0: every step is positive at th
 | mos_tt_1.20V_27C | 0: 17 (19.365; -50.845); 1: 15 (22.498; -); 2: 14 (25.653; -); 4: 8 (53.208; -); 8: 9 (45.033; -25.702); 15: 5 (87.685; -3.968); 16: 6 (69.701; -1.043); 24: 4 (95.036; 24.538); 31: 3 (137.391; 46.425) |
 | mos_ss_1.08V_125C | 0: 44 (-6.254; -86.139); 1: 124 (-0.876; -); 2: 79 (4.191; -); 4: 13 (45.721; -); 8: 16 (35.325; -46.883); 15: 7 (99.167; -14.177); 16: 9 (72.839; -9.359); 24: 6 (111.997; 30.39); 31: 4 (175.77; 63.329) |
 | mos_ff_1.32V_m40C | 0: 13 (18.269; -31.979); 1: 12 (20.296; -); 2: 11 (22.097; -); 4: 7 (39.527; -); 8: 8 (34.166; -16.534); 15: 5 (60.921; -3.056); 16: 5 (49.338; -1.353); 24: 4 (64.922; 14.615); 31: 3 (91.635; 28.177) |
+| mos_ff_1.08V_m40C | 0: 10 (33.212; -48.954); 1: 10 (36.146; -); 2: 9 (38.871; -); 4: 6 (64.723; -); 8: 6 (57.037; -25.591); 15: 4 (96.894; -5.641); 16: 5 (80.236; -2.731); 24: 4 (103.505; 21.046); 31: 3 (143.076; 41.369) |
 
 ## Loop closed
 
@@ -81,5 +82,6 @@ tune.close around the faulted plant (trim.Plant of the fault csv: drift linear b
 | mos_tt_1.20V_27C | 0 / 0 | 17 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
 | mos_ss_1.08V_125C | 2 / 1 | 79 | yes | 55 / 0 | 1.00 | 0 / 0 | settles | yes |
 | mos_ff_1.32V_m40C | 0 / 0 | 13 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
+| mos_ff_1.08V_m40C | 0 / 0 | 10 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
 
-Settled in the window: 1 of 3 corners; FLAG (the trim cannot reach the window): 2; neither (the loop silent out of the window): 0.
+Settled in the window: 1 of 4 corners; FLAG (the trim cannot reach the window): 3; neither (the loop silent out of the window): 0.

@@ -68,8 +68,9 @@ stages widened one at a time (tt, code 15) stage 7 moves the drift most, +91.7 p
 gate load sits on n6, which trim stage 6 pulls up through its header.  Loop frozen at the
 healthy settled code, the count falls to 5..11 at all 27 corners (window 40..160).  The trim
 cannot undo it where the drift at code 0 is still positive (17 of 27 corners: every ff and
-most tt corners); there the loop ends at code 0 with FLAG up (tt, ff closed at model and
-gate level).  At ss 1.08 V 125 C it settles at code 2 (count 79).  Bit 2's step grows with the
+most tt corners); there the loop ends at code 0 with FLAG up (closed at model and gate
+level at tt, ff and ff 1.08 V -40 C, where it bites hardest: +33.2 ps/lap left at code 0).
+At ss 1.08 V 125 C it settles at code 2 (count 79).  Bit 2's step grows with the
 fault (tt: +33.8 against +12.4 ps/lap healthy), so code 4 has more drift than code 8.
 
 ## Open

@@ -45,9 +45,9 @@ ranking quotes C with and without it.
   dice at tt and ss, from reset and from the bottom code, and through temperature ramps
   -40 -> 125 C; model and gate level agree race for race in every run.
 - The 4x-stage fault (reports/rival_c_trim_fault.md, `make rival_c-trim-fault`): the
-  loop closed around the faulted core's characterised plant at tt, ss and ff, model = gate
-  level: FLAG at code 0 at tt and ff (the trim's range cannot reach the window), settled
-  at code 2 at ss 1.08 V 125 C.
+  loop closed around the faulted core's characterised plant at tt, ss, ff and ff 1.08 V
+  -40 C, model = gate level: FLAG at code 0 at tt and both ff corners (the trim's range
+  cannot reach the window), settled at code 2 at ss 1.08 V 125 C.
 - Left for this issue: the loop closed once at transistor level with the core (tt,
   from the worst initial code), the generator with the loop settled, C's spec rows at
   27 corners with the loop settled.
