@@ -72,7 +72,8 @@ def healthy_codes(corners=CORNERS) -> dict:
 
 def load(path=CSV) -> list[dict]:
     """The fault csv's rows, each checked (columns, numbers, code range, a known corner, the
-    nominal die, the mode); a missing file, no row or any garbled field raises."""
+    nominal die, the mode, one row per corner and code); a missing file, no row, a garbled field
+    or a repeated row raises."""
     names = {spice.corner_name(c) for c in spice.all_corners()}
     with open(path) as fh:
         rd = csv.DictReader(ln for ln in fh if not ln.startswith("#"))
@@ -91,6 +92,9 @@ def load(path=CSV) -> list[dict]:
             ok = False
         if not ok:
             raise paths.ShiverError(f"{path}: garbled row {r}")
+    keys = [(r["corner"], int(r["code"])) for r in rs]
+    if len(set(keys)) != len(keys):
+        raise paths.ShiverError(f"{path}: a corner and code raced twice")
     return rs
 
 

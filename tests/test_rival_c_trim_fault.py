@@ -11,7 +11,7 @@ blocks/rival_c_trim/rival_c_trim.spice.
   faulted plant settles into the window or raises FLAG at an end code, the Python model and the gate-level netlist (iverilog) race for race; a gate on
   record ('C fault_trim_wide_stage_x4_loop fault <pvt> pre'); the committed report regenerates;
 * CI short form: ONE noiseless ring-only race of the faulted copy at tt at the frozen code
-  reproduces the committed row (the race stops at collapse: 5 laps, some 1.7e3 time points);
+  reproduces the committed row (the race stops at collapse: 5 laps, 2315 time points at 5 ps max step);
 * the gates just past the window's edges, a garbled or missing fault csv, and the stage
   choice (the largest drift shift) on unequal inputs in both orders."""
 import re
@@ -108,7 +108,7 @@ def _write(path, text):
 
 
 @pytest.mark.parametrize("how", ["missing", "empty", "no_rows", "garbled_count", "short_row", "extra_field",
-                                 "bad_column", "bad_corner", "bad_code"])
+                                 "bad_column", "bad_corner", "bad_code", "repeated_row"])
 def test_garbled_or_missing_csv_fails(how, tmp_path, codes):
     text = tf.CSV.read_text()
     lines = text.splitlines(keepends=True)
@@ -119,6 +119,8 @@ def test_garbled_or_missing_csv_fails(how, tmp_path, codes):
         p = tmp_path / "none.csv"
     elif how == "empty":
         _write(p, "")
+    elif how == "repeated_row":
+        _write(p, "".join(lines) + lines[k])
     elif how == "no_rows":
         _write(p, "".join(ln for ln in lines if ln.startswith(("#", "corner"))))
     else:
