@@ -402,9 +402,6 @@ def main(argv=None):
         print(report(gate=not a.no_gate))
 
 
-if __name__ == "__main__":
-    main()
-
 
 _SETTLED: dict = {}
 
@@ -429,3 +426,7 @@ def ordered_plants(rows) -> list:
     index seeds a plant's closed-loop runs (1 + index from reset, 1001 + index from the bottom)."""
     order = sorted(corner_plants(rows).items(), key=lambda kv: (kv[0][0], kv[0][1] != "nominal", kv[0][1]))
     return [(i, k, p) for i, (k, p) in enumerate(order)]
+
+
+if __name__ == "__main__":
+    main()
