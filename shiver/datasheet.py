@@ -107,6 +107,17 @@ def _verdict(n_have: int, n_cols: int, n_other: int, fails: int) -> str:
 
 
 # ------------------------------------------------------------------ mismatch
+def c_dice() -> dict:
+    """{corner: [count per die]} of C's dice of record: reports/rival_c_trim_settled.csv, each
+    die of the fixed-seed run raced at the code its loop settles on (a timeout as 256 + count)."""
+    from . import trim
+    by = {}
+    for r in trim.rows(trim.SETTLED_CSV):
+        if r["die"] != "nominal":
+            by.setdefault(r["corner"], []).append(int(r["count"]) + 256 * int(r["ovf"]) * (int(r["count"]) < 256))
+    return by
+
+
 def mismatch_runs() -> dict:
     """The committed 40-dice runs (make targets, not CI), per rival and corner:
     {rival: [(corner, dice, what, value text, dice failing the row or out of
@@ -133,16 +144,22 @@ def mismatch_runs() -> dict:
         p = paths.REPORTS / name
         if p.exists():
             out[b] = hrows(paths.csv_rows(p), f"reports/{name} (`{cmd}`, kpex core)")
+    from . import rival_c, trim
+    tim = 2 ** rival_c.NCNT
+    runs = [(c, k, "trimmed core at each die's settled code",
+             "reports/rival_c_trim_settled.csv (`make rival_c-trim-settled`, trimmed core, each die at the code its "
+             "loop settles on, schematic ring)") for c, k in c_dice().items()]
     try:
-        from . import rival_c
-        for c, k in rival_c.mc_counts_committed().items():
-            k = np.array(k)
-            out["C"].append((c, k.size, "collapse count", f"median {float(np.median(k)):.0f}, "
-                             f"{int((k >= 2 ** rival_c.NCNT).sum())} timeouts",
-                             f"{int(((k >= lo) & (k <= hi)).sum())} of {k.size} in {lo:g}..{hi:g}",
-                             "reports/rival_c_mc.md (`make rival_c-mc`, schematic ring)"))
+        runs += [(c, k, "untrimmed core (blocks/rival_c, fixed wp_even; not the design of record)",
+                  "reports/rival_c_mc.md (`make rival_c-mc`, schematic ring)")
+                 for c, k in rival_c.mc_counts_committed().items()]
     except OSError:
         pass
+    for c, k, what, src in runs:
+        k = np.array(k)
+        out["C"].append((c, k.size, f"collapse count, {what}", f"median {float(np.median(k)):.0f}, "
+                         f"{int((k >= tim).sum())} timeouts",
+                         f"{int(((k >= lo) & (k <= hi)).sum())} of {k.size} in {lo:g}..{hi:g}", src))
     return out
 
 

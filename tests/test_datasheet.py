@@ -67,9 +67,13 @@ def test_mismatch_section_counts_the_committed_dice():
         for c, n, _, _, fails, _ in mm[b]:
             h = [float(r["hmin"]) for r in rows if r["corner"] == c]
             assert n == len(h) and fails.startswith(f"{sum(x < lim for x in h)} of {n} below")
-    (c, n, _, _, inw, _), = mm["C"]
-    k = np.array(rival_c.mc_counts_committed()[c])
-    assert n == k.size == 40 and inw.startswith(f"{int(((k >= 40) & (k <= 160)).sum())} of 40 in")
+    w = spec.load()["rival_c_count_window"]
+    runs = {**{(c, "trimmed"): k for c, k in datasheet.c_dice().items()},
+            **{(c, "untrimmed"): k for c, k in rival_c.mc_counts_committed().items()}}
+    assert len(mm["C"]) == len(runs) and {k for k, _ in runs} >= {"mos_tt_1.20V_27C", "mos_ss_1.08V_125C"}
+    for c, n, what, _, inw, _ in mm["C"]:
+        k = np.array(runs[(c, "untrimmed" if "untrimmed" in what else "trimmed")])
+        assert n == k.size == 40 and inw.startswith(f"{int(((k >= w['lo']) & (k <= w['hi'])).sum())} of 40 in"), (c, what)
     text, _ = datasheet.build([], "none")
     assert "## Mismatch: the 40-dice runs on record" in text
     # the committed list: every rival holds rows today, so none is signed off

@@ -11,7 +11,7 @@ reports/rival_b_mc_post.csv (`make rival_b-mc-post`) and reports/rival_c_trim_se
 test_rival_b_postlayout.py, test_rival_c_mc.py).  Cheap: no ngspice."""
 import pytest
 
-from shiver import figures, paths, rival_c, spec, spice, unmet
+from shiver import datasheet, figures, paths, rival_c, spec, spice, unmet
 
 RUNS = int(spec.load()["mc_spread"]["runs"])
 CSV = {"A": ("rival_a_mc_sampler.csv", "make rival_a-mc-sampler"),
@@ -45,17 +45,6 @@ def test_every_die_meets_min_entropy(b):
     assert not bad, "\n".join(bad)
 
 
-def _c_dice() -> dict:
-    """{corner: [count per die]} of reports/rival_c_trim_settled.csv: each die of the fixed-seed
-    run raced at the code its loop settles on (a timeout as 256 + its count)."""
-    from shiver import trim
-    by = {}
-    for r in trim.rows(trim.SETTLED_CSV):
-        if r["die"] != "nominal":
-            by.setdefault(r["corner"], []).append(int(r["count"]) + 256 * int(r["ovf"]) * (int(r["count"]) < 256))
-    return by
-
-
 def worst_in_window(k, lo, hi):
     """The count nearest to (or farthest outside) an edge of lo..hi: the die with the least margin."""
     return min(k, key=lambda x: min(x - lo, hi - x))
@@ -66,7 +55,7 @@ def test_every_die_in_count_window():
     settled code (make rival_c-trim-settled; the codes are held against the loop in
     tests/test_rival_c_trim.py); the run's figure is its worst die."""
     sp = spec.load()["rival_c_count_window"]
-    runs = _c_dice()
+    runs = datasheet.c_dice()
     assert set(runs) == {spice.corner_name(c) for c in (spice.TT, spice.SLOW)}, sorted(runs)
     recs = []
     for c, k in sorted(runs.items()):
