@@ -39,7 +39,10 @@ from . import jitter, paths, spec
 from . import sp800_22 as st
 
 NOMINAL_CSV = paths.ROOT / "tests" / "cases" / "nominal_corners.csv"
-EXTRACTED_GLOB = "rival_*_jitter.csv"   # reports/rival_<a|b|c>_jitter.csv, one per rival
+# one extracted table per rival; C's is the trimmed core with its tuning loop (shiver.gen_c:
+# what the core delivers), not the untrimmed core's rival_c_jitter.csv (record128 and the
+# crosscheck of its H_min model still read that one)
+EXTRACTED = ("rival_a_jitter.csv", "rival_b_jitter.csv", "rival_c_trim_jitter.csv")
 
 
 # ------------------------------------------------------------------ noise
@@ -250,12 +253,14 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
     if path:
         return read(path), Path(path)
     rows, have = [], set()
-    for p in sorted(paths.REPORTS.glob(EXTRACTED_GLOB)):
-        got = read(p)
-        rows += got
-        have |= {r["rival"].strip().upper() for r in got}
+    for name in EXTRACTED:
+        p = paths.REPORTS / name
+        if p.exists():
+            got = read(p)
+            rows += got
+            have |= {r["rival"].strip().upper() for r in got}
     rows += [r for r in read(NOMINAL_CSV) if r["rival"].strip().upper() not in have]
-    return rows, (NOMINAL_CSV if not have else paths.REPORTS / EXTRACTED_GLOB)
+    return rows, (NOMINAL_CSV if not have else paths.REPORTS / "{" + ",".join(EXTRACTED) + "}")
 
 
 def _num(r, k, cast=float):
@@ -281,6 +286,9 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
     fs = noise_scale if flicker_scale is None else flicker_scale
     kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
     riv = r["rival"].strip().upper()
+    if riv == "C" and (r.get("plant") or "").strip():     # the trimmed core with its loop
+        from . import gen_c
+        return gen_c.from_row(r, noise_scale, flicker_scale)
     if riv == "A":
         return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta, _num(r, "duty") or 0.5)
     if riv == "B":
@@ -310,6 +318,8 @@ def generate(p, n: int, seed: int, info: dict | None = None) -> np.ndarray:
         if info is not None:   # P(1) set by the static tap mismatch when the phase is uniform
             info["p1_mismatch"] = jitter.p1_B(p.tap_delays)
         return gen_b(p, n, seed)
+    if hasattr(p, "races"):                          # gen_c.CoreLoop
+        return p.generate(n, seed, info)
     ks: list = []
     x = gen_c(p, n, seed, ks)
     if info is not None:
@@ -334,7 +344,8 @@ def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = N
     vn_prop = st.proportion(v, 10)
     vn_pass = all(t[2] for t in vn_prop.values())
     prop = st.proportion(x, 10)
-    h_model, h_mcv = p.hmin_model(), st.mcv_min_entropy(x)
+    races = info.pop("_races", None)                 # gen_c: the model sees the stream's codes and wander
+    h_model, h_mcv = (p.hmin_model() if races is None else p.hmin_model(races)), st.mcv_min_entropy(x)
     row = dict(rival=r["rival"], corner=r["corner"], n=x.size, h_model=h_model, h_mcv=h_mcv,
                **{t.name: t.p for t in res}, stats_pass=all(t.passed for t in res),
                prop_pass=all(v_[2] for v_ in prop.values()),
@@ -394,8 +405,26 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
     if c:
         out += ["", "Rival C collapse counts: " + "; ".join(
             f"{r['corner']}: mean {r['mean_count']:.1f}, timeouts {100 * r['timeouts']:.3f}%"
+            + (f" (never collapsed before the sample {100 * r['no_collapse']:.3f}%), codes after settling "
+               f"(code:share) {r['codes']}, bit rate {spec.eng(r['bit_rate'], 'bit/s')}" if "codes" in r else "")
             for r in c)]
+    if any("codes" in r for r in c):
+        out += ["", "Rival C rows: the trimmed core with its tuning loop (shiver.gen_c, figures from "
+                "reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk "
+                "at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled "
+                "at the end of EN-high (a timeout = count >= 256, OVF; its LSBs are delivered as they are, and a race "
+                "that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each "
+                "race's count, OVF and DIR; the first "
+                f"{_warmup()} races from reset are not delivered. H_min model: "
+                "gen_c.hmin_model, the count given each race's code and wander (white first passage, its mass "
+                "beyond the sample the fixed value) folded to the kept LSBs, averaged guessing probability over "
+                "the stream's (code, wander) components.  Bit rate: n_lsb per run period T_RUN."]
     return "\n".join(out) + "\n"
+
+
+def _warmup() -> int:
+    from . import gen_c
+    return gen_c.WARMUP
 
 
 def main(argv=None) -> int:
