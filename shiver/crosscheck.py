@@ -488,7 +488,7 @@ def vn_pairs() -> list[Pair]:
     from . import jitter
     out = []
     for x, name, worst in (("A", "rival_a_jitter.csv", SS), ("B", "rival_b_jitter.csv", FF),
-                           ("C", "rival_c_jitter.csv", FF)):
+                           ("C", "rival_c_trim_jitter.csv", FF)):
         rows = _csv(name)
         v, ones, f1 = {}, {}, {}
         for c in (TT, SS, FF):

@@ -3,17 +3,18 @@ item 4): the bit generator of the trimmed core (rival_c.TRIMMED) with the loop c
 (shiver.tune.Loop), and a min-entropy model that sees the loop and the timeouts.
 
 The walk.  Per race the separation walks toward the wall of its side (drift < 0: edge B
-catches A, DIR 0; > 0: A catches B, DIR 1) from a gap G of that side: x += v_c - s_r +
-sigma xi per lap (x = distance to the B-catches-A wall, the other wall at G_neg + G_pos).
-G_side = 1/alpha_side of the corner's trim.Plant (its fit 1/count = alpha |drift| + beta
-read as a walk: gap 1/alpha, the collapse's own speed-up beta/alpha per lap); the mean
-step v_c at the loop's current code c is G/(N_c - 1/2), N_c the Plant's noiseless count
-(its race's count at a raced code), so the noiseless walk collapses at exactly N_c; a
-code whose Plant count is the 256-lap timeout walks at G (alpha |drift| + beta), which
-may be <= 0.  sigma = kappa_sep sqrt(t_lap): the white separation jitter per lap of the
-trimmed core's noisy races (reports/rival_c_trim_jitter.csv).  s_r = t_lap (y1 - y2):
-the two edges' 1/f fractional-frequency wander, a 1/f sequence over the successive
-races with Allan deviation zeta at one race (bitgen.flicker), the slow drift wander
+catches A, DIR 0; > 0: A catches B, DIR 1): x += v_c - s_r + sigma xi per lap from a gap
+G_c (x = distance to that wall).  At the loop's current code c the corner's trim.Plant
+gives the noiseless count N_c (its race's count at a raced code) and drift d_c; the walk
+steps |d_c| less the noise's offset from G_c = (N_c - 1/2)|d_c| (the noiseless walk
+collapses at exactly N_c; rival_c.csv_row's d0 = count x |drift|); a code the Plant times
+out walks its fit read as a walk (gap 1/alpha, step G (alpha |d| + beta), maybe <= 0).
+The other wall lies the other side's 1/alpha further.  sigma = kappa_sep sqrt(t_lap): the
+white separation jitter per lap of the trimmed core's noisy races
+(reports/rival_c_trim_jitter.csv); the offset: those races collapse later than the
+noiseless one, an offset of the step fitted at their code (from_row).  s_r = t_lap (y1 -
+y2): the two edges' 1/f fractional-frequency wander, a 1/f sequence over the successive
+races with Allan deviation zeta at one race (bitgen.flicker): the slow drift wander
 between races, correlated, never entropy.
 
 The counter.  8-bit ripple counter + OVF (rival_c docstring): the count K runs until the
@@ -33,7 +34,7 @@ holds min(model, MCV of the stream).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import stats
@@ -43,7 +44,8 @@ from . import paths, rival_c as rc, trim, tune
 T_EN = 0.5e-9                        # launch after EN rises (the race bench's t_en)
 T_HIGH = rc.T_RUN - rc.T_RST         # EN high per run; the loop samples the count before EN falls
 WARMUP = 1024                        # races from reset before the first delivered bit (the loop settles)
-BLOCK = 1 << 15                      # races per block of the speculative walk
+BLOCK = 1 << 13                      # races per block of the speculative walk
+SEEN = 0.01                          # a code held in >= this share of a block is walked in the next
 CHUNK = 16                           # laps per vectorised step of the walk
 N_WANDER = 16                        # wander bins of the entropy model
 
@@ -59,6 +61,8 @@ class CoreLoop:
     hold: int | None = None          # the loop frozen at this code (FREEZE; tests)
     warmup: int = WARMUP
     t_run: float = rc.T_RUN
+    offset: float = 0.0              # the noise's slow-down of the walk, s per lap (from_row)
+    wander: bool = True              # False: a fresh flicker draw per race (independent transients)
 
     @property
     def gaps(self) -> tuple[float, float]:
@@ -69,16 +73,27 @@ class CoreLoop:
         """Laps counted before the loop samples a race that does not collapse."""
         return int((self.t_run - rc.T_RST - T_EN) / self.t_lap)
 
+    def step(self, code: int) -> tuple[float, float, float, bool]:
+        """(gap to the wall of its side, mean step toward it per lap, the other side's gap
+        (its wall lies that much behind the start), side is positive drift) at `code`, s: a code the Plant collapses at N laps
+        walks its own drift |d| (less the noise's offset) from gap (N - 1/2)|d| (the
+        noiseless walk collapses at N, as rival_c.csv_row's d0 = count x |drift|); a code
+        the Plant times out walks the Plant's model, gap 1/alpha at G (alpha |d| + beta)."""
+        neg = bool(self.plant.mode_neg(code))
+        gn, gp = self.gaps
+        own, other = (gn, gp) if neg else (gp, gn)
+        n, d = int(self.plant.count(code)), abs(float(self.plant.drift_at(code)))
+        if n < tune.TIMEOUT:
+            gap, v = (n - 0.5) * d * 1e-12, d * 1e-12
+        else:
+            gap = own
+            v = gap * ((self.plant.alpha_neg if neg else self.plant.alpha_pos) * d + self.plant.beta)
+        return gap, v - self.offset, other, not neg
+
     def velocity(self, code: int) -> tuple[float, bool]:
         """(mean step toward the wall of its side per lap, s; side is positive drift)."""
-        neg = bool(self.plant.mode_neg(code))
-        g = self.gaps[0 if neg else 1]
-        n = int(self.plant.count(code))
-        if n < tune.TIMEOUT:
-            return g / (n - 0.5), not neg
-        d = float(self.plant.drift_at(code))
-        inv = (self.plant.alpha_neg if neg else self.plant.alpha_pos) * abs(d) + self.plant.beta
-        return g * inv, not neg
+        gap, v, other, pos = self.step(code)
+        return v, pos
 
     def loop(self) -> tune.Loop:
         if self.hold is None:
@@ -92,19 +107,22 @@ class CoreLoop:
         """(K, pos) of shape (len(codes), races): laps to collapse (kcap: none before the
         sample) and side, every code walked with the same white noise per race and lap."""
         codes = list(codes)
-        gn, gp = self.gaps
-        vs = [self.velocity(c) for c in codes]
-        u = np.array([v if p else -v for v, p in vs])[:, None]          # dx per lap
-        m, wall = shift.size, gn + gp
+        st = [self.step(c) for c in codes]
+        # x = distance to the B-catches-A wall (DIR 0); the A-catches-B wall at x = wall
+        g0 = np.array([o if p else a for a, _, o, p in st])[:, None]
+        u = np.array([v if p else -v for _, v, _, p in st])[:, None]          # dx per lap
+        wall = np.array([a + o for a, _, o, _ in st])[:, None]
+        m = shift.size
         K = np.full((len(codes), m), self.kcap, np.int64)
         pos = np.zeros((len(codes), m), bool)
-        idx, x = np.arange(m), np.full((len(codes), m), gn)
+        idx, x = np.arange(m), np.repeat(g0, m, axis=1)
         done = np.zeros((len(codes), m), bool)
         # the first laps in one jump: while even an 8-sigma excursion at the fastest step
         # stays off both walls no race can collapse, and their sum is one Gaussian
         vmax = float(np.abs(u).max() + np.abs(shift).max()) if m else 0.0
         k0 = 0
-        while k0 + 1 < self.kcap and min(gn, gp) - (k0 + 1) * vmax - 8 * self.sigma * np.sqrt(k0 + 1) > 0:
+        room = float(np.minimum(g0, wall - g0).min())
+        while k0 + 1 < self.kcap and room - (k0 + 1) * vmax - 8 * self.sigma * np.sqrt(k0 + 1) > 0:
             k0 += 1
         if k0:
             x = x + k0 * (u - shift[None, :]) + self.sigma * np.sqrt(k0) * rng.standard_normal(m)[None, :]
@@ -112,7 +130,7 @@ class CoreLoop:
             n = min(CHUNK, self.kcap - k0)
             xi = self.sigma * rng.standard_normal((idx.size, n))
             path = x[:, :, None] + np.cumsum((u - shift[idx][None, :])[:, :, None] + xi[None], axis=2)
-            lo, hi = path <= 0, path >= wall
+            lo, hi = path <= 0, path >= wall[:, :, None]
             hit = lo | hi
             first = hit.argmax(axis=2)
             new = hit.any(axis=2) & ~done
@@ -135,7 +153,8 @@ class CoreLoop:
         walked again from the same seed."""
         rng = np.random.default_rng(seed)
         total = self.warmup + m
-        y1, y2 = (_flicker(total, self.zeta, rng) for _ in range(2))
+        draw = _flicker if self.wander else (lambda n, z, g: z * g.standard_normal(n))
+        y1, y2 = (draw(total, self.zeta, rng) for _ in range(2))
         shift = self.t_lap * (y1 - y2)
         lp = self.loop()
         code, count, side = np.empty(total, np.int64), np.empty(total, np.int64), np.empty(total, bool)
@@ -171,7 +190,8 @@ class CoreLoop:
                 if miss is None:
                     break
                 cand = sorted(set(cand) | {miss})
-            seen = set(code[b0:b1].tolist())
+            cs, n = np.unique(code[b0:b1], return_counts=True)
+            seen = {int(c) for c, k in zip(cs, n) if k >= SEEN * (b1 - b0)}   # a rarer code: walked on its miss
         w = self.warmup
         return dict(code=code[w:], count=count[w:], shift=shift[w:], flag=lp.flag,
                     all=dict(code=code, count=count, dir=side))   # the warm-up races too
@@ -213,8 +233,7 @@ class CoreLoop:
         r = r if r is not None else self.races(1 << 16, 1)
         pmfs, ws = [], []
         for w, c, s in self.components(r):
-            v, p = self.velocity(c)
-            g = self.gaps[1 if p else 0]
+            g, v, _, p = self.step(c)
             pmfs.append(value_pmf(g, v + (-s if p else s), self.sigma, self.kcap, self.n_lsb))
             ws.append(w)
         return hmin_components(pmfs, ws, self.n_lsb)
@@ -262,14 +281,22 @@ def hmin_components(pmfs: list, weights: list, n_lsb: int) -> float:
 
 def from_row(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None) -> CoreLoop:
     """The generator of one reports/rival_c_trim_jitter.csv row: the corner's nominal Plant
-    (reports/rival_c_trim.csv, shiver.tune.corner_plants), its fitted jitter."""
+    (reports/rival_c_trim.csv, shiver.tune.corner_plants), its fitted white and flicker
+    jitter, and the walk's offset: the noisy races at the settled code collapse later than
+    the noiseless one (mean count above count_clean), i.e. the noise slows the walk by
+    offset = G/(count_clean - 1/2) - G/(mean_count - 1/2) per lap, taken at every code
+    (more timeouts near zero drift, the side that matters).  noise_scale scales the white
+    jitter, the flicker (unless flicker_scale) and the offset (the noise's own effect)."""
     from . import trim_jitter
+    trim_jitter.check_row(r)
     cn = r["corner"].strip()
     plants = tune.corner_plants(trim.rows())
     if (cn, "nominal") not in plants:
         raise paths.ShiverError(f"no nominal plant of {cn} in {trim.CSV}")
-    lap = float(r["lap_s"])
+    lap, code = float(r["lap_s"]), int(r["code"])
     fs = noise_scale if flicker_scale is None else flicker_scale
-    trim_jitter.check_row(r)
-    return CoreLoop(cn, plants[(cn, "nominal")], lap, float(r["kappa_sep"]) * np.sqrt(lap) * noise_scale,
-                    float(r["zeta"]) * fs, int(r["n_lsb"]))
+    g = CoreLoop(cn, plants[(cn, "nominal")], lap, float(r["kappa_sep"]) * np.sqrt(lap) * noise_scale,
+                 float(r["zeta"]) * fs, int(r["n_lsb"]))
+    gap, v, _, _ = g.step(code)
+    off = v - gap / (float(r["mean_count"]) - 0.5)
+    return replace(g, offset=off * noise_scale)

@@ -62,11 +62,11 @@ def test_frozen_noisy_walk_agrees_with_direct_monte_carlo_and_the_ig_tail(plants
     g = core(plants, sigma=4e-12, hold=16, warmup=0)
     m = 40_000
     k = g.races(m, 3)["count"]
-    v, _ = g.velocity(16)
-    gn, gp = g.gaps
-    d = direct_walk(gn, v, gn + gp, g.sigma, g.kcap, m, 4)
+    gap, v, other, pos = g.step(16)
+    assert not pos and gap == pytest.approx(209.5 * 1.043e-12, rel=1e-3)     # the raced count and drift
+    d = direct_walk(gap, v, gap + other, g.sigma, g.kcap, m, 4)
     to_g, to_d = np.mean(k >= 256), np.mean(d >= 256)
-    mean, lam = gn / v, (gn / g.sigma) ** 2
+    mean, lam = gap / v, (gap / g.sigma) ** 2
     to_ig = stats.invgauss.sf(256, mean / lam, scale=lam)
     assert 0.1 < to_g < 0.5, to_g
     tol = 5 * np.sqrt(to_g * (1 - to_g) / m)
@@ -123,21 +123,23 @@ def test_forced_timeout_mass_either_side_of_the_limit(pt, passes):
 
 
 def test_value_pmf_timeout_mass_drops_hmin():
-    """The same race sampled earlier (kcap 257 against 634 laps): the mass beyond the
+    """The same race sampled earlier (kcap 220 against 634 laps, mean 209.5): the mass beyond the
     sample becomes one fixed value and H_min falls; no drift toward the wall: H_min 0."""
     g, v, s = 468e-12, 468e-12 / 209.5, 4e-12
-    h = [gen_c.hmin_components([gen_c.value_pmf(g, v, s, kc, 1)], [1.0], 1) for kc in (634, 257)]
+    h = [gen_c.hmin_components([gen_c.value_pmf(g, v, s, kc, 1)], [1.0], 1) for kc in (634, 220)]
     assert h[0] > 0.95 and h[1] < 0.9, h
     assert gen_c.hmin_components([gen_c.value_pmf(g, -v, s, 634, 1)], [1.0], 1) == 0.0
 
 
 def test_frequent_timeouts_fail_the_entropy_row_model_and_stream(plants):
-    """tt code 16 sampled at 257 laps (a run period too short for its count of 210):
-    about a third of the races never collapse and deliver one fixed bit.  The model
-    sees it and fails 0.9, the stream's MCV agrees; code 15 (count 77) passes."""
-    short = tune.TIMEOUT * 1347e-12 + 1.5e-9 + 20e-9
-    bad = core(plants, sigma=2e-12, hold=16, warmup=0, t_run=short)
-    good = core(plants, sigma=2e-12, hold=15, warmup=0, t_run=short)
+    """tt, the loop frozen, the noise slowing the walk by 0.25 ps/lap, sampled one lap
+    after the 256-lap timeout: at code 16 (noiseless count 210) about half the races time
+    out and never collapse, and deliver one fixed bit.  The model sees it and fails 0.9,
+    the stream's MCV agrees; code 15 (count 77) passes."""
+    short = (tune.TIMEOUT + 1.5) * 1347e-12 + 20.5e-9
+    bad = core(plants, sigma=2e-12, hold=16, warmup=0, t_run=short, offset=0.25e-12)
+    good = core(plants, sigma=2e-12, hold=15, warmup=0, t_run=short, offset=0.25e-12)
+    assert bad.kcap == tune.TIMEOUT + 1
     from shiver import sp800_22 as st
     for g, ok in ((bad, False), (good, True)):
         info: dict = {}
@@ -146,7 +148,7 @@ def test_frequent_timeouts_fail_the_entropy_row_model_and_stream(plants):
         mcv = st.mcv_min_entropy(x)
         assert h <= mcv + 0.01, (h, mcv)
         assert spec.check("min_entropy", min(h, mcv)).passed is ok, (g.hold, h, mcv, info)
-        assert (info["no_collapse"] > 0.15) is not ok, info
+        assert (info["timeouts"] > 0.3 and info["no_collapse"] > 0.3) is not ok, info
 
 
 # ---------------------------------------------------------------- the committed jitter table
@@ -209,3 +211,15 @@ def test_min_entropy_with_the_loop(streams, cn):
            f"{'PASS' if e['stats_pass'] else 'FAIL'} (p freq {e['frequency']:.3g}, runs {e['runs']:.3g})")
     print(src)
     figures.hold("C", "min_entropy", f"{cn} with the loop", min(e["h_model"], e["h_mcv"]), src)
+
+
+def test_planted_fault_noise_tenth_fails_with_the_loop():
+    """The noise/10 planted fault (white jitter, flicker and the noise's offset x 0.1) on the
+    slowest corner's row: the model, which credits only the white jitter given the code and
+    the wander, falls below 0.9; the row as committed passes."""
+    r = next(x for x in trim_jitter.rows() if x["corner"] == SS)
+    hs = []
+    for scale in (1.0, 0.1):
+        g = gen_c.from_row(r, noise_scale=scale)
+        hs.append(g.hmin_model(g.races(1 << 15, 2)))
+    assert spec.check("min_entropy", hs[0]).passed and not spec.check("min_entropy", hs[1]).passed, hs

@@ -1,13 +1,14 @@
 """The vn_bias row for rivals A and C in CI (B records it in tests/test_rival_b.py).
 
 Per corner of the committed extracted-jitter tables (reports/rival_a_jitter.csv,
-reports/rival_c_jitter.csv, written from noisy transistor transients by
-`python -m shiver.rival_a --jitter` / `python -m shiver.rival_c --jitter`; for A
+reports/rival_c_trim_jitter.csv, written from noisy transistor transients by
+`python -m shiver.rival_a --jitter` / `python -m shiver.trim_jitter`; C is the trimmed
+core with its tuning loop, shiver.gen_c, what the core delivers; for A
 post-layout also reports/rival_a_postlayout.csv, the same figures from noisy
 ring transients in the kpex-extracted core, `make rival_a-post-entropy`), the
 behavioural generator (shiver.bitgen) makes 10^6 raw bits; the von Neumann
 corrector's output bias |P(1) - 1/2| is held against spec row vn_bias and
-recorded for the CI table.  Cost: ~0.5 s per A corner, ~4 s per C corner.
+recorded for the CI table.  Cost: ~0.5 s per A corner, ~3-9 s per C corner (gen_c's walk).
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ N_BITS = 1_000_000
 
 
 # (rival, stage) -> the committed jitter table the generator is driven from
-TABLES = {("a", "pre"): "rival_a_jitter.csv", ("c", "pre"): "rival_c_jitter.csv",
+TABLES = {("a", "pre"): "rival_a_jitter.csv", ("c", "pre"): "rival_c_trim_jitter.csv",
           ("a", "post"): "rival_a_postlayout.csv"}     # kpex core, `make rival_a-post-entropy`
 
 
