@@ -128,12 +128,13 @@ def main(argv=None):
     codes = tune.settled_codes()
     names = {"tt": spice.TT, "ss": spice.SLOW, "ff": spice.FAST}
     have = {r["corner"]: r for r in paths.csv_rows(a.out)} if Path(a.out).exists() else {}
+    have = {k: r for k, r in have.items() if all((r.get(c) or "").strip() for c in COLS)}   # else rerun
     for tag in a.corner or list(names):
         c = names[tag]
         cn = spice.corner_name(c)
         code = codes[(cn, "nominal")]
         old = have.get(cn)
-        if old and all((old.get(c) or '').strip() for c in COLS) and int(old["code"]) == code and int(old["runs"]) == RUNS[tag]:
+        if old and int(old["code"]) == code and int(old["runs"]) == RUNS[tag]:
             print(f"trim jitter {cn}: kept (code {code}, {RUNS[tag]} runs)", flush=True)
             continue
         have[cn] = run_corner(c, code, RUNS[tag], a.jobs)
