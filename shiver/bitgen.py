@@ -283,12 +283,12 @@ def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = 
     the white-jitter coefficient kappa and, unless flicker_scale is given, the
     flicker coefficient zeta too, as scaling every trnoise source would (the
     planted fault uses 0.1)."""
-    fs = noise_scale if flicker_scale is None else flicker_scale
-    kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
     riv = r["rival"].strip().upper()
     if riv == "C" and (r.get("plant") or "").strip():     # the trimmed core with its loop
         from . import gen_c
         return gen_c.from_row(r, noise_scale, flicker_scale)
+    fs = noise_scale if flicker_scale is None else flicker_scale
+    kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
     if riv == "A":
         return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta, _num(r, "duty") or 0.5)
     if riv == "B":

@@ -44,8 +44,7 @@ from . import paths, rival_c as rc, trim, tune
 T_EN = 0.5e-9                        # launch after EN rises (the race bench's t_en)
 T_HIGH = rc.T_RUN - rc.T_RST         # EN high per run; the loop samples the count before EN falls
 WARMUP = 1024                        # races from reset before the first delivered bit (the loop settles)
-BLOCK = 1 << 13                      # races per block of the speculative walk
-SEEN = 0.01                          # a code held in >= this share of a block is walked in the next
+BLOCK = 1 << 13                      # races per block: each code held in it is walked for all of them
 CHUNK = 16                           # laps per vectorised step of the walk
 N_WANDER = 16                        # wander bins of the entropy model
 
@@ -147,10 +146,10 @@ class CoreLoop:
     def races(self, m: int, seed: int) -> dict:
         """m delivered races after the warm-up: the code each ran at, its count K (kcap: no
         collapse before the sample), the wander shift s_r; FLAG at the end; 'all': code,
-        count and DIR of every race from reset.  Blocks of BLOCK races are walked at every
-        code the loop held in the block before (the same noise for each); the loop then
-        picks each race's code, and a code not walked yet adds itself and the block is
-        walked again from the same seed."""
+        count and DIR of every race from reset.  Per block of BLOCK races, each code the
+        loop holds in it is walked for the whole block (its own noise, seeded from the block
+        and the code: a race's count is a fresh draw at the code the loop gave it); the loop
+        then takes each race's count at its code."""
         rng = np.random.default_rng(seed)
         total = self.warmup + m
         draw = _flicker if self.wander else (lambda n, z, g: z * g.standard_normal(n))
@@ -158,40 +157,28 @@ class CoreLoop:
         shift = self.t_lap * (y1 - y2)
         lp = self.loop()
         code, count, side = np.empty(total, np.int64), np.empty(total, np.int64), np.empty(total, bool)
-        seen = {lp.code}
         for b0 in range(0, total, BLOCK):
             b1 = min(total, b0 + BLOCK)
-            state = (lp.acc, lp.lock, lp.flag)
-            cand = sorted(seen | {lp.code})         # the codes of the last block (a miss adds its code)
             bseed = int(rng.integers(1 << 62))
-            while True:
-                K, pos = self.walk(cand, shift[b0:b1], np.random.default_rng(bseed))
-                col = {c: i for i, c in enumerate(cand)}
+            col: dict = {}
+            r = b0
+            while r < b1:
+                c = lp.code
+                if c not in col:
+                    K, pos = self.walk([c], shift[b0:b1], np.random.default_rng([bseed, c]))
+                    col[c] = (K[0], pos[0], np.flatnonzero((K[0] < tune.LO) | (K[0] >= tune.HI)))
+                k, p, o = col[c]
                 # races in the loop's window leave the code and only reset the fraction (the
                 # same state after one of them as after many): step the loop once per run of
                 # them and once per out-of-window race (tune.Loop.step, bit for bit)
-                outs = {c: np.flatnonzero((K[i] < tune.LO) | (K[i] >= tune.HI)) for c, i in col.items()}
-                lp.acc, lp.lock, lp.flag = state
-                miss, r = None, b0
-                while r < b1:
-                    c = lp.code
-                    if c not in col:
-                        miss = c
-                        break
-                    i, o = col[c], outs[c]
-                    j = o[np.searchsorted(o, r - b0)] + b0 if o.size and o[-1] >= r - b0 else b1
-                    e = min(j + 1, b1)
-                    code[r:e], count[r:e], side[r:e] = c, K[i, r - b0:e - b0], pos[i, r - b0:e - b0]
-                    if j > r:
-                        lp.step(int(K[i, j - 1 - b0]), bool(pos[i, j - 1 - b0]))
-                    if j < b1:
-                        lp.step(int(K[i, j - b0]), bool(pos[i, j - b0]))
-                    r = j + 1
-                if miss is None:
-                    break
-                cand = sorted(set(cand) | {miss})
-            cs, n = np.unique(code[b0:b1], return_counts=True)
-            seen = {int(c) for c, k in zip(cs, n) if k >= SEEN * (b1 - b0)}   # a rarer code: walked on its miss
+                j = o[np.searchsorted(o, r - b0)] + b0 if o.size and o[-1] >= r - b0 else b1
+                e = min(j + 1, b1)
+                code[r:e], count[r:e], side[r:e] = c, k[r - b0:e - b0], p[r - b0:e - b0]
+                if j > r:
+                    lp.step(int(k[j - 1 - b0]), bool(p[j - 1 - b0]))
+                if j < b1:
+                    lp.step(int(k[j - b0]), bool(p[j - b0]))
+                r = j + 1
         w = self.warmup
         return dict(code=code[w:], count=count[w:], shift=shift[w:], flag=lp.flag,
                     all=dict(code=code, count=count, dir=side))   # the warm-up races too

@@ -58,7 +58,8 @@ def direct_walk(g: float, v: float, wall: float, sigma: float, kcap: int, m: int
 def test_frozen_noisy_walk_agrees_with_direct_monte_carlo_and_the_ig_tail(plants):
     """tt, code 16 (the Plant's count 210, near the 256-lap timeout), white jitter x4 so
     that a fair share times out: the generator's mean count and timeout share against a
-    lap-by-lap walk written here and the inverse-Gaussian tail P(T > 256)."""
+    lap-by-lap walk written here and the inverse-Gaussian tail P(T > 256) (0.196 against
+    the walk's 0.20)."""
     g = core(plants, sigma=4e-12, hold=16, warmup=0)
     m = 40_000
     k = g.races(m, 3)["count"]
@@ -66,7 +67,10 @@ def test_frozen_noisy_walk_agrees_with_direct_monte_carlo_and_the_ig_tail(plants
     assert not pos and gap == pytest.approx(209.5 * 1.043e-12, rel=1e-3)     # the raced count and drift
     d = direct_walk(gap, v, gap + other, g.sigma, g.kcap, m, 4)
     to_g, to_d = np.mean(k >= 256), np.mean(d >= 256)
-    mean, lam = gap / v, (gap / g.sigma) ** 2
+    # the walk sees the wall once per lap: the continuous first passage to a wall moved by
+    # the mean overshoot 0.5826 sigma (Siegmund's correction for a Gaussian walk)
+    eff = gap + 0.5826 * g.sigma
+    mean, lam = eff / v, (eff / g.sigma) ** 2
     to_ig = stats.invgauss.sf(256, mean / lam, scale=lam)
     assert 0.1 < to_g < 0.5, to_g
     tol = 5 * np.sqrt(to_g * (1 - to_g) / m)
@@ -146,7 +150,8 @@ def test_frequent_timeouts_fail_the_entropy_row_model_and_stream(plants):
         x = g.generate(200_000, 7, info)
         h = g.hmin_model(info["_races"])
         mcv = st.mcv_min_entropy(x)
-        assert h <= mcv + 0.01, (h, mcv)
+        print(f"code {g.hold}: model {h:.4f}, MCV {mcv:.4f}", {k: v for k, v in info.items() if k != "_races"})
+        assert h <= mcv + 0.02, (h, mcv)            # 2e5 bits: the MCV bound sits ~0.01 below 1
         assert spec.check("min_entropy", min(h, mcv)).passed is ok, (g.hold, h, mcv, info)
         assert (info["timeouts"] > 0.3 and info["no_collapse"] > 0.3) is not ok, info
 
