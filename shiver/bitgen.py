@@ -260,7 +260,7 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
             rows += got
             have |= {r["rival"].strip().upper() for r in got}
     rows += [r for r in read(NOMINAL_CSV) if r["rival"].strip().upper() not in have]
-    return rows, (NOMINAL_CSV if not have else paths.REPORTS / "{" + ",".join(EXTRACTED) + "}")
+    return rows, (NOMINAL_CSV if not have else paths.REPORTS / ("{" + ",".join(EXTRACTED) + "}"))
 
 
 def _num(r, k, cast=float):
@@ -380,8 +380,9 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
            "'after vN': the same proportion rule on the corrected stream (m = 8 for its shorter pieces). "
            "vN bias: |P(1) - 1/2| after the von Neumann corrector. "
            "Entropy row checked on min(model, MCV) against spec `min_entropy`. "
-           "Bit rate: f_slow for A and B; for C n_lsb per collapse over the simulated mean "
-           "count x lap time, reset time not included.", "",
+           "Bit rate: f_slow for A and B; for C with its loop (rows from rival_c_trim_jitter.csv) "
+           "n_lsb per run period T_RUN; for C rows of the untrimmed generator n_lsb per collapse over the "
+           "simulated mean count x lap time, reset time not included.", "",
            "| rival | corner | H_min model | H_min MCV | p freq | p block | p runs | p ApEn "
            "| SP800-22 1x10^6 | SP800-22 10x10^5 | SP800-22 after vN | ones | vN bias | bit rate | entropy row | vN row |",
            "|" + "---|" * 16]

@@ -138,7 +138,8 @@ def main(argv=None):
             print(f"trim jitter {cn}: kept (code {code}, {RUNS[tag]} runs)", flush=True)
             continue
         have[cn] = run_corner(c, code, RUNS[tag], a.jobs)
-        write([have[k] for k in sorted(have)], a.out)      # after each corner: resumable
+        order = [spice.corner_name(names[t]) for t in names]
+        write([have[k] for k in order if k in have], a.out)      # after each corner: resumable
         print({k: have[cn][k] for k in ("corner", "code", "sigma_stage_s", "kappa", "zeta", "mean_count", "sd_count")},
               flush=True)
 
