@@ -228,3 +228,34 @@ def test_planted_fault_noise_tenth_fails_with_the_loop():
         g = gen_c.from_row(r, noise_scale=scale)
         hs.append(g.hmin_model(g.races(1 << 15, 2)))
     assert spec.check("min_entropy", hs[0]).passed and not spec.check("min_entropy", hs[1]).passed, hs
+
+
+def _spread_p(r, **kw):
+    """Two-sided chi2 p of the noisy races' count variance (the committed row) against the
+    generator frozen at the row's code with a fresh flicker draw per race (what independent
+    transients see), 2x10^4 races."""
+    from dataclasses import replace
+    g = replace(gen_c.from_row(r), hold=int(r["code"]), warmup=0, wander=False, **kw)
+    k = g.races(20_000, 4)["count"]
+    n, s = int(r["runs"]), float(r["sd_count"])
+    chi = (n - 1) * s ** 2 / k.var()
+    return 2 * min(stats.chi2.cdf(chi, n - 1), stats.chi2.sf(chi, n - 1)), k
+
+
+@pytest.mark.parametrize("cn", [TT, SS, FF])
+def test_generator_spread_is_the_noisy_races_spread(cn):
+    """The count spread of the committed noisy races (16 / 10 / 10 at tt / ss / ff)
+    against the generator's (white + flicker as fitted): p 0.58 / 0.88 / 0.16; the means
+    agree by the offset's construction (checked to 3 standard errors)."""
+    r = next(x for x in trim_jitter.rows() if x["corner"] == cn)
+    p, k = _spread_p(r)
+    assert p > 1e-3, (cn, p, k.std(), r["sd_count"])
+    assert abs(k.mean() - float(r["mean_count"])) < 3 * float(r["sd_count"]) / np.sqrt(int(r["runs"]))
+
+
+def test_generator_spread_without_flicker_fails_at_tt():
+    """The same check with the flicker left out (white only): the spread falls to a third
+    and the check fails -- the test can see a generator that drops the wander."""
+    r = next(x for x in trim_jitter.rows() if x["corner"] == TT)
+    p, k = _spread_p(r, zeta=0.0)
+    assert p < 1e-3, (p, k.std())

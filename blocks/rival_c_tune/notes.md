@@ -44,6 +44,7 @@ ranking quotes C with and without it.
   core's characterised plant (reports/rival_c_trim.csv) at the 27 corners and the 40
   dice at tt and ss, from reset and from the bottom code, and through temperature ramps
   -40 -> 125 C; model and gate level agree race for race in every run.
+- The generator with the loop closed (shiver/gen_c.py, make bits): blocks/rival_c_trim/notes.md.
 - Left for this issue: the loop closed once at transistor level with the core (tt,
-  from the worst initial code), the generator with the loop settled, C's spec rows at
-  27 corners with the loop settled, the 4x-stage fault with the loop.
+  from the worst initial code), C's spec rows at 27 corners with the loop settled, the
+  4x-stage fault with the loop.
