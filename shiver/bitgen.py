@@ -413,7 +413,7 @@ def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: flo
         out += ["", "Rival C rows: the trimmed core with its tuning loop (shiver.gen_c, figures from "
                 "reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk "
                 "at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled "
-                "at the end of EN-high (a timeout = count >= 256, OVF; its LSBs are delivered as they are, and a race "
+                "at the end of EN-high (a timeout: count >= 256, OVF; its LSBs are delivered as they are, and a race "
                 "that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each "
                 "race's count, OVF and DIR; the first "
                 f"{_warmup()} races from reset are not delivered. H_min model: "

@@ -21,4 +21,4 @@ Rival B, P(1) predicted from the tap delays (jitter.p1_B: the odd bins' share of
 
 Rival C collapse counts: mos_tt_1.20V_27C: mean 62.9, timeouts 0.003% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.708 15:0.292 16:0.000, bit rate 1.143 Mbit/s; mos_ss_1.08V_125C: mean 69.4, timeouts 0.148% (never collapsed before the sample 0.038%), codes after settling (code:share) 15:0.054 16:0.698 17:0.245 18:0.003, bit rate 1.143 Mbit/s; mos_ff_1.32V_m40C: mean 70.2, timeouts 0.001% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.098 15:0.888 16:0.015, bit rate 1.143 Mbit/s
 
-Rival C rows: the trimmed core with its tuning loop (shiver.gen_c, figures from reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled at the end of EN-high (a timeout = count >= 256, OVF; its LSBs are delivered as they are, and a race that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each race's count, OVF and DIR; the first 1024 races from reset are not delivered. H_min model: gen_c.hmin_model, the count given each race's code and wander (white first passage, its mass beyond the sample the fixed value) folded to the kept LSBs, averaged guessing probability over the stream's (code, wander) components.  Bit rate: n_lsb per run period T_RUN.
+Rival C rows: the trimmed core with its tuning loop (shiver.gen_c, figures from reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled at the end of EN-high (a timeout: count >= 256, OVF; its LSBs are delivered as they are, and a race that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each race's count, OVF and DIR; the first 1024 races from reset are not delivered. H_min model: gen_c.hmin_model, the count given each race's code and wander (white first passage, its mass beyond the sample the fixed value) folded to the kept LSBs, averaged guessing probability over the stream's (code, wander) components.  Bit rate: n_lsb per run period T_RUN.
