@@ -42,7 +42,6 @@ from scipy import stats
 from . import paths, rival_c as rc, trim, tune
 
 T_EN = 0.5e-9                        # launch after EN rises (the race bench's t_en)
-T_HIGH = rc.T_RUN - rc.T_RST         # EN high per run; the loop samples the count before EN falls
 WARMUP = 1024                        # races from reset before the first delivered bit (the loop settles)
 BLOCK = 1 << 13                      # races per block: each code held in it is walked for all of them
 CHUNK = 16                           # laps per vectorised step of the walk
@@ -74,10 +73,12 @@ class CoreLoop:
 
     def step(self, code: int) -> tuple[float, float, float, bool]:
         """(gap to the wall of its side, mean step toward it per lap, the other side's gap
-        (its wall lies that much behind the start), side is positive drift) at `code`, s: a code the Plant collapses at N laps
-        walks its own drift |d| (less the noise's offset) from gap (N - 1/2)|d| (the
-        noiseless walk collapses at N, as rival_c.csv_row's d0 = count x |drift|); a code
-        the Plant times out walks the Plant's model, gap 1/alpha at G (alpha |d| + beta)."""
+        (its wall lies that much behind the start), side is positive drift) at `code`, s.
+        A code the Plant collapses at N laps walks its own drift |d| (less the noise's
+        offset) from gap (N - 1/2)|d| (the noiseless walk collapses at N, as
+        rival_c.csv_row's d0 = count x |drift|); a code the Plant times out walks the
+        Plant's model, gap 1/alpha at G (alpha |d| + beta).  The count runs until the loop
+        samples it (EN high: t_run - T_RST, the launch at T_EN)."""
         neg = bool(self.plant.mode_neg(code))
         gn, gp = self.gaps
         own, other = (gn, gp) if neg else (gp, gn)
@@ -88,11 +89,6 @@ class CoreLoop:
             gap = own
             v = gap * ((self.plant.alpha_neg if neg else self.plant.alpha_pos) * d + self.plant.beta)
         return gap, v - self.offset, other, not neg
-
-    def velocity(self, code: int) -> tuple[float, bool]:
-        """(mean step toward the wall of its side per lap, s; side is positive drift)."""
-        gap, v, other, pos = self.step(code)
-        return v, pos
 
     def loop(self) -> tune.Loop:
         if self.hold is None:
@@ -271,8 +267,8 @@ def from_row(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = No
     (reports/rival_c_trim.csv, shiver.tune.corner_plants), its fitted white and flicker
     jitter, and the walk's offset: the noisy races at the settled code collapse later than
     the noiseless one (mean count above count_clean), i.e. the noise slows the walk by
-    offset = G/(count_clean - 1/2) - G/(mean_count - 1/2) per lap, taken at every code
-    (more timeouts near zero drift, the side that matters).  noise_scale scales the white
+    offset = |d| - G/(mean_count - 1/2) per lap, G = (count_clean - 1/2)|d| the gap at the
+    row's code, taken at every code (more timeouts near zero drift, the side that matters).  noise_scale scales the white
     jitter, the flicker (unless flicker_scale) and the offset (the noise's own effect)."""
     from . import trim_jitter
     trim_jitter.check_row(r)
