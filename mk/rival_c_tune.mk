@@ -23,8 +23,8 @@ rival_c-trim-settled: setup
 	$(PY) -m shiver.trim --settled
 rival_c-trim-sweep: setup
 	$(PY) -m shiver.corebench --sweep-trim --jobs $${NPROC:-2}
-#   rival_c-trim-jitter seeded noisy races of the trimmed core at each corner's settled code, tt (16),
-#                      ss and ff (10 each) + one amplitude-0 floor race per corner -> reports/rival_c_trim_jitter.csv
+#   rival_c-trim-jitter seeded noisy races of the trimmed core at each corner's settled code, tt (20),
+#                      ss and ff (16 each) + one amplitude-0 floor race per corner -> reports/rival_c_trim_jitter.csv
 #                      (white kappa, flicker zeta for shiver.gen_c; resumable: kept runs are parsed, not rerun)
 ALL_TARGETS += rival_c-trim-jitter
 .PHONY: rival_c-trim-jitter

@@ -26,7 +26,7 @@ CSV = paths.REPORTS / "rival_c_trim_jitter.csv"
 COLS = ("rival", "corner", "plant", "n_lsb", "seed", "n_stages", "t_stage", "code", "runs", "count_clean", "lap_s", "drift_s", "w0_s", "sigma_stage_s",
         "kappa_sep", "zeta_sep", "kappa", "zeta", "mean_count", "sd_count", "counts",
         "floor_sigma_s", "floor_share", "key", "commit")
-RUNS = {"tt": 16, "ss": 10, "ff": 10}
+RUNS = {"tt": 20, "ss": 16, "ff": 16}
 SEEDS = {"tt": 311, "ss": 312, "ff": 313}      # the generator's seed per corner (make bits)
 
 
