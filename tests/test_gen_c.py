@@ -244,8 +244,8 @@ def _spread_p(r, **kw):
 
 @pytest.mark.parametrize("cn", [TT, SS, FF])
 def test_generator_spread_is_the_noisy_races_spread(cn):
-    """The count spread of the committed noisy races (16 / 10 / 10 at tt / ss / ff)
-    against the generator's (white + flicker as fitted): p 0.58 / 0.88 / 0.16; the means
+    """The count spread of the committed noisy races (20 / 16 / 16 at tt / ss / ff)
+    against the generator's (white + flicker as fitted): p 0.56 / 0.59 / 0.11; the means
     agree by the offset's construction (checked to 3 standard errors)."""
     r = next(x for x in trim_jitter.rows() if x["corner"] == cn)
     p, k = _spread_p(r)

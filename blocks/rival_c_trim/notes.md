@@ -66,20 +66,20 @@ against the untrimmed core's 1358 um^2 (the area row's limit is 1500 um^2 per co
   reports/rival_c_trim_jitter.csv): the trimmed core, ring-only short form, TRIM held at the
   code the loop settles on for the nominal die (tune.settled_codes: tt 15, ss 16, ff 15),
   seeded sources per ring device (keys rival_c_trim|race|pre|<corner>|code<c>|run<k>),
-  16 races at tt and 10 at ss and ff (the untrimmed report has 20 at tt), one amplitude-0
+  20 races at tt and 16 at ss and ff (the untrimmed report: 20 / 10 / 10), one amplitude-0
   floor race each; fitted as rival_c.jitter_report (sigma_from_laps, fit_separation).
   The trim and fixed headers carry **no** noise source (their channel noise is left out,
   so the jitter is under-, not over-stated).
-- Figures (tt / ss / ff): sigma_stage 228 / 466 / 138 fs (untrimmed 219 / 427 / 125);
-  kappa_sep 3.52 / 5.43 / 2.67e-8 sqrt(s); zeta_sep 2.60 / 3.99 / 2.18e-4; noiseless count
-  77 / 57 / 67, noisy mean / sd 86.4 / 10.35, 59.1 / 6.26, 70.5 / 7.14; floor share of
+- Figures (tt / ss / ff): sigma_stage 227 / 468 / 138 fs (untrimmed 219 / 427 / 125);
+  kappa_sep 3.50 / 5.55 / 2.57e-8 sqrt(s); zeta_sep 2.45 / 3.24 / 2.32e-4; noiseless count
+  77 / 57 / 67, noisy mean / sd 86.4 / 9.76, 59.6 / 5.69, 70.9 / 7.39; floor share of
   kappa^2 1.9e-4 / 1.7e-5 / 1.0e-3.  The noisy races collapse later than the noiseless one
   at every corner (also on the untrimmed core: 98 vs 93 at tt).
 - **Generator** (`shiver/gen_c.py`, make bits' C rows): race after race the separation walk
   at the loop's current code, from the corner's trim.Plant: at a code with noiseless count
   N and drift d the walk steps |d| from a gap (N - 1/2)|d| (collapses at N noiselessly),
   less an offset fitted so the walk at the table's code has the noisy races' mean (0.43 /
-  0.34 / 0.15 ps/lap: the noise slows the collapse; taken at every code, the conservative
+  0.41 / 0.17 ps/lap: the noise slows the collapse; taken at every code, the conservative
   side near zero drift); white jitter kappa_sep sqrt(t_lap) per lap, the 1/f wander of the
   drift between races (Allan deviation zeta at one race); the 8-bit counter sampled at the
   end of EN-high (T_RUN - T_RST: 634 / 395 / 944 laps): a count >= 256 sets OVF and
@@ -89,17 +89,17 @@ against the untrimmed core's 1358 um^2 (the area row's limit is 1500 um^2 per co
 - Checks (tests/test_gen_c.py): noiseless, it counts the Plant's count at every code; a
   frozen noisy walk agrees with a lap-by-lap Monte Carlo and the inverse-Gaussian tail
   (overshoot-corrected); frozen at the table's code with fresh flicker per race its count
-  spread is the noisy races' (sd 9.6 / 6.3 / 5.4 against 10.35 / 6.26 / 7.14, chi2 p 0.58 /
-  0.88 / 0.16; white only: fails); the loop's codes are tune.Loop's race for race.
-- **Delivered, 10^6 bits per corner** (reports/bits.md): mean count 62.9 / 69.4 / 70.2;
-  timeouts 0.003 / 0.148 / 0.001 % (never collapsed by the sample 0 / 0.038 / 0 %); codes
-  after settling 14-15 / 15-18 / 14-16 (the loop follows the wander); 1 LSB per T_RUN =
-  1.143 Mbit/s.  H_min model (gen_c.hmin_model: the count given each race's code and
+  spread is the noisy races' (sd 9.0 / 5.3 / 5.8 against 9.76 / 5.69 / 7.39, chi2 p 0.56 /
+  0.59 / 0.11; white only: fails); the loop's codes are tune.Loop's race for race.
+- **Delivered, 10^6 bits per corner** (reports/bits.md): mean count 62.9 / 67.0 / 69.5;
+  timeouts 0.001 / 0.028 / 0.002 % (never collapsed by the sample 0 / 0.005 / 0 %); codes
+  after settling 14-16 / 15-18 / 14-16, mostly 14 / 16 / 15 (the loop follows the wander);
+  1 LSB per T_RUN = 1.143 Mbit/s.  H_min model (gen_c.hmin_model: the count given each race's code and
   wander, the mass past the sample as the fixed value, averaged guessing probability) /
-  MCV: 0.9995 / 0.9957, 0.9956 / 0.9958, 0.9998 / 0.9962; SP800-22 pass at all three; vN
-  bias <= 0.0008.  A run period too short for the count (sampled at 257 laps, code 16 at
+  MCV: 0.9995 / 0.9953, 0.9998 / 0.9959, 0.9996 / 0.9936; SP800-22 pass at all three; vN
+  bias 0.00006 / 0.0022 / 0.0003.  A run period too short for the count (sampled at 257 laps, code 16 at
   tt) times out on about half the races and fails 0.9 in model and stream (test).  The
-  model with 2 LSBs: 0.926 / 0.979 / 0.984 (not adopted: the design keeps
+  model with 2 LSBs: 0.923 / 0.985 / 0.978 (not adopted: the design keeps
   corebench.c_n_lsb() = 1).
 - Cost: no ngspice; a 10^6-bit stream 4 s (tt, ff) to 12 s (ss) on one core.
 
