@@ -32,3 +32,10 @@ ALL_TARGETS += rival_c-trim-fault
 .PHONY: rival_c-trim-fault
 rival_c-trim-fault: setup
 	$(PY) -m shiver.trim_fault --races --survey --report
+#   rival_c-trim-jitter seeded noisy races of the trimmed core at each corner's settled code, tt (20),
+#                      ss and ff (16 each) + one amplitude-0 floor race per corner -> reports/rival_c_trim_jitter.csv
+#                      (white kappa, flicker zeta for shiver.gen_c; resumable: kept runs are parsed, not rerun)
+ALL_TARGETS += rival_c-trim-jitter
+.PHONY: rival_c-trim-jitter
+rival_c-trim-jitter: setup
+	$(PY) -m shiver.trim_jitter --jobs $${NPROC:-2}

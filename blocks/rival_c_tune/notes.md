@@ -48,6 +48,6 @@ ranking quotes C with and without it.
   loop closed around the faulted core's characterised plant at tt, ss, ff and ff 1.08 V
   -40 C, model = gate level: FLAG at code 0 at tt and both ff corners (the trim's range
   cannot reach the window), settled at code 2 at ss 1.08 V 125 C.
+- The generator with the loop closed (shiver/gen_c.py, make bits): blocks/rival_c_trim/notes.md.
 - Left for this issue: the loop closed once at transistor level with the core (tt,
-  from the worst initial code), the generator with the loop settled, C's spec rows at
-  27 corners with the loop settled.
+  from the worst initial code), C's spec rows at 27 corners with the loop settled.
