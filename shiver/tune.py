@@ -91,7 +91,12 @@ def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
         nodes = [c.get(p, "") for p in pins[cell]]
         assert all(nodes), (cell, inst, c)
         lines.append(f"X{_net(inst).replace('$', '_')} {' '.join(nodes)} {cell}")
+    used = set(ports) | {n for ln in lines[3:] for n in ln.split()[1:-1]}
     for a, b in alias.items():   # an output driven by an assign: a 0-ohm short is not for SPICE
+        if a not in used:        # a net no cell and no port uses (yosys's acc[6:2] = TRIM): no node
+            continue
+        if ":" in a + b:
+            raise RuntimeError(f"gl_spice: a bus slice in an assign that a cell uses: {a} = {b}")
         lines.append(f"R_{a} {a} {b} 1m")
     lines.append(".ends rival_c_tune")
     return "\n".join(lines) + "\n"

@@ -71,5 +71,4 @@ X_128_ TRIM_3 SMP _010_ RESET_B VDD VSS sg13g2_dfrbpq_1
 X_129_ _003_ SMP _007_ RESET_B VDD VSS sg13g2_dfrbpq_1
 X_130_ LOCK SMP _001_ RESET_B VDD VSS sg13g2_dfrbpq_1
 X_131_ FLAG SMP _000_ RESET_B VDD VSS sg13g2_dfrbpq_1
-R_acc[6:2] acc[6:2] TRIM 1m
 .ends rival_c_tune
