@@ -23,3 +23,11 @@ rival_c-trim-settled: setup
 	$(PY) -m shiver.trim --settled
 rival_c-trim-sweep: setup
 	$(PY) -m shiver.corebench --sweep-trim --jobs $${NPROC:-2}
+#   rival_c-tune-tl    the loop closed at transistor level with the trimmed core (tt, from the worst
+#                      initial code of the model): a chain of one-race transients, each preset to the
+#                      previous one's end state -> reports/rival_c_tune_tl.csv, reports/rival_c_tune_tl.md
+#                      (resumes: runs cached by start state in build/work/tune_tl/runs; 3 ngspice at a time)
+ALL_TARGETS += rival_c-tune-tl
+.PHONY: rival_c-tune-tl
+rival_c-tune-tl: setup
+	$(PY) -m shiver.tune_tl --jobs 3

@@ -53,6 +53,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_c-mc` | rival C fixed-seed 40-run mismatch MC of the collapse count and lap frequency (noiseless ring-only race to collapse) at tt and ss: dice in the count window, per-seed counts and drifts; CI runs the first 4 seeds at ss for 16 laps (`tests/test_rival_c_mc.py`: the counts reproduce the report, the drift spread is recorded) | `reports/rival_c_mc.md` |
 | `make rival_c-trim`, `make rival_c-tune` | rival C's next release (issue 18, schematic level): the trimmed core `blocks/rival_c_trim` (5-bit drift trim, DIR output) raced noiselessly at 6 codes x 27 corners and 3 codes x 40 dice at tt/ss; the on-die loop `blocks/rival_c_tune` (RTL, yosys gate-level netlist) closed around that plant in Python and in iverilog at every corner and die and through -40..125 C ramps | `reports/rival_c_trim.csv`, `reports/rival_c_tune.md` |
 | `make rival_c-trim-settled`, `make rival_c-trim-sweep`, `make rival_c-tune-synth` | races of every corner and die at the code the loop settles on; the sweep's whole-core bench on the trimmed core at each corner's settled code; yosys views of the loop | `reports/rival_c_trim_settled.csv`, `reports/rival_c_trim_sweep.csv`, `blocks/rival_c_tune/` |
+| `make rival_c-tune-tl` | rival C's loop closed once at transistor level (issue 18, item 3): trimmed core + the loop's yosys netlist of kit stdcells at tt, noiseless, from the worst initial code of the model; a chain of one-race transients, each preset (`.ic` on the loop's flops) to the previous race's measured end state, every link held against `tune.Loop` bit for bit (resumable, 3 ngspice) | `reports/rival_c_tune_tl.csv`, `reports/rival_c_tune_tl.md` |
 | `make crosscheck` | a second, independent measurement behind every datasheet row at tt and its binding corner (bit rate: strobe count vs 1/T_slow; current: whole-core sweep vs a second bench; area: boundary vs LEF SIZE; H_min: model vs the worst-phase conditional counted on the generator's stream; vN bias: corrector vs pair counts, raw P(1) by formula vs the stream; C's count: counter flops vs tapb edges; supply: the core's fast-ring/lap f at tt and both ends of the range vs a second whole-core deck; start-up: C's EN->collapse, A's first strobe in periods, A's and B's first strobe rise against a deck of their own on the sweep's start convention (`make start-second`); C's lap, which its bit rate's T_RUN fit reads: median lap vs racing time / count; C post-layout: count, lap and current against CI post races at tt and ss, `tests/test_rival_c_postlayout.py`; A post-layout current: the resim against the sweep's deck on CI's extraction at tt and ff, `tests/test_rival_a_postlayout.py`; C's H_min of the CI races vs the generator's stream of their figures), each with its planted slips (x2, /2, other edge, other sense, min for max); no ngspice; CI holds the pairs as gates `xcheck_<row>` (`tests/test_crosscheck.py`) | `reports/crosscheck.md` |
 | `make datasheet` | the datasheet from the figures on record (`build/figures`, written by `make test` or the benches; `--figures DIR`): per spec row and rival, tt/ss/ff pre- and post-layout with sources, margins, PASS/FAIL, the gaps, the area ranking, the committed 40-dice mismatch runs of each rival counted against their rows, and the measured-grounds winner; also the last step of `make all` | `reports/datasheet.md` |
 
