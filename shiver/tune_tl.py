@@ -358,9 +358,14 @@ def check_chain(links: list[dict], start: State, lo: int, hi: int, hold: int = H
     return bad
 
 
-def report(links: list[dict], analysis: tuple, cmd: str, runs: int, out=MD) -> str:
-    """reports/rival_c_tune_tl.md from the chain and the worst-initial-code analysis."""
+def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=MD, plant=None) -> str:
+    """reports/rival_c_tune_tl.md from the chain, the worst-initial-code analysis and the
+    runs the bench made (current_runs())."""
     worst, res = analysis
+    plant = plant or tt_plant()
+    starts = {x["start"]: x for x in links}
+    spec = len({re.match(r"a(\d+)_l(\d)_f(\d)", f.stem).groups() for f in runs}
+               - {tuple(x["start"].split("/")) for x in links})
     lo, hi = tune.spec_window()
     s0 = initial(worst)
     bad = check_chain(links, s0, lo, hi)
@@ -382,8 +387,9 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: int, out=MD) -> s
           "RESET_B high from the operating point on.  Every run reads its flops at EN's rise: the preset held in "
           "every run of the chain (a run whose start differs stops the chain).  Counts, OVF and DIR are read "
           "0.1 ns before SMP rises; the end state after SMP.  The model column is tune.Loop.step(count, DIR) from the "
-          f"race's start state.  Runs done: {runs} for {len(links)} races (the rest of the runs were the model's "
-          "speculative next states, run in parallel; a run from a state the chain did not reach is not used).", "",
+          f"race's start state.  Runs: {len(starts)} distinct start states for the {len(links)} races (a race from a "
+          f"state already raced is that run, the chain's cache); {spec} speculative run(s) from a state the model "
+          "predicted but the chain did not reach (run in parallel, not used).", "",
           "## The worst initial code (model)", "",
           f"tune.Loop on the noiseless tt nominal plant of reports/rival_c_trim.csv (trim.Plant: raced codes as raced, "
           f"the fit between), from every code 0..{(1 << tune.NB) - 1} at half a step, LOCK 0: races until every race runs "
@@ -392,9 +398,11 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: int, out=MD) -> s
           "| races to settle | " + " | ".join(str(res[x]["settle"]) for x in res) + " |",
           "| settled code | " + " | ".join(str(res[x]["code"]) for x in res) + " |", "",
           f"Worst: code {worst} ({res[worst]['settle']} races, to code {res[worst]['code']}, plant count "
-          f"{res[worst]['count']}); next code {second} ({res[second]['settle']} races).  Below the window the code "
-          "climbs one step per 4 votes (2 from half a step), above it falls, so the farthest code from the settled "
-          "one on the slower-climbing side is the worst.", "",
+          f"{res[worst]['count']}); next code {second} ({res[second]['settle']} races, to code {res[second]['code']}).  "
+          f"A code step takes 2^K = {1 << tune.K} net votes, the first one from half a step 2 (up) or 3 (down): the "
+          "settling time is set by how many codes lie between the initial code and the first code whose race is in the "
+          "window on the way, so the worst code is an end of the range; from the top the loop meets a code in the "
+          "window sooner (the positive-drift side has counts in the window a few codes above mid range).", "",
           "## The chain", "",
           f"Start: code {worst}, state {s0} (acc/lock/flag).  Races: {len(links)}; every race's count inside "
           f"{lo}..{hi} from race {k}" + (f" ({k - 1} races to settle)" if k > 0 else " (NOT settled)") +
@@ -405,8 +413,11 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: int, out=MD) -> s
           f"Gates (check_chain): {'all hold' if not bad else 'FAILED: ' + ', '.join(bad)} (starts at the worst code; "
           "every link starts at the previous end; every end = the model's, bit for bit; the last races in the window "
           "with LOCK 1).", "",
-          f"Cost: {sum(steps)} accepted time points over the {len(links)} races (per race {min(steps)}..{max(steps)}); "
-          f"the settled race {last['steps']}.", "",
+          f"Measured against the plant (the model analysis' counts): "
+          + ", ".join(f"code {cd} {n} ({int(plant.count(cd))})" for cd, n in sorted({x['code']: x['count'] for x in links}.items()))
+          + f"; the model predicted {res[worst]['settle']} races to settle from code {worst}.", "",
+          f"Cost: {sum(r['steps'] for r in starts.values())} accepted time points over the {len(starts)} runs "
+          f"(per run {min(steps)}..{max(steps)}; the {len(links)} races {sum(steps)}); the settled race {last['steps']}.", "",
           "| race | start | code | count | OVF | DIR | end | LOCK | FLAG | model end | steps |", "|" + "---|" * 11]
     md += [f"| {x['race']} | {x['start']} | {x['code']} | {x['count']} | {x['ovf']} | {x['dir']} | {x['end']} | "
            f"{x['lock']} | {x['flag']} | {x['model_end']} | {x['steps']} |" for x in links]
@@ -427,8 +438,7 @@ def main(argv=None):
     print(f"worst initial code {analysis[0]}: {analysis[1][analysis[0]]}", flush=True)
     links = chain(initial(analysis[0]), a.n_max, jobs=a.jobs)
     write_csv(links)
-    runs = len(current_runs())
-    print(report(links, analysis, "make rival_c-tune-tl", runs))
+    print(report(links, analysis, "make rival_c-tune-tl", current_runs()))
     lo, hi = tune.spec_window()
     if check_chain(links, initial(analysis[0]), lo, hi):
         raise SystemExit(1)

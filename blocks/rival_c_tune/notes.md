@@ -44,6 +44,18 @@ ranking quotes C with and without it.
   core's characterised plant (reports/rival_c_trim.csv) at the 27 corners and the 40
   dice at tt and ss, from reset and from the bottom code, and through temperature ramps
   -40 -> 125 C; model and gate level agree race for race in every run.
-- Left for this issue: the loop closed once at transistor level with the core (tt,
-  from the worst initial code), the generator with the loop settled, C's spec rows at
-  27 corners with the loop settled, the 4x-stage fault with the loop.
+- reports/rival_c_tune_tl.md (`make rival_c-tune-tl`, shiver/tune_tl.py,
+  benches/rival_c_tune_tl.tpl): the loop's SPICE view (kit stdcells) wired to the
+  trimmed core at tt 1.2 V 27 C, noiseless, closed from the worst initial code of the
+  model (code 0: 54 races on the tt plant; code 31 next, 51).  A chain of one-race
+  transients, each preset by `.ic` on the slave latches of the nine dfrbpq_1 to the
+  previous race's measured end state (the preset held in every run): 58 races, every
+  end state = tune.Loop.step's bit for bit, in the window from race 55 (54 races, as
+  the model said) at code 14, count 48, LOCK 1; the in-window state is a fixed point.
+  CI: tests/test_rival_c_tune_tl.py races one link (code 7, fraction 3 -> code 8,
+  2522 time points) and holds the committed chain.
+- The flops: every dfrbpq_1 resets to 0, so yosys stores the bits whose reset value is
+  1 inverted (acc[1], acc[6]: TRIM4 is an inverter of the flop's Q); shiver/tune_tl.py
+  FLOPS maps them.
+- Left for this issue: the generator with the loop settled, C's spec rows at 27
+  corners with the loop settled, the 4x-stage fault with the loop.
