@@ -358,7 +358,8 @@ def check_chain(links: list[dict], start: State, lo: int, hi: int, hold: int = H
     return bad
 
 
-def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=MD, plant=None) -> str:
+def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=MD, plant=None,
+           presets: list[dict] = ()) -> str:
     """reports/rival_c_tune_tl.md from the chain, the worst-initial-code analysis and the
     runs the bench made (current_runs())."""
     worst, res = analysis
@@ -421,11 +422,32 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
           "| race | start | code | count | OVF | DIR | end | LOCK | FLAG | model end | steps |", "|" + "---|" * 11]
     md += [f"| {x['race']} | {x['start']} | {x['code']} | {x['count']} | {x['ovf']} | {x['dir']} | {x['end']} | "
            f"{x['lock']} | {x['flag']} | {x['model_end']} | {x['steps']} |" for x in links]
+    if presets:
+        md += ["", "## Preset checks", "",
+               "One race from each state below: between them every flop's slave latch is preset to 1 and to 0 "
+               "(acc[1] and acc[6] are stored inverted).  Preset read back at EN's rise, and end = the model's:", "",
+               "| preset | count | OVF | DIR | read at EN's rise | end | model end | steps | ok |", "|" + "---|" * 9]
+        md += [f"| {r['preset']} | {r['count']} | {r['ovf']} | {r['dir']} | {r['start']} | {r['end']} | "
+               f"{r['model_end']} | {r['steps']} | {'yes' if r['ok'] else 'NO'} |" for r in presets]
     md += ["", "Not run: other corners (the brief asks tt once); a continuous multi-race transient (the chain's links "
            "are separate runs whose digital state is handed on)."]
     text = "\n".join(md) + "\n"
     Path(out).write_text(text)
     return text
+
+
+PRESET_CHECKS = (State((1 << (tune.NB + tune.K)) - 1, 1, 1), State(0, 0, 0))   # every flop at both stored values
+
+
+def preset_checks(jobs: int = 2, work: Path = WORK) -> list[dict]:
+    """One race from each of PRESET_CHECKS: between them every flop's slave latch is preset to
+    1 and to 0; each must read back its preset at EN's rise and end where the model says."""
+    with ThreadPoolExecutor(jobs) as ex:
+        rs = list(ex.map(lambda st: run(st, work=work), PRESET_CHECKS))
+    for st, r in zip(PRESET_CHECKS, rs):
+        r["model_end"] = str(model_step(st, r["count"], r["ovf"], r["dir"]))
+        r["ok"] = r["start"] == str(st) and r["end"] == r["model_end"]
+    return rs
 
 
 def main(argv=None):
@@ -438,9 +460,10 @@ def main(argv=None):
     print(f"worst initial code {analysis[0]}: {analysis[1][analysis[0]]}", flush=True)
     links = chain(initial(analysis[0]), a.n_max, jobs=a.jobs)
     write_csv(links)
-    print(report(links, analysis, "make rival_c-tune-tl", current_runs()))
+    pc = preset_checks(min(a.jobs, len(PRESET_CHECKS)))
+    print(report(links, analysis, "make rival_c-tune-tl", current_runs(), presets=pc))
     lo, hi = tune.spec_window()
-    if check_chain(links, initial(analysis[0]), lo, hi):
+    if check_chain(links, initial(analysis[0]), lo, hi) or not all(r["ok"] for r in pc):
         raise SystemExit(1)
 
 
