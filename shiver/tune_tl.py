@@ -366,7 +366,7 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
     plant = plant or tt_plant()
     starts = {x["start"]: x for x in links}
     spec = len({re.match(r"a(\d+)_l(\d)_f(\d)", f.stem).groups() for f in runs}
-               - {tuple(x["start"].split("/")) for x in links})
+               - {tuple(x["start"].split("/")) for x in links} - {tuple(str(p).split("/")) for p in PRESET_CHECKS})
     lo, hi = tune.spec_window()
     s0 = initial(worst)
     bad = check_chain(links, s0, lo, hi)
