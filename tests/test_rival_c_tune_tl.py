@@ -59,6 +59,12 @@ def test_committed_report_quotes_the_chain(committed):
     assert f"Start: code {worst}, state {T.initial(worst)}" in md
     assert f"settled code {last['code']}, count {last['count']}" in md
     assert "Gates (check_chain): all hold" in md
+    rows = [ln for ln in md.split("## Preset checks", 1)[1].splitlines() if ln.startswith("| ") and "/" in ln]
+    assert [ln.split(" | ")[0][2:] for ln in rows] == [str(p) for p in T.PRESET_CHECKS]
+    for ln in rows:      # preset read back at EN's rise, end = the model's from the preset
+        c = [x.strip() for x in ln.strip("|").split("|")]
+        assert c[4] == c[0] and c[5] == c[6] == str(T.model_step(T.State.parse(c[0]), int(c[1]), int(c[2]),
+                                                                  int(c[3]))) and c[8] == "yes", ln
 
 
 def test_worst_initial_code_is_the_most_races_in_both_orders():

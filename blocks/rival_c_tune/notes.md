@@ -52,6 +52,7 @@ ranking quotes C with and without it.
   previous race's measured end state (the preset held in every run): 58 races, every
   end state = tune.Loop.step's bit for bit, in the window from race 55 (54 races, as
   the model said) at code 14, count 48, LOCK 1; the in-window state is a fixed point.
+  Two more races preset every flop to 1 and to 0 (states 127/1/1, 0/0/0): both held.
   CI: tests/test_rival_c_tune_tl.py races one link (code 7, fraction 3 -> code 8,
   2522 time points) and holds the committed chain.
 - The flops: every dfrbpq_1 resets to 0, so yosys stores the bits whose reset value is
