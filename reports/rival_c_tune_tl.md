@@ -1,6 +1,6 @@
 # Rival C: the tuning loop closed at transistor level (issue 18, item 3)
 
-Command: `make rival_c-tune-tl`.  Code commit 9808b04e536b.  Bench: benches/rival_c_tune_tl.tpl (shiver/tune_tl.py): blocks/rival_c_trim/rival_c_trim.spice + blocks/rival_c_tune/rival_c_tune.spice (the loop's yosys netlist, kit stdcells by reference) + the kit stdcell SPICE, TRIM_i -> TRIM<i>, mos_tt 1.20 V 27 C, noiseless, max step 10 ps.  Bench sources only: supply, EN (run period 875 ns, low 20 ns), RESET_B high, FREEZE 0, SMP once per race 4 ns after n0 last toggled (collapse) or at the latest 5 ns before EN falls; a run stops 2 ns after SMP rose.
+Command: `make rival_c-tune-tl`.  Code commit 55b069a9a08b.  Bench: benches/rival_c_tune_tl.tpl (shiver/tune_tl.py): blocks/rival_c_trim/rival_c_trim.spice + blocks/rival_c_tune/rival_c_tune.spice (the loop's yosys netlist, kit stdcells by reference) + the kit stdcell SPICE, TRIM_i -> TRIM<i>, mos_tt 1.20 V 27 C, noiseless, max step 10 ps.  Bench sources only: supply, EN (run period 875 ns, low 20 ns), RESET_B high, FREEZE 0, SMP once per race 4 ns after n0 last toggled (collapse) or at the latest 5 ns before EN falls; a run stops 2 ns after SMP rose.
 
 Chain: one transient per race; race r starts from the state measured at the end of race r-1, preset by `.ic` on the slave-latch nodes of the loop's nine sg13g2_dfrbpq_1 (net5 = Q, net2 = net1 = not Q), RESET_B high from the operating point on.  Every run reads its flops at EN's rise: the preset held in every run of the chain (a run whose start differs stops the chain).  Counts, OVF and DIR are read 0.1 ns before SMP rises; the end state after SMP.  The model column is tune.Loop.step(count, DIR) from the race's start state.  Runs: 56 distinct start states for the 58 races (a race from a state already raced is that run, the chain's cache); 0 speculative run(s) from a state the model predicted but the chain did not reach (run in parallel, not used).
 
@@ -85,5 +85,14 @@ Cost: 171811 accepted time points over the 56 runs (per run 1837..7168; the 58 r
 | 56 | 58/1/0 | 14 | 48 | 0 | 0 | 58/1/0 | 1 | 0 | 58/1/0 | 7167 |
 | 57 | 58/1/0 | 14 | 48 | 0 | 0 | 58/1/0 | 1 | 0 | 58/1/0 | 7167 |
 | 58 | 58/1/0 | 14 | 48 | 0 | 0 | 58/1/0 | 1 | 0 | 58/1/0 | 7167 |
+
+## Preset checks
+
+One race from each state below: between them every flop's slave latch is preset to 1 and to 0 (acc[1] and acc[6] are stored inverted).  Preset read back at EN's rise, and end = the model's:
+
+| preset | count | OVF | DIR | read at EN's rise | end | model end | steps | ok |
+|---|---|---|---|---|---|---|---|---|
+| 127/1/1 | 7 | 0 | 1 | 127/1/1 | 126/0/0 | 126/0/0 | 1804 | yes |
+| 0/0/0 | 9 | 0 | 0 | 0/0/0 | 1/0/0 | 1/0/0 | 1838 | yes |
 
 Not run: other corners (the brief asks tt once); a continuous multi-race transient (the chain's links are separate runs whose digital state is handed on).
