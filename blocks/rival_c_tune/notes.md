@@ -49,5 +49,18 @@ ranking quotes C with and without it.
   -40 C, model = gate level: FLAG at code 0 at tt and both ff corners (the trim's range
   cannot reach the window), settled at code 2 at ss 1.08 V 125 C.
 - The generator with the loop closed (shiver/gen_c.py, make bits): blocks/rival_c_trim/notes.md.
-- Left for this issue: the loop closed once at transistor level with the core (tt,
-  from the worst initial code), C's spec rows at 27 corners with the loop settled.
+- reports/rival_c_tune_tl.md (`make rival_c-tune-tl`, shiver/tune_tl.py,
+  benches/rival_c_tune_tl.tpl): the loop's SPICE view (kit stdcells) wired to the
+  trimmed core at tt 1.2 V 27 C, noiseless, closed from the worst initial code of the
+  model (code 0: 54 races on the tt plant; code 31 next, 51).  A chain of one-race
+  transients, each preset by `.ic` on the slave latches of the nine dfrbpq_1 to the
+  previous race's measured end state (the preset held in every run): 58 races, every
+  end state = tune.Loop.step's bit for bit, in the window from race 55 (54 races, as
+  the model said) at code 14, count 48, LOCK 1; the in-window state is a fixed point.
+  Two more races preset every flop to 1 and to 0 (states 127/1/1, 0/0/0): both held.
+  CI: tests/test_rival_c_tune_tl.py races one link (code 7, fraction 3 -> code 8,
+  2522 time points) and holds the committed chain.
+- The flops: every dfrbpq_1 resets to 0, so yosys stores the bits whose reset value is
+  1 inverted (acc[1], acc[6]: TRIM4 is an inverter of the flop's Q); shiver/tune_tl.py
+  FLOPS maps them.
+- Left for this issue: C's spec rows at 27 corners with the loop settled (make rival_c-trim-sweep).
