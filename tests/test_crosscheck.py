@@ -29,6 +29,10 @@ BELOW_RESOLUTION = {
     ("A", "start_up", "mos_tt_1.20V_27C", "x2"),
     ("A", "start_up", "mos_ss_1.08V_125C", "x2"),
     ("A", "start_up", "mos_ff_1.32V_m40C", "x2"),
+    # C's trimmed core (scope 'lowest VDD trim sweep'): the loop picks the code per corner, so at
+    # ss 125 C the collapse comes at 119.3 ns at 1.08 V and 119.4 ns at 1.20 V (the untrimmed
+    # pair at this corner catches the same slip)
+    ("C", "start_up", "mos_ss_1.08V_125C", "1.20 V for 1.08 V"),
 }
 
 

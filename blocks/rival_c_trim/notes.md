@@ -115,9 +115,30 @@ fault (tt: +33.8 against +12.4 ps/lap healthy), so code 4 has more drift than co
   corebench.c_n_lsb() = 1).
 - Cost: no ngspice; a 10^6-bit stream 4 s (tt, ff) to 12 s (ss) on one core.
 
+## C's rows of record at schematic level: the 27 corners and the 40 dice (issue 18)
+- `make rival_c-trim-sweep` (reports/rival_c_trim_sweep.csv): the sweep's whole-core bench
+  (corebench.deck: 1 ns supply ramp, EN pulses at T_RUN = 875 ns, counter flops, a +50 mV
+  step in the reset, 10 ps, noiseless) on this core with TRIM held at the code the loop
+  settles on at each corner (tune.settled_codes, nominal die): all 27 corners start and
+  collapse inside the run; counts 54 (tt 1.08 V -40 C, ss 1.32 V 27 C) .. 104 (ff 1.20 V
+  125 C) against 40..160; current 9.68 .. 23.69 uA (ff 1.20 V 125 C) against 80 uA; bit rate
+  1 LSB / T_RUN = 1.143 Mbit/s at every corner; EN -> collapse 59 .. 199 ns (ss 1.08 V 27 C);
+  lap frequency up at VDD + 50 mV at every corner (+79 .. +192 %/V).  So the lowest working
+  supply is 1.08 V (the untrimmed core: 1.20 V).  92 035 time points a corner.
+- Second measurement (reports/crosscheck.md, pairs 'trim sweep'): the ring-only race at the
+  same code (reports/rival_c_trim_settled.csv, 5 ps) at tt, ss 1.08 V 125 C and ff 1.32 V
+  -40 C: count -1.8 .. -3.0 %, lap frequency -0.03 .. -0.19 %, EN -> collapse against count x
+  lap -2.5 .. -3.5 %.  The current has no second bench yet (issue 30's extracted block).
+- The 40 dice at tt and ss, each raced at its own settled code
+  (reports/rival_c_trim_settled.csv): 80 of 80 inside the window (ss worst die 51); CI
+  re-races the ss die with the fewest laps (tests/test_rival_c_mc.py).
+- The sweep ran at 10 ps, where C's count (and so its current) moves by about one count in
+  a hundred when the step halves (C's max_step row, listed: issue 30).
+
 ## Open
 - No noise source on the headers in the noisy benches (the seeded sources are sized from
   an inverter's .noise; a triode header is not one): its channel noise is left out.
 - The generator's walk at codes other than the table's uses the table code's noise and
   offset (noisy races at one code per corner); the dice have no noisy races.
-- Layout, DRC/LVS and post-layout of the trimmed core: their own issue.
+- Layout, DRC/LVS and post-layout of the trimmed core with its loop: issues 28 (the block
+  inside 1500 um^2) and 30 (signed off after extraction, header noise included).

@@ -63,4 +63,6 @@ ranking quotes C with and without it.
 - The flops: every dfrbpq_1 resets to 0, so yosys stores the bits whose reset value is
   1 inverted (acc[1], acc[6]: TRIM4 is an inverter of the flop's Q); shiver/tune_tl.py
   FLOPS maps them.
-- Left for this issue: C's spec rows at 27 corners with the loop settled (make rival_c-trim-sweep).
+- C's rows at the 27 corners and the 40 dice with the loop settled: blocks/rival_c_trim/notes.md.
+- Open: the loop's layout and a smaller loop (issue 28: core + trim + loop is ~2.4e3 um^2 against
+  1500); the loop on the extracted block at transistor level (issue 30).
