@@ -71,10 +71,10 @@ pre/post-layout whole cores, C's long post-layout races, the 40-dice runs, the
 it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
-clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: two clean clones of
-6cd2cba run at once on one shared 8-core machine, each pinned to two cores (`taskset -c 2,3` and
-`4,5`): 396 passed in both, 23.0 and 22.9 min wall (0.38 of the 60 min budget), 42.6 and 42.3 user
-CPU-min; the two printed byte-identical tables of measured figures (every noisy bench is seeded).
+clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: a clean clone of
+03f508a pinned to two cores (`taskset -c 0,1`) of an otherwise quiet 8-core machine: 530 passed,
+29.6 min wall (0.49 of the 60 min budget), 56.7 user CPU-min (the earlier figure, 6cd2cba: 396
+passed, 23.0 min, 42.6 CPU-min); every noisy bench is seeded, so two runs print the same figures.
 kpex numbers the extracted devices in the order KLayout's LVS extraction made them, which
 changes on a loaded machine (rival B: 2 of 8 extractions run at once under load; same cards,
 other numbers and order), and ngspice draws mismatch and orders its matrix in card order; so
