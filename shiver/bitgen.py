@@ -11,12 +11,12 @@ dT is y*dT with two-sample deviation zeta*dT.  Each ring has its own,
 independent white and flicker noise.  Static mismatch (tap delays, edge-race
 drift) is a fixed property of one die: it shapes the bits but is no entropy.
 
-    A  dual-oscillator sampling (000 ch. 6): the fast ring's output level at
+    A  dual-oscillator sampling (jitter dissertation ch. 6): the fast ring's output level at
        each edge of the slow ring.
     B  delay-line sampling: the fast ring's edge position along a tapped line
        (N taps with mismatched delays spanning one fast period) at each slow
        edge; bit = parity of the thermometer position.
-    C  edge racing (004 §II-A): the separation of two edges in an even-stage
+    C  edge racing (edge-racing TRNG paper §II-A): the separation of two edges in an even-stage
        ring is a Gaussian random walk with drift (static rise/fall asymmetry;
        a row naming a drift table walks the noiseless race's drift(w), which
        grows as the pulse narrows) and white jitter per lap, the flicker an
@@ -170,7 +170,7 @@ class RivalC:
         return -abs(self.drift) + 0 * w if self.table is None else np.interp(w, *self.table)
 
     def ig(self):
-        """Inverse-Gaussian mean and shape of the count (004 eqs. 8-9).  With a
+        """Inverse-Gaussian mean and shape of the count (edge-racing TRNG paper eqs. 8-9).  With a
         drift table the walk is no longer linear: the IG matched to the white-only
         count of the table walk (mean - 1/2 for the discrete laps, sd), fixed seed."""
         if self.table is None:

@@ -67,7 +67,7 @@ class DevParams:
         return 0.5 * (self.gamma_n + self.gamma_p)
 
     def sigma2_stage(self, I=None, td=None, C=None):
-        """Per-transition white delay variance, 004 eq. (3)."""
+        """Per-transition white delay variance, edge-racing TRNG paper eq. (3)."""
         return jitter.stage_delay_variance(jitter.kelvin(self.temp), self.gamma,
                                            td or self.td, I or self.ieff, self.vdd,
                                            self.vt, C or self.C)

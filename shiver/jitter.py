@@ -1,14 +1,14 @@
 """Jitter model as code.
 
 Sources (cite, do not copy):
-- per-stage delay variance: 004 (edge-racing paper) eq. (3), after 000 §5.3
+- per-stage delay variance: edge-racing TRNG paper, eq. (3), after jitter dissertation §5.3
   (eqs. 5.21-5.28: switching-device thermal noise and load kTC noise);
-- accumulated jitter against delay: 000 §3.3 (white term kappa*sqrt(dT),
+- accumulated jitter against delay: jitter dissertation §3.3 (white term kappa*sqrt(dT),
   eqs. 3.27/3.47; flicker term zeta*dT, eqs. 3.43-3.46);
-- ring figure of merit kappa = sigma_stage / sqrt(t_d): 000 eq. (5.22);
+- ring figure of merit kappa = sigma_stage / sqrt(t_d): jitter dissertation eq. (5.22);
 - collapse count of an even-stage ring with two racing edges: a first-hitting
   time of a Gaussian random walk with drift, inverse-Gaussian with mean and
-  shape of 004 eqs. (8)-(9).
+  shape of edge-racing TRNG paper eqs. (8)-(9).
 
 Min-entropy, everywhere in this module, is H_min = -log2(max_x P(x)) of the
 *white* part of the jitter only (SP800-90B's definition), taken in the worst
@@ -38,7 +38,7 @@ def stage_delay_variance(T: float, gamma: float, td: float, I: float, vdd: float
                          vt: float, C: float) -> float:
     """sigma^2 = 4 k T gamma t_d / (I (VDD - Vt)) + k T C / I^2   [s^2]
 
-    004 eq. (3): t_d is the window over which the switching device's thermal
+    edge-racing TRNG paper eq. (3): t_d is the window over which the switching device's thermal
     noise is integrated during the output transition, I the charging current,
     C the load capacitance, gamma the channel thermal-noise coefficient.
     T in kelvin."""
@@ -49,14 +49,14 @@ def stage_delay_variance(T: float, gamma: float, td: float, I: float, vdd: float
 
 def kappa_from_stage(sigma2_stage: float, td: float) -> float:
     """White-jitter figure of merit of a ring, kappa = sigma_stage/sqrt(t_d)
-    [sqrt(s)] (000 eq. 5.22): each of the 2N transitions in a period adds an
+    [sqrt(s)] (jitter dissertation eq. 5.22): each of the 2N transitions in a period adds an
     independent sigma_stage^2 in a time t_d, so sigma^2(dT) = (sigma^2/t_d) dT."""
     return float(np.sqrt(sigma2_stage / td))
 
 
 def sigma_acc(dT, kappa: float, zeta: float = 0.0):
     """Accumulated jitter after a delay dT: sqrt(kappa^2 dT + zeta^2 dT^2)
-    (000 eq. 3.47 with zeta = kappa*sqrt(fc)*alpha, eq. 3.44)."""
+    (jitter dissertation eq. 3.47 with zeta = kappa*sqrt(fc)*alpha, eq. 3.44)."""
     dT = np.asarray(dT, float)
     return np.sqrt(kappa ** 2 * dT + zeta ** 2 * dT ** 2)
 
@@ -67,7 +67,7 @@ def sigma_white(dT, kappa: float):
 
 
 def alpha_flicker(gamma_1f: float, dT: float) -> float:
-    """alpha of 000 eq. (3.41): alpha^2 = 11/3 - 2 Ci(2 pi gamma_1f dT), the
+    """alpha of jitter dissertation eq. (3.41): alpha^2 = 11/3 - 2 Ci(2 pi gamma_1f dT), the
     slowly varying factor that relates the flicker jitter to kappa*sqrt(fc)
     (gamma_1f is the low-frequency cut-off of the 1/f noise)."""
     ci = special.sici(2 * np.pi * gamma_1f * dT)[1]
@@ -75,14 +75,14 @@ def alpha_flicker(gamma_1f: float, dT: float) -> float:
 
 
 def zeta_from_corner(kappa: float, fc: float, alpha: float = 5.0) -> float:
-    """zeta = alpha * kappa * sqrt(fc) (000 eqs. 3.44-3.46; alpha ~ 5 over the
+    """zeta = alpha * kappa * sqrt(fc) (jitter dissertation eqs. 3.44-3.46; alpha ~ 5 over the
     usual 0.1-10 us measurement window), fc the 1/f^3 phase-noise corner."""
     return alpha * kappa * np.sqrt(fc)
 
 
 def transition_time(kappa: float, zeta: float) -> float:
     """dT at which the flicker term equals the white term: kappa^2/zeta^2
-    (equivalent to 000 eq. 3.48)."""
+    (equivalent to jitter dissertation eq. 3.48)."""
     return kappa ** 2 / zeta ** 2
 
 
@@ -141,7 +141,7 @@ def hmin_pattern(sigma: float, bounds, labels, n_mu: int = 2001) -> float:
 def hmin_A(sigma_w: float, T_fast: float, duty: float = 0.5) -> float:
     """Rival A: the fast ring's output (high for duty*T_fast) sampled at an
     instant whose white jitter relative to the fast ring is sigma_w
-    (sigma_w^2 = (kappa_slow^2 + kappa_fast^2) * T_sample). 000 ch. 6."""
+    (sigma_w^2 = (kappa_slow^2 + kappa_fast^2) * T_sample). jitter dissertation ch. 6."""
     return hmin_pattern(sigma_w, [0.0, duty * T_fast, T_fast], [1, 0])
 
 
@@ -185,10 +185,10 @@ def sigma_needed_A(hmin: float, T_fast: float) -> float:
 
 
 # --------------------------------------------------------------------------
-# rival C: collapse count of two racing edges (004 §II-A)
+# rival C: collapse count of two racing edges (edge-racing TRNG paper §II-A)
 # --------------------------------------------------------------------------
 def collapse_params(d0: float, drift: float, sigma_stage: float, S: int):
-    """Mean and shape of the inverse-Gaussian collapse count (004 eqs. 8-9).
+    """Mean and shape of the inverse-Gaussian collapse count (edge-racing TRNG paper eqs. 8-9).
     d0: initial separation error |D2-D1| (s); drift: |sum_i(dDelay_B - dDelay_A)|
     per cycle (s, static mismatch or a tuned asymmetry); sigma_stage: per-stage
     white delay jitter (s); S: number of stages.
@@ -224,5 +224,5 @@ def hmin_C(mean: float, lam: float, n_lsb: int = 1, n_shift: int = 64) -> float:
 
 
 def collapse_sd(mean: float, lam: float) -> float:
-    """Standard deviation of the collapse count, sqrt(mean^3/lambda) (004 eq. 9)."""
+    """Standard deviation of the collapse count, sqrt(mean^3/lambda) (edge-racing TRNG paper eq. 9)."""
     return float(np.sqrt(mean ** 3 / lam))

@@ -1,4 +1,4 @@
-"""Rival A, dual-oscillator sampling (000 ch. 6): netlist, benches, jitter fit.
+"""Rival A, dual-oscillator sampling (jitter dissertation ch. 6): netlist, benches, jitter fit.
 
 The core (blocks/rival_a/rival_a.spice, written by `write_netlist()` from the
 sizes in `SIZES`; the xschem schematic blocks/rival_a/rival_a.sch is drawn

@@ -1,4 +1,4 @@
-"""Rival C: edge-racing collapse TRNG core (004 §II-A, §III-B).
+"""Rival C: edge-racing collapse TRNG core (edge-racing TRNG paper §II-A, §III-B).
 
 One description of the circuit (`Size` -> a list of instances) is written out
 as the SPICE subckt (blocks/rival_c/rival_c.spice) and as the xschem
@@ -14,7 +14,7 @@ ring at n0 and n4 only, so releasing EN launches a falling edge at n0 and a
 rising edge at n4 at once: two edges half a lap apart.  They race until one
 catches the other; the ring then sits still (no supply current).
 Edge A sees rising outputs at odd nodes, edge B at even ones, so the
-lap-time difference (the drift of 004 eq. 8) is
+lap-time difference (the drift of edge-racing TRNG paper eq. 8) is
     sum_odd (t_r - t_f) - sum_even (t_r - t_f);
 with four odd inverters against two even inverters + NAND + NOR, the NAND's
 and NOR's own rise/fall skews balance the inverters' (sized here), and the
@@ -507,7 +507,7 @@ class Corner:
         return np.array([r.count + 256 * r.ovf for r in self.noisy])
 
     def model(self):
-        """(mean, lambda) of the inverse-Gaussian count (004 eqs. 8-9)."""
+        """(mean, lambda) of the inverse-Gaussian count (edge-racing TRNG paper eqs. 8-9)."""
         from . import jitter
         return jitter.collapse_params(self.d0, abs(self.drift), self.sigma_stage, DESIGN.n_stages)
 
@@ -630,7 +630,7 @@ def csv_row(c: Corner, n_lsb: int, seed: int) -> str:
         # and bitgen's per-run drift shift t_lap*(y1 - y2) has sd ~ sqrt(2)*zeta,
         # so zeta = zeta_sep/sqrt(2).  Only the white part enters H_min.
         kappa, zeta = c.kappa_sep / np.sqrt(2), c.zeta_sep / np.sqrt(2)
-    else:     # hand formula (000 eq. 3.44), no fit available
+    else:     # hand formula (jitter dissertation eq. 3.44), no fit available
         kappa = c.sigma_stage / np.sqrt(c.t_stage)
         zeta = jitter.zeta_from_corner(kappa, c.fc)
     c_, v, t = c.corner
@@ -674,7 +674,7 @@ def jitter_report(runs: int = 20, corners=None, out=None, runs_ext: int = 8, job
         "the trnoise PSD) sized from .noise of one reference inverter (shiver.noise); race k of a "
         "corner draws the streams of key rival_c|race|pre|<corner>|run<k>|<device> "
         "(rival_c.race_key), so every figure here reproduces bit for bit from this commit.  sigma_stage from the noisy lap times against the "
-        "noiseless ones.  Model: 004 eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
+        "noiseless ones.  Model: edge-racing TRNG paper eqs. 8-9 via shiver.jitter.collapse_params/collapse_sd "
         "with (d0, drift, sigma_stage, S).  Fitted (fit_separation): the noisy separation walk "
         "about the noiseless one over the first 60 % of its laps, from its per-lap changes: "
         "kappa_sep from the white step per lap, zeta_sep from the race-to-race drift spread beyond "
@@ -917,7 +917,7 @@ def post_report(corners=None, noisy_runs: int = 4, rerun: bool = True, out=None)
     if ent:
         md += [f"Noisy races on the extracted netlist at {spice.corner_name(slow)}: "
                f"{noisy_runs} runs, counts {' '.join(map(str, ent['counts']))}; sigma_stage "
-               f"{ent['sigma'] * 1e15:.0f} fs; model (004 eqs. 8-9) mean {ent['mean']:.1f}, sd "
+               f"{ent['sigma'] * 1e15:.0f} fs; model (edge-racing TRNG paper eqs. 8-9) mean {ent['mean']:.1f}, sd "
                f"{ent['sd']:.2f}; **H_min (1 LSB) {ent['h']:.3f}** (spec >= 0.9).  Seeded noise "
                f"(shiver.noisesrc), stream keys {ent['keys']} (+ |<device>).  Solver floor (run 0's "
                f"deck at amplitude 0): sigma_stage {ent['floor_sigma'] * 1e15:.2f} fs, count "

@@ -80,7 +80,7 @@ def predict():
         out.append(Pred("B", n, s.f_ring, li.i_ring + s.i_ring, jitter.hmin_B(sig, taps),
                         sig, li.td, area))
         # --- C: S=8 racing ring; edges start S/2 stages apart; a drift giving a
-        # mean count of M=100 cycles (set by the tuned asymmetry, 004 §III)
+        # mean count of M=100 cycles (set by the tuned asymmetry, edge-racing TRNG paper §III)
         r = d["race8"][n]
         S, M = 8, 100.0
         d0 = S / 2 * r.td

@@ -68,7 +68,7 @@ def test_rival_b_mismatch_bias_is_static_and_vn_removes_it():
 
 
 def test_rival_c_counts_follow_inverse_gaussian():
-    """004 eqs. (8)-(9): mean = w0/drift, variance = mean^3/lambda."""
+    """edge-racing TRNG paper eqs. (8)-(9): mean = w0/drift, variance = mean^3/lambda."""
     p = bg.RivalC.from_ring(4e-8, 0.0, 8, 15e-12, 0.6e-12, kmax=4095)
     k = bg.collapse_counts(p, 40_000, np.random.default_rng(5))
     mean, lam = p.ig()

@@ -24,7 +24,7 @@ def test_stage_variance_scaling():
 
 
 @pytest.mark.parametrize("kappa,fc,zeta_pred", [
-    # 000 Table 3.1, "Pred. zeta" from measured kappa and fc by eq. (3.45)
+    # jitter dissertation Table 3.1, "Pred. zeta" from measured kappa and fc by eq. (3.45)
     (4.49e-9, 1.14e6, 2.40e-5), (3.13e-9, 950e3, 1.53e-5), (1.80e-9, 1.13e6, 9.57e-6),
     (1.45e-9, 805e3, 6.50e-6), (4.48e-9, 921e3, 2.15e-5), (9.76e-9, 766e3, 4.27e-5),
 ])
@@ -33,7 +33,7 @@ def test_zeta_table_3_1(kappa, fc, zeta_pred):
 
 
 def test_alpha_about_five_in_measurement_window():
-    # 000 §3.3.4: alpha ~ 5 for 2 pi gamma dT in the usual range (Fig. 3.12: 3..8)
+    # jitter dissertation §3.3.4: alpha ~ 5 for 2 pi gamma dT in the usual range (Fig. 3.12: 3..8)
     for x in (1e-9, 1e-6, 1e-3):
         a = J.alpha_flicker(x / (2 * np.pi), 1.0)
         assert 3 < a < 8

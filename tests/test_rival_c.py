@@ -14,7 +14,7 @@ for the CI spec table (shiver.figures):
   the CI race must reproduce exactly (a noiseless deck: bit-identical);
 * seeded noisy races (shiver.noisesrc, keys rival_c|race|pre|<corner>|run<k>)
   at the slowest corner: per-stage jitter -> model min-entropy of the kept LSBs
-  (004 eqs. 8-9, jitter.hmin_C); the same key gives a bit-identical race twice,
+  (edge-racing TRNG paper eqs. 8-9, jitter.hmin_C); the same key gives a bit-identical race twice,
   another run index another one; the races and the amplitude-0 race (the
   solver floor, held below 10 % of kappa^2) are the decks of the committed
   reports/rival_c.md, whose figures they must reproduce;

@@ -119,7 +119,7 @@ Started at all 27 corners: **NO** (supply 1.08..1.32 V). Worst corners:
 ```
 bit_rate      mos_ss_1.08V_27C         limit >= 1 Mbit/s      brief 'at least 1 Mbit/s'  measured 0 bit/s        margin -1 Mbit/s      FAIL
 core_current  mos_ss_1.08V_27C         limit <= 80 uA         brief 'at most 80 uA'  measured 80.52 uA       margin -516 nA        FAIL
-rival_c_count_window mos_ff_1.08V_125C        limit [40, 160]        brief 'issue 8: a target window for the mean count (004 used 70-90 cycles at 40 nm)'  measured 21             margin -19            FAIL
-rival_c_count_window mos_ss_1.08V_27C         limit [40, 160]        brief 'issue 8: a target window for the mean count (004 used 70-90 cycles at 40 nm)'  measured 472            margin -312           FAIL
+rival_c_count_window mos_ff_1.08V_125C        limit [40, 160]        brief 'issue 8: a target window for the mean count (edge-racing TRNG paper used 70-90 cycles at 40 nm)'  measured 21             margin -19            FAIL
+rival_c_count_window mos_ss_1.08V_27C         limit [40, 160]        brief 'issue 8: a target window for the mean count (edge-racing TRNG paper used 70-90 cycles at 40 nm)'  measured 472            margin -312           FAIL
 ```
 

@@ -6,11 +6,11 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
 
 ## 1. Model and its inputs
 
-* Per-transition white delay variance, 004 eq. (3) (after 000 §5.3):
+* Per-transition white delay variance, edge-racing TRNG paper eq. (3) (after jitter dissertation §5.3):
   σ² = 4kTγ·t_d/(I·(VDD−Vt)) + kT·C/I²; ring figure of merit κ = σ/√t_d
-  (000 eq. 5.22); accumulated jitter σ(ΔT) = √(κ²ΔT + ζ²ΔT²) (000 §3.3,
+  (jitter dissertation eq. 5.22); accumulated jitter σ(ΔT) = √(κ²ΔT + ζ²ΔT²) (jitter dissertation §3.3,
   eqs. 3.43–3.47). Code: `shiver/jitter.py`; tests against hand values and
-  000 Table 3.1 in `tests/test_jitter.py`.
+  jitter dissertation Table 3.1 in `tests/test_jitter.py`.
 * Every symbol comes from the kit, not from a textbook (`shiver/devparams.py`,
   bench `benches/devparams.cir.tpl`, PSP 103 via OSDI): I = I_eff (mean of the
   |V_DS| = VDD and VDD/2 saturation currents), Vt = PSP's vth, γ = S_id,white/(4kT·g_m)
@@ -23,7 +23,7 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
   over everything that is not fresh thermal noise (the deterministic phase a
   sampler starts from; the sub-cycle offset of a collapse), from the white
   jitter only. A and B: a wrapped-Gaussian sampling instant over the sampled
-  pattern; C: the inverse-Gaussian collapse count of 004 eqs. (8)–(9), LSBs.
+  pattern; C: the inverse-Gaussian collapse count of edge-racing TRNG paper eqs. (8)–(9), LSBs.
   No Shannon bound is used.
 
 ## 2. What the numbers say (full table: `reports/milestone1_sizing.md`)
@@ -47,10 +47,10 @@ Reproduce: `make params` (kit device figures, 27 corners → `reports/devparams.
   flops and an XOR tree (area, and a mismatch-driven raw bias that the von Neumann
   corrector removes, see `reports/bits.md`).
 * **C**'s collapse count with a mean of 100 cycles has a white spread of ≈3
-  cycles (λ from 004 eq. 9 with the kit's σ per stage), so its LSB is near
+  cycles (λ from edge-racing TRNG paper eq. 9 with the kit's σ per stage), so its LSB is near
   H_min = 1 — *provided* the drift (rise/fall asymmetry + mismatch) is held in a
   window; a die whose mismatch gives a mean of a few cycles has no entropy
-  (004 §II-B). The mismatch spread is the 40-run MC row, never entropy. A
+  (edge-racing TRNG paper §II-B). The mismatch spread is the 40-run MC row, never entropy. A
   free-running racing ring carries two edges (≈2× a ring's current, 43 µA tt,
   75 µA ff); it runs only for a collapse (~50–100 ns) per bit and idles between
   bits at 1.25 Mb/s, so the average current is a duty-cycled few µA plus the

@@ -22,7 +22,7 @@ watchdog stop at collapse), noiseless, max step 5 ps.
 Entropy post-layout (slowest corner, ss 1.08 V 125 C): 2 noisy races on the extracted core
 with its counter (trnoise per ring device sized from .noise, as pre-layout), counts 46 and 47;
 sigma_stage 753 fs from the lap jitter (pre-layout 431 fs; the longer post-layout stage delay
-and only 2 runs), model (004 eqs. 8-9) mean 50.0, sd 2.62, **H_min (1 LSB) 1.000 >= 0.9 PASS**.
+and only 2 runs), model (edge-racing TRNG paper eqs. 8-9) mean 50.0, sd 2.62, **H_min (1 LSB) 1.000 >= 0.9 PASS**.
 Caveat, as pre-layout: sigma is taken from the noisy laps, which carry the trnoise's 1/f part
 too; with sd 2.62 counts even a sigma halved (white only) leaves H_min(1 LSB) near 1.
 Same method as tests/test_rival_c.py (`sigma_from_laps`).  Running currents (race not yet

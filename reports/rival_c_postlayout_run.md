@@ -8,5 +8,5 @@ Command: `make rival_c-post` (`python -m shiver.rival_c --post`).  Extracted net
 | mos_ss_1.08V_125C | 41 | 50 | PASS | 2037 / 3186 | -12.76 / -13.87 | 1494 / 183 | 1.14 Mbit/s (timeout fits) | 11.2 uA (running 61.5 uA) | PASS |
 | mos_ff_1.32V_m40C | 120 | 104 | PASS | 854 / 1279 | -1.31 / -2.60 | 621 / 188 | 1.14 Mbit/s (timeout fits) | 30.5 uA (running 202.0 uA) | PASS |
 
-Noisy races on the extracted netlist at mos_ss_1.08V_125C: 4 runs, counts 52 51 48 53; sigma_stage 649 fs; model (004 eqs. 8-9) mean 50.0, sd 2.26; **H_min (1 LSB) 1.000** (spec >= 0.9).  Seeded noise (shiver.noisesrc), stream keys rival_c|race|post|mos_ss_1.08V_125C|run0..3 (+ |<device>).  Solver floor (run 0's deck at amplitude 0): sigma_stage 3.48 fs, count 50, share of kappa^2 2.88e-05 (< 0.1 required).
+Noisy races on the extracted netlist at mos_ss_1.08V_125C: 4 runs, counts 52 51 48 53; sigma_stage 649 fs; model (edge-racing TRNG paper eqs. 8-9) mean 50.0, sd 2.26; **H_min (1 LSB) 1.000** (spec >= 0.9).  Seeded noise (shiver.noisesrc), stream keys rival_c|race|post|mos_ss_1.08V_125C|run0..3 (+ |<device>).  Solver floor (run 0's deck at amplitude 0): sigma_stage 3.48 fs, count 50, share of kappa^2 2.88e-05 (< 0.1 required).
 

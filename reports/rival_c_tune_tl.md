@@ -95,4 +95,4 @@ One race from each state below: between them every flop's slave latch is preset 
 | 127/1/1 | 7 | 0 | 1 | 127/1/1 | 126/0/0 | 126/0/0 | 1804 | yes |
 | 0/0/0 | 9 | 0 | 0 | 0/0/0 | 1/0/0 | 1/0/0 | 1838 | yes |
 
-Not run: other corners (the brief asks tt once); a continuous multi-race transient (the chain's links are separate runs whose digital state is handed on).
+Not run: other corners (issue 18 asks for tt once); a continuous multi-race transient (the chain's links are separate runs whose digital state is handed on).

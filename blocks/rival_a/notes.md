@@ -1,7 +1,7 @@
 # Rival A: dual-oscillator sampling — design note
 
-Theory: 000 ch. 6 (a fast ring sampled by a slow, jittery ring; only the
-accumulated *white* jitter of one sampling period counts), 000 §6.5.1 (make the
+Theory: jitter dissertation ch. 6 (a fast ring sampled by a slow, jittery ring; only the
+accumulated *white* jitter of one sampling period counts), jitter dissertation §6.5.1 (make the
 slow ring deliberately jittery: starved, minimum width, low current).
 Model: `shiver.jitter.hmin_A` — worst-case min-entropy of a square wave of duty d
 sampled with white jitter sigma_w = sqrt(kappa_fast^2 + kappa_slow^2) *

@@ -1,7 +1,7 @@
 # Rival B: delay-line sampling core: design note
 
-Brief build-order step 4, issue 7. Theory: 000 ch. 7 (delay-line sampling) and
-§3.3 (how jitter grows with dT); 001 §V (keeping LSBs of a Gaussian code).
+Brief build-order step 4, issue 7. Theory: jitter dissertation ch. 7 (delay-line sampling) and
+§3.3 (how jitter grows with dT); RTN randomness-models paper §V (keeping LSBs of a Gaussian code).
 
 ## Architecture
 

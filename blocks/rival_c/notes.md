@@ -1,4 +1,4 @@
-# Rival C — edge-racing collapse core (issue 8, ref 004 §II-A, §III-B)
+# Rival C — edge-racing collapse core (issue 8, edge-racing TRNG paper §II-A, §III-B)
 
 Status: S = 16 ring; layout DRC 0 / LVS match, 1357.9 um^2; post-layout (kpex 2.5D, whole core) counts 73 / 50 / 104 at tt / ss / ff (session 3, end of file).
 Design figures below are from hand analysis and a handful of noiseless
@@ -14,7 +14,7 @@ transients at tt; the noisy-transient, corner, MC, fault, layout and
   (RST = EN through one) so both launches see about the same gate delay;
   without it B started ~130 ps late and the initial pulse (230 ps of a 680 ps
   lap) was already near the collapse width (measured, tt).
-* Drift (004 eq. 8) of this ring: lap_A − lap_B = Σ_odd(t_r−t_f) − Σ_even(t_r−t_f)
+* Drift (edge-racing TRNG paper eq. 8) of this ring: lap_A − lap_B = Σ_odd(t_r−t_f) − Σ_even(t_r−t_f)
   (A rises at odd nodes, B at even). Four odd inverters against two even
   inverters + NAND + NOR: the NAND (N 2×0.6 series, P 0.6) and NOR (P 0.9
   series, N 0.15) are sized so their own skews stand in for the two missing
@@ -53,7 +53,7 @@ stage has not settled from one edge when the next arrives (history effect) and
 the narrower pulse shrinks faster.  The count is then logarithmic in the
 balance and cannot reach 40.  At S = 16 (pulses ~8 stage delays) the drift is
 constant over the race (wp_even 440: −15.4, −16.7, −16.8 … −17.3 ps/lap) and
-the count follows 004 eq. 8.  `Size.n_stages` generalises the netlist (NAND at
+the count follows edge-racing TRNG paper eq. 8.  `Size.n_stages` generalises the netlist (NAND at
 n0, NOR at n<S/2>, knob inverters n2 and n<S/2+2>, dummy tap n<S/2+1>).
 
 **Knob** (`wp_even`, noiseless, tt, count / drift over the first laps):
@@ -67,7 +67,7 @@ difference of rise/fall skews and moves ×10 between the extremes (the P/N
 balance shifts with temperature), so the fixed knob holds the window over
 corners only by luck of its width; any mismatch (40-run MC, not run) or
 another corner (e.g. ss 1.32 V −40 C, not run) will leave it.  Holding the
-window is the tuning loop's job (004 §III, next release).
+window is the tuning loop's job (edge-racing TRNG paper §III, next release).
 
 **Cheaper race bench** (`race_deck(counter=False, tmax=, t_idle=)`):
 * the counter flops are dropped in the short form (the ring node n2 sees only
@@ -87,7 +87,7 @@ window is the tuning loop's job (004 §III, next release).
 sd 2.65 vs 1.21; ff (4 runs) 23.8 vs 5.9.  **The model under-predicts the
 spread ×2.2–4**: the trnoise sources carry 1/f noise with a corner of ~10 MHz
 (reference inverter .noise), i.e. below 1/run (~10 MHz), so within a run the
-flicker moves the drift (≈0.3 ps/lap at tt, i.e. 10 %); 004 eq. 9 is white
+flicker moves the drift (≈0.3 ps/lap at tt, i.e. 10 %); edge-racing TRNG paper eq. 9 is white
 only.  In silicon that flicker part is correlated from run to run and is not
 counted as entropy; H_min stays on the white figure.
 
@@ -129,7 +129,7 @@ around the new point. Reproduce: `PYTHONPATH=. build/venv/bin/python -c
 * Mismatch (kit: delvto 3.9 mV·um/sqrt(WL) for nmos) on 0.15×0.3 um devices
   gives ≈ 18 mV, a few % of a stage delay per device, summing to a random drift
   of several ps/lap: larger than the designed drift. The 40-run MC will show
-  most dies out of any fixed window — this is what 004 §III-A's tuning loop
+  most dies out of any fixed window — this is what edge-racing TRNG paper §III-A's tuning loop
   fixes (next release), and it is why the designed knob alone cannot hold the
   window. To be reported as the MC spread, never as entropy.
 
@@ -362,8 +362,8 @@ measured white step (kappa_sep, unchanged), s = a per-race additive drift shift 
 zeta_sep t_lap (fresh per race for the record, a 1/f sequence over races for the stream).
 No u scaling inside the walk (the csv row carries u to undo it), no zeta factor.  The
 drift grows from -2.9 ps/lap at w = 670 ps to -4 at 455, -10 at 340 (tt): the pulse
-narrows.  This is the 004 race picture (eqs. 6-9) with the constant drift replaced by the
-measured one; 004's inverse Gaussian stays as the model H_min, matched to the table walk's
+narrows.  This is the edge-racing TRNG paper race picture (eqs. 6-9) with the constant drift replaced by the
+measured one; edge-racing TRNG paper's inverse Gaussian stays as the model H_min, matched to the table walk's
 white-only count (mean, sd; `RivalC.ig`): ss H_min 0.9984 -> 0.9920 (white count sd 1.09
 instead of the linear 1.19), tt/ff 1.000.
 

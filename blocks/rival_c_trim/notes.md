@@ -1,7 +1,7 @@
 # rival_c_trim — rival C with a digital drift trim (issue 18)
 
 The core of `blocks/rival_c` (16-stage even ring, NAND launch at n0, NOR at n8, tap on n2,
-8-bit ripple counter of `sg13g2_dfrbp_1` + OVF, ref 004 §II-A) with the fixed `wp_even`
+8-bit ripple counter of `sg13g2_dfrbp_1` + OVF, edge-racing TRNG paper §II-A) with the fixed `wp_even`
 knob replaced by a 5-bit trim of the drift, so that the on-die loop
 (`blocks/rival_c_tune`) can hold the mean collapse count in its window at every corner
 and on every die.  Written by `python -m shiver.rival_c --netlist` from
