@@ -583,21 +583,29 @@ def fit_separation(clean: Race, noisy: list):
 
 
 def run_corner(corner, runs: int = 20, s: Size = DESIGN, jobs: int = 2,
-               scale: float = 1.0, reuse: bool = False, floor: bool = True) -> Corner:
+               scale: float = 1.0, reuse: bool = False, floor: bool = True, code=None,
+               key=None, base: str | None = None) -> Corner:
     """Noiseless race + `runs` noisy races (seeded drain-current source per
-    device from .noise, shiver.noise; race k: key race_key(corner, k)) at one
-    corner, two ngspice processes at a time; floor: race 0's deck at scale 0
-    too (the solver's jitter floor, Corner.floor_ratio)."""
+    device from .noise, shiver.noise; race k: stream key key(k), default
+    race_key(corner, k)) at one corner, `jobs` ngspice processes at a time; floor:
+    race 0's deck at scale 0 too (the solver's jitter floor, Corner.floor_ratio).
+    code: a trimmed core's trim code; base: the run folders' name prefix."""
     from concurrent.futures import ThreadPoolExecutor
     from . import noise, spice
-    clean = race(corner, s, t_stop=T_STOP, tstep=TMAX, counter=False, reuse=reuse)
+    cn = spice.corner_name(corner)
+    clean = race(corner, s, name=f"{base}_clean" if base else None, t_stop=T_STOP, tstep=TMAX,
+                 counter=False, reuse=reuse, code=code)
     t_stage = clean.t_lap / s.n_stages
     inv = inv_noise(corner, t_stage)
     nt = noise.nt_for_delay(t_stage)
-    cn = spice.corner_name(corner)
-    go = lambda k, sc=scale, tag="noisy": race(
-        corner, s, name=f"rc_{tag}_{cn}_{k}", t_stop=T_STOP, tstep=TMAX, counter=False, inv=inv,
-        nt=nt, scale=sc, seed=k, reuse=reuse)
+
+    def go(k, sc=scale, tag="noisy"):
+        r = race(corner, s, name=f"{base}_{tag}{k}" if base else f"rc_{tag}_{cn}_{k}", t_stop=T_STOP,
+                 tstep=TMAX, counter=False, inv=inv, nt=nt, scale=sc, seed=key(k) if key else k,
+                 reuse=reuse, code=code)
+        print(f"rival C {cn}{'' if code is None else f' code {code}'} {tag} race {k + 1} of {runs}: "
+              f"count {r.count + 256 * r.ovf}", flush=True)
+        return r
     with ThreadPoolExecutor(jobs) as ex:
         fl = ex.submit(go, 0, 0.0, "floor") if floor else None
         noisy = list(ex.map(go, range(runs)))

@@ -22,7 +22,6 @@ plants it: the copy is raced as a netlist file (shiver.trim.race_row(netlist=...
 from __future__ import annotations
 
 import csv
-import functools
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -59,14 +58,9 @@ def faulted_copy(d=None) -> Path:
     return dst
 
 
-@functools.cache
-def _settled() -> dict:
-    return tune.settled_codes()      # 107 closed-loop runs in Python, once a process
-
-
 def healthy_codes(corners=CORNERS) -> dict:
     """{corner name: the code the loop settles on for the healthy core} (tune.settled_codes, nominal die)."""
-    codes = _settled()
+    codes = tune.settled_codes()      # cached per characterisation
     return {spice.corner_name(c): codes[(spice.corner_name(c), "nominal")] for c in corners}
 
 
@@ -123,9 +117,7 @@ def closed(rows: list[dict], gate_dir=None, n_races: int = 400) -> list[dict]:
     out = []
     for i, cn in enumerate(loop_corners(rows)):
         p = plants[(cn, "nominal")]
-        gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
-        a = tune.close(p, n_races, seed=1 + i, run_dir=gd("r"))
-        b = tune.close(p, n_races, seed=1001 + i, start_low=4 << (tune.NB + tune.K - 2), run_dir=gd("b"))
+        a, b = tune.close_pair(p, i, n_races, gate_dir)
         va, vb = verdict(a, lo, hi), verdict(b, lo, hi)
         out.append(dict(corner=cn, reset=a, bottom=b, raced=a["code"] in p.raced and b["code"] in p.raced,
                         ok=va == vb != "NEITHER", outcome=va,
@@ -172,8 +164,7 @@ def races(jobs: int = 2, rounds: int = 4, out=CSV):
         print(f"fault round {k + 1}: {len(todo)} loop end codes not yet raced", flush=True)
         if not todo:
             break
-        for c, code in todo:
-            trim.characterise([c], [code], jobs=1, done=have(), out=out, netlist=net, head=HEAD)
+        trim.run_rows([(c, None, code) for c, code in todo], jobs, out, "fault round", net, HEAD)
 
 
 def sweep(jobs: int = 2, out=CSV):
@@ -183,11 +174,7 @@ def sweep(jobs: int = 2, out=CSV):
     done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)} if Path(out).exists() else set()
     todo = [(spice.corner(cn), code) for cn in sorted(hc) for code in sorted({0, hc[cn]})
             if (cn, "nominal", str(code)) not in done]
-    with ThreadPoolExecutor(jobs) as ex:
-        for i, r in enumerate(ex.map(lambda x: trim.race_row(x[0], x[1], netlist=net), todo), 1):
-            trim.append(r, out, HEAD)
-            print(f"sweep {i} of {len(todo)}: {r['corner']} code {r['code']}: count {r['count']}, "
-                  f"drift {r['drift_ps']} ps/lap", flush=True)
+    trim.run_rows([(c, None, code) for c, code in todo], jobs, out, "sweep", net, HEAD)
 
 
 def survey(jobs: int = 2, out=SURVEY_CSV) -> list[dict]:

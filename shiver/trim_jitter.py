@@ -15,7 +15,6 @@ runs) is in the csv is not rerun.  Progress: one line per race.
 from __future__ import annotations
 
 import csv
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,34 +36,18 @@ def key(corner, code: int, k: int) -> str:
 
 def run_corner(corner, code: int, runs: int, jobs: int = 2) -> dict:
     """Noiseless race, `runs` noisy races and the amplitude-0 floor race of the trimmed
-    core at `code` -> one csv row (dict)."""
-    from . import noise, spice
+    core at `code` (rival_c.run_corner, stream keys key()) -> one csv row (dict)."""
+    from . import corebench, spice
     s = rc.TRIMMED
     cn = spice.corner_name(corner)
-    base = f"rival_c_trim_jit/{cn}_c{code}"
-    clean = rc.race(corner, s, name=f"{base}_clean", t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
-                    code=code, reuse=True)
-    t_stage = clean.t_lap / s.n_stages
-    inv = rc.inv_noise(corner, t_stage)
-    nt = noise.nt_for_delay(t_stage)
-
-    def go(job):
-        k, sc, tag = job
-        r = rc.race(corner, s, name=f"{base}_{tag}{k}", t_stop=rc.T_STOP, tstep=rc.TMAX, counter=False,
-                    inv=inv, nt=nt, scale=sc, seed=key(corner, code, k), code=code, reuse=True)
-        print(f"trim jitter {cn} code {code} {tag} {k}: count {r.count + 256 * r.ovf}", flush=True)
-        return r
-    with ThreadPoolExecutor(jobs) as ex:
-        got = list(ex.map(go, [(0, 0.0, "floor")] + [(k, 1.0, "noisy") for k in range(runs)]))
-    fl, noisy = got[0], got[1:]
+    c = rc.run_corner(corner, runs, s, jobs, reuse=True, code=code, key=lambda k: key(corner, code, k),
+                      base=f"rival_c_trim_jit/{cn}_c{code}")
+    clean, sig, ks, zs = c.clean, c.sigma_stage, c.kappa_sep, c.zeta_sep
     w0, d = rc.drift_fit(clean)
-    sig = rc.sigma_from_laps(clean, noisy, s.n_stages)
-    ks, zs, _, _ = rc.fit_separation(clean, noisy)
-    fsig = rc.floor_sigma(clean, fl, s.n_stages)
-    k = np.array([r.count + 256 * r.ovf for r in noisy])
-    from . import corebench
+    fsig = rc.floor_sigma(clean, c.floor, s.n_stages)
+    k = c.counts
     return dict(rival="C", corner=cn, plant=trim.CSV.name, n_lsb=corebench.c_n_lsb(), seed=SEEDS[cn.split("_")[1]],
-                n_stages=s.n_stages, t_stage=f"{t_stage:.6g}", code=code, runs=runs, count_clean=clean.count + 256 * clean.ovf,
+                n_stages=s.n_stages, t_stage=f"{c.t_stage:.6g}", code=code, runs=runs, count_clean=clean.count + 256 * clean.ovf,
                 lap_s=f"{clean.t_lap:.6g}", drift_s=f"{d:.6g}", w0_s=f"{w0:.6g}", sigma_stage_s=f"{sig:.6g}",
                 kappa_sep=f"{ks:.6g}", zeta_sep=f"{zs:.6g}", kappa=f"{ks / np.sqrt(2):.6g}",
                 zeta=f"{zs / np.sqrt(2):.6g}", mean_count=f"{k.mean():.2f}", sd_count=f"{k.std(ddof=1):.2f}",

@@ -281,6 +281,15 @@ def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int
     return out
 
 
+def close_pair(plant, i: int, n_races: int = 400, gate_dir=None) -> tuple[dict, dict]:
+    """close() of plant number i from reset (seed 1 + i) and from the bottom code after
+    forced timeouts over the whole counter range (seed 1001 + i); with gate_dir the gate
+    level too, in gate_dir/r<i> and gate_dir/b<i>."""
+    gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
+    return (close(plant, n_races, seed=1 + i, run_dir=gd("r")),
+            close(plant, n_races, seed=1001 + i, start_low=1 << (NB + K), run_dir=gd("b")))
+
+
 def spec_window() -> tuple[int, int]:
     """The spec's count window (row rival_c_count_window)."""
     from . import spec
@@ -360,9 +369,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
     bad, figs = [], []
     for i, (cn, die), p in ordered_plants(rows):
-        a = close(p, n_races, seed=1 + i, run_dir=work / f"r{i}" if gate else None)
-        b = close(p, n_races, seed=1001 + i, start_low=1 << (NB + K),
-                  run_dir=work / f"b{i}" if gate else None)
+        a, b = close_pair(p, i, n_races, work if gate else None)
         ok = a["settle_races"] >= 0 and b["settle_races"] >= 0 and not a["flag"] and lo <= a["model_count"] <= hi
         if not ok or (gate and not (a["gate_agrees"] and b["gate_agrees"])):
             bad.append((cn, die))

@@ -193,14 +193,11 @@ def settle_from(plant, s: State, n_races: int = 300) -> dict:
     """The model (tune.Loop) from state s on the noiseless plant: races to settle
     (tune.settled: from then on every race at a code whose count is in the spec window)."""
     lo, hi = tune.spec_window()
-    lp = tune.Loop(acc=s.acc, lock=s.lock, flag=s.flag)
-    rows = []
-    for _ in range(n_races):
-        c = lp.code
-        n = int(plant.count(c))
-        lp.step(n, not bool(plant.mode_neg(c)))
-        rows.append((c, min(n, tune.TIMEOUT), lp.lock, lp.flag))
-    f = tune.settled(np.array(rows), lambda c: lo <= plant.count(c) <= hi)
+    codes = np.arange(1 << tune.NB)
+    tab = np.tile(plant.count(codes), (n_races, 1))
+    pos = np.tile(~plant.mode_neg(codes), (n_races, 1))
+    rows = tune.run_model(tab, pos, tune.Loop(acc=s.acc, lock=s.lock, flag=s.flag))
+    f = tune.settled(rows, lambda c: lo <= plant.count(c) <= hi)
     return dict(settle=f["settle_races"], code=f["code"], count=int(plant.count(f["code"])))
 
 
@@ -429,7 +426,7 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
                "| preset | count | OVF | DIR | read at EN's rise | end | model end | steps | ok |", "|" + "---|" * 9]
         md += [f"| {r['preset']} | {r['count']} | {r['ovf']} | {r['dir']} | {r['start']} | {r['end']} | "
                f"{r['model_end']} | {r['steps']} | {'yes' if r['ok'] else 'NO'} |" for r in presets]
-    md += ["", "Not run: other corners (the brief asks tt once); a continuous multi-race transient (the chain's links "
+    md += ["", "Not run: other corners (issue 18 asks for tt once); a continuous multi-race transient (the chain's links "
            "are separate runs whose digital state is handed on)."]
     text = "\n".join(md) + "\n"
     Path(out).write_text(text)
