@@ -24,10 +24,10 @@ class Sch:
         self.lines = []
         self.k = 0
 
-    def mos(self, kind, x, y, w, l, D, G, S, B, ng=1):
+    def mos(self, kind, x, y, w, l, D, G, S, B, ng=1, name=None):
         self.k += 1
         model = f"sg13_lv_{kind}mos"
-        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.k} "
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name or f'M{self.k}'} "
                           f"l={l / 1000:g}u w={w / 1000:g}u ng={ng} m=1 model={model} spiceprefix=X}}")
         for t, net in zip("DGSB", (D, G, S, B)):
             dx, dy = PINS[kind][t]

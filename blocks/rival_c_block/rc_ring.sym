@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 160 {}
+T {@symname} -75 -45 0 0 0.25 0.25 {}
+T {@name} -75 -65 0 0 0.25 0.25 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
+L 4 -100 0 -80 0 {}
+T {EN} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=TRIM0 dir=in}
+L 4 -100 20 -80 20 {}
+T {TRIM0} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=TRIM1 dir=in}
+L 4 -100 40 -80 40 {}
+T {TRIM1} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=TRIM2 dir=in}
+L 4 -100 60 -80 60 {}
+T {TRIM2} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=TRIM3 dir=in}
+L 4 -100 80 -80 80 {}
+T {TRIM3} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=TRIM4 dir=in}
+L 4 -100 100 -80 100 {}
+T {TRIM4} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VDD dir=inout}
+L 4 -100 120 -80 120 {}
+T {VDD} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VSS dir=inout}
+L 4 -100 140 -80 140 {}
+T {VSS} -75 134 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=tapb dir=out}
+L 4 100 0 80 0 {}
+T {tapb} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=DIR dir=out}
+L 4 100 20 80 20 {}
+T {DIR} 75 14 0 1 0.2 0.2 {}
