@@ -1,27 +1,31 @@
-// rival_c_tune: on-die tuning loop of rival C (issue 18), sg13g2 stdcells after yosys.
+// rival_c_tune: on-die tuning loop of rival C (issues 18, 28), sg13g2 stdcells after yosys.
 //
 // One race per run period: the trimmed core (blocks/rival_c_trim) counts laps to
 // collapse in Q[7:0] (OVF: the 256-lap timeout) and tells in DIR which gap closed
-// (0: edge B caught A, the drift is negative; 1: positive).  The window is the spec's
-// (row rival_c_count_window, 40..160): a code moves only after a run of races out of
-// it, so the codes it settles on have their mean well inside.  SMP rises once per race
+// (0: edge B caught A, the drift is negative; 1: positive).  SMP rises once per race
 // while EN is high, after the race has collapsed (count and DIR valid), before EN
 // falls (the counter resets with EN low).  The count depends on |drift| only, so the
-// loop steps the drift toward the window from whichever side it is on:
+// loop steps the drift toward the spec window (row rival_c_count_window, 40..160) from
+// whichever side it is on:
 //   too slow (a count >= HI = 160):        |drift| up:   DIR 0 -> code down, DIR 1 -> up
 //   too fast (a count <  LO = 40):         |drift| down: DIR 0 -> code up,   DIR 1 -> down
 //   timeout (OVF, the side unknown):       code down (toward the designed side, drift < 0)
-// A higher TRIM code is a higher (more positive) drift.  The votes are integrated in an
-// (NB+K)-bit up/down counter, saturating at both ends; TRIM is its NB upper bits, so
-// the code moves one step after a net 2^K votes of one sense.  A race in the window
-// puts the K fraction bits back to half a step: the code moves only after a run of
-// votes of one sense (2^(K-1) up, 2^(K-1)+1 down) with no race in the window between,
-// so the rare out-of-window count of a settled code (its spread) never adds up to a
-// step.  LOCK: the last race was in the window.  FLAG: the counter sits at an end and
-// the last race pushed outward.
-// FREEZE holds the counter (test: the loop opened).  RESET_B low: TRIM = 2^(NB-1)
-// (mid range) with the fraction at half a step, LOCK 0, FLAG 0.
-module rival_c_tune #(parameter K = 2, parameter NB = 5) (
+// A higher TRIM code is a higher (more positive) drift.  The window is decoded from the
+// counter's own bits (>= 160: Q7 (Q6 + Q5); < 40: not Q7, not Q6, not (Q5 (Q4 + Q3))).
+//
+// State: the 5-bit code (a saturating up/down register) and, for K = 1, one vote flop V
+// (the last race was out of the window).  The code steps on an out-of-window race only
+// when V says the race before it was out of the window too (K = 0: on every one), so a
+// lone outlier of a settled code never moves it and alternating outliers never do.  V
+// takes each race's vote whether or not FREEZE is high.
+// LOCK and FLAG are gates on the count held and the code (no flops), valid while the
+// count is held (after collapse, before EN falls), as SMP samples them:
+//   LOCK: the count held is in the window (not OVF, not slow, not fast);
+//   FLAG: the code sits at an end and the race held pushes outward (the trim cannot
+//         reach the window).
+// FREEZE holds the code (test: the loop opened).  RESET_B low: TRIM = 2^(NB-1) (mid
+// range), V = 0.  Every flop resets to 0: the code is stored with its MSB inverted.
+module rival_c_tune #(parameter K = 1, parameter NB = 5) (
     input  wire          SMP,
     input  wire          RESET_B,
     input  wire          FREEZE,
@@ -29,27 +33,35 @@ module rival_c_tune #(parameter K = 2, parameter NB = 5) (
     input  wire          OVF,
     input  wire          DIR,
     output wire [NB-1:0] TRIM,
-    output reg           LOCK,
-    output reg           FLAG
+    output wire          LOCK,
+    output wire          FLAG
 );
-    localparam W = NB + K;
-    localparam [W-1:0] INIT = (1 << (W - 1)) | ((K > 0) ? (1 << (K - 1)) : 0);   // mid code, half a step
-    wire slow = ~OVF & Q[7] & (Q[6] | Q[5]);                 // count >= 160
-    wire fast = ~OVF & ~Q[7] & ~Q[6] & ~(Q[5] & (Q[4] | Q[3]));   // count < 40
-    wire inc  = (fast & ~DIR) | (slow & DIR);
-    wire dec  = OVF | (slow & ~DIR) | (fast & DIR);
-    reg  [W-1:0] acc;
-    wire top = &acc, bottom = ~|acc;
-    assign TRIM = acc[W-1:K];
+    wire slow = ~OVF & Q[7] & (Q[6] | Q[5]);                       // count >= 160
+    wire fast = ~OVF & ~Q[7] & ~Q[6] & ~(Q[5] & (Q[4] | Q[3]));    // count < 40
+    wire inc  = (fast & ~DIR) | (slow & DIR);                      // else, out of the window: down
+    assign LOCK = ~OVF & ~slow & ~fast;
+    wire vote = ~LOCK;
+
+    reg  [NB-1:0] s;                             // TRIM with its MSB inverted (0 at reset: mid code)
+    assign TRIM = s ^ (1 << (NB - 1));
+    wire [NB-1:0] u = ~(TRIM ^ {NB{inc}});        // bit j at 1 (up) or 0 (down): the step passes it
+    wire [NB:0]   c;                             // c[i]: the step reaches bit i
+    assign c[0] = 1'b1;
+    genvar i;
+    generate for (i = 0; i < NB; i = i + 1) begin : chain
+        assign c[i+1] = c[i] & u[i];
+    end endgenerate
+    assign FLAG = vote & c[NB];                  // every bit passes: the code is at the end it moves to
+
+    reg v;                                       // the last race was out of the window
+    wire armed = (K == 0) ? 1'b1 : v;
+    wire en = ~FREEZE & armed & vote & ~c[NB];
 
     always @(posedge SMP or negedge RESET_B)
         if (!RESET_B) begin
-            acc <= INIT; LOCK <= 1'b0; FLAG <= 1'b0;
+            s <= {NB{1'b0}}; v <= 1'b0;
         end else begin
-            LOCK <= ~OVF & ~slow & ~fast;
-            FLAG <= (inc & top) | (dec & bottom);
-            if (!FREEZE && inc && !top) acc <= acc + 1'b1;
-            else if (!FREEZE && dec && !bottom) acc <= acc - 1'b1;
-            else if (!FREEZE && !inc && !dec) acc <= {acc[W-1:K], INIT[K-1:0]};   // in the window
+            v <= vote;
+            s <= s ^ ({NB{en}} & c[NB-1:0]);
         end
 endmodule

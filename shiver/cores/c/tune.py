@@ -35,10 +35,15 @@ SPICE = BLOCK / "rival_c_tune.spice"
 STD = paths.KIT / "libs.ref" / "sg13g2_stdcell"
 LIB = STD / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS_V = (STD / "verilog" / "sg13g2_udp.v", STD / "verilog" / "sg13g2_stdcell.v")
-K = 2            # the loop integrates 2^K net votes per code step
+K = 1            # vote flops: the code steps on an out-of-window race only after K such races in a row
 NB = 5           # trim code bits
 LO, HI = 40, 160  # a count < LO votes "too fast", >= HI "too slow" (the spec window; 160 itself is slow)
 TIMEOUT = 256    # the core's 256-lap timeout (OVF)
+
+
+# abc's default script for a Liberty (fraig, scorr, dc2, dch, &nf) with &nf's area-oriented
+# mapping (-p) and more area-recovery rounds: the smallest of the scripts tried (notes.md)
+ABC_AREA = "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;&nf,-p,-R,1000;&put"
 
 
 def synth(k: int = K, nb: int = NB, out: Path = BLOCK) -> dict:
@@ -49,7 +54,7 @@ def synth(k: int = K, nb: int = NB, out: Path = BLOCK) -> dict:
     stat.parent.mkdir(parents=True, exist_ok=True)
     script = (f"read_verilog {RTL}; chparam -set K {k} -set NB {nb} rival_c_tune; "
               "synth -top rival_c_tune -flatten; "
-              f"dfflibmap -liberty {LIB}; abc -liberty {LIB}; opt_clean -purge; "
+              f"dfflibmap -liberty {LIB}; abc -liberty {LIB} -script {ABC_AREA}; opt_clean -purge; "
               f"tee -q -o {stat} stat -liberty {LIB}; write_verilog -noattr -noexpr {gl}")
     p = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0:
@@ -99,7 +104,7 @@ def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
         lines.append(f"X{_net(inst).replace('$', '_')} {' '.join(nodes)} {cell}")
     used = set(ports) | {n for ln in lines[3:] for n in ln.split()[1:-1]}
     for a, b in alias.items():   # an output driven by an assign: a 0-ohm short is not for SPICE
-        if a not in used:        # a net no cell and no port uses (yosys's acc[6:2] = TRIM): no node
+        if a not in used:        # a net no cell and no port uses (an internal bus yosys also names as a port's bits): no node
             continue
         if ":" in a + b:
             raise RuntimeError(f"gl_spice: a bus slice in an assign that a cell uses: {a} = {b}")
@@ -110,45 +115,45 @@ def gl_spice(gl: str, k: int = K, nb: int = NB) -> str:
 
 @dataclass
 class Loop:
-    """The RTL's loop in Python: an (NB+K)-bit saturating up/down counter of votes whose
-    K fraction bits go back to half a step on a race in the window."""
+    """The RTL's loop in Python: an NB-bit saturating up/down code stepped on an out-of-window
+    race when the K races before it were out of the window too (K = 0 or 1: the vote flop
+    `vote`); LOCK and FLAG of the race held (gates, no flops)."""
     k: int = K
     nb: int = NB
-    acc: int = -1
-    lock: int = 0
-    flag: int = 0
+    code: int = -1
+    vote: int = 0        # the last race was out of the window (the RTL's v; K = 1)
+    lock: int = 0        # of the last race stepped: its count in the window
+    flag: int = 0        # of the last race stepped: the code at an end, the race pushing outward
     freeze: bool = False
 
     def __post_init__(self):
-        if self.acc < 0:     # reset: mid code, the fraction at half a step (the RTL's INIT)
-            self.acc = (1 << (self.nb + self.k - 1)) | ((1 << (self.k - 1)) if self.k else 0)
+        assert self.k in (0, 1), "the RTL has at most one vote flop"
+        if self.code < 0:    # reset: mid code
+            self.code = 1 << (self.nb - 1)
 
     @property
-    def code(self) -> int:
-        return self.acc >> self.k
+    def state(self) -> tuple[int, int]:
+        """(code, vote): the flops."""
+        return self.code, self.vote if self.k else 0
 
     def step(self, count: int, pos: bool = False) -> int:
-        """One race with this count (>= 256: a timeout) and side (pos: drift > 0, DIR 1);
-        returns the code for the next race."""
-        top, ovf = (1 << (self.nb + self.k)) - 1, count >= TIMEOUT
+        """One race with this count (>= 256: a timeout) and side (pos: drift > 0, DIR 1):
+        LOCK and FLAG as SMP samples them, then the flops; returns the code for the next race."""
+        top, ovf = (1 << self.nb) - 1, count >= TIMEOUT
         slow, fast = not ovf and count >= HI, not ovf and count < LO
         inc = (fast and not pos) or (slow and pos)
-        dec = ovf or (slow and not pos) or (fast and pos)
-        self.lock, self.flag = int(not ovf and not slow and not fast), int((inc and self.acc == top) or
-                                                                         (dec and self.acc == 0))
-        if not self.freeze and inc and self.acc < top:
-            self.acc += 1
-        elif not self.freeze and dec and self.acc > 0:
-            self.acc -= 1
-        elif not self.freeze and not inc and not dec:      # in the window: fraction back to half a step
-            self.acc = (self.acc >> self.k << self.k) | ((1 << (self.k - 1)) if self.k else 0)
+        vote = ovf or slow or fast
+        end = self.code == (top if inc else 0)
+        self.lock, self.flag = int(not vote), int(vote and end)
+        if not self.freeze and vote and not end and (self.vote or not self.k):
+            self.code += 1 if inc else -1
+        self.vote = int(vote)
         return self.code
 
 
 def run_model(table: np.ndarray, pos: np.ndarray | None = None, loop: Loop | None = None) -> np.ndarray:
     """Closed loop in Python on table[race, code] (count, >= 256 = timeout) and
-    pos[race, code] (drift > 0): rows (code before the race, count, lock after,
-    flag after) per race."""
+    pos[race, code] (drift > 0): rows (code of the race, count, its LOCK, its FLAG) per race."""
     lp = loop or Loop()
     pos = np.zeros(table.shape, dtype=bool) if pos is None else pos
     out = []
@@ -172,9 +177,9 @@ module tb;
     #5 rb = 1;
     for (r = 0; r < {n_races}; r = r + 1) begin
       c0 = trim; c = mem[r * {n_codes} + trim];
-      #10 smp = 1;
       #10 $display("race %0d code %0d count %0d lock %0d flag %0d", r, c0, c[8:0], lock, flag);
-      smp = 0;
+      smp = 1;
+      #10 smp = 0;
     end
     $finish;
   end
@@ -287,7 +292,7 @@ def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int
 
 def close_pair(plant, i: int, n_races: int = 400, gate_dir=None) -> tuple[dict, dict]:
     """close() of plant number i from reset (seed 1 + i) and from the bottom code after
-    forced timeouts over the whole counter range (seed 1001 + i); with gate_dir the gate
+    forced timeouts (2^(NB+K): more than walk the code from the top to 0; seed 1001 + i); with gate_dir the gate
     level too, in gate_dir/r<i> and gate_dir/b<i>."""
     gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
     return (close(plant, n_races, seed=1 + i, run_dir=gd("r")),
