@@ -1,6 +1,6 @@
 """The behavioural generators of shiver.bitgen (A, B) and shiver.cores.c.gen (C with its loop) as
 streams made chunk by chunk, with bounded memory, for the larger bit run (shiver.flows.bits_large):
-the state a chunk ends in (the fast ring's phase, the loop's code and fraction, the 1/f
+the state a chunk ends in (the fast ring's phase, the loop's code and vote flop, the 1/f
 wander) is where the next one starts, so 100 chunks of 10^6 bits are one 10^8-bit stream.
 
 The physics is bitgen's (its docstring): white jitter as independent Gaussian increments,

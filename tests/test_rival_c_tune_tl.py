@@ -1,10 +1,11 @@
 """Rival C's tuning loop closed at transistor level (issue 18, item 3; shiver/cores/c/tune_tl.py, tune_tl_bench.py).
 
 (a) CI short form: ONE transistor-level race of the trimmed core and the loop's yosys
-netlist at tt from a preset loop state (code 7, fraction 3: one vote from a carry that
-flips acc bits 0..5, the stored-inverted acc[1] among them; code 7 counts fast, < 40):
-the preset holds to EN's rise, the race collapses inside the run, and the measured end
-state is tune.Loop.step's from the preset with the measured count and DIR, TRIM moved.
+netlist at tt from a preset loop state (code 7 with the vote flop set: code 7 counts fast,
+< 40, so the code steps up to 8, a carry that flips code bits 0..3): the preset holds to
+EN's rise, the race collapses inside the run, and the measured end state, LOCK and FLAG
+are tune.Loop.step's from the preset with the measured count and DIR, TRIM moved.  The
+run cache is keyed by both netlists' content.
 (b) The committed chain (reports/rival_c_tune_tl.csv, make rival_c-tune-tl): it starts
 at the worst initial code that the model analysis (recomputed here) names, every link
 starts at the previous link's end and ends where the model says, and it holds the spec
@@ -18,7 +19,7 @@ from shiver import paths
 from shiver.cores.c import tune, tune_tl as T, tune_tl_bench as B
 
 LO, HI = tune.spec_window()
-CI_START = B.State(7 << tune.K | 3, 0, 0)
+CI_START = B.State(7, 1)
 
 
 def test_one_race_at_transistor_level_steps_the_code_as_the_model(tmp_path):
@@ -28,14 +29,25 @@ def test_one_race_at_transistor_level_steps_the_code_as_the_model(tmp_path):
     assert r["start"] == str(CI_START), "the .ic preset did not hold to EN's rise"
     assert 0 < r["count"] < LO and not r["ovf"], r              # a fast race that collapsed
     end = B.State.parse(r["end"])
-    assert end == B.model_step(CI_START, r["count"], r["ovf"], r["dir"]), r
-    assert end.code != CI_START.code, "TRIM did not move"
+    assert (end, r["lock"], r["flag"]) == B.model_step(CI_START, r["count"], r["ovf"], r["dir"]), r
+    assert end.code == CI_START.code + 1, "TRIM did not step up"
     print(f"CI race: {r['steps']} accepted time points")
 
 
 def test_reset_state_is_all_flops_zero():
-    """Every sg13g2_dfrbpq_1 resets to Q = 0: the flop table decodes that to the RTL's INIT."""
-    assert B.decode({i: 0 for i in B.FLOPS}) == B.reset_state()
+    """Every sg13g2_dfrbpq_1 resets to Q = 0: the flop table decodes that to the RTL's reset
+    state (mid code, vote flop 0)."""
+    assert B.decode({i: 0 for i in B.FLOPS}) == B.reset_state() == B.State(1 << (tune.NB - 1), 0)
+    assert len(B.FLOPS) == tune.NB + tune.K
+
+
+def test_run_cache_is_keyed_by_the_netlists(tmp_path, monkeypatch):
+    """The deck names both netlists' sha1, so a run of another loop netlist is not reused."""
+    d = B.deck(CI_START)
+    other = tmp_path / "rival_c_tune.spice"
+    other.write_text(tune.SPICE.read_text() + "* changed\n")
+    monkeypatch.setattr(tune, "SPICE", other)
+    assert B.deck(CI_START) != d
 
 
 @pytest.fixture(scope="module")
@@ -64,8 +76,9 @@ def test_committed_report_quotes_the_chain(committed):
     assert [ln.split(" | ")[0][2:] for ln in rows] == [str(p) for p in T.PRESET_CHECKS]
     for ln in rows:      # preset read back at EN's rise, end = the model's from the preset
         c = [x.strip() for x in ln.strip("|").split("|")]
-        assert c[4] == c[0] and c[5] == c[6] == str(B.model_step(B.State.parse(c[0]), int(c[1]), int(c[2]),
-                                                                  int(c[3]))) and c[8] == "yes", ln
+        m, ml, mf = B.model_step(B.State.parse(c[0]), int(c[1]), int(c[2]), int(c[3]))
+        assert c[6] == c[0] and c[7] == str(m) and c[8] == f"{m}/{ml}/{mf}" and (int(c[4]), int(c[5])) == (ml, mf)
+        assert c[10] == "yes", ln
 
 
 def test_worst_initial_code_is_the_most_races_in_both_orders():
@@ -94,8 +107,9 @@ def test_an_end_state_one_bit_off_the_model_fails(committed):
     k = len(links) // 2
     c = _copy(links)
     s = B.State.parse(c[k]["end"])
-    off = str(B.State(s.acc ^ 1, s.lock, s.flag))
-    c[k]["end"] = c[k]["model_end"] = off           # the chain stays linked: only the model gate sees it
+    off = str(B.State(s.code ^ 1, s.vote))
+    c[k]["end"] = off                                # the chain stays linked: only the model gate sees it
+    c[k]["model"] = f"{off}/{c[k]['lock']}/{c[k]['flag']}"
     c[k + 1]["start"] = off
     bad = T.check_chain(c, B.initial(worst), LO, HI)
     assert f"model {k + 1}" in bad and not any(b.startswith("link") for b in bad)
@@ -139,11 +153,11 @@ def test_garbled_or_missing_csv_fails(tmp_path, committed):
     _write(p, c)
     with pytest.raises(ValueError):
         T.read_csv(p)
-    _write(p, links, [k for k in T.COLS if k != "model_end"])
+    _write(p, links, [k for k in T.COLS if k != "model"])
     with pytest.raises(paths.ShiverError):
         T.read_csv(p)
     c = _copy(links)
-    c[2]["end"] = "12/1"
+    c[2]["end"] = "12"
     _write(p, c)
     with pytest.raises(ValueError):
         T.read_csv(p)

@@ -94,9 +94,7 @@ class CoreLoop:
     def loop(self) -> tune.Loop:
         if self.hold is None:
             return tune.Loop()
-        lp = tune.Loop(freeze=True)
-        lp.acc = (self.hold << lp.k) | ((1 << (lp.k - 1)) if lp.k else 0)
-        return lp
+        return tune.Loop(code=self.hold, freeze=True)
 
     # ---------------------------------------------------------------- the walk
     def walk(self, codes, shift: np.ndarray, rng) -> tuple[np.ndarray, np.ndarray]:
@@ -175,9 +173,9 @@ class CoreLoop:
                     K, pos = self.walk([c], shift[b0:b1], np.random.default_rng([bseed, c]))
                     col[c] = (K[0], pos[0], np.flatnonzero((K[0] < tune.LO) | (K[0] >= tune.HI)))
                 k, p, o = col[c]
-                # races in the loop's window leave the code and only reset the fraction (the
-                # same state after one of them as after many): step the loop once per run of
-                # them and once per out-of-window race (tune.Loop.step, bit for bit)
+                # races in the loop's window leave the code and clear the vote flop (the same
+                # state after one of them as after many): step the loop once per run of them
+                # and once per out-of-window race (tune.Loop.step, bit for bit)
                 j = o[np.searchsorted(o, r - b0)] + b0 if o.size and o[-1] >= r - b0 else b1
                 e = min(j + 1, b1)
                 code[r:e], count[r:e], side[r:e] = c, k[r - b0:e - b0], p[r - b0:e - b0]

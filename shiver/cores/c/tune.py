@@ -272,31 +272,33 @@ def corner_plants(rows: list[dict]) -> dict:
     return out
 
 
-def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int = 0) -> dict:
+def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int = 0, k: int = K) -> dict:
     """The loop closed around one plant for n_races from reset (mid code): the Python
     model, and when run_dir is given the gate-level netlist too (their rows must agree
-    bit for bit).  start_low: that many forced timeouts first (the code walks down to
-    its bottom: the worst initial code), not counted in the settling."""
+    bit for bit; the netlist is the RTL at K).  start_low: that many forced timeouts first
+    (the code walks down to its bottom: the worst initial code), not counted in the
+    settling.  k: the model's vote flops (0: the loop without the vote flop)."""
     codes = np.arange(1 << NB)
     tab, pos = plant_table(lambda r: plant.count(codes), lambda r: ~plant.mode_neg(codes), n_races + start_low, seed)
     tab[:start_low] = TIMEOUT
-    rows = run_model(tab, pos)
+    rows = run_model(tab, pos, Loop(k=k))
     lo, hi = spec_window()
     out = settled(rows[start_low:], lambda c: lo <= plant.count(c) <= hi)
     out["model_count"] = int(plant.count(out["code"]))
     if run_dir is not None:
+        assert k == K, "the gate-level netlist is the RTL at K"
         g = gate_sim(tab, run_dir, pos)
         out["gate_agrees"] = bool((g == rows).all())
     return out
 
 
-def close_pair(plant, i: int, n_races: int = 400, gate_dir=None) -> tuple[dict, dict]:
+def close_pair(plant, i: int, n_races: int = 400, gate_dir=None, k: int = K) -> tuple[dict, dict]:
     """close() of plant number i from reset (seed 1 + i) and from the bottom code after
     forced timeouts (2^(NB+K): more than walk the code from the top to 0; seed 1001 + i); with gate_dir the gate
     level too, in gate_dir/r<i> and gate_dir/b<i>."""
     gd = lambda t: None if gate_dir is None else Path(gate_dir) / f"{t}{i}"
-    return (close(plant, n_races, seed=1 + i, run_dir=gd("r")),
-            close(plant, n_races, seed=1001 + i, start_low=1 << (NB + K), run_dir=gd("b")))
+    return (close(plant, n_races, seed=1 + i, run_dir=gd("r"), k=k),
+            close(plant, n_races, seed=1001 + i, start_low=1 << (NB + K), run_dir=gd("b"), k=k))
 
 
 def spec_window() -> tuple[int, int]:

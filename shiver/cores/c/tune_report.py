@@ -10,7 +10,7 @@ import numpy as np
 
 from ... import paths
 from . import trim
-from .tune import (GL, HI, K, LO, NB, SPREAD, TIMEOUT, close_pair, corner_plants, gate_sim, ordered_plants,
+from .tune import (GL, HI, K, LO, NB, SPREAD, TIMEOUT, Loop, close_pair, corner_plants, gate_sim, ordered_plants,
                    plant_table, run_model, spec_window, synth)
 
 
@@ -32,12 +32,12 @@ def ramp_plant(plants: dict, process: str, vdd: str, n_races: int):
     return (lambda r: plant(r).count(codes)), (lambda r: ~plant(r).mode_neg(codes))
 
 
-def ramp(plants: dict, process: str, vdd: str, n_races: int = 4000, seed: int = 3, run_dir=None) -> dict:
+def ramp(plants: dict, process: str, vdd: str, n_races: int = 4000, seed: int = 3, run_dir=None, k: int = K) -> dict:
     """The loop from reset through a temperature ramp: share of races in the loop's and the
     spec's window, timeouts, the codes it took."""
     count_at, pos_at = ramp_plant(plants, process, vdd, n_races)
     tab, pos = plant_table(count_at, pos_at, n_races, seed)
-    rows = run_model(tab, pos)
+    rows = run_model(tab, pos, Loop(k=k))
     lo, hi = spec_window()
     skip = 128                       # the first races settle from reset at -40 C
     c = rows[skip:, 1]
@@ -73,14 +73,15 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           f"settled on in the rounds of `make rival_c-trim-settled`, each raced and added), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
           f"(shiver/trim.py Plant; at a raced code its race's count), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
-          f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}, "
-          f"votes on the spec window {LO}..{HI} (a count of {HI} votes too slow); Python model (tune.Loop) and the yosys netlist "
+          f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}: "
+          f"a race votes when its count is out of the spec window {LO}..{HI} (a count of {HI} votes too slow) or "
+          f"times out, and the code steps on a vote only when the {K} race(s) before it voted too; Python model (tune.Loop) and the yosys netlist "
           f"(blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  "
           f"Settling: races from reset until every race runs at a code whose noiseless count is in the spec "
           f"window {lo}..{hi}; 'from bottom': after forced timeouts have walked the code to 0.", "",
           f"Loop: {syn['n_cells']} cells, {syn['area_um2']:.0f} um^2 (kit Liberty areas), "
           f"{syn['cells'].get('sg13g2_dfrbpq_1', 0)} flops; committed netlist is yosys's output now: "
-          f"{'yes' if same else 'NO'}.", "",
+          f"{'yes' if same else 'NO'}.  Cells: " + ", ".join(f"{c} x{n}" for c, n in sorted(syn['cells'].items())) + ".", "",
           "| corner | die | drift at code 0 / 16 / 31 ps/lap | settled code | its count | settle races (reset / bottom) "
           "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
     bad, figs = [], []
@@ -112,9 +113,38 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
         md.append(f"| {pr} | {v} | {r['races']} | {r['in_loop_window']:.3f} | {r['mean_in_spec']:.3f} | "
                   f"{r['timeouts']} | {r['codes']} | {r['steps']} | {r['flag']} | "
                   f"{'-' if not gate else ('yes' if r['gate_agrees'] else 'NO')} |")
+    md += ["", *k_compare(rows, n_races)]
     text = "\n".join(md) + "\n"
     Path(out).write_text(text)
     return text
+
+
+def k_compare(rows, n_races: int = 400, long: int = 2000, skip: int = 100) -> list[str]:
+    """Why K (the vote flops): the model with K = 0 and with K on the runs of the table (from
+    reset and from the bottom, n_races, the same seeds) and on `long` races from reset
+    (seed 1 + index): runs not settled into the spec window or with FLAG, and the share of
+    races after `skip` at a code whose noiseless count is out of the spec window."""
+    lo, hi = spec_window()
+    codes = np.arange(1 << NB)
+    md = [f"## The vote flop: K = 0 against K = {K} (Python model, the same plants and seeds)", "",
+          f"| K | flops | not settled into the spec window or FLAG (runs of the table) | share of races {skip}..{long} "
+          f"from reset at a code whose noiseless count is out of {lo}..{hi}: mean, worst run | runs with such a race |",
+          "|---|---|---|---|---|"]
+    for k in sorted({0, K}):
+        bad, share = [], []
+        for i, key, p in ordered_plants(rows):
+            a, b = close_pair(p, i, n_races, k=k)
+            if a["settle_races"] < 0 or b["settle_races"] < 0 or a["flag"] or not lo <= a["model_count"] <= hi:
+                bad.append(f"{key[0]} {key[1]} (code {a['code']}, count {a['model_count']}; settle "
+                           f"{a['settle_races']} / {b['settle_races']})")
+            ok = (p.count(codes) >= lo) & (p.count(codes) <= hi)
+            tab, pos = plant_table(lambda r: p.count(codes), lambda r: ~p.mode_neg(codes), long, 1 + i)
+            c = run_model(tab, pos, Loop(k=k))[skip:, 0]
+            share.append((float(np.mean(~ok[c])), f"{key[0]} {key[1]}"))
+        w = max(share)
+        md.append(f"| {k} | {NB + k} | {len(bad)} of {len(share)}{': ' + '; '.join(bad) if bad else ''} | "
+                  f"{np.mean([x[0] for x in share]):.4f}, {w[0]:.3f} ({w[1]}) | {sum(x[0] > 0 for x in share)} |")
+    return md
 
 
 def main(argv=None):

@@ -24,8 +24,8 @@ import numpy as np
 
 from ... import paths, spice
 from . import benches, trim, tune
-from .tune_tl_bench import (CORNER, T_GUARD, T_HOLD, T_IDLE, TMAX, WORK, State, current_runs, initial, model_step,
-                            run)
+from .tune_tl_bench import (CORNER, FLOPS, T_GUARD, T_HOLD, T_IDLE, TMAX, WORK, State, current_runs, decode, initial,
+                            model_step, run)
 
 
 # ---------------------------------------------------------------- the worst initial code
@@ -40,14 +40,14 @@ def settle_from(plant, s: State, n_races: int = 300) -> dict:
     codes = np.arange(1 << tune.NB)
     tab = np.tile(plant.count(codes), (n_races, 1))
     pos = np.tile(~plant.mode_neg(codes), (n_races, 1))
-    rows = tune.run_model(tab, pos, tune.Loop(acc=s.acc, lock=s.lock, flag=s.flag))
+    rows = tune.run_model(tab, pos, tune.Loop(code=s.code, vote=s.vote))
     f = tune.settled(rows, lambda c: lo <= plant.count(c) <= hi)
     return dict(settle=f["settle_races"], code=f["code"], count=int(plant.count(f["code"])))
 
 
 def worst_initial(plant=None) -> tuple[int, dict]:
     """(the initial code whose settling takes the most races, {code: settle_from}) over codes
-    0..2^NB-1 at half a step; a tie goes to the lower code."""
+    0..2^NB-1 with the vote flop 0 (as after reset); a tie goes to the lower code."""
     plant = plant or tt_plant()
     res = {c: settle_from(plant, initial(c)) for c in range(1 << tune.NB)}
     bad = [c for c, r in res.items() if r["settle"] < 0]
@@ -74,14 +74,14 @@ def predict(s: State, seen: dict, plant) -> State:
         n, o, d = seen[c]
     else:
         n, o, d = int(plant.count(c)), int(plant.count(c) >= tune.TIMEOUT), int(not plant.mode_neg(c))
-    return model_step(s, min(n, 255), o, d)
+    return model_step(s, min(n, 255), o, d)[0]
 
 
 def held(links: list[dict], lo: int, hi: int, hold: int = HOLD) -> bool:
     """The last `hold` links raced one code, each count in lo..hi, no timeout, LOCK 1 after."""
     t = links[-hold:]
     return (len(t) == hold and len({x["code"] for x in t}) == 1
-            and all(not x["ovf"] and lo <= x["count"] <= hi and State.parse(x["end"]).lock == 1 for x in t))
+            and all(not x["ovf"] and lo <= x["count"] <= hi and x["lock"] == 1 for x in t))
 
 
 def chain(start: State, n_max: int = N_MAX, hold: int = HOLD, jobs: int = 3, work: Path = WORK,
@@ -104,13 +104,14 @@ def chain(start: State, n_max: int = N_MAX, hold: int = HOLD, jobs: int = 3, wor
                 r = done[s]
                 if r["start"] != str(s):
                     raise paths.ShiverError(f"preset {s} did not hold: the run measured {r['start']} at EN's rise")
-                m = model_step(s, r["count"], r["ovf"], r["dir"])
+                m, ml, mf = model_step(s, r["count"], r["ovf"], r["dir"])
                 links.append(dict(race=len(links) + 1, start=str(s), code=s.code, count=r["count"], ovf=r["ovf"],
-                                  dir=r["dir"], end=r["end"], lock=State.parse(r["end"]).lock,
-                                  flag=State.parse(r["end"]).flag, model_end=str(m), steps=r["steps"]))
+                                  dir=r["dir"], lock=r["lock"], flag=r["flag"], end=r["end"], model=f"{m}/{ml}/{mf}",
+                                  steps=r["steps"]))
                 seen[s.code] = (r["count"], r["ovf"], r["dir"])
                 print(f"tl race {len(links)} of at most {n_max}: start {s} code {s.code}: count {r['count']} "
-                      f"ovf {r['ovf']} dir {r['dir']} -> end {r['end']} (model {m}), {r['steps']} steps", flush=True)
+                      f"ovf {r['ovf']} dir {r['dir']} lock {r['lock']} flag {r['flag']} -> end {r['end']} "
+                      f"(model {m}, lock {ml}, flag {mf}), {r['steps']} steps", flush=True)
                 s = State.parse(r["end"])
                 if len(links) >= n_max or held(links, lo, hi, hold):
                     break
@@ -131,7 +132,7 @@ def chain(start: State, n_max: int = N_MAX, hold: int = HOLD, jobs: int = 3, wor
     return links
 
 
-COLS = ("race", "start", "code", "count", "ovf", "dir", "end", "lock", "flag", "model_end", "steps")
+COLS = ("race", "start", "code", "count", "ovf", "dir", "lock", "flag", "end", "model", "steps")
 CSV = paths.REPORTS / "rival_c_tune_tl.csv"
 MD = paths.REPORTS / "rival_c_tune_tl.md"
 
@@ -139,8 +140,8 @@ MD = paths.REPORTS / "rival_c_tune_tl.md"
 def write_csv(links: list[dict], path=CSV, head: str = ""):
     with open(path, "w", newline="") as fh:
         fh.write("# rival C loop closed at transistor level (make rival_c-tune-tl, shiver/tune_tl.py): one row per "
-                 "race of the chain; states acc/lock/flag (acc = code << K | fraction); count, ovf, dir just "
-                 f"before SMP; model_end = tune.Loop.step from start; steps = accepted time points{head}\n")
+                 "race of the chain; states code/vote (the loop's flops); count, ovf, dir, lock, flag just before SMP; "
+                 f"model = tune.Loop.step from start: end/lock/flag; steps = accepted time points{head}\n")
         w = csv.writer(fh, lineterminator="\n")
         w.writerow(COLS)
         for x in links:
@@ -159,8 +160,12 @@ def read_csv(path=CSV) -> list[dict]:
         x = {c: r[c] for c in COLS}
         for c in ("race", "code", "count", "ovf", "dir", "lock", "flag", "steps"):
             x[c] = int(x[c])
-        for c in ("start", "end", "model_end"):
+        for c in ("start", "end"):
             State.parse(x[c])
+        m = x["model"].split("/")
+        if len(m) != 4:
+            raise ValueError(f"{path}: model {x['model']!r} is not code/vote/lock/flag")
+        State.parse("/".join(m[:2])), int(m[2]), int(m[3])
         out.append(x)
     return out
 
@@ -176,7 +181,7 @@ def settle_race(links: list[dict], lo: int, hi: int) -> int:
 def check_chain(links: list[dict], start: State, lo: int, hi: int, hold: int = HOLD) -> list[str]:
     """Every gate of the committed chain; [] when all hold, else what failed:
     'start' (the first race does not start at `start`), 'link r' (race r does not start at
-    race r-1's end), 'model r' (race r's end is not tune.Loop.step's), 'window' (the last
+    race r-1's end), 'model r' (race r's end, LOCK or FLAG is not tune.Loop.step's), 'window' (the last
     `hold` races are not all counts in lo..hi, no timeout, at one code), 'lock' (LOCK 0
     after one of them), 'short' (fewer than `hold` races)."""
     bad = []
@@ -186,15 +191,16 @@ def check_chain(links: list[dict], start: State, lo: int, hi: int, hold: int = H
         if b["start"] != a["end"] or b["race"] != a["race"] + 1:
             bad.append(f"link {b['race']}")
     for x in links:
-        m = model_step(State.parse(x["start"]), x["count"], x["ovf"], x["dir"])
-        if str(m) != x["end"] or x["model_end"] != x["end"] or State.parse(x["start"]).code != x["code"]:
+        m, ml, mf = model_step(State.parse(x["start"]), x["count"], x["ovf"], x["dir"])
+        if (str(m) != x["end"] or (ml, mf) != (x["lock"], x["flag"]) or x["model"] != f"{m}/{ml}/{mf}"
+                or State.parse(x["start"]).code != x["code"]):
             bad.append(f"model {x['race']}")
     t = links[-hold:]
     if len(t) < hold:
         bad.append("short")
     if any(x["ovf"] or not lo <= x["count"] <= hi for x in t) or len({x["code"] for x in t}) != 1:
         bad.append("window")
-    if any(State.parse(x["end"]).lock != 1 or x["lock"] != 1 for x in t):
+    if any(x["lock"] != 1 for x in t):
         bad.append("lock")
     return bad
 
@@ -206,7 +212,7 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
     worst, res = analysis
     plant = plant or tt_plant()
     starts = {x["start"]: x for x in links}
-    spec = len({re.match(r"a(\d+)_l(\d)_f(\d)", f.stem).groups() for f in runs}
+    spec = len({re.match(r"c(\d+)_v(\d)", f.stem).groups() for f in runs}
                - {tuple(x["start"].split("/")) for x in links} - {tuple(str(p).split("/")) for p in PRESET_CHECKS})
     lo, hi = tune.spec_window()
     s0 = initial(worst)
@@ -225,51 +231,53 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
           f"{T_IDLE * 1e9:g} ns after n0 last toggled (collapse) or at the latest {T_GUARD * 1e9:g} ns before EN "
           f"falls; a run stops {T_HOLD * 1e9:g} ns after SMP rose.", "",
           "Chain: one transient per race; race r starts from the state measured at the end of race r-1, preset by "
-          "`.ic` on the slave-latch nodes of the loop's nine sg13g2_dfrbpq_1 (net5 = Q, net2 = net1 = not Q), "
+          f"`.ic` on the slave-latch nodes of the loop's {len(FLOPS)} sg13g2_dfrbpq_1 (net5 = Q, net2 = net1 = not Q), "
           "RESET_B high from the operating point on.  Every run reads its flops at EN's rise: the preset held in "
-          "every run of the chain (a run whose start differs stops the chain).  Counts, OVF and DIR are read "
-          "0.1 ns before SMP rises; the end state after SMP.  The model column is tune.Loop.step(count, DIR) from the "
-          f"race's start state.  Runs: {len(starts)} distinct start states for the {len(links)} races (a race from a "
+          "every run of the chain (a run whose start differs stops the chain).  Counts, OVF, DIR, LOCK and FLAG "
+          "(gates on the count held) are read 0.1 ns before SMP rises; the end state after SMP.  The model column is "
+          "tune.Loop.step(count, DIR) from the race's start state: end state/LOCK/FLAG.  Runs are cached by start "
+          f"state and deck, the deck naming the sha1 of both netlists (a run of another netlist is not reused).  Runs: {len(starts)} distinct start states for the {len(links)} races (a race from a "
           f"state already raced is that run, the chain's cache); {spec} speculative run(s) from a state the model "
           "predicted but the chain did not reach (run in parallel, not used).", "",
           "## The worst initial code (model)", "",
           f"tune.Loop on the noiseless tt nominal plant of reports/rival_c_trim.csv (trim.Plant: raced codes as raced, "
-          f"the fit between), from every code 0..{(1 << tune.NB) - 1} at half a step, LOCK 0: races until every race runs "
+          f"the fit between), from every code 0..{(1 << tune.NB) - 1} with the vote flop 0: races until every race runs "
           f"at a code whose plant count is in the spec window {lo}..{hi} (tune.settled).", "",
           "| initial code | " + " | ".join(str(x) for x in res) + " |", "|---|" + "---|" * len(res),
           "| races to settle | " + " | ".join(str(res[x]["settle"]) for x in res) + " |",
           "| settled code | " + " | ".join(str(res[x]["code"]) for x in res) + " |", "",
           f"Worst: code {worst} ({res[worst]['settle']} races, to code {res[worst]['code']}, plant count "
           f"{res[worst]['count']}); next code {second} ({res[second]['settle']} races, to code {res[second]['code']}).  "
-          f"A code step takes 2^K = {1 << tune.K} net votes, the first one from half a step 2 (up) or 3 (down): the "
+          f"The code steps on a vote when the {tune.K} race(s) before it voted too (a run of {tune.K + 1} votes for the "
+          "first step, then one step per race): the "
           "settling time is set by how many codes lie between the initial code and the first code whose race is in the "
-          "window on the way, so the worst code is an end of the range; from the top the loop meets a code in the "
-          "window sooner (the positive-drift side has counts in the window a few codes above mid range).", "",
+          "window on the way, so the worst code is an end of the range.", "",
           "## The chain", "",
-          f"Start: code {worst}, state {s0} (acc/lock/flag).  Races: {len(links)}; every race's count inside "
+          f"Start: code {worst}, state {s0} (code/vote).  Races: {len(links)}; every race's count inside "
           f"{lo}..{hi} from race {k}" + (f" ({k - 1} races to settle)" if k > 0 else " (NOT settled)") +
           f"; settled code {last['code']}, count {last['count']} (DIR {last['dir']}), LOCK {last['lock']}, "
           f"FLAG {last['flag']}; the last {HOLD} races in the window at one code with LOCK 1: "
-          f"{'yes' if 'window' not in bad and 'lock' not in bad else 'NO'}.  A race in the window puts the fraction "
-          "back to half a step, so the settled state is a fixed point of the noiseless loop: its run repeats itself.", "",
+          f"{'yes' if 'window' not in bad and 'lock' not in bad else 'NO'}.  A race in the window leaves the code and "
+          "clears the vote flop, so the settled state is a fixed point of the noiseless loop: its run repeats itself.", "",
           f"Gates (check_chain): {'all hold' if not bad else 'FAILED: ' + ', '.join(bad)} (starts at the worst code; "
-          "every link starts at the previous end; every end = the model's, bit for bit; the last races in the window "
+          "every link starts at the previous end; every end, LOCK and FLAG = the model's, bit for bit; the last races in the window "
           "with LOCK 1).", "",
           f"Measured against the plant (the model analysis' counts): "
           + ", ".join(f"code {cd} {n} ({int(plant.count(cd))})" for cd, n in sorted({x['code']: x['count'] for x in links}.items()))
           + f"; the model predicted {res[worst]['settle']} races to settle from code {worst}.", "",
           f"Cost: {sum(r['steps'] for r in starts.values())} accepted time points over the {len(starts)} runs "
           f"(per run {min(steps)}..{max(steps)}; the {len(links)} races {sum(steps)}); the settled race {last['steps']}.", "",
-          "| race | start | code | count | OVF | DIR | end | LOCK | FLAG | model end | steps |", "|" + "---|" * 11]
-    md += [f"| {x['race']} | {x['start']} | {x['code']} | {x['count']} | {x['ovf']} | {x['dir']} | {x['end']} | "
-           f"{x['lock']} | {x['flag']} | {x['model_end']} | {x['steps']} |" for x in links]
+          "| race | start | code | count | OVF | DIR | LOCK | FLAG | end | model end/LOCK/FLAG | steps |", "|" + "---|" * 11]
+    md += [f"| {x['race']} | {x['start']} | {x['code']} | {x['count']} | {x['ovf']} | {x['dir']} | {x['lock']} | "
+           f"{x['flag']} | {x['end']} | {x['model']} | {x['steps']} |" for x in links]
     if presets:
         md += ["", "## Preset checks", "",
                "One race from each state below: between them every flop's slave latch is preset to 1 and to 0 "
-               "(acc[1] and acc[6] are stored inverted).  Preset read back at EN's rise, and end = the model's:", "",
-               "| preset | count | OVF | DIR | read at EN's rise | end | model end | steps | ok |", "|" + "---|" * 9]
-        md += [f"| {r['preset']} | {r['count']} | {r['ovf']} | {r['dir']} | {r['start']} | {r['end']} | "
-               f"{r['model_end']} | {r['steps']} | {'yes' if r['ok'] else 'NO'} |" for r in presets]
+               "(the code's MSB is stored inverted).  Preset read back at EN's rise, and end, LOCK, FLAG = the model's:", "",
+               "| preset | count | OVF | DIR | LOCK | FLAG | read at EN's rise | end | model end/LOCK/FLAG | steps | ok |",
+               "|" + "---|" * 11]
+        md += [f"| {r['preset']} | {r['count']} | {r['ovf']} | {r['dir']} | {r['lock']} | {r['flag']} | {r['start']} | "
+               f"{r['end']} | {r['model']} | {r['steps']} | {'yes' if r['ok'] else 'NO'} |" for r in presets]
     md += ["", "Not run: other corners (issue 18 asks for tt once); a continuous multi-race transient (the chain's links "
            "are separate runs whose digital state is handed on)."]
     text = "\n".join(md) + "\n"
@@ -277,7 +285,7 @@ def report(links: list[dict], analysis: tuple, cmd: str, runs: list[Path], out=M
     return text
 
 
-PRESET_CHECKS = (State((1 << (tune.NB + tune.K)) - 1, 1, 1), State(0, 0, 0))   # every flop at both stored values
+PRESET_CHECKS = (decode({i: 1 for i in FLOPS}), decode({i: 0 for i in FLOPS}))   # every flop at both stored values
 
 
 def preset_checks(jobs: int = 2, work: Path = WORK) -> list[dict]:
@@ -286,8 +294,9 @@ def preset_checks(jobs: int = 2, work: Path = WORK) -> list[dict]:
     with ThreadPoolExecutor(jobs) as ex:
         rs = list(ex.map(lambda st: run(st, work=work), PRESET_CHECKS))
     for st, r in zip(PRESET_CHECKS, rs):
-        r["model_end"] = str(model_step(st, r["count"], r["ovf"], r["dir"]))
-        r["ok"] = r["start"] == str(st) and r["end"] == r["model_end"]
+        m, ml, mf = model_step(st, r["count"], r["ovf"], r["dir"])
+        r["model"] = f"{m}/{ml}/{mf}"
+        r["ok"] = r["start"] == str(st) and r["end"] == str(m) and (r["lock"], r["flag"]) == (ml, mf)
     return rs
 
 

@@ -4,11 +4,14 @@ trimmed core (blocks/rival_c_trim) and the loop's yosys netlist of kit stdcells
 (benches/rival_c_tune_tl.tpl), started from a loop state preset by `.ic` on the storage
 nodes of the loop's sg13g2_dfrbpq_1 instances; the state it ends in, read off the flops.
 A noiseless run is a function of its start state, so finished runs are cached by start
-state (and deck) in the run folder.  The chain of such races: shiver.cores.c.tune_tl.
+state and deck in the run folder; the deck names the content of the loop's and the core's
+netlists (sha1), so a run made with another netlist is never reused.  The chain of such
+races: shiver.cores.c.tune_tl.
 
-State: (acc, lock, flag), acc = code << K | fraction (tune.Loop).  Every flop of the
-netlist resets to 0 and the reset state is the RTL's INIT, so yosys stores a bit whose
-INIT is 1 inverted (acc[1], acc[6]): FLOPS below, checked by the reset-state run.
+State: (code, vote): the loop's flops (tune.Loop.state).  LOCK and FLAG are gates on the
+count held and the code: read with the count, 0.1 ns before SMP rises.  Every flop of the
+netlist resets to 0; the code's MSB is stored inverted (reset: mid code).  The flops are
+read from the netlist (flops()), checked by the reset-state decode.
 """
 from __future__ import annotations
 
@@ -33,80 +36,80 @@ T_GUARD = 5e-9       # ... or at the latest this long before EN falls (a race th
 T_HOLD = 2e-9        # the run stops this long after SMP rose (the flops have taken their new state)
 TMAX = 10e-12        # max step: the whole-core bench's (shiver.cores.c.TRIM_BENCH.tmax, reports/core_step.md); the
                      # ring-only characterisation (reports/rival_c_trim.csv) used benches.TMAX = 5 ps
-# loop flop instance -> (its Q net in rival_c_tune.spice, state bit, stored inverted); acc bits 0..6
-FLOPS = {"X_123_": ("acc_0", 0, 0), "X_124_": ("_002_", 1, 1), "X_125_": ("TRIM_0", 2, 0),
-         "X_126_": ("TRIM_1", 3, 0), "X_127_": ("TRIM_2", 4, 0), "X_128_": ("TRIM_3", 5, 0),
-         "X_129_": ("_003_", 6, 1), "X_130_": ("LOCK", "lock", 0), "X_131_": ("FLAG", "flag", 0)}
 WORK = paths.WORK / "tune_tl"
+
+
+def flops(net: Path = tune.SPICE) -> dict:
+    """{flop instance: (its Q net, state bit, stored inverted)} of the loop's netlist: a Q net
+    TRIM_i or s_i is code bit i (s_(NB-1) stored inverted: TRIM = s ^ 2^(NB-1)); the one
+    other flop is the vote flop ("vote")."""
+    out, other = {}, []
+    for m in re.finditer(r"^(X\S+) (\S+) \S+ \S+ \S+ \S+ \S+ sg13g2_dfrbpq_1$", Path(net).read_text(), re.M):
+        inst, q = m.groups()
+        b = re.fullmatch(r"(TRIM|s)_(\d)", q)
+        if b:
+            out[inst] = (q, int(b.group(2)), int(b.group(1) == "s" and int(b.group(2)) == tune.NB - 1))
+        else:
+            other.append((inst, q))
+    if len(other) != tune.K or sorted(v[1] for v in out.values()) != list(range(tune.NB)):
+        raise paths.ShiverError(f"{net}: flops {out} and {other} are not NB code bits and K vote flops")
+    out.update({inst: (q, "vote", 0) for inst, q in other})
+    return out
+
+
+FLOPS = flops()
 
 
 @dataclass(frozen=True)
 class State:
-    acc: int
-    lock: int = 0
-    flag: int = 0
-
-    @property
-    def code(self) -> int:
-        return self.acc >> tune.K
-
-    @property
-    def frac(self) -> int:
-        return self.acc & ((1 << tune.K) - 1)
+    code: int
+    vote: int = 0
 
     def key(self) -> str:
-        return f"a{self.acc}_l{self.lock}_f{self.flag}"
+        return f"c{self.code}_v{self.vote}"
 
     def __str__(self):
-        return f"{self.acc}/{self.lock}/{self.flag}"
+        return f"{self.code}/{self.vote}"
 
     @classmethod
     def parse(cls, s: str) -> "State":
-        a, l, f = (int(x) for x in s.split("/"))
-        return cls(a, l, f)
+        c, v = (int(x) for x in s.split("/"))
+        return cls(c, v)
 
 
 def reset_state() -> State:
-    return State(tune.Loop().acc, 0, 0)
+    return State(*tune.Loop().state)
 
 
 def initial(code: int) -> State:
-    """Code `code`, the fraction at half a step as after reset, LOCK and FLAG 0."""
-    return State(code << tune.K | (1 << (tune.K - 1)), 0, 0)
+    """Code `code`, the vote flop 0 as after reset."""
+    return State(code, 0)
 
 
 def stored(s: State) -> dict:
     """{flop instance: the value its slave latch holds} for state s."""
-    out = {}
-    for inst, (_, bit, inv) in FLOPS.items():
-        v = s.lock if bit == "lock" else s.flag if bit == "flag" else (s.acc >> bit) & 1
-        out[inst] = v ^ inv
-    return out
+    return {inst: (s.vote if bit == "vote" else (s.code >> bit) & 1) ^ inv for inst, (_, bit, inv) in FLOPS.items()}
 
 
 def decode(q: dict) -> State:
     """The state from {flop instance: its Q (0/1)}."""
-    acc = lock = flag = 0
+    code = vote = 0
     for inst, (_, bit, inv) in FLOPS.items():
         v = int(q[inst]) ^ inv
-        if bit == "lock":
-            lock = v
-        elif bit == "flag":
-            flag = v
+        if bit == "vote":
+            vote = v
         else:
-            acc |= v << bit
-    return State(acc, lock, flag)
+            code |= v << bit
+    return State(code, vote)
 
 
 def q_node(inst: str) -> str:
     """The bench node of a flop's Q: a port's bench net, else the net inside Xl."""
     net = FLOPS[inst][0]
-    if net.startswith("TRIM_"):
-        return f"TRIM{net[5:]}"
-    return net if net in ("LOCK", "FLAG") else f"xl.{net}"
+    return f"TRIM{net[5:]}" if net.startswith("TRIM_") else f"xl.{net}"
 
 
-NODES = (["SMP", "EN", "xc.n0", *[f"Q{i}" for i in range(8)], "OVF", "DIR"]
+NODES = (["SMP", "EN", "xc.n0", *[f"Q{i}" for i in range(8)], "OVF", "DIR", "LOCK", "FLAG"]
          + [q_node(i) for i in FLOPS])
 
 
@@ -120,17 +123,20 @@ def deck(start: State | None, corner=CORNER) -> str:
                   f"v(xl.{inst.lower()}.net1)={lo}")
     t_high = benches.T_RUN - benches.T_RST
     t_late = T_EN + t_high - T_GUARD
-    return Template(TPL.read_text()).substitute(
+    text = Template(TPL.read_text()).substitute(
         corner=c, vdd=v, temp=t, lib=spice.model_lib_line(c), core_net=CORE_NET, loop_net=tune.SPICE,
         t_en=f"{T_EN:g}", t_high=f"{t_high - 20e-12:.6g}", t_run=f"{benches.T_RUN:.6g}", t_idle=f"{T_IDLE:g}",
         t_late=f"{t_late:.6g}", t_guard=f"{T_GUARD:g}", t_hold=f"{T_HOLD:g}", iwd=f"{0.5e-12 / T_IDLE:.4g}",
         iw3=f"{0.5e-12 / T_HOLD:.4g}", ic="\n".join(ic), tmax=f"{TMAX:g}",
         tstop=f"{T_EN + t_high + 2e-9:.6g}", nodes=" ".join(f"v({n})" for n in NODES))
+    sha = {p.name: hashlib.sha1(p.read_bytes()).hexdigest()[:12] for p in (tune.SPICE, CORE_NET)}
+    return text.replace("\n", "\n* netlists (sha1, the run cache's key): " + ", ".join(f"{k} {v}" for k, v in sha.items())
+                        + "\n", 1)
 
 
 def analyse(tab: np.ndarray, vdd: float) -> dict:
-    """Count, OVF, DIR just before SMP rose; the flops' state at EN's rise (start) and at
-    the end of the run (end); steps = accepted time points."""
+    """Count, OVF, DIR, LOCK, FLAG just before SMP rose; the flops' state at EN's rise
+    (start) and at the end of the run (end); steps = accepted time points."""
     t = tab[:, 0]
     col = {n: tab[:, 2 * k + 1] for k, n in enumerate(NODES)}     # wrdata: x y pairs per vector
     bit = lambda n, j: int(col[n][j] > vdd / 2)
@@ -141,7 +147,8 @@ def analyse(tab: np.ndarray, vdd: float) -> dict:
     j0 = int(np.searchsorted(t, T_EN)) - 1                          # EN rises
     qs = lambda k: {inst: bit(q_node(inst), k) for inst in FLOPS}
     return dict(count=sum(bit(f"Q{i}", j) << i for i in range(8)), ovf=bit("OVF", j), dir=bit("DIR", j),
-                start=str(decode(qs(j0))), end=str(decode(qs(-1))), t_smp=float(t[up[0]]), steps=len(t))
+                lock=bit("LOCK", j), flag=bit("FLAG", j), start=str(decode(qs(j0))), end=str(decode(qs(-1))),
+                t_smp=float(t[up[0]]), steps=len(t))
 
 
 def run(start: State | None, corner=CORNER, work: Path = WORK) -> dict:
@@ -163,15 +170,15 @@ def run(start: State | None, corner=CORNER, work: Path = WORK) -> dict:
 def current_runs(work: Path = WORK) -> list[Path]:
     """The cached runs made by the current bench (the deck's hash in the name)."""
     out = []
-    for f in (Path(work) / "runs").glob("a*_l*_f*_*.json"):
-        a, l, fl, h = re.match(r"a(\d+)_l(\d)_f(\d)_(\w+)", f.stem).groups()
-        if hashlib.sha1(deck(State(int(a), int(l), int(fl))).encode()).hexdigest()[:10] == h:
+    for f in (Path(work) / "runs").glob("c*_v*_*.json"):
+        c, v, h = re.match(r"c(\d+)_v(\d)_(\w+)", f.stem).groups()
+        if hashlib.sha1(deck(State(int(c), int(v))).encode()).hexdigest()[:10] == h:
             out.append(f)
     return out
 
 
-def model_step(s: State, count: int, ovf: int, dir_: int) -> State:
-    """tune.Loop.step from state s: the end state the RTL gives."""
-    lp = tune.Loop(acc=s.acc, lock=s.lock, flag=s.flag)
+def model_step(s: State, count: int, ovf: int, dir_: int) -> tuple[State, int, int]:
+    """tune.Loop.step from state s: (the end state, LOCK, FLAG of the race) as the RTL gives."""
+    lp = tune.Loop(code=s.code, vote=s.vote)
     lp.step(256 if ovf else count, bool(dir_))
-    return State(lp.acc, lp.lock, lp.flag)
+    return State(*lp.state), lp.lock, lp.flag
