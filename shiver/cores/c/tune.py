@@ -236,13 +236,16 @@ def plant_table(count_at, pos_at, n_races: int, seed: int, spread: float = SPREA
 def settled(rows: np.ndarray, ok_code, tail: int = 64) -> dict:
     """Figures of one closed-loop run (rows of run_model / gate_sim): settle_races = the
     race from which every race runs at a code whose noiseless count is in the spec
-    window (ok_code(code) -> bool); the code it ends on; over the last `tail` races the
-    share of counts in the loop's window, timeouts and the mean count."""
+    window (ok_code(code) -> bool); excursions = races at a code out of it after the first
+    race at a code in it; the code it ends on; over the last `tail` races the share of
+    counts in the loop's window, timeouts and the mean count."""
     codes, counts = rows[:, 0], rows[:, 1]
-    bad = np.flatnonzero(~np.array([ok_code(int(c)) for c in codes]))
+    ok = np.array([ok_code(int(c)) for c in codes])
+    bad = np.flatnonzero(~ok)
+    exc = int(np.sum(~ok[int(np.argmax(ok)):])) if ok.any() else len(codes)
     settle = int(bad[-1] + 1) if bad.size else 0
     t = counts[-tail:]
-    return dict(code=int(codes[-1]), settle_races=settle if settle < len(codes) else -1,
+    return dict(code=int(codes[-1]), settle_races=settle if settle < len(codes) else -1, excursions=exc,
                 codes_seen=sorted({int(c) for c in codes[settle:]}) if settle < len(codes) else [],
                 in_window=float(np.mean((t >= LO) & (t < HI))), timeouts=int(np.sum(t >= TIMEOUT)),
                 mean_count=float(np.mean(np.minimum(t, TIMEOUT))), flag=int(rows[-1, 3]), lock=int(rows[-1, 2]))

@@ -66,7 +66,7 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
     same = (paths.BUILD / "tune" / "synth" / GL.name).read_text() == GL.read_text()
     work = paths.WORK / "tune"
     lo, hi = spec_window()
-    md = ["# Rival C: tuning loop closed around the trimmed core (issue 18)", "",
+    md = ["# Rival C: tuning loop closed around the trimmed core (issues 18, 28)", "",
           f"Command: `make rival_c-tune` (`python -m shiver.cores.c.tune_report`).  Plant: reports/rival_c_trim.csv "
           f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 6 codes per corner and "
           f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library, and at every code the loop "
@@ -78,21 +78,25 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
           f"times out, and the code steps on a vote only when the {K} race(s) before it voted too; Python model (tune.Loop) and the yosys netlist "
           f"(blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  "
           f"Settling: races from reset until every race runs at a code whose noiseless count is in the spec "
-          f"window {lo}..{hi}; 'from bottom': after forced timeouts have walked the code to 0.", "",
+          f"window {lo}..{hi}; 'from bottom': after forced timeouts have walked the code to 0; excursions: races "
+          f"at a code whose noiseless count is out of the spec window after the first race at a code whose count is in "
+          f"it (a race-to-race outlier stepping the code to a neighbour outside the window and back).", "",
           f"Loop: {syn['n_cells']} cells, {syn['area_um2']:.0f} um^2 (kit Liberty areas), "
           f"{syn['cells'].get('sg13g2_dfrbpq_1', 0)} flops; committed netlist is yosys's output now: "
           f"{'yes' if same else 'NO'}.  Cells: " + ", ".join(f"{c} x{n}" for c, n in sorted(syn['cells'].items())) + ".", "",
           "| corner | die | drift at code 0 / 16 / 31 ps/lap | settled code | its count | settle races (reset / bottom) "
-          "| in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 10]
+          "| excursions (reset / bottom) | in loop window | timeouts | FLAG | gate = model |", "|" + "---|" * 11]
     bad, figs = [], []
     for i, (cn, die), p in ordered_plants(rows):
         a, b = close_pair(p, i, n_races, work if gate else None)
         ok = a["settle_races"] >= 0 and b["settle_races"] >= 0 and not a["flag"] and lo <= a["model_count"] <= hi
         if not ok or (gate and not (a["gate_agrees"] and b["gate_agrees"])):
             bad.append((cn, die))
-        figs.append((die == "nominal", a["code"], a["model_count"], a["settle_races"], b["settle_races"]))
+        figs.append((die == "nominal", a["code"], a["model_count"], a["settle_races"], b["settle_races"],
+                     a["excursions"], b["excursions"]))
         md.append(f"| {cn} | {die} | {p.drift_at(0):.1f} / {p.drift_at(16):.1f} / {p.drift_at(31):.1f} | {a['code']} | "
-                  f"{a['model_count']} | {a['settle_races']} / {b['settle_races']} | {a['in_window']:.2f} | "
+                  f"{a['model_count']} | {a['settle_races']} / {b['settle_races']} | {a['excursions']} / {b['excursions']} | "
+                  f"{a['in_window']:.2f} | "
                   f"{a['timeouts']} | {a['flag']} | {'-' if not gate else ('yes' if a['gate_agrees'] and b['gate_agrees'] else 'NO')} |")
     md += ["", f"Not settled into the spec window, FLAG raised or gate != model: {len(bad)} of {len(plants)}"
            + (f": {', '.join(f'{c} {d}' for c, d in bad)}" if bad else "") + "."]
@@ -101,7 +105,10 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
         if f:
             md.append(f"- {what}: settled codes {min(x[1] for x in f)}..{max(x[1] for x in f)}, their counts "
                       f"{min(x[2] for x in f)}..{max(x[2] for x in f)}; settling from reset at most {max(x[3] for x in f)} "
-                      f"races, from the bottom code at most {max(x[4] for x in f)} races.")
+                      f"races, from the bottom code at most {max(x[4] for x in f)} races; after the first race at a code "
+                      f"whose count is in the window, races at a code whose count is out of it: at most "
+                      f"{max(max(x[5], x[6]) for x in f)} of {n_races} ({sum(x[5] + x[6] > 0 for x in f)} of {len(f)} "
+                      f"plants have any).")
     md.append("")
     md += ["## Temperature ramp -40 -> 125 C (the plants at -40, 27, 125 C interpolated in temperature)", "",
            "| process | VDD | races | share in loop window | share at a code whose mean is in the spec window | "

@@ -8,11 +8,12 @@ Inputs Q0..Q7, OVF, DIR from the core, SMP, RESET_B, FREEZE; outputs TRIM0..TRIM
 
 ## Design
 
-RTL `blocks/rival_c_tune/rival_c_tune.v` (parameters K = 2, NB = 5). `make rival_c-tune-synth`
-runs yosys (synth, dfflibmap and abc on the kit's sg13g2 typ Liberty) and writes the
-gate-level netlist `rival_c_tune_gl.v` and its SPICE subcircuit `rival_c_tune.spice` (kit
-stdcells by reference, pins in the kit's SPICE order); the Python model of the same loop is
-in `shiver/cores/c/`.
+RTL `blocks/rival_c_tune/rival_c_tune.v` (parameters K = 1, NB = 5). `make rival_c-tune-synth`
+runs yosys (synth, dfflibmap, and abc on the kit's sg13g2 typ Liberty with an area-oriented
+script: abc's Liberty flow with `&nf -p -R 1000`) and writes the gate-level netlist
+`rival_c_tune_gl.v` and its SPICE subcircuit `rival_c_tune.spice` (kit stdcells by reference,
+pins in the kit's SPICE order, ports SMP RESET_B FREEZE Q_0..Q_7 OVF DIR TRIM_0..TRIM_4 LOCK
+FLAG VDD VSS); the Python model of the same loop is `shiver.cores.c.tune.Loop`.
 
 - One race per run period: SMP rises once while EN is high, after the race has collapsed
   (count and DIR valid) and before EN falls (the counter resets with EN low).
@@ -22,17 +23,34 @@ in `shiver/cores/c/`.
   moves the code down, toward the designed side.
 - The comparisons are gates on the counter bits (>= 160: Q7 (Q6 + Q5); < 40: not Q7, not
   Q6, not (Q5 (Q4 + Q3))), so there is no count accumulator.
-- Votes go into a 7-bit saturating up/down counter (NB = 5 code bits, K = 2 fraction bits):
-  the code steps after a net 4 votes. A race in the window puts the fraction back to half a
-  step, so the code moves only after a run of 2 (up) or 3 (down) out-of-window votes: the
-  rare outlier of a settled code never adds up to a step, and the loop follows the count's
-  median.
-- LOCK: the last race was in the window. FLAG: the counter sits at an end and the last race
-  pushed outward (the trim cannot reach the window). FREEZE holds the code (test: loop
-  opened). RESET_B low: code 16 (mid range), fraction at half a step.
-- Size: 70 cells, 9 of them sg13g2_dfrbpq_1 flops (7 counter bits, LOCK, FLAG), 1045 um^2
-  from the kit Liberty areas (reports/rival_c_tune.md). Every dfrbpq_1 resets to 0, so yosys
-  stores the two counter bits whose reset value is 1 inverted.
+- State: the 5-bit code, a saturating up/down register (TRIM), and one vote flop V (the last
+  race was out of the window). The code steps one code on an out-of-window race only when V
+  is set: a run of two out-of-window races makes the first step, each further one another.
+  A race in the window leaves the code and clears V, so a lone outlier of a settled code, or
+  outliers alternating with races in the window, never move it. V takes every race's vote,
+  frozen or not.
+- The step is a carry chain: bit j passes the step when it is 1 (up) or 0 (down); the code
+  is at the end it would move to when every bit passes, which blocks the step (saturation).
+- LOCK and FLAG are gates, no flops, valid while the count is held (after collapse, before
+  EN falls), as SMP samples them. LOCK: the count held is in the window. FLAG: the code sits
+  at an end and the race held pushes outward (the trim cannot reach the window).
+- FREEZE holds the code (test: loop opened). RESET_B low: code 16 (mid range), V = 0. Every
+  sg13g2_dfrbpq_1 resets to 0, so the code's MSB is stored inverted (one inv_1 to TRIM_4).
+- Why K = 1 (one vote flop): without it (K = 0, the code steps on every out-of-window race)
+  the race-to-race spread of the count (sd 0.2 x mean in the settling runs) steps the code
+  onto a neighbour whose count is out of the window often enough that the loop ends there:
+  1 of 107 plants not settled in reports/rival_c_tune.md (tt die 20261241, ending at code 15,
+  count 192), and 8x the share of races at an out-of-window code (0.0049 against 0.0006 over
+  races 100..2000 from reset). The old loop's 2 fraction bits are not needed (with K = 1,
+  0 of 107 not settled).
+- Size: SIZE_LINE
+  The formulations tried (yosys + abc, kit typ Liberty areas): the step written as `+1`/`-1`
+  with saturation compares (771 um^2 with abc's default script), as one `+/-1` adder
+  (740), with the MSB offset by hand (740), and as the carry chain above (673 with the
+  default script, 617 with the area script: kept). A cell set cut to 10 types (no and/or,
+  mux, a2x, b-input cells) maps to 630 um^2. Floor of this structure: 6 flops are
+  294 um^2, the carry chain and the toggles ~200, the window decode ~70; about 450 um^2
+  would need fewer flops or no per-bit step logic, which a binary up/down code does not allow.
 
 ## Figures of record
 
