@@ -13,12 +13,12 @@ H_min (model): shiver.jitter.hmin_A/B/C on white jitter only, worst case. H_min 
 | B | tt_1.20V_27C | 0.9254 | 0.9270 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4753 | 0.00039 | 2.712 Mbit/s | PASS | PASS |
 | B | ss_1.08V_125C | 0.9722 | 0.9696 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | PASS (10/10) | 0.4906 | 0.00033 | 1.561 Mbit/s | PASS | PASS |
 | B | ff_1.32V_-40C | 0.8205 | 0.9128 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | FAIL | FAIL (0/10) | FAIL (4/10) | 0.4701 | 0.00103 | 4.187 Mbit/s | FAIL | PASS |
-| C | mos_tt_1.20V_27C | 0.9995 | 0.9953 | 0.4802 | 0.9621 | 0.2479 | 0.3563 | PASS | PASS (10/10) | PASS (10/10) | 0.5004 | 0.00006 | 1.143 Mbit/s | PASS | PASS |
-| C | mos_ss_1.08V_125C | 0.9998 | 0.9959 | 0.7980 | 0.0725 | 0.2420 | 0.4363 | PASS | PASS (9/10) | PASS (10/10) | 0.4999 | 0.00218 | 1.143 Mbit/s | PASS | PASS |
-| C | mos_ff_1.32V_m40C | 0.9996 | 0.9936 | 0.0632 | 0.3390 | 0.4445 | 0.4794 | PASS | PASS (10/10) | PASS (10/10) | 0.5009 | 0.00026 | 1.143 Mbit/s | PASS | PASS |
+| C | mos_tt_1.20V_27C | 0.9994 | 0.9947 | 0.2819 | 0.9772 | 0.2154 | 0.5283 | PASS | PASS (10/10) | PASS (9/10) | 0.5005 | 0.00018 | 1.143 Mbit/s | PASS | PASS |
+| C | mos_ss_1.08V_125C | 0.9998 | 0.9960 | 0.8399 | 0.0653 | 0.4043 | 0.2697 | PASS | FAIL (8/10) | PASS (9/10) | 0.5001 | 0.00216 | 1.143 Mbit/s | PASS | PASS |
+| C | mos_ff_1.32V_m40C | 0.9994 | 0.9944 | 0.1971 | 0.3083 | 0.8116 | 0.3677 | PASS | PASS (9/10) | PASS (10/10) | 0.5006 | 0.00033 | 1.143 Mbit/s | PASS | PASS |
 
 Rival B, P(1) predicted from the tap delays (jitter.p1_B: the odd bins' share of the period; the measured delays where the jitter table carries d0..d9, else a die drawn from t_tap and tap_sigma) against the stream's share of ones: tt_1.20V_27C: 0.4757 vs 0.4753; ss_1.08V_125C: 0.4905 vs 0.4906; ff_1.32V_-40C: 0.4698 vs 0.4701. Mismatch is a fixed bias, not entropy; the von Neumann corrector removes it.
 
-Rival C collapse counts: mos_tt_1.20V_27C: mean 62.9, timeouts 0.001% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.705 15:0.295 16:0.000, bit rate 1.143 Mbit/s; mos_ss_1.08V_125C: mean 67.0, timeouts 0.028% (never collapsed before the sample 0.005%), codes after settling (code:share) 15:0.022 16:0.813 17:0.165 18:0.000, bit rate 1.143 Mbit/s; mos_ff_1.32V_m40C: mean 69.5, timeouts 0.002% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.142 15:0.836 16:0.022, bit rate 1.143 Mbit/s
+Rival C collapse counts: mos_tt_1.20V_27C: mean 61.2, timeouts 0.001% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.762 15:0.238 16:0.000, bit rate 1.143 Mbit/s; mos_ss_1.08V_125C: mean 65.2, timeouts 0.011% (never collapsed before the sample 0.002%), codes after settling (code:share) 15:0.034 16:0.833 17:0.133 18:0.000, bit rate 1.143 Mbit/s; mos_ff_1.32V_m40C: mean 67.0, timeouts 0.000% (never collapsed before the sample 0.000%), codes after settling (code:share) 14:0.206 15:0.781 16:0.013, bit rate 1.143 Mbit/s
 
-Rival C rows: the trimmed core with its tuning loop (shiver.gen_c, figures from reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled at the end of EN-high (a timeout: count >= 256, OVF; its LSBs are delivered as they are, and a race that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each race's count, OVF and DIR; the first 1024 races from reset are not delivered. H_min model: gen_c.hmin_model, the count given each race's code and wander (white first passage, its mass beyond the sample the fixed value) folded to the kept LSBs, averaged guessing probability over the stream's (code, wander) components.  Bit rate: n_lsb per run period T_RUN.
+Rival C rows: the trimmed core with its tuning loop (shiver.cores.c.gen, figures from reports/rival_c_trim_jitter.csv, plant reports/rival_c_trim.csv): race after race the separation walk at the loop's current code, white jitter + the 1/f wander between races, the 8-bit counter sampled at the end of EN-high (a timeout: count >= 256, OVF; its LSBs are delivered as they are, and a race that never collapses delivers a fixed value), the loop (tune.Loop) stepping the code from each race's count, OVF and DIR; the first 1024 races from reset are not delivered. H_min model: gen_c.hmin_model, the count given each race's code and wander (white first passage, its mass beyond the sample the fixed value) folded to the kept LSBs, averaged guessing probability over the stream's (code, wander) components.  Bit rate: n_lsb per run period T_RUN.

@@ -1,7 +1,7 @@
 # Rival C: the planted 4x-wide ring stage on the trimmed core (issue 18 item 5)
 
 Command: `make rival_c-trim-fault` (`python -m shiver.cores.c.trim_fault --races --survey --report`): noiseless ring-only races (shiver/trim.py race_row, the bench of reports/rival_c_trim.csv) of a COPY of blocks/rival_c_trim/rival_c_trim.spice with tests/faults/rival_c_trim_wide_stage.patch applied (a deliberate test bug: ring stage 7, XMP7 and XMN7, W x4) -> reports/rival_c_trim_fault.csv; the product netlist is not touched.  Not run: the closed loop at the other 23 corners (raced there only at the frozen code and code 0), the mismatch dice, the transistor-level closed loop with the fault.
-Commit: 60dcecf3a2f1.
+Commit: a5c840c9feed+dirty.
 
 ## Which stage
 
@@ -48,8 +48,8 @@ The faulted core at the code the loop settled on for the healthy core (tune.sett
 | mos_ss_1.20V_27C | 15 | 69 | 6 | 84.789 | yes | 208 (-0.301) | zero drift between code 0 and the frozen code |
 | mos_ss_1.20V_m40C | 13 | 80 | 7 | 69.95 | yes | 41 (-5.521) | code 0 in the window |
 | mos_ss_1.32V_125C | 16 | 82 | 11 | 41.99 | yes | 22 (-12.186) | zero drift between code 0 and the frozen code |
-| mos_ss_1.32V_27C | 15 | 53 | 7 | 64.802 | yes | 39 (-5.129) | zero drift between code 0 and the frozen code |
-| mos_ss_1.32V_m40C | 13 | 55 | 7 | 51.967 | yes | 26 (-8.509) | zero drift between code 0 and the frozen code |
+| mos_ss_1.32V_27C | 14 | 115 | 7 | 61.629 | yes | 39 (-5.129) | zero drift between code 0 and the frozen code |
+| mos_ss_1.32V_m40C | 12 | 138 | 8 | 49.181 | yes | 26 (-8.509) | zero drift between code 0 and the frozen code |
 | mos_tt_1.08V_125C | 19 | 67 | 6 | 86.135 | yes | 27 (14.545) | NONE: drift > 0 at code 0 |
 | mos_tt_1.08V_27C | 15 | 63 | 5 | 113.199 | yes | 15 (28.078) | NONE: drift > 0 at code 0 |
 | mos_tt_1.08V_m40C | 16 | 52 | 5 | 89.035 | yes | 15 (25.551) | NONE: drift > 0 at code 0 |
@@ -80,7 +80,7 @@ tune.close around the faulted plant (trim.Plant of the fault csv: drift linear b
 | corner | end code (reset / bottom) | its count | raced | settle races (reset / bottom) | in loop window | FLAG | outcome | gate = model |
 |---|---|---|---|---|---|---|---|---|
 | mos_tt_1.20V_27C | 0 / 0 | 17 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
-| mos_ss_1.08V_125C | 2 / 1 | 79 | yes | 55 / 0 | 1.00 | 0 / 0 | settles | yes |
+| mos_ss_1.08V_125C | 2 / 0 | 79 | yes | 15 / 0 | 1.00 | 0 / 0 | settles | yes |
 | mos_ff_1.32V_m40C | 0 / 0 | 13 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
 | mos_ff_1.08V_m40C | 0 / 0 | 10 | yes | -1 / -1 | 0.00 | 1 / 1 | FLAG | yes |
 

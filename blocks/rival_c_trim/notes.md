@@ -70,10 +70,11 @@ ff 1.32 V -40 C and ff 1.08 V -40 C; settled at code 2 (count 79) at ss.
 
 ## Open (spec/unmet.toml)
 
-- **area, estimate core + trim + loop pre** (issue 28): 2406 um^2, a lower bound, not laid
-  out (the fixed-drift core's boundary 1358 um^2 + the loop's 70 cells 1045 um^2 + the
-  headers' gates 3 um^2) against 1500. Fix named there: a minimal loop and a compact
-  floorplan of core + trim + loop, laid out whole.
+- **area, estimate core + trim + loop pre** (issue 28): 1978 um^2, a lower bound, not laid
+  out (the fixed-drift core's boundary 1358 um^2 + the reduced loop's 38 cells 617 um^2:
+  5-bit code + one vote flop, LOCK and FLAG as gates, blocks/rival_c_tune/notes.md + the
+  headers' gates 3 um^2) against 1500 (tests/test_rival_c_tune.py). Left: a compact
+  floorplan of core + trim + loop, laid out whole; the core's boundary alone is 1358 um^2.
 - **vn_bias, tt / ss / ff post** (issue 30): not measured; no post-layout jitter table
   (this block is not laid out, so it has no extracted noisy races).
 - **bits_large_run, large post** (issue 30): no 10^8-bit streams post-layout at tt, ss, ff,
