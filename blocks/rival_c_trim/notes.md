@@ -43,10 +43,10 @@ the nominal die: tt 15, ss 16, ff 15 (`make rival_c-tune`, reports/rival_c_tune.
 | sigma_stage; kappa_sep; zeta_sep | 227 fs; 3.50e-8; 2.45e-4 | 468 fs; 5.55e-8; 3.24e-4 | 138 fs; 2.57e-8; 2.32e-4 | `make rival_c-trim-jitter`, reports/rival_c_trim_jitter.csv (commit ab118fd542fb; 20 / 16 / 16 seeded races, keys `rival_c_trim|race|pre|<corner>|code<c>|run<k>`) |
 | noisy count mean / sd | 86.40 / 9.76 | 59.56 / 5.69 | 70.94 / 7.39 | same |
 | solver floor, share of kappa^2 | 1.92e-4 | 1.68e-5 | 1.0e-3 | same (limit 0.1) |
-| generator with the loop, 10^6 bits: mean count; timeouts | 62.9; 0.001 % | 67.0; 0.028 % | 69.5; 0.002 % | `make bits`, reports/bits.md (figures from reports/rival_c_trim_jitter.csv) |
-| codes after settling (share) | 14: 0.705, 15: 0.295 | 15: 0.022, 16: 0.813, 17: 0.165 | 14: 0.142, 15: 0.836, 16: 0.022 | same |
-| **H_min model / MCV** | 0.9995 / 0.9953 | **0.9998** / 0.9959 | 0.9996 / 0.9936 | same; limit 0.9 at ss: PASS |
-| vN bias; SP800-22 (1x10^6, after vN) | 0.00006; PASS, PASS | 0.00218; PASS, PASS | 0.00026; PASS, PASS | same; limit 0.01: PASS |
+| generator with the loop, 10^6 bits: mean count; timeouts | 61.2; 0.001 % | 65.2; 0.011 % | 67.0; 0.000 % | `make bits`, reports/bits.md (figures from reports/rival_c_trim_jitter.csv) |
+| codes after settling (share) | 14: 0.762, 15: 0.238 | 15: 0.034, 16: 0.833, 17: 0.133 | 14: 0.206, 15: 0.781, 16: 0.013 | same |
+| **H_min model / MCV** | 0.9994 / 0.9947 | **0.9998** / 0.9960 | 0.9994 / 0.9944 | same; limit 0.9 at ss: PASS |
+| vN bias; SP800-22 (1x10^6; 10x10^5; after vN) | 0.00018; PASS; PASS; PASS | 0.00216; PASS; **FAIL (8/10)**; PASS | 0.00033; PASS; PASS; PASS | same (commit 9a31dc1, the reduced loop); limit 0.01: PASS |
 | bit rate | 1.143 Mbit/s | 1.143 | 1.143 | 1 LSB per T_RUN = 875 ns |
 | 27 corners, whole core at each settled code | all start and collapse in the run; count 54 .. 104; current 9.68 .. 23.69 uA (ff 1.20 V 125 C); bit rate 1.143 Mbit/s; EN -> collapse 59 .. 199 ns; lap frequency rises +79 .. +192 %/V: lowest working supply 1.08 V | | | `make rival_c-trim-sweep`, reports/rival_c_trim_sweep.csv (noiseless, 10 ps) |
 | second measurement at tt, ss, ff | count -1.8 .. -3.0 %, lap frequency -0.03 .. -0.19 %, EN -> collapse -2.5 .. -3.5 % against the ring-only race at the same code | | | reports/crosscheck.md ('trim sweep' pairs; ring-only races of `make rival_c-trim-settled`) |
@@ -58,11 +58,11 @@ The generator (`shiver/cores/c/`, used by `make bits`): race after race the sepa
 the loop's current code from the corner's plant (reports/rival_c_trim.csv), white jitter
 kappa_sep per lap, the 1/f wander of the drift between races; the counter sampled at the end
 of EN high (a count >= 256 sets OVF and delivers its LSBs as they are; a race that has not
-collapsed delivers a fixed value); the loop model steps the code from each race's count, OVF
-and DIR; the first 1024 races from reset are not delivered. One LSB is kept.
+collapsed delivers a fixed value); the loop model (tune.Loop, the reduced loop: a step on the second of two successive
+out-of-window races) steps the code from each race's count, OVF and DIR; the first 1024 races from reset are not delivered. One LSB is kept.
 
-Planted fault (`make rival_c-trim-fault`, reports/rival_c_trim_fault.md, commit
-60dcecf3a2f1): ring stage 7 4x wide (the stage of the 14 that moves the drift most,
+Planted fault (`make rival_c-trim-fault`, reports/rival_c_trim_fault.md, re-run on the
+reduced loop): ring stage 7 4x wide (the stage of the 14 that moves the drift most,
 +91.7 ps/lap at tt). With the code frozen at the healthy settled code the count leaves the
 window at 27 of 27 corners (5 .. 11 counts); at 17 of 27 the drift is still positive at code 0,
 so no code reaches the window. Closed (model and gate level agree): FLAG at code 0 at tt,

@@ -43,7 +43,10 @@ FLAG VDD VSS); the Python model of the same loop is `shiver.cores.c.tune.Loop`.
   count 192), and 8x the share of races at an out-of-window code (0.0049 against 0.0006 over
   races 100..2000 from reset). The old loop's 2 fraction bits are not needed (with K = 1,
   0 of 107 not settled).
-- Size: SIZE_LINE
+- Size: 38 cells, 617 um^2 from the kit Liberty areas, all 1x drive: sg13g2_dfrbpq_1 x6, inv_1 x5,
+  xnor2_1 x5, nor3_1 x4, nor2_1 x3, o21ai_1 x3, xor2_1 x3, nand2_1 x2, nor4_1 x2, and3_1,
+  mux2_1, nand2b_1, nand3_1, nor2b_1 x1 each (reports/rival_c_tune.md). The loop of issue 18
+  (7-bit vote counter, LOCK and FLAG flops) was 70 cells, 1045 um^2.
   The formulations tried (yosys + abc, kit typ Liberty areas): the step written as `+1`/`-1`
   with saturation compares (771 um^2 with abc's default script), as one `+/-1` adder
   (740), with the MSB offset by hand (740), and as the carry chain above (673 with the
@@ -56,24 +59,25 @@ FLAG VDD VSS); the Python model of the same loop is `shiver.cores.c.tune.Loop`.
 
 | figure | value | run |
 |---|---|---|
-| loop closed around the trimmed core's plant, 27 corners (nominal die) | settled codes 13..23, their counts 52..108; settling from reset at most 26 races, from the bottom code at most 87 | `make rival_c-tune`, reports/rival_c_tune.md (plant reports/rival_c_trim.csv; each race a fresh Gaussian count of sd 0.2 x its mean, fixed seeds) |
-| 40 dice at tt and at ss | settled codes 7..28, counts 51..156; from reset at most 370 races, from the bottom at most 106 | same |
-| not settled in the window, FLAG raised, or gate level != model | 0 of 107 runs; no timeout | same |
-| temperature ramp -40 -> 125 C, 4000 races | tt 1.20 V code 16 -> 21, ss 1.08 V 14 -> 19, ss 1.20 V 13 -> 16; 0.968-0.986 of races in the loop window, every race at a code whose mean is in the spec window, no timeout, no FLAG | same |
-| gate level (iverilog, kit cell models) = Python model | race for race in every run above and at the window edges (39/40, 159/160, 255/256), on alternating outliers, at both saturations and frozen | same; tests/test_rival_c_tune.py |
-| closed at transistor level, tt, noiseless, from the worst initial code (0; the model: 54 races) | 58 races as a chain of one-race transients, each preset by `.ic` on the flops to the previous race's end state; every end state = the model's bit for bit; every count in 40..160 from race 55, settled at code 14, count 48, LOCK 1, a fixed point; presets of every flop to 1 and to 0 held | `make rival_c-tune-tl`, reports/rival_c_tune_tl.md (commit 55b069a9a08b; max step 10 ps) |
-| with the planted 4x-wide stage in the core | FLAG at code 0 at tt, ff 1.32 V -40 C and ff 1.08 V -40 C (the trim cannot reach the window); settled at code 2 (count 79) at ss; model = gate level | `make rival_c-trim-fault`, reports/rival_c_trim_fault.md (commit 60dcecf3a2f1) |
-| area | 1045 um^2 (cells only, not laid out) | reports/rival_c_tune.md |
+| loop closed around the trimmed core's plant, 27 corners (nominal die) | settled codes 12..23, their counts 52..138; settling from the bottom code at most 25 races; from reset at most 294 races (tt 1.08 V -40 C: the loop holds code 16, count 52, and a fast outlier pair steps it to code 15, count 174, and back: 9 of 400 races there; every other corner 0) | `make rival_c-tune`, reports/rival_c_tune.md (commit 9a31dc1; plant reports/rival_c_trim.csv; each race a fresh Gaussian count of sd 0.2 x its mean, fixed seeds) |
+| 40 dice at tt and at ss | settled codes 7..28, counts 53..156; from the bottom at most 27 races, from reset at most 369 (excursions as above: at most 8 of 400 races, 6 of 80 dice have any) | same |
+| not settled in the window, FLAG raised or gate level != model | 0 of 107 plants; no timeout | same |
+| without the vote flop (K = 0, model) | 1 of 107 not settled (tt die 20261241 ends at code 15, count 192); share of races 100..2000 at an out-of-window code 0.0049 (worst 0.072) against 0.0006 (worst 0.045) with K = 1 | same, section "The vote flop" |
+| temperature ramp -40 -> 125 C, 4000 races | tt 1.20 V code 15 -> 21 (8 steps), ss 1.08 V 13 -> 17 (6), ss 1.20 V 13 -> 16 (5); 0.972-0.983 of races in the loop window, every race at a code whose mean is in the spec window, no timeout, no FLAG | same |
+| gate level (iverilog, kit cell models) = Python model | race for race (code, count, LOCK, FLAG) in every run above, at the window edges (39/40, 159/160, 255/256), on random edge counts, alternating outliers, both saturations (FLAG exactly at the end code) and frozen | same; tests/test_rival_c_tune.py |
+| closed at transistor level, tt, noiseless, from the worst initial code (0; the model: 15 races) | 19 races as a chain of one-race transients, each preset by `.ic` on the 6 flops to the previous race's end state; every end state, LOCK and FLAG = the model's; every count in 40..160 from race 16, settled at code 14, count 47, LOCK 1, a fixed point; presets of every flop to 1 and to 0 held; runs cached by both netlists' sha1 | `make rival_c-tune-tl`, reports/rival_c_tune_tl.md (commit a5c840c's tree before commit; max step 10 ps) |
+| with the planted 4x-wide stage in the core | FLAG at code 0 at tt, ff 1.32 V -40 C and ff 1.08 V -40 C (the trim cannot reach the window); settled at code 2 (count 79) at ss; model = gate level | `make rival_c-trim-fault`, reports/rival_c_trim_fault.md (run from a5c840c with the notes edited: "+dirty") |
+| area | 617 um^2 (cells only, not laid out); core + trim + loop lower bound 1978 um^2 | reports/rival_c_tune.md; tests/test_rival_c_tune.py |
 
 The loop's effect on C's bits (codes after settling, timeouts, H_min, vN bias) is in
 blocks/rival_c_trim/notes.md.
 
 ## Open (spec/unmet.toml)
 
-- **area, estimate core + trim + loop pre** (issue 28): 2406 um^2 against 1500; the loop as
-  synthesized is about as large as the core (1358 um^2). Fix named there: a minimal loop (a
-  5-bit register stepped once per out-of-window race, window decode from the counter's
-  bits) and a compact floorplan of core + trim + loop, laid out whole.
+- **area, estimate core + trim + loop pre** (issue 28): 1978 um^2 (lower bound: core boundary
+  1358 + loop 617 + headers' gates 3) against 1500. The loop is reduced; about 450 um^2 was
+  the aim and is not reached (the floor of a binary up/down code, above). Left: a compact
+  floorplan of core + trim + loop, laid out whole, and the core's own area.
 
 Not run: the loop's layout; the loop at transistor level at other corners than tt, with
 noise, or on the extracted block (issue 30); a continuous multi-race transient (the chain's
