@@ -72,7 +72,7 @@ def test_committed_report_quotes_the_chain(committed):
     assert f"Start: code {worst}, state {B.initial(worst)}" in md
     assert f"settled code {last['code']}, count {last['count']}" in md
     assert "Gates (check_chain): all hold" in md
-    rows = [ln for ln in md.split("## Preset checks", 1)[1].splitlines() if ln.startswith("| ") and "/" in ln]
+    rows = [ln for ln in md.split("## Preset checks", 1)[1].splitlines() if ln.startswith("| ") and ln[2].isdigit()]
     assert [ln.split(" | ")[0][2:] for ln in rows] == [str(p) for p in T.PRESET_CHECKS]
     for ln in rows:      # preset read back at EN's rise, end = the model's from the preset
         c = [x.strip() for x in ln.strip("|").split("|")]
