@@ -5,3 +5,17 @@
 .PHONY: rival_c_block-sch
 rival_c_block-sch: setup
 	$(PY) -m shiver.cores.c.block
+# Layout of the whole block (blocks/rival_c_block/layout.py; GDS under build/rival_c_block_layout/):
+#   rival_c_block-layout  draw the block, print its area by part
+#   rival_c_block-drc     kit DRC, every rule group but density, antenna on
+#   rival_c_block-lvs     kit LVS (deep) vs the xschem LVS netlist of rival_c_block.sch + kit CDL
+#   rival_c_block-pex     klayout-pex 2.5D of the block (canonical card order)
+.PHONY: rival_c_block-layout rival_c_block-drc rival_c_block-lvs rival_c_block-pex
+rival_c_block-layout: setup
+	$(PY) blocks/rival_c_block/layout.py
+rival_c_block-drc: setup
+	$(PY) blocks/rival_c_block/layout.py drc
+rival_c_block-lvs: setup
+	$(PY) blocks/rival_c_block/layout.py lvs
+rival_c_block-pex: setup kpex
+	$(PY) blocks/rival_c_block/layout.py pex

@@ -7,6 +7,7 @@ LAYERS = {
     "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "prBoundary": (189, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
 }
 
 # Values in nm (DBU = 1 nm).
