@@ -300,7 +300,7 @@ def route_all(fp, order=None):
     order = order or sorted(sig, key=lambda n: (n in ports, len(nets[n])))
     ys = list(range(0, fp["n"] * H + 1, PY))
     m2 = kdb.Region(fp["top"].begin_shapes_rec(fp["ly"].layer(*T.LAYERS["Metal2"])))
-    for _ in range(2):
+    for _ in range(1):
         rt = route.Router(range(fp["XL"], fp["XR"] + 1, PX), ys)
         rt.block_shapes(0, m2)
         for k in fp["keep"]:
@@ -324,7 +324,7 @@ def route_all(fp, order=None):
             print(f"route: {e}")
             if cur in order:
                 order = [cur] + [n for n in order if n != cur]
-    raise route.RouteError("routing failed after 2 tries")
+    raise route.RouteError("routing failed")
 
 
 # ------------------------------------------------------------------ build
@@ -332,9 +332,10 @@ WIDTHS = range(40 * PX, 200 * PX, 2 * PX)
 RIPS = 80                         # rip-ups a floorplan may take before the next is tried
 
 
-def build(out=OUT) -> dict:
+def build(out=OUT, plan=None) -> dict:
     """Draw the block into out/rival_c_block.gds: the smallest floorplan (width, rows
-    under the ring) that routes.  Returns paths, the area (um^2) and the parts' areas."""
+    under the ring) that routes, or the given plan (W nm, nb).  Returns paths, the plan,
+    the area (um^2) and the parts' areas."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     dv = Devs(block.flat())
@@ -344,7 +345,7 @@ def build(out=OUT) -> dict:
             fp = floorplan(dv, W, nb)
             if fp:
                 cands.append((W * fp["n"], W, nb))
-    for _, W, nb in sorted(cands)[:12]:
+    for _, W, nb in [(0, *plan)] if plan else sorted(cands)[:12]:
         fp = floorplan(dv, W, nb)
         print(f"floorplan {W / 1000:.2f} um x {fp['n']} rows ({nb} under the ring)", flush=True)
         try:
@@ -374,7 +375,7 @@ def build(out=OUT) -> dict:
              "loop": sum(v for k, v in cells.items() if sub[k] == "rc_loop"),
              "launch": sum(v for k, v in cells.items() if sub[k] == "rc_ring")}
     parts["routing, fill"] = area - sum(parts.values())
-    return dict(gds=gds, topcell=NAME, area_um2=area, dir=out, width=bb.width() / 1000,
+    return dict(gds=gds, topcell=NAME, plan=(W, nb), area_um2=area, dir=out, width=bb.width() / 1000,
                 height=bb.height() / 1000, tracks=len(rt.used), rows=fp["n"], parts=parts,
                 pins=sorted(pinned) + ["VDD", "VSS"])
 
@@ -398,11 +399,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("steps", nargs="*", help="drc, lvs, pex")
     ap.add_argument("--out", default=None)
+    ap.add_argument("--plan", default=None, help="W_nm,nb: draw this floorplan only")
     a = ap.parse_args(argv)
     out = Path(a.out).resolve() if a.out else OUT / "block"
-    b = build(out)
+    b = build(out, tuple(map(int, a.plan.split(","))) if a.plan else None)
     print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
-          f"{b['rows']} rows; " + ", ".join(f"{k} {v:.1f}" for k, v in b["parts"].items()))
+          f"{b['rows']} rows (plan {b['plan'][0]},{b['plan'][1]}); " + ", ".join(f"{k} {v:.1f}" for k, v in b["parts"].items()))
     bad = 0
     if "drc" in a.steps:
         errs = signoff.drc(b["gds"], NAME, out / "drc", mp=2)

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from . import tech as T
 from .mos import Draw
-from .stdrow import H, NW_OVER, NW_X, PSD_X, RAIL_HW, pins
+from .stdrow import H, NW_OVER, NW_X, PSD_X, PSD_Y0, PSD_Y1, RAIL_HW, pins
 
 PITCH = 480
 
@@ -68,6 +68,8 @@ def fill(d: Draw, a, b, ybase, mirror):
         d.box("Metal1", a, y - RAIL_HW, b, y + RAIL_HW)
         tie_contacts(d, a, b, y)
     d.box("pSD", a - PSD_X, yv - 180, b + PSD_X, yv + 180)
+    d.box("pSD", a - PSD_X, ybase + (H - PSD_Y1 if mirror else PSD_Y0),
+          b + PSD_X, ybase + (H - PSD_Y0 if mirror else PSD_Y1))     # as the cells' (pSD.b)
     nw0 = 1750
     if mirror:
         d.box("NWell", a - NW_X, ybase - NW_OVER, b + NW_X, ybase + H - nw0)

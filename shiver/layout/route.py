@@ -133,7 +133,7 @@ class Router:
                         cands.append((0, (i, j), (x, y)))
                         break
         if not cands:     # off-grid: Via1 at the box centre, an L of Metal2 to a node
-            vx, vy = box.center().x, box.center().y
+            vx, vy = box.center().x // 5 * 5, box.center().y // 5 * 5
             if min(box.width(), box.height()) >= 210 and max(box.width(), box.height()) >= 290:
                 for i, x in enumerate(self.xs):
                     for j, y in enumerate(self.ys):

@@ -64,8 +64,10 @@ def headers(r: StdRow, devs, vss_gated, x=None) -> Headers:
     ext = T.CNT // 2 + T.ACT_ENC_CNT
     vh_even = F % 2 == 0              # rightmost column (index F) is vh
     h = Headers()
+    inner = pitch // 2 - l0 // 2 - T.POLY_ACT        # a wider finger's Activ stops Gat.d short of the next gate
     for c, (k, wf, l) in enumerate(fl):
-        xa, xb = cols[c] - ext, cols[c + 1] + ext
+        xa = cols[c] - (ext if c == 0 or fl[c - 1][1] >= wf else inner)
+        xb = cols[c + 1] + (ext if c == F - 1 or fl[c + 1][1] >= wf else inner)
         d.box("Activ", xa, y0, xb, y0 + wf)
         g = (cols[c] + cols[c + 1]) // 2
         d.box("GatPoly", g - l / 2, Y_PAD, g + l / 2, y0 + wf + T.POLY_ENDCAP)
@@ -80,7 +82,7 @@ def headers(r: StdRow, devs, vss_gated, x=None) -> Headers:
         w = min(ws)
         n = max(1, (w - 2 * T.ACT_ENC_CNT + T.CNT_SP) // (T.CNT + T.CNT_SP))
         stack = n * T.CNT + (n - 1) * T.CNT_SP
-        ym = y0 + w / 2
+        ym = snap(y0 + w / 2)
         for i in range(n):
             d.cbox("Cont", x, ym - stack / 2 + T.CNT / 2 + i * (T.CNT + T.CNT_SP), T.CNT, T.CNT)
         s0, s1 = snap(ym - stack / 2 - T.M1_ENDCAP), snap(ym + stack / 2 + T.M1_ENDCAP)
