@@ -34,7 +34,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+if (ROOT / "shiver").is_dir():     # a patched copy elsewhere runs with PYTHONPATH at the checkout
+    sys.path.insert(0, str(ROOT))
 
 from shiver import paths  # noqa: E402
 from shiver.cores.c import block  # noqa: E402
@@ -43,11 +44,10 @@ from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
 from shiver.layout.stdrow import H, NW_OVER, RAIL_HW, StdRow, pins, place, stdcell  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
 NAME = "rival_c_block"
+HERE = paths.BLOCKS / NAME
 OUT = paths.BUILD / "rival_c_block_layout"
-PX, PY = 480, 420                 # router pitch: kit cell width unit, row height / 9
-TIE = 480                         # tie contacts at 240 + k * 480 (as the kit cells')
+PX, PY = 480, 420     # router pitch: kit cell width unit (tie contacts at 240 + k PX), row height / 9
 
 
 # ------------------------------------------------------------------ devices
@@ -55,7 +55,6 @@ class Devs:
     """flat()'s leaf instances, looked up by net."""
 
     def __init__(self, flat):
-        self.all = flat
         self.mos = [d for d in flat if d["kind"] in "np"]
         self.cells = [d for d in flat if d["kind"] not in "np"]
 
@@ -78,17 +77,11 @@ class Devs:
         return sorted(((d, d["nets"]["G"] == "VSS") for d in hs), key=lambda t: -t[1])
 
     def cell_on(self, pin, net):
-        got = [c for c in self.cells if c["nets"].get(pin) == net]
-        if len(got) != 1:
-            raise LookupError(f"cell with {pin} = {net}: {len(got)}")
-        return got[0]
+        got, = [c for c in self.cells if c["nets"].get(pin) == net]
+        return got
 
 
 # ------------------------------------------------------------------ ring rows
-def _wl(d):
-    return d["w"], d["l"]
-
-
 def ring_row(ly, dv: Devs, name, ks, first, tap_node, pads=None, fold_x=None):
     """One ring row cell: stage ks[0] (NAND or NOR, `first`) then inverters ks[1:], the
     tap (own inverter + in-line inv_1) right after the stage driving `tap_node`; pads
@@ -117,7 +110,7 @@ def ring_row(ly, dv: Devs, name, ks, first, tap_node, pads=None, fold_x=None):
         hs = dv.headers(k)
         (n, p) = dv.stage(k)
         if hs:
-            h = trimrow.headers(r, [_wl(x) for x, _ in hs], {i for i, (_, v) in enumerate(hs) if v})
+            h = trimrow.headers(r, [(x["w"], x["l"]) for x, _ in hs], {i for i, (_, v) in enumerate(hs) if v})
             s = trimrow.stage(r, n["w"], p["w"])
             trimrow.link_source(r, h, s)
             for i, (x, v) in enumerate(hs):
@@ -137,7 +130,7 @@ def ring_row(ly, dv: Devs, name, ks, first, tap_node, pads=None, fold_x=None):
             via1(d, xp, r.yg)
             d.box("Metal1", xp - 150, r.yg - 150, t.gates[0] + 150, r.yg + 150)
             xc = snap(t.out[0] + 105 + 210 + 5, 10)
-            xc += gx(xc) % TIE if fold_x is not None else -xc % TIE
+            xc += gx(xc) % PX if fold_x is not None else -xc % PX
             segs.append((x_seg, xc))
             place(d.cell, inv, xc, 0)
             cell = dv.cell_on("A", tn["nets"]["D"])
@@ -189,7 +182,7 @@ def ring(ly, dv: Devs):
         if diff == 0:
             break
         if diff < 0:
-            p0[ks0[-3]] = p0.get(ks0[-3], 0) + -(-(-diff) // TIE) * TIE
+            p0[ks0[-3]] = p0.get(ks0[-3], 0) + -(-(-diff) // PX) * PX
         else:
             p1[ks1[-1]] = p1.get(ks1[-1], 0) + diff
     else:
@@ -273,8 +266,8 @@ def floorplan(dv: Devs, W, nb):
         for y in (Y0, Y0 + H, Y0 + 2 * H):
             cellrows.tie_contacts(d, a, b, y)
     # folds: n7 up into the NOR's B, n15 down onto the NAND's A pick-up
-    d.box("Metal2", i0["out_x"] - 100, Y0 + _ydp(i0, 7) - 145, i0["out_x"] + 100, Y0 + 2 * H - i1["yg"] + 145)
-    d.box("Metal2", i0["in_x"] - 100, Y0 + i0["yg"] - 145, i0["in_x"] + 100, Y0 + 2 * H - _ydp(i1, 15) + 145)
+    d.box("Metal2", i0["out_x"] - 100, Y0 + i0["ydp"][7] - 145, i0["out_x"] + 100, Y0 + 2 * H - i1["yg"] + 145)
+    d.box("Metal2", i0["in_x"] - 100, Y0 + i0["yg"] - 145, i0["in_x"] + 100, Y0 + 2 * H - i1["ydp"][15] + 145)
     esc = [(net, x, Y0) for net, x in i0["escapes"]] + [(net, X1 - x, Y0 + 2 * H) for net, x in i1["escapes"]]
     keep = [kdb.Box(own[0][0] - 300, Y0 + 1, own[0][1] + 300, Y0 + H),        # R0 and the shared rail
             kdb.Box(own[1][0] - 300, Y0 + H, own[1][1] + 300, Y0 + 2 * H - 1)]  # R1
@@ -282,14 +275,9 @@ def floorplan(dv: Devs, W, nb):
                 keep=keep, own=own, cw=cw, kit=kit)
 
 
-def _ydp(info, k):
-    """y (row frame) of stage k's PMOS drain via."""
-    return info["ydp"][k]
-
-
 def route_all(fp, order=None):
-    """Route every net of the floorplan over the cells; returns the Router.  A net that
-    fails goes first on the next try (up to 8 tries)."""
+    """Route every net of the floorplan over the cells (rip-up and reroute, at most RIPS
+    rip-ups); returns the Router."""
     nets = {}
     for net, b in fp["term"]:
         nets.setdefault(net, []).append(b)
@@ -300,31 +288,19 @@ def route_all(fp, order=None):
     order = order or sorted(sig, key=lambda n: (n in ports, len(nets[n])))
     ys = list(range(0, fp["n"] * H + 1, PY))
     m2 = kdb.Region(fp["top"].begin_shapes_rec(fp["ly"].layer(*T.LAYERS["Metal2"])))
-    for _ in range(1):
-        rt = route.Router(range(fp["XL"], fp["XR"] + 1, PX), ys)
-        rt.block_shapes(0, m2)
-        for k in fp["keep"]:
-            rt.block_box(k)
-        shapes, taken, cur = [], [], None
-        try:
-            for net, x, y in fp["esc"]:
-                shapes.append(escape(rt, net, x, y, taken))
-            for net, b in sorted(((n, b) for n in order for b in nets[n]), key=lambda t: (rt.ncands(t[1]) == 0, rt.ncands(t[1]))):
-                cur = net
-                rt.pin(net, b, b.center().y // H * H + H // 2)
-            for y in range(0, fp["n"] * H + 1, H):
-                net = "VSS" if (y - fp["Y0"]) // H % 2 == 0 else "VDD"
-                rt.pin(net, kdb.Box(fp["XR"] - 3000, y - RAIL_HW, fp["XR"], y + RAIL_HW))
-            cur = None
-            rips = rt.route_all(order + ["VSS", "VDD"], ports, limit=RIPS)
-            print(f"routed, {rips} rip-ups")
-            rt.esc_shapes = shapes
-            return rt
-        except route.RouteError as e:
-            print(f"route: {e}")
-            if cur in order:
-                order = [cur] + [n for n in order if n != cur]
-    raise route.RouteError("routing failed")
+    rt = route.Router(range(fp["XL"], fp["XR"] + 1, PX), ys)
+    rt.block_shapes(0, m2)
+    for k in fp["keep"]:
+        rt.block_box(k)
+    taken = []
+    rt.esc_shapes = [escape(rt, net, x, y, taken) for net, x, y in fp["esc"]]
+    for net, b in sorted(((n, b) for n in order for b in nets[n]), key=lambda t: (rt.ncands(t[1]) == 0, rt.ncands(t[1]))):
+        rt.pin(net, b, b.center().y // H * H + H // 2)
+    for y in range(0, fp["n"] * H + 1, H):        # one Via1 on each rail, near the right edge
+        rt.pin("VSS" if (y - fp["Y0"]) // H % 2 == 0 else "VDD", kdb.Box(fp["XR"] - 3000, y - RAIL_HW, fp["XR"], y + RAIL_HW))
+    rips = rt.route_all(order + ["VSS", "VDD"], ports, limit=RIPS)
+    print(f"routed, {rips} rip-ups")
+    return rt
 
 
 # ------------------------------------------------------------------ build
@@ -358,8 +334,7 @@ def build(out=OUT, plan=None) -> dict:
     d, top = fp["d"], fp["top"]
     for via, _ in rt.esc_shapes:
         d.box("Via2", via.left, via.bottom, via.right, via.top)
-    bb = kdb.Box(fp["XL"] - 240, -NW_OVER, fp["XR"] + 240, fp["n"] * H + NW_OVER)
-    bb = bb + top.bbox()
+    bb = kdb.Box(fp["XL"] - 240, -NW_OVER, fp["XR"] + 240, fp["n"] * H + NW_OVER) + top.bbox()
     pinned = rt.draw(d, bb)
     for net, y in (("VSS", fp["Y0"]), ("VDD", fp["Y0"] + H)):
         d.pin("Metal1", net, fp["XL"], y - RAIL_HW, fp["XL"] + 300, y + RAIL_HW)

@@ -33,17 +33,8 @@ W, SP, VIA, EXT = 200, 210, 190, 155
 VIA_COST, STEP = 12, {0: 1.0, 1: 1.0, 2: 1.3}
 BLOCK = "#"
 
-
 class RouteError(RuntimeError):
-    pass
-
-
-def grid_axis(lo, hi, pitch, forced=()):
-    """Track coordinates from lo to hi on `pitch`, plus `forced` ones (regular tracks
-    closer than min width + min space to a forced one dropped)."""
-    reg = list(range(lo, hi + 1, pitch))
-    keep = [v for v in reg if all(abs(v - f) >= W + SP for f in forced)]
-    return sorted(set(keep) | set(forced))
+    """A net that cannot be routed; .holders: the nets in its way (rip-up)."""
 
 
 class Router:
@@ -184,6 +175,16 @@ class Router:
                 return False
         return True
 
+    def _fail(self, net, src, targets, tbox, why):
+        """Raise a RouteError naming the nets (.holders) whose wire the cheapest crossing
+        path meets; the nodes of that path cost more from now on (negotiation)."""
+        soft = self._search(net, src, targets, tbox, soft=True)
+        err = RouteError(f"{net}: {why}")
+        err.holders = self._holders(soft, net) if soft else set()
+        for n in soft or ():
+            self.hist[n] = self.hist.get(n, 0) + 1
+        raise err
+
     def _holders(self, path, net):
         out = set()
         for l, i, j in path:
@@ -268,14 +269,8 @@ class Router:
             bb = self._bbox(tree)
             groups.sort(key=lambda g: min(self._dist(n, bb) for n in g))
             g = groups.pop(0)
-            path = self._search(net, set(g), tree, bb)
-            if path is None:
-                soft = self._search(net, set(g), tree, bb, soft=True)
-                err = RouteError(f"{net}: terminal at {self._xy(g[0])} unreachable")
-                err.holders = self._holders(soft, net) if soft else set()
-                for n in soft or ():
-                    self.hist[n] = self.hist.get(n, 0) + 1
-                raise err
+            path = self._search(net, set(g), tree, bb) or self._fail(
+                net, set(g), tree, bb, f"terminal at {self._xy(g[0])} unreachable")
             self._commit(net, path)
             tree |= set(path) | set(g)
         if port:
@@ -283,24 +278,12 @@ class Router:
             edge = {(l, i, j) for l in range(self.nl) for i in range(nx) for j in range(ny)
                     if (VERT[l] and j in (0, ny - 1)) or (not VERT[l] and i in (0, nx - 1))}
             edge = {n for n in edge if self._free(n, net)}
-            bb = (min(self.xs), min(self.ys), max(self.xs), max(self.ys))
-            best = None
-            for n in sorted(tree):
-                d = self._edge_dist(n)
-                if best is None or d < best[0]:
-                    best = (d, n)
-            path = self._search(net, tree, edge, self._edge_box(best[1]))
-            if path is None:
-                soft = self._search(net, tree, edge, self._edge_box(best[1]), soft=True)
-                err = RouteError(f"{net}: no way to the block edge")
-                err.holders = self._holders(soft, net) if soft else set()
-                for n in soft or ():
-                    self.hist[n] = self.hist.get(n, 0) + 1
-                raise err
+            near = min(sorted(tree), key=self._edge_dist)
+            path = self._search(net, tree, edge, self._edge_box(near)) or self._fail(
+                net, tree, edge, self._edge_box(near), "no way to the block edge")
             self._commit(net, path)
             l, i, j = path[-1]
             self.ports[net] = (l, i, j)
-            del bb
 
     def _edge_dist(self, n):
         _, i, j = n
@@ -314,12 +297,11 @@ class Router:
                     (j, (x, Y0, x, Y0)), (len(self.ys) - 1 - j, (x, Y1, x, Y1))))
         return side[1]
 
-    def _xy(self, n):
+    def _xy(self, n):           # (x, y, metal) of a node
         return (self.xs[n[1]], self.ys[n[2]], METALS[n[0]])
 
     def _bbox(self, nodes):
-        xs = [self.xs[n[1]] for n in nodes]
-        ys = [self.ys[n[2]] for n in nodes]
+        xs, ys = [self.xs[n[1]] for n in nodes], [self.ys[n[2]] for n in nodes]
         return (min(xs), min(ys), max(xs), max(ys))
 
     def _dist(self, n, bb):
@@ -405,14 +387,12 @@ class Router:
             if net in self.ports:
                 l, i, j = self.ports[net]
                 x, y, m = self.xs[i], self.ys[j], METALS[l]
-                if VERT[l]:
+                if VERT[l]:      # on to the edge; the pin: its last 200 nm
                     y2 = bbox.bottom if j == 0 else bbox.top
-                    b = kdb.Box(x - W // 2, min(y, y2), x + W // 2, max(y, y2))
-                    p = kdb.Box(x - W // 2, y2 - 200 if y2 > y else y2, x + W // 2, y2 if y2 > y else y2 + 200)
+                    b, p = kdb.Box(x - W // 2, y, x + W // 2, y2), kdb.Box(x - W // 2, y2, x + W // 2, y2 - (y2 - y) // abs(y2 - y) * 200)
                 else:
                     x2 = bbox.left if i == 0 else bbox.right
-                    b = kdb.Box(min(x, x2), y - W // 2, max(x, x2), y + W // 2)
-                    p = kdb.Box(x2 - 200 if x2 > x else x2, y - W // 2, x2 if x2 > x else x2 + 200, y + W // 2)
+                    b, p = kdb.Box(x, y - W // 2, x2, y + W // 2), kdb.Box(x2, y - W // 2, x2 - (x2 - x) // abs(x2 - x) * 200, y + W // 2)
                 box(m, b)
                 box(m + ".pin", p)
                 d.cell.shapes(lay(m + ".text")).insert(kdb.Text(net, kdb.Trans(p.center().x, p.center().y)))
