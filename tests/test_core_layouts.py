@@ -100,8 +100,10 @@ def test_lvs_match_and_area(x):
     for f in ("short", "missize", "open"):     # each LVS fault's gate reads "not caught" here
         assert not _lvs_gate(x, f, r)[0], f
     area = b["area_um2"] * 1e-12
-    figures.hold(x.upper(), "area", "layout", area,
-                 f"tests/test_core_layouts.py (blocks/rival_{x}/layout.py, boundary)")
+    print(f"{x.upper()}: {b['area_um2']:.1f} um^2")
+    if x != "c":       # C's area row is its whole block's (tests/test_rival_c_block_layout.py)
+        figures.hold(x.upper(), "area", "layout", area,
+                     f"tests/test_core_layouts.py (blocks/rival_{x}/layout.py, boundary)")
 
 
 SRC = "tests/test_core_layouts.py (blocks/rival_{x}/layout.py, shiver.layout.faults)"

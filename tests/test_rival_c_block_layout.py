@@ -102,10 +102,15 @@ def test_lvs_match_pins_and_sizes(built, lvs_ok):
 
 
 def test_area_within_spec(built):
+    """C's area row: the whole block's boundary (core, trim and loop: all on die C needs),
+    held against the spec and the list of figures not yet met."""
+    from shiver import figures
     lim = spec.load()["area"]["limit"] * 1e12
     parts = ", ".join(f"{k} {v:.1f}" for k, v in built["parts"].items())
     print(f"area {built['width']:.2f} x {built['height']:.2f} um = {built['area_um2']:.1f} um^2 "
           f"(limit {lim:.0f}); {parts}")
+    figures.hold("C", "area", "layout", built["area_um2"] * 1e-12,
+                 f"tests/test_rival_c_block_layout.py (blocks/rival_c_block/layout.py, boundary; {parts})")
     assert built["area_um2"] <= lim
 
 

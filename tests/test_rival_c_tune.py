@@ -145,38 +145,3 @@ def test_committed_report_regenerates(tmp_path):
     for i, c in enumerate(spice.SHORT_CORNERS):
         r = tune.close(plants[(spice.corner_name(c), "nominal")], 200, seed=77 + i, run_dir=tmp_path / f"g{i}")
         assert r["gate_agrees"] and r["settle_races"] >= 0, (c, r)
-
-
-def block_area_estimate(lef_text: str, loop_area_um2: float, trim_gate_um2: float) -> float:
-    """C's block with its trim and loop, m^2: the laid-out untrimmed core's boundary (LEF
-    SIZE) + the loop's cells (Liberty areas) + the trim headers' drawn gates (W x L): a lower
-    bound (no routing, no spacing of the new devices)."""
-    import re
-    w, h = map(float, re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef_text, re.M).groups())
-    return (w * h + loop_area_um2 + trim_gate_um2) * 1e-12
-
-
-def test_block_area_with_trim_and_loop(tmp_path):
-    """The area row applies to everything on die that C needs to meet its rows: the core,
-    its trim and the loop.  Until that block is laid out (issue 28) its area is this lower
-    bound, held against the row."""
-    from shiver import figures, unmet
-    from shiver.cores.c import design
-    syn = tune.synth(out=tmp_path)
-    gates = sum(p["w"] * p["l"] * 1e-6 for k, nm, _, p in design.instances(design.TRIMMED) if p.get("role") == "header")
-    lef = (paths.BLOCKS / "rival_c" / "rival_c.lef").read_text()
-    a = block_area_estimate(lef, syn["area_um2"], gates)
-    unmet.hold(figures.record("C", "area", "estimate core + trim + loop", a,
-                              f"tests/test_rival_c_tune.py: blocks/rival_c/rival_c.lef SIZE + the loop's "
-                              f"{syn['n_cells']} cells ({syn['area_um2']:.0f} um^2, kit Liberty) + trim header "
-                              f"gates ({gates:.1f} um^2): a lower bound, not laid out",
-                              measured=f"{a * 1e12:.0f} um^2 (lower bound, not laid out)"))
-
-
-def test_block_area_estimate_parts():
-    """Each part counts once, in um^2 -> m^2; a LEF without SIZE fails."""
-    lef = "MACRO x\n  SIZE 10.000 BY 20.000 ;\nEND x\n"
-    assert block_area_estimate(lef, 100.0, 5.0) == pytest.approx(305e-12)
-    assert block_area_estimate(lef, 0.0, 0.0) == pytest.approx(200e-12)
-    with pytest.raises(AttributeError):
-        block_area_estimate("MACRO x\nEND x\n", 100.0, 5.0)

@@ -1,18 +1,16 @@
-"""Over-the-cell grid maze router on Metal2 (vertical), Metal3 (horizontal) and Metal4
-(vertical), for blocks of kit standard cells (which draw on Metal1 only) and own rows.
+"""Over-the-cell grid maze router on Metal2 (vertical), Metal3 (horizontal) and Metal4 (vertical), for
+blocks of kit standard cells (which draw on Metal1 only) and own rows.
 
-The grid: columns `xs` (Metal2 / Metal4 tracks, >= 410 nm apart = min width + min space)
-and rows `ys` (Metal3 tracks, >= 410 nm apart).  A wire is 200 nm wide and ends EXT =
-155 nm past its last node (a via's 50 nm end cap plus margin), so two nets never take
-neighbouring nodes of one track (one free node between them: `_free`), a run of two
-nodes on a vertical layer is 730 nm long (Mn.d 0.144 um^2) and a path leaves a layer
-only after one step along it (the search state carries that flag).  Obstacles are the
-shapes already drawn (`block_shapes`, grown by half a wire + Mn.b) and keep-out boxes
-(`block_box`).  Terminals are pads the caller claims for a net (`pin`: a Via1 onto a
-Metal1 pin box with a two-node Metal2 pad; `claim_node` for a node the caller joins by
-its own shapes); nets are routed one terminal at a time onto the growing tree by A*
-(`route`), a port net finally onto a free boundary node (its pin).  `draw` writes the
-wires, vias, pins and labels.
+The grid: columns `xs` (Metal2 / Metal4 tracks, >= 410 nm apart = min width + min space) and rows
+`ys` (Metal3 tracks, >= 410 nm apart). A wire is 200 nm wide and ends EXT = 155 nm past its last
+node (a via's 50 nm end cap plus margin), so two nets never take neighbouring nodes of one track
+(one free node between them: `_free`), a run of two nodes on a vertical layer is 730 nm long (Mn.d
+0.144 um^2) and a path leaves a layer only after one step along it (the search state carries that
+flag). Obstacles are the shapes already drawn (`block_shapes`, grown by half a wire + Mn.b) and
+keep-out boxes (`block_box`). Terminals are pads the caller claims for a net (`pin`: a Via1 onto a
+Metal1 pin box with a two-node Metal2 pad; `claim_node` for a node the caller joins by its own
+shapes); nets are routed one terminal at a time onto the growing tree by A* (`route`), a port net
+finally onto a free boundary node (its pin). `draw` writes the wires, vias, pins and labels.
 """
 from __future__ import annotations
 
@@ -25,10 +23,10 @@ from .mos import Draw
 METALS = ("Metal2", "Metal3", "Metal4")
 VIAS = ("Via2", "Via3")
 VERT = (True, False, True)
-LAYER_NUM = {"Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Via1": (19, 0),
-             "Via2": (29, 0), "Via3": (49, 0), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-             "Metal4.pin": (50, 2), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
-             "Metal4.text": (50, 25)}
+LAYER_NUM = {**{m: (n, 0) for m, n in (("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Via1", 19),
+                                          ("Via2", 29), ("Via3", 49))},
+             **{f"{m}.{k}": (n, d) for m, n in (("Metal2", 10), ("Metal3", 30), ("Metal4", 50))
+                for k, d in (("pin", 2), ("text", 25))}}
 W, SP, VIA, EXT = 200, 210, 190, 155
 VIA_COST, STEP = 12, {0: 1.0, 1: 1.0, 2: 1.3}
 BLOCK = "#"
@@ -112,24 +110,25 @@ class Router:
                    and (box.left + 145 <= x <= box.right - 145 or box.bottom + 145 <= y <= box.top - 145))
 
     def pin(self, net, box: kdb.Box, ymid=None):
-        """A terminal on a Metal1 pin box: a Via1 at a grid node inside it (Via1 with its
-        Metal1 enclosure, 145 / 105 nm, inside the box) and a two-node Metal2 pad along
-        the column (away from ymid first, the middle of the pin's row); else a Via1 inside the box on a grid row and a Metal2 jog to the
-        nearest free column.  Returns the terminal's nodes."""
-        cands = []
-        for i, x in enumerate(self.xs):
-            for j, y in enumerate(self.ys):
-                for ex, ey in ((145, 105), (105, 145)):
-                    if box.left + ex <= x <= box.right - ex and box.bottom + ey <= y <= box.top - ey:
-                        cands.append((0, (i, j), (x, y)))
-                        break
-        if not cands:     # off-grid: Via1 at the box centre, an L of Metal2 to a node
-            vx, vy = box.center().x // 5 * 5, box.center().y // 5 * 5
-            if min(box.width(), box.height()) >= 210 and max(box.width(), box.height()) >= 290:
-                for i, x in enumerate(self.xs):
-                    for j, y in enumerate(self.ys):
-                        if abs(x - vx) < 900 and abs(y - vy) < 900:
-                            cands.append((1 + abs(x - vx) + abs(y - vy), (i, j), (vx, vy)))
+        """A terminal on a Metal1 pin box: a Via1 at a grid node inside it (with its Metal1
+        enclosure, 145 / 105 nm) and a two-node Metal2 pad along the column (away from ymid,
+        the middle of the pin's row, first); else (off-grid, or every such node taken) a Via1
+        at the box centre and a Metal2 jog to a free node within 1.5 um.  Returns its nodes."""
+        on = [(0, (i, j), (x, y)) for i, x in enumerate(self.xs) for j, y in enumerate(self.ys)
+              if any(box.left + ex <= x <= box.right - ex and box.bottom + ey <= y <= box.top - ey
+                     for ex, ey in ((145, 105), (105, 145)))]
+        vx, vy = box.center().x // 5 * 5, box.center().y // 5 * 5
+        off = [(1 + abs(x - vx) + abs(y - vy), (i, j), (vx, vy)) for i, x in enumerate(self.xs)
+               for j, y in enumerate(self.ys) if abs(x - vx) < 1500 and abs(y - vy) < 1500
+               and min(box.width(), box.height()) >= 210 and max(box.width(), box.height()) >= 290]
+        got = self._pin_at(net, box, ymid, on) or self._pin_at(net, box, ymid, off)
+        if not got:
+            raise RouteError(f"{net}: no access to its pin at {box}")
+        return got
+
+    def _pin_at(self, net, box, ymid, cands):
+        """The first of `cands` [(cost, (i, j), (Via1 x, y))] where the terminal fits; its
+        nodes, or None."""
         for _, (i, j), (vx, vy) in sorted(cands, key=lambda c: c[0]):
             for dj in ((1, -1) if ymid is None or self.ys[j] > ymid else (-1, 1)):
                 a, b = (0, i, j), (0, i, j + dj)
@@ -152,7 +151,7 @@ class Router:
                 self.terms.setdefault(net, []).append([a, b])
                 self._pinned |= {a, b}
                 return [a, b]
-        raise RouteError(f"{net}: no access to its pin at {box}")
+        return None
 
     def terminal(self, net, nodes):
         """A terminal of nodes the caller has joined to its own shapes."""
