@@ -60,15 +60,23 @@ first (92.16 um x 5 rows) do not route.
 | LVS damage | W +5 nm on MP7: fails on W; Q0/Q1 swapped on rc_counter's .subckt line: fails | same |
 | garbled / missing inputs | truncated GDS: LVS fails, DRC does not pass; missing netlist: error | same |
 
-PEX: see below (kpex 2.5D, `make rival_c_block-pex`).
+Commands and commit: DRC / LVS / faults / damage from `PYTHONPATH=. build/venv/bin/python -m
+pytest -q tests/test_rival_c_block_layout.py` on branch i28-lay: at 4f0cf25 9 passed, 3 failed
+(the area, and two test faults fixed in 48b9c8e, whose two tests then passed: 11 of 12 pass,
+the area test fails as stated).
+PEX (`make rival_c_block-pex`, kpex 2.5D): kpex's own LVS pass runs the kit deck in its
+default (flat) mode, which fails on this block as on B and C (shiver.signoff.LVS_MODE_WHY);
+the 2.5D extraction of the 66.77 x 27.24 um block had not finished after 30 min on one
+thread when these notes were written: no extracted netlist on record yet.
 
 ## When the loop netlist shrinks
 
 Nothing in the layout names a loop cell: `make rival_c_block-sch` regenerates the netlist
 from the new blocks/rival_c_tune/rival_c_tune.spice and `build()` packs and routes the new
-list. A ~25-cell loop (5 dfrbpq_1 + ~20 gates, ~115 um of row) puts about 245 um of kit
-cells beside the two 26 um ring rows: at 62 um x 5 rows that is about 1180 um^2 if it
-routes at that density (not yet measured on a real netlist).
+list. A stand-in for the reduced loop (the present loop's first 20 gates and 5 of its
+dfrbpq_1, so about its size; its nets are not the new loop's) packs and routes at
+43.2 um x 7 rows (1 row under the ring), about 1190 um^2 by the bounding box: the block
+should land near the 1200 um^2 goal, to be measured on the real netlist.
 
 ## Open
 
