@@ -16,7 +16,7 @@ import pytest
 from shiver import paths
 from shiver.flows import views
 
-CORES = views.CORES
+CORES = views.BLOCKS
 
 
 @pytest.fixture(scope="module", params=CORES)
@@ -92,12 +92,24 @@ TB = {
                 "initial begin repeat (200) begin en = 1; #400000; n = n + 1; ones = ones + q[0];"
                 " if (q == 0 || ovf) $display(\"BAD\"); en = 0; #1000; end\n"
                 "$display(\"N %0d ONES %0d\", n, ones); $finish; end"),
+    "rival_c_block": ("reg en = 0, smp = 0, rb = 0, frz = 0; wire vdd, vss; wire [7:0] q; wire [4:0] t;\n"
+                      "wire ovf, dir, lock, flag; integer n = 0, ones = 0;\n"
+                      "rival_c_block dut(.EN(en), .SMP(smp), .RESET_B(rb), .FREEZE(frz), .VDD(vdd), .VSS(vss),"
+                      " .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),"
+                      " .OVF(ovf), .DIR(dir), .TRIM0(t[0]), .TRIM1(t[1]), .TRIM2(t[2]), .TRIM3(t[3]), .TRIM4(t[4]),"
+                      " .LOCK(lock), .FLAG(flag));\n"
+                      "initial begin #10 rb = 1; repeat (200) begin en = 1; #400000; smp = 1; #10 smp = 0;"
+                      " n = n + 1; ones = ones + q[0]; if (q == 0 || ovf || flag || t < 14 || t > 18)"
+                      " $display(\"BAD\"); en = 0; #1000; end\n"
+                      "$display(\"N %0d ONES %0d\", n, ones); $finish; end"),
 }
 
 
 def test_behavioural_model_runs(core, tmp_path):
     """The behavioural model compiles and gives bits: ~100 us of A and B
-    (about f_slow x 100 us strobes), 200 races of C with the count never 0."""
+    (about f_slow x 100 us strobes), 200 races of C with the count never 0; C's block
+    with its loop stepped by SMP: no FLAG, the code stays near mid range (14..18: the
+    model's counts straddle the window only by chance)."""
     c, _ = core
     assert shutil.which("iverilog") and shutil.which("vvp"), "no iverilog: `make test` installs it"
     tb = tmp_path / "tb.v"

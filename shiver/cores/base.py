@@ -34,3 +34,8 @@ class Core:
     bench: Bench                                # the whole-core bench of the core of record
     noise_geometries: Callable[[], list]        # [(noise.Geometry, {corner: t_stage})] that size its noise
     generator: Callable[..., object]            # (row, noise_scale, flicker_scale) -> the generator of a row
+    die: str = ""                               # blocks/<die>/: all on die the core needs (its area row); "" = block
+
+    @property
+    def die_block(self) -> str:
+        return self.die or self.block

@@ -26,7 +26,7 @@ from .. import cores, figures, paths, spec, spice, unmet
 
 PVTS = ("tt", "ss", "ff")
 COLS = [(p, s) for s in figures.STAGES for p in PVTS]
-CORE = {r: cores.get(r).block for r in figures.RIVALS}       # the block of record of each rival
+CORE = {r: cores.get(r).die_block for r in figures.RIVALS}   # each rival's block on die (its area row)
 
 
 def _best(recs, sp):

@@ -58,20 +58,21 @@ def seconds(recs: list[dict]) -> list[dict]:
 
 # ------------------------------------------------------------------ area
 def area_pairs() -> list[Pair]:
-    """Area row: the drawn boundary (blocks/rival_<x>/layout.py build, the figure
-    tests/test_core_layouts.py records) against the committed LEF's SIZE."""
+    """Area row: each rival's block on die (views.DIES: A, B their cores, C the block
+    of core, trim and loop), its drawn boundary (blocks/<block>/layout.py build, the figure
+    the layout tests record) against the committed LEF's SIZE."""
     from . import views
     got = {}
     with tempfile.TemporaryDirectory() as d:
-        for c in views.CORES:
+        for c in views.DIES:
             b = views.layout_module(c).build(Path(d) / c)
             w, h = views.parse_lef((paths.BLOCKS / c / f"{c}.lef").read_text())["size"]
             got[c] = (b["area_um2"] * 1e-12, w * h * 1e-12, w, h)
     out = []
-    for i, c in enumerate(views.CORES):
+    for i, c in enumerate(views.DIES):
         a, lef, w, h = got[c]
-        other = got[views.CORES[(i + 1) % 3]][0] if c != "rival_a" else got["rival_c"][0]
-        out.append(Pair(c[-1].upper(), "area", "layout", a, f"blocks/{c}/layout.py boundary",
+        other = got[views.DIES[(i + 1) % len(views.DIES)]][0]
+        out.append(Pair(views.RIVAL[c], "area", "layout", a, f"blocks/{c}/layout.py boundary",
                         lef, f"blocks/{c}/{c}.lef SIZE {w:g} x {h:g} um",
                         slips={"x2": 2 * a, "/2": a / 2, "side squared (w*w for w*h)": w * w * 1e-12,
                                "another rival's area": other}))

@@ -1,6 +1,6 @@
 """Rival C, edge racing: two edges race round one ring until one catches the other, a
 stdcell counter counts the laps (blocks/rival_c); the trimmed core (blocks/rival_c_trim) and
-its tuning loop (blocks/rival_c_tune).  CORE is what it declares to the lower layers and the
+its tuning loop (blocks/rival_c_tune), on die as one block (blocks/rival_c_block).  CORE is what it declares to the lower layers and the
 flows (shiver.cores.base.Core)."""
 from ... import paths
 from ..base import Bench, Core
@@ -37,4 +37,5 @@ CORE = Core(
     bench=Bench("C", paths.BLOCKS / "rival_c" / "rival_c.spice",
                 "XC EN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OVF VDD 0 rival_c", _NODES, "race", 0.0, 10e-12,
                 stdcells=True, en_pin="EN"),
-    noise_geometries=noise_geometries, generator=generator)
+    noise_geometries=noise_geometries, generator=generator,
+    die="rival_c_block")       # the trimmed core, its trim and loop as one block (issue 28)

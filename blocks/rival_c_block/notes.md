@@ -5,8 +5,8 @@ sg13_lv devices with its 16 trim / fixed header PMOS, launch inverters, tap and 
 its collapse counter (9 sg13g2_dfrbp_1) and the tuning loop (kit cells from yosys) as one
 layout, drawn from the block's xschem netlist `rival_c_block.spice` (`make rival_c_block-sch`;
 `shiver.cores.c.block.flat()` gives every leaf instance: own device W/L are read there,
-never typed). The loop in the netlist today is the 70-cell loop (9 dfrbpq_1); the layout
-takes whatever cell list `flat()` returns.
+never typed). The loop is the reduced loop of blocks/rival_c_tune (38 cells, 6 dfrbpq_1);
+the layout takes whatever cell list `flat()` returns.
 
 ## Floorplan (`blocks/rival_c_block/layout.py`)
 
@@ -42,44 +42,46 @@ Rows on the 3.78 um pitch, mirrored in pairs so neighbours share a rail:
 - **Search**: `build()` tries the floorplans (block width, rows under the ring) in order of
   area and keeps the first that routes (`--plan W,nb` draws one given plan).
 
-## Area and sign-off (70-cell loop, the netlist of commit 7e8075f)
+## Area and sign-off (the reduced loop: 38 cells, 6 dfrbpq_1; netlist of commit 5e1e785)
 
-Plan 66.24 um x 7 rows (3 under the ring): **66.77 x 27.24 um = 1818.8 um^2**, over the
-spec's 1500 (the loop's 70 cells alone take 1045 um^2 of row). By part (um^2): ring rows
-(own devices, headers, in-line taps) 191.0; counter 473.6; loop 1045.1; launch inverters
-10.9; routing overhead and fill (incl. the bounding margins) 98.2. The denser plans tried
-first (92.16 um x 5 rows) do not route.
+Plan 58.56 um x 6 rows (1 under the ring): **59.04 x 23.46 um = 1385.1 um^2**, inside the
+spec's 1500 (margin 114.9 um^2; the goal of 1200 is not reached). By part (um^2): ring rows
+(own devices, headers, in-line taps) 191.0; counter 473.6; loop 616.9; launch inverters
+10.9; routing overhead and fill (incl. the bounding margins) 92.7.  The loop is 45 % of
+the block; the counter's nine flops 34 %.
 
 | check | result | command |
 |---|---|---|
 | kit DRC, every group but density, antenna on | 0 errors | `make rival_c_block-drc` |
-| ties (LU.d 6 um) | longest run 1.12 um (n+ VDD), 8 ties | tests/test_rival_c_block_layout.py |
-| kit LVS, deep | MATCH, 262 devices, no pin / net / device mismatch; every own device at its schematic W/L | `make rival_c_block-lvs` |
-| area | 1818.8 um^2 against 1500: FAILS with this loop | tests/test_rival_c_block_layout.py::test_area_within_spec |
-| planted faults (patches on copies, tests/faults/rival_c_block_*.patch) | short: LVS fails (n2/n3); poly: DRC Gat.b 2; missize: LVS names MN7, L 0.31 vs 0.30; open: one Via1 fewer, LVS fails on n2's split | tests/test_rival_c_block_layout.py |
-| LVS damage | W +5 nm on MP7: fails on W; Q0/Q1 swapped on rc_counter's .subckt line: fails | same |
-| garbled / missing inputs | truncated GDS: LVS fails, DRC does not pass; missing netlist: error | same |
+| kit LVS, deep | MATCH, 210 devices, no pin / net / device mismatch; every own device at its schematic W/L | `make rival_c_block-lvs` |
+| area | 1385.1 um^2, limit 1500: PASS (C's area row) | tests/test_rival_c_block_layout.py::test_area_within_spec |
+| ties, planted faults (patches on copies, tests/faults/rival_c_block_*.patch), LVS damage (W +5 nm; two ports swapped on rc_counter's .subckt line), garbled inputs | every one caught / failing as it must | tests/test_rival_c_block_layout.py: 12 passed at commit 5e1e785 + the route fix (`pytest tests/test_rival_c_block_layout.py`) |
 
-Commands and commit: DRC / LVS / faults / damage from `PYTHONPATH=. build/venv/bin/python -m
-pytest -q tests/test_rival_c_block_layout.py` on branch i28-lay: at 4f0cf25 9 passed, 3 failed
-(the area, and two test faults fixed in 48b9c8e, whose two tests then passed: 11 of 12 pass,
-the area test fails as stated).
-PEX (`make rival_c_block-pex`, kpex 2.5D): kpex's own LVS pass runs the kit deck in its
-default (flat) mode, which fails on this block as on B and C (shiver.signoff.LVS_MODE_WHY);
-the 2.5D extraction of the 66.77 x 27.24 um block had not finished after 30 min on one
-thread when these notes were written: no extracted netlist on record yet.
+The route fix: a pin whose on-grid nodes are all taken (the reduced loop's netlist put an
+and3_1 input on TRIM2 next to busy columns) now falls back to an off-grid Via1 and a Metal2
+jog, as an off-grid pin did (shiver/layout/route.py `pin`).
 
-## When the loop netlist shrinks
+PEX (`make rival_c_block-pex`, kpex 2.5D): **not on record**.  kpex's own LVS pass runs the
+kit deck in its default (flat) mode, which fails on this block as on B and C
+(shiver.signoff.LVS_MODE_WHY), and the 2.5D extraction of the earlier, larger floorplan had
+not finished after 30 min on one thread; the extracted block and its figures are open
+(issue 28 item 4, then issue 30).
+
+## When the loop netlist changes
 
 Nothing in the layout names a loop cell: `make rival_c_block-sch` regenerates the netlist
-from the new blocks/rival_c_tune/rival_c_tune.spice and `build()` packs and routes the new
-list. A stand-in for the reduced loop (the present loop's first 20 gates and 5 of its
-dfrbpq_1, so about its size; its nets are not the new loop's) packs and routes at
-43.2 um x 7 rows (1 row under the ring), about 1190 um^2 by the bounding box: the block
-should land near the 1200 um^2 goal, to be measured on the real netlist.
+from blocks/rival_c_tune/rival_c_tune.spice and `build()` packs and routes the new list.
+
+## Schematic (`make rival_c_block-sch`, shiver/cores/c/block.py)
+
+rc_ring (own devices + 4 inv_1), rc_counter (9 dfrbp_1) and rc_loop (the loop's yosys
+cells; dfrbpq_1 has no kit xschem symbol, so std_dfrbpq_1.sym is ours, pins in the kit SPICE
+order) as symbols, wired in rival_c_block.sch; xschem netlists it (rival_c_block.spice), and
+tests/test_rival_c_block.py holds it device for device to blocks/rival_c_trim + the loop.
+Views: rival_c_block.sym, .lef (size from the boundary, pins), .v (behavioural: the race
+as rival_c's model and the loop's rules; -DSHIVER_BLACKBOX), `make views`, tests/test_views.py.
 
 ## Open
 
-- Area over the limit with the 70-cell loop (spec/unmet.toml row `area`, issue 28); to be
-  measured again on the reduced loop.
-- No post-layout simulation of the block yet (the extracted netlist is produced only).
+- PEX of the block (above) and every post-layout figure of it (issue 30).
+- The area goal of 1200 um^2 (the spec's 1500 is met).
