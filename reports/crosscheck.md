@@ -53,7 +53,7 @@ a = the datasheet's figure, b = the second measurement; slips: the planted wrong
 |---|---|---|---|---|---|---|---|---|---|
 | A | area | layout | 1.3397e-09 | 1.3397e-09 | 0 | yes | 4/4 | blocks/rival_a/layout.py boundary | blocks/rival_a/rival_a.lef SIZE 97.93 x 13.68 um |
 | B | area | layout | 1.0289e-09 | 1.0289e-09 | 0 | yes | 4/4 | blocks/rival_b/layout.py boundary | blocks/rival_b/rival_b.lef SIZE 62.85 x 16.37 um |
-| C | area | layout | 1.3579e-09 | 1.3579e-09 | 0 | yes | 4/4 | blocks/rival_c/layout.py boundary | blocks/rival_c/rival_c.lef SIZE 76.5 x 17.75 um |
+| C | area | layout | 1.3851e-09 | 1.3851e-09 | 0 | yes | 4/4 | blocks/rival_c_block/layout.py boundary | blocks/rival_c_block/rival_c_block.lef SIZE 59.04 x 23.46 um |
 | A | bit_rate | mos_tt_1.20V_27C | 2.477e+06 | 2.4764e+06 | +0.02% | yes | 4/4 | reports/rival_a_jitter.csv f_slow (slow-ring bench) | reports/core_sweep.csv (make cores-sweep, noiseless whole core): strobe edges |
 | A | bit_rate | mos_ss_1.08V_125C | 1.4126e+06 | 1.4125e+06 | +0.01% | yes | 4/4 | reports/rival_a_jitter.csv f_slow (slow-ring bench) | reports/core_sweep.csv (make cores-sweep, noiseless whole core): strobe edges |
 | B | bit_rate | mos_tt_1.20V_27C | 2.7117e+06 | 2.7121e+06 | -0.01% | yes | 4/4 | reports/rival_b_jitter.csv f_slow (slow-ring bench) | reports/core_sweep.csv (make cores-sweep, noiseless whole core): strobe edges |
@@ -88,8 +88,8 @@ a = the datasheet's figure, b = the second measurement; slips: the planted wrong
 | B | p1 | mos_tt_1.20V_27C | 0.47575 | 0.47534 | +0.0004 | yes | 1/1 | jitter.p1_B of the taps | ones of 1e6 bits of reports/rival_b_jitter.csv |
 | B | vn_bias | mos_ff_1.32V_m40C | 0.0010319 | 0.0010319 | 0 | yes | 4/4 | 1e6 bits of reports/rival_b_jitter.csv after the vN corrector | the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01)) |
 | B | p1 | mos_ff_1.32V_m40C | 0.4698 | 0.47013 | -0.00033 | yes | 1/1 | jitter.p1_B of the taps | ones of 1e6 bits of reports/rival_b_jitter.csv |
-| C | vn_bias | mos_tt_1.20V_27C | 6.2008e-05 | 6.2008e-05 | 0 | yes | 4/4 | 1e6 bits of reports/rival_c_trim_jitter.csv after the vN corrector | the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01)) |
-| C | vn_bias | mos_ff_1.32V_m40C | 0.00026199 | 0.00026199 | 0 | yes | 4/4 | 1e6 bits of reports/rival_c_trim_jitter.csv after the vN corrector | the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01)) |
+| C | vn_bias | mos_tt_1.20V_27C | 0.00017599 | 0.00017599 | 0 | yes | 4/4 | 1e6 bits of reports/rival_c_trim_jitter.csv after the vN corrector | the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01)) |
+| C | vn_bias | mos_ff_1.32V_m40C | 0.00032583 | 0.00032583 | 0 | yes | 4/4 | 1e6 bits of reports/rival_c_trim_jitter.csv after the vN corrector | the same bits' raw pair counts abs(n10 - n01) / (2 (n10 + n01)) |
 | A | supply | mos_tt_1.20V_27C | 2.9556e+09 | 2.9256e+09 | +1.03% | yes | 4/4 | reports/core_sweep.csv (make cores-sweep, noiseless whole core): the core ran at tt (1.20 V), f_fast | reports/rival_a_resim.csv pre (make rival_a-resim: whole core, DC supply, 20 ps; 0 if < 2 CLKO rises) |
 | A | supply | mos_ss_1.08V_125C | 1.8371e+09 | 1.8301e+09 | +0.38% | yes | 4/4 | reports/core_sweep.csv (make cores-sweep, noiseless whole core): the core ran at lowest VDD (1.08 V), f_fast | reports/rival_a_resim.csv pre (make rival_a-resim: whole core, DC supply, 20 ps; 0 if < 2 CLKO rises) |
 | A | supply | mos_ff_1.32V_m40C | 4.4671e+09 | 4.3682e+09 | +2.26% | yes | 4/4 | reports/core_sweep.csv (make cores-sweep, noiseless whole core): the core ran at highest VDD (1.32 V), f_fast | reports/rival_a_resim.csv pre (make rival_a-resim: whole core, DC supply, 20 ps; 0 if < 2 CLKO rises) |
