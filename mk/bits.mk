@@ -8,10 +8,13 @@ ALL_TARGETS += bits
 bits: setup
 	$(PY) -m shiver.flows.bits_report --n 1000000 --out $(BUILD)/bits --report reports/bits.md
 
-# planted fault: every jitter noise source x 1/10; must fail the entropy row
+# planted fault: every jitter noise figure x 1/10, tests/faults/noise_tenth.patch applied to copies
+# of the jitter tables (tests/noise_fault.py); must fail the entropy row
 bits-fault: setup
-	$(PY) -m shiver.flows.bits_report --n 1000000 --noise-scale 0.1 --out $(BUILD)/bits-fault \
-	    --report $(BUILD)/bits-fault.md
+	$(PY) tests/noise_fault.py --copies $(BUILD)/bits-fault/tables
+	$(PY) -m shiver.flows.bits_report --n 1000000 \
+	    --corners $(addprefix $(BUILD)/bits-fault/tables/,rival_a_jitter.csv rival_b_jitter.csv rival_c_trim_jitter.csv) \
+	    --out $(BUILD)/bits-fault --report $(BUILD)/bits-fault.md
 
 # The larger bit run (issue 21), not part of `make all` (several CPU-hours):
 #   jitter-all  each rival's own noisy benches at all 27 corners, pre-layout (tt/ss/ff copied from

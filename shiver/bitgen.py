@@ -237,7 +237,7 @@ def gen_c(p: RivalC, n: int, seed: int, counts_out: list | None = None) -> np.nd
 
 
 # ------------------------------------------------------------------ corners
-def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
+def load_corners(path: Path | list | None = None) -> tuple[list[dict], Path]:
     """Per-rival, per-corner figures: the extracted reports/rival_<x>_jitter.csv
     files (written by each rival's noisy-transient benches) where they exist,
     the placeholder tests/cases/nominal_corners.csv rows for rivals without one.
@@ -247,6 +247,11 @@ def load_corners(path: Path | None = None) -> tuple[list[dict], Path]:
     rival B may add d0..d<n_taps-1>, the measured per-transition delays in
     firing order from a rise (absent: a die drawn from t_tap and tap_sigma)."""
     read = paths.csv_rows
+    if isinstance(path, (list, tuple)) and len(path) == 1:
+        path = path[0]
+    if isinstance(path, (list, tuple)):        # several tables (a fault's patched copies): one folder
+        ps = [Path(p) for p in path]
+        return [r for p in ps for r in read(p)], ps[0].parent / ("{" + ",".join(p.name for p in ps) + "}")
     if path:
         return read(path), Path(path)
     rows, have = [], set()
@@ -275,17 +280,15 @@ def drift_table(name: str, corner: str) -> tuple[np.ndarray, np.ndarray]:
     return (np.array([float(r["w"]) for r in rows]), np.array([float(r["g"]) for r in rows]))
 
 
-def make_rival(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
-    """Build the generator parameters of one CSV row. noise_scale multiplies
-    the white-jitter coefficient kappa and, unless flicker_scale is given, the
-    flicker coefficient zeta too, as scaling every trnoise source would (the
-    planted fault uses 0.1)."""
+def make_rival(r: dict, flicker_scale: float | None = None):
+    """Build the generator parameters of one CSV row; flicker_scale (a cross-check's
+    white-only reading: 0) multiplies the flicker coefficient zeta.  The planted fault
+    'noise / 10' is a patch on copies of the tables (tests/noise_fault.py), not an argument."""
     riv = r["rival"].strip().upper()
     if riv == "C" and (r.get("plant") or "").strip():
         raise ValueError(f"{r['corner']}: a row of rival C's trimmed core with its loop (plant "
                          f"{r['plant']}): its core makes it (shiver.cores.get('C').generator)")
-    fs = noise_scale if flicker_scale is None else flicker_scale
-    kap, zeta = _num(r, "kappa") * noise_scale, _num(r, "zeta") * fs
+    kap, zeta = _num(r, "kappa"), _num(r, "zeta") * (1.0 if flicker_scale is None else flicker_scale)
     if riv == "A":
         return RivalA(_num(r, "f_fast"), _num(r, "f_slow"), kap, zeta, _num(r, "duty") or 0.5)
     if riv == "B":

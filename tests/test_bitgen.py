@@ -174,18 +174,28 @@ def test_nominal_slow_corner_passes_entropy_row(rival):
     assert r["vn_check"].passed
 
 
+def _faulted(tmp_path, rival, white=False):
+    """row(rival) (the placeholder table's ss row) from a copy of that table with the planted
+    fault's patch applied (tests/faults/noise_tenth.patch; white: noise_white_tenth.patch)."""
+    import noise_fault
+    nominal = noise_fault.copies(tmp_path / "tables", white)[-1]
+    assert nominal.name == bg.NOMINAL_CSV.name
+    return next(r for r in bg.load_corners(nominal)[0] if r["rival"] == rival and r["corner"].startswith("ss"))
+
+
 @pytest.mark.parametrize("rival", "ABC")
-def test_planted_fault_noise_tenth_fails_entropy_row(rival):
-    """trnoise x 1/10 (kappa and zeta): the model H_min falls below 0.9."""
-    r = bits_report.evaluate(row(rival), 200_000, noise_scale=0.1)
+def test_planted_fault_noise_tenth_fails_entropy_row(rival, tmp_path):
+    """trnoise x 1/10 (kappa and zeta; C: its white, flicker and offset): the model H_min
+    falls below 0.9."""
+    r = bits_report.evaluate(_faulted(tmp_path, rival), 200_000)
     assert not r["h_check"].passed, r["h_check"]
     assert r["h_model"] < 0.8
 
 
-def test_planted_fault_white_only_tenth_still_fails():
+def test_planted_fault_white_only_tenth_still_fails(tmp_path):
     """kappa / 10 with flicker untouched: the stream may still look random
     (flicker is correlated, not entropy), but the entropy row must fail."""
-    r = bits_report.evaluate(row("A"), 200_000, noise_scale=0.1, flicker_scale=1.0)
+    r = bits_report.evaluate(_faulted(tmp_path, "A", white=True), 200_000)
     assert not r["h_check"].passed
 
 

@@ -154,7 +154,10 @@ def _slowest(rival):
 
 
 def _h(r, s):
-    return cores.generator(r, s).hmin_model()
+    """H_min of the generator of a copy of row r with its noise figures x s (the planted
+    fault's own scaling, tests/noise_fault.py)."""
+    import noise_fault
+    return cores.generator(noise_fault.scaled(r, s)).hmin_model()
 
 
 @pytest.mark.parametrize("rival", "ABC")

@@ -16,6 +16,8 @@ from shiver import bitgen, cores, figures, paths, spec
 from shiver.cores.c import gen as gen_c, trim, trim_jitter, tune
 from shiver.flows import bits_report
 
+import noise_fault
+
 TT, SS, FF = "mos_tt_1.20V_27C", "mos_ss_1.08V_125C", "mos_ff_1.32V_m40C"
 
 
@@ -227,7 +229,7 @@ def test_planted_fault_noise_tenth_fails_with_the_loop():
     r = next(x for x in trim_jitter.rows() if x["corner"] == SS)
     hs = []
     for scale in (1.0, 0.1):
-        g = gen_c.from_row(r, noise_scale=scale)
+        g = gen_c.from_row(noise_fault.scaled(r, scale))
         hs.append(g.hmin_model(g.races(1 << 15, 2)))
     assert spec.check("min_entropy", hs[0]).passed and not spec.check("min_entropy", hs[1]).passed, hs
 

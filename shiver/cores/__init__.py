@@ -18,6 +18,6 @@ def all_cores() -> list:
     return [get(n) for n in NAMES]
 
 
-def generator(row: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
+def generator(row: dict, flicker_scale: float | None = None):
     """The generator of one jitter-table row, made by the row's core (column `rival`)."""
-    return get(row["rival"].strip()).generator(row, noise_scale, flicker_scale)
+    return get(row["rival"].strip()).generator(row, flicker_scale)

@@ -33,7 +33,7 @@ class Core:
     jitter_csv: str                             # reports/<file>: the generator's rows (tt/ss/ff)
     bench: Bench                                # the whole-core bench of the core of record
     noise_geometries: Callable[[], list]        # [(noise.Geometry, {corner: t_stage})] that size its noise
-    generator: Callable[..., object]            # (row, noise_scale, flicker_scale) -> the generator of a row
+    generator: Callable[..., object]            # (row, flicker_scale) -> the generator of a row
     die: str = ""                               # blocks/<die>/: all on die the core needs (its area row); "" = block
 
     @property

@@ -1,8 +1,9 @@
 """make bits: one >= 10^6-bit stream per rival and corner from the behavioural generators
 (each row's generator made by its core, shiver.cores), our SP800-22 tests, the MCV estimate and
-the von Neumann bias -> reports/bits.md; --noise-scale 0.1 is the planted fault (make bits-fault).
+the von Neumann bias -> reports/bits.md.  The planted fault 'noise / 10' (make bits-fault) runs
+this on copies of the jitter tables patched by tests/faults/noise_tenth.patch (--corners).
 
-    python -m shiver.flows.bits_report [--n N] [--noise-scale S] [--strict]
+    python -m shiver.flows.bits_report [--n N] [--corners CSV ...] [--strict]
 """
 from __future__ import annotations
 
@@ -17,9 +18,9 @@ from .. import bitgen as bg, cores, paths, spec
 from .. import sp800_22 as st
 
 
-def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = None,
+def evaluate(r: dict, n: int, out_dir: Path | None = None,
              flicker_scale: float | None = None, drop_timeouts: bool = False) -> dict:
-    p = cores.get(r["rival"].strip()).generator(r, noise_scale, flicker_scale)
+    p = cores.get(r["rival"].strip()).generator(r, flicker_scale)
     if drop_timeouts and isinstance(p, bg.RivalC):
         p = replace(p, drop_timeouts=True)
     info: dict = {}
@@ -48,14 +49,13 @@ def evaluate(r: dict, n: int, noise_scale: float = 1.0, out_dir: Path | None = N
     return row
 
 
-def report(rows: list[dict], src: Path, n: int, noise_scale: float, seconds: float,
+def report(rows: list[dict], src: Path, n: int, seconds: float,
            drop_timeouts: bool = False) -> str:
     tests = ["frequency", "block_frequency", "runs", "approximate_entropy"]
     out = ["# Bit streams from the behavioural generators", "",
            f"Source of per-corner figures: `{src.relative_to(paths.ROOT)}`"
            + ("  (**placeholders**, not extracted)" if src == bg.NOMINAL_CSV else ""),
-           f"Bits per stream: {n}; jitter-noise scale (kappa and zeta): {noise_scale}.  "
-           "Command: `make bits`.", ""] + (          # no wall time: a report regenerates byte-identically
+           f"Bits per stream: {n}.  Command: `make bits`.", ""] + (          # no wall time: a report regenerates byte-identically
            ["**C: timed-out runs (count = kmax, OVF) dropped, no bit** (`--drop-timeouts`): a "
             "proposed design fix, behavioural only -- the core as built outputs the saturated "
             "count's LSB.  Timeouts below are the share of runs dropped; the bit rate falls by it.",
@@ -118,10 +118,8 @@ def _warmup() -> int:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corners", type=Path, help="corner CSV (default: extracted, else nominal)")
+    ap.add_argument("--corners", type=Path, nargs="+", help="corner CSVs (default: extracted, else nominal)")
     ap.add_argument("--n", type=int, default=1_000_000, help="bits per stream")
-    ap.add_argument("--noise-scale", type=float, default=1.0,
-                    help="scale kappa and zeta (all jitter noise); 0.1 is the planted fault")
     ap.add_argument("--flicker-scale", type=float, help="scale zeta separately")
     ap.add_argument("--out", type=Path, default=paths.BUILD / "bits")
     ap.add_argument("--report", type=Path, default=paths.REPORTS / "bits.md")
@@ -132,8 +130,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t0 = time.time()
     corners, src = bg.load_corners(a.corners)
-    rows = [evaluate(r, a.n, a.noise_scale, a.out, a.flicker_scale, a.drop_timeouts) for r in corners]
-    text = report(rows, src, a.n, a.noise_scale, time.time() - t0, a.drop_timeouts)
+    rows = [evaluate(r, a.n, a.out, a.flicker_scale, a.drop_timeouts) for r in corners]
+    text = report(rows, src, a.n, time.time() - t0, a.drop_timeouts)
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text(text)
     print(text)

@@ -22,14 +22,14 @@ def noise_geometries() -> list:
              {c: float(r["t_stage"]) for c, r in noise.corner_rows("rival_c_jitter.csv")})]
 
 
-def generator(row: dict, noise_scale: float = 1.0, flicker_scale: float | None = None):
+def generator(row: dict, flicker_scale: float | None = None):
     """A row of the trimmed core with its loop (a `plant` column): shiver.cores.c.gen; an
     untrimmed row: bitgen's race model."""
     if (row.get("plant") or "").strip():
         from .gen import from_row
-        return from_row(row, noise_scale, flicker_scale)
+        return from_row(row, flicker_scale)
     from ... import bitgen
-    return bitgen.make_rival(row, noise_scale, flicker_scale)
+    return bitgen.make_rival(row, flicker_scale)
 
 
 CORE = Core(

@@ -269,14 +269,14 @@ def hmin_components(pmfs: list, weights: list, n_lsb: int) -> float:
     return float(-np.log2(guess) / n_lsb)
 
 
-def from_row(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = None) -> CoreLoop:
+def from_row(r: dict, flicker_scale: float | None = None) -> CoreLoop:
     """The generator of one reports/rival_c_trim_jitter.csv row: the corner's nominal Plant
     (reports/rival_c_trim.csv, shiver.cores.c.tune.corner_plants), its fitted white and flicker
     jitter, and the walk's offset: the noisy races at the settled code collapse later than
     the noiseless one (mean count above count_clean), i.e. the noise slows the walk by
     offset = |d| - G/(mean_count - 1/2) per lap, G = (count_clean - 1/2)|d| the gap at the
-    row's code, taken at every code (more timeouts near zero drift, the side that matters).  noise_scale scales the white
-    jitter, the flicker (unless flicker_scale) and the offset (the noise's own effect)."""
+    row's code, taken at every code (more timeouts near zero drift, the side that matters).
+    flicker_scale (a cross-check's white-only reading: 0) multiplies the flicker."""
     from . import trim_jitter
     trim_jitter.check_row(r)
     cn = r["corner"].strip()
@@ -284,9 +284,8 @@ def from_row(r: dict, noise_scale: float = 1.0, flicker_scale: float | None = No
     if (cn, "nominal") not in plants:
         raise paths.ShiverError(f"no nominal plant of {cn} in {trim.CSV}")
     lap, code = float(r["lap_s"]), int(r["code"])
-    fs = noise_scale if flicker_scale is None else flicker_scale
-    g = CoreLoop(cn, plants[(cn, "nominal")], lap, float(r["kappa_sep"]) * np.sqrt(lap) * noise_scale,
+    fs = 1.0 if flicker_scale is None else flicker_scale
+    g = CoreLoop(cn, plants[(cn, "nominal")], lap, float(r["kappa_sep"]) * np.sqrt(lap),
                  float(r["zeta"]) * fs, int(r["n_lsb"]))
     gap, v, _, _ = g.step(code)
-    off = v - gap / (float(r["mean_count"]) - 0.5)
-    return replace(g, offset=off * noise_scale)
+    return replace(g, offset=v - gap / (float(r["mean_count"]) - 0.5))
