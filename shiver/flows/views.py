@@ -210,24 +210,32 @@ def verilog(core: str) -> str:
         outs = [n for n, d in pins if d == "out" and n.startswith("Q")]
         body = [f"    // EN 0->1 starts a race; the count stops at collapse after ~{mean:.1f} laps of",
                 f"    // {p.t_lap * 1e12:.0f} ps (mean of the inverse-Gaussian count); EN = 0 resets.",
-                f"    localparam integer LAP_PS = {_ps(p.t_lap)};",
-                f"    localparam integer MEAN_LAPS = {int(round(mean))};",
-                "    reg [7:0] count = 8'd0;", "    reg ovf = 1'b0;",
-                "    integer seed = 3, laps, k;",
-                "    always @(EN) begin",
-                "        count = 8'd0; ovf = 1'b0;",
-                "        if (EN === 1'b1) begin",
-                "            laps = MEAN_LAPS / 2 + ({$random(seed)} % (MEAN_LAPS + 1));",
-                "            for (k = 0; k < laps && EN === 1'b1; k = k + 1) begin",
-                "                #(LAP_PS);",
-                "                if (EN === 1'b1) begin count = count + 8'd1; if (count == 8'd0) ovf = 1'b1; end",
-                "            end",
-                "        end",
-                "    end"]
+                *_race(p.t_lap, mean, 3, ["reg ovf = 1'b0;"])]
         body += [f"    assign {n} = count[{int(n[1:])}];" for n in outs] + ["    assign OVF = ovf;"]
     else:
         raise ValueError(core)
     return "\n".join(head + body + ["`endif", "endmodule", ""])
+
+
+def _race(lap: float, mean: float, seed: int, regs: list[str], at_collapse: tuple = ()) -> list[str]:
+    """The race of C's behavioural models: EN high counts laps of LAP_PS up to a draw around
+    MEAN_LAPS (OVF past 255), EN low resets; `regs` declared beside the count, `at_collapse`
+    lines run once the count stops with EN still high."""
+    return [f"    localparam integer LAP_PS = {_ps(lap)};",
+            f"    localparam integer MEAN_LAPS = {int(round(mean))};",
+            "    reg [7:0] count = 8'd0;", *(f"    {r}" for r in regs),
+            f"    integer seed = {seed}, laps, k;",
+            "    always @(EN) begin",
+            "        count = 8'd0; ovf = 1'b0;",
+            "        if (EN === 1'b1) begin",
+            "            laps = MEAN_LAPS / 2 + ({$random(seed)} % (MEAN_LAPS + 1));",
+            "            for (k = 0; k < laps && EN === 1'b1; k = k + 1) begin",
+            "                #(LAP_PS);",
+            "                if (EN === 1'b1) begin count = count + 8'd1; if (count == 8'd0) ovf = 1'b1; end",
+            "            end",
+            *(f"            {a}" for a in at_collapse),
+            "        end",
+            "    end"]
 
 
 def _block_c(row: dict) -> list[str]:
@@ -239,21 +247,8 @@ def _block_c(row: dict) -> list[str]:
     return [f"    // EN 0->1 starts a race; the count stops at collapse after ~{mean:.1f} laps of",
             f"    // {lap * 1e12:.0f} ps at the settled code (tt); EN = 0 resets the count. SMP steps the",
             "    // loop as blocks/rival_c_tune/rival_c_tune.v; the code does not move the model's count.",
-            f"    localparam integer LAP_PS = {_ps(lap)};",
-            f"    localparam integer MEAN_LAPS = {int(round(mean))};",
-            "    reg [7:0] count = 8'd0;", "    reg ovf = 1'b0, dir = 1'b0, v = 1'b0;", "    reg [4:0] code = 5'd16;",
-            "    integer seed = 4, laps, k;",
-            "    always @(EN) begin",
-            "        count = 8'd0; ovf = 1'b0;",
-            "        if (EN === 1'b1) begin",
-            "            laps = MEAN_LAPS / 2 + ({$random(seed)} % (MEAN_LAPS + 1));",
-            "            for (k = 0; k < laps && EN === 1'b1; k = k + 1) begin",
-            "                #(LAP_PS);",
-            "                if (EN === 1'b1) begin count = count + 8'd1; if (count == 8'd0) ovf = 1'b1; end",
-            "            end",
-            "            if (EN === 1'b1) dir = $random(seed);",
-            "        end",
-            "    end",
+            *_race(lap, mean, 4, ["reg ovf = 1'b0, dir = 1'b0, v = 1'b0;", "reg [4:0] code = 5'd16;"],
+                   ("if (EN === 1'b1) dir = $random(seed);",)),
             "    wire slow = ~ovf & (count >= 8'd160);",
             "    wire fast = ~ovf & (count < 8'd40);",
             "    wire inc = (fast & ~dir) | (slow & dir);",
