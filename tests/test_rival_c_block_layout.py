@@ -9,8 +9,8 @@ short -> LVS fails; poly -> DRC Gat.b; missize -> LVS names the device and L; op
 GDS differs by one Via1 and LVS fails on a net.  LVS damage: the LVS netlist with one
 device's W one 5 nm step wide (the kit deck sets no MOS W tolerance) and with two ports
 swapped on the counter's .subckt line each fail.  Garbled inputs (a truncated GDS, a missing
-netlist) fail the check, never pass.  The product is built once (its floorplan search);
-the patched copies draw the same floorplan (--plan)."""
+netlist) fail the check, never pass.  The product is built once, at its floorplan of record
+(layout.py PLAN); the patched copies draw the same floorplan (--plan)."""
 import os
 import re
 import shutil

@@ -306,22 +306,27 @@ def route_all(fp, order=None):
 # ------------------------------------------------------------------ build
 WIDTHS = range(40 * PX, 200 * PX, 2 * PX)
 RIPS = 80                         # rip-ups a floorplan may take before the next is tried
+# The floorplan of record (W nm, rows under the ring): the smallest that routes, as
+# `layout.py --search` found it for the reduced loop's netlist (58.56 um x 6 rows).
+PLAN = (58560, 1)
 
 
-def build(out=OUT, plan=None) -> dict:
-    """Draw the block into out/rival_c_block.gds: the smallest floorplan (width, rows
-    under the ring) that routes, or the given plan (W nm, nb).  Returns paths, the plan,
-    the area (um^2) and the parts' areas."""
+def candidates(dv) -> list:
+    """The floorplans (W nm, nb) that place every cell, smallest area first (the search's
+    first 12)."""
+    cands = [(W * fp["n"], W, nb) for nb in (1, 2, 3) for W in WIDTHS if (fp := floorplan(dv, W, nb))]
+    return [(W, nb) for _, W, nb in sorted(cands)[:12]]
+
+
+def build(out=OUT, plan=PLAN) -> dict:
+    """Draw the block into out/rival_c_block.gds at `plan` (W nm, rows under the ring; the
+    floorplan of record), or with plan None the smallest floorplan that routes (the search,
+    `--search`).  A plan that does not route is an error.  Returns paths, the plan, the area
+    (um^2) and the parts' areas."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     dv = Devs(block.flat())
-    cands = []
-    for nb in (1, 2, 3):
-        for W in WIDTHS:
-            fp = floorplan(dv, W, nb)
-            if fp:
-                cands.append((W * fp["n"], W, nb))
-    for _, W, nb in [(0, *plan)] if plan else sorted(cands)[:12]:
+    for W, nb in [plan] if plan else candidates(dv):
         fp = floorplan(dv, W, nb)
         print(f"floorplan {W / 1000:.2f} um x {fp['n']} rows ({nb} under the ring)", flush=True)
         try:
@@ -330,7 +335,8 @@ def build(out=OUT, plan=None) -> dict:
         except route.RouteError as e:
             print(f"floorplan {W / 1000:.2f} um x {fp['n']} rows: {e}")
     else:
-        raise route.RouteError("no floorplan routes")
+        raise route.RouteError("no floorplan routes" + (f" (plan {plan}: the netlist changed? run "
+                                                         "layout.py --search, then set PLAN)" if plan else ""))
     d, top = fp["d"], fp["top"]
     for via, _ in rt.esc_shapes:
         d.box("Via2", via.left, via.bottom, via.right, via.top)
@@ -374,10 +380,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("steps", nargs="*", help="drc, lvs, pex")
     ap.add_argument("--out", default=None)
-    ap.add_argument("--plan", default=None, help="W_nm,nb: draw this floorplan only")
+    ap.add_argument("--plan", default=None, help="W_nm,nb: draw this floorplan (default: PLAN)")
+    ap.add_argument("--search", action="store_true", help="the smallest floorplan that routes")
     a = ap.parse_args(argv)
     out = Path(a.out).resolve() if a.out else OUT / "block"
-    b = build(out, tuple(map(int, a.plan.split(","))) if a.plan else None)
+    b = build(out, None if a.search else tuple(map(int, a.plan.split(","))) if a.plan else PLAN)
     print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
           f"{b['rows']} rows (plan {b['plan'][0]},{b['plan'][1]}); " + ", ".join(f"{k} {v:.1f}" for k, v in b["parts"].items()))
     bad = 0

@@ -39,8 +39,11 @@ Rows on the 3.78 um pitch, mirrored in pairs so neighbours share a rail:
   terminal onto the growing tree, negotiated rip-up and reroute. Every block port leaves at
   the block edge on the metal it arrives on (pin + label there); VDD and VSS are joined by
   the router (one Via1 per rail) and labelled on Metal1 at the left edge.
-- **Search**: `build()` tries the floorplans (block width, rows under the ring) in order of
-  area and keeps the first that routes (`--plan W,nb` draws one given plan).
+- **Floorplan of record**: `PLAN` in layout.py (58.56 um wide, 1 kit row under the ring),
+  which `build()` draws (about 30 s).  `layout.py --search` tries the floorplans (block width,
+  rows under the ring) in order of area and keeps the first that routes (about 4 min: the
+  reduced loop's netlist routes at the 10th); after a netlist change it gives the new PLAN,
+  and a PLAN that no longer routes is an error naming it.
 
 ## Area and sign-off (the reduced loop: 38 cells, 6 dfrbpq_1; netlist of commit 5e1e785)
 
