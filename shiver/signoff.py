@@ -303,21 +303,22 @@ def once_per_run(folder, make):
 
 
 # --- the cells of this project and the whole flow per cell -------------------
-def build(cell: str, fault=None, out=None, size=None) -> dict:
-    """Draw `cell` ("inv" or "ring", optionally with a planted `fault`) into
-    build/signoff/<cell>[_<fault>]/ and netlist its xschem schematic for LVS.
+def build(cell: str, out=None, size=None, draw=None) -> dict:
+    """Draw `cell` ("inv" or "ring") into build/signoff/<cell>/ (or `out`) and netlist its
+    xschem schematic for LVS.  `draw`: the module whose inverter_cell / ring_cell draw it
+    (default shiver.layout.cells; a test passes a patched copy to plant a fault).
     Returns paths: gds, sch, lvs (netlist), topcell, area (um^2)."""
     from .layout import cells, mos, xsch
-    tag = cell + (f"_{fault}" if fault else "")
-    out = Path(out or SIGNOFF / tag)
+    draw = draw or cells
+    out = Path(out or SIGNOFF / cell)
     out.mkdir(parents=True, exist_ok=True)
     ly = mos.new_layout()
     if cell == "inv":
-        c = cells.inverter_cell(ly, name="inv")
+        c = draw.inverter_cell(ly, name="inv")
         text = xsch.inverter_sch()
     elif cell == "ring":
         size = size or cells.RingSize()
-        c = cells.ring_cell(ly, size, fault=fault, name="ring")
+        c = draw.ring_cell(ly, size, name="ring")
         text = xsch.ring_sch(size)
     else:
         raise ValueError(cell)
@@ -326,7 +327,7 @@ def build(cell: str, fault=None, out=None, size=None) -> dict:
     sch = committed if committed.exists() and committed.read_text() == text else out / f"{cell}.sch"
     if sch != committed:
         sch.write_text(text)
-    gds = mos.write(c, out / f"{tag}.gds")
+    gds = mos.write(c, out / f"{cell}.gds")
     lvs_net = out / f"{cell}_lvs.spice"
     xsch.netlist(sch, lvs_net)
     return dict(gds=Path(gds), sch=sch, lvs=lvs_net, topcell=cell, area=cells.area_um2(c), dir=out)
@@ -338,11 +339,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="kit DRC / LVS and kpex on our cells")
     ap.add_argument("step", choices=("drc", "lvs", "pex"))
     ap.add_argument("cells", nargs="+")
-    ap.add_argument("--fault", default=None)
     a = ap.parse_args(argv)
     bad = 0
     for cell in a.cells:
-        b = build(cell, a.fault)
+        b = build(cell)
         if a.step == "drc":
             errs = drc(b["gds"], b["topcell"], b["dir"] / "drc", mp=1)
             n = sum(errs.values())

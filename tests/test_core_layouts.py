@@ -5,10 +5,11 @@ contact (measured on the GDS: signoff.tie_runs; B and C with R0's shared VDD
 tie left to R1 -> a tie run past LU.d), LVS match against the xschem netlist
 of the core's schematic (with the kit CDL's stdcell subckts where it uses
 stdcells: pins, nets, W/L, no black box), the area row from the layout
-boundary, and the four planted layout faults of shiver.layout.faults, each
-recorded as a gate (key '<X> fault_<name> fault layout') and each failing the
-check meant to catch it: ring nodes shorted -> LVS fails; poly space cut ->
-DRC Gat.b; one key device (blocks/rival_<x>/layout.py MISSIZE) at L + 10 nm ->
+boundary, and the four planted layout faults, each a patch on a copy of the
+core's layout.py (tests/faults/rival_<x>_<fault>.patch, loaded by
+shiver.faultpatch.load_patched), recorded as a gate (key '<X> fault_<name> fault
+layout') and each failing the check meant to catch it: ring nodes shorted -> LVS
+fails; poly space cut -> DRC Gat.b; one key device (MISSIZE below) at L + 10 nm ->
 LVS names that device and L, nothing else; one Via1 left out -> LVS fails on
 the split net, and the GDS differs from the fault-free one by that Via1 alone.
 The same gates read on the fault-free LVS result say "not caught"
@@ -19,18 +20,25 @@ import re
 
 import pytest
 
-from shiver import figures, paths, signoff, spec
-from shiver.layout import faults, tech
+from shiver import faultpatch, figures, paths, signoff, spec
+from shiver.layout import tech
+
+
+def _layout(x):
+    return paths.BLOCKS / f"rival_{x}" / "layout.py"
 
 
 def _load(x):
-    s = importlib.util.spec_from_file_location(f"{x}_layout", paths.BLOCKS / f"rival_{x}" / "layout.py")
+    s = importlib.util.spec_from_file_location(f"{x}_layout", _layout(x))
     m = importlib.util.module_from_spec(s)
     s.loader.exec_module(m)
     return m
 
 
 L = {x: _load(x) for x in "abc"}
+# the device each core's missize patch draws 10 nm long (DL), as LVS names it
+MISSIZE = {"a": "NS1", "b": "S.MN2", "c": "M18"}
+DL = 10
 
 # own devices that must appear at their schematic sizes (W, L um); A checks all 50
 MUST = {
@@ -44,7 +52,13 @@ MUST = {
 
 
 def _build(x, tag, fault=None):
-    return L[x].build(paths.BUILD / f"rival_{x}_layout" / "tests" / tag, fault)
+    """The core drawn into its own folder; with `fault`, by a copy of its layout.py with
+    tests/faults/rival_<x>_<fault>.patch applied (the product is never switched)."""
+    out = paths.BUILD / f"rival_{x}_layout" / "tests" / tag
+    if fault is None:
+        return L[x].build(out)
+    m = faultpatch.load_patched(faultpatch.FAULTS / f"rival_{x}_{fault}.patch", _layout(x), out / "copy")
+    return m.build(out)
 
 
 @pytest.mark.parametrize("x", "abc")
@@ -106,7 +120,7 @@ def test_lvs_match_and_area(x):
                      f"tests/test_core_layouts.py (blocks/rival_{x}/layout.py, boundary)")
 
 
-SRC = "tests/test_core_layouts.py (blocks/rival_{x}/layout.py, shiver.layout.faults)"
+SRC = "tests/test_core_layouts.py (blocks/rival_{x}/layout.py, tests/faults/rival_{x}_*.patch)"
 
 
 def _lvs_gate(x, fault, r):
@@ -114,10 +128,10 @@ def _lvs_gate(x, fault, r):
     short -> any mismatch; open -> a net mismatch; missize -> the mismatch
     names MISSIZE and its L, laid out DL longer than drawn in the schematic."""
     if fault == "missize":
-        dev, hit = L[x].MISSIZE, []
+        dev, hit = MISSIZE[x], []
         for _, sch, diff in r.device_mismatches:
             lay_l, sch_l = diff.get("L", (0, 0))
-            if sch == dev and lay_l - sch_l == pytest.approx(faults.DL / 1000, abs=1e-6):
+            if sch == dev and lay_l - sch_l == pytest.approx(DL / 1000, abs=1e-6):
                 hit.append(f"{sch} L {lay_l:g} um vs {sch_l:g} um")
         return bool(hit) and not r.match, "LVS: " + ("; ".join(hit) or f"no L mismatch on {dev}")
     bad = r.net_mismatches if fault == "open" else (r.net_mismatches or r.unmatched_devices
@@ -133,7 +147,7 @@ LIMITS = {"short": "LVS fails", "poly": "DRC Gat.b >= 1", "open": "LVS fails on 
 def _record(x, fault, caught, value, measured):
     """The planted fault as a gate on record (key '<X> fault_<name> fault layout'), held."""
     figures.hold(x.upper(), f"fault_{fault}", "fault layout", value, SRC.format(x=x), scope="fault layout",
-                 passed=caught, limit=LIMITS[fault].format(dev=L[x].MISSIZE),
+                 passed=caught, limit=LIMITS[fault].format(dev=MISSIZE[x]),
                  measured=f"{measured} ({'caught' if caught else 'NOT caught'})")
 
 
@@ -188,7 +202,7 @@ def _xor(gds_a, gds_b):
 def test_fault_open_via_fails_lvs(x):
     """One Via1 left out: the GDS differs from the fault-free one by that Via1
     alone, and LVS fails on the split net (no pin mismatch)."""
-    ok, b = _build(x, "open"), _build(x, "open", "open")
+    ok, b = _build(x, "open"), _build(x, "open_fault", "open")
     d = _xor(ok["gds"], b["gds"])
     assert list(d) == [tech.LAYERS["Via1"]], list(d)
     assert [(p.bbox().width(), p.bbox().height()) for p in d[tech.LAYERS["Via1"]].each()] == [(tech.VIA1, tech.VIA1)]

@@ -16,7 +16,7 @@ import xml.etree.ElementTree as ET
 import klayout.db as kdb
 import pytest
 
-from shiver import bitgen as bg, cores, paths, signoff, spec
+from shiver import bitgen as bg, cores, faultpatch, paths, signoff, spec
 
 SPEC = spec.load()
 OUT = signoff.SIGNOFF / "tests" / "gates"
@@ -84,7 +84,7 @@ def test_drc_metal1_space_at_rule_passes_one_grid_step_closer_fails():
     for x0, s in ((0, sp), (20000, sp - 5)):
         top.shapes(m1).insert(kdb.Box(x0, 0, x0 + 500, 500))
         top.shapes(m1).insert(kdb.Box(x0 + 500 + s, 0, x0 + 1000 + s, 500))
-    ring = cells.ring_cell(ly, fault="size1pct", name="ring_size1pct")
+    ring = faultpatch.ring_cells("size1pct", OUT / "m1b" / "copy").ring_cell(ly, name="ring_size1pct")
     top.insert(kdb.CellInstArray(ring.cell_index(), kdb.Trans(0, -20000 - ring.bbox().top)))
     gds = mos.write(top, OUT / "m1b" / "m1b.gds")
     errs = signoff.drc(gds, "m1b", OUT / "m1b" / "drc", mp=1)
@@ -135,8 +135,9 @@ def test_tie_run_at_lu_d_passes_one_grid_step_longer_fails(kind):
 def test_lvs_one_device_one_percent_wide_fails():
     """Stage 3's PMOS drawn 1010 nm against 1000 nm in the schematic (+1.0 %,
     two 5 nm grid steps, contacts on grid): the kit LVS deck sets no MOS W/L
-    tolerance (only inductor w/s/d 5 %, diode A/P 1 %), so it fails on W."""
-    b = signoff.build("ring", "size1pct", out=OUT / "size1pct")
+    tolerance (only inductor w/s/d 5 %, diode A/P 1 %), so it fails on W.  The fault is
+    tests/faults/ring_size1pct.patch on a copy of shiver/layout/cells.py."""
+    b = signoff.build("ring", out=OUT / "size1pct", draw=faultpatch.ring_cells("size1pct", OUT / "size1pct" / "copy"))
     r = signoff.lvs(b["gds"], b["lvs"], b["topcell"], b["dir"] / "lvs")
     sch = next(f[0][1:] for f in (ln.split() for ln in b["lvs"].read_text().splitlines())
                if f and f[0].startswith("M") and f[1] == "n3" and f[5].endswith("pmos"))

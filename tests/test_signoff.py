@@ -1,13 +1,14 @@
 """The DRC wrapper runs every rule group of the kit's run_drc.py but density
 (groups parsed from the kit script).  Inverter and ring: zero errors on that
 deck (antenna included), LVS
-match against the xschem netlist (pins, nets, W/L), and the four planted layout
-faults each caught by the check meant to catch it."""
+match against the xschem netlist (pins, nets, W/L), and the planted layout faults
+of the ring (tests/faults/ring_*.patch on copies of shiver/layout/cells.py) each
+caught by the check meant to catch it."""
 import xml.etree.ElementTree as ET
 
 import pytest
 
-from shiver import paths, signoff
+from shiver import faultpatch, paths, signoff
 from shiver.layout import cells, xsch
 
 
@@ -17,8 +18,8 @@ def built(request):
 
 
 def _build(test, cell, fault=None):
-    tag = "".join(c if c.isalnum() else "_" for c in test)
-    return signoff.build(cell, fault, out=signoff.SIGNOFF / "tests" / tag)
+    out = signoff.SIGNOFF / "tests" / "".join(c if c.isalnum() else "_" for c in test)
+    return signoff.build(cell, out=out, draw=faultpatch.ring_cells(fault, out / "copy") if fault else None)
 
 
 def test_committed_schematics_are_current():
@@ -54,13 +55,13 @@ def test_drc_clean():
     from shiver.layout import mos
     ly = mos.new_layout()
     top = ly.create_cell("drc_set")
-    parts = [cells.inverter_cell(ly, name="inv")] + [
-        cells.ring_cell(ly, fault=f, name=f"ring_{f or 'ok'}") for f in (None, "short", "open", "size")]
+    out = signoff.SIGNOFF / "tests" / "drc_set"
+    parts = [cells.inverter_cell(ly, name="inv"), cells.ring_cell(ly, name="ring_ok")] + [
+        faultpatch.ring_cells(f, out / f"copy_{f}").ring_cell(ly, name=f"ring_{f}") for f in ("short", "open", "size")]
     y = 0
     for c in parts:
         top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(0, y - c.bbox().bottom)))
         y += c.bbox().height() + 5000
-    out = signoff.SIGNOFF / "tests" / "drc_set"
     gds = mos.write(top, out / "drc_set.gds")
     errs = signoff.drc(gds, "drc_set", out / "drc", mp=1)
     assert sum(errs.values()) == 0, dict(errs)

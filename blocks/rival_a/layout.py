@@ -21,11 +21,10 @@ Devices and nets come from blocks/rival_a/rival_a.spice (written by
 shiver.cores.a); LVS compares against the xschem LVS netlist of rival_a.sch.
 Everything is written under build/rival_a_layout/ (or `out`).
 
-Planted faults (`shiver.layout.faults`): short (Metal1 bridge f0-f1 tracks), poly
-(GatPoly stub, Gat.b), missize (slow-ring NMOS NS1 at L + 10 nm), open (the channel
-Via1 of MNS2's gate on s1 left out).
+Planted faults are patches on a copy of this file (tests/faults/rival_a_*.patch, applied by
+tests/test_core_layouts.py), never a switch here.
 
-    python blocks/rival_a/layout.py [drc] [lvs] [--fault short|poly|missize|open]
+    python blocks/rival_a/layout.py [drc] [lvs]
 """
 from __future__ import annotations
 
@@ -36,19 +35,18 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+if (ROOT / "shiver").is_dir():     # a patched copy elsewhere runs with PYTHONPATH at the checkout
+    sys.path.insert(0, str(ROOT))
 
 from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import DOGBONE, Draw, mos, new_layout, poly_contact, snap, via1  # noqa: E402
 from shiver.layout.row import _pad  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
-from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import H, RAIL_HW, Y0P_MIN, Channel, StdRow  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
+HERE = paths.BLOCKS / "rival_a"
 OUT = paths.BUILD / "rival_a_layout"
-MISSIZE = "NS1"     # the missize fault's device (as LVS names it): slow-ring stage 1 NMOS, L + DL
 TP = 480                   # column-to-gate pitch (Metal1 pad / Metal2 vertical clearances)
 M2P = T.M2_W + T.M2_SP + 40   # Metal2 vertical pitch (with margin)
 XL = -1500                 # left edge of the rails
@@ -89,7 +87,7 @@ def draw_device(d: Draw, k, w, l, x):
     return m, gy
 
 
-def row_cell(ly, name, devs, fault=None, avoid=()):
+def row_cell(ly, name, devs, avoid=()):
     """A row of devices; returns (cell, terminals [(net, x, y_local)], x1,
     {device: gate x}).
     avoid: x of the other row's channel verticals; a device moves right until
@@ -132,9 +130,6 @@ def row_cell(ly, name, devs, fault=None, avoid=()):
             terms.append((g, gx, gy))
         x = m.cols[1] + max(TP, DOGBONE + T.ACT_SP)
     x1 = snap(x - 150, 10)
-    if fault == "poly":       # GatPoly stub from the first gate pad to 150 nm of the second gate
-        (ga, ya), (gb, _) = list(gates.values())[:2]
-        d.box("GatPoly", ga, ya - 150, gb - devs[1][6] / 2 - 150, ya + 150)
     r.finish(XL, x1)
     return d.cell, terms, x1, {nm: x for nm, (x, _) in gates.items()}
 
@@ -157,18 +152,16 @@ def split(devs):
     return devs, []
 
 
-def build(out=OUT, fault=None) -> dict:
-    """Draw the core into out/rival_a[_fault].gds; returns paths and the area (um^2)."""
-    assert fault in (None, *FAULTS)
+def build(out=OUT) -> dict:
+    """Draw the core into out/rival_a.gds; returns paths and the area (um^2)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     ly = new_layout()
     top = ly.create_cell("rival_a")
     d = Draw(top)
-    devs = [(n, k, dn, g, s, w, l + DL if fault == "missize" and n == MISSIZE else l)
-            for n, k, dn, g, s, w, l in devices()]
+    devs = devices()
     d0, d1 = split(devs)
-    c0, t0, x0e, g0 = row_cell(ly, "ra_r0", d0, fault)
+    c0, t0, x0e, g0 = row_cell(ly, "ra_r0", d0)
     c1, t1, x1e, g1 = row_cell(ly, "ra_r1", d1, avoid=[x for _, x, _ in t0])
     xr = max(x0e, x1e)
     # R0 mirrored: VDD at y = 0, VSS at y = H (channel side)
@@ -201,13 +194,7 @@ def build(out=OUT, fault=None) -> dict:
     k1 = {}
     for n, ts in ch.nets.items():
         ch.nets[n] = [(x, (yc + _t1y(t1, x - dx, n, k1)) if yp == 10 ** 7 else yp, v) for x, yp, v in ts]
-    if fault == "short":      # Metal1 bridge between the fast-ring nodes f0 and f1 tracks
-        ya, yb = ch.track_y(ch.trk["f0"]), ch.track_y(ch.trk["f1"])
-        xa = max(min(t[0] for t in ch.nets["f0"]), min(t[0] for t in ch.nets["f1"]))
-        d.box("Metal1", xa - 120, min(ya, yb), xa + 120, max(ya, yb))
     ch.draw(d)
-    if fault == "open":       # the track Via1 of MNS2's gate: s1 splits (gate of stage 2 floats)
-        open_via(top, g0["NS2"] if "NS2" in g0 else g1["NS2"] + dx, ch.track_y(ch.trk["s1"]))
     top.insert(kdb.CellInstArray(c1.cell_index(), kdb.Trans(dx, yc)))
     # rails: R1 extends from XL + dx; straps at the left edge
     xe = xr + 700
@@ -228,7 +215,7 @@ def build(out=OUT, fault=None) -> dict:
         d.pin("Metal1", net, x - 100, y - 120, x + 145, y + 120)
     bb = top.bbox()
     d.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
-    gds = out / ("rival_a" + (f"_{fault}" if fault else "") + ".gds")
+    gds = out / "rival_a.gds"
     ly.write(str(gds))
     area = bb.width() * bb.height() * 1e-6
     return dict(gds=gds, topcell="rival_a", area_um2=area, dir=out, tracks=ch.ntracks,
@@ -249,7 +236,7 @@ def lvs_netlist(out=OUT) -> Path:
 
 
 def main(argv=None):
-    return stdrow.signoff_main("rival_a", build, lvs_netlist, FAULTS, OUT, argv)
+    return stdrow.signoff_main("rival_a", build, lvs_netlist, OUT, argv)
 
 
 if __name__ == "__main__" and sys.argv[1:2] != ["resim"]:

@@ -14,11 +14,10 @@ Nets follow blocks/rival_b/rival_b.sch (netlisted by xschem for LVS; the kit
 CDL's subckts of sg13g2_dfrbp_1 / sg13g2_xor2_1 are appended at build time).
 Everything is written under build/rival_b_layout/ (or `out`).
 
-Planted faults (`shiver.layout.faults`): short (Metal1 bridge s1-s2 gate wires), poly
-(GatPoly stub, Gat.b), missize (slow-ring stage 2 NMOS at L + 10 nm), open (the pick-up
-Via1 of slow-ring stage 3 left out: its gate floats off s2).
+Planted faults are patches on a copy of this file (tests/faults/rival_b_*.patch, applied by
+tests/test_core_layouts.py), never a switch here.
 
-    python blocks/rival_b/layout.py [drc] [lvs] [--fault short|poly|missize|open]
+    python blocks/rival_b/layout.py [drc] [lvs]
 """
 from __future__ import annotations
 
@@ -30,17 +29,17 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+if (ROOT / "shiver").is_dir():     # a patched copy elsewhere runs with PYTHONPATH at the checkout
+    sys.path.insert(0, str(ROOT))
 
 from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
-from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import (place, H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
                                   stdcell)
 
-HERE = Path(__file__).resolve().parent
+HERE = paths.BLOCKS / "rival_b"
 OUT = paths.BUILD / "rival_b_layout"
 # sizes (nm): as blocks/rival_b/mksch.py
 FAST = (150, 580, 300)
@@ -48,16 +47,15 @@ SLOW = (150, 150, 10000)
 XL = -1500                 # left edge of the rails (power straps at -1200 / -600)
 X_VDD, X_VSS = -1100, -500
 FLOP, XOR = "sg13g2_dfrbp_1", "sg13g2_xor2_1"
-MISSIZE = "S.MN2"   # the missize fault's device (as LVS names it): slow-ring stage 2 NMOS, L + DL
 
 
-def row0(ly, fault=None):
+def row0(ly):
     """Slow ring + clock gate; returns (cell, {net: (x, y) of its riser}, x1, row):
     the row's VDD tie, shared with R1, gets its contacts once R1 is placed."""
     d = Draw(ly.create_cell("rb_r0"))
     r = StdRow(d, 300, 1200, wn_min=150, wp_min=150)
     wn, wp, l = SLOW
-    s = [r.inverter(wn, wp, l=l, dln=DL if fault == "missize" and k == 2 else 0) for k in range(5)]
+    s = [r.inverter(wn, wp, l=l) for k in range(5)]
     for a, b in zip(s, s[1:]):
         r.connect(a, b)
     yn, yp = r.ydrain("n", wn), r.ydrain("p", wp)
@@ -88,12 +86,6 @@ def row0(ly, fault=None):
     r.vwire(xa, yn, r.track("bot"))
     r.hwire(xa, g1, r.track("bot"))
     r.vwire(g1, r.track("bot"), r.yg)
-    if fault == "short":      # Metal1 bridge between the gate wires of s1 and s2 (stages 2 and 3)
-        d.box("Metal1", s[2].gates[0], r.yg - 150, r.pickup(s[3]), r.yg + 150)
-    if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
-        d.box("GatPoly", s[1].gates[0], r.yg - 150, s[2].gates[0] - l / 2 - 150, r.yg + 150)
-    if fault == "open":       # stage 3's pick-up Via1: its gate floats off s2
-        open_via(d.cell, r.pickup(s[3]), r.yg)
     x1 = snap(d.cell.bbox().right + 400)
     r.finish(XL, x1, contacts=("vss",))
     return d.cell, {"CLK": (i3.out[0], r.ydrain("p", 600))}, x1, r
@@ -118,9 +110,8 @@ def row1_own(ly):
     return d.cell, {f"f{k}": (f[k].out[0], r.ydrain("n", wn)) for k in range(5)}, (x0, x1)
 
 
-def build(out=OUT, fault=None) -> dict:
+def build(out=OUT) -> dict:
     """Draw the core into out/rival_b.gds; returns paths and the area (um^2)."""
-    assert fault in (None, *FAULTS)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     ly = new_layout()
@@ -130,7 +121,7 @@ def build(out=OUT, fault=None) -> dict:
     fp, xp = pins(flop), pins(xor)
     wf, wx = flop.bbox().width() if False else 13920, 3840
 
-    r0, r0_nets, x0_end, r0row = row0(ly, fault)
+    r0, r0_nets, x0_end, r0row = row0(ly)
     place(top, r0, 0, 0)
     # R1: F0 (turned 180 deg: D pin faces the ring) | fast ring | F1 F2; R2 holds
     # F3 (turned) and F4 with their D pins at a seam over the ring's right end.
@@ -237,7 +228,7 @@ def build(out=OUT, fault=None) -> dict:
         d.pin("Metal1", net, xr - 100, y - 120, xr + 145, y + 120)
     bb = top.bbox()
     d.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
-    gds = out / ("rival_b" + (f"_{fault}" if fault else "") + ".gds")
+    gds = out / "rival_b.gds"
     # write the core with its subtree (kit cells included: build/ only)
     ly.write(str(gds), kdb.SaveLayoutOptions())
     area = bb.width() * bb.height() * 1e-6
@@ -251,7 +242,7 @@ def lvs_netlist(out=OUT) -> Path:
 
 
 def main(argv=None):
-    return stdrow.signoff_main("rival_b", build, lvs_netlist, FAULTS, OUT, argv)
+    return stdrow.signoff_main("rival_b", build, lvs_netlist, OUT, argv)
 
 
 if __name__ == "__main__" and sys.argv[1:2] != ["resim"]:

@@ -16,11 +16,10 @@ R0 has no Metal2 tracks of its own: the ring's loop (n7 -> NOR B), the taps
 the channel.  ENd runs on the Metal2 bottom track (y = 0) from Xend.Y to the
 NAND's B drop.  Q0..Q7 / OVF pins are labelled on the flops' Q pins.
 
-Planted faults (`shiver.layout.faults`): short (Metal1 bridge n2-n3 gate wires), poly
-(GatPoly stub, Gat.b), missize (ring stage 5 NMOS at L + 10 nm), open (the pick-up Via1
-of ring stage 6 left out: its gate floats off n5).
+Planted faults are patches on a copy of this file (tests/faults/rival_c_*.patch, applied by
+tests/test_core_layouts.py), never a switch here.
 
-    python blocks/rival_c/layout.py [drc] [lvs] [--fault short|poly|missize|open]
+    python blocks/rival_c/layout.py [drc] [lvs]
 """
 from __future__ import annotations
 
@@ -31,17 +30,17 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+if (ROOT / "shiver").is_dir():     # a patched copy elsewhere runs with PYTHONPATH at the checkout
+    sys.path.insert(0, str(ROOT))
 
 from shiver import paths  # noqa: E402
 from shiver.layout import tech as T  # noqa: E402
 from shiver.layout.mos import Draw, new_layout, snap, via1  # noqa: E402
 from shiver.layout import stdrow  # noqa: E402
-from shiver.layout.faults import DL, FAULTS, open_via  # noqa: E402
 from shiver.layout.stdrow import (place, H, RAIL_HW, Channel, StdRow, cdl_subckts, pins,  # noqa: E402
                                   stdcell)
 
-HERE = Path(__file__).resolve().parent
+HERE = paths.BLOCKS / "rival_c"
 OUT = paths.BUILD / "rival_c_layout"
 L_RING = 300
 # Post-layout drift (notes.md, post-layout session 3): the extracted ring's own
@@ -55,7 +54,6 @@ TRIM_N0 = 5500       # n0 drift trim: open channel track length past the riser, 
 XL = -1500
 X_VDD, X_VSS = -1100, -500
 FLOP, INV = "sg13g2_dfrbp_1", "sg13g2_inv_1"
-MISSIZE = "M18"     # the missize fault's device (as LVS names it): ring stage 5 NMOS (n4 -> n5), L + DL
 W_FLOP, W_INV = 13920, 1440
 TIE_PITCH = 480           # the kit cells' rail tie contacts (160 + k * 480 from the cell origin)
 # ring stage PMOS widths (nm), stages 1..7 and 9..15 (schematic: 405 on 2 and 10)
@@ -73,7 +71,7 @@ def snap_contacts(d: Draw):
         d.cbox("Cont", snap(c.x), snap(c.y), b.width(), b.height())
 
 
-def row0(ly, top, fault=None):
+def row0(ly, top):
     """Own ring (segment A: XL .. xa1), Xdum, tap pair (segment B), Xtap Xend Xrst.
     Returns (risers [(net, x, y, via)], x_end, xd, rows): the rows' VDD tie,
     shared with R1, gets its contacts once R1 is placed."""
@@ -94,7 +92,7 @@ def row0(ly, top, fault=None):
     r.connect(prev, nand)
     st[0] = prev = nand
     for k in range(1, 8):
-        st[k] = r.inverter(150, WP[k], dln=DL if fault == "missize" and k == 5 else 0)
+        st[k] = r.inverter(150, WP[k])
         r.connect(prev, st[k])
         prev = st[k]
     r.space(450)
@@ -147,12 +145,6 @@ def row0(ly, top, fault=None):
     via1(d, Y(xe), ye)
     r.vwire(Y(xe), ye, 0)
     r.hwire(nand.gates[1], Y(xe), 0)
-    if fault == "short":      # Metal1 bridge between the gate wires of stages 3 and 4 (n2 to n3)
-        d.box("Metal1", st[3].gates[0], yg - 150, r.pickup(st[4]), yg + 150)
-    if fault == "poly":       # GatPoly from stage 1's gate pad to 150 nm of stage 2's (Gat.b 180)
-        d.box("GatPoly", st[1].gates[0], yg - 150, st[2].gates[0] - L_RING / 2 - 150, yg + 150)
-    if fault == "open":       # stage 6's pick-up Via1: its gate floats off n5
-        open_via(d.cell, r.pickup(st[6]), yg)
     snap_contacts(d)
     place(top, d.cell, 0, 0)
     return up, xr + W_INV, xd, (r, rb)
@@ -189,9 +181,8 @@ def separate_ring_tracks(c: Channel):
     c.trk = {n: new[k] for n, k in c.trk.items()}
 
 
-def build(out=OUT, fault=None) -> dict:
-    """Draw the core into out/rival_c[_fault].gds; returns paths and the area (um^2)."""
-    assert fault in (None, *FAULTS)
+def build(out=OUT) -> dict:
+    """Draw the core into out/rival_c.gds; returns paths and the area (um^2)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     ly = new_layout()
@@ -199,7 +190,7 @@ def build(out=OUT, fault=None) -> dict:
     d = Draw(top)
     flop = stdcell(ly, FLOP)
     fp = pins(flop)
-    up, x0_end, xd, r0rows = row0(ly, top, fault)
+    up, x0_end, xd, r0rows = row0(ly, top)
     base = Channel(y0=2 * H)
     for net, x, y, v in up:
         base.add(net, x, y, via=v)
@@ -293,7 +284,7 @@ def build(out=OUT, fault=None) -> dict:
     d.pin("Metal1", "EN", xr - 100, y - 120, xr + 145, y + 120)
     bb = top.bbox()
     d.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
-    gds = out / ("rival_c" + (f"_{fault}" if fault else "") + ".gds")
+    gds = out / "rival_c.gds"
     ly.write(str(gds), kdb.SaveLayoutOptions())
     area = bb.width() * bb.height() * 1e-6
     return dict(gds=gds, topcell="rival_c", area_um2=area, dir=out, tracks=ch.ntracks,
@@ -384,7 +375,7 @@ def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
 
 
 def main(argv=None):
-    return stdrow.signoff_main("rival_c", build, lvs_netlist, FAULTS, OUT, argv)
+    return stdrow.signoff_main("rival_c", build, lvs_netlist, OUT, argv)
 
 
 if __name__ == "__main__":

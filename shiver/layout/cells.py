@@ -1,16 +1,10 @@
 """Cells built on the row template: inverter and N-stage ring with enable.
 
 Both are drawn from our own primitives (`mos.py`), with pins on Metal1/Metal2
-(pin shape + text label) as the kit LVS expects.  `fault` plants one layout
-error for the sign-off tests:
-
-- ``"short"``: Metal1 bridge between the gate wires of ring nodes n1 and n2;
-- ``"open"``:  the Metal2 stub and Via1 carrying n2 to stage 3 are left out;
-- ``"poly"``:  a GatPoly stub from one gate pad to 150 nm of the next (Gat.b 180);
-- ``"size"``:  the NMOS of stage 3 drawn at twice its width;
-- ``"size1pct"``: the PMOS of stage 3 drawn 1 % wide, in whole 10 nm steps so
-  its contacts stay on the 5 nm grid (1000 -> 1010 nm): the LVS gate's
-  just-past case.
+(pin shape + text label) as the kit LVS expects.  The sign-off tests' planted
+layout faults of the ring are patches on a copy of this file (tests/faults/ring_*.patch:
+short, open, poly, size, size1pct), loaded by shiver.faultpatch.load_patched and drawn by
+shiver.signoff.build(..., draw=the copy); never a switch here.
 """
 from __future__ import annotations
 
@@ -19,9 +13,6 @@ from dataclasses import dataclass
 from . import tech as T
 from .mos import Draw
 from .row import PAD, PICK, Row
-
-FAULTS = ("short", "open", "poly", "size", "size1pct")
-
 
 @dataclass(frozen=True)
 class RingSize:
@@ -51,23 +42,17 @@ def inverter_cell(layout, wn=300, wp=600, l=130, name="inv"):
     return d.cell
 
 
-def ring_cell(layout, size: RingSize = RingSize(), fault=None, name="ring"):
+def ring_cell(layout, size: RingSize = RingSize(), name="ring"):
     """Stage 1 is NAND2(A = loop feedback, B = en); stages 2..n inverters;
     out = output of stage n (fed back to stage 1 over the top Metal2 track)."""
-    assert size.n % 2 == 1 and size.n >= 3 and fault in (None, *FAULTS)
+    assert size.n % 2 == 1 and size.n >= 3
     d = Draw(layout.create_cell(name))
     s = size
-    wn3 = 2 * s.wn if fault == "size" else s.wn                         # stage 3's W
-    wp3 = s.wp + 10 * -(-s.wp // 1000) if fault == "size1pct" else s.wp
-    row = Row(d, max(wn3, s.wn_nand), max(wp3, s.wp_nand), s.l)
+    row = Row(d, max(s.wn, s.wn_nand), max(s.wp, s.wp_nand), s.l)
     st = [row.nand2(s.wn_nand, s.wp_nand)]
     for k in range(2, s.n + 1):
-        st.append(row.inverter(wn=wn3 if k == 3 else s.wn, wp=wp3 if k == 3 else s.wp))
+        st.append(row.inverter(wn=s.wn, wp=s.wp))
     for k, (a, b) in enumerate(zip(st, st[1:]), start=1):   # a drives node n<k>
-        if fault == "open" and k == 2:     # the gate wire of stage 3 only: n2 floats
-            x = row.pickup(b)
-            d.box("Metal1", x - PAD / 2, row.yg - PAD / 2, b.gates[0] + PAD / 2, row.yg + PAD / 2)
-            continue
         row.connect(a, b)
     # loop: out (stage n) -> top Metal2 track -> pick-up left of stage 1 -> gate A
     xin = row.pickup(st[0])
@@ -76,11 +61,6 @@ def ring_cell(layout, size: RingSize = RingSize(), fault=None, name="ring"):
     row._strap(xin, row.yg, row.H)
     row._strap(xo, row.yg, row.H)
     row._strap_h(xin - T.M2_W / 2, xo + T.M2_W / 2, row.H)
-    if fault == "short":   # bridge the gate wires of stage 3 (node n2) and stage 2 (n1)
-        d.box("Metal1", st[1].gates[0], row.yg - PAD / 2, row.pickup(st[2]), row.yg + PAD / 2)
-    if fault == "poly":    # poly from stage 2's gate pad to 150 nm of stage 3's
-        d.box("GatPoly", st[1].gates[0], row.yg - PAD / 2,
-              st[2].gates[0] - PAD / 2 - 150, row.yg + PAD / 2)
     x0, x1 = row.finish()
     gb = st[0].gates[1]
     row._strap_h(x0, gb + T.M2_W / 2, 0)          # en: bottom track to the left edge

@@ -1,25 +1,21 @@
-"""Planted layout faults shared by the three cores' layout.py (`build(out, fault)`).
+"""Helpers for the planted layout faults, which are patches on copies (tests/faults/*.patch,
+applied by shiver.faultpatch), never switches in a product layout.
 
-Each core plants the same four faults, each one caught by the check meant to catch it:
+Each core's layout is planted with the same four faults, each caught by the check meant to
+catch it (tests/test_core_layouts.py):
 
-- ``"short"``:   a Metal1 bridge between two ring nodes -> LVS fails (nets);
-- ``"poly"``:    a GatPoly stub to 150 nm of the next gate pad -> DRC ``Gat.b`` (180 nm);
-- ``"missize"``: one key device drawn ``DL`` = 10 nm long (L + 10 nm, on the 5 nm grid)
-  -> LVS fails with a property (L) mismatch on that device; the core names it in
-  ``MISSIZE`` (schematic device name) and draws it through the row template's
-  ``dln`` (`shiver.layout.row.Row.inverter`) or its own device call (A);
-- ``"open"``:    one Via1 on a signal net left out (`open_via`) -> that net splits, LVS fails.
-
-The fault-free layout of the same build() matches (tests/test_core_layouts.py).
+- ``short``:   a Metal1 bridge between two ring nodes -> LVS fails (nets);
+- ``poly``:    a GatPoly stub to 150 nm of the next gate pad -> DRC ``Gat.b`` (180 nm);
+- ``missize``: one key device drawn 10 nm long (L + 10 nm, two 5 nm grid steps) -> LVS fails
+  with a property (L) mismatch on that device;
+- ``open``:    one Via1 on a signal net left out (`open_via`, called by the patch) -> that
+  net splits, LVS fails.
 """
 from __future__ import annotations
 
 import klayout.db as kdb
 
 from . import tech as T
-
-FAULTS = ("short", "poly", "missize", "open")
-DL = 10          # missize: the device's L + 10 nm (two 5 nm grid steps: the gate stays centred)
 
 
 def open_via(cell: kdb.Cell, x, y) -> int:

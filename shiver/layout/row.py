@@ -58,8 +58,8 @@ class Row:
 
     # --- devices -------------------------------------------------------------
     def _pair(self, wn, wp, ng, sd, ncontacted=None, dln=0):
-        """dln: extra L (nm) of the NMOS (the planted missize fault,
-        shiver.layout.faults).  The PMOS columns grow by as much, so both keep
+        """dln: extra L (nm) of the NMOS (the planted missize faults set it in their
+        patched copies, tests/faults/rival_*_missize.patch).  The PMOS columns grow by as much, so both keep
         one pitch and gate centre line; the NMOS's wider poly stops Gat.d short
         of the PMOS Activ (dog-bone included) and the PMOS poly runs down to it."""
         x0 = self.x + T.CNT // 2 + T.ACT_ENC_CNT

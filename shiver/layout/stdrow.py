@@ -317,19 +317,18 @@ def lvs_netlist(sch, top: str, out, stdcells=()) -> "Path":
     return full
 
 
-def signoff_main(top: str, build, lvs_netlist_fn, faults, out_root, argv=None) -> int:
-    """Command line shared by the cores' layout.py: build (optionally with a
-    planted fault), then kit DRC and/or LVS; exit 1 on any error."""
+def signoff_main(top: str, build, lvs_netlist_fn, out_root, argv=None) -> int:
+    """Command line shared by the cores' layout.py: build, then kit DRC and/or LVS;
+    exit 1 on any error."""
     import argparse
     from pathlib import Path
     from .. import signoff
     ap = argparse.ArgumentParser()
     ap.add_argument("steps", nargs="*", help="drc, lvs")
-    ap.add_argument("--fault", choices=faults)
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    out = Path(a.out).resolve() if a.out else Path(out_root) / (a.fault or "core")
-    b = build(out, a.fault)
+    out = Path(a.out).resolve() if a.out else Path(out_root) / "core"
+    b = build(out)
     print(f"{b['gds']}  {b['width']:.2f} x {b['height']:.2f} um = {b['area_um2']:.1f} um^2, "
           f"{b['tracks']} channel tracks")
     bad = 0

@@ -18,7 +18,8 @@ re-simulation) run on, and whose inverter sizes the demo row of the noise report
 - Layout (`python blocks/ring/layout.py`, own primitives on the row template): one Metal1
   track in the gate channel (gate pads and input wires), Metal2 drain straps and output
   stubs, the loop back over the vdd rail on Metal2, `en` along the vss rail on Metal2.
-- Planted layout faults (`python blocks/ring/layout.py --fault ...`, each caught in CI):
+- Planted layout faults (patches on a copy of shiver/layout/cells.py, tests/faults/ring_*.patch,
+  drawn by tests/test_signoff.py and tests/test_gates.py; each caught in CI):
   `short` (Metal1 bridge n1-n2) and `open` (n2 stub and via removed) fail LVS; `poly`
   (GatPoly 150 nm from the next gate pad) fails DRC on Gat.b; `size` (stage 3 NMOS drawn
   2x wide) fails LVS on W; `size1pct` (stage 3 PMOS drawn 1010 nm against 1000 nm) fails
