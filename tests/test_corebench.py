@@ -13,7 +13,8 @@ reports/rival_c_trim_sweep.csv, the trimmed core at each corner's settled
 code), which these tests read and hold: present, all 27
 corners per core, made at the committed max steps, start-up and supply step at
 every corner, the worst corner of each spec row (figure scope 'sweep'); and
-reports/core_step.csv, the max-step convergence of the sweep's bench."""
+reports/core_step.csv, the max-step convergence of the sweep's bench; and, on two
+hand-made rows, that the sweep's worst bit rate is the least."""
 import math
 
 import pytest
@@ -215,3 +216,16 @@ def test_committed_sweep_ran_at_committed_max_step():
             elif r.steps < t_stop / core.tmax * (1 - 1e-3):
                 short.append(f"{c} {r.corner}: {r.steps} steps < {t_stop / core.tmax:.0f} at {core.tmax * 1e12:g} ps")
     assert not short, "the committed sweep is not of the committed max steps (make cores-sweep):\n" + "\n".join(short)
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_sweep_worst_bit_rate_is_the_slowest_corner(order):
+    """sweep_report.worst: the sweep's bit_rate entry is the corner of the least
+    bit rate (A: 1.41 Mbit/s at ss 1.08 V 125 C, not 3.90 at ff), in either row
+    order; no simulation, two hand-made rows."""
+    slow = wc.CoreRow("A", "mos_ss_1.08V_125C", True, 2.1e9, 1.41e6, 20e-6, 1.41e6, 1e-6, 1e-9, 10.0, 20.0)
+    fast = wc.CoreRow("A", "mos_ff_1.32V_m40C", True, 3.2e9, 3.90e6, 40e-6, 3.90e6, 4e-7, 5e-10, 8.0, 15.0)
+    rows = [slow, fast] if order == "worst first" else [fast, slow]
+    w = {row: (r, v) for row, r, v in sr.worst(rows, "A")}
+    assert w["bit_rate"] == (slow, 1.41e6)
+    assert w["core_current"] == (fast, 40e-6)

@@ -1,11 +1,14 @@
 """The datasheet generator (shiver/flows/datasheet.py) on a fixed set of records
 (tests/cases/datasheet_records.jsonl): corner/stage parsing, worst-of-repeats,
 FAIL shown (also at sweep-wide / off-table corners, which fail the row), gaps listed as 'not measured', area fallback from the layouts,
-ranking and the winner sentence follow the figures.  < 1 s."""
+ranking and the winner sentence follow the figures; the worst-margin column and
+the 'sweep / other corners' cell show the least margin, wherever it stands.  < 1 s."""
 import json
 
+import pytest
+
 from shiver.flows import datasheet
-from shiver import figures, paths
+from shiver import figures, paths, spec
 
 CASE = paths.ROOT / "tests" / "cases" / "datasheet_records.jsonl"
 
@@ -96,3 +99,49 @@ def test_crosscheck_gates_get_their_own_section():
     assert "| A | bit_rate | ss pre | 1.4e+06 vs 1.41e+06 (-0.71%) |" in sec and "| PASS |" in sec
     assert "| B | bit_rate | ss pre | 2.8e+06 vs 1.4e+06 (+100.00%) |" in sec and "| **FAIL** |" in sec
     assert "xcheck_" not in text.split("## Reported figures", 1)[-1].split("\n## ", 1)[0]
+
+
+def _a_row(text: str, row: str) -> list[str]:
+    """The cells of rival A's line in the table of one spec row."""
+    sec = text.split(f"### `{row}`", 1)[1].split("\n### ", 1)[0]
+    line = next(l for l in sec.splitlines() if l.startswith("| A |"))
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+@pytest.mark.parametrize("worst_at", ["first", "last"])
+def test_worst_margin_column_is_the_least_margin(monkeypatch, worst_at):
+    """datasheet.build, the worst-margin fold of a row: the 'worst margin' cell is
+    the least margin of the rival's figures of that row (table corners and other
+    corners), wherever the worst one stands: first (tt pre, the first column) or
+    last (an off-table corner, folded after the columns).  The area is stubbed
+    (no layout is drawn).  < 1 s."""
+    monkeypatch.setattr(datasheet, "_area", lambda recs, sp: {b: (1e-9, 10.0, 100.0, "case area")
+                                                              for b in figures.RIVALS})
+    vals = [85e-6, 20e-6, 30e-6] if worst_at == "first" else [20e-6, 30e-6, 85e-6]   # 85 uA: FAIL
+    corners = ["mos_tt_1.20V_27C", "mos_ss_1.08V_125C", "mos_ss_1.08V_27C"]    # the last is off-table
+    recs = [dict(block="A", row="core_current", corner=c, value=v, source=f"case {c}")
+            for c, v in zip(corners, vals)]
+    text, _ = datasheet.build(recs, "tests/cases", listed={})
+    cells = _a_row(text, "core_current")
+    least = min(spec.check("core_current", v, c).margin for c, v in zip(corners, vals))
+    assert least == pytest.approx(-5e-6)
+    assert cells[-2] == spec.eng(least, "A") == "-5 uA", cells
+    assert cells[-1] == "FAIL"
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_other_corners_cell_is_the_least_margin(order):
+    """datasheet._other_cell: the 'sweep / other corners' cell shows the record of
+    least margin among a rival's off-table records of one row, in either order
+    (A min_entropy: 0.04978 at ff, not 0.2762 at tt; the row's columns are ss only)."""
+    recs = [dict(block="A", row="min_entropy", corner="mos_ff_1.32V_m40C", value=0.04978, source="case ff"),
+            dict(block="A", row="min_entropy", corner="mos_tt_1.20V_27C", value=0.2762, source="case tt")]
+    best = datasheet._best(recs, spec.load())
+    items = list(best.items())
+    assert len(items) == 2 and all(k[2:] not in figures.required("min_entropy", "A") for k, _ in items)
+    if order == "worst last":
+        items.reverse()
+    srcs = []
+    cell = datasheet._other_cell(items, "bit/bit", srcs)
+    assert cell == "0.04978 bit/bit **FAIL** (mos_ff_1.32V_m40C, worst of 2) [1]", cell
+    assert srcs == ["case ff"]

@@ -449,3 +449,49 @@ def test_resim_windows_hold_clk_and_the_unheld_window_fails():
     print(f"CLK-low window: mean v(CLK) {held:.4f} V held, {loose:.3f} V without the holds")
     assert L.clk_held(held, "lo", c[1]) and not L.clk_held(loose, "lo", c[1])
     assert L.clk_held(0.0199 * c[1], "lo", c[1]) and not L.clk_held(0.0201 * c[1], "lo", c[1])
+
+
+def test_spec_table_min_entropy_is_the_lesser_of_model_and_mcv(monkeypatch, tmp_path):
+    """reports.report (reports/rival_b.md's spec table): the min_entropy row is the
+    lesser of the model H_min and the stream's MCV estimate, whichever of the two
+    is the lesser (ss: the model; ff: the MCV).  bits_row is stubbed with a set
+    H_MCV (no 10^6-bit run), the report is written under tmp_path."""
+    from shiver import spec
+    sp = spec.load()
+    hmcv = {"mos_ss_1.08V_125C": 0.97, "mos_ff_1.32V_m40C": 0.91}
+    full = [dict(corner=c, hmin=h, i_core=30e-6,
+                 slow=dict(f=1.4e6, kappa=3e-7, zeta=0.0),
+                 fast=dict(f=1.0e9, kappa=3e-8, zeta=0.0, delays=[50e-12, 52e-12] * 5))
+            for c, h in (("mos_ss_1.08V_125C", 0.91), ("mos_ff_1.32V_m40C", 0.97))]
+    monkeypatch.setattr(reports, "bits_row", lambda d: dict(
+        n=10, p1=0.5, ones=0.5, h_model=d["hmin"], h_mcv=hmcv[d["corner"]], sp800=True, pmin=0.5,
+        vn_bias=0.001, vn_sp800=True))
+    text = reports.report(full, path=tmp_path / "rival_b.md")
+    assert [c for c in hmcv if spec.check("min_entropy", 0.91, c, sp).line(sp) not in text] == []
+    assert [c for c in hmcv if spec.check("min_entropy", 0.97, c, sp).line(sp) in text] == []
+
+
+def test_post_report_min_entropy_is_the_lesser_of_model_and_mcv(monkeypatch, tmp_path):
+    """reports.post_report (reports/rival_b_postlayout.md's spec rows): the
+    post-layout min_entropy row is the lesser of the model H_min and the stream's
+    MCV estimate, whichever of the two is the lesser (ss: the model, 0.91 < 0.97;
+    ff: the MCV, 0.91 < 0.97).  The corners carry their bits (no 10^6-bit run,
+    bits_row must not be called), no pre-layout json, the report is written under
+    tmp_path."""
+    from shiver import spec
+    sp = spec.load()
+    hmcv = {"mos_ss_1.08V_125C": 0.97, "mos_ff_1.32V_m40C": 0.91}
+    full = [dict(corner=c, hmin=h,
+                 bits=dict(n=10, p1=0.5, ones=0.5, h_model=h, h_mcv=hmcv[c], sp800=True, pmin=0.5,
+                           vn_bias=0.001, vn_sp800=True),
+                 slow=dict(f=1.4e6, kappa=3e-7, zeta=0.0),
+                 fast=dict(f=1.0e9, kappa=3e-8, zeta=0.0, delays=[50e-12, 52e-12] * 5,
+                           kinds=["rise", "fall"] * 5))
+            for c, h in (("mos_ss_1.08V_125C", 0.91), ("mos_ff_1.32V_m40C", 0.97))]
+
+    def no_bits(d):
+        raise AssertionError("bits_row called: the corners carry their bits")
+    monkeypatch.setattr(reports, "bits_row", no_bits)
+    text = reports.post_report(full, path=tmp_path / "rival_b_postlayout.md", pre_json=tmp_path / "none.json")
+    rows = [l for l in text.split("## Spec rows", 1)[1].split("```")[1].splitlines() if l.startswith("min_entropy")]
+    assert rows == [spec.check("min_entropy", 0.91, f"{c} post-layout", sp).line(sp) for c in hmcv], rows
