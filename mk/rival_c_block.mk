@@ -9,7 +9,9 @@ rival_c_block-sch: setup
 #   rival_c_block-layout  draw the block, print its area by part
 #   rival_c_block-drc     kit DRC, every rule group but density, antenna on
 #   rival_c_block-lvs     kit LVS (deep) vs the xschem LVS netlist of rival_c_block.sch + kit CDL
-#   rival_c_block-pex     klayout-pex 2.5D of the block (canonical card order)
+#   rival_c_block-pex     klayout-pex 2.5D of the block (canonical card order), read back against
+#                         the schematic and written with its net names (shiver.cores.c.block_post)
+#                         -> build/rival_c_block_layout/block/pex/rival_c_block_post.spice
 .PHONY: rival_c_block-layout rival_c_block-drc rival_c_block-lvs rival_c_block-pex
 rival_c_block-layout: setup
 	$(PY) blocks/rival_c_block/layout.py

@@ -4,7 +4,7 @@ on), every tie within LU.d of a contact, kit LVS (deep) matches with pins and de
 sizes, and the boundary area is held against the spec's area limit (spec/spec.toml).
 
 Planted faults, each a patch on a COPY of layout.py (tests/faults/rival_c_block_*.patch,
-applied with patch -F0 in a build folder; never a switch in the product), each caught:
+applied by shiver.faultpatch with patch -F0 in a build folder; never a switch in the product), each caught:
 short -> LVS fails; poly -> DRC Gat.b; missize -> LVS names the device and L; open -> the
 GDS differs by one Via1 and LVS fails on a net.  LVS damage: the LVS netlist with one
 device's W one 5 nm step wide (the kit deck sets no MOS W tolerance) and with two ports
@@ -19,7 +19,7 @@ import sys
 
 import pytest
 
-from shiver import paths, signoff, spec
+from shiver import faultpatch, paths, signoff, spec
 from shiver.cores.c import block
 from shiver.layout import tech
 
@@ -56,11 +56,7 @@ def _copy(fault, plan):
     d = OUT / f"fault_{fault}"
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
-    cp = d / "layout.py"
-    shutil.copy(LAYOUT, cp)
-    p = subprocess.run(["patch", "--batch", "-F0", "--no-backup-if-mismatch", "-r", "-", str(cp),
-                        "-i", str(FAULTS / f"rival_c_block_{fault}.patch")], capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
+    cp, = faultpatch.copy_patched(FAULTS / f"rival_c_block_{fault}.patch", [LAYOUT], d)
     assert cp.read_text() != LAYOUT.read_text()
     env = dict(os.environ, PYTHONPATH=str(paths.ROOT))
     p = subprocess.run([sys.executable, str(cp), "--out", str(d / "out"), "--plan", ",".join(map(str, plan))],

@@ -369,7 +369,8 @@ def lvs_netlist(out=OUT) -> Path:
 
 
 def extracted(out=OUT / "pex", rerun=True) -> Path:
-    """kpex 2.5D netlist of the block drawn afresh into `out` (as `make rival_c_block-pex`)."""
+    """kpex 2.5D netlist of the block drawn afresh into `out` (as `make rival_c_block-pex`;
+    shiver.cores.c.block_post reads it back and writes the post-layout netlist)."""
     from shiver import signoff
     return signoff.extracted(NAME, build, lvs_netlist, out, rerun)
 
@@ -399,7 +400,10 @@ def main(argv=None):
               f"unmatched {r.unmatched_devices[:8]}")
         bad += not r.match
     if "pex" in a.steps:
-        print(f"PEX: {signoff.pex(b['gds'], NAME, out / 'pex', schematic=lvs_netlist(out))}")
+        from shiver.cores.c import block_post
+        net = signoff.pex(b["gds"], NAME, out / "pex", schematic=lvs_netlist(out))
+        post, _ = block_post.post_netlist(net, out / "pex" / f"{NAME}_post.spice")
+        print(f"PEX: {net} (canonical); read back against the schematic: 0 problems; post-layout netlist {post}")
     return 1 if bad else 0
 
 

@@ -57,6 +57,7 @@ the block; the counter's nine flops 34 %.
 |---|---|---|
 | kit DRC, every group but density, antenna on | 0 errors | `make rival_c_block-drc` |
 | kit LVS, deep | MATCH, 210 devices, no pin / net / device mismatch; every own device at its schematic W/L | `make rival_c_block-lvs` |
+| kpex 2.5D (canonical order), read back against the schematic | 0 problems: 23 ports, 107 elements at their drawn W/L (fingers summed), every net found, 2139 capacitors | `make rival_c_block-pex`; tests/test_rival_c_block_pex.py |
 | area | 1385.1 um^2, limit 1500: PASS (C's area row) | tests/test_rival_c_block_layout.py::test_area_within_spec |
 | ties, planted faults (patches on copies, tests/faults/rival_c_block_*.patch), LVS damage (W +5 nm; two ports swapped on rc_counter's .subckt line), garbled inputs | every one caught / failing as it must | tests/test_rival_c_block_layout.py: 12 passed at commit 5e1e785 + the route fix (`pytest tests/test_rival_c_block_layout.py`) |
 
@@ -64,11 +65,33 @@ The route fix: a pin whose on-grid nodes are all taken (the reduced loop's netli
 and3_1 input on TRIM2 next to busy columns) now falls back to an off-grid Via1 and a Metal2
 jog, as an off-grid pin did (shiver/layout/route.py `pin`).
 
-PEX (`make rival_c_block-pex`, kpex 2.5D): **not on record**.  kpex's own LVS pass runs the
-kit deck in its default (flat) mode, which fails on this block as on B and C
-(shiver.signoff.LVS_MODE_WHY), and the 2.5D extraction of the earlier, larger floorplan had
-not finished after 30 min on one thread; the extracted block and its figures are open
-(issue 28 item 4, then issue 30).
+PEX (`make rival_c_block-pex`, klayout-pex 0.6.12 2.5D, CC mode, one thread; in CI
+`tests/test_rival_c_block_pex.py`): 6.5 min for build + extraction on one core of this
+machine; the netlist is written in canonical card order (`shiver.pex_order`).  kpex's own
+LVS pass runs deep but does not sum multi-finger devices (combine_devices off), so it reports
+a mismatch on the five multi-finger headers and leaves most internal nets anonymous; the kit
+LVS above is the verdict on the layout.  The extracted netlist is therefore read back against
+the schematic by `shiver.cores.c.block_post` (an element-by-element pairing from the ports
+inward, fingers summed): all 23 ports on its .SUBCKT line, 66 MOS fingers and 51 kit cells
+paired with the schematic's 107 elements, every own device at its drawn W and L, every
+schematic net found, 2139 capacitors (419.3 fF).  Planted damage to the extracted netlist
+(no capacitors, a port dropped, one finger 5 nm wide, an unreadable line, two nets of a ring
+device swapped, an empty or missing file) each fails that check; 12 tests pass (command
+`pytest tests/test_rival_c_block_pex.py`, on the tree of the commit that adds it).
+
+kpex writes the capacitance of a kit cell's internal nets at the top level under the cell's
+own net name (`\$2` of sg13g2_dfrbp_1), so one dangling node gathers that net of every
+instance and couples unrelated block nets (Q1_N, Q3_N, ENd) through it.  The post-layout
+netlist (`block_post.post_netlist`: schematic net names, the block's ports in the xschem
+order) moves each capacitor from a block net to such a node to VSS (492 capacitors,
+75.5 fF) and drops the 49 between two such nodes (48.3 fF); each block net keeps its
+extracted total.  The ring nodes touch such nodes with at most 0.008 fF; ENd with 4.5 fF.
+
+First post-layout race (benches/rival_c_block_lap.tpl, mos_tt 1.2 V 27 C, noiseless, loop
+in reset = code 16, 12 ns, max step 10 ps): lap 1347 ps on the schematic, 1752 ps on the
+extraction (+30 %: the ring nodes' wiring); the counter steps one count per lap on both.
+Every other post-layout figure of the block (count window, drift(code), current, bit rate,
+entropy over the corners) is issue 29/30's.
 
 ## When the loop netlist changes
 
@@ -86,5 +109,6 @@ as rival_c's model and the loop's rules; -DSHIVER_BLACKBOX), `make views`, tests
 
 ## Open
 
-- PEX of the block (above) and every post-layout figure of it (issue 30).
+- Every post-layout figure of the block but the one lap above (issues 29, 30); R as well as
+  C and a second extractor (issue 29).
 - The area goal of 1200 um^2 (the spec's 1500 is met).
