@@ -13,7 +13,8 @@ its wiring, as an LVS compare does, starting from the block's ports:
   its own order, read from the cell's .SUBCKT line in the same file);
 * an element of the schematic whose nets are partly known and which has exactly one
   consistent element in the extraction is paired with it, and its other nets are learnt;
-  this repeats until nothing more pairs.
+  this repeats until nothing more pairs (shiver.netpair.pair: a MOS whose drain and
+  source are both still unknown waits, as which is which is open).
 
 `check()` lists every problem (a port missing, an element or net left unpaired, a W or L
 off, no capacitors, a line it cannot read); `post_netlist()` writes the netlist with the
@@ -24,7 +25,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ... import paths, resim
+from ... import netpair, paths, resim
 from ...noisesrc import number as value     # a SPICE number (2.9e-15, 2.90356f)
 from . import block
 
@@ -66,77 +67,22 @@ def read(text: str) -> dict:
     return d
 
 
-def _mos_groups(devs) -> dict:
-    """{(kind, l, G, B, (D, S) sorted): summed w} of MOS devices (d, g, s, b, kind, w, l)."""
-    out = {}
-    for d, g, s, b, kind, w, l in devs:
-        k = (kind, l, g, b, tuple(sorted((d, s))))
-        out[k] = out.get(k, 0) + w
-    return out
-
-
 def _elements(mos, cells) -> list:
-    """[(what, {terminal: net}, size)]: MOS groups ('n'/'p', L) and kit cells (kind, None)."""
-    els = [((k[0], k[1]), {"G": k[2], "B": k[3], "DS": k[4]}, w) for k, w in _mos_groups(mos).items()]
-    els += [((kind, None), dict(nets), None) for kind, nets in cells]
-    return els
-
-
-def _fits(a: dict, b: dict, fwd: dict, back: dict) -> dict | None:
-    """The net pairs that element a (schematic) on element b (extraction) implies, or None
-    when they contradict what is known (fwd: schematic -> extracted, back: the inverse)."""
-    pairs = {}
-    for t, na in a.items():
-        nb = b.get(t)
-        if nb is None:
-            return None
-        for x, y in (zip(na, nb) if t == "DS" else [(na, nb)]):
-            if fwd.get(x, y) != y or back.get(y, x) != x or pairs.get(x, y) != y:
-                return None
-            pairs[x] = y
-    return pairs
-
-
-def _fits_any(a, b, fwd, back):
-    """_fits, with drain and source of a MOS group in either order."""
-    got = _fits(a, b, fwd, back)
-    if got is None and "DS" in a:
-        got = _fits({**a, "DS": a["DS"][::-1]}, b, fwd, back)
-    return got
+    """[(what, {terminal: net}, size)]: MOS groups ('n'/'p', L; netpair.groups) and kit
+    cells (kind, None)."""
+    return netpair.groups(mos) + [((kind, None), dict(nets), None) for kind, nets in cells]
 
 
 def match(flat: list[dict], ext: dict) -> tuple[dict, list, list, list]:
-    """Pair the schematic's elements with the extraction's from the ports inward.
+    """Pair the schematic's elements with the extraction's from the ports inward
+    (shiver.netpair.pair; W compared by check(), not required to pair).
     Returns ({schematic net: extracted net}, [(schematic element, extracted element)],
     unpaired schematic elements, unpaired extracted elements)."""
     sch_mos = [(f["nets"]["D"], f["nets"]["G"], f["nets"]["S"], f["nets"]["B"], f["kind"], f["w"], f["l"])
                for f in flat if f["kind"] in ("n", "p")]
     sch_cells = [(f["kind"], f["nets"]) for f in flat if f["kind"] not in ("n", "p")]
-    sch, got = _elements(sch_mos, sch_cells), _elements(ext["mos"], ext["cells"])
-    fwd = {p: p for p in block.PORTS if p in ext["ports"]}
-    back = {v: k for k, v in fwd.items()}
-    pairs, free = [], list(range(len(got)))
-    todo = list(range(len(sch)))
-    moved = True
-    while moved and todo:
-        moved = False
-        for i in list(todo):
-            what, nets, _ = sch[i]
-            known = [n for t, v in nets.items() for n in (v if t == "DS" else [v]) if n in fwd]
-            if not known:
-                continue
-            fit = [(j, p) for j in free if got[j][0] == what
-                   for p in [_fits_any(nets, got[j][1], fwd, back)] if p is not None]
-            if len(fit) != 1:
-                continue
-            j, p = fit[0]
-            fwd.update(p)
-            back.update({v: k for k, v in p.items()})
-            pairs.append((sch[i], got[j]))
-            todo.remove(i)
-            free.remove(j)
-            moved = True
-    return fwd, pairs, [sch[i] for i in todo], [got[j] for j in free]
+    ports = [p for p in block.PORTS if p in ext["ports"]]
+    return netpair.pair(_elements(sch_mos, sch_cells), _elements(ext["mos"], ext["cells"]), ports, sized=False)
 
 
 def check(path, flat: list[dict] | None = None) -> list[str]:
