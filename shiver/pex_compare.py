@@ -5,16 +5,17 @@ Magic's a_123_n45# meet as the schematic's n3.
 
 `table()` gives one row per schematic net that is not inside a kit cell: its total in
 each extraction (fF), their ratio, and whether they differ by more than `TOL` (the
-issue's 25 %); `markdown()` writes it for a sign-off report.
+specification's extraction_second tolerance, 25 %); `markdown()` writes it for a sign-off report.
 """
 from __future__ import annotations
 
 import os
 from pathlib import Path
 
-from . import netpair, paths
+from . import netpair, paths, spec
 
-TOL = 0.25           # a net whose totals differ by more than this fraction is looked into
+# a net whose totals differ by more than this fraction is looked into (the spec's 25 %)
+TOL = float(spec.conditions()["extraction_second"]["tolerance"])
 SUPPLY = ("VDD", "VSS")
 
 

@@ -8,9 +8,10 @@ parsers of what they write.  Everything runs in its own folder under build/.
   nearest contact (the kit's latch-up rule LU.d / LU.d1).
 - `lvs()`  runs libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (`LVS_MODE`;
   strict top-level ports) and returns an `LvsResult` read from the .lvsdb.
-- `pex()`  runs ``kpex --pdk ihp_sg13g2 --2.5D`` from the kpex venv and returns
-  the extracted SPICE netlist path, in canonical form (shiver.pex_order; kpex's
-  own text kept next to it as *.kpex.spice).
+- `pex()`  runs ``kpex`` with the specification's extraction_args (``--pdk ihp_sg13g2
+  --2.5D --mode CC``) from the kpex venv and returns the extracted SPICE netlist path,
+  in canonical form (shiver.pex_order; kpex's own text kept next to it as *.kpex.spice);
+  `pex_problems()` is what a post-layout bench refuses in such a netlist.
 """
 from __future__ import annotations
 
@@ -247,9 +248,33 @@ def kpex_installed() -> bool:
     return KPEX.exists()
 
 
+def pex_args() -> list[str]:
+    """kpex's extraction arguments: the specification's `extraction_args` (conditions)."""
+    from . import spec
+    return [str(a) for a in spec.conditions()["extraction_args"]]
+
+
+def pex_problems(text: str, top: str) -> list[str]:
+    """What makes an extracted netlist unfit for the post-layout benches ([] = none): no
+    .SUBCKT `top`, a card that does not read (a capacitor or resistor line without its
+    value, an unknown element), no device, no capacitor, a capacitor or resistor not
+    positive.  Every post-layout netlist of the cores is held to it before a bench reads it."""
+    from . import netpair
+    try:
+        f = netpair.flatten(text, top)
+    except paths.ShiverError as e:
+        return [str(e)]
+    bad = [f"card not read: {c[:80]}" for c in f["bad"]]
+    bad += ["no device"] * (not f["mos"] and not any(c.split()[0][0] in "Xx" for c in f["bad"]))
+    bad += ["no capacitors extracted"] * (not f["caps"])
+    bad += [f"capacitor {a} {b} {c:g} F not positive" for a, b, c in f["caps"] if not c > 0]
+    bad += [f"resistor {a} {b} {r:g} ohm not positive" for a, b, r in f["res"] if not r > 0]
+    return bad
+
+
 def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
-    """2.5D extraction (capacitances, CC mode) with klayout-pex, which runs the
-    kit LVS deck for connectivity first; returns the extracted SPICE netlist."""
+    """2.5D extraction with klayout-pex (the specification's extraction_args), which runs
+    the kit LVS deck for connectivity first; returns the extracted SPICE netlist."""
     if schematic:
         paths.need(schematic, "the cell's build() (make pex; a core's blocks/<core>/layout.py)")
     run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
@@ -257,8 +282,8 @@ def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     run_dir.mkdir(parents=True)
     if not kpex_installed():
         raise RuntimeError(f"klayout-pex is not installed in {KPEX_VENV} (make kpex)")
-    cmd = [KPEX, "extract", "--pdk", "ihp_sg13g2", "--gds", Path(gds).resolve(),
-           "--cell", topcell, "--out-dir", run_dir, "--2.5D", "--threads", "1"]
+    cmd = [KPEX, "extract", *pex_args(), "--gds", Path(gds).resolve(),
+           "--cell", topcell, "--out-dir", run_dir, "--threads", "1"]
     # One thread, as every other tool run here; the card order is made canonical below.
     if schematic:
         cmd += ["--schematic", Path(schematic).resolve()]

@@ -329,8 +329,14 @@ def _chain(text, w, l):
 def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     """The kpex netlist with its nets renamed \\$I35 -> nI35 (ngspice node
     names) and the slow-ring nodes added to the core's ports (for .ic);
-    returns (path, {s0..s4, f0..f4: net}).  No element is changed."""
-    text = re.sub(r"\\\$(\w+)", r"n\1", Path(pex).read_text())
+    returns (path, {s0..s4, f0..f4: net}).  No element is changed.  A netlist with
+    any of signoff.pex_problems() is refused."""
+    from shiver import signoff
+    raw = paths.need(pex, "make rival_b-pex").read_text()
+    bad = signoff.pex_problems(raw, "rival_b")
+    if bad:
+        raise paths.ShiverError(f"{pex}: {len(bad)} problems, first: {bad[0]}")
+    text = re.sub(r"\\\$(\w+)", r"n\1", raw)
     sn = _chain(text, "1.5e-07", "1e-05")
     fn = _chain(text, "1.5e-07", "3e-07")
     # s0, s1: the slow nodes driving the clock gate's two inverters (s1 = next(s0))

@@ -42,19 +42,20 @@ def _cards(body: str) -> list[str]:
 
 def read(text: str) -> dict:
     """The extracted top subckt: {ports, mos [(D, G, S, B, kind, w_nm, l_nm)], cells
-    [(kind, {pin: net})], caps [(a, b, F)], bad [cards it cannot read]}."""
+    [(kind, {pin: node})], caps [(a, b, F)], res [(a, b, ohm)], bad [cards it cannot read],
+    net {node: its net} (nets_of)}."""
     subs = {m.group(1): m.group(2) for m in
             re.finditer(r"^\.SUBCKT (\S+)(.*?)^\.ENDS", text, re.M | re.S)}
     if block.NAME not in subs:
         raise paths.ShiverError(f"no .SUBCKT {block.NAME} ... .ENDS in the extracted netlist")
     cellpins = {k: _cards(v)[0].split() for k, v in subs.items() if k != block.NAME and _cards(v)}
     cards = _cards(subs[block.NAME])
-    d = dict(ports=cards[0].split() if cards else [], mos=[], cells=[], caps=[], bad=[])
+    d = dict(ports=cards[0].split() if cards else [], mos=[], cells=[], caps=[], res=[], bad=[])
     for c in cards[1:]:
         t = c.split()
         try:
-            if t[0][0] in "Cc" and len(t) == 4:
-                d["caps"].append((t[1], t[2], value(t[3])))
+            if t[0][0] in "CcRr" and len(t) == 4:
+                d["caps" if t[0][0] in "Cc" else "res"].append((t[1], t[2], value(t[3])))
             elif t[0][0] in "Xx" and len(t) > 6 and re.match(r"sg13_lv_[np]mos$", t[5]):
                 kv = dict(a.split("=", 1) for a in t[6:])
                 d["mos"].append((*t[1:5], t[5][8], round(value(kv["w"]) * 1e9), round(value(kv["l"]) * 1e9)))
@@ -64,7 +65,56 @@ def read(text: str) -> dict:
                 d["bad"].append(c)
         except (paths.ShiverError, KeyError):
             d["bad"].append(c)
+    d["net"], d["short"] = nets_of(d)
     return d
+
+
+def nets_of(ext: dict) -> tuple[dict, set]:
+    """({node: its net}, {nodes off the network}).  kpex in RC mode splits a net into
+    a resistor network of sub-nodes (<net>.$4.Metal1 along the wires, <net>.P0.GatPoly at a
+    device terminal, a pin node <net>$1); the nodes joined by resistors are one net, named by
+    the base (the name before the first '.') most of its nodes carry.  A device terminal on
+    a diffusion strip that no contact reaches (the strip between two fingers of a header,
+    tied to its net through the diffusion, which kpex 0.6.12 gives no resistance) is a node
+    on no resistor, and so is a piece of wire it left out of the network (EN.$97.Metal2,
+    capacitors only): such a node joins the net of its base name, and node_names puts it on
+    that net's main node (its few ohms left out).  Without resistors (CC mode) every node is
+    its own net."""
+    up = {}
+
+    def root(n):
+        while up.get(n, n) != n:
+            up[n] = up.get(up[n], up[n])
+            n = up[n]
+        return n
+
+    for a, b, _ in ext["res"]:
+        ra, rb = root(a), root(b)
+        if ra != rb:
+            up[ra] = rb
+    comp = {}
+    for n in {x for a, b, _ in ext["res"] for x in (a, b)}:
+        comp.setdefault(root(n), []).append(n)
+    out = {}
+    for nodes in comp.values():
+        bases = [n.split(".")[0] for n in nodes]
+        name = min(set(bases), key=lambda b: (-bases.count(b), len(b), b))
+        out.update({n: name for n in nodes})
+    names = set(out.values())
+    nodes = {n for d in ext["mos"] for n in d[:4]} | {n for _, p in ext["cells"] for n in p.values()}
+    nodes |= {n for c in ext["caps"] for n in c[:2]}
+    short = {n for n in nodes - set(out) if n.split(".")[0] in names and n.split(".")[0] != n}
+    out.update({n: n.split(".")[0] for n in short})
+    return out, short
+
+
+def on_nets(ext: dict) -> dict:
+    """The extraction with its device terminals and ports on their nets (nets_of): the
+    netlist as LVS sees it, which the pairing reads."""
+    f = lambda n: ext["net"].get(n, n)
+    return dict(ext, ports=list(dict.fromkeys(f(p) for p in ext["ports"])),
+                mos=[(f(d), f(g), f(s_), f(b), *r) for d, g, s_, b, *r in ext["mos"]],
+                cells=[(k, {p: f(n) for p, n in nets.items()}) for k, nets in ext["cells"]])
 
 
 def _elements(mos, cells) -> list:
@@ -81,6 +131,7 @@ def match(flat: list[dict], ext: dict) -> tuple[dict, list, list, list]:
     sch_mos = [(f["nets"]["D"], f["nets"]["G"], f["nets"]["S"], f["nets"]["B"], f["kind"], f["w"], f["l"])
                for f in flat if f["kind"] in ("n", "p")]
     sch_cells = [(f["kind"], f["nets"]) for f in flat if f["kind"] not in ("n", "p")]
+    ext = on_nets(ext)
     ports = [p for p in block.PORTS if p in ext["ports"]]
     return netpair.pair(_elements(sch_mos, sch_cells), _elements(ext["mos"], ext["cells"]), ports, sized=False)
 
@@ -90,16 +141,19 @@ def check(path, flat: list[dict] | None = None) -> list[str]:
     return _checked(path, flat)[0]
 
 
-def _checked(path, flat: list[dict] | None) -> tuple[list[str], str, dict]:
-    """(check's problems, the netlist's text, the pairing's {schematic net: extracted net})."""
+def _checked(path, flat: list[dict] | None) -> tuple[list[str], str, dict, dict]:
+    """(check's problems, the netlist's text, the pairing's {schematic net: extracted net},
+    the extraction as read)."""
     text = paths.need(path, "make rival_c_block-pex").read_text()
     ext = read(text)
+    ports = on_nets(ext)["ports"]
     flat = block.flat() if flat is None else flat
     bad = [f"line not read: {c[:80]}" for c in ext["bad"]]
-    bad += [f"port {p} missing from the extracted .SUBCKT line" for p in block.PORTS if p not in ext["ports"]]
+    bad += [f"port {p} missing from the extracted .SUBCKT line" for p in block.PORTS if p not in ports]
     if not ext["caps"]:
         bad.append("no capacitors extracted")
     bad += [f"capacitor {a} {b} {c:g} F not positive" for a, b, c in ext["caps"] if not c > 0]
+    bad += [f"resistor {a} {b} {r:g} ohm not positive" for a, b, r in ext["res"] if not r > 0]
     fwd, pairs, sch_left, ext_left = match(flat, ext)
     for (what, nets, w), (_, enets, ew) in pairs:
         if what[0] in ("n", "p") and w != ew:
@@ -108,7 +162,7 @@ def _checked(path, flat: list[dict] | None) -> tuple[list[str], str, dict]:
     bad += [f"extracted element not in the schematic: {what} {nets}" for what, nets, _ in ext_left]
     nets = {n for f in flat for n in f["nets"].values()}
     bad += [f"schematic net {n} not found in the extraction" for n in sorted(nets - set(fwd))]
-    return bad, text, fwd
+    return bad, text, fwd, ext
 
 
 def sch_ports(path: Path = block.DIR / f"{block.NAME}.spice") -> list[str]:
@@ -123,19 +177,19 @@ def sch_ports(path: Path = block.DIR / f"{block.NAME}.spice") -> list[str]:
 
 
 def post_netlist(pex, out, flat: list[dict] | None = None) -> tuple[Path, dict]:
-    """The extracted netlist with the schematic's net names (every net found by check's
-    pairing; the rest \\$X -> kX) and the block's ports in its xschem netlist's order (kpex's
-    extra port nets become internal); instances renamed Xe<i>; values unchanged.  Refuses
-    a netlist with any problem of check().  Returns (path, {schematic net: kpex net})."""
-    bad, text, fwd = _checked(pex, flat)
+    """The extracted netlist with the schematic's net names (node_names) and the block's ports
+    in its xschem netlist's order (kpex's extra port nodes become internal); instances
+    renamed Xe<i>; values unchanged.  Refuses a netlist with any problem of check().
+    Returns (path, {schematic net: kpex net})."""
+    bad, text, fwd, ext = _checked(pex, flat)
     if bad:
         raise paths.ShiverError(f"{pex}: {len(bad)} problems, first: {bad[0]}")
-    ren = {v: k for k, v in fwd.items()}
     m = re.search(rf"^\.SUBCKT {block.NAME}\b.*?^\.ENDS {block.NAME}\s*$", text, re.M | re.S)
     top = m.group(0)
     body = top[re.match(r".*(\n\+.*)*\n", top).end():]
-    body = re.sub(r"\S+", lambda t: ren.get(t.group(0), t.group(0)), body)
-    body = re.sub(r"\\\$(\w+)", r"k\1", body)
+    ren = node_names(ext, {v: k for k, v in fwd.items()})
+    body = "".join(ln[:len(ln) - len(ln.lstrip())] + " ".join([t[0]] + [ren.get(x, x) for x in t[1:]]) + "\n"
+                   for ln in body.splitlines() for t in [ln.split() or [""]])     # a card's name stays
     k = iter(range(10 ** 6))
     body = re.sub(r"(?m)^X\S*", lambda t: f"Xe{next(k)}", body)
     body, moved = ground_dangling(body)
@@ -148,6 +202,35 @@ def post_netlist(pex, out, flat: list[dict] | None = None) -> tuple[Path, dict]:
     return out, fwd
 
 
+SEP = "__r"      # <net>__r<k>: the k-th other node of a net split by resistors
+
+
+def node_names(ext: dict, sch: dict) -> dict:
+    """{kpex node: ngspice node} for every node of the extraction: a net's main node takes
+    the net's schematic name (sch: {kpex net: schematic net}; a net the schematic lacks:
+    its kpex name, \\$12 -> k12, Q$3 -> Q_d3), its other nodes <name>__r<k>.  The main node is a block
+    port's pin node on the .SUBCKT line, else the node named as the net (kpex: a device
+    terminal), else the first in name order; in CC mode every net is one node."""
+    ports = set(ext["ports"])
+    nodes = set(ext["net"]) | ports | {n for c in ext["caps"] for n in c[:2]}
+    nodes |= {n for d in ext["mos"] for n in d[:4]} | {n for _, p in ext["cells"] for n in p.values()}
+    by = {}
+    for n in sorted(nodes):
+        by.setdefault(ext["net"].get(n, n), []).append(n)
+    out = {}
+    for net, ns in by.items():
+        name = sch.get(net) or re.sub(r"\\\$", "k", net).replace("$", "_d")
+        if SEP in name or not re.fullmatch(r"[\w/#-]+", name):
+            raise paths.ShiverError(f"net name {name!r} is not a plain ngspice node name")
+        pin = [n for n in ns if n in ports and re.sub(r"\$\d+$", "", n) == name]
+        main = (pin or [n for n in ns if n == net] or ns)[0]
+        out[main] = name
+        out.update({n: name for n in ns if n in ext["short"]})
+        rest = (n for n in ns if n != main and n not in ext["short"])
+        out.update({n: f"{name}{SEP}{k}" for k, n in enumerate(rest)})
+    return out
+
+
 def ground_dangling(body: str, ground: str = "VSS") -> tuple[str, tuple]:
     """kpex 2.5D writes the capacitance of a kit cell's internal net (\\$2 inside
     sg13g2_dfrbp_1) at the top level under the cell's own net name, so one top node gathers
@@ -155,10 +238,13 @@ def ground_dangling(body: str, ground: str = "VSS") -> tuple[str, tuple]:
     false path between unrelated nets.  Here a capacitor from a block net to such a node goes
     to `ground` instead (each block net keeps its extracted total), one between two such
     nodes is dropped (the kit cells' internal nets carry no wiring capacitance before layout
-    either).  Returns (body, (moved, their F, dropped, their F))."""
+    either).  A node of a net split by resistors (RC mode) is on a device when its net is.
+    Returns (body, (moved, their F, dropped, their F))."""
     cards = [ln.split() for ln in body.splitlines()]
-    on_dev = {n for t in cards if t and t[0][0] in "Xx" for n in t[1:-1] if "=" not in n}
-    on_dev |= set(block.PORTS)
+    net = lambda n: n.split(SEP)[0]      # node_names: a node of a net split by resistors
+    dev = {net(n) for t in cards if t and t[0][0] in "Xx" for n in t[1:-1] if "=" not in n}
+    on_dev = {n for t in cards if t and t[0][0] in "CcRr" for n in t[1:3] if net(n) in dev | set(block.PORTS)}
+    on_dev |= dev | set(block.PORTS)
     out, mv, dr = [], [0, 0.0], [0, 0.0]
     for ln, t in zip(body.splitlines(), cards):
         if t and t[0][0] in "Cc" and len(t) == 4 and not {t[1], t[2]} <= on_dev:
