@@ -75,3 +75,92 @@ def test_c_block_reads_resistors_and_refuses_a_bad_one():
     assert ext["res"] == [("Y", "Y.$1.Metal1", 12.5)] and ext["net"]["Y.$1.Metal1"] == "Y"
     bad = block_post.read(text.replace("R1 Y Y.$1.Metal1 12.5", "R1 Y Y.$1.Metal1"))
     assert bad["bad"] == ["R1 Y Y.$1.Metal1"]
+
+
+# ------------------------------------------------ the extraction settings against the spec
+import functools  # noqa: E402
+import re  # noqa: E402
+import subprocess  # noqa: E402
+from types import SimpleNamespace  # noqa: E402
+
+from shiver import magic_pex, pex_compare, spec  # noqa: E402
+
+COND = spec.conditions()
+
+
+def settings_problems(cond, cmd, tcl, mk, kpex_version, magic_version, tol, kit) -> list[str]:
+    """Each way the extraction as run differs from the spec's extraction conditions."""
+    t, m, args = cond["extraction_tool"], cond["extraction_second"], [str(a) for a in cond["extraction_args"]]
+    bad = []
+    rest = [a for a in args if a not in ("--" + t["engine"], "--mode", t["mode"])]   # those two: below
+    it = iter(cmd)
+    if not all(a in it for a in rest):
+        bad.append(f"kpex command {cmd} lacks the spec's arguments {rest} in order")
+    if cmd[cmd.index("--mode") + 1:][:1] != [t["mode"]] if "--mode" in cmd else True:
+        bad.append(f"kpex mode is not the spec's {t['mode']}")
+    if ("--" + t["engine"]) not in cmd:
+        bad.append(f"kpex engine --{t['engine']} missing")
+    if cmd[cmd.index("--threads") + 1:][:1] != [str(t["threads"])] if "--threads" in cmd else True:
+        bad.append(f"kpex threads not {t['threads']}")
+    if [x for x in cmd if "thresh" in x]:
+        bad.append("a C/R threshold on the kpex 2.5D command (the spec has none)")
+    if not re.search(rf"^KPEX_VERSION\s*:=\s*{re.escape(t['version'])}\s*$", mk, re.M):
+        bad.append(f"mk/signoff.mk does not install klayout-pex {t['version']}")
+    if kpex_version.split()[-1:] != [t["version"]]:
+        bad.append(f"installed kpex says {kpex_version!r}, spec {t['version']}")
+    for what, key in (("cthresh", "cthresh_fF"), ("rthresh", "rthresh_ohm")):
+        if not re.search(rf"^ext2spice {what} {m[key]:g}\s*$", tcl, re.M):
+            bad.append(f"magic_ext.tcl: ext2spice {what} is not the spec's {m[key]:g}")
+    if not re.search(rf"\b{re.escape(m['version'])}\.\d+", magic_version):
+        bad.append(f"magic says {magic_version!r}, spec {m['version']}")
+    if tol != m["tolerance"]:
+        bad.append(f"pex_compare tolerance {tol}, spec {m['tolerance']}")
+    if kit != m["tech"]:
+        bad.append(f"Magic's kit {kit}, spec {m['tech']}")
+    return bad
+
+
+def _as_run(monkeypatch, tmp_path):
+    cmds = []
+    monkeypatch.setattr(signoff, "kpex_installed", lambda: True)
+    monkeypatch.setattr(signoff, "_run", lambda cmd, *a, **k: cmds.append([str(x) for x in cmd])
+                        or SimpleNamespace(returncode=1, stdout="", stderr=""))
+    with pytest.raises(RuntimeError):
+        signoff.pex(tmp_path / "x.gds", "x", tmp_path / "pex")
+    kv, mv = _versions()
+    return dict(cmd=cmds[0], tcl=magic_pex.SCRIPT.read_text(), mk=(paths.ROOT / "mk" / "signoff.mk").read_text(),
+                kpex_version=kv, magic_version=mv, tol=pex_compare.TOL, kit=magic_pex.KIT)
+
+
+@functools.lru_cache(maxsize=1)
+def _versions() -> tuple[str, str]:
+    """What the installed kpex and magic say of their versions (a tool that does not answer fails)."""
+    kv = subprocess.run([str(signoff.KPEX), "--version"], capture_output=True, text=True, timeout=120)
+    mv = subprocess.run(["magic", "--version"], capture_output=True, text=True, timeout=120)
+    assert kv.returncode == 0 and mv.returncode == 0, (kv.stderr, mv.stderr)
+    return kv.stdout.strip(), mv.stdout.strip()
+
+
+def test_extraction_settings_are_the_spec(monkeypatch, tmp_path):
+    run = _as_run(monkeypatch, tmp_path)
+    assert settings_problems(COND, **run) == [], run
+
+
+@pytest.mark.parametrize("field,change", [
+    ("cmd", lambda c: [("nokit" if x == "ihp_sg13g2" else x) for x in c]),
+    ("cmd", lambda c: [x for x in c if x != "--2.5D"]),
+    ("cmd", lambda c: [("RC" if x == "CC" else x) for x in c]),
+    ("cmd", lambda c: [("2" if i and c[i - 1] == "--threads" else x) for i, x in enumerate(c)]),
+    ("cmd", lambda c: c + ["--magic-cthresh", "0.01"]),
+    ("mk", lambda t: t.replace("KPEX_VERSION  := 0.6.12", "KPEX_VERSION  := 0.6.13")),
+    ("kpex_version", lambda v: "kpex 0.6.13"),
+    ("tcl", lambda t: t.replace("ext2spice cthresh 0", "ext2spice cthresh 0.01")),
+    ("tcl", lambda t: t.replace("ext2spice rthresh 0", "ext2spice rthresh 10")),
+    ("magic_version", lambda v: "8.2.101"),
+    ("tol", lambda t: 0.3),
+    ("kit", lambda k: "nokit"),
+])
+def test_one_setting_off_the_spec_is_caught(monkeypatch, tmp_path, field, change):
+    run = _as_run(monkeypatch, tmp_path)
+    run[field] = change(run[field])
+    assert len(settings_problems(COND, **run)) == 1, (field, settings_problems(COND, **run))

@@ -266,7 +266,9 @@ def laps(netlist, post: bool, corner=("mos_tt", 1.2, 27), t_stop: float = 12e-9,
     """One noiseless race of the whole block (benches/rival_c_block_lap.tpl) from its
     schematic netlist (post=False, with the kit's cells) or its post-layout netlist:
     {laps: rising edges of n0 after EN, lap: mean lap (s), counts: the counter's Q0..Q7 read
-    20 ps before each of those edges (the ripple from the lap before has settled), steps}.
+    20 ps before each of those edges (the ripple from the lap before has settled), steps,
+    drift, w0: the separation of n0's falling (edge A) and rising (edge B) crossings lap by
+    lap, its slope and start over the first FIT_LAPS laps (s per lap, s), fit_laps}.
     The counter reads the race through tap, tapb and its nine flops, so counts that step by
     one per lap check the extracted block's wiring end to end."""
     from string import Template
@@ -287,5 +289,24 @@ def laps(netlist, post: bool, corner=("mos_tt", 1.2, 27), t_stop: float = 12e-9,
     up = tt[1:][(n0[:-1] < v / 2) & (n0[1:] >= v / 2) & (tt[1:] > 1e-9)]
     at = lambda k, ts: np.interp(ts, tt, tab[:, 2 * k + 3]) > v / 2
     counts = [sum(int(at(k, ts - 20e-12)) << k for k in range(len(block.Q))) for ts in up]
-    return dict(laps=len(up), lap=float(np.diff(up).mean()) if len(up) > 2 else float("nan"),
-                counts=counts, steps=len(tt))
+    from .benches import cross
+    fall, rise = (x[x > 1e-9] for x in (cross(tt, n0, v / 2, False), cross(tt, n0, v / 2, True)))
+    k = min(fall.size, rise.size)
+    lap = float(np.diff(up).mean()) if len(up) > 2 else float("nan")
+    w = np.where(rise[:k] - fall[:k] < 0, rise[:k] - fall[:k] + lap, rise[:k] - fall[:k])
+    n = min(FIT_LAPS, k)
+    d, w0 = np.polyfit(np.arange(n), w[:n], 1) if n > 2 else (float("nan"), float("nan"))
+    return dict(laps=len(up), lap=lap, counts=counts, steps=len(tt), drift=float(d), w0=float(w0), fit_laps=n)
+
+
+FIT_LAPS = 10      # drift: the separation's slope over the first laps, as analysis.drift_fit
+
+
+def race_code16(netlist, work: Path | None = None, corner=("mos_tt", 1.2, 27), tmax: float = 5e-12) -> dict:
+    """laps() of a post-layout netlist of the block with the loop in reset (code 16) long
+    enough for FIT_LAPS + 1 laps at tt (24 ns of racing at 1.75 ns a lap), at the trim
+    characterisation's 5 ps max step: lap, drift (s per lap) and w0 over the first FIT_LAPS."""
+    r = laps(netlist, True, corner, t_stop=25e-9, tmax=tmax, work=work)
+    if r["laps"] < FIT_LAPS + 1:
+        raise paths.ShiverError(f"{netlist}: {r['laps']} laps in 25 ns, {FIT_LAPS + 1} needed for the drift")
+    return r
