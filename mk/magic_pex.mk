@@ -7,3 +7,11 @@
 .PHONY: magic-pex
 magic-pex: setup
 	$(PY) -m shiver.flows.magic_cores --r
+
+# The two extractors compared net by net on every core, and one figure per core
+# re-simulated on each (issue 29; shiver/flows/extraction.py; resumable); RC=<kpex --mode RC
+# netlist of C's block> adds C's race on it.  Needs the three kpex runs as magic-pex does.
+#   extraction -> reports/extraction_nets.md, reports/extraction_resim.csv
+.PHONY: extraction
+extraction: setup
+	$(PY) -m shiver.flows.extraction --tables --resim --jobs $${NPROC:-2} $(if $(RC),--rc $(RC))

@@ -164,3 +164,38 @@ def test_one_setting_off_the_spec_is_caught(monkeypatch, tmp_path, field, change
     run = _as_run(monkeypatch, tmp_path)
     run[field] = change(run[field])
     assert len(settings_problems(COND, **run)) == 1, (field, settings_problems(COND, **run))
+
+
+# ------------------------------------------------ C's block in kpex's RC form (block_post)
+def _rc_ext():
+    ext = dict(ports=["a$1", "VSS"], cells=[], caps=[("a.$2.Metal1", "VSS", 1e-15), ("a.$8.Metal1", "VSS", 2e-15),
+                                                  ("a.$9.Metal2", "VSS", 3e-15)],
+               mos=[("a", "g", "VSS", "VSS", "n", 150, 300), ("a.P0.pSD", "g", "VSS", "VSS", "n", 150, 300)],
+               res=[("a", "a.$1.Metal1", 17.0), ("a.$1.Metal1", "a.$2.Metal1", 0.2), ("a$1", "a.$2.Metal1", 1.0),
+                    ("a.$7.Metal1", "a.$8.Metal1", 0.5)])       # $7-$8: an island with no terminal
+    ext["net"], ext["short"] = block_post.nets_of(ext)
+    return ext
+
+
+def test_rc_nets_islands_and_off_network_nodes_join_their_net():
+    ext = _rc_ext()
+    assert {ext["net"][n] for n in ("a", "a$1", "a.$1.Metal1", "a.$2.Metal1", "a.$7.Metal1", "a.P0.pSD",
+                                     "a.$9.Metal2")} == {"a"}
+    assert ext["short"] == {"a.$7.Metal1", "a.$8.Metal1", "a.P0.pSD", "a.$9.Metal2"}
+
+
+def test_rc_node_names_put_the_pin_node_first_and_joined_nodes_on_it():
+    ren = block_post.node_names(_rc_ext(), {"a": "n0"})
+    assert ren["a$1"] == "n0"                                  # the port's pin node is the main node
+    assert {ren[n] for n in ("a.$7.Metal1", "a.$8.Metal1", "a.P0.pSD", "a.$9.Metal2")} == {"n0"}
+    others = {ren[n] for n in ("a", "a.$1.Metal1", "a.$2.Metal1")}
+    assert len(others) == 3 and all(x.startswith("n0" + block_post.SEP) for x in others)
+
+
+def test_ground_dangling_drops_resistors_of_internal_nets_and_self_loops():
+    body = ("Xe0 n0 g VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07\nR1 n0 n0__r0 17\nR2 n0 n0 0.5\n"
+            "R3 k2 k2__r0 3\nC1 n0__r0 k2 1f\nC2 k2 k2__r0 2f\nC3 n0 n0 1f\n")
+    out, (mv, fmv, dr, fdr) = block_post.ground_dangling(body)
+    assert out.splitlines() == ["Xe0 n0 g VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07", "R1 n0 n0__r0 17",
+                                "C1 n0__r0 VSS 1f"]
+    assert (mv, dr) == (1, 1) and fmv == pytest.approx(1e-15) and fdr == pytest.approx(2e-15)

@@ -183,3 +183,13 @@ def test_ss_post_layout_min_entropy(post_net):
     print(f"kappa slow: CI {x.kappa:.4g} ({x.n_edges} edges), report {k_rep:.4g} (~{n_rep} edges); "
           f"ratio {x.kappa / k_rep:.3f}, allowed 1 +- {tol:.3f}")
     assert abs(x.kappa / k_rep - 1) < tol
+
+
+def test_two_extractors_table_is_the_committed_one(post_net, tmp_path):
+    """Issue 29: Magic on the GDS of this run's kpex extraction; the table of
+    reports/extraction_nets.md (every net's total C from kpex and from Magic) comes out
+    again, net for net, to its rounding (shiver.flows.extraction.recheck)."""
+    from shiver.flows import extraction
+    d = post_net.parent
+    kp = d / "pex" / "rival_a__rival_a" / "rival_a_k25d_pex_netlist.spice"
+    assert extraction.recheck("rival_a", d / "rival_a.gds", kp, L.lvs_netlist(d), tmp_path) == []

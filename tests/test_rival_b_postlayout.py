@@ -230,3 +230,13 @@ def test_mc_post_short_ss(post):
                    f"sd of P1 over {N_MC_CI} dice (seeds {res['seed0']}+k), kpex core, noiseless taps; H_min "
                    f"mean {s['h_mean']:.4f} min {s['h_min']:.4f}, {s['below']} of {N_MC_CI} below 0.9 "
                    "(a die's static bias, not entropy)")
+
+
+def test_two_extractors_table_is_the_committed_one(post, tmp_path):
+    """Issue 29: Magic on the GDS of this run's kpex extraction; the table of
+    reports/extraction_nets.md (every net's total C from kpex and from Magic) comes out
+    again, net for net, to its rounding (shiver.flows.extraction.recheck)."""
+    from shiver.flows import extraction
+    d = post[0].parent / "pex"
+    kp = d / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice"
+    assert extraction.recheck("rival_b", d / "rival_b.gds", kp, L.lvs_netlist(d), tmp_path) == []

@@ -153,3 +153,41 @@ def test_schematic_ports_garbled_fail(tmp_path):
     p = _garbled(tmp_path, ".subckt rival_c_block EN SMP VDD VSS\n.ends\n")
     with pytest.raises(paths.ShiverError, match="does not hold the block's ports"):
         bp.sch_ports(p)
+
+
+# ------------------------------------------------------------------ two extractors (issue 29)
+def _recheck(pex, tmp_path, md=None):
+    from shiver.flows import extraction
+    return extraction.recheck("rival_c_block", OUT / "rival_c_block.gds", pex, _layout().lvs_netlist(OUT),
+                              tmp_path / "magic", **({"path": md} if md else {}))
+
+
+def test_two_extractors_table_is_the_committed_one(pex, tmp_path):
+    """Magic on the GDS of this run's kpex extraction; the table of reports/extraction_nets.md
+    (every net's total C from kpex and from Magic) comes out again, net for net."""
+    assert _recheck(pex, tmp_path) == []
+
+
+@pytest.mark.parametrize("net,col,delta", [("Xring/n0", 0, 0.002), ("Xring/n0", 0, -0.002),
+                                           ("TRIM0", 1, 0.002), ("TRIM0", 1, -0.002)])
+def test_a_committed_total_off_by_more_than_its_rounding_is_caught(pex, tmp_path, net, col, delta):
+    from shiver.flows import extraction
+    text = extraction.NETS_MD.read_text()
+    sec = text.index("### rival_c_block")
+    m = re.compile(rf"^\| {re.escape(net)} \| ([\d.]+) \| ([\d.]+) \|", re.M).search(text, sec)
+    v = float(m.group(col + 1)) + delta
+    md = tmp_path / "nets.md"
+    md.write_text(text[:m.start(col + 1)] + f"{v:.3f}" + text[m.end(col + 1):])
+    bad = _recheck(pex, tmp_path, md)
+    assert len(bad) == 1 and bad[0].startswith(f"{net}: {('kpex', 'magic')[col]}"), bad
+
+
+def test_a_committed_table_missing_a_net_or_a_section_is_caught(pex, tmp_path):
+    from shiver.flows import extraction
+    text = extraction.NETS_MD.read_text()
+    md = tmp_path / "nets.md"
+    md.write_text(re.sub(r"^\| Xring/n0 \|.*\n", "", text, count=1, flags=re.M))
+    assert _recheck(pex, tmp_path, md) == ["Xring/n0: paired now, not in the committed table"]
+    md.write_text(text.replace("### rival_c_block", "### other"))
+    with pytest.raises(paths.ShiverError, match="no table of rival_c_block"):
+        _recheck(pex, tmp_path, md)

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import re
 from pathlib import Path
 
 from .. import magic_pex, paths, pex_compare, spice
@@ -59,6 +60,36 @@ def tables(cores=tuple(CORES)) -> Path:
     return NETS_MD
 
 
+def committed(core: str, path=NETS_MD) -> dict:
+    """{net: (kpex fF, magic fF)} of the core's table in the committed report."""
+    text = paths.need(path, "python -m shiver.flows.extraction --tables").read_text()
+    m = re.search(rf"^### {re.escape(core)}\n(.*?)(?=^### |\Z)", text, re.M | re.S)
+    if not m:
+        raise paths.ShiverError(f"{path}: no table of {core}")
+    rows = re.findall(r"^\| (\S+) \| ([\d.]+) \| ([\d.]+) \| \S+ \| (?:yes)? \|$", m.group(1), re.M)
+    if not rows:
+        raise paths.ShiverError(f"{path}: the table of {core} has no row")
+    return {n: (float(a), float(b)) for n, a, b in rows}
+
+
+def recheck(core: str, gds: Path, kpex: Path, lvs: Path, work: Path, path=NETS_MD) -> list[str]:
+    """The committed table of `core` against one made now from this GDS and its kpex netlist
+    (Magic run here): a net missing either way, or a total off by more than the table's
+    rounding (0.0015 fF), and every pairing problem.  [] = the committed table stands."""
+    mg = magic_pex.extract(gds, core, work)
+    rows, bad = pex_compare.table(Path(lvs).read_text(), core, {"kpex": (Path(kpex).read_text(), core),
+                                                               "magic": (mg.read_text(), core)})
+    old = committed(core, path)
+    new = {r["net"]: (r["kpex"], r["magic"]) for r in rows}
+    bad += [f"{n}: in the committed table, not paired now" for n in sorted(set(old) - set(new))]
+    bad += [f"{n}: paired now, not in the committed table" for n in sorted(set(new) - set(old))]
+    for n in sorted(set(old) & set(new)):
+        for k, a, b in zip(("kpex", "magic"), old[n], new[n]):
+            if abs(a - b) > 0.0015:
+                bad.append(f"{n}: {k} {b:.3f} fF now, {a:.3f} fF committed")
+    return bad
+
+
 def done(path=RESIM_CSV) -> set:
     return {(r["core"], r["figure"], r["corner"], r["extraction"]) for r in paths.csv_rows(path)} \
         if Path(path).exists() else set()
@@ -76,15 +107,19 @@ def append(row: dict, path=RESIM_CSV):
 
 
 def resim_a(ins: dict, name: str, net: Path, jobs: int) -> list[dict]:
-    """A's fast-ring period at ss (whole core, noiseless; blocks/rival_a/layout.py resim)."""
-    L = ins["layout"]
+    """A's fast-ring period at ss: the whole-core noiseless bench of `make rival_a-resim`
+    (benches/rival_a_core.tpl, blocks/rival_a/layout.py resim) on this extraction only."""
+    from ..cores.a import benches
+    L, c = ins["layout"], spice.SLOW
+    (OUT / "rival_a" / name).mkdir(parents=True, exist_ok=True)
     post = L.post_netlist(net, OUT / "rival_a" / name)
-    res = L.resim([spice.SLOW], post, jobs=jobs)
-    out = []
-    for tag, x in ((name, res[(spice.SLOW, "post")]), ("schematic", res[(spice.SLOW, "pre")])):
-        out.append(dict(core="rival_a", figure="fast-ring period", corner=spice.corner_name(spice.SLOW),
-                        extraction=tag, value=f"{1e12 / x['f_fast']:.1f}", unit="ps", steps=""))
-    return out
+    ts = benches.T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1)       # as resim()
+    key = f"extraction/rival_a_{name}_{spice.corner_name(c)}"
+    r = spice.run_many({key: benches.core_deck(c, ts * 1.6, 1, netlist_path=post)}, jobs=1)
+    x = L.analyse(c, paths.WORK / key / "core.dat")
+    rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", r[key].log)      # accepted time points
+    return [dict(core="rival_a", figure="fast-ring period", corner=spice.corner_name(c), extraction=name,
+                 value=f"{1e12 / x['f_fast']:.1f}", unit="ps", steps=rows.group(1) if rows else "")]
 
 
 def resim_b(ins: dict, name: str, net: Path, jobs: int) -> list[dict]:
@@ -96,6 +131,15 @@ def resim_b(ins: dict, name: str, net: Path, jobs: int) -> list[dict]:
                  value=f"{x['t_tap'] * 1e12:.2f}", unit="ps", steps=x["steps"])]
 
 
+def ring_nets() -> set:
+    """The nets of C's racing ring (rc_ring: n0..n15, the headers' nodes, tap, tapb, ENd, RST,
+    the TRIM gates; not VDD/VSS), whose resistor networks the R + C race keeps: with every
+    net's network (3412 nodes) ngspice had not found the operating point after 5 min (C only:
+    32 s), so the other nets stay on one node each."""
+    from ..cores.c import block
+    return {n for f in block.flat() if f["sub"] == "rc_ring" for n in f["nets"].values()} - {"VDD", "VSS"}
+
+
 def resim_c(name: str, post: Path) -> list[dict]:
     """C's lap and drift at tt, code 16 (the loop in reset), on a post-layout netlist of the block."""
     from ..cores.c import block_post
@@ -105,9 +149,24 @@ def resim_c(name: str, post: Path) -> list[dict]:
                  steps=r["steps"]) for f, v in (("lap", f"{r['lap'] * 1e12:.1f}"), ("drift", f"{r['drift'] * 1e12:.3f}"))]
 
 
+def schematic(core: str, ins: dict, jobs: int) -> list[dict]:
+    """B's and C's figure on the schematic (A's comes with resim_a's first run)."""
+    if core == "rival_b":
+        x = ins["layout"].resim(spice.TT, None, jobs=jobs)
+        return [dict(core=core, figure="mean tap delay", corner=spice.corner_name(spice.TT), extraction="schematic",
+                     value=f"{x['t_tap'] * 1e12:.2f}", unit="ps", steps=x["steps"])]
+    from ..cores.c import block, block_post
+    r = block_post.laps(block.DIR / f"{block.NAME}.spice", False, t_stop=25e-9, tmax=5e-12,
+                        work=OUT / core / "race_schematic")
+    tt = spice.corner_name(spice.TT)
+    return [dict(core=core, figure=f, corner=tt, extraction="schematic", value=v, unit="ps" if f == "lap" else "ps/lap",
+                 steps=r["steps"]) for f, v in (("lap", f"{r['lap'] * 1e12:.1f}"), ("drift", f"{r['drift'] * 1e12:.3f}"))]
+
+
 def resims(jobs: int = 2, rc: Path | None = None):
     have = done()
-    todo = [(c, x) for c in CORES for x in ("kpex", "magic")] + ([("rival_c_block", "kpex_rc")] if rc else [])
+    todo = [(c, x) for c in CORES for x in ("kpex", "magic")] + [("rival_b", "schematic"), ("rival_c_block", "schematic")]
+    todo += [("rival_c_block", "kpex_rc")] if rc else []
     for i, (core, name) in enumerate(todo, 1):
         fig = {"rival_a": "fast-ring period", "rival_b": "mean tap delay", "rival_c_block": "lap"}[core]
         corner = spice.corner_name(spice.SLOW if core == "rival_a" else spice.TT)
@@ -115,11 +174,14 @@ def resims(jobs: int = 2, rc: Path | None = None):
         if (core, fig, corner, name) in have:
             continue
         ins = inputs(core)
-        if core == "rival_c_block":
+        if name == "schematic":
+            rows = schematic(core, ins, jobs)
+        elif core == "rival_c_block":
             from ..cores.c import block_magic, block_post
             post = {"kpex": lambda: block_post.post_netlist(ins["kpex"], OUT / core / "kpex_post.spice")[0],
                     "magic": lambda: block_magic.post_netlist(ins["magic"], ins["lvs"], OUT / core / "magic_post.spice"),
-                    "kpex_rc": lambda: block_post.post_netlist(rc, OUT / core / "kpex_rc_post.spice")[0]}[name]()
+                    "kpex_rc": lambda: block_post.post_netlist(rc, OUT / core / "kpex_rc_post.spice",
+                                                              keep_r=ring_nets())[0]}[name]()
             rows = resim_c(name, post)
         else:
             rows = (resim_a if core == "rival_a" else resim_b)(ins, name, ins[name], jobs)

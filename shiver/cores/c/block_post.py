@@ -78,8 +78,10 @@ def nets_of(ext: dict) -> tuple[dict, set]:
     tied to its net through the diffusion, which kpex 0.6.12 gives no resistance) is a node
     on no resistor, and so is a piece of wire it left out of the network (EN.$97.Metal2,
     capacitors only): such a node joins the net of its base name, and node_names puts it on
-    that net's main node (its few ohms left out).  Without resistors (CC mode) every node is
-    its own net."""
+    that net's main node (its few ohms left out).  So does every node of a resistor island
+    that carries a net's name but no terminal of it (kpex's own check lists them: "resistors
+    of the nodes ... touch no net"): the island joins the part of the net that has the
+    terminals at its main node.  Without resistors (CC mode) every node is its own net."""
     up = {}
 
     def root(n):
@@ -95,17 +97,23 @@ def nets_of(ext: dict) -> tuple[dict, set]:
     comp = {}
     for n in {x for a, b, _ in ext["res"] for x in (a, b)}:
         comp.setdefault(root(n), []).append(n)
-    out = {}
+    terms = {n for d in ext["mos"] for n in d[:4]} | {n for _, p in ext["cells"] for n in p.values()}
+    terms |= set(ext["ports"])
+    out, by_name = {}, {}
     for nodes in comp.values():
         bases = [n.split(".")[0] for n in nodes]
         name = min(set(bases), key=lambda b: (-bases.count(b), len(b), b))
         out.update({n: name for n in nodes})
+        by_name.setdefault(name, []).append(nodes)
+    short = set()
+    for parts in by_name.values():          # islands of a net: the part with a terminal is the net
+        parts.sort(key=lambda ns: (-len(terms.intersection(ns)), -len(ns)))
+        short.update(n for ns in parts[1:] for n in ns)
     names = set(out.values())
-    nodes = {n for d in ext["mos"] for n in d[:4]} | {n for _, p in ext["cells"] for n in p.values()}
-    nodes |= {n for c in ext["caps"] for n in c[:2]}
-    short = {n for n in nodes - set(out) if n.split(".")[0] in names and n.split(".")[0] != n}
-    out.update({n: n.split(".")[0] for n in short})
-    return out, short
+    nodes = terms | {n for c in ext["caps"] for n in c[:2]}
+    off = {n for n in nodes - set(out) if n.split(".")[0] in names and n.split(".")[0] != n}
+    out.update({n: n.split(".")[0] for n in off})
+    return out, short | off
 
 
 def on_nets(ext: dict) -> dict:
@@ -176,18 +184,19 @@ def sch_ports(path: Path = block.DIR / f"{block.NAME}.spice") -> list[str]:
     return got
 
 
-def post_netlist(pex, out, flat: list[dict] | None = None) -> tuple[Path, dict]:
+def post_netlist(pex, out, flat: list[dict] | None = None, keep_r=None) -> tuple[Path, dict]:
     """The extracted netlist with the schematic's net names (node_names) and the block's ports
     in its xschem netlist's order (kpex's extra port nodes become internal); instances
     renamed Xe<i>; values unchanged.  Refuses a netlist with any problem of check().
-    Returns (path, {schematic net: kpex net})."""
+    keep_r: the schematic nets whose resistor network (RC mode) is kept, the others on one
+    node each (None: every net's).  Returns (path, {schematic net: kpex net})."""
     bad, text, fwd, ext = _checked(pex, flat)
     if bad:
         raise paths.ShiverError(f"{pex}: {len(bad)} problems, first: {bad[0]}")
     m = re.search(rf"^\.SUBCKT {block.NAME}\b.*?^\.ENDS {block.NAME}\s*$", text, re.M | re.S)
     top = m.group(0)
     body = top[re.match(r".*(\n\+.*)*\n", top).end():]
-    ren = node_names(ext, {v: k for k, v in fwd.items()})
+    ren = node_names(ext, {v: k for k, v in fwd.items()}, keep_r)
     body = "".join(ln[:len(ln) - len(ln.lstrip())] + " ".join([t[0]] + [ren.get(x, x) for x in t[1:]]) + "\n"
                    for ln in body.splitlines() for t in [ln.split() or [""]])     # a card's name stays
     k = iter(range(10 ** 6))
@@ -205,12 +214,14 @@ def post_netlist(pex, out, flat: list[dict] | None = None) -> tuple[Path, dict]:
 SEP = "__r"      # <net>__r<k>: the k-th other node of a net split by resistors
 
 
-def node_names(ext: dict, sch: dict) -> dict:
+def node_names(ext: dict, sch: dict, keep_r=None) -> dict:
     """{kpex node: ngspice node} for every node of the extraction: a net's main node takes
     the net's schematic name (sch: {kpex net: schematic net}; a net the schematic lacks:
     its kpex name, \\$12 -> k12, Q$3 -> Q_d3), its other nodes <name>__r<k>.  The main node is a block
     port's pin node on the .SUBCKT line, else the node named as the net (kpex: a device
-    terminal), else the first in name order; in CC mode every net is one node."""
+    terminal), else the first in name order; in CC mode every net is one node.  keep_r: the
+    schematic names of the nets whose nodes stay apart (None: all); the nodes of any other
+    net all take its name (its resistors become self-loops, which ground_dangling drops)."""
     ports = set(ext["ports"])
     nodes = set(ext["net"]) | ports | {n for c in ext["caps"] for n in c[:2]}
     nodes |= {n for d in ext["mos"] for n in d[:4]} | {n for _, p in ext["cells"] for n in p.values()}
@@ -222,11 +233,11 @@ def node_names(ext: dict, sch: dict) -> dict:
         name = sch.get(net) or re.sub(r"\\\$", "k", net).replace("$", "_d")
         if SEP in name or not re.fullmatch(r"[\w/#-]+", name):
             raise paths.ShiverError(f"net name {name!r} is not a plain ngspice node name")
-        pin = [n for n in ns if n in ports and re.sub(r"\$\d+$", "", n) == name]
+        pin = [n for n in ns if n in ports and re.sub(r"\$\d+$", "", n) == net]
         main = (pin or [n for n in ns if n == net] or ns)[0]
         out[main] = name
-        out.update({n: name for n in ns if n in ext["short"]})
-        rest = (n for n in ns if n != main and n not in ext["short"])
+        out.update({n: name for n in ns if n in ext["short"] or (keep_r is not None and name not in keep_r)})
+        rest = (n for n in ns if n != main and n not in ext["short"] and (keep_r is None or name in keep_r))
         out.update({n: f"{name}{SEP}{k}" for k, n in enumerate(rest)})
     return out
 
@@ -238,7 +249,9 @@ def ground_dangling(body: str, ground: str = "VSS") -> tuple[str, tuple]:
     false path between unrelated nets.  Here a capacitor from a block net to such a node goes
     to `ground` instead (each block net keeps its extracted total), one between two such
     nodes is dropped (the kit cells' internal nets carry no wiring capacitance before layout
-    either).  A node of a net split by resistors (RC mode) is on a device when its net is.
+    either).  A node of a net split by resistors (RC mode) is on a device when its net is;
+    the resistors of such an internal net are dropped with it, and a resistor or capacitor
+    whose two ends node_names put on one node is no element.
     Returns (body, (moved, their F, dropped, their F))."""
     cards = [ln.split() for ln in body.splitlines()]
     net = lambda n: n.split(SEP)[0]      # node_names: a node of a net split by resistors
@@ -247,6 +260,10 @@ def ground_dangling(body: str, ground: str = "VSS") -> tuple[str, tuple]:
     on_dev |= dev | set(block.PORTS)
     out, mv, dr = [], [0, 0.0], [0, 0.0]
     for ln, t in zip(body.splitlines(), cards):
+        if t and t[0][0] in "CcRr" and len(t) == 4 and t[1] == t[2]:
+            continue                    # both ends on one node (node_names joined them): no element
+        if t and t[0][0] in "Rr" and len(t) == 4 and not {t[1], t[2]} <= on_dev:
+            continue                    # a resistor of a kit cell's internal net: its capacitors go below
         if t and t[0][0] in "Cc" and len(t) == 4 and not {t[1], t[2]} <= on_dev:
             ends = [n if n in on_dev else ground for n in t[1:3]]
             if ends[0] == ends[1] or not (t[1] in on_dev or t[2] in on_dev):
@@ -273,8 +290,6 @@ def laps(netlist, post: bool, corner=("mos_tt", 1.2, 27), t_stop: float = 12e-9,
     one per lap check the extracted block's wiring end to end."""
     from string import Template
 
-    import numpy as np
-
     from ... import spice
     c, v, t = corner
     qs = " ".join(f"v(Q{i})" for i in range(len(block.Q)))
@@ -284,7 +299,12 @@ def laps(netlist, post: bool, corner=("mos_tt", 1.2, 27), t_stop: float = 12e-9,
         t_en="1n", conn=" ".join("0" if p == "VSS" else p for p in sch_ports()),
         tmax=f"{tmax:g}", tstop=f"{t_stop:g}", n0="xb.n0" if post else "xb.xring.n0", qs=qs)
     r = spice.run(deck, workdir=work)
-    tab = r.table("lap.dat")
+    return lap_figures(r.table("lap.dat"), v)
+
+
+def lap_figures(tab, v: float) -> dict:
+    """laps()'s figures from its table (time, n0, Q0..Q7 as wrdata writes them) at supply v."""
+    import numpy as np
     tt, n0 = tab[:, 0], tab[:, 1]
     up = tt[1:][(n0[:-1] < v / 2) & (n0[1:] >= v / 2) & (tt[1:] > 1e-9)]
     at = lambda k, ts: np.interp(ts, tt, tab[:, 2 * k + 3]) > v / 2
