@@ -272,6 +272,24 @@ def pex_problems(text: str, top: str) -> list[str]:
     return bad
 
 
+def pex_clashes(text: str, top: str) -> list[str]:
+    """The nets of subckt `top` (on a device or instance) whose name is also an internal net
+    of another subckt of the same netlist.  kpex 0.6.12 writes a kit cell's internal net's
+    capacitance at the top level under the cell's own name (\\$13 of sg13g2_dfrbp_1), so a
+    top-level net kpex happens to number \\$13 takes on that capacitance of every instance
+    (C's ENd: 14.85 fF extracted, 1.41 fF by hand, reports/extraction_hand.md)."""
+    from . import netpair
+    subs = netpair.subckts(text)
+    if top not in subs:
+        return []
+    inner = set()
+    for k, (ports, cards) in subs.items():
+        if k != top:
+            inner |= {n for c in cards for n in c.split()[1:] if "=" not in n} - set(ports)
+    used = {n for c in subs[top][1] if c[0] in "Xx" for n in c.split()[1:-1] if "=" not in n}
+    return sorted(n for n in used & inner if not netpair.MOS.match(n))
+
+
 def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     """2.5D extraction with klayout-pex (the specification's extraction_args), which runs
     the kit LVS deck for connectivity first; returns the extracted SPICE netlist."""

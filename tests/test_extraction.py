@@ -2,6 +2,7 @@
 gates of every core (shiver.signoff.pex_problems, held by A's and B's post_netlist and,
 with its own pairing, by C's block_post.check), on small netlists written here."""
 import runpy
+from pathlib import Path
 
 import pytest
 
@@ -199,3 +200,25 @@ def test_ground_dangling_drops_resistors_of_internal_nets_and_self_loops():
     assert out.splitlines() == ["Xe0 n0 g VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07", "R1 n0 n0__r0 17",
                                 "C1 n0__r0 VSS 1f"]
     assert (mv, dr) == (1, 1) and fmv == pytest.approx(1e-15) and fdr == pytest.approx(2e-15)
+
+
+# ------------------------------------------------ kpex's net names against the kit cells' own
+CLASH = """.SUBCKT top A Y VDD VSS
+X$1 \\$13 A VSS VSS sg13_lv_nmos w=1.5e-07 l=3e-07
+X$2 Y \\$13 \\$7 VDD VSS kcell
+C1 \\$13 VSS 1f
+.ENDS top
+.SUBCKT kcell Q D CLK VDD VSS
+X$1 \\$13 D VSS VSS sg13_lv_nmos w=4.2e-07 l=1.3e-07
+X$2 Q \\$13 VSS VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07
+.ENDS kcell
+"""
+
+
+def test_a_top_net_named_as_a_cells_internal_net_is_a_clash():
+    assert signoff.pex_clashes(CLASH, "top") == ["\\$13"]
+    assert signoff.pex_clashes(CLASH.replace("\\$13 A VSS", "\\$14 A VSS").replace("Y \\$13 \\$7", "Y \\$14 \\$7"),
+                               "top") == []
+    # a cell's pin name is no internal net: D, Q on the top level do not clash
+    assert signoff.pex_clashes(CLASH.replace("Y \\$13 \\$7", "Q D \\$7").replace("X$1 \\$13 A", "X$1 D A"), "top") == []
+

@@ -191,3 +191,10 @@ def test_a_committed_table_missing_a_net_or_a_section_is_caught(pex, tmp_path):
     md.write_text(text.replace("### rival_c_block", "### other"))
     with pytest.raises(paths.ShiverError, match="no table of rival_c_block"):
         _recheck(pex, tmp_path, md)
+
+
+def test_kpex_names_no_net_as_a_kit_cells_internal_net(pex):
+    """Issue 29: no net of the block's extraction carries the name of a kit cell's internal
+    net (a miss, listed: kpex numbers ENd \\$13, as sg13g2_dfrbp_1 names its Q_N gate node)."""
+    import pex_gates
+    pex_gates.record_clashes("C", pex, block.NAME)
