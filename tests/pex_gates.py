@@ -14,3 +14,17 @@ def record_clashes(rival: str, kpex: Path, top: str):
                          measured=f"{len(bad)} nets" + (f" ({', '.join(bad)})" if bad else ""))
     print(rec["key"], rec["measured"])
     unmet.hold(rec)
+
+
+def record_r(rival: str, kpex: Path, top: str):
+    """The gate '<rival> pex_r netlist post': the extraction the post-layout figures are
+    simulated on carries resistance as well as capacitance (issue 29: R moves C's drift by
+    ~1 ps/lap at tt, reports/extraction.md); a netlist without resistors is a miss unless
+    listed in spec/unmet.toml."""
+    from shiver import netpair
+    f = netpair.flatten(Path(kpex).read_text(), top)
+    rec = figures.record(rival, "pex_r", "netlist", len(f["res"]), str(kpex), scope="netlist post",
+                         passed=bool(f["res"]), limit="the post-layout netlist carries R as well as C",
+                         measured=f"{len(f['res'])} resistors, {len(f['caps'])} capacitors")
+    print(rec["key"], rec["measured"])
+    unmet.hold(rec)

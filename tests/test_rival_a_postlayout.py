@@ -195,8 +195,11 @@ def test_two_extractors_table_is_the_committed_one(post_net, tmp_path):
     assert extraction.recheck("rival_a", d / "rival_a.gds", kp, L.lvs_netlist(d), tmp_path) == []
 
 
-def test_kpex_names_no_net_as_a_kit_cells_internal_net(post_net):
-    """Issue 29: no net of A's extraction carries the name of a kit cell's internal net."""
+def test_kpex_names_and_resistance(post_net):
+    """Issue 29: no net of A's extraction carries the name of a kit cell's internal net;
+    and the extraction carries R as well as C (pex_gates.record_r: a miss, listed: kpex 2.5D runs
+    in CC mode for every core's post-layout figures)."""
     import pex_gates
+    pex_gates.record_r("A", post_net.parent / "pex" / "rival_a__rival_a" / "rival_a_k25d_pex_netlist.spice", "rival_a")
     pex_gates.record_clashes("A", post_net.parent / "pex" / "rival_a__rival_a" / "rival_a_k25d_pex_netlist.spice",
                              "rival_a")

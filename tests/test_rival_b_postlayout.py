@@ -242,9 +242,12 @@ def test_two_extractors_table_is_the_committed_one(post, tmp_path):
     assert extraction.recheck("rival_b", d / "rival_b.gds", kp, L.lvs_netlist(d), tmp_path) == []
 
 
-def test_kpex_names_no_net_as_a_kit_cells_internal_net(post):
+def test_kpex_names_and_resistance(post):
     """Issue 29: no net of B's extraction carries the name of a kit cell's internal net
-    (a miss, listed: kpex numbers B's nets f1, f2, ... as \\$21, \\$22, names inside sg13g2_dfrbp_1)."""
+    (a miss, listed: kpex numbers B's nets f1, f2, ... as \\$21, \\$22, names inside sg13g2_dfrbp_1).;
+    and the extraction carries R as well as C (pex_gates.record_r: a miss, listed: kpex 2.5D runs
+    in CC mode for every core's post-layout figures)."""
     import pex_gates
+    pex_gates.record_r("B", post[0].parent / "pex" / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice", "rival_b")
     pex_gates.record_clashes("B", post[0].parent / "pex" / "pex" / "rival_b__rival_b" / "rival_b_k25d_pex_netlist.spice",
                              "rival_b")

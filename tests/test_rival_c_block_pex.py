@@ -193,8 +193,11 @@ def test_a_committed_table_missing_a_net_or_a_section_is_caught(pex, tmp_path):
         _recheck(pex, tmp_path, md)
 
 
-def test_kpex_names_no_net_as_a_kit_cells_internal_net(pex):
+def test_kpex_names_and_resistance(pex):
     """Issue 29: no net of the block's extraction carries the name of a kit cell's internal
-    net (a miss, listed: kpex numbers ENd \\$13, as sg13g2_dfrbp_1 names its Q_N gate node)."""
+    net (a miss, listed: kpex numbers ENd \\$13, as sg13g2_dfrbp_1 names its Q_N gate node).;
+    and the extraction carries R as well as C (pex_gates.record_r: a miss, listed: kpex 2.5D runs
+    in CC mode for every core's post-layout figures)."""
     import pex_gates
+    pex_gates.record_r("C", pex, block.NAME)
     pex_gates.record_clashes("C", pex, block.NAME)
