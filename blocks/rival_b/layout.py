@@ -328,7 +328,8 @@ def _chain(text, w, l):
 
 def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     """The kpex netlist with its nets renamed \\$I35 -> nI35 (ngspice node
-    names) and the slow-ring nodes added to the core's ports (for .ic);
+    names) and the ring nodes added to the core's ports (for .ic and the fast ring's
+    probe f2; kpex lists most of them among its ports already, Magic none);
     returns (path, {s0..s4, f0..f4: net}).  No element is changed.  A netlist with
     any of signoff.pex_problems() is refused."""
     from shiver import signoff
@@ -352,7 +353,7 @@ def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     assert len(set(nodes.values())) == 10, nodes
     from shiver import resim as rs
     have = rs.ports(text, "rival_b")
-    extra = [nodes[f"s{k}"] for k in range(5) if nodes[f"s{k}"] not in have]
+    extra = [nodes[f"{r}{k}"] for r in "sf" for k in range(5) if nodes[f"{r}{k}"] not in have]
     m = re.search(r"^\.SUBCKT rival_b .*(\n\+.*)*", text, re.M)
     text = text[:m.end()] + "\n+ " + " ".join(extra) + text[m.end():]
     out.parent.mkdir(parents=True, exist_ok=True)
