@@ -18,7 +18,7 @@ RC`; `extraction_second` Magic 8.3 (8.3.629 here) with the kit tech file on a fl
 
 ## 1. Two extractors, net by net
 
-`make extraction` (`python -m shiver.flows.extraction --tables`, at commit 6cf6677 on the
+`make extraction` (`python -m shiver.flows.extraction --tables`, made again at commit d5b7236 with no change, on the
 GDS and kpex netlists of `make rival_a-pex rival_b-pex rival_c_block-pex` of that tree)
 writes reports/extraction_nets.md: per schematic net outside the kit cells, the total
 capacitance (ground and coupling, each capacitor on both ends) from each extractor, nets
