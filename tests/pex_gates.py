@@ -28,3 +28,17 @@ def record_r(rival: str, kpex: Path, top: str):
                          measured=f"{len(f['res'])} resistors, {len(f['caps'])} capacitors")
     print(rec["key"], rec["measured"])
     unmet.hold(rec)
+
+
+def kpex_command(monkeypatch, tmp_path) -> list[str]:
+    """The command signoff.pex would run (kpex itself is not run: its runner is replaced by
+    one that records the command and fails)."""
+    import pytest
+    from types import SimpleNamespace
+    cmds = []
+    monkeypatch.setattr(signoff, "kpex_installed", lambda: True)
+    monkeypatch.setattr(signoff, "_run", lambda cmd, *a, **k: cmds.append([str(x) for x in cmd])
+                        or SimpleNamespace(returncode=1, stdout="", stderr=""))
+    with pytest.raises(RuntimeError):
+        signoff.pex(tmp_path / "x.gds", "x", tmp_path / "pex")
+    return cmds[0]

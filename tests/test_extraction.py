@@ -82,7 +82,6 @@ def test_c_block_reads_resistors_and_refuses_a_bad_one():
 import functools  # noqa: E402
 import re  # noqa: E402
 import subprocess  # noqa: E402
-from types import SimpleNamespace  # noqa: E402
 
 from shiver import magic_pex, pex_compare, spec  # noqa: E402
 
@@ -122,14 +121,9 @@ def settings_problems(cond, cmd, tcl, mk, kpex_version, magic_version, tol, kit)
 
 
 def _as_run(monkeypatch, tmp_path):
-    cmds = []
-    monkeypatch.setattr(signoff, "kpex_installed", lambda: True)
-    monkeypatch.setattr(signoff, "_run", lambda cmd, *a, **k: cmds.append([str(x) for x in cmd])
-                        or SimpleNamespace(returncode=1, stdout="", stderr=""))
-    with pytest.raises(RuntimeError):
-        signoff.pex(tmp_path / "x.gds", "x", tmp_path / "pex")
+    import pex_gates
     kv, mv = _versions()
-    return dict(cmd=cmds[0], tcl=magic_pex.SCRIPT.read_text(), mk=(paths.ROOT / "mk" / "signoff.mk").read_text(),
+    return dict(cmd=pex_gates.kpex_command(monkeypatch, tmp_path), tcl=magic_pex.SCRIPT.read_text(), mk=(paths.ROOT / "mk" / "signoff.mk").read_text(),
                 kpex_version=kv, magic_version=mv, tol=pex_compare.TOL, kit=magic_pex.KIT)
 
 

@@ -160,13 +160,8 @@ def test_extraction_pairing(monkeypatch, tmp_path):
     arguments and no corner, and no extraction entry point takes a corner."""
     assert set(COND["extraction"]) == set(COND["process"])
     assert set(COND["extraction"].values()) == {"kpex 2.5D"}
-    cmds = []
-    monkeypatch.setattr(signoff, "kpex_installed", lambda: True)
-    monkeypatch.setattr(signoff, "_run", lambda cmd, *a, **k: cmds.append([str(x) for x in cmd])
-                        or SimpleNamespace(returncode=1, stdout="", stderr=""))
-    with pytest.raises(RuntimeError):
-        signoff.pex(tmp_path / "x.gds", "x", tmp_path / "pex")
-    cmd, args = cmds[0], COND["extraction_args"]
+    import pex_gates
+    cmd, args = pex_gates.kpex_command(monkeypatch, tmp_path), COND["extraction_args"]
     it = iter(cmd)
     assert all(a in it for a in args), cmd                  # in this order
     assert not [x for x in cmd if re.search(r"corner|temp|mos_", x, re.I)], cmd

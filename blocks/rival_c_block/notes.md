@@ -87,11 +87,23 @@ order) moves each capacitor from a block net to such a node to VSS (492 capacito
 75.5 fF) and drops the 49 between two such nodes (48.3 fF); each block net keeps its
 extracted total.  The ring nodes touch such nodes with at most 0.008 fF; ENd with 4.5 fF.
 
-First post-layout race (benches/rival_c_block_lap.tpl, mos_tt 1.2 V 27 C, noiseless, loop
-in reset = code 16, 12 ns, max step 10 ps): lap 1347 ps on the schematic, 1752 ps on the
-extraction (+30 %: the ring nodes' wiring); the counter steps one count per lap on both.
-Every other post-layout figure of the block (count window, drift(code), current, bit rate,
-entropy over the corners) is issue 29/30's.
+kpex's numbering also clashes with those internal names: seven block nets it numbers \$8..\$14
+(ENd, RST, tapb, Q0_N..Q3_N) share a name with an internal net of sg13g2_dfrbp_1 / dfrbpq_1 /
+mux2_1 and so take on its capacitance (ENd: 14.85 fF extracted, 1.41 fF by hand); the gate
+`C pex_names netlist post` lists it (spec/unmet.toml, #30).
+
+Which extraction (reports/extraction.md, issue 29): kpex's capacitance is right to within
+~10 % of a hand estimate from the geometry and the kit's ITF (reports/extraction_hand.md);
+Magic (a second extractor, `shiver.cores.c.block_magic` names its flat netlist as this one)
+doubles same-layer coupling (per-net totals 1.43x kpex's, lap 1888.8 against 1750.0 ps at
+tt, code 16).  R as well as C (kpex `--mode RC`, R kept on the ring's nets): lap +0.2 %,
+drift -0.317 -> +0.631 ps/lap at tt, code 16, a quarter of a code step: not negligible, so
+the block's post-layout races of #30 are to run on R + C (`C pex_r netlist post`, listed).
+
+First post-layout races: `block_post.laps` (benches/rival_c_block_lap.tpl, loop in reset =
+code 16, tt, noiseless): lap 1345.6 ps on the schematic, 1750.0 ps on the extraction (+30 %:
+the ring nodes' wiring), the counter one count per lap on both; drift(code) at tt, ss, ff
+before and after layout: reports/rival_c_block_drift.md (`make rival_c_block-drift`).
 
 ## When the loop netlist changes
 
@@ -109,6 +121,7 @@ as rival_c's model and the loop's rules; -DSHIVER_BLACKBOX), `make views`, tests
 
 ## Open
 
-- Every post-layout figure of the block but the one lap above (issues 29, 30); R as well as
-  C and a second extractor (issue 29).
+- Every post-layout figure of the block beyond the races above (issue 30), on R + C of the
+  ring's nets, with kpex's name clash mended (a flattened copy extracted, or every net
+  labelled).
 - The area goal of 1200 um^2 (the spec's 1500 is met).
