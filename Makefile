@@ -9,7 +9,7 @@ STAMP        := $(VENV)/.installed-v2
 KLAYOUT_VERSION := 0.30.12
 PYPKGS       := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout==$(KLAYOUT_VERSION)
 # command:Debian package of every tool the flows and tests run (apt-get when missing)
-APT_TOOLS    := ngspice:ngspice klayout:klayout xschem:xschem yosys:yosys iverilog:iverilog vvp:iverilog patch:patch
+APT_TOOLS    := ngspice:ngspice klayout:klayout xschem:xschem yosys:yosys iverilog:iverilog vvp:iverilog patch:patch magic:magic
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS ?= 1
 
