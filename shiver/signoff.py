@@ -11,7 +11,7 @@ parsers of what they write.  Everything runs in its own folder under build/.
 - `pex()`  runs ``kpex`` with the specification's extraction_args (``--pdk ihp_sg13g2
   --2.5D --mode CC``) from the kpex venv and returns the extracted SPICE netlist path,
   in canonical form (shiver.pex_order; kpex's own text kept next to it as *.kpex.spice);
-  `pex_problems()` is what a post-layout bench refuses in such a netlist.
+  what a post-layout bench refuses in such a netlist: shiver.pex_check.
 """
 from __future__ import annotations
 
@@ -252,42 +252,6 @@ def pex_args() -> list[str]:
     """kpex's extraction arguments: the specification's `extraction_args` (conditions)."""
     from . import spec
     return [str(a) for a in spec.conditions()["extraction_args"]]
-
-
-def pex_problems(text: str, top: str) -> list[str]:
-    """What makes an extracted netlist unfit for the post-layout benches ([] = none): no
-    .SUBCKT `top`, a card that does not read (a capacitor or resistor line without its
-    value, an unknown element), no device, no capacitor, a capacitor or resistor not
-    positive.  Every post-layout netlist of the cores is held to it before a bench reads it."""
-    from . import netpair
-    try:
-        f = netpair.flatten(text, top)
-    except paths.ShiverError as e:
-        return [str(e)]
-    bad = [f"card not read: {c[:80]}" for c in f["bad"]]
-    bad += ["no device"] * (not f["mos"] and not any(c.split()[0][0] in "Xx" for c in f["bad"]))
-    bad += ["no capacitors extracted"] * (not f["caps"])
-    bad += [f"capacitor {a} {b} {c:g} F not positive" for a, b, c in f["caps"] if not c > 0]
-    bad += [f"resistor {a} {b} {r:g} ohm not positive" for a, b, r in f["res"] if not r > 0]
-    return bad
-
-
-def pex_clashes(text: str, top: str) -> list[str]:
-    """The nets of subckt `top` (on a device or instance) whose name is also an internal net
-    of another subckt of the same netlist.  kpex 0.6.12 writes a kit cell's internal net's
-    capacitance at the top level under the cell's own name (\\$13 of sg13g2_dfrbp_1), so a
-    top-level net kpex happens to number \\$13 takes on that capacitance of every instance
-    (C's ENd: 14.85 fF extracted, 1.41 fF by hand, reports/extraction_hand.md)."""
-    from . import netpair
-    subs = netpair.subckts(text)
-    if top not in subs:
-        return []
-    inner = set()
-    for k, (ports, cards) in subs.items():
-        if k != top:
-            inner |= {n for c in cards for n in c.split()[1:] if "=" not in n} - set(ports)
-    used = {n for c in subs[top][1] if c[0] in "Xx" for n in c.split()[1:-1] if "=" not in n}
-    return sorted(n for n in used & inner if not netpair.MOS.match(n))
 
 
 def pex(gds, topcell, run_dir=None, schematic=None) -> Path:

@@ -1,12 +1,12 @@
 """Issue 29 item 3: an extracted netlist that is empty or garbled fails the post-layout
-gates of every core (shiver.signoff.pex_problems, held by A's and B's post_netlist and,
+gates of every core (shiver.pex_check.problems, held by A's and B's post_netlist and,
 with its own pairing, by C's block_post.check), on small netlists written here."""
 import runpy
 from pathlib import Path
 
 import pytest
 
-from shiver import paths, signoff
+from shiver import paths, pex_check, signoff
 from shiver.cores.c import block_post
 
 GOOD = """* a small extraction in kpex's style
@@ -25,7 +25,7 @@ X$1 Y A VSS VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07
 
 
 def test_a_sound_netlist_has_no_problem():
-    assert signoff.pex_problems(GOOD, "top") == []
+    assert pex_check.problems(GOOD, "top") == []
 
 
 @pytest.mark.parametrize("damage,want", [
@@ -39,13 +39,13 @@ def test_a_sound_netlist_has_no_problem():
     ((".SUBCKT top A Y VDD VSS", ".SUBCKT other A Y VDD VSS"), "no .subckt top in the netlist"),
 ])
 def test_each_damage_is_a_problem(damage, want):
-    bad = signoff.pex_problems(GOOD.replace(*damage), "top")
+    bad = pex_check.problems(GOOD.replace(*damage), "top")
     assert any(b.startswith(want) for b in bad), bad
 
 
 def test_an_empty_netlist_is_a_problem():
-    assert signoff.pex_problems("", "top")
-    assert "no device" in signoff.pex_problems(".SUBCKT top A\nC1 A 0 1f\n.ENDS top\n", "top")
+    assert pex_check.problems("", "top")
+    assert "no device" in pex_check.problems(".SUBCKT top A\nC1 A 0 1f\n.ENDS top\n", "top")
 
 
 def _layout(core):
@@ -210,9 +210,9 @@ X$2 Q \\$13 VSS VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07
 
 
 def test_a_top_net_named_as_a_cells_internal_net_is_a_clash():
-    assert signoff.pex_clashes(CLASH, "top") == ["\\$13"]
-    assert signoff.pex_clashes(CLASH.replace("\\$13 A VSS", "\\$14 A VSS").replace("Y \\$13 \\$7", "Y \\$14 \\$7"),
+    assert pex_check.clashes(CLASH, "top") == ["\\$13"]
+    assert pex_check.clashes(CLASH.replace("\\$13 A VSS", "\\$14 A VSS").replace("Y \\$13 \\$7", "Y \\$14 \\$7"),
                                "top") == []
     # a cell's pin name is no internal net: D, Q on the top level do not clash
-    assert signoff.pex_clashes(CLASH.replace("Y \\$13 \\$7", "Q D \\$7").replace("X$1 \\$13 A", "X$1 D A"), "top") == []
+    assert pex_check.clashes(CLASH.replace("Y \\$13 \\$7", "Q D \\$7").replace("X$1 \\$13 A", "X$1 D A"), "top") == []
 

@@ -280,10 +280,10 @@ def post_netlist(pex_net: Path, out: Path) -> Path:
     """The extracted netlist as `rival_a VDD VSS EN Q CLKO` with the ring nodes
     f0 f1 f2 / s0 s1 s2 and the sampler clock clk brought out by name (benches
     probe or drive xa.f2, xa.s2, ...; see ring_nodes()).  A netlist with any of
-    signoff.pex_problems() (no capacitors, a card that does not read, ...) is refused."""
-    from shiver import signoff
+    pex_check.problems() (no capacitors, a card that does not read, ...) is refused."""
+    from shiver import pex_check
     text = paths.need(pex_net, "make rival_a-pex").read_text()
-    bad = signoff.pex_problems(text, "rival_a")
+    bad = pex_check.problems(text, "rival_a")
     if bad:
         raise paths.ShiverError(f"{pex_net}: {len(bad)} problems, first: {bad[0]}")
     ports = re.search(r"^\.SUBCKT rival_a (.*)$", text, re.M | re.I).group(1).split()

@@ -331,10 +331,10 @@ def post_netlist(pex: Path, out: Path) -> tuple[Path, dict]:
     names) and the ring nodes added to the core's ports (for .ic and the fast ring's
     probe f2; kpex lists most of them among its ports already, Magic none);
     returns (path, {s0..s4, f0..f4: net}).  No element is changed.  A netlist with
-    any of signoff.pex_problems() is refused."""
-    from shiver import signoff
+    any of pex_check.problems() is refused."""
+    from shiver import pex_check
     raw = paths.need(pex, "make rival_b-pex").read_text()
-    bad = signoff.pex_problems(raw, "rival_b")
+    bad = pex_check.problems(raw, "rival_b")
     if bad:
         raise paths.ShiverError(f"{pex}: {len(bad)} problems, first: {bad[0]}")
     text = re.sub(r"\\\$(\w+)", r"n\1", raw)

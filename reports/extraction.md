@@ -58,7 +58,7 @@ The nets where kpex is the higher one are a kpex defect, not geometry: kpex numb
 unlabelled nets \$1, \$2, ... and writes a kit cell's internal net's capacitance at the top
 level under the cell's own name (\$13 of sg13g2_dfrbp_1), so a block net it happened to
 number \$13 (C's ENd) takes on 11.33 fF of the nine flops' internal Q_N gate node
-(hand estimate).  signoff.pex_clashes finds such nets: A none; B 9 (the capture flops'
+(hand estimate).  pex_check.clashes finds such nets: A none; B 9 (the capture flops'
 q0, q1, q3, q4, x01, x23, x03 and the fast ring's f1, f2); C 7 (ENd, RST, tapb, Q0_N..Q3_N).
 Their totals are overstated by an amount not estimated for B; the fix (a flattened copy
 extracted, every net numbered once, or every net labelled) goes with #35 and #30.
