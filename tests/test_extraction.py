@@ -216,3 +216,25 @@ def test_a_top_net_named_as_a_cells_internal_net_is_a_clash():
     # a cell's pin name is no internal net: D, Q on the top level do not clash
     assert pex_check.clashes(CLASH.replace("Y \\$13 \\$7", "Q D \\$7").replace("X$1 \\$13 A", "X$1 D A"), "top") == []
 
+
+
+def test_the_resim_record_resumes_and_a_garbled_table_is_refused(tmp_path):
+    """shiver.flows.extraction: a figure on record is not run again (done() reads the csv the
+    runs append to); a report without the core's table, or with a table of no row, is refused."""
+    from shiver.flows import extraction
+    csv = tmp_path / "resim.csv"
+    assert extraction.done(csv) == set()
+    row = dict(core="rival_b", figure="mean tap delay", corner="mos_tt_1.20V_27C", extraction="magic",
+               value="221.30", unit="ps", steps=33922)
+    extraction.append(row, csv)
+    extraction.append(dict(row, extraction="kpex", value="182.32"), csv)
+    assert extraction.done(csv) == {("rival_b", "mean tap delay", "mos_tt_1.20V_27C", x) for x in ("magic", "kpex")}
+    md = tmp_path / "nets.md"
+    md.write_text("### rival_b\n\n| net | kpex fF | magic fF | magic/kpex | off by > 25% |\n|---|---|---|---|---|\n"
+                  "| f1 | 2.313 | 3.737 | 1.616 | yes |\n| VSS | 60.885 | 69.665 | 1.144 |  |\n")
+    assert extraction.committed("rival_b", md) == {"f1": (2.313, 3.737), "VSS": (60.885, 69.665)}
+    with pytest.raises(paths.ShiverError, match="no table of rival_a"):
+        extraction.committed("rival_a", md)
+    md.write_text("### rival_b\n\nno rows here\n")
+    with pytest.raises(paths.ShiverError, match="has no row"):
+        extraction.committed("rival_b", md)

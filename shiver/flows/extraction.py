@@ -106,13 +106,14 @@ def append(row: dict, path=RESIM_CSV):
           flush=True)
 
 
-def resim_a(ins: dict, name: str, net: Path, jobs: int) -> list[dict]:
+def resim_a(ins: dict, name: str, net: Path | None, jobs: int) -> list[dict]:
     """A's fast-ring period at ss: the whole-core noiseless bench of `make rival_a-resim`
-    (benches/rival_a_core.tpl, blocks/rival_a/layout.py resim) on this extraction only."""
+    (benches/rival_a_core.tpl, blocks/rival_a/layout.py resim) on this extraction only
+    (net None: the schematic)."""
     from ..cores.a import benches
     L, c = ins["layout"], spice.SLOW
     (OUT / "rival_a" / name).mkdir(parents=True, exist_ok=True)
-    post = L.post_netlist(net, OUT / "rival_a" / name)
+    post = L.post_netlist(net, OUT / "rival_a" / name) if net else None
     ts = benches.T_SLOW_GUESS[c[0]] * (1.3 if c[1] < 1.2 else 1)       # as resim()
     key = f"extraction/rival_a_{name}_{spice.corner_name(c)}"
     r = spice.run_many({key: benches.core_deck(c, ts * 1.6, 1, netlist_path=post)}, jobs=1)
@@ -150,7 +151,9 @@ def resim_c(name: str, post: Path) -> list[dict]:
 
 
 def schematic(core: str, ins: dict, jobs: int) -> list[dict]:
-    """B's and C's figure on the schematic (A's comes with resim_a's first run)."""
+    """A core's figure on its schematic."""
+    if core == "rival_a":
+        return resim_a(ins, "schematic", None, jobs)
     if core == "rival_b":
         x = ins["layout"].resim(spice.TT, None, jobs=jobs)
         return [dict(core=core, figure="mean tap delay", corner=spice.corner_name(spice.TT), extraction="schematic",
@@ -165,7 +168,7 @@ def schematic(core: str, ins: dict, jobs: int) -> list[dict]:
 
 def resims(jobs: int = 2, rc: Path | None = None):
     have = done()
-    todo = [(c, x) for c in CORES for x in ("kpex", "magic")] + [("rival_b", "schematic"), ("rival_c_block", "schematic")]
+    todo = [(c, x) for c in CORES for x in ("kpex", "magic", "schematic")]
     todo += [("rival_c_block", "kpex_rc")] if rc else []
     for i, (core, name) in enumerate(todo, 1):
         fig = {"rival_a": "fast-ring period", "rival_b": "mean tap delay", "rival_c_block": "lap"}[core]
