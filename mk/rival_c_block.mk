@@ -21,3 +21,15 @@ rival_c_block-lvs: setup
 	$(PY) blocks/rival_c_block/layout.py lvs
 rival_c_block-pex: setup kpex
 	$(PY) blocks/rival_c_block/layout.py pex
+# Post-layout races of the whole block (issue 29, item 2; shiver/cores/c/block_race.py, block_drift.py):
+#   rival_c_block-drift  noiseless races of the block at preset trim codes (tt 0, 16, 31; tt, ss, ff at the
+#                        settled code and its neighbour) on its schematic netlist (pre) and the kpex 2.5D
+#                        netlist (post), at most 3 ngspice at a time, resumes -> reports/rival_c_block_drift.csv,
+#                        .md; another extraction: make rival_c_block-drift DRIFT_ARGS="--netlist post_rc=PATH"
+POST_NET := $(BUILD)/rival_c_block_layout/block/pex/rival_c_block_post.spice
+DRIFT_ARGS ?=
+.PHONY: rival_c_block-drift
+$(POST_NET):
+	$(MAKE) rival_c_block-pex
+rival_c_block-drift: setup $(if $(DRIFT_ARGS),,$(POST_NET))
+	$(PY) -m shiver.cores.c.block_drift --jobs 3 $(DRIFT_ARGS)
