@@ -90,6 +90,27 @@ def test_post_layout_race_counts_every_lap(post):
     assert got["lap"] > pre["lap"]
 
 
+def test_race_deck_presets_each_code_on_the_post_netlist(post):
+    """shiver.cores.c.block_race on the extracted block: the loop's six dfrbpq_1 found by their
+    Q nets (Xe<i>), their slave latch by its wiring in kpex's own cell (anonymous \\$ nets),
+    and every code's deck presets exactly that code (TRIM<i> bit i, s_4 the inverted MSB,
+    the vote flop 0)."""
+    from shiver.cores.c import block_race as br
+    fl = br.flops(post[0])
+    assert sorted(v[0] for v in fl.values()) == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "armed", "s_4"]
+    assert all(re.fullmatch(r"xb\.xe\d+", p) for p in fl)
+    for code in range(32):
+        got = {}
+        for ln in br.deck(post[0], True, code).splitlines():
+            m = re.fullmatch(r"\.ic v\((xb\.xe\d+)\.(\S+)\)=(\S+) v\(\1\.(\S+)\)=(\S+) v\(\1\.(\S+)\)=(\S+)", ln)
+            if m:
+                assert (m.group(2), m.group(4), m.group(6)) == fl[m.group(1)][3]
+                assert float(m.group(3)) + float(m.group(5)) == pytest.approx(1.2) and m.group(5) == m.group(7)
+                got[fl[m.group(1)][0]] = int(float(m.group(3)) > 0.6)
+        want = {f"TRIM{b}": (code >> b) & 1 for b in range(4)} | {"s_4": 1 - (code >> 4), "armed": 0}
+        assert got == want, code
+
+
 def test_ground_dangling_keeps_each_net_total():
     body = ("Xe0 a b VDD VSS sg13g2_inv_1\nC1 a k2 1f\nC2 k2 k3 2f\nC3 b a 0.5f\n"
             "C4 k3 VSS 3f\nC5 VDD k2 4f\n")

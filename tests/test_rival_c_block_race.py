@@ -5,7 +5,8 @@ Fast: the bench deck of a code presets exactly that code's value on each loop fl
 schematic netlist, and a netlist in the post-layout form: Xe<i> instances, the file's own
 dfrbpq_1 with its pins in another order; the real post-layout netlist is held to the same
 in tests/test_rival_c_block_pex.py, whose fixture extracts it); a netlist missing a flop, a
-flop cell without its storage nodes, a TRIM read back unreadable or not the code, and a run
+flop cell whose slave latch its wiring does not show (kpex's
+anonymous internal nets are found by wiring), a TRIM read back unreadable or not the code, and a run
 that only the backstop ended each fail; the figures of a synthetic race of known drift, lap
 and count come back; the csv reader rejects garbled rows.
 
@@ -30,7 +31,8 @@ pytestmark = pytest.mark.filterwarnings("ignore::DeprecationWarning")
 def _ics(deck: str) -> dict:
     """{flop path: the bit its net5 is preset to} from a deck's .ic lines (1 = VDD)."""
     out = {}
-    for p, hi, n2, n1 in re.findall(r"^\.ic v\((\S+)\.net5\)=(\S+) v\(\1\.net2\)=(\S+) v\(\1\.net1\)=(\S+)$", deck, re.M):
+    for p, hi, n2, n1 in re.findall(r"^\.ic v\((\S+)\.[^.\s]+\)=(\S+) v\(\1\.[^.\s]+\)=(\S+) v\(\1\.[^.\s]+\)=(\S+)$",
+                                    deck, re.M):
         assert float(hi) + float(n2) == pytest.approx(1.2) and n2 == n1
         out[p] = int(float(hi) > 0.6)
     return out
@@ -39,7 +41,7 @@ def _ics(deck: str) -> dict:
 def _expected(fl: dict, code: int) -> dict:
     """The value each flop must hold: TRIM<i> flops bit i, s_4 the inverted MSB, the other 0."""
     out = {}
-    for p, (q, _, _) in fl.items():
+    for p, (q, *_) in fl.items():
         m = re.fullmatch(r"TRIM(\d)", q)
         out[p] = (code >> int(m.group(1))) & 1 if m else (1 - ((code >> 4) & 1)) if q == "s_4" else 0
     return out
@@ -57,7 +59,7 @@ def post_form(path) -> str:
         order = own if f["kind"] == br.FLOP else pins[f["kind"]]
         body.append(f"Xe{k} {' '.join(f['nets'][p] for p in order)} {f['kind']}")
         k += 1
-    kit = br.subckts((paths.STDCELL_SPICE / "sg13g2_stdcell.spice").read_text())[br.FLOP][1]
+    kit = br.subckts(br.kit_text())[br.FLOP][1]
     return (f".SUBCKT {block.NAME} {' '.join(block.PORTS)}\n" + "\n".join(body) + f"\n.ENDS {block.NAME}\n"
             f".SUBCKT {br.FLOP} {' '.join(own)}\n" + "\n".join(kit) + f"\n.ENDS {br.FLOP}\n")
 
@@ -73,12 +75,12 @@ def post_copy(tmp_path):
 @pytest.mark.parametrize("code", [0, 5, 15, 16, 26, 31])
 def test_deck_presets_the_code_schematic(code):
     fl = br.flops(br.SCH)
-    assert sorted(q for q, _, _ in fl.values()) == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "armed", "s_4"]
+    assert sorted(v[0] for v in fl.values()) == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "armed", "s_4"]
     assert all(p.startswith("xb.xloop.x_") for p in fl)
     got = _ics(br.deck(br.SCH, False, code))
     assert got == _expected(fl, code)
-    trim_ = sum(got[p] << int(q[4]) for p, (q, _, _) in fl.items() if q.startswith("TRIM"))
-    s4 = next(got[p] for p, (q, _, _) in fl.items() if q == "s_4")
+    trim_ = sum(got[p] << int(q[4]) for p, (q, *_) in fl.items() if q.startswith("TRIM"))
+    s4 = next(got[p] for p, (q, *_) in fl.items() if q == "s_4")
     assert trim_ | ((1 - s4) << 4) == code
 
 
@@ -104,9 +106,24 @@ def test_netlist_missing_a_flop_fails(tmp_path, post_copy):
         br.flops(post_copy)
 
 
-def test_flop_without_storage_nodes_fails(post_copy):
-    post_copy.write_text(re.sub(r"\bnet5\b", "k5", post_copy.read_text()))
-    with pytest.raises(paths.ShiverError, match="no slave-latch node net5"):
+def test_storage_nodes_found_by_wiring(post_copy):
+    """kpex names the cell's internal nets \\$<k>: the slave latch is found by its wiring."""
+    assert br.storage(br.subckts(br.kit_text())[br.FLOP][1]) == ("net5", "net2", "net1")
+    text = post_copy.read_text()
+    for a, b in (("net5", "\\$12"), ("net2", "\\$6"), ("net1", "\\$7")):
+        text = re.sub(rf"\b{a}\b", lambda _: b, text)
+    post_copy.write_text(text)
+    ics = [ln for ln in br.deck(post_copy, True, 16).splitlines() if ln.startswith(".ic")]
+    assert len(ics) == 6 and all(re.fullmatch(r".ic v\(xb\.xe\d+\.\\\$12\)=\S+ v\(xb\.xe\d+\.\\\$6\)=\S+ "
+                                              r"v\(xb\.xe\d+\.\\\$7\)=\S+", ln) for ln in ics), ics
+
+
+def test_flop_whose_latch_is_not_found_fails(post_copy):
+    """The output inverter's PMOS gated by another net: net1 is not one node, no preset."""
+    text, k = re.subn(r"(?m)^(XP15 Q) net1 ", r"\1 net9 ", post_copy.read_text())
+    assert k == 1
+    post_copy.write_text(text)
+    with pytest.raises(paths.ShiverError, match="slave-latch node net1 .* not found by its wiring"):
         br.deck(post_copy, True, 16)
 
 
@@ -118,7 +135,8 @@ def test_bad_codes_and_lap_stops_refused():
 
 
 # ------------------------------------------------------------------ the analysis
-def synthetic(code=16, lap=1.35e-9, w0=700e-12, drift=-2e-12, laps=24, vdd=1.2, post=False, trim_at=None):
+def synthetic(code=16, lap=1.35e-9, w0=700e-12, drift=-2e-12, laps=24, vdd=1.2, post=False, trim_at=None,
+              end_low=False, dir_=0):
     """A wrdata table of a race whose edges are known: edge A (n0 falls) at T_EN + 0.1 ns +
     k lap, edge B (n0 rises) w0 + k drift later; the counter's bits at `laps` at the end."""
     t0 = br.T_EN + 0.1e-9
@@ -127,13 +145,17 @@ def synthetic(code=16, lap=1.35e-9, w0=700e-12, drift=-2e-12, laps=24, vdd=1.2, 
     for te, new in edges:       # a 10 ps ramp centred on each edge: its crossing is the edge
         t += [te - 5e-12, te + 5e-12]
         n0 += [vdd - new, new]
-    t, n0 = np.array(t + [t[-1] + 5e-9]), np.array(n0 + [vdd])
+    if end_low:                 # the other gap closed: n0 falls once more and stays low
+        t += [t[-1] + lap - 5e-12, t[-1] + lap + 5e-12]
+        n0 += [vdd, 0.0]
+    t, n0 = np.array(t + [t[-1] + 5e-9]), np.array(n0 + [n0[-1]])
     cols = {n: np.zeros_like(t) for n in br.nodes(post)}
     cols[br.nodes(post)[0]] = n0
     for i, q in enumerate(block.Q):
         cols[q][:] = vdd * ((laps >> i) & 1)
     for b, n in enumerate(block.TRIM):
         cols[n][:] = vdd * ((code >> b) & 1)
+    cols["DIR"][:] = vdd * dir_
     if trim_at is not None:
         cols[block.TRIM[2]][-1] = trim_at
     return np.column_stack([c for n in br.nodes(post) for c in (t, cols[n])])
@@ -145,6 +167,14 @@ def test_known_drift_lap_and_count_come_back():
     assert r["w0"] == pytest.approx(700e-12, abs=2e-14)
     assert r["lap"] == pytest.approx(1.35e-9, rel=1e-3)
     assert (r["count"], r["count_n0"], r["ovf"], r["stop"]) == (24, 24, 0, "collapse")
+
+
+def test_mode_from_n0_and_dir_must_agree():
+    r = br.analyse(synthetic(drift=2e-12, end_low=True, dir_=1), 1.2, 16, False)
+    assert r["mode"] == "A catches B" and r["drift"] == pytest.approx(2e-12, abs=1e-14)
+    assert br.analyse(synthetic(), 1.2, 16, False)["mode"] == "B catches A"
+    with pytest.raises(paths.ShiverError, match="DIR 1 at the end, but n0 says B catches A"):
+        br.analyse(synthetic(dir_=1), 1.2, 16, False)
 
 
 def test_unreadable_or_wrong_trim_fails():

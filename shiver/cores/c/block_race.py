@@ -28,7 +28,6 @@ TPL = paths.BENCHES / "rival_c_block_race.tpl"
 SCH = block.DIR / f"{block.NAME}.spice"
 POST = paths.BUILD / "rival_c_block_layout" / "block" / "pex" / f"{block.NAME}_post.spice"
 FLOP = "sg13g2_dfrbpq_1"
-STORE = ("net5", "net2", "net1")    # the dfrbpq_1 slave latch: net5 = Q, net2 and net1 = not Q
 T_EN = 1e-9          # EN rises (the loop's preset and the counter's reset are the operating point)
 T_IDLE = 4e-9        # watchdog: n0 idle this long = collapse (rival_c_tran.tpl's)
 LAP_MAX = 3.5e-9     # backstop only: tstop = T_EN + laps * LAP_MAX (slowest post-layout lap 3186 ps, benches.T_RUN)
@@ -62,19 +61,18 @@ def subckts(text: str) -> dict:
 
 def flops(netlist) -> dict:
     """{bench path of a loop flop (xb.xloop.x_56_, xb.xe40): (its Q net, code bit or 'vote',
-    stored inverted)} of a netlist of the block; its cells' pins from the file's own
-    sg13g2_dfrbpq_1 subckt if it has one, else the kit's.  Not NB code bits and tune.K
-    vote flops, or a flop subckt without the slave-latch nodes: an error naming the file."""
+    stored inverted, its slave-latch nodes (n5, n2, n1))} of a netlist of the block; the
+    cell's pins and body from the file's own sg13g2_dfrbpq_1 subckt if it has one (kpex
+    writes one, pins in its own order, internal nets anonymous), else the kit's.  Not NB
+    code bits and tune.K vote flops, or a cell whose slave latch its wiring does not show:
+    an error naming the file."""
     text = paths.need(netlist, "make rival_c_block-sch / make rival_c_block-pex").read_text()
     subs = subckts(text)
     if block.NAME not in subs:
         raise paths.ShiverError(f"{netlist}: no .subckt {block.NAME}")
     own = subs.get(FLOP)
     pins = own[0] if own else stdcells_pins()[FLOP]
-    body = " ".join(own[1]) if own else stdcell_body()
-    gone = [n for n in STORE if not re.search(rf"(?<![\w.]){n}(?![\w.])", body)]
-    if gone:
-        raise paths.ShiverError(f"{netlist}: {FLOP} has no slave-latch node {', '.join(gone)}: the preset cannot be written")
+    store = storage(own[1] if own else subckts(kit_text())[FLOP][1], f"{netlist}: {FLOP}")
     found = []
 
     def walk(name, prefix, nets):
@@ -102,30 +100,51 @@ def flops(netlist) -> dict:
         raise paths.ShiverError(f"{netlist}: loop flops {sorted(out.values())} + {vote}: not the "
                                 f"{tune.NB} code bits (TRIM0..3, s_4) and {tune.K} vote flop")
     out.update({p: (q, "vote", 0) for p, q in vote})
-    return out
+    return {p: (*v, store) for p, v in out.items()}
 
 
 def stdcells_pins() -> dict:
     return tune.kit_pins()
 
 
-def stdcell_body() -> str:
-    text = (paths.STDCELL_SPICE / "sg13g2_stdcell.spice").read_text()
-    return " ".join(subckts(text)[FLOP][1])
+def kit_text() -> str:
+    return (paths.STDCELL_SPICE / "sg13g2_stdcell.spice").read_text()
+
+
+def storage(cards: list[str], what: str = FLOP) -> tuple[str, str, str]:
+    """The slave latch of a dfrbpq_1 body, found by its wiring (the kit's net5, net2, net1;
+    kpex names them \\$12, \\$6, \\$7): n1 = the gate of the output inverter on Q, n5 = the
+    gate of the inverter driving n1, n2 = the node a PMOS gated by n5 pulls up from VDD
+    (besides n1).  Returns (n5, n2, n1); not exactly one of each is an error."""
+    mos = [t[1:4] for t in (c.split() for c in cards) if t[0][0] in "xX" and any(re.fullmatch(r"sg13_lv_[np]mos", a) for a in t)]
+    pmos = [t[1:4] for t in (c.split() for c in cards) if t[0][0] in "xX" and "sg13_lv_pmos" in t]
+
+    def one(found, name):
+        found = set(found)
+        if len(found) != 1:
+            raise paths.ShiverError(f"{what}: slave-latch node {name} not found by its wiring ({sorted(found)}): "
+                                    "the preset cannot be written")
+        return found.pop()
+    n1 = one((g for d, g, s_ in mos if "Q" in (d, s_)), "net1 (gate of the output inverter)")
+    n5 = one((g for d, g, s_ in mos if n1 in (d, s_)), "net5 (gate of the inverter driving net1)")
+    n2 = one((x for d, g, s_ in pmos if g == n5 and "VDD" in (d, s_) for x in (d, s_) if x not in ("VDD", n1)),
+             "net2 (pulled up by a PMOS gated by net5)")
+    return n5, n2, n1
 
 
 def stored(fl: dict, code: int) -> dict:
     """{flop path: the bit its slave latch holds} at `code` (vote 0)."""
     if not 0 <= code < 1 << tune.NB:
         raise paths.ShiverError(f"code {code} outside 0..{(1 << tune.NB) - 1}")
-    return {p: 0 if b == "vote" else ((code >> b) & 1) ^ inv for p, (_, b, inv) in fl.items()}
+    return {p: 0 if b == "vote" else ((code >> b) & 1) ^ inv for p, (_, b, inv, _) in fl.items()}
 
 
 def ic_lines(fl: dict, code: int, vdd: float) -> list[str]:
     out = []
     for p, val in sorted(stored(fl, code).items()):
         hi, lo = (vdd, 0) if val else (0, vdd)
-        out.append(f".ic v({p}.net5)={hi:g} v({p}.net2)={lo:g} v({p}.net1)={lo:g}")
+        n5, n2, n1 = fl[p][3]
+        out.append(f".ic v({p}.{n5})={hi:g} v({p}.{n2})={lo:g} v({p}.{n1})={lo:g}")
     return out
 
 
