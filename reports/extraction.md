@@ -111,9 +111,16 @@ step.
 
 ## 4. C's drift after layout (item 2)
 
-reports/rival_c_block_drift.md (`make rival_c_block-drift`): noiseless races of the whole
-block at preset codes on the schematic and on the kpex (C) extraction; drift(code) after
-layout against before.
+reports/rival_c_block_drift.md (`make rival_c_block-drift`, shiver.cores.c.block_race): noiseless
+races of the whole block at preset codes (5 ps max step, drift over the first 20 laps) on the
+schematic and on the kpex (C) extraction.  At tt the block before layout follows the ring-only
+core (reports/rival_c_trim.csv) within 0.03 code steps; after layout the drift at the settled
+codes moves up by +0.32 / +0.70 ps/lap (tt codes 15 / 16; 0.10 / 0.21 code steps), +1.58 (ss 16),
++0.35 / +0.51 (ff 15 / 16; 0.18 / 0.27 steps), and the drift at the ends of the range grows
+with the lap (tt code 0: -50.85 -> -64.50, code 31: +46.35 -> +60.04 ps/lap, lap +30 %).  The
+counts move with it: tt code 16 from 205 laps to a 256-lap timeout, ss 16 56 -> 73, ff 16 126 ->
+194; the loop settles one code lower after layout at tt.  ss code 17 after layout was still
+running at this stop (not in the csv).
 
 ## Not done
 
