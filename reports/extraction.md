@@ -119,7 +119,7 @@ codes moves up by +0.32 / +0.70 ps/lap (tt codes 15 / 16; 0.10 / 0.21 code steps
 +0.35 / +0.51 (ff 15 / 16; 0.18 / 0.27 steps), and the drift at the ends of the range grows
 with the lap (tt code 0: -50.85 -> -64.50, code 31: +46.35 -> +60.04 ps/lap, lap +30 %).  The
 counts move with it: tt code 16 from 205 laps to a 256-lap timeout, ss 16 56 -> 73, ff 16 126 ->
-194; the loop settles one code lower after layout at tt.  ss code 17 after layout was still
+194.  ss code 17 after layout was still
 running at this stop (not in the csv).
 
 ## Not done
