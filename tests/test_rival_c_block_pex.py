@@ -111,6 +111,15 @@ def test_race_deck_presets_each_code_on_the_post_netlist(post):
         assert got == want, code
 
 
+def test_committed_drift_runs_were_made_on_this_extraction(post):
+    """reports/rival_c_block_drift.csv (make rival_c_block-drift, too long for CI): its post rows
+    name the content of the post-layout netlist this extraction writes (kpex's canonical order
+    makes it the same file on every run), so the committed drift(code) is of this layout."""
+    from shiver.cores.c import block_drift as bd
+    shas = {r["netlist_sha1"] for r in bd.rows() if r["view"] == "post"}
+    assert shas == {bd.sha1(post[0])}
+
+
 def test_ground_dangling_keeps_each_net_total():
     body = ("Xe0 a b VDD VSS sg13g2_inv_1\nC1 a k2 1f\nC2 k2 k3 2f\nC3 b a 0.5f\n"
             "C4 k3 VSS 3f\nC5 VDD k2 4f\n")

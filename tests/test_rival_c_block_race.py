@@ -16,6 +16,10 @@ both say 16 laps, and drift and lap agree with the ring-only core's row in
 reports/rival_c_trim.csv (drift -1.043 ps/lap, lap 1346.7 ps) within 0.25 ps/lap (under a
 tenth of tt's 15 -> 16 code step, 2.9 ps/lap; the 16-lap race fits 8 laps, the csv 20) and
 0.5 %.  At 5 ps the same race is 4638 steps, drift -0.952 ps/lap, lap 1346.8 ps.
+
+The committed runs (reports/rival_c_block_drift.csv, too long for CI): every race of the plan on
+both views, on the current schematic netlist, the schematic block within 0.25 ps/lap of the
+ring-only core (tests/test_rival_c_block_pex.py checks the post rows name this extraction).
 """
 import re
 
@@ -237,3 +241,21 @@ def test_short_real_race_agrees_with_the_trim_characterisation():
     assert r["drift"] * 1e12 == pytest.approx(float(ref["drift_ps"]), abs=0.25)
     assert r["lap"] * 1e12 == pytest.approx(float(ref["lap_ps"]), rel=5e-3)
     assert r["steps"] < 3000
+
+
+# ------------------------------------------------------------------ the committed runs
+def test_committed_drift_runs_cover_the_plan_and_hold_together():
+    """reports/rival_c_block_drift.csv (make rival_c_block-drift, too long for CI): every race of
+    the plan on both views, made on the block's current schematic netlist, at 5 ps, the counter
+    and n0 agreeing; the schematic block's drift within 0.25 ps/lap of the ring-only core's
+    (reports/rival_c_trim.csv) at every code; the extracted block's lap the longer."""
+    rs = {(r["corner"], int(r["code"]), r["view"]): r for r in bd.rows()}
+    tr = {(r["corner"], int(r["code"])): r for r in trim.rows() if r["die"] == "nominal"}
+    for c, k in bd.plan():
+        cn = spice.corner_name(c)
+        pre, post = rs[cn, k, "pre"], rs[cn, k, "post"]
+        assert pre["netlist_sha1"] == bd.sha1(br.SCH)
+        for r in (pre, post):
+            assert float(r["tmax_ps"]) == 5.0 and abs(int(r["count"]) - int(r["count_n0"])) <= 1
+        assert float(pre["drift_ps"]) == pytest.approx(float(tr[cn, k]["drift_ps"]), abs=0.25), (cn, k)
+        assert float(post["lap_ps"]) > float(pre["lap_ps"])

@@ -54,13 +54,14 @@ def plan(settled: dict | None = None) -> list[tuple]:
     return out
 
 
-def row(corner, code: int, view: str, netlist, post: bool, tmax: float = benches.TMAX) -> dict:
+def row(corner, code: int, view: str, netlist, post: bool, tmax: float = benches.TMAX, commit: str = "") -> dict:
+    """One race as a csv row; commit: the code's commit (taken when the run started)."""
     cn = spice.corner_name(corner)
     r = br.race(netlist, post, code, corner, tmax, work=paths.WORK / "rival_c_block_race" / f"{view}_{cn}_c{code}")
     return dict(corner=cn, code=code, view=view, netlist=Path(netlist).name, count=r["count"], count_n0=r["count_n0"],
                 ovf=r["ovf"], drift_ps=round(r["drift"] * 1e12, 3), lap_ps=round(r["lap"] * 1e12, 1),
                 w0_ps=round(r["w0"] * 1e12, 1), mode=r["mode"], steps=r["steps"], tmax_ps=round(tmax * 1e12, 3),
-                netlist_sha1=sha1(netlist), commit=paths.code_commit())
+                netlist_sha1=sha1(netlist), commit=commit or paths.code_commit())
 
 
 def append(r: dict, path=CSV):
@@ -105,9 +106,9 @@ def run(views: dict, todo=None, jobs: int = MAX_JOBS, out=CSV, tmax: float = ben
     allr = [(c, k, v) for c, k in (todo or plan()) for v in views]
     left = [(c, k, v) for c, k, v in allr if (spice.corner_name(c), str(k), v, shas[v], tk) not in have]
     print(f"block drift: {len(allr) - len(left)} of {len(allr)} races already in {out}", flush=True)
-    done = []
+    done, commit = [], paths.code_commit()       # the code this process loaded, not the tree at a row's end
     with ThreadPoolExecutor(jobs) as ex:
-        futs = [ex.submit(row, c, k, v, *views[v], tmax) for c, k, v in left]
+        futs = [ex.submit(row, c, k, v, *views[v], tmax, commit) for c, k, v in left]
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()
             append(r, out)
@@ -121,8 +122,10 @@ def _f(x) -> str:
     return "" if x is None else f"{x:+.2f}" if isinstance(x, float) else str(x)
 
 
-def report(path=CSV, out=MD, trim_csv=trim.CSV, views=("pre", "post")) -> str:
-    """reports/rival_c_block_drift.md from the csv (the latest row of each corner, code, view)."""
+def report(path=CSV, out=MD, trim_csv=trim.CSV, views=("pre", "post"), settled: dict | None = None) -> str:
+    """reports/rival_c_block_drift.md from the csv (the latest row of each corner, code, view);
+    settled: tune.settled_codes() (marked * in the tables)."""
+    settled = tune.settled_codes() if settled is None else settled
     rs = {(r["corner"], int(r["code"]), r["view"]): r for r in rows(path)}
     tr = {(r["corner"], int(r["code"])): r for r in trim.rows(trim_csv) if r["die"] == "nominal"}
     a, b = views
@@ -139,22 +142,28 @@ def report(path=CSV, out=MD, trim_csv=trim.CSV, views=("pre", "post")) -> str:
          f"Made by `{COMMAND}` (python -m shiver.cores.c.block_drift) at commit(s) "
          f"{', '.join(sorted({r['commit'] for r in rs.values()}))}; max step "
          f"{', '.join(sorted({r['tmax_ps'] for r in rs.values()}))} ps.", "",
-         f"| corner | code | drift trim | drift {a} | drift {b} | {b} - {a} | count {a} / {b} | lap {a} / {b} ps | "
-         f"steps {a} / {b} |", "|---|---|---|---|---|---|---|---|---|"]
+         "Drift in ps/lap; * = the corner's settled code (tune.settled_codes(), nominal die).  A count of 256 or",
+         "more is the lap stop (OVF set, no collapse: outside the count window, a timeout to the loop); it reads",
+         "257 where OVF rises after the next lap's edge (the ripple through the nine counter flops outlasts a lap).", "",
+         f"| corner | code | drift trim | drift {a} | drift {b} | {b} - {a} | {b} - trim | count {a} / {b} | "
+         f"lap {a} / {b} ps | steps {a} / {b} |", "|---|---|---|---|---|---|---|---|---|---|"]
     corners = sorted({k[0] for k in rs}, key=lambda cn: [spice.corner_name(c) for c in spice.SHORT_CORNERS].index(cn)
                      if cn in [spice.corner_name(c) for c in spice.SHORT_CORNERS] else 9)
     for cn in corners:
         for c in sorted({k[1] for k in rs if k[0] == cn}):
             x, y = d(cn, c, a), d(cn, c, b)
             g = lambda k, v: rs[cn, c, v][k] if (cn, c, v) in rs else "-"
-            L.append(f"| {cn} | {c} | {_f(dt(cn, c)) or '-'} | {_f(x) or '-'} | {_f(y) or '-'} | "
-                     f"{_f(y - x) if x is not None and y is not None else '-'} | {g('count', a)} / {g('count', b)} | "
+            z = dt(cn, c)
+            star = "*" if settled.get((cn, "nominal")) == c else ""
+            L.append(f"| {cn} | {c}{star} | {_f(z) or '-'} | {_f(x) or '-'} | {_f(y) or '-'} | "
+                     f"{_f(y - x) if x is not None and y is not None else '-'} | "
+                     f"{_f(y - z) if z is not None and y is not None else '-'} | {g('count', a)} / {g('count', b)} | "
                      f"{g('lap_ps', a)} / {g('lap_ps', b)} | {g('steps', a)} / {g('steps', b)} |")
     L += ["", "Code steps (a code step = the drift difference between the neighbouring codes raced at that corner,",
           f"on the same netlist); the shift after layout at each raced code in code steps of `{b}`, and the block",
           "before layout against the ring-only core in code steps of trim:", "",
-          f"| corner | codes | step trim | step {a} | step {b} | {b} - {a} (steps of {b}) | {a} - trim (steps of trim) |",
-          "|---|---|---|---|---|---|---|"]
+          f"| corner | codes | step trim | step {a} | step {b} | {b} - {a} (steps of {b}) | {a} - trim (steps of trim) "
+          f"| {b} - trim (steps of trim) |", "|---|---|---|---|---|---|---|---|"]
     for cn in corners:
         cs = sorted({k[1] for k in rs if k[0] == cn})
         for c0, c1 in zip(cs, cs[1:]):
@@ -166,8 +175,13 @@ def report(path=CSV, out=MD, trim_csv=trim.CSV, views=("pre", "post")) -> str:
                   if st[2] and None not in (d(cn, c, a), d(cn, c, b))]
             sp = [f"{(d(cn, c, a) - dt(cn, c)) / st[0]:+.2f} at {c}" for c in (c0, c1)
                   if st[0] and None not in (d(cn, c, a), dt(cn, c))]
+            sq = [f"{(d(cn, c, b) - dt(cn, c)) / st[0]:+.2f} at {c}" for c in (c0, c1)
+                  if st[0] and None not in (d(cn, c, b), dt(cn, c))]
             L.append(f"| {cn} | {c0}, {c1} | {_f(st[0]) or '-'} | {_f(st[1]) or '-'} | {_f(st[2]) or '-'} | "
-                     f"{'; '.join(sh) or '-'} | {'; '.join(sp) or '-'} |")
+                     f"{'; '.join(sh) or '-'} | {'; '.join(sp) or '-'} | {'; '.join(sq) or '-'} |")
+    L += ["", "Cost (accepted time points per race, max step as above): " + "; ".join(
+        f"{v}: {min(ss)}..{max(ss)}, total {sum(ss)}" for v in views
+        for ss in [[int(r['steps']) for k, r in rs.items() if k[2] == v]] if ss) + "."]
     text = "\n".join(L) + "\n"
     if out:
         Path(out).write_text(text)
