@@ -93,6 +93,42 @@ extraction (+30 %: the ring nodes' wiring); the counter steps one count per lap 
 Every other post-layout figure of the block (count window, drift(code), current, bit rate,
 entropy over the corners) is issue 29/30's.
 
+## drift(code) after layout (issue 29, item 2; `make rival_c_block-drift`)
+
+`shiver/cores/c/block_race.py` races the whole block (benches/rival_c_block_race.tpl) at a trim
+code preset by `.ic` on the slave latch of the loop's six dfrbpq_1 (found by their Q nets
+TRIM0..3, s_4 (the MSB inverted), armed; in the extracted netlist kpex writes the cell with
+anonymous nets, so the latch is found by its wiring: \$12, \$6, \$7 = the kit's net5, net2,
+net1), RESET_B high, SMP low, FREEZE high; TRIM0..4 are read back at EN's rise and at the end
+(a preset that did not take fails the race).  Stop: collapse (watchdog) or OVF (256 laps; a
+count of 257 is OVF's ripple outlasting a lap).  Max step 5 ps (benches.TMAX); the 16 races of
+record cost 3165..146255 accepted steps (571036 in all; 189805 pre, 381231 post).
+
+| corner | code | drift trim / pre / post (ps/lap) | count pre / post | lap pre / post (ps) |
+|---|---|---|---|---|
+| tt 1.2 V 27 C | 0 | -50.85 / -50.85 / -64.50 | 9 / 8 | 1346 / 1748 |
+| | 15 (settled) | -3.97 / -4.05 / -3.73 | 76 / 85 | 1347 / 1750 |
+| | 16 | -1.04 / -1.06 / -0.36 | 205 / 257 (OVF) | 1347 / 1750 |
+| | 31 | +46.42 / +46.35 / +60.04 | 7 / 9 | 1346 / 1751 |
+| ss 1.08 V 125 C | 16 (settled) | -9.36 / -9.41 / -7.83 | 56 / 73 | 2159 / 2843 |
+| | 17 | -4.57 / -4.60 / -1.23 | 100 / 257 (OVF) | 2159 / 2844 |
+| ff 1.32 V -40 C | 15 (settled) | -3.06 / -3.10 / -2.75 | 67 / 76 | 905 / 1157 |
+| | 16 | -1.35 / -1.36 / -0.85 | 126 / 194 | 905 / 1157 |
+
+- The schematic block races as the ring-only core did (reports/rival_c_trim.csv): drift within
+  0.09 ps/lap (0.03 code steps) at every code, counts within 5; the counter, the loop and the
+  launch inverters around the ring do not move the race.
+- After layout the lap is 28-32 % longer, and so is the drift at the ends of the range (tt code
+  0: x1.27, code 31: x1.29); the code step grows (tt 15->16 2.99 -> 3.37 ps/lap, ss 16->17
+  4.81 -> 6.60, ff 15->16 1.74 -> 1.90).  Near the settled codes the drift moves toward zero by
+  +0.3..+3.4 ps/lap: at the settled code +0.10 (tt), +0.24 (ss), +0.18 (ff) code steps of the
+  extracted block.  The settled codes keep their count in the window 40..160 after layout (tt 85,
+  ss 73, ff 76); the codes above them become slower (tt 16 and ss 17 time out), so by the loop's rules
+  (from reset at 16: tt OVF -> 15, ss holds, ff too slow -> 15) it settles on the same codes.
+- Max step: the CI race (tt code 16, 16 laps) gives drift -0.952 ps/lap at 5 ps (4638 steps)
+  and -0.981 at 10 ps (2356 steps); code 0 to collapse -50.847 (5 ps, 3230 steps) and -50.817
+  (10 ps, 1637 steps); the runs of record stay at 5 ps.
+
 ## When the loop netlist changes
 
 Nothing in the layout names a loop cell: `make rival_c_block-sch` regenerates the netlist
@@ -109,6 +145,7 @@ as rival_c's model and the loop's rules; -DSHIVER_BLACKBOX), `make views`, tests
 
 ## Open
 
-- Every post-layout figure of the block but the one lap above (issues 29, 30); R as well as
-  C and a second extractor (issue 29).
+- Every post-layout figure of the block but the lap and drift(code) above (issues 29, 30); R as
+  well as C and a second extractor (issue 29: `make rival_c_block-drift DRIFT_ARGS="--netlist
+  post_rc=PATH"` races an R+C netlist the same way).
 - The area goal of 1200 um^2 (the spec's 1500 is met).
