@@ -118,9 +118,9 @@ core (reports/rival_c_trim.csv) within 0.03 code steps; after layout the drift a
 codes moves up by +0.32 / +0.70 ps/lap (tt codes 15 / 16; 0.10 / 0.21 code steps), +1.58 (ss 16),
 +0.35 / +0.51 (ff 15 / 16; 0.18 / 0.27 steps), and the drift at the ends of the range grows
 with the lap (tt code 0: -50.85 -> -64.50, code 31: +46.35 -> +60.04 ps/lap, lap +30 %).  The
-counts move with it: tt code 16 from 205 laps to a 256-lap timeout, ss 16 56 -> 73, ff 16 126 ->
-194.  ss code 17 after layout was still
-running at this stop (not in the csv).
+counts move with it: tt code 16 from 205 laps to a 256-lap timeout, ss 16 56 -> 73, ss 17
+100 -> timeout (drift -4.60 -> -1.23), ff 16 126 -> 194; at the settled codes (tt 15, ss 16,
+ff 15) the counts stay in the window 40..160 after layout (85, 73, 76).
 
 ## Not done
 
