@@ -78,10 +78,11 @@ it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
 clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: a clean clone of
-e6f74fb pinned to two cores (`taskset -c 0,1`) of an 8-core machine otherwise idle: 727 passed,
-29.7 min wall (0.50 of the 60 min budget), 56.3 user CPU-min (d6f52c5: 26.1 min, 49.2 CPU-min); the longest setup is the kpex
-extraction of C's whole block (427 s, tests/test_rival_c_block_pex.py) on one worker while
-the other runs the benches (the earlier figure, 03f508a: 530 passed, 29.6 min, 56.7 CPU-min);
+f95fb4c pinned to two cores (`taskset -c 0,1`) of an 8-core machine otherwise idle: 846 passed,
+62.0 min wall, 118.3 user CPU-min, on a host that ran about 2.2-2.8x slower than at the earlier figure
+(kpex of C's whole block: 1191 s in this run, 15.3 min alone on an idle core, against 427 s at
+e6f74fb: 727 passed, 29.7 min, 56.3 CPU-min); the longest setup is that kpex extraction
+(tests/test_rival_c_block_pex.py) on one worker while the other runs the benches;
 every noisy bench is seeded, so two runs print the same figures.
 kpex numbers the extracted devices in the order KLayout's LVS extraction made them, which
 changes on a loaded machine (rival B: 2 of 8 extractions run at once under load; same cards,
