@@ -98,8 +98,9 @@ step.
   with the schematic then has 0 problems.
 - ngspice on the whole network (3412 nodes) did not find the operating point in 5 min (C only:
   32 s), so the race keeps the resistor networks of the ring's nets only
-  (`shiver.flows.extraction.ring_nets`: n0..n15, header nodes, tap, tapb, ENd, RST, TRIM: 298
-  resistors, 205 sub-nodes), every other net on one node.
+  (`shiver.flows.extraction.ring_nets`: every net of rc_ring but VDD/VSS: n0..n15, the header
+  nodes, tap, tapb, dum, ENd, RST, EN, DIR, TRIM0..4: 887 resistors, 818 sub-nodes in
+  build/extraction/rival_c_block/kpex_rc_post.spice), every other net on one node.
 - Result (table above): lap +3.8 ps (+0.2 %), drift +0.95 ps/lap (-0.317 -> +0.631) at tt,
   code 16: a quarter of a code step, and at code 16 the sign of the drift, so which edge
   catches the other, changes.  **Not negligible for a race**: C's post-layout plant and
