@@ -21,7 +21,7 @@ from string import Template
 
 import numpy as np
 
-from ... import paths, spice
+from ... import netpair, paths, spice
 from . import analysis, benches, block, block_post, tune
 
 TPL = paths.BENCHES / "rival_c_block_race.tpl"
@@ -34,29 +34,10 @@ LAP_MAX = 3.5e-9     # backstop only: tstop = T_EN + laps * LAP_MAX (slowest pos
 LAPS = 256           # the hard stop: OVF rises on the counter's 256th lap
 
 
-def _cards(text: str) -> list[str]:
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        elif ln.strip() and not ln.lstrip().startswith("*"):
-            out.append(ln.strip())
-    return out
-
-
 def subckts(text: str) -> dict:
-    """{subckt name: (ports, [cards])} of a netlist text (.subckt / .SUBCKT alike)."""
-    out, cur = {}, None
-    for c in _cards(text):
-        t = c.split()
-        if t[0].lower() == ".subckt":
-            cur = t[1]
-            out[cur] = ([p for p in t[2:] if "=" not in p], [])
-        elif t[0].lower() == ".ends":
-            cur = None
-        elif cur is not None:
-            out[cur][1].append(c)
-    return out
+    """{subckt name: (ports, [cards])} of a netlist text (shiver.netpair.subckts; a
+    parameter on the .subckt line is no port)."""
+    return {k: ([p for p in ports if "=" not in p], cards) for k, (ports, cards) in netpair.subckts(text).items()}
 
 
 def flops(netlist) -> dict:
