@@ -29,7 +29,7 @@ def clashes(text: str, top: str) -> list[str]:
     of another subckt of the same netlist.  kpex 0.6.12 writes a kit cell's internal net's
     capacitance at the top level under the cell's own name (\\$13 of sg13g2_dfrbp_1), so a
     top-level net kpex happens to number \\$13 takes on that capacitance of every instance
-    (C's ENd: 14.85 fF extracted, 1.41 fF by hand, reports/extraction_hand.md)."""
+    (C's ENd: 14.85 fF extracted, 1.41 fF estimated from the drawn geometry, reports/extraction_hand.md)."""
     subs = netpair.subckts(text)
     if top not in subs:
         return []

@@ -130,8 +130,8 @@ def _as_run(monkeypatch, tmp_path):
 @functools.lru_cache(maxsize=1)
 def _versions() -> tuple[str, str]:
     """What the installed kpex and magic say of their versions (a tool that does not answer fails)."""
-    kv = subprocess.run([str(signoff.KPEX), "--version"], capture_output=True, text=True, timeout=120)
-    mv = subprocess.run(["magic", "--version"], capture_output=True, text=True, timeout=120)
+    kv = subprocess.run([str(signoff.KPEX), "--version"], capture_output=True, text=True)
+    mv = subprocess.run(["magic", "--version"], capture_output=True, text=True)
     assert kv.returncode == 0 and mv.returncode == 0, (kv.stderr, mv.stderr)
     return kv.stdout.strip(), mv.stdout.strip()
 

@@ -3,7 +3,7 @@ net (kpex 2.5D CC against Magic, shiver.pex_compare), and one figure per core
 re-simulated on each extraction (A's fast-ring period at ss, B's mean tap delay at tt,
 C's lap and drift at tt) -> reports/extraction_nets.md (the tables) and
 reports/extraction_resim.csv (the figures; resumable: a row on record is not run again).
-The decision they support, with the R + C comparison of C's block, is written by hand in
+The decision they support, with the R + C comparison of C's block, is stated in
 reports/extraction.md from these two files.
 
 Inputs: each core's GDS and kpex netlist as `make <core>-pex` leaves them

@@ -89,7 +89,7 @@ extracted total.  The ring nodes touch such nodes with at most 0.008 fF; ENd wit
 
 kpex's numbering also clashes with those internal names: seven block nets it numbers \$8..\$14
 (ENd, RST, tapb, Q0_N..Q3_N) share a name with an internal net of sg13g2_dfrbp_1 / dfrbpq_1 /
-mux2_1 and so take on its capacitance (ENd: 14.85 fF extracted, 1.41 fF by hand); the gate
+mux2_1 and so take on its capacitance (ENd: 14.85 fF extracted, 1.41 fF estimated from the drawn geometry); the gate
 `C pex_names netlist post` lists it (spec/unmet.toml, #30).
 
 Which extraction (reports/extraction.md, issue 29): kpex's capacitance is right to within
