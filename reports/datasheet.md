@@ -477,7 +477,7 @@ The one list CI prints after the spec table: a figure may miss only through a ro
 | A | sp800_22_large | large post | 3 of 3 corners fail: mos_tt_1.20V_27C fewest 0, P_T 6.187e-188; mos_ss_1.08V_125C fewest 0, P_T 6.187e-188; mos_ff_1.32V_m40C fewest 0, P_T 6.187e-188 | >= 97 of 100 pass and P-value_T >= 0.0001, each test | every 10^6-bit sequence of the raw stream fails SP800-22 (the runs and approximate-entropy tests with p far below 1e-100): the sampled duty is off 1/2 (share of ones 0.48-0.55 over the corners) and successive bits are correlated; after the von Neumann corrector (reported) the cold corners still fail runs and ApEn | #36 (sigma_w of several T_fast, the divide-by-two sampled wave at duty 1/2); then make bits-large again | #36 |
 | A | sp800_22_large | large pre | 27 of 27 corners fail: mos_tt_1.08V_m40C fewest 0, P_T 6.187e-188; mos_tt_1.08V_27C fewest 0, P_T 6.187e-188; mos_tt_1.08V_125C fewest 0, P_T 6.187e-188; mos_tt_1.20V_m40C fewest 0, P_T 6.187e-188 ... | >= 97 of 100 pass and P-value_T >= 0.0001, each test | every 10^6-bit sequence of the raw stream fails SP800-22 (the runs and approximate-entropy tests with p far below 1e-100): the sampled duty is off 1/2 (share of ones 0.48-0.55 over the corners) and successive bits are correlated; after the von Neumann corrector (reported) the cold corners still fail runs and ApEn | #36 (sigma_w of several T_fast, the divide-by-two sampled wave at duty 1/2); then make bits-large again | #36 |
 | B | pex_r | netlist post | 0 resistors (kpex 2.5D, CC mode) | the post-layout netlist carries R as well as C | the post-layout figures are simulated on kpex 2.5D in CC mode (capacitance only); R as well as C was compared on C's block only (reports/extraction.md: kpex --mode RC, R kept on the ring's nets: lap +0.2 %, drift +0.95 ps/lap at tt code 16, a quarter of a code step), so R is not negligible for a race; B's rings were not extracted with R | #35 (B re-laid out): kpex --mode RC of the core, the networks of the ring and tap nets kept, R against C on the tap delay, then the post-layout figures on R + C | #35 |
-| B | pex_names | netlist post | 9 nets (\$10, \$12, \$13, \$14, \$15, \$16, \$17, \$21, \$22) | no extracted net named as a kit cell's internal net | kpex 0.6.12 numbers B's unlabelled nets \$n (the capture flops' q0, q1, q3, q4, x01, x23, x03 and the fast ring's f1, f2) with names the kit cells it writes beside them use for their internal nets, and writes those internal nets' capacitance at the top level under the cell's name, so these nets take on capacitance that is not theirs (C's ENd: 14.85 fF extracted, 1.41 fF by hand, reports/extraction_hand.md; B's nets not estimated by hand) | #35 (B re-laid out): extract a flattened copy of the GDS (kit cells' devices at the top level, every net numbered once) or label every net of the block, then B's post-layout figures again | #35 |
+| B | pex_names | netlist post | 9 nets (\$10, \$12, \$13, \$14, \$15, \$16, \$17, \$21, \$22) | no extracted net named as a kit cell's internal net | kpex 0.6.12 numbers B's unlabelled nets \$n (the capture flops' q0, q1, q3, q4, x01, x23, x03 and the fast ring's f1, f2) with names the kit cells it writes beside them use for their internal nets, and writes those internal nets' capacitance at the top level under the cell's name, so these nets take on capacitance that is not theirs (C's ENd: 14.85 fF extracted, 1.41 fF estimated from the drawn geometry, reports/extraction_hand.md; B's nets not estimated from the geometry) | #35 (B re-laid out): extract a flattened copy of the GDS (kit cells' devices at the top level, every net numbered once) or label every net of the block, then B's post-layout figures again | #35 |
 | B | core_current | sweep pre | 80.55 uA at mos_ff_1.32V_m40C (pre-layout whole core, noiseless) | <= 80 uA | the fast ring and the five flops at ff 1.32 V -40 C; post-layout the slower extracted ring draws 70.65 uA (make rival_b-resim) | fast-ring pmos 0.58 -> ~0.55 um (or the corner redesign of #20), then re-measure the entropy rows | #34 |
 | B | core_current | ff pre | 80.37 uA at mos_ff_1.32V_m40C (make rival_b-resim, noiseless split windows, pre-layout netlist; the whole core 80.55 uA in core_sweep.csv, CI's split ring benches 79.80 uA) | <= 80 uA | the fast ring and the five flops at ff 1.32 V -40 C, the sweep row's figure: the resim's windows hold CLK in its state since 2026-12-17 and agree with the whole core within 0.3 % (they read 75.79 uA before, reports/crosscheck.md); the split ring benches of reports/rival_b.md read 0.9 % lower, just under the limit | fast-ring pmos 0.58 -> ~0.55 um (or the corner redesign of #20), then re-measure the entropy rows | #34 |
 | B | fault_slow_stage_x4 | fault ss pre | bit_rate 1.32 Mbit/s with slow-ring stage 0 4x wide (NOT caught) | bit_rate FAILS (>= 1 Mbit/s missed) | the bit-rate margin at ss (1.56 Mbit/s) is wider than a 4x stage moves it | the redesign of #20 (slow ring tracking the taps) with a gate that sees the stage | #34 |
@@ -494,7 +494,7 @@ The one list CI prints after the spec table: a figure may miss only through a ro
 | B | sp800_22_large | large post | 3 of 3 corners fail: mos_tt_1.20V_27C fewest 0, P_T 6.187e-188; mos_ss_1.08V_125C fewest 0, P_T 6.187e-188; mos_ff_1.32V_m40C fewest 0, P_T 6.187e-188 | >= 97 of 100 pass and P-value_T >= 0.0001, each test | every 10^6-bit sequence of the raw stream fails SP800-22's frequency tests: the share of ones is 0.466-0.49 (the capture line's static tap-delay mismatch, jitter.p1_B: a die's fixed bias, not entropy); after the von Neumann corrector (reported) most corners pass | #34: the starved capture ring with its taps balanced (P(1) within the vN bias limit before any corrector); then make bits-large again | #34 |
 | B | sp800_22_large | large pre | 27 of 27 corners fail: mos_tt_1.08V_m40C fewest 0, P_T 6.187e-188; mos_tt_1.08V_27C fewest 0, P_T 6.187e-188; mos_tt_1.08V_125C fewest 0, P_T 6.187e-188; mos_tt_1.20V_m40C fewest 0, P_T 6.187e-188 ... | >= 97 of 100 pass and P-value_T >= 0.0001, each test | every 10^6-bit sequence of the raw stream fails SP800-22's frequency tests: the share of ones is 0.466-0.49 (the capture line's static tap-delay mismatch, jitter.p1_B: a die's fixed bias, not entropy); after the von Neumann corrector (reported) most corners pass | #34: the starved capture ring with its taps balanced (P(1) within the vN bias limit before any corrector); then make bits-large again | #34 |
 | C | pex_r | netlist post | 0 resistors (kpex 2.5D, CC mode) | the post-layout netlist carries R as well as C | the post-layout figures are simulated on kpex 2.5D in CC mode (capacitance only); R as well as C was compared on C's block only (reports/extraction.md: kpex --mode RC, R kept on the ring's nets: lap +0.2 %, drift +0.95 ps/lap at tt code 16, a quarter of a code step), so R is not negligible for a race; the block's post-layout races of #30 are not run on it yet | #30: the post-layout plant, counts and noisy races of the block on kpex --mode RC with the ring's networks kept (shiver.flows.extraction.ring_nets, block_post.post_netlist keep_r); a full-network race did not get past ngspice's operating point in 5 min | #30 |
-| C | pex_names | netlist post | 7 nets (\$10, \$11, \$12, \$13, \$14, \$8, \$9) | no extracted net named as a kit cell's internal net | kpex 0.6.12 numbers seven of the block's unlabelled nets (ENd, RST, tapb, the counter's Q0_N..Q3_N) with names sg13g2_dfrbp_1 / dfrbpq_1 / mux2_1 use for internal nets, and writes those internal nets' capacitance at the top level under the cell's name: ENd carries 14.85 fF extracted against 1.41 fF by hand (11.33 fF of it the Q_N gate node of the nine dfrbp_1, reports/extraction_hand.md) | #30: extract a flattened copy of the block's GDS (kit cells' devices at the top level, every net numbered once; the post netlist then paired transistor by transistor as shiver.cores.c.block_magic pairs Magic's) or label every net of the block, then the post-layout races again | #30 |
+| C | pex_names | netlist post | 7 nets (\$10, \$11, \$12, \$13, \$14, \$8, \$9) | no extracted net named as a kit cell's internal net | kpex 0.6.12 numbers seven of the block's unlabelled nets (ENd, RST, tapb, the counter's Q0_N..Q3_N) with names sg13g2_dfrbp_1 / dfrbpq_1 / mux2_1 use for internal nets, and writes those internal nets' capacitance at the top level under the cell's name: ENd carries 14.85 fF extracted against 1.41 fF estimated from the drawn geometry (11.33 fF of it the Q_N gate node of the nine dfrbp_1, reports/extraction_hand.md) | #30: extract a flattened copy of the block's GDS (kit cells' devices at the top level, every net numbered once; the post netlist then paired transistor by transistor as shiver.cores.c.block_magic pairs Magic's) or label every net of the block, then the post-layout races again | #30 |
 | C | max_step | sweep pre | h 10 ps: C mos_ff_1.32V_m40C: i_avg moves +0.945 % from 10 to 5 ps | f_fast, f_slow, current move < 0.5 % from h to h/2 (ff 1.32 V -40 C, tt, ss) | C's current follows its noiseless collapse count (the ring runs until the race collapses), and the count depends on the step through the small lap-time difference of the two rings: 116 counts at 10 ps, 117 at 5 ps at ff (reports/core_step.md) | the 27-corner bench of C's extracted block (issue 30, at the loop's settled codes) at a max step whose convergence at tt/ss/ff is measured first (make cores-step): 5 ps or finer, where the ring-only races give one count at 5 and 2 ps; the trimmed core's schematic sweep (make rival_c-trim-sweep) ran at the sweep's 10 ps, so its current carries this ~1 % step error too | #30 |
 | C | record128 | tt pre | 128 of 128 bits, DISAGREES: KS var p 0.059, chi2 var (9 dof) p 0.0051 (record count mean/sd 92.7 / 9.86, generator 93.7 / 8.13) | 128 bits agreeing with the generator | the committed 128 races (reports/record128_c.csv) were run with ngspice trnoise before #16 (its 1/f pinned to 0 at t = 0, one pool per process); the generator now follows the seeded figures of reports/rival_c_jitter.csv (circular 1/f, 663225a): tt zeta_sep 2.32e-4 from 20 races against 2.75e-4 fitted on trnoise races, so its fresh-flicker count spread is 8.13 against the record's 9.86 (with 2.75e-4 it agreed: chi2 p 0.066); the record already disagreed with the zero-state stream's 1.92e-4 (sd 6.94, chi2 p < 1e-4) | re-record the 128 races with the seeded sources (make record128-c from an empty record: the committed csv seeds the cache), then the cause of any disagreement left | #38 |
 | C | vn_bias | tt post | not measured | <= 0.01 | no post-layout jitter table of C for the generator: the delivered generator is the trimmed core with its loop; its block is laid out and extracted (#28: make rival_c_block-pex, post-layout netlist with schematic net names), but no noisy races of the extracted block have been run (reports/rival_c_trim_jitter.csv is pre-layout) | noisy races of the extracted trimmed block at tt/ss/ff at its settled codes -> a post-layout jitter table, then tests/test_vn_bias.py and make bits-large read it | #30 |
