@@ -103,7 +103,21 @@ def drc_options(groups=None) -> list:
     return [opt for g, (opt, on) in groups.items() if on == (g in DRC_OFF)]
 
 
+def readable(gds, topcell) -> None:
+    """The GDS reads whole in KLayout and holds `topcell`; else an error (a truncated or
+    garbled file fails here, before the kit's decks spend minutes on what part of it read)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(paths.need(gds, "the cell's build()")))
+    except RuntimeError as e:
+        raise RuntimeError(f"{gds}: not a readable GDS ({str(e)[:200]})") from None
+    if ly.cell(topcell) is None:
+        raise RuntimeError(f"{gds}: no cell {topcell}")
+
+
 def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
+    readable(gds, topcell)
     run_dir = Path(run_dir or SIGNOFF / f"drc_{topcell}").resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -230,6 +244,7 @@ def read_lvsdb(path) -> dict:
 
 def lvs(gds, netlist, topcell, run_dir=None, extra=(), mode=LVS_MODE) -> LvsResult:
     paths.need(netlist, "the cell's build() (make lvs; a core's blocks/<core>/layout.py)")
+    readable(gds, topcell)
     run_dir = Path(run_dir or SIGNOFF / f"lvs_{topcell}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -254,9 +269,10 @@ def pex_args() -> list[str]:
     return [str(a) for a in spec.conditions()["extraction_args"]]
 
 
-def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
-    """2.5D extraction with klayout-pex (the specification's extraction_args), which runs
-    the kit LVS deck for connectivity first; returns the extracted SPICE netlist."""
+def pex(gds, topcell, run_dir=None, schematic=None, args=None) -> Path:
+    """2.5D extraction with klayout-pex (the specification's extraction_args, or `args`:
+    its extraction_rc_args for R + C), which runs the kit LVS deck for connectivity first;
+    returns the extracted SPICE netlist."""
     if schematic:
         paths.need(schematic, "the cell's build() (make pex; a core's blocks/<core>/layout.py)")
     run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
@@ -264,7 +280,7 @@ def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     run_dir.mkdir(parents=True)
     if not kpex_installed():
         raise RuntimeError(f"klayout-pex is not installed in {KPEX_VENV} (make kpex)")
-    cmd = [KPEX, "extract", *pex_args(), "--gds", Path(gds).resolve(),
+    cmd = [KPEX, "extract", *(pex_args() if args is None else [str(a) for a in args]), "--gds", Path(gds).resolve(),
            "--cell", topcell, "--out-dir", run_dir, "--threads", "1"]
     # One thread, as every other tool run here; the card order is made canonical below.
     if schematic:
@@ -279,15 +295,40 @@ def pex(gds, topcell, run_dir=None, schematic=None) -> Path:
     return nets[0]
 
 
-def extracted(name, build, lvs_netlist, out, rerun=True) -> Path:
+def flat_copy(gds, topcell, out) -> Path:
+    """A copy of `gds` for extraction with every cell flattened into `topcell`, the labels of
+    the cells below it removed first (a kit cell's pin labels A, Y ... would name unrelated
+    nets alike at the top), so an extractor sees one level and numbers every net once.
+    Written to out/<topcell>.gds; the drawn geometry is unchanged."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(paths.need(gds, "the cell's build()")))
+    top = ly.cell(topcell)
+    if top is None:
+        raise paths.ShiverError(f"{gds}: no cell {topcell}")
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index():
+            for li in ly.layer_indexes():
+                for t in list(c.shapes(li).each(kdb.Shapes.STexts)):
+                    c.shapes(li).erase(t)
+    top.flatten(-1, True)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out / f"{topcell}.gds"))
+    return out / f"{topcell}.gds"
+
+
+def extracted(name, build, lvs_netlist, out, rerun=True, flat=False) -> Path:
     """kpex 2.5D netlist of core `name` drawn afresh by its layout's build() into
     `out` (LVS netlist from its lvs_netlist()); rerun=False reuses a netlist
-    already there.  One helper for the three cores' blocks/<core>/layout.py."""
+    already there; flat: extract flat_copy() of the drawn GDS.  One helper for the
+    three cores' blocks/<core>/layout.py."""
     out = Path(out)
     net = out / "pex" / f"{name}__{name}" / f"{name}_k25d_pex_netlist.spice"
     if rerun or not net.exists():
         b = build(out)
-        net = pex(b["gds"], b["topcell"], b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
+        gds = flat_copy(b["gds"], b["topcell"], b["dir"] / "flat") if flat else b["gds"]
+        net = pex(gds, b["topcell"], b["dir"] / "pex", schematic=lvs_netlist(b["dir"]))
     return Path(net)
 
 

@@ -190,14 +190,12 @@ def test_garbled_gds_fails(built):
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{L.NAME}.gds"
     gds.write_bytes(built["gds"].read_bytes()[:4096])
-    r = _lvs(gds, built["lvs_net"], "garbled")
-    assert not r.match
-    try:
-        errs = signoff.drc(gds, L.NAME, d / "drc", mp=2)
-    except Exception as e:                  # the check fails: the wanted outcome
-        print(f"DRC on a garbled GDS: {type(e).__name__}")
-        errs = None
-    assert errs is None or sum(errs.values()) > 0, "DRC came out clean on a garbled GDS"
+    with pytest.raises(RuntimeError, match="not a readable GDS"):
+        _lvs(gds, built["lvs_net"], "garbled")
+    with pytest.raises(RuntimeError, match="not a readable GDS"):
+        signoff.drc(gds, L.NAME, d / "drc", mp=2)
+    with pytest.raises(RuntimeError, match="no cell no_such_top"):
+        signoff.drc(built["gds"], "no_such_top", d / "drc", mp=2)
 
 
 def test_missing_netlist_fails(built):

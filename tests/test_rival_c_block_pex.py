@@ -51,18 +51,26 @@ def _garbled(tmp_path, text):
 
 # ------------------------------------------------------------------ the product
 def test_extraction_is_canonical_and_matches_the_schematic(pex, flat):
+    """The flattened block extracted: no kit-cell instance left, every transistor of the
+    schematic with its kit cells expanded (block_post.expand) paired, the kit cells' own
+    nets among them (rc_loop/X_56_/net5)."""
     text = pex.read_text()
     assert pex_order.canonical(text) == text
     ext = bp.read(text)
     caps = sum(c for _, _, c in ext["caps"])
     print(f"{pex}: {len(ext['mos'])} MOS, {len(ext['cells'])} kit cells, {len(ext['caps'])} capacitors "
           f"({caps * 1e15:.1f} fF), {len(ext['ports'])} port nets")
+    assert not ext["cells"] and ext["mos"]
     assert bp.check(pex, flat) == []
-    fwd, pairs, left_s, left_e = bp.match(flat, ext)
+    sch = bp.expand(flat)
+    fwd, pairs, left_s, left_e = bp.match(sch, ext)
     assert not left_s and not left_e
-    assert len(pairs) == len({(f["kind"], f["name"]) for f in flat})    # no parallel devices in the schematic
+    assert len(pairs) == len(bp._elements([(f["nets"]["D"], f["nets"]["G"], f["nets"]["S"], f["nets"]["B"], f["kind"],
+                                            f["w"], f["l"]) for f in sch], []))
     ring = [f"n{i}" for i in range(16)] + ["x0", "x8", "tap", "tapb", "RST", "ENd"]
     assert set(ring) <= set(fwd)
+    cells = {n for f in sch for n in f["nets"].values() if n.count("/") == 2}
+    assert cells and cells <= set(fwd)
 
 
 def test_post_netlist_names_ports_and_ring(post):
@@ -91,20 +99,20 @@ def test_post_layout_race_counts_every_lap(post):
 
 
 def test_race_deck_presets_each_code_on_the_post_netlist(post):
-    """shiver.cores.c.block_race on the extracted block: the loop's six dfrbpq_1 found by their
-    Q nets (Xe<i>), their slave latch by its wiring in kpex's own cell (anonymous \\$ nets),
-    and every code's deck presets exactly that code (TRIM<i> bit i, s_4 the inverted MSB,
-    the vote flop 0)."""
+    """shiver.cores.c.block_race on the extracted block: the loop's six dfrbpq_1 (transistors
+    in the flattened extraction) found as the schematic's, their slave latch on the nodes the
+    pairing named (rc_loop/X_56_/net5, each on a transistor of the netlist), and every code's
+    deck presets exactly that code (TRIM<i> bit i, s_4 the inverted MSB, the vote flop 0)."""
     from shiver.cores.c import block_race as br
     fl = br.flops(post[0])
     assert sorted(v[0] for v in fl.values()) == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "armed", "s_4"]
-    assert all(re.fullmatch(r"xb\.xe\d+", p) for p in fl)
+    assert all(re.fullmatch(r"xb\.rc_loop/X_\d+_", p) for p in fl)
     for code in range(32):
         got = {}
         for ln in br.deck(post[0], True, code).splitlines():
-            m = re.fullmatch(r"\.ic v\((xb\.xe\d+)\.(\S+)\)=(\S+) v\(\1\.(\S+)\)=(\S+) v\(\1\.(\S+)\)=(\S+)", ln)
+            m = re.fullmatch(r"\.ic v\((xb\.\S+)/(\w+)\)=(\S+) v\(\1/(\w+)\)=(\S+) v\(\1/(\w+)\)=(\S+)", ln)
             if m:
-                assert (m.group(2), m.group(4), m.group(6)) == fl[m.group(1)][3]
+                assert tuple(f"{m.group(1)}/{m.group(k)}" for k in (2, 4, 6)) == fl[m.group(1)][3]
                 assert float(m.group(3)) + float(m.group(5)) == pytest.approx(1.2) and m.group(5) == m.group(7)
                 got[fl[m.group(1)][0]] = int(float(m.group(3)) > 0.6)
         want = {f"TRIM{b}": (code >> b) & 1 for b in range(4)} | {"s_4": 1 - (code >> 4), "armed": 0}
@@ -156,7 +164,7 @@ def test_unreadable_line_fails(pex, flat, tmp_path):
 def test_ring_nets_swapped_fail(pex, flat, tmp_path):
     """Drain and gate of one ring NMOS exchanged: the pairing leaves elements unpaired."""
     ext = bp.read(pex.read_text())
-    fwd = bp.match(flat, ext)[0]
+    fwd = bp.match(bp.expand(flat), ext)[0]
     n5, n6 = re.escape(fwd["n5"]), re.escape(fwd["n6"])
     pat = rf"(?m)^(X\S+) {n6} {n5} VSS VSS sg13_lv_nmos"
     text, k = re.subn(pat, lambda m: f"{m.group(1)} {fwd['n5']} {fwd['n6']} VSS VSS sg13_lv_nmos", pex.read_text())
@@ -183,6 +191,68 @@ def test_schematic_ports_garbled_fail(tmp_path):
     p = _garbled(tmp_path, ".subckt rival_c_block EN SMP VDD VSS\n.ends\n")
     with pytest.raises(paths.ShiverError, match="does not hold the block's ports"):
         bp.sch_ports(p)
+
+
+# ------------------------------------------------------------------ the ring cut (issue 30)
+def _mos(text):
+    return [ln.split() for ln in text.splitlines() if ln[:1] in "Xx"]
+
+
+def test_ring_cut_keeps_rc_ring_and_grounds_the_rest(post, flat, tmp_path):
+    """shiver.cores.c.block_ring.cut of this extraction: its transistors are rc_ring's (W summed
+    per kind and L as the schematic's rc_ring with its kit cells expanded), no node of the
+    counter or the loop is left, and every kept net keeps its extracted total capacitance
+    (a capacitor to a dropped net now goes to VSS)."""
+    from shiver import netpair
+    from shiver.cores.c import block_ring
+    cut = block_ring.cut(post[0], tmp_path / "cut.spice", flat)
+    text = cut.read_text()
+    ring = block_ring.ring_nets(flat)
+    w = {}
+    for t in _mos(text):
+        assert set(t[1:5]) <= ring, t
+        kv = dict(a.split("=", 1) for a in t[6:])
+        k = (t[5][8], round(netpair.number(kv["l"]) * 1e9))
+        w[k] = w.get(k, 0) + round(netpair.number(kv["w"]) * 1e9)
+    want = {}
+    for f in bp.expand([f for f in flat if f["sub"] == "rc_ring"]):
+        want[(f["kind"], f["l"])] = want.get((f["kind"], f["l"]), 0) + f["w"]
+    assert w == want
+    tot = lambda txt, n: sum(netpair.number(t[3]) for t in (ln.split() for ln in txt.splitlines())
+                             if t and t[0][0] in "Cc" and n in t[1:3])
+    for n in ("n0", "n7", "tap", "tapb", "TRIM0", "ENd"):
+        assert tot(text, n) == pytest.approx(tot(post[0].read_text(), n), rel=1e-9), n
+    assert not re.search(r"\b(Q0|OVF|lw04|rc_loop/\S+|rc_counter/\S+)\b", text)
+
+
+def test_ring_cut_refuses_a_hierarchical_or_incomplete_netlist(post, flat, tmp_path):
+    from shiver.cores.c import block_ring
+    text = post[0].read_text()
+    p = _garbled(tmp_path, text.replace(f".ENDS {block.NAME}", f"Xk1 tapb Q0 VDD VSS sg13g2_inv_1\n.ENDS {block.NAME}", 1))
+    with pytest.raises(paths.ShiverError, match="not an extraction of the flattened block"):
+        block_ring.cut(p, tmp_path / "cut.spice", flat)
+    cut, k = re.subn(r"(?m)^X\S+ [^\n]*\bn5\b[^\n]*sg13_lv_[np]mos.*\n", "", text)
+    assert k >= 2
+    with pytest.raises(paths.ShiverError, match="rc_ring net\\(s\\) with no transistor in the cut: \\['n5'\\]"):
+        block_ring.cut(_garbled(tmp_path, cut), tmp_path / "cut.spice", flat)
+
+
+def test_committed_plant_rows_are_of_this_layout_and_the_cut_regenerates(post, tmp_path):
+    """reports/rival_c_post_plant.csv (make rival_c-post-plant, the R + C extraction, too long
+    for CI) names the C-only post netlist of its layout: this extraction's.  The cut of this
+    extraction is the one reports/rival_c_post_plant_cc.csv was raced on, and its tt race at
+    code 0 (9 laps) comes out again: count equal, drift within 0.01 ps/lap, lap within 0.1 ps."""
+    from shiver import spice
+    from shiver.cores.c import block_ring, post_plant as pp, trim
+    assert pp.shas(pp.CSV)[1] == pp.sha1(post[0])
+    cut = block_ring.cut(post[0], OUT / "rival_c_post_ring_cc.spice")
+    assert pp.shas(pp.CC_CSV) == (pp.sha1(cut), pp.sha1(post[0]))
+    want = next(r for r in pp.read(pp.CC_CSV) if (r["corner"], r["die"], r["code"]) == (spice.corner_name(spice.TT), "nominal", "0"))
+    got = trim.race_row(spice.TT, 0, None, netlist=cut, run="test_post_plant_cc")
+    print(f"cut tt code 0: count {got['count']} / {want['count']}, drift {got['drift_ps']} / {want['drift_ps']}")
+    assert got["count"] == int(want["count"]) and got["mode"] == want["mode"]
+    assert got["drift_ps"] == pytest.approx(float(want["drift_ps"]), abs=0.01)
+    assert got["lap_ps"] == pytest.approx(float(want["lap_ps"]), abs=0.1)
 
 
 # ------------------------------------------------------------------ two extractors (issue 29)

@@ -122,6 +122,42 @@ def test_storage_nodes_found_by_wiring(post_copy):
                                               r"v\(xb\.xe\d+\.\\\$7\)=\S+", ln) for ln in ics), ics
 
 
+def flat_form(path) -> str:
+    """The schematic netlist as an extraction of the flattened block comes out of
+    block_post.post_netlist: one .SUBCKT of transistors, kit cells expanded, their own nets
+    named rc_loop/X_56_/net5 (block_post.cell_net)."""
+    from shiver.cores.c import block_post
+    cards = [f"Xe{k} {' '.join(f['nets'][t] for t in 'DGSB')} sg13_lv_{f['kind']}mos w={f['w']}n l={f['l']}n"
+             for k, f in enumerate(block_post.expand(block.flat(path)))]
+    return (f"* {block.NAME} after layout (a test's flat form)\n.SUBCKT {block.NAME} {' '.join(block.PORTS)}\n"
+            + "\n".join(cards) + f"\n.ENDS {block.NAME}\n")
+
+
+@pytest.mark.parametrize("code", [0, 16, 31])
+def test_deck_presets_the_code_flat_post_form(tmp_path, code):
+    p = tmp_path / "flat_form.spice"
+    p.write_text(flat_form(br.SCH))
+    fl = br.flops(p)
+    assert sorted(v[0] for v in fl.values()) == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "armed", "s_4"]
+    assert all(v[3] == tuple(f"{k}/{n}" for n in ("net5", "net2", "net1")) for k, v in fl.items())
+    got = {}
+    for k, hi, n2, n1 in re.findall(r"^\.ic v\((\S+)/net5\)=(\S+) v\(\1/net2\)=(\S+) v\(\1/net1\)=(\S+)$",
+                                    br.deck(p, True, code), re.M):
+        assert float(hi) + float(n2) == pytest.approx(1.2) and n2 == n1
+        got[k] = int(float(hi) > 0.6)
+    assert got == _expected(fl, code)
+
+
+def test_flat_post_form_missing_a_latch_node_fails(tmp_path):
+    """A flop's net5 under another name (its pairing lost): no preset can be written."""
+    text, k = re.subn(r"rc_loop/X_58_/net5\b", "rc_loop/X_58_/netQ", flat_form(br.SCH))
+    assert k >= 2
+    p = tmp_path / "flat_form.spice"
+    p.write_text(text)
+    with pytest.raises(paths.ShiverError, match=r"X_58_: slave-latch node\(s\) \['rc_loop/X_58_/net5'\] on no transistor"):
+        br.flops(p)
+
+
 def test_flop_whose_latch_is_not_found_fails(post_copy):
     """The output inverter's PMOS gated by another net: net1 is not one node, no preset."""
     text, k = re.subn(r"(?m)^(XP15 Q) net1 ", r"\1 net9 ", post_copy.read_text())

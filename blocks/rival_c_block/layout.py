@@ -24,7 +24,7 @@ by first fit and routed over the cells by `shiver.layout.route` (Metal2/3/4); ev
 block port leaves at the block edge on the metal it arrives on (pin + label there),
 VDD / VSS are Metal1 pins on the rails.
 
-    python blocks/rival_c_block/layout.py [drc] [lvs] [pex]
+    python blocks/rival_c_block/layout.py [drc] [lvs] [pex] [pex-rc]
 """
 from __future__ import annotations
 
@@ -369,17 +369,35 @@ def lvs_netlist(out=OUT) -> Path:
 
 
 def extracted(out=OUT / "pex", rerun=True) -> Path:
-    """kpex 2.5D netlist of the block drawn afresh into `out` (as `make rival_c_block-pex`;
-    shiver.cores.c.block_post reads it back and writes the post-layout netlist)."""
+    """kpex 2.5D netlist of the block drawn afresh into `out`, extracted from its flattened
+    copy (signoff.flat_copy: kit cells' transistors at the top, every net numbered once), as
+    `make rival_c_block-pex`; shiver.cores.c.block_post reads it back against the schematic
+    with the kit cells expanded and writes the post-layout netlist."""
     from shiver import signoff
-    return signoff.extracted(NAME, build, lvs_netlist, out, rerun)
+    return signoff.extracted(NAME, build, lvs_netlist, out, rerun, flat=True)
+
+
+def extracted_rc(out=OUT / "block", b=None) -> tuple[Path, Path]:
+    """kpex 2.5D in R + C mode (the specification's extraction_rc_args) of the flattened block
+    into out/pex_rc (b: the build() already drawn into `out`, else drawn afresh), and its
+    post-layout netlist with the resistor networks of rc_ring's nets kept (the supplies and
+    the counter's and the loop's nets each on one node): (kpex netlist, post netlist)."""
+    from shiver import signoff, spec
+    from shiver.cores.c import block_post, block_ring
+    out = Path(out)
+    b = b or build(out)
+    flat = signoff.flat_copy(b["gds"], NAME, out / "flat")
+    net = signoff.pex(flat, NAME, out / "pex_rc", schematic=lvs_netlist(out), args=spec.conditions()["extraction_rc_args"])
+    post, _ = block_post.post_netlist(net, out / "pex_rc" / f"{NAME}_post_rc.spice",
+                                      keep_r=block_ring.ring_nets() - set(block_ring.SUPPLY))
+    return net, post
 
 
 def main(argv=None):
     import argparse
     from shiver import signoff
     ap = argparse.ArgumentParser()
-    ap.add_argument("steps", nargs="*", help="drc, lvs, pex")
+    ap.add_argument("steps", nargs="*", help="drc, lvs, pex, pex-rc")
     ap.add_argument("--out", default=None)
     ap.add_argument("--plan", default=None, help="W_nm,nb: draw this floorplan (default: PLAN)")
     ap.add_argument("--search", action="store_true", help="the smallest floorplan that routes")
@@ -401,9 +419,13 @@ def main(argv=None):
         bad += not r.match
     if "pex" in a.steps:
         from shiver.cores.c import block_post
-        net = signoff.pex(b["gds"], NAME, out / "pex", schematic=lvs_netlist(out))
+        flat = signoff.flat_copy(b["gds"], NAME, out / "flat")
+        net = signoff.pex(flat, NAME, out / "pex", schematic=lvs_netlist(out))
         post, _ = block_post.post_netlist(net, out / "pex" / f"{NAME}_post.spice")
         print(f"PEX: {net} (canonical); read back against the schematic: 0 problems; post-layout netlist {post}")
+    if "pex-rc" in a.steps:
+        net, post = extracted_rc(out, b)
+        print(f"PEX R + C: {net} (canonical); post-layout netlist, R kept on the ring's nets: {post}")
     return 1 if bad else 0
 
 

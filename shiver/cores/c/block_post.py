@@ -25,7 +25,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ... import netpair, paths, resim
+from ... import netpair, paths, pex_compare, resim
 from ...noisesrc import number as value     # a SPICE number (2.9e-15, 2.90356f)
 from . import block
 
@@ -131,6 +131,40 @@ def _elements(mos, cells) -> list:
     return netpair.groups(mos) + [((kind, None), dict(nets), None) for kind, nets in cells]
 
 
+def cell_net(f: dict, net: str) -> str:
+    """The name of net `net` inside kit cell instance f of block.flat() (f's sub-cell, its
+    instance name, the kit's net name: rc_loop/x_56_/net5), as an extraction of the
+    flattened block carries it (expand)."""
+    return f"{f['sub']}/{f['name']}/{net}"
+
+
+def expand(flat: list[dict]) -> list[dict]:
+    """block.flat() with every kit cell replaced by the transistors of its body in the kit's
+    stdcell SPICE: W of all fingers (w x m), L in nm, its pins on the cell's nets, its own
+    nets named cell_net(); the form an extraction of the flattened block is paired with."""
+    kit = netpair.subckts(pex_compare.kit_lib())
+    out = []
+    for f in flat:
+        if f["kind"] in ("n", "p"):
+            out.append(f)
+            continue
+        if f["kind"] not in kit:
+            raise paths.ShiverError(f"kit cell {f['kind']} ({f['sub']}/{f['name']}) not in the kit's stdcell SPICE")
+        ports, cards = kit[f["kind"]]
+        m = {p: f["nets"][p] for p in ports}
+        for c in cards:
+            t = c.split()
+            kv = dict(a.split("=", 1) for a in t if "=" in a)
+            nodes = [a for a in t[1:] if "=" not in a]
+            mos = netpair.MOS.match(nodes[-1]) if len(nodes) == 5 else None
+            if t[0][0] not in "Xx" or not mos:
+                raise paths.ShiverError(f"{f['kind']}: card not a MOS: {c[:80]}")
+            out.append(dict(name=f"{f['name']}/{t[0]}", sub=f["sub"], kind=mos.group(1),
+                            nets=dict(zip("DGSB", (m.get(n) or cell_net(f, n) for n in nodes[:4]))),
+                            w=round(value(kv["w"]) * value(kv.get("m", "1")) * 1e9), l=round(value(kv["l"]) * 1e9)))
+    return out
+
+
 def match(flat: list[dict], ext: dict) -> tuple[dict, list, list, list]:
     """Pair the schematic's elements with the extraction's from the ports inward
     (shiver.netpair.pair; W compared by check(), not required to pair).
@@ -156,6 +190,8 @@ def _checked(path, flat: list[dict] | None) -> tuple[list[str], str, dict, dict]
     ext = read(text)
     ports = on_nets(ext)["ports"]
     flat = block.flat() if flat is None else flat
+    if ext["mos"] and not ext["cells"]:       # an extraction of the flattened block: its kit cells are transistors
+        flat = expand(flat)
     bad = [f"line not read: {c[:80]}" for c in ext["bad"]]
     bad += [f"port {p} missing from the extracted .SUBCKT line" for p in block.PORTS if p not in ports]
     if not ext["caps"]:
@@ -186,8 +222,8 @@ def sch_ports(path: Path = block.DIR / f"{block.NAME}.spice") -> list[str]:
 
 def post_netlist(pex, out, flat: list[dict] | None = None, keep_r=None) -> tuple[Path, dict]:
     """The extracted netlist with the schematic's net names (node_names) and the block's ports
-    in its xschem netlist's order (kpex's extra port nodes become internal); instances
-    renamed Xe<i>; values unchanged.  Refuses a netlist with any problem of check().
+    in its xschem netlist's order (kpex's extra port nodes become internal); cards in_order()
+    (renamed Xe<i>, Ce<i>, Re<i>); values unchanged.  Refuses a netlist with any problem of check().
     keep_r: the schematic nets whose resistor network (RC mode) is kept, the others on one
     node each (None: every net's).  Returns (path, {schematic net: kpex net})."""
     bad, text, fwd, ext = _checked(pex, flat)
@@ -199,9 +235,8 @@ def post_netlist(pex, out, flat: list[dict] | None = None, keep_r=None) -> tuple
     ren = node_names(ext, {v: k for k, v in fwd.items()}, keep_r)
     body = "".join(ln[:len(ln) - len(ln.lstrip())] + " ".join([t[0]] + [ren.get(x, x) for x in t[1:]]) + "\n"
                    for ln in body.splitlines() for t in [ln.split() or [""]])     # a card's name stays
-    k = iter(range(10 ** 6))
-    body = re.sub(r"(?m)^X\S*", lambda t: f"Xe{next(k)}", body)
     body, moved = ground_dangling(body)
+    body = in_order(body)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* {block.NAME} after layout (kpex 2.5D), nets named by shiver.cores.c.block_post;\n"
@@ -209,6 +244,23 @@ def post_netlist(pex, out, flat: list[dict] | None = None, keep_r=None) -> tuple
                    f"{moved[2]} between two such nets ({moved[3] * 1e15:.3f} fF) dropped\n"
                    f".SUBCKT {block.NAME} {' '.join(sch_ports())}\n{body}{text[m.end():]}")
     return out, fwd
+
+
+def in_order(body: str) -> str:
+    """The cards of a post-layout body in an order of their own (X, then C, then R cards, each
+    sorted by the card without its name and renumbered Xe<k>, Ce<k>, Re<k>), so the text
+    depends on the schematic's names and the extracted values only, not on how kpex numbered
+    its nets (its canonical order sorts by those numbers, and they follow its LVS pass's
+    naming); ngspice draws mismatch and orders its matrix in card order."""
+    cards = [ln.split() for ln in body.splitlines() if ln.strip()]
+    out = []
+    for kind, pre in (("Xx", "Xe"), ("Cc", "Ce"), ("Rr", "Re")):
+        got = sorted(" ".join(t[1:]) for t in cards if t[0][0] in kind)
+        out += [f"{pre}{k} {c}" for k, c in enumerate(got)]
+    left = [t for t in cards if t[0][0] not in "XxCcRr"]
+    if [t for t in left if not t[0].startswith(".")]:
+        raise paths.ShiverError(f"post-layout card not an X, C or R: {' '.join(left[0])[:80]}")
+    return "\n".join(out + [" ".join(t) for t in left]) + "\n"       # .ENDS stays last
 
 
 SEP = "__r"      # <net>__r<k>: the k-th other node of a net split by resistors

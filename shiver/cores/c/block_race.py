@@ -42,9 +42,10 @@ def subckts(text: str) -> dict:
 
 def flops(netlist) -> dict:
     """{bench path of a loop flop (xb.xloop.x_56_, xb.xe40): (its Q net, code bit or 'vote',
-    stored inverted, its slave-latch nodes (n5, n2, n1))} of a netlist of the block; the
-    cell's pins and body from the file's own sg13g2_dfrbpq_1 subckt if it has one (kpex
-    writes one, pins in its own order, internal nets anonymous), else the kit's.  Not NB
+    stored inverted, the bench nodes of its slave latch (n5, n2, n1))} of a netlist of the
+    block; the cell's pins and body from the file's own sg13g2_dfrbpq_1 subckt if it has one
+    (kpex writes one, pins in its own order, internal nets anonymous), else the kit's; an
+    extraction of the flattened block has no flop instance: flat_flops().  Not NB
     code bits and tune.K vote flops, or a cell whose slave latch its wiring does not show:
     an error naming the file."""
     text = paths.need(netlist, "make rival_c_block-sch / make rival_c_block-pex").read_text()
@@ -69,6 +70,9 @@ def flops(netlist) -> dict:
                 walk(model, f"{prefix}{t[0].lower()}.", dict(zip(subs[model][0], nodes)))
 
     walk(block.NAME, "xb.", {})
+    nodes = {p: tuple(f"{p}.{n}" for n in store) for p, _ in found}
+    if not found and not own and post_form(text):     # the flattened block extracted: flops as transistors
+        found, nodes = flat_flops(text, store, netlist)
     out, vote = {}, []
     for path, q in found:
         m = re.fullmatch(r"(TRIM|s)_?(\d)", q)
@@ -81,7 +85,31 @@ def flops(netlist) -> dict:
         raise paths.ShiverError(f"{netlist}: loop flops {sorted(out.values())} + {vote}: not the "
                                 f"{tune.NB} code bits (TRIM0..3, s_4) and {tune.K} vote flop")
     out.update({p: (q, "vote", 0) for p, q in vote})
-    return {p: (*v, store) for p, v in out.items()}
+    return {p: (*v, nodes[p]) for p, v in out.items()}
+
+
+def post_form(text: str) -> bool:
+    """A post-layout netlist (block_post / block_magic write this header) rather than a schematic."""
+    return text.lstrip().startswith(f"* {block.NAME} after layout")
+
+
+def flat_flops(text: str, store: tuple, what) -> tuple[list, dict]:
+    """The loop's flops of an extraction of the flattened block ([(key, Q net)], {key: bench
+    nodes of its slave latch}): the schematic's sg13g2_dfrbpq_1 (block.flat()), their Q net and
+    their latch nodes under the names the pairing gave them (block_post.cell_net), each of
+    which must be a node of a transistor in the netlist."""
+    words = {w.lower() for c in netpair._cards(text) if c[0] in "Xx" for w in c.split()[1:5]}
+    found, nodes = [], {}
+    for f in (f for f in block.flat() if f["kind"] == FLOP):
+        ns = tuple(block_post.cell_net(f, n) for n in store)
+        miss = [n for n in ns if n.lower() not in words]
+        if miss:
+            raise paths.ShiverError(f"{what}: flop {f['sub']}/{f['name']}: slave-latch node(s) {miss} on no "
+                                    "transistor: the preset cannot be written")
+        key = f"xb.{block_post.cell_net(f, '')[:-1]}"
+        found.append((key, f["nets"]["Q"]))
+        nodes[key] = tuple(f"xb.{n}" for n in ns)
+    return found, nodes
 
 
 def stdcells_pins() -> dict:
@@ -125,7 +153,7 @@ def ic_lines(fl: dict, code: int, vdd: float) -> list[str]:
     for p, val in sorted(stored(fl, code).items()):
         hi, lo = (vdd, 0) if val else (0, vdd)
         n5, n2, n1 = fl[p][3]
-        out.append(f".ic v({p}.{n5})={hi:g} v({p}.{n2})={lo:g} v({p}.{n1})={lo:g}")
+        out.append(f".ic v({n5})={hi:g} v({n2})={lo:g} v({n1})={lo:g}")
     return out
 
 

@@ -45,12 +45,14 @@ def core_text(netlist) -> str:
 
 def race_row(corner, code: int, die=None, s: design.Size = design.TRIMMED, netlist=None, run=None) -> dict:
     """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None);
-    netlist: the core read from that file (a copy: core_text) instead of written from `s`;
-    run: the run folder (under paths.WORK) of a nominal race, default rival_c_trim or the file's stem."""
+    netlist: the core read from that file (a copy: core_text; the post-layout ring cut,
+    block_ring) instead of written from `s`; run: the run folder (under paths.WORK), default
+    rival_c_trim or the file's stem."""
     cn = spice.corner_name(corner)
-    if netlist is not None:
-        if die is not None:
-            raise paths.ShiverError("a netlist file is raced on the nominal die only")
+    if netlist is not None and die is not None:
+        r = mc.mc_race(die, corner, T_STOP, f"{run or Path(netlist).stem}/{cn}_d{die}_c{code}", s, code,
+                       core=core_text(netlist))
+    elif netlist is not None:
         r = benches.race(corner, s, name=f"{run or Path(netlist).stem}/{cn}_c{code}", t_stop=T_STOP,
                          tstep=benches.TMAX, counter=False, code=code, core=core_text(netlist))
     elif die is None:

@@ -54,11 +54,13 @@ def ramp(plants: dict, process: str, vdd: str, n_races: int = 4000, seed: int = 
 REPORT = paths.REPORTS / "rival_c_tune.md"
 
 
-def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
+def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT, head: tuple[str, str] | None = None) -> str:
     """reports/rival_c_tune.md from reports/rival_c_trim.csv: the loop's cells and area,
     per corner and die the closed loop from reset and from the bottom code (model and,
     with gate=True, the gate-level netlist, which must agree bit for bit), and the
-    temperature ramps at tt and ss.  No ngspice (the plant is the characterised table)."""
+    temperature ramps at tt and ss.  No ngspice (the plant is the characterised table).
+    head: (title, the command and plant sentence) for another plant's rows (after layout:
+    shiver.cores.c.post_plant)."""
     from ... import spice
     rows = rows if rows is not None else trim.rows()
     plants = corner_plants(rows)
@@ -66,11 +68,14 @@ def report(rows=None, n_races: int = 400, gate: bool = True, out=REPORT) -> str:
     same = (paths.BUILD / "tune" / "synth" / GL.name).read_text() == GL.read_text()
     work = paths.WORK / "tune"
     lo, hi = spec_window()
-    md = ["# Rival C: tuning loop closed around the trimmed core (issues 18, 28)", "",
-          f"Command: `make rival_c-tune` (`python -m shiver.cores.c.tune_report`).  Plant: reports/rival_c_trim.csv "
-          f"(`make rival_c-trim`: noiseless ring-only races of blocks/rival_c_trim at 6 codes per corner and "
-          f"3 per die at tt and ss, 40 fixed-seed dice of the kit's mismatch library, and at every code the loop "
-          f"settled on in the rounds of `make rival_c-trim-settled`, each raced and added), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
+    title, plant = head or ("# Rival C: tuning loop closed around the trimmed core (issues 18, 28)",
+                            "Command: `make rival_c-tune` (`python -m shiver.cores.c.tune_report`).  Plant: "
+                            "reports/rival_c_trim.csv (`make rival_c-trim`: noiseless ring-only races of "
+                            "blocks/rival_c_trim at 6 codes per corner and 3 per die at tt and ss, 40 fixed-seed dice "
+                            "of the kit's mismatch library, and at every code the loop settled on in the rounds of "
+                            "`make rival_c-trim-settled`, each raced and added)")
+    md = [title, "",
+          f"{plant}, drift linear between codes, 1/count = alpha |drift| + beta fitted per corner "
           f"(shiver/trim.py Plant; at a raced code its race's count), each race "
           f"a fresh Gaussian count of sd {SPREAD:g} x its mean (the largest spread measured on the untrimmed "
           f"core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = {K}, NB = {NB}: "

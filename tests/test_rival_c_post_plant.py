@@ -1,0 +1,113 @@
+"""Rival C's plant after layout (issue 30, items 1 and 2; shiver.cores.c.post_plant): the
+committed races (reports/rival_c_post_plant.csv, `make rival_c-post-plant`, too long for CI)
+read and held against the spec's count window with the loop settled on them.
+
+- Every race of the plan is in the csv (the plan's races not run are a listed miss).
+- The loop model settles each corner's and each die's plant: the least and the greatest
+  settled count over the 27 corners and over the dice at tt and ss are recorded as
+  `C rival_c_count_window` figures (post-layout, loop settled), each held to 40..160.
+- The reports regenerate from the committed csv files (reports/rival_c_post_plant.md; the
+  loop's report reports/rival_c_post_tune.md, the Python model only here: its gate-level
+  column is compared with the committed one's figures, see test_tune_report_...).
+- Planted: one plant's settled count just below 40 or just above 160 among passing ones (at
+  the window's edges) is the one miss named; least and greatest are taken the right way round on unequal inputs in
+  both orders; a garbled csv row and a csv without its shas line fail.
+The rows' tie to CI's extraction (the csv names the C-only post netlist's sha1) is checked in
+tests/test_rival_c_block_pex.py, whose fixture extracts the block.
+"""
+import pytest
+
+from shiver import figures, paths, spec, spice, unmet
+from shiver.cores.c import post_plant as pp, trim, tune
+
+SRC = "reports/rival_c_post_plant.csv (make rival_c-post-plant: ring cut of the R + C extraction, loop model settled)"
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return pp.read()
+
+
+def test_every_race_of_the_plan_is_in_the_csv(rows):
+    have = {(r["corner"], r["die"], int(r["code"])) for r in rows}
+    plan = [(spice.corner_name(c), "nominal" if d is None else str(d), k) for c, d, k in pp.plan()]
+    left = [p for p in plan if p not in have]
+    rec = figures.record("C", "post_plant", "all", len(left), SRC, scope="races post", passed=not left,
+                         limit=f"all {len(plan)} races of the plan",
+                         measured=f"{len(plan) - len(left)} of {len(plan)} raced"
+                         + (f"; not yet: {left[0][0]} {left[0][1]} code {left[0][2]} ..." if left else ""))
+    print(rec["key"], rec["measured"])
+    unmet.hold(rec)
+
+
+def _extremes(got: dict, nominal: bool, corner: str | None = None) -> tuple:
+    """((count, key) least, (count, key) greatest) over the settled plants chosen."""
+    xs = [(n, k) for k, (_, n, _) in got.items() if (k[1] == "nominal") == nominal and (corner is None or k[0] == corner)]
+    return min(xs), max(xs)
+
+
+def test_settled_counts_in_the_window(rows):
+    got = pp.settled(rows)
+    sets = [("27 corners", True, None)] + [(f"dice {c}", False, spice.corner_name(c)) for c in (spice.TT, spice.SLOW)]
+    for what, nominal, corner in sets:
+        if not any((k[1] == "nominal") == nominal and (corner is None or k[0] == corner) for k in got):
+            continue
+        for side, (n, k) in zip(("least", "greatest"), _extremes(got, nominal, corner)):
+            rec = figures.record("C", "rival_c_count_window", f"{k[0]} die {k[1]}", n, SRC,
+                                 scope=f"post-layout loop settled, {side} of {what}",
+                                 measured=f"{n} at {k[0]} die {k[1]} code {got[k][0]}")
+            print(rec["key"], rec["measured"], rec["passed"])
+            unmet.hold(rec)
+
+
+def test_committed_reports_regenerate(rows, tmp_path):
+    assert pp.report(tmp_path / "p.md", rows=rows) == pp.MD.read_text()
+
+
+# ------------------------------------------------------------------ planted
+@pytest.mark.parametrize("bad", [39, 161])
+def test_one_plant_just_outside_the_window_is_the_one_miss(bad):
+    keys = [("mos_tt_1.20V_27C", "nominal"), ("mos_ss_1.08V_125C", "nominal"), ("mos_tt_1.20V_27C", "20261216")]
+    good = {k: (16, n, True) for k, n in zip(keys, (40, 160, 100))}
+    assert pp.misses(good) == []
+    for k in keys:
+        got = dict(good, **{k: (17, bad, False)})
+        assert pp.misses(got) == [(*k, 17, bad)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_and_greatest_the_right_way_round(order):
+    got = {("a", "nominal"): (16, 50, True), ("b", "nominal"): (15, 150, True)}
+    if order:
+        got = dict(reversed(list(got.items())))
+    lo, hi = _extremes(got, True)
+    assert lo == (50, ("a", "nominal")) and hi == (150, ("b", "nominal"))
+
+
+def test_garbled_csv_fails(tmp_path):
+    text = pp.CSV.read_text().splitlines()
+    p = tmp_path / "plant.csv"
+    p.write_text("\n".join(text[:3] + [text[3].replace(",", ",x", 1)] + text[4:]) + "\n")
+    with pytest.raises(paths.ShiverError, match="row 2 garbled"):
+        pp.read(p)
+    p.write_text("\n".join(text[1:]) + "\n")
+    with pytest.raises(paths.ShiverError, match="names no cut"):
+        pp.read(p)
+    with pytest.raises(paths.ShiverError):
+        pp.read(tmp_path / "none.csv")
+
+
+def _strip_gate(text: str) -> list[str]:
+    return [ln.rsplit("|", 2)[0] if ln.startswith("| mos_") else ln for ln in text.splitlines()]
+
+
+def test_committed_loop_report_regenerates(rows, tmp_path):
+    """reports/rival_c_post_tune.md from the committed csv: the model side line for line (no
+    ngspice, fixed seeds); its gate-level column (make rival_c-post-plant ran the yosys netlist
+    in iverilog on every plant) says yes everywhere.  The gate-level netlist against the model
+    is rerun in CI on the pre-layout plants (tests/test_rival_c_tune.py); the loop is the same."""
+    committed = pp.TUNE_MD.read_text()
+    got = pp.tune_report(gate=False, rows=rows, out=tmp_path / "t.md")
+    assert _strip_gate(got) == _strip_gate(committed)
+    gate_cells = [ln.rsplit("|", 2)[1].strip() for ln in committed.splitlines() if ln.startswith("| mos_")]
+    assert gate_cells and set(gate_cells) == {"yes"}

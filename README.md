@@ -60,6 +60,8 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_c-tune-tl` | rival C's loop closed once at transistor level (issue 18, item 3): trimmed core + the loop's yosys netlist of kit stdcells at tt, noiseless, from the worst initial code of the model; a chain of one-race transients, each preset (`.ic` on the loop's flops) to the previous race's measured end state, every link held against `tune.Loop` bit for bit (resumable, 3 ngspice) | `reports/rival_c_tune_tl.csv`, `reports/rival_c_tune_tl.md` |
 | `make rival_c_block-sch`, `rival_c_block-layout`, `rival_c_block-drc`, `rival_c_block-lvs`, `rival_c_block-pex` | rival C on die as one block (issue 28): the hierarchical schematic (ring with trim headers, counter, loop) netlisted by xschem; its layout (`blocks/rival_c_block/layout.py`, floorplan of record `PLAN`), kit DRC (every group but density), kit LVS (deep, pins and sizes), kpex 2.5D in canonical order read back against the schematic element by element (`shiver/cores/c/block_post.py`: ports, W/L with fingers summed, every net) and written with the schematic's net names, kit-cell internal capacitance to VSS (`tests/test_rival_c_block_pex.py` runs it in CI) | `blocks/rival_c_block/*.sch`, `.spice`; `build/rival_c_block_layout/block/` |
 | `make rival_c_block-drift` | C's whole block raced noiselessly at preset trim codes (issue 29, item 2; `shiver/cores/c/block_race.py`, `block_drift.py`, `benches/rival_c_block_race.tpl`): the loop's code flops preset by `.ic` (found by their Q nets, read back on TRIM0..4), loop held, stop at collapse or 256 laps (OVF); tt codes 0, 16, 31 and tt/ss/ff at the settled code and its neighbour, on the schematic netlist and the kpex 2.5D netlist (another view: `DRIFT_ARGS="--netlist post_rc=PATH"`); 3 ngspice, resumes; drift(code) after layout against before and against the ring-only core, in ps/lap and code steps | `reports/rival_c_block_drift.csv`, `reports/rival_c_block_drift.md` |
+| `make rival_c_block-pex-rc` | C's block extracted by kpex 2.5D in R + C mode (spec `extraction_rc_args`) from its flattened copy (`signoff.flat_copy`: kit-cell labels removed, every net numbered once, as `make rival_c_block-pex` now does in C mode), read back against the schematic with the kit cells expanded (`block_post.expand`), the resistor networks of rc_ring's nets kept | `build/rival_c_block_layout/block/pex_rc/rival_c_block_post_rc.spice` |
+| `make rival_c-post-plant` | C's plant after layout (issue 30; `shiver/cores/c/block_ring.py`, `post_plant.py`): the ring cut of the extracted block (rc_ring's transistors and wiring, a capacitor to a dropped net to VSS) raced on the pre-layout plant's bench: its C-only cut against the whole block at the drift points, then on the R + C cut the 27 corners at codes 0, 8, 15, 16, 24, 31 and each corner's settled code +-1, the 40 dice at tt and ss at codes 0, 16, 31; NPROC ngspice, resumes; the loop (model and gate level) closed around it, settled counts against the window; `--report` remakes the reports from the csv files | `reports/rival_c_post_plant{,_cc}.csv`, `reports/rival_c_post_plant.md`, `reports/rival_c_post_tune.md` |
 | `make magic-pex` | a second extractor on every core (issue 29): Magic 8.3 (`shiver/magic_pex.py`: flattened top cell, C only, netlist in kpex's style, ngspice-safe names; kit cells come out as transistors) on the GDS of each core's kpex run (run `make rival_a-pex rival_b-pex rival_c_block-pex` first), MOS W per (model, L) against kpex, read by A's, B's and C's own readers; Magic's extresist on C's block against the C-only run; `python -m shiver.magic_pex GDS TOPCELL OUTDIR` for one GDS (`tests/test_magic_pex.py` in CI, on the ring cell) | `reports/magic_pex.md` |
 | `make extraction` | the two extractors net by net on every core (issue 29; `shiver/flows/extraction.py`): kpex 2.5D (CC) against Magic, the total capacitance on every schematic net outside the kit cells, nets paired with the schematic transistor by transistor (`shiver/netpair.py`, `shiver/pex_compare.py`); one figure per core re-simulated on each extraction (A's fast-ring period at ss, B's mean tap delay at tt, C's lap and drift at tt, code 16; `RC=<kpex --mode RC netlist>` adds C's race on R + C); resumable; run the three `make <core>-pex` first; the decision they support: `reports/extraction.md` | `reports/extraction_nets.md`, `reports/extraction_resim.csv` |
 | `make crosscheck` | a second, independent measurement behind every datasheet row at tt and its binding corner (bit rate: strobe count vs 1/T_slow; current: whole-core sweep vs a second bench; area: boundary vs LEF SIZE; H_min: model vs the worst-phase conditional counted on the generator's stream; vN bias: corrector vs pair counts, raw P(1) by formula vs the stream; C's count: counter flops vs tapb edges; supply: the core's fast-ring/lap f at tt and both ends of the range vs a second whole-core deck; start-up: C's EN->collapse, A's first strobe in periods, A's and B's first strobe rise against a deck of their own on the sweep's start convention (`make start-second`); C's lap, which its bit rate's T_RUN fit reads: median lap vs racing time / count; C post-layout: count, lap and current against CI post races at tt and ss, `tests/test_rival_c_postlayout.py`; A post-layout current: the resim against the sweep's deck on CI's extraction at tt and ff, `tests/test_rival_a_postlayout.py`; C's H_min of the CI races vs the generator's stream of their figures), each with its planted slips (x2, /2, other edge, other sense, min for max); no ngspice; CI holds the pairs as gates `xcheck_<row>` (`tests/test_crosscheck.py`) | `reports/crosscheck.md` |

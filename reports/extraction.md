@@ -8,6 +8,17 @@ post` in spec/unmet.toml (A #37, B #35, C #30).  kpex also puts capacitance that
 theirs on 9 of B's nets and 7 of C's (its net names clash with the kit cells' internal
 ones): listed as `<rival> pex_names netlist post` (B #35, C #30).**
 
+**Issue 30: C's block is now extracted from a flattened copy** (`signoff.flat_copy`: the kit
+cells' labels removed, every cell flattened into the top, so kpex numbers every net once and
+writes the kit cells' own nets where they are), and read back transistor by transistor against
+the schematic with the kit cells expanded (`block_post.expand`; 0 problems).  No net clashes
+(`C pex_names netlist post` passes and left the list); ENd carries 1.383 fF (hand estimate
+1.41 fF, 14.85 fF before); section 1's C row is the flattened extraction's (made again by
+`python -m shiver.flows.extraction --tables` on the tree of issue 30's first commit), the
+resims of section 2 and the R + C race of section 3 are still the hierarchical extraction's
+(issue 29).  R + C of the flattened block: `make rival_c_block-pex-rc`; C's plant after
+layout is raced on it (reports/rival_c_post_plant.md).
+
 Settings (spec/spec.toml `[conditions]`, held by tests/test_extraction.py to signoff.pex,
 mk/signoff.mk, the installed tools and shiver/magic_ext.tcl): `extraction_args = --pdk
 ihp_sg13g2 --2.5D --mode CC`, `extraction_tool` klayout-pex 0.6.12, one thread, no C or R
@@ -31,7 +42,8 @@ in tests/test_rival_{a,b}_postlayout.py and tests/test_rival_c_block_pex.py).
 |---|---|---|---|---|---|
 | A | 24 | 24 | 199.3 fF | 325.7 fF | 1.63 |
 | B | 29 | 23 | 126.1 fF | 153.2 fF | 1.21 |
-| C's block | 94 | 88 | 516.8 fF | 738.3 fF | 1.43 |
+| C's block (flattened copy, issue 30) | 94 | 91 | 439.8 fF | 738.3 fF | 1.68 |
+| C's block (hierarchical, issue 29) | 94 | 88 | 516.8 fF | 738.3 fF | 1.43 |
 
 Magic is higher on almost every net, and the excess is coupling between nets (C's TRIM0-EN:
 kpex 4.04 fF, Magic 7.88 fF).  Which is right was decided by a hand estimate from the
@@ -44,7 +56,7 @@ solution of the layered stack, cross-sections along each net; ±10-15 %):
 | TRIM0 total | 22.37 fF | 20.54 fF (-8 %) | 35.43 fF (+58 %) |
 | n0-ENd coupling | 0.207 fF | 0.207 fF | 0.361 fF (+75 %) |
 | ring node n0 total | 0.754 fF | 0.815 fF (+8 %) | 1.159 fF (+54 %) |
-| ENd total | 1.41 fF | 14.85 fF | 2.08 fF (+48 %) |
+| ENd total | 1.41 fF | 14.85 fF (hierarchical); 1.383 fF (flattened copy, -2 %) | 2.08 fF (+48 %) |
 
 Both tools carry the same coefficient table (the kit's); they differ in how a sidewall rule
 becomes coupling: kpex 0.6.12 c/(2(s+offset)) per facing pair (read in its source), Magic
@@ -128,5 +140,6 @@ ff 15) the counts stay in the window 40..160 after layout (85, 73, 76).
 - R + C on A's and B's cores; a hand estimate of A's or B's nets (the coefficients are
   per layer, so the verdict on C carries over, but no net of A or B was estimated).
 - A full-network RC race of C's block (section 3); kpex's `--reduce` was not tried.
-- The kpex name clash is found and listed, not mended; B's clash nets were not estimated.
+- The kpex name clash is mended for C's block (issue 30: a flattened copy extracted), not yet for
+  B's core (#35); B's clash nets were not estimated.
 - Magic's source was not read; no 3-D field solver is installed.
