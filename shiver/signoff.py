@@ -275,7 +275,7 @@ def pex(gds, topcell, run_dir=None, schematic=None, args=None) -> Path:
     returns the extracted SPICE netlist."""
     if schematic:
         paths.need(schematic, "the cell's build() (make pex; a core's blocks/<core>/layout.py)")
-    run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}")
+    run_dir = Path(run_dir or SIGNOFF / f"pex_{topcell}").resolve()     # kpex runs in it: --out-dir absolute
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     if not kpex_installed():

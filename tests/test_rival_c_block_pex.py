@@ -248,7 +248,7 @@ def test_committed_plant_rows_are_of_this_layout_and_the_cut_regenerates(post, t
     cut = block_ring.cut(post[0], OUT / "rival_c_post_ring_cc.spice")
     assert pp.shas(pp.CC_CSV) == (pp.sha1(cut), pp.sha1(post[0]))
     want = next(r for r in pp.read(pp.CC_CSV) if (r["corner"], r["die"], r["code"]) == (spice.corner_name(spice.TT), "nominal", "0"))
-    got = trim.race_row(spice.TT, 0, None, netlist=cut, run="test_post_plant_cc")
+    got = trim.race_row(spice.TT, 0, None, netlist=cut, run="test_post_plant_cc", options=pp.OPTIONS)
     print(f"cut tt code 0: count {got['count']} / {want['count']}, drift {got['drift_ps']} / {want['drift_ps']}")
     assert got["count"] == int(want["count"]) and got["mode"] == want["mode"]
     assert got["drift_ps"] == pytest.approx(float(want["drift_ps"]), abs=0.01)

@@ -71,7 +71,7 @@ def test_one_plant_just_outside_the_window_is_the_one_miss(bad):
     good = {k: (16, n, True) for k, n in zip(keys, (40, 160, 100))}
     assert pp.misses(good) == []
     for k in keys:
-        got = dict(good, **{k: (17, bad, False)})
+        got = {**good, k: (17, bad, False)}
         assert pp.misses(got) == [(*k, 17, bad)]
 
 
@@ -111,3 +111,40 @@ def test_committed_loop_report_regenerates(rows, tmp_path):
     assert _strip_gate(got) == _strip_gate(committed)
     gate_cells = [ln.rsplit("|", 2)[1].strip() for ln in committed.splitlines() if ln.startswith("| mos_")]
     assert gate_cells and set(gate_cells) == {"yes"}
+
+
+def _race(count, ovf, t_last):
+    import numpy as np
+    from shiver.cores.c import benches
+    k = np.arange(30)
+    return benches.Race(1e-9 + k * 1.5e-9, 1.7e-9 + k * 1.5e-9 - k * 2e-12, count, ovf, t_last, 0.0, 1.5e-9,
+                        -2e-12, 700e-12, 0.0)
+
+
+@pytest.mark.parametrize("t_last,count,ovf,fails", [(599e-9, 210, False, True), (590e-9, 210, False, False),
+                                                     (599e-9, 30, True, False)])
+def test_a_race_still_running_at_its_hard_stop_short_of_256_laps_fails(monkeypatch, t_last, count, ovf, fails):
+    """trim.race_row: a race whose last edge is within the watchdog's 4 ns of the hard stop and
+    that has not reached the 256-lap timeout was cut short (after layout the slowest lap is
+    ~2.8 ns: 600 ns hold ~210 laps): an error, never a count; a race that collapsed well before
+    the stop, or that passed 256 laps (ovf), is a row."""
+    from shiver import spice
+    from shiver.cores.c import benches
+    monkeypatch.setattr(benches, "race", lambda *a, **k: _race(count, ovf, t_last))
+    monkeypatch.setattr(trim, "core_text", lambda p: "")
+    if fails:
+        with pytest.raises(paths.ShiverError, match="still racing at the hard stop 600 ns after 210 laps"):
+            trim.race_row(spice.SLOW, 17, None, netlist="x.spice", t_stop=600e-9)
+    else:
+        r = trim.race_row(spice.SLOW, 17, None, netlist="x.spice", t_stop=600e-9)
+        assert r["count"] == count + 256 * ovf and r["ovf"] == int(ovf)
+
+
+def test_hard_stops_leave_room_for_256_laps():
+    rows = [dict(corner="mos_ss_1.08V_125C", die="nominal", code="0", lap_ps="2843.0"),
+            dict(corner="mos_tt_1.20V_27C", die="nominal", code="0", lap_ps="1748.0"),
+            dict(corner="mos_tt_1.20V_27C", die="20261216", code="0", lap_ps="9999.0")]
+    got = pp.t_stops(rows, ["mos_ss_1.08V_125C", "mos_tt_1.20V_27C"])
+    assert got["mos_ss_1.08V_125C"] == pytest.approx(0.5e-9 + 258 * 1.05 * 2843e-12)
+    assert got["mos_tt_1.20V_27C"] == pytest.approx(0.5e-9 + 258 * 1.05 * 1748e-12)
+    assert all(got[c] > 0.5e-9 + 256 * float(r["lap_ps"]) * 1e-12 for r in rows[:2] for c in [r["corner"]])

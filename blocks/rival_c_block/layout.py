@@ -380,16 +380,16 @@ def extracted(out=OUT / "pex", rerun=True) -> Path:
 def extracted_rc(out=OUT / "block", b=None) -> tuple[Path, Path]:
     """kpex 2.5D in R + C mode (the specification's extraction_rc_args) of the flattened block
     into out/pex_rc (b: the build() already drawn into `out`, else drawn afresh), and its
-    post-layout netlist with the resistor networks of rc_ring's nets kept (the supplies and
-    the counter's and the loop's nets each on one node): (kpex netlist, post netlist)."""
+    post-layout netlist with the resistor networks of the nets block_ring.r_nets() names kept
+    (the ring's switching nets; the supplies, the static gate nets and the counter's and the
+    loop's nets each on one node): (kpex netlist, post netlist)."""
     from shiver import signoff, spec
     from shiver.cores.c import block_post, block_ring
     out = Path(out)
     b = b or build(out)
     flat = signoff.flat_copy(b["gds"], NAME, out / "flat")
     net = signoff.pex(flat, NAME, out / "pex_rc", schematic=lvs_netlist(out), args=spec.conditions()["extraction_rc_args"])
-    post, _ = block_post.post_netlist(net, out / "pex_rc" / f"{NAME}_post_rc.spice",
-                                      keep_r=block_ring.ring_nets() - set(block_ring.SUPPLY))
+    post, _ = block_post.post_netlist(net, out / "pex_rc" / f"{NAME}_post_rc.spice", keep_r=block_ring.r_nets())
     return net, post
 
 

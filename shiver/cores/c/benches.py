@@ -60,7 +60,7 @@ def race_key(corner, run, post: bool = False) -> str:
 
 def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1.0,
               seed=None, t_en=0.5e-9, tstep=2e-12, tmax=None, counter=True, t_idle=4e-9,
-              core=None, method=None, code=None) -> str:
+              core=None, method=None, code=None, options: str = "") -> str:
     """One race.  tmax: max time step (default tstep); method: ngspice integration
     method (default trap; 'gear' for the coarse-step CI post-layout form); counter=False: ring and
     taps only (short form); t_idle: the bench watchdog stops the transient once
@@ -69,7 +69,9 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
     the noise sources go on the same named nets.  inv/nt: seeded noise sources
     (noise_lines); seed: their stream key (text), or a race index k for the key
     race_key(corner, k, post) (rival_c|race|<pre|post>|<corner>|run<k>).
-    code: the trim code of a trimmed core (s.trim_stages), held by bench sources."""
+    code: the trim code of a trimmed core (s.trim_stages), held by bench sources.
+    options: ngspice options for the deck (`.options <options>`, e.g. klu: the KLU solver,
+    2.2x faster than Sparse 1.3 on the R + C ring cut of the extracted block)."""
     from string import Template
     from ... import spice
     c, v, t = corner
@@ -96,6 +98,8 @@ def race_deck(corner, s: Size = DESIGN, t_stop=80e-9, inv=None, nt=None, scale=1
             f"let {q}e = v({q})[length(time)-1]\nprint {q}e" for q in finals))
     if method:
         deck = deck.replace("\n.control", f"\n.option method={method}\n.control", 1)
+    if options:
+        deck = deck.replace("\n.control", f"\n.options {options}\n.control", 1)
     if re.search(r"(?mi)^\.subckt sg13g2_inv_1\b", core):    # the extracted netlist carries its own stdcells
         deck = deck.replace(".include sg13g2_stdcell.spice\n", "")
     return deck

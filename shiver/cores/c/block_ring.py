@@ -11,7 +11,9 @@ bench (shiver.cores.c.benches.race_deck, core=) and noise sources read by net na
 schematic net names, kit-cell nets rc_ring/Xtap/net1) and keeps every transistor whose
 every terminal is on a net of rc_ring or a supply; a capacitor between a kept net and a
 dropped one (the counter's and the loop's wires) goes to VSS, one between two dropped
-nets is no element, and a resistor is kept only between two kept nodes.  The loads the
+nets is no element, and a resistor is kept only between two kept nodes; the capacitors
+between one pair of nodes are summed into one (R + C mode splits a net's capacitance over its
+sub-nodes: 15569 capacitors on 2861 node pairs), which ngspice integrates as one.  The loads the
 cut leaves out (the counter's first flop on tapb, the loop's DIR input) and the coupling to
 the counter's toggling wires are measured, not assumed: the cut's races against the whole
 block's at the same corner and code (reports/rival_c_block_drift.csv, make
@@ -35,6 +37,17 @@ def ring_nets(flat: list[dict] | None = None) -> set[str]:
     return {n for f in ring for n in f["nets"].values()}
 
 
+STATIC = ("EN", *block.TRIM)     # gate nets that hold their level through a race (EN rises once, before it)
+
+
+def r_nets(flat: list[dict] | None = None) -> set[str]:
+    """The nets whose resistor networks the R + C post netlist keeps: rc_ring's nets that carry
+    current during a race (the ring nodes, the headers' nodes, the taps, ENd and RST of the
+    launch); the supplies and the static gate nets (STATIC: TRIM0..4, EN; 511 of the cut's 973
+    nodes) each on one node, as is every net outside rc_ring."""
+    return ring_nets(flat) - set(SUPPLY) - set(STATIC)
+
+
 def _net(node: str) -> str:
     return node.split(block_post.SEP)[0]
 
@@ -51,7 +64,7 @@ def cut(post, out, flat: list[dict] | None = None) -> Path:
     ports, cards = subs[block.NAME]
     keep = ring_nets(flat)
     ok = lambda n: _net(n) in keep or _net(n) in SUPPLY
-    body, seen, moved = [], set(), [0, 0]
+    body, seen, moved, caps = [], set(), [0, 0], {}
     for c in cards:
         t = c.split()
         nodes = [a for a in t[1:] if "=" not in a]
@@ -63,21 +76,25 @@ def cut(post, out, flat: list[dict] | None = None) -> Path:
                 seen.update(_net(n) for n in nodes[:4])
         elif t[0][0] in "CcRr" and len(t) == 4:
             a, b = ok(t[1]), ok(t[2])
-            if a and b:
+            ends = (t[1] if a else "VSS", t[2] if b else "VSS")
+            if t[0][0] in "Rr" and a and b:
                 body.append(c)
-            elif t[0][0] in "Cc" and (a or b) and (t[1] if a else t[2]) != "VSS":
-                body.append(" ".join([t[0], t[1] if a else "VSS", t[2] if b else "VSS", t[3]]))
-                moved[0] += 1
+            elif t[0][0] in "Cc" and (a or b) and ends[0] != ends[1]:
+                pair = tuple(sorted(ends))
+                caps[pair] = caps.get(pair, 0.0) + block_post.value(t[3])
+                moved[0] += not (a and b)
             else:
                 moved[1] += 1
         else:
             raise paths.ShiverError(f"{post}: card not read: {c[:80]}")
+    body += [f"Cm{k} {a} {b} {v:.9g}" for k, ((a, b), v) in enumerate(sorted(caps.items()))]
     lost = sorted(keep - seen - set(SUPPLY))
     if lost:
         raise paths.ShiverError(f"{post}: rc_ring net(s) with no transistor in the cut: {lost[:6]}")
     head = (f"* rival_c_block's ring cut from {Path(post).name} (shiver.cores.c.block_ring): the "
             f"transistors of rc_ring and their wiring; {moved[0]} capacitors to the counter's and the "
-            f"loop's nets moved to VSS, {moved[1]} elements between those nets dropped")
+            f"loop's nets moved to VSS, {moved[1]} elements between those nets dropped; capacitors "
+            f"between one pair of nodes summed into one")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"{head}\n.subckt rc_core {' '.join(PORTS)}\n" + "\n".join(body) + "\n.ends rc_core\n")

@@ -12,15 +12,16 @@ from .benches import TMAX, Race, parse_race, race_deck
 from .design import DESIGN, Size
 
 
-def mc_race(seed: int, corner, t_stop: float, name: str, s: Size = DESIGN, code=None, core=None) -> Race:
+def mc_race(seed: int, corner, t_stop: float, name: str, s: Size = DESIGN, code=None, core=None,
+            options: str = "") -> Race:
     """One noiseless ring-only race with the kit mismatch library
     (<corner>_mismatch).  The kit draws mismatch with agauss() while the netlist
     is parsed, so, as shiver.ringbench.mc_run does, the deck is a control script
     that sets the seed before it sources the circuit.  core: an `rc_core` text
-    (benches.race_deck) instead of the schematic's."""
+    (benches.race_deck) instead of the schematic's; options: its ngspice options."""
     from ... import spice
     c = (corner[0] + "_mismatch", corner[1], corner[2])
-    deck = race_deck(c, s, t_stop=t_stop, tstep=TMAX, counter=False, code=code, core=core)
+    deck = race_deck(c, s, t_stop=t_stop, tstep=TMAX, counter=False, code=code, core=core, options=options)
     circ, ctl = deck.split(".control", 1)
     d = paths.WORK / name
     d.mkdir(parents=True, exist_ok=True)

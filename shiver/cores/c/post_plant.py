@@ -38,6 +38,7 @@ POST_RC = paths.BUILD / "rival_c_block_layout" / "block" / "pex_rc" / "rival_c_b
 CUT = POST_RC.with_name("rival_c_post_ring.spice")
 CODES = (0, 8, 15, 16, 24, 31)          # the pre-layout plant's (make rival_c-trim)
 DICE_CODES = (0, 16, 31)
+OPTIONS = "klu"        # ngspice's KLU solver: 2.2x faster than Sparse 1.3 on the R + C cut (~1000 nodes)
 COMMAND = "make rival_c-post-plant"
 
 
@@ -45,9 +46,9 @@ def sha1(path) -> str:
     return hashlib.sha1(Path(path).read_bytes()).hexdigest()[:12]
 
 
-def head(cut_sha: str, cc_sha: str) -> str:
+def head(cut_sha: str, cc_sha: str, what: str = "R + C") -> str:
     return (f"# rival C after layout (shiver/cores/c/post_plant.py): noiseless races of the ring cut of the block "
-            f"extracted R + C (block_ring.cut, sha1 {cut_sha}; the same layout's C-only post netlist sha1 {cc_sha}) "
+            f"extracted {what} (block_ring.cut, sha1 {cut_sha}; the same layout's C-only post netlist sha1 {cc_sha}) "
             f"per corner, die and trim code on the pre-layout plant's bench; drift fitted over the first 20 laps; "
             f"mode: which gap collapsed")
 
@@ -120,10 +121,31 @@ def run(post=POST_RC, post_cc=block_race.POST, out=CSV, jobs: int = 2, dice: int
             raise paths.ShiverError(f"{out} was raced on cut {shas(out)[0]} (layout {shas(out)[1]}), this "
                                     f"extraction's is {sha} ({cc}): move the csv away to race the new extraction")
         done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)}
-    todo = [(c, d, k) for c, d, k in plan(dice)
-            if (spice.corner_name(c), "nominal" if d is None else str(d), str(k)) not in done]
-    print(f"post plant: {len(plan(dice)) - len(todo)} races in {out}, {len(todo)} to run", flush=True)
-    return trim.run_rows(todo, jobs, out, what="post plant", netlist=cut, head=head(sha, cc))
+    return _run(plan(dice), done, jobs, out, cut, head(sha, cc))
+
+
+def t_stops(rows, corners) -> dict:
+    """{corner name: hard stop}: EN's rise (0.5 ns) + 258 laps of 1.05 x the lap of the corner's
+    nominal code-0 race in `rows` (the 256-lap timeout fits; after layout the slowest corner's lap
+    is ~2.8 ns, so trim.T_STOP's 600 ns would end such a race at ~210 laps)."""
+    lap = {r["corner"]: float(r["lap_ps"]) * 1e-12 for r in rows if r["die"] == "nominal" and r["code"] == "0"}
+    return {c: 0.5e-9 + 258 * 1.05 * lap[c] for c in corners}
+
+
+def _run(items, done, jobs, out, cut, first_line) -> list[dict]:
+    """The races of `items` not in `done`: each corner's nominal code 0 first (its lap sets the
+    corner's hard stop, t_stops), then the rest."""
+    key = lambda c, d, k: (spice.corner_name(c), "nominal" if d is None else str(d), str(k))
+    todo = [t for t in items if key(*t) not in done]
+    print(f"post plant: {len(items) - len(todo)} of {len(items)} races in {out}, {len(todo)} to run", flush=True)
+    names = {spice.corner_name(c): c for c, _, _ in items}
+    lap0 = [(names[c], None, 0) for c in names if (c, "nominal", "0") not in done]
+    got = trim.run_rows(lap0, jobs, out, what="post plant (code 0 laps)", netlist=cut, head=first_line,
+                        options=OPTIONS)
+    todo = [t for t in todo if t not in lap0]
+    rows = trim.rows(out) if todo else []
+    return got + trim.run_rows(todo, jobs, out, what="post plant", netlist=cut, head=first_line,
+                               t_stop=t_stops(rows, names), options=OPTIONS)
 
 
 def drift_points() -> list[tuple]:
@@ -142,8 +164,7 @@ def run_cc(post_cc=block_race.POST, out=CC_CSV, jobs: int = 2) -> list[dict]:
         if shas(out) != (sha, cc):
             raise paths.ShiverError(f"{out} was raced on another extraction: move it away")
         done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)}
-    todo = [t for t in drift_points() if (spice.corner_name(t[0]), "nominal", str(t[2])) not in done]
-    return trim.run_rows(todo, jobs, out, what="post plant (C only)", netlist=cut, head=head(sha, cc))
+    return _run(drift_points(), done, jobs, out, cut, head(sha, cc, "C only"))
 
 
 def steps(code_a: float, code_b: float, drift_a: float, drift_b: float) -> float:

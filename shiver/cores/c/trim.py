@@ -43,23 +43,29 @@ def core_text(netlist) -> str:
     return text
 
 
-def race_row(corner, code: int, die=None, s: design.Size = design.TRIMMED, netlist=None, run=None) -> dict:
+def race_row(corner, code: int, die=None, s: design.Size = design.TRIMMED, netlist=None, run=None,
+             t_stop: float = T_STOP, options: str = "") -> dict:
     """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None);
     netlist: the core read from that file (a copy: core_text; the post-layout ring cut,
     block_ring) instead of written from `s`; run: the run folder (under paths.WORK), default
-    rival_c_trim or the file's stem."""
+    rival_c_trim or the file's stem; t_stop: the hard stop, which must leave room for the
+    256-lap timeout (a race still running at t_stop with fewer laps is an error); options:
+    the deck's ngspice options (benches.race_deck), for a netlist file."""
     cn = spice.corner_name(corner)
     if netlist is not None and die is not None:
-        r = mc.mc_race(die, corner, T_STOP, f"{run or Path(netlist).stem}/{cn}_d{die}_c{code}", s, code,
-                       core=core_text(netlist))
+        r = mc.mc_race(die, corner, t_stop, f"{run or Path(netlist).stem}/{cn}_d{die}_c{code}", s, code,
+                       core=core_text(netlist), options=options)
     elif netlist is not None:
-        r = benches.race(corner, s, name=f"{run or Path(netlist).stem}/{cn}_c{code}", t_stop=T_STOP,
-                         tstep=benches.TMAX, counter=False, code=code, core=core_text(netlist))
+        r = benches.race(corner, s, name=f"{run or Path(netlist).stem}/{cn}_c{code}", t_stop=t_stop,
+                         tstep=benches.TMAX, counter=False, code=code, core=core_text(netlist), options=options)
     elif die is None:
         r = benches.race(corner, s, name=f"{run or 'rival_c_trim'}/{cn}_c{code}", t_stop=T_STOP,
                          tstep=benches.TMAX, counter=False, code=code)
     else:
         r = mc.mc_race(die, corner, T_STOP, f"rival_c_trim/{cn}_d{die}_c{code}", s, code)
+    if r.t_collapse > t_stop - 4e-9 and not r.ovf:      # toggling to the end (benches' watchdog: 4 ns idle)
+        raise paths.ShiverError(f"{cn} die {die} code {code}: still racing at the hard stop {t_stop * 1e9:g} ns "
+                                f"after {r.count} laps: no room for the 256-lap timeout")
     w0, d = analysis.drift_fit(r)
     return dict(corner=cn, die="nominal" if die is None else die, code=code, count=r.count + 256 * r.ovf,
                 ovf=int(r.ovf), drift_ps=round(d * 1e12, 3), lap_ps=round(r.t_lap * 1e12, 1),
@@ -76,13 +82,16 @@ def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=Non
     return run_rows(todo, jobs, out, netlist=netlist, head=head)
 
 
-def run_rows(todo, jobs: int = 2, out=None, what: str = "trim", netlist=None, head=None) -> list[dict]:
+def run_rows(todo, jobs: int = 2, out=None, what: str = "trim", netlist=None, head=None, t_stop=None,
+             options: str = "") -> list[dict]:
     """race_row of every (corner, die, code) in todo, `jobs` at a time (netlist: race that core
-    file); each row appended to `out` (csv, first line `head` when new) as it comes, progress
-    n of N printed."""
+    file; t_stop: {corner name: hard stop} where not T_STOP); each row appended to `out` (csv,
+    first line `head` when new) as it comes, progress n of N printed."""
     rows = []
+    stop = lambda c: (t_stop or {}).get(spice.corner_name(c), T_STOP)
     with ThreadPoolExecutor(jobs) as ex:
-        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1], netlist=netlist), todo), 1):
+        for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1], netlist=netlist, t_stop=stop(t[0]),
+                                                          options=options), todo), 1):
             rows.append(row)
             if out:
                 append(row, out, head or HEAD)

@@ -57,7 +57,7 @@ the block; the counter's nine flops 34 %.
 |---|---|---|
 | kit DRC, every group but density, antenna on | 0 errors | `make rival_c_block-drc` |
 | kit LVS, deep | MATCH, 210 devices, no pin / net / device mismatch; every own device at its schematic W/L | `make rival_c_block-lvs` |
-| kpex 2.5D (canonical order), read back against the schematic | 0 problems: 23 ports, 107 elements at their drawn W/L (fingers summed), every net found, 2139 capacitors | `make rival_c_block-pex`; tests/test_rival_c_block_pex.py |
+| kpex 2.5D of the flattened copy (canonical order), read back against the schematic with the kit cells expanded | 0 problems: 23 ports, every transistor (own and inside the kit cells) at its drawn W/L, every net found | `make rival_c_block-pex`; tests/test_rival_c_block_pex.py |
 | area | 1385.1 um^2, limit 1500: PASS (C's area row) | tests/test_rival_c_block_layout.py::test_area_within_spec |
 | ties, planted faults (patches on copies, tests/faults/rival_c_block_*.patch), LVS damage (W +5 nm; two ports swapped on rc_counter's .subckt line), garbled inputs | every one caught / failing as it must | tests/test_rival_c_block_layout.py: 12 passed at commit 5e1e785 + the route fix (`pytest tests/test_rival_c_block_layout.py`) |
 
@@ -66,39 +66,34 @@ and3_1 input on TRIM2 next to busy columns) now falls back to an off-grid Via1 a
 jog, as an off-grid pin did (shiver/layout/route.py `pin`).
 
 PEX (`make rival_c_block-pex`, klayout-pex 0.6.12 2.5D, CC mode, one thread; in CI
-`tests/test_rival_c_block_pex.py`): 6.5 min for build + extraction on one core of this
-machine; the netlist is written in canonical card order (`shiver.pex_order`).  kpex's own
-LVS pass runs deep but does not sum multi-finger devices (combine_devices off), so it reports
-a mismatch on the five multi-finger headers and leaves most internal nets anonymous; the kit
-LVS above is the verdict on the layout.  The extracted netlist is therefore read back against
-the schematic by `shiver.cores.c.block_post` (an element-by-element pairing from the ports
-inward, fingers summed): all 23 ports on its .SUBCKT line, 66 MOS fingers and 51 kit cells
-paired with the schematic's 107 elements, every own device at its drawn W and L, every
-schematic net found, 2139 capacitors (419.3 fF).  Planted damage to the extracted netlist
-(no capacitors, a port dropped, one finger 5 nm wide, an unreadable line, two nets of a ring
-device swapped, an empty or missing file) each fails that check; 12 tests pass (command
-`pytest tests/test_rival_c_block_pex.py`, on the tree of the commit that adds it).
+`tests/test_rival_c_block_pex.py`): since issue 30 kpex extracts a flattened copy of the GDS
+(`shiver.signoff.flat_copy`: the labels of the kit cells removed, every cell flattened into
+the top; the drawn geometry unchanged), ~17 min on one core of this machine (1000 s, the
+hierarchical run took about as long).  kpex then numbers every net once, and the kit cells'
+own nets (the flops' latches) carry their wiring capacitance where they are.  Before, kpex
+wrote a kit cell's internal capacitance at the top level under the cell's net name (\$13 of
+sg13g2_dfrbp_1), so seven block nets it happened to number alike (ENd, RST, tapb, Q0_N..Q3_N)
+took on that capacitance (ENd 14.85 fF; 1.383 fF now, 1.41 fF estimated from the drawn
+geometry); `C pex_names netlist post` passes now.
 
-kpex writes the capacitance of a kit cell's internal nets at the top level under the cell's
-own net name (`\$2` of sg13g2_dfrbp_1), so one dangling node gathers that net of every
-instance and couples unrelated block nets (Q1_N, Q3_N, ENd) through it.  The post-layout
-netlist (`block_post.post_netlist`: schematic net names, the block's ports in the xschem
-order) moves each capacitor from a block net to such a node to VSS (492 capacitors,
-75.5 fF) and drops the 49 between two such nodes (48.3 fF); each block net keeps its
-extracted total.  The ring nodes touch such nodes with at most 0.008 fF; ENd with 4.5 fF.
-
-kpex's numbering also clashes with those internal names: seven block nets it numbers \$8..\$14
-(ENd, RST, tapb, Q0_N..Q3_N) share a name with an internal net of sg13g2_dfrbp_1 / dfrbpq_1 /
-mux2_1 and so take on its capacitance (ENd: 14.85 fF extracted, 1.41 fF estimated from the drawn geometry); the gate
-`C pex_names netlist post` lists it (spec/unmet.toml, #30).
+kpex's own LVS pass does not sum multi-finger devices, so its verdict is a mismatch and it
+leaves the nets anonymous; the kit LVS above is the verdict on the layout.  The extracted
+netlist is read back against the schematic by `shiver.cores.c.block_post` with the kit cells
+expanded to their transistors (`expand`: a cell's own net is named rc_loop/X_56_/net5): a
+pairing from the ports inward, fingers summed; every port, transistor and net found, each
+transistor at its drawn W and L.  The post-layout netlist carries the schematic's names for
+every net, and its cards are in an order of their own (`in_order`: sorted by the card without
+its name), so it is the same file whichever names kpex's LVS pass gave.  Planted damage to the
+extracted netlist (no capacitors, a port dropped, one finger 5 nm wide, an unreadable line, two
+nets of a ring device swapped, an empty or missing file) each fails that check.
 
 Which extraction (reports/extraction.md, issue 29): kpex's capacitance is right to within
 ~10 % of a hand estimate from the geometry and the kit's ITF (reports/extraction_hand.md);
 Magic (a second extractor, `shiver.cores.c.block_magic` names its flat netlist as this one)
-doubles same-layer coupling (per-net totals 1.43x kpex's, lap 1888.8 against 1750.0 ps at
-tt, code 16).  R as well as C (kpex `--mode RC`, R kept on the ring's nets): lap +0.2 %,
-drift -0.317 -> +0.631 ps/lap at tt, code 16, a quarter of a code step: not negligible, so
-the block's post-layout races of #30 are to run on R + C (`C pex_r netlist post`, listed).
+doubles same-layer coupling.  R as well as C (kpex `--mode RC`, R kept on the ring's nets,
+hierarchical extraction of issue 29): lap +0.2 %, drift -0.317 -> +0.631 ps/lap at tt, code 16,
+a quarter of a code step: not negligible, so the plant after layout is raced on R + C
+(`make rival_c_block-pex-rc`, below).
 
 First post-layout races: `block_post.laps` (benches/rival_c_block_lap.tpl, loop in reset =
 code 16, tt, noiseless): lap 1345.6 ps on the schematic, 1750.0 ps on the extraction (+30 %:
@@ -109,9 +104,11 @@ before and after layout: reports/rival_c_block_drift.md (`make rival_c_block-dri
 
 `shiver/cores/c/block_race.py` races the whole block (benches/rival_c_block_race.tpl) at a trim
 code preset by `.ic` on the slave latch of the loop's six dfrbpq_1 (found by their Q nets
-TRIM0..3, s_4 (the MSB inverted), armed; in the extracted netlist kpex writes the cell with
-anonymous nets, so the latch is found by its wiring: \$12, \$6, \$7 = the kit's net5, net2,
-net1), RESET_B high, SMP low, FREEZE high; TRIM0..4 are read back at EN's rise and at the end
+TRIM0..3, s_4 (the MSB inverted), armed; in the schematic netlist the latch is found by its
+wiring in the kit's cell (net5, net2, net1); in the extraction of the flattened block the flops
+are transistors and the latch nodes carry the names the pairing gave them
+(rc_loop/X_56_/net5, `block_race.flat_flops`; each must be on a transistor of the netlist)),
+RESET_B high, SMP low, FREEZE high; TRIM0..4 are read back at EN's rise and at the end
 (a preset that did not take fails the race).  Stop: collapse (watchdog) or OVF (256 laps; a
 count of 257 is OVF's ripple outlasting a lap).  Max step 5 ps (benches.TMAX); the 16 races of
 record cost 3165..146255 accepted steps (571036 in all; 189805 pre, 381231 post).
