@@ -150,8 +150,8 @@ class Plant:
         inv = np.where(d < 0, self.alpha_neg, self.alpha_pos) * np.abs(d) + self.beta
         with np.errstate(divide="ignore"):
             n = np.minimum(np.where(inv > 0, np.floor(1.0 / np.maximum(inv, 1e-12)), 256), 256).astype(int)
-        if self.raced:
-            n = np.where(np.isin(c, list(self.raced)), np.vectorize(lambda k: self.raced.get(int(k), 0))(c), n)
+        for k, v in (self.raced or {}).items():
+            n = np.where(c == k, v, n)
         return n.astype(int)
 
     def mode_neg(self, code) -> np.ndarray:

@@ -282,12 +282,14 @@ def close(plant, n_races: int = 400, seed: int = 1, run_dir=None, start_low: int
     (the code walks down to its bottom: the worst initial code), not counted in the
     settling.  k: the model's vote flops (0: the loop without the vote flop)."""
     codes = np.arange(1 << NB)
-    tab, pos = plant_table(lambda r: plant.count(codes), lambda r: ~plant.mode_neg(codes), n_races + start_low, seed)
+    cnt, up = plant.count(codes), ~plant.mode_neg(codes)     # the plant does not change from race to race
+    tab, pos = plant_table(lambda r: cnt, lambda r: up, n_races + start_low, seed)
     tab[:start_low] = TIMEOUT
     rows = run_model(tab, pos, Loop(k=k))
     lo, hi = spec_window()
-    out = settled(rows[start_low:], lambda c: lo <= plant.count(c) <= hi)
-    out["model_count"] = int(plant.count(out["code"]))
+    ok = (cnt >= lo) & (cnt <= hi)
+    out = settled(rows[start_low:], lambda c: bool(ok[c]))
+    out["model_count"] = int(cnt[out["code"]])
     if run_dir is not None:
         assert k == K, "the gate-level netlist is the RTL at K"
         g = gate_sim(tab, run_dir, pos)

@@ -149,8 +149,9 @@ def k_compare(rows, n_races: int = 400, long: int = 2000, skip: int = 100) -> li
             if a["settle_races"] < 0 or b["settle_races"] < 0 or a["flag"] or not lo <= a["model_count"] <= hi:
                 bad.append(f"{key[0]} {key[1]} (code {a['code']}, count {a['model_count']}; settle "
                            f"{a['settle_races']} / {b['settle_races']})")
-            ok = (p.count(codes) >= lo) & (p.count(codes) <= hi)
-            tab, pos = plant_table(lambda r: p.count(codes), lambda r: ~p.mode_neg(codes), long, 1 + i)
+            cnt, up = p.count(codes), ~p.mode_neg(codes)
+            ok = (cnt >= lo) & (cnt <= hi)
+            tab, pos = plant_table(lambda r: cnt, lambda r: up, long, 1 + i)
             c = run_model(tab, pos, Loop(k=k))[skip:, 0]
             share.append((float(np.mean(~ok[c])), f"{key[0]} {key[1]}"))
         w = max(share)
