@@ -148,3 +148,23 @@ def test_hard_stops_leave_room_for_256_laps():
     assert got["mos_ss_1.08V_125C"] == pytest.approx(0.5e-9 + 258 * 1.05 * 2843e-12)
     assert got["mos_tt_1.20V_27C"] == pytest.approx(0.5e-9 + 258 * 1.05 * 1748e-12)
     assert all(got[c] > 0.5e-9 + 256 * float(r["lap_ps"]) * 1e-12 for r in rows[:2] for c in [r["corner"]])
+
+
+def test_a_race_stopped_at_its_lap_cap_is_a_drift_not_a_count(monkeypatch):
+    """A die's race stopped at its lap cap (trim.LAP_STOP): a row with its drift, read by the
+    plant for the drift only (no raced count, not in the count fit), and never counted as raced
+    at that code by settled()."""
+    from shiver import spice
+    from shiver.cores.c import benches
+    monkeypatch.setattr(benches, "race", lambda *a, **k: _race(40, False, 59.9e-9))
+    monkeypatch.setattr(trim, "core_text", lambda p: "")
+    r = trim.race_row(spice.TT, 16, None, netlist="x.spice", t_stop=60e-9, lap_cap=True)
+    assert r["mode"] == trim.LAP_STOP and r["count"] == 40 and r["ovf"] == 0
+    rows = [dict(corner="c", die="nominal", code=str(k), count=str(n), ovf="0", drift_ps=str(d), lap_ps="1500",
+                 w0_ps="700", mode="B catches A" if d < 0 else "A catches B")
+            for k, n, d in ((0, 8, -48.0), (8, 15, -24.0), (24, 15, 24.0), (31, 8, 45.0))]
+    capped = dict(rows[0], code="16", count="40", drift_ps="-1.0", mode=trim.LAP_STOP)
+    assert trim.raced_counts(rows + [capped]) == {0: 8, 8: 15, 24: 15, 31: 8}
+    assert trim.fit_count(rows + [capped]) == pytest.approx(trim.fit_count(rows))
+    p = trim.Plant.from_rows(rows + [capped])
+    assert p.drift_at(16) == pytest.approx(-1.0) and p.count(16) > 40

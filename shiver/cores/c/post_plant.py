@@ -11,7 +11,10 @@ Races, in this order (a run stopped early has the most useful part):
      whole block (the C-only cut's races of these: reports/rival_c_post_plant_cc.csv);
   2. the 27 corners at the pre-layout plant's codes (0, 8, 15, 16, 24, 31);
   3. each corner's settled code before layout and its two neighbours, where not raced;
-  4. the 40 fixed-seed dice (seeds of spec row mc_spread) at tt and ss at codes 0, 16, 31.
+  4. the 40 fixed-seed dice (seeds of spec row mc_spread) at tt and ss at codes 0, 16, 31, each
+     race stopped at DICE_LAPS laps (mode trim.LAP_STOP: its drift is the die's offset from the
+     nominal curve, corner_plants; its count is no count);
+  5. up to ROUNDS rounds: every code the loop model settles on (settled()) that no race ran.
 -> reports/rival_c_post_plant.csv (rows appended as they finish; a row there is not run
 again; the csv's first line names the cut's sha1, and a csv made on another cut is refused;
 it also names the sha1 of the C-only post-layout netlist of the same layout, block_race.POST,
@@ -38,6 +41,8 @@ POST_RC = paths.BUILD / "rival_c_block_layout" / "block" / "pex_rc" / "rival_c_b
 CUT = POST_RC.with_name("rival_c_post_ring.spice")
 CODES = (0, 8, 15, 16, 24, 31)          # the pre-layout plant's (make rival_c-trim)
 DICE_CODES = (0, 16, 31)
+ROUNDS = 3             # rounds of racing the codes the loop settles on that no race ran yet
+DICE_LAPS = 40         # a die's race at its codes stops here: its drift (fitted over 20 laps) is what its plant reads
 OPTIONS = "klu"        # ngspice's KLU solver: 2.2x faster than Sparse 1.3 on the R + C cut (~1000 nodes)
 COMMAND = "make rival_c-post-plant"
 
@@ -79,7 +84,7 @@ def read(path=CSV) -> list[dict]:
                 raise ValueError("code/count/ovf")
             for k in ("drift_ps", "lap_ps", "w0_ps"):
                 float(r[k])
-            if r["mode"] not in ("B catches A", "A catches B"):
+            if r["mode"] not in ("B catches A", "A catches B", trim.LAP_STOP):
                 raise ValueError("mode")
         except ValueError as e:
             raise paths.ShiverError(f"{path}: row {i} garbled ({e}): {r}") from None
@@ -121,20 +126,40 @@ def run(post=POST_RC, post_cc=block_race.POST, out=CSV, jobs: int = 2, dice: int
             raise paths.ShiverError(f"{out} was raced on cut {shas(out)[0]} (layout {shas(out)[1]}), this "
                                     f"extraction's is {sha} ({cc}): move the csv away to race the new extraction")
         done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)}
-    return _run(plan(dice), done, jobs, out, cut, head(sha, cc))
+    got = _run(plan(dice), done, jobs, out, cut, head(sha, cc))
+    for k in range(ROUNDS):                 # the codes the loop settles on, each raced (corners first)
+        todo = unraced_settled(read(out))
+        print(f"post plant: settled round {k + 1} of {ROUNDS}: {len(todo)} settled codes not raced", flush=True)
+        if not todo:
+            break
+        got += _run(todo, {(r["corner"], r["die"], r["code"]) for r in read(out)}, jobs, out, cut, head(sha, cc),
+                    cap_dice=False)
+    return got
 
 
-def t_stops(rows, corners) -> dict:
-    """{corner name: hard stop}: EN's rise (0.5 ns) + 258 laps of 1.05 x the lap of the corner's
-    nominal code-0 race in `rows` (the 256-lap timeout fits; after layout the slowest corner's lap
-    is ~2.8 ns, so trim.T_STOP's 600 ns would end such a race at ~210 laps)."""
+def unraced_settled(rows) -> list[tuple]:
+    """[(corner, die or None, code)] of the codes the loop settles on (settled()) that no race
+    of `rows` ran, the 27 corners' first (a die's code raced to its lap cap is not raced again:
+    its count stays the plant model's)."""
+    by = {spice.corner_name(c): c for c in spice.all_corners()}
+    any_ = {(r["corner"], r["die"], int(r["code"])) for r in rows}
+    out = [(by[k[0]], None if k[1] == "nominal" else int(k[1]), c) for k, (c, _, _) in settled(rows).items()
+           if (*k, c) not in any_]
+    return sorted(out, key=lambda t: (t[1] is not None, spice.corner_name(t[0]), t[1] or 0, t[2]))
+
+
+def t_stops(rows, corners, laps: int = 258) -> dict:
+    """{corner name: hard stop}: EN's rise (0.5 ns) + `laps` laps of 1.05 x the lap of the corner's
+    nominal code-0 race in `rows` (258: the 256-lap timeout fits; after layout the slowest corner's
+    lap is ~2.8 ns, so trim.T_STOP's 600 ns would end such a race at ~210 laps)."""
     lap = {r["corner"]: float(r["lap_ps"]) * 1e-12 for r in rows if r["die"] == "nominal" and r["code"] == "0"}
-    return {c: 0.5e-9 + 258 * 1.05 * lap[c] for c in corners}
+    return {c: 0.5e-9 + laps * 1.05 * lap[c] for c in corners}
 
 
-def _run(items, done, jobs, out, cut, first_line) -> list[dict]:
+def _run(items, done, jobs, out, cut, first_line, cap_dice: bool = True) -> list[dict]:
     """The races of `items` not in `done`: each corner's nominal code 0 first (its lap sets the
-    corner's hard stop, t_stops), then the rest."""
+    corner's hard stop, t_stops), then the nominal dice's, then the dice's (stopped at DICE_LAPS
+    laps when cap_dice)."""
     key = lambda c, d, k: (spice.corner_name(c), "nominal" if d is None else str(d), str(k))
     todo = [t for t in items if key(*t) not in done]
     print(f"post plant: {len(items) - len(todo)} of {len(items)} races in {out}, {len(todo)} to run", flush=True)
@@ -143,9 +168,14 @@ def _run(items, done, jobs, out, cut, first_line) -> list[dict]:
     got = trim.run_rows(lap0, jobs, out, what="post plant (code 0 laps)", netlist=cut, head=first_line,
                         options=OPTIONS)
     todo = [t for t in todo if t not in lap0]
-    rows = trim.rows(out) if todo else []
-    return got + trim.run_rows(todo, jobs, out, what="post plant", netlist=cut, head=first_line,
-                               t_stop=t_stops(rows, names), options=OPTIONS)
+    if not todo:
+        return got
+    rows = trim.rows(out)
+    nom, dice = [t for t in todo if t[1] is None or not cap_dice], [t for t in todo if t[1] is not None and cap_dice]
+    got += trim.run_rows(nom, jobs, out, what="post plant", netlist=cut, head=first_line,
+                         t_stop=t_stops(rows, names), options=OPTIONS)
+    return got + trim.run_rows(dice, jobs, out, what="post plant (dice)", netlist=cut, head=first_line,
+                               t_stop=t_stops(rows, names, DICE_LAPS), options=OPTIONS, lap_cap=True)
 
 
 def drift_points() -> list[tuple]:
@@ -173,9 +203,10 @@ def steps(code_a: float, code_b: float, drift_a: float, drift_b: float) -> float
 
 def settled(rows) -> dict:
     """{(corner, die): (the code the loop model settles on from reset, its count: the race at
-    that code when raced, else the plant's count model, raced)} of every plant of `rows`."""
+    that code when raced to its end, else the plant's count model, raced)} of every plant of
+    `rows` (a race stopped at its lap cap has no count)."""
     plants = tune.corner_plants(rows)
-    raced = {(r["corner"], r["die"], int(r["code"])) for r in rows}
+    raced = {(r["corner"], r["die"], int(r["code"])) for r in rows if r["mode"] != trim.LAP_STOP}
     return {k: (c, int(plants[k].count(c)), (*k, c) in raced) for k, c in tune.settled_codes(rows).items()}
 
 
@@ -214,8 +245,11 @@ def report(out=MD, rows=None, cc=None, whole=None, pre=None) -> str:
           "| corner | code | count whole / cut | drift whole / cut ps/lap | in code steps | lap whole / cut ps | w0 whole / cut ps |",
           "|" + "---|" * 7]
     def step_at(cn):
+        """The corner's code step after layout (|drift(16) - drift(15)|), nan unless both are raced."""
         p = plants.get((cn, "nominal"))
-        return abs(float(p.drift_at(16) - p.drift_at(15))) if p else float("nan")
+        if p is None or not {15, 16} <= set(int(c) for c in p.codes):
+            return float("nan")
+        return abs(float(p.drift_at(16) - p.drift_at(15)))
     for w in whole:
         c = cc_by.get((w["corner"], "nominal", int(w["code"])))
         if not c:

@@ -44,13 +44,15 @@ def core_text(netlist) -> str:
 
 
 def race_row(corner, code: int, die=None, s: design.Size = design.TRIMMED, netlist=None, run=None,
-             t_stop: float = T_STOP, options: str = "") -> dict:
+             t_stop: float = T_STOP, options: str = "", lap_cap: bool = False) -> dict:
     """One noiseless ring-only race of the trimmed core at `code` (die: a mismatch seed or None);
     netlist: the core read from that file (a copy: core_text; the post-layout ring cut,
     block_ring) instead of written from `s`; run: the run folder (under paths.WORK), default
     rival_c_trim or the file's stem; t_stop: the hard stop, which must leave room for the
-    256-lap timeout (a race still running at t_stop with fewer laps is an error); options:
-    the deck's ngspice options (benches.race_deck), for a netlist file."""
+    256-lap timeout (a race still running at t_stop with fewer laps is an error, unless
+    lap_cap: then t_stop is a lap cap, the row's mode LAP_STOP, its drift fitted as any
+    other's, its count the laps run, which no plant reads as a count); options: the deck's
+    ngspice options (benches.race_deck), for a netlist file."""
     cn = spice.corner_name(corner)
     if netlist is not None and die is not None:
         r = mc.mc_race(die, corner, t_stop, f"{run or Path(netlist).stem}/{cn}_d{die}_c{code}", s, code,
@@ -63,13 +65,15 @@ def race_row(corner, code: int, die=None, s: design.Size = design.TRIMMED, netli
                          tstep=benches.TMAX, counter=False, code=code)
     else:
         r = mc.mc_race(die, corner, T_STOP, f"rival_c_trim/{cn}_d{die}_c{code}", s, code)
-    if r.t_collapse > t_stop - 4e-9 and not r.ovf:      # toggling to the end (benches' watchdog: 4 ns idle)
+    capped = r.t_collapse > t_stop - 4e-9 and not r.ovf      # toggling to the end (benches' watchdog: 4 ns idle)
+    if capped and not lap_cap:
         raise paths.ShiverError(f"{cn} die {die} code {code}: still racing at the hard stop {t_stop * 1e9:g} ns "
                                 f"after {r.count} laps: no room for the 256-lap timeout")
     w0, d = analysis.drift_fit(r)
+    mode = LAP_STOP if capped else "B catches A" if r.n0_end > corner[1] / 2 else "A catches B"
     return dict(corner=cn, die="nominal" if die is None else die, code=code, count=r.count + 256 * r.ovf,
                 ovf=int(r.ovf), drift_ps=round(d * 1e12, 3), lap_ps=round(r.t_lap * 1e12, 1),
-                w0_ps=round(w0 * 1e12, 1), mode="B catches A" if r.n0_end > corner[1] / 2 else "A catches B")
+                w0_ps=round(w0 * 1e12, 1), mode=mode)
 
 
 def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=None, netlist=None, head=None):
@@ -83,15 +87,15 @@ def characterise(corners, codes, dice=(None,), jobs: int = 2, done=None, out=Non
 
 
 def run_rows(todo, jobs: int = 2, out=None, what: str = "trim", netlist=None, head=None, t_stop=None,
-             options: str = "") -> list[dict]:
+             options: str = "", lap_cap: bool = False) -> list[dict]:
     """race_row of every (corner, die, code) in todo, `jobs` at a time (netlist: race that core
-    file; t_stop: {corner name: hard stop} where not T_STOP); each row appended to `out` (csv,
-    first line `head` when new) as it comes, progress n of N printed."""
+    file; t_stop: {corner name: hard stop} where not T_STOP, a lap cap with lap_cap); each row
+    appended to `out` (csv, first line `head` when new) as it comes, progress n of N printed."""
     rows = []
     stop = lambda c: (t_stop or {}).get(spice.corner_name(c), T_STOP)
     with ThreadPoolExecutor(jobs) as ex:
         for i, row in enumerate(ex.map(lambda t: race_row(t[0], t[2], t[1], netlist=netlist, t_stop=stop(t[0]),
-                                                          options=options), todo), 1):
+                                                          options=options, lap_cap=lap_cap), todo), 1):
             rows.append(row)
             if out:
                 append(row, out, head or HEAD)
@@ -159,15 +163,18 @@ class Plant:
         return self.drift_at(np.asarray(code, dtype=float)) < 0
 
 
+LAP_STOP = "none (lap stop)"     # the mode of a race stopped by its lap cap: its drift counts, its count does not
+
+
 def raced_counts(rs: list[dict]) -> dict:
-    """{code: count} of races (a timeout as 256)."""
-    return {int(r["code"]): 256 if int(r["ovf"]) else min(int(r["count"]), 256) for r in rs}
+    """{code: count} of races (a timeout as 256); a race stopped at its lap cap has no count."""
+    return {int(r["code"]): 256 if int(r["ovf"]) else min(int(r["count"]), 256) for r in rs if r["mode"] != LAP_STOP}
 
 
 def fit_count(rs: list[dict]) -> tuple[float, float, float]:
     """(alpha_neg, alpha_pos, beta): least squares of 1/count on |drift| by side over the
     collapsed races (count > 2, no timeout); one side without races takes the other's alpha."""
-    ok = [r for r in rs if int(r["ovf"]) == 0 and int(r["count"]) > 2]
+    ok = [r for r in rs if int(r["ovf"]) == 0 and int(r["count"]) > 2 and r["mode"] != LAP_STOP]
     d = np.array([float(r["drift_ps"]) for r in ok])
     y = 1.0 / np.array([int(r["count"]) for r in ok], dtype=float)
     neg, pos = d < 0, d >= 0
