@@ -222,7 +222,8 @@ def test_ring_cut_keeps_rc_ring_and_grounds_the_rest(post, flat, tmp_path):
                              if t and t[0][0] in "Cc" and n in t[1:3])
     for n in ("n0", "n7", "tap", "tapb", "TRIM0", "ENd"):
         assert tot(text, n) == pytest.approx(tot(post[0].read_text(), n), rel=1e-9), n
-    assert not re.search(r"\b(Q0|OVF|lw04|rc_loop/\S+|rc_counter/\S+)\b", text)
+    cards = "\n".join(ln for ln in text.splitlines() if ln[:1] in "XxCcRr")       # not the .subckt line's ports
+    assert not re.search(r"\b(Q0|OVF|lw04|rc_loop/\S+|rc_counter/\S+)\b", cards)
 
 
 def test_ring_cut_refuses_a_hierarchical_or_incomplete_netlist(post, flat, tmp_path):

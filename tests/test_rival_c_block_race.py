@@ -282,16 +282,26 @@ def test_short_real_race_agrees_with_the_trim_characterisation():
 # ------------------------------------------------------------------ the committed runs
 def test_committed_drift_runs_cover_the_plan_and_hold_together():
     """reports/rival_c_block_drift.csv (make rival_c_block-drift, too long for CI): every race of
-    the plan on both views, made on the block's current schematic netlist, at 5 ps, the counter
-    and n0 agreeing; the schematic block's drift within 0.25 ps/lap of the ring-only core's
+    the plan on both views (a post-layout race not run yet is a listed miss, `C block_drift
+    races post`), made on the block's current schematic netlist, at 5 ps, the counter and n0
+    agreeing; the schematic block's drift within 0.25 ps/lap of the ring-only core's
     (reports/rival_c_trim.csv) at every code; the extracted block's lap the longer."""
+    from shiver import figures, unmet
     rs = {(r["corner"], int(r["code"]), r["view"]): r for r in bd.rows()}
     tr = {(r["corner"], int(r["code"])): r for r in trim.rows() if r["die"] == "nominal"}
+    left = []
     for c, k in bd.plan():
         cn = spice.corner_name(c)
-        pre, post = rs[cn, k, "pre"], rs[cn, k, "post"]
+        pre, post = rs[cn, k, "pre"], rs.get((cn, k, "post"))
         assert pre["netlist_sha1"] == bd.sha1(br.SCH)
-        for r in (pre, post):
+        if post is None:
+            left.append(f"{cn} code {k}")
+        for r in (pre, post) if post else (pre,):
             assert float(r["tmax_ps"]) == 5.0 and abs(int(r["count"]) - int(r["count_n0"])) <= 1
         assert float(pre["drift_ps"]) == pytest.approx(float(tr[cn, k]["drift_ps"]), abs=0.25), (cn, k)
-        assert float(post["lap_ps"]) > float(pre["lap_ps"])
+        assert post is None or float(post["lap_ps"]) > float(pre["lap_ps"])
+    n = len(bd.plan())
+    rec = figures.record("C", "block_drift", "all", len(left), "reports/rival_c_block_drift.csv (make rival_c_block-drift)",
+                         scope="races post", passed=not left, limit=f"all {n} races of the plan after layout",
+                         measured=f"{n - len(left)} of {n} raced" + (f"; not yet: {', '.join(left)}" if left else ""))
+    unmet.hold(rec)

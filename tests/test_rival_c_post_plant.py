@@ -2,7 +2,8 @@
 committed races (reports/rival_c_post_plant.csv, `make rival_c-post-plant`, too long for CI)
 read and held against the spec's count window with the loop settled on them.
 
-- Every race of the plan is in the csv (the plan's races not run are a listed miss).
+- Every race of the plan is in the csv, and every code the loop settles on is raced (the
+  races not run are listed misses).
 - The loop model settles each corner's and each die's plant: the least and the greatest
   settled count over the 27 corners and over the dice at tt and ss are recorded as
   `C rival_c_count_window` figures (post-layout, loop settled), each held to 40..160.
@@ -36,6 +37,21 @@ def test_every_race_of_the_plan_is_in_the_csv(rows):
                          limit=f"all {len(plan)} races of the plan",
                          measured=f"{len(plan) - len(left)} of {len(plan)} raced"
                          + (f"; not yet: {left[0][0]} {left[0][1]} code {left[0][2]} ..." if left else ""))
+    print(rec["key"], rec["measured"])
+    unmet.hold(rec)
+
+
+def test_every_settled_code_is_raced(rows):
+    """Item 2: the code the loop settles on at every corner and die raced on the cut to its end
+    (the rounds of make rival_c-post-plant); a settled code whose count is still the plant
+    model's (not raced, or a die's code raced only to its lap cap) is a listed miss."""
+    got = pp.settled(rows)
+    left = [(*k, c) for k, (c, _, raced) in sorted(got.items()) if not raced]
+    rec = figures.record("C", "post_plant", "all", len(left), SRC, scope="settled post", passed=not left,
+                         limit="every settled code of the 27 corners and the dice raced to its end",
+                         measured=f"{len(got) - len(left)} of {len(got)} raced" + (
+                             f"; count from the plant model: {'; '.join(f'{c} die {d} code {k}' for c, d, k in left[:3])}"
+                             + (" ..." if len(left) > 3 else "") if left else ""))
     print(rec["key"], rec["measured"])
     unmet.hold(rec)
 

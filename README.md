@@ -58,7 +58,7 @@ corner name, a missing netlist (with the make target that writes it).
 | `make rival_c-trim-fault` | the planted fault on the trimmed core (issue 18 item 5): `tests/faults/rival_c_trim_wide_stage.patch` (ring stage 7 4x wide) on a copy of the netlist; a survey of the 14 stages at tt, races of the faulted copy at 27 corners (frozen code, code 0) and at tt/ss/ff and the corner where it bites hardest (9 codes), the loop frozen (count against the window) and closed (model and gate level) | `reports/rival_c_trim_fault{_survey,}.csv`, `reports/rival_c_trim_fault.md` |
 | `make rival_c-trim-jitter` | seeded noisy races of the trimmed core at each corner's settled code (tt 20, ss and ff 16 each, + one amplitude-0 floor race per corner; resumable): white and flicker jitter fitted as `make rival_c-jitter` does, for C's generator with the loop | `reports/rival_c_trim_jitter.csv` |
 | `make rival_c-tune-tl` | rival C's loop closed once at transistor level (issue 18, item 3): trimmed core + the loop's yosys netlist of kit stdcells at tt, noiseless, from the worst initial code of the model; a chain of one-race transients, each preset (`.ic` on the loop's flops) to the previous race's measured end state, every link held against `tune.Loop` bit for bit (resumable, 3 ngspice) | `reports/rival_c_tune_tl.csv`, `reports/rival_c_tune_tl.md` |
-| `make rival_c_block-sch`, `rival_c_block-layout`, `rival_c_block-drc`, `rival_c_block-lvs`, `rival_c_block-pex` | rival C on die as one block (issue 28): the hierarchical schematic (ring with trim headers, counter, loop) netlisted by xschem; its layout (`blocks/rival_c_block/layout.py`, floorplan of record `PLAN`), kit DRC (every group but density), kit LVS (deep, pins and sizes), kpex 2.5D in canonical order read back against the schematic element by element (`shiver/cores/c/block_post.py`: ports, W/L with fingers summed, every net) and written with the schematic's net names, kit-cell internal capacitance to VSS (`tests/test_rival_c_block_pex.py` runs it in CI) | `blocks/rival_c_block/*.sch`, `.spice`; `build/rival_c_block_layout/block/` |
+| `make rival_c_block-sch`, `rival_c_block-layout`, `rival_c_block-drc`, `rival_c_block-lvs`, `rival_c_block-pex` | rival C on die as one block (issue 28): the hierarchical schematic (ring with trim headers, counter, loop) netlisted by xschem; its layout (`blocks/rival_c_block/layout.py`, floorplan of record `PLAN`), kit DRC (every group but density), kit LVS (deep, pins and sizes), kpex 2.5D of the block's flattened copy (issue 30, `signoff.flat_copy`: every net numbered once, the kit cells' own nets extracted where they are) in canonical order, read back against the schematic with the kit cells expanded, transistor by transistor (`shiver/cores/c/block_post.py`: ports, W/L with fingers summed, every net) and written with the schematic's net names in an order of its own (`tests/test_rival_c_block_pex.py` runs it in CI) | `blocks/rival_c_block/*.sch`, `.spice`; `build/rival_c_block_layout/block/` |
 | `make rival_c_block-drift` | C's whole block raced noiselessly at preset trim codes (issue 29, item 2; `shiver/cores/c/block_race.py`, `block_drift.py`, `benches/rival_c_block_race.tpl`): the loop's code flops preset by `.ic` (found by their Q nets, read back on TRIM0..4), loop held, stop at collapse or 256 laps (OVF); tt codes 0, 16, 31 and tt/ss/ff at the settled code and its neighbour, on the schematic netlist and the kpex 2.5D netlist (another view: `DRIFT_ARGS="--netlist post_rc=PATH"`); 3 ngspice, resumes; drift(code) after layout against before and against the ring-only core, in ps/lap and code steps | `reports/rival_c_block_drift.csv`, `reports/rival_c_block_drift.md` |
 | `make rival_c_block-pex-rc` | C's block extracted by kpex 2.5D in R + C mode (spec `extraction_rc_args`) from its flattened copy (`signoff.flat_copy`: kit-cell labels removed, every net numbered once, as `make rival_c_block-pex` now does in C mode), read back against the schematic with the kit cells expanded (`block_post.expand`), the resistor networks of rc_ring's nets kept | `build/rival_c_block_layout/block/pex_rc/rival_c_block_post_rc.spice` |
 | `make rival_c-post-plant` | C's plant after layout (issue 30; `shiver/cores/c/block_ring.py`, `post_plant.py`): the ring cut of the extracted block (rc_ring's transistors and wiring, a capacitor to a dropped net to VSS) raced on the pre-layout plant's bench: its C-only cut against the whole block at the drift points, then on the R + C cut the 27 corners at codes 0, 8, 15, 16, 24, 31 and each corner's settled code +-1, the 40 dice at tt and ss at codes 0, 16, 31; NPROC ngspice, resumes; the loop (model and gate level) closed around it, settled counts against the window; `--report` remakes the reports from the csv files | `reports/rival_c_post_plant{,_cc}.csv`, `reports/rival_c_post_plant.md`, `reports/rival_c_post_tune.md` |

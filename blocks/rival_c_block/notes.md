@@ -110,33 +110,70 @@ are transistors and the latch nodes carry the names the pairing gave them
 (rc_loop/X_56_/net5, `block_race.flat_flops`; each must be on a transistor of the netlist)),
 RESET_B high, SMP low, FREEZE high; TRIM0..4 are read back at EN's rise and at the end
 (a preset that did not take fails the race).  Stop: collapse (watchdog) or OVF (256 laps; a
-count of 257 is OVF's ripple outlasting a lap).  Max step 5 ps (benches.TMAX); the 16 races of
-record cost 3165..146255 accepted steps (571036 in all; 189805 pre, 381231 post).
+count of 257 is OVF's ripple outlasting a lap).  Max step 5 ps (benches.TMAX).  Post: the
+flattened extraction of issue 30 (the table below; ss code 17 not run yet, listed); pre: as in issue 29.
 
 | corner | code | drift trim / pre / post (ps/lap) | count pre / post | lap pre / post (ps) |
 |---|---|---|---|---|
-| tt 1.2 V 27 C | 0 | -50.85 / -50.85 / -64.50 | 9 / 8 | 1346 / 1748 |
-| | 15 (settled) | -3.97 / -4.05 / -3.73 | 76 / 85 | 1347 / 1750 |
-| | 16 | -1.04 / -1.06 / -0.36 | 205 / 257 (OVF) | 1347 / 1750 |
-| | 31 | +46.42 / +46.35 / +60.04 | 7 / 9 | 1346 / 1751 |
-| ss 1.08 V 125 C | 16 (settled) | -9.36 / -9.41 / -7.83 | 56 / 73 | 2159 / 2843 |
-| | 17 | -4.57 / -4.60 / -1.23 | 100 / 257 (OVF) | 2159 / 2844 |
-| ff 1.32 V -40 C | 15 (settled) | -3.06 / -3.10 / -2.75 | 67 / 76 | 905 / 1157 |
-| | 16 | -1.35 / -1.36 / -0.85 | 126 / 194 | 905 / 1157 |
+| tt 1.2 V 27 C | 0 | -50.84 / -50.85 / -64.19 | 9 / 9 | 1346 / 1748 |
+|  | 15 (settled) | -3.97 / -4.05 / -3.67 | 76 / 98 | 1347 / 1751 |
+|  | 16 | -1.04 / -1.06 / -0.17 | 205 / 256 (OVF) | 1347 / 1750 |
+|  | 31 | +46.42 / +46.35 / +60.29 | 7 / 8 | 1346 / 1750 |
+| ss 1.08 V 125 C | 16 (settled) | -9.36 / -9.41 / -7.71 | 56 / 85 | 2158 / 2844 |
+|  | 17 | -4.57 / -4.60 / not run | 100 / not run | 2159 / not run |
+| ff 1.32 V -40 C | 15 (settled) | -3.06 / -3.10 / -2.68 | 67 / 88 | 905 / 1157 |
+|  | 16 | -1.35 / -1.36 / -0.71 | 126 / 232 | 904 / 1157 |
 
 - The schematic block races as the ring-only core did (reports/rival_c_trim.csv): drift within
   0.09 ps/lap (0.03 code steps) at every code, counts within 5; the counter, the loop and the
   launch inverters around the ring do not move the race.
-- After layout the lap is 28-32 % longer, and so is the drift at the ends of the range (tt code
-  0: x1.27, code 31: x1.29); the code step grows (tt 15->16 2.99 -> 3.37 ps/lap, ss 16->17
-  4.81 -> 6.60, ff 15->16 1.74 -> 1.90).  Near the settled codes the drift moves toward zero by
-  +0.3..+3.4 ps/lap: at the settled code +0.10 (tt), +0.24 (ss), +0.18 (ff) code steps of the
-  extracted block.  The settled codes keep their count in the window 40..160 after layout (tt 85,
-  ss 73, ff 76); the codes above them become slower (tt 16 and ss 17 time out), so by the loop's rules
-  (from reset at 16: tt OVF -> 15, ss holds, ff too slow -> 15) it settles on the same codes.
+- After layout (C only, the flattened extraction) the lap is 28-32 % longer, and so is the drift
+  at the ends of the range; near the settled codes the drift moves toward zero (tt 15:
+  -4.05 -> -3.67, ss 16: -9.41 -> -7.71, ff 15: -3.10 -> -2.68 ps/lap); the settled codes keep
+  their counts in the window (98, 85, 88).  R moves it further (the plant below).
 - Max step: the CI race (tt code 16, 16 laps) gives drift -0.952 ps/lap at 5 ps (4638 steps)
-  and -0.981 at 10 ps (2356 steps); code 0 to collapse -50.847 (5 ps, 3230 steps) and -50.817
-  (10 ps, 1637 steps); the runs of record stay at 5 ps.
+  and -0.981 at 10 ps (2356 steps); the runs of record stay at 5 ps.
+
+## The plant after layout (issue 30, items 1 and 2; `make rival_c-post-plant`)
+
+A race of the whole extracted block costs ~32 ms an accepted step on one core (~800
+transistors; PSP model evaluation ~85 % of it: 987 s for tt code 15's 30531 steps), too much
+for a plant of 27 corners x several codes and 40 dice.  The plant is therefore raced on the
+**ring cut** of the extracted block (`shiver.cores.c.block_ring.cut`): the 74 transistors of
+rc_ring (ring, trim headers, tap, dummy tap, launch inverters) with their extracted wiring; a
+capacitor to a dropped net (the counter's, the loop's) goes to VSS, capacitors between one
+pair of nodes are summed.  It runs on the pre-layout plant's ring-only bench
+(`benches.race_deck`, core=), so the rows have the pre-layout plant's form
+(reports/rival_c_post_plant.csv, `trim.COLS`) and the loop closes around them unchanged.
+
+The cut against the whole block, both on the C-only extraction (reports/rival_c_post_plant.md,
+first table; the whole block's races: `make rival_c_block-drift`): see the report; at tt code
+15 count 98 / 98, drift -3.667 / -3.643 ps/lap (0.01 code step), lap 1750.6 / 1750.3 ps.
+
+R + C: the plant is raced on the cut of the R + C extraction (`make rival_c_block-pex-rc`:
+kpex --mode RC of the flattened block, `--check n`, read back with 0 problems) with the
+resistor networks of the nets that carry current in a race kept (`block_ring.r_nets`: ring
+nodes, header nodes, taps, ENd, RST; TRIM0..4 and EN, static through a race, and the supplies
+each on one node: 468 nodes instead of 973, the same race within 0.006 ps/lap), ngspice's KLU
+solver (2.2x faster than Sparse 1.3 here, the same figures).  R moves the race: tt code 15
+count 98 -> 131, drift -3.643 -> -2.430 ps/lap (+0.36 code steps); tt code 16 from a timeout
+(-0.053) to +0.905 ps/lap (the other edge catches up, count 224).  Cost: tt code 15 76 s (C
+only) and 160 s (R + C) against 987 s for the whole block.
+
+The loop around the plant after layout (reports/rival_c_post_plant.md, reports/rival_c_post_tune.md):
+at every one of the 27 corners the loop model settles from reset on a code whose count is in
+the window 40..160 (53..121; the codes move by 0..-2 against the pre-layout plant's: R and the
+wiring move the drift by -0.7..+2.7 code steps at codes 15/16, most at ss and 1.32 V cold),
+each settled code raced on the cut.  The 40 dice at tt and ss settle on codes 9..23 (tt) and
+8..26 (ss) with counts 57..113 and 49..123: none outside the window; the gate-level loop agrees
+with the model on all 107 plants.  74 of the 107 settled codes are raced to their end, the other
+33 counts are the plant model's (listed: `C post_plant settled post`).
+
+Each corner's hard stop is 258 laps of its code-0 lap (x1.05): after layout the slowest lap
+is ~2.8 ns, where the pre-layout 600 ns would end a race at ~210 laps; a race still running
+at its stop short of 256 laps is an error (`trim.race_row`).  A die's race stops at 40 laps
+(`trim.LAP_STOP`): its drift is the die's offset from its corner's curve (`tune.corner_plants`),
+its count is no count.
 
 ## When the loop netlist changes
 
@@ -154,7 +191,9 @@ as rival_c's model and the loop's rules; -DSHIVER_BLACKBOX), `make views`, tests
 
 ## Open
 
-- Every post-layout figure of the block beyond the races above (issue 30), on R + C of the
-  ring's nets, with kpex's name clash mended (a flattened copy extracted, or every net
-  labelled).
+- Issue 30 beyond the plant and the loop around it (spec/unmet.toml, tests/test_not_built.py):
+  the loop and the extracted block in one transient; supply, current, bit rate and start-up at
+  the settled codes; the noisy races after layout (C's post-layout jitter table, vN bias and
+  H_min after layout); the skewed corners mos_sf / mos_fs; the planted wide stage on the block;
+  C's datasheet column from the block.
 - The area goal of 1200 um^2 (the spec's 1500 is met).
