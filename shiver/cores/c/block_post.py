@@ -133,7 +133,7 @@ def _elements(mos, cells) -> list:
 
 def cell_net(f: dict, net: str) -> str:
     """The name of net `net` inside kit cell instance f of block.flat() (f's sub-cell, its
-    instance name, the kit's net name: rc_loop/x_56_/net5), as an extraction of the
+    instance name, the kit's net name: rc_loop/X_56_/net5), as an extraction of the
     flattened block carries it (expand)."""
     return f"{f['sub']}/{f['name']}/{net}"
 

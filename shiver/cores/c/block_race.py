@@ -72,7 +72,7 @@ def flops(netlist) -> dict:
     walk(block.NAME, "xb.", {})
     nodes = {p: tuple(f"{p}.{n}" for n in store) for p, _ in found}
     if not found and not own and post_form(text):     # the flattened block extracted: flops as transistors
-        found, nodes = flat_flops(text, store, netlist)
+        found, nodes = flat_flops(subs[block.NAME][1], store, netlist)
     out, vote = {}, []
     for path, q in found:
         m = re.fullmatch(r"(TRIM|s)_?(\d)", q)
@@ -93,12 +93,12 @@ def post_form(text: str) -> bool:
     return text.lstrip().startswith(f"* {block.NAME} after layout")
 
 
-def flat_flops(text: str, store: tuple, what) -> tuple[list, dict]:
-    """The loop's flops of an extraction of the flattened block ([(key, Q net)], {key: bench
-    nodes of its slave latch}): the schematic's sg13g2_dfrbpq_1 (block.flat()), their Q net and
-    their latch nodes under the names the pairing gave them (block_post.cell_net), each of
-    which must be a node of a transistor in the netlist."""
-    words = {w.lower() for c in netpair._cards(text) if c[0] in "Xx" for w in c.split()[1:5]}
+def flat_flops(cards: list[str], store: tuple, what) -> tuple[list, dict]:
+    """The loop's flops of an extraction of the flattened block (cards: its top subckt's) as
+    ([(key, Q net)], {key: bench nodes of its slave latch}): the schematic's sg13g2_dfrbpq_1
+    (block.flat()), their Q net and their latch nodes under the names the pairing gave them
+    (block_post.cell_net), each of which must be a node of a transistor in the netlist."""
+    words = {w.lower() for c in cards if c[0] in "Xx" for w in c.split()[1:5]}
     found, nodes = [], {}
     for f in (f for f in block.flat() if f["kind"] == FLOP):
         ns = tuple(block_post.cell_net(f, n) for n in store)

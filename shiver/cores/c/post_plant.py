@@ -43,7 +43,7 @@ CODES = (0, 8, 15, 16, 24, 31)          # the pre-layout plant's (make rival_c-t
 DICE_CODES = (0, 16, 31)
 ROUNDS = 3             # rounds of racing the codes the loop settles on that no race ran yet
 DICE_LAPS = 40         # a die's race at its codes stops here: its drift (fitted over 20 laps) is what its plant reads
-OPTIONS = "klu"        # ngspice's KLU solver: 2.2x faster than Sparse 1.3 on the R + C cut (~1000 nodes)
+OPTIONS = "klu"        # ngspice's KLU solver: 2.2x faster than Sparse 1.3 on the 973-node R + C cut, the same figures
 COMMAND = "make rival_c-post-plant"
 
 
@@ -158,8 +158,8 @@ def t_stops(rows, corners, laps: int = 258) -> dict:
 
 def _run(items, done, jobs, out, cut, first_line, cap_dice: bool = True) -> list[dict]:
     """The races of `items` not in `done`: each corner's nominal code 0 first (its lap sets the
-    corner's hard stop, t_stops), then the nominal dice's, then the dice's (stopped at DICE_LAPS
-    laps when cap_dice)."""
+    corner's hard stop, t_stops), then the other nominal races, then the dice's (stopped at
+    DICE_LAPS laps when cap_dice)."""
     key = lambda c, d, k: (spice.corner_name(c), "nominal" if d is None else str(d), str(k))
     todo = [t for t in items if key(*t) not in done]
     print(f"post plant: {len(items) - len(todo)} of {len(items)} races in {out}, {len(todo)} to run", flush=True)
@@ -185,7 +185,7 @@ def drift_points() -> list[tuple]:
 
 def run_cc(post_cc=block_race.POST, out=CC_CSV, jobs: int = 2) -> list[dict]:
     """The cut of the C-only post netlist raced at the drift points (the cut against the whole
-    block on one extraction); its csv names that cut's sha1 twice (cut and netlist are one layout)."""
+    block on one extraction); its csv's first line names this cut's sha1 and the netlist's."""
     cut = block_ring.cut(paths.need(post_cc, "make rival_c_block-pex"), CUT.with_name("rival_c_post_ring_cc.spice"))
     sha, cc = sha1(cut), sha1(post_cc)
     out = Path(out)
@@ -195,10 +195,6 @@ def run_cc(post_cc=block_race.POST, out=CC_CSV, jobs: int = 2) -> list[dict]:
             raise paths.ShiverError(f"{out} was raced on another extraction: move it away")
         done = {(r["corner"], r["die"], r["code"]) for r in trim.rows(out)}
     return _run(drift_points(), done, jobs, out, cut, head(sha, cc, "C only"))
-
-
-def steps(code_a: float, code_b: float, drift_a: float, drift_b: float) -> float:
-    return (drift_b - drift_a) / (code_b - code_a)
 
 
 def settled(rows) -> dict:
