@@ -8,8 +8,8 @@ read and held against the spec's count window with the loop settled on them.
   settled count over the 27 corners and over the dice at tt and ss are recorded as
   `C rival_c_count_window` figures (post-layout, loop settled), each held to 40..160.
 - The reports regenerate from the committed csv files (reports/rival_c_post_plant.md; the
-  loop's report reports/rival_c_post_tune.md, the Python model only here: its gate-level
-  column is compared with the committed one's figures, see test_tune_report_...).
+  loop's report reports/rival_c_post_tune.md, the Python model only here; the committed
+  gate-level column must say yes everywhere: test_committed_loop_report_regenerates).
 - Planted: one plant's settled count just below 40 or just above 160 among passing ones (at
   the window's edges) is the one miss named; least and greatest are taken the right way round on unequal inputs in
   both orders; a garbled csv row and a csv without its shas line fail.
@@ -66,8 +66,8 @@ def test_settled_counts_in_the_window(rows):
     got = pp.settled(rows)
     sets = [("27 corners", True, None)] + [(f"dice {c}", False, spice.corner_name(c)) for c in (spice.TT, spice.SLOW)]
     for what, nominal, corner in sets:
-        if not any((k[1] == "nominal") == nominal and (corner is None or k[0] == corner) for k in got):
-            continue
+        assert any((k[1] == "nominal") == nominal and (corner is None or k[0] == corner) for k in got), \
+            f"no settled plant of the {what} in the csv"
         for side, (n, k) in zip(("least", "greatest"), _extremes(got, nominal, corner)):
             rec = figures.record("C", "rival_c_count_window", f"{k[0]} die {k[1]}", n, SRC,
                                  scope=f"post-layout loop settled, {side} of {what}",
