@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import paths, pex_order
+from .gdsfile import flat_copy, readable  # noqa: F401  (signoff.flat_copy for the layouts)
 
 EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 RUN_DRC = paths.KLAYOUT_TECH / "drc" / "run_drc.py"
@@ -101,19 +102,6 @@ def drc_options(groups=None) -> list:
         raise RuntimeError(f"kit DRC groups {sorted(groups)} != ours {sorted(known)}: "
                            "list each in signoff.DRC_ON or DRC_OFF (with its reason)")
     return [opt for g, (opt, on) in groups.items() if on == (g in DRC_OFF)]
-
-
-def readable(gds, topcell) -> None:
-    """The GDS reads whole in KLayout and holds `topcell`; else an error (a truncated or
-    garbled file fails here, before the kit's decks spend minutes on what part of it read)."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    try:
-        ly.read(str(paths.need(gds, "the cell's build()")))
-    except RuntimeError as e:
-        raise RuntimeError(f"{gds}: not a readable GDS ({str(e)[:200]})") from None
-    if ly.cell(topcell) is None:
-        raise RuntimeError(f"{gds}: no cell {topcell}")
 
 
 def drc(gds, topcell, run_dir=None, mp=2) -> Counter:
@@ -293,29 +281,6 @@ def pex(gds, topcell, run_dir=None, schematic=None, args=None) -> Path:
     os.replace(nets[0], raw)
     nets[0].write_text(pex_order.canonical(raw.read_text()))
     return nets[0]
-
-
-def flat_copy(gds, topcell, out) -> Path:
-    """A copy of `gds` for extraction with every cell flattened into `topcell`, the labels of
-    the cells below it removed first (a kit cell's pin labels A, Y ... would name unrelated
-    nets alike at the top), so an extractor sees one level and numbers every net once.
-    Written to out/<topcell>.gds; the drawn geometry is unchanged."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(paths.need(gds, "the cell's build()")))
-    top = ly.cell(topcell)
-    if top is None:
-        raise paths.ShiverError(f"{gds}: no cell {topcell}")
-    for c in ly.each_cell():
-        if c.cell_index() != top.cell_index():
-            for li in ly.layer_indexes():
-                for t in list(c.shapes(li).each(kdb.Shapes.STexts)):
-                    c.shapes(li).erase(t)
-    top.flatten(-1, True)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out / f"{topcell}.gds"))
-    return out / f"{topcell}.gds"
 
 
 def extracted(name, build, lvs_netlist, out, rerun=True, flat=False) -> Path:
