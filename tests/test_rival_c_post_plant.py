@@ -69,7 +69,9 @@ def test_settled_counts_in_the_window(rows):
         assert any((k[1] == "nominal") == nominal and (corner is None or k[0] == corner) for k in got), \
             f"no settled plant of the {what} in the csv"
         for side, (n, k) in zip(("least", "greatest"), _extremes(got, nominal, corner)):
-            rec = figures.record("C", "rival_c_count_window", f"{k[0]} die {k[1]}", n, SRC,
+            where = (f"sweep {side} of 27: {k[0]} post-layout, loop settled" if nominal else
+                     f"mc 40 dice {k[0]} post-layout, loop settled, {side}: die {k[1]}")
+            rec = figures.record("C", "rival_c_count_window", where, n, SRC,
                                  scope=f"post-layout loop settled, {side} of {what}",
                                  measured=f"{n} at {k[0]} die {k[1]} code {got[k][0]}")
             print(rec["key"], rec["measured"], rec["passed"])

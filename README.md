@@ -80,10 +80,16 @@ it prints every figure it measured (limit, brief figure, measured value, margin,
 PASS/FAIL), then **the one list of figures not yet met**, then the 30 slowest
 tests.  Nothing is skipped, deselected or xfailed.  Cost of `.ci/run` in a fresh
 clone with an empty `HOME` and `NPROC=2`, venvs installed from scratch included: a clean clone of
-f95fb4c pinned to two cores (`taskset -c 0,1`) of an 8-core machine otherwise idle: 846 passed,
-62.0 min wall, 118.3 user CPU-min, on a host that ran about 2.2-2.8x slower than at the earlier figure
-(kpex of C's whole block: 1191 s in this run, 15.3 min alone on an idle core, against 427 s at
-e6f74fb: 727 passed, 29.7 min, 56.3 CPU-min); the longest setup is that kpex extraction
+1eb3ecc pinned to two cores (`taskset -c 0,1`) of an 8-core machine, the other cores nearly idle: 874 tests,
+57.1 min wall, 109.5 user CPU-min; 873 passed and one failed (tests/test_layers.py: shiver/signoff.py
+413 lines, over the 400-line limit), mended in d025a3e by moving two functions to shiver/gdsfile.py;
+that mend and the later test-text commits were run file by file, not in another clean-clone run.
+reports/datasheet.md is made from that run's figures, with the six post-layout count-window records
+of tests/test_rival_c_post_plant.py made again after it (their corner strings now say post-layout,
+so the datasheet files them as such).
+The run of 6d28ba4 (846 tests) took 60.9 min, 116.3 CPU-min on the same host (kpex of C's block:
+1000 s on one idle core, 1138 s in that run, against 427 s at e6f74fb's 29.7 min run on a faster host);
+the longest setup is that kpex extraction
 (tests/test_rival_c_block_pex.py) on one worker while the other runs the benches;
 every noisy bench is seeded, so two runs print the same figures.
 kpex numbers the extracted devices in the order KLayout's LVS extraction made them, which
