@@ -313,7 +313,8 @@ def tune_report(gate: bool = True, rows=None, out=TUNE_MD) -> str:
         "reports/rival_c_post_plant.csv (noiseless ring-only races of the ring cut of the block extracted R + C, "
         f"shiver.cores.c.block_ring: the 27 corners at codes {', '.join(map(str, CODES))} and each corner's "
         f"pre-layout settled code +-1, the 40 fixed-seed dice at tt and ss at codes "
-        f"{', '.join(map(str, DICE_CODES))}; reports/rival_c_post_plant.md)"))
+        f"{', '.join(map(str, DICE_CODES))} (stopped at {DICE_LAPS} laps: their drift), and the settled "
+        f"rounds' races of codes the loop settled on; reports/rival_c_post_plant.md)"))
 
 
 def main(argv=None) -> int:

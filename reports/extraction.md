@@ -53,7 +53,7 @@ solution of the layered stack, cross-sections along each net; ±10-15 %):
 | C's block | hand | kpex 2.5D | Magic |
 |---|---|---|---|
 | TRIM0-EN coupling | 4.44 fF | 4.04 fF (-9 %) | 7.88 fF (+78 %) |
-| TRIM0 total | 22.37 fF | 20.54 fF (-8 %) | 35.43 fF (+58 %) |
+| TRIM0 total | 22.37 fF | 20.54 fF (-8 %; 20.30 fF flattened copy) | 35.43 fF (+58 %) |
 | n0-ENd coupling | 0.207 fF | 0.207 fF | 0.361 fF (+75 %) |
 | ring node n0 total | 0.754 fF | 0.815 fF (+8 %) | 1.159 fF (+54 %) |
 | ENd total | 1.41 fF | 14.85 fF (hierarchical); 1.383 fF (flattened copy, -2 %) | 2.08 fF (+48 %) |

@@ -1,6 +1,6 @@
 # Rival C: tuning loop closed around the plant after layout (issue 30, item 2)
 
-Command: `make rival_c-post-plant` (the report: python -m shiver.cores.c.post_plant --report).  Plant: reports/rival_c_post_plant.csv (noiseless ring-only races of the ring cut of the block extracted R + C, shiver.cores.c.block_ring: the 27 corners at codes 0, 8, 15, 16, 24, 31 and each corner's pre-layout settled code +-1, the 40 fixed-seed dice at tt and ss at codes 0, 16, 31; reports/rival_c_post_plant.md), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner (shiver/trim.py Plant; at a raced code its race's count), each race a fresh Gaussian count of sd 0.2 x its mean (the largest spread measured on the untrimmed core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = 1, NB = 5: a race votes when its count is out of the spec window 40..160 (a count of 160 votes too slow) or times out, and the code steps on a vote only when the 1 race(s) before it voted too; Python model (tune.Loop) and the yosys netlist (blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  Settling: races from reset until every race runs at a code whose noiseless count is in the spec window 40..160; 'from bottom': after forced timeouts have walked the code to 0; excursions: races at a code whose noiseless count is out of the spec window after the first race at a code whose count is in it (a race-to-race outlier stepping the code to a neighbour outside the window and back).
+Command: `make rival_c-post-plant` (the report: python -m shiver.cores.c.post_plant --report).  Plant: reports/rival_c_post_plant.csv (noiseless ring-only races of the ring cut of the block extracted R + C, shiver.cores.c.block_ring: the 27 corners at codes 0, 8, 15, 16, 24, 31 and each corner's pre-layout settled code +-1, the 40 fixed-seed dice at tt and ss at codes 0, 16, 31 (stopped at 40 laps: their drift), and the settled rounds' races of codes the loop settled on; reports/rival_c_post_plant.md), drift linear between codes, 1/count = alpha |drift| + beta fitted per corner (shiver/trim.py Plant; at a raced code its race's count), each race a fresh Gaussian count of sd 0.2 x its mean (the largest spread measured on the untrimmed core's noisy races), seeds fixed.  Loop: blocks/rival_c_tune/rival_c_tune.v, K = 1, NB = 5: a race votes when its count is out of the spec window 40..160 (a count of 160 votes too slow) or times out, and the code steps on a vote only when the 1 race(s) before it voted too; Python model (tune.Loop) and the yosys netlist (blocks/rival_c_tune/rival_c_tune_gl.v with the kit's cell models, iverilog) on the same table.  Settling: races from reset until every race runs at a code whose noiseless count is in the spec window 40..160; 'from bottom': after forced timeouts have walked the code to 0; excursions: races at a code whose noiseless count is out of the spec window after the first race at a code whose count is in it (a race-to-race outlier stepping the code to a neighbour outside the window and back).
 
 Loop: 38 cells, 617 um^2 (kit Liberty areas), 6 flops; committed netlist is yosys's output now: yes.  Cells: sg13g2_and3_1 x1, sg13g2_dfrbpq_1 x6, sg13g2_inv_1 x5, sg13g2_mux2_1 x1, sg13g2_nand2_1 x2, sg13g2_nand2b_1 x1, sg13g2_nand3_1 x1, sg13g2_nor2_1 x3, sg13g2_nor2b_1 x1, sg13g2_nor3_1 x4, sg13g2_nor4_1 x2, sg13g2_o21ai_1 x3, sg13g2_xnor2_1 x5, sg13g2_xor2_1 x3.
 
