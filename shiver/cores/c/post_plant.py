@@ -25,7 +25,6 @@ which CI extracts and so ties the rows to the layout it checks).
 from __future__ import annotations
 
 import argparse
-import hashlib
 import os
 import re
 from pathlib import Path
@@ -47,8 +46,7 @@ OPTIONS = "klu"        # ngspice's KLU solver: 2.2x faster than Sparse 1.3 on th
 COMMAND = "make rival_c-post-plant"
 
 
-def sha1(path) -> str:
-    return hashlib.sha1(Path(path).read_bytes()).hexdigest()[:12]
+sha1 = block_drift.sha1          # the 12-hex sha1 of a file, as the block drift rows name their netlist
 
 
 def head(cut_sha: str, cc_sha: str, what: str = "R + C") -> str:
